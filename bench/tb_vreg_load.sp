@@ -1,0 +1,92 @@
+tx_vreg load step and data load at code 27
+
+.include spice/tx_vreg.sp
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vrefsrc vrefs 0 0.6
+rrefsrc vrefs vref 1k
+crefsrc vref 0 10p
+
+* code 27, bleed off
+ven en_s 0 {vdd}
+ren en_s en 200
+vbleed bleed_s 0 0
+rbleed bleed_s bleed 200
+vc0 c0s 0 {vdd}
+vc1 c1s 0 {vdd}
+vc2 c2s 0 0
+vc3 c3s 0 {vdd}
+vc4 c4s 0 {vdd}
+rc0 c0s c0 200
+rc1 c1s c1 200
+rc2 c2s c2 200
+rc3 c3s c3 200
+rc4 c4s c4 200
+
+xdut vdd 0 vref c0 c1 c2 c3 c4 en bleed vs tx_vreg
+
+* calibration load, 6 mA at 400 mV, on at 50 ns and off at 1050 ns
+vstep step_s 0 pwl(0 0 50n 0 50.1n {vdd} 1050n {vdd} 1050.1n 0)
+rstep step_s step 50
+rcal vs calmid 62
+xmcal calmid step 0 0 sg13_lv_nmos w=100u l=0.13u ng=20 as=22.1p ad=22.1p ps=220u pd=220u
+
+* driver load from 2100 ns, Vs/200 always and Vs/225 on repeated bits
+* Bit pattern 1010101011111110 at 2.4 Gb/s, so every 16 bits carry one run of seven.
+rdrv vs drvmid 195
+xmdrv drvmid drven 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.76p ad=4.76p ps=44u pd=44u
+vdrven drven_s 0 pwl(0 0 2100n 0 2100.05n {vdd})
+rdrven drven_s drven 100
+rrep vs repmid 220
+xmrep repmid rep 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.76p ad=4.76p ps=44u pd=44u
+vrep rep_s 0 pwl(0 0 2100n 0
++ 2100.05n 0 2100.4667n 0 2100.5167n {vdd} 2100.8833n {vdd} 2100.9333n 0
++ 2101.3n 0 2101.35n {vdd} 2101.7167n {vdd} 2101.7667n 0
++ 2102.1333n 0 2102.1833n {vdd} 2102.55n {vdd} 2102.6n 0
++ 2102.9667n 0 2103.0167n {vdd} 2103.3833n {vdd} 2103.4333n 0
++ 2103.8n 0 2103.85n {vdd} 2106.3n {vdd} 2106.35n 0
++ 2106.7167n 0) r=2100.05n
+rrep_s rep_s rep 100
+
+.control
+set num_threads=1
+tran 10p 2800n 0 50p
+
+* measure the calibration step
+meas tran vs_pre find v(vs) at=49n
+meas tran vs_min min v(vs) from=50n to=1000n
+meas tran vs_held find v(vs) at=1049n
+meas tran vs_max max v(vs) from=1050n to=2000n
+meas tran vs_rest find v(vs) at=2099n
+meas tran i_cal find i(vdd) at=1049n
+let droop_mv = 1000*(vs_pre - vs_min)
+let overshoot_mv = 1000*(vs_max - vs_rest)
+let err = abs(v(vs) - vs_held)/vs_held
+meas tran t_rec when err=0.01 cross=last from=50n to=1040n
+let recovery_ns = (t_rec - 50n)*1e9
+let release = abs(v(vs) - vs_rest)/vs_rest
+meas tran t_rel when release=0.01 cross=last from=1050n to=2090n
+let release_ns = (t_rel - 1050n)*1e9
+let i_cal_ma = -1000*i_cal
+let vs_held_mv = 1000*vs_held
+echo "droop_mv = $&droop_mv"
+echo "recovery_ns = $&recovery_ns"
+echo "overshoot_mv = $&overshoot_mv"
+echo "release_ns = $&release_ns"
+echo "vs_held_mv = $&vs_held_mv"
+echo "supply_ma_at_6ma = $&i_cal_ma"
+
+* measure the data ripple over the last 400 ns
+meas tran data_max max v(vs) from=2400n to=2800n
+meas tran data_min min v(vs) from=2400n to=2800n
+meas tran data_avg avg v(vs) from=2400n to=2800n
+meas tran data_supply avg i(vdd) from=2400n to=2800n
+let ripple_mv = 1000*(data_max - data_min)
+let data_mean_mv = 1000*data_avg
+let data_supply_ma = -1000*data_supply
+echo "ripple_mv = $&ripple_mv"
+echo "data_mean_mv = $&data_mean_mv"
+echo "data_supply_ma = $&data_supply_ma"
+.endc
+.end
