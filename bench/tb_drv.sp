@@ -1,0 +1,235 @@
+tx_drv output stage, two sides into 100 ohm
+
+.include spice/tx_predrv.sp
+.include spice/tx_drv.sp
+
+* Supply the core
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Stand in for the regulator at code 27 (400 mV)
+vreg vreg 0 0.4
+rreg vreg vs 1
+creg vs 0 1n
+
+* Drive the code bits and hs_en through 1 kohm
+ven enin 0 {vdd}
+ren enin hs_en 1k
+vc_mup0 cin_mup0 0 0
+rc_mup0 cin_mup0 mup0 1k
+vc_mup1 cin_mup1 0 0
+rc_mup1 cin_mup1 mup1 1k
+vc_mup2 cin_mup2 0 0
+rc_mup2 cin_mup2 mup2 1k
+vc_mup3 cin_mup3 0 0
+rc_mup3 cin_mup3 mup3 1k
+vc_mup4 cin_mup4 0 {vdd}
+rc_mup4 cin_mup4 mup4 1k
+vc_mup5 cin_mup5 0 {vdd}
+rc_mup5 cin_mup5 mup5 1k
+vc_pup0 cin_pup0 0 0
+rc_pup0 cin_pup0 pup0 1k
+vc_pup1 cin_pup1 0 0
+rc_pup1 cin_pup1 pup1 1k
+vc_pup2 cin_pup2 0 0
+rc_pup2 cin_pup2 pup2 1k
+vc_pup3 cin_pup3 0 0
+rc_pup3 cin_pup3 pup3 1k
+vc_pup4 cin_pup4 0 0
+rc_pup4 cin_pup4 pup4 1k
+vc_mdn0 cin_mdn0 0 0
+rc_mdn0 cin_mdn0 mdn0 1k
+vc_mdn1 cin_mdn1 0 0
+rc_mdn1 cin_mdn1 mdn1 1k
+vc_mdn2 cin_mdn2 0 0
+rc_mdn2 cin_mdn2 mdn2 1k
+vc_mdn3 cin_mdn3 0 0
+rc_mdn3 cin_mdn3 mdn3 1k
+vc_mdn4 cin_mdn4 0 {vdd}
+rc_mdn4 cin_mdn4 mdn4 1k
+vc_mdn5 cin_mdn5 0 {vdd}
+rc_mdn5 cin_mdn5 mdn5 1k
+vc_pdn0 cin_pdn0 0 0
+rc_pdn0 cin_pdn0 pdn0 1k
+vc_pdn1 cin_pdn1 0 0
+rc_pdn1 cin_pdn1 pdn1 1k
+vc_pdn2 cin_pdn2 0 0
+rc_pdn2 cin_pdn2 pdn2 1k
+vc_pdn3 cin_pdn3 0 0
+rc_pdn3 cin_pdn3 pdn3 1k
+vc_pdn4 cin_pdn4 0 0
+rc_pdn4 cin_pdn4 pdn4 1k
+
+* Send 18 bits at 2.4 Gb/s with 40 ps edges behind 200 ohm
+vdm src_dm 0 pwl(
++ 0 0
++ 2646.7p 0 2686.7p {vdd}
++ 4313.3p {vdd} 4353.3p 0
++ 4730.0p 0 4770.0p {vdd}
++ 5146.7p {vdd} 5186.7p 0
++ 5563.3p 0 5603.3p {vdd}
++ 6396.7p {vdd} 6436.7p 0
++ 7646.7p 0 7686.7p {vdd}
++ 8063.3p {vdd} 8103.3p 0)
+rdm src_dm dm 200
+vdmb src_dmb 0 pwl(
++ 0 {vdd}
++ 2646.7p {vdd} 2686.7p 0
++ 4313.3p 0 4353.3p {vdd}
++ 4730.0p {vdd} 4770.0p 0
++ 5146.7p 0 5186.7p {vdd}
++ 5563.3p {vdd} 5603.3p 0
++ 6396.7p 0 6436.7p {vdd}
++ 7646.7p {vdd} 7686.7p 0
++ 8063.3p 0 8103.3p {vdd})
+rdmb src_dmb dmb 200
+vdp src_dp 0 pwl(
++ 0 0
++ 3063.3p 0 3103.3p {vdd}
++ 4730.0p {vdd} 4770.0p 0
++ 5146.7p 0 5186.7p {vdd}
++ 5563.3p {vdd} 5603.3p 0
++ 5980.0p 0 6020.0p {vdd}
++ 6813.3p {vdd} 6853.3p 0
++ 8063.3p 0 8103.3p {vdd})
+rdp src_dp dp 200
+vdpb src_dpb 0 pwl(
++ 0 {vdd}
++ 3063.3p {vdd} 3103.3p 0
++ 4730.0p 0 4770.0p {vdd}
++ 5146.7p {vdd} 5186.7p 0
++ 5563.3p 0 5603.3p {vdd}
++ 5980.0p {vdd} 6020.0p 0
++ 6813.3p 0 6853.3p {vdd}
++ 8063.3p {vdd} 8103.3p 0)
+rdpb src_dpb dpb 200
+
+* Build side p as connected and side n with swapped data
+xpre_p vdd vss dm dmb dp dpb hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
++ gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p tx_predrv
+xdrv_p vs vss gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p padp tx_drv
+xpre_n vdd vss dmb dm dpb dp hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
++ gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n tx_predrv
+xdrv_n vs vss gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n padn tx_drv
+
+* Load the pads and terminate
+cpadp padp 0 200f
+cpadn padn 0 200f
+rterm padp padn 100
+
+.control
+set num_threads=1
+option noinit
+
+* Read the DC point at k = 0 (data low, side n pulls up)
+op
+let vddv = v(vdd)
+set vddset = $&vddv
+let vsdc = v(vs)
+let iterm = (v(padn) - v(padp)) / 100
+let swing = 2000 * (v(padn) - v(padp))
+let rpu = (v(vs) - v(padn)) / iterm
+let rpd = v(padp) / iterm
+echo "swing_k0_mvppd = $&swing"
+echo "r_pu_dc_ohm = $&rpu"
+echo "r_pd_dc_ohm = $&rpd"
+echo "vs_dc_mv = $&vsdc"
+let vlev = v(padn) - v(padp)
+set vlevset = $&vlev
+
+* Measure the pad edge at k = 0 on the first rising bit
+tran 5p 6n
+let vd = v(padp) - v(padn)
+let th20 = -0.6 * $vlevset
+let th80 = 0.6 * $vlevset
+meas tran t20 when vd=$&th20 rise=1 from=2.5n
+meas tran t80 when vd=$&th80 rise=1 from=2.5n
+let edge = (t80 - t20) * 1e12
+echo "pad_edge_ps = $&edge"
+meas tran f80 when vd=$&th80 fall=1 from=4.2n
+meas tran f20 when vd=$&th20 fall=1 from=4.2n
+let fedge = (f20 - f80) * 1e12
+echo "pad_fall_edge_ps = $&fedge"
+
+* Switch to k = 15 (main 32, post 16) for pull-up and pull-down
+alter vc_mup4 dc=0
+alter vc_mdn4 dc=0
+alter vc_pup4 dc=$vddset
+alter vc_pdn4 dc=$vddset
+op
+let swk15 = 2000 * (v(padn) - v(padp))
+echo "swing_k15_repeat_mvppd = $&swk15"
+
+* Compare the transition bit with the fourth repeated bit
+tran 5p 5n
+let vd = v(padp) - v(padn)
+meas tran tcross when vd=0 rise=1 from=2.5n
+let ttrans = tcross + 0.5 * 416.667p
+let trep = tcross + 3.5 * 416.667p
+meas tran vtrans find vd at=$&ttrans
+meas tran vrep find vd at=$&trep
+let deemph = 20 * log10(vtrans / vrep)
+echo "deemph_k15_db = $&deemph"
+
+* Turn every group on to time all 22 gates
+alter vc_mup4 dc=$vddset
+alter vc_mdn4 dc=$vddset
+foreach g mup0 mup1 mup2 mup3 pup0 pup1 pup2 pup3 mdn0 mdn1 mdn2 mdn3 pdn0 pdn1 pdn2 pdn3
+  alter vc_$g dc=$vddset
+end
+tran 5p 5.2n
+let half = $vddset / 2
+let lo = 0.2 * $vddset
+let hi = 0.8 * $vddset
+meas tran tdm when v(dm)=$&half rise=1 from=2.5n
+meas tran tdp when v(dp)=$&half rise=1 from=2.9n
+let dmin = 1
+let dmax = 0
+foreach g gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p
+  meas tran tg when v($g)=$&half rise=1 from=2.5n
+  let dl = tg - tdm
+  let dmin = min(dmin, dl)
+  let dmax = max(dmax, dl)
+  let dps = dl * 1e12
+  echo "delay_$g = $&dps"
+end
+foreach g gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p
+  meas tran tg when v($g)=$&half fall=1 from=2.5n
+  let dl = tg - tdm
+  let dmin = min(dmin, dl)
+  let dmax = max(dmax, dl)
+  let dps = dl * 1e12
+  echo "delay_$g = $&dps"
+end
+foreach g gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p
+  meas tran tg when v($g)=$&half rise=1 from=2.9n
+  let dl = tg - tdp
+  let dmin = min(dmin, dl)
+  let dmax = max(dmax, dl)
+  let dps = dl * 1e12
+  echo "delay_$g = $&dps"
+end
+foreach g gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p
+  meas tran tg when v($g)=$&half fall=1 from=2.9n
+  let dl = tg - tdp
+  let dmin = min(dmin, dl)
+  let dmax = max(dmax, dl)
+  let dps = dl * 1e12
+  echo "delay_$g = $&dps"
+end
+let skew = (dmax - dmin) * 1e12
+echo "gate_skew_ps = $&skew"
+
+* Measure 20 to 80 % gate edges of the largest and smallest groups
+foreach g gmup5_p gmup0_p gpdn4_p gpdn0_p
+  meas tran r1 when v($g)=$&lo rise=1 from=2.5n
+  meas tran r2 when v($g)=$&hi rise=1 from=2.5n
+  meas tran f1 when v($g)=$&hi fall=1 from=4.2n
+  meas tran f2 when v($g)=$&lo fall=1 from=4.2n
+  let re = (r2 - r1) * 1e12
+  let fe = (f2 - f1) * 1e12
+  echo "rise_$g = $&re"
+  echo "fall_$g = $&fe"
+end
+.endc
+.end
