@@ -1,0 +1,96 @@
+// Control and status registers
+
+module tx_regs (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  addr,
+  input  logic [15:0] wdata,
+  input  logic        we,
+  output logic [15:0] rdata,
+  input  logic [4:0]  status,
+  input  logic [5:0]  code_pu,
+  input  logic [5:0]  code_pd,
+  input  logic [15:0] errors,
+  output logic [1:0]  profile,
+  output logic [4:0]  swing,
+  output logic [3:0]  deemph,
+  output logic        test,
+  output logic [7:0]  settle,
+  output logic        override,
+  output logic [5:0]  override_pu,
+  output logic [5:0]  override_pd,
+  output logic        restart,
+  output logic        errors_clear
+);
+
+  localparam logic [3:0] ADDR_PROFILE = 4'd0;
+  localparam logic [3:0] ADDR_SWING   = 4'd1;
+  localparam logic [3:0] ADDR_DEEMPH  = 4'd2;
+  localparam logic [3:0] ADDR_CTRL    = 4'd3;
+  localparam logic [3:0] ADDR_TEST    = 4'd4;
+  localparam logic [3:0] ADDR_SETTLE  = 4'd5;
+  localparam logic [3:0] ADDR_ZOVR    = 4'd6;
+  localparam logic [3:0] ADDR_STATUS  = 4'd7;
+  localparam logic [3:0] ADDR_CODES   = 4'd8;
+  localparam logic [3:0] ADDR_ERRORS  = 4'd9;
+
+  localparam logic [1:0] PROFILE_CUSTOM = 2'd2;
+
+  logic write_profile;
+  logic write_swing;
+
+  assign write_profile = we && addr == ADDR_PROFILE && wdata[1:0] != 2'd3;
+  assign write_swing   = we && addr == ADDR_SWING;
+
+  // Detect restart writes
+  assign restart = write_profile ||
+                   (write_swing && profile == PROFILE_CUSTOM) ||
+                   (we && addr == ADDR_CTRL && wdata[0]);
+
+  assign errors_clear = we && addr == ADDR_ERRORS;
+
+  // Write registers
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      profile     <= 2'd0;
+      swing       <= 5'd11;
+      deemph      <= 4'd0;
+      test        <= 1'b0;
+      settle      <= 8'd64;
+      override    <= 1'b0;
+      override_pu <= 6'd48;
+      override_pd <= 6'd48;
+    end else if (we) begin
+      case (addr)
+        ADDR_PROFILE: if (write_profile) profile <= wdata[1:0];
+        ADDR_SWING:   swing  <= wdata[4:0];
+        ADDR_DEEMPH:  deemph <= wdata[3:0];
+        ADDR_TEST:    test   <= wdata[0];
+        ADDR_SETTLE:  settle <= wdata[7:0];
+        ADDR_ZOVR: begin
+          override    <= wdata[0];
+          override_pu <= wdata[6:1];
+          override_pd <= wdata[12:7];
+        end
+        default: ;
+      endcase
+    end
+  end
+
+  // Read registers
+  always_comb begin
+    case (addr)
+      ADDR_PROFILE: rdata = {14'd0, profile};
+      ADDR_SWING:   rdata = {11'd0, swing};
+      ADDR_DEEMPH:  rdata = {12'd0, deemph};
+      ADDR_TEST:    rdata = {15'd0, test};
+      ADDR_SETTLE:  rdata = {8'd0, settle};
+      ADDR_ZOVR:    rdata = {3'd0, override_pd, override_pu, override};
+      ADDR_STATUS:  rdata = {11'd0, status};
+      ADDR_CODES:   rdata = {4'd0, code_pd, code_pu};
+      ADDR_ERRORS:  rdata = errors;
+      default:      rdata = 16'd0;
+    endcase
+  end
+
+endmodule

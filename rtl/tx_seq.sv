@@ -1,0 +1,197 @@
+// Bring-up sequencer
+
+module tx_seq #(
+  parameter int ARM_CLOCKS = 8
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic [7:0] settle,
+  input  logic       override,
+  input  logic       cmp_out,
+  output logic       vreg_en,
+  output logic       bleed,
+  output logic       rep_en,
+  output logic       cmp_en,
+  output logic       cmp_clk,
+  output logic       sel_pd,
+  output logic [5:0] rpu,
+  output logic [5:0] rpd,
+  output logic [5:0] code_pu,
+  output logic [5:0] code_pd,
+  output logic       hs_en,
+  output logic [4:0] status
+);
+
+  localparam logic [5:0] DEFAULT_CODE = 6'd48;
+  localparam logic [5:0] WINDOW_LOW   = 6'd36;
+  localparam logic [5:0] WINDOW_HIGH  = 6'd60;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    PU_ARM,
+    PU_RUN,
+    PD_ARM,
+    PD_RUN,
+    READY,
+    FAIL
+  } state_t;
+
+  state_t     state;
+  state_t     next_state;
+  logic [9:0] count;
+  logic       cmp_gate;
+  logic       done;
+  logic       pu_timeout;
+  logic       pd_timeout;
+  logic       window_error;
+
+  logic [5:0] search_code;
+  logic       search_busy;
+  logic       search_done;
+  logic       search_timeout;
+  logic       search_load;
+  logic       search_run;
+  logic       in_window;
+  logic       search_next;
+  logic       pd_next;
+
+  assign search_next = (next_state == PU_ARM) || (next_state == PU_RUN) || pd_next;
+  assign pd_next     = (next_state == PD_ARM) || (next_state == PD_RUN);
+  assign in_window   = (search_code >= WINDOW_LOW) && (search_code <= WINDOW_HIGH);
+  assign search_run  = (state == PU_RUN) || (state == PD_RUN);
+  assign search_load = (state == SETTLE && next_state == PU_ARM) ||
+                       (state == PU_RUN && next_state == PD_ARM);
+
+  tx_zcal_fsm search (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .load     (search_load),
+    .run      (search_run),
+    .pd_search(state == PD_RUN),
+    .cmp_out  (cmp_out),
+    .code     (search_code),
+    .busy     (search_busy),
+    .done     (search_done),
+    .timeout  (search_timeout)
+  );
+
+  // Pick the next state
+  always_comb begin
+    next_state = state;
+    if (restart)
+      next_state = SETTLE;
+    else
+      case (state)
+        SETTLE:
+          if (count <= 10'd1) begin
+            if (override)
+              next_state = READY;
+            else
+              next_state = PU_ARM;
+          end
+        PU_ARM:
+          if (count <= 10'd1)
+            next_state = PU_RUN;
+        PD_ARM:
+          if (count <= 10'd1)
+            next_state = PD_RUN;
+        PU_RUN:
+          if (search_done) begin
+            if (search_timeout || !in_window)
+              next_state = FAIL;
+            else
+              next_state = PD_ARM;
+          end
+        PD_RUN:
+          if (search_done) begin
+            if (search_timeout || !in_window)
+              next_state = FAIL;
+            else
+              next_state = READY;
+          end
+        default:
+          next_state = state;
+      endcase
+  end
+
+  // Update state, count and flags
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      count        <= 10'd0;
+      code_pu      <= DEFAULT_CODE;
+      code_pd      <= DEFAULT_CODE;
+      done         <= 1'b0;
+      pu_timeout   <= 1'b0;
+      pd_timeout   <= 1'b0;
+      window_error <= 1'b0;
+    end else begin
+      state <= next_state;
+
+      if (restart || next_state != state)
+        count <= (next_state == SETTLE) ? {settle, 2'b00} : ARM_CLOCKS[9:0];
+      else if (count != 10'd0)
+        count <= count - 10'd1;
+
+      if (restart) begin
+        code_pu      <= DEFAULT_CODE;
+        code_pd      <= DEFAULT_CODE;
+        done         <= 1'b0;
+        pu_timeout   <= 1'b0;
+        pd_timeout   <= 1'b0;
+        window_error <= 1'b0;
+      end else begin
+        if (state == PU_RUN && next_state == PD_ARM)
+          code_pu <= search_code;
+        if (state == PD_RUN && next_state == READY)
+          code_pd <= search_code;
+
+        if (search_run && next_state == FAIL) begin
+          code_pu      <= DEFAULT_CODE;
+          code_pd      <= DEFAULT_CODE;
+          pu_timeout   <= (state == PU_RUN) && search_timeout;
+          pd_timeout   <= (state == PD_RUN) && search_timeout;
+          window_error <= !search_timeout && !in_window;
+        end
+
+        if (next_state == READY || next_state == FAIL)
+          done <= 1'b1;
+      end
+    end
+  end
+
+  // Decode analog controls
+  // Every control is a flop decoded from the next state, so the gate of cmp_clk never glitches.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      vreg_en  <= 1'b0;
+      bleed    <= 1'b0;
+      rep_en   <= 1'b0;
+      cmp_en   <= 1'b0;
+      cmp_gate <= 1'b0;
+      sel_pd   <= 1'b0;
+      hs_en    <= 1'b0;
+    end else begin
+      vreg_en  <= next_state != IDLE;
+      bleed    <= next_state == SETTLE;
+      rep_en   <= search_next;
+      cmp_en   <= search_next;
+      cmp_gate <= search_next;
+      sel_pd   <= pd_next;
+      hs_en    <= next_state == READY;
+    end
+  end
+
+  // Gate the comparator clock
+  // The gate changes just after the rising edge of clk, while the inverted clock is low.
+  assign cmp_clk = ~clk & cmp_gate;
+
+  // Select replica codes
+  assign rpu = (state == PU_ARM || state == PU_RUN) ? search_code : code_pu;
+  assign rpd = (state == PD_ARM || state == PD_RUN) ? search_code : code_pd;
+
+  assign status = {hs_en, window_error, pd_timeout, pu_timeout, done};
+
+endmodule

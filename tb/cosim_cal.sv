@@ -1,0 +1,201 @@
+// Calibration sequence wrapper for d_cosim
+
+`timescale 1ps/1ps
+`include "cosim_defs.svh"
+
+`ifndef POR_CLOCKS
+`define POR_CLOCKS 4
+`endif
+`ifndef SWINGS
+`define SWINGS 1
+`endif
+`ifndef SWING0
+`define SWING0 11
+`endif
+`ifndef SWING1
+`define SWING1 27
+`endif
+`ifndef SWING2
+`define SWING2 0
+`endif
+`ifndef SWING3
+`define SWING3 31
+`endif
+`ifndef SETTLE
+`define SETTLE 8
+`endif
+`ifndef STEPS
+`define STEPS 2
+`endif
+`ifndef HOLD
+`define HOLD 3
+`endif
+
+module cosim_cal (
+  input  logic [1:0]  din,
+  output logic [31:0] dout_low,
+  output logic [31:0] dout_mid,
+  output logic [10:0] dout_high
+);
+
+  logic wclk;
+  logic cmp_out;
+
+  assign wclk    = din[0];
+  assign cmp_out = din[1];
+
+  // Power-on reset
+  logic [3:0] por_count = 4'd0;
+  logic       rst_n;
+
+  always @(posedge wclk)
+    if (por_count != 4'(`POR_CLOCKS))
+      por_count <= por_count + 4'd1;
+
+  assign rst_n = por_count == 4'(`POR_CLOCKS);
+
+  // Swing schedule
+  logic [1:0] swing_index;
+  logic [4:0] vs_code;
+
+  always_comb
+    case (swing_index)
+      2'd0: vs_code = 5'(`SWING0);
+      2'd1: vs_code = 5'(`SWING1);
+      2'd2: vs_code = 5'(`SWING2);
+      default: vs_code = 5'(`SWING3);
+    endcase
+
+  // Calibration logic
+  logic       vreg_en;
+  logic       bleed;
+  logic       rep_en;
+  logic       cmp_en;
+  logic       cmp_clk;
+  logic       sel_pd;
+  logic [5:0] rpu;
+  logic [5:0] rpd;
+  logic [5:0] code_pu;
+  logic [5:0] code_pd;
+  logic       hs_en;
+  logic [4:0] status;
+  logic       restart;
+
+  tx_seq seq (
+    .clk     (wclk),
+    .rst_n   (rst_n),
+    .restart (restart),
+    .settle  (8'(`SETTLE)),
+    .override(1'b0),
+    .cmp_out (cmp_out),
+    .vreg_en (vreg_en),
+    .bleed   (bleed),
+    .rep_en  (rep_en),
+    .cmp_en  (cmp_en),
+    .cmp_clk (cmp_clk),
+    .sel_pd  (sel_pd),
+    .rpu     (rpu),
+    .rpd     (rpd),
+    .code_pu (code_pu),
+    .code_pd (code_pd),
+    .hs_en   (hs_en),
+    .status  (status)
+  );
+
+  // Measurement steps after each calibration
+  // Step 0 drives a one and step 1 a zero at k = 0. Steps 2k+2 and 2k+3 hold a
+  // transition bit and a repeated bit at de-emphasis code k.
+  typedef enum logic [1:0] {START, WAIT, MEASURE, FINISHED} phase_t;
+
+  phase_t     phase;
+  logic [5:0] step;
+  logic [3:0] hold;
+  logic       dm;
+  logic       dp;
+  logic [3:0] k;
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= START;
+      swing_index <= 2'd0;
+      step        <= 6'd0;
+      hold        <= 4'd0;
+    end else
+      case (phase)
+        START: phase <= WAIT;
+        WAIT:
+          if (status[0]) begin
+            phase <= MEASURE;
+            step  <= 6'd0;
+            hold  <= 4'(`HOLD);
+          end
+        MEASURE:
+          if (hold > 4'd1)
+            hold <= hold - 4'd1;
+          else if (step + 6'd1 < 6'(`STEPS)) begin
+            step <= step + 6'd1;
+            hold <= 4'(`HOLD);
+          end else if (swing_index + 2'd1 < 2'(`SWINGS)) begin
+            swing_index <= swing_index + 2'd1;
+            phase       <= START;
+          end else
+            phase <= FINISHED;
+        default: phase <= FINISHED;
+      endcase
+  end
+
+  assign restart = phase == START;
+
+  always_comb begin
+    if (step < 6'd2) begin
+      k  = 4'd0;
+      dm = step == 6'd0;
+      dp = dm;
+    end else begin
+      k  = 4'((step - 6'd2) >> 1);
+      dm = 1'b1;
+      dp = step[0];
+    end
+  end
+
+  // Driver codes
+  logic [5:0] mup;
+  logic [4:0] pup;
+  logic [5:0] mdn;
+  logic [4:0] pdn;
+
+  tx_deemph split (
+    .code_pu(code_pu),
+    .code_pd(code_pd),
+    .k      (k),
+    .mup    (mup),
+    .pup    (pup),
+    .mdn    (mdn),
+    .pdn    (pdn)
+  );
+
+  logic measuring;
+  logic finished;
+
+  assign measuring = phase == MEASURE;
+  assign finished  = phase == FINISHED;
+
+  // Pack the output vector
+  // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the
+  // vector leaves in ports of at most 32 bits because the Icarus bridge of d_cosim misplaces or
+  // stalls on bits of a wider port.
+  logic [74:0] raw;
+  logic [74:0] known;
+
+  assign raw = {finished, measuring, step, ~dp, ~dm, dp, dm, pdn, mdn, pup, mup, status, hs_en, code_pd, code_pu,
+                 vs_code, rpd, rpu, sel_pd, cmp_clk, cmp_en, rep_en, bleed, vreg_en};
+
+  always_comb
+    for (int i = 0; i < 75; i++)
+      known[i] = raw[i] === 1'b1;
+
+  assign dout_low  = known[31:0];
+  assign dout_mid  = known[63:32];
+  assign dout_high = known[74:64];
+
+endmodule

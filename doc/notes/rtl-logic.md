@@ -1,0 +1,77 @@
+# Lane logic
+
+The lane logic is synthesisable SystemVerilog in `rtl/`. It runs on the word clock (wclk, 150 MHz) except for the last stage of the serializer, which runs on sclk (300 MHz). Both clocks come from tx_clkdiv and are synchronous. Every flop has an asynchronous active-low reset (rst_n).
+
+| Module | Function |
+|---|---|
+| tx_ctrl | Top, with the register port, the word source and the pins to the lane |
+| tx_regs | Register file and restart detection |
+| tx_seq | Bring-up sequencer, comparator clock gate and replica code select |
+| tx_zcal_fsm | Linear impedance search used by tx_seq for both searches |
+| tx_deemph | Split of each calibrated code into main and post legs |
+| tx_prbs7 | PRBS7 word generator and self-synchronizing checker |
+| tx_ser16 | 16:8 stage from wclk to sclk |
+
+## Registers
+
+The register port is synchronous to wclk. A write takes effect on the rising edge of wclk where `we` is high, and `rdata` follows `addr` combinationally.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | PROFILE | [1:0] | 0 | 0 short (swing code 11, k 0), 1 long (swing code 27, k = LONG_K, 15 by default), 2 custom (SWING and DEEMPH). A write of 3 is ignored |
+| 1 | SWING | [4:0] | 11 | Regulator code for the custom profile |
+| 2 | DEEMPH | [3:0] | 0 | De-emphasis code k for the custom profile |
+| 3 | CTRL | [0] start | | Write 1 to restart bring-up. Reads 0 |
+| 4 | TEST | [0] | 0 | 1 sends PRBS7 in place of data_in |
+| 5 | SETTLE | [7:0] | 64 | Regulator settle in units of 4 word clocks. 0 gives one word clock |
+| 6 | ZOVR | [0] enable, [6:1] PU, [12:7] PD | 0, 48, 48 | Override codes |
+| 7 | STATUS | [0] done, [1] PU time-out, [2] PD time-out, [3] code outside 36 to 60, [4] high speed on | 0 | Read only |
+| 8 | CODES | [5:0] PU, [11:6] PD | 48, 48 | Codes in use, read only |
+| 9 | ERRORS | [15:0] | 0 | PRBS7 checker errors on data_in, saturating. A write clears it |
+
+A write of PROFILE (0 to 2), a write of SWING while PROFILE is 2, and a write of 1 to CTRL restart bring-up and turn high speed off at once. A write of DEEMPH, TEST or ZOVR never restarts. The driver codes are registered on wclk, so a new DEEMPH reaches the lane at the next word boundary. With ZOVR enabled, the override codes replace the held codes at the next word, and a bring-up skips both searches.
+
+## Bring-up
+
+After reset the sequencer is idle with the regulator off. A restart runs these steps.
+
+| Step | Outputs | Length |
+|---|---|---|
+| Settle | vreg_en, bleed | SETTLE x 4 word clocks (256 after reset) |
+| PU search | vreg_en, rep_en, cmp_en, cmp_clk, rpu = search code | 8 word clocks of replica settle, then one decision per word clock |
+| PD search | as above with sel_pd, rpu = held PU code, rpd = search code | 8 word clocks of replica settle, then one decision per word clock |
+| Ready | vreg_en, hs_en | until the next restart |
+
+Each search starts at code 32. The code changes on the rising edge of wclk, cmp_clk rises at the falling edge of wclk, and the decision is taken on the next rising edge, so the comparator has half a word clock to settle after the code and half a word clock to resolve. A high decision steps the PU code down and the PD code up. The search holds the first code whose decision differs from the one before. A code that reaches 0 or 63 stays there, and that search ends in its time-out after 64 decisions.
+
+A time-out or a held code outside 36 to 60 ends bring-up with STATUS[0] and the matching error bit set, high speed off and both codes at 48. A failed PU search skips the PD search. In every outcome the replicas, the divider and the comparator clock are off at the end, and the regulator stays on.
+
+Note that every successful search steps up from 32, because the window starts at 36. With the comparator model of `tb/tb_ctrl.sv` a 50 ohm rext gives codes 49 and 49 in 55 word clocks. The longest case from the first replica enable to held codes is 112 word clocks (PU held at 60, PD stuck low).
+
+## De-emphasis split
+
+For each of PU and PD, post = round(k x N / 45) with halves rounded up, computed as floor((2kN + 45) / 90), and main = N - post. The split keeps N legs in use, so the impedance holds at every k.
+
+## PRBS7 and serializer
+
+The generator is a Fibonacci register with new bit = s[6] xor s[5] (x^7 + x^6 + 1), seeded with 0x7F. The bit shifted in is the bit sent, and bit i of word w is stream bit 16w + i. The generator restarts from the seed while TEST is 0, so the first word after TEST is written is word 0. The first 32 stream bits are:
+
+    00000010 00001100 00101000 11110010
+
+The first four words are 0x3040, 0x4F14, 0x5734 and 0x70BE. The checker predicts each bit of data_in from the seven bits before it. A single wrong bit counts three errors, and a stream of zeros passes.
+
+tx_ser16 takes the word on the sclk edge that coincides with the falling edge of wclk. It sends bits 7..0 on ser8 in the sclk cycle that starts there and bits 15..8 in the next one, so ser8 changes on every rising edge of sclk and its low byte starts half a word clock after the word is registered.
+
+## Testbenches
+
+`tb/run_benches.sh` compiles and runs every Icarus testbench and prints `failures` and `unknown_outputs`. Each testbench ends with `N passed, N failed`.
+
+| Testbench | Covers | Result (Icarus 13) |
+|---|---|---|
+| tb_deemph | Every (N_pu, N_pd) pair in 36 to 60 at k 0 to 15 against real rounding, and at least 9 dB ideal at k = 15 for N in 36 to 60 | 10025 passed, 0 failed. Worst 9.085 dB at N = 37 |
+| tb_zcal_fsm | Threshold searches for PU and PD, step direction, stuck high and stuck low, rail hold | 108 passed, 0 failed |
+| tb_prbs7 | First 64 bits, period of 127 bits, checker clean, one flipped bit and clear | 68 passed, 0 failed |
+| tb_ctrl | SETTLE reset value and 256-word-clock settle, rext of 50, 60, 5, 499 and 5000 ohm, stuck comparators, calibration time, TEST and PROFILE 3 with high speed on, DEEMPH at the word boundary, profile restart, ZOVR | 54 passed, 0 failed |
+| tb_ctrl_reset | No unknown output of tx_ctrl in reset before any clock edge, in reset at every address, and for 32 sclk cycles after | 49 passed, 0 failed, unknown_outputs = 0 |
+
+The reset testbench was checked against a copy of the logic with the reset of the serializer's upper byte removed, which it reports as 8 unknown bits.
