@@ -27,7 +27,7 @@ rc4 c4s c4 200
 xdut vdd 0 vref c0 c1 c2 c3 c4 en bleed vs tx_vreg
 
 * load, open or 6 mA
-* The 10 kohm sense resistor loads vs once fb is held, so gains below 100 kHz at no load read low.
+* The 0.6 kohm sense resistor loads vs once fb is held, so gains below 1 MHz at no load read low.
 rload vs 0 1g
 
 * open the loop at the sense node
@@ -36,7 +36,7 @@ cbreak inj xdut.fb 1
 
 .control
 set num_threads=1
-foreach index 1 2 3 4
+foreach index 1 2 3 4 5 6 7
   if $index = 1
     set case = code27_noload
     alter rload = 1e9
@@ -62,6 +62,30 @@ foreach index 1 2 3 4
     alter vc3 dc = 1.2
     alter vc4 dc = 1.2
   end
+  if $index = 5
+    set case = code31_noload
+    alter rload = 1e9
+  end
+  if $index = 6
+    set case = code0_1ma
+    alter rload = 62.5
+    alter vc0 dc = 0
+    alter vc1 dc = 0
+    alter vc2 dc = 0
+    alter vc3 dc = 0
+    alter vc4 dc = 0
+  end
+  if $index = 7
+    set case = code27_1ma
+    alter rload = 400
+    alter vc0 dc = 1.2
+    alter vc1 dc = 1.2
+    alter vc3 dc = 1.2
+    alter vc4 dc = 1.2
+  end
+  op
+  let vsop = 1000*v(vs)
+  echo "vs_mv_$case = $&vsop"
   ac dec 40 1k 10g
   let t = -v(vs)/v(xdut.fb)
   let tdb = db(t)

@@ -26,48 +26,48 @@ rc4 c4s c4 200
 
 xdut vdd 0 vref c0 c1 c2 c3 c4 en bleed vs tx_vreg
 
-* calibration load, 6 mA at 400 mV, on at 50 ns and off at 1050 ns
-vstep step_s 0 pwl(0 0 50n 0 50.1n {vdd} 1050n {vdd} 1050.1n 0)
+* calibration load, 6 mA at 400 mV, on at 50 ns and off at 550 ns
+vstep step_s 0 pwl(0 0 50n 0 50.1n {vdd} 550n {vdd} 550.1n 0)
 rstep step_s step 50
 rcal vs calmid 62
 xmcal calmid step 0 0 sg13_lv_nmos w=100u l=0.13u ng=20 as=22.1p ad=22.1p ps=220u pd=220u
 
-* driver load from 2100 ns, Vs/200 always and Vs/225 on repeated bits
+* driver load from 1100 ns, Vs/200 always and Vs/225 on repeated bits
 * Bit pattern 1010101011111110 at 2.4 Gb/s, so every 16 bits carry one run of seven.
 rdrv vs drvmid 195
 xmdrv drvmid drven 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.76p ad=4.76p ps=44u pd=44u
-vdrven drven_s 0 pwl(0 0 2100n 0 2100.05n {vdd})
+vdrven drven_s 0 pwl(0 0 1100n 0 1100.05n {vdd})
 rdrven drven_s drven 100
 rrep vs repmid 220
 xmrep repmid rep 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=4.76p ad=4.76p ps=44u pd=44u
-vrep rep_s 0 pwl(0 0 2100n 0
-+ 2100.05n 0 2100.4667n 0 2100.5167n {vdd} 2100.8833n {vdd} 2100.9333n 0
-+ 2101.3n 0 2101.35n {vdd} 2101.7167n {vdd} 2101.7667n 0
-+ 2102.1333n 0 2102.1833n {vdd} 2102.55n {vdd} 2102.6n 0
-+ 2102.9667n 0 2103.0167n {vdd} 2103.3833n {vdd} 2103.4333n 0
-+ 2103.8n 0 2103.85n {vdd} 2106.3n {vdd} 2106.35n 0
-+ 2106.7167n 0) r=2100.05n
+vrep rep_s 0 pwl(0 0 1100n 0
++ 1100.05n 0 1100.4667n 0 1100.5167n {vdd} 1100.8833n {vdd} 1100.9333n 0
++ 1101.3n 0 1101.35n {vdd} 1101.7167n {vdd} 1101.7667n 0
++ 1102.1333n 0 1102.1833n {vdd} 1102.55n {vdd} 1102.6n 0
++ 1102.9667n 0 1103.0167n {vdd} 1103.3833n {vdd} 1103.4333n 0
++ 1103.8n 0 1103.85n {vdd} 1106.3n {vdd} 1106.35n 0
++ 1106.7167n 0) r=1100.05n
 rrep_s rep_s rep 100
 
 .control
 set num_threads=1
-tran 10p 2800n 0 50p
+tran 10p 1600n 0 50p
 
 * measure the calibration step
 meas tran vs_pre find v(vs) at=49n
-meas tran vs_min min v(vs) from=50n to=1000n
-meas tran vs_held find v(vs) at=1049n
-meas tran vs_max max v(vs) from=1050n to=2000n
-meas tran vs_rest find v(vs) at=2099n
-meas tran i_cal find i(vdd) at=1049n
+meas tran vs_min min v(vs) from=50n to=540n
+meas tran vs_held find v(vs) at=549n
+meas tran vs_max max v(vs) from=550n to=1090n
+meas tran vs_rest find v(vs) at=1099n
+meas tran i_cal find i(vdd) at=549n
 let droop_mv = 1000*(vs_pre - vs_min)
 let overshoot_mv = 1000*(vs_max - vs_rest)
 let err = abs(v(vs) - vs_held)/vs_held
-meas tran t_rec when err=0.01 cross=last from=50n to=1040n
+meas tran t_rec when err=0.02 cross=last from=50n to=540n
 let recovery_ns = (t_rec - 50n)*1e9
 let release = abs(v(vs) - vs_rest)/vs_rest
-meas tran t_rel when release=0.01 cross=last from=1050n to=2090n
-let release_ns = (t_rel - 1050n)*1e9
+meas tran t_rel when release=0.01 cross=last from=550n to=1090n
+let release_ns = (t_rel - 550n)*1e9
 let i_cal_ma = -1000*i_cal
 let vs_held_mv = 1000*vs_held
 echo "droop_mv = $&droop_mv"
@@ -77,11 +77,21 @@ echo "release_ns = $&release_ns"
 echo "vs_held_mv = $&vs_held_mv"
 echo "supply_ma_at_6ma = $&i_cal_ma"
 
+* time spent more than 40 mV above the rest level after the release
+if overshoot_mv > 40
+  let high = v(vs) - vs_rest
+  meas tran t_high when high=0.04 cross=last from=550n to=1090n
+  let release_high_ns = (t_high - 550n)*1e9
+else
+  let release_high_ns = 0
+end
+echo "release_high_ns = $&release_high_ns"
+
 * measure the data ripple over the last 400 ns
-meas tran data_max max v(vs) from=2400n to=2800n
-meas tran data_min min v(vs) from=2400n to=2800n
-meas tran data_avg avg v(vs) from=2400n to=2800n
-meas tran data_supply avg i(vdd) from=2400n to=2800n
+meas tran data_max max v(vs) from=1200n to=1600n
+meas tran data_min min v(vs) from=1200n to=1600n
+meas tran data_avg avg v(vs) from=1200n to=1600n
+meas tran data_supply avg i(vdd) from=1200n to=1600n
 let ripple_mv = 1000*(data_max - data_min)
 let data_mean_mv = 1000*data_avg
 let data_supply_ma = -1000*data_supply

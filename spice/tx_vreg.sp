@@ -204,9 +204,10 @@ xmp4_1 e1 c4b ref vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 * Wide so that its drop stays under 0.3 % of the code 0 tap
 xmsbot sbot en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
+
 * bias current
-xmb1 pb pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrb pb rbn vss rppd w=0.5u l=250u
+xmb1 pb pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for mirror matching
+xrb pb rbn vss rppd w=0.5u l=250u $ about 5 uA at tt
 xmbe rbn en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmboff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmb2 nb pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -214,49 +215,72 @@ xmb3 nb nb vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmb3off nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * error amplifier
-* PMOS pair in weak inversion, long for offset, bulk on its own well
-xmtail tail pb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm1a da ref tail tail sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm1b ea fb tail tail sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xm3a da da vss vss sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-xm3b ea da vss vss sg13_lv_nmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xmtail tail pb vdd vdd sg13_lv_pmos w=2u l=1u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 38 uA, sets the proportional gain with rz
+* Bulk on vdd raises the pair's Vgs, so that ea can still reach the gate driver's level at code 0.
+xm1a da ref tail vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ moderate inversion, 0.2 mS
+xm1b ea fb tail vdd sg13_lv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ moderate inversion, 0.2 mS
+xm3a da da vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate area keeps the mirror pole high
+xm3b ea da vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ small gate area keeps the mirror pole high
 xmeaoff ea enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* sense vs through a filter resistor
-* The 10 kohm also lets a testbench drive fb through a large capacitor to open the loop.
-xrfb vs fb vss rppd w=0.5u l=19u
+* sense vs
+* The series resistor lets a testbench hold fb through a large capacitor to open the loop.
+xrfb vs fb vss rppd w=2u l=4u $ about 0.6 kohm, small beside the decap impedance at the crossover
 
-* lead-lag on the amplifier output
-xrz ea ez vss rppd w=0.5u l=19u
-xcc ez vss cap_cmim w=115u l=115u m=2
+* lag network
+xrz ea ez vss rppd w=1u l=36u $ 10 kohm, proportional gain of about 2
+xcz ez vss cap_cmim w=59.5u l=59.5u $ 5.3 pF, zero near 3 MHz under the no-load crossover
 
-* degenerated gate driver
-* The source resistor caps the loop transconductance at full load
-xm2 pg ea drvs vss sg13_lv_nmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xrs drvs vss vss rppd w=1u l=3.8u
+* servo
+* A slow second amplifier trims the main amplifier's output, because the main stage alone
+* has a gain of about 25 and left code 0 several percent high.
+xmtail2 tail2 pb vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.2 uA
+xm5a sv ref tail2 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm5b ds fb tail2 vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm6a sv ds vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain
+xm6b ds ds vss vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for gain
+xcs sv vss cap_cmim w=36.5u l=36.5u $ 2 pF, servo crossover near 1 MHz
+xms ea sv vss vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ density of xm6b at 5 uA, so sv rests near ds
+xmsrc ea pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA that xms takes back
+xmsvoff sv enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* pass device and its 1:50 mirror
-xmd pg pg vdd vdd sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* Hold the mirror gate near vdd at no load, because nA of driver leakage
-* otherwise appear as tens of uA in the short pass device
-xrpu vdd pg vss rppd w=0.5u l=190u
-xmpgoff pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpass vs pg vdd vdd sg13_lv_pmos w=6u l=0.2u m=50 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* gate driver
+xmg pg ea vss vss sg13_lv_nmos w=5u l=0.13u m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ sinks 0.7 mA at a 6 mA load
+* The pull-up sets the gate impedance at light load, where the pass device's drain-induced
+* barrier lowering leaves the diode with only a few uA.
+xrpu vdd pg vss rppd w=1u l=18u $ 5 kohm, also keeps xmg near 70 uA at no load
+
+* pass device and its 1:10 mirror
+xmd pg pg vdd vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1:10, so the diode still carries a few uA at no load
+xmpgoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpass vs pg vdd vdd sg13_lv_pmos w=6u l=0.13u m=20 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 6 mA at code 31 at ss_hot, least gate area
 
 * minimum load
-* Keeps the pass device conducting at no load, so the loop keeps its bandwidth
-xmml vs nb vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmml vs nb vss vss sg13_lv_nmos w=2u l=1u m=20 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 100 uA holds the pass device out of cut-off
+
+* release sink
+* A two-unit replica of the pass device flags a pass current under about 5 uA,
+* which only happens after a load release, and the sink then pulls vs down.
+xmrep rx pg vdd vdd sg13_lv_pmos w=6u l=0.13u m=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ two pass units
+xmrref rx nb vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ about 0.3 uA trip current, far under the no-load level
+xmrxoff rx en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsk1p sk1 rx vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsk2p sk rx sk1 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsk1n sk rx vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsk2n sk enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsink vs sk vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mA at 400 mV
 
 * bleed
-xrbl vs bln vss rppd w=2u l=15u
+xrbl vs bln vss rppd w=2u l=15u $ about 2 kohm
 xmbl bln bleed vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * decoupling, 16 x 12.4 pF
-xdec vs vss cap_cmim w=91u l=91u m=16
+xdec vs vss cap_cmim w=91u l=91u m=16 $ 199 pF sets the first nanoseconds of a load step
 
 * wire loads
 cw_vs vs vss 60f
 cw_ref ref vss 20f
 cw_pg pg vss 30f
+cw_ea ea vss 10f
 
 .ends tx_vreg
