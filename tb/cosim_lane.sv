@@ -33,6 +33,9 @@
 `ifndef DATA_IN
 `define DATA_IN 16'h0000
 `endif
+`ifndef RUN_CLOCKS
+`define RUN_CLOCKS 20
+`endif
 `ifndef LONG_K
 `define LONG_K 15
 `endif
@@ -40,7 +43,7 @@
 module cosim_lane (
   input  logic [2:0]  din,
   output logic [31:0] dout_low,
-  output logic [10:0]  dout_high
+  output logic [11:0] dout_high
 );
 
   logic wclk;
@@ -130,21 +133,35 @@ module cosim_lane (
     .cmp_out (cmp_out)
   );
 
+  // End of the run
+  // finished rises RUN_CLOCKS word clocks after high speed comes on, so the
+  // bench can stop the transient there.
+  logic [7:0] run_count;
+  logic       finished;
+
+  always @(posedge wclk or negedge rst_n)
+    if (!rst_n)
+      run_count <= 8'd0;
+    else if (hs_en && run_count != 8'(`RUN_CLOCKS))
+      run_count <= run_count + 8'd1;
+
+  assign finished = run_count == 8'(`RUN_CLOCKS);
+
   // Pack the output vector
   // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the
   // registers are unknown until the first reset edge. The vector leaves in two ports of at most
   // 32 bits because the Icarus bridge of d_cosim misplaces or stalls on bits of a wider port.
-  logic [42:0] raw;
+  logic [43:0] raw;
 
-  assign raw = {dut.status, bleed, vreg_en, vs_code, hs_en, pdn, mdn, pup, mup, ser8};
+  assign raw = {finished, dut.status, bleed, vreg_en, vs_code, hs_en, pdn, mdn, pup, mup, ser8};
 
-  logic [42:0] known;
+  logic [43:0] known;
 
   always_comb
-    for (int i = 0; i < 43; i++)
+    for (int i = 0; i < 44; i++)
       known[i] = raw[i] === 1'b1;
 
   assign dout_low  = known[31:0];
-  assign dout_high = known[42:32];
+  assign dout_high = known[43:32];
 
 endmodule

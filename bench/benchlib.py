@@ -1,0 +1,132 @@
+"""Shared pieces of the lane's command benches."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+UI = 1.0 / 2.4e9
+WORD_CLOCK = 16 * UI
+PHASE_PERIOD = 4 * UI
+
+# Swing and profile codes
+PROFILES = {
+    "long": {"swing": 27, "deemph": 15, "channel": "channel_long"},
+    "short": {"swing": 11, "deemph": 0, "channel": "channel_short"},
+}
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+class BenchError(RuntimeError):
+    """A simulation or a measurement that must fail the bench."""
+
+
+def say(text):
+    """Report progress on stderr, away from the figures on stdout."""
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    """Print one figure in the form the sign-off tool reads."""
+    if value is None or not math.isfinite(float(value)):
+        raise BenchError(f"figure {name} has no finite value")
+    print(f"{name} = {float(value):.6g}", flush=True)
+
+
+def environment():
+    """Read the corner, files and folder that the sign-off tool sets."""
+    names = ["HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP", "REXT"]
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError("missing environment: " + ", ".join(f"SIGNOFF_{n}" for n in missing))
+    settings = {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+    settings["vdd"] = float(settings["vdd"])
+    settings["rext"] = float(settings["rext"])
+    settings["seed"] = os.environ.get("SIGNOFF_SEED", "")
+    settings["dir"] = pathlib.Path(settings["dir"]).resolve()
+    for key in ("header", "netlist"):
+        path = pathlib.Path(settings[key])
+        if not path.is_file():
+            raise BenchError(f"{key} file {path} is missing")
+        settings[key] = path.resolve()
+    return settings
+
+
+def write_spiceinit(folder):
+    """Write the .spiceinit that loads the kit's compact models."""
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi_dir = pathlib.Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = osdi_dir / name
+        if not path.is_file():
+            raise BenchError(f"compact model {path} is missing")
+        lines.append(f"osdi {path}")
+    (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def includes(settings, *extra):
+    """Return the include lines for the corner, the cells and bench files."""
+    lines = [f".include {settings['header']}", f".include {settings['netlist']}"]
+    lines += [f".include {ROOT / path}" for path in extra]
+    return lines
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in batch mode and return its log, failing on any error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.cir"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text("\n".join(deck) + "\n")
+    say(f"bench: running ngspice on {deck_path.name} in {folder}")
+    result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                            cwd=folder, capture_output=True, text=True)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|timestep too small|aborted|singular matrix", line, re.I)
+           and "no error" not in line.lower()]
+    if result.returncode != 0 or bad:
+        tail = "\n".join((bad or log.splitlines())[-15:])
+        raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}):\n{tail}")
+    return log
+
+
+def measures(log, names):
+    """Pick .meas and echo results out of a log; every name must be there."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", line, re.I)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BenchError("measures missing from the log: " + ", ".join(missing))
+    return {name: found[name.lower()] for name in names}
+
+
+def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50):
+    """Four bench phases at 600 MHz behind a source resistance."""
+    lines = ["* bench phases, 600 MHz"]
+    for index, phase in enumerate((0, 90, 180, 270)):
+        delay = start + index * UI
+        high = PHASE_PERIOD / 2 - edge
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {vdd_node} {delay:.6e} {edge:g} {edge:g} "
+                     f"{high:.6e} {PHASE_PERIOD:.6e})")
+        lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {ohms}")
+    return lines
+
+
+def vref_source():
+    """The 0.6 V reference as a bandgap output would supply it."""
+    return ["* reference", "vref vref_src 0 0.6", "rref vref_src vref 1k", "cref vref 0 10p"]
+
+
+def tie(node, level, ohms=1000):
+    """Hold a control input through a resistor from a bench level."""
+    return f"r_tie_{node} {node} {level} {ohms}"

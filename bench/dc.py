@@ -1,0 +1,80 @@
+"""DC bench: swing range and de-emphasis with the codes the logic found."""
+
+import math
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import benchlib
+import measure
+import zcal
+from benchlib import BenchError, figure, say
+
+SWINGS = [0, 31, 11, 27]
+STEPS = 34
+WINDOW = (36, 60)
+
+
+def differential(levels, step):
+    """Differential level at the pads and Vs at the end of one step."""
+    vs, vp, vn = levels[step]
+    return vp - vn, vs
+
+
+def deemphasis(levels):
+    """De-emphasis in dB at k = 0 to 15.
+
+    Each level is taken relative to Vs at its own sample, because the
+    regulator is still recovering from the load change of the step before.
+    """
+    values = []
+    for k in range(16):
+        transition, vs_t = differential(levels, 2 * k + 2)
+        repeated, vs_r = differential(levels, 2 * k + 3)
+        if transition <= 0 or repeated <= 0:
+            raise BenchError(f"de-emphasis code {k}: levels {transition:.4f} and {repeated:.4f} V")
+        values.append(20 * math.log10((transition / vs_t) / (repeated / vs_r)))
+    return values
+
+
+def main():
+    try:
+        settings = benchlib.environment()
+        results = zcal.run_calibration(settings, SWINGS, STEPS, settings["dir"])
+        by_code = {result["swing"]: result for result in results}
+
+        # Swing at the lowest and highest codes
+        for code, name in ((0, "swing_low_mvppd"), (31, "swing_high_mvppd")):
+            levels = by_code[code]["levels"]
+            one, _ = differential(levels, 0)
+            zero, _ = differential(levels, 1)
+            figure(name, 1e3 * (one - zero))
+
+        # De-emphasis at the 200 and 400 mVppd codes
+        for code in (11, 27):
+            values = deemphasis(by_code[code]["levels"])
+            say(f"dc: swing code {code}, de-emphasis " + " ".join(f"{v:.2f}" for v in values))
+            figure("deemph_code0_db", values[0])
+            figure("deemph_max_db", values[15])
+            figure("deemph_min_step_db", min(b - a for a, b in zip(values, values[1:])))
+
+        # Codes and their distance to the window
+        margin = None
+        for code in SWINGS:
+            name = zcal.NAMES[code]
+            result = by_code[code]
+            figure(f"pu_code_{name}", result["pu"])
+            figure(f"pd_code_{name}", result["pd"])
+            for held in (result["pu"], result["pd"]):
+                distance = min(held - WINDOW[0], WINDOW[1] - held)
+                margin = distance if margin is None else min(margin, distance)
+        figure("code_window_margin", margin)
+    except (BenchError, measure.WaveformError, RuntimeError, OSError) as error:
+        print(f"dc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

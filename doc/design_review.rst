@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The lane plan was reviewed before design work by readers who had no part in it. They worked concrete cases through the specification and the plan and reported only faults they could show. A second reading of the plan added the cases S1 to S3. The table keeps each finding, the fix that the design carries, and the test or run that covers it. A run named here is a bench of ``signoff/tahven.toml`` or a testbench under ``tb/`` or ``bench/``, and its figures are from the schematic unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - De-emphasis at k = 15 is round(N/3) post legs, so N = 22, 25, 28 and 31 give 8.79 to 9.00 dB, under the 9 dB limit. Mixed PU and PD codes fail too (22 and 34 give 8.92 dB).
+     - Blocks deemph_max
+     - The calibrated codes must stay within 36 to 60 at every corner and swing code, where the ideal worst case is 9.08 dB (N = 37). A held code outside the window keeps high speed off. This fix is in the logic (tx_seq and tx_deemph).
+     - ``tb/tb_deemph.sv`` checks every (N_pu, N_pd) pair in 36 to 60 at k = 0 to 15 against the formula, and the ideal level at k = 15 for every N (worst 9.085 dB at N = 37). The dc bench prints the codes it used beside deemph_max_db at each corner.
+   * - R2
+     - The post select of window 0 read q3 retimed on ck90, the edge that closes window 0, and window 2 read q1 retimed on ck270. The hold margin was a race, and the word 0x0086 repeated showed a runt on dp.
+     - Costs eye width, can block prbs_corners
+     - tx_mux41 latches q3 again on ck270 and q1 again on ck90 for the post select of windows 0 and 2, so every post input is stable at least 1 UI on each side of its window.
+     - ``bench/tb_mux41.sp`` sends 0x0086 repeated and prints the shortest pulse on dp, dpb and dm in UI at tt, ss_hot and ff_cold. It becomes the row of the tx_mux41 configuration once the block is drawn.
+   * - R3
+     - At ss_hot and code 27 a bare NMOS pull-up is 1.16 to 1.21 times more resistive at 3Vs/4 than at Vs/2, so a perfect calibration reads 57.5 to 60.5 ohm.
+     - Blocks pullup_400
+     - Every unit leg is an NMOS switch in series with an rppd resistor that carries about 90 % of the leg at tt. rsil is not used in legs.
+     - ``bench/tb_leg.sp`` prints r_pu_ratio (1.0023, 1.0053 and 1.0011 at code 27 for tt, ss_hot and ff_cold). The zcal bench prints the replica pull-up at Vs/2 (replica_pu_half_ohm) and the driver pull-up at its driving point over it (pu_3q_over_half) at each corner.
+   * - R4
+     - Bring-up on transistors in the latency bench costs at least 4,176 UI, about 70 CPU minutes a corner.
+     - Blocks latency and the CI aim
+     - SETTLE and ZOVR registers. The lane benches load held codes through ZOVR, set SETTLE to its least value and start from the DC point. This fix is in the logic (tx_regs and tx_seq).
+     - ``tb/tb_ctrl.sv`` checks that SETTLE resets to 256 word clocks and that ZOVR loads the codes. The lane benches use both.
+   * - R5
+     - After a change from the long to the short profile nothing loads Vs during the settle step, and a PMOS pass cannot sink, so the PU search starts with Vs near 400 mV.
+     - Costs impedance margin
+     - tx_vreg has a switched bleed on Vs that tx_seq turns on during the settle step.
+     - ``bench/tb_vreg.sp`` steps the code from 27 to 11 with the driver off and the bleed on, and prints vs_error_pct at the end of the default settle (-0.31, -0.25 and -0.35 % at tt, ss_hot and ff_cold).
+   * - R6
+     - With a 499 ohm resistor the PU search walks down to code 3, the PD follows and STATUS reads done with about 580 ohm per side. A search stuck at 0 or 63 was caught only by luck.
+     - Silent failure
+     - A search held at 0 or 63 ends in its time-out. A held code outside 36 to 60 sets STATUS[3], keeps high speed off and holds the default codes. This fix is in the logic (tx_zcal_fsm and tx_seq).
+     - ``tb/tb_ctrl.sv`` runs rext of 5, 499 and 5,000 ohm and a comparator stuck high and stuck low, each ending with an error bit set and high speed off.
+   * - R7
+     - CTRL held both start and the PRBS source, so changing the source restarted bring-up. PROFILE = 3 restarted bring-up with no swing or k defined.
+     - Link drop, unknown state
+     - CTRL.start clears itself, the PRBS source is in its own TEST register, and a write of PROFILE = 3 is ignored. This fix is in the logic (tx_regs).
+     - ``tb/tb_ctrl.sv`` writes TEST and PROFILE = 3 with high speed on and checks that STATUS and the codes stay and that no output is unknown.
+   * - R8
+     - With the comparator inputs swapped for the PD search, its offset doubles in the PD (53 ohm at the 200 mVppd code with 1.5 mV).
+     - Budget error
+     - The calibration node always goes to the comparator's positive input, and tx_zcal_fsm reverses its step direction for the PD, so the offset cancels in the PD.
+     - ``tb/tb_zcal_fsm.sv`` checks that the PD search steps up while the node is above Vs/2. The zcal bench prints the calibration node minus vhalf at the held codes (node_minus_half_mv), which bounds the offset the comparator sees.
+   * - S1
+     - The logic in d_cosim changes ser8 exactly at the sclk edge. With routed clock-tree and output delays at the slow corner, ser8 can arrive after tx_mux21 captures it, while the transistor benches and the flow rows still pass.
+     - Can block prbs_corners after the flow
+     - The flow must constrain ser8 with output delays taken from tx_mux21's capture edges and tx_clkdiv's skew at each corner, so that both slack rows include the hand-off. The flow is not built yet, and the case stands on the pending list.
+     - Not built yet.
+   * - S2
+     - The calibration was never simulated with the regulator that feeds it. The replica's load step pulls Vs down while vhalf lags, and one false decision ends the search outside the window.
+     - Blocks bring-up
+     - The zcal bench simulates tx_vreg with its decap beside the replica and comparator, and tx_seq turns the replica and divider on 8 word clocks before the first decision of each search counts.
+     - The zcal and dc benches run the whole calibration with tx_vreg at each corner.
+   * - S3
+     - A comparator offset of 1.5 mV at swing codes 3 and 0 moves the held PU code below 36, so STATUS[3] keeps high speed off at 100 mVppd and below.
+     - Blocks the low swing codes
+     - The unit leg is sized so that the calibrated codes lie within 36 to 60 at swing codes 0 and 31 as well.
+     - The dc bench calibrates at swing codes 0, 11, 27 and 31 and prints code_window_margin, the distance in legs from the nearest held code to the window's edge, which the project's own row code_window holds at zero or more.
