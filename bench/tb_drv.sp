@@ -151,6 +151,11 @@ meas tran f20 when vd=$&th20 fall=1 from=4.2n
 let fedge = (f20 - f80) * 1e12
 echo "pad_fall_edge_ps = $&fedge"
 
+* Take the pre-driver energy of both sides over the 8 bits from 2.5 ns
+meas tran qvdd integ i(vdd) from=2.5n to=5.83333n
+let epb = -qvdd * $vddset / 8 * 1e12
+echo "predrv_energy_pj_bit = $&epb"
+
 * Switch to k = 15 (main 32, post 16) for pull-up and pull-down
 alter vc_mup4 dc=0
 alter vc_mdn4 dc=0
@@ -177,14 +182,18 @@ alter vc_mdn4 dc=$vddset
 foreach g mup0 mup1 mup2 mup3 pup0 pup1 pup2 pup3 mdn0 mdn1 mdn2 mdn3 pdn0 pdn1 pdn2 pdn3
   alter vc_$g dc=$vddset
 end
-tran 5p 5.2n
+tran 5p 5.6n
 let half = $vddset / 2
 let lo = 0.2 * $vddset
 let hi = 0.8 * $vddset
 meas tran tdm when v(dm)=$&half rise=1 from=2.5n
 meas tran tdp when v(dp)=$&half rise=1 from=2.9n
+meas tran tdmf when v(dm)=$&half fall=1 from=4.2n
+meas tran tdpf when v(dp)=$&half fall=1 from=4.6n
 let dmin = 1
 let dmax = 0
+let bmin = 1
+let bmax = 0
 foreach g gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p
   meas tran tg when v($g)=$&half rise=1 from=2.5n
   let dl = tg - tdm
@@ -192,6 +201,12 @@ foreach g gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p
   let dmax = max(dmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
+  meas tran tg when v($g)=$&half fall=1 from=4.2n
+  let bl = tg - tdmf
+  let bmin = min(bmin, bl)
+  let bmax = max(bmax, bl)
+  let bps = bl * 1e12
+  echo "delay_back_$g = $&bps"
 end
 foreach g gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p
   meas tran tg when v($g)=$&half fall=1 from=2.5n
@@ -200,6 +215,12 @@ foreach g gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p
   let dmax = max(dmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
+  meas tran tg when v($g)=$&half rise=1 from=4.2n
+  let bl = tg - tdmf
+  let bmin = min(bmin, bl)
+  let bmax = max(bmax, bl)
+  let bps = bl * 1e12
+  echo "delay_back_$g = $&bps"
 end
 foreach g gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p
   meas tran tg when v($g)=$&half rise=1 from=2.9n
@@ -208,6 +229,12 @@ foreach g gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p
   let dmax = max(dmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
+  meas tran tg when v($g)=$&half fall=1 from=4.6n
+  let bl = tg - tdpf
+  let bmin = min(bmin, bl)
+  let bmax = max(bmax, bl)
+  let bps = bl * 1e12
+  echo "delay_back_$g = $&bps"
 end
 foreach g gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p
   meas tran tg when v($g)=$&half fall=1 from=2.9n
@@ -216,9 +243,25 @@ foreach g gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p
   let dmax = max(dmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
+  meas tran tg when v($g)=$&half rise=1 from=4.6n
+  let bl = tg - tdpf
+  let bmin = min(bmin, bl)
+  let bmax = max(bmax, bl)
+  let bps = bl * 1e12
+  echo "delay_back_$g = $&bps"
 end
 let skew = (dmax - dmin) * 1e12
 echo "gate_skew_ps = $&skew"
+let skewboth = (max(dmax, bmax) - min(dmin, bmin)) * 1e12
+echo "gate_skew_both_ps = $&skewboth"
+
+* Take each data input load from the charge of its rising edge
+meas tran qdm integ i(vdm) from=2.55n to=3.0n
+meas tran qdp integ i(vdp) from=2.97n to=3.42n
+let cdm = -qdm / $vddset / 2 * 1e15
+let cdp = -qdp / $vddset / 2 * 1e15
+echo "dm_load_ff = $&cdm"
+echo "dp_load_ff = $&cdp"
 
 * Measure 20 to 80 % gate edges of the largest and smallest groups
 foreach g gmup5_p gmup0_p gpdn4_p gpdn0_p
