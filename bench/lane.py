@@ -21,7 +21,7 @@ from benchlib import UI, BenchError, figure, say
 # Time line: the logic needs its power-on count, seven register writes and the
 # start before high speed comes on, and the long channel delays the far end by
 # about 2.5 ns. Bits are compared over two whole PRBS7 periods after that.
-BRING_UP = 30 * benchlib.WORD_CLOCK
+BRING_UP = 16 * benchlib.WORD_CLOCK
 SETTLING = 12e-9
 PERIODS = 2
 PATTERN = 127
@@ -49,8 +49,8 @@ def lane_deck(settings, profile, codes, folder, stop):
     """Write the whole-lane deck for one profile and held codes."""
     setup = benchlib.PROFILES[profile]
     defines = {
-        "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
-        "PROFILE": 2, "SWING": setup["swing"], "DEEMPH": setup["deemph"],
+        "POR_CLOCKS": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
+        "PROFILE": setup["profile"], "LONG_K": benchlib.PROFILES["long"]["deemph"],
         "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS,
     }
     logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)

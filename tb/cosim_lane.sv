@@ -80,16 +80,17 @@ module cosim_lane (
       wdata <= 16'd0;
     end else begin
       we <= 1'b1;
-      if (step != 4'd8)
+      if (step != 4'd6)
         step <= step + 4'd1;
+      // The PROFILE write comes last, because it restarts bring-up. SWING and
+      // DEEMPH are only written for the custom profile.
       case (step)
         4'd0: begin addr <= 4'd6; wdata <= {3'd0, 6'(`ZOVR_PD), 6'(`ZOVR_PU), 1'(`ZOVR_EN)}; end
         4'd1: begin addr <= 4'd5; wdata <= 16'(`SETTLE); end
-        4'd2: begin addr <= 4'd1; wdata <= 16'(`SWING); end
-        4'd3: begin addr <= 4'd2; wdata <= 16'(`DEEMPH); end
-        4'd4: begin addr <= 4'd0; wdata <= 16'(`PROFILE); end
-        4'd5: begin addr <= 4'd4; wdata <= 16'(`TEST); end
-        4'd6: begin addr <= 4'd3; wdata <= 16'd1; end
+        4'd2: begin addr <= 4'd4; wdata <= 16'(`TEST); end
+        4'd3: begin addr <= (`PROFILE == 2) ? 4'd1 : 4'd0; wdata <= (`PROFILE == 2) ? 16'(`SWING) : 16'(`PROFILE); end
+        4'd4: begin addr <= (`PROFILE == 2) ? 4'd2 : 4'd7; wdata <= 16'(`DEEMPH); we <= `PROFILE == 2; end
+        4'd5: begin addr <= (`PROFILE == 2) ? 4'd0 : 4'd7; wdata <= 16'(`PROFILE); we <= `PROFILE == 2; end
         default: begin we <= 1'b0; addr <= 4'd7; wdata <= 16'd0; end
       endcase
     end
