@@ -51,7 +51,7 @@ def lane_deck(settings, profile, codes, folder, stop):
     defines = {
         "POR_CLOCKS": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
         "PROFILE": setup["profile"], "LONG_K": benchlib.PROFILES["long"]["deemph"],
-        "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS,
+        "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS, "VS_PRESET": setup["swing"],
     }
     logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)
 

@@ -141,51 +141,58 @@ def offset_bracket(t, columns, vdd, begin, end):
 
 
 def run_calibration(settings, swings, steps, folder, drivers=True):
-    """Calibrate at each swing code and return what the logic held and the DC levels."""
-    folder = pathlib.Path(folder)
+    """Calibrate at each swing code and return what the logic held and the DC levels.
+
+    Each swing code is its own run from the DC point with the regulator settled
+    at that code. The netlist and seed are the same, so every run sees the same
+    mismatch sample.
+    """
+    results = []
+    for code in swings:
+        results.append(calibrate_one(settings, code, steps, pathlib.Path(folder) / f"swing{code}", drivers))
+    return results
+
+
+def calibrate_one(settings, code, steps, folder, drivers):
+    """One calibration and its measurement steps at one swing code."""
     folder.mkdir(parents=True, exist_ok=True)
-    deck, vectors = calibration_deck(settings, swings, steps, folder, drivers)
+    deck, vectors = calibration_deck(settings, [code], steps, folder, drivers)
     benchlib.run_ngspice(deck, folder, "calibration")
     t, columns = measure.read_wrdata(folder / "calibration.txt", vectors)
     vdd = settings["vdd"]
     found = segments(t, columns, vdd)
-    if len(found) != len(swings):
-        raise BenchError(f"{len(found)} of {len(swings)} calibrations reached their measurement")
+    if len(found) != 1:
+        raise BenchError(f"swing code {code}: {len(found)} calibrations reached their measurement")
+    seen = found[0]
+    first = seen["steps"].get(0)
+    if first is None or len(seen["steps"]) != steps:
+        raise BenchError(f"swing code {code}: {len(seen['steps'])} of {steps} steps measured")
+    status = bits(columns, "status", 4, first, vdd)
+    result = {
+        "swing": code,
+        "pu": bits(columns, "code_pu", 6, first, vdd),
+        "pd": bits(columns, "code_pd", 6, first, vdd),
+        "status": status,
+        "levels": {},
+    }
+    if status & 0b1110:
+        raise BenchError(f"swing code {code}: calibration ended in error, STATUS {status:#06b}")
 
-    results = []
-    previous_end = 0
-    for code, seen in zip(swings, found):
-        first = seen["steps"].get(0)
-        if first is None or len(seen["steps"]) != steps:
-            raise BenchError(f"swing code {code}: {len(seen['steps'])} of {steps} steps measured")
-        status = bits(columns, "status", 4, first, vdd)
-        result = {
-            "swing": code,
-            "pu": bits(columns, "code_pu", 6, first, vdd),
-            "pd": bits(columns, "code_pd", 6, first, vdd),
-            "status": status,
-            "levels": {},
-        }
-        if status & 0b1110:
-            raise BenchError(f"swing code {code}: calibration ended in error, STATUS {status:#06b}")
+    # Replica at its calibration point, just before high speed comes on
+    high = columns["v(hs_en)"] > vdd / 2
+    low_before = np.nonzero(~high[:first + 1])[0]
+    if len(low_before) == 0:
+        raise BenchError(f"swing code {code}: high speed was on from the start")
+    before = int(np.searchsorted(t, t[low_before[-1]] - 1.0e-9))
+    vs, vzq = columns["v(vs)"][before], columns["v(zq)"][before]
+    result["replica_ohm"] = (vs - vzq) * settings["rext"] / vzq
+    result["offset_bracket_mv"] = offset_bracket(t, columns, vdd, 0, first)
 
-        # Replica at its calibration point, just before high speed comes on
-        high = columns["v(hs_en)"] > vdd / 2
-        low_before = np.nonzero(~high[:first + 1])[0]
-        if len(low_before) == 0:
-            raise BenchError(f"swing code {code}: high speed was on from the start")
-        before = int(np.searchsorted(t, t[low_before[-1]] - 1.0e-9))
-        vs, vzq = columns["v(vs)"][before], columns["v(zq)"][before]
-        result["replica_ohm"] = (vs - vzq) * settings["rext"] / vzq
-        result["offset_bracket_mv"] = offset_bracket(t, columns, vdd, previous_end, first)
-        previous_end = max(seen["steps"].values())
-
-        for step, index in seen["steps"].items():
-            result["levels"][step] = (columns["v(vs)"][index], columns["v(outp)"][index],
-                                      columns["v(outn)"][index])
-        say(f"zcal: swing code {code}: PU {result['pu']}, PD {result['pd']}, STATUS {status:#06b}")
-        results.append(result)
-    return results
+    for step, index in seen["steps"].items():
+        result["levels"][step] = (columns["v(vs)"][index], columns["v(outp)"][index],
+                                  columns["v(outn)"][index])
+    say(f"zcal: swing code {code}: PU {result['pu']}, PD {result['pd']}, STATUS {status:#06b}")
+    return result
 
 
 def resistances(levels):

@@ -135,7 +135,7 @@ module cosim_cal (
           else if (step + 6'd1 < 6'(`STEPS)) begin
             step <= step + 6'd1;
             hold <= 4'(`HOLD);
-          end else if (swing_index + 2'd1 < 2'(`SWINGS)) begin
+          end else if (3'(swing_index) + 3'd1 < 3'(`SWINGS)) begin
             swing_index <= swing_index + 2'd1;
             phase       <= START;
           end else
@@ -180,6 +180,19 @@ module cosim_cal (
   assign measuring = phase == MEASURE;
   assign finished  = phase == FINISHED;
 
+  // Regulator at the DC point
+  // The run starts from the DC point with the regulator on at the first swing
+  // code, as after a long settle step, and the sequencer takes over once it
+  // turns the regulator on itself.
+  logic started = 1'b0;
+  logic vreg_on;
+
+  always @(posedge wclk)
+    if (vreg_en === 1'b1)
+      started <= 1'b1;
+
+  assign vreg_on = started ? vreg_en : 1'b1;
+
   // Pack the output vector
   // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the
   // vector leaves in ports of at most 32 bits because the Icarus bridge of d_cosim misplaces or
@@ -188,7 +201,7 @@ module cosim_cal (
   logic [74:0] known;
 
   assign raw = {finished, measuring, step, ~dp, ~dm, dp, dm, pdn, mdn, pup, mup, status, hs_en, code_pd, code_pu,
-                 vs_code, rpd, rpu, sel_pd, cmp_clk, cmp_en, rep_en, bleed, vreg_en};
+                 vs_code, rpd, rpu, sel_pd, cmp_clk, cmp_en, rep_en, bleed, vreg_on};
 
   always_comb
     for (int i = 0; i < 75; i++)
