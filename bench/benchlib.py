@@ -130,3 +130,32 @@ def vref_source():
 def tie(node, level, ohms=1000):
     """Hold a control input through a resistor from a bench level."""
     return f"r_tie_{node} {node} {level} {ohms}"
+
+
+def regulator_levels(code, prefix=""):
+    """Hold the regulator on at one swing code from bench levels.
+
+    The run starts from this DC point, as after a long settle step. The
+    logic's own vreg_en and vs_code outputs are checked against these levels
+    once it has brought the lane up.
+    """
+    lines = ["* regulator controls at the DC point",
+             f"v_{prefix}reg_en {prefix}reg_en_src 0 {{vdd}}", f"r_{prefix}reg_en {prefix}reg_en_src {prefix}reg_en 200"]
+    for bit in range(5):
+        level = "{vdd}" if code >> bit & 1 else "0"
+        lines.append(f"v_{prefix}reg_c{bit} {prefix}reg_c{bit}_src 0 {level}")
+        lines.append(f"r_{prefix}reg_c{bit} {prefix}reg_c{bit}_src {prefix}reg_c{bit} 200")
+    return lines
+
+
+REGULATOR_NODES = "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en"
+LOGIC_REGULATOR = ["v(vs_code_0)", "v(vs_code_1)", "v(vs_code_2)", "v(vs_code_3)", "v(vs_code_4)", "v(vreg_en)"]
+
+
+def check_regulator(columns, index, code, vdd, who):
+    """Fail unless the logic drives the regulator as the bench holds it."""
+    seen = sum((columns[f"v(vs_code_{bit})"][index] > vdd / 2) << bit for bit in range(5))
+    enabled = columns["v(vreg_en)"][index] > vdd / 2
+    if seen != code or not enabled:
+        raise BenchError(f"{who}: the logic drives vs_code {seen} and vreg_en {int(enabled)}, "
+                         f"the bench holds code {code} on")

@@ -68,7 +68,7 @@ PORTS = {
             ("vs_code", 5), ("code_pu", 6), ("code_pd", 6), ("hs_en", 1),
             ("status", 5), ("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5),
             ("dm", 1), ("dp", 1), ("dmb", 1), ("dpb", 1), ("step", 6),
-            ("measuring", 1), ("finished", 1),
+            ("measuring", 1), ("finished", 1), ("gate_p", 22), ("gate_n", 22),
         ],
     },
     "cosim_zcal": {

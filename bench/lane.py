@@ -35,7 +35,7 @@ LANE_PORTS = (
     "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en "
     "mup_0 mup_1 mup_2 mup_3 mup_4 mup_5 pup_0 pup_1 pup_2 pup_3 pup_4 "
     "mdn_0 mdn_1 mdn_2 mdn_3 mdn_4 mdn_5 pdn_0 pdn_1 pdn_2 pdn_3 pdn_4 "
-    "vs_code_0 vs_code_1 vs_code_2 vs_code_3 vs_code_4 vreg_en bleed "
+    "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed "
     "rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 sel_pd rep_en "
     "cmp_en cmp_clk cmp_out zq sclk wclk outp outn vs"
 )
@@ -45,13 +45,16 @@ CALIBRATION_OFF = ["rpu0", "rpu1", "rpu2", "rpu3", "rpu4", "rpu5",
                    "sel_pd", "rep_en", "cmp_en", "cmp_clk"]
 
 
+WAVES = ["v(rxp)", "v(rxn)", "i(vdd)", "v(hs_en)", "v(outp)", "v(outn)", "v(vs)"] + benchlib.LOGIC_REGULATOR
+
+
 def lane_deck(settings, profile, codes, folder, stop):
     """Write the whole-lane deck for one profile and held codes."""
     setup = benchlib.PROFILES[profile]
     defines = {
         "POR_CLOCKS": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
         "PROFILE": setup["profile"], "LONG_K": benchlib.PROFILES["long"]["deemph"],
-        "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS, "VS_PRESET": setup["swing"],
+        "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS
     }
     logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)
 
@@ -60,6 +63,7 @@ def lane_deck(settings, profile, codes, folder, stop):
                               "bench/pads.sp", f"bench/{setup['channel']}.sp")
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.vref_source()
+    deck += benchlib.regulator_levels(setup["swing"])
     deck += benchlib.phase_sources()
     deck += ["* divider reset, released after the phases run",
              "vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)", "rrst rst_src rst 200"]
@@ -75,10 +79,10 @@ def lane_deck(settings, profile, codes, folder, stop):
     deck += [
         "", ".control",
         "set wr_vecnames", "set wr_singlescale",
-        "save v(rxp) v(rxn) i(vdd) v(hs_en) v(outp) v(outn) v(vs) v(finished)",
+        "save v(rxp) v(rxn) i(vdd) v(hs_en) v(outp) v(outn) v(vs) v(finished) " + " ".join(benchlib.LOGIC_REGULATOR),
         "stop when v(finished) gt 0.6",
         f"tran 2p {stop:.4e} 0 10p",
-        "wrdata lane.txt v(rxp) v(rxn) i(vdd) v(hs_en) v(outp) v(outn) v(vs)",
+        "wrdata lane.txt " + " ".join(WAVES),
         ".endc", ".end",
     ]
     return deck
@@ -95,8 +99,7 @@ def rising_edge(t, v, level):
 
 def analyse(settings, profile, folder, plot):
     """Turn the lane waveforms into the bench's figures."""
-    t, columns = measure.read_wrdata(folder / "lane.txt",
-                                     ["v(rxp)", "v(rxn)", "i(vdd)", "v(hs_en)", "v(outp)", "v(outn)", "v(vs)"])
+    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
     t_high_speed = rising_edge(t, columns["v(hs_en)"], settings["vdd"] / 2)
     t_start = t_high_speed + SETTLING
@@ -104,6 +107,8 @@ def analyse(settings, profile, folder, plot):
     if t[-1] < t_start + span + 2 * UI:
         raise BenchError(f"the run ends at {t[-1]:.3e} s, before the comparison window closes")
 
+    benchlib.check_regulator(columns, int(np.searchsorted(t, t_start)),
+                             benchlib.PROFILES[profile]["swing"], settings["vdd"], "lane")
     say(f"lane: high speed on at {t_high_speed * 1e9:.2f} ns, comparing from {t_start * 1e9:.2f} ns")
     eye = measure.eye(t, vdiff, UI, t_start, t_start + span + 2 * UI)
     received = measure.slice_bits(t, vdiff, UI, eye.phase, t_start, PERIODS * PATTERN)

@@ -17,7 +17,7 @@ import measure
 from benchlib import BenchError, figure, say
 
 TERMINATION = 100.0
-SETTLE = 4
+SETTLE = 0
 HOLD = 3
 ARM = 8
 SEARCH = 64
@@ -29,15 +29,10 @@ EDGE = 200e-12
 NAMES = {11: "200", 27: "400", 0: "low", 31: "high"}
 
 
-def side(prefix, data):
-    """One driver side: pre-driver and arrays, data as given."""
-    gates_up = [f"gmup{i}{prefix}" for i in range(6)] + [f"gpup{i}{prefix}" for i in range(5)]
-    gates_dn = [f"gmdn{i}{prefix}" for i in range(6)] + [f"gpdn{i}{prefix}" for i in range(5)]
-    codes = ([f"mup_{i}" for i in range(6)] + [f"pup_{i}" for i in range(5)]
-             + [f"mdn_{i}" for i in range(6)] + [f"pdn_{i}" for i in range(5)])
-    gates = " ".join(gates_up + gates_dn)
-    return [f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(codes)} {gates} tx_predrv",
-            f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
+def side(prefix):
+    """One driver side's arrays, gates driven by the logic at logic level."""
+    gates = " ".join(f"gate_{prefix}_{i}" for i in range(22))
+    return [f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
 
 
 def calibration_deck(settings, swings, steps, folder, drivers=True):
@@ -50,7 +45,6 @@ def calibration_deck(settings, swings, steps, folder, drivers=True):
     clocks = 6 + len(swings) * (4 + 4 * SETTLE + 2 * (ARM + SEARCH + 2) + steps * HOLD)
     stop = clocks * benchlib.WORD_CLOCK
     period = benchlib.WORD_CLOCK
-    vs_code = " ".join(f"vs_code_{i}" for i in range(5))
     rpu = " ".join(f"rpu_{i}" for i in range(6))
     rpd = " ".join(f"rpd_{i}" for i in range(6))
 
@@ -61,11 +55,12 @@ def calibration_deck(settings, swings, steps, folder, drivers=True):
     deck += ["* word clock, 150 MHz",
              f"vwclk wclk_src 0 pulse(0 {{vdd}} 1n {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e})",
              "rwclk wclk_src wclk 50"]
-    deck += ["", f"xvreg vdd 0 vref {vs_code} vreg_en bleed vs tx_vreg",
+    deck += benchlib.regulator_levels(swings[0])
+    deck += ["", f"xvreg vdd 0 vref {benchlib.REGULATOR_NODES} bleed vs tx_vreg",
              f"xrep vdd 0 vs zq {rpu} {rpd} sel_pd rep_en vcal vhalf tx_zcal_rep",
              "xcmp vdd 0 vcal vhalf cmp_clk cmp_en cmp_out tx_zcal_cmp"]
     if drivers:
-        deck += side("p", "dm dmb dp dpb") + side("n", "dmb dm dpb dp")
+        deck += side("p") + side("n")
         deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
                  "xrx outp outn rx_term"]
     else:
@@ -73,7 +68,7 @@ def calibration_deck(settings, swings, steps, folder, drivers=True):
     deck += ["* external resistor", "xpadzq zq tx_pad", "rzq zq 0 {rext}", ""]
     deck += logic
     vectors = (["v(vs)", "v(zq)", "v(vcal)", "v(vhalf)", "v(outp)", "v(outn)", "v(hs_en)",
-                "v(cmp_clk)", "v(cmp_out)",
+                "v(cmp_clk)", "v(cmp_out)", "v(sel_pd)"] + benchlib.LOGIC_REGULATOR + [
                 "v(measuring)", "v(finished)", "v(status_0)", "v(status_1)", "v(status_2)", "v(status_3)"]
                + [f"v(step_{i})" for i in range(6)]
                + [f"v(code_pu_{i})" for i in range(6)] + [f"v(code_pd_{i})" for i in range(6)])
@@ -121,22 +116,28 @@ def segments(t, columns, vdd):
 
 
 def offset_bracket(t, columns, vdd, begin, end):
-    """Bound the comparator offset from its own decisions during the searches.
+    """Bound the comparator offset from the decisions that ended each search.
 
-    At each strobe the comparator saw node minus vhalf. The offset lies above
-    every difference it called low and below every difference it called high.
+    Each search ends on two strobes whose decisions differ. The comparator saw
+    node minus vhalf at each, so its offset lies above the difference it called
+    low and below the one it called high.
     """
     clock = columns["v(cmp_clk)"] > vdd / 2
     rises = np.nonzero(~clock[begin:end - 1] & clock[begin + 1:end])[0] + begin + 1
-    called_low, called_high = [], []
+    searches = {False: [], True: []}
     for index in rises:
-        seen = columns["v(vcal)"][index] - columns["v(vhalf)"][index]
         after = int(np.searchsorted(t, t[index] + 2.0e-9))
         if after >= len(t):
             continue
-        (called_high if columns["v(cmp_out)"][after] > vdd / 2 else called_low).append(seen)
-    if not called_low or not called_high:
-        raise BenchError("the searches never saw both decisions")
+        seen = columns["v(vcal)"][index] - columns["v(vhalf)"][index]
+        high = bool(columns["v(cmp_out)"][after] > vdd / 2)
+        searches[bool(columns["v(sel_pd)"][index] > vdd / 2)].append((seen, high))
+    called_low, called_high = [], []
+    for strobes in searches.values():
+        if len(strobes) < 2 or strobes[-1][1] == strobes[-2][1]:
+            raise BenchError("a search did not end on two differing decisions")
+        for seen, high in strobes[-2:]:
+            (called_high if high else called_low).append(seen)
     return 1e3 * max(called_low), 1e3 * min(called_high)
 
 
@@ -177,6 +178,7 @@ def calibrate_one(settings, code, steps, folder, drivers):
     }
     if status & 0b1110:
         raise BenchError(f"swing code {code}: calibration ended in error, STATUS {status:#06b}")
+    benchlib.check_regulator(columns, first, code, vdd, f"swing code {code}")
 
     # Replica at its calibration point, just before high speed comes on
     high = columns["v(hs_en)"] > vdd / 2

@@ -33,9 +33,10 @@
 
 module cosim_cal (
   input  logic [1:0]  din,
-  output logic [31:0] dout_low,
-  output logic [31:0] dout_mid,
-  output logic [10:0] dout_high
+  output logic [31:0] dout_0,
+  output logic [31:0] dout_1,
+  output logic [31:0] dout_2,
+  output logic [22:0] dout_3
 );
 
   logic wclk;
@@ -180,35 +181,32 @@ module cosim_cal (
   assign measuring = phase == MEASURE;
   assign finished  = phase == FINISHED;
 
-  // Regulator at the DC point
-  // The run starts from the DC point with the regulator on at the first swing
-  // code, as after a long settle step, and the sequencer takes over once it
-  // turns the regulator on itself.
-  logic started = 1'b0;
-  logic vreg_on;
+  // Driver gates
+  // The calibration benches drive the driver arrays' gates at logic level, in
+  // the order of tx_drv's ports, so side n has its data swapped.
+  logic [21:0] gate_p;
+  logic [21:0] gate_n;
 
-  always @(posedge wclk)
-    if (vreg_en === 1'b1)
-      started <= 1'b1;
-
-  assign vreg_on = started ? vreg_en : 1'b1;
+  assign gate_p = hs_en ? {pdn & {5{dp}}, mdn & {6{~dm}}, pup & {5{~dp}}, mup & {6{dm}}} : 22'd0;
+  assign gate_n = hs_en ? {pdn & {5{~dp}}, mdn & {6{dm}}, pup & {5{dp}}, mup & {6{~dm}}} : 22'd0;
 
   // Pack the output vector
   // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the
   // vector leaves in ports of at most 32 bits because the Icarus bridge of d_cosim misplaces or
   // stalls on bits of a wider port.
-  logic [74:0] raw;
-  logic [74:0] known;
+  logic [118:0] raw;
+  logic [118:0] known;
 
-  assign raw = {finished, measuring, step, ~dp, ~dm, dp, dm, pdn, mdn, pup, mup, status, hs_en, code_pd, code_pu,
-                 vs_code, rpd, rpu, sel_pd, cmp_clk, cmp_en, rep_en, bleed, vreg_on};
+  assign raw = {gate_n, gate_p, finished, measuring, step, ~dp, ~dm, dp, dm, pdn, mdn, pup, mup, status, hs_en,
+                code_pd, code_pu, vs_code, rpd, rpu, sel_pd, cmp_clk, cmp_en, rep_en, bleed, vreg_en};
 
   always_comb
-    for (int i = 0; i < 75; i++)
+    for (int i = 0; i < 119; i++)
       known[i] = raw[i] === 1'b1;
 
-  assign dout_low  = known[31:0];
-  assign dout_mid  = known[63:32];
-  assign dout_high = known[74:64];
+  assign dout_0 = known[31:0];
+  assign dout_1 = known[63:32];
+  assign dout_2 = known[95:64];
+  assign dout_3 = known[118:96];
 
 endmodule

@@ -33,9 +33,6 @@
 `ifndef DATA_IN
 `define DATA_IN 16'h0000
 `endif
-`ifndef VS_PRESET
-`define VS_PRESET 27
-`endif
 `ifndef RUN_CLOCKS
 `define RUN_CLOCKS 20
 `endif
@@ -137,21 +134,6 @@ module cosim_lane (
     .cmp_out (cmp_out)
   );
 
-  // Regulator at the DC point
-  // The run starts from the DC point with the regulator on at the profile's
-  // swing code, as after a long settle step, and the logic takes over once it
-  // turns the regulator on itself.
-  logic       started = 1'b0;
-  logic       vreg_on;
-  logic [4:0] vs_code_out;
-
-  always @(posedge wclk)
-    if (vreg_en === 1'b1)
-      started <= 1'b1;
-
-  assign vreg_on     = started ? vreg_en : 1'b1;
-  assign vs_code_out = started ? vs_code : 5'(`VS_PRESET);
-
   // End of the run
   // finished rises RUN_CLOCKS word clocks after high speed comes on, so the
   // bench can stop the transient there.
@@ -172,7 +154,7 @@ module cosim_lane (
   // 32 bits because the Icarus bridge of d_cosim misplaces or stalls on bits of a wider port.
   logic [43:0] raw;
 
-  assign raw = {finished, dut.status, bleed, vreg_on, vs_code_out, hs_en, pdn, mdn, pup, mup, ser8};
+  assign raw = {finished, dut.status, bleed, vreg_en, vs_code, hs_en, pdn, mdn, pup, mup, ser8};
 
   logic [43:0] known;
 
