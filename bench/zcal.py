@@ -120,7 +120,8 @@ def offset_bracket(t, columns, vdd, begin, end):
 
     Each search ends on two strobes whose decisions differ. The comparator saw
     node minus vhalf at each, so its offset lies above the difference it called
-    low and below the one it called high.
+    low and below the one it called high. Where the two searches disagree, the
+    bounds cross, and their gap is the comparator's memory of earlier strobes.
     """
     clock = columns["v(cmp_clk)"] > vdd / 2
     rises = np.nonzero(~clock[begin:end - 1] & clock[begin + 1:end])[0] + begin + 1
@@ -134,9 +135,10 @@ def offset_bracket(t, columns, vdd, begin, end):
         searches[bool(columns["v(sel_pd)"][index] > vdd / 2)].append((seen, high))
     called_low, called_high = [], []
     for strobes in searches.values():
-        if len(strobes) < 2 or strobes[-1][1] == strobes[-2][1]:
-            raise BenchError("a search did not end on two differing decisions")
-        for seen, high in strobes[-2:]:
+        changes = [i for i in range(1, len(strobes)) if strobes[i][1] != strobes[i - 1][1]]
+        if not changes:
+            raise BenchError("a search never saw its decision change")
+        for seen, high in strobes[changes[-1] - 1:changes[-1] + 1]:
             (called_high if high else called_low).append(seen)
     return 1e3 * max(called_low), 1e3 * min(called_high)
 
