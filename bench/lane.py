@@ -35,14 +35,8 @@ LANE_PORTS = (
     "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en "
     "mup_0 mup_1 mup_2 mup_3 mup_4 mup_5 pup_0 pup_1 pup_2 pup_3 pup_4 "
     "mdn_0 mdn_1 mdn_2 mdn_3 mdn_4 mdn_5 pdn_0 pdn_1 pdn_2 pdn_3 pdn_4 "
-    "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed "
-    "rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 sel_pd rep_en "
-    "cmp_en cmp_clk cmp_out zq sclk wclk outp outn vs"
+    "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed sclk wclk outp outn vs"
 )
-
-CALIBRATION_OFF = ["rpu0", "rpu1", "rpu2", "rpu3", "rpu4", "rpu5",
-                   "rpd0", "rpd1", "rpd2", "rpd3", "rpd4", "rpd5",
-                   "sel_pd", "rep_en", "cmp_en", "cmp_clk"]
 
 
 WAVES = ["v(rxp)", "v(rxn)", "i(vdd)", "v(hs_en)", "v(outp)", "v(outn)", "v(vs)"] + benchlib.LOGIC_REGULATOR
@@ -68,9 +62,7 @@ def lane_deck(settings, profile, codes, folder, stop):
     deck += ["* divider reset, released after the phases run",
              "vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)", "rrst rst_src rst 200"]
     deck += ["", f"xlane {LANE_PORTS} tx_lane"]
-    deck += ["* calibration parts held off"]
-    deck += [benchlib.tie(node, 0) for node in CALIBRATION_OFF]
-    deck += ["xpadzq zq tx_pad", "rzq zq 0 {rext}"]
+    deck += ["* comparator output of the calibration, idle while data runs", benchlib.tie("cmp_out", 0)]
     deck += ["", "* pads, channel and receiver",
              "xpadp outp tx_pad", "xpadn outn tx_pad",
              f"xchannel outp outn rxp rxn {setup['channel']}",

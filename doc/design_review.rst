@@ -21,7 +21,7 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - The post select of window 0 read q3 retimed on ck90, the edge that closes window 0, and window 2 read q1 retimed on ck270. The hold margin was a race, and the word 0x0086 repeated showed a runt on dp.
      - Costs eye width, can block prbs_corners
      - tx_mux41 latches q3 again on ck270 and q1 again on ck90 for the post select of windows 0 and 2, so every post input is stable at least 1 UI on each side of its window.
-     - ``bench/tb_mux41.sp`` sends 0x0086 repeated and prints the shortest pulse on dp, dpb and dm in UI at tt, ss_hot and ff_cold. It becomes the row of the tx_mux41 configuration once the block is drawn.
+     - ``bench/tb_mux41.sp`` sends 0x0086 repeated and prints the shortest pulse on dp, dpb and dm in UI. On the schematic the shortest pulses were 0.85, 0.74 and 0.91 UI on dm and 0.92, 0.85 and 0.96 UI on dp at tt, ss_hot and ff_cold, so no runt remains. It becomes the row of the tx_mux41 configuration once the block is drawn.
    * - R3
      - At ss_hot and code 27 a bare NMOS pull-up is 1.16 to 1.21 times more resistive at 3Vs/4 than at Vs/2, so a perfect calibration reads 57.5 to 60.5 ohm.
      - Blocks pullup_400
@@ -51,7 +51,7 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - With the comparator inputs swapped for the PD search, its offset doubles in the PD (53 ohm at the 200 mVppd code with 1.5 mV).
      - Budget error
      - The calibration node always goes to the comparator's positive input, and tx_zcal_fsm reverses its step direction for the PD, so the offset cancels in the PD.
-     - ``tb/tb_zcal_fsm.sv`` checks that the PD search steps up while the node is above Vs/2. The zcal bench prints the calibration node minus vhalf at the held codes (node_minus_half_mv), which bounds the offset the comparator sees.
+     - ``tb/tb_zcal_fsm.sv`` checks that the PD search steps up while the node is above Vs/2. The zcal bench takes the two decisions that end each search and prints the node minus vhalf that the comparator called low (cmp_offset_above_mv) and called high (cmp_offset_below_mv), which bound the offset it sees. Where the bounds cross, their gap is the comparator's memory of earlier strobes (0.3 mV at tt, code 11). ``bench/tb_cmp.sp`` measures the offset alone: sigma 0.43 to 0.45 mV over 8 samples at tt.
    * - S1
      - The logic in d_cosim changes ser8 exactly at the sclk edge. With routed clock-tree and output delays at the slow corner, ser8 can arrive after tx_mux21 captures it, while the transistor benches and the flow rows still pass.
      - Can block prbs_corners after the flow
@@ -61,7 +61,7 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - The calibration was never simulated with the regulator that feeds it. The replica's load step pulls Vs down while vhalf lags, and one false decision ends the search outside the window.
      - Blocks bring-up
      - The zcal bench simulates tx_vreg with its decap beside the replica and comparator, and tx_seq turns the replica and divider on 8 word clocks before the first decision of each search counts.
-     - The zcal and dc benches run the whole calibration with tx_vreg at each corner.
+     - The zcal and dc benches run the calibration with tx_vreg and its 199 pF decap at each corner. At tt and code 11 the replica's turn-on pulls Vs from 199 to 125 mV, and Vs recovers in about 100 ns, longer than the 8 arming clocks. The search starts 14 legs from its end, so the early decisions are far from the threshold, and the deciding strobes are taken with Vs within 3 % of its final value. A faster load response of tx_vreg is still open.
    * - S3
      - A comparator offset of 1.5 mV at swing codes 3 and 0 moves the held PU code below 36, so STATUS[3] keeps high speed off at 100 mVppd and below.
      - Blocks the low swing codes

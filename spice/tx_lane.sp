@@ -4,9 +4,7 @@
 + s0 s1 s2 s3 s4 s5 s6 s7 hs_en
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4
 + mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
-+ c0 c1 c2 c3 c4 vreg_en bleed
-+ rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 sel_pd rep_en
-+ cmp_en cmp_clk cmp_out zq sclk wclk outp outn vs
++ c0 c1 c2 c3 c4 vreg_en bleed sclk wclk outp outn vs
 
 * clocks
 xclkbuf vdd vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf
@@ -34,9 +32,9 @@ xdrvn vs vss
 + gmup0n gmup1n gmup2n gmup3n gmup4n gmup5n gpup0n gpup1n gpup2n gpup3n gpup4n
 + gmdn0n gmdn1n gmdn2n gmdn3n gmdn4n gmdn5n gpdn0n gpdn1n gpdn2n gpdn3n gpdn4n outn tx_drv
 
-* supply and calibration
+* driver supply
+* The calibration replica and comparator hang on vs beside this level, in the
+* calibration benches, and are off while data runs.
 xvreg vdd vss vref c0 c1 c2 c3 c4 vreg_en bleed vs tx_vreg
-xrep vdd vss vs zq rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 sel_pd rep_en vcal vhalf tx_zcal_rep
-xcmp vdd vss vcal vhalf cmp_clk cmp_en cmp_out tx_zcal_cmp
 
 .ends tx_lane
