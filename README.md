@@ -20,7 +20,30 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no block is drawn or extracted yet) and names the run that made it. Runs named `signoff sim ... --corner tt` were made one bench at a time while designing. The channels are board models and do not change with the chip corner.
+
+| Figure | Value at tt | Specification | Run |
+|---|---|---|---|
+| Short channel loss at 1.2 GHz | 3.00 dB | 2.8 to 3.2 dB | `signoff sim signoff/tahven.toml channel --corner tt` |
+| Long channel loss at 1.2 GHz | 14.01 dB | 13.7 to 14.3 dB | same |
+| Ladder pulse against the inverse FFT of S21 | 0.87 % | at most 5 % | same |
+| Long lane eye height at the receiver pads (code 27, k = 15) | 64.8 mV | at least 30 mV | `bench/lane.py long --codes 49,47`, the codes that the tt calibration held |
+| Long lane eye width | 0.68 UI | at least 0.4 UI | same |
+| Long lane bit errors | 0 of 254 bits (two PRBS7 periods) | 0 | same |
+| Long lane energy | 4.73 pJ/bit | at most 12 pJ/bit | same |
+| Pull-up after calibration, code 11, each side | 48.6 ohm | 42.5 to 57.5 ohm | `signoff sim signoff/tahven.toml zcal --corner tt --samples 0` |
+| Pull-down after calibration, code 11, each side | 46.6 ohm | 42.5 to 57.5 ohm | same |
+| Pull-up after calibration, code 27, each side | 48.5 and 49.0 ohm | 42.5 to 57.5 ohm | same |
+| Pull-down after calibration, code 27, each side | 46.6 ohm | 42.5 to 57.5 ohm | same |
+| Held PU and PD codes at codes 0, 11, 27, 31 | 45/46, 46/47, 49/47, 50/47 | 36 to 60 | `signoff sim signoff/tahven.toml dc --corner tt --samples 0` |
+| DC swing at code 0 | 76.8 mVppd | at most 100 mVppd | same |
+| DC swing at code 31 | 493.7 mVppd | at least 400 mVppd | same |
+| De-emphasis at k = 0 and k = 15 (codes 11 and 27) | -0.006 dB, 9.53 dB | -0.1 to 0.1 dB, at least 9 dB | same |
+| Smallest de-emphasis step | 0.37 dB | at least 0 dB | same |
+
+The eye of the long lane at tt is in `doc/plots/eye_long_tt.png` and the channel loss in `doc/plots/channel_loss.png`. The figures at every corner and mismatch sample are in the sign-off report of each CI run (`build/signoff/tahven/spec/table.md`), and the rows not met yet are listed with their figures in `signoff/pending`.
+
+A lane run costs about 30 CPU minutes (ngspice, one thread, 1,100 PSP transistors over about 190 ns), a calibration run about 5 and the dc bench about 13. `signoff run` runs them in parallel, and a whole run takes about an hour on 8 cores, over the 30-minute aim.
 
 ## Sign-off
 
