@@ -1,7 +1,8 @@
 """Logic co-simulation helper for ngspice d_cosim benches.
 
-The two wrappers in tb/ put tx_ctrl (cosim_lane) or the calibration logic
-(cosim_zcal) behind one input vector and one output vector. ``setup`` writes
+The two wrappers in tb/ put tx_ctrl (cosim_lane) or the calibration logic with
+its measurement schedule (cosim_cal) behind one input vector and one output
+vector. ``setup`` writes
 the per-run include of `define macros, compiles the wrapper with Icarus into
 ``<top>.vvp`` in the run folder and returns the ngspice lines that connect it:
 an adc_bridge for the inputs, the d_cosim instance and a dac_bridge for the
@@ -20,11 +21,14 @@ cosim_lane outputs: ser8_0 .. ser8_7, mup_0 .. mup_5, pup_0 .. pup_4,
 mdn_0 .. mdn_5, pdn_0 .. pdn_4, hs_en, vs_code_0 .. vs_code_4, vreg_en,
 bleed, status_0 .. status_4, finished.
 
-cosim_zcal inputs: wclk, cmp_out.
+cosim_cal inputs: wclk, cmp_out.
 
-cosim_zcal outputs: vreg_en, bleed, rep_en, cmp_en, cmp_clk, sel_pd,
+cosim_cal outputs: vreg_en, bleed, rep_en, cmp_en, cmp_clk, sel_pd,
 rpu_0 .. rpu_5, rpd_0 .. rpd_5, vs_code_0 .. vs_code_4, code_pu_0 .. code_pu_5,
-code_pd_0 .. code_pd_5, hs_en, status_0 .. status_4.
+code_pd_0 .. code_pd_5, hs_en, status_0 .. status_4, mup_0 .. mup_5,
+pup_0 .. pup_4, mdn_0 .. mdn_5, pdn_0 .. pdn_4, dm, dp, dmb, dpb,
+step_0 .. step_5, measuring, finished, gate_p_0 .. gate_p_21,
+gate_n_0 .. gate_n_21.
 
 The output vector leaves Icarus as ports of at most 32 bits (dout_low,
 dout_high), because the Icarus bridge of d_cosim misplaces the bits of a
@@ -69,15 +73,6 @@ PORTS = {
             ("status", 5), ("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5),
             ("dm", 1), ("dp", 1), ("dmb", 1), ("dpb", 1), ("step", 6),
             ("measuring", 1), ("finished", 1), ("gate_p", 22), ("gate_n", 22),
-        ],
-    },
-    "cosim_zcal": {
-        "inputs": [("wclk", 1), ("cmp_out", 1)],
-        "outputs": [
-            ("vreg_en", 1), ("bleed", 1), ("rep_en", 1), ("cmp_en", 1),
-            ("cmp_clk", 1), ("sel_pd", 1), ("rpu", 6), ("rpd", 6),
-            ("vs_code", 5), ("code_pu", 6), ("code_pd", 6), ("hs_en", 1),
-            ("status", 5),
         ],
     },
 }

@@ -4,9 +4,8 @@ The lane benches run the logic inside ngspice through the d_cosim code model and
 
 | Wrapper | Logic | Use |
 |---|---|---|
-| cosim_lane | tx_ctrl | Lane and latency benches, high speed from override codes |
-| cosim_zcal | tx_seq with tx_zcal_fsm | Calibration alone against the transistors |
-| cosim_cal | tx_seq, tx_deemph and a schedule of driver measurement steps | zcal bench, calibration at each swing code followed by the impedance and de-emphasis steps |
+| cosim_lane | tx_ctrl | Lane benches, high speed from override codes |
+| cosim_cal | tx_seq, tx_deemph and a schedule of driver measurement steps | zcal and dc benches and the lane benches' calibration: a calibration at one swing code followed by the impedance and de-emphasis steps |
 
 ## Using the helper
 
@@ -22,17 +21,21 @@ Inputs are sliced at vdd/2 by an adc_bridge with its least delay (1 ps). Outputs
 
 | Macro | Wrapper | Default | Meaning |
 |---|---|---|---|
-| POR_CLOCKS | both | 4 | Word clocks of power-on reset |
+| POR_CLOCKS | both | 4 | Word clocks of power-on reset (the lane benches use 1) |
 | ZOVR_EN, ZOVR_PU, ZOVR_PD | cosim_lane | 1, 48, 48 | Override written first |
-| SETTLE | both | 0 (lane), 1 (zcal) | SETTLE value |
-| SWING, DEEMPH | both, cosim_lane | 27, 15 (lane), 11 (zcal) | Custom swing and k, and the zcal swing code |
-| PROFILE | cosim_lane | 1 | Profile written before start |
+| SETTLE | both | 0 (lane), 8 (cal) | SETTLE value |
+| PROFILE | cosim_lane | 1 | Profile, written last because the write restarts bring-up |
+| SWING, DEEMPH | cosim_lane | 27, 15 | Swing code and k, written only for the custom profile (2) |
 | TEST | cosim_lane | 1 | PRBS source |
 | DATA_IN | cosim_lane | 16'h0000 | Word sent when TEST is 0 |
 | LONG_K | cosim_lane | 15 | k of the long profile |
-| START | cosim_zcal | 2 | Word clocks after reset at which bring-up starts |
+| RUN_CLOCKS | cosim_lane | 20 | Word clocks after hs_en at which finished rises |
+| SWINGS, SWING0 to SWING3 | cosim_cal | 1, 11, 27, 0, 31 | Swing codes calibrated in turn |
+| STEPS, HOLD | cosim_cal | 2, 3 | Measurement steps after each calibration and word clocks in each |
 
-After reset, cosim_lane writes one register per word clock in this order: ZOVR, SETTLE, SWING, DEEMPH, PROFILE, TEST and CTRL start. With the defaults, hs_en rises about 10 word clocks after the first wclk edge.
+After reset, cosim_lane writes ZOVR, SETTLE and TEST, then PROFILE, one register per word clock (SWING and DEEMPH come before PROFILE for the custom profile). With one power-on clock, hs_en rises about 7 word clocks after the first wclk edge. The benches stop the transient when finished rises.
+
+cosim_cal restarts bring-up at each swing code and, once STATUS[0] is set, runs its measurement steps. Step 0 drives a one and step 1 a zero at k = 0. Steps 2k+2 and 2k+3 hold a transition bit and a repeated bit at de-emphasis code k. It also gives the driver arrays' gates at logic level (gate_p, gate_n, in tx_drv's port order), which the calibration benches use in place of the pre-drivers.
 
 ## Vectors and nodes
 
@@ -41,17 +44,15 @@ A bus bit is node `<port>_<bit>` and a single bit keeps its port name. An option
 | Vector | Bits, least significant first |
 |---|---|
 | cosim_lane input | 0 wclk, 1 sclk, 2 cmp_out |
-| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4, 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4 |
-| cosim_zcal input | 0 wclk, 1 cmp_out |
-| cosim_zcal output | 0 vreg_en, 1 bleed, 2 rep_en, 3 cmp_en, 4 cmp_clk, 5 sel_pd, 6-11 rpu_0..rpu_5, 12-17 rpd_0..rpd_5, 18-22 vs_code_0..vs_code_4, 23-28 code_pu_0..code_pu_5, 29-34 code_pd_0..code_pd_5, 35 hs_en, 36-40 status_0..status_4 |
+| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4, 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4, 43 finished |
+| cosim_cal input | 0 wclk, 1 cmp_out |
+| cosim_cal output | in the order of `PORTS["cosim_cal"]` in `bench/cosim.py` |
 
-Each output vector leaves Icarus as ports of 32 bits from bit 0 up (dout_low, then dout_mid in cosim_cal, then dout_high with the rest), and d_cosim lists every port from its most significant bit. `cosim.py` orders the nodes to match.
-
-In the zcal bench with k = 0, the driver's main codes equal code_pu and code_pd and its post codes are 0.
+Each output vector leaves Icarus as ports of 32 bits from bit 0 up (dout_low and dout_high in cosim_lane, dout_0 to dout_3 in cosim_cal), and d_cosim lists every port from its most significant bit. `cosim.py` orders the nodes to match.
 
 ## Measured runs
 
-These runs used ngspice 45 with one thread, pulse sources for wclk and sclk, 2 fF on each output and a 10 ps step limit.
+These runs used ngspice 45 with one thread, pulse sources for wclk and sclk, 2 fF on each output and a 10 ps step limit. They were made with the first version of cosim_lane, which wrote seven registers after four power-on clocks, and with a calibration-only wrapper that cosim_cal has since replaced.
 
 | Run | Result |
 |---|---|
