@@ -19,7 +19,7 @@ tx_mux41 retimes q0 and q1 on the ck270 rising edge and q2 and q3 on the ck90 ri
 
 Each output drives 40 fF for two pre-driver inputs plus its own 20 fF route. No runt appears on dp or dpb, so the second copies remove the race of the post windows 0 and 2. energy_clkbuf_pj includes tx_clkdiv held in reset as the load on ck90, and is an upper bound of the clock share of tx_mux41.
 
-## Open issue: duty cycle and skew
+## Still open: duty cycle and skew
 
 The edge placement error and the complement skew are not met. Two causes were seen in the tt waveforms. ck90 arrives about 20 ps late because tx_clkdiv clocks its flops from ck90 directly, and the net carrying the ckb270 driver arrives about 24 ps late because its middle stage also drives the larger ck90 driver. The select node also rises through three series PMOS devices more slowly than it falls through three series NMOS devices, so a rising output comes 20 to 50 ps later than a falling one and the complement pairs do not cross together. The cross-coupled pairs reduced the tt skew from 29 to 22 ps on dm and from 26 to 14 ps on dp.
 

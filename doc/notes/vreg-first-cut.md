@@ -46,6 +46,6 @@ With the mirror load at 4/2 um (and at 4/4 um) the amplifier input pair ran out 
 
 The loop gain at Vs/200 and above is too low for 1 % accuracy. You will see about -1.2 % at tt and -1.5 % at ss_hot. The same shortfall fails tb_vreg at ss_hot, where the bleed load alone leaves Vs 1.4 % low.
 
-The large-signal response is slew limited. The amplifier tail (20 uA) charges the 40 pF lead-lag capacitor at about 0.5 V/us, while the gate driver needs about 0.38 V more to go from no load to 6 mA. A likely fix is a fast proportional path that does not swing the lead-lag capacitor, with adaptive bias of the tail from the mirror current, and a bleed or clamp that pulls Vs down after a load release.
+The large-signal response is slew limited. The amplifier tail (20 uA) charges its 40 pF lead-lag capacitor at about 0.5 V/us, while the gate driver needs about 0.38 V more to go from no load to 6 mA. A likely fix is a fast proportional path that does not swing its lead-lag capacitor, with adaptive bias of the tail from the mirror current, and a bleed or clamp that pulls Vs down after a load release.
 
 The phase margin at ff_cold with no load is 43.6 degrees, under the 45 degree target.
