@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from model import channel  # noqa: E402
 
@@ -104,13 +105,30 @@ def plot_loss(folder, output):
     print(f"# wrote {output}", file=sys.stderr)
 
 
+def run_deck(folder):
+    """Run the channel deck in the folder, with its includes made absolute."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import benchlib
+
+    deck = (ROOT / "bench" / "channel.sp").read_text()
+    deck = deck.replace(".include bench/", f".include {ROOT}/bench/")
+    try:
+        benchlib.run_ngspice(deck.splitlines(), folder, "channel")
+    except benchlib.BenchError as error:
+        raise BenchError(str(error)) from error
+
+
 def main():
     parser = argparse.ArgumentParser(description="Channel bench figures.")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR",
                                                            "."))
+    parser.add_argument("--run", action="store_true",
+                        help="run the channel deck in the folder first")
     parser.add_argument("--plot", help="also write the SDD21 plot here")
     args = parser.parse_args()
     try:
+        if args.run:
+            run_deck(args.folder)
         result = figures(args.folder)
         if args.plot:
             plot_loss(args.folder, args.plot)

@@ -29,6 +29,10 @@ EDGE = 200e-12
 NAMES = {11: "200", 27: "400", 0: "low", 31: "high"}
 
 
+# Gate nodes of both driver sides, which set the driver state of each step
+GATES = [f"v(gate_{prefix}_{i})" for prefix in "pn" for i in range(22)]
+
+
 def side(prefix):
     """One driver side's arrays, gates driven by the logic at logic level."""
     gates = " ".join(f"gate_{prefix}_{i}" for i in range(22))
@@ -72,6 +76,8 @@ def calibration_deck(settings, swings, steps, folder, drivers=True):
                 "v(measuring)", "v(finished)", "v(status_0)", "v(status_1)", "v(status_2)", "v(status_3)"]
                + [f"v(step_{i})" for i in range(6)]
                + [f"v(code_pu_{i})" for i in range(6)] + [f"v(code_pd_{i})" for i in range(6)])
+    if drivers:
+        vectors += GATES
     deck += ["", ".control", "set wr_vecnames", "set wr_singlescale",
              "save " + " ".join(vectors),
              "stop when v(finished) gt 0.6",
@@ -177,6 +183,7 @@ def calibrate_one(settings, code, steps, folder, drivers):
         "pd": bits(columns, "code_pd", 6, first, vdd),
         "status": status,
         "levels": {},
+        "gates": {},
     }
     if status & 0b1110:
         raise BenchError(f"swing code {code}: calibration ended in error, STATUS {status:#06b}")
@@ -195,6 +202,8 @@ def calibrate_one(settings, code, steps, folder, drivers):
     for step, index in seen["steps"].items():
         result["levels"][step] = (columns["v(vs)"][index], columns["v(outp)"][index],
                                   columns["v(outn)"][index])
+        if drivers:
+            result["gates"][step] = tuple(bool(columns[name][index] > vdd / 2) for name in GATES)
     say(f"zcal: swing code {code}: PU {result['pu']}, PD {result['pd']}, STATUS {status:#06b}")
     return result
 
