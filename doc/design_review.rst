@@ -66,4 +66,4 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - A comparator offset of 1.5 mV at swing codes 3 and 0 moves the held PU code below 36, so STATUS[3] keeps high speed off at 100 mVppd and below.
      - Blocks the low swing codes
      - The unit leg is sized so that the calibrated codes lie within 36 to 60 at swing codes 0 and 31 as well.
-     - The dc bench calibrates at swing codes 0, 11, 27 and 31 and prints code_window_margin, the distance in legs from the nearest held code to the window's edge, which the project's own row code_window holds at zero or more (9 legs at tt). The dc bench has no mismatch samples, so the window at codes 0 and 31 with mismatch is still open and stands on the pending list.
+     - The dc bench calibrates at swing codes 0, 11, 27 and 31 and prints code_window_margin, the distance in legs from the nearest held code to the window's edge, which the project's own row code_window holds at zero or more (9, 2 and 5 legs at tt, ss_hot and ff_cold in the CI run of 2026-12-20, with PU 58 at code 31 and ss_hot the nearest to the edge). The dc bench has no mismatch samples, so the window at codes 0 and 31 with mismatch is still open and stands on the pending list.

@@ -20,30 +20,37 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn or extracted yet) and names the run that made it. Runs named `signoff sim ... --corner tt` were made one bench at a time while designing. The channels are board models and do not change with the chip corner.
+Every figure below is from the schematic (no block is drawn or extracted yet). Unless a row says otherwise, each comes from one `signoff run signoff/tahven.toml` in CI on a clean clone of commit 3509720 (2026-12-20, 72 minutes for the sign-off on 8 cores). Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
 
-| Figure | Value at tt | Specification | Run |
-|---|---|---|---|
-| Short channel loss at 1.2 GHz | 3.00 dB | 2.8 to 3.2 dB | `signoff sim signoff/tahven.toml channel --corner tt` |
-| Long channel loss at 1.2 GHz | 14.01 dB | 13.7 to 14.3 dB | same |
-| Ladder pulse against the inverse FFT of S21 | 0.87 % | at most 5 % | same |
-| Long lane eye height at the receiver pads (code 27, k = 15) | 64.8 mV | at least 30 mV | `bench/lane.py long --codes 49,47`, the codes that the tt calibration held |
-| Long lane eye width | 0.68 UI | at least 0.4 UI | same |
-| Long lane bit errors | 0 of 254 bits (two PRBS7 periods) | 0 | same |
-| Long lane energy | 4.73 pJ/bit | at most 12 pJ/bit | same |
-| Pull-up after calibration, code 11, each side | 48.6 ohm | 42.5 to 57.5 ohm | `signoff sim signoff/tahven.toml zcal --corner tt --samples 0` |
-| Pull-down after calibration, code 11, each side | 46.6 ohm | 42.5 to 57.5 ohm | same |
-| Pull-up after calibration, code 27, each side | 48.5 and 49.0 ohm | 42.5 to 57.5 ohm | same |
-| Pull-down after calibration, code 27, each side | 46.6 ohm | 42.5 to 57.5 ohm | same |
-| Held PU and PD codes at codes 0, 11, 27, 31 | 45/46, 46/47, 49/47, 50/47 | 36 to 60 | `signoff sim signoff/tahven.toml dc --corner tt --samples 0` |
-| DC swing at code 0 | 76.8 mVppd | at most 100 mVppd | same |
-| DC swing at code 31 | 493.7 mVppd | at least 400 mVppd | same |
-| De-emphasis at k = 0 and k = 15 (codes 11 and 27) | -0.006 dB, 9.53 dB | -0.1 to 0.1 dB, at least 9 dB | same |
-| Smallest de-emphasis step | 0.37 dB | at least 0 dB | same |
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Short channel loss at 1.2 GHz | 3.00 dB | same | same | 2.8 to 3.2 dB |
+| Long channel loss at 1.2 GHz | 14.01 dB | same | same | 13.7 to 14.3 dB |
+| Ladder pulse against the inverse FFT of S21, worse channel | 0.87 % | same | same | at most 5 % |
+| Long lane: held PU and PD codes (code 27, k = 15) | 49, 47 | 55, 51 | 43, 43 | |
+| Long lane eye height at the receiver pads | 64.8 mV | 59.1 mV | 69.7 mV | at least 30 mV |
+| Long lane eye width | 0.68 UI | 0.66 UI | 0.71 UI | at least 0.4 UI |
+| Long lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
+| Long lane energy | 4.73 pJ/bit | 4.24 pJ/bit | 5.22 pJ/bit | at most 12 pJ/bit (tt) |
+| Short lane: held PU and PD codes (code 11, k = 0) | 46, 47 | 51, 51 | 42, 43 | |
+| Short lane eye height at the receiver pads | 125.4 mV | 114.5 mV | 135.7 mV | at least 80 mV |
+| Short lane eye width | 0.85 UI | 0.74 UI | 0.89 UI | |
+| Short lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
+| Short lane energy (stretch) | 3.55 pJ/bit | 3.17 pJ/bit | 3.94 pJ/bit | at most 6 pJ/bit (tt) |
+| Pull-up after calibration, code 11 | 47.6 to 49.9 ohm | 48.4 to 51.6 ohm | 47.2 to 48.6 ohm | 42.5 to 57.5 ohm |
+| Pull-down after calibration, code 11 | 46.6 to 47.7 ohm | 46.9 to 47.9 ohm | 45.6 to 46.7 ohm | 42.5 to 57.5 ohm |
+| Pull-up after calibration, code 27 | 48.4 to 50.3 ohm | 51.0 to 54.6 ohm | 47.8 to 48.3 ohm | 42.5 to 57.5 ohm |
+| Pull-down after calibration, code 27 | 45.6 to 46.7 ohm | 46.9 to 47.9 ohm | 45.6 to 46.8 ohm | 42.5 to 57.5 ohm |
+| DC swing at code 0 | 76.8 mVppd | 82.6 mVppd | 71.4 mVppd | at most 100 mVppd |
+| DC swing at code 31 | 493.7 mVppd | 510.5 mVppd | 484.4 mVppd | at least 400 mVppd |
+| De-emphasis at k = 0 (codes 11 and 27) | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.53 dB | 9.33 dB | 9.14 dB | at least 9 dB |
+| Smallest de-emphasis step | 0.37 dB | 0.32 dB | 0 dB (codes 11 and 12 share their legs at N = 43) | at least 0 dB |
+| Held codes at swing codes 0, 11, 27, 31 (no mismatch) | 45/46, 46/47, 49/47, 50/47 | 49/51, 51/51, 55/51, 58/52 | 41/42, 42/43, 43/43, 44/43 | 36 to 60 |
 
-The eye of the long lane at tt is in `doc/plots/eye_long_tt.png` and the channel loss in `doc/plots/channel_loss.png`. The figures at every corner and mismatch sample are in the sign-off report of each CI run (`build/signoff/tahven/spec/table.md`), and the rows not met yet are listed with their figures in `signoff/pending`.
+The eyes at tt are in `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png`, copied from the same CI run, and the channel loss is in `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency, the calibration time, the model, the logic bench and the flow are not built yet, so their rows are not measured, and neither is the stretch row timing_margin.
 
-A lane run costs about 30 CPU minutes (ngspice, one thread, 1,100 PSP transistors over about 190 ns), a calibration run about 5 and the dc bench about 13. `signoff run` runs them in parallel, and a whole run takes about an hour on 8 cores, over the 30-minute aim.
+A lane run costs 30 to 50 CPU minutes (ngspice, one thread, 1,100 PSP transistors over about 190 ns), a calibration run about 4 and the dc bench about 16. `signoff run` runs them in parallel, and the whole CI job takes about 75 minutes on 8 cores, over the 30-minute aim.
 
 ## Sign-off
 
