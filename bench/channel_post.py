@@ -9,7 +9,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
+import benchlib  # noqa: E402
 from model import channel  # noqa: E402
 
 LOSS_FILE = "channel_loss.txt"
@@ -107,9 +109,6 @@ def plot_loss(folder, output):
 
 def run_deck(folder):
     """Run the channel deck in the folder, with its includes made absolute."""
-    sys.path.insert(0, str(ROOT / "bench"))
-    import benchlib
-
     deck = (ROOT / "bench" / "channel.sp").read_text()
     deck = deck.replace(".include bench/", f".include {ROOT}/bench/")
     try:

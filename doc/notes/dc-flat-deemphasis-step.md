@@ -6,7 +6,7 @@ The first whole signoff run on a clean clone (schematic, 2026-12-20) failed deem
 
 ## Cause
 
-The split is post = round(k x N / 45). At N = 43, codes 11 and 12 both give 11 post legs, so the driver's gates are the same and the true step is exactly 0 dB. Below N = 45 such a repeat is unavoidable, because 16 codes map onto at most 15 post counts. The bench samples each step after three word clocks, while Vs still moves by about 15 mV between the transition and repeated states and keeps drifting as the regulator's slow servo settles. Each level is taken relative to Vs at its own sample, but the NMOS legs are not quite linear in Vs, so two samples of the same state differ by a few 1e-4 dB of either sign. A run with the steps grouped by state read +0.0004 dB on the same step, which only shows that the sign is chance.
+The split is post = round(k x N / 45). At N = 43, codes 11 and 12 both give 11 post legs, so the driver's gates are the same and the true step is exactly 0 dB. Below N = 45 such a repeat is unavoidable, because 16 codes map onto at most 15 post counts. The bench samples each step after three word clocks, while Vs still moves by about 15 mV between the transition and repeated states and keeps drifting as the regulator's slow servo settles. Each level is taken relative to Vs at its own sample, but the NMOS legs are not quite linear in Vs, so two samples of the same state differ by a few 1e-4 dB of either sign. A trial calibration run at ff_cold and swing code 27 (schematic, outside CI, with the steps reordered so that each state's codes ran in a row, a change not kept) read +0.0004 dB on the same step, which only shows that the sign is chance.
 
 ## Fix
 
