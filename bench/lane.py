@@ -10,11 +10,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
+from model import measure, prbs
 import cosim
-import measure
-import prbs
 import zcal
 from benchlib import UI, BenchError, figure, say
 

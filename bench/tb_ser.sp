@@ -1,4 +1,4 @@
-tx_clkbuf, tx_clkdiv, tx_ser84 and tx_mux41, ser8 launched 0.3 ns after sclk
+tx_clkbuf, tx_clkdiv, tx_ser84 and tx_mux41, ser8 launched {launch} after sclk
 
 .include spice/tx_clkbuf.sp
 .include spice/tx_clkdiv.sp
@@ -8,6 +8,9 @@ tx_clkbuf, tx_clkdiv, tx_ser84 and tx_mux41, ser8 launched 0.3 ns after sclk
 
 .param per=1.6666667n ui={per/4} edge=50p start=0.5n
 .param width={per/2-edge}
+
+* ser8 launch after sclk: 0.3n typical, 0.2n and 1.2n for the ends of the window
+.param launch=0.3n
 
 * supplies per block group
 vclk vddc 0 {vdd}
@@ -32,22 +35,22 @@ vrst r0 0 pwl(0 {vdd} 4.9n {vdd} 4.95n 0)
 rrst r0 rst 200
 xdiv vddc vss ck90 rst ck300 ck300b sclk wclk tx_clkdiv
 
-* PRBS7 words, 22 of them, timed from the sclk edges of a tt run
-vd0 e0 0 pwl(0.0000n 0 17.5800n 0 17.6200n {vdd} 20.9133n {vdd} 20.9533n 0 24.2467n 0 24.2867n {vdd} 27.5800n {vdd} 27.6200n 0 37.5800n 0 37.6200n {vdd} 50.9133n {vdd} 50.9533n 0 57.5800n 0 57.6200n {vdd} 60.9133n {vdd} 60.9533n 0 70.9133n 0 70.9533n {vdd} 74.2467n {vdd} 74.2867n 0 77.5800n 0 77.6200n {vdd})
+* PRBS7 words, 22 of them, timed from the sclk edges of a tt run, less the launch that td adds back
+vd0 e0 0 pwl(0.0000n 0 17.2800n 0 17.3200n {vdd} 20.6133n {vdd} 20.6533n 0 23.9467n 0 23.9867n {vdd} 27.2800n {vdd} 27.3200n 0 37.2800n 0 37.3200n {vdd} 50.6133n {vdd} 50.6533n 0 57.2800n 0 57.3200n {vdd} 60.6133n {vdd} 60.6533n 0 70.6133n 0 70.6533n {vdd} 73.9467n {vdd} 73.9867n 0 77.2800n 0 77.3200n {vdd}) td={launch}
 rd0 e0 d0 200
-vd1 e1 0 pwl(0.0000n 0 17.5800n 0 17.6200n {vdd} 20.9133n {vdd} 20.9533n 0 24.2467n 0 24.2867n {vdd} 30.9133n {vdd} 30.9533n 0 37.5800n 0 37.6200n {vdd} 47.5800n {vdd} 47.6200n 0 50.9133n 0 50.9533n {vdd} 54.2467n {vdd} 54.2867n 0 57.5800n 0 57.6200n {vdd} 60.9133n {vdd} 60.9533n 0 67.5800n 0 67.6200n {vdd})
+vd1 e1 0 pwl(0.0000n 0 17.2800n 0 17.3200n {vdd} 20.6133n {vdd} 20.6533n 0 23.9467n 0 23.9867n {vdd} 30.6133n {vdd} 30.6533n 0 37.2800n 0 37.3200n {vdd} 47.2800n {vdd} 47.3200n 0 50.6133n 0 50.6533n {vdd} 53.9467n {vdd} 53.9867n 0 57.2800n 0 57.3200n {vdd} 60.6133n {vdd} 60.6533n 0 67.2800n 0 67.3200n {vdd}) td={launch}
 rd1 e1 d1 200
-vd2 e2 0 pwl(0.0000n 0 14.2467n 0 14.2867n {vdd} 30.9133n {vdd} 30.9533n 0 34.2467n 0 34.2867n {vdd} 37.5800n {vdd} 37.6200n 0 50.9133n 0 50.9533n {vdd} 60.9133n {vdd} 60.9533n 0 70.9133n 0 70.9533n {vdd} 74.2467n {vdd} 74.2867n 0)
+vd2 e2 0 pwl(0.0000n 0 13.9467n 0 13.9867n {vdd} 30.6133n {vdd} 30.6533n 0 33.9467n 0 33.9867n {vdd} 37.2800n {vdd} 37.3200n 0 50.6133n 0 50.6533n {vdd} 60.6133n {vdd} 60.6533n 0 70.6133n 0 70.6533n {vdd} 73.9467n {vdd} 73.9867n 0) td={launch}
 rd2 e2 d2 200
-vd3 e3 0 pwl(0.0000n 0 17.5800n 0 17.6200n {vdd} 20.9133n {vdd} 20.9533n 0 27.5800n 0 27.6200n {vdd} 30.9133n {vdd} 30.9533n 0 37.5800n 0 37.6200n {vdd} 44.2467n {vdd} 44.2867n 0 47.5800n 0 47.6200n {vdd} 54.2467n {vdd} 54.2867n 0 57.5800n 0 57.6200n {vdd} 60.9133n {vdd} 60.9533n 0 64.2467n 0 64.2867n {vdd} 70.9133n {vdd} 70.9533n 0 74.2467n 0 74.2867n {vdd})
+vd3 e3 0 pwl(0.0000n 0 17.2800n 0 17.3200n {vdd} 20.6133n {vdd} 20.6533n 0 27.2800n 0 27.3200n {vdd} 30.6133n {vdd} 30.6533n 0 37.2800n 0 37.3200n {vdd} 43.9467n {vdd} 43.9867n 0 47.2800n 0 47.3200n {vdd} 53.9467n {vdd} 53.9867n 0 57.2800n 0 57.3200n {vdd} 60.6133n {vdd} 60.6533n 0 63.9467n 0 63.9867n {vdd} 70.6133n {vdd} 70.6533n 0 73.9467n 0 73.9867n {vdd}) td={launch}
 rd3 e3 d3 200
-vd4 e4 0 pwl(0.0000n 0 10.9133n 0 10.9533n {vdd} 17.5800n {vdd} 17.6200n 0 20.9133n 0 20.9533n {vdd} 34.2467n {vdd} 34.2867n 0 37.5800n 0 37.6200n {vdd} 44.2467n {vdd} 44.2867n 0 54.2467n 0 54.2867n {vdd} 60.9133n {vdd} 60.9533n 0 64.2467n 0 64.2867n {vdd} 67.5800n {vdd} 67.6200n 0 74.2467n 0 74.2867n {vdd} 77.5800n {vdd} 77.6200n 0)
+vd4 e4 0 pwl(0.0000n 0 10.6133n 0 10.6533n {vdd} 17.2800n {vdd} 17.3200n 0 20.6133n 0 20.6533n {vdd} 33.9467n {vdd} 33.9867n 0 37.2800n 0 37.3200n {vdd} 43.9467n {vdd} 43.9867n 0 53.9467n 0 53.9867n {vdd} 60.6133n {vdd} 60.6533n 0 63.9467n 0 63.9867n {vdd} 67.2800n {vdd} 67.3200n 0 73.9467n 0 73.9867n {vdd} 77.2800n {vdd} 77.3200n 0) td={launch}
 rd4 e4 d4 200
-vd5 e5 0 pwl(0.0000n 0 10.9133n 0 10.9533n {vdd} 14.2467n {vdd} 14.2867n 0 20.9133n 0 20.9533n {vdd} 24.2467n {vdd} 24.2867n 0 27.5800n 0 27.6200n {vdd} 37.5800n {vdd} 37.6200n 0 40.9133n 0 40.9533n {vdd} 50.9133n {vdd} 50.9533n 0 57.5800n 0 57.6200n {vdd} 64.2467n {vdd} 64.2867n 0 70.9133n 0 70.9533n {vdd} 74.2467n {vdd} 74.2867n 0 77.5800n 0 77.6200n {vdd})
+vd5 e5 0 pwl(0.0000n 0 10.6133n 0 10.6533n {vdd} 13.9467n {vdd} 13.9867n 0 20.6133n 0 20.6533n {vdd} 23.9467n {vdd} 23.9867n 0 27.2800n 0 27.3200n {vdd} 37.2800n {vdd} 37.3200n 0 40.6133n 0 40.6533n {vdd} 50.6133n {vdd} 50.6533n 0 57.2800n 0 57.3200n {vdd} 63.9467n {vdd} 63.9867n 0 70.6133n 0 70.6533n {vdd} 73.9467n {vdd} 73.9867n 0 77.2800n 0 77.3200n {vdd}) td={launch}
 rd5 e5 d5 200
-vd6 e6 0 pwl(0.0000n 0 7.5800n 0 7.6200n {vdd} 10.9133n {vdd} 10.9533n 0 17.5800n 0 17.6200n {vdd} 20.9133n {vdd} 20.9533n 0 24.2467n 0 24.2867n {vdd} 27.5800n {vdd} 27.6200n 0 30.9133n 0 30.9533n {vdd} 34.2467n {vdd} 34.2867n 0 37.5800n 0 37.6200n {vdd} 60.9133n {vdd} 60.9533n 0)
+vd6 e6 0 pwl(0.0000n 0 7.2800n 0 7.3200n {vdd} 10.6133n {vdd} 10.6533n 0 17.2800n 0 17.3200n {vdd} 20.6133n {vdd} 20.6533n 0 23.9467n 0 23.9867n {vdd} 27.2800n {vdd} 27.3200n 0 30.6133n 0 30.6533n {vdd} 33.9467n {vdd} 33.9867n 0 37.2800n 0 37.3200n {vdd} 60.6133n {vdd} 60.6533n 0) td={launch}
 rd6 e6 d6 200
-vd7 e7 0 pwl(0.0000n 0 27.5800n 0 27.6200n {vdd} 30.9133n {vdd} 30.9533n 0 47.5800n 0 47.6200n {vdd} 54.2467n {vdd} 54.2867n 0 67.5800n 0 67.6200n {vdd} 70.9133n {vdd} 70.9533n 0 74.2467n 0 74.2867n {vdd} 77.5800n {vdd} 77.6200n 0)
+vd7 e7 0 pwl(0.0000n 0 27.2800n 0 27.3200n {vdd} 30.6133n {vdd} 30.6533n 0 47.2800n 0 47.3200n {vdd} 53.9467n {vdd} 53.9867n 0 67.2800n 0 67.3200n {vdd} 70.6133n {vdd} 70.6533n 0 73.9467n 0 73.9867n {vdd} 77.2800n {vdd} 77.3200n 0) td={launch}
 rd7 e7 d7 200
 
 xser vdds vss d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b q0 q1 q2 q3 tx_ser84

@@ -10,10 +10,11 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
+from model import measure
 import cosim
-import measure
 from benchlib import BenchError, figure, say
 
 TERMINATION = 100.0

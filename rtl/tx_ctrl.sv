@@ -1,8 +1,6 @@
 // Lane logic top
 
-module tx_ctrl #(
-  parameter logic [3:0] LONG_K = 4'd15
-) (
+module tx_ctrl (
   input  logic        wclk,
   input  logic        sclk,
   input  logic        rst_n,
@@ -39,6 +37,10 @@ module tx_ctrl #(
   logic [3:0]  deemph;
   logic        test;
   logic [7:0]  settle;
+  logic [5:0]  hs_settle;
+  logic        idle;
+  logic [4:0]  swing_code;
+  logic [3:0]  k;
   logic        override;
   logic [5:0]  override_pu;
   logic [5:0]  override_pd;
@@ -67,6 +69,9 @@ module tx_ctrl #(
     .deemph      (deemph),
     .test        (test),
     .settle      (settle),
+    .hs_settle   (hs_settle),
+    .swing_code  (swing_code),
+    .k           (k),
     .override    (override),
     .override_pu (override_pu),
     .override_pd (override_pd),
@@ -79,6 +84,7 @@ module tx_ctrl #(
     .rst_n   (rst_n),
     .restart (restart),
     .settle  (settle),
+    .hs_settle(hs_settle),
     .override(override),
     .cmp_out (cmp_out),
     .vreg_en (vreg_en),
@@ -92,24 +98,13 @@ module tx_ctrl #(
     .code_pu (held_pu),
     .code_pd (held_pd),
     .hs_en   (hs_en),
+    .idle    (idle),
     .status  (status)
   );
 
   // Select codes in use
   assign code_pu = override ? override_pu : held_pu;
   assign code_pd = override ? override_pd : held_pd;
-
-  // Map profile settings
-  logic [4:0] swing_code;
-  logic [3:0] k;
-
-  always_comb begin
-    case (profile)
-      2'd0:    begin swing_code = 5'd11; k = 4'd0;   end
-      2'd1:    begin swing_code = 5'd27; k = LONG_K; end
-      default: begin swing_code = swing; k = deemph; end
-    endcase
-  end
 
   // Split legs
   logic [5:0] split_mup;
@@ -145,6 +140,9 @@ module tx_ctrl #(
   end
 
   // Select the word source
+  // The idle pattern 1100 loads the driver as PRBS7 does, so Vs settles at the data's load.
+  localparam logic [15:0] IDLE_WORD = 16'h3333;
+
   logic [15:0] prbs_word;
   logic [15:0] word;
 
@@ -162,7 +160,7 @@ module tx_ctrl #(
     if (!rst_n)
       word <= 16'd0;
     else
-      word <= test ? prbs_word : data_in;
+      word <= idle ? IDLE_WORD : test ? prbs_word : data_in;
   end
 
   tx_ser16 ser (

@@ -16,6 +16,9 @@ module tx_regs (
   output logic [3:0]  deemph,
   output logic        test,
   output logic [7:0]  settle,
+  output logic [5:0]  hs_settle,
+  output logic [4:0]  swing_code,
+  output logic [3:0]  k,
   output logic        override,
   output logic [5:0]  override_pu,
   output logic [5:0]  override_pd,
@@ -33,6 +36,10 @@ module tx_regs (
   localparam logic [3:0] ADDR_STATUS  = 4'd7;
   localparam logic [3:0] ADDR_CODES   = 4'd8;
   localparam logic [3:0] ADDR_ERRORS  = 4'd9;
+  localparam logic [3:0] ADDR_HS      = 4'd10;
+
+  // De-emphasis code of the long profile, the best eye height of the model's sweep at ss_hot
+  localparam logic [3:0] LONG_K = 4'd15;
 
   localparam logic [1:0] PROFILE_CUSTOM = 2'd2;
 
@@ -57,6 +64,7 @@ module tx_regs (
       deemph      <= 4'd0;
       test        <= 1'b0;
       settle      <= 8'd64;
+      hs_settle   <= 6'd32;
       override    <= 1'b0;
       override_pu <= 6'd48;
       override_pd <= 6'd48;
@@ -67,6 +75,7 @@ module tx_regs (
         ADDR_DEEMPH:  deemph <= wdata[3:0];
         ADDR_TEST:    test   <= wdata[0];
         ADDR_SETTLE:  settle <= wdata[7:0];
+        ADDR_HS:      hs_settle <= (wdata[5:0] == 6'd0) ? 6'd1 : wdata[5:0];
         ADDR_ZOVR: begin
           override    <= wdata[0];
           override_pu <= wdata[6:1];
@@ -89,7 +98,17 @@ module tx_regs (
       ADDR_STATUS:  rdata = {11'd0, status};
       ADDR_CODES:   rdata = {4'd0, code_pd, code_pu};
       ADDR_ERRORS:  rdata = errors;
+      ADDR_HS:      rdata = {10'd0, hs_settle};
       default:      rdata = 16'd0;
+    endcase
+  end
+
+  // Map the profile to swing and de-emphasis
+  always_comb begin
+    case (profile)
+      2'd0:    begin swing_code = 5'd11; k = 4'd0;   end
+      2'd1:    begin swing_code = 5'd27; k = LONG_K; end
+      default: begin swing_code = swing; k = deemph; end
     endcase
   end
 

@@ -7,6 +7,7 @@ module tx_seq #(
   input  logic       rst_n,
   input  logic       restart,
   input  logic [7:0] settle,
+  input  logic [5:0] hs_settle,
   input  logic       override,
   input  logic       cmp_out,
   output logic       vreg_en,
@@ -20,6 +21,7 @@ module tx_seq #(
   output logic [5:0] code_pu,
   output logic [5:0] code_pd,
   output logic       hs_en,
+  output logic       idle,
   output logic [4:0] status
 );
 
@@ -27,13 +29,14 @@ module tx_seq #(
   localparam logic [5:0] WINDOW_LOW   = 6'd36;
   localparam logic [5:0] WINDOW_HIGH  = 6'd60;
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     SETTLE,
     PU_ARM,
     PU_RUN,
     PD_ARM,
     PD_RUN,
+    HS_WAIT,
     READY,
     FAIL
   } state_t;
@@ -46,6 +49,7 @@ module tx_seq #(
   logic       pu_timeout;
   logic       pd_timeout;
   logic       window_error;
+  logic       live;
 
   logic [5:0] search_code;
   logic       search_busy;
@@ -87,7 +91,7 @@ module tx_seq #(
         SETTLE:
           if (count <= 10'd1) begin
             if (override)
-              next_state = READY;
+              next_state = HS_WAIT;
             else
               next_state = PU_ARM;
           end
@@ -109,8 +113,11 @@ module tx_seq #(
             if (search_timeout || !in_window)
               next_state = FAIL;
             else
-              next_state = READY;
+              next_state = HS_WAIT;
           end
+        HS_WAIT:
+          if (count <= 10'd1)
+            next_state = READY;
         default:
           next_state = state;
       endcase
@@ -131,7 +138,11 @@ module tx_seq #(
       state <= next_state;
 
       if (restart || next_state != state)
-        count <= (next_state == SETTLE) ? {settle, 2'b00} : ARM_CLOCKS[9:0];
+        case (next_state)
+          SETTLE:  count <= {settle, 2'b00};
+          HS_WAIT: count <= {4'd0, hs_settle};
+          default: count <= ARM_CLOCKS[9:0];
+        endcase
       else if (count != 10'd0)
         count <= count - 10'd1;
 
@@ -145,7 +156,7 @@ module tx_seq #(
       end else begin
         if (state == PU_RUN && next_state == PD_ARM)
           code_pu <= search_code;
-        if (state == PD_RUN && next_state == READY)
+        if (state == PD_RUN && next_state == HS_WAIT)
           code_pd <= search_code;
 
         if (search_run && next_state == FAIL) begin
@@ -156,7 +167,7 @@ module tx_seq #(
           window_error <= !search_timeout && !in_window;
         end
 
-        if (next_state == READY || next_state == FAIL)
+        if (next_state == HS_WAIT || next_state == FAIL)
           done <= 1'b1;
       end
     end
@@ -173,6 +184,8 @@ module tx_seq #(
       cmp_gate <= 1'b0;
       sel_pd   <= 1'b0;
       hs_en    <= 1'b0;
+      idle     <= 1'b0;
+      live     <= 1'b0;
     end else begin
       vreg_en  <= next_state != IDLE;
       bleed    <= next_state == SETTLE;
@@ -180,7 +193,9 @@ module tx_seq #(
       cmp_en   <= search_next;
       cmp_gate <= search_next;
       sel_pd   <= pd_next;
-      hs_en    <= next_state == READY;
+      hs_en    <= next_state == HS_WAIT || next_state == READY;
+      idle     <= next_state == HS_WAIT;
+      live     <= next_state == READY;
     end
   end
 
@@ -192,6 +207,6 @@ module tx_seq #(
   assign rpu = (state == PU_ARM || state == PU_RUN) ? search_code : code_pu;
   assign rpd = (state == PD_ARM || state == PD_RUN) ? search_code : code_pd;
 
-  assign status = {hs_en, window_error, pd_timeout, pu_timeout, done};
+  assign status = {live, window_error, pd_timeout, pu_timeout, done};
 
 endmodule

@@ -87,6 +87,7 @@ module cosim_cal (
     .rst_n   (rst_n),
     .restart (restart),
     .settle  (8'(`SETTLE)),
+    .hs_settle(6'd1),
     .override(1'b0),
     .cmp_out (cmp_out),
     .vreg_en (vreg_en),
@@ -100,6 +101,7 @@ module cosim_cal (
     .code_pu (code_pu),
     .code_pd (code_pd),
     .hs_en   (hs_en),
+    .idle    (),
     .status  (status)
   );
 

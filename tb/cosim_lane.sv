@@ -107,7 +107,7 @@ module cosim_lane (
   logic       vreg_en;
   logic       bleed;
 
-  tx_ctrl #(.LONG_K(4'(`LONG_K))) dut (
+  tx_ctrl dut (
     .wclk    (wclk),
     .sclk    (sclk),
     .rst_n   (rst_n),

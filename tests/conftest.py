@@ -5,9 +5,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Make the bench and model modules importable
-for folder in ("bench", "model"):
-    path = str(ROOT / folder)
+# Make the bench scripts and the model package importable
+for folder in (ROOT / "bench", ROOT):
+    path = str(folder)
     if path not in sys.path:
         sys.path.insert(0, path)
 

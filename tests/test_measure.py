@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import (LockError, WaveformError, compare_bits, energy_pj_per_bit, eye,
+from model.measure import (LockError, WaveformError, compare_bits, energy_pj_per_bit, eye,
                      eye_plot, read_wrdata, resample, slice_bits)
-from prbs import PRBS7_PERIOD, prbs7
+from model.prbs import PRBS7_PERIOD, prbs7
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 1 / 2.4e9

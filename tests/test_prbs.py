@@ -2,7 +2,7 @@
 
 import pytest
 
-from prbs import PRBS7_PERIOD, prbs7, words
+from model.prbs import PRBS7_PERIOD, prbs7, words
 
 
 def reference_prbs7(n, seed=0x7F):

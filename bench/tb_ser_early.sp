@@ -1,87 +1,0 @@
-tx_clkbuf, tx_clkdiv, tx_ser84 and tx_mux41, ser8 launched 0.2 ns after sclk
-
-.include spice/tx_clkbuf.sp
-.include spice/tx_clkdiv.sp
-.include spice/tx_mux21.sp
-.include spice/tx_ser84.sp
-.include spice/tx_mux41.sp
-
-.param per=1.6666667n ui={per/4} edge=50p start=0.5n
-.param width={per/2-edge}
-
-* supplies per block group
-vclk vddc 0 {vdd}
-vser vdds 0 {vdd}
-vmux vddm 0 {vdd}
-vss vss 0 0
-
-* bench phases behind 100 ohm
-vp0 p0 0 pulse(0 {vdd} {start} {edge} {edge} {width} {per})
-vp1 p1 0 pulse(0 {vdd} {start+ui} {edge} {edge} {width} {per})
-vp2 p2 0 pulse(0 {vdd} {start+2*ui} {edge} {edge} {width} {per})
-vp3 p3 0 pulse(0 {vdd} {start+3*ui} {edge} {edge} {width} {per})
-rp0 p0 ck0_in 100
-rp1 p1 ck90_in 100
-rp2 p2 ck180_in 100
-rp3 p3 ck270_in 100
-
-xbuf vddc vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf
-
-* reset falls between two ck90 edges
-vrst r0 0 pwl(0 {vdd} 4.9n {vdd} 4.95n 0)
-rrst r0 rst 200
-xdiv vddc vss ck90 rst ck300 ck300b sclk wclk tx_clkdiv
-
-* PRBS7 words, 22 of them, timed from the sclk edges of a tt run
-vd0 e0 0 pwl(0.0000n 0 17.4800n 0 17.5200n {vdd} 20.8133n {vdd} 20.8533n 0 24.1467n 0 24.1867n {vdd} 27.4800n {vdd} 27.5200n 0 37.4800n 0 37.5200n {vdd} 50.8133n {vdd} 50.8533n 0 57.4800n 0 57.5200n {vdd} 60.8133n {vdd} 60.8533n 0 70.8133n 0 70.8533n {vdd} 74.1467n {vdd} 74.1867n 0 77.4800n 0 77.5200n {vdd})
-rd0 e0 d0 200
-vd1 e1 0 pwl(0.0000n 0 17.4800n 0 17.5200n {vdd} 20.8133n {vdd} 20.8533n 0 24.1467n 0 24.1867n {vdd} 30.8133n {vdd} 30.8533n 0 37.4800n 0 37.5200n {vdd} 47.4800n {vdd} 47.5200n 0 50.8133n 0 50.8533n {vdd} 54.1467n {vdd} 54.1867n 0 57.4800n 0 57.5200n {vdd} 60.8133n {vdd} 60.8533n 0 67.4800n 0 67.5200n {vdd})
-rd1 e1 d1 200
-vd2 e2 0 pwl(0.0000n 0 14.1467n 0 14.1867n {vdd} 30.8133n {vdd} 30.8533n 0 34.1467n 0 34.1867n {vdd} 37.4800n {vdd} 37.5200n 0 50.8133n 0 50.8533n {vdd} 60.8133n {vdd} 60.8533n 0 70.8133n 0 70.8533n {vdd} 74.1467n {vdd} 74.1867n 0)
-rd2 e2 d2 200
-vd3 e3 0 pwl(0.0000n 0 17.4800n 0 17.5200n {vdd} 20.8133n {vdd} 20.8533n 0 27.4800n 0 27.5200n {vdd} 30.8133n {vdd} 30.8533n 0 37.4800n 0 37.5200n {vdd} 44.1467n {vdd} 44.1867n 0 47.4800n 0 47.5200n {vdd} 54.1467n {vdd} 54.1867n 0 57.4800n 0 57.5200n {vdd} 60.8133n {vdd} 60.8533n 0 64.1467n 0 64.1867n {vdd} 70.8133n {vdd} 70.8533n 0 74.1467n 0 74.1867n {vdd})
-rd3 e3 d3 200
-vd4 e4 0 pwl(0.0000n 0 10.8133n 0 10.8533n {vdd} 17.4800n {vdd} 17.5200n 0 20.8133n 0 20.8533n {vdd} 34.1467n {vdd} 34.1867n 0 37.4800n 0 37.5200n {vdd} 44.1467n {vdd} 44.1867n 0 54.1467n 0 54.1867n {vdd} 60.8133n {vdd} 60.8533n 0 64.1467n 0 64.1867n {vdd} 67.4800n {vdd} 67.5200n 0 74.1467n 0 74.1867n {vdd} 77.4800n {vdd} 77.5200n 0)
-rd4 e4 d4 200
-vd5 e5 0 pwl(0.0000n 0 10.8133n 0 10.8533n {vdd} 14.1467n {vdd} 14.1867n 0 20.8133n 0 20.8533n {vdd} 24.1467n {vdd} 24.1867n 0 27.4800n 0 27.5200n {vdd} 37.4800n {vdd} 37.5200n 0 40.8133n 0 40.8533n {vdd} 50.8133n {vdd} 50.8533n 0 57.4800n 0 57.5200n {vdd} 64.1467n {vdd} 64.1867n 0 70.8133n 0 70.8533n {vdd} 74.1467n {vdd} 74.1867n 0 77.4800n 0 77.5200n {vdd})
-rd5 e5 d5 200
-vd6 e6 0 pwl(0.0000n 0 7.4800n 0 7.5200n {vdd} 10.8133n {vdd} 10.8533n 0 17.4800n 0 17.5200n {vdd} 20.8133n {vdd} 20.8533n 0 24.1467n 0 24.1867n {vdd} 27.4800n {vdd} 27.5200n 0 30.8133n 0 30.8533n {vdd} 34.1467n {vdd} 34.1867n 0 37.4800n 0 37.5200n {vdd} 60.8133n {vdd} 60.8533n 0)
-rd6 e6 d6 200
-vd7 e7 0 pwl(0.0000n 0 27.4800n 0 27.5200n {vdd} 30.8133n {vdd} 30.8533n 0 47.4800n 0 47.5200n {vdd} 54.1467n {vdd} 54.1867n 0 67.4800n 0 67.5200n {vdd} 70.8133n {vdd} 70.8533n 0 74.1467n 0 74.1867n {vdd} 77.4800n {vdd} 77.5200n 0)
-rd7 e7 d7 200
-
-xser vdds vss d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b q0 q1 q2 q3 tx_ser84
-xmux vddm vss q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41
-
-* two pre-driver inputs each until tx_predrv exists
-cldm dm 0 40f
-cldmb dmb 0 40f
-cldp dp 0 40f
-cldpb dpb 0 40f
-
-* logic clock pins
-clsclk sclk 0 5f
-clwclk wclk 0 5f
-
-.control
-set num_threads=1
-tran 4p 90.6n
-
-* energy over sixteen words after the pipeline fills
-let t1 = 1.730000e-08
-let t2 = t1 + 16*3.333333e-09
-meas tran qclk integ i(vclk) from=$&t1 to=$&t2
-meas tran qser integ i(vser) from=$&t1 to=$&t2
-meas tran qmux integ i(vmux) from=$&t1 to=$&t2
-let bits = 16*16
-let eclk = -qclk*v(vddc)[0]/bits*1e12
-let eser = -qser*v(vdds)[0]/bits*1e12
-let emux = -qmux*v(vddm)[0]/bits*1e12
-echo "energy_clk_pj = $&eclk"
-echo "energy_ser84_pj = $&eser"
-echo "energy_mux41_pj = $&emux"
-
-* waveforms for the bit check
-wrdata tb_ser.txt v(dm) v(dmb) v(dp) v(dpb) v(q0) v(q1) v(q2) v(q3) v(ck0) v(ck90) v(ck180) v(ck270) v(ck300) v(sclk) v(wclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)
-.endc
-.end
