@@ -15,6 +15,7 @@ module tb_ctrl;
   localparam logic [3:0] ZOVR    = 4'd6;
   localparam logic [3:0] STATUS  = 4'd7;
   localparam logic [3:0] CODES   = 4'd8;
+  localparam logic [3:0] HS      = 4'd10;
 
   logic        wclk = 1'b0;
   logic        sclk = 1'b0;
@@ -90,7 +91,7 @@ module tb_ctrl;
     #0.1 value = rdata;
   endtask
 
-  // Wait for done and count word clocks from the first replica enable
+  // Wait for done and count word clocks from the edge that enables the replica
   task automatic bring_up(output int settle_clocks, output int cal_clocks);
     settle_clocks = 0;
     cal_clocks    = -1;
@@ -103,7 +104,7 @@ module tb_ctrl;
         settle_clocks++;
       if (rep_en && cal_clocks < 0)
         cal_clocks = 0;
-      if (cal_clocks >= 0)
+      else if (cal_clocks >= 0)
         cal_clocks++;
     end
   endtask
@@ -115,8 +116,23 @@ module tb_ctrl;
               sel_pd, rep_en, cmp_en, cmp_clk, rdata}) !== 1'bx;
   endfunction
 
+  // Count word clocks from done to STATUS[4], checking the idle word on ser8
+  task automatic wait_high_speed(output int clocks, output bit idle);
+    clocks = 0;
+    idle   = 1'b1;
+    for (int i = 0; i < 100 && dut.status[0] && !dut.status[4] && hs_en; i++) begin
+      @(posedge wclk);
+      #0.1;
+      clocks++;
+      if (clocks > 2 && !dut.status[4] && ser8 !== 8'h33)
+        idle = 1'b0;
+    end
+  endtask
+
   int settle_clocks;
   int cal_clocks;
+  int hs_clocks;
+  bit idle_sent;
   int worst_cal = 0;
   logic [15:0] value;
   logic [15:0] codes_before;
@@ -131,6 +147,7 @@ module tb_ctrl;
     stuck_pd_only = pd_only;
     write(CTRL, 16'd1);
     bring_up(settle_clocks, cal_clocks);
+    wait_high_speed(hs_clocks, idle_sent);
     read(STATUS, value);
     label = $sformatf("%s: status %05b, codes %0d/%0d, %0d word clocks", name, value[4:0],
                       dut.code_pu, dut.code_pd, cal_clocks);
@@ -139,6 +156,11 @@ module tb_ctrl;
     check({label, " (codes)"}, dut.code_pu == pu_expected && dut.code_pd == pd_expected);
     check({label, " (high speed)"}, hs_en == status_expected[4]);
     check({label, " (replica and comparator off)"}, !rep_en && !cmp_en && !cmp_clk);
+    if (status_expected[4]) begin
+      check($sformatf("%s (STATUS[4] after %0d word clocks of idle)", label, hs_clocks),
+            hs_clocks == int'(dut.hs_settle));
+      check({label, " (idle word while settling)"}, idle_sent);
+    end
     if (cal_clocks > worst_cal)
       worst_cal = cal_clocks;
   endtask
@@ -151,6 +173,8 @@ module tb_ctrl;
     $display("tb_ctrl: defaults after reset");
     read(SETTLE, value);
     check("SETTLE resets to 64", value == 16'd64);
+    read(HS, value);
+    check("HS_SETTLE resets to 32", value == 16'd32);
     check("high speed off after reset", !hs_en && !vreg_en);
 
     // Cold start with the default settle

@@ -6,10 +6,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # Make the bench scripts and the model package importable
+# The root goes first, so that the model package wins over bench/model.py.
 for folder in (ROOT / "bench", ROOT):
     path = str(folder)
-    if path not in sys.path:
-        sys.path.insert(0, path)
+    if path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
 
 
 def pytest_configure(config):

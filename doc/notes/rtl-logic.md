@@ -18,7 +18,7 @@ The register port is synchronous to wclk. A write takes effect on the rising edg
 
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
-| 0 | PROFILE | [1:0] | 0 | 0 short (swing code 11, k 0), 1 long (swing code 27, k = LONG_K, 15 by default), 2 custom (SWING and DEEMPH). A write of 3 is ignored |
+| 0 | PROFILE | [1:0] | 0 | 0 short (swing code 11, k 0), 1 long (swing code 27, k = LONG_K, a localparam of tx_regs), 2 custom (SWING and DEEMPH). A write of 3 is ignored |
 | 1 | SWING | [4:0] | 11 | Regulator code for the custom profile |
 | 2 | DEEMPH | [3:0] | 0 | De-emphasis code k for the custom profile |
 | 3 | CTRL | [0] start | | Write 1 to restart bring-up. Reads 0 |
@@ -26,10 +26,11 @@ The register port is synchronous to wclk. A write takes effect on the rising edg
 | 5 | SETTLE | [7:0] | 64 | Regulator settle in units of 4 word clocks. 0 gives one word clock |
 | 6 | ZOVR | [0] enable, [6:1] PU, [12:7] PD | 0, 48, 48 | Override codes |
 | 7 | STATUS | [0] done, [1] PU time-out, [2] PD time-out, [3] code outside 36 to 60, [4] high speed on | 0 | Read only |
-| 8 | CODES | [5:0] PU, [11:6] PD | 48, 48 | Codes in use, read only |
+| 8 | CODES | [5:0] PU, [11:6] PD | 48, 48 | Held calibrated codes, read only. ZOVR does not change them |
 | 9 | ERRORS | [15:0] | 0 | PRBS7 checker errors on data_in, saturating. A write clears it |
+| 10 | HS_SETTLE | [5:0] | 32 | High-speed settle in word clocks. A write of 0 stores 1 |
 
-A write of PROFILE (0 to 2), a write of SWING while PROFILE is 2, and a write of 1 to CTRL restart bring-up and turn high speed off at once. A write of DEEMPH, TEST or ZOVR never restarts. The driver codes are registered on wclk, so a new DEEMPH reaches the lane at the next word boundary. With ZOVR enabled, the override codes replace the held codes at the next word, and a bring-up skips both searches.
+A write of PROFILE (0 to 2), a write of SWING while PROFILE is 2, and a write of 1 to CTRL restart bring-up and turn high speed off at once. A write of DEEMPH, TEST, ZOVR, SETTLE or HS_SETTLE never restarts. The driver codes are registered on wclk, so a new DEEMPH reaches the lane at the next word boundary. With ZOVR enabled, the override codes replace the held codes on the driver legs at the next word, and a bring-up skips both searches.
 
 ## Bring-up
 
@@ -40,13 +41,16 @@ After reset the sequencer is idle with the regulator off. A restart runs these s
 | Settle | vreg_en, bleed | SETTLE x 4 word clocks (256 after reset) |
 | PU search | vreg_en, rep_en, cmp_en, cmp_clk, rpu = search code | 8 word clocks of replica settle, then one decision per word clock |
 | PD search | as above with sel_pd, rpu = held PU code, rpd = search code | 8 word clocks of replica settle, then one decision per word clock |
-| Ready | vreg_en, hs_en | until the next restart |
+| High-speed settle | vreg_en, hs_en, idle word 0x3333 in place of data, STATUS[0] | HS_SETTLE word clocks (32 after reset) |
+| Ready | vreg_en, hs_en, data or PRBS7, STATUS[0] and STATUS[4] | until the next restart |
 
 Each search starts at code 32. The code changes on the rising edge of wclk, cmp_clk rises at the falling edge of wclk, and the decision is taken on the next rising edge, so the comparator has half a word clock to settle after the code and half a word clock to resolve. A high decision steps the PU code down and the PD code up. The search holds the first code whose decision differs from the one before. A code that reaches 0 or 63 stays there, and that search ends in its time-out after 64 decisions.
 
+The idle word 1100 repeated loads the regulator as PRBS7 does, so Vs settles at the data's load before STATUS[4] is set. STATUS[0] rises when the high-speed settle starts, and STATUS[4] exactly HS_SETTLE word clocks later. A bench that starts from a DC point with the driver on sets HS_SETTLE to 1.
+
 A time-out or a held code outside 36 to 60 ends bring-up with STATUS[0] and the matching error bit set, high speed off and both codes at 48. A failed PU search skips the PD search. In every outcome the replicas, the divider and the comparator clock are off at the end, and the regulator stays on.
 
-Note that every successful search steps up from 32, because the window starts at 36. With the comparator model of `tb/tb_ctrl.sv` a 50 ohm rext gives codes 49 and 49 in 55 word clocks. The longest case from the first replica enable to held codes is 112 word clocks (PU held at 60, PD stuck low).
+Note that every successful search steps up from 32, because the window starts at 36. Calibration time is counted from the edge that enables the replica for the PU search to the edge that holds the PD code, or that ends bring-up in error. A search that ends after n decisions costs 8 + n + 1 word clocks, so a PU time-out ends bring-up after 73 and the longest successful case (both searches ending at 60) takes 2 x (8 + 29 + 1) = 76. The longest case overall is 111 word clocks (PU held at 60, PD time-out). With the comparator model of `tb/tb_ctrl.sv` a 50 ohm rext gives codes 49 and 49 in 54 word clocks.
 
 ## De-emphasis split
 
@@ -71,7 +75,9 @@ tx_ser16 takes the word on the sclk edge that coincides with the falling edge of
 | tb_deemph | Every (N_pu, N_pd) pair in 36 to 60 at k 0 to 15 against real rounding, and at least 9 dB ideal at k = 15 for N in 36 to 60 | 10025 passed, 0 failed. Worst 9.085 dB at N = 37 |
 | tb_zcal_fsm | Threshold searches for PU and PD, step direction, stuck high and stuck low, rail hold | 108 passed, 0 failed |
 | tb_prbs7 | First 64 bits, period of 127 bits, checker clean, one flipped bit and clear | 68 passed, 0 failed |
-| tb_ctrl | SETTLE reset value and 256-word-clock settle, rext of 50, 60, 5, 499 and 5000 ohm, stuck comparators, calibration time, TEST and PROFILE 3 with high speed on, DEEMPH at the word boundary, profile restart, ZOVR | 54 passed, 0 failed |
+| tb_ctrl | SETTLE and HS_SETTLE reset values, 256-word-clock settle, rext of 50, 60, 5, 499 and 5000 ohm, stuck comparators, calibration time, STATUS[4] after HS_SETTLE word clocks of idle word, TEST and PROFILE 3 with high speed on, DEEMPH at the word boundary, profile restart, ZOVR | 61 passed, 0 failed |
 | tb_ctrl_reset | No unknown output of tx_ctrl in reset before any clock edge, in reset at every address, and for 32 sclk cycles after | 49 passed, 0 failed, unknown_outputs = 0 |
 
 The reset testbench was checked against a copy of the logic with the reset of the serializer's upper byte removed, which it reports as 8 unknown bits.
+
+tb_ctrl's comparator is a plain resistance comparison. The self-checking bench that closes the loops around the model's replica and comparator is the cocotb bench `tb/test_ctrl.py`, described in the note on the logic's calibration against the model. The sign-off bench `logic` (`bench/logic.py`) runs that bench and every testbench above, and prints the sum of their failed checks as `failures`.
