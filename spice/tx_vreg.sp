@@ -229,7 +229,7 @@ xrfb vs fb vss rppd w=2u l=4u $ about 0.6 kohm, small beside the decap impedance
 
 * lag network
 xrz ea ez vss rppd w=1u l=36u $ 10 kohm, proportional gain of about 2
-xcz ez vss cap_cmim w=59.5u l=59.5u $ 5.3 pF, zero near 3 MHz under the no-load crossover
+xcz ez vss cap_cmim w=54.2u l=54.2u $ 4.4 pF, zero near 3.6 MHz under the no-load crossover
 
 * servo
 * A slow second amplifier trims the main amplifier's output, because the main stage alone
@@ -243,6 +243,30 @@ xcs sv vss cap_cmim w=36.5u l=36.5u $ 2 pF, servo crossover near 1 MHz
 xms ea sv vss vss sg13_lv_nmos w=6u l=1u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ density of xm6b at 5 uA, so sv rests near ds
 xmsrc ea pb vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 5 uA that xms takes back
 xmsvoff sv enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* servo preset
+* For 200 to 400 ns after en, sv is held at the gate voltage of a 4x copy of xms that carries
+* 4x the xmsrc current, which is where sv rests with no trim. Charged through the servo
+* itself from 0 V, sv took over 2 us, longer than the default settle step.
+xmdly den pb vdd vdd sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.2 uA
+xcdly den vss cap_cmim w=18.3u l=18.3u $ 0.5 pF
+xmdlyoff den enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* window from en until den crosses the NOR threshold
+xmpre1p prem enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpre2p pre den prem vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpre1n pre enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpre2n pre den vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpreinvp preb pre vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpreinvn preb pre vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* preset level
+* The feed is cut by preb, not by the slow den, because a feed that faded with den pulled
+* pc 30 mV low just before the release.
+xmpcs pcs pb vdd vdd sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 4x xmsrc
+xmpcsw pc preb pcs vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpcd pc pc vss vss sg13_lv_nmos w=6u l=1u m=4 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 4x xms
+xmpsw sv pre pc vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * gate driver
 xmg pg ea vss vss sg13_lv_nmos w=5u l=0.13u m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ sinks 0.7 mA at a 6 mA load

@@ -12,4 +12,4 @@ The second design trims the main amplifier's offset with a slow servo amplifier 
 
 The calibration, dc and lane benches now start from the DC point with the regulator on at the swing code under test, as after a long settle step, and calibrate each swing code in its own run. The logic takes over the regulator's controls once it turns the regulator on itself.
 
-The start-up itself is still slow: with the default SETTLE of 256 word clocks (1.7 us), Vs is about 1 % high when the PU search starts. The calibration compares against Vs/2 and is ratiometric, so the held codes barely move, but the servo should be made faster before the regulator is considered finished.
+The start-up itself was mended later by presetting the servo output when en rises (see the note on tx_vreg start-up and the turn-on step). ``bench/tb_vreg_start.sp`` now turns the regulator on with the bleed at codes 0, 11, 27 and 31, and the slowest code is within 1 % after 321 ns at tt, 360 ns at ss_hot and 545 ns at ff_cold (signoff sim, schematic, 2026-12-20), well inside the default SETTLE of 256 word clocks (1.707 us).
