@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels test test-python test-logic lane signoff pending clean
+.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg signoff pending clean
 
 all: build
 
@@ -40,6 +40,30 @@ lane:
 lane-short:
 	signoff sim signoff/tahven.toml lane_short --corner $(CORNER)
 	cp build/signoff/tahven.sim.lane_short/spec/lane_short/$(CORNER)/eye_short.png doc/plots/eye_short_$(CORNER).png
+
+# Logic bench around the model, and the training trace at tt
+logic:
+	$(PYTHON) bench/logic.py
+
+training-trace:
+	$(PYTHON) -m model.calibration plot tests/cases/calibration_tt.json doc/plots/training_trace.png
+
+# Regenerate the tt parameter set of the logic bench from block simulations
+calibration-cases:
+	@mkdir -p build/logic
+	@printf '%s\n' 'include = "signoff/tahven.limits.toml"' 'name = "calibration_cases"' '[library]' \
+	  'cells = ["tx_vreg", "tx_zcal_rep", "tx_zcal_cmp"]' 'schematic = "spice/{cell}.sp"' \
+	  '[spice]' 'init = ["set num_threads=1"]' '[[bench]]' 'name = "calibration_parameters"' \
+	  'command = ".venv/bin/python -m model.calibration parameters 11,27 tests/cases/calibration_tt.json"' \
+	  'cell = ["tx_vreg", "tx_zcal_rep", "tx_zcal_cmp"]' > build/logic/calibration_cases.toml
+	signoff sim build/logic/calibration_cases.toml calibration_parameters --corner tt
+
+# Regulator start-up and turn-on step at the three corners
+vreg:
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/tahven.toml vreg_start --corner $$corner && \
+	  signoff sim signoff/tahven.toml vreg_step --corner $$corner || exit 1; \
+	done
 
 # Whole sign-off and the open items
 signoff:
