@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg signoff pending clean
+.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed signoff pending clean
 
 all: build
 
@@ -64,6 +64,10 @@ vreg:
 	  signoff sim signoff/tahven.toml vreg_start --corner $$corner && \
 	  signoff sim signoff/tahven.toml vreg_step --corner $$corner || exit 1; \
 	done
+
+# Crossed corners outside CI: each block's bench once at every crossing
+crossed:
+	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
 
 # Whole sign-off and the open items
 signoff:
