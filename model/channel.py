@@ -1,12 +1,12 @@
 """Channel models"""
 
 import argparse
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 import skrf
-from scipy.optimize import nnls
+from scipy.optimize import brentq, nnls
 from skrf.media import DefinedGammaZ0
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,6 +205,49 @@ def channel_network(parts, f):
     return network
 
 
+def flat_low_frequency(parts, dc_scale=0.1, skin_scale=0.2, target_db=None):
+    """Variant of a channel with the same loss at 1.2 GHz and little loss at low frequency.
+
+    Every line keeps dc_scale of its DC resistance and skin_scale of its skin
+    resistance, and one loss tangent for all lines makes up the loss at
+    LOSS_FREQUENCY. The tangent comes out far above a board's, so the variant
+    serves as a sensitivity case, not as a board.
+    """
+    if target_db is None:
+        target_db = loss_db(parts)
+
+    def variant(tan_delta):
+        return tuple(replace(part, r_dc_ohm=part.r_dc_ohm * dc_scale,
+                             r_skin_ohm=part.r_skin_ohm * skin_scale, tan_delta=tan_delta)
+                     if isinstance(part, Line) else part for part in parts)
+
+    tan_delta = brentq(lambda value: loss_db(variant(value)) - target_db, 1e-4, 1.0, xtol=1e-7)
+    return variant(tan_delta)
+
+
+def with_pads(parts, f, tx_pad_f=TX_PAD_F, rx_pad_f=RX_PAD_F):
+    """Odd-mode two-port of a channel with a shunt capacitor at each end."""
+    media = DefinedGammaZ0(_frequency(f), z0=Z0_ODD)
+    network = channel_network(parts, f)
+    if tx_pad_f > 0:
+        network = media.shunt_capacitor(tx_pad_f) ** network
+    if rx_pad_f > 0:
+        network = network ** media.shunt_capacitor(rx_pad_f)
+    return network
+
+
+def source_transfer(network, source_ohm):
+    """Differential receiver voltage over differential EMF, source_ohm a side, load at the reference.
+
+    With the load equal to the reference, V2 = S21 a1 / (1 - S11 gs), and the
+    incident wave of an EMF behind source_ohm is EMF (1 - gs) / 2.
+    """
+    gamma = (source_ohm - Z0_ODD) / (source_ohm + Z0_ODD)
+    s11 = network.s[:, 0, 0]
+    s21 = network.s[:, 1, 0]
+    return s21 * (1 - gamma) / (2 * (1 - s11 * gamma))
+
+
 def sdd21(parts, f):
     return channel_network(parts, f).s[:, 1, 0]
 
@@ -232,12 +275,7 @@ def pulse_response(parts, tx_pad_f=TX_PAD_F, rx_pad_f=RX_PAD_F,
     t = np.arange(points) * step
     source = pulse_source(t)
     f = np.fft.rfftfreq(points, step)
-    media = DefinedGammaZ0(_frequency(f), z0=Z0_ODD)
-    network = channel_network(parts, f)
-    if tx_pad_f > 0:
-        network = media.shunt_capacitor(tx_pad_f) ** network
-    if rx_pad_f > 0:
-        network = network ** media.shunt_capacitor(rx_pad_f)
+    network = with_pads(parts, f, tx_pad_f, rx_pad_f)
 
     # Source and load equal the reference, so Vout / Vemf = S21 / 2
     transfer = network.s[:, 1, 0] / 2

@@ -39,7 +39,7 @@ module tx_regs (
   localparam logic [3:0] ADDR_HS      = 4'd10;
 
   // De-emphasis code of the long profile, the best eye height of the model's sweep at ss_hot
-  localparam logic [3:0] LONG_K = 4'd15;
+  localparam logic [3:0] LONG_K = 4'd13;
 
   localparam logic [1:0] PROFILE_CUSTOM = 2'd2;
 

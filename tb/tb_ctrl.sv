@@ -232,7 +232,7 @@ module tb_ctrl;
     write(PROFILE, 16'd1);
     check("PROFILE write turns high speed off", !hs_en);
     bring_up(settle_clocks, cal_clocks);
-    check("long profile swing and split", vs_code == 5'd27 && pup == 5'd16 && hs_en);
+    check("long profile swing and split", vs_code == 5'd27 && pup == 5'd14 && hs_en);
 
     // Override codes and the least settle
     write(ZOVR, {3'd0, 6'd45, 6'd52, 1'b1});
@@ -242,7 +242,7 @@ module tb_ctrl;
     repeat (2) @(posedge wclk);
     #0.1;
     check($sformatf("override codes (mup %0d pup %0d mdn %0d pdn %0d)", mup, pup, mdn, pdn),
-          mup == 6'd35 && pup == 5'd17 && mdn == 6'd30 && pdn == 5'd15 && hs_en);
+          mup == 6'd37 && pup == 5'd15 && mdn == 6'd32 && pdn == 5'd13 && hs_en);
     check("override skips the searches", cal_clocks < 0);
 
     $display("%0d passed, %0d failed", passed, failed);

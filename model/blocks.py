@@ -1,0 +1,507 @@
+"""Block simulations for the model"""
+
+import math
+import pathlib
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+from scipy.signal import lsim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT / "bench") not in sys.path:
+    sys.path.insert(0, str(ROOT / "bench"))
+
+import benchlib  # noqa: E402
+from benchlib import UI, BenchError, say  # noqa: E402
+from model import measure  # noqa: E402
+from model.eye import raised_cosine  # noqa: E402
+
+MAIN_BITS = 6
+POST_BITS = 5
+GROUPS = ([f"mup{i}" for i in range(MAIN_BITS)] + [f"pup{i}" for i in range(POST_BITS)]
+          + [f"mdn{i}" for i in range(MAIN_BITS)] + [f"pdn{i}" for i in range(POST_BITS)])
+TERMINATION = 100.0
+TX_PAD_F = 200e-15
+DRIVER_ROUTE_F = 20e-15
+RX_PAD_F = 250e-15
+
+# Edge bench time line
+EDGE_RISE = 1.0e-9
+EDGE_FALL = 2.5e-9
+EDGE_STOP = 4.0e-9
+INPUT_EDGE = 40e-12
+
+# Serialiser bench: 0x55AA has a rising and a falling edge in each of the four windows
+JITTER_WORD = 0x55AA
+JITTER_SETTLE = 5e-9
+JITTER_WORDS = 1
+
+
+@dataclass
+class Levels:
+    """Differential DC levels of one code pair and k at the termination."""
+
+    k: int
+    transition: float
+    repeated: float
+    vs: float
+    pullup_ohm: float
+    pulldown_ohm: float
+
+
+def deemph_split(pu, pd, k):
+    """Main and post legs as tx_deemph splits them."""
+    post_pu = (2 * k * pu + 45) // 90
+    post_pd = (2 * k * pd + 45) // 90
+    return {"mup": pu - post_pu, "pup": post_pu, "mdn": pd - post_pd, "pdn": post_pd}
+
+
+def code_bits(split):
+    """Logic level of each code input for one split."""
+    levels = {}
+    for name, width in (("mup", MAIN_BITS), ("pup", POST_BITS), ("mdn", MAIN_BITS), ("pdn", POST_BITS)):
+        value = split[name]
+        if not 0 <= value < 1 << width:
+            raise BenchError(f"{name} = {value} does not fit in {width} bits")
+        for bit in range(width):
+            levels[f"{name}{bit}"] = value >> bit & 1
+    return levels
+
+
+def _rail(level, vdd):
+    return f"{vdd:.6g}" if level else "0"
+
+
+def _deck_head(settings, title):
+    deck = [f"{title}, {settings['corner']}"]
+    deck += benchlib.includes(settings, "bench/pads.sp")
+    deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
+    return deck
+
+
+def _regulator(code):
+    deck = benchlib.vref_source()
+    deck += benchlib.regulator_levels(code)
+    deck += ["v_bleed bleed_src 0 0", "r_bleed bleed_src bleed 200",
+             f"xvreg vdd 0 vref {benchlib.REGULATOR_NODES} bleed vs tx_vreg"]
+    return deck
+
+
+def _code_inputs(codes, vdd):
+    """Leg codes and hs_en through their source resistances."""
+    deck = ["* leg codes through 1 kohm, hs_en through 200 ohm"]
+    for name, level in code_bits(codes).items():
+        deck += [f"v_code_{name} code_{name}_src 0 {_rail(level, vdd)}",
+                 f"r_code_{name} code_{name}_src {name} 1k"]
+    deck += ["v_hs_en hs_en_src 0 {vdd}", "r_hs_en hs_en_src hs_en 200"]
+    return deck
+
+
+def _side(prefix, data):
+    """One side's pre-driver and driver, data inputs in the order dm dmb dp dpb."""
+    gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
+    return [f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {gates} tx_predrv",
+            f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
+
+
+def read_sweep(path, names, count):
+    """Read a .dc sweep over a state index 0 to count - 1, failing on any other sweep."""
+    sweep, columns = measure.read_wrdata(path, names)
+    if len(sweep) != count or not np.allclose(sweep, np.arange(count)):
+        raise BenchError(f"{path}: the sweep holds {len(sweep)} points, not the {count} states")
+    return columns
+
+
+# DC levels
+
+def _stepped(levels, vdd):
+    """B-source text that holds each level over one integer value of v(state)."""
+    points = []
+    for index, level in enumerate(levels):
+        value = f"{vdd * level:.6g}"
+        points += [f"{index - 0.45:g}", value, f"{index + 0.45:g}", value]
+    return "pwl(v(state), " + ", ".join(points) + ")"
+
+
+def levels_deck(settings, states, vs_by_swing, noise_index):
+    """Both sides with their pre-drivers and the termination, swept over states.
+
+    Each state is (swing, split, previous bit), with a one as the current bit.
+    The inputs follow a stepped state source, so that one .dc sweep visits
+    every state and starts each from the last, where an .op a state costs
+    gmin stepping every time. The .noise run holds state noise_index.
+    """
+    vdd = settings["vdd"]
+    inputs = {"dm": [1] * len(states), "dmb": [0] * len(states),
+              "dp": [previous for _, _, previous in states],
+              "dpb": [1 - previous for _, _, previous in states]}
+    for name in GROUPS:
+        inputs[name] = [code_bits(split)[name] for _, split, _ in states]
+
+    deck = [f"Tahven driver levels, {settings['corner']}"]
+    deck += benchlib.includes(settings, "bench/pads.sp")
+    deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
+    deck += benchlib.vref_source()
+    deck += ["", "* state index and the bench levels it selects", "vstate state 0 0"]
+    for name, levels in inputs.items():
+        ohms = "1k" if name in GROUPS else "200"
+        deck += [f"b_{name} {name}_src 0 v = {_stepped(levels, vdd)}", f"r_{name} {name}_src {name} {ohms}"]
+    deck += ["v_hs_en hs_en_src 0 {vdd}", "r_hs_en hs_en_src hs_en 200"]
+
+    # Hold Vs at the regulator's loaded level, which the decap holds over many bits
+    vs_levels = [vs_by_swing[swing] for swing, _, _ in states]
+    deck += ["* Vs at the regulator's level for each state's swing code, through 1 ohm",
+             f"b_vs vs_src 0 v = {_stepped(vs_levels, 1.0)}", "r_vs vs_src vs 1"]
+    deck += ["", "* both sides, side n with its data swapped"]
+    deck += _side("p", "dm dmb dp dpb") + _side("n", "dmb dm dpb dp")
+    deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
+             "xrx outp outn rx_term"]
+    deck += ["", "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1",
+             "rnoise_in noise_in 0 1k"]
+    deck += ["", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
+             ".control", "set wr_singlescale",
+             f"dc vstate 0 {len(states) - 1} 1", "wrdata levels.txt v(vs) v(outp) v(outn)",
+             f"alter vstate = {noise_index}", "noise v(outp,outn) vnoise_in dec 20 1e6 2e10",
+             "echo \"noise_total = $&onoise_total\"", ".endc", ".end"]
+    return deck
+
+
+def driver_levels(settings, codes_by_swing, vs_by_swing, folder):
+    """Differential levels at every k of swing code 27 and at k = 0 of code 11, and the pad noise."""
+    folder = pathlib.Path(folder)
+    states, keys = [], []
+    for swing, (pu, pd) in codes_by_swing.items():
+        for k in range(16) if swing == 27 else [0]:
+            split = deemph_split(pu, pd, k)
+            for previous in (0, 1):
+                state = (swing, split, previous)
+                if state not in states:
+                    states.append(state)
+                keys.append(((swing, k, previous), states.index(state)))
+    noise_index = states.index((27, deemph_split(*codes_by_swing[27], 0), 0))
+    log = benchlib.run_ngspice(levels_deck(settings, states, vs_by_swing, noise_index), folder, "levels")
+    noise = benchlib.measures(log, ["noise_total"])["noise_total"]
+    columns = read_sweep(folder / "levels.txt", ["v(vs)", "v(outp)", "v(outn)"], len(states))
+
+    # Pair the transition (previous zero) and repeated (previous one) states
+    raw = {key: tuple(columns[name][index] for name in ("v(vs)", "v(outp)", "v(outn)")) for key, index in keys}
+    result = {}
+    for (swing, k, previous), _ in keys:
+        if previous:
+            continue
+        vs, vp, vn = raw[(swing, k, 0)]
+        _, rp, rn = raw[(swing, k, 1)]
+        current = (vp - vn) / TERMINATION
+        if current <= 0 or rp - rn <= 0:
+            raise BenchError(f"swing code {swing}, k = {k}: levels {vp - vn:.4f} and {rp - rn:.4f} V")
+        result.setdefault(swing, {})[k] = Levels(k, vp - vn, rp - rn, vs, (vs - vp) / current, vn / current)
+    if not 0 < noise < 0.01:
+        raise BenchError(f"pad noise {noise:g} V rms is not credible")
+    return result, noise
+
+
+# Regulator
+
+REGULATOR_LOADS = (200.0, 106.0)
+
+
+def regulator_deck(settings, codes, noise_code):
+    """tx_vreg at each code, loaded as the driver loads it on a transition bit and on a repeated bit at k = 15."""
+    vdd = settings["vdd"]
+    deck = [f"Tahven regulator levels, {settings['corner']}"]
+    deck += benchlib.includes(settings)
+    deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
+    deck += benchlib.vref_source()
+    deck += ["", "* code index and the code it selects", "vstate state 0 0"]
+    for bit in range(5):
+        levels = [code >> bit & 1 for code in codes]
+        deck += [f"b_reg_c{bit} reg_c{bit}_src 0 v = {_stepped(levels, vdd)}",
+                 f"r_reg_c{bit} reg_c{bit}_src reg_c{bit} 200"]
+    deck += ["v_reg_en reg_en_src 0 {vdd}", "r_reg_en reg_en_src reg_en 200",
+             "v_bleed bleed_src 0 0", "r_bleed bleed_src bleed 200",
+             f"xvreg vdd 0 vref {benchlib.REGULATOR_NODES} bleed vs tx_vreg",
+             f"r_load vs 0 {REGULATOR_LOADS[0]:g}",
+             "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k",
+             "", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
+             ".control", "set wr_singlescale"]
+    for index, load in enumerate(REGULATOR_LOADS):
+        deck += [f"alter r_load = {load:g}", f"dc vstate 0 {len(codes) - 1} 1",
+                 f"wrdata regulator{index}.txt v(vs)"]
+    deck += [f"alter r_load = {REGULATOR_LOADS[0]:g}", f"alter vstate = {codes.index(noise_code)}",
+             "noise v(vs) vnoise_in dec 20 1e6 2e10", "echo \"vs_noise = $&onoise_total\"", ".endc", ".end"]
+    return deck
+
+
+def regulator_levels(settings, codes, folder, noise_code=27):
+    """Vs at each code under each load, {code: {load: Vs}}, and the rms noise on Vs at noise_code."""
+    folder = pathlib.Path(folder)
+    log = benchlib.run_ngspice(regulator_deck(settings, codes, noise_code), folder, "regulator")
+    noise = benchlib.measures(log, ["vs_noise"])["vs_noise"]
+    if not 0 < noise < 0.01:
+        raise BenchError(f"Vs noise {noise:g} V rms is not credible")
+    result = {code: {} for code in codes}
+    for index, load in enumerate(REGULATOR_LOADS):
+        columns = read_sweep(folder / f"regulator{index}.txt", ["v(vs)"], len(codes))
+        for code, vs in zip(codes, columns["v(vs)"]):
+            result[code][load] = float(vs)
+    return result, noise
+
+
+# Leg resistance against code
+
+def resistance_deck(settings, vs_values):
+    """One tx_drv with every main PU leg on and one with every main PD leg on, pad swept."""
+    vdd = settings["vdd"]
+    deck = _deck_head(settings, "Tahven leg resistance")
+    on = {name: name.startswith(("mup", "mdn")) for name in GROUPS}
+    pullup = " ".join(("gon" if on[name] and name.startswith("mup") else "0") for name in GROUPS)
+    pulldown = " ".join(("gon" if on[name] and name.startswith("mdn") else "0") for name in GROUPS)
+    deck += [f"vgon gon 0 {vdd:.6g}", f"vsupply vs 0 {vs_values[0]:.6g}", "vpad pad 0 0",
+             "vmpu pad padu 0", "vmpd pad padd 0",
+             f"xpu vs 0 {pullup} padu tx_drv", f"xpd vs 0 {pulldown} padd tx_drv", "",
+             "* write no header, because ngspice names the sweep column v-sweep",
+             ".control", "set wr_singlescale"]
+    for index, vs in enumerate(vs_values):
+        deck += [f"alter vsupply = {vs:.6g}", f"dc vpad 0 {vs:.6g} {vs / 200:.6g}",
+                 f"wrdata legs{index}.txt i(vmpu) i(vmpd)"]
+    deck += [".endc", ".end"]
+    return deck
+
+
+def leg_resistance(settings, vs_by_swing, folder):
+    """Per-leg current against pad voltage at each swing code's Vs."""
+    swings = sorted(vs_by_swing)
+    folder = pathlib.Path(folder)
+    benchlib.run_ngspice(resistance_deck(settings, [vs_by_swing[s] for s in swings]), folder, "legs")
+    legs = (1 << MAIN_BITS) - 1
+    curves = {}
+    for index, swing in enumerate(swings):
+        pad, columns = measure.read_wrdata(folder / f"legs{index}.txt", ["i(vmpu)", "i(vmpd)"])
+        curves[swing] = LegCurves(vs_by_swing[swing], pad, -columns["i(vmpu)"] / legs,
+                                  columns["i(vmpd)"] / legs)
+    return curves
+
+
+@dataclass
+class LegCurves:
+    """Current of one leg against pad voltage, into the pad for a PU and out of it for a PD."""
+
+    vs: float
+    pad: np.ndarray
+    pullup: np.ndarray
+    pulldown: np.ndarray
+
+    def pullup_ohm(self, legs, pad):
+        current = np.interp(pad, self.pad, self.pullup) * legs
+        if current <= 0:
+            raise BenchError(f"PU carries no current at {pad:.4f} V")
+        return (self.vs - pad) / current
+
+    def pulldown_ohm(self, legs, pad):
+        current = np.interp(pad, self.pad, self.pulldown) * legs
+        if current <= 0:
+            raise BenchError(f"PD carries no current at {pad:.4f} V")
+        return pad / current
+
+
+# Pad edge
+
+def edge_deck(settings, swing, codes):
+    """Side p steps up and down into the pads and termination, side n holds a zero."""
+    vdd = settings["vdd"]
+    deck = _deck_head(settings, "Tahven pad edge")
+    deck += _regulator(swing)
+    deck += _code_inputs(codes, vdd)
+
+    # Send one long one, post input a UI behind
+    deck += ["* data with 40 ps edges behind 200 ohm"]
+    for name, delay, high in (("dm", 0.0, 1), ("dmb", 0.0, 0), ("dp", UI, 1), ("dpb", UI, 0)):
+        low_level, high_level = ("0", f"{vdd:.6g}") if high else (f"{vdd:.6g}", "0")
+        rise, fall = EDGE_RISE + delay, EDGE_FALL + delay
+        deck += [f"v_{name} {name}_src 0 pwl(0 {low_level} {rise:.6e} {low_level} "
+                 f"{rise + INPUT_EDGE:.6e} {high_level} {fall:.6e} {high_level} "
+                 f"{fall + INPUT_EDGE:.6e} {low_level})",
+                 f"r_{name} {name}_src {name} 200"]
+    deck += _side("p", "dm dmb dp dpb")
+
+    # Hold side n at a zero from static gates
+    levels = code_bits(codes)
+    gates = " ".join(("gon" if name.startswith("mdn") and levels[name] else "0") for name in GROUPS)
+    deck += ["* side n holds a zero", f"vgon gon 0 {vdd:.6g}", f"xdrvn vs 0 {gates} outn tx_drv"]
+    deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
+             "xrx outp outn rx_term", "",
+             ".control", "set wr_vecnames", "set wr_singlescale", "save v(outp) v(outn) v(vs)",
+             f"tran 1p {EDGE_STOP:.4e} 0 5p", "wrdata edge.txt v(outp) v(outn) v(vs)", ".endc", ".end"]
+    return deck
+
+
+def _crossing(t, v, level, start, rising):
+    """First crossing of level after start, interpolated."""
+    index = np.searchsorted(t, start)
+    above = v[index:] > level
+    found = np.nonzero(above if rising else ~above)[0]
+    if len(found) == 0 or found[0] == 0:
+        raise BenchError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f} V after {start:.3e} s")
+    k = index + found[0]
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+def edge_times(t, v, start, stop, rising):
+    """20 to 80 % and 50 % times of one step of v between start and stop."""
+    before = v[max(np.searchsorted(t, start) - 1, 0)]
+    after = v[max(np.searchsorted(t, stop) - 1, 0)]
+    swing = after - before
+    if (swing > 0) != rising or abs(swing) < 1e-3:
+        raise BenchError(f"step from {before:.4f} to {after:.4f} V is not a {'rise' if rising else 'fall'}")
+    marks = [_crossing(t, v, before + fraction * swing, start, rising) for fraction in (0.2, 0.5, 0.8)]
+    return marks[2] - marks[0], marks[1]
+
+
+def pad_network(r_source):
+    """State space from side p's EMF to v(outp) with side n's EMF held, per side R and lumped loads."""
+    c_tx = TX_PAD_F + DRIVER_ROUTE_F
+    c = c_tx + RX_PAD_F
+    g_s, g_t = 1 / r_source, 1 / TERMINATION
+    a = np.array([[-(g_s + g_t) / c, g_t / c], [g_t / c, -(g_s + g_t) / c]])
+    b = np.array([[g_s / c], [0.0]])
+    return a, b, np.array([[1.0, 0.0]]), np.array([[0.0]])
+
+
+def fit_emf_edge(rise_20_80, r_source):
+    """EMF edge duration whose step through the pad network rises 20 to 80 % in rise_20_80."""
+    system = pad_network(r_source)
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+
+    def rise_of(duration):
+        _, v, _ = lsim(system, raised_cosine(t, duration), t)
+        return edge_times(t, v, 0.0, t[-1], True)[0] - rise_20_80
+
+    floor = rise_of(1e-13) + rise_20_80
+    if rise_20_80 <= floor:
+        raise BenchError(f"pad edge {rise_20_80 * 1e12:.1f} ps is faster than the pads alone ({floor * 1e12:.1f} ps)")
+    return brentq(rise_of, 1e-13, 1e-9, xtol=1e-14)
+
+
+def pad_edges(settings, swing, codes, r_source, folder):
+    """Pad edges of one side and the EMF edge that reproduces them."""
+    folder = pathlib.Path(folder)
+    benchlib.run_ngspice(edge_deck(settings, swing, deemph_split(*codes, 0)), folder, "edge")
+    t, columns = measure.read_wrdata(folder / "edge.txt", ["v(outp)", "v(outn)", "v(vs)"])
+    rise, _ = edge_times(t, columns["v(outp)"], EDGE_RISE, EDGE_FALL, True)
+    fall, _ = edge_times(t, columns["v(outp)"], EDGE_FALL, EDGE_STOP, False)
+    emf = fit_emf_edge(0.5 * (rise + fall), r_source)
+    return {"rise": rise, "fall": fall, "emf_edge": emf}
+
+
+# Serialiser timing
+
+def jitter_deck(settings, codes):
+    """tx_mux41 from tx_clkbuf's phases with 0x55AA repeated, the pre-drivers as its load."""
+    vdd = settings["vdd"]
+    deck = [f"Tahven serialiser timing, {settings['corner']}"]
+    deck += benchlib.includes(settings)
+    deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
+    deck += benchlib.phase_sources()
+    deck += ["xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf",
+             "* divider held in reset, as the lane's load on ck90",
+             "v_rst rst_src 0 {vdd}", "r_rst rst_src rst 200",
+             "xclkdiv vdd 0 ck90 rst ck300 ck300b sclk wclk tx_clkdiv"]
+
+    # Switch each q a little after the ck180 bench edge, as tx_ser84 does
+    period = benchlib.PHASE_PERIOD
+    first = 0.5e-9 + 2 * UI + 25e-12 + 100e-12
+    stop = JITTER_SETTLE + JITTER_WORDS * 16 * UI + 2 * UI
+    cycles = int(math.ceil(stop / period)) + 1
+    deck += ["* serialiser inputs, 0x55AA repeated, 40 ps edges behind 200 ohm"]
+    for lane in range(4):
+        points = [(0.0, 0)]
+        for cycle in range(cycles):
+            bit = JITTER_WORD >> (4 * (cycle % 4) + lane) & 1
+            if bit != points[-1][1]:
+                start = first + cycle * period
+                points += [(start, points[-1][1]), (start + 40e-12, bit)]
+        text = " ".join(f"{time:.6e} {_rail(level, vdd)}" for time, level in points)
+        deck += [f"v_q{lane} q{lane}_src 0 pwl({text})", f"r_q{lane} q{lane}_src q{lane} 200",
+                 f"c_q{lane} q{lane} 0 20f"]
+    deck += ["xmux41 vdd 0 q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41"]
+
+    # Load with both pre-drivers, as in the lane
+    deck += _code_inputs(codes, vdd)
+    for prefix, data in (("p", "dm dmb dp dpb"), ("n", "dmb dm dpb dp")):
+        gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
+        deck.append(f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {gates} tx_predrv")
+    deck += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(dm) v(dmb) v(dp) v(dpb)",
+             f"tran 2p {stop:.4e} 0 10p", "wrdata mux.txt v(dm) v(dmb) v(dp) v(dpb)", ".endc", ".end"]
+    return deck
+
+
+def crossings(t, v, level):
+    """Every crossing of level, interpolated, with its direction."""
+    above = v > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times, above[index + 1]
+
+
+def anchor_window(word=JITTER_WORD):
+    """Window of the edge that follows a boundary without an edge in the repeated word."""
+    bits = [word >> index & 1 for index in range(16)]
+    after_gap = {index % 4 for index in range(16)
+                 if bits[index] != bits[index - 1] and bits[index - 1] == bits[index - 2]}
+    if len(after_gap) != 1:
+        raise BenchError(f"word {word:#06x} does not mark one window after its gaps")
+    return after_gap.pop()
+
+
+def edge_offsets(t, columns, vdd, start):
+    """Timing error of the differential edges, by window and direction.
+
+    Each edge of the driver follows dm on side p and dmb on side n, so the
+    differential edge sits at the mean of the two crossings. Offsets are taken
+    on the UI grid with their mean removed, and the edge after each gap of
+    2 UI names its window, as anchor_window finds it in the word.
+    """
+    dm_times, dm_rising = crossings(t, columns["v(dm)"], vdd / 2)
+    dmb_times, _ = crossings(t, columns["v(dmb)"], vdd / 2)
+    keep = dm_times > start
+    dm_times, dm_rising = dm_times[keep], dm_rising[keep]
+    if len(dm_times) < 16:
+        raise BenchError(f"dm crossed {len(dm_times)} times after {start:.3e} s, at least 16 are needed")
+    pairs = []
+    for time, rising in zip(dm_times, dm_rising):
+        partner = dmb_times[np.argmin(np.abs(dmb_times - time))]
+        if abs(partner - time) > 0.3 * UI:
+            raise BenchError(f"dm crosses at {time:.4e} s with no dmb crossing near it")
+        pairs.append((0.5 * (time + partner), rising, time))
+
+    # Name the windows from the first edge after a gap
+    gaps = [index for index in range(1, len(pairs)) if pairs[index][0] - pairs[index - 1][0] > 1.5 * UI]
+    if not gaps:
+        raise BenchError("dm shows no gap of 2 UI to name the windows by")
+    anchor = pairs[gaps[0]][0]
+    window = anchor_window()
+
+    # Place every edge on the UI grid of the anchor
+    groups, raw = {}, []
+    for centre, rising, time in pairs:
+        position = (centre - anchor) / UI
+        slot = int(round(position))
+        groups.setdefault(((window + slot) % 4, bool(rising)), []).append((position - slot) * UI)
+        raw.append(((time - pairs[0][2]) / UI + 0.5) % 1.0 - 0.5)
+    if len(groups) != 8:
+        raise BenchError(f"edges fell in {len(groups)} of the 8 window and direction groups")
+    means = {key: float(np.mean(values)) for key, values in groups.items()}
+    centre = np.mean(list(means.values()))
+    return {key: value - centre for key, value in sorted(means.items())}, float(np.ptp(raw))
+
+
+def serialiser_jitter(settings, codes, folder):
+    """Deterministic jitter of the serialiser: edge offsets by window and direction, and dm's own peak to peak."""
+    folder = pathlib.Path(folder)
+    benchlib.run_ngspice(jitter_deck(settings, codes), folder, "mux")
+    names = ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"]
+    t, columns = measure.read_wrdata(folder / "mux.txt", names)
+    offsets, dm_pp = edge_offsets(t, columns, settings["vdd"], JITTER_SETTLE)
+    return {"offsets": offsets, "dm_pp_ui": dm_pp}

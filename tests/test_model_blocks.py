@@ -1,0 +1,202 @@
+"""Model block-simulation and bench helper tests"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.signal import lsim
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Put the root ahead of bench/, whose model.py would shadow the package
+sys.path.insert(0, str(ROOT))
+
+import benchlib  # noqa: E402
+from model import blocks, measure, prbs  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+UI = benchlib.UI
+
+
+def load_bench():
+    # Load by path, because the script shares its name with the model package
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# De-emphasis split
+
+def test_split_matches_tx_deemph():
+    assert blocks.deemph_split(45, 45, 15) == {"mup": 30, "pup": 15, "mdn": 30, "pdn": 15}
+    assert blocks.deemph_split(37, 48, 15) == {"mup": 25, "pup": 12, "mdn": 32, "pdn": 16}
+    assert blocks.deemph_split(48, 37, 0) == {"mup": 48, "pup": 0, "mdn": 37, "pdn": 0}
+    # Half a leg rounds up: 3 x 45 / 90 = 1.5
+    assert blocks.deemph_split(15, 15, 3)["pup"] == 1
+
+
+def test_code_bits_are_binary_groups():
+    bits = blocks.code_bits({"mup": 37, "pup": 12, "mdn": 1, "pdn": 16})
+    assert [bits[f"mup{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 1]
+    assert [bits[f"pup{i}"] for i in range(5)] == [0, 0, 1, 1, 0]
+    assert [bits[f"mdn{i}"] for i in range(6)] == [1, 0, 0, 0, 0, 0]
+    assert [bits[f"pdn{i}"] for i in range(5)] == [0, 0, 0, 0, 1]
+
+
+def test_code_bits_refuse_a_code_too_wide():
+    with pytest.raises(benchlib.BenchError):
+        blocks.code_bits({"mup": 64, "pup": 0, "mdn": 0, "pdn": 0})
+
+
+# Sweep files
+
+def test_sweep_reads_every_state():
+    columns = blocks.read_sweep(CASES / "model_sweep_good.txt", ["v(vs)"], 4)
+    assert columns["v(vs)"] == pytest.approx([0.0621, 0.1992, 0.3987, 0.4486])
+
+
+def test_sweep_with_a_missing_state_fails():
+    with pytest.raises(benchlib.BenchError):
+        blocks.read_sweep(CASES / "model_sweep_good.txt", ["v(vs)"], 5)
+
+
+@pytest.mark.parametrize("name", ["model_sweep_garbled.txt", "model_sweep_nan.txt", "model_sweep_missing.txt"])
+def test_bad_sweep_file_fails(name):
+    with pytest.raises((measure.WaveformError, FileNotFoundError)):
+        blocks.read_sweep(CASES / name, ["v(vs)"], 4)
+
+
+def test_missing_noise_measure_fails():
+    log = (CASES / "model_levels_no_noise.log").read_text()
+    with pytest.raises(benchlib.BenchError):
+        benchlib.measures(log, ["noise_total"])
+
+
+# Leg resistance
+
+def test_leg_resistance_from_per_leg_current():
+    pad = np.linspace(0, 0.4, 81)
+    curves = blocks.LegCurves(0.4, pad, (0.4 - pad) / 2400.0, pad / 2200.0)
+    assert curves.pullup_ohm(48, 0.3) == pytest.approx(50.0)
+    assert curves.pulldown_ohm(44, 0.1) == pytest.approx(50.0)
+    assert curves.pullup_ohm(24, 0.2) == pytest.approx(100.0)
+
+
+def test_leg_with_no_current_fails():
+    pad = np.linspace(0, 0.4, 81)
+    curves = blocks.LegCurves(0.4, pad, np.zeros_like(pad), pad / 2200.0)
+    with pytest.raises(benchlib.BenchError):
+        curves.pullup_ohm(48, 0.3)
+
+
+# Pad edge
+
+@pytest.mark.parametrize("duration", [60e-12, 150e-12])
+def test_emf_edge_fit_recovers_a_known_edge(duration):
+    t = np.arange(0, 1.5e-9, 0.25e-12)
+    _, v, _ = lsim(blocks.pad_network(48.0), blocks.raised_cosine(t - 100e-12, duration), t)
+    rise, _ = blocks.edge_times(t, v, 0.0, t[-1], True)
+    assert blocks.fit_emf_edge(rise, 48.0) == pytest.approx(duration, rel=0.01)
+
+
+def test_edge_times_of_a_ramp():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = np.clip((t - 200e-12) / 100e-12, 0, 1) * 0.3
+    rise, middle = blocks.edge_times(t, v, 0.0, t[-1], True)
+    assert rise == pytest.approx(60e-12, abs=1e-13)
+    assert middle == pytest.approx(250e-12, abs=1e-13)
+    with pytest.raises(benchlib.BenchError):
+        blocks.edge_times(t, v, 0.0, t[-1], False)
+
+
+def test_edge_faster_than_the_pads_fails():
+    with pytest.raises(benchlib.BenchError):
+        blocks.fit_emf_edge(1e-12, 48.0)
+
+
+# Serialiser timing
+
+def serial_waveforms(offsets, words=2, start=1e-9):
+    """dm and dmb for 0x55AA, each edge moved by the offset of its window and direction."""
+    bits = [0x55AA >> i & 1 for i in range(16)] * words
+    t = np.arange(0, start + (len(bits) + 2) * UI, 0.5e-12)
+    dm = np.zeros_like(t)
+    level = 0
+    for index, bit in enumerate(bits):
+        if bit != level:
+            edge = start + index * UI + offsets[(index % 4, bool(bit))]
+            step = np.clip((t - edge) / 40e-12 + 0.5, 0, 1)
+            dm = dm + (step if bit else -step)
+            level = bit
+    return t, {"v(dm)": 1.2 * dm, "v(dmb)": 1.2 * (1 - dm)}
+
+
+def test_edge_offsets_recover_each_window():
+    offsets = {(window, rising): 1e-12 * (3 * window - (4 if rising else -4))
+               for window in range(4) for rising in (False, True)}
+    t, columns = serial_waveforms(offsets)
+    found, dm_pp = blocks.edge_offsets(t, columns, 1.2, 0.5e-9)
+    centre = np.mean(list(offsets.values()))
+    assert sorted(found) == sorted(offsets)
+    for key, value in offsets.items():
+        assert found[key] == pytest.approx(value - centre, abs=0.05e-12)
+    assert dm_pp == pytest.approx((max(offsets.values()) - min(offsets.values())) / UI, abs=0.002)
+
+
+def test_anchor_window_of_the_bench_word():
+    # 0x55AA has no edge at bits 0 and 8, and bits 1 and 9 both sit in window 1
+    assert blocks.anchor_window(0x55AA) == 1
+    with pytest.raises(benchlib.BenchError):
+        blocks.anchor_window(0x5555)
+
+
+def test_too_few_edges_fail():
+    offsets = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
+    t, columns = serial_waveforms(offsets, words=1)
+    with pytest.raises(benchlib.BenchError):
+        blocks.edge_offsets(t, columns, 1.2, 0.5e-9)
+
+
+# Bench helpers
+
+def test_long_k_is_read_from_the_registers():
+    bench = load_bench()
+    assert bench.long_k(CASES / "model_regs_k13.sv") == 13
+
+
+@pytest.mark.parametrize("name", ["model_regs_none.sv", "model_regs_twice.sv", "model_regs_missing.sv"])
+def test_long_k_missing_or_doubled_fails(name):
+    bench = load_bench()
+    with pytest.raises((benchlib.BenchError, FileNotFoundError)):
+        bench.long_k(CASES / name)
+
+
+def test_best_code_in_both_orders():
+    bench = load_bench()
+    assert bench.best_code({12: 65.0, 13: 67.5, 14: 66.0}) == 13
+    assert bench.best_code({14: 66.0, 13: 67.5, 12: 65.0}) == 13
+    assert bench.best_code({3: 10.0, 15: 9.0}) == 3
+    assert bench.best_code({3: 9.0, 15: 10.0}) == 15
+
+
+def test_best_code_takes_the_lowest_on_a_tie():
+    bench = load_bench()
+    assert bench.best_code({15: 60.0, 11: 60.0, 13: 59.0}) == 11
+
+
+def test_prbs7_continues_as_the_generator():
+    bench = load_bench()
+    assert list(bench.extend_prbs7(prbs.prbs7(30), 40)) == prbs.prbs7(70)
+
+
+def test_serialiser_offsets_follow_window_and_direction():
+    bench = load_bench()
+    offsets = {(window, rising): (10 * window + (1 if rising else 2)) * 1e-12
+               for window in range(4) for rising in (False, True)}
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.uint8)
+    found = bench.serialiser_offsets(offsets, bits, 1)
+    expected = [12, 21, 0, 2, 11, 22, 0, 1]
+    assert found == pytest.approx(np.array(expected) * 1e-12)

@@ -1,0 +1,25 @@
+# Long profile de-emphasis code (LONG_K)
+
+LONG_K is the de-emphasis code of the long profile, a localparam of tx_regs. It is the code with the largest eye height in the model's sweep of k from 0 to 15 on the long channel at swing code 27 and ss_hot. The model bench prints the sweep at every corner (`sweep_k<k>_mv`, `sweep_k<k>_width_ui`), the sweep's best code (`sweep_best_k`), LONG_K as read from `rtl/tx_regs.sv` (`long_k`) and the shortfall of LONG_K's eye height against the best (`long_k_shortfall_mv`). You must redo the sweep, and move LONG_K if the best code moves, whenever a block of the data path changes, such as the extracted tx_mux41.
+
+## Sweep
+
+Eye height (mV) and width (UI) at 1e-12 with the model's stated noise and jitter, from `signoff sim signoff/tahven.toml model` on 2026-12-20 (model, block parameters from the schematic). Codes 0 to 2 give a closed eye at every corner.
+
+| k | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 3 | 1.9 / 0.07 | 0.8 / 0.03 | 4.4 / 0.13 |
+| 6 | 22.3 / 0.32 | 22.4 / 0.30 | 23.6 / 0.36 |
+| 9 | 46.1 / 0.54 | 43.8 / 0.49 | 43.1 / 0.53 |
+| 10 | 53.0 / 0.59 | 49.9 / 0.54 | 50.9 / 0.59 |
+| 11 | 59.8 / 0.64 | 56.0 / 0.58 | 58.6 / 0.65 |
+| 12 | 65.6 / 0.65 | 61.3 / 0.60 | 65.8 / 0.67 |
+| 13 | 67.8 / 0.66 | 64.4 / 0.61 | 68.1 / 0.68 |
+| 14 | 65.1 / 0.66 | 62.7 / 0.62 | 66.7 / 0.68 |
+| 15 | 60.9 / 0.67 | 59.7 / 0.62 | 62.0 / 0.69 |
+
+## Choice
+
+k = 13 gives the largest eye height at ss_hot, 64.4 mV against 59.7 mV at k = 15, so LONG_K is 13. It is also the best code at tt and ff_cold. Moving from k = 15 to k = 13 raises the eye height by 4.7 mV at ss_hot (6.9 mV at tt, 6.1 mV at ff_cold) and narrows the eye by 0.016 UI at ss_hot (0.013 UI at tt and ff_cold), because the stronger post tap of k = 15 sharpens the edges but over-equalises the 14 dB channel and costs height. At k = 13 the de-emphasis is 7.6 dB at tt and ss_hot (7.7 dB at ff_cold), against 9.4 to 9.6 dB at k = 15.
+
+The lane benches read k back from the leg gates, so they now measure the long rows at k = 13.
