@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed signoff pending clean
+.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed model-plots signoff pending clean
 
 all: build
 
@@ -40,6 +40,12 @@ lane:
 lane-short:
 	signoff sim signoff/tahven.toml lane_short --corner $(CORNER)
 	cp build/signoff/tahven.sim.lane_short/spec/lane_short/$(CORNER)/eye_short.png doc/plots/eye_short_$(CORNER).png
+
+# Model bench at tt, with its statistical eye and bathtub of the long channel
+model-plots:
+	signoff sim signoff/tahven.toml model --corner tt
+	cp build/signoff/tahven.sim.model/spec/model/tt/stat_eye_long.png doc/plots/stat_eye_long_tt.png
+	cp build/signoff/tahven.sim.model/spec/model/tt/bathtub_long.png doc/plots/bathtub_long_tt.png
 
 # Logic bench around the model, and the training trace at tt
 logic:
