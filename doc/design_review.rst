@@ -31,27 +31,27 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - Bring-up on transistors in the latency bench costs at least 4,176 UI, about 70 CPU minutes a corner.
      - Blocks latency and the CI aim
      - SETTLE and ZOVR registers. The lane benches load held codes through ZOVR, set SETTLE to its least value and start from the DC point. This fix is in the logic (tx_regs and tx_seq).
-     - ``tb/tb_ctrl.sv`` checks that SETTLE resets to 256 word clocks and that ZOVR loads the codes. The lane benches use both.
+     - The logic bench's case ``settle_reset_value`` and ``tb/tb_ctrl.sv`` check that SETTLE resets to 256 word clocks and that ZOVR loads the codes. The lane benches use both.
    * - R5
      - After a change from the long to the short profile nothing loads Vs during the settle step, and a PMOS pass cannot sink, so the PU search starts with Vs near 400 mV.
      - Costs impedance margin
      - tx_vreg has a switched bleed on Vs that tx_seq turns on during the settle step.
-     - ``bench/tb_vreg.sp`` steps the code from 27 to 11 with the driver off and the bleed on, and prints vs_error_pct at the end of the default settle (-0.31, -0.25 and -0.35 % at tt, ss_hot and ff_cold).
+     - The project row vreg_bleed_settle: ``bench/tb_vreg.sp`` steps the code from 27 to 11 with the driver off and the bleed on, and prints vs_error_pct at the end of the default settle. The logic bench's case ``profile_long_then_short`` checks that PROFILE 1 then 0 holds the codes of a cold start.
    * - R6
      - With a 499 ohm resistor the PU search walks down to code 3, the PD follows and STATUS reads done with about 580 ohm per side. A search stuck at 0 or 63 was caught only by luck.
      - Silent failure
      - A search held at 0 or 63 ends in its time-out. A held code outside 36 to 60 sets STATUS[3], keeps high speed off and holds the default codes. This fix is in the logic (tx_zcal_fsm and tx_seq).
-     - ``tb/tb_ctrl.sv`` runs rext of 5, 499 and 5,000 ohm and a comparator stuck high and stuck low, each ending with an error bit set and high speed off.
+     - The logic bench's cases ``rext_5_ohm``, ``rext_499_ohm``, ``rext_5000_ohm``, ``comparator_stuck_high`` and ``comparator_stuck_low``, against the model's replica and comparator, each end with an error bit set and high speed off.
    * - R7
      - CTRL held both start and the PRBS source, so changing the source restarted bring-up. PROFILE = 3 restarted bring-up with no swing or k defined.
      - Link drop, unknown state
      - CTRL.start clears itself, the PRBS source is in its own TEST register, and a write of PROFILE = 3 is ignored. This fix is in the logic (tx_regs).
-     - ``tb/tb_ctrl.sv`` writes TEST and PROFILE = 3 with high speed on and checks that STATUS and the codes stay and that no output is unknown.
+     - The logic bench's case ``test_and_profile_3_in_traffic`` writes TEST and PROFILE = 3 with high speed on and checks that STATUS and the codes stay and that no output is unknown.
    * - R8
      - With the comparator inputs swapped for the PD search, its offset doubles in the PD (53 ohm at the 200 mVppd code with 1.5 mV).
      - Budget error
      - The calibration node always goes to the comparator's positive input, and tx_zcal_fsm reverses its step direction for the PD, so the offset cancels in the PD.
-     - ``tb/tb_zcal_fsm.sv`` checks that the PD search steps up while the node is above Vs/2. The zcal bench takes the two decisions that end each search and prints the node minus vhalf that the comparator called low (cmp_offset_above_mv) and called high (cmp_offset_below_mv), which bound the offset it sees. Where the bounds cross, their gap is the comparator's memory of earlier strobes (0.3 mV at tt, code 11). ``bench/tb_cmp.sp`` measures the offset alone: sigma 0.43 to 0.45 mV over 8 samples at tt.
+     - The logic bench's case ``pd_search_direction`` and ``tb/tb_zcal_fsm.sv`` check that the PD search steps up while the node is above Vs/2, and the fault ``logic_pd_step`` fails logic_failures. The zcal bench takes the two decisions that end each search and prints the node minus vhalf that the comparator called low (cmp_offset_above_mv) and called high (cmp_offset_below_mv), which bound the offset it sees. Where the bounds cross, their gap is the comparator's memory of earlier strobes (0.3 mV at tt, code 11). ``bench/tb_cmp.sp`` measures the offset alone: sigma 0.43 to 0.45 mV over 8 samples at tt.
    * - S1
      - The logic in d_cosim changes ser8 exactly at the sclk edge. With routed clock-tree and output delays at the slow corner, ser8 can arrive after tx_mux21 captures it, while the transistor benches and the flow rows still pass.
      - Can block prbs_corners after the flow
@@ -67,3 +67,93 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - Blocks the low swing codes
      - The unit leg is sized so that the calibrated codes lie within 36 to 60 at swing codes 0 and 31 as well.
      - The dc bench calibrates at swing codes 0, 11, 27 and 31 and prints code_window_margin, the distance in legs from the nearest held code to the window's edge, which the project's own row code_window holds at zero or more (9, 2 and 5 legs at tt, ss_hot and ff_cold in the CI run of 2026-12-20, with PU 58 at code 31 and ss_hot the nearest to the edge). The dc bench has no mismatch samples, so the window at codes 0 and 31 with mismatch is still open and stands on the pending list.
+
+Review after the first lane
+---------------------------
+
+The plan was reviewed again after the first lane landed, against the built lane, its netlists and its measured run times, without simulating. The findings T1 to T5 concern the plan, L1 to L6 the first lane's netlists and waveforms, and H1 to H4 the high-speed settle that fixes L5. A row names the bench or testbench that covers it, and its figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A lane run of 12 ns settling and 106 ns of bits costs about 18 CPU minutes, two zcal calibrations a sample cost about 190 CPU minutes over 24 samples, and with compare, latency and faults CI would reach the 120-minute limit.
+     - Blocks landing
+     - Lane runs start at the DC point with high speed on and stop when the last bit is sliced. Both swing codes of a zcal sample run in one deck with a 1 ns step limit. No fault is aimed at a row with samples.
+     - The README's table of CPU minutes per bench and corner, from the CI run.
+   * - T2
+     - A circuit slip had no model row to fail. cal_time is bounded by the logic, timing_margin is a stretch row, and a driver slip moves the model and the transistors together.
+     - Blocks the fault requirement
+     - The project row model_long_eye holds the model's long eye height at LONG_K to 30 mV.
+     - The fault ``predrv_post_polarity`` (tx_predrv drives the post array from the bit instead of its inverse) fails model_long_eye. On a patched copy the model bench read a closed long eye at all three corners.
+   * - T3
+     - The zcal and dc benches stopped on a calibration error, and signoff counts a crash as no catch.
+     - Fault cannot be caught
+     - zcal and dc print STATUS and the held codes as figures and go on measuring. dc prints calibration_errors for a project row.
+     - The fault ``leg_rppd_short`` (the rppd of main pull-up group 5 shorted) fails deemph_max. On a patched copy the dc bench read 4.08 dB at tt and 3.92 dB at ss_hot at k = 15.
+   * - T4
+     - LONG_K had two sources, a parameter of tx_ctrl and the lane wrapper's own table.
+     - Rows taken at a code the chip does not use
+     - LONG_K is a localparam of tx_regs, set from the model's sweep at ss_hot, and no bench overrides it. Each lane bench reads k back from the leg codes.
+     - The project row long_k_shortfall (at most 0.5 mV at ss_hot) and the lane benches' printed deemph_k. The sweep chose k = 13 at every corner.
+   * - T5
+     - A statistical eye at 1e-12 closes by 14 sigma of noise and covers patterns that one PRBS7 period never holds, so compare could fail for reasons not the model's.
+     - Blocks model_agreement
+     - compare takes the model's eye over the same PRBS7 bits and window as the transistor run, without noise or jitter.
+     - The compare bench. model_agreement is still open (see the pending list).
+   * - L1
+     - The long rows were taken at k = 15, a bench constant.
+     - Rows at the wrong code
+     - LONG_K from the model's sweep (T4).
+     - As T4.
+   * - L2
+     - Every lane run calibrated on transistors first.
+     - Cost, and codes not from the logic on the model
+     - The lane benches run tx_ctrl against the model's replica and comparator at the corner in cocotb and load the held codes through ZOVR.
+     - The lane benches print cal_status, pu_code and pd_code. The zcal bench keeps the whole transistor calibration with mismatch.
+   * - L3
+     - About 45 of a lane run's 180 ns passed before high speed came on.
+     - Cost
+     - The lane wrapper loads its registers at reset with HS_SETTLE at 1, and the run stops when the last bit is sliced.
+     - The lane benches' CPU minutes in the README.
+   * - L4
+     - tx_vreg needed 2 to 3 us to start, longer than the default settle of 1.7 us.
+     - Blocks bring-up
+     - The regulator's servo output is preset at enable, for 200 to 400 ns, to its level with no trim.
+     - The project row vreg_start: 321, 360 and 545 ns at tt, ss_hot and ff_cold against 1707 ns.
+   * - L5
+     - Vs fell from 399 to 285 mV within 10 ns of high speed coming on at ss_hot, so the eye was measured on a ramping supply.
+     - Eye and energy rows measured off their supply
+     - The high-speed settle step (H1 to H4), and lane runs from a DC point with the driver on at the data's mean load.
+     - The project rows on Vs over the lane's comparison window.
+   * - L6
+     - tx_mux41's duty-cycle and phase-spacing error is 0.09 to 0.26 UI against 0.05.
+     - Costs eye width
+     - Comes with the drawn tx_mux41.
+     - Not built yet.
+   * - H1
+     - A fixed 32-word-clock settle would put 213 ns of idle into every lane run.
+     - Blocks CI
+     - HS_SETTLE is a register (32 after reset, least 1), and lane benches set it to 1 and key their window on STATUS[4].
+     - The logic bench's case ``hs_settle_reset_value``, and ``tb/tb_ctrl.sv``, which checks that STATUS[4] rises exactly HS_SETTLE word clocks after done with the idle word sent meanwhile.
+   * - H2
+     - Idle data held constant draws Vs/106 at k = 15 against PRBS7's Vs/139, a 24 % load step inside the window.
+     - Vs row fails
+     - The idle word is 0x3333, and the bench's DC state carries the data's mean load.
+     - The lane benches' Vs rows. ``bench/tb_vreg_load.sp`` holds Vs at 386 to 409 mV under PRBS7 at code 27 over the corners.
+   * - H3
+     - The logic in reset held hs_en low at the DC point.
+     - Defeats the fix
+     - The bench holds hs_en from a bench level and checks the logic's hs_en and STATUS[4] at the window's start.
+     - The lane benches fail when the logic's hs_en, STATUS[4] or regulator controls differ from the bench's levels.
+   * - H4
+     - The turn-on step was taken as Vs/200, half the real step.
+     - Under-tested
+     - The step bench takes no load to Vs/106 at code 31.
+     - The project row vreg_step: back within 1 % after 101, 150 and 65 ns at tt, ss_hot and ff_cold against 213 ns.
