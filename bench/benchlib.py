@@ -14,8 +14,8 @@ PHASE_PERIOD = 4 * UI
 
 # Swing and profile codes
 PROFILES = {
-    "long": {"profile": 1, "swing": 27, "deemph": 15, "channel": "channel_long"},
-    "short": {"profile": 0, "swing": 11, "deemph": 0, "channel": "channel_short"},
+    "long": {"profile": 1, "swing": 27, "channel": "channel_long"},
+    "short": {"profile": 0, "swing": 11, "channel": "channel_short"},
 }
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]

@@ -1,11 +1,11 @@
-"""Lane bench: PRBS7 through pads and channel on transistors.
-
-Usage: lane.py long|short [--plot PATH]
-"""
+"""Lane bench on transistors"""
 
 import argparse
+import math
 import pathlib
+import subprocess
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -13,42 +13,199 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
-from model import measure, prbs
 import cosim
-import zcal
+from model import measure, prbs
 from benchlib import UI, BenchError, figure, say
 
-# Time line: the logic needs its power-on count, seven register writes and the
-# start before high speed comes on, and the long channel delays the far end by
-# about 2.5 ns. Bits are compared over two whole PRBS7 periods after that.
-BRING_UP = 16 * benchlib.WORD_CLOCK
-SETTLING = 12e-9
-PERIODS = 2
-PATTERN = 127
+# Bits and transition bits of a PRBS7 period
+PATTERN = prbs.PRBS7_PERIOD
+TRANSITIONS = 64
 
-# The logic raises finished this many word clocks after high speed comes on,
-# which covers the settling and the comparison window, and the run stops there.
-RUN_CLOCKS = 20
+# Window timing after STATUS[4]: one idle word, the pipeline to the pads, the
+# channel and at least 16 bits of PRBS7 history at the receiver.
+SETTLING = 24e-9
+
+# The logic's first idle bit reaches the driver this long after STATUS[4] at
+# ss_hot. The handover is not timed to the corner, because legs that switch a
+# nanosecond away from the data move Vs by only about 2 mV.
+HANDOVER = 7.2e-9
+
+# Plausible delay from ser8 to the receiver, for the bit alignment
+DELAY_RANGE = (0.0, 30e-9)
+HISTORY_BITS = 16
+
+LEG_FIELDS = (("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5))
+LEG_NODES = [f"{name}_{bit}" for name, width in LEG_FIELDS for bit in range(width)]
 
 LANE_PORTS = (
     "vdd 0 vref ck0_in ck90_in ck180_in ck270_in rst "
-    "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en "
-    "mup_0 mup_1 mup_2 mup_3 mup_4 mup_5 pup_0 pup_1 pup_2 pup_3 pup_4 "
-    "mdn_0 mdn_1 mdn_2 mdn_3 mdn_4 mdn_5 pdn_0 pdn_1 pdn_2 pdn_3 pdn_4 "
-    "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed sclk wclk outp outn vs"
+    "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en_hold "
+    + " ".join(f"leg_{node}" for node in LEG_NODES) + " "
+    "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed_hold sclk wclk outp outn vs"
 )
 
+WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
+          "v(status_4)", "v(hs_en)", "v(bleed)"]
+         + [f"v(ser8_{bit})" for bit in range(8)]
+         + [f"v(leg_{node})" for node in LEG_NODES]
+         + benchlib.LOGIC_REGULATOR)
 
-WAVES = ["v(rxp)", "v(rxn)", "i(vdd)", "v(hs_en)", "v(outp)", "v(outn)", "v(vs)"] + benchlib.LOGIC_REGULATOR
+
+class SentBits(NamedTuple):
+    bits: np.ndarray
+    first: int
 
 
-def lane_deck(settings, profile, codes, folder, stop):
+# Leg codes and de-emphasis
+
+def post_legs(legs, k):
+    """Post legs of tx_deemph: round(k N / 45), halves rounded up."""
+    return (2 * k * legs + 45) // 90
+
+
+def deemph_k(legs):
+    """The one k from 0 to 15 whose split gives both arrays' post legs, or fail."""
+    pu_total, pd_total = legs["mup"] + legs["pup"], legs["mdn"] + legs["pdn"]
+    if min(legs.values()) < 0 or min(pu_total, pd_total) == 0:
+        raise BenchError(f"leg codes {legs} hold an empty or negative array")
+    fits = [k for k in range(16)
+            if post_legs(pu_total, k) == legs["pup"] and post_legs(pd_total, k) == legs["pdn"]]
+    if not fits:
+        raise BenchError(f"no de-emphasis code gives the leg codes {legs}")
+    if len(fits) > 1:
+        raise BenchError(f"de-emphasis codes {fits} all give the leg codes {legs}")
+    return fits[0]
+
+
+def dc_split(legs):
+    """Post legs for a repeated bit that loads Vs as PRBS7 does on average.
+
+    An array split into main m and post p draws from Vs in proportion to
+    1/2 - x^2/4 on a repeated bit, with x = (m - p)/N, and as at x = 1 on a
+    transition bit, so the DC split takes the PRBS7 mean of x^2.
+    """
+    split = {}
+    for main, post in (("mup", "pup"), ("mdn", "pdn")):
+        total = legs[main] + legs[post]
+        if total <= 0:
+            raise BenchError(f"leg codes {legs} hold an empty array")
+        drive = (legs[main] - legs[post]) / total
+        mean_square = (TRANSITIONS + (PATTERN - TRANSITIONS) * drive ** 2) / PATTERN
+        dc_post = int(math.floor(total * (1 - math.sqrt(mean_square)) / 2 + 0.5))
+        split[main], split[post] = total - dc_post, dc_post
+    return split
+
+
+def read_legs(columns, index, vdd):
+    """Leg codes on the lane's code inputs at one sample, failing on a level between rails."""
+    legs = {}
+    for name, width in LEG_FIELDS:
+        code = 0
+        for bit in range(width):
+            level = columns[f"v(leg_{name}_{bit})"][index]
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise BenchError(f"leg_{name}_{bit} sits at {level:.3f} V, between the rails")
+            code |= int(level > vdd / 2) << bit
+        legs[name] = code
+    return legs
+
+
+# Window and waveform figures
+
+def rising_edge(t, v, level, what):
+    """Time of the first rising crossing of level, or fail."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) != len(v) or len(t) < 2 or not np.all(np.isfinite(v)):
+        raise BenchError(f"{what}: no usable waveform")
+    above = np.nonzero(v > level)[0]
+    if len(above) == 0:
+        raise BenchError(f"{what} never rises")
+    k = above[0]
+    if k == 0:
+        raise BenchError(f"{what} is already high at the start")
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+def vs_range_mv(t, vs, t_start, t_stop):
+    """Lowest and highest Vs over the window, in mV."""
+    t = np.asarray(t, dtype=float)
+    vs = np.asarray(vs, dtype=float)
+    if t_stop <= t_start or t_start < t[0] or t_stop > t[-1]:
+        raise BenchError(f"window [{t_start:g}, {t_stop:g}] s is outside the run [{t[0]:g}, {t[-1]:g}] s")
+    inside = (t > t_start) & (t < t_stop)
+    values = np.concatenate(([np.interp(t_start, t, vs)], vs[inside], [np.interp(t_stop, t, vs)]))
+    if not np.all(np.isfinite(values)):
+        raise BenchError("Vs holds values that are not finite")
+    return 1e3 * float(values.min()), 1e3 * float(values.max())
+
+
+# Sent bits
+
+def sent_stream(t, sclk, ser8, vdd):
+    """Bits the logic sent, from ser8 at each falling sclk edge, with each one's time."""
+    t = np.asarray(t, dtype=float)
+    sclk = np.asarray(sclk, dtype=float)
+    high = sclk > vdd / 2
+    falls = np.nonzero(high[:-1] & ~high[1:])[0] + 1
+    if len(falls) < 2:
+        raise BenchError("sclk shows fewer than 2 falling edges")
+    bits, times = [], []
+    for index in falls:
+        for bit in range(8):
+            level = ser8[bit][index]
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise BenchError(f"ser8_{bit} sits at {level:.3f} V at {t[index]:.4e} s")
+            bits.append(int(level > vdd / 2))
+            times.append(t[index] + bit * UI)
+    return np.array(bits, dtype=np.uint8), np.array(times)
+
+
+def align(received, received_times, stream, stream_times, delay_range=DELAY_RANGE, max_error_rate=0.25):
+    """Offset o with received bit j sent as stream bit j + o, and the errors at it.
+
+    Only offsets whose delay from ser8 to the receiver lies in delay_range
+    are tried, and the best must be unique.
+    """
+    received = np.asarray(received, dtype=int)
+    stream = np.asarray(stream, dtype=int)
+    count = len(received)
+    if count < 1 or len(stream) < count:
+        raise measure.LockError(f"{count} received bits against {len(stream)} sent")
+    results = []
+    for offset in range(len(stream) - count + 1):
+        delay = received_times[0] - stream_times[offset]
+        if delay_range[0] <= delay <= delay_range[1]:
+            results.append((int(np.count_nonzero(stream[offset:offset + count] != received)), offset))
+    if not results:
+        raise measure.LockError("no sent bits lie within the delay range of the received ones")
+    results.sort()
+    errors, offset = results[0]
+    if len(results) > 1 and results[1][0] == errors:
+        raise measure.LockError(f"offsets {offset} and {results[1][1]} match equally well")
+    if errors > max_error_rate * count:
+        raise measure.LockError(f"best offset {offset} has {errors} errors in {count} bits")
+    return offset, errors
+
+
+def is_prbs7(bits):
+    """True when every bit from the eighth on follows x^7 + x^6 + 1 and some bit is 1."""
+    bits = np.asarray(bits, dtype=int)
+    if len(bits) < 8 or not bits.any():
+        return False
+    return bool(np.all(bits[7:] == bits[:-7] ^ bits[1:-6]))
+
+
+# Deck
+
+def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
     """Write the whole-lane deck for one profile and held codes."""
     setup = benchlib.PROFILES[profile]
     defines = {
-        "POR_CLOCKS": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
-        "PROFILE": setup["profile"], "LONG_K": benchlib.PROFILES["long"]["deemph"],
-        "SETTLE": 0, "TEST": 1, "RUN_CLOCKS": RUN_CLOCKS
+        "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1], "PROFILE": setup["profile"],
+        "HS_SETTLE": 1, "DC_MUP": dc_legs["mup"], "DC_PUP": dc_legs["pup"],
+        "DC_MDN": dc_legs["mdn"], "DC_PDN": dc_legs["pdn"],
+        "HANDOVER_PS": round(HANDOVER * 1e12), "STOP_PS": round(stop_after * 1e12),
     }
     logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)
 
@@ -58,6 +215,9 @@ def lane_deck(settings, profile, codes, folder, stop):
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.vref_source()
     deck += benchlib.regulator_levels(setup["swing"])
+    deck += ["* high speed on and bleed off at the DC point",
+             "v_hs_hold hs_hold_src 0 {vdd}", "r_hs_hold hs_hold_src hs_en_hold 200",
+             "v_bleed_hold bleed_hold_src 0 0", "r_bleed_hold bleed_hold_src bleed_hold 200"]
     deck += benchlib.phase_sources()
     deck += ["* divider reset, released after the phases run",
              "vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)", "rrst rst_src rst 200"]
@@ -68,56 +228,149 @@ def lane_deck(settings, profile, codes, folder, stop):
              f"xchannel outp outn rxp rxn {setup['channel']}",
              "xrx rxp rxn rx_term", ""]
     deck += logic
+    deck += leg_mask(dc_legs)
     deck += [
         "", ".control",
         "set wr_vecnames", "set wr_singlescale",
-        "save v(rxp) v(rxn) i(vdd) v(hs_en) v(outp) v(outn) v(vs) v(finished) " + " ".join(benchlib.LOGIC_REGULATOR),
+        "save " + " ".join(WAVES) + " v(finished)",
         "stop when v(finished) gt 0.6",
-        f"tran 2p {stop:.4e} 0 10p",
+        f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
         "wrdata lane.txt " + " ".join(WAVES),
         ".endc", ".end",
     ]
     return deck
 
 
-def rising_edge(t, v, level):
-    """Time of the first rising crossing of level, or fail."""
-    above = np.nonzero(v > level)[0]
-    if len(above) == 0 or above[0] == 0:
-        raise BenchError("high speed never came on")
-    k = above[0]
-    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+def leg_mask(dc_legs):
+    """Digital stage that gives the lane the DC split at the DC point.
+
+    d_cosim outputs are 0 at the DC point, and the wrapper sends the legs XORed
+    with the DC split, so every bit that is 1 in the split is inverted here.
+    """
+    lines = ["", "* leg codes through the DC split's mask"]
+    digital_in = [f"d_lm_{node}" for node in LEG_NODES]
+    digital_out = [f"d_lo_{node}" for node in LEG_NODES]
+    lines += cosim.wrap("a_legmask_in", [LEG_NODES, digital_in], "lane_mask_adc")
+    for name, width in LEG_FIELDS:
+        for bit in range(width):
+            gate = "lane_mask_inv" if dc_legs[name] >> bit & 1 else "lane_mask_buf"
+            lines.append(f"a_legmask_{name}_{bit} d_lm_{name}_{bit} d_lo_{name}_{bit} {gate}")
+    lines += cosim.wrap("a_legmask_out", [digital_out, [f"leg_{node}_src" for node in LEG_NODES]],
+                        "lane_mask_dac")
+    lines += [f"r_leg_{node} leg_{node}_src leg_{node} 200" for node in LEG_NODES]
+    lines += [
+        ".model lane_mask_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+        ".model lane_mask_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model lane_mask_buf d_buffer(rise_delay=1e-12 fall_delay=1e-12)",
+        ".model lane_mask_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
+    ]
+    return lines
 
 
-def analyse(settings, profile, folder, plot):
-    """Turn the lane waveforms into the bench's figures."""
+def dry_run(folder, codes, profile):
+    """Run the wrapper alone in Icarus and return the legs the logic drives with data."""
+    folder = pathlib.Path(folder)
+    defines = {"DRY_RUN": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
+               "PROFILE": benchlib.PROFILES[profile]["profile"], "HS_SETTLE": 1}
+    cosim.write_defines(folder, defines)
+    vvp = cosim.compile_top(folder, "cosim_lane")
+    result = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 7 and fields[0] == "legs" and fields[5] == "status":
+            if fields[6] != "10001":
+                raise BenchError(f"the logic alone ends with STATUS {fields[6]}")
+            return dict(zip(("mup", "pup", "mdn", "pdn"), (int(value) for value in fields[1:5])))
+    raise BenchError(f"the logic alone never reached data:\n{result.stdout}{result.stderr}")
+
+
+# Run and figures
+
+def model_codes(settings, profile, folder):
+    """PU and PD codes and STATUS that the logic holds after its calibration against the model."""
+    from model import calibration
+
+    swing = benchlib.PROFILES[profile]["swing"]
+    parameters = calibration.block_parameters(settings, swing, folder / "model")
+    result = calibration.run(parameters, settings["rext"], folder / "cocotb")
+    if result["status"] & 0b01110:
+        say(f"lane: calibration ended in error (STATUS {result['status']:05b}), going on at the held codes")
+    return (result["pu"], result["pd"]), result["status"]
+
+
+def analyse(settings, profile, folder, periods, codes, plot):
+    """Turn the lane waveforms into the bench's result."""
+    vdd = settings["vdd"]
     t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
-    t_high_speed = rising_edge(t, columns["v(hs_en)"], settings["vdd"] / 2)
-    t_start = t_high_speed + SETTLING
-    span = PERIODS * PATTERN * UI
-    if t[-1] < t_start + span + 2 * UI:
-        raise BenchError(f"the run ends at {t[-1]:.3e} s, before the comparison window closes")
 
-    benchlib.check_regulator(columns, int(np.searchsorted(t, t_start)),
-                             benchlib.PROFILES[profile]["swing"], settings["vdd"], "lane")
-    say(f"lane: high speed on at {t_high_speed * 1e9:.2f} ns, comparing from {t_start * 1e9:.2f} ns")
-    eye = measure.eye(t, vdiff, UI, t_start, t_start + span + 2 * UI)
-    received = measure.slice_bits(t, vdiff, UI, eye.phase, t_start, PERIODS * PATTERN)
-    result = measure.compare_bits(received, prbs.prbs7(PATTERN))
-    energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], settings["vdd"],
-                                       t_start, t_start + span, 1 / UI)
+    # Key the window on STATUS[4]
+    t_live = rising_edge(t, columns["v(status_4)"], vdd / 2, "STATUS[4]")
+    t_start = t_live + SETTLING
+    count = periods * PATTERN
+    span = count * UI
+    t_stop = t_start + span
+    if t[-1] < t_stop + 2 * UI:
+        raise BenchError(f"the run ends at {t[-1]:.4e} s, before the window closes at {t_stop:.4e} s")
+    say(f"lane: STATUS[4] at {t_live * 1e9:.2f} ns, comparing from {t_start * 1e9:.2f} ns")
+
+    # Check the logic against the bench levels
+    start = int(np.searchsorted(t, t_start))
+    benchlib.check_regulator(columns, start, benchlib.PROFILES[profile]["swing"], vdd, "lane")
+    high = {name: columns[f"v({name})"][start] > vdd / 2 for name in ("hs_en", "bleed", "status_4")}
+    if not high["hs_en"] or high["bleed"] or not high["status_4"]:
+        raise BenchError(f"lane: at the window the logic drives hs_en {int(high['hs_en'])}, bleed "
+                         f"{int(high['bleed'])} and STATUS[4] {int(high['status_4'])}, the bench holds 1, 0 and 1")
+    legs = read_legs(columns, start, vdd)
+    k = deemph_k(legs)
+    say(f"lane: legs {legs}, k {k}")
+
+    # Measure the eye and the bits
+    eye = measure.eye(t, vdiff, UI, t_start, t_stop + 2 * UI)
+    received = measure.slice_bits(t, vdiff, UI, eye.phase, t_start, count)
+    stream, stream_times = sent_stream(t, columns["v(sclk)"], [columns[f"v(ser8_{bit})"] for bit in range(8)], vdd)
+    received_times = t_start + eye.phase + UI * np.arange(count)
+    offset, errors = align(received, received_times, stream, stream_times)
+    if offset < HISTORY_BITS:
+        raise BenchError(f"only {offset} sent bits precede the window")
+    if not is_prbs7(stream[offset - 7:offset + count]):
+        raise BenchError("the window holds bits that are not PRBS7")
+    say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
+
+    energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
+    vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     if plot:
-        measure.eye_plot(t, vdiff, UI, t_start, t_start + span + 2 * UI, plot,
+        measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
                          f"{profile} channel, {settings['corner']}, schematic")
 
-    figure("eye_height_mv", eye.height_mv)
-    figure("eye_width_ui", eye.width_ui)
-    figure("bit_errors", result.errors)
-    figure("bits", result.bits)
-    figure("energy_pj", energy)
-    vs = columns["v(vs)"][(t >= t_start) & (t <= t_start + span)]
-    figure("vs_mean_mv", 1e3 * float(np.mean(vs)))
+    return {
+        "t": t, "vdiff": vdiff, "t_start": t_start, "t_stop": t_stop, "phase": eye.phase,
+        "sent": SentBits(stream[offset - HISTORY_BITS:offset + count], HISTORY_BITS),
+        "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
+        "eye": eye, "energy_pj": energy, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
+    }
+
+
+def run(settings, profile, folder, periods, plot=None, codes=None):
+    """Run the lane at the corner over periods PRBS7 periods and measure it.
+
+    Without codes (PU, PD), the codes come from the logic's calibration against the model.
+    """
+    folder = pathlib.Path(folder)
+    if codes is None:
+        codes, _ = model_codes(settings, profile, folder)
+    say(f"lane: codes PU {codes[0]}, PD {codes[1]}")
+
+    # Start from the DC split of the logic's own legs
+    legs = dry_run(folder / "dry", codes, profile)
+    dc_legs = dc_split(legs)
+    say(f"lane: data legs {legs}, DC split {dc_legs}")
+
+    # Run the lane
+    stop_after = SETTLING + (periods * PATTERN + 3) * UI
+    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after)
+    benchlib.run_ngspice(deck, folder, "lane")
+    return analyse(settings, profile, folder, periods, codes, plot)
 
 
 def main():
@@ -130,25 +383,28 @@ def main():
     try:
         settings = benchlib.environment()
         folder = settings["dir"]
-        setup = benchlib.PROFILES[args.profile]
+        plot = args.plot or folder / f"eye_{args.profile}.png"
 
-        # Calibrate on transistors at this corner
+        # Take the codes from the logic on the model
         if args.codes:
             codes = tuple(int(code) for code in args.codes.split(","))
             say("lane: design run with given codes, no calibration")
         else:
-            codes = zcal.calibrate(settings, setup["swing"], folder / "calibration")
-        say(f"lane: codes PU {codes[0]}, PD {codes[1]}")
+            codes, status = model_codes(settings, args.profile, folder)
+            figure("cal_status", status)
         figure("pu_code", codes[0])
         figure("pd_code", codes[1])
 
-        # Run the lane
-        stop = BRING_UP + (RUN_CLOCKS + 2) * benchlib.WORD_CLOCK
-        deck = lane_deck(settings, args.profile, codes, folder, stop)
-        benchlib.run_ngspice(deck, folder, "lane")
-        plot = args.plot or folder / f"eye_{args.profile}.png"
-        analyse(settings, args.profile, folder, plot)
-    except (BenchError, measure.WaveformError, measure.LockError, RuntimeError, OSError) as error:
+        result = run(settings, args.profile, folder, 2, plot, codes)
+        figure("deemph_k", result["k"])
+        figure("eye_height_mv", result["eye"].height_mv)
+        figure("eye_width_ui", result["eye"].width_ui)
+        figure("bit_errors", result["bit_errors"])
+        figure("bits", result["bits"])
+        figure("energy_pj", result["energy_pj"])
+        figure("vs_min_mv", result["vs_min_mv"])
+        figure("vs_max_mv", result["vs_max_mv"])
+    except (BenchError, measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     return 0

@@ -3,9 +3,6 @@
 `timescale 1ps/1ps
 `include "cosim_defs.svh"
 
-`ifndef POR_CLOCKS
-`define POR_CLOCKS 4
-`endif
 `ifndef ZOVR_EN
 `define ZOVR_EN 1
 `endif
@@ -24,20 +21,29 @@
 `ifndef DEEMPH
 `define DEEMPH 15
 `endif
-`ifndef SETTLE
-`define SETTLE 0
-`endif
-`ifndef TEST
-`define TEST 1
+`ifndef HS_SETTLE
+`define HS_SETTLE 1
 `endif
 `ifndef DATA_IN
 `define DATA_IN 16'h0000
 `endif
-`ifndef RUN_CLOCKS
-`define RUN_CLOCKS 20
+`ifndef DC_MUP
+`define DC_MUP 0
 `endif
-`ifndef LONG_K
-`define LONG_K 15
+`ifndef DC_PUP
+`define DC_PUP 0
+`endif
+`ifndef DC_MDN
+`define DC_MDN 0
+`endif
+`ifndef DC_PDN
+`define DC_PDN 0
+`endif
+`ifndef HANDOVER_PS
+`define HANDOVER_PS 7000
+`endif
+`ifndef STOP_PS
+`define STOP_PS 1000000
 `endif
 
 module cosim_lane (
@@ -50,50 +56,82 @@ module cosim_lane (
   logic sclk;
   logic cmp_out;
 
+`ifdef DRY_RUN
+  // Run the clocks here for a logic-only run
+  logic wclk_local = 1'b0;
+  logic sclk_local = 1'b0;
+
+  initial begin
+    #3000;
+    forever begin
+      sclk_local = ~sclk_local;
+      if (!sclk_local)
+        wclk_local = ~wclk_local;
+      #1667;
+    end
+  end
+
+  assign wclk    = wclk_local;
+  assign sclk    = sclk_local;
+  assign cmp_out = 1'b0;
+`else
   assign wclk    = din[0];
   assign sclk    = din[1];
   assign cmp_out = din[2];
+`endif
 
-  // Hold power-on reset
-  // The count starts from an initial value, so the reset is asserted from time zero.
-  logic [3:0] por_count = 4'd0;
-  logic       rst_n;
+  // Boot the registers at reset
+  // A private clock writes the registers within 150 ps, while tx_clkdiv still holds wclk
+  // low, so the logic leaves reset with its settings loaded. The TEST write is left for the
+  // first wclk edge, so the PRBS source starts from its seed with the real clocks.
+  localparam int BOOT_WRITES = (`PROFILE == 2) ? 6 : 4;
 
-  always @(posedge wclk)
-    if (por_count != 4'(`POR_CLOCKS))
-      por_count <= por_count + 4'd1;
+  logic booting    = 1'b1;
+  logic boot_clock = 1'b0;
+  logic rst_n;
+  logic logic_clock;
 
-  assign rst_n = por_count == 4'(`POR_CLOCKS);
+  // Assert the reset after time zero, so every flop sees its edge
+  initial begin
+    #1 rst_n = 1'b0;
+    #9 rst_n = 1'b1;
+    repeat (BOOT_WRITES) begin
+      #10 boot_clock = 1'b1;
+      #10 boot_clock = 1'b0;
+    end
+    #10 booting = 1'b0;
+  end
 
-  // Write registers after reset
+  assign logic_clock = booting ? boot_clock : wclk;
+
+  // Sequence the register writes
   logic [3:0]  addr;
   logic [15:0] wdata;
   logic        we;
   logic [15:0] rdata;
-  logic [3:0]  step;
+  logic [2:0]  step;
 
-  always @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      step  <= 4'd0;
-      we    <= 1'b0;
-      addr  <= 4'd0;
-      wdata <= 16'd0;
-    end else begin
-      we <= 1'b1;
-      if (step != 4'd6)
-        step <= step + 4'd1;
-      // The PROFILE write comes last, because it restarts bring-up. SWING and
-      // DEEMPH are only written for the custom profile.
-      case (step)
-        4'd0: begin addr <= 4'd6; wdata <= {3'd0, 6'(`ZOVR_PD), 6'(`ZOVR_PU), 1'(`ZOVR_EN)}; end
-        4'd1: begin addr <= 4'd5; wdata <= 16'(`SETTLE); end
-        4'd2: begin addr <= 4'd4; wdata <= 16'(`TEST); end
-        4'd3: begin addr <= (`PROFILE == 2) ? 4'd1 : 4'd0; wdata <= (`PROFILE == 2) ? 16'(`SWING) : 16'(`PROFILE); end
-        4'd4: begin addr <= (`PROFILE == 2) ? 4'd2 : 4'd7; wdata <= 16'(`DEEMPH); we <= `PROFILE == 2; end
-        4'd5: begin addr <= (`PROFILE == 2) ? 4'd0 : 4'd7; wdata <= 16'(`PROFILE); we <= `PROFILE == 2; end
-        default: begin we <= 1'b0; addr <= 4'd7; wdata <= 16'd0; end
-      endcase
-    end
+  always @(posedge logic_clock or negedge rst_n)
+    if (!rst_n)
+      step <= 3'd0;
+    else if (step != 3'd7)
+      step <= step + 3'd1;
+
+  // The PROFILE write restarts bring-up, so it comes after every setting it uses.
+  always_comb begin
+    we    = 1'b1;
+    addr  = 4'd7;
+    wdata = 16'd0;
+    case (step)
+      3'd0: begin addr = 4'd6;  wdata = {3'd0, 6'(`ZOVR_PD), 6'(`ZOVR_PU), 1'(`ZOVR_EN)}; end
+      3'd1: begin addr = 4'd5;  wdata = 16'd0; end
+      3'd2: begin addr = 4'd10; wdata = 16'(`HS_SETTLE); end
+      3'd3: begin addr = (`PROFILE == 2) ? 4'd1 : 4'd0; wdata = (`PROFILE == 2) ? 16'(`SWING) : 16'(`PROFILE); end
+      3'd4: begin addr = (`PROFILE == 2) ? 4'd2 : 4'd4; wdata = (`PROFILE == 2) ? 16'(`DEEMPH) : 16'd1; end
+      3'd5: begin addr = (`PROFILE == 2) ? 4'd0 : 4'd7; wdata = 16'(`PROFILE); we = `PROFILE == 2; end
+      3'd6: begin addr = (`PROFILE == 2) ? 4'd4 : 4'd7; wdata = 16'd1; we = `PROFILE == 2; end
+      default: we = 1'b0;
+    endcase
   end
 
   // Connect lane logic
@@ -108,7 +146,7 @@ module cosim_lane (
   logic       bleed;
 
   tx_ctrl dut (
-    .wclk    (wclk),
+    .wclk    (logic_clock),
     .sclk    (sclk),
     .rst_n   (rst_n),
     .addr    (addr),
@@ -134,27 +172,55 @@ module cosim_lane (
     .cmp_out (cmp_out)
   );
 
+  // Hand the legs over from the DC split
+  // The bench starts from the DC split, and d_cosim outputs are 0 at the DC point, so the bench
+  // inverts every leg bit that is 1 in the DC split. The legs leave here XORed with that split.
+  // The logic's own legs take over HANDOVER_PS after STATUS[4], when its first idle bits reach
+  // the driver, so the driver's load stays at the data's mean.
+  logic        live;
+  logic        handed = 1'b0;
+  logic [21:0] dc_legs;
+  logic [21:0] logic_legs;
+  logic [21:0] legs_out;
+
+  assign live       = dut.status[4];
+  assign dc_legs    = {5'(`DC_PDN), 6'(`DC_MDN), 5'(`DC_PUP), 6'(`DC_MUP)};
+  assign logic_legs = {pdn, mdn, pup, mup};
+  assign legs_out   = (handed ? logic_legs : dc_legs) ^ dc_legs;
+
+  always @(posedge live)
+    handed <= #(`HANDOVER_PS) 1'b1;
+
   // End of the run
-  // finished rises RUN_CLOCKS word clocks after high speed comes on, so the
-  // bench can stop the transient there.
-  logic [7:0] run_count;
-  logic       finished;
+  // finished rises STOP_PS after STATUS[4], and the bench stops the transient there.
+  logic finished = 1'b0;
 
-  always @(posedge wclk or negedge rst_n)
-    if (!rst_n)
-      run_count <= 8'd0;
-    else if (hs_en && run_count != 8'(`RUN_CLOCKS))
-      run_count <= run_count + 8'd1;
+  always @(posedge live)
+    finished <= #(`STOP_PS) 1'b1;
 
-  assign finished = run_count == 8'(`RUN_CLOCKS);
+`ifdef DRY_RUN
+  // Report the legs that the logic drives with data
+  initial begin
+    @(posedge live);
+    repeat (2) @(posedge wclk);
+    $display("legs %0d %0d %0d %0d status %b", mup, pup, mdn, pdn, dut.status);
+    $finish;
+  end
+
+  initial begin
+    #2000000;
+    $display("no data after 2 us, status %b", dut.status);
+    $finish;
+  end
+`endif
 
   // Pack the output vector
-  // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the
-  // registers are unknown until the first reset edge. The vector leaves in two ports of at most
-  // 32 bits because the Icarus bridge of d_cosim misplaces or stalls on bits of a wider port.
+  // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output. The vector
+  // leaves in two ports of at most 32 bits because the Icarus bridge of d_cosim misplaces or
+  // stalls on bits of a wider port.
   logic [43:0] raw;
 
-  assign raw = {finished, dut.status, bleed, vreg_en, vs_code, hs_en, pdn, mdn, pup, mup, ser8};
+  assign raw = {finished, dut.status, bleed, vreg_en, vs_code, hs_en, legs_out, ser8};
 
   logic [43:0] known;
 

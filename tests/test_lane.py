@@ -1,0 +1,416 @@
+"""Lane bench measurements"""
+
+import numpy as np
+import pytest
+
+import lane
+from benchlib import UI, BenchError
+from model import measure, prbs
+
+
+# De-emphasis code from the legs
+
+def test_post_legs_rounds_half_up():
+    assert lane.post_legs(49, 15) == 16
+    assert lane.post_legs(45, 1) == 1
+    assert lane.post_legs(45, 0) == 0
+    # 3 x 15 / 45 = 1, 15 x 15 / 45 = 5, 27 x 5 / 45 = 3
+    assert lane.post_legs(27, 5) == 3
+    # 9 x 5 / 45 = 1, and 9 x 7 / 45 = 1.4 rounds down
+    assert lane.post_legs(9, 7) == 1
+
+
+def test_k_long_profile_codes():
+    assert lane.deemph_k({"mup": 33, "pup": 16, "mdn": 31, "pdn": 16}) == 15
+
+
+def test_k_short_profile_codes():
+    assert lane.deemph_k({"mup": 46, "pup": 0, "mdn": 47, "pdn": 0}) == 0
+
+
+def test_k_middle_code_with_unequal_arrays():
+    # 55 x 6 / 45 = 7.33 and 51 x 6 / 45 = 6.8
+    assert lane.deemph_k({"mup": 48, "pup": 7, "mdn": 44, "pdn": 7}) == 6
+
+
+def test_k_pd_alone_separates_codes():
+    # With 43 PU legs, k = 11 and k = 12 both give 11 post legs, and 48 PD legs tell them apart
+    assert lane.post_legs(43, 11) == lane.post_legs(43, 12) == 11
+    assert lane.deemph_k({"mup": 32, "pup": 11, "mdn": 35, "pdn": 13}) == 12
+    assert lane.deemph_k({"mup": 32, "pup": 11, "mdn": 36, "pdn": 12}) == 11
+
+
+def test_k_ambiguous_legs_fail():
+    with pytest.raises(BenchError, match="all give"):
+        lane.deemph_k({"mup": 32, "pup": 11, "mdn": 32, "pdn": 11})
+
+
+def test_k_legs_of_no_code_fail():
+    with pytest.raises(BenchError, match="no de-emphasis code"):
+        lane.deemph_k({"mup": 19, "pup": 30, "mdn": 31, "pdn": 16})
+
+
+def test_k_pu_and_pd_of_different_codes_fail():
+    # PU at k = 15 and PD at k = 0
+    with pytest.raises(BenchError, match="no de-emphasis code"):
+        lane.deemph_k({"mup": 33, "pup": 16, "mdn": 47, "pdn": 0})
+
+
+def test_k_empty_array_fails():
+    with pytest.raises(BenchError, match="empty"):
+        lane.deemph_k({"mup": 0, "pup": 0, "mdn": 47, "pdn": 0})
+
+
+# DC split
+
+def load(main, post):
+    """Supply current of one repeated bit, in units of Vs over 50 ohm."""
+    drive = (main - post) / (main + post)
+    return 0.5 - drive ** 2 / 4
+
+
+def test_dc_split_known_answer():
+    split = lane.dc_split({"mup": 33, "pup": 16, "mdn": 31, "pdn": 16})
+    assert split == {"mup": 43, "pup": 6, "mdn": 41, "pdn": 6}
+
+
+def test_dc_split_matches_prbs7_mean_load():
+    legs = {"mup": 37, "pup": 18, "mdn": 34, "pdn": 17}
+    split = lane.dc_split(legs)
+    bits = np.array(prbs.prbs7(127))
+    repeated = np.count_nonzero(bits == np.roll(bits, 1))
+    assert repeated == 63
+    mean = (64 * 0.25 + repeated * load(37, 18)) / 127
+    assert load(split["mup"], split["pup"]) == pytest.approx(mean, rel=0.02)
+    # Every bit repeated at k = 15 would load Vs 30 % more
+    assert load(37, 18) / mean > 1.25
+
+
+def test_dc_split_at_k0_keeps_legs():
+    legs = {"mup": 46, "pup": 0, "mdn": 47, "pdn": 0}
+    assert lane.dc_split(legs) == legs
+
+
+def test_dc_split_empty_array_fails():
+    with pytest.raises(BenchError):
+        lane.dc_split({"mup": 0, "pup": 0, "mdn": 47, "pdn": 0})
+
+
+def test_leg_mask_inverts_the_split_ones():
+    split = {"mup": 43, "pup": 6, "mdn": 41, "pdn": 6}
+    lines = lane.leg_mask(split)
+    inverted = [line.split()[0] for line in lines if line.endswith(" lane_mask_inv")]
+    buffered = [line for line in lines if line.endswith(" lane_mask_buf")]
+    ones = sum(bin(value).count("1") for value in split.values())
+    assert len(inverted) == ones
+    assert len(inverted) + len(buffered) == 22
+    # 43 is 101011
+    assert {"a_legmask_mup_0", "a_legmask_mup_1", "a_legmask_mup_3", "a_legmask_mup_5"} <= set(inverted)
+    assert "a_legmask_mup_2" not in inverted
+
+
+# Reading the legs from the waveforms
+
+def leg_columns(legs, vdd, bad=None):
+    columns = {}
+    for name, width in lane.LEG_FIELDS:
+        for bit in range(width):
+            columns[f"v(leg_{name}_{bit})"] = np.array([vdd if legs[name] >> bit & 1 else 0.0])
+    if bad:
+        columns[bad] = np.array([vdd / 2])
+    return columns
+
+
+def test_read_legs_known_codes():
+    legs = {"mup": 33, "pup": 16, "mdn": 31, "pdn": 16}
+    assert lane.read_legs(leg_columns(legs, 1.2), 0, 1.2) == legs
+
+
+def test_read_legs_level_between_rails_fails():
+    legs = {"mup": 33, "pup": 16, "mdn": 31, "pdn": 16}
+    with pytest.raises(BenchError, match="between the rails"):
+        lane.read_legs(leg_columns(legs, 1.2, bad="v(leg_pdn_4)"), 0, 1.2)
+
+
+def test_read_legs_missing_bit_fails():
+    columns = leg_columns({"mup": 33, "pup": 16, "mdn": 31, "pdn": 16}, 1.2)
+    del columns["v(leg_mdn_2)"]
+    with pytest.raises(KeyError):
+        lane.read_legs(columns, 0, 1.2)
+
+
+# Window keying
+
+def test_rising_edge_interpolates():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 0.0, 1.2, 1.2])
+    assert lane.rising_edge(t, v, 0.6, "STATUS[4]") == pytest.approx(1.5e-9)
+
+
+def test_rising_edge_takes_the_first_of_two():
+    t = np.arange(6) * 1e-9
+    v = np.array([0.0, 1.2, 0.0, 0.0, 1.2, 1.2])
+    assert lane.rising_edge(t, v, 0.6, "STATUS[4]") == pytest.approx(0.5e-9)
+
+
+def test_rising_edge_never_high_fails():
+    t = np.arange(4) * 1e-9
+    with pytest.raises(BenchError, match="never rises"):
+        lane.rising_edge(t, np.zeros(4), 0.6, "STATUS[4]")
+
+
+def test_rising_edge_high_from_start_fails():
+    t = np.arange(4) * 1e-9
+    with pytest.raises(BenchError, match="already high"):
+        lane.rising_edge(t, np.full(4, 1.2), 0.6, "STATUS[4]")
+
+
+def test_rising_edge_nan_fails():
+    t = np.arange(4) * 1e-9
+    with pytest.raises(BenchError):
+        lane.rising_edge(t, np.array([0.0, np.nan, 1.2, 1.2]), 0.6, "STATUS[4]")
+
+
+# Vs over the window
+
+def test_vs_range_known_answer():
+    t = np.linspace(0, 100e-9, 1001)
+    vs = 0.4 + 0.01 * np.sin(2 * np.pi * t / 20e-9)
+    low, high = lane.vs_range_mv(t, vs, 10e-9, 90e-9)
+    assert low == pytest.approx(390.0, abs=0.05)
+    assert high == pytest.approx(410.0, abs=0.05)
+
+
+def test_vs_range_dip_then_peak_and_peak_then_dip():
+    t = np.linspace(0, 100e-9, 101)
+    dip_first = np.full(101, 0.400)
+    dip_first[30], dip_first[70] = 0.380, 0.415
+    peak_first = np.full(101, 0.400)
+    peak_first[30], peak_first[70] = 0.415, 0.380
+    for vs in (dip_first, peak_first):
+        low, high = lane.vs_range_mv(t, vs, 10e-9, 90e-9)
+        assert low == pytest.approx(380.0)
+        assert high == pytest.approx(415.0)
+
+
+def test_vs_range_ignores_outside_the_window():
+    t = np.linspace(0, 100e-9, 101)
+    vs = np.full(101, 0.4)
+    vs[5], vs[95] = 0.285, 0.5
+    low, high = lane.vs_range_mv(t, vs, 10e-9, 90e-9)
+    assert (low, high) == (pytest.approx(400.0), pytest.approx(400.0))
+
+
+def test_vs_range_window_outside_run_fails():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(BenchError, match="outside"):
+        lane.vs_range_mv(t, np.full(101, 0.4), 50e-9, 120e-9)
+
+
+def test_vs_range_nan_fails():
+    t = np.linspace(0, 100e-9, 101)
+    vs = np.full(101, 0.4)
+    vs[50] = np.nan
+    with pytest.raises(BenchError, match="finite"):
+        lane.vs_range_mv(t, vs, 10e-9, 90e-9)
+
+
+# Sent bits and their alignment
+
+def ser8_waveforms(bits, vdd=1.2, start=2e-9, points=40):
+    """sclk and ser8 as the wrapper drives them, 8 bits per sclk period."""
+    period = 8 * UI
+    cycles = len(bits) // 8
+    t = np.linspace(0, start + (cycles + 1) * period, (cycles + 2) * points)
+    phase = (t - start) / period
+    sclk = np.where((phase >= 0) & (phase % 1 < 0.5), vdd, 0.0)
+    ser8 = []
+    cycle = np.clip(np.floor(phase).astype(int), 0, cycles - 1)
+    for bit in range(8):
+        levels = np.array([bits[8 * c + bit] for c in cycle]) * vdd
+        levels[phase < 0] = 0.0
+        ser8.append(levels)
+    return t, sclk, ser8
+
+
+def test_sent_stream_known_bits():
+    bits = prbs.prbs7(64)
+    t, sclk, ser8 = ser8_waveforms(bits)
+    stream, times = lane.sent_stream(t, sclk, ser8, 1.2)
+    assert list(stream[:64]) == bits
+    assert times[1] - times[0] == pytest.approx(UI)
+    assert times[8] - times[0] == pytest.approx(8 * UI, rel=0.05)
+
+
+def test_sent_stream_level_between_rails_fails():
+    t, sclk, ser8 = ser8_waveforms(prbs.prbs7(64))
+    ser8[3][:] = 0.6
+    with pytest.raises(BenchError, match="ser8_3"):
+        lane.sent_stream(t, sclk, ser8, 1.2)
+
+
+def test_sent_stream_without_sclk_fails():
+    t, _, ser8 = ser8_waveforms(prbs.prbs7(64))
+    with pytest.raises(BenchError, match="sclk"):
+        lane.sent_stream(t, np.zeros_like(t), ser8, 1.2)
+
+
+def stream_and_times(count=400, history=37):
+    stream = np.array([0] * history + [1, 1, 0, 0] * 4 + prbs.prbs7(count), dtype=np.uint8)
+    times = np.arange(len(stream)) * UI
+    return stream, times
+
+
+def test_align_finds_offset_and_errors():
+    stream, times = stream_and_times()
+    offset = 90
+    received = stream[offset:offset + 127].copy()
+    received[[5, 60]] ^= 1
+    received_times = times[offset] + 10e-9 + np.arange(127) * UI
+    assert lane.align(received, received_times, stream, times) == (offset, 2)
+
+
+def test_align_ignores_offsets_outside_the_delay_range():
+    stream, times = stream_and_times()
+    # The same bits one PRBS7 period earlier match as well, but 55 ns is too long a delay
+    offset = 300
+    received = stream[offset:offset + 127]
+    received_times = times[offset] + 2e-9 + np.arange(127) * UI
+    assert lane.align(received, received_times, stream, times)[0] == offset
+    with pytest.raises(measure.LockError, match="equally"):
+        lane.align(received, received_times, stream, times, delay_range=(1e-9, 80e-9))
+
+
+def test_align_noise_fails():
+    stream, times = stream_and_times()
+    received = np.random.default_rng(7).integers(0, 2, 127)
+    with pytest.raises(measure.LockError):
+        lane.align(received, times[90] + 10e-9 + np.arange(127) * UI, stream, times)
+
+
+def test_align_no_plausible_delay_fails():
+    stream, times = stream_and_times()
+    with pytest.raises(measure.LockError, match="delay range"):
+        lane.align(stream[90:217], times[0] - 5e-9 + np.arange(127) * UI, stream, times)
+
+
+def test_is_prbs7():
+    bits = np.array(prbs.prbs7(300))
+    assert lane.is_prbs7(bits[40:300])
+    flipped = bits.copy()
+    flipped[100] ^= 1
+    assert not lane.is_prbs7(flipped)
+    assert not lane.is_prbs7(np.zeros(100, dtype=int))
+    assert not lane.is_prbs7(np.array([1, 1, 0, 0] * 20))
+
+
+# Whole analysis on a made-up lane run
+
+def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True):
+    """lane.txt with known bits, legs, supply and Vs, in the layout the deck writes."""
+    vdd, step, t0, delay = 1.2, UI / 8, 0.5e-9, 5e-9
+    t = np.arange(0, 160e-9, step)
+    stream = np.array([0] * 60 + [1, 1, 0, 0] * 4 + prbs.prbs7(400))
+
+    # Sent bits, 8 to a sclk period, sclk high in the first half
+    cycle = np.floor((t - t0) / (8 * UI)).astype(int)
+    inside = (cycle >= 0) & (cycle < len(stream) // 8)
+    sclk = np.where(inside & (((t - t0) / (8 * UI)) % 1 < 0.5), vdd, 0.0)
+    columns = {"v(sclk)": sclk}
+    for bit in range(8):
+        columns[f"v(ser8_{bit})"] = np.where(inside, stream[np.clip(cycle, 0, None) * 8 + bit] * vdd, 0.0)
+
+    # Received bits
+    index = np.floor((t - t0 - delay) / UI).astype(int)
+    received = np.where(index >= 0, stream[np.clip(index, 0, None)], 0)
+    if flip is not None:
+        received = np.where(index == flip, 1 - received, received)
+    vdiff = 0.05 * (2 * received - 1)
+    columns["v(rxp)"], columns["v(rxn)"] = 0.2 + vdiff / 2, 0.2 - vdiff / 2
+    columns["v(outp)"], columns["v(outn)"] = np.full_like(t, 0.3), np.full_like(t, 0.1)
+
+    # Supply, Vs and the logic's levels
+    columns["i(vdd)"] = np.full_like(t, -5e-3)
+    vs = 0.4 + 0.006 * np.sin(2 * np.pi * t / 50e-9)
+    vs[np.abs(t - 20e-9) < 1e-9] = 0.3
+    columns["v(vs)"] = vs
+    columns["v(status_4)"] = np.where((t > t_live) & status_rises, vdd, 0.0)
+    columns["v(hs_en)"], columns["v(bleed)"] = np.full_like(t, vdd * hs_en), np.zeros_like(t)
+    for name, value in {"mup": 33, "pup": 16, "mdn": 31, "pdn": 16}.items():
+        for bit in range(dict(lane.LEG_FIELDS)[name]):
+            columns[f"v(leg_{name}_{bit})"] = np.full_like(t, vdd * (value >> bit & 1))
+    for bit in range(5):
+        columns[f"v(vs_code_{bit})"] = np.full_like(t, vdd * (27 >> bit & 1))
+    columns["v(vreg_en)"] = np.full_like(t, vdd)
+
+    data = np.column_stack([t] + [columns[name] for name in lane.WAVES])
+    header = " ".join(["time"] + lane.WAVES)
+    np.savetxt(folder / "lane.txt", data, header=header, comments="")
+    return stream
+
+
+SETTINGS = {"vdd": 1.2, "corner": "tt"}
+
+
+def test_analyse_known_run(tmp_path):
+    stream = write_lane_run(tmp_path)
+    result = lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+    assert result["k"] == 15
+    assert (result["bit_errors"], result["bits"]) == (0, 254)
+    assert result["t_start"] == pytest.approx(21.5e-9 + lane.SETTLING, abs=UI / 8)
+    assert result["t_stop"] - result["t_start"] == pytest.approx(254 * UI)
+    # 5 mA from 1.2 V at 2.4 Gb/s
+    assert result["energy_pj"] == pytest.approx(2.5, rel=1e-3)
+    assert result["vs_min_mv"] == pytest.approx(394.0, abs=0.1)
+    assert result["vs_max_mv"] == pytest.approx(406.0, abs=0.1)
+    assert result["eye"].height_mv == pytest.approx(100.0, abs=1.0)
+    sent = result["sent"]
+    assert sent.first == lane.HISTORY_BITS
+    assert list(sent.bits[sent.first:]) == list(result["received"])
+    assert lane.is_prbs7(sent.bits[sent.first - 7:])
+    # The history holds the 16 bits sent just before the window
+    offset = int(np.flatnonzero([list(stream[i:i + 254]) == list(result["received"])
+                                 for i in range(len(stream) - 254)])[0])
+    assert list(sent.bits[:sent.first]) == list(stream[offset - 16:offset])
+
+
+def test_analyse_counts_a_flipped_bit(tmp_path):
+    write_lane_run(tmp_path, flip=200)
+    result = lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+    assert (result["bit_errors"], result["bits"]) == (1, 254)
+
+
+def test_analyse_one_period(tmp_path):
+    write_lane_run(tmp_path)
+    result = lane.analyse(SETTINGS, "long", tmp_path, 1, (49, 47), None)
+    assert (result["bit_errors"], result["bits"]) == (0, 127)
+    assert result["t_stop"] - result["t_start"] == pytest.approx(127 * UI)
+
+
+def test_analyse_window_on_idle_bits_fails(tmp_path):
+    write_lane_run(tmp_path, t_live=9e-9)
+    with pytest.raises(BenchError, match="not PRBS7"):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+def test_analyse_without_status_fails(tmp_path):
+    write_lane_run(tmp_path, status_rises=False)
+    with pytest.raises(BenchError, match="STATUS"):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+def test_analyse_wrong_swing_code_fails(tmp_path):
+    write_lane_run(tmp_path)
+    with pytest.raises(BenchError, match="vs_code 27"):
+        lane.analyse(SETTINGS, "short", tmp_path, 2, (46, 47), None)
+
+
+def test_analyse_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+def test_analyse_logic_hs_en_low_fails(tmp_path):
+    write_lane_run(tmp_path, hs_en=False)
+    with pytest.raises(BenchError, match="hs_en 0"):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)

@@ -4,8 +4,8 @@ The lane benches run the logic inside ngspice through the d_cosim code model and
 
 | Wrapper | Logic | Use |
 |---|---|---|
-| cosim_lane | tx_ctrl | Lane benches, high speed from override codes |
-| cosim_cal | tx_seq, tx_deemph and a schedule of driver measurement steps | zcal and dc benches and the lane benches' calibration: a calibration at one swing code followed by the impedance and de-emphasis steps |
+| cosim_lane | tx_ctrl | Lane benches, high speed from override codes and a DC leg split |
+| cosim_cal | tx_seq, tx_deemph and a schedule of driver measurement steps | zcal and dc benches: a calibration at one swing code followed by the impedance and de-emphasis steps |
 
 ## Using the helper
 
@@ -21,19 +21,23 @@ Inputs are sliced at vdd/2 by an adc_bridge with its least delay (1 ps). Outputs
 
 | Macro | Wrapper | Default | Meaning |
 |---|---|---|---|
-| POR_CLOCKS | both | 4 | Word clocks of power-on reset (the lane benches use 1) |
+| POR_CLOCKS | cosim_cal | 4 | Word clocks of power-on reset |
 | ZOVR_EN, ZOVR_PU, ZOVR_PD | cosim_lane | 1, 48, 48 | Override written first |
-| SETTLE | both | 0 (lane), 8 (cal) | SETTLE value |
-| PROFILE | cosim_lane | 1 | Profile, written last because the write restarts bring-up |
+| SETTLE | cosim_cal | 8 | SETTLE value (cosim_lane always writes 0) |
+| HS_SETTLE | cosim_lane | 1 | HS_SETTLE value |
+| PROFILE | cosim_lane | 1 | Profile, written after every setting it uses because the write restarts bring-up |
 | SWING, DEEMPH | cosim_lane | 27, 15 | Swing code and k, written only for the custom profile (2) |
-| TEST | cosim_lane | 1 | PRBS source |
-| DATA_IN | cosim_lane | 16'h0000 | Word sent when TEST is 0 |
-| LONG_K | cosim_lane | 15 | k of the long profile |
-| RUN_CLOCKS | cosim_lane | 20 | Word clocks after hs_en at which finished rises |
+| DATA_IN | cosim_lane | 16'h0000 | Word sent before TEST is written |
+| DC_MUP, DC_PUP, DC_MDN, DC_PDN | cosim_lane | 0 | Leg split of the DC point, also the XOR mask of the leg outputs |
+| HANDOVER_PS | cosim_lane | 7000 | Delay from STATUS[4] to the logic's own legs, in ps |
+| STOP_PS | cosim_lane | 1000000 | Delay from STATUS[4] to finished, in ps |
+| DRY_RUN | cosim_lane | not set | Clocks from inside the wrapper, for a run in Icarus alone |
 | SWINGS, SWING0 to SWING3 | cosim_cal | 1, 11, 27, 0, 31 | Swing codes calibrated in turn |
 | STEPS, HOLD | cosim_cal | 2, 3 | Measurement steps after each calibration and word clocks in each |
 
-After reset, cosim_lane writes ZOVR, SETTLE and TEST, then PROFILE, one register per word clock (SWING and DEEMPH come before PROFILE for the custom profile). With one power-on clock, hs_en rises about 7 word clocks after the first wclk edge. The benches stop the transient when finished rises.
+cosim_lane loads its registers at reset. A private clock inside the wrapper makes one edge for each write within 150 ps (ZOVR, SETTLE = 0, HS_SETTLE, then PROFILE, with SWING and DEEMPH before PROFILE for the custom profile), while tx_clkdiv still holds wclk low. The logic then runs on wclk, and the TEST write lands on the first wclk edge, so the PRBS source starts from its seed. High speed comes on at that first edge and STATUS[4] is set at the second, so the idle word is sent once and PRBS7 follows. The word sent before the idle word is DATA_IN.
+
+d_cosim outputs are 0 at the DC point and reach the values of time zero only after its delay. The lane benches start from a DC leg split that is not 0, so cosim_lane sends every leg bit XORed with the DC split, and the bench inverts the bits that are 1 in the split before the lane's code inputs. The wrapper sends the DC split itself (0 after the XOR) until HANDOVER_PS after STATUS[4], and the logic's legs after that. With DRY_RUN defined, the wrapper prints the logic's legs two word clocks after STATUS[4] and ends, which the lane bench uses to choose the DC split.
 
 cosim_cal restarts bring-up at each swing code and, once STATUS[0] is set, runs its measurement steps. Step 0 drives a one and step 1 a zero at k = 0. Steps 2k+2 and 2k+3 hold a transition bit and a repeated bit at de-emphasis code k. It also gives the driver arrays' gates at logic level (gate_p, gate_n, in tx_drv's port order), which the calibration benches use in place of the pre-drivers.
 
@@ -44,7 +48,7 @@ A bus bit is node `<port>_<bit>` and a single bit keeps its port name. An option
 | Vector | Bits, least significant first |
 |---|---|
 | cosim_lane input | 0 wclk, 1 sclk, 2 cmp_out |
-| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4, 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4, 43 finished |
+| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4 (each XORed with the DC split), 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4, 43 finished |
 | cosim_cal input | 0 wclk, 1 cmp_out |
 | cosim_cal output | in the order of `PORTS["cosim_cal"]` in `bench/cosim.py` |
 
@@ -52,7 +56,7 @@ Each output vector leaves Icarus as ports of 32 bits from bit 0 up (dout_low and
 
 ## Measured runs
 
-These runs used ngspice 45 with one thread, pulse sources for wclk and sclk, 2 fF on each output and a 10 ps step limit. They were made with the first version of cosim_lane, which wrote seven registers after four power-on clocks, and with a calibration-only wrapper that cosim_cal has since replaced.
+These runs used ngspice 45 with one thread, pulse sources for wclk and sclk, 2 fF on each output and a 10 ps step limit. They were made with the first version of cosim_lane, which wrote seven registers after four power-on clocks and had no DC split, and with a calibration-only wrapper that cosim_cal has since replaced.
 
 | Run | Result |
 |---|---|

@@ -15,4 +15,19 @@ Each PSP transistor costs about 10 us per evaluation in ngspice, and the first l
 - The logic wrapper writes four registers after one power-on clock, and raises finished 20 word clocks after high speed comes on, where the deck stops the transient.
 - The lane benches may take 60 minutes.
 
-A lane run now covers about 190 ns. The first complete run (long channel, tt, codes 49 and 47) gave 64.8 mV, 0.68 UI and no error in 254 bits, in about 35 CPU minutes.
+A lane run then covered about 190 ns. The first complete run (long channel, tt, codes 49 and 47) gave 64.8 mV, 0.68 UI and no error in 254 bits, in about 35 CPU minutes.
+
+## Second cut
+
+About 45 ns of each run still passed before high speed came on, and each run calibrated on transistors first. The lane benches now take their codes from the logic's calibration against the model (about 1 CPU minute), start from a DC point with high speed on (see the note on the lane's DC start), and load the logic's registers in the first 100 ps. A run now covers the time to STATUS[4] (about 12.7 ns), 24 ns of settling, 254 bits (105.8 ns) and 3 more UI, about 144 ns in all, and stops there.
+
+| Run (schematic, 2026-12-20) | Simulated | CPU minutes |
+|---|---|---|
+| lane_long, ss_hot, codes from the model, k = 15 | 143.8 ns | 34.6 |
+| lane_long, ss_hot, codes from the model, k = 13 | 143.8 ns | 32.4 |
+| lane_long, tt, codes from the model, k = 13 | 143.6 ns | 34.1 |
+| lane_long, ff_cold, codes from the model, k = 13 | 143.5 ns | 38.3 |
+| lane_short, tt, codes from the model | 143.6 ns | 29.2 |
+| lane_short design run, tt, codes 46 and 47, 26 ns of settling | 145.6 ns | 29.4 |
+
+The CPU minutes include the calibration against the model, and the design run had none. These runs took 12 to 16 CPU seconds per simulated ns, more than the 9 s measured on 40 ns pieces of the first lane. The window and the stop are about as short as the bits allow, so the next lever is fewer transistors, not less time.
