@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed model-plots signoff pending clean
+.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed window model-plots signoff pending clean
 
 all: build
 
@@ -70,6 +70,12 @@ vreg:
 	  signoff sim signoff/tahven.toml vreg_start --corner $$corner && \
 	  signoff sim signoff/tahven.toml vreg_step --corner $$corner || exit 1; \
 	done
+
+# Held codes at swing codes 0 and 31 with mismatch, outside CI
+WINDOW_CORNERS ?= ss_hot,tt,ff_cold
+
+window:
+	signoff sim bench/window.toml window --corner $(WINDOW_CORNERS) --samples 8
 
 # Crossed corners outside CI: each block's bench once at every crossing
 crossed:

@@ -12,13 +12,14 @@ from model import measure
 import zcal
 from benchlib import BenchError, figure, say
 
-SWINGS = [0, 31, 11, 27]
-STEPS = 34
-WINDOW = (36, 60)
+# Swing codes and the measurement steps each one needs
+SWING_STEPS = {0: 2, 31: 2, 11: 34, 27: 34}
 
 
 def differential(levels, step):
     """Differential level at the pads and Vs at the end of one step."""
+    if step not in levels:
+        raise BenchError(f"step {step} was not measured")
     vs, vp, vn = levels[step]
     return vp - vn, vs
 
@@ -53,7 +54,11 @@ def deemphasis(levels, gates):
 def main():
     try:
         settings = benchlib.environment()
-        results = zcal.run_calibration(settings, SWINGS, STEPS, settings["dir"])
+
+        # Calibrate each swing code from its own DC point
+        results = []
+        for code, steps in SWING_STEPS.items():
+            results += zcal.run_calibration(settings, [code], steps, settings["dir"], separate=True)
         by_code = {result["swing"]: result for result in results}
 
         # Swing at the lowest and highest codes
@@ -71,17 +76,11 @@ def main():
             figure("deemph_max_db", values[15])
             figure("deemph_min_step_db", min(b - a for a, b in zip(values, values[1:])))
 
-        # Codes and their distance to the window
-        margin = None
-        for code in SWINGS:
-            name = zcal.NAMES[code]
-            result = by_code[code]
-            figure(f"pu_code_{name}", result["pu"])
-            figure(f"pd_code_{name}", result["pd"])
-            for held in (result["pu"], result["pd"]):
-                distance = min(held - WINDOW[0], WINDOW[1] - held)
-                margin = distance if margin is None else min(margin, distance)
-        figure("code_window_margin", margin)
+        # STATUS and held codes of every calibration
+        for result in results:
+            zcal.report_codes(result)
+        figure("calibration_errors", zcal.calibration_errors(results))
+        figure("code_window_margin", zcal.window_margin(results))
     except (BenchError, measure.WaveformError, RuntimeError, OSError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1

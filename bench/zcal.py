@@ -1,7 +1,4 @@
-"""Calibration bench: the logic's search on the transistor replica and comparator.
-
-Usage: zcal.py [--swings 11,27]
-"""
+"""Calibration bench"""
 
 import argparse
 import pathlib
@@ -19,19 +16,40 @@ from benchlib import BenchError, figure, say
 
 TERMINATION = 100.0
 SETTLE = 0
+SETTLE_NEXT = 2
 HOLD = 3
 ARM = 8
 SEARCH = 64
 
+# High-speed settle at its reset value, so that steps are measured on a settled Vs
+HS_SETTLE = 32
+
 # Slow control edges keep the time step long between decisions
 EDGE = 200e-12
+
+# Longest time step, only reached between comparator strobes
+MAX_STEP = 1e-9
+
+# Step limit of the careful rerun after a time step collapse
+CAREFUL_STEP = 100e-12
+
+# Swing-change stops are armed this long after the previous one
+ARMING = 10 * benchlib.WORD_CLOCK
 
 # Swing codes named by their differential swing
 NAMES = {11: "200", 27: "400", 0: "low", 31: "high"}
 
+# STATUS bits that flag a calibration error
+ERROR_BITS = 0b01110
+
+# Window of held codes
+WINDOW = (36, 60)
 
 # Gate nodes of both driver sides, which set the driver state of each step
 GATES = [f"v(gate_{prefix}_{i})" for prefix in "pn" for i in range(22)]
+
+# Regulator code inputs as the bench drives them
+REGULATOR_INPUTS = [f"v(reg_c{bit})" for bit in range(5)]
 
 
 def side(prefix):
@@ -40,20 +58,83 @@ def side(prefix):
     return [f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
 
 
-def calibration_deck(settings, swings, steps, folder, drivers=True):
+def swing_trigger(previous, code, vdd):
+    """Stop condition on the logic's vs_code that marks a change from one swing code to the next."""
+    if not (0 <= previous < 32 and 0 <= code < 32) or previous == code:
+        raise BenchError(f"no swing change from code {previous} to code {code}")
+    bit = next(bit for bit in range(5) if (previous ^ code) >> bit & 1)
+    direction = "gt" if code >> bit & 1 else "lt"
+    return f"v(vs_code_{bit}) {direction} {vdd / 2:g}"
+
+
+def control(vectors, swings, vdd, stop, careful=False):
+    """Control block that runs the whole schedule, moving the regulator levels at each swing change.
+
+    Stops are numbered by ngspice in the order they are set, after one entry
+    for every saved vector, and each swing-change stop is deleted once met so
+    that the run can go on.
+    """
+    lines = [".control", "set wr_vecnames", "set wr_singlescale"]
+
+    # Keep ngspice's default truncation tolerance, which it drops to 1 when
+    # XSPICE devices are present. At tt the waveforms moved by under 0.05 mV
+    # and the run took 40 % less CPU.
+    if not careful:
+        lines.append("set xtrtol=7")
+    lines += ["save " + " ".join(vectors), f"stop when v(finished) gt {vdd / 2:g}"]
+    number = len(vectors) + 1
+    if len(swings) > 1:
+        lines.append(f"stop when {swing_trigger(swings[0], swings[1], vdd)} when time gt {ARMING:.4e}")
+        number += 1
+    lines.append(f"tran 20p {stop:.4e} 0 {CAREFUL_STEP if careful else MAX_STEP:g}")
+
+    for index in range(1, len(swings)):
+        code = swings[index]
+        lines += [f"* swing code {code}",
+                  f"let armed = time[length(time) - 1] + {ARMING:.4e}",
+                  f"delete {number}"]
+        for bit in range(5):
+            level = vdd if code >> bit & 1 else 0
+            lines.append(f"alter v_reg_c{bit} dc = {level:g}")
+        if index + 1 < len(swings):
+            lines.append(f"stop when {swing_trigger(code, swings[index + 1], vdd)} when time gt $&armed")
+            number = len(vectors) + 1 + index + 1
+        lines.append("resume")
+
+    lines += ["wrdata calibration.txt " + " ".join(vectors), ".endc"]
+    return lines
+
+
+def saved_vectors(drivers):
+    """Nodes that the calibration run writes, in file order."""
+    vectors = (["v(vs)", "v(zq)", "v(vcal)", "v(vhalf)", "v(outp)", "v(outn)", "v(hs_en)",
+                "v(cmp_clk)", "v(cmp_out)", "v(sel_pd)"] + benchlib.LOGIC_REGULATOR + REGULATOR_INPUTS
+               + ["v(measuring)", "v(finished)"] + [f"v(status_{i})" for i in range(5)]
+               + [f"v(step_{i})" for i in range(6)]
+               + [f"v(code_pu_{i})" for i in range(6)] + [f"v(code_pd_{i})" for i in range(6)])
+    if drivers:
+        vectors += GATES
+    return vectors
+
+
+def calibration_deck(settings, swings, steps, folder, drivers=True, hs_settle=HS_SETTLE, careful=False):
     """Deck of the regulator, replica, comparator and both driver sides with the logic."""
-    defines = {"SWINGS": len(swings), "SETTLE": SETTLE, "STEPS": steps, "HOLD": HOLD}
+    defines = {"SWINGS": len(swings), "SETTLE": SETTLE, "SETTLE_NEXT": SETTLE_NEXT,
+               "HS_SETTLE": hs_settle, "STEPS": steps, "HOLD": HOLD}
     for index, code in enumerate(swings):
         defines[f"SWING{index}"] = code
     logic = cosim.setup(folder, "cosim_cal", defines, source_ohms=200, edge=EDGE)
 
-    clocks = 6 + len(swings) * (4 + 4 * SETTLE + 2 * (ARM + SEARCH + 2) + steps * HOLD)
+    clocks = 6 + len(swings) * (4 + 4 * SETTLE_NEXT + 2 * (ARM + SEARCH + 2) + hs_settle + steps * HOLD)
     stop = clocks * benchlib.WORD_CLOCK
     period = benchlib.WORD_CLOCK
     rpu = " ".join(f"rpu_{i}" for i in range(6))
     rpd = " ".join(f"rpd_{i}" for i in range(6))
 
-    deck = [f"Tahven calibration, {settings['corner']}, swing codes {swings}"]
+    # Go straight to gmin stepping for the operating point. With some mismatch samples the
+    # first Newton step meets a singular matrix at an rppd's internal node, which ngspice
+    # reports before gmin stepping finds the same solution.
+    deck = [f"Tahven calibration, {settings['corner']}, swing codes {swings}", ".option noopiter"]
     deck += benchlib.includes(settings, "bench/pads.sp")
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.vref_source()
@@ -72,19 +153,8 @@ def calibration_deck(settings, swings, steps, folder, drivers=True):
         deck += ["* no driver sides", "rpadp outp 0 1k", "rpadn outn 0 1k"]
     deck += ["* external resistor", "xpadzq zq tx_pad", "rzq zq 0 {rext}", ""]
     deck += logic
-    vectors = (["v(vs)", "v(zq)", "v(vcal)", "v(vhalf)", "v(outp)", "v(outn)", "v(hs_en)",
-                "v(cmp_clk)", "v(cmp_out)", "v(sel_pd)"] + benchlib.LOGIC_REGULATOR + [
-                "v(measuring)", "v(finished)", "v(status_0)", "v(status_1)", "v(status_2)", "v(status_3)"]
-               + [f"v(step_{i})" for i in range(6)]
-               + [f"v(code_pu_{i})" for i in range(6)] + [f"v(code_pd_{i})" for i in range(6)])
-    if drivers:
-        vectors += GATES
-    deck += ["", ".control", "set wr_vecnames", "set wr_singlescale",
-             "save " + " ".join(vectors),
-             "stop when v(finished) gt 0.6",
-             f"tran 20p {stop:.4e} 0 100p",
-             "wrdata calibration.txt " + " ".join(vectors),
-             ".endc", ".end"]
+    vectors = saved_vectors(drivers)
+    deck += [""] + control(vectors, swings, settings["vdd"], stop, careful) + [".end"]
     return deck, vectors
 
 
@@ -150,67 +220,116 @@ def offset_bracket(t, columns, vdd, begin, end):
     return 1e3 * max(called_low), 1e3 * min(called_high)
 
 
-def run_calibration(settings, swings, steps, folder, drivers=True):
-    """Calibrate at each swing code and return what the logic held and the DC levels.
-
-    Each swing code is its own run from the DC point with the regulator settled
-    at that code. The netlist and seed are the same, so every run sees the same
-    mismatch sample.
-    """
-    results = []
-    for code in swings:
-        results.append(calibrate_one(settings, code, steps, pathlib.Path(folder) / f"swing{code}", drivers))
-    return results
+def check_inputs(columns, index, code, vdd, who):
+    """Fail unless the bench held the regulator at this swing code."""
+    held = sum((columns[f"v(reg_c{bit})"][index] > vdd / 2) << bit for bit in range(5))
+    if held != code:
+        raise BenchError(f"{who}: the bench holds the regulator at code {held}, not {code}")
 
 
-def calibrate_one(settings, code, steps, folder, drivers):
-    """One calibration and its measurement steps at one swing code."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck, vectors = calibration_deck(settings, [code], steps, folder, drivers)
-    benchlib.run_ngspice(deck, folder, "calibration")
-    t, columns = measure.read_wrdata(folder / "calibration.txt", vectors)
+def swing_result(t, columns, seen, begin, code, steps, settings, drivers):
+    """Codes, STATUS, replica and DC levels of one calibration and its measurement steps."""
     vdd = settings["vdd"]
-    found = segments(t, columns, vdd)
-    if len(found) != 1:
-        raise BenchError(f"swing code {code}: {len(found)} calibrations reached their measurement")
-    seen = found[0]
+    who = f"swing code {code}"
     first = seen["steps"].get(0)
     if first is None or len(seen["steps"]) != steps:
-        raise BenchError(f"swing code {code}: {len(seen['steps'])} of {steps} steps measured")
-    status = bits(columns, "status", 4, first, vdd)
+        raise BenchError(f"{who}: {len(seen['steps'])} of {steps} steps measured")
+    status = bits(columns, "status", 5, first, vdd)
     result = {
         "swing": code,
         "pu": bits(columns, "code_pu", 6, first, vdd),
         "pd": bits(columns, "code_pd", 6, first, vdd),
         "status": status,
+        "error": bool(status & ERROR_BITS),
+        "replica_ohm": None,
+        "offset_bracket_mv": None,
         "levels": {},
         "gates": {},
     }
-    if status & 0b1110:
-        raise BenchError(f"swing code {code}: calibration ended in error, STATUS {status:#06b}")
-    benchlib.check_regulator(columns, first, code, vdd, f"swing code {code}")
+    benchlib.check_regulator(columns, first, code, vdd, who)
+    check_inputs(columns, first, code, vdd, who)
 
-    # Replica at its calibration point, just before high speed comes on
-    high = columns["v(hs_en)"] > vdd / 2
-    low_before = np.nonzero(~high[:first + 1])[0]
-    if len(low_before) == 0:
-        raise BenchError(f"swing code {code}: high speed was on from the start")
-    before = int(np.searchsorted(t, t[low_before[-1]] - 1.0e-9))
-    vs, vzq = columns["v(vs)"][before], columns["v(zq)"][before]
-    result["replica_ohm"] = (vs - vzq) * settings["rext"] / vzq
-    result["offset_bracket_mv"] = offset_bracket(t, columns, vdd, 0, first)
+    # Replica and comparator figures only exist after a whole search pair
+    if result["error"]:
+        say(f"zcal: {who}: calibration ended in error, STATUS {status:#07b}, "
+            f"measuring at the held codes {result['pu']} and {result['pd']}")
+    else:
+        # Replica at its calibration point, just before high speed comes on
+        high = columns["v(hs_en)"] > vdd / 2
+        low_before = np.nonzero(~high[begin:first + 1])[0]
+        if len(low_before) == 0:
+            raise BenchError(f"{who}: high speed was on from the start")
+        before = int(np.searchsorted(t, t[begin + low_before[-1]] - 1.0e-9))
+        vs, vzq = columns["v(vs)"][before], columns["v(zq)"][before]
+        result["replica_ohm"] = (vs - vzq) * settings["rext"] / vzq
+        result["offset_bracket_mv"] = offset_bracket(t, columns, vdd, begin, first)
 
     for step, index in seen["steps"].items():
         result["levels"][step] = (columns["v(vs)"][index], columns["v(outp)"][index],
                                   columns["v(outn)"][index])
         if drivers:
             result["gates"][step] = tuple(bool(columns[name][index] > vdd / 2) for name in GATES)
-    say(f"zcal: swing code {code}: PU {result['pu']}, PD {result['pd']}, STATUS {status:#06b}")
+    say(f"zcal: {who}: PU {result['pu']}, PD {result['pd']}, STATUS {status:#07b}")
     return result
+
+
+def calibrate_deck(settings, swings, steps, folder, drivers, hs_settle):
+    """Calibrate at every swing code in one deck, in order, and measure after each."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"zcal: one run for swing codes {swings} in {folder}")
+    deck, vectors = calibration_deck(settings, swings, steps, folder, drivers, hs_settle)
+    try:
+        benchlib.run_ngspice(deck, folder, "calibration")
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+
+        # Rerun once with ngspice's XSPICE tolerance and a 100 ps step limit. One mismatch
+        # sample at ss_hot collapsed its time step in a PU search with the faster settings
+        # and ran through with either of these.
+        say(f"zcal: time step collapsed, rerunning swing codes {swings} with the careful settings")
+        (folder / "calibration.txt").unlink(missing_ok=True)
+        deck, vectors = calibration_deck(settings, swings, steps, folder, drivers, hs_settle, careful=True)
+        benchlib.run_ngspice(deck, folder, "calibration_careful")
+    return read_calibration(folder / "calibration.txt", vectors, swings, steps, settings, drivers)
+
+
+def read_calibration(path, vectors, swings, steps, settings, drivers):
+    """Results of every swing code from the waveforms of one calibration run."""
+    t, columns = measure.read_wrdata(path, vectors)
+    found = segments(t, columns, settings["vdd"])
+    if len(found) != len(swings):
+        raise BenchError(f"swing codes {swings}: {len(found)} calibrations reached their measurement")
+
+    results = []
+    begin = 0
+    for code, seen in zip(swings, found):
+        results.append(swing_result(t, columns, seen, begin, code, steps, settings, drivers))
+        begin = max(seen["steps"].values())
+    return results
+
+
+def run_calibration(settings, swings, steps, folder, drivers=True, separate=False, hs_settle=HS_SETTLE):
+    """Calibrate at each swing code and return what the logic held and the DC levels.
+
+    By default every swing code runs in one deck, so that one mismatch sample
+    covers them all. With separate set, each swing code is its own run from
+    the DC point with the regulator settled at that code.
+    """
+    folder = pathlib.Path(folder)
+    if not separate:
+        return calibrate_deck(settings, swings, steps, folder, drivers, hs_settle)
+    results = []
+    for code in swings:
+        results += calibrate_deck(settings, [code], steps, folder / f"swing{code}", drivers, hs_settle)
+    return results
 
 
 def resistances(levels):
     """Pull-up and pull-down of each side from the one and zero steps."""
+    if 0 not in levels or 1 not in levels:
+        raise BenchError("the one and zero steps were not both measured")
     vs, vp, vn = levels[0]
     current = (vp - vn) / TERMINATION
     if current <= 0:
@@ -224,35 +343,71 @@ def resistances(levels):
     return {**one, **zero}
 
 
-def calibrate(settings, swing, folder):
-    """Held PU and PD codes at one swing code, from the transistor calibration."""
-    result = run_calibration(settings, [swing], 2, folder, drivers=False)[0]
-    return result["pu"], result["pd"]
+def calibration_errors(results):
+    """Count the calibrations whose STATUS has an error bit set."""
+    return sum(1 for result in results if result["status"] & ERROR_BITS)
+
+
+def window_margin(results):
+    """Distance in legs from the held code nearest an edge of the window to that edge."""
+    if not results:
+        raise BenchError("no calibration to take a code window margin from")
+    held = [code for result in results for code in (result["pu"], result["pd"])]
+    return min(min(code - WINDOW[0], WINDOW[1] - code) for code in held)
+
+
+def report_codes(result):
+    """Print STATUS and the held codes of one swing code."""
+    name = NAMES.get(result["swing"], str(result["swing"]))
+    figure(f"status_{name}", result["status"])
+    figure(f"pu_code_{name}", result["pu"])
+    figure(f"pd_code_{name}", result["pd"])
+
+
+def report(result):
+    """Print the figures of one swing code, at the held codes whatever STATUS says."""
+    name = NAMES.get(result["swing"], str(result["swing"]))
+    report_codes(result)
+
+    values = resistances(result["levels"])
+    figure(f"pullup_{name}_ohm", values["pullup_p"])
+    figure(f"pullup_{name}_ohm", values["pullup_n"])
+    figure(f"pulldown_{name}_ohm", values["pulldown_p"])
+    figure(f"pulldown_{name}_ohm", values["pulldown_n"])
+
+    if result["replica_ohm"] is not None:
+        figure(f"replica_pu_half_ohm_{name}", result["replica_ohm"])
+        figure(f"pu_3q_over_half_{name}", values["pullup_p"] / result["replica_ohm"])
+    if result["offset_bracket_mv"] is not None:
+        low, high = result["offset_bracket_mv"]
+        figure(f"cmp_offset_above_mv_{name}", low)
+        figure(f"cmp_offset_below_mv_{name}", high)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--swings", default="11,27")
+    parser.add_argument("--codes-only", action="store_true",
+                        help="leave the driver sides out and print STATUS and the held codes only")
+    parser.add_argument("--separate", action="store_true",
+                        help="calibrate each swing code in its own run from its own DC point")
     args = parser.parse_args()
     swings = [int(code) for code in args.swings.split(",")]
 
     try:
         settings = benchlib.environment()
-        results = run_calibration(settings, swings, 2, settings["dir"])
-        for result in results:
-            name = NAMES.get(result["swing"], str(result["swing"]))
-            values = resistances(result["levels"])
-            figure(f"pullup_{name}_ohm", values["pullup_p"])
-            figure(f"pullup_{name}_ohm", values["pullup_n"])
-            figure(f"pulldown_{name}_ohm", values["pulldown_p"])
-            figure(f"pulldown_{name}_ohm", values["pulldown_n"])
-            figure(f"pu_code_{name}", result["pu"])
-            figure(f"pd_code_{name}", result["pd"])
-            figure(f"replica_pu_half_ohm_{name}", result["replica_ohm"])
-            figure(f"pu_3q_over_half_{name}", values["pullup_p"] / result["replica_ohm"])
-            low, high = result["offset_bracket_mv"]
-            figure(f"cmp_offset_above_mv_{name}", low)
-            figure(f"cmp_offset_below_mv_{name}", high)
+        if args.codes_only:
+            # Skip the high-speed settle, because nothing is measured on the driver
+            results = run_calibration(settings, swings, 1, settings["dir"], drivers=False,
+                                      separate=args.separate, hs_settle=1)
+            for result in results:
+                report_codes(result)
+        else:
+            results = run_calibration(settings, swings, 2, settings["dir"], separate=args.separate)
+            for result in results:
+                report(result)
+        figure("calibration_errors", calibration_errors(results))
+        figure("code_window_margin", window_margin(results))
     except (BenchError, measure.WaveformError, RuntimeError, OSError) as error:
         print(f"zcal: {error}", file=sys.stderr)
         return 1

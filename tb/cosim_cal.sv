@@ -24,11 +24,17 @@
 `ifndef SETTLE
 `define SETTLE 8
 `endif
+`ifndef SETTLE_NEXT
+`define SETTLE_NEXT `SETTLE
+`endif
 `ifndef STEPS
 `define STEPS 2
 `endif
 `ifndef HOLD
 `define HOLD 3
+`endif
+`ifndef HS_SETTLE
+`define HS_SETTLE 1
 `endif
 
 module cosim_cal (
@@ -81,13 +87,18 @@ module cosim_cal (
   logic       hs_en;
   logic [4:0] status;
   logic       restart;
+  logic [7:0] settle;
+
+  // Settle the regulator after a swing change
+  // The run starts from the DC point at the first code, so only later codes need a settle step.
+  assign settle = swing_index == 2'd0 ? 8'(`SETTLE) : 8'(`SETTLE_NEXT);
 
   tx_seq seq (
     .clk     (wclk),
     .rst_n   (rst_n),
     .restart (restart),
-    .settle  (8'(`SETTLE)),
-    .hs_settle(6'd1),
+    .settle  (settle),
+    .hs_settle(6'(`HS_SETTLE)),
     .override(1'b0),
     .cmp_out (cmp_out),
     .vreg_en (vreg_en),
@@ -107,37 +118,47 @@ module cosim_cal (
 
   // Measurement steps after each calibration
   // Step 0 drives a one and step 1 a zero at k = 0. Steps 2k+2 and 2k+3 hold a
-  // transition bit and a repeated bit at de-emphasis code k.
+  // transition bit and a repeated bit at de-emphasis code k. Measuring starts
+  // once high speed is on, after the high-speed settle step with step 0 on the
+  // driver. After a calibration error it starts at once, and step 0 is held
+  // for the settle time as well, so that the regulator has recovered from the
+  // replica's release in both cases.
   typedef enum logic [1:0] {START, WAIT, MEASURE, FINISHED} phase_t;
 
   phase_t     phase;
   logic [5:0] step;
-  logic [3:0] hold;
+  logic [6:0] hold;
+  logic       failed;
   logic       dm;
   logic       dp;
   logic [3:0] k;
+
+  assign failed = status[0] && (status[3:1] != 3'd0);
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       phase       <= START;
       swing_index <= 2'd0;
       step        <= 6'd0;
-      hold        <= 4'd0;
+      hold        <= 7'd0;
     end else
       case (phase)
-        START: phase <= WAIT;
+        START: begin
+          phase <= WAIT;
+          step  <= 6'd0;
+        end
         WAIT:
-          if (status[0]) begin
+          if (status[4] || failed) begin
             phase <= MEASURE;
             step  <= 6'd0;
-            hold  <= 4'(`HOLD);
+            hold  <= failed ? 7'(`HOLD + `HS_SETTLE) : 7'(`HOLD);
           end
         MEASURE:
-          if (hold > 4'd1)
-            hold <= hold - 4'd1;
+          if (hold > 7'd1)
+            hold <= hold - 7'd1;
           else if (step + 6'd1 < 6'(`STEPS)) begin
             step <= step + 6'd1;
-            hold <= 4'(`HOLD);
+            hold <= 7'(`HOLD);
           end else if (3'(swing_index) + 3'd1 < 3'(`SWINGS)) begin
             swing_index <= swing_index + 2'd1;
             phase       <= START;
@@ -185,12 +206,16 @@ module cosim_cal (
 
   // Driver gates
   // The calibration benches drive the driver arrays' gates at logic level, in
-  // the order of tx_drv's ports, so side n has its data swapped.
+  // the order of tx_drv's ports, so side n has its data swapped. The gates also
+  // follow the steps while measuring, so that a calibration that ends in error,
+  // with high speed off, is still measured at the codes the logic holds.
+  logic        drive;
   logic [21:0] gate_p;
   logic [21:0] gate_n;
 
-  assign gate_p = hs_en ? {pdn & {5{dp}}, mdn & {6{~dm}}, pup & {5{~dp}}, mup & {6{dm}}} : 22'd0;
-  assign gate_n = hs_en ? {pdn & {5{~dp}}, mdn & {6{dm}}, pup & {5{dp}}, mup & {6{~dm}}} : 22'd0;
+  assign drive  = hs_en || measuring;
+  assign gate_p = drive ? {pdn & {5{dp}}, mdn & {6{~dm}}, pup & {5{~dp}}, mup & {6{dm}}} : 22'd0;
+  assign gate_n = drive ? {pdn & {5{~dp}}, mdn & {6{dm}}, pup & {5{dp}}, mup & {6{~dm}}} : 22'd0;
 
   // Pack the output vector
   // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output, and the

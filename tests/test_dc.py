@@ -5,7 +5,7 @@ import math
 import pytest
 
 from benchlib import BenchError
-from dc import deemphasis, first_of_state
+from dc import SWING_STEPS, deemphasis, differential, first_of_state
 
 
 def steps(transition, repeated, vs=0.4):
@@ -79,3 +79,19 @@ def test_negative_level_fails():
     repeated[3] = -0.01
     with pytest.raises(BenchError):
         deemphasis(steps([0.2] * 16, repeated), distinct_gates())
+
+
+def test_differential_known_and_missing_step():
+    levels = {0: (0.45, 0.34, 0.11), 1: (0.45, 0.11, 0.34)}
+    one, vs = differential(levels, 0)
+    zero, _ = differential(levels, 1)
+    assert vs == pytest.approx(0.45)
+    assert 1e3 * (one - zero) == pytest.approx(460.0)
+    with pytest.raises(BenchError):
+        differential(levels, 2)
+
+
+def test_swing_codes_measure_only_what_they_need():
+    # Two steps give the swing, 34 the de-emphasis sweep
+    assert SWING_STEPS[0] == SWING_STEPS[31] == 2
+    assert SWING_STEPS[11] == SWING_STEPS[27] == 2 + 2 * 16

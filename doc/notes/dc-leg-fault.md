@@ -1,0 +1,16 @@
+# Leg fault and the rows that catch it
+
+The planted fault `tests/faults/leg_rppd_short.patch` connects the switch of main pull-up group 5 (32 legs) in tx_drv straight to the pad, so the rppd of that group is shorted out. The replica is untouched, so the logic holds the same codes, and the fault shows only where the driver has group 5 on.
+
+At de-emphasis code 15 the main array keeps N - round(N/3) legs, so group 5 is on at k = 15 only for a held code N of 48 or more. The fault then makes the pull-up of the repeated bit far too strong, and the dc bench reads the de-emphasis at k = 15 far below 9 dB. Every calibration still ends without error, and the bench prints its figures.
+
+| Figure (dc bench, schematic, 2026-12-20) | tt without the patch | tt with the patch | ss_hot with the patch |
+|---|---|---|---|
+| Held codes at swing codes 11 and 27 | 46/47, 49/47 | 46/47, 49/47 | 51/51, 55/51 |
+| De-emphasis at k = 15, codes 11 and 27 | 9.54, 9.53 dB | 9.53, 4.08 dB | 3.92, 4.21 dB |
+| Smallest de-emphasis step | 0.37 dB | 0.20 dB | 0.19 dB |
+| DC swing at code 0 | 63.2 mVppd | 82.6 mVppd | 83.1 mVppd |
+| DC swing at code 31 | 459.9 mVppd | 576.5 mVppd | 558.3 mVppd |
+| calibration_errors | 0 | 0 | 0 |
+
+The row deemph_max fails at tt and at ss_hot, and the bench ends normally with every figure printed. The swing rows still pass, because the shorted group raises the swing. At ff_cold the logic holds 42/43 and 43/43 at codes 11 and 27, so group 5 is off at k = 15 and deemph_max is not expected to fail there. The fault therefore relies on the corners where a held code is 48 or more.
