@@ -4,6 +4,7 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
@@ -159,3 +160,10 @@ def check_regulator(columns, index, code, vdd, who):
     if seen != code or not enabled:
         raise BenchError(f"{who}: the logic drives vs_code {seen} and vreg_en {int(enabled)}, "
                          f"the bench holds code {code} on")
+
+
+def cpu_minutes():
+    """CPU time of this bench and every simulation it ran, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -81,6 +81,7 @@ def main():
             zcal.report_codes(result)
         figure("calibration_errors", zcal.calibration_errors(results))
         figure("code_window_margin", zcal.window_margin(results))
+        figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, measure.WaveformError, RuntimeError, OSError) as error:
         print(f"dc: {error}", file=sys.stderr)
         return 1

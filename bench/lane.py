@@ -404,6 +404,7 @@ def main():
         figure("energy_pj", result["energy_pj"])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
+        figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

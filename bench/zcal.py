@@ -408,6 +408,7 @@ def main():
                 report(result)
         figure("calibration_errors", calibration_errors(results))
         figure("code_window_margin", window_margin(results))
+        figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, measure.WaveformError, RuntimeError, OSError) as error:
         print(f"zcal: {error}", file=sys.stderr)
         return 1
