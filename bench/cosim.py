@@ -19,7 +19,9 @@ cosim_lane inputs (driven by the bench): wclk, sclk, cmp_out.
 
 cosim_lane outputs: ser8_0 .. ser8_7, mup_0 .. mup_5, pup_0 .. pup_4,
 mdn_0 .. mdn_5, pdn_0 .. pdn_4, hs_en, vs_code_0 .. vs_code_4, vreg_en,
-bleed, status_0 .. status_4, finished.
+bleed, status_0 .. status_4, finished. The leg bits (mup, pup, mdn, pdn) leave
+XORed with the DC split of the run (the DC_* defines), because every d_cosim
+output is 0 at the DC point, and bench/lane.py inverts those bits back.
 
 cosim_cal inputs: wclk, cmp_out.
 

@@ -90,6 +90,9 @@ def block_simulations(settings, folder):
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
     jitter = blocks.serialiser_jitter(settings, split, folder / "mux")
 
+    say("model: serialiser delay against run length")
+    jitter["runs"] = blocks.run_length_offsets(settings, split, folder / "runs")
+
     # Vs noise reaches the pads in proportion to the differential level
     coupling = levels[LONG_SWING][0].transition / levels[LONG_SWING][0].vs
     noise = float(np.hypot(pad_noise, coupling * vs_noise))
@@ -135,8 +138,19 @@ def print_parameters(blocks_found):
     offsets = list(blocks_found["jitter"]["offsets"].values())
     figure("mux41_dj_pp_ui", float(np.ptp(offsets)) / UI)
     figure("mux41_dm_edge_pp_ui", blocks_found["jitter"]["dm_pp_ui"])
+    for length, delay in enumerate(blocks_found["jitter"]["runs"], start=1):
+        figure(f"run_delay_ps_{length}", 1e12 * delay)
+    figure("run_delay_pp_ui", float(np.ptp(blocks_found["jitter"]["runs"])) / UI)
     figure("pad_noise_uv", 1e6 * blocks_found["pad_noise"])
     figure("vs_noise_uv", 1e6 * blocks_found["vs_noise"])
+
+
+def edge_jitter(jitter):
+    """Every window offset plus every run-length delay, with the odds of each pair in random data."""
+    odds = blocks.run_weights(len(jitter["runs"]))
+    pairs = [(window + run, odd / len(jitter["offsets"]))
+             for window in jitter["offsets"].values() for run, odd in zip(jitter["runs"], odds)]
+    return tuple(offset for offset, _ in pairs), tuple(odd for _, odd in pairs)
 
 
 def driver(level, source_ohm, edge):
@@ -146,7 +160,7 @@ def driver(level, source_ohm, edge):
 
 def model_eyes(settings, found, folder):
     """The k sweep, the eyes at LONG_K and on the short channel, and the flat-loss variant."""
-    impairments = eye.Impairments(ASSUMED_RJ, found["noise"], tuple(found["jitter"]["offsets"].values()))
+    impairments = eye.Impairments(ASSUMED_RJ, found["noise"], *edge_jitter(found["jitter"]))
     edge = found["edges"]["emf_edge"]
     figure("assumed_rj_ps", 1e12 * impairments.rj)
     figure("assumed_noise_uv", 1e6 * impairments.noise)
@@ -203,11 +217,26 @@ def extend_prbs7(bits, count):
     return np.array(bits, dtype=np.uint8)
 
 
-def serialiser_offsets(offsets, bits, alignment):
-    """Edge offset of each bit, bit 0 taking window alignment."""
+def serialiser_offsets(offsets, bits, alignment, runs=None):
+    """Edge offset of each bit, bit 0 taking window alignment, and the delay after the run before it.
+
+    Bit 0 counts as an edge after a run of one.
+    """
+    bits = np.asarray(bits)
     previous = np.concatenate(([1 - bits[0]], bits[:-1]))
-    return np.array([offsets[((index + alignment) % 4, bool(bit))] if bit != before else 0.0
-                     for index, (bit, before) in enumerate(zip(bits, previous))])
+    result = []
+    for index, (bit, before) in enumerate(zip(bits, previous)):
+        if bit == before:
+            result.append(0.0)
+            continue
+        offset = offsets[((index + alignment) % 4, bool(bit))]
+        if runs is not None:
+            length = 1
+            while index - 1 - length >= 0 and bits[index - 1 - length] == before:
+                length += 1
+            offset += runs[min(length, len(runs)) - 1]
+        result.append(offset)
+    return np.array(result)
 
 
 def compare(settings, found, links, folder):
@@ -237,12 +266,13 @@ def compare(settings, found, links, folder):
         if transistor <= 0:
             raise BenchError(f"the {profile} lane's eye is closed ({transistor:.2f} mV)")
 
-        # Move each edge by the serialiser's offset for its window. The lane
-        # does not say which window its first bit took, so every alignment is
-        # tried and the one that agrees worst is kept.
+        # Move each edge by the serialiser's offset for its window and by the
+        # delay after its run. The lane does not say which window its first
+        # bit took, so every alignment is tried and the one that agrees worst
+        # is kept.
         heights = []
         for alignment in range(4):
-            offsets = serialiser_offsets(found["jitter"]["offsets"], bits, alignment)
+            offsets = serialiser_offsets(found["jitter"]["offsets"], bits, alignment, found["jitter"]["runs"])
             model = eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets)
             heights.append(model.height_mv)
         worst = max(heights, key=lambda height: abs(height - transistor))

@@ -15,7 +15,7 @@ if str(ROOT / "bench") not in sys.path:
 
 import benchlib  # noqa: E402
 from benchlib import UI, BenchError, say  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, prbs  # noqa: E402
 from model.eye import raised_cosine  # noqa: E402
 
 MAIN_BITS = 6
@@ -37,6 +37,10 @@ INPUT_EDGE = 40e-12
 JITTER_WORD = 0x55AA
 JITTER_SETTLE = 5e-9
 JITTER_WORDS = 1
+
+# Run-length bench: one PRBS7 period holds runs of 1 to 7 equal bits
+RUN_SETTLE = 5e-9
+RUN_CLASSES = 7
 
 
 @dataclass
@@ -399,6 +403,12 @@ def pad_edges(settings, swing, codes, r_source, folder):
 
 def jitter_deck(settings, codes):
     """tx_mux41 from tx_clkbuf's phases with 0x55AA repeated, the pre-drivers as its load."""
+    bits = [JITTER_WORD >> index & 1 for index in range(16)]
+    return serialiser_deck(settings, codes, bits, JITTER_SETTLE + JITTER_WORDS * 16 * UI + 2 * UI, "mux")
+
+
+def serialiser_deck(settings, codes, bits, stop, name):
+    """tx_mux41 from tx_clkbuf's phases with bits repeated, the pre-drivers as its load."""
     vdd = settings["vdd"]
     deck = [f"Tahven serialiser timing, {settings['corner']}"]
     deck += benchlib.includes(settings)
@@ -412,13 +422,12 @@ def jitter_deck(settings, codes):
     # Switch each q a little after the ck180 bench edge, as tx_ser84 does
     period = benchlib.PHASE_PERIOD
     first = 0.5e-9 + 2 * UI + 25e-12 + 100e-12
-    stop = JITTER_SETTLE + JITTER_WORDS * 16 * UI + 2 * UI
     cycles = int(math.ceil(stop / period)) + 1
-    deck += ["* serialiser inputs, 0x55AA repeated, 40 ps edges behind 200 ohm"]
+    deck += ["* serialiser inputs, 40 ps edges behind 200 ohm"]
     for lane in range(4):
         points = [(0.0, 0)]
         for cycle in range(cycles):
-            bit = JITTER_WORD >> (4 * (cycle % 4) + lane) & 1
+            bit = bits[(4 * cycle + lane) % len(bits)]
             if bit != points[-1][1]:
                 start = first + cycle * period
                 points += [(start, points[-1][1]), (start + 40e-12, bit)]
@@ -433,7 +442,7 @@ def jitter_deck(settings, codes):
         gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
         deck.append(f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {gates} tx_predrv")
     deck += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(dm) v(dmb) v(dp) v(dpb)",
-             f"tran 2p {stop:.4e} 0 10p", "wrdata mux.txt v(dm) v(dmb) v(dp) v(dpb)", ".endc", ".end"]
+             f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(dmb) v(dp) v(dpb)", ".endc", ".end"]
     return deck
 
 
@@ -505,3 +514,84 @@ def serialiser_jitter(settings, codes, folder):
     t, columns = measure.read_wrdata(folder / "mux.txt", names)
     offsets, dm_pp = edge_offsets(t, columns, settings["vdd"], JITTER_SETTLE)
     return {"offsets": offsets, "dm_pp_ui": dm_pp}
+
+
+# Edge timing against run length
+
+def run_lengths(bits):
+    """Length of the run of equal bits that ends just before each bit, cyclic."""
+    count = len(bits)
+    lengths = []
+    for index in range(count):
+        length = 1
+        while length < count and bits[(index - 1 - length) % count] == bits[(index - 1) % count]:
+            length += 1
+        lengths.append(length)
+    return np.array(lengths)
+
+
+def run_weights(classes=RUN_CLASSES):
+    """Odds that a random edge follows a run of 1, 2, ... bits, the last class holding every longer run."""
+    weights = 0.5 ** np.arange(1, classes + 1)
+    weights[-1] *= 2
+    return weights
+
+
+def fit_run_offsets(times, rising, starts, bits, classes=RUN_CLASSES):
+    """Edge delay by the run before it, with the window and direction terms fitted alongside.
+
+    times are differential crossings and starts the index in bits of the bit
+    each one begins. The run terms are weighted to a mean of 0 over random
+    data, so that the mux deck's window offsets keep their own centre.
+    """
+    times = np.asarray(times, dtype=float)
+    starts = np.asarray(starts, dtype=int)
+    lengths = np.minimum(run_lengths(bits)[starts % len(bits)], classes)
+    present = set(lengths.tolist())
+    if present != set(range(1, classes + 1)):
+        raise BenchError(f"the edges follow runs of {sorted(present)} bits, every run from 1 to {classes} is needed")
+
+    # Solve time = t0 + n UI + window term + run term
+    keys = sorted({(int(start % 4), bool(up)) for start, up in zip(starts, rising)})
+    matrix = np.zeros((len(times) + 1, len(keys) + classes))
+    for row, (start, up, length) in enumerate(zip(starts, rising, lengths)):
+        matrix[row, keys.index((int(start % 4), bool(up)))] = 1.0
+        matrix[row, len(keys) + length - 1] = 1.0
+    matrix[-1, len(keys):] = run_weights(classes)
+    target = np.append(times - starts * UI, 0.0)
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return solution[len(keys):]
+
+
+def edge_starts(t, vdiff, bits, start):
+    """Differential crossings after start, each with the index in bits of the bit it begins."""
+    times, rising = crossings(t, vdiff, 0.0)
+    keep = times > start
+    times, rising = times[keep], rising[keep]
+    if len(times) < len(bits) // 4:
+        raise BenchError(f"the data crossed {len(times)} times after {start:.3e} s")
+
+    # Slice each UI slot and find the pattern's offset
+    slots = np.round((times - times[0]) / UI).astype(int)
+    centres = times[0] + (np.arange(slots[-1]) + 0.5) * UI
+    received = (np.interp(centres, t, vdiff) > 0).astype(int)
+    pattern = np.asarray(bits, dtype=int)
+    if len(received) < len(pattern):
+        raise BenchError(f"{len(received)} bits received, a whole pattern of {len(pattern)} is needed")
+    matches = [np.count_nonzero(received == np.roll(pattern, -offset)[np.arange(len(received)) % len(pattern)])
+               for offset in range(len(pattern))]
+    offset = int(np.argmax(matches))
+    if matches[offset] != len(received):
+        raise BenchError(f"{len(received) - matches[offset]} bits differ from the pattern")
+    return times, rising, slots + offset
+
+
+def run_length_offsets(settings, codes, folder):
+    """Serialiser edge delay against the run of equal bits before the edge, at dm and dmb."""
+    folder = pathlib.Path(folder)
+    bits = prbs.prbs7(prbs.PRBS7_PERIOD)
+    stop = RUN_SETTLE + (len(bits) + 8) * UI
+    benchlib.run_ngspice(serialiser_deck(settings, codes, bits, stop, "runs"), folder, "runs")
+    t, columns = measure.read_wrdata(folder / "runs.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
+    times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE)
+    return fit_run_offsets(times, rising, starts, bits)

@@ -38,11 +38,15 @@ class Driver:
 
 @dataclass(frozen=True)
 class Impairments:
-    """Random jitter and noise in rms, deterministic jitter as equally likely edge offsets."""
+    """Random jitter and noise in rms, deterministic jitter as edge offsets with their odds.
+
+    Without dj_weights every offset is equally likely.
+    """
 
     rj: float = 0.0
     noise: float = 0.0
     dj: tuple = (0.0,)
+    dj_weights: tuple = ()
 
 
 CONTOURS = (1e-3, 1e-6, 1e-9, 1e-12)
@@ -190,17 +194,22 @@ def jitter_weights(impairments, step):
         raise ModelError("deterministic jitter must be a list of finite edge offsets")
     if impairments.rj < 0 or impairments.noise < 0:
         raise ModelError("random jitter and noise must not be negative")
+    odds = np.asarray(impairments.dj_weights, dtype=float)
+    if odds.size == 0:
+        odds = np.ones(len(dj))
+    if odds.shape != dj.shape or not np.all(np.isfinite(odds)) or np.any(odds < 0) or odds.sum() <= 0:
+        raise ModelError("deterministic jitter weights must be one non-negative value an offset")
     reach = np.abs(dj).max() + 9 * impairments.rj
     taps = np.arange(-int(np.ceil(reach / step)), int(np.ceil(reach / step)) + 1)
     weights = np.zeros(len(taps))
-    for offset in dj:
+    for offset, odd in zip(dj, odds):
         # A transmitter edge late by d is seen as a sample early by d
         centre = (taps * step + offset)
         if impairments.rj > 0:
-            weights += ndtr((centre + step / 2) / impairments.rj) - ndtr((centre - step / 2) / impairments.rj)
+            weights += odd * (ndtr((centre + step / 2) / impairments.rj) - ndtr((centre - step / 2) / impairments.rj))
         else:
-            weights += np.isclose(taps, -np.round(offset / step)).astype(float)
-    return taps, weights / len(dj)
+            weights += odd * np.isclose(taps, -np.round(offset / step)).astype(float)
+    return taps, weights / odds.sum()
 
 
 def statistical_eye(t, pulse, impairments, ber=BER):

@@ -92,6 +92,37 @@ def test_deterministic_jitter_narrows_the_bathtub_by_its_span():
     assert plain.width_ui - split.width_ui == pytest.approx(spread / UI - narrowed, abs=0.005)
 
 
+@pytest.mark.parametrize("odds", [(99.0, 1.0), (1.0, 99.0)])
+def test_weighted_jitter_narrows_by_the_lighter_share(odds):
+    t = time_grid()
+    sigma = 10e-12
+    spread = 20e-12
+    pulse = flat_top(t, PEAK, 0.05)
+    plain = eye.statistical_eye(t, pulse, eye.Impairments(rj=sigma))
+    split = eye.statistical_eye(t, pulse, eye.Impairments(rj=sigma, dj=(-spread / 2, spread / 2), dj_weights=odds))
+
+    # The lighter offset's edge sits at Q(x) = 1e-12 over its share
+    light = min(odds) / sum(odds)
+    narrowed = sigma * (norm.isf(1e-12) - norm.isf(1e-12 / light)) / UI
+    assert plain.width_ui - split.width_ui == pytest.approx(spread / UI - narrowed, abs=0.004)
+
+
+def test_zero_weight_drops_an_offset():
+    t = time_grid()
+    pulse = flat_top(t, PEAK, 0.05)
+    single = eye.statistical_eye(t, pulse, eye.Impairments(rj=5e-12, dj=(10e-12,)))
+    weighted = eye.statistical_eye(t, pulse, eye.Impairments(rj=5e-12, dj=(10e-12, -30e-12), dj_weights=(2.0, 0.0)))
+    assert weighted.width_ui == pytest.approx(single.width_ui, abs=1e-6)
+    assert np.allclose(weighted.ber, single.ber, atol=1e-15)
+
+
+@pytest.mark.parametrize("odds", [(1.0,), (1.0, -1.0), (0.0, 0.0), (1.0, float("nan"))])
+def test_bad_jitter_weights_fail(odds):
+    t = time_grid()
+    with pytest.raises(eye.ModelError):
+        eye.statistical_eye(t, bump(t, PEAK, 0.05), eye.Impairments(dj=(0.0, 10e-12), dj_weights=odds))
+
+
 def test_bathtub_falls_towards_the_eye_centre():
     t = time_grid()
     result = eye.statistical_eye(t, flat_top(t, PEAK, 0.05), eye.Impairments(rj=10e-12))

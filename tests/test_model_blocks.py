@@ -200,3 +200,107 @@ def test_serialiser_offsets_follow_window_and_direction():
     found = bench.serialiser_offsets(offsets, bits, 1)
     expected = [12, 21, 0, 2, 11, 22, 0, 1]
     assert found == pytest.approx(np.array(expected) * 1e-12)
+
+
+# Edge delay against run length
+
+def test_run_lengths_count_back_cyclically():
+    bits = [1, 1, 0, 1, 0, 0, 0, 1]
+    # Bit 2 follows bits 1, 0 and 7, the run wrapping round the end
+    assert list(blocks.run_lengths(bits)) == [1, 2, 3, 1, 1, 1, 2, 3]
+
+
+def test_run_weights_cover_random_data():
+    weights = blocks.run_weights(7)
+    assert weights.sum() == pytest.approx(1.0)
+    assert weights[0] == pytest.approx(0.5)
+    assert weights[-1] == pytest.approx(weights[-2])
+
+
+def pattern_edges(runs, windows, bits, repeats=2):
+    """Crossing times of bits repeated, each edge moved by its window term and run term."""
+    lengths = np.minimum(blocks.run_lengths(bits), len(runs))
+    times, rising, starts = [], [], []
+    for index in range(1, repeats * len(bits)):
+        bit, before = bits[index % len(bits)], bits[(index - 1) % len(bits)]
+        if bit != before:
+            delay = windows[(index % 4, bool(bit))] + runs[lengths[index % len(bits)] - 1]
+            times.append(3e-9 + index * UI + delay)
+            rising.append(bool(bit))
+            starts.append(index)
+    return np.array(times), np.array(rising), np.array(starts)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_run_offsets_recover_a_known_delay(sign):
+    bits = prbs.prbs7(127)
+    runs = sign * np.array([-6.0, 0.0, 2.0, 20.0, 28.0, 33.0, 40.0]) * 1e-12
+    runs = runs - np.dot(blocks.run_weights(), runs)
+    windows = {(window, rising): 1e-12 * (5 * window - (3 if rising else -3))
+               for window in range(4) for rising in (False, True)}
+    times, rising, starts = pattern_edges(runs, windows, bits)
+    found = blocks.fit_run_offsets(times, rising, starts, bits)
+    assert found == pytest.approx(runs, abs=0.05e-12)
+
+
+def test_run_offsets_need_every_run_length():
+    bits = [0x55AA >> i & 1 for i in range(16)]
+    runs = np.zeros(7)
+    windows = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
+    times, rising, starts = pattern_edges(runs, windows, bits)
+    with pytest.raises(benchlib.BenchError):
+        blocks.fit_run_offsets(times, rising, starts, bits)
+
+
+def differential_waveform(bits, shift, flip=None, start=2e-9):
+    """Differential voltage for bits from bit shift on, with 30 ps ramps, one bit optionally flipped."""
+    sent = [bits[(index + shift) % len(bits)] for index in range(2 * len(bits))]
+    if flip is not None:
+        sent[flip] ^= 1
+    t = np.arange(0, start + (len(sent) + 1) * UI, 1e-12)
+    v = np.full_like(t, -0.2 if sent[0] == 0 else 0.2)
+    for index in range(1, len(sent)):
+        if sent[index] != sent[index - 1]:
+            step = np.clip((t - start - index * UI) / 30e-12 + 0.5, 0, 1)
+            v += 0.4 * step if sent[index] else -0.4 * step
+    return t, v
+
+
+@pytest.mark.parametrize("shift", [0, 45])
+def test_edges_name_the_bit_they_begin(shift):
+    bits = prbs.prbs7(127)
+    t, v = differential_waveform(bits, shift)
+    times, rising, starts = blocks.edge_starts(t, v, bits, 1e-9)
+    assert len(times) > 100
+    for time, up, start in zip(times, rising, starts):
+        assert bits[start % 127] == int(up)
+        assert bits[(start - 1) % 127] != int(up)
+    index = int(round((times[0] - 2e-9) / UI))
+    assert (starts[0] - index - shift) % 127 == 0
+
+
+def test_bits_that_differ_from_the_pattern_fail():
+    bits = prbs.prbs7(127)
+    t, v = differential_waveform(bits, 10, flip=150)
+    with pytest.raises(benchlib.BenchError):
+        blocks.edge_starts(t, v, bits, 1e-9)
+
+
+def test_serialiser_offsets_add_the_run_delay():
+    bench = load_bench()
+    offsets = {(window, rising): (10 * window + (1 if rising else 2)) * 1e-12
+               for window in range(4) for rising in (False, True)}
+    runs = np.array([100.0, 200.0, 300.0]) * 1e-12
+    bits = np.array([0, 1, 1, 0, 0, 0, 0, 1], dtype=np.uint8)
+    found = bench.serialiser_offsets(offsets, bits, 1, runs)
+    expected = [112, 121, 0, 202, 0, 0, 0, 301]
+    assert found == pytest.approx(np.array(expected) * 1e-12)
+
+
+def test_edge_jitter_pairs_windows_with_runs():
+    bench = load_bench()
+    jitter = {"offsets": {(0, False): -1e-12, (0, True): 1e-12}, "runs": np.array([-2e-12, 0.0, 6e-12])}
+    offsets, odds = bench.edge_jitter(jitter)
+    assert sum(odds) == pytest.approx(1.0)
+    assert dict(zip(np.round(np.array(offsets) * 1e12, 6), odds))[5.0] == pytest.approx(0.125)
+    assert np.dot(offsets, odds) == pytest.approx(0.5e-12, abs=1e-18)

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The compare bench at ss_hot (`signoff sim signoff/tahven.toml compare --corner ss_hot`, 2026-12-20, schematic lanes at codes 54/49 and 50/49, LONG_K = 13, one PRBS7 period each) gave these figures, so model_agreement (at most 20 %) is not met on the long channel.
+The compare bench at ss_hot (`signoff sim signoff/tahven.toml compare --corner ss_hot`, 2026-12-20, schematic lanes at codes 54/49 and 50/49, LONG_K = 13, one PRBS7 period each) gave these figures, so model_agreement (at most 20 %) was not met on the long channel.
 
 | Channel | Model eye over the lane's bits | Transistor eye | Error |
 |---|---|---|---|
@@ -11,12 +11,41 @@ The compare bench at ss_hot (`signoff sim signoff/tahven.toml compare --corner s
 
 The run took 42 CPU minutes, of which the two lanes took about 20 minutes each.
 
-## What was found
+## Cause
 
-The model's eye was first taken without the serialiser's edge offsets. The bench now moves every edge by the offset that the mux deck measured for its window and direction. The lane does not report which window its first compared bit took, so the bench tries all four alignments and keeps the one that agrees worst. Evaluated again on the same lane waveforms (no new simulation), the model's eye became 78.0 to 79.6 mV on the long channel and 140.7 to 142.4 mV on the short channel, for errors of 22.9 % and 7.2 %. The serialiser's offsets therefore explain only about 2 mV of the 16 mV gap.
+The serialiser delays an edge that follows a run of four or more equal bits by about 30 ps, and the model did not know it. Such an edge lands late while an edge after a single bit lands about 9 ps early, so a single bit that follows a long run is narrowed by about 40 ps. On the long channel its peak then falls well short of the model's, and those bits set the lane's eye.
 
-Sampled at each bit's centre over the same window, the model and the transistor waveforms agree closely on average (ratio 1.01, correlation 0.997, 3.8 mV rms difference on the long channel). The gap comes from a few bits that the transistor lane places 10 mV closer to 0 V than the model does. At the lane's sampling phase the smallest sample is 30.3 mV on transistors and 39.9 mV in the model. The model's statistical eye without noise or jitter, which covers every pattern, gives 69.3 mV, so one PRBS7 period does not hold the model's worst pattern, whereas the transistor lane closes to 64.7 mV within that period.
+The lane waveforms of the run above show it at the pads. Each differential zero crossing of the transistor pads was compared with the crossing of the model's own pad voltage for the same bits, which already holds the linear ISI of the pads and the de-emphasis. The difference depends on the run before the edge and is the same on both channels, so it comes from the transmitter and not from the line.
+
+| Run before the edge (bits) | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| Edges in the window | 34 | 16 | 8 | 5 | 2 | 1 | 1 |
+| Lane, long channel, transistor minus model | -7.7 ps | 0.4 ps | -1.5 ps | 24.7 ps | 32.6 ps | 36.6 ps | 41.9 ps |
+| Lane, short channel, transistor minus model | -7.4 ps | 0.1 ps | -1.2 ps | 24.1 ps | 33.4 ps | 32.5 ps | 39.2 ps |
+| runs deck, tx_mux41 output (dm - dmb) | -8.6 ps | 1.2 ps | 0.9 ps | 28.8 ps | 33.4 ps | 35.5 ps | 29.0 ps |
+
+Two block runs at ss_hot (schematic) place the effect in tx_mux41. With ideal data edges into both tx_predrv and tx_drv sides, the pads and the termination (k = 13), the pad crossings carry only the linear step of the de-emphasis (edges after a single bit 19 ps later than all others), and nothing grows with the run. With tx_mux41 fed one PRBS7 period by tx_clkbuf's phases, the delay appears at dm and dmb exactly as in the lane. It sets in once a run reaches four bits, that is once all four mux inputs have held the same level over a whole 600 MHz cycle. The mux deck of the model repeats 0x55AA, which holds runs of one and two bits only, so it could not see this. The circuit mechanism inside tx_mux41 has not been traced.
+
+## Fix in the model
+
+A runs deck now drives tx_mux41 with one PRBS7 period under the same clocking and load as the mux deck, and fits the delay at dm and dmb against the run before each edge (classes 1 to 6 and 7 or more), together with a term for each window and direction. The run terms are weighted to a mean of zero over random data, so the mux deck's window offsets keep their meaning. The compare bench adds the run delay to each edge of the lane's bits. The statistical eye mixes every window offset with every run delay, each pair weighted by the odds of its run in random data (one half for a run of one, one quarter for two, and so on).
+
+## Attempts
+
+Every figure below was evaluated on the stored lane waveforms of the ss_hot run above, without new lane simulations. The model takes all four window alignments, and the bench reports the one that agrees worst.
+
+| Attempt | Long model eye | Long error | Short model eye | Short error |
+|---|---|---|---|---|
+| First run, no serialiser timing | 80.9 mV | 24.9 % | 143.9 mV | 8.3 % |
+| Serialiser offsets by window and direction | 78.0 to 79.6 mV | 22.9 % | 140.7 to 142.4 mV | 7.2 % |
+| Run-length delay of the runs deck added | 69.9 to 75.6 mV | 16.8 % | 136.5 to 139.4 mV | 4.9 % |
+
+The lane's own pad edges show which alignments are possible. Their mean timing by window and direction follows the mux deck's offsets with a correlation of 0.75 (long) and 0.73 (short) at the alignment where the window is the sent bit's index modulo 4, and 0.71 and 0.83 two windows away, against -0.71 to -0.84 at the other two. Because tx_ser84 sends ser8 bit b on q(b mod 4), the window of a sent bit is its index in the ser8 stream modulo 4, and the lane's first compared bit then sits in window 3 on the long run and window 0 on the short one. At that alignment the model gives 70.1 mV on the long channel (8.3 %) and 136.5 mV on the short one (2.8 %). The worst alignment, which the bench reports, is one the lane's timing rules out.
 
 ## Still open
 
-The cause of those bits is not found yet. The effects that the model leaves out, and which should be checked in this order, are the regulator's data-dependent Vs (about 21 mV peak to peak under PRBS7 at ss_hot on an idealised load), the timing of the post path (dp and dpb), which the model takes to switch with the main path, and the pre-driver's gate skew between groups. The lane's result should also report the window of its first compared bit, so that the bench can take the one true alignment.
+The lane's result does not carry the ser8 index of its first compared bit, so the compare bench still keeps the worst of four alignments. With that index modulo 4 in the result, the bench could take the one true alignment.
+
+About 5 mV of the long channel's gap remains at the true alignment. The regulator's Vs moved from 386.4 to 406.6 mV over the long lane's window (197.2 to 200.2 mV on the short one), and its lowest level coincides with the worst transistor bits. A regression of the per-bit difference on the Vs deviation times the bit's symbol gave 0.16 mV per mV, about 2 mV at the worst bits, which the model still leaves out. The rising pad edge of one side also crosses its midpoint about 25 ps after the falling edge of the other side, where the model takes one symmetric edge for both sides.
+
+The runs deck adds about 5.5 CPU minutes at ss_hot to the model bench.

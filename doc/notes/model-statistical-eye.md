@@ -13,6 +13,7 @@ Each deck simulates only what one parameter needs. The driver decks use the code
 | legs | one tx_drv with all main PU legs on and one with all main PD legs on, pad swept from 0 to Vs | resistance of each side's PU and PD against leg code, at Vs/2 and at the driving point |
 | edge | side p's tx_predrv and tx_drv on tx_vreg, side n's tx_drv holding a zero, pads and receiver, one long one sent | pad rise and fall (20 to 80 %), EMF edge |
 | mux | tx_mux41 clocked by tx_clkbuf (tx_clkdiv in reset as the load on ck90), 0x55AA repeated, both pre-drivers as its load | differential edge offset of each window and direction (the serialiser's deterministic jitter) |
+| runs | the mux deck's circuit sending one PRBS7 period | delay of the differential edge at dm and dmb against the run of equal bits before it, 1 to 6 bits and 7 or more |
 
 The states of the levels deck drive the pre-drivers' data inputs, so a slip in tx_predrv reaches the de-emphasis levels. Vs is held at the regulator's level under the 200 ohm load, because the 199 pF decap averages the driver's load over many bits and the regulator moves by only 0.1 mV between the two loads.
 
@@ -24,9 +25,9 @@ The driver is a Thevenin source per side. Its differential EMF for a symbol a(n)
 
 ## Statistical eye
 
-The level of a one sampled at offset t from the pulse centre is the main cursor plus each other cursor k times a random +1 or -1, plus Gaussian noise. The 24 largest cursors are convolved exactly on a 2,048-bin grid, and the remaining cursors join the noise as one Gaussian with their summed variance. The distributions at each offset are mixed over the jitter: each deterministic edge offset of the mux deck, equally likely, spread by the random jitter. An error is a one sampled below 0 V, and the zero's side mirrors it. The eye height at 1e-12 is twice the largest 1e-12 quantile of a one's level over offset, and the eye width and timing margin are the span of offsets where the error rate stays at or below 1e-12.
+The level of a one sampled at offset t from the pulse centre is the main cursor plus each other cursor k times a random +1 or -1, plus Gaussian noise. The 24 largest cursors are convolved exactly on a 2,048-bin grid, and the remaining cursors join the noise as one Gaussian with their summed variance. The distributions at each offset are mixed over the jitter. Each window offset of the mux deck is paired with each run delay of the runs deck, and a pair is weighted by the odds of its run in random data (1/2 for a run of one bit, 1/4 for two, down to 1/64 for six and 1/64 for seven or more). Every pair is then spread by the random jitter. An error is a one sampled below 0 V, and the zero's side mirrors it. The eye height at 1e-12 is twice the largest 1e-12 quantile of a one's level over offset, and the eye width and timing margin are the span of offsets where the error rate stays at or below 1e-12.
 
-The model assumes the following. Transmitter jitter is applied as a shift of the sampling instant. The random jitter of the bench phases, which stand in for the SoC's clock, is assumed to be 1 ps rms, because the transistors are silent in transient. The noise is the .noise figure of the driver legs and termination at the pads plus the regulator's Vs noise scaled by the differential level over Vs, both integrated from 1 MHz to 20 GHz at the pads with no channel, which overstates it at the far end. The post input (dp) is taken to switch with the main input.
+The model assumes the following. Transmitter jitter is applied as a shift of the sampling instant. The random jitter of the bench phases, which stand in for the SoC's clock, is assumed to be 1 ps rms, because the transistors are silent in transient. The noise is the .noise figure of the driver legs and termination at the pads plus the regulator's Vs noise scaled by the differential level over Vs, both integrated from 1 MHz to 20 GHz at the pads with no channel, which overstates it at the far end. The post input (dp) is taken to switch with the main input. The run delay is mixed in as if it were independent of the ISI, although in the data a late edge always follows a long run, which the compare bench's waveform keeps and the statistical eye does not.
 
 ## Results
 
