@@ -346,6 +346,7 @@ def analyse(settings, profile, folder, periods, codes, plot):
     return {
         "t": t, "vdiff": vdiff, "t_start": t_start, "t_stop": t_stop, "phase": eye.phase,
         "sent": SentBits(stream[offset - HISTORY_BITS:offset + count], HISTORY_BITS),
+        "first_window": int((offset - HISTORY_BITS) % 4),
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
         "eye": eye, "energy_pj": energy, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
     }

@@ -4,6 +4,7 @@ Usage: model.py model|compare
 """
 
 import argparse
+import concurrent.futures
 import pathlib
 import re
 import sys
@@ -243,13 +244,21 @@ def compare(settings, found, links, folder):
     """Model eye against one transistor lane per channel, over the lane's own bits and window."""
     import lane
 
+    # Run both transistor lanes at once, at the codes the logic held on the model
+    # The two lanes are the bench's whole cost, so they run side by side to halve its time.
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(links)) as pool:
+        for profile in links:
+            swing = benchlib.PROFILES[profile]["swing"]
+            say(f"compare: transistor lane, {profile} profile")
+            lane_folder = folder / f"lane_{profile}"
+            lane_folder.mkdir(parents=True, exist_ok=True)
+            runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, 1, None, found["codes"][swing])
+
     errors = {}
     for profile, link in links.items():
         swing = benchlib.PROFILES[profile]["swing"]
-        say(f"compare: transistor lane, {profile} profile")
-        lane_folder = folder / f"lane_{profile}"
-        lane_folder.mkdir(parents=True, exist_ok=True)
-        result = lane.run(settings, profile, lane_folder, 1)
+        result = runs[profile].result()
         k = result["k"]
         if tuple(result["codes"]) != found["codes"][swing]:
             raise BenchError(f"the {profile} lane held codes {result['codes']}, the model used {found['codes'][swing]}")
@@ -267,19 +276,14 @@ def compare(settings, found, links, folder):
             raise BenchError(f"the {profile} lane's eye is closed ({transistor:.2f} mV)")
 
         # Move each edge by the serialiser's offset for its window and by the
-        # delay after its run. The lane does not say which window its first
-        # bit took, so every alignment is tried and the one that agrees worst
-        # is kept.
-        heights = []
-        for alignment in range(4):
-            offsets = serialiser_offsets(found["jitter"]["offsets"], bits, alignment, found["jitter"]["runs"])
-            model = eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets)
-            heights.append(model.height_mv)
-        worst = max(heights, key=lambda height: abs(height - transistor))
-        errors[profile] = 100 * abs(worst - transistor) / transistor
-        figure(f"model_eye_{profile}_mv", worst)
-        figure(f"model_eye_{profile}_low_mv", min(heights))
-        figure(f"model_eye_{profile}_high_mv", max(heights))
+        # delay after its run. tx_ser84 sends ser8 bit b on q(b mod 4), so the
+        # lane's first sent bit took the window that its place in the stream gives.
+        offsets = serialiser_offsets(found["jitter"]["offsets"], bits, result["first_window"],
+                                     found["jitter"]["runs"])
+        model = eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets)
+        errors[profile] = 100 * abs(model.height_mv - transistor) / transistor
+        figure(f"model_eye_{profile}_mv", model.height_mv)
+        figure(f"first_window_{profile}", result["first_window"])
         figure(f"lane_eye_{profile}_mv", transistor)
         figure(f"lane_k_{profile}", k)
         figure(f"eye_error_{profile}_pct", errors[profile])
@@ -300,6 +304,7 @@ def main():
         links = model_eyes(settings, found, folder)
         if args.bench == "compare":
             compare(settings, found, links, folder)
+        figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, calibration.CalibrationError, replica.ParameterError, eye.ModelError,
             measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)

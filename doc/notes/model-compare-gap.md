@@ -22,9 +22,9 @@ The lane waveforms of the run above show it at the pads. Each differential zero 
 | Edges in the window | 34 | 16 | 8 | 5 | 2 | 1 | 1 |
 | Lane, long channel, transistor minus model | -7.7 ps | 0.4 ps | -1.5 ps | 24.7 ps | 32.6 ps | 36.6 ps | 41.9 ps |
 | Lane, short channel, transistor minus model | -7.4 ps | 0.1 ps | -1.2 ps | 24.1 ps | 33.4 ps | 32.5 ps | 39.2 ps |
-| runs deck, tx_mux41 output (dm - dmb) | -8.6 ps | 1.2 ps | 0.9 ps | 28.8 ps | 33.4 ps | 35.5 ps | 29.0 ps |
+| Runs deck, tx_mux41 output (dm - dmb) | -8.6 ps | 1.2 ps | 0.9 ps | 28.8 ps | 33.4 ps | 35.5 ps | 29.0 ps |
 
-Two block runs at ss_hot (schematic) place the effect in tx_mux41. With ideal data edges into both tx_predrv and tx_drv sides, the pads and the termination (k = 13), the pad crossings carry only the linear step of the de-emphasis (edges after a single bit 19 ps later than all others), and nothing grows with the run. With tx_mux41 fed one PRBS7 period by tx_clkbuf's phases, the delay appears at dm and dmb exactly as in the lane. It sets in once a run reaches four bits, that is once all four mux inputs have held the same level over a whole 600 MHz cycle. The mux deck of the model repeats 0x55AA, which holds runs of one and two bits only, so it could not see this. The circuit mechanism inside tx_mux41 has not been traced.
+Two block runs at ss_hot (schematic) place the effect in tx_mux41. With ideal data edges into both tx_predrv and tx_drv sides, the pads and the termination (k = 13), the pad crossings carry only the linear step of the de-emphasis (edges after a single bit 19 ps later than all others), and nothing grows with the run. With tx_mux41 fed one PRBS7 period by tx_clkbuf's phases, the delay appears at dm and dmb with the size it has in the lane. It sets in once a run reaches four bits, that is once all four mux inputs hold the same level at the same time. The mux deck of the model repeats 0x55AA, which holds runs of one and two bits only, so it could not see this. The circuit mechanism inside tx_mux41 has not been traced.
 
 ## Fix in the model
 

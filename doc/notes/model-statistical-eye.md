@@ -31,7 +31,7 @@ The model assumes the following. Transmitter jitter is applied as a shift of the
 
 ## Results
 
-Figures from `signoff sim signoff/tahven.toml model` on 2026-12-20 (model, block parameters from the schematic), LONG_K = 13.
+Figures from the model bench on 2026-12-20 (model, block parameters from the schematic), LONG_K = 13. Every figure comes from the runs made after the runs deck was added (`signoff sim` of the model bench alone, at each corner).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -46,18 +46,22 @@ Figures from `signoff sim signoff/tahven.toml model` on 2026-12-20 (model, block
 | EMF edge, 0 to 100 % | 183 ps | 185 ps | 188 ps |
 | tx_mux41 deterministic jitter, peak to peak | 0.061 UI | 0.107 UI | 0.042 UI |
 | dm edge placement, peak to peak | 0.113 UI | 0.192 UI | 0.069 UI |
-| Noise at the pads, assumed rms | 172 uV | 173 uV | 164 uV |
+| Run delay after 1 / 2 / 4 / 6 bits | -1.6 / -4.2 / 16.5 / 21.6 ps | -8.6 / 1.2 / 28.8 / 35.5 ps | -0.4 / -3.9 / 11.5 / 15.3 ps |
+| Run delay, peak to peak | 0.062 UI | 0.106 UI | 0.046 UI |
+| Window offsets with run delays, peak to peak | 51.4 ps | 88.7 ps | 36.9 ps |
+| Noise at the pads, assumed rms | 173 uV | 175 uV | 165 uV |
 | Random jitter, assumed rms | 1 ps | 1 ps | 1 ps |
-| long_eye_height_mv (k = 13, 1e-12) | 67.8 | 64.4 | 68.1 |
-| long_eye_width_ui, timing_margin_ui (1e-12) | 0.657 | 0.609 | 0.676 |
-| short_eye_height_mv (code 11, k = 0, 1e-12) | 138.8 | 136.9 | 140.1 |
-| long_eye_flat_lf_mv (k = 13) | 56.3 | 53.9 | 57.2 |
+| long_eye_height_mv (k = 13, 1e-12) | 64.8 | 56.9 | 66.4 |
+| long_eye_width_ui, timing_margin_ui (1e-12) | 0.600 | 0.509 | 0.635 |
+| Best k of the sweep (k = 12 / 13 / 14 / 15) | 13 (63.0 / 64.8 / 62.7 / 59.3 mV) | 13 (54.8 / 56.9 / 56.8 / 54.4 mV) | 13 (64.4 / 66.4 / 65.1 / 61.2 mV) |
+| short_eye_height_mv (code 11, k = 0, 1e-12) | 137.6 | 133.7 | 139.3 |
+| long_eye_flat_lf_mv (k = 13) | 55.2 | 49.9 | 56.8 |
 
-Every corner meets the stretch timing margin of 0.25 UI with the noise and jitter above. At ss_hot with k = 15 the model gives 59.7 mV, where the first CI run of lane_long (schematic, k = 15, codes from the transistor calibration) gave 59.1 mV. The plots `doc/plots/stat_eye_long_tt.png` (contours of a one's inner level at 1e-3 to 1e-12) and `doc/plots/bathtub_long_tt.png` come from the tt run.
+Every corner meets the stretch timing margin of 0.25 UI with the noise and jitter above. Before the run delays were added, the eyes were 67.8, 64.4 and 68.1 mV on the long channel and the timing margins 0.657, 0.609 and 0.676 UI (tt, ss_hot, ff_cold). The run delays cost most at ss_hot, where k = 14 comes within 0.2 mV of LONG_K. At ss_hot with k = 15 the model gives 54.4 mV, where the first CI run of lane_long (schematic, k = 15, codes from the transistor calibration) gave 59.1 mV. The plots `doc/plots/stat_eye_long_tt.png` (contours of a one's inner level at 1e-3 to 1e-12) and `doc/plots/bathtub_long_tt.png` come from the tt run made before the run delays were added.
 
 The flat variant of the long channel keeps 14.0 dB at 1.2 GHz with 0.41 dB at 10 MHz (a tenth of the DC resistance, a fifth of the skin resistance and a loss tangent of 0.22). Its eye at k = 13 is about 11 mV lower than the board model's, because the de-emphasis that cancels the ladder's low-frequency loss then overshoots. This figure gates nothing.
 
-The bench takes about 3.1 CPU minutes a corner. At ff_cold the calibration (replica sweeps, comparator offset and the logic in Icarus at both codes) took 72 s, the mux deck 54 s, the other decks 23 s and the eyes about 35 s.
+The bench takes about 8 CPU minutes a corner. At ff_cold the calibration (replica sweeps, comparator offset and the logic in Icarus at both codes) took 72 s, the mux deck 54 s, the runs deck about 5 minutes, the other decks 23 s and the eyes about 35 s.
 
 ## Numerical limits
 
