@@ -1,6 +1,6 @@
 # Lane waveform measurements
 
-The lane benches run ngspice transients and turn the waveforms into figures with `bench/measure.py`. The PRBS7 pattern that the benches send and check comes from `bench/prbs.py`. Both modules use NumPy only (matplotlib for the plot) and are tested by `tests/test_measure.py` and `tests/test_prbs.py`, which you run from the repository root with `.venv/bin/python -m pytest tests`.
+The lane benches run ngspice transients and turn the waveforms into figures with `model/measure.py`. The PRBS7 pattern that the benches send and check comes from `model/prbs.py`. Both modules use NumPy only (matplotlib for the plot) and are tested by `tests/test_measure.py` and `tests/test_prbs.py`, which you run from the repository root with `.venv/bin/python -m pytest tests`.
 
 ## Typical use
 

@@ -21,4 +21,4 @@ The capture edge is the ck300 rising edge at tx_ser84. It must come 2.2 to 2.53 
 | Energy of tx_ser84 (pJ/bit) | 0.017 | 0.015 | 0.020 |
 | Energy of tx_mux41 (pJ/bit) | 0.164 | 0.144 | 0.186 |
 
-The ser8 sources in tb_ser are timed from the sclk edges of a tt run, so the measured launch moves by a few tens of picoseconds at the other corners. tb_ser_early and tb_ser_late launch at 0.2 and 1.2 ns to check both ends of the window. Both were run at tt only, and both sent 176 bits with no error on dm or dp.
+The ser8 sources in tb_ser are timed from the sclk edges of a tt run, so the measured launch moves by a few tens of picoseconds at the other corners. Two copies of the deck that launched at 0.2 and 1.2 ns checked both ends of the window. They are now the deck's launch parameter (0.3 ns by default), which you set with `.param launch=0.2n` or `1.2n`. Both copies were run at tt only, and both sent 176 bits with no error on dm or dp.
