@@ -57,7 +57,7 @@ Figures from the model bench on 2026-12-20 (model, block parameters from the sch
 | short_eye_height_mv (code 11, k = 0, 1e-12) | 137.6 | 133.7 | 139.3 |
 | long_eye_flat_lf_mv (k = 13) | 55.2 | 49.9 | 56.8 |
 
-Every corner meets the stretch timing margin of 0.25 UI with the noise and jitter above. Before the run delays were added, the eyes were 67.8, 64.4 and 68.1 mV on the long channel and the timing margins 0.657, 0.609 and 0.676 UI (tt, ss_hot, ff_cold). The run delays cost most at ss_hot, where k = 14 comes within 0.2 mV of LONG_K. At ss_hot with k = 15 the model gives 54.4 mV, where the first CI run of lane_long (schematic, k = 15, codes from the transistor calibration) gave 59.1 mV. The plots `doc/plots/stat_eye_long_tt.png` (contours of a one's inner level at 1e-3 to 1e-12) and `doc/plots/bathtub_long_tt.png` come from the tt run made before the run delays were added.
+Every corner meets the stretch timing margin of 0.25 UI with the noise and jitter above. Before the run delays were added, the eyes were 67.8, 64.4 and 68.1 mV on the long channel and the timing margins 0.657, 0.609 and 0.676 UI (tt, ss_hot, ff_cold). The run delays cost most at ss_hot, where k = 14 comes within 0.2 mV of LONG_K. At ss_hot with k = 15 the model gives 54.4 mV, where the first CI run of lane_long (schematic, k = 15, codes from the transistor calibration) gave 59.1 mV. The plots `doc/plots/stat_eye_long_tt.png` (contours of a one's inner level at 1e-3 to 1e-12) and `doc/plots/bathtub_long_tt.png` come from the tt run of the model bench made after the run delays were added (`signoff sim`, 2026-12-20).
 
 The flat variant of the long channel keeps 14.0 dB at 1.2 GHz with 0.41 dB at 10 MHz (a tenth of the DC resistance, a fifth of the skin resistance and a loss tangent of 0.22). Its eye at k = 13 is about 11 mV lower than the board model's, because the de-emphasis that cancels the ladder's low-frequency loss then overshoots. This figure gates nothing.
 
