@@ -16,41 +16,89 @@ Tahven is one SLVS-style voltage-mode transmitter lane in IHP SG13G2 1.2 V CMOS.
   tx_clkbuf buffers the bench phases, tx_clkdiv makes ck300, sclk and wclk.
 ```
 
-The data path and the calibration are transistors in hand-written SPICE (`spice/`), the logic is SystemVerilog (`rtl/`), and the channels are the project's own coupled RLGC ladders (`bench/`). No compliance with a standard is claimed.
+The data path and the calibration are transistors in hand-written SPICE (`spice/`), the logic is SystemVerilog (`rtl/`), and the channels are the project's own coupled RLGC ladders (`bench/`). The model (`model/`) is Python with NumPy, SciPy, scikit-rf and matplotlib. It builds a statistical eye from pulse responses whose parameters come from block simulations at each corner, and cocotb runs the logic against its replica and comparator to give the calibration codes that every lane bench loads. No compliance with a standard is claimed.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn or extracted yet). Unless a row says otherwise, each comes from one `signoff run signoff/tahven.toml` in CI on a clean clone of commit 3509720 (2026-12-20, 72 minutes for the sign-off on 8 cores). Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+Every figure below is from the schematic (no block is drawn or extracted yet) and comes from one `.ci/run` on a clean clone of commit d2e1617 (2026-12-20, with an empty HOME), unless a row names another run. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+
+### Lane on transistors
+
+Each lane run first runs the logic's calibration against the model at the corner, loads the held codes through ZOVR and starts from the DC point with high speed on. The driver supply Vs is given over the comparison window.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Short channel loss at 1.2 GHz | 3.00 dB | same | same | 2.8 to 3.2 dB |
 | Long channel loss at 1.2 GHz | 14.01 dB | same | same | 13.7 to 14.3 dB |
 | Ladder pulse against the inverse FFT of S21, worse channel | 0.87 % | same | same | at most 5 % |
-| Long lane: held PU and PD codes (code 27, k = 15) | 49, 47 | 55, 51 | 43, 43 | |
-| Long lane eye height at the receiver pads | 64.8 mV | 59.1 mV | 69.7 mV | at least 30 mV |
-| Long lane eye width | 0.68 UI | 0.66 UI | 0.71 UI | at least 0.4 UI |
+| Long lane: PU and PD codes from the model, k read back from the legs | 48, 45, k = 13 | 54, 49, k = 13 | 42, 40, k = 13 | |
+| Long lane eye height at the receiver pads | 76.7 mV | 63.3 mV | 78.2 mV | at least 30 mV |
+| Long lane eye width | 0.71 UI | 0.68 UI | 0.73 UI | at least 0.4 UI |
 | Long lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Long lane energy | 4.73 pJ/bit | 4.24 pJ/bit | 5.22 pJ/bit | at most 12 pJ/bit (tt) |
-| Short lane: held PU and PD codes (code 11, k = 0) | 46, 47 | 51, 51 | 42, 43 | |
-| Short lane eye height at the receiver pads | 125.4 mV | 114.5 mV | 135.7 mV | at least 80 mV |
+| Long lane energy | 4.59 pJ/bit | 4.15 pJ/bit | 5.03 pJ/bit | at most 12 pJ/bit (tt) |
+| Long lane Vs over the window | 385.7 to 406.5 mV | 386.4 to 406.6 mV | 386.0 to 406.1 mV | 380 to 420 mV (project row) |
+| Short lane: PU and PD codes from the model, k | 45, 45, k = 0 | 50, 49, k = 0 | 41, 41, k = 0 | |
+| Short lane eye height at the receiver pads | 141.0 mV | 132.8 mV | 144.3 mV | at least 80 mV |
 | Short lane eye width | 0.85 UI | 0.74 UI | 0.89 UI | |
 | Short lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Short lane energy (stretch) | 3.55 pJ/bit | 3.17 pJ/bit | 3.94 pJ/bit | at most 6 pJ/bit (tt) |
-| Pull-up after calibration, code 11 | 47.6 to 49.9 ohm | 48.4 to 51.6 ohm | 47.2 to 48.6 ohm | 42.5 to 57.5 ohm |
-| Pull-down after calibration, code 11 | 46.6 to 47.7 ohm | 46.9 to 47.9 ohm | 45.6 to 46.7 ohm | 42.5 to 57.5 ohm |
-| Pull-up after calibration, code 27 | 48.4 to 50.3 ohm | 51.0 to 54.6 ohm | 47.8 to 48.3 ohm | 42.5 to 57.5 ohm |
-| Pull-down after calibration, code 27 | 45.6 to 46.7 ohm | 46.9 to 47.9 ohm | 45.6 to 46.8 ohm | 42.5 to 57.5 ohm |
-| DC swing at code 0 | 76.8 mVppd | 82.6 mVppd | 71.4 mVppd | at most 100 mVppd |
-| DC swing at code 31 | 493.7 mVppd | 510.5 mVppd | 484.4 mVppd | at least 400 mVppd |
+| Short lane energy (stretch) | 3.49 pJ/bit | 3.12 pJ/bit | 3.86 pJ/bit | at most 6 pJ/bit (tt) |
+| Short lane Vs over the window | 196.6 to 200.8 mV | 197.2 to 200.4 mV | 196.5 to 201.1 mV | 190 to 210 mV (project row) |
+| Pull-up after calibration, code 11 | 47.4 to 49.6 ohm | 48.1 to 50.1 ohm | 46.1 to 48.5 ohm | 42.5 to 57.5 ohm |
+| Pull-down after calibration, code 11 | 46.5 to 46.7 ohm | 46.8 to 47.9 ohm | 45.5 to 46.8 ohm | 42.5 to 57.5 ohm |
+| Pull-up after calibration, code 27 | 47.8 to 49.0 ohm | 48.5 to 49.8 ohm | 46.6 to 47.9 ohm | 42.5 to 57.5 ohm |
+| Pull-down after calibration, code 27 | 45.6 to 46.7 ohm | 46.8 to 47.9 ohm | 45.5 to 46.7 ohm | 42.5 to 57.5 ohm |
+| DC swing at code 0 | 63.3 mVppd | 63.4 mVppd | 63.6 mVppd | at most 100 mVppd |
+| DC swing at code 31 | 459.9 mVppd | 457.0 mVppd | 463.9 mVppd | at least 400 mVppd |
 | De-emphasis at k = 0 (codes 11 and 27) | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB |
 | De-emphasis at k = 15, lower of codes 11 and 27 | 9.53 dB | 9.33 dB | 9.14 dB | at least 9 dB |
-| Smallest de-emphasis step | 0.37 dB | 0.32 dB | 0 dB (codes 11 and 12 share their legs at N = 43) | at least 0 dB |
-| Held codes at swing codes 0, 11, 27, 31 (no mismatch) | 45/46, 46/47, 49/47, 50/47 | 49/51, 51/51, 55/51, 58/52 | 41/42, 42/43, 43/43, 44/43 | 36 to 60 |
+| Smallest de-emphasis step | 0.37 dB | 0.33 dB | 0 dB (codes 11 and 12 share their legs at N = 43) | at least 0 dB |
+| Held codes at swing codes 0, 11, 27, 31 (dc bench, transistor calibration, no mismatch) | 45/46, 46/47, 49/47, 50/47 | 49/51, 51/51, 55/51, 58/52 | 41/42, 42/43, 43/43, 44/43 | 36 to 60 |
+| Calibration errors (dc bench, zcal bench over 8 samples) | 0, 0 | 0, 0 | 0, 0 | 0 (project rows) |
 
-The eyes at tt are in `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png`, copied from the same CI run, and the channel loss is in `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency, the calibration time, the model, the logic bench and the flow are not built yet, so their rows are not measured, and neither is the stretch row timing_margin.
+Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. The transistor calibration of the zcal and dc benches holds the PU code one higher and the PD code one to three higher than the logic does against the model. The cause is not established yet (the note on the logic's calibration model). Both sets of codes lie inside the window, and the impedance rows are taken on the transistor calibration.
 
-A lane run costs 30 to 50 CPU minutes (ngspice, one thread, 1,100 PSP transistors over about 190 ns), a calibration run about 4 and the dc bench about 16. `signoff run` runs them in parallel, and the whole CI job takes about 75 minutes on 8 cores, over the 30-minute aim.
+### Model, logic and regulator
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Calibration time, start of the PU search to held codes, worse of codes 11 and 27 (model) | 49 word clocks | 59 | 38 | at most 200 |
+| Model's long eye height at LONG_K = 13, 1e-12 with its stated noise and jitter (model) | 64.8 mV | 56.9 mV | 66.4 mV | at least 30 mV (project row) |
+| Timing margin at 1e-12 on the long channel, stretch (model) | 0.60 UI | 0.51 UI | 0.64 UI | at least 0.25 UI |
+| Model's short eye height, code 11, k = 0, 1e-12 (model) | 137.6 mV | 133.7 mV | 139.3 mV | |
+| LONG_K's shortfall against the sweep's best (model) | 0 mV | 0 mV | 0 mV | at most 0.5 mV at ss_hot (project row) |
+| Long eye on the flat variant of the long channel, k = 13, gates nothing (model) | 55.2 mV | 49.9 mV | 56.8 mV | |
+| Model against transistors, worse channel (model and schematic) | 3.4 % (long: 80.5 mV model, 77.9 mV lane) | 8.2 % (long: 70.1 against 64.7 mV) | 1.9 % (long: 80.8 against 79.2 mV) | at most 20 % |
+| Logic bench: failed checks, unknown outputs after reset (Icarus and cocotb) | 0, 0 | | | 0, 0 |
+| Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
+| Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
+| Regulator from code 27 to 11 with the bleed, error at the end of the default settle | -0.31 % | -0.26 % | -0.35 % | within 1 % (project row) |
+
+The model states what it assumes: a random jitter of 1 ps rms for the bench phases (the transistors are silent in transient), the noise of the driver legs, termination and regulator from a `.noise` run (165 to 175 uV rms at the pads), and the serialiser's deterministic jitter from block simulations of tx_mux41 (window offsets and the delay of an edge after a run of equal bits, 37 to 89 ps peak to peak). A rate at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show.
+
+### LONG_K
+
+The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three. At ss_hot it wins by 2.5 mV over k = 15 (56.9 against 54.4 mV) and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it.
+
+### Plots
+
+The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` (schematic, copied from the lane runs of the CI run), the statistical eye and the bathtub of the long channel at tt are `doc/plots/stat_eye_long_tt.png` and `doc/plots/bathtub_long_tt.png` (model, from a `signoff sim` of the model bench at tt with the same parameters), the training trace of the calibration against the model at tt is `doc/plots/training_trace.png`, and the channel loss is `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency bench and the flow are not built yet, so their rows are not measured.
+
+### Simulation cost
+
+Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the same CI run, with 8 benches running at once on 8 cores.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long | 37.2 | 36.2 | 42.9 |
+| lane_short | 30.2 | 28.5 | 34.7 |
+| compare (two lanes of one PRBS7 period, side by side, and the model) | 47.3 | 43.9 | 50.1 |
+| zcal, one mismatch sample with both swing codes | 2.6 to 3.2 | 2.9 to 3.4, and 9.1 for the sample that was rerun with the careful settings | 2.4 to 3.0 |
+| dc | 7.9 | 11.0 | 7.0 |
+| model | 8.5 | 8.4 | 8.9 |
+| logic (no corners) | under 0.1 | | |
+| vreg, vreg_start, vreg_step (decks) | under 1 each | | |
+
+CI_WALL_SENTENCE
 
 ## Sign-off
 
@@ -63,20 +111,33 @@ The machine needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit un
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
     make lane
 
-One command passes the tests (the measurement code, the channel model and the logic's testbenches):
+One command passes the tests (the measurement code, the model, the channel model, the bench scripts' measurements and the logic's testbenches):
 
     make test
 
 `bash .ci/run` is what CI runs: it installs what it uses, builds from source, runs `signoff run` on every configuration in `signoff/`, prints the pending list and runs `make test`.
+
+These targets run outside CI, and their results are recorded in the notes under `doc/notes/`:
+
+| Target | What it runs | CPU |
+|---|---|---|
+| `make logic` | The logic bench: 17 cocotb cases on tx_ctrl against the model's replica and comparator, and the Icarus testbenches | seconds |
+| `make model-plots` | The model bench at tt, with its statistical eye and bathtub | about 9 minutes |
+| `make training-trace` | The training trace from the tt parameter set | seconds |
+| `make calibration-cases` | Regenerates the tt parameter set of the logic bench from block simulations | about 1 minute |
+| `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
+| `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each corner | about 50 minutes |
+| `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml` | about 70 minutes |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, with tx_ser84.sp and tx_lane.sp as the levels above |
-| bench/ | ngspice decks, channel and receiver subcircuits, bench scripts and the measurement code |
-| rtl/, tb/ | SystemVerilog, its Icarus testbenches and the d_cosim wrappers |
-| model/ | The channel model in scikit-rf |
+| bench/ | ngspice decks, channel and receiver subcircuits and bench scripts |
+| rtl/, tb/ | SystemVerilog, its Icarus testbenches, the cocotb bench and the d_cosim wrappers |
+| model/ | The statistical model, its block simulations, the channel model, the calibration model and the measurement code |
 | signoff/ | tahven.toml, the locked limits copy and the pending list |
+| crossed/ | The configuration of the crossed corners, run outside CI |
 | doc/ | Design review table, design notes and plots |
-| tests/ | Tests of the measurement code and channel model, with their inputs in tests/cases/ |
+| tests/ | Tests of the model, the measurement code and the bench scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -49,3 +49,15 @@ The lane's result does not carry the ser8 index of its first compared bit, so th
 About 5 mV of the long channel's gap remains at the true alignment. The regulator's Vs moved from 386.4 to 406.6 mV over the long lane's window (197.2 to 200.2 mV on the short one), and its lowest level coincides with the worst transistor bits. A regression of the per-bit difference on the Vs deviation times the bit's symbol gave 0.16 mV per mV, about 2 mV at the worst bits, which the model still leaves out. The rising pad edge of one side also crosses its midpoint about 25 ps after the falling edge of the other side, where the model takes one symmetric edge for both sides.
 
 The runs deck adds about 5.5 CPU minutes at ss_hot to the model bench.
+
+## In CI
+
+The compare bench now takes the serialiser alignment from the lane's own stream (tx_ser84 sends ser8 bit b on q(b mod 4)), so it evaluates one alignment, not the worst of four. In the CI run of commit d2e1617 (2026-12-20, schematic lanes of one PRBS7 period, LONG_K = 13) it gave these figures, and model_agreement is met at every corner.
+
+| Corner | Long: model, lane, error | Short: model, lane, error |
+|---|---|---|
+| tt | 80.5 mV, 77.9 mV, 3.4 % | 141.4 mV, 141.0 mV, 0.3 % |
+| ss_hot | 70.1 mV, 64.7 mV, 8.2 % | 136.5 mV, 132.8 mV, 2.8 % |
+| ff_cold | 80.8 mV, 79.2 mV, 1.9 % | 143.5 mV, 144.3 mV, 0.6 % |
+
+The 5 mV left on the long channel at ss_hot is not explained. The regulator's Vs ripple under data (386 to 407 mV in the window) and the skew between one side's rising pad edge and the other's falling edge are the effects the model still leaves out.
