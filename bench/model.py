@@ -68,9 +68,8 @@ def calibrate(settings, folder):
     return results
 
 
-def block_simulations(settings, folder):
-    """Every block parameter the model uses, simulated at the corner."""
-    calibrated = calibrate(settings, folder / "calibration")
+def block_simulations(settings, folder, calibrated):
+    """Every block parameter the model uses, simulated at the corner, from the held codes."""
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
 
     say("model: regulator levels")
@@ -240,21 +239,21 @@ def serialiser_offsets(offsets, bits, alignment, runs=None):
     return np.array(result)
 
 
-def compare(settings, found, links, folder):
-    """Model eye against one transistor lane per channel, over the lane's own bits and window."""
+def start_lanes(settings, codes, folder, pool):
+    """Start one transistor lane per profile at the codes the logic held on the model."""
     import lane
 
-    # Run both transistor lanes at once, at the codes the logic held on the model
-    # The two lanes are the bench's whole cost, so they run side by side to halve its time.
     runs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(links)) as pool:
-        for profile in links:
-            swing = benchlib.PROFILES[profile]["swing"]
-            say(f"compare: transistor lane, {profile} profile")
-            lane_folder = folder / f"lane_{profile}"
-            lane_folder.mkdir(parents=True, exist_ok=True)
-            runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, 1, None, found["codes"][swing])
+    for profile, setup in benchlib.PROFILES.items():
+        say(f"compare: transistor lane, {profile} profile")
+        lane_folder = folder / f"lane_{profile}"
+        lane_folder.mkdir(parents=True, exist_ok=True)
+        runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, 1, None, codes[setup["swing"]])
+    return runs
 
+
+def compare(found, links, runs):
+    """Model eye against one transistor lane per channel, over the lane's own bits and window."""
     errors = {}
     for profile, link in links.items():
         swing = benchlib.PROFILES[profile]["swing"]
@@ -298,12 +297,20 @@ def main():
     try:
         settings = benchlib.environment()
         folder = settings["dir"]
-        found = block_simulations(settings, folder)
-        figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
-        print_parameters(found)
-        links = model_eyes(settings, found, folder)
-        if args.bench == "compare":
-            compare(settings, found, links, folder)
+        calibrated = calibrate(settings, folder / "calibration")
+        codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
+
+        # Start the transistor lanes first
+        # The two lanes are the compare bench's whole cost, so they run side by
+        # side from the codes on, while the block decks and the model run here.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(benchlib.PROFILES)) as pool:
+            runs = start_lanes(settings, codes, folder, pool) if args.bench == "compare" else {}
+            found = block_simulations(settings, folder, calibrated)
+            figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
+            print_parameters(found)
+            links = model_eyes(settings, found, folder)
+            if runs:
+                compare(found, links, runs)
         figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, calibration.CalibrationError, replica.ParameterError, eye.ModelError,
             measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:

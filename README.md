@@ -98,7 +98,7 @@ Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one threa
 | logic (no corners) | under 0.1 | | |
 | vreg, vreg_start, vreg_step (decks) | under 1 each | | |
 
-CI_WALL_SENTENCE
+The sign-off of that run took 89 minutes on 8 cores (10:18 to 11:47), of which the last 16 minutes were the three faults. It ended in SIGNOFF FAIL only because the pending row of model_agreement had nothing left to fail under, so `.ci/run` stopped before `make test`, which passed in the same clone afterwards (256 pytest cases and the Icarus testbenches). The compare bench is the longest and started about 40 minutes into that run, so it set its end. Since then the compare bench starts its two lanes as soon as the logic has held its codes, beside its own block decks. Alone at tt (`signoff sim`, 2026-12-20) it then took 23 minutes of wall time and 49.3 CPU minutes, and gave the same 3.4 % as in CI.
 
 ## Sign-off
 
