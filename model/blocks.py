@@ -16,6 +16,7 @@ if str(ROOT / "bench") not in sys.path:
 import benchlib  # noqa: E402
 from benchlib import UI, BenchError, say  # noqa: E402
 from model import measure, prbs  # noqa: E402
+from model.channel import RX_PAD_F, TX_PAD_F  # noqa: E402
 from model.eye import raised_cosine  # noqa: E402
 
 MAIN_BITS = 6
@@ -23,9 +24,7 @@ POST_BITS = 5
 GROUPS = ([f"mup{i}" for i in range(MAIN_BITS)] + [f"pup{i}" for i in range(POST_BITS)]
           + [f"mdn{i}" for i in range(MAIN_BITS)] + [f"pdn{i}" for i in range(POST_BITS)])
 TERMINATION = 100.0
-TX_PAD_F = 200e-15
 DRIVER_ROUTE_F = 20e-15
-RX_PAD_F = 250e-15
 
 # Edge bench time line
 EDGE_RISE = 1.0e-9
