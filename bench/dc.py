@@ -1,5 +1,6 @@
 """DC bench: swing range and de-emphasis with the codes the logic found."""
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -56,9 +57,11 @@ def main():
         settings = benchlib.environment()
 
         # Calibrate each swing code from its own DC point
-        results = []
-        for code, steps in SWING_STEPS.items():
-            results += zcal.run_calibration(settings, [code], steps, settings["dir"], separate=True)
+        # The four calibrations are independent, so two run at a time.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            runs = [pool.submit(zcal.run_calibration, settings, [code], steps, settings["dir"], separate=True)
+                    for code, steps in SWING_STEPS.items()]
+            results = [result for run in runs for result in run.result()]
         by_code = {result["swing"]: result for result in results}
 
         # Swing at the lowest and highest codes

@@ -71,7 +71,22 @@ def calibrate(settings, folder):
 def block_simulations(settings, folder, calibrated):
     """Every block parameter the model uses, simulated at the corner, from the held codes."""
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
+    split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
+    # Start the run-length deck first
+    # It is the longest block deck and needs only the held codes, so it runs
+    # beside the others and the bench waits for it last.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        say("model: serialiser delay against run length, started")
+        runs = pool.submit(blocks.run_length_offsets, settings, split, folder / "runs")
+        found = _other_blocks(settings, folder, codes, split)
+        found["jitter"]["runs"] = runs.result()
+        say("model: serialiser delay against run length, done")
+    return {"calibration": calibrated, "codes": codes, **found}
+
+
+def _other_blocks(settings, folder, codes, split):
+    """Every block parameter but the run-length delays."""
     say("model: regulator levels")
     vs_levels, vs_noise = blocks.regulator_levels(settings, list(PRINTED_SWINGS), folder / "regulator")
     vs = {swing: vs_levels[swing][blocks.REGULATOR_LOADS[0]] for swing in SWINGS}
@@ -87,16 +102,12 @@ def block_simulations(settings, folder, calibrated):
     edges = blocks.pad_edges(settings, LONG_SWING, codes[LONG_SWING], source_ohm[LONG_SWING], folder / "edge")
 
     say("model: serialiser timing")
-    split = blocks.deemph_split(*codes[LONG_SWING], long_k())
     jitter = blocks.serialiser_jitter(settings, split, folder / "mux")
-
-    say("model: serialiser delay against run length")
-    jitter["runs"] = blocks.run_length_offsets(settings, split, folder / "runs")
 
     # Vs noise reaches the pads in proportion to the differential level
     coupling = levels[LONG_SWING][0].transition / levels[LONG_SWING][0].vs
     noise = float(np.hypot(pad_noise, coupling * vs_noise))
-    return {"calibration": calibrated, "codes": codes, "vs_levels": vs_levels, "levels": levels, "legs": legs,
+    return {"vs_levels": vs_levels, "levels": levels, "legs": legs,
             "source_ohm": source_ohm, "edges": edges, "jitter": jitter, "pad_noise": pad_noise,
             "vs_noise": vs_noise, "noise": noise}
 
