@@ -1,5 +1,6 @@
 """Block simulations for the model"""
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -39,6 +40,7 @@ JITTER_WORDS = 1
 
 # Run-length bench: one PRBS7 period holds runs of 1 to 7 equal bits
 RUN_SETTLE = 5e-9
+RUN_SPLIT = 64
 RUN_CLASSES = 7
 
 
@@ -536,25 +538,27 @@ def run_weights(classes=RUN_CLASSES):
     return weights
 
 
-def fit_run_offsets(times, rising, starts, bits, classes=RUN_CLASSES):
+def fit_run_offsets(times, rising, starts, bits, classes=RUN_CLASSES, decks=None):
     """Edge delay by the run before it, with the window and direction terms fitted alongside.
 
     times are differential crossings and starts the index in bits of the bit
-    each one begins. The run terms are weighted to a mean of 0 over random
-    data, so that the mux deck's window offsets keep their own centre.
+    each one begins. decks names the run each edge came from, where runs have
+    their own time origins. The run terms are weighted to a mean of 0 over
+    random data, so that the mux deck's window offsets keep their own centre.
     """
     times = np.asarray(times, dtype=float)
     starts = np.asarray(starts, dtype=int)
+    decks = np.zeros(len(times), dtype=int) if decks is None else np.asarray(decks, dtype=int)
     lengths = np.minimum(run_lengths(bits)[starts % len(bits)], classes)
     present = set(lengths.tolist())
     if present != set(range(1, classes + 1)):
         raise BenchError(f"the edges follow runs of {sorted(present)} bits, every run from 1 to {classes} is needed")
 
     # Solve time = t0 + n UI + window term + run term
-    keys = sorted({(int(start % 4), bool(up)) for start, up in zip(starts, rising)})
+    keys = sorted({(int(deck), int(start % 4), bool(up)) for deck, start, up in zip(decks, starts, rising)})
     matrix = np.zeros((len(times) + 1, len(keys) + classes))
-    for row, (start, up, length) in enumerate(zip(starts, rising, lengths)):
-        matrix[row, keys.index((int(start % 4), bool(up)))] = 1.0
+    for row, (deck, start, up, length) in enumerate(zip(decks, starts, rising, lengths)):
+        matrix[row, keys.index((int(deck), int(start % 4), bool(up)))] = 1.0
         matrix[row, len(keys) + length - 1] = 1.0
     matrix[-1, len(keys):] = run_weights(classes)
     target = np.append(times - starts * UI, 0.0)
@@ -562,12 +566,16 @@ def fit_run_offsets(times, rising, starts, bits, classes=RUN_CLASSES):
     return solution[len(keys):]
 
 
-def edge_starts(t, vdiff, bits, start):
-    """Differential crossings after start, each with the index in bits of the bit it begins."""
+def edge_starts(t, vdiff, bits, start, least=None):
+    """Differential crossings after start, each with the index in bits of the bit it begins.
+
+    At least least bits (by default the whole pattern) must be received.
+    """
+    least = len(bits) if least is None else least
     times, rising = crossings(t, vdiff, 0.0)
     keep = times > start
     times, rising = times[keep], rising[keep]
-    if len(times) < len(bits) // 4:
+    if len(times) < least // 4:
         raise BenchError(f"the data crossed {len(times)} times after {start:.3e} s")
 
     # Slice each UI slot and find the pattern's offset
@@ -575,8 +583,8 @@ def edge_starts(t, vdiff, bits, start):
     centres = times[0] + (np.arange(slots[-1]) + 0.5) * UI
     received = (np.interp(centres, t, vdiff) > 0).astype(int)
     pattern = np.asarray(bits, dtype=int)
-    if len(received) < len(pattern):
-        raise BenchError(f"{len(received)} bits received, a whole pattern of {len(pattern)} is needed")
+    if len(received) < least:
+        raise BenchError(f"{len(received)} bits received, {least} are needed")
     matches = [np.count_nonzero(received == np.roll(pattern, -offset)[np.arange(len(received)) % len(pattern)])
                for offset in range(len(pattern))]
     offset = int(np.argmax(matches))
@@ -586,11 +594,34 @@ def edge_starts(t, vdiff, bits, start):
 
 
 def run_length_offsets(settings, codes, folder):
-    """Serialiser edge delay against the run of equal bits before the edge, at dm and dmb."""
+    """Serialiser edge delay against the run of equal bits before the edge, at dm and dmb.
+
+    The PRBS7 period is sent as two halves in two runs side by side, the
+    second from bit RUN_SPLIT on. Each run covers a few bits more than its
+    half, so together they hold every edge of the period.
+    """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
-    stop = RUN_SETTLE + (len(bits) + 8) * UI
-    benchlib.run_ngspice(serialiser_deck(settings, codes, bits, stop, "runs"), folder, "runs")
-    t, columns = measure.read_wrdata(folder / "runs.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
-    times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE)
-    return fit_run_offsets(times, rising, starts, bits)
+    half = RUN_SPLIT + 8
+    stop = RUN_SETTLE + (half + 8) * UI
+    firsts = (0, RUN_SPLIT)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(firsts)) as pool:
+        runs = [pool.submit(benchlib.run_ngspice,
+                            serialiser_deck(settings, codes, np.roll(bits, -first), stop, f"runs{first}"),
+                            folder / f"from{first}", f"runs{first}")
+                for first in firsts]
+        for run in runs:
+            run.result()
+
+    # Name each edge by its bit in the whole period
+    found = {"times": [], "rising": [], "starts": [], "decks": []}
+    for deck, first in enumerate(firsts):
+        rotated = np.roll(bits, -first)
+        t, columns = measure.read_wrdata(folder / f"from{first}" / f"runs{first}.txt",
+                                         ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
+        times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], rotated, RUN_SETTLE, half)
+        found["times"] += list(times)
+        found["rising"] += list(rising)
+        found["starts"] += list(starts + first)
+        found["decks"] += [deck] * len(times)
+    return fit_run_offsets(found["times"], found["rising"], found["starts"], bits, decks=found["decks"])

@@ -243,6 +243,39 @@ def test_run_offsets_recover_a_known_delay(sign):
     assert found == pytest.approx(runs, abs=0.05e-12)
 
 
+def test_run_offsets_from_two_runs_with_their_own_origins():
+    bits = prbs.prbs7(127)
+    runs = np.array([-6.0, 0.0, 2.0, 20.0, 28.0, 33.0, 40.0]) * 1e-12
+    runs = runs - np.dot(blocks.run_weights(), runs)
+    windows = {(window, rising): 1e-12 * (4 * window + (2 if rising else -2))
+               for window in range(4) for rising in (False, True)}
+    times, rising, starts = pattern_edges(runs, windows, bits)
+
+    # Split the edges into two runs, the second 1.234 ns later
+    second = starts >= 100
+    times = np.where(second, times + 1.234e-9, times)
+    decks = second.astype(int)
+    found = blocks.fit_run_offsets(times, rising, starts, bits, decks=decks)
+    assert found == pytest.approx(runs, abs=0.05e-12)
+
+    # Without the deck terms the offset spoils the fit
+    spoiled = blocks.fit_run_offsets(times, rising, starts, bits)
+    assert np.max(np.abs(spoiled - runs)) > 1e-12
+
+
+def test_part_of_a_pattern_is_named_when_enough_bits_arrive():
+    bits = prbs.prbs7(127)
+    t, v = differential_waveform(bits, 64)
+    keep = t < 2e-9 + 80 * UI
+    times, rising, starts = blocks.edge_starts(t[keep], v[keep], bits, 1e-9, least=64)
+    for up, start in zip(rising, starts):
+        assert bits[start % 127] == int(up)
+        assert bits[(start - 1) % 127] != int(up)
+    assert (starts[0] - int(round((times[0] - 2e-9) / UI)) - 64) % 127 == 0
+    with pytest.raises(benchlib.BenchError):
+        blocks.edge_starts(t[keep], v[keep], bits, 1e-9)
+
+
 def test_run_offsets_need_every_run_length():
     bits = [0x55AA >> i & 1 for i in range(16)]
     runs = np.zeros(7)
