@@ -5,12 +5,12 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed window model-plots signoff pending clean
+.PHONY: all build rtl channels layout layout-plot test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed window model-plots signoff pending clean
 
 all: build
 
 # Build from source
-build: rtl channels
+build: rtl channels layout
 
 rtl:
 	@echo "make: compiling the logic"
@@ -22,6 +22,18 @@ channels:
 	@echo "make: generating the channel ladders"
 	$(PYTHON) -m model.channel
 	git diff --exit-code -- bench/channel_short.sp bench/channel_long.sp
+
+# Draw tx_mux41 (the kit's PCells need KLayout's technology path)
+PYTHON_EXE ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	@echo "make: drawing tx_mux41"
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/tx_mux41.py build/gds/tx_mux41.gds
+
+layout-plot: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/tx_mux41.gds doc/plots/tx_mux41_layout.png
 
 # Tests
 test: test-python test-logic

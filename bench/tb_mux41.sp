@@ -3,6 +3,8 @@ tx_mux41 with word 0x0086 repeated
 .include spice/tx_clkbuf.sp
 .include spice/tx_clkdiv.sp
 .include spice/tx_mux41.sp
+.include spice/tx_predrv.sp
+.include spice/tx_drv.sp
 
 .param per=1.6666667n ui={per/4} edge=50p start=0.5n
 .param width={per/2-edge}
@@ -47,26 +49,59 @@ cwq3 q3 0 20f
 
 xmux vddm vss q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41
 
-* two pre-driver inputs each until tx_predrv exists
-cldm dm 0 40f
-cldmb dmb 0 40f
-cldp dp 0 40f
-cldpb dpb 0 40f
+* 100 um routes from the block to the pre-drivers
+cw_dm dm vss 20f
+cw_dmb dmb vss 20f
+cw_dp dp vss 20f
+cw_dpb dpb vss 20f
+
+* Load each output with both pre-drivers and their tx_drv arrays, as in
+* the lane. The leg bits hold the long profile at code 48 with k = 13
+* (main 34, post 14, on the pull-up and the pull-down).
+vpre vddp 0 {vdd}
+ven hs_en 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+xpredrvp vddp vss dm dmb dp dpb hs_en
++ lo hi lo lo lo hi lo hi hi hi lo lo hi lo lo lo hi lo hi hi hi lo
++ gmup0p gmup1p gmup2p gmup3p gmup4p gmup5p gpup0p gpup1p gpup2p gpup3p gpup4p
++ gmdn0p gmdn1p gmdn2p gmdn3p gmdn4p gmdn5p gpdn0p gpdn1p gpdn2p gpdn3p gpdn4p tx_predrv
+xdrvp vs vss
++ gmup0p gmup1p gmup2p gmup3p gmup4p gmup5p gpup0p gpup1p gpup2p gpup3p gpup4p
++ gmdn0p gmdn1p gmdn2p gmdn3p gmdn4p gmdn5p gpdn0p gpdn1p gpdn2p gpdn3p gpdn4p outp tx_drv
+xpredrvn vddp vss dmb dm dpb dp hs_en
++ lo hi lo lo lo hi lo hi hi hi lo lo hi lo lo lo hi lo hi hi hi lo
++ gmup0n gmup1n gmup2n gmup3n gmup4n gmup5n gpup0n gpup1n gpup2n gpup3n gpup4n
++ gmdn0n gmdn1n gmdn2n gmdn3n gmdn4n gmdn5n gpdn0n gpdn1n gpdn2n gpdn3n gpdn4n tx_predrv
+xdrvn vs vss
++ gmup0n gmup1n gmup2n gmup3n gmup4n gmup5n gpup0n gpup1n gpup2n gpup3n gpup4n
++ gmdn0n gmdn1n gmdn2n gmdn3n gmdn4n gmdn5n gpdn0n gpdn1n gpdn2n gpdn3n gpdn4n outn tx_drv
+
+* stand in for the regulator at code 27, pads and termination
+vreg vreg 0 0.4
+rreg vreg vs 1
+creg vs 0 1n
+cpadp outp 0 200f
+cpadn outn 0 200f
+rterm outp outn 100
 
 .control
 set num_threads=1
-tran 4p 50n
+tran 4p 48n
 let vmid = 0.5*v(vddm)[0]
 let uit = 1.6666667e-9/4
 let tsettle = 10e-9
 let ncross = 20
+let shortest = 1000
 
-* measure pulse widths and edge placement on every output
+* Measure pulse widths and edge placement on every output
+* A failed meas keeps its old value, so tc is reset before each one and
+* an output with fewer than ncross crossings prints failing figures.
 foreach sig dm dmb dp dpb
   let i = 1
   let tprev = -1
   let tfirst = -1
-  let minpulse = 1
+  let minpulse = 1000
   let errmax = -1
   let errmin = 1
   let count = 0
@@ -96,16 +131,25 @@ foreach sig dm dmb dp dpb
     let count = count + 1
     let i = i + 1
   end
-  echo "min_pulse_{$sig}_ui = $&minpulse"
   let pp = errmax - errmin
+  if count < ncross
+    let minpulse = 0
+    let pp = 1
+  end
+  if minpulse < shortest
+    let shortest = minpulse
+  end
+  echo "min_pulse_{$sig}_ui = $&minpulse"
   echo "edge_pp_{$sig}_ui = $&pp"
   echo "crossings_{$sig} = $&count"
 end
+echo "min_pulse_ui = $&shortest"
 
-* skew at the dm/dmb and dp/dpb crossings
+* Measure skew at the dm/dmb and dp/dpb crossings
 foreach pair m p
   let i = 1
   let skew = 0
+  let count = 0
   while i <= ncross
     let ta = -1
     let tb = -1
@@ -120,22 +164,35 @@ foreach pair m p
     if abs(ta - tb) > skew
       let skew = abs(ta - tb)
     end
+    let count = count + 1
     let i = i + 1
   end
   let skewps = skew*1e12
+  if count < ncross
+    let skewps = 1000
+  end
   echo "skew_d{$pair}_ps = $&skewps"
 end
 
-* energy over five patterns after settling
+* Measure energy over five patterns after settling
+* A supply integral that fails to measure prints 1000 pJ, never a pass.
 let t1 = 8*1.6666667e-9 + 0.5e-9
 let t2 = t1 + 5*4*1.6666667e-9
+let qclk = 1
+let qmux = 1
 meas tran qclk integ i(vclk) from=$&t1 to=$&t2
 meas tran qmux integ i(vmux) from=$&t1 to=$&t2
 let bits = (t2 - t1)*2.4e9
 let eclk = -qclk*v(vddc)[0]/bits*1e12
 let emux = -qmux*v(vddm)[0]/bits*1e12
+if qclk >= 0
+  let eclk = 1000
+end
+if qmux >= 0
+  let emux = 1000
+end
 echo "energy_clkbuf_pj = $&eclk"
 echo "energy_mux41_pj = $&emux"
-wrdata tb_mux41.txt v(dm) v(dmb) v(dp) v(dpb) v(ck0) v(ck90) v(ck180) v(ck270) v(ckb0) v(ckb90) v(ckb180) v(ckb270) v(xmux.sm) v(xmux.smb)
+wrdata tb_mux41.txt v(dm) v(dmb) v(dp) v(dpb) v(ck0) v(ck90) v(ck180) v(ck270) v(ckb0) v(ckb90) v(ckb180) v(ckb270) v(xmux.sm) v(xmux.smb) v(xmux.sp) v(xmux.spb)
 .endc
 .end

@@ -56,11 +56,11 @@ rd7 e7 d7 200
 xser vdds vss d0 d1 d2 d3 d4 d5 d6 d7 ck300 ck300b q0 q1 q2 q3 tx_ser84
 xmux vddm vss q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41
 
-* two pre-driver inputs each until tx_predrv exists
-cldm dm 0 40f
-cldmb dmb 0 40f
-cldp dp 0 40f
-cldpb dpb 0 40f
+* two pre-driver inputs (40 fF) and the 100 um route (20 fF) on each output
+cldm dm 0 60f
+cldmb dmb 0 60f
+cldp dp 0 60f
+cldpb dpb 0 60f
 
 * logic clock pins
 clsclk sclk 0 5f

@@ -435,7 +435,9 @@ def serialiser_deck(settings, codes, bits, stop, name):
         text = " ".join(f"{time:.6e} {_rail(level, vdd)}" for time, level in points)
         deck += [f"v_q{lane} q{lane}_src 0 pwl({text})", f"r_q{lane} q{lane}_src q{lane} 200",
                  f"c_q{lane} q{lane} 0 20f"]
-    deck += ["xmux41 vdd 0 q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41"]
+    deck += ["xmux41 vdd 0 q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41",
+             "* routes to the pre-drivers, 100 um each, as in the lane"]
+    deck += [f"c_route_{net} {net} 0 20f" for net in ("dm", "dmb", "dp", "dpb")]
 
     # Load with both pre-drivers, as in the lane
     deck += _code_inputs(codes, vdd)

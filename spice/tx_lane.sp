@@ -14,6 +14,12 @@ xclkdiv vdd vss ck90 rst ck300 ck300b sclk wclk tx_clkdiv
 xser84 vdd vss s0 s1 s2 s3 s4 s5 s6 s7 ck300 ck300b q0 q1 q2 q3 tx_ser84
 xmux41 vdd vss q0 q1 q2 q3 ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 dm dmb dp dpb tx_mux41
 
+* routes from the drawn tx_mux41 to both pre-drivers, 100 um each
+cw_dm dm vss 20f
+cw_dmb dmb vss 20f
+cw_dp dp vss 20f
+cw_dpb dpb vss 20f
+
 * side p
 xpredrvp vdd vss dm dmb dp dpb hs_en
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4

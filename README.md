@@ -79,6 +79,21 @@ The model states what it assumes: a random jitter of 1 ps rms for the bench phas
 
 The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three. At ss_hot it wins by 2.5 mV over k = 15 (56.9 against 54.4 mV) and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it.
 
+### tx_mux41, drawn and extracted
+
+tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own: DRC with the kit's KLayout deck, LVS, a capacitance-only extraction and one row on the block, the shortest pulse on dm, dmb, dp and dpb with the word 0x0086 repeated (R2). Every lane bench and the model and compare benches of `signoff/tahven.toml` simulate its extracted netlist.
+
+| Figure (extracted, `signoff sim` of the mux41 bench and `signoff run --only drc,lvs,pex`, 2026-12-20) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Size | 118.96 x 93.26 um, 11,094 um2 | | | |
+| DRC errors, LVS | 0, 248 devices and 18 ports match | | | 0, matched |
+| Wiring capacitance | 1203 fF | | | |
+| Shortest pulse with 0x0086 repeated (R2) | 0.855 UI | 0.536 UI | 0.894 UI | at least 0.5 UI |
+| Worst edge placement error of the four outputs | 0.145 UI | 0.464 UI | 0.114 UI | at most 0.05 UI (project goal, listed) |
+| Complement skew, worse of dm and dp | 31.8 ps | 53.6 ps (dp) | 29.1 ps | under 10 ps (project goal, listed) |
+
+The edge placement and skew goals are missed, and the note on tx_mux41 edge timing records eight attempts and the cause. The layout is `doc/plots/tx_mux41_layout.png`.
+
 ### Plots
 
 The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` (schematic, copied from the lane runs of the CI run), the statistical eye and the bathtub of the long channel at tt are `doc/plots/stat_eye_long_tt.png` and `doc/plots/bathtub_long_tt.png` (model, from a `signoff sim` of the model bench at tt with the same parameters), the training trace of the calibration against the model at tt is `doc/plots/training_trace.png`, and the channel loss is `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency bench and the flow are not built yet, so their rows are not measured.
@@ -102,11 +117,11 @@ The sign-off of that run took 89 minutes on 8 cores (10:18 to 11:47), of which t
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every row of the specification from the project's benches (`signoff run signoff/tahven.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which lists every row not met yet with its reason and best figure, and every part of the specification not built yet.
+The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every row of the specification from the project's benches (`signoff run signoff/tahven.toml`), and the drawn tx_mux41 on its own (`signoff run signoff/tx_mux41.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which lists every row not met yet with its reason and best figure, and every part of the specification not built yet.
 
 ## Setting up and running
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`. Two commands set up a fresh machine and run the main job, the long-channel lane at typical, which writes its eye plot to `doc/plots/eye_long_tt.png`:
+The machine needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE` and `signoff`. `make build` compiles the logic, checks the channel ladders and draws tx_mux41 into `build/gds/tx_mux41.gds`, which both sign-off configurations read. Two commands set up a fresh machine and run the main job, the long-channel lane at typical, which writes its eye plot to `doc/plots/eye_long_tt.png`:
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
     make lane
@@ -128,6 +143,7 @@ These targets run outside CI, and their results are recorded in the notes under 
 | `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
 | `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each corner | about 50 minutes |
 | `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml` | about 70 minutes |
+| `make layout-plot` | Draws tx_mux41 and renews `doc/plots/tx_mux41_layout.png` | seconds |
 
 ## Layout of the repository
 
@@ -137,7 +153,8 @@ These targets run outside CI, and their results are recorded in the notes under 
 | bench/ | ngspice decks, channel and receiver subcircuits and bench scripts |
 | rtl/, tb/ | SystemVerilog, its Icarus testbenches, the cocotb bench and the d_cosim wrappers |
 | model/ | The statistical model, its block simulations, the channel model, the calibration model and the measurement code |
-| signoff/ | tahven.toml, the locked limits copy and the pending list |
+| layout/ | The tx_mux41 layout script and its plot script |
+| signoff/ | tahven.toml, tx_mux41.toml, the locked limits copy and the pending list |
 | crossed/ | The configuration of the crossed corners, run outside CI |
 | doc/ | Design review table, design notes and plots |
 | tests/ | Tests of the model, the measurement code and the bench scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |

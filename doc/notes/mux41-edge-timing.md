@@ -2,25 +2,89 @@
 
 tx_mux41 retimes q0 and q1 on the ck270 rising edge and q2 and q3 on the ck90 rising edge with master-slave flops, and copies q3 again on ck270 and q1 again on ck90 for the post windows 0 and 2. Each of the four outputs (dm, dmb, dp, dpb) has its own 4:1 select of four clocked inverters, so that the complement pairs go through identical paths. The clocked inverter of window k conducts while ck k is high and ck k+1 is low, with the clock devices next to the output node and the data device at the rail. Two inverters then drive each output, and weak cross-coupled pairs tie dm to dmb and dp to dpb.
 
-## Results with 0x0086 repeated
+The budget is a duty-cycle and phase-spacing error (edge_pp) of at most 0.05 UI peak to peak on each output and a complement skew under 10 ps, at every corner, with tx_clkbuf and tx_clkdiv as the clock source and the pre-drivers as the load. The block's own sign-off row is the shortest pulse on any output with the word 0x0086 repeated, at least 0.5 UI.
 
-| Figure (tb_mux41, schematic) | tt | ss_hot | ff_cold | Limit |
+## Testbench
+
+bench/tb_mux41.sp feeds tx_clkbuf from four bench phases behind 100 ohm with 50 ps edges, holds tx_clkdiv in reset as the load on ck90, and repeats the word 0x0086. Each output drives a 20 fF route and then the two tx_predrv instances of the lane (side p takes dm dmb dp dpb, side n takes dmb dm dpb dp), each loaded by its own tx_drv. hs_en is high and the leg bits hold the long profile at code 48 with k = 13 (main 34, post 14, on the pull-up and the pull-down). Vs is a 0.4 V source behind 1 ohm, and the pads carry 200 fF each and 100 ohm between them.
+
+| Figure | Meaning |
+|---|---|
+| min_pulse_{dm,dmb,dp,dpb}_ui | Shortest interval between two crossings of that output, over 20 crossings after 10 ns |
+| min_pulse_ui | The shortest of the four, the row of signoff/tx_mux41.toml |
+| edge_pp_{dm,dmb,dp,dpb}_ui | Peak-to-peak error of the crossings against a 1 UI grid started at the first crossing |
+| skew_dm_ps, skew_dp_ps | Largest time between matching crossings of dm and dmb, and of dp and dpb |
+| energy_mux41_pj, energy_clkbuf_pj | Charge from each block's supply over five words, times its supply, per bit |
+
+An output with fewer than 20 crossings prints min_pulse 0 and edge_pp 1, a short skew loop prints 1000 ps, and a supply integral that fails prints 1000 pJ, so that a failed measure never reads as a pass. The transient stops at 48 ns, after the last energy window. The pre-drivers draw from their own supply, which neither energy includes.
+
+Run it with `signoff sim signoff/tx_mux41.toml mux41 --schematic --corner tt` until the layout exists. One corner takes about 6.5 CPU minutes.
+
+## Clock tree
+
+In the attempt 3 runs of tb_mux41 (schematic, 20 December 2026), the rising edges of all eight clock nets lie within 3 ps of each other at tt and 4.4 ps at ss_hot, and the falling edges within 6 and 9 ps. In attempt 0 at ss_hot, ck270 and ckb90 came 12 to 16 ps and ck90 and ckb270 27 to 39 ps after ck0. Each chain of tx_clkbuf is now scaled to the gate load of its two nets, so that every stage works at the same fanout. The 270 chain, which drives ck90 and ckb270, is the largest because ck90 also carries tx_clkdiv.
+
+tx_clkdiv is unchanged. A light input inverter with a second inverter to rebuild ck for the flops was tried on the clock path, and it moved ck300 from 245 to 362 ps after the ck90 rising edge at tt, and sclk from 417 to 530 ps after the ck90 falling edge. That adds 0.28 UI to the path that launches q into the retiming of tx_mux41, which must keep at least 0.3 UI of margin, so the divider keeps its direct clock and the ck90 driver carries its load instead. With the rescaled tx_clkbuf of attempt 1 the divider measures 243 ps to ck300 and 416 ps to sclk at tt, and it still divides by 2 (ck300 at 3.33 ns) and by 4 (wclk at 6.67 ns). These figures come from a clock-path deck with tx_clkbuf, tx_clkdiv released from reset and tx_mux41 with static data (schematic, tt, 20 December 2026).
+
+## Attempts
+
+Every attempt was run with `signoff sim signoff/tx_mux41.toml mux41 --schematic --corner C` at tt, ss_hot and ff_cold on 20 December 2026, on the schematic. Attempt 0 is the netlist as it stood, measured on the new testbench.
+
+| Attempt | Change |
+|---|---|
+| 0 | none, route capacitors moved out of tx_mux41 into the testbench |
+| 1 | select PMOS 3u to 4.5u, first buffer NMOS 1.5u to 2.5u, tx_clkbuf chains scaled to their loads |
+| 2 | as 1, but select NMOS 1.5u to 2.25u, first buffer NMOS back to 1.5u, tx_clkbuf rescaled for the new clock load |
+| 3 | as 2, with the first buffer NMOS at 2.5u |
+
+| Figure | Limit | 0 tt | 0 ss_hot | 0 ff_cold | 1 tt | 1 ss_hot | 1 ff_cold | 2 tt | 2 ss_hot | 2 ff_cold | 3 tt | 3 ss_hot | 3 ff_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| min_pulse_ui | at least 0.5 | 0.853 | 0.733 | 0.908 | 0.784 | 0.628 | 0.836 | 0.872 | 0.786 | 0.918 | 0.887 | 0.827 | 0.909 |
+| edge_pp_dm_ui | at most 0.05 | 0.147 | 0.267 | 0.092 | 0.046 | 0.045 | 0.049 | 0.108 | 0.169 | 0.068 | 0.058 | 0.101 | 0.030 |
+| edge_pp_dmb_ui | at most 0.05 | 0.091 | 0.162 | 0.071 | 0.172 | 0.276 | 0.134 | 0.039 | 0.052 | 0.036 | 0.088 | 0.122 | 0.072 |
+| edge_pp_dp_ui | at most 0.05 | 0.135 | 0.190 | 0.089 | 0.020 | 0.091 | 0.021 | 0.144 | 0.236 | 0.093 | 0.094 | 0.169 | 0.055 |
+| edge_pp_dpb_ui | at most 0.05 | 0.074 | 0.096 | 0.065 | 0.228 | 0.390 | 0.173 | 0.075 | 0.120 | 0.063 | 0.124 | 0.190 | 0.099 |
+| skew_dm_ps | under 10 | 22.4 | 33.5 | 13.0 | 47.4 | 63.9 | 39.6 | 15.4 | 27.0 | 7.9 | 8.6 | 9.0 | 10.5 |
+| skew_dp_ps | under 10 | 14.2 | 23.3 | 6.7 | 54.8 | 72.9 | 46.4 | 15.2 | 27.3 | 7.6 | 9.7 | 9.9 | 12.1 |
+| energy_mux41_pj | at most 0.6 | 0.186 | 0.162 | 0.211 | 0.213 | 0.186 | 0.244 | 0.204 | 0.178 | 0.231 | 0.205 | 0.179 | 0.234 |
+| energy_clkbuf_pj | | 0.289 | 0.255 | 0.328 | 0.342 | 0.301 | 0.388 | 0.364 | 0.320 | 0.413 | 0.364 | 0.320 | 0.413 |
+
+energy_clkbuf_pj includes tx_clkdiv held in reset and is an upper bound of the clock share of tx_mux41. In attempt 1, min_pulse_dm_ui printed exactly 1 because the search started at 1 UI and no pulse on dm was shorter. The search now starts at 1000 UI, and the row figure min_pulse_ui was never affected.
+
+## Data-dependent delay of the select
+
+With the clocks aligned, the remaining error depends on the data. A select node switches 20 to 45 ps later when its window carries a bit that differs from the same window one word earlier, in both directions (tb_mux41 waveforms of attempt 2, tt and ss_hot). The waveforms fit the following cause, which the off half of the window's own clocked inverter sets up. In its window, both clock devices of that half conduct and only the data device at the rail is off, so its two internal nodes are connected to the select node. They still hold the level of the previous word's bit and dump that charge on the select node as it switches. Wider devices in the stack add drive and stored charge in the same proportion, so sizing can only share the delay between the rising and the falling edge, and with the word 0x0086 every rising edge of dm has a fresh bit and every falling edge a repeated one.
+
+The first buffer was therefore given a lower threshold in attempt 3, which moves the slower rising select edge forward and shares the error between the two polarities. That met the skew at tt and ss_hot and cut the worst edge_pp from 0.144 to 0.124 UI at tt and from 0.236 to 0.190 UI at ss_hot, against attempt 2. The netlist of attempt 3 is the one in spice/tx_mux41.sp and spice/tx_clkbuf.sp.
+
+## On the extracted block
+
+The first drawing of attempt 3 failed its row at ss_hot. dp and dpb crossed 12 times instead of 20, so the post stream lost a bit in every word, while tt and ff_cold passed (tb_mux41 on the extracted block, 20 December 2026). The extraction adds 62 to 79 fF of shielded wiring to each clock phase and 20 to 42 fF to each flop output, because the flops sit in their own bands and their outputs cross the select bands on Metal3 rows. Two paths then ran out of time at ss_hot. The copy flops c3 and c1 take y3 and y1 two UI after they are launched, and their master output arrived about 5 ps after the capturing edge. The select node of a post window then rose 240 to 260 ps after its window opened, so a one-UI pulse was about 0.6 UI wide at sp and died in the output stage.
+
+Each attempt below was run with `signoff sim signoff/tx_mux41.toml mux41` on the extracted block (20 December 2026). The layout script takes its widths from the netlist, so every attempt was redrawn and passed DRC and LVS before it ran.
+
+| Attempt | Change | min_pulse_ui, extracted (tt / ss_hot / ff_cold) |
+|---|---|---|
+| 3 | as above | 0.80 / dp lost a bit / 0.88 |
+| 4 | flop slave inverter 2.5u/5u, slave input 3u/1.5u, master inverter 0.75u/1.5u | 0.83 / dp lost a bit / 0.89 |
+| 5 | flop master input 2u/1u, master inverter 1.5u/3u, slave input 5u/2.5u, the 90 and 270 chains of tx_clkbuf scaled for the larger flops | 0.81 / dp lost a bit / 0.87 |
+| 6 | attempt 5 with the data device next to the select node and the clock devices at the rail, first buffer NMOS 1.5u | 0.85 / dm and dp lost bits / 0.93 |
+| 7 | attempt 5 with every stage of tx_clkbuf 1.6 times wider | 0.85 / 0.458 / 0.89 |
+| 8 | attempt 5 with every stage of tx_clkbuf 2.2 times wider | 0.855 / 0.536 / 0.894 |
+
+Attempt 5 made the copy flops capture with about 360 ps to spare at ss_hot, but the post window was still too short. Attempt 6 removed the data-dependent charge on the schematic at ff_cold (edge_pp 0.027 to 0.052 UI) but raised the skew at ss_hot to 45 ps on the schematic and lost bits on dm too on the extracted block, so it was reverted. Faster clock edges gave the windows back their width. Attempt 8 is the netlist in spice/tx_mux41.sp and spice/tx_clkbuf.sp, and it meets the row at every corner on the extracted block.
+
+| Figure, attempt 8, extracted | tt | ss_hot | ff_cold | Goal |
 |---|---|---|---|---|
-| min_pulse_dm_ui | 0.853 | 0.737 | 0.908 | at least 0.5 |
-| min_pulse_dmb_ui | 0.934 | 0.871 | 0.947 | at least 0.5 |
-| min_pulse_dp_ui | 0.923 | 0.847 | 0.956 | at least 0.5 |
-| min_pulse_dpb_ui | 0.969 | 0.933 | 0.969 | at least 0.5 |
-| edge_pp_dm_ui | 0.147 | 0.263 | 0.092 | at most 0.05 |
-| edge_pp_dp_ui | 0.135 | 0.190 | 0.089 | at most 0.05 |
-| skew_dm_ps | 22.2 | 33.3 | 12.9 | under 10 |
-| skew_dp_ps | 14.1 | 23.1 | 6.7 | under 10 |
-| energy_mux41_pj | 0.177 | 0.155 | 0.201 | at most 0.6 |
-| energy_clkbuf_pj | 0.289 | 0.255 | 0.328 | see below |
+| min_pulse_ui | 0.855 | 0.536 | 0.894 | at least 0.5 (row) |
+| edge_pp dm / dmb / dp / dpb (UI) | 0.058 / 0.145 / 0.061 / 0.145 | 0.260 / 0.413 / 0.234 / 0.464 | 0.014 / 0.114 / 0.029 / 0.106 | at most 0.05 |
+| skew_dm_ps, skew_dp_ps | 31.8, 27.9 | not paired (dmb glitches), 53.6 | 29.1, 26.4 | under 10 |
+| energy_mux41_pj, energy_clkbuf_pj | 0.304, 0.799 | 0.264, 0.709 | 0.343, 0.899 | |
 
-Each output drives 40 fF for two pre-driver inputs plus its own 20 fF route. No runt appears on dp or dpb, so the second copies remove the race of the post windows 0 and 2. energy_clkbuf_pj includes tx_clkdiv held in reset as the load on ck90, and is an upper bound of the clock share of tx_mux41.
+At ss_hot skew_dm_ps printed 3860 ps, because an extra pair of crossings on dmb shifted the pairing of dm and dmb crossings. The wider clock chains cost about 0.4 pJ/bit more than attempt 3.
 
-## Still open: duty cycle and skew
+## Still open
 
-The edge placement error and the complement skew are not met. Two causes were seen in the tt waveforms. ck90 arrives about 20 ps late because tx_clkdiv clocks its flops from ck90 directly, and the net carrying the ckb270 driver arrives about 24 ps late because its middle stage also drives the larger ck90 driver. The select node also rises through three series PMOS devices more slowly than it falls through three series NMOS devices, so a rising output comes 20 to 50 ps later than a falling one and the complement pairs do not cross together. The cross-coupled pairs reduced the tt skew from 29 to 22 ps on dm and from 26 to 14 ps on dp.
+The shortest pulse meets its row at every corner on the extracted block, with 0.036 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner, and the extraction made both worse. The best figures on the schematic are those of attempt 3 in the first table. On the extracted block they are those of attempt 8 above.
 
-The next steps are a wider PMOS stack in the clocked inverters (about 1.5 times), a separate middle stage for the ck90 driver in tx_clkbuf, and an input inverter in tx_clkdiv that loads ck90 like the other phases, with its delay taken back from the ck300 path.
+Sizing cannot close the rest, for two reasons found here. The select node's delay depends on the data of the previous word (the section above). The floor plan also puts 20 to 42 fF of wiring on every flop output and about 50 fF of shield capacitance on every phase. The next step is a floor plan that puts each flop beside the select windows it feeds, without shields between phases of the same direction, followed by the topology of attempt 6 with its clocks resized for it.
