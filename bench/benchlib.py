@@ -162,6 +162,22 @@ def check_regulator(columns, index, code, vdd, who):
                          f"the bench holds code {code} on")
 
 
+def extracted_cells(netlist):
+    """Cells of the sign-off netlist whose title line says that they were extracted."""
+    found = []
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        match = re.match(r"\*\s*(\w+), extracted\b", line)
+        if match and match.group(1) not in found:
+            found.append(match.group(1))
+    return found
+
+
+def source_label(netlist):
+    """Words for a plot: schematic, or the cells that are extracted."""
+    cells = extracted_cells(netlist)
+    return "schematic" + "".join(f", {cell} extracted" for cell in cells)
+
+
 def cpu_minutes():
     """CPU time of this bench and every simulation it ran, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -341,7 +341,7 @@ def analyse(settings, profile, folder, periods, codes, plot):
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     if plot:
         measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
-                         f"{profile} channel, {settings['corner']}, schematic")
+                         f"{profile} channel, {settings['corner']}, {benchlib.source_label(settings['netlist'])}")
 
     return {
         "t": t, "vdiff": vdiff, "t_start": t_start, "t_stop": t_stop, "phase": eye.phase,

@@ -414,3 +414,21 @@ def test_analyse_logic_hs_en_low_fails(tmp_path):
     write_lane_run(tmp_path, hs_en=False)
     with pytest.raises(BenchError, match="hs_en 0"):
         lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+# Plot labels from the sign-off netlist
+
+def test_label_names_the_extracted_cell(tmp_path):
+    import benchlib
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench lane_long\n* tx_mux41, extracted by Magic\n.subckt tx_mux41 a b\n"
+                       "C0 a b 1f\n.ends\n* tx_clkbuf\n.subckt tx_clkbuf a b\ncw_a a b 20f\n.ends\n")
+    assert benchlib.extracted_cells(netlist) == ["tx_mux41"]
+    assert benchlib.source_label(netlist) == "schematic, tx_mux41 extracted"
+
+
+def test_label_of_a_schematic_netlist(tmp_path):
+    import benchlib
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* tx_clkbuf\n.subckt tx_clkbuf a b\ncw_a a b 20f\n.ends\n")
+    assert benchlib.source_label(netlist) == "schematic"
