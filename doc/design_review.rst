@@ -136,7 +136,7 @@ The plan was reviewed again after the first lane landed, against the built lane,
      - tx_mux41's duty-cycle and phase-spacing error is 0.09 to 0.26 UI against 0.05.
      - Costs eye width
      - tx_clkbuf's chains are scaled to their loads, with the extracted wiring of tx_mux41, and the select and flop devices were resized. The project's goals of 0.05 UI and 10 ps are still missed after eight attempts, and ``signoff/pending`` lists them as tx_mux41_timing.
-     - ``bench/tb_mux41.sp`` prints edge_pp and skew at each corner in the tx_mux41 sign-off. On the extracted block the worst edge_pp is 0.145, 0.464 and 0.114 UI at tt, ss_hot and ff_cold.
+     - ``bench/tb_mux41.sp`` prints edge_pp and skew at each corner in the tx_mux41 sign-off. On the extracted block the worst edge_pp is 0.145, 0.464 and 0.114 UI at tt, ss_hot and ff_cold. In the lane at ss_hot the extracted block lowered the long eye to 23.4 mV with 8 errors in 254 bits, so the lane benches keep the schematic until the floor plan is redone.
    * - H1
      - A fixed 32-word-clock settle would put 213 ns of idle into every lane run.
      - Blocks CI

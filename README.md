@@ -81,7 +81,7 @@ The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, a
 
 ### tx_mux41, drawn and extracted
 
-tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own: DRC with the kit's KLayout deck, LVS, a capacitance-only extraction and one row on the block, the shortest pulse on dm, dmb, dp and dpb with the word 0x0086 repeated (R2). Every lane bench and the model and compare benches of `signoff/tahven.toml` simulate its extracted netlist.
+tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own: DRC with the kit's KLayout deck, LVS, a capacitance-only extraction and one row on the block, the shortest pulse on dm, dmb, dp and dpb with the word 0x0086 repeated (R2). The lane benches of `signoff/tahven.toml` still simulate its schematic. With the extracted block in the lane, the lane failed at ss_hot (below), so it is listed in `signoff/pending` as tx_mux41_in_lane.
 
 | Figure (extracted, `signoff sim` of the mux41 bench and `signoff run --only drc,lvs,pex`, 2026-12-20) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -93,6 +93,14 @@ tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db a
 | Complement skew, worse of dm and dp | 31.8 ps | 53.6 ps (dp) | 29.1 ps | under 10 ps (project goal, listed) |
 
 The edge placement and skew goals are missed, and the note on tx_mux41 edge timing records eight attempts and the cause. The layout is `doc/plots/tx_mux41_layout.png`.
+
+| Lane at ss_hot with tx_mux41 extracted (`signoff sim` with the block's layout key, 2026-12-20) | Long channel | Short channel | Limit |
+|---|---|---|---|
+| Eye height at the receiver pads | 23.4 mV | 30.8 mV | at least 30 mV (long), 80 mV (short) |
+| Eye width | 0.50 UI | 0.36 UI | at least 0.4 UI (long) |
+| Bit errors in 254 bits | 8 | 7 | 0 |
+
+On the extracted block a one-UI pulse leaves the select about 0.55 UI wide at ss_hot, and the pre-drivers and the channel lose some of them. The block's own row passes with 0.036 UI to spare, but the lane needs more. The model bench on the extracted block at ss_hot gave a long eye of 44.1 mV and a timing margin of 0.37 UI (against 56.9 mV and 0.51 UI on the schematic), and it keeps LONG_K = 13, 0.19 mV under the best code k = 14. The next step is a floor plan that puts each flop beside the selects it feeds.
 
 ### Plots
 

@@ -88,3 +88,7 @@ At ss_hot skew_dm_ps printed 3860 ps, because an extra pair of crossings on dmb 
 The shortest pulse meets its row at every corner on the extracted block, with 0.036 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner, and the extraction made both worse. The best figures on the schematic are those of attempt 3 in the first table. On the extracted block they are those of attempt 8 above.
 
 Sizing cannot close the rest, for two reasons found here. The select node's delay depends on the data of the previous word (the section above). The floor plan also puts 20 to 42 fF of wiring on every flop output and about 50 fF of shield capacitance on every phase. The next step is a floor plan that puts each flop beside the select windows it feeds, without shields between phases of the same direction, followed by the topology of attempt 6 with its clocks resized for it.
+
+## In the lane
+
+The extracted block of attempt 8 was put into the lane benches (`signoff sim signoff/tahven.toml lane_long` and `lane_short` at ss_hot with tx_mux41's layout key, 20 December 2026). The long lane gave 23.4 mV, 0.50 UI and 8 errors in 254 bits, and the short lane 30.8 mV, 0.36 UI and 7 errors. The eye plots show isolated bits that never complete their swing, as the 0.536 UI pulse of the block's own row predicts. tt and ff_cold were not run in the lane. The lane benches therefore simulate the schematic of tx_mux41 until the floor plan is redone, and the extracted block's place in the lane is listed as tx_mux41_in_lane.
