@@ -77,6 +77,41 @@ def includes(settings, *extra):
     return lines
 
 
+def log_errors(log):
+    """Lines of an ngspice log that void its run.
+
+    A singular matrix met while ngspice steps gmin or the sources towards the
+    operating point is only a failed aid, when a later stepping method
+    completes before any analysis runs, so such lines are left out.
+    """
+    lines = log.splitlines()
+    bad = []
+    running = False
+    for index, line in enumerate(lines):
+        running = running or "initial transient solution" in line.lower()
+        if not re.search(r"\berror\b|timestep too small|aborted|singular matrix", line, re.I):
+            continue
+        if "no error" in line.lower():
+            continue
+        if "singular matrix" in line.lower() and not running and _stepping_recovers(lines[index + 1:]):
+            continue
+        bad.append(line)
+    return bad
+
+
+def _stepping_recovers(after):
+    """True when the operating point search goes on to a completed stepping method."""
+    for line in after:
+        lowered = line.lower()
+        if re.search(r"\berror\b|timestep too small|aborted", lowered) and "no error" not in lowered:
+            return False
+        if re.search(r"stepping completed", lowered):
+            return True
+        if "initial transient solution" in lowered or "condition met" in lowered:
+            return False
+    return False
+
+
 def run_ngspice(deck, folder, name):
     """Run one deck in batch mode and return its log, failing on any error."""
     folder = pathlib.Path(folder)
@@ -89,9 +124,7 @@ def run_ngspice(deck, folder, name):
     result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
                             cwd=folder, capture_output=True, text=True)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|timestep too small|aborted|singular matrix", line, re.I)
-           and "no error" not in line.lower()]
+    bad = log_errors(log)
     if result.returncode != 0 or bad:
         tail = "\n".join((bad or log.splitlines())[-15:])
         raise BenchError(f"ngspice failed on {deck_path} (exit {result.returncode}):\n{tail}")

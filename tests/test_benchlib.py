@@ -1,0 +1,45 @@
+import benchlib
+
+
+OP_RECOVERED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xlane.xvreg.ez
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+
+Initial Transient Solution
+48: condition met: stop  when v(finished) > 0.6
+"""
+
+OP_FAILED = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xlane.xvreg.ez
+Warning: Dynamic gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+doAnalyses: iteration limit reached
+"""
+
+
+def test_singular_matrix_in_a_recovered_operating_point_is_no_error():
+    assert benchlib.log_errors(OP_RECOVERED) == []
+
+
+def test_singular_matrix_without_recovery_is_an_error():
+    assert benchlib.log_errors(OP_FAILED) == ["Warning: singular matrix:  check node xlane.xvreg.ez"]
+
+
+def test_singular_matrix_in_the_transient_is_an_error():
+    log = "Initial Transient Solution\nWarning: singular matrix:  check node a\nNote: Source stepping completed\n"
+    assert benchlib.log_errors(log) == ["Warning: singular matrix:  check node a"]
+
+
+def test_errors_after_recovery_still_count():
+    log = OP_RECOVERED + "Error: timestep too small\n"
+    assert benchlib.log_errors(log) == ["Error: timestep too small"]
+
+
+def test_no_error_lines_pass():
+    assert benchlib.log_errors("No errors found\nfinished\n") == []
