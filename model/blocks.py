@@ -37,6 +37,9 @@ INPUT_EDGE = 40e-12
 JITTER_WORD = 0x55AA
 JITTER_SETTLE = 5e-9
 JITTER_WORDS = 1
+# A word of 0x55AA has 14 edges, so the deck runs 6 UI past it to hold at
+# least 16 edges after the settle at any path delay.
+JITTER_TAIL = 6
 
 # Run-length bench: one PRBS7 period holds runs of 1 to 7 equal bits
 RUN_SETTLE = 5e-9
@@ -405,7 +408,7 @@ def pad_edges(settings, swing, codes, r_source, folder):
 def jitter_deck(settings, codes):
     """tx_mux41 from tx_clkbuf's phases with 0x55AA repeated, the pre-drivers as its load."""
     bits = [JITTER_WORD >> index & 1 for index in range(16)]
-    return serialiser_deck(settings, codes, bits, JITTER_SETTLE + JITTER_WORDS * 16 * UI + 2 * UI, "mux")
+    return serialiser_deck(settings, codes, bits, JITTER_SETTLE + JITTER_WORDS * 16 * UI + JITTER_TAIL * UI, "mux")
 
 
 def serialiser_deck(settings, codes, bits, stop, name):

@@ -13,3 +13,7 @@ The first levels deck switched the driver state with `alter` and ran one `.op` a
 ## .noise with the reference as its input
 
 A `.noise` run that named the vref source as its input warned that the source had no AC value and then stopped with "Too many iterations without convergence". The decks now add a separate source with `ac 1` across 1 kohm, which is no part of the circuit. They also select the sparse solver, because KLU breaks `.noise` in this ngspice.
+
+## The jitter deck's edge count
+
+In the CI run of commit 5c475c1 (2026-12-20) the model bench failed at ff_cold with "dm crossed 15 times after 5.000e-09 s, at least 16 are needed". A word of 0x55AA has 14 edges, and the deck stopped 2 UI after one word, so the count after the settle was 15 to 17 depending on where the serialiser's delay put the edges. The faster tx_clkbuf of that commit moved them enough to drop one. The deck now runs 6 UI past the word (JITTER_TAIL), which holds at least 16 edges at any delay.
