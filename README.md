@@ -20,7 +20,7 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn or extracted yet) and comes from one `.ci/run` on a clean clone of commit d2e1617 (2026-12-20, with an empty HOME), unless a row names another run. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+Every figure below is from the schematic unless a row says otherwise. tx_mux41 is drawn and signed off on its own, but the lane benches still simulate its schematic (below). The lane figures come from one `.ci/run` on a clean clone of commit 5c475c1 (2026-12-20, with an empty HOME), except the long lane at ss_hot, which that run lost to a log check (the note on the lane's operating point) and which comes from `signoff sim` of commit acba159 at ss_hot. The other tables name their runs: the model, logic and regulator figures are from the CI run of commit d2e1617, before tx_mux41 and tx_clkbuf were resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
 
 ### Lane on transistors
 
@@ -32,17 +32,17 @@ Each lane run first runs the logic's calibration against the model at the corner
 | Long channel loss at 1.2 GHz | 14.01 dB | same | same | 13.7 to 14.3 dB |
 | Ladder pulse against the inverse FFT of S21, worse channel | 0.87 % | same | same | at most 5 % |
 | Long lane: PU and PD codes from the model, k read back from the legs | 48, 45, k = 13 | 54, 49, k = 13 | 42, 40, k = 13 | |
-| Long lane eye height at the receiver pads | 76.7 mV | 63.3 mV | 78.2 mV | at least 30 mV |
-| Long lane eye width | 0.71 UI | 0.68 UI | 0.73 UI | at least 0.4 UI |
+| Long lane eye height at the receiver pads | 77.1 mV | 67.2 mV | 78.5 mV | at least 30 mV |
+| Long lane eye width | 0.73 UI | 0.71 UI | 0.75 UI | at least 0.4 UI |
 | Long lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Long lane energy | 4.59 pJ/bit | 4.15 pJ/bit | 5.03 pJ/bit | at most 12 pJ/bit (tt) |
-| Long lane Vs over the window | 385.7 to 406.5 mV | 386.4 to 406.6 mV | 386.0 to 406.1 mV | 380 to 420 mV (project row) |
+| Long lane energy | 5.04 pJ/bit | 4.57 pJ/bit | 5.52 pJ/bit | at most 12 pJ/bit (tt) |
+| Long lane Vs over the window | 387.2 to 405.6 mV | 387.7 to 404.9 mV | 387.5 to 405.5 mV | 380 to 420 mV (project row) |
 | Short lane: PU and PD codes from the model, k | 45, 45, k = 0 | 50, 49, k = 0 | 41, 41, k = 0 | |
-| Short lane eye height at the receiver pads | 141.0 mV | 132.8 mV | 144.3 mV | at least 80 mV |
-| Short lane eye width | 0.85 UI | 0.74 UI | 0.89 UI | |
+| Short lane eye height at the receiver pads | 142.6 mV | 137.8 mV | 144.9 mV | at least 80 mV |
+| Short lane eye width | 0.87 UI | 0.78 UI | 0.90 UI | |
 | Short lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Short lane energy (stretch) | 3.49 pJ/bit | 3.12 pJ/bit | 3.86 pJ/bit | at most 6 pJ/bit (tt) |
-| Short lane Vs over the window | 196.6 to 200.8 mV | 197.2 to 200.4 mV | 196.5 to 201.1 mV | 190 to 210 mV (project row) |
+| Short lane energy (stretch) | 3.90 pJ/bit | 3.50 pJ/bit | 4.33 pJ/bit | at most 6 pJ/bit (tt) |
+| Short lane Vs over the window | 196.2 to 201.5 mV | 196.0 to 201.2 mV | 196.5 to 201.7 mV | 190 to 210 mV (project row) |
 | Pull-up after calibration, code 11 | 47.4 to 49.6 ohm | 48.1 to 50.1 ohm | 46.1 to 48.5 ohm | 42.5 to 57.5 ohm |
 | Pull-down after calibration, code 11 | 46.5 to 46.7 ohm | 46.8 to 47.9 ohm | 45.5 to 46.8 ohm | 42.5 to 57.5 ohm |
 | Pull-up after calibration, code 27 | 47.8 to 49.0 ohm | 48.5 to 49.8 ohm | 46.6 to 47.9 ohm | 42.5 to 57.5 ohm |
@@ -108,20 +108,19 @@ The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` 
 
 ### Simulation cost
 
-Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the same CI run, with 8 benches running at once on 8 cores.
+Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the CI run of commit 5c475c1, with 8 benches running at once on 8 cores. A blank is a run that ended in an error (below).
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lane_long | 37.2 | 36.2 | 42.9 |
-| lane_short | 30.2 | 28.5 | 34.7 |
-| compare (two lanes of one PRBS7 period, side by side, and the model) | 47.3 | 43.9 | 50.1 |
-| zcal, one mismatch sample with both swing codes | 2.6 to 3.2 | 2.9 to 3.4, and 9.1 for the sample that was rerun with the careful settings | 2.4 to 3.0 |
-| dc | 7.9 | 11.0 | 7.0 |
-| model | 8.5 | 8.4 | 8.9 |
-| logic (no corners) | under 0.1 | | |
-| vreg, vreg_start, vreg_step (decks) | under 1 each | | |
+| lane_long | 38.7 | | 44.3 |
+| lane_short | 29.7 | 26.8 | 34.5 |
+| compare (two lanes of one PRBS7 period, side by side, and the model) | 49.7 | | |
+| zcal, one mismatch sample with both swing codes | 2.0 to 8.4 over all corners | | |
+| dc (four calibrations, two at a time) | 6.9 | 9.7 | 6.3 |
+| model (run-length deck as two half-period runs beside the other block decks) | 8.6 | 8.4 | |
+| mux41 of `signoff/tx_mux41.toml` (extracted) | about 7 | | |
 
-The sign-off of that run took 89 minutes on 8 cores (10:18 to 11:47), of which the last 16 minutes were the three faults. It ended in SIGNOFF FAIL only because the pending row of model_agreement had nothing left to fail under, so `.ci/run` stopped before `make test`, which passed in the same clone afterwards (256 pytest cases and the Icarus testbenches). The compare bench is the longest and started about 40 minutes into that run, so it set its end. Since then the compare bench starts its two lanes as soon as the logic has held its codes, beside its own block decks. Alone at tt (`signoff sim`, 2026-12-20) it then took 23 minutes of wall time and 49.3 CPU minutes, and gave the same 3.4 % as in CI.
+That CI run took about 88 minutes from the start of `.ci/run` (16:47 to 18:15), of which the tahven sign-off spent 75 minutes on the rows and 11 on the faults, with tx_mux41's sign-off beside it. It ended in SIGNOFF FAIL on three runs, each mended since in its own commit and checked alone with `signoff sim`: lane_long and compare at ss_hot stopped on a singular matrix of the operating point search, which the search had recovered from (the note on the lane's operating point), and the model bench at ff_cold had one edge too few in its jitter deck (the note on the model bench's traps). The model fault then had no passing row to turn. tx_mux41's sign-off passed. The whole CI has not been run again after those commits.
 
 ## Sign-off
 
