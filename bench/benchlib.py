@@ -77,6 +77,14 @@ def includes(settings, *extra):
     return lines
 
 
+# Lines of an ngspice log that name a failure
+FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix", re.I)
+
+
+def _failure(line):
+    return bool(FAILURE.search(line)) and "no error" not in line.lower()
+
+
 def log_errors(log):
     """Lines of an ngspice log that void its run.
 
@@ -89,9 +97,7 @@ def log_errors(log):
     running = False
     for index, line in enumerate(lines):
         running = running or "initial transient solution" in line.lower()
-        if not re.search(r"\berror\b|timestep too small|aborted|singular matrix", line, re.I):
-            continue
-        if "no error" in line.lower():
+        if not _failure(line):
             continue
         if "singular matrix" in line.lower() and not running and _stepping_recovers(lines[index + 1:]):
             continue
@@ -103,7 +109,7 @@ def _stepping_recovers(after):
     """True when the operating point search goes on to a completed stepping method."""
     for line in after:
         lowered = line.lower()
-        if re.search(r"\berror\b|timestep too small|aborted", lowered) and "no error" not in lowered:
+        if _failure(line) and "singular matrix" not in lowered:
             return False
         if re.search(r"stepping completed", lowered):
             return True
