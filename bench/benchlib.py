@@ -77,8 +77,11 @@ def includes(settings, *extra):
     return lines
 
 
-# Lines of an ngspice log that name a failure
-FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix", re.I)
+# Lines of an ngspice log that name a failure. ngspice lowers the case of
+# a deck's text, so a co-simulation file under a folder with capitals is not
+# found, and d_cosim then runs with no ports: both lines void the run.
+FAILURE = re.compile(r"\berror\b|timestep too small|aborted|singular matrix"
+                     r"|unable to open|mismatched xspice", re.I)
 
 
 def _failure(line):

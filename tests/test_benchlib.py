@@ -43,3 +43,9 @@ def test_errors_after_recovery_still_count():
 
 def test_no_error_lines_pass():
     assert benchlib.log_errors("No errors found\nfinished\n") == []
+
+
+def test_cosim_file_not_found_is_fatal():
+    log = ("/work/a/cosim_lane.vvp: Unable to open input file.\n"
+           "Instance: a_cosim_lane   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0.\n")
+    assert len(benchlib.log_errors(log)) == 2
