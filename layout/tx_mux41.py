@@ -16,9 +16,13 @@ SCHEMATIC = os.path.join(ROOT, "spice", "tx_mux41.sp")
 
 PORTS = ["vdd", "vss", "q0", "q1", "q2", "q3", "ck0", "ck90", "ck180", "ck270",
          "ckb0", "ckb90", "ckb180", "ckb270", "dm", "dmb", "dp", "dpb"]
-CLOCKS = ["ck0", "ckb0", "ck90", "ckb90", "ckb270", "ck270", "ckb180", "ck180"]
-TOP_PORTS = ["q0", "q1", "q2", "q3"] + CLOCKS
-BOTTOM_PORTS = ["dm", "dmb", "dp", "dpb"]
+# Phase order across the spines and rows: each phase lies beside the phase
+# of the same waveform (ck0 and ckb180) and beside one a quarter period away,
+# never beside its complement, whose opposite edge would double the
+# coupling that the phase's own edge sees.
+CLOCKS = ["ck0", "ckb180", "ck90", "ckb270", "ck180", "ckb0", "ck270", "ckb90"]
+TOP_PORTS = ["q0", "q1", "q2", "q3", "dm", "dmb"] + CLOCKS
+BOTTOM_PORTS = ["dp", "dpb"]
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
@@ -92,20 +96,21 @@ def select_half(side):
     return names
 
 
-# Bands from top to bottom. The flop bands follow their clocks (ck270 on top,
-# ck90 below). The select bands are mirror images about x = 0, devices, rows
-# and spines alike: the dm half with its buffers and the cross-coupled devices
-# that drive um and dm on the left, the dmb half on the right, and the same
-# for dp and dpb. Every phase runs past both select bands and one flop band,
-# where ck0 and ck180 and their complements get rows of the same length that
-# drive nothing. The phase rows of the dp band are in the reverse order of the
-# dm band's, so each phase sums the same stub lengths over the two bands.
+# Bands from top to bottom. The two flop bands sit between the select bands
+# they feed, so every retimed bit runs at most half the block's height: the
+# dm select band on top, the ck270 flops, the ck90 flops, then the dp select
+# band. The ck90 flops hold c1, whose outputs feed only the dp band. The
+# select bands are mirror images about x = 0, devices, rows and spines alike:
+# the dm half with its buffers and the cross-coupled devices that drive um
+# and dm on the left, the dmb half on the right, and the same for dp and
+# dpb. A flop band carries only the two phases of its flops, complements
+# three empty rows apart. The phase rows of the dp band are in the reverse
+# order of the dm band's, so each phase sums the same stub lengths over the
+# two select bands.
 BANDS = [
-    dict(name="ck270 flops", left=flop("r0") + flop("r1") + flop("c3"),
-         clocks=["ck270", "ckb270", "ckb0", "ck0"]),
-    dict(name="ck90 flops", left=flop("r2") + flop("r3") + flop("c1"),
-         clocks=["ck180", "ckb180", "ckb90", "ck90"]),
     dict(name="dm select", left=select_half("m"), mirror={"m": "mb"}, clocks=CLOCKS),
+    dict(name="ck270 flops", left=flop("r0") + flop("r1") + flop("c3"), clocks=["ck270", "ckb270"], gap=4),
+    dict(name="ck90 flops", left=flop("r2") + flop("r3") + flop("c1"), clocks=["ckb90", "ck90"], gap=4),
     dict(name="dp select", left=select_half("p"), mirror={"p": "pb"}, clocks=CLOCKS[::-1]),
 ]
 
@@ -253,13 +258,11 @@ class Block:
                 users.setdefault(net, []).append((index, columns))
         taken = []
 
-        # Put the eight phase spines side by side on the axis, so every phase
-        # runs the same height with the same vias, with a vss shield spine
-        # on either side of each one.
+        # Put the eight phase spines side by side on the axis, one empty
+        # column apart, so every phase runs the same height with the same vias.
         for index, net in enumerate(CLOCKS):
-            self.spines[net] = (index - (len(CLOCKS) - 1) / 2) * 4 * PITCH
-        self.shield_spines = [(index - len(CLOCKS) / 2) * 4 * PITCH for index in range(len(CLOCKS) + 1)]
-        clock_zone = 2 * len(CLOCKS) * PITCH + 3 * PITCH / 2
+            self.spines[net] = (index - (len(CLOCKS) - 1) / 2) * 2 * PITCH
+        clock_zone = (len(CLOCKS) - 1) * PITCH + 2 * PITCH
 
         def free(x):
             return abs(x) >= clock_zone - 1e-6 and all(abs(x - other) >= PITCH - 1e-6 for other in taken)
@@ -313,16 +316,15 @@ class Block:
             xs = list(columns) + ([self.spines[net]] if net in self.spines else [])
             spans[net] = (min(xs), max(min(xs) + MIN_WIRE - 2 * VIA_END, max(xs)))
 
-        # Each phase runs the full width of its bands between two vss shield
-        # rows, so every phase sees the same neighbours. An empty row on
-        # either side keeps the shield from doubling the phase's load.
-        clocks = band["clocks"]
+        # Each phase runs the full width of its band, one empty row from
+        # the next phase (three in a flop band).
+        clocks, gap = band["clocks"], band.get("gap", 2)
         unused = [net for net in CLOCKS if net in spans and net not in clocks]
         if unused:
             raise SystemExit(f"tx_mux41.py: band {band['name']} uses {unused} without a track")
-        rows = [[(band["x0"], band["x1"] + 2 * PITCH)] for _ in range(4 * len(clocks) + 1)]
+        clock_rows = gap * (len(clocks) - 1) + 1
+        rows = [[(band["x0"], band["x1"] + 2 * PITCH)] for _ in range(clock_rows)]
         sides = [None for _ in rows]
-        band["shield_rows"] = list(range(0, 4 * len(clocks) + 1, 4))
 
         # send nets mostly on NMOS pins below the phases, others above
         balance = {}
@@ -334,13 +336,13 @@ class Block:
         row_of = {}
         for index, net in enumerate(clocks):
             spans[net] = (band["x0"], band["x1"])
-            row_of[net] = 4 * index + 2
+            row_of[net] = gap * index
 
         def fits(row, span):
             return all(span[1] + ROW_GAP <= a or span[0] >= b + ROW_GAP for a, b in row)
 
         def first_row(side, *wanted):
-            for index in range(4 * len(clocks) + 1, 10000):
+            for index in range(clock_rows, 10000):
                 while index >= len(rows):
                     rows.append([])
                     sides.append(side)
@@ -381,7 +383,7 @@ class Block:
         y = 0.0
         for band in reversed(BANDS):
             self.assign_rows(band)
-            clock_rows = 4 * len(band["clocks"]) + 1
+            clock_rows = band.get("gap", 2) * (len(band["clocks"]) - 1) + 1
             width_n = max((d.height for d, _, _ in band["slots"] if d.spec["kind"] == "n"), default=0)
             width_p = max((d.height for d, _, _ in band["slots"] if d.spec["kind"] == "p"), default=0)
             rail_n = (0.2, 1.4)
@@ -504,24 +506,8 @@ class Block:
                         middle = (low + high) / 2
                         low, high = middle - MIN_WIRE / 2, middle + MIN_WIRE / 2
                     self.box(METAL2, x - WIRE / 2, low, x + WIRE / 2, high)
-        top, bottom = self.height + 0.5, -0.5
 
-        # tie the shield rows to the vss rail past the band's right end
-        shield_ys = []
-        for band in BANDS:
-            column = band["x1"] + 2 * PITCH
-            ys = [band["row_y"][index] for index in band["shield_rows"]]
-            shield_ys += ys
-            rail = (band["rail_n"][0] + band["rail_n"][1]) / 2
-            for y in ys:
-                self.box(METAL3, band["x0"] - VIA_END, y - WIRE / 2, column + VIA_END, y + WIRE / 2)
-                self.via(VIA2, column, y)
-                for x in self.shield_spines:
-                    self.via(VIA3, x, y)
-            self.via(VIA1, column, rail)
-            self.box(METAL2, column - WIRE / 2, rail - VIA_END, column + WIRE / 2, max(ys) + VIA_END)
-        for x in self.shield_spines:
-            self.box(METAL4, x - WIRE / 2, min(shield_ys) - VIA_END, x + WIRE / 2, top)
+        top, bottom = self.height + 0.5, -0.5
 
         # Run every phase spine down to the lowest phase row, so all eight
         # have the same length whatever their row order.

@@ -83,6 +83,38 @@ Attempt 5 made the copy flops capture with about 360 ps to spare at ss_hot, but 
 
 At ss_hot skew_dm_ps printed 3860 ps, because an extra pair of crossings on dmb shifted the pairing of dm and dmb crossings. The wider clock chains cost about 0.4 pJ/bit more than attempt 3.
 
+## The floor plan, attempt 9
+
+To find where the extracted wiring costs the pulse its width, the extracted netlist of attempt 8 was simulated as a schematic with one class of wiring capacitance removed at a time (`signoff sim` of the mux41 bench at ss_hot, copies of the project, 20 December 2026). With all of it, the shortest pulse was 0.536 UI, the row's own figure.
+
+| Wiring removed | min_pulse_ui at ss_hot |
+|---|---|
+| none | 0.536 |
+| phase to ground and shields | 0.650 |
+| the four select nodes (sm, smb, sp, spb) | 0.816 |
+| the retimed bits (x, y, z, w) | 0.752 |
+| the buffer nodes and outputs (um..upb, dm..dpb) | 0.772 |
+| the flops' inner nodes | 0.536 |
+
+The select nodes weigh most: each carried about 29 fF of wiring against about 35 fF of its own devices. The retimed bits and the outputs come next. All three were long because of the floor plan. The flop bands sat above both select bands, so every retimed bit ran down over the dm band to the dp band. Each select band carried 33 clock rows (eight phases, each between two shield rows), which every stub of a select node had to cross.
+
+Attempt 9 keeps the netlist of attempt 8 and draws it again:
+
+- The flop bands sit between the dm and dp select bands, so no retimed bit crosses a select band.
+- The shields are gone. The phases run one empty row apart in a select band, and three apart in a flop band, which carries only its own two phases and none that drive nothing.
+- The phases lie in the order ck0, ckb180, ck90, ckb270, ck180, ckb0, ck270, ckb90, on the spines and in the rows. Each phase lies beside the phase of the same waveform and one a quarter period away, never beside its complement. A first drawing with complements side by side (9a) gave the same pulse but 33 to 57 ps of skew at ss_hot.
+
+The block went from 118.96 x 93.26 um to 118.96 x 63.26 um, and its wiring from 1203 to 778 fF. Each select node now carries about 22 fF, each retimed bit 13 to 35 fF, and each phase 40 to 62 fF, about 15 fF of it to the phase of the same waveform beside it.
+
+| Figure, extracted (`signoff run signoff/tx_mux41.toml`) | 8 tt | 8 ss_hot | 8 ff_cold | 9a tt | 9a ss_hot | 9a ff_cold | 9 tt | 9 ss_hot | 9 ff_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| min_pulse_ui | 0.855 | 0.536 | 0.894 | 0.885 | 0.776 | 0.908 | 0.883 | 0.765 | 0.910 |
+| edge_pp dm / dmb / dp / dpb (UI) | 0.058 / 0.145 / 0.061 / 0.145 | 0.260 / 0.413 / 0.234 / 0.464 | 0.014 / 0.114 / 0.029 / 0.106 | 0.058 / 0.145 / 0.068 / 0.132 | 0.169 / 0.295 / 0.112 / 0.224 | 0.023 / 0.112 / 0.035 / 0.106 | 0.069 / 0.153 / 0.070 / 0.125 | 0.178 / 0.297 / 0.110 / 0.194 | 0.027 / 0.118 / 0.036 / 0.101 |
+| skew_dm_ps, skew_dp_ps | 31.8, 27.9 | not paired, 53.6 | 29.1, 26.4 | 33.9, 28.4 | 57.0, 44.4 | 29.7, 25.6 | 27.3, 23.0 | 38.1, 32.8 | 25.2, 22.0 |
+| energy_clkbuf_pj | 0.799 | 0.709 | 0.899 | 0.801 | 0.711 | 0.901 | 0.697 | 0.617 | 0.786 |
+
+Attempt 9 gives the select back most of the width that the schematic has (0.765 against about 0.83 UI at ss_hot) and takes 0.1 pJ/bit off the clock buffers. The complement outputs (dmb, dpb) keep about twice the edge error of dm and dp at every corner. They take the retimed bit after the flop's slave inverter (y), which settles one inverter later before its window opens, so the charge left in the select stack from the previous word is larger there.
+
 ## Still open
 
 The shortest pulse meets its row at every corner on the extracted block, with 0.036 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner, and the extraction made both worse. The best figures on the schematic are those of attempt 3 in the first table. On the extracted block they are those of attempt 8 above.
