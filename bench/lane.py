@@ -1,10 +1,15 @@
 """Lane bench on transistors"""
 
 import argparse
+import hashlib
 import math
+import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
+import time
 from typing import NamedTuple
 
 import numpy as np
@@ -17,9 +22,10 @@ import cosim
 from model import measure, prbs
 from benchlib import UI, BenchError, figure, say
 
-# Bits and transition bits of a PRBS7 period
+# Bits and transition bits of a PRBS7 period, and the periods a lane bench compares
 PATTERN = prbs.PRBS7_PERIOD
 TRANSITIONS = 64
+PERIODS = 2
 
 # Window timing after STATUS[4]: one idle word, the pipeline to the pads, the
 # channel and at least 16 bits of PRBS7 history at the receiver.
@@ -352,10 +358,12 @@ def analyse(settings, profile, folder, periods, codes, plot):
     }
 
 
-def run(settings, profile, folder, periods, plot=None, codes=None):
+def run(settings, profile, folder, periods, plot=None, codes=None, window_periods=None):
     """Run the lane at the corner over periods PRBS7 periods and measure it.
 
-    Without codes (PU, PD), the codes come from the logic's calibration against the model.
+    Without codes (PU, PD), the codes come from the logic's calibration against
+    the model. With window_periods, only the first that many periods of the
+    window are measured.
     """
     folder = pathlib.Path(folder)
     if codes is None:
@@ -370,8 +378,112 @@ def run(settings, profile, folder, periods, plot=None, codes=None):
     # Run the lane
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
     deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after)
-    benchlib.run_ngspice(deck, folder, "lane")
-    return analyse(settings, profile, folder, periods, codes, plot)
+    simulate(deck, folder, shared_runs(settings))
+    return analyse(settings, profile, folder, window_periods or periods, codes, plot)
+
+
+# A lane run is a bench's whole cost, and the compare bench's transistor lanes
+# are the same decks as the lane benches' at the same corner. Within one
+# sign-off run, the first bench to run a deck keeps its waveforms under the
+# run's folder, named by a hash of the deck and of every file that the deck
+# reads, and a bench that asks for the same deck reads them instead of
+# simulating it again. While the deck runs, a lock file holds the runner's
+# process number, and the other bench waits for as long as that process lives.
+WAIT_SECONDS = 10
+
+
+def shared_runs(settings):
+    """The folder of kept lane runs of this sign-off run, or None outside one."""
+    run_dir = pathlib.Path(settings["dir"])
+    if run_dir.parent.parent.name != "spec":
+        return None
+    return run_dir.parent.parent.parent / "lane_runs"
+
+
+def file_digest(path, folder, addresses=False):
+    """Hash of a file the deck reads, with comment lines and the run folder left out.
+
+    With addresses, the compiler's pointer labels of a vvp file are left out too,
+    since they differ from one compilation of the same sources to the next.
+    """
+    text = pathlib.Path(path).read_text(errors="replace").replace(str(folder), "RUN")
+    if addresses:
+        text = re.sub(r"0x[0-9a-f]+", "0x", text)
+    kept = [line for line in text.splitlines() if not line.startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
+
+
+def deck_key(deck, folder):
+    """Hash of a lane deck and of the files it includes and co-simulates."""
+    digest = hashlib.sha256()
+    for line in deck:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            line = ".include " + file_digest(words[1], folder)
+        line = re.sub(r'sim_args=\["([^"]+)"\]',
+                      lambda match: "sim_args=" + file_digest(match.group(1), folder, True),
+                      line)
+        digest.update(line.replace(str(folder), "RUN").encode() + b"\n")
+    return digest.hexdigest()[:32]
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _place(source, target):
+    """Link a waveform file into place, or copy it across file systems."""
+    target.unlink(missing_ok=True)
+    try:
+        os.link(source, target)
+    except OSError:
+        shutil.copyfile(source, target)
+
+
+def simulate(deck, folder, runs):
+    """Run the lane deck into folder/lane.txt, or read the same deck's run from runs."""
+    folder = pathlib.Path(folder)
+    if runs is None:
+        benchlib.run_ngspice(deck, folder, "lane")
+        return
+    runs.mkdir(parents=True, exist_ok=True)
+    key = deck_key(deck, folder)
+    kept, lock = runs / f"{key}.txt", runs / f"{key}.lock"
+    while True:
+        if kept.exists():
+            say(f"lane: this deck already ran in this sign-off run, reading its waveforms {kept}")
+            (folder / "lane.cir").write_text("\n".join(deck) + "\n")
+            _place(kept, folder / "lane.txt")
+            return
+        try:
+            handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+        except FileExistsError:
+            try:
+                owner = int(lock.read_text() or "0")
+            except (OSError, ValueError):
+                owner = 0
+            if owner and _alive(owner):
+                time.sleep(WAIT_SECONDS)
+                continue
+            say(f"lane: the run that held {lock.name} is gone, taking its place")
+            lock.unlink(missing_ok=True)
+            continue
+        os.write(handle, str(os.getpid()).encode())
+        os.close(handle)
+        try:
+            benchlib.run_ngspice(deck, folder, "lane")
+            part = runs / f"{key}.{os.getpid()}.part"
+            _place(folder / "lane.txt", part)
+            os.replace(part, kept)
+        finally:
+            lock.unlink(missing_ok=True)
+        return
 
 
 def main():
@@ -396,7 +508,7 @@ def main():
         figure("pu_code", codes[0])
         figure("pd_code", codes[1])
 
-        result = run(settings, args.profile, folder, 2, plot, codes)
+        result = run(settings, args.profile, folder, PERIODS, plot, codes)
         figure("deemph_k", result["k"])
         figure("eye_height_mv", result["eye"].height_mv)
         figure("eye_width_ui", result["eye"].width_ui)

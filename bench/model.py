@@ -259,7 +259,10 @@ def start_lanes(settings, codes, folder, pool):
         say(f"compare: transistor lane, {profile} profile")
         lane_folder = folder / f"lane_{profile}"
         lane_folder.mkdir(parents=True, exist_ok=True)
-        runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, 1, None, codes[setup["swing"]])
+        # The lane bench's own deck, so that a run of it in the same sign-off
+        # run serves both, measured over its first period only
+        runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, lane.PERIODS, None,
+                                    codes[setup["swing"]], window_periods=1)
     return runs
 
 

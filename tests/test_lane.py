@@ -432,3 +432,86 @@ def test_label_of_a_schematic_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* tx_clkbuf\n.subckt tx_clkbuf a b\ncw_a a b 20f\n.ends\n")
     assert benchlib.source_label(netlist) == "schematic"
+
+
+# Lane runs kept within one sign-off run
+
+def _deck(tmp_path, folder, cells_text):
+    cells = tmp_path / f"cells_{folder.name}.spice"
+    cells.write_text(cells_text)
+    return [f".include {cells}", f"wrdata {folder}/lane.txt v(rxp)", ".end"]
+
+
+def _fake_ngspice(calls):
+    def run(deck, folder, name):
+        calls.append(folder)
+        (folder / "lane.txt").write_text("waves of " + folder.name)
+    return run
+
+
+def test_shared_runs_only_under_a_spec_folder(tmp_path):
+    assert lane.shared_runs({"dir": tmp_path / "out" / "spec" / "lane_long" / "tt"}) == tmp_path / "out" / "lane_runs"
+    assert lane.shared_runs({"dir": tmp_path / "somewhere"}) is None
+
+
+def test_deck_key_ignores_run_folder_and_cell_comment(tmp_path):
+    one, two = tmp_path / "one", tmp_path / "two"
+    key_one = lane.deck_key(_deck(tmp_path, one, "* The cells of bench lane_long\n.subckt a\n"), one)
+    key_two = lane.deck_key(_deck(tmp_path, two, "* The cells of bench compare\n.subckt a\n"), two)
+    assert key_one == key_two
+
+
+def test_deck_key_follows_included_content(tmp_path):
+    one, two = tmp_path / "one", tmp_path / "two"
+    key_one = lane.deck_key(_deck(tmp_path, one, ".subckt a w=1u\n"), one)
+    key_two = lane.deck_key(_deck(tmp_path, two, ".subckt a w=2u\n"), two)
+    assert key_one != key_two
+
+
+def test_same_deck_runs_once(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", _fake_ngspice(calls))
+    runs = tmp_path / "lane_runs"
+    first, second = tmp_path / "first", tmp_path / "second"
+    first.mkdir()
+    second.mkdir()
+    lane.simulate(_deck(tmp_path, first, ".subckt a\n"), first, runs)
+    lane.simulate(_deck(tmp_path, second, ".subckt a\n"), second, runs)
+    assert calls == [first]
+    assert (second / "lane.txt").read_text() == "waves of first"
+    assert not list(runs.glob("*.lock"))
+
+
+def test_a_lock_of_a_dead_process_is_taken_over(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", _fake_ngspice(calls))
+    monkeypatch.setattr(lane, "_alive", lambda pid: False)
+    runs = tmp_path / "lane_runs"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = _deck(tmp_path, folder, ".subckt a\n")
+    runs.mkdir()
+    (runs / f"{lane.deck_key(deck, folder)}.lock").write_text("123456")
+    lane.simulate(deck, folder, runs)
+    assert calls == [folder]
+
+
+def test_a_failed_run_keeps_nothing(tmp_path, monkeypatch):
+    def failing(deck, folder, name):
+        raise lane.BenchError("ngspice failed")
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", failing)
+    runs = tmp_path / "lane_runs"
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(lane.BenchError):
+        lane.simulate(_deck(tmp_path, folder, ".subckt a\n"), folder, runs)
+    assert not list(runs.iterdir())
+
+
+def test_outside_a_sign_off_run_the_deck_always_runs(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", _fake_ngspice(calls))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    lane.simulate(_deck(tmp_path, folder, ".subckt a\n"), folder, None)
+    assert calls == [folder]
