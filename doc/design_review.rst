@@ -21,7 +21,7 @@ The lane plan was reviewed before design work by readers who had no part in it. 
      - The post select of window 0 read q3 retimed on ck90, the edge that closes window 0, and window 2 read q1 retimed on ck270. The hold margin was a race, and the word 0x0086 repeated showed a runt on dp.
      - Costs eye width, can block prbs_corners
      - tx_mux41 latches q3 again on ck270 and q1 again on ck90 for the post select of windows 0 and 2, so every post input is stable at least 1 UI on each side of its window.
-     - The row min_pulse of ``signoff/tx_mux41.toml``: ``bench/tb_mux41.sp`` sends 0x0086 repeated through tx_clkbuf into the extracted block, loaded by both pre-drivers, and prints the shortest pulse on dm, dmb, dp and dpb. It gave 0.855, 0.536 and 0.894 UI at tt, ss_hot and ff_cold (``signoff sim`` on the extracted block, 2026-12-20). The first drawing lost a post bit in every word at ss_hot, and the note on tx_mux41 edge timing records the five attempts that mended it.
+     - The row min_pulse of ``signoff/tx_mux41.toml``: ``bench/tb_mux41.sp`` sends 0x0086 repeated through tx_clkbuf into the extracted block, loaded by both pre-drivers, and prints the shortest pulse on dm, dmb, dp and dpb. On the extracted block of the present floor plan it gave 0.883, 0.765 and 0.910 UI at tt, ss_hot and ff_cold (``signoff run signoff/tx_mux41.toml``, 2026-12-20). The first drawing lost a post bit in every word at ss_hot, and the note on tx_mux41 edge timing records the attempts that mended it. Every lane bench simulates the extracted block. From schematic to extracted, the long eye changed by -0.2, -14.4 and +0.7 mV in height and +0.01, -0.07 and 0 UI in width at tt, ss_hot and ff_cold (77.1, 67.2 and 78.5 mV to 76.9, 52.8 and 79.2 mV), and the short eye by -1.6, -5.6 and -0.9 mV and -0.02, -0.12 and -0.01 UI, with 0 errors in 254 bits on both channels at every corner (lane benches by ``signoff sim``, commit cb967be with the layout key).
    * - R3
      - At ss_hot and code 27 a bare NMOS pull-up is 1.16 to 1.21 times more resistive at 3Vs/4 than at Vs/2, so a perfect calibration reads 57.5 to 60.5 ohm.
      - Blocks pullup_400
@@ -135,8 +135,8 @@ The plan was reviewed again after the first lane landed, against the built lane,
    * - L6
      - tx_mux41's duty-cycle and phase-spacing error is 0.09 to 0.26 UI against 0.05.
      - Costs eye width
-     - tx_clkbuf's chains are scaled to their loads, with the extracted wiring of tx_mux41, and the select and flop devices were resized. The project's goals of 0.05 UI and 10 ps are still missed after eight attempts, and ``signoff/pending`` lists them as tx_mux41_timing.
-     - ``bench/tb_mux41.sp`` prints edge_pp and skew at each corner in the tx_mux41 sign-off. On the extracted block the worst edge_pp is 0.145, 0.464 and 0.114 UI at tt, ss_hot and ff_cold. In the lane at ss_hot the extracted block lowered the long eye to 23.4 mV with 8 errors in 254 bits, so the lane benches keep the schematic until the floor plan is redone.
+     - tx_clkbuf's chains are scaled to their loads, with the extracted wiring of tx_mux41, and the select and flop devices were resized. The block was drawn again with its flops between the select bands, no phase shields and no phase beside its complement. The project's goals of 0.05 UI and 10 ps are still missed after nine attempts, and ``signoff/pending`` lists them as tx_mux41_timing.
+     - ``bench/tb_mux41.sp`` prints edge_pp and skew at each corner in the tx_mux41 sign-off. On the extracted block the worst edge_pp is 0.153, 0.297 and 0.118 UI at tt, ss_hot and ff_cold, and the complement skew 23 to 38 ps. The first floor plan lowered the long eye at ss_hot to 23.4 mV with 8 errors in 254 bits. The present one gives 52.8 mV with 0 errors there, and the lane rows are met at every corner with the extracted block.
    * - H1
      - A fixed 32-word-clock settle would put 213 ns of idle into every lane run.
      - Blocks CI

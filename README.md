@@ -20,7 +20,7 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-Every figure below is from the schematic unless a row says otherwise. tx_mux41 is drawn and signed off on its own, but the lane benches still simulate its schematic (below). The lane figures come from one `.ci/run` on a clean clone of commit 5c475c1 (2026-12-20, with an empty HOME), except the long lane at ss_hot, which that run lost to a log check (the note on the lane's operating point) and which comes from `signoff sim` of commit acba159 at ss_hot. The other tables name their runs: the model, logic and regulator figures are from the CI run of commit d2e1617, before tx_mux41 and tx_clkbuf were resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+Every figure below comes from the schematic with tx_mux41 extracted, unless a row says otherwise: tx_mux41 is the one drawn block, and every bench of `signoff/tahven.toml` simulates its extracted netlist (capacitance only) and the schematic of every other block. The lane and model figures come from `signoff sim` of each bench at each corner on commit cb967be with tx_mux41's layout key (2026-12-20), the same decks that the sign-off runs. The other tables name their runs: the logic and regulator figures and the model against transistors are from the CI run of commit d2e1617, before tx_mux41 was drawn and tx_clkbuf resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
 
 ### Lane on transistors
 
@@ -32,17 +32,17 @@ Each lane run first runs the logic's calibration against the model at the corner
 | Long channel loss at 1.2 GHz | 14.01 dB | same | same | 13.7 to 14.3 dB |
 | Ladder pulse against the inverse FFT of S21, worse channel | 0.87 % | same | same | at most 5 % |
 | Long lane: PU and PD codes from the model, k read back from the legs | 48, 45, k = 13 | 54, 49, k = 13 | 42, 40, k = 13 | |
-| Long lane eye height at the receiver pads | 77.1 mV | 67.2 mV | 78.5 mV | at least 30 mV |
-| Long lane eye width | 0.73 UI | 0.71 UI | 0.75 UI | at least 0.4 UI |
+| Long lane eye height at the receiver pads | 76.9 mV | 52.8 mV | 79.2 mV | at least 30 mV |
+| Long lane eye width | 0.74 UI | 0.64 UI | 0.75 UI | at least 0.4 UI |
 | Long lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Long lane energy | 5.04 pJ/bit | 4.57 pJ/bit | 5.52 pJ/bit | at most 12 pJ/bit (tt) |
-| Long lane Vs over the window | 387.2 to 405.6 mV | 387.7 to 404.9 mV | 387.5 to 405.5 mV | 380 to 420 mV (project row) |
+| Long lane energy | 5.20 pJ/bit | 4.72 pJ/bit | 5.69 pJ/bit | at most 12 pJ/bit (tt) |
+| Long lane Vs over the window | 387.1 to 405.7 mV | 387.8 to 404.8 mV | 387.5 to 405.4 mV | 380 to 420 mV (project row) |
 | Short lane: PU and PD codes from the model, k | 45, 45, k = 0 | 50, 49, k = 0 | 41, 41, k = 0 | |
-| Short lane eye height at the receiver pads | 142.6 mV | 137.8 mV | 144.9 mV | at least 80 mV |
-| Short lane eye width | 0.87 UI | 0.78 UI | 0.90 UI | |
+| Short lane eye height at the receiver pads | 141.0 mV | 132.2 mV | 144.0 mV | at least 80 mV |
+| Short lane eye width | 0.85 UI | 0.66 UI | 0.89 UI | |
 | Short lane bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
-| Short lane energy (stretch) | 3.90 pJ/bit | 3.50 pJ/bit | 4.33 pJ/bit | at most 6 pJ/bit (tt) |
-| Short lane Vs over the window | 196.2 to 201.5 mV | 196.0 to 201.2 mV | 196.5 to 201.7 mV | 190 to 210 mV (project row) |
+| Short lane energy (stretch) | 4.06 pJ/bit | 3.64 pJ/bit | 4.50 pJ/bit | at most 6 pJ/bit (tt) |
+| Short lane Vs over the window | 196.0 to 201.7 mV | 195.6 to 201.5 mV | 196.3 to 201.9 mV | 190 to 210 mV (project row) |
 | Pull-up after calibration, code 11 | 47.4 to 49.6 ohm | 48.1 to 50.1 ohm | 46.1 to 48.5 ohm | 42.5 to 57.5 ohm |
 | Pull-down after calibration, code 11 | 46.5 to 46.7 ohm | 46.8 to 47.9 ohm | 45.5 to 46.8 ohm | 42.5 to 57.5 ohm |
 | Pull-up after calibration, code 27 | 47.8 to 49.0 ohm | 48.5 to 49.8 ohm | 46.6 to 47.9 ohm | 42.5 to 57.5 ohm |
@@ -62,12 +62,12 @@ Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. T
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Calibration time, start of the PU search to held codes, worse of codes 11 and 27 (model) | 49 word clocks | 59 | 38 | at most 200 |
-| Model's long eye height at LONG_K = 13, 1e-12 with its stated noise and jitter (model) | 64.8 mV | 56.9 mV | 66.4 mV | at least 30 mV (project row) |
-| Timing margin at 1e-12 on the long channel, stretch (model) | 0.60 UI | 0.51 UI | 0.64 UI | at least 0.25 UI |
-| Model's short eye height, code 11, k = 0, 1e-12 (model) | 137.6 mV | 133.7 mV | 139.3 mV | |
+| Model's long eye height at LONG_K = 13, 1e-12 with its stated noise and jitter (model) | 64.7 mV | 54.5 mV | 66.5 mV | at least 30 mV (project row) |
+| Timing margin at 1e-12 on the long channel, stretch (model) | 0.60 UI | 0.48 UI | 0.64 UI | at least 0.25 UI |
+| Model's short eye height, code 11, k = 0, 1e-12 (model) | 137.4 mV | 132.4 mV | 139.3 mV | |
 | LONG_K's shortfall against the sweep's best (model) | 0 mV | 0 mV | 0 mV | at most 0.5 mV at ss_hot (project row) |
-| Long eye on the flat variant of the long channel, k = 13, gates nothing (model) | 55.2 mV | 49.9 mV | 56.8 mV | |
-| Model against transistors, worse channel (model and schematic) | 3.4 % (long: 80.5 mV model, 77.9 mV lane) | 8.2 % (long: 70.1 against 64.7 mV) | 1.9 % (long: 80.8 against 79.2 mV) | at most 20 % |
+| Long eye on the flat variant of the long channel, k = 13, gates nothing (model) | 55.3 mV | 48.0 mV | 56.9 mV | |
+| Model against transistors, worse channel (model and schematic, CI run of commit d2e1617, before tx_mux41 was drawn) | 3.4 % (long: 80.5 mV model, 77.9 mV lane) | 8.2 % (long: 70.1 against 64.7 mV) | 1.9 % (long: 80.8 against 79.2 mV) | at most 20 % |
 | Logic bench: failed checks, unknown outputs after reset (Icarus and cocotb) | 0, 0 | | | 0, 0 |
 | Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
 | Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
@@ -77,36 +77,40 @@ The model states what it assumes: a random jitter of 1 ps rms for the bench phas
 
 ### LONG_K
 
-The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three. At ss_hot it wins by 2.5 mV over k = 15 (56.9 against 54.4 mV) and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it.
+The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three, with tx_mux41 extracted as on the schematic. At ss_hot it wins by 2.1 mV over k = 15 (54.5 against 52.4 mV) and by 0.47 mV over k = 14 (54.0 mV). On the schematic it won there by 2.5 mV over k = 15 and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it.
 
 ### tx_mux41, drawn and extracted
 
-tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own: DRC with the kit's KLayout deck, LVS, a capacitance-only extraction and one row on the block, the shortest pulse on dm, dmb, dp and dpb with the word 0x0086 repeated (R2). The lane benches of `signoff/tahven.toml` still simulate its schematic. With the extracted block in the lane, the lane failed at ss_hot (below), so it is listed in `signoff/pending` as tx_mux41_in_lane.
+tx_mux41 is the one drawn block. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own: DRC with the kit's KLayout deck, LVS, a capacitance-only extraction and one row on the block, the shortest pulse on dm, dmb, dp and dpb with the word 0x0086 repeated (R2). Its layout key in `signoff/tahven.toml` puts the extracted block into every lane, model and compare run.
 
-| Figure (extracted, `signoff sim` of the mux41 bench and `signoff run --only drc,lvs,pex`, 2026-12-20) | tt | ss_hot | ff_cold | Limit |
+| Figure (extracted, `signoff run signoff/tx_mux41.toml` on the layout of commit cb967be, 2026-12-20) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Size | 118.96 x 93.26 um, 11,094 um2 | | | |
+| Size | 118.96 x 63.26 um, 7,525 um2 | | | |
 | DRC errors, LVS | 0, 248 devices and 18 ports match | | | 0, matched |
-| Wiring capacitance | 1203 fF | | | |
-| Shortest pulse with 0x0086 repeated (R2) | 0.855 UI | 0.536 UI | 0.894 UI | at least 0.5 UI |
-| Worst edge placement error of the four outputs | 0.145 UI | 0.464 UI | 0.114 UI | at most 0.05 UI (project goal, listed) |
-| Complement skew, worse of dm and dp | 31.8 ps | 53.6 ps (dp) | 29.1 ps | under 10 ps (project goal, listed) |
+| Wiring capacitance | 778 fF | | | |
+| Shortest pulse with 0x0086 repeated (R2) | 0.883 UI | 0.765 UI | 0.910 UI | at least 0.5 UI |
+| Worst edge placement error of the four outputs | 0.153 UI | 0.297 UI | 0.118 UI | at most 0.05 UI (project goal, listed) |
+| Complement skew, worse of dm and dp | 27.3 ps | 38.1 ps | 25.2 ps | under 10 ps (project goal, listed) |
 
-The edge placement and skew goals are missed, and the note on tx_mux41 edge timing records eight attempts and the cause. The layout is `doc/plots/tx_mux41_layout.png`.
+The edge placement and skew goals are missed, and the note on tx_mux41 edge timing records nine attempts and the cause. The first floor plan, with the flops above both select bands and a shield on each side of every phase, gave only 0.536 UI at ss_hot and lost isolated bits in the lane there (23.4 mV, 8 errors on the long channel). The present one puts the flop bands between the select bands and drops the shields, and the same netlist then passes every lane row at every corner. The layout is `doc/plots/tx_mux41_layout.png`.
 
-| Lane at ss_hot with tx_mux41 extracted (`signoff sim` with the block's layout key, 2026-12-20) | Long channel | Short channel | Limit |
+| Change from schematic to extracted tx_mux41 (lane benches) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Eye height at the receiver pads | 23.4 mV | 30.8 mV | at least 30 mV (long), 80 mV (short) |
-| Eye width | 0.50 UI | 0.36 UI | at least 0.4 UI (long) |
-| Bit errors in 254 bits | 8 | 7 | 0 |
+| Long eye height | 77.1 to 76.9 mV | 67.2 to 52.8 mV | 78.5 to 79.2 mV |
+| Long eye width | 0.73 to 0.74 UI | 0.71 to 0.64 UI | 0.75 to 0.75 UI |
+| Short eye height | 142.6 to 141.0 mV | 137.8 to 132.2 mV | 144.9 to 144.0 mV |
+| Short eye width | 0.87 to 0.85 UI | 0.78 to 0.66 UI | 0.90 to 0.89 UI |
+| Long lane energy | 5.04 to 5.20 pJ/bit | 4.57 to 4.72 pJ/bit | 5.52 to 5.69 pJ/bit |
 
-On the extracted block a one-UI pulse leaves the select about 0.55 UI wide at ss_hot, and the pre-drivers and the channel lose some of them. The block's own row passes with 0.036 UI to spare, but the lane needs more. The model bench on the extracted block at ss_hot gave a long eye of 44.1 mV and a timing margin of 0.37 UI (against 56.9 mV and 0.51 UI on the schematic), and it keeps LONG_K = 13, 0.19 mV under the best code k = 14. The next step is a floor plan that puts each flop beside the selects it feeds.
+The schematic figures are from the CI run of commit 5c475c1 (the long lane at ss_hot from `signoff sim` of commit acba159). The wiring costs the eye mostly at ss_hot, where the select windows are slowest, and it puts the long lane's energy at tt 0.20 pJ/bit over the architecture's 5 pJ/bit target (the limit is 12).
 
 ### Plots
 
-The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` (schematic, copied from the lane runs of the CI run), the statistical eye and the bathtub of the long channel at tt are `doc/plots/stat_eye_long_tt.png` and `doc/plots/bathtub_long_tt.png` (model, from a `signoff sim` of the model bench at tt with the same parameters), the training trace of the calibration against the model at tt is `doc/plots/training_trace.png`, and the channel loss is `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency bench and the flow are not built yet, so their rows are not measured.
+The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` (schematic with tx_mux41 extracted, copied from the lane runs above), the statistical eye and the bathtub of the long channel at tt are `doc/plots/stat_eye_long_tt.png` and `doc/plots/bathtub_long_tt.png` (model, from the model run at tt above), the training trace of the calibration against the model at tt is `doc/plots/training_trace.png`, and the channel loss is `doc/plots/channel_loss.png`. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The rows not met yet are listed with their reasons in `signoff/pending`. The latency bench and the flow are not built yet, so their rows are not measured.
 
 ### Simulation cost
+
+Within one sign-off run, the compare bench's two transistor lanes are the lane benches' own decks: the first bench to run a deck keeps its waveforms in the run's folder (`lane_runs/`), named by a hash of the deck and of every file it reads, and the other reads them instead of simulating the same deck again (`bench/lane.py`). The compare bench measures the first PRBS7 period of that run. Run alone with `signoff sim`, it simulates both lanes itself.
 
 Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the CI run of commit 5c475c1, with 8 benches running at once on 8 cores. A blank is a run that ended in an error (below).
 

@@ -117,10 +117,23 @@ Attempt 9 gives the select back most of the width that the schematic has (0.765 
 
 ## Still open
 
-The shortest pulse meets its row at every corner on the extracted block, with 0.036 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner, and the extraction made both worse. The best figures on the schematic are those of attempt 3 in the first table. On the extracted block they are those of attempt 8 above.
+The shortest pulse meets its row at every corner on the extracted block of attempt 9, with 0.265 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner. The best figures on the schematic are those of attempt 3 in the first table, and on the extracted block those of attempt 9 above.
 
-Sizing cannot close the rest, for two reasons found here. The select node's delay depends on the data of the previous word (the section above). The floor plan also puts 20 to 42 fF of wiring on every flop output and about 50 fF of shield capacitance on every phase. The next step is a floor plan that puts each flop beside the select windows it feeds, without shields between phases of the same direction, followed by the topology of attempt 6 with its clocks resized for it.
+Sizing cannot close the rest, for the reason found here: the select node's delay depends on the data of the previous word (the section above), and more on the complement outputs. The next step is the topology of attempt 6 (data device at the select node), with tx_clkbuf resized for it and each complement select fed from a retimed bit that settles as early as the true one.
 
 ## In the lane
 
-The extracted block of attempt 8 was put into the lane benches (`signoff sim signoff/tahven.toml lane_long` and `lane_short` at ss_hot with tx_mux41's layout key, 20 December 2026). The long lane gave 23.4 mV, 0.50 UI and 8 errors in 254 bits, and the short lane 30.8 mV, 0.36 UI and 7 errors. The eye plots show isolated bits that never complete their swing, as the 0.536 UI pulse of the block's own row predicts. tt and ff_cold were not run in the lane. The lane benches therefore simulate the schematic of tx_mux41 until the floor plan is redone, and the extracted block's place in the lane is listed as tx_mux41_in_lane.
+The extracted block of attempt 8 was put into the lane benches first (`signoff sim signoff/tahven.toml lane_long` and `lane_short` at ss_hot with tx_mux41's layout key, 20 December 2026). The long lane gave 23.4 mV, 0.50 UI and 8 errors in 254 bits, and the short lane 30.8 mV, 0.36 UI and 7 errors. The eye plots showed isolated bits that never completed their swing, as the 0.536 UI pulse of the block's own row predicted.
+
+The extracted block of attempt 9 passes every lane row at every corner (`signoff sim` of lane_long and lane_short at each corner, with the layout key, on commit cb967be, 20 December 2026, 254 bits each).
+
+| Lane figure | Schematic (tt / ss_hot / ff_cold) | Extracted, attempt 9 (tt / ss_hot / ff_cold) | Change |
+|---|---|---|---|
+| Long eye height | 77.1 / 67.2 / 78.5 mV | 76.9 / 52.8 / 79.2 mV | -0.2 / -14.4 / +0.7 mV |
+| Long eye width | 0.73 / 0.71 / 0.75 UI | 0.74 / 0.64 / 0.75 UI | +0.01 / -0.07 / 0 UI |
+| Short eye height | 142.6 / 137.8 / 144.9 mV | 141.0 / 132.2 / 144.0 mV | -1.6 / -5.6 / -0.9 mV |
+| Short eye width | 0.87 / 0.78 / 0.90 UI | 0.85 / 0.66 / 0.89 UI | -0.02 / -0.12 / -0.01 UI |
+| Bit errors, long and short | 0 and 0 at each corner | 0 and 0 at each corner | |
+| Long lane energy | 5.04 / 4.57 / 5.52 pJ/bit | 5.20 / 4.72 / 5.69 pJ/bit | +0.16 / +0.15 / +0.17 pJ/bit |
+
+The schematic figures are from the CI run of commit 5c475c1, with the long lane at ss_hot from `signoff sim` of commit acba159. The extraction costs the eye mostly at ss_hot, where the select windows are slowest. The energy rises by the wiring that the clock buffers and the select stages charge. The model bench on the same extracted block (`signoff sim` at each corner, commit cb967be) keeps LONG_K = 13 as the best code at all three corners: 54.5 mV at ss_hot, against 54.0 mV at k = 14 and 52.4 mV at k = 15.
