@@ -31,3 +31,7 @@ About 45 ns of each run still passed before high speed came on, and each run cal
 | lane_short design run, tt, codes 46 and 47, 26 ns of settling | 145.6 ns | 29.4 |
 
 The CPU minutes include the calibration against the model, and the design run had none. These runs took 12 to 16 CPU seconds per simulated ns, more than the 9 s measured on 40 ns pieces of the first lane. The window and the stop are about as short as the bits allow, so the next lever is fewer transistors, not less time.
+
+## Third cut
+
+With tx_mux41 extracted, the lane runs cost 10 to 16 % more CPU than on its schematic (lane_long at ss_hot 40.0 against 35.9 CPU minutes, lane_short 31.1 against 26.8, attempt 8 of the block), and the whole CI run, already at 88 minutes, would have passed its 90-minute bound. The compare bench simulated two more lanes at each corner, one PRBS7 period each, the same decks as the lane benches' apart from their stop. It now builds the lane benches' own decks, and within one sign-off run the first bench to run a deck keeps its waveforms under the run's folder, named by a hash of the deck and of every file that the deck includes or co-simulates. The other bench reads them and measures its own window: compare takes the first PRBS7 period. A lock file with the runner's process number makes the second bench wait while the first simulates, and a run that fails keeps nothing (tests/test_lane.py). A check of the two benches' hashes on the same commit at tt (`signoff sim` of lane_short and compare, stopped before ngspice) gave the same key for the short lane.
