@@ -61,3 +61,14 @@ The compare bench now takes the serialiser alignment from the lane's own stream 
 | ff_cold | 80.8 mV, 79.2 mV, 1.9 % | 143.5 mV, 144.3 mV, 0.6 % |
 
 The 5 mV left on the long channel at ss_hot is not explained. The regulator's Vs ripple under data (386 to 407 mV in the window) and the skew between one side's rising pad edge and the other's falling edge are the effects the model still leaves out.
+
+## With tx_mux41 extracted
+
+The first CI run with the extracted tx_mux41 in every lane bench (commit 376c41a, 2026-12-20, stopped after lane_long at ff_cold ran past its 60-minute time-out) gave these compare figures, each over the first PRBS7 period of the lane bench's own run.
+
+| Corner | Long channel, model against lane | Short channel, model against lane | eye_error_pct |
+|---|---|---|---|
+| tt | 79.9 against 76.9 mV | 142.0 against 141.0 mV | 3.9 % |
+| ss_hot | 70.2 against 55.5 mV | 136.7 against 132.2 mV | 26.4 % |
+
+ff_cold gave no figure in that run. The model bench on the same block keeps its run-length and window terms, and they do not hold what the extracted block adds at ss_hot: its outputs carry 0.18 to 0.30 UI of edge placement error there (the note on tx_mux41 edge timing), against about 0.1 to 0.2 UI on the schematic. The note on tx_mux41 edge timing traces most of it to a select that switches later when its window's bit differs from the bit of the same window one word earlier, which neither the window offsets nor the run lengths express. The next step is that term in the model: fit the edge delay on the runs deck against whether the bit four UI earlier differs, and carry it into the statistical eye and into the compare's edges. Until then model_agreement is listed as not met at ss_hot.
