@@ -71,4 +71,4 @@ The first CI run with the extracted tx_mux41 in every lane bench (commit 376c41a
 | tt | 79.9 against 76.9 mV | 142.0 against 141.0 mV | 3.9 % |
 | ss_hot | 70.2 against 55.5 mV | 136.7 against 132.2 mV | 26.4 % |
 
-ff_cold gave no figure in that run. The model bench on the same block keeps its run-length and window terms, and they do not hold what the extracted block adds at ss_hot: its outputs carry 0.18 to 0.30 UI of edge placement error there (the note on tx_mux41 edge timing), against about 0.1 to 0.2 UI on the schematic. The note on tx_mux41 edge timing traces most of it to a select that switches later when its window's bit differs from the bit of the same window one word earlier, which neither the window offsets nor the run lengths express. The next step is that term in the model: fit the edge delay on the runs deck against whether the bit four UI earlier differs, and carry it into the statistical eye and into the compare's edges. Until then model_agreement is listed as not met at ss_hot.
+ff_cold gave no figure in that run. The model bench on the same block keeps its run-length and window terms, and they do not hold what the extracted block adds at ss_hot: its outputs carry 0.18 to 0.30 UI of edge placement error there (the note on tx_mux41 edge timing), against about 0.1 to 0.2 UI on the schematic. The note on tx_mux41 edge timing attributes it to a select that switches later when its window's bit differs from the bit of the same window one word earlier, which neither the window offsets nor the run lengths express. The next step is that term in the model: fit the edge delay on the runs deck against whether the bit four UI earlier differs, and carry it into the statistical eye and into the compare's edges. Until then model_agreement is listed as not met at ss_hot.
