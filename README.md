@@ -20,7 +20,7 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-Every figure below comes from the schematic with tx_mux41 extracted, unless a row says otherwise: tx_mux41 is the one drawn block, and every bench of `signoff/tahven.toml` simulates its extracted netlist (capacitance only) and the schematic of every other block. The lane and model figures come from `signoff sim` of each bench at each corner on commit cb967be with tx_mux41's layout key (2026-12-20), the same decks that the sign-off runs. The other tables name their runs: the logic and regulator figures and the model against transistors are from the CI run of commit d2e1617, before tx_mux41 was drawn and tx_clkbuf resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+Every figure below comes from the schematic with tx_mux41 extracted, unless a row says otherwise: tx_mux41 is the one drawn block, and every bench of `signoff/tahven.toml` simulates its extracted netlist (capacitance only) and the schematic of every other block. The lane, model and compare figures come from one `.ci/run` on a clean clone of commit 8909a6d (2026-12-20, with an empty HOME), and equal those of `signoff sim` of each bench at each corner on commit cb967be with tx_mux41's layout key. The other tables name their runs: the logic and regulator figures are from the CI run of commit d2e1617, before tx_mux41 was drawn and tx_clkbuf resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
 
 ### Lane on transistors
 
@@ -67,11 +67,13 @@ Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. T
 | Model's short eye height, code 11, k = 0, 1e-12 (model) | 137.4 mV | 132.4 mV | 139.3 mV | |
 | LONG_K's shortfall against the sweep's best (model) | 0 mV | 0 mV | 0 mV | at most 0.5 mV at ss_hot (project row) |
 | Long eye on the flat variant of the long channel, k = 13, gates nothing (model) | 55.3 mV | 48.0 mV | 56.9 mV | |
-| Model against transistors, worse channel (model and schematic, CI run of commit d2e1617, before tx_mux41 was drawn) | 3.4 % (long: 80.5 mV model, 77.9 mV lane) | 8.2 % (long: 70.1 against 64.7 mV) | 1.9 % (long: 80.8 against 79.2 mV) | at most 20 % |
+| Model against transistors, worse channel, first PRBS7 period of the lane run (model and schematic) | 3.9 % (long: 79.9 mV model, 76.9 mV lane) | 26.4 %, not met, listed (long: 70.2 against 55.5 mV) | 1.5 % (long: 80.4 against 79.2 mV) | at most 20 % |
 | Logic bench: failed checks, unknown outputs after reset (Icarus and cocotb) | 0, 0 | | | 0, 0 |
 | Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
 | Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
 | Regulator from code 27 to 11 with the bleed, error at the end of the default settle | -0.31 % | -0.26 % | -0.35 % | within 1 % (project row) |
+
+With tx_mux41 extracted, the model misses the lane's long eye at ss_hot by 26.4 %, where it missed by 8.2 % on the schematic (70.1 against 64.7 mV, CI run of commit d2e1617). The extracted block switches a select later when its window's bit differs from the previous word's, and the model's serialiser jitter has no such term yet (the note on the model against transistors). The row is listed in `signoff/pending`.
 
 The model states what it assumes: a random jitter of 1 ps rms for the bench phases (the transistors are silent in transient), the noise of the driver legs, termination and regulator from a `.noise` run (165 to 175 uV rms at the pads), and the serialiser's deterministic jitter from block simulations of tx_mux41 (window offsets and the delay of an edge after a run of equal bits, 37 to 89 ps peak to peak). A rate at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show.
 
@@ -112,19 +114,19 @@ The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` 
 
 Within one sign-off run, the compare bench's two transistor lanes are the lane benches' own decks: the first bench to run a deck keeps its waveforms in the run's folder (`lane_runs/`), named by a hash of the deck and of every file it reads, and the other reads them instead of simulating the same deck again (`bench/lane.py`). The compare bench measures the first PRBS7 period of that run. Run alone with `signoff sim`, it simulates both lanes itself.
 
-Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the CI run of commit 5c475c1, with 8 benches running at once on 8 cores. A blank is a run that ended in an error (below).
+Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the CI run of commit 8909a6d, with the tahven sign-off on seven cores and tx_mux41's on one.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lane_long | 38.7 | | 44.3 |
-| lane_short | 29.7 | 26.8 | 34.5 |
-| compare (two lanes of one PRBS7 period, side by side, and the model) | 49.7 | | |
-| zcal, one mismatch sample with both swing codes | 2.0 to 8.4 over all corners | | |
-| dc (four calibrations, two at a time) | 6.9 | 9.7 | 6.3 |
-| model (run-length deck as two half-period runs beside the other block decks) | 8.6 | 8.4 | |
-| mux41 of `signoff/tx_mux41.toml` (extracted) | about 7 | | |
+| lane_long (tx_mux41 extracted) | 47.3 | 42.5 | 53.2 |
+| lane_short (tx_mux41 extracted) | 35.4 | 31.9 | 40.4 |
+| compare (the model, and the lane benches' runs read back) | 10.5 | 10.0 | 9.2 |
+| zcal, one mismatch sample with both swing codes | 2.4 to 10.4 over all corners | | |
+| dc (four calibrations, two at a time) | 7.7 | 10.6 | 6.7 |
+| model (run-length deck as two half-period runs beside the other block decks) | 11.5 | 11.1 | 11.2 |
+| tx_mux41's own sign-off, three corners on one core | 25 minutes in all | | |
 
-That CI run took about 88 minutes from the start of `.ci/run` (16:47 to 18:15), of which the tahven sign-off spent 75 minutes on the rows and 11 on the faults, with tx_mux41's sign-off beside it. It ended in SIGNOFF FAIL on three runs, each mended since in its own commit and checked alone with `signoff sim`: lane_long and compare at ss_hot stopped on a singular matrix of the operating point search, which the search had recovered from (the note on the lane's operating point), and the model bench at ff_cold had one edge too few in its jitter deck (the note on the model bench's traps). The model fault then had no passing row to turn. tx_mux41's sign-off passed. The whole CI has not been run again after those commits.
+That CI run took 72 minutes from the start of `.ci/run` (22:56 to 00:08), of which the tahven sign-off spent 61 minutes on the rows and 10 on the faults. It ended in SIGNOFF OPEN for tahven, with every failing row on the pending list, and SIGNOFF PASS for tx_mux41. lane_long at ff_cold is the longest run (about 57 minutes of wall time), so the lane benches may take 75 minutes. The run before it, on commit 376c41a with eight cores for the lane beside three for tx_mux41, lost that run to its old 60-minute time-out.
 
 ## Sign-off
 
