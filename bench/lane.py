@@ -437,6 +437,23 @@ def _alive(pid):
     return True
 
 
+def _take(lock):
+    """Create the lock file already holding this process's number; False if it exists.
+
+    The number goes into a file of its own first, which is then linked as the
+    lock, so no other bench can read the lock before the number is in it.
+    """
+    part = lock.with_name(f"{lock.name}.{os.getpid()}.part")
+    part.write_text(str(os.getpid()))
+    try:
+        os.link(part, lock)
+    except FileExistsError:
+        return False
+    finally:
+        part.unlink(missing_ok=True)
+    return True
+
+
 def _place(source, target):
     """Link a waveform file into place, or copy it across file systems."""
     target.unlink(missing_ok=True)
@@ -461,11 +478,11 @@ def simulate(deck, folder, runs):
             (folder / "lane.cir").write_text("\n".join(deck) + "\n")
             _place(kept, folder / "lane.txt")
             return
-        try:
-            handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
-        except FileExistsError:
+        if not _take(lock):
             try:
-                owner = int(lock.read_text() or "0")
+                owner = int(lock.read_text())
+            except FileNotFoundError:
+                continue
             except (OSError, ValueError):
                 owner = 0
             if owner and _alive(owner):
@@ -474,8 +491,6 @@ def simulate(deck, folder, runs):
             say(f"lane: the run that held {lock.name} is gone, taking its place")
             lock.unlink(missing_ok=True)
             continue
-        os.write(handle, str(os.getpid()).encode())
-        os.close(handle)
         try:
             benchlib.run_ngspice(deck, folder, "lane")
             part = runs / f"{key}.{os.getpid()}.part"

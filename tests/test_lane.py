@@ -515,3 +515,11 @@ def test_outside_a_sign_off_run_the_deck_always_runs(tmp_path, monkeypatch):
     folder.mkdir()
     lane.simulate(_deck(tmp_path, folder, ".subckt a\n"), folder, None)
     assert calls == [folder]
+
+
+def test_a_taken_lock_holds_the_number_at_once(tmp_path):
+    lock = tmp_path / "key.lock"
+    assert lane._take(lock)
+    assert lock.read_text() == str(lane.os.getpid())
+    assert not lane._take(lock)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["key.lock"]
