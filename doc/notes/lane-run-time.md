@@ -35,3 +35,7 @@ The CPU minutes include the calibration against the model, and the design run ha
 ## Third cut
 
 With tx_mux41 extracted, the lane runs cost 10 to 16 % more CPU than on its schematic (lane_long at ss_hot 40.0 against 35.9 CPU minutes, lane_short 31.1 against 26.8, attempt 8 of the block), and the whole CI run, already at 88 minutes, would have passed its 90-minute bound. The compare bench simulated two more lanes at each corner, one PRBS7 period each, the same decks as the lane benches' apart from their stop. It now builds the lane benches' own decks, and within one sign-off run the first bench to run a deck keeps its waveforms under the run's folder, named by a hash of the deck and of every file that the deck includes or co-simulates. The other bench reads them and measures its own window: compare takes the first PRBS7 period. A lock file with the runner's process number makes the second bench wait while the first simulates, and a run that fails keeps nothing (tests/test_lane.py). A check of the two benches' hashes on the same commit at tt (`signoff sim` of lane_short and compare, stopped before ngspice) gave the same key for the short lane.
+
+## Time-out in CI with the extracted block
+
+The first CI run with tx_mux41 extracted (commit 376c41a, 2026-12-20) ran the tahven sign-off on eight cores beside tx_mux41's sign-off on three more. lane_long at ff_cold, which needs about 53 CPU minutes with the extracted block, passed its 60-minute time-out and was stopped, and the compare bench at ff_cold then took its place and began the same deck again. `.ci/run` now runs the tahven sign-off on seven cores and tx_mux41's on one, and the lane benches may take 75 minutes. In the CI run of commit 8909a6d lane_long at ff_cold took 57 minutes of wall time, and the whole run 72 minutes.

@@ -106,7 +106,7 @@ Attempt 9 keeps the netlist of attempt 8 and draws it again:
 
 The block went from 118.96 x 93.26 um to 118.96 x 63.26 um, and its wiring from 1203 to 778 fF. Each select node now carries about 22 fF, each retimed bit 13 to 35 fF, and each phase 40 to 62 fF, about 15 fF of it to the phase of the same waveform beside it.
 
-| Figure, extracted (`signoff run signoff/tx_mux41.toml`) | 8 tt | 8 ss_hot | 8 ff_cold | 9a tt | 9a ss_hot | 9a ff_cold | 9 tt | 9 ss_hot | 9 ff_cold |
+| Figure, extracted (`signoff run signoff/tx_mux41.toml`; attempt 9 on the layout of commit cb967be) | 8 tt | 8 ss_hot | 8 ff_cold | 9a tt | 9a ss_hot | 9a ff_cold | 9 tt | 9 ss_hot | 9 ff_cold |
 |---|---|---|---|---|---|---|---|---|---|
 | min_pulse_ui | 0.855 | 0.536 | 0.894 | 0.885 | 0.776 | 0.908 | 0.883 | 0.765 | 0.910 |
 | edge_pp dm / dmb / dp / dpb (UI) | 0.058 / 0.145 / 0.061 / 0.145 | 0.260 / 0.413 / 0.234 / 0.464 | 0.014 / 0.114 / 0.029 / 0.106 | 0.058 / 0.145 / 0.068 / 0.132 | 0.169 / 0.295 / 0.112 / 0.224 | 0.023 / 0.112 / 0.035 / 0.106 | 0.069 / 0.153 / 0.070 / 0.125 | 0.178 / 0.297 / 0.110 / 0.194 | 0.027 / 0.118 / 0.036 / 0.101 |
