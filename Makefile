@@ -45,16 +45,18 @@ test-logic:
 	bash tb/run_benches.sh
 
 # Main job: the long-channel lane at one corner, with its eye plot
-lane:
+# Every target that simulates builds what its benches read first, so that
+# a fresh clone runs it with nothing made before.
+lane: build
 	signoff sim signoff/tahven.toml lane_long --corner $(CORNER)
 	cp build/signoff/tahven.sim.lane_long/spec/lane_long/$(CORNER)/eye_long.png doc/plots/eye_long_$(CORNER).png
 
-lane-short:
+lane-short: build
 	signoff sim signoff/tahven.toml lane_short --corner $(CORNER)
 	cp build/signoff/tahven.sim.lane_short/spec/lane_short/$(CORNER)/eye_short.png doc/plots/eye_short_$(CORNER).png
 
 # Model bench at tt, with its statistical eye and bathtub of the long channel
-model-plots:
+model-plots: build
 	signoff sim signoff/tahven.toml model --corner tt
 	cp build/signoff/tahven.sim.model/spec/model/tt/stat_eye_long.png doc/plots/stat_eye_long_tt.png
 	cp build/signoff/tahven.sim.model/spec/model/tt/bathtub_long.png doc/plots/bathtub_long_tt.png
@@ -67,7 +69,7 @@ training-trace:
 	$(PYTHON) -m model.calibration plot tests/cases/calibration_tt.json doc/plots/training_trace.png
 
 # Regenerate the tt parameter set of the logic bench from block simulations
-calibration-cases:
+calibration-cases: build
 	@mkdir -p build/logic
 	@printf '%s\n' 'include = "signoff/tahven.limits.toml"' 'name = "calibration_cases"' '[library]' \
 	  'cells = ["tx_vreg", "tx_zcal_rep", "tx_zcal_cmp"]' 'schematic = "spice/{cell}.sp"' \
@@ -77,7 +79,7 @@ calibration-cases:
 	signoff sim build/logic/calibration_cases.toml calibration_parameters --corner tt
 
 # Regulator start-up and turn-on step at the three corners
-vreg:
+vreg: build
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/tahven.toml vreg_start --corner $$corner && \
 	  signoff sim signoff/tahven.toml vreg_step --corner $$corner || exit 1; \
@@ -86,15 +88,15 @@ vreg:
 # Held codes at swing codes 0 and 31 with mismatch, outside CI
 WINDOW_CORNERS ?= ss_hot,tt,ff_cold
 
-window:
+window: build
 	signoff sim bench/window.toml window --corner $(WINDOW_CORNERS) --samples 8
 
 # Crossed corners outside CI: each block's bench once at every crossing
-crossed:
+crossed: build
 	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
 
 # Whole sign-off and the open items
-signoff:
+signoff: build
 	signoff run signoff/tahven.toml
 
 pending:
