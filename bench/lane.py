@@ -1,15 +1,10 @@
 """Lane bench on transistors"""
 
 import argparse
-import hashlib
 import math
-import os
 import pathlib
-import re
-import shutil
 import subprocess
 import sys
-import time
 from typing import NamedTuple
 
 import numpy as np
@@ -19,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
 import cosim
-from model import measure, prbs
+from model import channel, compare, eye, measure, prbs
 from benchlib import UI, BenchError, figure, say
 
 # Bits and transition bits of a PRBS7 period, and the periods a lane bench compares
@@ -39,6 +34,8 @@ HANDOVER = 7.2e-9
 # Plausible delay from ser8 to the receiver, for the bit alignment
 DELAY_RANGE = (0.0, 30e-9)
 HISTORY_BITS = 16
+
+CHANNELS = {"long": channel.LONG_CHANNEL, "short": channel.SHORT_CHANNEL}
 
 LEG_FIELDS = (("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5))
 LEG_NODES = [f"{name}_{bit}" for name, width in LEG_FIELDS for bit in range(width)]
@@ -358,16 +355,9 @@ def analyse(settings, profile, folder, periods, codes, plot):
     }
 
 
-def run(settings, profile, folder, periods, plot=None, codes=None, window_periods=None):
-    """Run the lane at the corner over periods PRBS7 periods and measure it.
-
-    Without codes (PU, PD), the codes come from the logic's calibration against
-    the model. With window_periods, only the first that many periods of the
-    window are measured.
-    """
+def run(settings, profile, folder, periods, codes, plot=None):
+    """Run the lane at the corner over periods PRBS7 periods from the held codes (PU, PD) and measure it."""
     folder = pathlib.Path(folder)
-    if codes is None:
-        codes, _ = model_codes(settings, profile, folder)
     say(f"lane: codes PU {codes[0]}, PD {codes[1]}")
 
     # Start from the DC split of the logic's own legs
@@ -378,127 +368,23 @@ def run(settings, profile, folder, periods, plot=None, codes=None, window_period
     # Run the lane
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
     deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after)
-    simulate(deck, folder, shared_runs(settings))
-    return analyse(settings, profile, folder, window_periods or periods, codes, plot)
+    benchlib.run_ngspice(deck, folder, "lane")
+    return analyse(settings, profile, folder, periods, codes, plot)
 
 
-# A lane run is a bench's whole cost, and the compare bench's transistor lanes
-# are the same decks as the lane benches' at the same corner. Within one
-# sign-off run, the first bench to run a deck keeps its waveforms under the
-# run's folder, named by a hash of the deck and of every file that the deck
-# reads, and a bench that asks for the same deck reads them instead of
-# simulating it again. While the deck runs, a lock file holds the runner's
-# process number, and the other bench waits for as long as that process lives.
-WAIT_SECONDS = 10
-
-
-def shared_runs(settings):
-    """The folder of kept lane runs of this sign-off run, or None outside one."""
-    run_dir = pathlib.Path(settings["dir"])
-    if run_dir.parent.parent.name != "spec":
-        return None
-    return run_dir.parent.parent.parent / "lane_runs"
-
-
-def file_digest(path, folder, addresses=False):
-    """Hash of a file the deck reads, with comment lines and the run folder left out.
-
-    With addresses, the compiler's pointer labels of a vvp file are left out too,
-    since they differ from one compilation of the same sources to the next.
-    """
-    text = pathlib.Path(path).read_text(errors="replace").replace(str(folder), "RUN")
-    if addresses:
-        text = re.sub(r"0x[0-9a-f]+", "0x", text)
-    kept = [line for line in text.splitlines() if not line.startswith("*")]
-    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
-
-
-def deck_key(deck, folder):
-    """Hash of a lane deck and of the files it includes and co-simulates."""
-    digest = hashlib.sha256()
-    for line in deck:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            line = ".include " + file_digest(words[1], folder)
-        line = re.sub(r'sim_args=\["([^"]+)"\]',
-                      lambda match: "sim_args=" + file_digest(match.group(1), folder, True),
-                      line)
-        digest.update(line.replace(str(folder), "RUN").encode() + b"\n")
-    return digest.hexdigest()[:32]
-
-
-def _alive(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
-def _take(lock):
-    """Create the lock file already holding this process's number; False if it exists.
-
-    The number goes into a file of its own first, which is then linked as the
-    lock, so no other bench can read the lock before the number is in it.
-    """
-    part = lock.with_name(f"{lock.name}.{os.getpid()}.part")
-    part.write_text(str(os.getpid()))
-    try:
-        os.link(part, lock)
-    except FileExistsError:
-        return False
-    finally:
-        part.unlink(missing_ok=True)
-    return True
-
-
-def _place(source, target):
-    """Link a waveform file into place, or copy it across file systems."""
-    target.unlink(missing_ok=True)
-    try:
-        os.link(source, target)
-    except OSError:
-        shutil.copyfile(source, target)
-
-
-def simulate(deck, folder, runs):
-    """Run the lane deck into folder/lane.txt, or read the same deck's run from runs."""
-    folder = pathlib.Path(folder)
-    if runs is None:
-        benchlib.run_ngspice(deck, folder, "lane")
-        return
-    runs.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck, folder)
-    kept, lock = runs / f"{key}.txt", runs / f"{key}.lock"
-    while True:
-        if kept.exists():
-            say(f"lane: this deck already ran in this sign-off run, reading its waveforms {kept}")
-            (folder / "lane.cir").write_text("\n".join(deck) + "\n")
-            _place(kept, folder / "lane.txt")
-            return
-        if not _take(lock):
-            try:
-                owner = int(lock.read_text())
-            except FileNotFoundError:
-                continue
-            except (OSError, ValueError):
-                owner = 0
-            if owner and _alive(owner):
-                time.sleep(WAIT_SECONDS)
-                continue
-            say(f"lane: the run that held {lock.name} is gone, taking its place")
-            lock.unlink(missing_ok=True)
-            continue
-        try:
-            benchlib.run_ngspice(deck, folder, "lane")
-            part = runs / f"{key}.{os.getpid()}.part"
-            _place(folder / "lane.txt", part)
-            os.replace(part, kept)
-        finally:
-            lock.unlink(missing_ok=True)
-        return
+def print_comparison(profile, found, result):
+    """Print the model's eye over the lane's bits and window against the lane's own."""
+    model = compare.lane_model_eye(eye.Link(CHANNELS[profile], compare.TX_PAD_F), found, result)
+    timing = found["timing"]
+    figure("model_eye_mv", model.height_mv)
+    figure("model_eye_width_ui", model.width_ui)
+    figure("first_window", result["first_window"])
+    figure("memory_delay_ps", 1e12 * timing["memory"])
+    for length, delay in enumerate(timing["runs"], start=1):
+        figure(f"run_delay_ps_{length}", 1e12 * delay)
+    figure("window_offset_pp_ui", float(np.ptp(list(timing["offsets"].values()))) / UI)
+    figure("runs_fit_rms_ps", 1e12 * timing["rms"])
+    figure("model_error_pct", compare.error_pct(model.height_mv, result["eye"].height_mv))
 
 
 def main():
@@ -523,7 +409,16 @@ def main():
         figure("pu_code", codes[0])
         figure("pd_code", codes[1])
 
-        result = run(settings, args.profile, folder, PERIODS, plot, codes)
+        # Simulate the blocks that the model's eye needs, one deck at a time
+        spent = benchlib.cpu_minutes()
+        found = compare.lane_blocks(settings, args.profile, codes, compare.profile_k(args.profile),
+                                    folder / "blocks")
+        block_minutes = benchlib.cpu_minutes() - spent
+
+        # Run the lane
+        spent = benchlib.cpu_minutes()
+        result = run(settings, args.profile, folder, PERIODS, codes, plot)
+        lane_minutes = benchlib.cpu_minutes() - spent
         figure("deemph_k", result["k"])
         figure("eye_height_mv", result["eye"].height_mv)
         figure("eye_width_ui", result["eye"].width_ui)
@@ -532,8 +427,14 @@ def main():
         figure("energy_pj", result["energy_pj"])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
+        figure("lane_cpu_minutes", lane_minutes)
+        figure("block_cpu_minutes", block_minutes)
+
+        # Compare the model over the lane's own bits
+        print_comparison(args.profile, found, result)
         figure("cpu_minutes", benchlib.cpu_minutes())
-    except (BenchError, measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:
+    except (BenchError, measure.WaveformError, measure.LockError, eye.ModelError, RuntimeError, OSError,
+            ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
     return 0

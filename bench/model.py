@@ -1,12 +1,7 @@
-"""Model and compare benches
-
-Usage: model.py model|compare
-"""
+"""Model bench"""
 
 import argparse
-import concurrent.futures
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -21,9 +16,8 @@ sys.path.append(str(BENCH))
 import benchlib
 from benchlib import UI, BenchError, figure, say
 from model import blocks, calibration, channel, eye, measure, replica
+from model.compare import TX_PAD_F, driver, edge_jitter, long_k
 
-ROOT = BENCH.parent
-REGISTERS = ROOT / "rtl" / "tx_regs.sv"
 LONG_SWING = 27
 SHORT_SWING = 11
 SWINGS = (SHORT_SWING, LONG_SWING)
@@ -32,20 +26,6 @@ PRINTED_SWINGS = (0, SHORT_SWING, LONG_SWING, 31)
 # Random jitter of the bench phases, which stand in for the SoC's clock. The
 # transistors are silent in transient, so this figure is assumed, not simulated.
 ASSUMED_RJ = 1.0e-12
-
-TX_PAD_F = blocks.TX_PAD_F + blocks.DRIVER_ROUTE_F
-
-
-def long_k(path=REGISTERS):
-    """LONG_K as tx_regs declares it."""
-    text = pathlib.Path(path).read_text()
-    found = re.findall(r"localparam\s+logic\s*\[3:0\]\s*LONG_K\s*=\s*4'd(\d+)\s*;", text)
-    if len(found) != 1:
-        raise BenchError(f"{path}: expected one LONG_K declaration, found {len(found)}")
-    value = int(found[0])
-    if not 0 <= value <= 15:
-        raise BenchError(f"{path}: LONG_K = {value} is not a 4-bit code")
-    return value
 
 
 def best_code(heights):
@@ -73,20 +53,6 @@ def block_simulations(settings, folder, calibrated):
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
-    # Start the run-length deck first
-    # It is the longest block deck and needs only the held codes, so it runs
-    # beside the others and the bench waits for it last.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        say("model: serialiser delay against run length, started")
-        runs = pool.submit(blocks.run_length_offsets, settings, split, folder / "runs")
-        found = _other_blocks(settings, folder, codes, split)
-        found["jitter"]["runs"] = runs.result()
-        say("model: serialiser delay against run length, done")
-    return {"calibration": calibrated, "codes": codes, **found}
-
-
-def _other_blocks(settings, folder, codes, split):
-    """Every block parameter but the run-length delays."""
     say("model: regulator levels")
     vs_levels, vs_noise = blocks.regulator_levels(settings, list(PRINTED_SWINGS), folder / "regulator")
     vs = {swing: vs_levels[swing][blocks.REGULATOR_LOADS[0]] for swing in SWINGS}
@@ -101,13 +67,20 @@ def _other_blocks(settings, folder, codes, split):
     source_ohm = {swing: 0.5 * (levels[swing][0].pullup_ohm + levels[swing][0].pulldown_ohm) for swing in SWINGS}
     edges = blocks.pad_edges(settings, LONG_SWING, codes[LONG_SWING], source_ohm[LONG_SWING], folder / "edge")
 
-    say("model: serialiser timing")
-    jitter = blocks.serialiser_jitter(settings, split, folder / "mux")
+    # Take the window offsets from the runs deck, which separates them from
+    # the word term. The mux deck's 0x55AA has a word change in every edge of
+    # half of its window and direction groups and in none of the others.
+    say("model: serialiser timing, mux deck")
+    mux = blocks.serialiser_jitter(settings, split, folder / "mux")
+    say("model: serialiser timing against run length and the word before, runs deck")
+    jitter = blocks.serialiser_runs(settings, split, folder / "runs")
+    jitter["mux_offsets"] = mux["offsets"]
+    jitter["dm_pp_ui"] = mux["dm_pp_ui"]
 
     # Vs noise reaches the pads in proportion to the differential level
     coupling = levels[LONG_SWING][0].transition / levels[LONG_SWING][0].vs
     noise = float(np.hypot(pad_noise, coupling * vs_noise))
-    return {"vs_levels": vs_levels, "levels": levels, "legs": legs,
+    return {"calibration": calibrated, "codes": codes, "vs_levels": vs_levels, "levels": levels, "legs": legs,
             "source_ohm": source_ohm, "edges": edges, "jitter": jitter, "pad_noise": pad_noise,
             "vs_noise": vs_noise, "noise": noise}
 
@@ -146,27 +119,26 @@ def print_parameters(blocks_found):
     figure("pad_rise_ps", 1e12 * edges["rise"])
     figure("pad_fall_ps", 1e12 * edges["fall"])
     figure("emf_edge_ps", 1e12 * edges["emf_edge"])
-    offsets = list(blocks_found["jitter"]["offsets"].values())
-    figure("mux41_dj_pp_ui", float(np.ptp(offsets)) / UI)
-    figure("mux41_dm_edge_pp_ui", blocks_found["jitter"]["dm_pp_ui"])
-    for length, delay in enumerate(blocks_found["jitter"]["runs"], start=1):
-        figure(f"run_delay_ps_{length}", 1e12 * delay)
-    figure("run_delay_pp_ui", float(np.ptp(blocks_found["jitter"]["runs"])) / UI)
+    print_timing(blocks_found["jitter"])
     figure("pad_noise_uv", 1e6 * blocks_found["pad_noise"])
     figure("vs_noise_uv", 1e6 * blocks_found["vs_noise"])
 
 
-def edge_jitter(jitter):
-    """Every window offset plus every run-length delay, with the odds of each pair in random data."""
-    odds = blocks.run_weights(len(jitter["runs"]))
-    pairs = [(window + run, odd / len(jitter["offsets"]))
-             for window in jitter["offsets"].values() for run, odd in zip(jitter["runs"], odds)]
-    return tuple(offset for offset, _ in pairs), tuple(odd for _, odd in pairs)
-
-
-def driver(level, source_ohm, edge):
-    main, post = eye.driver_taps(level.transition, level.repeated, source_ohm)
-    return eye.Driver(main, post, source_ohm, edge)
+def print_timing(jitter):
+    """Print the serialiser terms of the runs deck, and how well they give the mux deck's offsets."""
+    for (window, rising), offset in jitter["offsets"].items():
+        figure(f"window_offset_ps_{window}_{'rise' if rising else 'fall'}", 1e12 * offset)
+    figure("window_offset_pp_ui", float(np.ptp(list(jitter["offsets"].values()))) / UI)
+    for length, delay in enumerate(jitter["runs"], start=1):
+        figure(f"run_delay_ps_{length}", 1e12 * delay)
+    figure("run_delay_pp_ui", float(np.ptp(jitter["runs"])) / UI)
+    figure("memory_delay_ps", 1e12 * jitter["memory"])
+    figure("runs_fit_rms_ps", 1e12 * jitter["rms"])
+    if "mux_offsets" in jitter:
+        figure("mux41_dj_pp_ui", float(np.ptp(list(jitter["mux_offsets"].values()))) / UI)
+        figure("mux41_dm_edge_pp_ui", jitter["dm_pp_ui"])
+        predicted = blocks.word_offsets(jitter)
+        figure("mux_offset_mismatch_ps", 1e12 * blocks.worst_difference(predicted, jitter["mux_offsets"]))
 
 
 def model_eyes(settings, found, folder):
@@ -215,116 +187,21 @@ def model_eyes(settings, found, folder):
     flat_link = eye.Link(flat, TX_PAD_F)
     t, pulse = flat_link.pulse_response(driver(found["levels"][LONG_SWING][chosen], found["source_ohm"][LONG_SWING], edge))
     figure("long_eye_flat_lf_mv", eye.statistical_eye(t, pulse, impairments).height_mv)
-    return {"long": long_link, "short": short_link}
-
-
-def extend_prbs7(bits, count):
-    """Continue a PRBS7 stream by count bits."""
-    bits = [int(bit) for bit in bits]
-    if len(bits) < 7:
-        raise BenchError("a PRBS7 stream needs 7 bits to continue")
-    for _ in range(count):
-        bits.append(bits[-6] ^ bits[-7])
-    return np.array(bits, dtype=np.uint8)
-
-
-def serialiser_offsets(offsets, bits, alignment, runs=None):
-    """Edge offset of each bit, bit 0 taking window alignment, and the delay after the run before it.
-
-    Bit 0 counts as an edge after a run of one.
-    """
-    bits = np.asarray(bits)
-    previous = np.concatenate(([1 - bits[0]], bits[:-1]))
-    result = []
-    for index, (bit, before) in enumerate(zip(bits, previous)):
-        if bit == before:
-            result.append(0.0)
-            continue
-        offset = offsets[((index + alignment) % 4, bool(bit))]
-        if runs is not None:
-            length = 1
-            while index - 1 - length >= 0 and bits[index - 1 - length] == before:
-                length += 1
-            offset += runs[min(length, len(runs)) - 1]
-        result.append(offset)
-    return np.array(result)
-
-
-def start_lanes(settings, codes, folder, pool):
-    """Start one transistor lane per profile at the codes the logic held on the model."""
-    import lane
-
-    runs = {}
-    for profile, setup in benchlib.PROFILES.items():
-        say(f"compare: transistor lane, {profile} profile")
-        lane_folder = folder / f"lane_{profile}"
-        lane_folder.mkdir(parents=True, exist_ok=True)
-        # The lane bench's own deck, so that a run of it in the same sign-off
-        # run serves both, measured over its first period only
-        runs[profile] = pool.submit(lane.run, settings, profile, lane_folder, lane.PERIODS, None,
-                                    codes[setup["swing"]], window_periods=1)
-    return runs
-
-
-def compare(found, links, runs):
-    """Model eye against one transistor lane per channel, over the lane's own bits and window."""
-    errors = {}
-    for profile, link in links.items():
-        swing = benchlib.PROFILES[profile]["swing"]
-        result = runs[profile].result()
-        k = result["k"]
-        if tuple(result["codes"]) != found["codes"][swing]:
-            raise BenchError(f"the {profile} lane held codes {result['codes']}, the model used {found['codes'][swing]}")
-        if k not in found["levels"][swing]:
-            raise BenchError(f"the {profile} lane ran at k = {k}, which the model did not simulate")
-        t, pulse = link.pulse_response(driver(found["levels"][swing][k], found["source_ohm"][swing],
-                                              found["edges"]["emf_edge"]))
-
-        # Take the model over the lane's bits and window, two UI past its last bit
-        sent = result["sent"]
-        span = int(round((result["t_stop"] - result["t_start"]) / UI)) + 2
-        bits = extend_prbs7(sent.bits, span + 8)
-        transistor = result["eye"].height_mv
-        if transistor <= 0:
-            raise BenchError(f"the {profile} lane's eye is closed ({transistor:.2f} mV)")
-
-        # Move each edge by the serialiser's offset for its window and by the
-        # delay after its run. tx_ser84 sends ser8 bit b on q(b mod 4), so the
-        # lane's first sent bit took the window that its place in the stream gives.
-        offsets = serialiser_offsets(found["jitter"]["offsets"], bits, result["first_window"],
-                                     found["jitter"]["runs"])
-        model = eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets)
-        errors[profile] = 100 * abs(model.height_mv - transistor) / transistor
-        figure(f"model_eye_{profile}_mv", model.height_mv)
-        figure(f"first_window_{profile}", result["first_window"])
-        figure(f"lane_eye_{profile}_mv", transistor)
-        figure(f"lane_k_{profile}", k)
-        figure(f"eye_error_{profile}_pct", errors[profile])
-    figure("eye_error_pct", max(errors.values()))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=["model", "compare"])
+    parser.add_argument("bench", choices=["model"])
     args = parser.parse_args()
 
     try:
         settings = benchlib.environment()
         folder = settings["dir"]
         calibrated = calibrate(settings, folder / "calibration")
-        codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
-
-        # Start the transistor lanes first
-        # The two lanes are the compare bench's whole cost, so they run side by
-        # side from the codes on, while the block decks and the model run here.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(benchlib.PROFILES)) as pool:
-            runs = start_lanes(settings, codes, folder, pool) if args.bench == "compare" else {}
-            found = block_simulations(settings, folder, calibrated)
-            figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
-            print_parameters(found)
-            links = model_eyes(settings, found, folder)
-            if runs:
-                compare(found, links, runs)
+        found = block_simulations(settings, folder, calibrated)
+        figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
+        print_parameters(found)
+        model_eyes(settings, found, folder)
         figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, calibration.CalibrationError, replica.ParameterError, eye.ModelError,
             measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:

@@ -1,6 +1,5 @@
 """Block simulations for the model"""
 
-import concurrent.futures
 import math
 import pathlib
 import sys
@@ -43,8 +42,11 @@ JITTER_TAIL = 6
 
 # Run-length bench: one PRBS7 period holds runs of 1 to 7 equal bits
 RUN_SETTLE = 5e-9
-RUN_SPLIT = 64
+RUN_TAIL = 10
 RUN_CLASSES = 7
+
+# A window's select sees the bit it carried one word (4 UI) earlier
+WORD_UI = 4
 
 
 @dataclass
@@ -133,13 +135,14 @@ def _stepped(levels, vdd):
     return "pwl(v(state), " + ", ".join(points) + ")"
 
 
-def levels_deck(settings, states, vs_by_swing, noise_index):
+def levels_deck(settings, states, vs_by_swing, noise_index=None):
     """Both sides with their pre-drivers and the termination, swept over states.
 
     Each state is (swing, split, previous bit), with a one as the current bit.
     The inputs follow a stepped state source, so that one .dc sweep visits
     every state and starts each from the last, where an .op a state costs
-    gmin stepping every time. The .noise run holds state noise_index.
+    gmin stepping every time. The .noise run holds state noise_index, and
+    without it the deck runs no .noise.
     """
     vdd = settings["vdd"]
     inputs = {"dm": [1] * len(states), "dmb": [0] * len(states),
@@ -166,31 +169,41 @@ def levels_deck(settings, states, vs_by_swing, noise_index):
     deck += _side("p", "dm dmb dp dpb") + _side("n", "dmb dm dpb dp")
     deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
              "xrx outp outn rx_term"]
-    deck += ["", "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1",
-             "rnoise_in noise_in 0 1k"]
+    control = [f"dc vstate 0 {len(states) - 1} 1", "wrdata levels.txt v(vs) v(outp) v(outn)"]
+    if noise_index is not None:
+        deck += ["", "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1",
+                 "rnoise_in noise_in 0 1k"]
+        control += [f"alter vstate = {noise_index}", "noise v(outp,outn) vnoise_in dec 20 1e6 2e10",
+                    "echo \"noise_total = $&onoise_total\""]
     deck += ["", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
-             ".control", "set wr_singlescale",
-             f"dc vstate 0 {len(states) - 1} 1", "wrdata levels.txt v(vs) v(outp) v(outn)",
-             f"alter vstate = {noise_index}", "noise v(outp,outn) vnoise_in dec 20 1e6 2e10",
-             "echo \"noise_total = $&onoise_total\"", ".endc", ".end"]
+             ".control", "set wr_singlescale"] + control + [".endc", ".end"]
     return deck
 
 
-def driver_levels(settings, codes_by_swing, vs_by_swing, folder):
-    """Differential levels at every k of swing code 27 and at k = 0 of code 11, and the pad noise."""
+def driver_levels(settings, codes_by_swing, vs_by_swing, folder, ks=None, noise=True):
+    """Differential levels of each swing code at its k values, and the pad noise at code 27 and k = 0.
+
+    By default code 27 takes every k and any other code k = 0. Without noise
+    the deck runs no .noise and the noise returned is None.
+    """
     folder = pathlib.Path(folder)
+    ks = ks or {swing: range(16) if swing == 27 else [0] for swing in codes_by_swing}
     states, keys = [], []
     for swing, (pu, pd) in codes_by_swing.items():
-        for k in range(16) if swing == 27 else [0]:
+        for k in ks[swing]:
             split = deemph_split(pu, pd, k)
             for previous in (0, 1):
                 state = (swing, split, previous)
                 if state not in states:
                     states.append(state)
                 keys.append(((swing, k, previous), states.index(state)))
-    noise_index = states.index((27, deemph_split(*codes_by_swing[27], 0), 0))
+    noise_index = states.index((27, deemph_split(*codes_by_swing[27], 0), 0)) if noise else None
     log = benchlib.run_ngspice(levels_deck(settings, states, vs_by_swing, noise_index), folder, "levels")
-    noise = benchlib.measures(log, ["noise_total"])["noise_total"]
+    found = None
+    if noise:
+        found = benchlib.measures(log, ["noise_total"])["noise_total"]
+        if not 0 < found < 0.01:
+            raise BenchError(f"pad noise {found:g} V rms is not credible")
     columns = read_sweep(folder / "levels.txt", ["v(vs)", "v(outp)", "v(outn)"], len(states))
 
     # Pair the transition (previous zero) and repeated (previous one) states
@@ -205,9 +218,7 @@ def driver_levels(settings, codes_by_swing, vs_by_swing, folder):
         if current <= 0 or rp - rn <= 0:
             raise BenchError(f"swing code {swing}, k = {k}: levels {vp - vn:.4f} and {rp - rn:.4f} V")
         result.setdefault(swing, {})[k] = Levels(k, vp - vn, rp - rn, vs, (vs - vp) / current, vn / current)
-    if not 0 < noise < 0.01:
-        raise BenchError(f"pad noise {noise:g} V rms is not credible")
-    return result, noise
+    return result, found
 
 
 # Regulator
@@ -215,8 +226,11 @@ def driver_levels(settings, codes_by_swing, vs_by_swing, folder):
 REGULATOR_LOADS = (200.0, 106.0)
 
 
-def regulator_deck(settings, codes, noise_code):
-    """tx_vreg at each code, loaded as the driver loads it on a transition bit and on a repeated bit at k = 15."""
+def regulator_deck(settings, codes, noise_code, loads=REGULATOR_LOADS):
+    """tx_vreg at each code under each load, by default as the driver loads it on a transition bit and on a repeated bit at k = 15.
+
+    Without noise_code the deck runs no .noise.
+    """
     vdd = settings["vdd"]
     deck = [f"Tahven regulator levels, {settings['corner']}"]
     deck += benchlib.includes(settings)
@@ -230,27 +244,35 @@ def regulator_deck(settings, codes, noise_code):
     deck += ["v_reg_en reg_en_src 0 {vdd}", "r_reg_en reg_en_src reg_en 200",
              "v_bleed bleed_src 0 0", "r_bleed bleed_src bleed 200",
              f"xvreg vdd 0 vref {benchlib.REGULATOR_NODES} bleed vs tx_vreg",
-             f"r_load vs 0 {REGULATOR_LOADS[0]:g}",
-             "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k",
-             "", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
+             f"r_load vs 0 {loads[0]:g}"]
+    if noise_code is not None:
+        deck += ["* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+    deck += ["", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
              ".control", "set wr_singlescale"]
-    for index, load in enumerate(REGULATOR_LOADS):
+    for index, load in enumerate(loads):
         deck += [f"alter r_load = {load:g}", f"dc vstate 0 {len(codes) - 1} 1",
                  f"wrdata regulator{index}.txt v(vs)"]
-    deck += [f"alter r_load = {REGULATOR_LOADS[0]:g}", f"alter vstate = {codes.index(noise_code)}",
-             "noise v(vs) vnoise_in dec 20 1e6 2e10", "echo \"vs_noise = $&onoise_total\"", ".endc", ".end"]
+    if noise_code is not None:
+        deck += [f"alter r_load = {loads[0]:g}", f"alter vstate = {codes.index(noise_code)}",
+                 "noise v(vs) vnoise_in dec 20 1e6 2e10", "echo \"vs_noise = $&onoise_total\""]
+    deck += [".endc", ".end"]
     return deck
 
 
-def regulator_levels(settings, codes, folder, noise_code=27):
-    """Vs at each code under each load, {code: {load: Vs}}, and the rms noise on Vs at noise_code."""
+def regulator_levels(settings, codes, folder, noise_code=27, loads=REGULATOR_LOADS):
+    """Vs at each code under each load, {code: {load: Vs}}, and the rms noise on Vs at noise_code.
+
+    Without noise_code the noise returned is None.
+    """
     folder = pathlib.Path(folder)
-    log = benchlib.run_ngspice(regulator_deck(settings, codes, noise_code), folder, "regulator")
-    noise = benchlib.measures(log, ["vs_noise"])["vs_noise"]
-    if not 0 < noise < 0.01:
-        raise BenchError(f"Vs noise {noise:g} V rms is not credible")
+    log = benchlib.run_ngspice(regulator_deck(settings, codes, noise_code, loads), folder, "regulator")
+    noise = None
+    if noise_code is not None:
+        noise = benchlib.measures(log, ["vs_noise"])["vs_noise"]
+        if not 0 < noise < 0.01:
+            raise BenchError(f"Vs noise {noise:g} V rms is not credible")
     result = {code: {} for code in codes}
-    for index, load in enumerate(REGULATOR_LOADS):
+    for index, load in enumerate(loads):
         columns = read_sweep(folder / f"regulator{index}.txt", ["v(vs)"], len(codes))
         for code, vs in zip(codes, columns["v(vs)"]):
             result[code][load] = float(vs)
@@ -522,7 +544,7 @@ def serialiser_jitter(settings, codes, folder):
     return {"offsets": offsets, "dm_pp_ui": dm_pp}
 
 
-# Edge timing against run length
+# Edge timing against run length and the word before
 
 def run_lengths(bits):
     """Length of the run of equal bits that ends just before each bit, cyclic."""
@@ -543,32 +565,109 @@ def run_weights(classes=RUN_CLASSES):
     return weights
 
 
-def fit_run_offsets(times, rising, starts, bits, classes=RUN_CLASSES, decks=None):
-    """Edge delay by the run before it, with the window and direction terms fitted alongside.
+def word_changes(bits):
+    """True where a bit differs from the bit one word (4 UI) earlier, cyclic."""
+    bits = np.asarray(bits, dtype=int)
+    return bits != np.roll(bits, WORD_UI)
+
+
+def change_odds(length):
+    """Odds that an edge after a run of length bits differs from the bit one word earlier, in random data.
+
+    A run of 4 or more holds that bit, which the edge leaves. A run of 3 is
+    opened by a copy of the edge's own bit one word earlier. After a run of 1
+    or 2 the earlier bit is free.
+    """
+    if length >= WORD_UI:
+        return 1.0
+    if length == WORD_UI - 1:
+        return 0.0
+    return 0.5
+
+
+def timing_odds(classes=RUN_CLASSES):
+    """Run class, change of the word bit and their joint odds for a random edge, the null pairs left out."""
+    pairs = []
+    for length, weight in enumerate(run_weights(classes), start=1):
+        changed = change_odds(length)
+        pairs += [(length, True, weight * changed), (length, False, weight * (1 - changed))]
+    return [pair for pair in pairs if pair[2] > 0]
+
+
+def fit_serialiser_timing(times, rising, starts, bits, classes=RUN_CLASSES):
+    """Window, run-length and word-change terms of the serialiser's edge delay, fitted together.
 
     times are differential crossings and starts the index in bits of the bit
-    each one begins. decks names the run each edge came from, where runs have
-    their own time origins. The run terms are weighted to a mean of 0 over
-    random data, so that the mux deck's window offsets keep their own centre.
+    each one begins, the pattern repeating. Every edge is t0 + n UI plus a
+    term for its window and direction, one for the run before it and one
+    when its bit differs from the bit one word earlier. Runs of 3 or more
+    fix that change, so the word term is set by the edges after runs of 1
+    and 2, and the least-squares fit holds all terms at once. The run terms
+    are weighted to a mean of 0 over random data, and the window terms are
+    returned with their mean removed.
     """
     times = np.asarray(times, dtype=float)
     starts = np.asarray(starts, dtype=int)
-    decks = np.zeros(len(times), dtype=int) if decks is None else np.asarray(decks, dtype=int)
+    rising = np.asarray(rising, dtype=bool)
+    if not (len(times) == len(starts) == len(rising)) or len(times) == 0 or not np.all(np.isfinite(times)):
+        raise BenchError("edge times, directions and bits must be equal, finite and not empty")
     lengths = np.minimum(run_lengths(bits)[starts % len(bits)], classes)
+    changed = word_changes(bits)[starts % len(bits)]
     present = set(lengths.tolist())
     if present != set(range(1, classes + 1)):
         raise BenchError(f"the edges follow runs of {sorted(present)} bits, every run from 1 to {classes} is needed")
+    keys = [(window, up) for window in range(WORD_UI) for up in (False, True)]
+    found = {(int(start % WORD_UI), bool(up)) for start, up in zip(starts, rising)}
+    if found != set(keys):
+        raise BenchError(f"edges fell in {len(found)} of the 8 window and direction groups")
 
-    # Solve time = t0 + n UI + window term + run term
-    keys = sorted({(int(deck), int(start % 4), bool(up)) for deck, start, up in zip(decks, starts, rising)})
-    matrix = np.zeros((len(times) + 1, len(keys) + classes))
-    for row, (deck, start, up, length) in enumerate(zip(decks, starts, rising, lengths)):
-        matrix[row, keys.index((int(deck), int(start % 4), bool(up)))] = 1.0
+    # Solve time - n UI for every term at once
+    columns = len(keys) + classes + 1
+    matrix = np.zeros((len(times) + 1, columns))
+    for row, (start, up, length, change) in enumerate(zip(starts, rising, lengths, changed)):
+        matrix[row, keys.index((int(start % WORD_UI), bool(up)))] = 1.0
         matrix[row, len(keys) + length - 1] = 1.0
-    matrix[-1, len(keys):] = run_weights(classes)
+        matrix[row, -1] = float(change)
+    matrix[-1, len(keys):-1] = run_weights(classes)
+    if np.linalg.matrix_rank(matrix) < columns:
+        raise BenchError("the edges cannot tell the word-change term from the run and window terms")
     target = np.append(times - starts * UI, 0.0)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    return solution[len(keys):]
+    residual = target[:-1] - matrix[:-1] @ solution
+    windows = solution[:len(keys)]
+    return {"offsets": {key: float(value - windows.mean()) for key, value in zip(keys, windows)},
+            "runs": solution[len(keys):-1], "memory": float(solution[-1]),
+            "rms": float(np.sqrt(np.mean(residual ** 2)))}
+
+
+def word_offsets(timing, word=JITTER_WORD, classes=RUN_CLASSES):
+    """Window offsets that the mux deck would show for word repeated, from the fitted terms.
+
+    Each window and direction is the mean of its edges, and the mean of the
+    eight is removed, as edge_offsets takes them.
+    """
+    bits = [word >> index & 1 for index in range(16)]
+    lengths = np.minimum(run_lengths(bits), classes)
+    changed = word_changes(bits)
+    groups = {}
+    for index, bit in enumerate(bits):
+        if bit == bits[index - 1]:
+            continue
+        delay = (timing["offsets"][(index % WORD_UI, bool(bit))] + timing["runs"][lengths[index] - 1]
+                 + timing["memory"] * changed[index])
+        groups.setdefault((index % WORD_UI, bool(bit)), []).append(delay)
+    if len(groups) != 2 * WORD_UI:
+        raise BenchError(f"word {word:#06x} has edges in {len(groups)} of the 8 window and direction groups")
+    means = {key: float(np.mean(values)) for key, values in groups.items()}
+    centre = np.mean(list(means.values()))
+    return {key: value - centre for key, value in sorted(means.items())}
+
+
+def worst_difference(first, second):
+    """Largest difference between two offset tables over the same keys."""
+    if set(first) != set(second) or not first:
+        raise BenchError(f"offset tables hold different keys: {sorted(first)} and {sorted(second)}")
+    return max(abs(first[key] - second[key]) for key in first)
 
 
 def edge_starts(t, vdiff, bits, start, least=None):
@@ -598,35 +697,16 @@ def edge_starts(t, vdiff, bits, start, least=None):
     return times, rising, slots + offset
 
 
-def run_length_offsets(settings, codes, folder):
-    """Serialiser edge delay against the run of equal bits before the edge, at dm and dmb.
+def serialiser_runs(settings, codes, folder):
+    """Serialiser edge delay at dm and dmb against window, run length and the bit one word earlier.
 
-    The PRBS7 period is sent as two halves in two runs side by side, the
-    second from bit RUN_SPLIT on. Each run covers a few bits more than its
-    half, so together they hold every edge of the period.
+    One PRBS7 period runs in one deck, a few bits more than the period after
+    the settle, so that it holds every edge of the period.
     """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
-    half = RUN_SPLIT + 8
-    stop = RUN_SETTLE + (half + 8) * UI
-    firsts = (0, RUN_SPLIT)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(firsts)) as pool:
-        runs = [pool.submit(benchlib.run_ngspice,
-                            serialiser_deck(settings, codes, np.roll(bits, -first), stop, f"runs{first}"),
-                            folder / f"from{first}", f"runs{first}")
-                for first in firsts]
-        for run in runs:
-            run.result()
-
-    # Name each edge by its bit in the whole period
-    found = {"times": [], "rising": [], "starts": [], "decks": []}
-    for deck, first in enumerate(firsts):
-        rotated = np.roll(bits, -first)
-        t, columns = measure.read_wrdata(folder / f"from{first}" / f"runs{first}.txt",
-                                         ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
-        times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], rotated, RUN_SETTLE, half)
-        found["times"] += list(times)
-        found["rising"] += list(rising)
-        found["starts"] += list(starts + first)
-        found["decks"] += [deck] * len(times)
-    return fit_run_offsets(found["times"], found["rising"], found["starts"], bits, decks=found["decks"])
+    stop = RUN_SETTLE + (len(bits) + RUN_TAIL) * UI
+    benchlib.run_ngspice(serialiser_deck(settings, codes, bits, stop, "runs"), folder, "runs")
+    t, columns = measure.read_wrdata(folder / "runs.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
+    times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE)
+    return fit_serialiser_timing(times, rising, starts, bits)
