@@ -116,12 +116,21 @@ def _side(prefix, data):
             f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
 
 
+def sweep_stop(count):
+    """Last state index of a .dc sweep over count states, at least 1 so that the sweep has two points."""
+    return max(count - 1, 1)
+
+
 def read_sweep(path, names, count):
-    """Read a .dc sweep over a state index 0 to count - 1, failing on any other sweep."""
+    """Read a .dc sweep over the state index from 0 to sweep_stop(count), failing on any other sweep.
+
+    The columns hold the first count states.
+    """
     sweep, columns = measure.read_wrdata(path, names)
-    if len(sweep) != count or not np.allclose(sweep, np.arange(count)):
-        raise BenchError(f"{path}: the sweep holds {len(sweep)} points, not the {count} states")
-    return columns
+    points = sweep_stop(count) + 1
+    if len(sweep) != points or not np.allclose(sweep, np.arange(points)):
+        raise BenchError(f"{path}: the sweep holds {len(sweep)} points, not the {points} of {count} states")
+    return {name: values[:count] for name, values in columns.items()}
 
 
 # DC levels
@@ -169,7 +178,7 @@ def levels_deck(settings, states, vs_by_swing, noise_index=None):
     deck += _side("p", "dm dmb dp dpb") + _side("n", "dmb dm dpb dp")
     deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
              "xrx outp outn rx_term"]
-    control = [f"dc vstate 0 {len(states) - 1} 1", "wrdata levels.txt v(vs) v(outp) v(outn)"]
+    control = [f"dc vstate 0 {sweep_stop(len(states))} 1", "wrdata levels.txt v(vs) v(outp) v(outn)"]
     if noise_index is not None:
         deck += ["", "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1",
                  "rnoise_in noise_in 0 1k"]
@@ -250,7 +259,7 @@ def regulator_deck(settings, codes, noise_code, loads=REGULATOR_LOADS):
     deck += ["", "* KLU gives wrong .noise results, so the sparse solver is used", ".options sparse",
              ".control", "set wr_singlescale"]
     for index, load in enumerate(loads):
-        deck += [f"alter r_load = {load:g}", f"dc vstate 0 {len(codes) - 1} 1",
+        deck += [f"alter r_load = {load:g}", f"dc vstate 0 {sweep_stop(len(codes))} 1",
                  f"wrdata regulator{index}.txt v(vs)"]
     if noise_code is not None:
         deck += [f"alter r_load = {loads[0]:g}", f"alter vstate = {codes.index(noise_code)}",
