@@ -68,8 +68,9 @@ def block_simulations(settings, folder, calibrated):
     edges = blocks.pad_edges(settings, LONG_SWING, codes[LONG_SWING], source_ohm[LONG_SWING], folder / "edge")
 
     # Take the window offsets from the runs deck, which separates them from
-    # the word term. The mux deck's 0x55AA has a word change in every edge of
-    # half of its window and direction groups and in none of the others.
+    # the word term. The mux deck's 0x55AA changes the word bit in half the
+    # edges of windows 1 to 3 and in none of window 0, so its offsets hold
+    # part of that term.
     say("model: serialiser timing, mux deck")
     mux = blocks.serialiser_jitter(settings, split, folder / "mux")
     say("model: serialiser timing against run length and the word before, runs deck")

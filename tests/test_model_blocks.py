@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import benchlib  # noqa: E402
-from model import blocks, measure, prbs  # noqa: E402
+from model import blocks, compare, measure, prbs  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UI = benchlib.UI
@@ -163,15 +163,13 @@ def test_too_few_edges_fail():
 # Bench helpers
 
 def test_long_k_is_read_from_the_registers():
-    bench = load_bench()
-    assert bench.long_k(CASES / "model_regs_k13.sv") == 13
+    assert compare.long_k(CASES / "model_regs_k13.sv") == 13
 
 
 @pytest.mark.parametrize("name", ["model_regs_none.sv", "model_regs_twice.sv", "model_regs_missing.sv"])
 def test_long_k_missing_or_doubled_fails(name):
-    bench = load_bench()
     with pytest.raises((benchlib.BenchError, FileNotFoundError)):
-        bench.long_k(CASES / name)
+        compare.long_k(CASES / name)
 
 
 def test_best_code_in_both_orders():
@@ -188,16 +186,14 @@ def test_best_code_takes_the_lowest_on_a_tie():
 
 
 def test_prbs7_continues_as_the_generator():
-    bench = load_bench()
-    assert list(bench.extend_prbs7(prbs.prbs7(30), 40)) == prbs.prbs7(70)
+    assert list(compare.extend_prbs7(prbs.prbs7(30), 40)) == prbs.prbs7(70)
 
 
 def test_serialiser_offsets_follow_window_and_direction():
-    bench = load_bench()
     offsets = {(window, rising): (10 * window + (1 if rising else 2)) * 1e-12
                for window in range(4) for rising in (False, True)}
     bits = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.uint8)
-    found = bench.serialiser_offsets(offsets, bits, 1)
+    found = compare.serialiser_offsets(offsets, bits, 1)
     expected = [12, 21, 0, 2, 11, 22, 0, 1]
     assert found == pytest.approx(np.array(expected) * 1e-12)
 
@@ -217,50 +213,100 @@ def test_run_weights_cover_random_data():
     assert weights[-1] == pytest.approx(weights[-2])
 
 
-def pattern_edges(runs, windows, bits, repeats=2):
-    """Crossing times of bits repeated, each edge moved by its window term and run term."""
+def pattern_edges(runs, windows, bits, memory=0.0, repeats=2):
+    """Crossing times of bits repeated, each edge moved by its window, run and word-change terms."""
     lengths = np.minimum(blocks.run_lengths(bits), len(runs))
+    changed = blocks.word_changes(bits)
     times, rising, starts = [], [], []
     for index in range(1, repeats * len(bits)):
         bit, before = bits[index % len(bits)], bits[(index - 1) % len(bits)]
         if bit != before:
-            delay = windows[(index % 4, bool(bit))] + runs[lengths[index % len(bits)] - 1]
+            delay = (windows[(index % 4, bool(bit))] + runs[lengths[index % len(bits)] - 1]
+                     + memory * changed[index % len(bits)])
             times.append(3e-9 + index * UI + delay)
             rising.append(bool(bit))
             starts.append(index)
     return np.array(times), np.array(rising), np.array(starts)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_run_offsets_recover_a_known_delay(sign):
-    bits = prbs.prbs7(127)
+def known_terms(sign=1):
     runs = sign * np.array([-6.0, 0.0, 2.0, 20.0, 28.0, 33.0, 40.0]) * 1e-12
     runs = runs - np.dot(blocks.run_weights(), runs)
     windows = {(window, rising): 1e-12 * (5 * window - (3 if rising else -3))
                for window in range(4) for rising in (False, True)}
-    times, rising, starts = pattern_edges(runs, windows, bits)
-    found = blocks.fit_run_offsets(times, rising, starts, bits)
-    assert found == pytest.approx(runs, abs=0.05e-12)
+    centre = np.mean(list(windows.values()))
+    return runs, windows, {key: value - centre for key, value in windows.items()}
 
 
-def test_run_offsets_from_two_runs_with_their_own_origins():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_serialiser_timing_recovers_known_terms(sign):
     bits = prbs.prbs7(127)
-    runs = np.array([-6.0, 0.0, 2.0, 20.0, 28.0, 33.0, 40.0]) * 1e-12
-    runs = runs - np.dot(blocks.run_weights(), runs)
-    windows = {(window, rising): 1e-12 * (4 * window + (2 if rising else -2))
-               for window in range(4) for rising in (False, True)}
+    runs, windows, centred = known_terms(sign)
+    times, rising, starts = pattern_edges(runs, windows, bits, memory=sign * 25e-12)
+    found = blocks.fit_serialiser_timing(times, rising, starts, bits)
+    assert found["runs"] == pytest.approx(runs, abs=0.05e-12)
+    assert found["memory"] == pytest.approx(sign * 25e-12, abs=0.05e-12)
+    assert found["rms"] < 0.01e-12
+    for key, value in centred.items():
+        assert found["offsets"][key] == pytest.approx(value, abs=0.05e-12)
+
+
+def test_serialiser_timing_without_a_word_change_term_fits_it_small():
+    bits = prbs.prbs7(127)
+    runs, windows, _ = known_terms()
     times, rising, starts = pattern_edges(runs, windows, bits)
+    found = blocks.fit_serialiser_timing(times, rising, starts, bits)
+    assert abs(found["memory"]) < 0.05e-12
+    assert found["runs"] == pytest.approx(runs, abs=0.05e-12)
 
-    # Split the edges into two runs, the second 1.234 ns later
-    second = starts >= 100
-    times = np.where(second, times + 1.234e-9, times)
-    decks = second.astype(int)
-    found = blocks.fit_run_offsets(times, rising, starts, bits, decks=decks)
-    assert found == pytest.approx(runs, abs=0.05e-12)
 
-    # Without the deck terms the offset spoils the fit
-    spoiled = blocks.fit_run_offsets(times, rising, starts, bits)
-    assert np.max(np.abs(spoiled - runs)) > 1e-12
+def test_serialiser_timing_of_garbled_edges_fails():
+    bits = prbs.prbs7(127)
+    runs, windows, _ = known_terms()
+    times, rising, starts = pattern_edges(runs, windows, bits)
+    times[10] = np.nan
+    with pytest.raises(benchlib.BenchError, match="finite"):
+        blocks.fit_serialiser_timing(times, rising, starts, bits)
+    with pytest.raises(benchlib.BenchError, match="equal"):
+        blocks.fit_serialiser_timing(times[:-1], rising, starts, bits)
+
+
+def test_word_change_follows_the_run_in_random_data():
+    # A run of 3 starts with the edge's own bit one word earlier, a run of 4 or more holds its opposite
+    assert blocks.change_odds(3) == 0.0
+    assert blocks.change_odds(4) == blocks.change_odds(9) == 1.0
+    assert blocks.change_odds(1) == blocks.change_odds(2) == 0.5
+    odds = blocks.timing_odds()
+    assert sum(odd for *_, odd in odds) == pytest.approx(1.0)
+    assert sum(odd for _, changed, odd in odds if changed) == pytest.approx(0.5)
+
+
+def test_word_change_odds_match_prbs7():
+    bits = prbs.prbs7(127)
+    lengths = np.minimum(blocks.run_lengths(bits), 7)
+    changed = blocks.word_changes(bits)
+    edges = np.array(bits) != np.roll(bits, 1)
+    for length in range(1, 8):
+        share = changed[edges & (lengths == length)].mean()
+        assert share == pytest.approx(blocks.change_odds(length))
+
+
+def test_word_offsets_of_the_mux_word_carry_the_word_change():
+    # 0x55AA changes the word bit in half the edges of windows 1 to 3 and in none of window 0
+    timing = {"offsets": {(window, rising): 0.0 for window in range(4) for rising in (False, True)},
+              "runs": np.zeros(7), "memory": 30e-12}
+    offsets = blocks.word_offsets(timing)
+    assert sorted(np.round(np.array(list(offsets.values())) * 1e12, 6)) == [-11.25] * 2 + [3.75] * 6
+    assert offsets[(0, True)] == offsets[(0, False)] == pytest.approx(-11.25e-12)
+
+
+def test_worst_difference_in_both_orders():
+    first = {(0, True): 1.0, (1, True): -4.0}
+    second = {(0, True): 2.0, (1, True): 1.0}
+    assert blocks.worst_difference(first, second) == pytest.approx(5.0)
+    assert blocks.worst_difference(second, first) == pytest.approx(5.0)
+    with pytest.raises(benchlib.BenchError, match="keys"):
+        blocks.worst_difference(first, {(0, True): 1.0})
 
 
 def test_part_of_a_pattern_is_named_when_enough_bits_arrive():
@@ -276,13 +322,23 @@ def test_part_of_a_pattern_is_named_when_enough_bits_arrive():
         blocks.edge_starts(t[keep], v[keep], bits, 1e-9)
 
 
-def test_run_offsets_need_every_run_length():
+def test_serialiser_timing_needs_every_run_length():
     bits = [0x55AA >> i & 1 for i in range(16)]
     runs = np.zeros(7)
     windows = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
     times, rising, starts = pattern_edges(runs, windows, bits)
+    with pytest.raises(benchlib.BenchError, match="every run"):
+        blocks.fit_serialiser_timing(times, rising, starts, bits)
+
+
+def test_serialiser_timing_that_cannot_separate_the_word_change_fails():
+    # Runs of 1 and 2 that all change their word bit leave the word term in the run terms
+    bits = [0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 1, 0, 0, 0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 1]
+    runs = np.zeros(7)
+    windows = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
+    times, rising, starts = pattern_edges(runs, windows, bits, repeats=4)
     with pytest.raises(benchlib.BenchError):
-        blocks.fit_run_offsets(times, rising, starts, bits)
+        blocks.fit_serialiser_timing(times, rising, starts, bits)
 
 
 def differential_waveform(bits, shift, flip=None, start=2e-9):
@@ -320,20 +376,36 @@ def test_bits_that_differ_from_the_pattern_fail():
 
 
 def test_serialiser_offsets_add_the_run_delay():
-    bench = load_bench()
     offsets = {(window, rising): (10 * window + (1 if rising else 2)) * 1e-12
                for window in range(4) for rising in (False, True)}
     runs = np.array([100.0, 200.0, 300.0]) * 1e-12
     bits = np.array([0, 1, 1, 0, 0, 0, 0, 1], dtype=np.uint8)
-    found = bench.serialiser_offsets(offsets, bits, 1, runs)
+    found = compare.serialiser_offsets(offsets, bits, 1, runs)
     expected = [112, 121, 0, 202, 0, 0, 0, 301]
     assert found == pytest.approx(np.array(expected) * 1e-12)
 
 
+def test_serialiser_offsets_add_the_word_change_from_bit_4():
+    offsets = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
+    bits = np.array([0, 1, 1, 0, 1, 0, 1, 1, 0, 1], dtype=np.uint8)
+    found = compare.serialiser_offsets(offsets, bits, 0, memory=7e-12)
+    # Edges at bits 4, 5, 6, 8 and 9 against bits 0, 1, 2, 4 and 5: only bit 6 keeps its word bit
+    expected = [0, 0, 0, 0, 7, 7, 0, 0, 7, 7]
+    assert found == pytest.approx(np.array(expected) * 1e-12)
+
+
 def test_edge_jitter_pairs_windows_with_runs():
-    bench = load_bench()
-    jitter = {"offsets": {(0, False): -1e-12, (0, True): 1e-12}, "runs": np.array([-2e-12, 0.0, 6e-12])}
-    offsets, odds = bench.edge_jitter(jitter)
+    jitter = {"offsets": {(0, False): -1e-12, (0, True): 1e-12}, "runs": np.array([-2e-12, 0.0, 6e-12, 9e-12])}
+    offsets, odds = compare.edge_jitter(jitter)
     assert sum(odds) == pytest.approx(1.0)
-    assert dict(zip(np.round(np.array(offsets) * 1e12, 6), odds))[5.0] == pytest.approx(0.125)
-    assert np.dot(offsets, odds) == pytest.approx(0.5e-12, abs=1e-18)
+    assert dict(zip(np.round(np.array(offsets) * 1e12, 6), odds))[5.0] == pytest.approx(0.0625)
+    assert np.dot(offsets, odds) == pytest.approx(0.875e-12, abs=1e-18)
+
+
+def test_edge_jitter_adds_the_word_change_with_its_odds():
+    jitter = {"offsets": {(0, True): 0.0}, "runs": np.zeros(4), "memory": 10e-12}
+    offsets, odds = compare.edge_jitter(jitter)
+    table = {}
+    for offset, odd in zip(np.round(np.array(offsets) * 1e12, 6), odds):
+        table[offset] = table.get(offset, 0.0) + odd
+    assert table == {10.0: pytest.approx(0.5), 0.0: pytest.approx(0.5)}
