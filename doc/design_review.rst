@@ -103,10 +103,10 @@ The plan was reviewed again after the first lane landed, against the built lane,
      - LONG_K is a localparam of tx_regs, set from the model's sweep at ss_hot, and no bench overrides it. Each lane bench reads k back from the leg codes.
      - The project row long_k_shortfall (at most 0.5 mV at ss_hot) and the lane benches' printed deemph_k. The sweep chose k = 13 at every corner.
    * - T5
-     - A statistical eye at 1e-12 closes by 14 sigma of noise and covers patterns that one PRBS7 period never holds, so compare could fail for reasons not the model's.
-     - Blocks model_agreement
-     - compare takes the model's eye over the same PRBS7 bits and window as the transistor run, without noise or jitter.
-     - The compare bench. The model also takes the serialiser's delay of an edge after a run of equal bits from a block simulation of tx_mux41. In the CI run of commit d2e1617 the worse channel differed by 3.4, 8.2 and 1.9 % at tt, ss_hot and ff_cold.
+     - A statistical eye at 1e-12 closes by 14 sigma of noise and covers patterns that one PRBS7 period never holds, so the comparison could fail for reasons not the model's.
+     - Blocks model_agreement_long and model_agreement_short
+     - Each lane bench takes the model's eye over its own PRBS7 bits and window, without noise or jitter.
+     - model_error_pct of lane_long and lane_short. The model also takes the serialiser's delay of an edge after a run of equal bits and after a change of the bit one word earlier from a block simulation of tx_mux41. In the CI run of commit d2e1617 the former compare bench gave 3.4, 8.2 and 1.9 % on the worse channel at tt, ss_hot and ff_cold.
    * - L1
      - The long rows were taken at k = 15, a bench constant.
      - Rows at the wrong code

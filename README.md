@@ -20,7 +20,7 @@ The data path and the calibration are transistors in hand-written SPICE (`spice/
 
 ## Results
 
-Every figure below comes from the schematic with tx_mux41 extracted, unless a row says otherwise: tx_mux41 is the one drawn block, and every bench of `signoff/tahven.toml` simulates its extracted netlist (capacitance only) and the schematic of every other block. The lane, model and compare figures come from one `.ci/run` on a clean clone of commit 8909a6d (2026-12-20, with an empty HOME), and equal those of `signoff sim` of each bench at each corner on commit cb967be with tx_mux41's layout key. The other tables name their runs: the logic and regulator figures are from the CI run of commit d2e1617, before tx_mux41 was drawn and tx_clkbuf resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
+Every figure below comes from the schematic with tx_mux41 extracted, unless a row says otherwise: tx_mux41 is the one drawn block, and every bench of `signoff/tahven.toml` simulates its extracted netlist (capacitance only) and the schematic of every other block. The lane and model figures come from one `.ci/run` on a clean clone of commit 8909a6d (2026-12-20, with an empty HOME), and equal those of `signoff sim` of each bench at each corner on commit cb967be with tx_mux41's layout key. The other tables name their runs: the logic and regulator figures are from the CI run of commit d2e1617, before tx_mux41 was drawn and tx_clkbuf resized. Rows marked model come from the statistical model, whose parameters are block simulations at the same corner. Each lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate. The calibration rows cover 8 fixed-seed mismatch samples at each corner, and the figure gives the range over both sides and all samples. The channels are board models and do not change with the chip corner.
 
 ### Lane on transistors
 
@@ -67,19 +67,20 @@ Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. T
 | Model's short eye height, code 11, k = 0, 1e-12 (model) | 137.4 mV | 132.4 mV | 139.3 mV | |
 | LONG_K's shortfall against the sweep's best (model) | 0 mV | 0 mV | 0 mV | at most 0.5 mV at ss_hot (project row) |
 | Long eye on the flat variant of the long channel, k = 13, gates nothing (model) | 55.3 mV | 48.0 mV | 56.9 mV | |
-| Model against transistors, worse channel, first PRBS7 period of the lane run (model and schematic) | 3.9 % (long: 79.9 mV model, 76.9 mV lane) | 26.4 %, not met, listed (long: 70.2 against 55.5 mV) | 1.5 % (long: 80.4 against 79.2 mV) | at most 20 % |
+| Model against transistors, long channel, over the lane bench's two PRBS7 periods (model and schematic) | not run yet | 20.4 %, not met (63.5 mV model, 52.8 mV lane) | not run yet | at most 20 % |
+| Model against transistors, short channel, over the lane bench's two PRBS7 periods (model and schematic) | not run yet | 2.1 % (135.0 mV model, 132.2 mV lane) | not run yet | at most 20 % |
 | Logic bench: failed checks, unknown outputs after reset (Icarus and cocotb) | 0, 0 | | | 0, 0 |
 | Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
 | Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
 | Regulator from code 27 to 11 with the bleed, error at the end of the default settle | -0.31 % | -0.26 % | -0.35 % | within 1 % (project row) |
 
-With tx_mux41 extracted, the model misses the lane's long eye at ss_hot by 26.4 %, where it missed by 8.2 % on the schematic (70.1 against 64.7 mV, CI run of commit d2e1617). The extracted block switches a select later when its window's bit differs from the previous word's, and the model's serialiser jitter has no such term yet (the note on the model against transistors). The row is listed in `signoff/pending`.
+Each lane bench compares the model with its own lane. It simulates the driver levels at its swing code and k, the pad edge and the serialiser's runs deck at the corner, and takes the model's eye over the lane's bits and window without noise or jitter. The model's agreement rows come from `signoff sim` of each lane bench at ss_hot on commit a91017f (2026-12-21), and the other corners have not been run on these benches yet. The former compare bench, which took the first PRBS7 period, gave 3.9 % at tt, 26.4 % at ss_hot and 1.5 % at ff_cold (CI run of commit 8909a6d). The extracted block switches a select about 35 ps later when its window's bit differs from the bit one word earlier, and the model now holds that term. The long channel still misses by 0.4 % at ss_hot (the note on the model against transistors).
 
-The model states what it assumes: a random jitter of 1 ps rms for the bench phases (the transistors are silent in transient), the noise of the driver legs, termination and regulator from a `.noise` run (165 to 175 uV rms at the pads), and the serialiser's deterministic jitter from block simulations of tx_mux41 (window offsets and the delay of an edge after a run of equal bits, 37 to 89 ps peak to peak). A rate at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show.
+The model states what it assumes: a random jitter of 1 ps rms for the bench phases (the transistors are silent in transient), the noise of the driver legs, termination and regulator from a `.noise` run (165 to 175 uV rms at the pads), and the serialiser's deterministic jitter from one PRBS7 period through tx_mux41 (window offsets, the delay of an edge after a run of equal bits and the delay of a bit that differs from the bit one word earlier, 111 ps peak to peak at ss_hot). A rate at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show.
 
 ### LONG_K
 
-The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three, with tx_mux41 extracted as on the schematic. At ss_hot it wins by 2.1 mV over k = 15 (54.5 against 52.4 mV) and by 0.47 mV over k = 14 (54.0 mV). On the schematic it won there by 2.5 mV over k = 15 and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it.
+The model sweeps k from 0 to 15 on the long channel at code 27 at each corner, and k = 13 gives the largest eye at all three, with tx_mux41 extracted as on the schematic. At ss_hot it wins by 2.1 mV over k = 15 (54.5 against 52.4 mV) and by 0.47 mV over k = 14 (54.0 mV). On the schematic it won there by 2.5 mV over k = 15 and by 0.14 mV over k = 14. Going from k = 15 to k = 13 lowers the de-emphasis from 9.4 to 7.6 dB, raises the model's eye height by 2.5 to 5.4 mV over the corners and narrows it by a little over 0.01 UI, because k = 15 over-equalises the 14 dB channel. The transistor lane does not rank the two codes the same way over its 254 bits: at ss_hot it gave 66.7 mV at k = 15 and 63.3 mV at k = 13 (lane bench design runs of 2026-12-20, codes 54 and 49). The row is met either way, and LONG_K stays the model's choice as the architecture defines it. With the word-change term in the model's jitter, k = 13 still wins at ss_hot, by only 0.085 mV over k = 14 (52.30 against 52.22 mV, `signoff sim` of the model bench on commit a91017f). In that run the long eye at 1e-12 is 52.3 mV and the timing margin 0.46 UI, against 54.5 mV and 0.48 UI in the table above.
 
 ### tx_mux41, drawn and extracted
 
@@ -112,15 +113,12 @@ The eyes at tt are `doc/plots/eye_long_tt.png` and `doc/plots/eye_short_tt.png` 
 
 ### Simulation cost
 
-Within one sign-off run, the compare bench's two transistor lanes are the lane benches' own decks: the first bench to run a deck keeps its waveforms in the run's folder (`lane_runs/`), named by a hash of the deck and of every file it reads, and the other reads them instead of simulating the same deck again (`bench/lane.py`). The compare bench measures the first PRBS7 period of that run. Run alone with `signoff sim`, it simulates both lanes itself.
-
-Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus). The figures below are from the CI run of commit 8909a6d, with the tahven sign-off on seven cores and tx_mux41's on one.
+Every bench simulates what its own figures need, runs one ngspice at a time and reads no file that another bench wrote. Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one thread and the bench's own Python and Icarus), and a lane bench also prints those of its lane deck (`lane_cpu_minutes`) and of the block decks of its comparison (`block_cpu_minutes`). The figures below are from the CI run of commit 8909a6d, with the tahven sign-off on seven cores and tx_mux41's on one, before the lane benches took on the comparison. On commit a91017f at ss_hot, lane_long took 39.3 CPU minutes (33.6 for the lane deck and 5.1 for the block decks), lane_short 32.3 (26.9 and 4.9), and the model bench 7.7.
 
 | Bench | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | lane_long (tx_mux41 extracted) | 47.3 | 42.5 | 53.2 |
 | lane_short (tx_mux41 extracted) | 35.4 | 31.9 | 40.4 |
-| compare (the model, and the lane benches' runs read back) | 10.5 | 10.0 | 9.2 |
 | zcal, one mismatch sample with both swing codes | 2.4 to 10.4 over all corners | | |
 | dc (four calibrations, two at a time) | 7.7 | 10.6 | 6.7 |
 | model (run-length deck as two half-period runs beside the other block decks) | 11.5 | 11.1 | 11.2 |

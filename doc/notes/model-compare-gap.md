@@ -72,3 +72,53 @@ The first CI run with the extracted tx_mux41 in every lane bench (commit 376c41a
 | ss_hot | 70.2 against 55.5 mV | 136.7 against 132.2 mV | 26.4 % |
 
 ff_cold gave no figure in that run. The model bench on the same block keeps its run-length and window terms, and they do not hold what the extracted block adds at ss_hot: its outputs carry 0.18 to 0.30 UI of edge placement error there (the note on tx_mux41 edge timing), against about 0.1 to 0.2 UI on the schematic. The note on tx_mux41 edge timing attributes it to a select that switches later when its window's bit differs from the bit of the same window one word earlier, which neither the window offsets nor the run lengths express. The next step is that term in the model: fit the edge delay on the runs deck against whether the bit four UI earlier differs, and carry it into the statistical eye and into the compare's edges. Until then model_agreement is listed as not met at ss_hot.
+
+## Inside the lane benches, with the word-change term
+
+Each lane bench now compares the model with its own lane, and the compare bench is gone. Before its lane deck, the bench simulates what the model's eye over its bits needs, one deck at a time at the lane's corner and held codes: the regulator at its swing code under the transition load, the driver levels at its swing code and k (27 and LONG_K, or 11 and 0), the pad edge, and the runs deck. It takes the model's eye over the lane's own two PRBS7 periods with the lane's sampling phase and first window, and prints model_error_pct. It fails if the lane's k differs from the k of the decks.
+
+The runs deck now sends one PRBS7 period in one run and fits every term of the serialiser's edge delay together by least squares: a term for each window and direction, one for each run class, and one for an edge whose bit differs from the bit 4 UI earlier (`memory_delay_ps`). A run of three bits always starts with a copy of the edge's bit one word earlier, and a run of four or more always holds its opposite, so only the edges after runs of one and two bits set the word term. The statistical eye gives each run class its own odds of a change, one half after runs of one and two bits, none after three and every time after four or more, which is one half over random data. These odds match PRBS7's edges exactly.
+
+The figures below come from `signoff sim signoff/tahven.toml lane_long --corner ss_hot --out build/sim_long_ss` and the same command for lane_short, on commit a91017f (2026-12-21). They are schematic with tx_mux41 extracted.
+
+| Figure | lane_long, ss_hot | lane_short, ss_hot |
+|---|---|---|
+| Held codes PU, PD and k | 54, 49, k = 13 | 50, 49, k = 0 |
+| Lane eye height over two PRBS7 periods | 52.76 mV | 132.19 mV |
+| Model eye over the same bits and window | 63.51 mV | 134.99 mV |
+| model_error_pct (at most 20 %) | 20.39 %, not met | 2.12 % |
+| first_window | 3 | 0 |
+| CPU minutes, lane deck | 33.56 | 26.93 |
+| CPU minutes, block decks of the comparison | 5.13 | 4.86 |
+| CPU minutes, whole bench | 39.28 | 32.27 |
+
+The runs deck gave the same terms at both lanes' loads.
+
+| Term at ss_hot | Value |
+|---|---|
+| Word change (bit differs from the bit 4 UI earlier) | 34.9 ps |
+| Run of 1, 2, 3, 4, 5, 6 and 7 or more bits | -12.1, 4.3, 22.2, 8.9, 28.2, 21.2 and 28.0 ps |
+| Window offsets, window 0 to 3, falling and rising | -0.6 and -0.6, 18.0 and 11.9, -6.6 and -1.8, -2.5 and -17.7 ps |
+| Residual of the fit | 11.1 ps rms over 68 edges (18.0 ps without the word term) |
+
+The model bench at ss_hot on the same commit took 7.7 CPU minutes, against 11.1 with the two half-period runs. Its long eye at 1e-12 fell from 54.5 to 52.3 mV, and k = 13 still wins, by 0.085 mV over k = 14.
+
+### Evaluated offline
+
+The stored waveforms of both runs were evaluated again with parts of the model's serialiser timing left out, without new simulations.
+
+| Serialiser timing in the model | Long, two periods | Long, first period | Short, two periods |
+|---|---|---|---|
+| none | 80.72 mV, 53.0 % | | 143.79 mV, 8.8 % |
+| window offsets of the runs deck | 81.01 mV, 53.6 % | | 142.53 mV, 7.8 % |
+| and run terms, fitted with the word term | 75.10 mV, 42.4 % | 76.86 mV, 38.4 % | 139.33 mV, 5.4 % |
+| and the word term (the bench) | 63.51 mV, 20.4 % | 65.48 mV, 17.9 % | 134.99 mV, 2.1 % |
+| window offsets of the mux deck, run terms and word term | 60.77 mV, 15.2 % | | 133.97 mV, 1.4 % |
+| the bench's terms and a term for a change against the bit 3 UI earlier (19.2 ps) | 62.23 mV, 18.0 % | | 134.69 mV, 1.9 % |
+
+The lane benches take their window offsets from the runs deck alone. The mux deck's word, 0x55AA, changes the bit one word earlier in half the edges of windows 1 to 3 and in none of window 0, so its offsets hold part of the word term, and adding the word term to them counts that part twice. The two decks do not agree closely. The offsets that the runs deck's terms give for 0x55AA differ from the mux deck's by up to 26.9 ps (window 3 rising, -15.4 against 11.5 ps), and the model bench prints this as `mux_offset_mismatch_ps`. With a further term for a change against the bit 3 UI earlier, the difference falls to 17.2 ps and the fit's residual to 9.3 ps rms, so the runs deck sees more data dependence than the three kinds of term hold. No circuit mechanism for the 3 UI term has been traced, and the model does not take it.
+
+### Still open
+
+The long channel misses by 0.4 % at ss_hot. The serialiser terms leave 11 ps rms of the runs deck's edges unexplained, and the Vs ripple and the skew between the two sides' edges noted above are still outside the model. The redesign of tx_mux41 that is under way should shrink the word-change delay, and the runs deck will then fit it smaller. tt and ff_cold have not been run on the new benches.
+
