@@ -4,7 +4,7 @@ The held PU and PD codes must lie between 36 and 60 at every swing code, corner 
 
 ## Running it
 
-`make window` runs the window bench on 8 fixed-seed samples at ss_hot, tt and ff_cold (48 calibrations). Set WINDOW_CORNERS to run fewer corners. The bench is `bench/zcal.py --swings 0,31 --codes-only --separate`: each sample calibrates at code 0 and at code 31, each from its own DC point, with the regulator, replica and comparator as transistors and the logic in d_cosim. The driver sides are left out, because only the held codes are read. A sample takes about 2 CPU minutes.
+`make window` runs the window bench on 8 fixed-seed samples at ss_hot, tt and ff_cold (48 calibrations). Set WINDOW_CORNERS to run fewer corners. The configuration also defines ss_cold, slow devices at -40 C as the crossed configuration defines them (1.14 V, worst-case passives, rext 50.5 ohm), which runs only when WINDOW_CORNERS names it (`make window WINDOW_CORNERS=ss_cold,ff_cold`). The bench is `bench/zcal.py --swings 0,31 --codes-only --separate`: each sample calibrates at code 0 and at code 31, each from its own DC point, with the regulator, replica and comparator as transistors and the logic in d_cosim. The driver sides are left out, because only the held codes are read. A sample takes about 2 CPU minutes.
 
 The configuration holds two rows of its own on every sample, which you can read in the summary that `signoff sim` prints:
 
@@ -15,7 +15,9 @@ The configuration holds two rows of its own on every sample, which you can read 
 
 ## Results
 
-Runs of `signoff sim bench/window.toml window --samples 8`, one corner at a time (schematic, 2026-12-20). Each cell gives PU/PD, and every calibration ended with STATUS 0b10001 (done, high speed on).
+### Locked corners
+
+Runs of `signoff sim bench/window.toml window --samples 8`, one corner at a time (schematic with the first 7u leg switch, 2026-12-20). Each cell gives PU/PD, and every calibration ended with STATUS 0b10001 (done, high speed on).
 
 | Sample | ss_hot code 0 | ss_hot code 31 | tt code 0 | tt code 31 | ff_cold code 0 | ff_cold code 31 |
 |---|---|---|---|---|---|---|
@@ -30,6 +32,40 @@ Runs of `signoff sim bench/window.toml window --samples 8`, one corner at a time
 | Margin | 2 to 3 legs | | 5 to 10 legs | | 2 to 7 legs | |
 
 Every sample met both rows. The runs took 18.6 CPU minutes at ss_hot, 16.2 at tt and 14.1 at ff_cold. The tightest codes are the PU at code 31 and ss_hot (58, 2 legs under the upper edge in 6 of 8 samples) and the PU at code 0 and ff_cold (38 in sample 3, 2 legs over the lower edge). The PU at code 0 spreads over 6 to 8 legs at each corner, while the PD moves by at most 1 leg. At code 0 zq moves by only about 0.3 mV per ohm, so the comparator offset moves the PU code by several legs, and the PD search cancels it.
+
+### Slow devices at -40 C, 7u switch
+
+Run of `signoff sim -j 2 bench/window.toml window --corner ss_cold,ff_cold --samples 8` (schematic, 2026-12-21). You can give `-j 2` to keep the run to two simulations at a time, because `make window` lets `signoff sim` use every core. Each run's header and log were checked for the corner: ss_cold ran mos_ss and res_wcs at -40 C with rext 50.5 ohm and vdd 1.14 V, and ff_cold ran mos_ff and res_bcs at -40 C with rext 49.5 ohm. Each cell gives PU/PD, with STATUS 0b10001 (done, high speed on) unless it says otherwise.
+
+| Sample | ss_cold code 0 | ss_cold code 31 | ff_cold code 0 | ff_cold code 31 |
+|---|---|---|---|---|
+| 1 | 49/51 | 60/51 | 41/43 | 44/43 |
+| 2 | 52/51 | 60/50 | 44/43 | 44/43 |
+| 3 | 47/50 | 60/51 | 38/42 | 44/43 |
+| 4 | 49/50 | 60/50 | 41/42 | 44/43 |
+| 5 | 51/50 | 60/51 | 43/42 | 44/43 |
+| 6 | 49/50 | failed: PU search ended at 61, STATUS 0b01001, 48/48 held | 42/42 | 44/43 |
+| 7 | 50/50 | failed: PU search ended at 61, STATUS 0b01001, 48/48 held | 42/43 | 44/43 |
+| 8 | 48/50 | 60/51 | 40/43 | 44/43 |
+| Margin | 0 legs in samples 1 to 5 and 8, 1 leg outside in samples 6 and 7 | | 2 to 7 legs | |
+
+The window failed at ss_cold. window_calibration_errors was missed in 2 of 16 calibrations, and code_window_mismatch was met only at its limit of 0 legs. Samples 6 and 7 print a margin of 10 legs, because after the window error the logic holds the default codes 48/48, so the error row is the one to read for them. The ff_cold codes repeated the locked-corner run exactly. The run took 18.9 CPU minutes at ss_cold and 11.1 at ff_cold (17 minutes of wall time). Samples 5 and 8 at ss_cold reran a deck with the careful settings after a time step collapse, as the bench provides.
+
+The upper end is the PU at swing code 31 at ss_cold. Without mismatch, tb_drv_code puts it at 57.7 legs before rounding. With mismatch and the transistor regulator (Vs 444 to 449 mV at the last strobes), the replica node crossed vhalf at about 59 legs, and the comparator called it high about one leg later, at 1.6 to 2.5 mV over vhalf with 1.9 mV per leg. The lower end is the PU at swing code 0 at ff_cold, which held 38 in sample 3 (2 legs). The PD codes kept 8 legs or more at both corners.
+
+The rppd carries most of each leg, and its passive corner scales every code by the same ratio. The part that moves with the device corner, temperature and swing is the pull-up switch. Its source sits at Vs/2 or above, so its gate drive is smallest with slow devices, 1.14 V and -40 C (the highest threshold) at the highest swing. A wider switch shrinks that part, which takes much more off the top of the range than off the bottom. Shifting every code, with a longer rppd for example, would move both ends together, and the lower end has only 2 legs to spare.
+
+Hand runs of `bench/tb_drv_code.sp` without mismatch, with the switch width changed in tx_zcal_rep, give these PU legs before rounding:
+
+| Switch | ss_cold code 31 | ss_hot code 31 | tt code 27 | ff_hot code 0 | ff_cold code 0 | Top over bottom |
+|---|---|---|---|---|---|---|
+| 7u | 57.68 | 56.02 | 46.79 | 40.99 | 39.72 | 1.452 |
+| 8u | 56.01 | 54.66 | 46.13 | 40.69 | 39.50 | 1.418 |
+| 9u | 54.69 | 53.61 | 45.62 | 40.45 | 39.33 | 1.391 |
+| 10u | 53.65 | 52.77 | 45.22 | 40.26 | 39.19 | 1.369 |
+| 12u | 52.09 | 51.52 | 44.63 | 39.98 | 38.99 | 1.336 |
+
+The failing samples added 2.3 to 3.3 legs to the nominal top. With the same addition, 9u would hold 58 or 59 at the top and 10u would hold 56 or 57, while the bottom moves by only 0.4 or 0.5 legs.
 
 ## Failures met on the way
 
