@@ -67,6 +67,41 @@ Hand runs of `bench/tb_drv_code.sp` without mismatch, with the switch width chan
 
 The failing samples added 2.3 to 3.3 legs to the nominal top. With the same addition, 9u would hold 58 or 59 at the top and 10u would hold 56 or 57, while the bottom moves by only 0.4 or 0.5 legs.
 
+### Slow devices at -40 C, 10u switch
+
+The unit leg switch is now 10u/0.13u (two fingers) in tx_drv and tx_zcal_rep, and the rppd is unchanged. 10u was taken because it leaves 3 legs at the top, where 9u would leave 1 or 2. The same command on the changed leg (schematic, 2026-12-21) gave these codes, every one with STATUS 0b10001:
+
+| Sample | ss_cold code 0 | ss_cold code 31 | ff_cold code 0 | ff_cold code 31 |
+|---|---|---|---|---|
+| 1 | 48/50 | 56/50 | 40/42 | 42/42 |
+| 2 | 51/50 | 56/50 | 43/42 | 43/42 |
+| 3 | 46/49 | 56/50 | 38/42 | 42/42 |
+| 4 | 49/50 | 56/50 | 40/41 | 43/43 |
+| 5 | 50/49 | 56/50 | 43/42 | 43/42 |
+| 6 | 49/50 | 57/51 | 42/42 | 43/42 |
+| 7 | 49/50 | 57/51 | 41/42 | 43/43 |
+| 8 | 47/49 | 56/50 | 39/42 | 42/42 |
+| Margin | 3 to 4 legs | | 2 to 6 legs | |
+
+Every sample at ss_cold held its codes within the window, with 3 legs to spare at the top, and both rows were met with no calibration error in 16. The bottom is still sample 3 at ff_cold code 0 (38, 2 legs). The run took 18.8 CPU minutes at ss_cold and 13.5 at ff_cold (19 minutes of wall time).
+
+The wider switch lowers the rest of the lane's codes by up to 2 legs at tt. It also loads the pre-driver, which was not resized, with about 16 fF of gate per leg in place of about 11.4 fF (scaled with the width). These figures were taken on the changed leg (schematic, 2026-12-21):
+
+| Figure | Command | 7u switch | 10u switch |
+|---|---|---|---|
+| Held codes at swing codes 0, 11, 27, 31, tt | `signoff sim -j 1 signoff/tahven.toml dc --corner tt` | 45/46, 46/47, 49/47, 50/47 | 44/45, 45/46, 47/47, 48/47 |
+| DC swing at codes 0 and 31, tt | same | 63.3 and 459.9 mVppd | 63.0 and 461.8 mVppd |
+| De-emphasis at k = 15, lower of codes 11 and 27, tt | same | 9.53 dB | 9.35 dB |
+| Smallest de-emphasis step, tt | same | 0.37 dB | 0.377 dB |
+| Calibration errors and code window margin, tt | same | 0, 9 legs | 0, 8 legs |
+| 48-leg pull-up r_pu_ratio at ss_cold | `signoff sim -j 2 crossed/tahven_crossed.toml leg drv_code drv --corner ss_cold` | 1.0091 | 1.0046 |
+| PU and PD codes at swing code 31, ss_cold, no mismatch | same | 58/47 (57.7 legs) | 54/47 (53.65 legs) |
+| Pad edges, rising and falling, ss_cold | same | 59.1 and 59.3 ps | 74.5 and 74.8 ps |
+| De-emphasis at k = 15, ss_cold | same | 9.48 dB | 9.33 dB |
+| rppd share of a pull-up leg at Vs/2, tt and ss_cold | hand run | about 90 % at tt | 92.7 and 88.4 % |
+
+The 7u figures at tt are those of the README (CI run of commit 8909a6d) and at ss_cold those of the note on the crossed corners. The zcal bench at tt without mismatch (`signoff sim -j 1 signoff/tahven.toml zcal --corner tt --samples 0`) held 45/46 at code 11 and 47/47 at code 27, read 48.60 and 48.19 ohm for the pull-ups and 46.98 and 45.98 ohm for the pull-downs, and gave 1.0001 and 1.001 for the pull-up at 3Vs/4 over the replica at Vs/2, with no calibration error and 9 legs of margin. The dc bench at ss_hot, run on a copy of the tree with the planted leg fault, which leaves the replica alone, held 48/49, 50/51, 53/51 and 55/51 at swing codes 0, 11, 27 and 31 (the note on the leg fault), against 49/51, 51/51, 55/51 and 58/52 with the 7u switch. The dc bench took 6.0 CPU minutes and the zcal bench 2.6. Every row of these benches was met. The window case at ss_hot and tt, the zcal and dc benches at the other corners, the lane and model benches and the logic bench's tt parameter set (`make calibration-cases`) have not been rerun on the 10u switch.
+
 ## Failures met on the way
 
 The first ff_cold run lost sample 8. The operating point of its code 0 deck met a singular matrix at an internal node of an rppd in tx_vreg on the first Newton step, which ngspice reported before gmin stepping found the solution, and the bench stops on that warning. The calibration decks now go straight to gmin stepping (`.option noopiter`). A hand rerun of the same deck gave the same codes (40/43) and the same comparator offset bracket to 1e-8 mV, and samples 1 to 7 of the ff_cold rerun repeated their codes exactly.

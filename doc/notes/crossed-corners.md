@@ -93,7 +93,7 @@ To see that the tb_ser check counts real errors, it was also run on a copy of th
 
 The calibrated pull-up code is highest at ss_cold, not at ss_hot. At swing code 31 tb_drv_code holds PU 58 from 57.7 legs before rounding, against 57 from 56.0 legs at ss_hot (the unit leg sizing note). At -40 C the pull-down legs are a little less resistive than at 85 C (48 legs, 49.6 against 50.8 ohm at code 27), but the pull-up legs are more resistive (57.0 against 56.5 ohm). The pull-up switch, whose source sits at Vs/2 or above, has the least gate drive to spare against its threshold, which is highest at -40 C. r_pu_ratio is also highest there (1.0091), still far under 1.03.
 
-The leg sizing note adds rext tolerance, 2 % mismatch and one leg of quantization to the ss_hot figure and reaches 59.3 legs. The same allowances take the ss_cold figure to about 61 legs, one over the window's top. Swing code 31 is outside the specification's impedance rows (200 and 400 mVppd), but the window must hold there too (design review S3), and at code 27 ss_cold stays at about 57 legs with the allowances. The leg is shared by tx_drv and tx_zcal_rep and was not changed. The mismatch case at swing codes 0 and 31 is already an open item of the project, and it must cover slow devices at -40 C as well as ss_hot.
+The leg sizing note adds rext tolerance, 2 % mismatch and one leg of quantization to the ss_hot figure and reaches 59.3 legs. The same allowances take the ss_cold figure to about 61 legs, one over the window's top. Swing code 31 is outside the specification's impedance rows (200 and 400 mVppd), but the window must hold there too (design review S3), and at code 27 ss_cold stays at about 57 legs with the allowances. The mismatch case at swing codes 0 and 31 has since been run at ss_cold, where two of 8 samples left the window with the 7u switch. The switch, shared by tx_drv and tx_zcal_rep, is now 10u (the note on the code window with mismatch). The crossed figures in this note are for the 7u switch.
 
 ### Comparator decision at slow devices and -40 C
 

@@ -14,3 +14,5 @@ At de-emphasis code 15 the main array keeps N - round(N/3) legs, so group 5 is o
 | calibration_errors | 0 | 0 | 0 |
 
 The row deemph_max fails at tt and at ss_hot, and the bench ends normally with every figure printed. The swing rows still pass, because the shorted group raises the swing. At ff_cold the logic holds 42/43 and 43/43 at codes 11 and 27, so group 5 is off at k = 15 and deemph_max is not expected to fail there. The fault therefore relies on the corners where a held code is 48 or more.
+
+With the 10u leg switch the logic holds 45/46 and 47/47 at tt, so group 5 is off at k = 15 there as well, and only ss_hot catches the fault. A run of `signoff sim -j 1 signoff/tahven.toml dc --corner ss_hot` on a copy of the tree with the patch applied (schematic, 2026-12-21) held 50/51 and 53/51 and read 3.79 and 4.04 dB, so deemph_max still fails, with no calibration error.

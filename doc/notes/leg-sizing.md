@@ -2,7 +2,7 @@
 
 ## Design
 
-Every leg in tx_drv and tx_zcal_rep is an sg13_lv_nmos switch of 7u/0.13u (two fingers) in series with an rppd of 1u x 7.9u (about 2.1 kohm). A 48-leg pull-up measures about 48.8 ohm at tt and code 27, and the rppd carries about 90 % of the leg at tt.
+Every leg in tx_drv and tx_zcal_rep is an sg13_lv_nmos switch of 10u/0.13u (two fingers) in series with an rppd of 1u x 7.9u (about 2.1 kohm). A 48-leg pull-up measures about 47.2 ohm at tt and code 27, and the rppd carries about 93 % of the leg at tt. The switch was 7u until the window case with mismatch at slow devices and -40 C held a PU code of 61 at swing code 31 (the note on the code window with mismatch), and the tables below are for the 7u switch.
 
 | Corner | r_pu_half_ohm | r_pu_3q_ohm | r_pu_ratio | r_pu_ratio_c11 | r_pd_quarter_ohm | r_pd_half_ohm |
 |---|---|---|---|---|---|---|
