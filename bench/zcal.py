@@ -21,6 +21,9 @@ HOLD = 3
 ARM = 8
 SEARCH = 64
 
+# Word clocks that the logic holds each search code
+CODE_CLOCKS = 2
+
 # High-speed settle at its reset value, so that steps are measured on a settled Vs
 HS_SETTLE = 32
 
@@ -125,7 +128,7 @@ def calibration_deck(settings, swings, steps, folder, drivers=True, hs_settle=HS
         defines[f"SWING{index}"] = code
     logic = cosim.setup(folder, "cosim_cal", defines, source_ohms=200, edge=EDGE)
 
-    clocks = 6 + len(swings) * (4 + 4 * SETTLE_NEXT + 2 * (ARM + SEARCH + 2) + hs_settle + steps * HOLD)
+    clocks = 6 + len(swings) * (4 + 4 * SETTLE_NEXT + 2 * (ARM + CODE_CLOCKS * SEARCH + 2) + hs_settle + steps * HOLD)
     stop = clocks * benchlib.WORD_CLOCK
     period = benchlib.WORD_CLOCK
     rpu = " ".join(f"rpu_{i}" for i in range(6))

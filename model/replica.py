@@ -7,7 +7,8 @@ import pathlib
 CODES = 64
 START_CODE = 32
 ARM_CLOCKS = 8
-DECISIONS = 64
+CODE_CLOCKS = 2
+DECISIONS = 48
 WINDOW = (36, 60)
 DEFAULT_CODE = 48
 
@@ -149,15 +150,15 @@ def reference(parameters, rext=None, stuck=None):
 
     Word clocks run from the edge that enables the replica for the PU search to
     the edge that holds the PD code (or ends bring-up in error). Each search
-    costs its arming clocks, its decisions and two clocks to register the
-    last decision and change state.
+    costs its arming clocks, two clocks for each decision and one clock to
+    change state.
     """
     replica = Replica(parameters, rext, stuck)
     low, high = WINDOW
 
     # Search the PU against rext
     pu, timeout, decisions, pu_trace = _search(lambda code: replica.decide(replica.zq(code)))
-    clocks = ARM_CLOCKS + decisions + 1
+    clocks = ARM_CLOCKS + CODE_CLOCKS * decisions + 1
     result = {"pu_search": pu_trace, "pd_search": []}
     if timeout or not low <= pu <= high:
         status = DONE | (PU_TIMEOUT if timeout else WINDOW_ERROR)
@@ -166,7 +167,7 @@ def reference(parameters, rext=None, stuck=None):
 
     # Search the PD against the held PU, stepping the other way
     pd, timeout, decisions, pd_trace = _search(lambda code: not replica.decide(replica.junction(pu, code)))
-    clocks += ARM_CLOCKS + decisions + 1
+    clocks += ARM_CLOCKS + CODE_CLOCKS * decisions + 1
     result["pd_search"] = [(code, not decision) for code, decision in pd_trace]
     if timeout or not low <= pd <= high:
         status = DONE | (PD_TIMEOUT if timeout else WINDOW_ERROR)

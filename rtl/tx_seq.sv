@@ -50,6 +50,7 @@ module tx_seq #(
   logic       pd_timeout;
   logic       window_error;
   logic       live;
+  logic       second;
 
   logic [5:0] search_code;
   logic       search_busy;
@@ -57,6 +58,7 @@ module tx_seq #(
   logic       search_timeout;
   logic       search_load;
   logic       search_run;
+  logic       searching;
   logic       in_window;
   logic       search_next;
   logic       pd_next;
@@ -64,7 +66,8 @@ module tx_seq #(
   assign search_next = (next_state == PU_ARM) || (next_state == PU_RUN) || pd_next;
   assign pd_next     = (next_state == PD_ARM) || (next_state == PD_RUN);
   assign in_window   = (search_code >= WINDOW_LOW) && (search_code <= WINDOW_HIGH);
-  assign search_run  = (state == PU_RUN) || (state == PD_RUN);
+  assign searching   = (state == PU_RUN) || (state == PD_RUN);
+  assign search_run  = searching && second;
   assign search_load = (state == SETTLE && next_state == PU_ARM) ||
                        (state == PU_RUN && next_state == PD_ARM);
 
@@ -123,6 +126,17 @@ module tx_seq #(
       endcase
   end
 
+  // Hold each search code for two word clocks
+  // The decision is taken from the second strobe, 1.5 word clocks after the code step. Half a word
+  // clock after the step, the comparator's preamplifier and vhalf still carry about half of the
+  // previous code's input, which held both codes one or two steps past the crossing.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      second <= 1'b0;
+    else
+      second <= searching && (next_state == state) && !second;
+  end
+
   // Update state, count and flags
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -159,7 +173,7 @@ module tx_seq #(
         if (state == PD_RUN && next_state == HS_WAIT)
           code_pd <= search_code;
 
-        if (search_run && next_state == FAIL) begin
+        if (searching && next_state == FAIL) begin
           code_pu      <= DEFAULT_CODE;
           code_pd      <= DEFAULT_CODE;
           pu_timeout   <= (state == PU_RUN) && search_timeout;

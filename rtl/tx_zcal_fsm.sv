@@ -15,6 +15,11 @@ module tx_zcal_fsm (
 
   localparam logic [5:0] START_CODE = 6'd32;
 
+  // Every search within 36 to 60 ends within 29 decisions, and either rail is reached within 32.
+  // The time-out after 48 keeps the longest bring-up within 200 word clocks at two word clocks a
+  // decision.
+  localparam logic [5:0] LAST_DECISION = 6'd47;
+
   logic [5:0] count;
   logic       first;
   logic       last;
@@ -65,7 +70,7 @@ module tx_zcal_fsm (
       if (changed) begin
         busy <= 1'b0;
         done <= 1'b1;
-      end else if (count == 6'd63) begin
+      end else if (count == LAST_DECISION) begin
         busy    <= 1'b0;
         done    <= 1'b1;
         timeout <= 1'b1;

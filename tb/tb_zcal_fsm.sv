@@ -107,16 +107,16 @@ module tb_zcal_fsm;
         label = $sformatf("%s stuck %s: held %0d after %0d decisions, timeout %0d",
                           pd ? "PD" : "PU", kind == MODEL_HIGH ? "high" : "low", held, decisions,
                           timed_out);
-        check({label, " (timeout)"}, timed_out && decisions == 64);
+        check({label, " (timeout)"}, timed_out && decisions == 48);
         check({label, " (rail)"}, held == (((kind == MODEL_HIGH) ^ pd) ? 0 : 63));
       end
     end
 
     // Rail hold: a change of decision at the rail does not end the search
     search(1'b0, MODEL_THRESHOLD, 1, decisions, held, timed_out);
-    check("PU held at 0 ends in its time-out", timed_out && held == 0 && decisions == 64);
+    check("PU held at 0 ends in its time-out", timed_out && held == 0 && decisions == 48);
     search(1'b0, MODEL_THRESHOLD, 63, decisions, held, timed_out);
-    check("PU held at 63 ends in its time-out", timed_out && held == 63 && decisions == 64);
+    check("PU held at 63 ends in its time-out", timed_out && held == 63 && decisions == 48);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

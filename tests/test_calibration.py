@@ -17,9 +17,9 @@ CASES = ROOT / "tests" / "cases"
 
 # Hand table: PU 2410/N, PD 2200/N ohm, Vs 400 mV, vhalf 200 mV, rext 50 ohm.
 # The PU search holds 49 (49.18 ohm) after 18 decisions from 32, the PD search
-# 45 (48.89 ohm, under the PU's 49.18) after 14 decisions: 8 + 18 + 1 and
-# 8 + 14 + 1 word clocks.
-KNOWN = {"pu": 49, "pd": 45, "status": replica.DONE | replica.HIGH_SPEED, "cal_word_clocks": 50}
+# 45 (48.89 ohm, under the PU's 49.18) after 14 decisions, two word clocks
+# each: 8 + 36 + 1 and 8 + 28 + 1 word clocks.
+KNOWN = {"pu": 49, "pd": 45, "status": replica.DONE | replica.HIGH_SPEED, "cal_word_clocks": 82}
 
 
 @pytest.fixture
@@ -34,7 +34,7 @@ def test_reference_known_table(known):
     assert [code for code, _ in result["pd_search"]] == list(range(32, 46))
 
 
-@pytest.mark.parametrize("offset, pu, pd, clocks", [(0.01, 54, 45, 55), (-0.01, 44, 45, 45)])
+@pytest.mark.parametrize("offset, pu, pd, clocks", [(0.01, 54, 45, 92), (-0.01, 44, 45, 72)])
 def test_reference_offset_sign(known, offset, pu, pd, clocks):
     # A positive offset raises the trip point, so the PU needs more legs, and the PD follows the PU
     result = replica.reference({**known, "offset": offset})
@@ -42,10 +42,10 @@ def test_reference_offset_sign(known, offset, pu, pd, clocks):
 
 
 @pytest.mark.parametrize("rext, stuck, status, clocks", [
-    (5.0, None, replica.DONE | replica.PU_TIMEOUT, 73),
-    (499.0, None, replica.DONE | replica.WINDOW_ERROR, 8 + 29 + 1),
-    (50.0, "high", replica.DONE | replica.PU_TIMEOUT, 73),
-    (50.0, "low", replica.DONE | replica.PU_TIMEOUT, 73),
+    (5.0, None, replica.DONE | replica.PU_TIMEOUT, 105),
+    (499.0, None, replica.DONE | replica.WINDOW_ERROR, 8 + 2 * 29 + 1),
+    (50.0, "high", replica.DONE | replica.PU_TIMEOUT, 105),
+    (50.0, "low", replica.DONE | replica.PU_TIMEOUT, 105),
 ])
 def test_reference_failures(known, rext, stuck, status, clocks):
     # 499 ohm: 2410/N stays under 499 down to N = 5, so the search holds 4 after 29 decisions
@@ -75,16 +75,16 @@ def test_run_known_table(known, tmp_path):
     assert {key: result[key] for key in KNOWN} == KNOWN
     pu = [entry["code"] for entry in result["trace"] if entry["search"] == "pu"]
     pd = [entry["code"] for entry in result["trace"] if entry["search"] == "pd"]
-    # Eight arming strobes, the decisions, and one strobe while the state changes
-    assert pu == [32] * 8 + list(range(32, 50)) + [49]
-    assert pd == [32] * 8 + list(range(32, 46)) + [45]
+    # Eight arming strobes, two strobes on each code, and one strobe while the state changes
+    assert pu == [32] * 8 + [code for code in range(32, 50) for _ in range(2)] + [49]
+    assert pd == [32] * 8 + [code for code in range(32, 46) for _ in range(2)] + [45]
 
 
 def test_run_stuck_low(known, tmp_path):
     print("test: tx_ctrl in Icarus with the comparator stuck low")
     result = calibration.run(known, 50.0, tmp_path, case="stuck_low")
     assert result["status"] == replica.DONE | replica.PU_TIMEOUT
-    assert result["cal_word_clocks"] == 73
+    assert result["cal_word_clocks"] == 105
     assert (result["pu"], result["pd"]) == (replica.DEFAULT_CODE, replica.DEFAULT_CODE)
 
 

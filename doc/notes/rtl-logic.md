@@ -39,18 +39,18 @@ After reset the sequencer is idle with the regulator off. A restart runs these s
 | Step | Outputs | Length |
 |---|---|---|
 | Settle | vreg_en, bleed | SETTLE x 4 word clocks (256 after reset) |
-| PU search | vreg_en, rep_en, cmp_en, cmp_clk, rpu = search code | 8 word clocks of replica settle, then one decision per word clock |
-| PD search | as above with sel_pd, rpu = held PU code, rpd = search code | 8 word clocks of replica settle, then one decision per word clock |
+| PU search | vreg_en, rep_en, cmp_en, cmp_clk, rpu = search code | 8 word clocks of replica settle, then one decision every two word clocks |
+| PD search | as above with sel_pd, rpu = held PU code, rpd = search code | 8 word clocks of replica settle, then one decision every two word clocks |
 | High-speed settle | vreg_en, hs_en, idle word 0x3333 in place of data, STATUS[0] | HS_SETTLE word clocks (32 after reset) |
 | Ready | vreg_en, hs_en, data or PRBS7, STATUS[0] and STATUS[4] | until the next restart |
 
-Each search starts at code 32. The code changes on the rising edge of wclk, cmp_clk rises at the falling edge of wclk, and the decision is taken on the next rising edge, so the comparator has half a word clock to settle after the code and half a word clock to resolve. A high decision steps the PU code down and the PD code up. The search holds the first code whose decision differs from the one before. A code that reaches 0 or 63 stays there, and that search ends in its time-out after 64 decisions.
+Each search starts at code 32. The code changes on the rising edge of wclk and stays for two word clocks. cmp_clk rises at every falling edge of wclk, and tx_seq passes only the second decision on each code to tx_zcal_fsm, so the comparator has 1.5 word clocks to settle after the code and half a word clock to resolve. With the decision taken half a word clock after the step, the comparator's two amplifier stages and vhalf still carried about half of the previous code's input, and the transistor calibration held both codes one or two steps past the crossing (see the note on the logic's calibration model). A high decision steps the PU code down and the PD code up. The search holds the first code whose decision differs from the one before. A code that reaches 0 or 63 stays there, and that search ends in its time-out after 48 decisions.
 
 The idle word 1100 repeated loads the regulator as PRBS7 does, so Vs settles at the data's load before STATUS[4] is set. STATUS[0] rises when the high-speed settle starts, and STATUS[4] exactly HS_SETTLE word clocks later. A bench that starts from a DC point with the driver on sets HS_SETTLE to 1.
 
 A time-out or a held code outside 36 to 60 ends bring-up with STATUS[0] and the matching error bit set, high speed off and both codes at 48. A failed PU search skips the PD search. In every outcome the replicas, the divider and the comparator clock are off at the end, and the regulator stays on.
 
-Note that every successful search steps up from 32, because the window starts at 36. Calibration time is counted from the edge that enables the replica for the PU search to the edge that holds the PD code, or that ends bring-up in error. A search that ends after n decisions costs 8 + n + 1 word clocks, so a PU time-out ends bring-up after 73 and the longest successful case (both searches ending at 60) takes 2 x (8 + 29 + 1) = 76. The longest case overall is 111 word clocks (PU held at 60, PD time-out). With the comparator model of `tb/tb_ctrl.sv` a 50 ohm rext gives codes 49 and 49 in 54 word clocks.
+Note that every successful search steps up from 32, because the window starts at 36. Calibration time is counted from the edge that enables the replica for the PU search to the edge that holds the PD code, or that ends bring-up in error. A search that ends after n decisions costs 8 + 2n + 1 word clocks, so a PU time-out ends bring-up after 105 and the longest successful case (both searches ending at 60) takes 2 x (8 + 58 + 1) = 134. The longest case overall is 172 word clocks (PU held at 60, PD time-out). The time-out was 64 decisions while a decision took one word clock. It is 48 now, so that this case stays within the 200 word clocks of the specification, and every search that ends within 36 to 60 still needs at most 29 decisions. With the comparator model of `tb/tb_ctrl.sv` a 50 ohm rext gives codes 49 and 49 in 90 word clocks.
 
 ## De-emphasis split
 
