@@ -55,7 +55,7 @@ Each lane run first runs the logic's calibration against the model at the corner
 | Held codes at swing codes 0, 11, 27, 31 (dc bench, transistor calibration, no mismatch) | 45/46, 46/47, 49/47, 50/47 | 49/51, 51/51, 55/51, 58/52 | 41/42, 42/43, 43/43, 44/43 | 36 to 60 |
 | Calibration errors (dc bench, zcal bench over 8 samples) | 0, 0 | 0, 0 | 0, 0 | 0 (project rows) |
 
-Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. The transistor calibration of the zcal and dc benches holds the PU code one higher and the PD code one to three higher than the logic does against the model. The cause is not established yet (the note on the logic's calibration model). Both sets of codes lie inside the window, and the impedance rows are taken on the transistor calibration.
+Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. In the CI run above, the transistor calibration of the zcal and dc benches held the PU code one higher and the PD code one to three higher than the logic does against the model. The comparator took each decision half a word clock after the code step, before its amplifier stages and vhalf had settled. Since commit 8939df0 the logic takes it 1.5 word clocks after the step, and the dc bench then holds codes within one of the model's at codes 11 and 27 at all three corners. The impedance, swing, de-emphasis and held-code rows above are from the CI run before that change. The note on the logic's calibration model gives the zcal figures at tt and the dc figures at every corner after it. Both sets of codes lie inside the window, and the impedance rows are taken on the transistor calibration.
 
 ### Model, logic and regulator
 
@@ -72,6 +72,8 @@ Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. T
 | Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
 | Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
 | Regulator from code 27 to 11 with the bleed, error at the end of the default settle | -0.31 % | -0.26 % | -0.35 % | within 1 % (project row) |
+
+The calibration time row is from the CI run before commit 8939df0, which gave each search decision two word clocks. The logic against the model now takes 80, 100 and 58 word clocks at tt, ss_hot and ff_cold (the note on the logic's calibration model).
 
 With tx_mux41 extracted, the model misses the lane's long eye at ss_hot by 26.4 %, where it missed by 8.2 % on the schematic (70.1 against 64.7 mV, CI run of commit d2e1617). The extracted block switches a select later when its window's bit differs from the previous word's, and the model's serialiser jitter has no such term yet (the note on the model against transistors). The row is listed in `signoff/pending`.
 

@@ -52,6 +52,8 @@ Eight samples fix sigma only to within about a factor of 0.7 to 1.7. A DC run of
 
 Each input carries about 2 pF (the cap_cmim and the 96u/1u gate). On inp behind the replica (about 25 ohm) that settles in well under a clock. On vhalf behind 5 kohm the time constant is about 10 ns. Because vhalf does not move during a search, only the first decision after en or after a swing code change needs that time, and the regulator settle step covers it.
 
+The amplifier stages themselves need more than half a word clock after an input step, and a kick on vhalf that depends on the decision stays on it for several strobes. With inn behind 9.8 kohm and the strobe half a word clock after each 2.1 mV step, the trip point moved by one whole step in the direction of the step, so the logic takes each search decision 1.5 word clocks after the code step (the note on the logic's calibration model).
+
 The average shift of inn over five clocks after enable reads 0.18 to 0.40 mV in the kickback run. That run starts measuring 40 ns after en, which is only four time constants of inn, so the figure can still hold part of the settling from the enable step. The two parts have not been separated. The bisection runs start with en high from the DC point and include any steady shift in the offset they report.
 
 ## Running the bench

@@ -45,24 +45,98 @@ The model uses the tables at the swing code that tx_ctrl drives on vs_code:
     junction = Vs x R_pd(rpd) / (R_pu(rpu) + R_pd(rpd))
     decision = node > vhalf + offset
 
-The node is zq while sel_pd is low and the junction while it is high. The comparator is strobed on each rising edge of cmp_clk (the falling edge of wclk), and cmp_out changes at once. tx_ctrl registers it on the next rising edge of wclk. cmp_out is held low while cmp_en is low. Software writes SETTLE = 0 and then the profile of the swing code (PROFILE 0 for code 11, PROFILE 1 for code 27, otherwise SWING and PROFILE 2).
+The node is zq while sel_pd is low and the junction while it is high. The comparator is strobed on each rising edge of cmp_clk (the falling edge of wclk), and cmp_out changes at once. tx_ctrl registers it on the next rising edge of wclk and acts on the second strobe of each search code only. The model takes every node as settled, which the transistor calibration nearly is with that timing (see below). cmp_out is held low while cmp_en is low. Software writes SETTLE = 0 and then the profile of the swing code (PROFILE 0 for code 11, PROFILE 1 for code 27, otherwise SWING and PROFILE 2).
 
-`replica.reference()` gives the held codes, STATUS and word clocks that the architecture's rules give for the same model, without the logic. Each search costs 8 arming clocks, its decisions and one clock to change state, and a time-out ends after 73.
+`replica.reference()` gives the held codes, STATUS and word clocks that the architecture's rules give for the same model, without the logic. Each search costs 8 arming clocks, two word clocks for each decision and one clock to change state, and a time-out ends after 48 decisions, 105 word clocks.
 
 ## Results
 
-Parameters from the schematic and codes from the logic against the model, from `python -m model.calibration parameters 11,27 FILE` under `signoff sim` at each corner (2026-12-20). The transistor codes are those of the lane and dc benches in the README (schematic, commit 3509720).
+Parameters from the schematic and codes from the logic against the model, from `python -m model.calibration parameters 11,27 FILE` under `signoff sim` at each corner (2026-12-20). The word clocks are those of the logic since commit 8939df0, which holds each search code for two word clocks (tt from the committed parameters, ss_hot and ff_cold from the same command on 2026-12-21). The transistor codes are those of the dc bench, before the change from the README (schematic, commit 3509720) and after it from `signoff sim signoff/tahven.toml dc` on commit 8939df0 (2026-12-21).
 
-| Corner | Swing code | Vs (mV) | vhalf (mV) | Offset (mV) | Model PU, PD | Word clocks | Transistor PU, PD |
-|---|---|---|---|---|---|---|---|
-| tt | 11 | 199.12 | 99.73 | 0.070 | 45, 45 | 46 | 46, 47 |
-| tt | 27 | 398.59 | 199.63 | 0.070 | 48, 45 | 49 | 49, 47 |
-| ss_hot | 11 | 199.13 | 99.76 | 0.055 | 50, 49 | 55 | 51, 51 |
-| ss_hot | 27 | 398.62 | 199.69 | 0.055 | 54, 49 | 59 | 55, 51 |
-| ff_cold | 11 | 199.12 | 99.72 | 0.070 | 41, 41 | 38 | 42, 43 |
-| ff_cold | 27 | 398.56 | 199.60 | 0.055 | 42, 40 | 38 | 43, 43 |
+| Corner | Swing code | Vs (mV) | vhalf (mV) | Offset (mV) | Model PU, PD | Word clocks | Transistor PU, PD before | Transistor PU, PD after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 199.12 | 99.73 | 0.070 | 45, 45 | 74 | 46, 47 | 46, 46 |
+| tt | 27 | 398.59 | 199.63 | 0.070 | 48, 45 | 80 | 49, 47 | 48, 46 |
+| ss_hot | 11 | 199.13 | 99.76 | 0.055 | 50, 49 | 92 | 51, 51 | 50, 49 |
+| ss_hot | 27 | 398.62 | 199.69 | 0.055 | 54, 49 | 100 | 55, 51 | 55, 50 |
+| ff_cold | 11 | 199.12 | 99.72 | 0.070 | 41, 41 | 58 | 42, 43 | 41, 41 |
+| ff_cold | 27 | 398.56 | 199.60 | 0.055 | 42, 40 | 58 | 43, 43 | 42, 41 |
 
-The transistor calibration holds the PU one code higher and the PD two or three codes higher than the model at every corner. Both differences point the way a lagging vcal would push them, because vcal is strobed half a word clock after each code step behind the input switch and the comparator's input capacitance. That cause has not been checked. The calibration time stays far inside the specification's 200 word clocks in every case, and the logic bounds it at 111.
+Before the change the transistor calibration held the PU one code higher and the PD two or three codes higher than the model at every corner. After it, both codes lie within one code of the model's. The calibration time stays inside the specification's 200 word clocks in every case, and the logic bounds it at 172 (PU held at 60, PD time-out).
+
+### Why the transistor calibration held higher codes
+
+The comparator decided on a node that had not settled. Until commit 8939df0 the logic stepped the code on the rising edge of wclk and took the decision from the strobe half a word clock later. At that strobe the comparator's two amplifier stages and vhalf still carried about half of the previous code's input. A search that walks towards its crossing therefore needed one more step before the decision changed. The PD search runs against the held PU, so it carried the PU's extra code as well as its own.
+
+The first evidence is a codes-only zcal run at tt and swing code 27 (`bench/zcal.py --codes-only --swings 27` under `signoff sim`, commit a7f7c68, 2026-12-21). The table gives the deciding strobes against the model at the same codes. The threshold is vhalf + offset = 199.70 mV.
+
+| Search and code | Model node minus threshold (mV) | vcal minus vhalf at the strobe (mV) | Decision |
+|---|---|---|---|
+| PU 47 | -0.07 | -1.18 | low |
+| PU 48 | +2.03 | +0.66 | low |
+| PU 49 | +4.08 | +2.77 | high, held |
+| PD 46 (PU 49) | -0.78 | +0.82 | high |
+| PD 47 (PU 49) | -2.92 | -1.34 | low, held |
+
+Each remaining candidate was checked in the same run:
+
+- Vs was still recovering from the replica's turn-on (395.3 mV at the PU 48 strobe against 398.6 mV in the table). Because zq and vhalf both scale with Vs, the margin at PU 48 only falls from 2.03 to 2.01 mV.
+- zq at PU 48 was within 0.12 mV of the PU table at the same Vs, so the table and the rext path hold.
+- vcal lagged zq by 0.4 to 0.7 mV at the PU strobes. Part of that is a glitch of zq down to 173 mV when all six code bits switch from 47 to 48.
+- vhalf sat 0.85 to 1.1 mV above Vs x 0.5008 (its DC ratio) in the PU search, after a run of low decisions, and 1.3 mV below it in the PD search, after a run of high ones.
+- The comparator called +0.66 mV low, against a static offset of 0.07 mV.
+- The search rule is the same in the logic and the model, because the logic bench checks that tx_ctrl against the model holds exactly the codes of `replica.reference()`.
+
+A block test of tx_zcal_cmp alone at tt then separated the comparator from the replica. inp sits behind 25 ohm and steps by 2.1 mV (one code at swing code 27) on each rising edge of the word clock, inn sits at 199.63 mV behind the stated resistance, and the trip point of the last step is bisected in 10 steps over plus and minus 6 mV. The deck follows `calibration.offset_deck()` and was not committed.
+
+| inn behind | Strobe after the step | Trip, rising steps (mV) | Trip, falling steps (mV) |
+|---|---|---|---|
+| 9.8 kohm (the divider) | 0.5 word clock | +2.10 | -1.94 |
+| 1 kohm | 0.5 word clock | +1.04 | -0.86 |
+| 25 ohm | 0.5 word clock | +0.79 | -0.79 |
+| 9.8 kohm (the divider) | 1.5 word clocks | +0.70 | -0.56 |
+| 25 ohm | 1.5 word clocks | +0.04 | -0.04 |
+
+With the old timing the trip point moved by one whole step in the direction of the search, which is exactly one code too far. At swing code 11 (1.05 mV steps at 99.73 mV) the first row gave +1.08 and -0.96 mV, again one step. The 25 ohm rows are the amplifier stages alone, whose first stage has a time constant of about 2 ns and still held a quarter of the previous input at the strobe. The rest comes from the divider. The decision-dependent kick on vhalf decays through 9.8 kohm and the 2 pF at inn, about 20 ns. The offset bisection of the block parameters holds its input for five strobes, so it sees neither effect.
+
+### Change and its results
+
+Since commit 8939df0, tx_seq holds each search code for two word clocks and passes only the second strobe's decision to tx_zcal_fsm, 1.5 word clocks after the step. The search time-out fell from 64 to 48 decisions, so that the longest bring-up stays within 200 word clocks. Every search that ends within 36 to 60 needs at most 29 decisions, and both rails are reached within 32. The calibration against the model takes 74 and 80 word clocks at tt (46 and 49 before). Its held codes did not change, so the lane benches load the same codes as before.
+
+The codes-only run above, repeated with the change, held 48 and 46. Its deciding strobes read -0.55 mV at PU 47 (low) and +1.40 mV at PU 48 (high), and -0.03 mV at PD 45 (high) and -2.23 mV at PD 46 (low). The PD decision at 45 is the one code that still differs from the model. There the model's junction is 0.65 mV under the threshold, and vhalf sat 0.69 mV under its DC ratio, which is the divider's memory left after 1.5 word clocks (-0.56 mV in the block test). A divider of lower impedance would remove it. It has not been tried.
+
+The zcal bench with two mismatch samples and the dc bench, both at tt on commit 8939df0 (2026-12-21), against the README's figures at tt:
+
+| Bench and figure | README | After the change |
+|---|---|---|
+| zcal, held codes at 11 and 27 | not listed | 45/45 and 48/46 (sample 1), 46/45 and 48/45 (sample 2) |
+| zcal, pull-up after calibration, code 11 | 47.4 to 49.6 ohm (8 samples) | 48.4 to 49.6 ohm (2 samples) |
+| zcal, pull-down after calibration, code 11 | 46.5 to 46.7 ohm | 48.6 to 48.7 ohm |
+| zcal, pull-up after calibration, code 27 | 47.8 to 49.0 ohm | 48.8 to 48.9 ohm |
+| zcal, pull-down after calibration, code 27 | 45.6 to 46.7 ohm | 47.5 to 48.7 ohm |
+| zcal, calibration errors | 0 | 0 |
+| zcal, code window margin | not listed | 9 legs |
+| zcal, CPU minutes per sample | 2.4 to 10.4 | 3.5 and 3.6 |
+| dc, held codes at 0, 11, 27, 31 | 45/46, 46/47, 49/47, 50/47 | 45/46, 46/46, 48/46, 49/45 |
+| dc, DC swing at codes 0 and 31 | 63.3, 459.9 mVppd | 63.2, 452.4 mVppd |
+| dc, de-emphasis at k = 0, at k = 15 (lower of 11 and 27), smallest step | 0.00, 9.53, 0.37 dB | 0.00, 9.17, 0.38 dB |
+| dc, calibration errors, code window margin | 0, 9 legs (design review S3) | 0, 9 legs |
+| dc, CPU minutes | 7.7 | 12.7 (machine shared with four other runs) |
+
+The impedances moved towards 50 ohm. With fewer legs on at code 31 (49/45 against 50/47), its swing fell by 7.5 mV. The de-emphasis at k = 15 fell to 9.17 dB with the new leg counts, which still meets the 9 dB row.
+
+The dc bench at the other two corners on the same commit gave these figures against the README's.
+
+| Figure | ss_hot, README | ss_hot, after | ff_cold, README | ff_cold, after |
+|---|---|---|---|---|
+| Held codes at 0, 11, 27, 31 | 49/51, 51/51, 55/51, 58/52 | 49/50, 50/49, 55/50, 57/50 | 41/42, 42/43, 43/43, 44/43 | 41/42, 41/41, 42/41, 43/41 |
+| DC swing at codes 0 and 31 (mVppd) | 63.4, 457.0 | 63.2, 450.2 | 63.6, 463.9 | 63.6, 455.8 |
+| De-emphasis at k = 15, lower of 11 and 27, and smallest step (dB) | 9.33, 0.33 | 9.50, 0.33 | 9.14, 0 | 9.75, 0 |
+| Code window margin (legs) | 2 | 3 | 5 | 5 |
+| Calibration errors | 0 | 0 | 0 | 0 |
+| CPU minutes | 10.6 | 11.1 | 6.7 | 6.3 |
+
+At ff_cold two de-emphasis codes still share their post legs, as before.
 
 ![Calibration trace at tt](../plots/training_trace.png)
 
@@ -77,7 +151,7 @@ The transistor calibration holds the PU one code higher and the PD two or three 
 | Case | Checks |
 |---|---|
 | bring_up_short_profile, bring_up_long_profile | Held codes, STATUS and word clocks equal the model's search, swing code, CODES, leg split at k = 0 and at LONG_K, idle word during the high-speed settle, replica and comparator off |
-| rext_5_ohm, rext_499_ohm, rext_5000_ohm | PU time-out, window error and PU time-out, codes 48, within 144 word clocks, high speed off for 40 word clocks after |
+| rext_5_ohm, rext_499_ohm, rext_5000_ohm | PU time-out, window error and PU time-out, codes 48, within 112 word clocks, high speed off for 40 word clocks after |
 | comparator_stuck_high, comparator_stuck_low | PU time-out with the same checks |
 | window_pu_edges | rext chosen so that the PU search ends at 35, 36, 60 and 61: window error outside, PD search inside |
 | window_pd_edges | A PD replica scaled so that the PD search ends at 35, 36, 60 and 61: window error outside, none inside |
@@ -94,7 +168,7 @@ Run it on its own, together with the Icarus testbenches, with
 
     .venv/bin/python bench/logic.py
 
-or through the sign-off tool with `signoff sim signoff/tahven.toml logic`. Either prints `failures` (failed cocotb cases plus failed Icarus checks) and `unknown_outputs` (from the reset testbench), and exits non-zero when a bench cannot run. With `--check` it also exits non-zero on any failed check, as a make target needs. The whole bench takes about 6 CPU seconds. On 2026-12-20 it gave `failures = 0` and `unknown_outputs = 0` (17 cases, logic against the model at tt).
+or through the sign-off tool with `signoff sim signoff/tahven.toml logic`. Either prints `failures` (failed cocotb cases plus failed Icarus checks) and `unknown_outputs` (from the reset testbench), and exits non-zero when a bench cannot run. With `--check` it also exits non-zero on any failed check, as a make target needs. The whole bench takes about 6 CPU seconds. On 2026-12-21 (commit 8939df0) it gave `failures = 0` and `unknown_outputs = 0` (17 cases, logic against the model at tt).
 
 The planted fault `tests/faults/logic_pd_step.patch` makes the PD search step the same way as the PU search. With it applied to a copy of the project, the bench gave `failures = 75`: 9 of the 17 cocotb cases and 66 Icarus checks.
 
