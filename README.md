@@ -55,7 +55,7 @@ Each lane run first runs the logic's calibration against the model at the corner
 | Held codes at swing codes 0, 11, 27, 31 (dc bench, transistor calibration, no mismatch) | 45/46, 46/47, 49/47, 50/47 | 49/51, 51/51, 55/51, 58/52 | 41/42, 42/43, 43/43, 44/43 | 36 to 60 |
 | Calibration errors (dc bench, zcal bench over 8 samples) | 0, 0 | 0, 0 | 0, 0 | 0 (project rows) |
 
-Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. The transistor calibration of the zcal and dc benches holds the PU code one higher and the PD code one to three higher than the logic does against the model. The cause is not established yet (the note on the logic's calibration model). Both sets of codes lie inside the window, and the impedance rows are taken on the transistor calibration.
+Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. In the CI run above, the transistor calibration of the zcal and dc benches held the PU code one higher and the PD code one to three higher than the logic does against the model. The comparator took each decision half a word clock after the code step, before its amplifier stages and vhalf had settled. Since commit 8939df0 the logic takes it 1.5 word clocks after the step, and the dc bench then holds codes within one of the model's at codes 11 and 27 at all three corners. The impedance, swing, de-emphasis and held-code rows above are from the CI run before that change. The note on the logic's calibration model gives the zcal figures at tt and the dc figures at every corner after it. Both sets of codes lie inside the window, and the impedance rows are taken on the transistor calibration.
 
 ### Model, logic and regulator
 
@@ -73,6 +73,8 @@ Vs is lowest on PRBS7's longest runs of equal bits, 5 to 6 mV inside the band. T
 | Regulator start from enable, slowest of codes 0, 11, 27, 31 | 321 ns | 360 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) |
 | Regulator turn-on step, no load to Vs/106 at code 31, back within 1 % | 101 ns | 150 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) |
 | Regulator from code 27 to 11 with the bleed, error at the end of the default settle | -0.31 % | -0.26 % | -0.35 % | within 1 % (project row) |
+
+The calibration time row is from the CI run before commit 8939df0, which gave each search decision two word clocks. The logic against the model now takes 80, 100 and 58 word clocks at tt, ss_hot and ff_cold (the note on the logic's calibration model).
 
 Each lane bench compares the model with its own lane. It simulates the driver levels at its swing code and k, the pad edge and the serialiser's runs deck at the corner, and takes the model's eye over the lane's bits and window without noise or jitter. The model's agreement rows come from `signoff sim` of each lane bench at ss_hot on commit a91017f (2026-12-21), and the other corners have not been run on these benches yet. The former compare bench, which took the first PRBS7 period, gave 3.9 % at tt, 26.4 % at ss_hot and 1.5 % at ff_cold (CI run of commit 8909a6d). The extracted block switches a select about 35 ps later when its window's bit differs from the bit one word earlier, and the model now holds that term. The long channel still misses by 0.4 % at ss_hot (the note on the model against transistors).
 
