@@ -60,7 +60,7 @@ The lane plan was reviewed before design work by readers who had no part in it. 
    * - S2
      - The calibration was never simulated with the regulator that feeds it. The replica's load step pulls Vs down while vhalf lags, and one false decision ends the search outside the window.
      - Blocks bring-up
-     - The zcal bench simulates tx_vreg with its decap beside the replica and comparator, and tx_seq turns the replica and divider on 8 word clocks before the first decision of each search counts.
+     - The zcal bench simulates tx_vreg with its decap beside the replica and comparator, and tx_seq turns the replica and divider on 8 word clocks before the first code step of each search, and holds each code for two word clocks, counting only the decision taken 1.5 word clocks after the step.
      - The zcal and dc benches run the calibration with tx_vreg and its 199 pF decap at each corner. At tt and code 11 the replica's turn-on pulls Vs from 199 to 125 mV, and Vs recovers in about 100 ns, longer than the 8 arming clocks. The search starts 14 legs from its end, so the early decisions are far from the threshold, and the deciding strobes are taken with Vs within 3 % of its final value. A faster load response of tx_vreg is still open.
    * - S3
      - A comparator offset of 1.5 mV at swing codes 3 and 0 moves the held PU code below 36, so STATUS[3] keeps high speed off at 100 mVppd and below.
