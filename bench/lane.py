@@ -225,8 +225,8 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
              "v_hs_hold hs_hold_src 0 {vdd}", "r_hs_hold hs_hold_src hs_en_hold 200",
              "v_bleed_hold bleed_hold_src 0 0", "r_bleed_hold bleed_hold_src bleed_hold 200"]
     deck += benchlib.phase_sources()
-    deck += ["* divider reset, released after the phases run",
-             "vrst rst_src 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)", "rrst rst_src rst 200"]
+    deck += ["* divider reset, released in the first ck90 pulse",
+             "vrst rst_src 0 pwl(0 {vdd} 1.333n {vdd} 1.383n 0)", "rrst rst_src rst 200"]
     deck += ["", f"xlane {LANE_PORTS} tx_lane"]
     deck += ["* comparator output of the calibration, idle while data runs", benchlib.tie("cmp_out", 0)]
     deck += ["", "* pads, channel and receiver",
@@ -240,6 +240,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
         "set wr_vecnames", "set wr_singlescale",
         "save " + " ".join(WAVES) + " v(finished)",
         "stop when v(finished) gt 0.6",
+        "option klu",
         f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
         "wrdata lane.txt " + " ".join(WAVES),
         ".endc", ".end",

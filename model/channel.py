@@ -83,10 +83,10 @@ SHORT_CHANNEL = (
 
 LONG_CHANNEL = (
     Line("board", length_m=0.20, delay_s=1340e-12, ladder_delay_s=500e-12,
-         cells=100, r_dc_ohm=7.307, r_skin_ohm=54.81, tan_delta=0.02),
+         cells=50, r_dc_ohm=7.307, r_skin_ohm=54.81, tan_delta=0.02),
     Connector("connector", inductance_h=0.6e-9, capacitance_f=0.2e-12),
     Line("flex", length_m=0.10, delay_s=600e-12, ladder_delay_s=250e-12,
-         cells=50, r_dc_ohm=18.27, r_skin_ohm=109.6, tan_delta=0.02),
+         cells=25, r_dc_ohm=18.27, r_skin_ohm=109.6, tan_delta=0.02),
 )
 
 CHANNELS = {"channel_short": SHORT_CHANNEL, "channel_long": LONG_CHANNEL}

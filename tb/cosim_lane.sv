@@ -81,10 +81,11 @@ module cosim_lane (
 `endif
 
   // Boot the registers at reset
-  // A private clock writes the registers within 150 ps, while tx_clkdiv still holds wclk
-  // low, so the logic leaves reset with its settings loaded. The TEST write is left for the
-  // first wclk edge, so the PRBS source starts from its seed with the real clocks.
-  localparam int BOOT_WRITES = (`PROFILE == 2) ? 6 : 4;
+  // A private clock makes every write within 160 ps, while tx_clkdiv still holds wclk low.
+  // Its last edge writes TEST and moves the sequencer from SETTLE (0) to HS_WAIT, so STATUS[4]
+  // rises on the first wclk edge instead of the second, which saves a word clock of the run.
+  // The PRBS source still loads its seed on that last edge and steps on the real clocks.
+  localparam int BOOT_WRITES = (`PROFILE == 2) ? 7 : 5;
 
   logic booting    = 1'b1;
   logic boot_clock = 1'b0;
