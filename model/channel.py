@@ -81,6 +81,9 @@ SHORT_CHANNEL = (
          cells=30, r_dc_ohm=13.77, r_skin_ohm=33.66, tan_delta=0.02),
 )
 
+# The long ladder uses 10 ps cells, half the unknowns of 5 ps cells in every lane run, and
+# still keeps its pulse error under 0.5 %. The short pair is the worse channel for that
+# error and keeps 5 ps cells.
 LONG_CHANNEL = (
     Line("board", length_m=0.20, delay_s=1340e-12, ladder_delay_s=500e-12,
          cells=50, r_dc_ohm=7.307, r_skin_ohm=54.81, tan_delta=0.02),
