@@ -128,6 +128,8 @@ Each command bench prints its CPU minutes (`cpu_minutes`, ngspice with one threa
 
 That CI run took 72 minutes from the start of `.ci/run` (22:56 to 00:08), of which the tahven sign-off spent 61 minutes on the rows and 10 on the faults. It ended in SIGNOFF OPEN for tahven, with every failing row on the pending list, and SIGNOFF PASS for tx_mux41. lane_long at ff_cold is the longest run (about 57 minutes of wall time), so the lane benches may take 75 minutes. The run before it, on commit 376c41a with eight cores for the lane beside three for tx_mux41, lost that run to its old 60-minute time-out.
 
+Since then the lane deck runs with ngspice's KLU solver, reaches high speed 8.3 ns sooner and has half the cells in the long ladder, with the same window and checks. `signoff sim` at tt on commit 3fc3eb2 took 23.9 CPU minutes for lane_short and 26.1 for lane_long, against 35.4 and 47.3 in the table (the note on the lane run time).
+
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine and is not part of this repository. It judges every row of the specification from the project's benches (`signoff run signoff/tahven.toml`), and the drawn tx_mux41 on its own (`signoff run signoff/tx_mux41.toml`). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which lists every row not met yet with its reason and best figure, and every part of the specification not built yet.

@@ -14,11 +14,13 @@ The skin branches are fitted so that the resistance follows hypot(Rdc, Rskin·sq
 | Channel | Section | Length | Delay (ladder + T line) | Cells | Rdc per side | Rskin at 1 GHz | tanδ |
 |---|---|---|---|---|---|---|---|
 | channel_short | pair | 3 cm | 150 + 51 ps | 30 | 13.77 ohm | 33.66 ohm | 0.02 |
-| channel_long | board | 20 cm | 500 + 840 ps | 100 | 7.307 ohm | 54.81 ohm | 0.02 |
+| channel_long | board | 20 cm | 500 + 840 ps | 50 | 7.307 ohm | 54.81 ohm | 0.02 |
 | channel_long | connector | lumped | 0.1 pF, 0.6 nH, 0.1 pF per side | | | | |
-| channel_long | flex | 10 cm | 250 + 350 ps | 50 | 18.27 ohm | 109.6 ohm | 0.02 |
+| channel_long | flex | 10 cm | 250 + 350 ps | 25 | 18.27 ohm | 109.6 ohm | 0.02 |
 
 The resistances were scaled, one factor per channel, so that the scikit-rf SDD21 gives 3.0 and 14.0 dB at 1.2 GHz. The channels are board models, so they do not change with the chip corner.
+
+A short cell is 5 ps of delay and a long cell 10 ps. The long ladder had 5 ps cells too, until the lane runs' cost note halved its cells, because it cost about 13 % of each long lane run's CPU. Its pulse error rose from 0.18 to 0.48 % and its ladder loss from 14.005 to 14.022 dB.
 
 ## Model
 
@@ -39,13 +41,13 @@ The loss rows use the same channels between plain 100 ohm differential source an
 
 ## Bench results
 
-Run `signoff sim CONFIG channel --corner tt` (schematic; the channels contain no chip devices).
+Run `signoff sim CONFIG channel --corner tt` (schematic; the channels contain no chip devices). The figures below are from commit 3fc3eb2 (2026-12-21).
 
 | Figure | Value | Limit |
 |---|---|---|
 | short_loss_db | 3.0011 | 2.8 to 3.2 |
-| long_loss_db | 14.0054 | 13.7 to 14.3 |
-| pulse_error_pct | 0.872 (short), 0.183 (long) | at most 5 |
+| long_loss_db | 14.0222 | 13.7 to 14.3 |
+| pulse_error_pct | 0.872 (short), 0.475 (long) | at most 5 |
 
 The bench takes about 80 s of CPU time at one corner. The plot `doc/plots/channel_loss.png` is written by `bench/channel_post.py --plot` from the bench sweep.
 

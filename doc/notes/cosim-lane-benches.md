@@ -27,7 +27,7 @@ Inputs are sliced at vdd/2 by an adc_bridge with its least delay (1 ps). Outputs
 | HS_SETTLE | cosim_lane | 1 | HS_SETTLE value |
 | PROFILE | cosim_lane | 1 | Profile, written after every setting it uses because the write restarts bring-up |
 | SWING, DEEMPH | cosim_lane | 27, 15 | Swing code and k, written only for the custom profile (2) |
-| DATA_IN | cosim_lane | 16'h0000 | Word sent before TEST is written |
+| DATA_IN | cosim_lane | 16'h0000 | data_in of tx_ctrl, never sent because TEST is written at boot |
 | DC_MUP, DC_PUP, DC_MDN, DC_PDN | cosim_lane | 0 | Leg split of the DC point, also the XOR mask of the leg outputs |
 | HANDOVER_PS | cosim_lane | 7000 | Delay from STATUS[4] to the logic's own legs, in ps |
 | STOP_PS | cosim_lane | 1000000 | Delay from STATUS[4] to finished, in ps |
@@ -35,7 +35,7 @@ Inputs are sliced at vdd/2 by an adc_bridge with its least delay (1 ps). Outputs
 | SWINGS, SWING0 to SWING3 | cosim_cal | 1, 11, 27, 0, 31 | Swing codes calibrated in turn |
 | STEPS, HOLD | cosim_cal | 2, 3 | Measurement steps after each calibration and word clocks in each |
 
-cosim_lane loads its registers at reset. A private clock inside the wrapper makes one edge for each write within 150 ps (ZOVR, SETTLE = 0, HS_SETTLE, then PROFILE, with SWING and DEEMPH before PROFILE for the custom profile), while tx_clkdiv still holds wclk low. The logic then runs on wclk, and the TEST write lands on the first wclk edge, so the PRBS source starts from its seed. High speed comes on at that first edge and STATUS[4] is set at the second, so the idle word is sent once and PRBS7 follows. The word sent before the idle word is DATA_IN.
+cosim_lane loads its registers at reset. A private clock inside the wrapper makes one edge for each write within 160 ps (ZOVR, SETTLE = 0, HS_SETTLE, then PROFILE, with SWING and DEEMPH before PROFILE for the custom profile, and TEST last), while tx_clkdiv still holds wclk low. The PROFILE write restarts bring-up, and the TEST edge moves the sequencer on from SETTLE to HS_WAIT, which turns high speed on. The PRBS source is still disabled at that edge, so it loads its seed and steps only on wclk. STATUS[4] is set at the first wclk edge, so the idle word is sent once and PRBS7 follows. The word sent before the idle word is the reset word (0).
 
 d_cosim outputs are 0 at the DC point and reach the values of time zero only after its delay. The lane benches start from a DC leg split that is not 0, so cosim_lane sends every leg bit XORed with the DC split, and the bench inverts the bits that are 1 in the split before the lane's code inputs. The wrapper sends the DC split itself (0 after the XOR) until HANDOVER_PS after STATUS[4], and the logic's legs after that. With DRY_RUN defined, the wrapper prints the logic's legs two word clocks after STATUS[4] and ends, which the lane bench uses to choose the DC split.
 

@@ -18,7 +18,7 @@ The DC point carries a leg split whose load on Vs equals the PRBS7 mean at the l
 
 Because d_cosim outputs are 0 at the DC point, cosim_lane sends every leg bit XORed with the DC split, and the bench inverts the bits that are 1 in the split before the lane's code inputs. The wrapper hands the legs over to the logic 7.2 ns after STATUS[4], when the first bits of the idle word reach the driver (7.16 ns in the trial at ss_hot). The handover is not timed to the corner. If the legs switch 1 ns away from the data, the load on Vs is off by about 0.4 mA for that nanosecond, which moves Vs by about 2 mV.
 
-The wrapper loads its registers within 150 ps with a private clock, sets HS_SETTLE to 1 and leaves the TEST write for the first wclk edge. STATUS[4] is set about 12.5 ns into the run, and the bench keys its window on it.
+The wrapper loads its registers within 160 ps with a private clock and sets HS_SETTLE to 1. STATUS[4] is set at the first wclk edge, about 4.1 ns into the run at tt (12.5 ns before the run-time cut of the lane run-time note), and the bench keys its window on it.
 
 ## Results
 

@@ -39,3 +39,70 @@ With tx_mux41 extracted, the lane runs cost 10 to 16 % more CPU than on its sche
 ## Time-out in CI with the extracted block
 
 The first CI run with tx_mux41 extracted (commit 376c41a, 2026-12-20) ran the tahven sign-off on eight cores beside tx_mux41's sign-off on three more. lane_long at ff_cold, which needs about 53 CPU minutes with the extracted block, passed its 60-minute time-out and was stopped, and the compare bench at ff_cold then took its place and began the same deck again. `.ci/run` now runs the tahven sign-off on seven cores and tx_mux41's on one, and the lane benches may take 75 minutes. In the CI run of commit 8909a6d lane_long at ff_cold took 57 minutes of wall time, and the whole run 72 minutes.
+
+## Fourth cut
+
+Each lane bench will also run a few small block decks for the model comparison (about 5 CPU minutes), and lane_long must stay within 60 minutes of wall time, so the lane deck had to become at least 15 % cheaper with every check kept. Three cuts did it: ngspice's KLU solver in place of Sparse, high speed one word clock and one ck period earlier, and half the cells in the long ladder. The window is still two PRBS7 periods with at least 16 bits of PRBS7 history at the receiver before it, and every block, the extracted tx_mux41 and both channel ladders stay in.
+
+### Where a run's time goes
+
+A run has four parts. The table gives them at tt, before and after the cut.
+
+| Part | Before | After | What sets it |
+|---|---|---|---|
+| Start to STATUS[4] | 12.48 ns | 4.14 ns | The divider reset and the wclk edge that sets STATUS[4] (the second before, the first after) |
+| Settling | 24 ns | 24 ns | The idle word, the pipeline, the channel and 16 bits of PRBS7 history |
+| Window | 105.83 ns | 105.83 ns | 254 bits |
+| Tail | 1.26 ns | 1.26 ns | 2 UI past the window for the eye, and the d_cosim delay of finished |
+| Whole run | 143.6 ns | 135.2 ns | |
+
+Before the cut, the divider reset fell at 3.05 ns and wclk first rose at 5.6 ns. The wrapper wrote four registers at boot and TEST on the first wclk edge, where the sequencer left SETTLE (0) for HS_WAIT, and STATUS[4] rose on the second edge. The driver stood still at the DC point all that time. Now the reset falls at 1.38 ns, in the first ck90 pulse at the same point of the cycle, and the boot clock also writes TEST, so the sequencer reaches HS_WAIT before wclk runs and STATUS[4] rises on the first wclk edge. The words after STATUS[4] are unchanged: the idle word, then PRBS7 from its seed. STATUS[4] now rises at 4.32 ns at ss_hot and 4.02 ns at ff_cold.
+
+The settling is as short as the bits allow on the long channel. The first PRBS7 bit leaves ser8 11.4 ns after STATUS[4] at every corner (the idle word and the logic's own latency). It reaches the receiver 4.8 ns later on the long channel, so the 16 bits of history end 22.9 ns after STATUS[4] at tt and ss_hot, and 24 ns leaves 1.1 ns. The short channel is 2.0 ns faster (2.81 against 4.78 ns from ser8 to the receiver at tt), so a SETTLING of 22 ns for the short profile would still leave 1 ns and save 1.5 % of lane_short. That cut was left out, because it needs a constant per profile in `bench/lane.py`.
+
+### Where the CPU goes
+
+The long lane deck holds 1,207 PSP transistors and 97 r3_cmc resistors, and ngspice solved 11,951 equations for it before the cut (6,405 for the short lane). The device evaluation is the largest share, and the factor and solve of the matrix came next. The table gives 10 ns pieces of the long lane at tt from t = 0 (clocks only), run two at a time. The pieces are decks from `lane_deck` with the tt header and netlist of `signoff sim`, the codes 48 and 45 and the tran line cut short, run with `ngspice -b` and `rusage all`.
+
+| Deck | Equations | CPU | Transient load | Factor and solve |
+|---|---|---|---|---|
+| Before: Sparse, 5 ps cells in the long ladder | 11,951 | 130.9 s | 79.8 s | 28.8 s |
+| KLU | 11,951 | 109.2 s | 68.9 s | 8.1 s |
+| KLU, 10 ps cells (the cut) | 8,501 | 96.6 s | 59.9 s | 5.3 s |
+| KLU, 16.7 ps cells | 7,121 | 95.2 s | 60.3 s | 4.6 s |
+
+The ngspice load, factor and solve times are wall-clock times on a shared machine, while the CPU column is the user time of the process. The long ladder's share is the difference between the long and short lanes: over the first 20 ns it cost about 2.4 s of transient time per simulated ns out of 10.3 s. Going beyond 10 ps cells saves little more, since what is left of the ladder's cost is small against the transistors.
+
+The first 34 ns after STATUS[4] of the long lane at tt (the run to 46.3 ns before, to 38 ns after) show the cut as a whole on this machine:
+
+| Piece of the long lane, tt | Simulated | CPU | Time points | Iterations |
+|---|---|---|---|---|
+| Before the cut | 46.3 ns | 624.6 s | 10,276 | 33,151 |
+| After the cut | 38.0 ns | 364.0 s | 8,080 | 27,253 |
+
+After the cut, each ns after STATUS[4] costs about a third less, and 8.3 ns less are simulated. The step is set by the bench phases and the clocked blocks: 168 time points per ns with only the clocks running, and 213 to 236 with data.
+
+### Other costs
+
+- The calibration replica and comparator are not in the lane deck. tx_lane leaves them out since the first cut, and only the calibration benches hang them on Vs, so they cost nothing here.
+- The 48 saved vectors and the d_cosim bridges were not measured on their own. They add few time points, because the logic changes ser8 once per sclk period and the legs once, at the handover, while the bench phases set about 10 breakpoints per ns.
+- The operating point takes about 2,400 iterations (dynamic and true gmin stepping fail, and source stepping completes), about 2 % of a run. Skipping gmin stepping was not tried, because a latch can settle into another state by another route to the DC point.
+- A first step and tstep of 10 ps in place of 2 ps, with a step limit of 20 ps in place of 10 ps, gave fewer accepted points (1,586 against 1,781 in the first 10 ns) but 253 rejected ones against 23, and no saving (76.5 against 72.4 s of transient time). This agrees with the first cut.
+
+### Full runs
+
+`signoff sim signoff/tahven.toml lane_short --corner tt --out build/sim_short_tt` and the same for lane_long, on commit 3fc3eb2 (2026-12-21), two at a time beside other work on the machine. The before rows are the CI run of commit 8909a6d.
+
+| Run | Simulated | CPU minutes | Eye height | Eye width | Bit errors | Energy | Vs over the window |
+|---|---|---|---|---|---|---|---|
+| lane_short, tt, before | 143.6 ns | 35.4 | 141.0 mV | 0.85 UI | 0 of 254 | 4.06 pJ/bit | 196.0 to 201.7 mV |
+| lane_short, tt, after | 135.2 ns | 23.9 | 141.0 mV | 0.85 UI | 0 of 254 | 4.06 pJ/bit | 196.0 to 201.7 mV |
+| lane_long, tt, before | 143.6 ns | 47.3 | 76.9 mV | 0.74 UI | 0 of 254 | 5.20 pJ/bit | 387.1 to 405.7 mV |
+| lane_long, tt, after | 135.2 ns | 26.1 | 77.6 mV | 0.74 UI | 0 of 254 | 5.20 pJ/bit | 387.2 to 405.7 mV |
+| lane_long, tt, after but with 5 ps cells (the deck alone, codes 48 and 45) | 135.2 ns | 29.4 | 77.9 mV | 0.74 UI | 0 of 254 | 5.20 pJ/bit | 387.2 to 405.7 mV |
+
+The CPU minutes are the bench's own, and the calibration against the model takes 0.5 of them, so the lane deck itself took 23.4 CPU minutes short and 25.6 long. The lane bench now also reports the lane deck's own CPU minutes. The before rows come from the CI machine, and the 34 ns pieces above give the saving on one machine (42 %).
+
+The long eye height moved by 0.7 mV, and the ladder is not the cause. The same deck with 5 ps cells gave 77.9 mV, so KLU and the earlier start moved it by 1.0 mV and the 10 ps cells by 0.3 mV. The short lane, whose ladder is unchanged, gave the same figures to the digits above. The worst bit of 254 sets the eye height, and it moves by about 1 mV with the time steps, so that is the noise of this figure on the long channel. The 10 ps cells save 3.8 CPU minutes (13 %) of the long deck.
+
+The channel rows hold with margin: `signoff sim signoff/tahven.toml channel` gives 3.0011 dB short, 14.0222 dB long (14.0054 dB with 5 ps cells) and a pulse error of 0.872 % short and 0.475 % long (0.183 % with 5 ps cells).
