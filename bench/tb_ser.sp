@@ -28,12 +28,12 @@ rp1 p1 ck90_in 100
 rp2 p2 ck180_in 100
 rp3 p3 ck270_in 100
 
-xbuf vddc vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf
+xbuf vddc vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf
 
 * reset falls between two ck90 edges
 vrst r0 0 pwl(0 {vdd} 4.9n {vdd} 4.95n 0)
 rrst r0 rst 200
-xdiv vddc vss ck90 rst ck300 ck300b sclk wclk tx_clkdiv
+xdiv vddc vss ckdiv rst ck300 ck300b sclk wclk tx_clkdiv
 
 * PRBS7 words, 22 of them, timed from the sclk edges of a tt run, less the launch that td adds back
 vd0 e0 0 pwl(0.0000n 0 17.2800n 0 17.3200n {vdd} 20.6133n {vdd} 20.6533n 0 23.9467n 0 23.9867n {vdd} 27.2800n {vdd} 27.3200n 0 37.2800n 0 37.3200n {vdd} 50.6133n {vdd} 50.6533n 0 57.2800n 0 57.3200n {vdd} 60.6133n {vdd} 60.6533n 0 70.6133n 0 70.6533n {vdd} 73.9467n {vdd} 73.9867n 0 77.2800n 0 77.3200n {vdd}) td={launch}
@@ -83,6 +83,38 @@ let emux = -qmux*v(vddm)[0]/bits*1e12
 echo "energy_clk_pj = $&eclk"
 echo "energy_ser84_pj = $&eser"
 echo "energy_mux41_pj = $&emux"
+
+* Measure the divider's delays from the ck90 pin: ck300 rises on a ck90
+* rising edge, sclk on a falling one. A delay that cannot be measured
+* prints 1000 ps.
+let vmid = 0.5*v(vddc)[0]
+let per = 1.6666667e-9
+let t300 = -1
+let tsclk = -1
+meas tran t300 when v(ck300)=$&vmid rise=1 from=20e-9
+meas tran tsclk when v(sclk)=$&vmid rise=1 from=20e-9
+let tfrom = t300 - per
+let t90r = -1
+meas tran t90r when v(ck90)=$&vmid rise=1 from=$&tfrom
+let tfrom = tsclk - per
+let t90f = -1
+meas tran t90f when v(ck90)=$&vmid fall=1 from=$&tfrom
+let d300 = (t300 - t90r)*1e12
+let dsclk = (tsclk - t90f)*1e12
+if t300 < 0
+  let d300 = 1000
+end
+if t90r < 0
+  let d300 = 1000
+end
+if tsclk < 0
+  let dsclk = 1000
+end
+if t90f < 0
+  let dsclk = 1000
+end
+echo "ck300_after_ck90_ps = $&d300"
+echo "sclk_after_ck90_ps = $&dsclk"
 
 * waveforms for the bit check
 wrdata tb_ser.txt v(dm) v(dmb) v(dp) v(dpb) v(q0) v(q1) v(q2) v(q3) v(ck0) v(ck90) v(ck180) v(ck270) v(ck300) v(sclk) v(wclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

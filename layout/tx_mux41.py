@@ -21,6 +21,14 @@ PORTS = ["vdd", "vss", "q0", "q1", "q2", "q3", "ck0", "ck90", "ck180", "ck270",
 # never beside its complement, whose opposite edge would double the
 # coupling that the phase's own edge sees.
 CLOCKS = ["ck0", "ckb180", "ck90", "ckb270", "ck180", "ckb0", "ck270", "ckb90"]
+# Window pulses, ordered so that only p2 and p1 lie side by side and switch
+# against each other, and two empty rows apart in the select bands.
+PULSES = ["p0", "p2", "p1", "p3"]
+# Spines on the axis in um: the pulses in the middle, 2 um apart, and the
+# phases in two groups of four outside them, 1 um apart.
+AXIS = {"p0": -3.0, "p2": -1.0, "p1": 1.0, "p3": 3.0}
+AXIS.update({net: -8.5 + index for index, net in enumerate(CLOCKS[:4])})
+AXIS.update({net: 5.5 + index for index, net in enumerate(CLOCKS[4:])})
 TOP_PORTS = ["q0", "q1", "q2", "q3", "dm", "dmb"] + CLOCKS
 BOTTOM_PORTS = ["dp", "dpb"]
 
@@ -83,35 +91,49 @@ def um(value):
 
 def flop(prefix):
     stages = ["mip1", "mip2", "min2", "min1", "mon", "mop", "mfp1", "mfp2", "mfn2", "mfn1",
-              "sip1", "sip2", "sin2", "sin1", "son", "sop", "sfp1", "sfp2", "sfn2", "sfn1"]
+              "sip1", "sip2", "sin2", "sin1", "sfp1", "sfp2", "sfn2", "sfn1",
+              "bip1", "bip2", "bin2", "bin1", "bfp1", "bfp2", "bfn2", "bfn1"]
     return ["x" + prefix + stage for stage in stages]
+
+
+def pulses():
+    names = []
+    for window in range(4):
+        names += [f"xpg{window}{stage}" for stage in ("p1", "p2", "n2", "n1", "ip", "in")]
+    return names
 
 
 def select_half(side):
     names = []
     for window in range(4):
-        names += [f"xw{side}{window}{stage}" for stage in ("p1", "p2", "p3", "n3", "n2", "n1")]
-    names += [f"xb{side}1p", f"xb{side}1n", f"xb{side}2p", f"xb{side}2n"]
+        names += [f"xw{side}{window}{stage}" for stage in ("p1", "p2", "n2", "n1")]
+    for pair in ("02", "13"):
+        names += [f"xw{side}t{pair}{stage}" for stage in ("p1", "p2", "n4", "n3", "n2", "n1")]
+    names += [f"xb{side}1{stage}" for stage in ("p4", "p3", "p2", "p1", "n1", "n2")]
+    names += [f"xb{side}2p", f"xb{side}2n"]
     names += [f"xku{side}bp", f"xku{side}bn", f"xkd{side}bp", f"xkd{side}bn"]
     return names
 
 
-# Bands from top to bottom. The two flop bands sit between the select bands
-# they feed, so every retimed bit runs at most half the block's height: the
-# dm select band on top, the ck270 flops, the ck90 flops, then the dp select
-# band. The ck90 flops hold c1, whose outputs feed only the dp band. The
-# select bands are mirror images about x = 0, devices, rows and spines alike:
-# the dm half with its buffers and the cross-coupled devices that drive um
-# and dm on the left, the dmb half on the right, and the same for dp and
-# dpb. A flop band carries only the two phases of its flops, complements
-# three empty rows apart. The phase rows of the dp band are in the reverse
-# order of the dm band's, so each phase sums the same stub lengths over the
-# two select bands.
+# Bands from top to bottom. The flop bands and the pulse band sit between
+# the select bands they feed, so every retimed bit and every pulse runs at
+# most half the block's height: the dm select band on top, the ck270 flops,
+# the pulse NANDs, the ck90 flops, then the dp select band. The ck90 flops
+# hold c1, whose outputs feed only the dp band. The select bands are mirror
+# images about x = 0, devices, rows and spines alike: the dm half with its
+# tree and the cross-coupled devices that drive um and dm on the left, the
+# dmb half on the right, and the same for dp and dpb. A select band carries
+# the four pulses on its middle rows, and the phases reach only the pulse
+# and flop bands. A flop band carries the two phases of its flops,
+# complements three empty rows apart. The pulse rows of the dp band are in
+# the reverse order of the dm band's, so each pulse sums the same stub
+# lengths over the two select bands.
 BANDS = [
-    dict(name="dm select", left=select_half("m"), mirror={"m": "mb"}, clocks=CLOCKS),
+    dict(name="dm select", left=select_half("m"), mirror={"m": "mb"}, clocks=PULSES, gap=4),
     dict(name="ck270 flops", left=flop("r0") + flop("r1") + flop("c3"), clocks=["ck270", "ckb270"], gap=4),
+    dict(name="pulses", left=pulses(), clocks=CLOCKS),
     dict(name="ck90 flops", left=flop("r2") + flop("r3") + flop("c1"), clocks=["ckb90", "ck90"], gap=4),
-    dict(name="dp select", left=select_half("p"), mirror={"p": "pb"}, clocks=CLOCKS[::-1]),
+    dict(name="dp select", left=select_half("p"), mirror={"p": "pb"}, clocks=PULSES[::-1], gap=4),
 ]
 
 # complement nets of the mirrored halves
@@ -137,9 +159,12 @@ def mirror_net(net, swap):
     pairs.update({value: key for key, value in pairs.items()})
     if net in pairs:
         return pairs[net]
-    match = re.fullmatch(rf"w{letter}(b?)(\d_[pn]\d)", net)
+    match = re.fullmatch(rf"w{letter}(b?)(\w+_[pn]\d)", net)
     if match:
         return f"w{letter}{'' if match.group(1) else 'b'}{match.group(2)}"
+    match = re.fullmatch(rf"([ab]){letter}(b?)(\d+)", net)
+    if match:
+        return f"{match.group(1)}{letter}{'' if match.group(2) else 'b'}{match.group(3)}"
     return net
 
 
@@ -258,11 +283,10 @@ class Block:
                 users.setdefault(net, []).append((index, columns))
         taken = []
 
-        # Put the eight phase spines side by side on the axis, one empty
-        # column apart, so every phase runs the same height with the same vias.
-        for index, net in enumerate(CLOCKS):
-            self.spines[net] = (index - (len(CLOCKS) - 1) / 2) * 2 * PITCH
-        clock_zone = (len(CLOCKS) - 1) * PITCH + 2 * PITCH
+        # Put the phase and pulse spines on the axis, so every phase runs
+        # the same height with the same vias, and so does every pulse.
+        self.spines.update(AXIS)
+        clock_zone = max(abs(x) for x in AXIS.values()) + 2 * PITCH
 
         def free(x):
             return abs(x) >= clock_zone - 1e-6 and all(abs(x - other) >= PITCH - 1e-6 for other in taken)
@@ -281,7 +305,7 @@ class Block:
         # their flops over rows of different length. They change while every
         # select branch they feed is closed, so that skew moves an arrival
         # with margin, not an edge of dm..dpb.
-        done = set(CLOCKS)
+        done = set(AXIS)
         for net in sorted(users):
             if net in done:
                 continue
@@ -350,7 +374,7 @@ class Block:
                     return index
 
         swap = band.get("mirror")
-        ordered = sorted((net for net in spans if net not in CLOCKS), key=lambda net: (spans[net][0], net))
+        ordered = sorted((net for net in spans if net not in clocks), key=lambda net: (spans[net][0], net))
         for net in ordered:
             if net in row_of:
                 continue

@@ -418,10 +418,10 @@ def serialiser_deck(settings, codes, bits, stop, name):
     deck += benchlib.includes(settings)
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.phase_sources()
-    deck += ["xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf",
-             "* divider held in reset, as the lane's load on ck90",
+    deck += ["xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf",
+             "* divider held in reset, as the lane's load on its clock",
              "v_rst rst_src 0 {vdd}", "r_rst rst_src rst 200",
-             "xclkdiv vdd 0 ck90 rst ck300 ck300b sclk wclk tx_clkdiv"]
+             "xclkdiv vdd 0 ckdiv rst ck300 ck300b sclk wclk tx_clkdiv"]
 
     # Switch each q a little after the ck180 bench edge, as tx_ser84 does
     period = benchlib.PHASE_PERIOD

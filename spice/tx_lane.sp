@@ -7,8 +7,8 @@
 + c0 c1 c2 c3 c4 vreg_en bleed sclk wclk outp outn vs
 
 * clocks
-xclkbuf vdd vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 tx_clkbuf
-xclkdiv vdd vss ck90 rst ck300 ck300b sclk wclk tx_clkdiv
+xclkbuf vdd vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf
+xclkdiv vdd vss ckdiv rst ck300 ck300b sclk wclk tx_clkdiv
 
 * serialiser
 xser84 vdd vss s0 s1 s2 s3 s4 s5 s6 s7 ck300 ck300b q0 q1 q2 q3 tx_ser84
