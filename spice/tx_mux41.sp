@@ -13,7 +13,7 @@ xr0mfp1 r0mf_p r0_ym vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=
 xr0mfp2 r0_xm ckb270 r0mf_p vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xr0mfn2 r0_xm ck270 r0mf_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xr0mfn1 r0mf_n r0_ym vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xr0sip1 r0si_p r0_ym vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ slave inputs at 5u/2.5u, each drives two NAND data inputs or one and a copy flop
+xr0sip1 r0si_p r0_ym vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ slave inputs at 5u/2.5u, each drives up to 70 fF of wire and two NAND inputs within 1 UI at ss_hot
 xr0sip2 x0 ckb270 r0si_p vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xr0sin2 x0 ck270 r0si_n vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xr0sin1 r0si_n r0_ym vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -163,7 +163,7 @@ xc1bfn2 w1 ckb90 c1bf_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1
 xc1bfn1 c1bf_n z1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * window pulses, p k high from ck k rising to ck k+1 rising
-xpg0p1 pb0 ck0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pulse NAND at 3u/3u, the one gate load on each phase
+xpg0p1 pb0 ck0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pulse NAND at 3u/3u, the only load of ck0 and ck180, kept small for their clock chains
 xpg0p2 pb0 ckb90 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xpg0n2 pb0 ck0 pg0_n1 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ the opening phase next to the output, the closing phase at the rail
 xpg0n1 pg0_n1 ckb90 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -189,7 +189,7 @@ xpg3in p3 pb3 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.
 xpg3ip p3 pb3 vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * dm select, NAND2 of each window's pulse and bit, then a NAND and NOR tree
-xwm0p1 am0 y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ window NAND at 1.5u/1.5u, the bit at the rail is settled before its pulse opens the stack
+xwm0p1 am0 y0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ window NAND at 1.5u/1.5u, kept small because the NANDs of every 1 bit switch each period
 xwm0p2 am0 p0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwm0n2 am0 p0 wm0_n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ pulse device next to the output, so that no stored node reaches it while the pulse is low
 xwm0n1 wm0_n1 y0 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -205,7 +205,7 @@ xwm3p1 am3 y3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=
 xwm3p2 am3 p3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwm3n2 am3 p3 wm3_n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwm3n1 wm3_n1 y3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xwmt02p1 bm02 am0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tree NAND at 1.5u/3u, two stacks in swapped order, so that either input falls through the same stack
+xwmt02p1 bm02 am0 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tree NAND at 1.5u/3u per stack, two stacks in swapped order, so that either input falls through the same stack
 xwmt02p2 bm02 am2 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xwmt02n4 bm02 am0 wmt02_n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwmt02n3 wmt02_n1 am2 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
@@ -217,7 +217,7 @@ xwmt13n4 bm13 am1 wmt13_n1 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=
 xwmt13n3 wmt13_n1 am3 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwmt13n2 bm13 am3 wmt13_n2 vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xwmt13n1 wmt13_n2 am1 vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xbm1n1 um bm02 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ NOR at 2.5u/5u, its PMOS in two swapped stacks like the tree NAND
+xbm1n1 um bm02 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ NOR at 2.5u/5u, drives the output stage at fanout 3, its PMOS in two swapped stacks like the tree NAND
 xbm1n2 um bm13 vss vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xbm1p4 wmu_p1 bm02 vdd vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xbm1p3 um bm13 wmu_p1 vdd sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u

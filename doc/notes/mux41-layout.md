@@ -1,29 +1,31 @@
 # tx_mux41 layout
 
-tx_mux41 is drawn by `layout/tx_mux41.py` with klayout.db and the kit's sg13_lv_nmos and sg13_lv_pmos PCells. The script reads every device's nets, W and L from `spice/tx_mux41.sp` by name when it runs, so a change of width needs no edit of the script. The script itself fixes the floor plan: the order of the devices in four bands, the mirror axis of the select bands, and the phase rows and spines. Each other net gets one Metal3 row in each band it uses, packed from the left edge, and a Metal4 spine where it leaves the band. Because the nets come from the schematic, LVS checks how each device and wire is drawn, not an independent hand wiring. A device wider than 3 um is drawn as fingers of equal width.
+tx_mux41 is drawn by `layout/tx_mux41.py` with klayout.db and the kit's sg13_lv_nmos and sg13_lv_pmos PCells. The script reads every device's nets, W and L from `spice/tx_mux41.sp` by name when it runs, so a change of width needs no edit of the script. The script itself fixes the floor plan: the order of the devices in five bands, the mirror axis of the select bands, and the phase and pulse rows and spines. Each other net gets one Metal3 row in each band it uses, packed from the left edge, and a Metal4 spine where it leaves the band. Because the nets come from the schematic, LVS checks how each device and wire is drawn, not an independent hand wiring. A device wider than 3 um is drawn as fingers of equal width.
 
 ## Floor plan
 
-| Band (top to bottom) | Devices | Phases on its rows |
+| Band (top to bottom) | Devices | Nets on its middle rows |
 |---|---|---|
-| dm select | dm select, buffer and cross-coupled devices on the left, the dmb copy mirrored on the right | all eight |
-| ck270 flops | r0, r1, c3 | ck270, ckb270, three empty rows apart |
-| ck90 flops | r2, r3, c1 | ckb90, ck90, three empty rows apart |
-| dp select | dp select, buffer and cross-coupled devices on the left, the dpb copy mirrored on the right | all eight, in reverse order |
+| dm select | the window NANDs, tree NANDs, NOR, output inverter and cross-coupled devices of dm on the left, the dmb copy mirrored on the right | p0, p2, p1, p3 |
+| ck270 flops | r0, r1, c3 | ck270, ckb270 |
+| pulses | the four pulse NANDs and their drivers | all eight phases |
+| ck90 flops | r2, r3, c1 | ckb90, ck90 |
+| dp select | the dp devices on the left, the dpb copy mirrored on the right | p3, p1, p2, p0 |
 
-Each band has a vss rail with p taps at the bottom, the NMOS row, a block of phase rows, the PMOS row and a vdd rail with n taps in one NWell at the top. Every device terminal has its own Metal2 column, which goes to one Metal3 row per net. A net that leaves its band climbs a Metal4 spine. The vdd rails meet on a Metal1 strap at the left edge and the vss rails on one at the right edge. The clock, q, dm and dmb ports are labelled on their spines at the top edge, dp and dpb at the bottom edge, and vdd and vss on their straps.
+Each band has a vss rail with p taps at the bottom, the NMOS row, a block of middle rows, the PMOS row and a vdd rail with n taps in one NWell at the top. Every device terminal has its own Metal2 column, which goes to one Metal3 row per net. A net that leaves its band climbs a Metal4 spine. The vdd rails meet on a Metal1 strap at the left edge and the vss rails on one at the right edge. The clock, q, dm and dmb ports are labelled on their spines at the top edge, dp and dpb at the bottom edge, and vdd and vss on their straps.
 
-The flop bands sit between the two select bands that they feed, so no retimed bit crosses a select band. The phase rows sit between the NMOS and the PMOS gate contacts, one empty row apart. The eight phase spines stand on the block's axis, 1 um apart, in the order ck0, ckb180, ck90, ckb270, ck180, ckb0, ck270, ckb90: each phase lies beside the phase of the same waveform and one a quarter period away, never beside its complement. Every phase has one spine of the same height and one full-width row in each select band, and ck90, ck270 and their complements one more in their flop band.
+The flop bands and the pulse band sit between the two select bands that they feed, so no retimed bit and no pulse crosses a select band. The phases reach only the pulse band and the flop bands. The middle rows sit between the NMOS and the PMOS gate contacts. Phases run one empty row apart, and pulses and the flop phases three empty rows apart. The spines on the block's axis are, from left to right: ck0, ckb180, ck90 and ckb270 1 um apart, then p0, p2, p1 and p3 2 um apart, then ck180, ckb0, ck270 and ckb90 1 um apart. A pulse falls while the next one rises, so only p2 and p1 lie side by side with opposite edges, and they are 2 um apart. Every pulse has one spine from the dm band to the dp band and one full-width row in each select band.
 
 ## Symmetry
 
 | Kept | Not kept |
 |---|---|
 | dm and dmb, dp and dpb: devices, rows and spines are mirror images about the axis | um and umb, dm and dmb in the select bands sit on two rows of equal length, because their wires cross the axis |
-| Every phase has the same spine and the same rows in the select bands | ck90 and ck270 (and complements) carry a row and stubs to three flops, which ck0 and ck180 do not |
-| A signal stub that crosses the phase rows crosses all of them | x0..x3 and y0..y3 (and z1, z3, w1, w3) leave their flops over rows of different length |
+| Every pulse has the same spine length and the same rows in the select bands | p0 and p3 spines sit 3 um from the axis, p1 and p2 1 um |
+| Every phase drives one pulse NAND input in the pulse band | ck90, ck270 and their complements also drive three flops each, which ck0 and ck180 do not |
+| A signal stub that crosses the middle rows crosses all of them | x0..x3 and y0..y3 (and z1, z3, w1, w3) leave their flops over rows of different length |
 
-The flop bands are not mirrored. Their outputs change while every select branch that they feed is closed, so the difference moves an arrival that has margin, not an edge of dm..dpb.
+The flop bands are not mirrored. Their outputs change while every window NAND that they feed has its pulse low, so the difference moves an arrival that has margin, not an edge of dm..dpb.
 
 ## Building and checking
 
@@ -38,29 +40,33 @@ make layout-plot
 
 ## Results
 
-Run on 2026-12-20 (`signoff run signoff/tx_mux41.toml` on the layout of commit cb967be, extracted).
+The pulse select of attempt 11 (`signoff run signoff/tx_mux41.toml -j 3`, 2026-12-21):
 
 | Figure | Value |
 |---|---|
 | DRC | no violation |
-| LVS | 248 devices and 18 ports match |
-| Size | 118.96 x 63.26 um, 7525 um2 |
-| Wiring capacitance, sum of all capacitors | 778 fF |
+| LVS | 340 devices and 18 ports match |
+| Size | 134.96 x 82.90 um, 11188 um2 |
+| Wiring capacitance, sum of all capacitors | 1172 fF |
 
-Extracted wiring capacitance of the select nodes, the outputs and the phases (same run, sum of all capacitors on the net):
+The drawing of attempt 10, with wider pulse and window NANDs, measured 139.04 x 82.90 um with 1252 fF and was also clean. The clocked-inverter select of attempt 9 measured 118.96 x 63.26 um with 778 fF (248 devices). The block grew because every flop has a second slave stage and a select band holds 80 devices instead of 64, and the pulse band was added.
+
+Extracted wiring capacitance of the pulses, the phases and the nets of the select (same run, sum of all capacitors on the net):
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| sm | 21.6 | smb | 21.2 |
-| sp | 22.8 | spb | 22.6 |
-| ck0 | 40.2 | ckb0 | 44.2 |
-| ck90 | 60.0 | ckb90 | 57.5 |
-| ck180 | 42.6 | ckb180 | 44.3 |
-| ck270 | 58.0 | ckb270 | 62.0 |
+| p0 | 44.5 | p1 | 38.1 |
+| p2 | 39.3 | p3 | 46.5 |
+| ck0 | 13.3 | ckb0 | 16.2 |
+| ck90 | 39.8 | ckb90 | 36.5 |
+| ck180 | 14.1 | ckb180 | 16.7 |
+| ck270 | 37.9 | ckb270 | 38.7 |
+| um | 22.7 | umb | 29.6 |
+| dm | 13.3 | dmb | 18.1 |
+| x0 | 59.1 | y0 | 65.9 |
+| z3 | 71.6 | w3 | 42.9 |
 
-About 15 fF of each phase is to the phase of the same waveform beside it, which switches with it and so adds no delay, and about 15 fF to the phase a quarter period away. ck90 and ck270 and their complements carry about 15 fF more than ck0 and ck180, for their row and stubs in a flop band.
-
-The block's row and the timing goals on the extracted netlist, and the lane with the extracted block, are in the note on tx_mux41 edge timing.
+The phases that clock flops carry about 24 fF more than ck0 and ck180, and tx_clkbuf's 90 and 270 chains are sized for it. p0 and p3 carry about 6 fF more than p1 and p2 for their longer stubs from the outer spines. The complement nets umb and dmb carry 5 to 7 fF more than um and dm, and dpb and upb the same against dp and up.
 
 ## Design failures met
 
