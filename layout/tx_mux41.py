@@ -300,11 +300,13 @@ class Block:
                         return candidate
             raise SystemExit("tx_mux41.py: no free spine column")
 
-        # Complement nets get spines mirrored about the axis. The flop bands
+        # Complement nets get spines mirrored about the axis, each on the side
+        # of the select half that it feeds: the true bits (y, w) and dm, dp on
+        # the left, the complements on the right. The flop bands
         # are not mirrored, so x0..x3 and y0..y3 (and z1, z3, w1, w3) leave
         # their flops over rows of different length. They change while every
-        # select branch they feed is closed, so that skew moves an arrival
-        # with margin, not an edge of dm..dpb.
+        # window NAND they feed has its pulse low, so that skew moves an
+        # arrival with margin, not an edge of dm..dpb.
         done = set(AXIS)
         for net in sorted(users):
             if net in done:
@@ -317,7 +319,7 @@ class Block:
             partner = partner or {"dm": "dmb", "dmb": "dm", "dp": "dpb", "dpb": "dp"}.get(net)
             wanted = sum(columns) / len(columns)
             if partner:
-                if net.startswith(("y", "w")) or net.endswith("b"):
+                if net.startswith(("x", "z")) or net.endswith("b"):
                     continue
                 wanted = -abs(wanted) if wanted != 0 else -PITCH
                 x = snap(wanted)
