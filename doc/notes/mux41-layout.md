@@ -40,33 +40,35 @@ make layout-plot
 
 ## Results
 
-The pulse select of attempt 11 (`signoff run signoff/tx_mux41.toml -j 3`, 2026-12-21):
+The pulse select of attempt 12 (`signoff run signoff/tx_mux41.toml -j 3` on commit 8da88de, 2026-12-21):
 
 | Figure | Value |
 |---|---|
 | DRC | no violation |
 | LVS | 340 devices and 18 ports match |
-| Size | 134.96 x 82.90 um, 11188 um2 |
-| Wiring capacitance, sum of all capacitors | 1172 fF |
+| Size | 134.96 x 79.70 um, 10756 um2 |
+| Wiring capacitance, sum of all capacitors | 1030 fF |
 
-The drawing of attempt 10, with wider pulse and window NANDs, measured 139.04 x 82.90 um with 1252 fF and was also clean. The clocked-inverter select of attempt 9 measured 118.96 x 63.26 um with 778 fF (248 devices). The block grew because every flop has a second slave stage and a select band holds 80 devices instead of 64, and the pulse band was added.
+The drawings of attempts 10 and 11 were also clean. Attempt 10, with wider pulse and window NANDs, measured 139.04 x 82.90 um with 1252 fF, and attempt 11, the same netlist as 12 with the data spines on the far side, 134.96 x 82.90 um with 1172 fF. The clocked-inverter select of attempt 9 measured 118.96 x 63.26 um with 778 fF (248 devices). The block grew because every flop has a second slave stage and a select band holds 80 devices instead of 64, and the pulse band was added.
 
 Extracted wiring capacitance of the pulses, the phases and the nets of the select (same run, sum of all capacitors on the net):
 
 | Net | fF | Net | fF |
 |---|---|---|---|
-| p0 | 44.5 | p1 | 38.1 |
-| p2 | 39.3 | p3 | 46.5 |
-| ck0 | 13.3 | ckb0 | 16.2 |
-| ck90 | 39.8 | ckb90 | 36.5 |
-| ck180 | 14.1 | ckb180 | 16.7 |
-| ck270 | 37.9 | ckb270 | 38.7 |
-| um | 22.7 | umb | 29.6 |
-| dm | 13.3 | dmb | 18.1 |
-| x0 | 59.1 | y0 | 65.9 |
-| z3 | 71.6 | w3 | 42.9 |
+| p0 | 44.1 | p1 | 37.9 |
+| p2 | 39.1 | p3 | 46.3 |
+| ck0 | 12.9 | ckb0 | 15.8 |
+| ck90 | 38.8 | ckb90 | 36.1 |
+| ck180 | 13.7 | ckb180 | 16.3 |
+| ck270 | 37.5 | ckb270 | 38.7 |
+| um | 19.0 | umb | 21.1 |
+| up | 18.5 | upb | 18.9 |
+| dm | 11.7 | dmb | 14.1 |
+| dp | 13.1 | dpb | 12.7 |
+| y0 | 28.0 | x0 | 44.4 |
+| y1 | 50.3 | x1 | 29.2 |
 
-The phases that clock flops carry about 24 fF more than ck0 and ck180, and tx_clkbuf's 90 and 270 chains are sized for it. p0 and p3 carry about 6 fF more than p1 and p2 for their longer stubs from the outer spines. The complement nets umb and dmb carry 5 to 7 fF more than um and dm, and dpb and upb the same against dp and up.
+The phases that clock flops carry about 24 fF more than ck0 and ck180, and tx_clkbuf's 90 and 270 chains are sized for it. p0 and p3 carry about 7 fF more than p1 and p2 for their longer stubs from the outer spines. The complement halves now lie within 2.4 fF of each other on um, dm and their dp counterparts. A retimed bit carries 20 to 50 fF, depending on how far its flop sits from its spine.
 
 ## Design failures met
 
@@ -76,6 +78,8 @@ The phases that clock flops carry about 24 fF more than ck0 and ck180, and tx_cl
 
 **Metal1 area of the via pads.** A 0.29 um square Metal1 pad on a 0.3 um wide device fell under the 0.09 um2 minimum area (M1.d, 36 places). The pads are now 0.35 um tall.
 
-**Floor plan of the first drawing.** The first drawing put both flop bands above the select bands and a vss shield row and spine on each side of every phase, with rows in the flop bands for phases that drive nothing there. It measured 118.96 x 93.26 um with 1203 fF of wiring, and its select nodes carried about 29 fF each. At ss_hot it left the shortest pulse at 0.536 UI and lost isolated bits in the lane. Removing one class of its extracted wiring at a time showed the select nodes, the outputs and the retimed bits as the costly nets, in that order (the note on tx_mux41 edge timing). The present floor plan followed.
+**Data spines on the far side.** The first drawing of the pulse select kept the spine rule of the clocked-inverter select, which put each complement bit (x, z) on the left. The pulse select takes the true bit into dm and dp on the left, so every retimed bit crossed the axis to reach its half. The halves then differed by 4 to 7 fF on um, dm and the tree nodes, and the dm/dmb skew reached 26.7 ps at ss_hot (attempt 11). Each data spine now sits on the side of the half that it feeds, which took 142 fF off the block and brought that skew to 12.6 ps (attempt 12).
+
+**Floor plan of the first drawing.** The first drawing put both flop bands above the select bands and a vss shield row and spine on each side of every phase, with rows in the flop bands for phases that drive nothing there. It measured 118.96 x 93.26 um with 1203 fF of wiring, and its select nodes carried about 29 fF each. At ss_hot it left the shortest pulse at 0.536 UI and lost isolated bits in the lane. Removing one class of its extracted wiring at a time showed the select nodes, the outputs and the retimed bits as the costly nets, in that order (the note on tx_mux41 edge timing). The floor plan of attempt 9 followed, and the present one keeps its order of bands.
 
 **Off-grid taps.** Taps spaced by dividing the band width fell off the 5 nm grid (Offgrid rules on every tap layer). Every shape is now snapped to 5 nm.
