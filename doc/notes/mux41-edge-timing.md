@@ -1,32 +1,142 @@
 # tx_mux41 edge timing
 
-tx_mux41 retimes q0 and q1 on the ck270 rising edge and q2 and q3 on the ck90 rising edge with master-slave flops, and copies q3 again on ck270 and q1 again on ck90 for the post windows 0 and 2. Each of the four outputs (dm, dmb, dp, dpb) has its own 4:1 select of four clocked inverters, so that the complement pairs go through identical paths. The clocked inverter of window k conducts while ck k is high and ck k+1 is low, with the clock devices next to the output node and the data device at the rail. Two inverters then drive each output, and weak cross-coupled pairs tie dm to dmb and dp to dpb.
+tx_mux41 retimes q0 and q1 on the ck270 rising edge and q2 and q3 on the ck90 rising edge with master-slave flops, and copies q3 again on ck270 and q1 again on ck90 for the post windows 0 and 2. Each flop has two slave stages with the same clocks and sizes, one fed from each node of the master, so the true bit (y) and its complement (x) settle together.
 
-The budget is a duty-cycle and phase-spacing error (edge_pp) of at most 0.05 UI peak to peak on each output and a complement skew under 10 ps, at every corner, with tx_clkbuf and tx_clkdiv as the clock source and the pre-drivers as the load. The block's own sign-off row is the shortest pulse on any output with the word 0x0086 repeated, at least 0.5 UI.
+The select works on four pulses, made once from the phases and shared by the four outputs. Pulse p k is ck k AND ckb k+1 (a NAND2 and an inverter), so it is high for the one UI of window k. Each output (dm, dmb, dp, dpb) has a NAND2 per window, with the pulse device next to the output node and the bit's device at the rail. Two NAND2 then join the windows that never neighbour (0 with 2, 1 with 3), and a NOR2 and the output inverter follow. While its pulse is low, a window NAND's output is held high by the pulse PMOS, and its one inner node hangs below the pulse device, so no node that holds the previous word reaches the select. The bit is launched a UI before its pulse rises and settles at the rail before it. The tree NANDs and the NOR have two stacks in swapped order, so that either input switches through the same stack. Weak cross-coupled pairs tie um to umb and up to upb, and stronger ones tie dm to dmb and dp to dpb.
+
+The budget is a duty-cycle and phase-spacing error (edge_pp) of at most 0.05 UI peak to peak on each output, a complement skew under 10 ps, and a window delay from its opening edge that is the same within 5 ps whatever the previous word's bit, at every corner. tx_clkbuf and tx_clkdiv are the clock source and the pre-drivers are the load. The block's own sign-off row is the shortest pulse on any output with the word 0x0086 repeated, at least 0.5 UI. The architecture's energy budget for tx_mux41 is 0.6 pJ/bit.
 
 ## Testbench
 
-bench/tb_mux41.sp feeds tx_clkbuf from four bench phases behind 100 ohm with 50 ps edges, holds tx_clkdiv in reset as the load on ck90, and repeats the word 0x0086. Each output drives a 20 fF route and then the two tx_predrv instances of the lane (side p takes dm dmb dp dpb, side n takes dmb dm dpb dp), each loaded by its own tx_drv. hs_en is high and the leg bits hold the long profile at code 48 with k = 13 (main 34, post 14, on the pull-up and the pull-down). Vs is a 0.4 V source behind 1 ohm, and the pads carry 200 fF each and 100 ohm between them.
+bench/tb_mux41.sp feeds tx_clkbuf from four bench phases behind 100 ohm with 50 ps edges and holds tx_clkdiv in reset on tx_clkbuf's ckdiv output. Each output drives a 20 fF route and then the two tx_predrv instances of the lane (side p takes dm dmb dp dpb, side n takes dmb dm dpb dp), each loaded by its own tx_drv. hs_en is high and the leg bits hold the long profile at code 48 with k = 13 (main 34, post 14, on the pull-up and the pull-down). Vs is a 0.4 V source behind 1 ohm, and the pads carry 200 fF each and 100 ohm between them.
+
+The deck runs two transients. The first repeats the word 0x0086 for 48 ns. The second (alterparam toggle=1) repeats 0x0F0F for 32 ns, so every window toggles from one word to the next and every edge carries a fresh bit. Its edges all lie in window 0 (window 1 on dp and dpb), whose falling edge on dm repeats its bit in 0x0086. The two words therefore give the same window's delay with and without a change of its bit.
 
 | Figure | Meaning |
 |---|---|
-| min_pulse_{dm,dmb,dp,dpb}_ui | Shortest interval between two crossings of that output, over 20 crossings after 10 ns |
+| min_pulse_{dm,dmb,dp,dpb}_ui | Shortest interval between two crossings of that output, over 20 crossings after 10 ns, with 0x0086 |
 | min_pulse_ui | The shortest of the four, the row of signoff/tx_mux41.toml |
-| edge_pp_{dm,dmb,dp,dpb}_ui | Peak-to-peak error of the crossings against a 1 UI grid started at the first crossing |
-| skew_dm_ps, skew_dp_ps | Largest time between matching crossings of dm and dmb, and of dp and dpb |
-| energy_mux41_pj, energy_clkbuf_pj | Charge from each block's supply over five words, times its supply, per bit |
+| edge_pp_{dm,dmb,dp,dpb}_ui | Peak-to-peak error of the crossings against a 1 UI grid started at the first crossing, with 0x0086 |
+| skew_dm_ps, skew_dp_ps | Largest time between matching crossings of dm and dmb, and of dp and dpb, with 0x0086 |
+| edge_pp_toggle_*, skew_toggle_*, min_pulse_toggle_* | The same with 0x0F0F, over 12 crossings after 10 ns |
+| phase_rise_err_{phase}_ps, phase_fall_err_{phase}_ps | Crossing of each of the eight phases at the tx_mux41 pins, minus its place. The place is ck0's rising edge after 10 ns plus one UI per quarter period of the phase (ck90 and ckb270 one UI, ck180 and ckb0 two), and half a period more for the falling edge |
+| phase_err_max_ps | The largest of the sixteen, in magnitude |
+| energy_mux41_pj, energy_clkbuf_pj | Charge from each block's supply over five words of 0x0086, times its supply, per bit |
 
-An output with fewer than 20 crossings prints min_pulse 0 and edge_pp 1, a short skew loop prints 1000 ps, and a supply integral that fails prints 1000 pJ, so that a failed measure never reads as a pass. The transient stops at 48 ns, after the last energy window. The pre-drivers draw from their own supply, which neither energy includes.
+An output with too few crossings prints min_pulse 0 and edge_pp 1, a short skew loop prints 1000 ps, a phase edge that cannot be measured prints 1000 ps, and a supply integral that fails prints 1000 pJ, so that a failed measure never reads as a pass. The pre-drivers draw from their own supply, which neither energy includes. energy_clkbuf_pj includes the divider clock inverter and its three dummies, and tx_clkdiv held in reset.
 
-Run it with `signoff sim signoff/tx_mux41.toml mux41 --schematic --corner tt` until the layout exists. One corner takes about 6.5 CPU minutes.
+The window delay is not printed by the deck. It is read from the two waveform files that the deck writes (tb_mux41.txt and tb_mux41_toggle.txt): the crossing that ends a one-UI pulse with 0x0086 (window 0 on dm, a repeated bit) against the crossing of the same polarity with 0x0F0F (a fresh bit), both taken modulo one UI from ck0's rising edge.
+
+Run it with `signoff sim signoff/tx_mux41.toml mux41 --corner tt` (add `--schematic` for the schematic). The second word adds about two thirds to the first word's run time. The bench of `signoff run signoff/tx_mux41.toml -j 3` took 849 and 1078 s of wall time for the three corners side by side on a shared machine (attempts 11 and 12, extracted).
 
 ## Clock tree
+
+Each chain of tx_clkbuf drives one phase and the complement of the opposite phase (the 270 chain drives ck90 and ckb270), so every complement is the same waveform through the same chain. The 90 and 270 chains clock three retiming flops per net as well as one pulse NAND input, with 36 to 39 fF of wiring per net on the extracted block, while ck0, ck180 and their complements drive one pulse NAND input with 13 to 16 fF. The two light chains are therefore about a third of the heavy ones.
+
+tx_clkdiv no longer hangs on ck90. It takes its clock (ckdiv) from its own 3.5u/7u inverter on the middle node of the 270 chain, and the middle nodes of the other three chains carry the same inverter with 70 fF of load, so all four chains see the same middle-stage load and no phase carries the divider.
+
+tx_clkbuf was balanced once, after the pulse select was drawn, on the extracted block of attempt 11, with a clock deck that holds tx_clkbuf, tx_clkdiv in reset and the extracted tx_mux41 with static data (one corner takes about a minute). The heavy chains needed wider input and middle stages, with the PMOS of the input stage and the drivers and the NMOS of the middle stage widened further for the rising edge, and the light chains' driver NMOS went up by 15 % for their falling edge. The errors below are each phase's crossing at the tx_mux41 pins against its place, with ck0's rising edge as the reference.
+
+| Phase error, rising / falling (ps) | Before, attempt 11 on the schematic, tt | ss_hot | ff_cold | After, attempt 12 extracted, tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| ck0 | 0 / +0.3 | 0 / -0.7 | 0 / +1.0 | 0 / -1.2 | 0 / -2.4 | 0 / 0 |
+| ck90 | +29.9 / +10.1 | +42.9 / +12.2 | +21.9 / +8.9 | +0.6 / +2.1 | +2.8 / +1.5 | +0.8 / +3.2 |
+| ck180 | 0 / +0.3 | 0 / -0.7 | 0 / +1.0 | +0.3 / -0.7 | +0.5 / -1.8 | +0.3 / +0.3 |
+| ck270 | +29.8 / +9.8 | +42.7 / +11.9 | +21.8 / +8.7 | -0.1 / +1.6 | +1.8 / +0.9 | +0.3 / +2.9 |
+| ckb0 | +0.1 / +1.7 | +0.1 / +1.1 | +0.1 / +2.1 | +1.2 / +0.8 | +1.8 / +0.2 | +1.0 / +1.4 |
+| ckb90 | +32.7 / +10.8 | +46.7 / +13.2 | +24.0 / +9.5 | +0.9 / +1.9 | +3.1 / +1.4 | +1.0 / +3.2 |
+| ckb180 | +0.1 / +1.7 | +0.1 / +1.1 | +0.1 / +2.1 | +1.3 / +1.0 | +2.1 / +0.4 | +1.2 / +1.5 |
+| ckb270 | +33.3 / +11.2 | +47.6 / +13.7 | +24.4 / +9.8 | +1.7 / +2.5 | +4.4 / +2.2 | +1.6 / +3.6 |
+| phase_err_max_ps | 32.9 | 47.0 | 24.1 | 2.5 | 4.4 | 3.6 |
+
+The "before" columns are the tb_mux41 runs of attempt 11 with the chains of commit b83d796. On the extracted block with those chains the clock deck gave 35.7 ps at tt (ckb270 rising). Every phase is now within 5 ps of its place, rising and falling, at each corner. energy_clkbuf_pj went from 0.62, 0.55 and 0.70 pJ/bit (attempt 11 on the schematic) to 0.71, 0.63 and 0.80 pJ/bit (attempt 12 extracted), for the wiring and the wider chains together.
+
+## The pulse select, attempts 10 to 12
+
+| Attempt | Change | Run |
+|---|---|---|
+| 10 | pulse select as described above, complement bits from a second slave stage, tx_clkdiv on its own inverter; pulse NAND 6u/6u, pulse driver 8u/16u, window NAND 3u/3u, tree NAND 2u/4u, NOR 3u/6u | schematic, commit b83d796 |
+| 11 | as 10, with the pulse NAND at 3u/3u, the pulse driver at 4u/8u, the window NAND at 1.5u/1.5u, the tree NAND at 1.5u/3u and the NOR at 2.5u/5u, to bring tx_mux41 within 0.6 pJ/bit | schematic, commit 3efaf0c; extracted, commit 5f4b17e |
+| 12 | the netlist of 11, drawn with each data spine on the side of the select half that it feeds | extracted, commit 8da88de |
+
+The schematic runs used `signoff sim signoff/tx_mux41.toml mux41 --schematic --corner C` with tx_clkbuf before its balance, and the extracted runs `signoff run signoff/tx_mux41.toml -j 3` with the balanced tx_clkbuf, all on 21 December 2026. The drawing of attempt 11 put each true bit's spine (y, w) on the right, so every data net crossed the axis to reach its half. That left the complement halves 4 to 7 fF apart on um, dm and the tree nodes, and attempt 12 moved the spines.
+
+The window delay row is the change in a window's delay from its opening edge between a repeated bit (0x0086) and a fresh one (0x0F0F), the largest over the four outputs (see the testbench section).
+
+| Figure | Goal | 10 tt | 10 ss_hot | 10 ff_cold | 11 tt | 11 ss_hot | 11 ff_cold |
+|---|---|---|---|---|---|---|---|
+| Netlist | | schematic | schematic | schematic | schematic | schematic | schematic |
+| min_pulse_ui (0x0086) | at least 0.5 | 0.962 | 0.941 | 0.969 | 0.949 | 0.924 | 0.959 |
+| edge_pp dm / dmb / dp / dpb (UI), 0x0086 | at most 0.05 | 0.038 / 0.054 / 0.037 / 0.054 | 0.059 / 0.079 / 0.051 / 0.079 | 0.031 / 0.039 / 0.025 / 0.039 | 0.051 / 0.061 / 0.044 / 0.061 | 0.076 / 0.090 / 0.060 / 0.088 | 0.041 / 0.045 / 0.030 / 0.045 |
+| edge_pp dm / dmb / dp / dpb (UI), 0x0F0F | at most 0.05 | 0.014 / 0.014 / 0.013 / 0.016 | 0.020 / 0.020 / 0.023 / 0.027 | 0.008 / 0.008 / 0.011 / 0.014 | 0.010 / 0.010 / 0.013 / 0.016 | 0.012 / 0.012 / 0.023 / 0.028 | 0.003 / 0.003 / 0.013 / 0.015 |
+| skew_dm_ps, skew_dp_ps, 0x0086 | under 10 | 6.8, 7.2 | 11.4, 11.9 | 5.8, 6.1 | 6.9, 7.2 | 11.8, 12.1 | 6.4, 6.6 |
+| skew_dm_ps, skew_dp_ps, 0x0F0F | under 10 | 6.0, 6.7 | 8.2, 11.1 | 3.3, 5.7 | 4.1, 6.7 | 5.1, 11.3 | 1.4, 6.2 |
+| Window delay, repeated against fresh bit (ps) | within 5 | 0.7 | 1.0 | 0.5 | 0.7 | 0.9 | 0.5 |
+| phase_err_max_ps | within 5 | 30.9 | 44.5 | 22.6 | 32.9 | 47.0 | 24.1 |
+| energy_mux41_pj | at most 0.6 | 0.603 | 0.530 | 0.684 | 0.437 | 0.384 | 0.496 |
+| energy_clkbuf_pj | | 0.646 | 0.571 | 0.731 | 0.619 | 0.547 | 0.699 |
+
+| Figure | Goal | 11 tt | 11 ss_hot | 11 ff_cold | 12 tt | 12 ss_hot | 12 ff_cold |
+|---|---|---|---|---|---|---|---|
+| Netlist | | extracted | extracted | extracted | extracted | extracted | extracted |
+| min_pulse_ui (0x0086) | at least 0.5 | 0.947 | 0.902 | 0.965 | 0.960 | 0.930 | 0.975 |
+| edge_pp dm / dmb / dp / dpb (UI), 0x0086 | at most 0.05 | 0.041 / 0.053 / 0.031 / 0.032 | 0.061 / 0.098 / 0.039 / 0.046 | 0.029 / 0.035 / 0.019 / 0.016 | 0.034 / 0.040 / 0.012 / 0.026 | 0.053 / 0.070 / 0.013 / 0.043 | 0.025 / 0.025 / 0.008 / 0.013 |
+| edge_pp dm / dmb / dp / dpb (UI), 0x0F0F | at most 0.05 | 0.026 / 0.028 / 0.011 / 0.014 | 0.035 / 0.045 / 0.010 / 0.017 | 0.014 / 0.016 / 0.001 / 0.006 | 0.018 / 0.008 / 0.014 / 0.001 | 0.027 / 0.016 / 0.015 / 0.003 | 0.008 / 0.001 / 0.005 / 0.004 |
+| skew_dm_ps, skew_dp_ps, 0x0086 | under 10 | 13.2, 18.2 | 16.7, 26.3 | 7.8, 10.3 | 11.9, 6.6 | 15.1, 9.9 | 6.5, 2.1 |
+| skew_dm_ps, skew_dp_ps, 0x0F0F | under 10 | 18.8, 15.4 | 26.7, 20.2 | 11.3, 8.7 | 8.2, 5.3 | 12.6, 6.0 | 3.9, 1.8 |
+| Window delay, repeated against fresh bit (ps) | within 5 | 1.3 | 5.6 (dmb) | 1.0 | 0.7 | 1.7 | 0.5 |
+| phase_err_max_ps | within 5 | 2.4 | 4.5 | 3.5 | 2.5 | 4.4 | 3.6 |
+| energy_mux41_pj | at most 0.6 | 0.646 | 0.576 | 0.720 | 0.606 | 0.540 | 0.675 |
+| energy_clkbuf_pj | | 0.713 | 0.633 | 0.802 | 0.712 | 0.632 | 0.801 |
+
+Attempt 12 is the block in spice/tx_mux41.sp and layout/tx_mux41.py. The select no longer remembers the previous word: a window's delay changes by at most 1.7 ps with the bit of the previous word, against 20 to 45 ps with the clocked inverters. The shortest pulse at ss_hot went from 0.765 UI (attempt 9, extracted) to 0.930 UI, and the worst edge_pp from 0.297 to 0.070 UI.
+
+On the schematic the remaining edge error was the phase error of the unbalanced tx_clkbuf: the 90 and 270 chains ran 22 to 48 ps late, and the windows that they open moved with them. With the phases balanced, the extracted block of attempt 12 meets edge_pp on dp and dpb at every corner and on dm and dmb at tt and ff_cold. At ss_hot dm and dmb miss it (0.053 and 0.070 UI), and the dm/dmb skew misses 10 ps at tt and ss_hot (11.9 and 15.1 ps), while dp/dpb stays under 10 ps at every corner. On dm and dmb the edges that window 0 opens come about 20 ps before those of the other windows at ss_hot (dm falls 139.7 ps after its place in window 0 and 161.7 ps in window 3), which the schematic does not show. The likely cause is the wiring over the dm band. The phase spines run over it to the top ports, and the rows of the dm half near the axis pass under ck0, ckb180, ck90 and ckb270 only, so the coupling differs from window to window. The dp band, which no phase spine crosses, meets both goals. This was not separated within the three attempts.
+
+The window NANDs and the tree switch every period for every bit that is 1, whatever the previous word, so the select's energy follows the number of ones in each output and is not small. energy_mux41_pj meets 0.6 pJ/bit at ss_hot, is 0.606 at tt and misses at ff_cold (0.675). The clocked-inverter select used 0.26 to 0.34 pJ/bit on the extracted block of attempt 8.
+
+## tx_clkdiv and tb_ser
+
+The divider's delays were measured from the ck90 pin with a deck that holds tx_clkbuf, tx_clkdiv released from reset and tx_mux41 with static data. The old column is the netlist of attempt 9 (tx_clkdiv on ck90), the new one attempt 12 with the extracted tx_mux41 (tx_clkdiv on ckdiv), both on 21 December 2026.
+
+| Delay from the ck90 pin (ps) | Old tt | Old ss_hot | Old ff_cold | New tt | New ss_hot | New ff_cold | Added at ss_hot |
+|---|---|---|---|---|---|---|---|
+| ck300 rising after ck90 rising | 229 | 320 | 172 | 214 | 292 | 163 | -28 |
+| sclk rising after ck90 falling | 332 | 471 | 241 | 356 | 503 | 259 | +32 |
+
+Both stay within the 50 ps that the divider may add at ss_hot. With its own clock, ck300 comes 9 to 28 ps earlier and sclk 17 to 32 ps later than with the divider on ck90.
+
+bench/tb_ser.sp now also prints ck300_after_ck90_ps and sclk_after_ck90_ps. It was run on the extracted block of attempt 12 with a temporary configuration, build/ser.toml, which is signoff/tx_mux41.toml with one bench (name ser, deck bench/tb_ser.sp, cell tx_mux41, post `.venv/bin/python bench/ser_bits.py`), through `signoff sim build/ser.toml ser -j 3` on 21 December 2026.
+
+| Figure (tb_ser, tx_mux41 extracted, attempt 12) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Bits compared on dm and dp | 176 | 176 | 176 |
+| Bit errors on dm and on dp | 0 and 0 | 0 and 0 | 0 and 0 |
+| ck300 rising after ck90 rising (ps) | 232 | 316 | 177 |
+| sclk rising after ck90 falling (ps) | 356 | 503 | 258 |
+| Capture edge after sclk (ns) | 2.37 to 2.38 | 2.31 to 2.32 | 2.42 |
+| q switching after ck180 (UI) | -0.30 to -0.08 | -0.04 to 0.27 | -0.47 to -0.34 |
+| Retiming margin in tx_mux41 (UI) | 0.71 | 0.74 | 0.54 |
+| Energy of tx_clkbuf with tx_clkdiv (pJ/bit) | 0.413 | 0.366 | 0.466 |
+| Energy of tx_mux41 (pJ/bit) | 0.377 | 0.337 | 0.420 |
+
+q stays within ck180 +/- 0.5 UI at every corner, with 0.03 UI to spare at ff_cold, where it switches earliest. The capture edge stays inside 2.2 to 2.53 ns after sclk. tb_ser sends PRBS7 into capacitive loads, and its energies are lower than tb_mux41's, where 0x0086 puts mostly ones on dmb and dpb.
+
+## Still open
+
+The block's row holds at every corner on the extracted block of attempt 12, with 0.43 UI to spare at ss_hot. The goals that remain open are edge_pp on dm and dmb at ss_hot, the dm/dmb skew at tt and ss_hot, and the energy at tt and ff_cold (the tables above). The next step is to keep the phase spines off the dm band, for example by labelling the phase ports at the side of the pulse band, and to measure each window's delay on the extracted block once that is done. The lane benches have not been run with the pulse select yet.
+
+## The clocked-inverter select, attempts 0 to 9
+
+Until attempt 10 the select was the following. Each of the four outputs (dm, dmb, dp, dpb) has its own 4:1 select of four clocked inverters, so that the complement pairs go through identical paths. The clocked inverter of window k conducts while ck k is high and ck k+1 is low, with the clock devices next to the output node and the data device at the rail. Two inverters then drive each output, and weak cross-coupled pairs tie dm to dmb and dp to dpb. The sections below are the record of that design, and the netlists that they name as current were current then.
+
+### Clock tree
 
 In the attempt 3 runs of tb_mux41 (schematic, 20 December 2026), the rising edges of all eight clock nets lie within 3 ps of each other at tt and 4.4 ps at ss_hot, and the falling edges within 6 and 9 ps. In attempt 0 at ss_hot, ck270 and ckb90 came 12 to 16 ps and ck90 and ckb270 27 to 39 ps after ck0. Each chain of tx_clkbuf is now scaled to the gate load of its two nets, so that every stage works at the same fanout. The 270 chain, which drives ck90 and ckb270, is the largest because ck90 also carries tx_clkdiv.
 
 tx_clkdiv is unchanged. A light input inverter with a second inverter to rebuild ck for the flops was tried on the clock path, and it moved ck300 from 245 to 362 ps after the ck90 rising edge at tt, and sclk from 417 to 530 ps after the ck90 falling edge. That adds 0.28 UI to the path that launches q into the retiming of tx_mux41, which must keep at least 0.3 UI of margin, so the divider keeps its direct clock and the ck90 driver carries its load instead. With the rescaled tx_clkbuf of attempt 1 the divider measures 243 ps to ck300 and 416 ps to sclk at tt, and it still divides by 2 (ck300 at 3.33 ns) and by 4 (wclk at 6.67 ns). These figures come from a clock-path deck with tx_clkbuf, tx_clkdiv released from reset and tx_mux41 with static data (schematic, tt, 20 December 2026).
 
-## Attempts
+### Attempts
 
 Every attempt was run with `signoff sim signoff/tx_mux41.toml mux41 --schematic --corner C` at tt, ss_hot and ff_cold on 20 December 2026, on the schematic. Attempt 0 is the netlist as it stood, measured on the new testbench.
 
@@ -51,13 +161,13 @@ Every attempt was run with `signoff sim signoff/tx_mux41.toml mux41 --schematic 
 
 energy_clkbuf_pj includes tx_clkdiv held in reset and is an upper bound of the clock share of tx_mux41. In attempt 1, min_pulse_dm_ui printed exactly 1 because the search started at 1 UI and no pulse on dm was shorter. The search now starts at 1000 UI, and the row figure min_pulse_ui was never affected.
 
-## Data-dependent delay of the select
+### Data-dependent delay of the select
 
 With the clocks aligned, the remaining error depends on the data. A select node switches 20 to 45 ps later when its window carries a bit that differs from the same window one word earlier, in both directions (tb_mux41 waveforms of attempt 2, tt and ss_hot). The waveforms fit the following cause, which the off half of the window's own clocked inverter sets up. In its window, both clock devices of that half conduct and only the data device at the rail is off, so its two internal nodes are connected to the select node. They still hold the level of the previous word's bit and dump that charge on the select node as it switches. Wider devices in the stack add drive and stored charge in the same proportion, so sizing can only share the delay between the rising and the falling edge, and with the word 0x0086 every rising edge of dm has a fresh bit and every falling edge a repeated one.
 
-The first buffer was therefore given a lower threshold in attempt 3, which moves the slower rising select edge forward and shares the error between the two polarities. That met the skew at tt and ss_hot and cut the worst edge_pp from 0.144 to 0.124 UI at tt and from 0.236 to 0.190 UI at ss_hot, against attempt 2. The netlist of attempt 3 is the one in spice/tx_mux41.sp and spice/tx_clkbuf.sp.
+The first buffer was therefore given a lower threshold in attempt 3, which moves the slower rising select edge forward and shares the error between the two polarities. That met the skew at tt and ss_hot and cut the worst edge_pp from 0.144 to 0.124 UI at tt and from 0.236 to 0.190 UI at ss_hot, against attempt 2. The netlist of attempt 3 was then the one in spice/tx_mux41.sp and spice/tx_clkbuf.sp.
 
-## On the extracted block
+### On the extracted block
 
 The first drawing of attempt 3 failed its row at ss_hot. dp and dpb crossed 12 times instead of 20, so the post stream lost a bit in every word, while tt and ff_cold passed (tb_mux41 on the extracted block, 20 December 2026). The extraction adds 62 to 79 fF of shielded wiring to each clock phase and 20 to 42 fF to each flop output, because the flops sit in their own bands and their outputs cross the select bands on Metal3 rows. Two paths then ran out of time at ss_hot. The copy flops c3 and c1 take y3 and y1 two UI after they are launched, and their master output arrived about 5 ps after the capturing edge. The select node of a post window then rose 240 to 260 ps after its window opened, so a one-UI pulse was about 0.6 UI wide at sp and died in the output stage.
 
@@ -72,7 +182,7 @@ Each attempt below was run with `signoff sim signoff/tx_mux41.toml mux41` on the
 | 7 | attempt 5 with every stage of tx_clkbuf 1.6 times wider | 0.85 / 0.458 / 0.89 |
 | 8 | attempt 5 with every stage of tx_clkbuf 2.2 times wider | 0.855 / 0.536 / 0.894 |
 
-Attempt 5 made the copy flops capture with about 360 ps to spare at ss_hot, but the post window was still too short. Attempt 6 removed the data-dependent charge on the schematic at ff_cold (edge_pp 0.027 to 0.052 UI) but raised the skew at ss_hot to 45 ps on the schematic and lost bits on dm too on the extracted block, so it was reverted. Faster clock edges gave the windows back their width. Attempt 8 is the netlist in spice/tx_mux41.sp and spice/tx_clkbuf.sp, and it meets the row at every corner on the extracted block.
+Attempt 5 made the copy flops capture with about 360 ps to spare at ss_hot, but the post window was still too short. Attempt 6 removed the data-dependent charge on the schematic at ff_cold (edge_pp 0.027 to 0.052 UI) but raised the skew at ss_hot to 45 ps on the schematic and lost bits on dm too on the extracted block, so it was reverted. Faster clock edges gave the windows back their width. Attempt 8 was then the netlist in spice/tx_mux41.sp and spice/tx_clkbuf.sp, and it met the row at every corner on the extracted block.
 
 | Figure, attempt 8, extracted | tt | ss_hot | ff_cold | Goal |
 |---|---|---|---|---|
@@ -83,7 +193,7 @@ Attempt 5 made the copy flops capture with about 360 ps to spare at ss_hot, but 
 
 At ss_hot skew_dm_ps printed 3860 ps, because an extra pair of crossings on dmb shifted the pairing of dm and dmb crossings. The wider clock chains cost about 0.4 pJ/bit more than attempt 3.
 
-## The floor plan, attempt 9
+### The floor plan, attempt 9
 
 To find where the extracted wiring costs the pulse its width, the extracted netlist of attempt 8 was simulated as a schematic with one class of wiring capacitance removed at a time (`signoff sim` of the mux41 bench at ss_hot, copies of the project, 20 December 2026). With all of it, the shortest pulse was 0.536 UI, the row's own figure.
 
@@ -115,13 +225,13 @@ The block went from 118.96 x 93.26 um to 118.96 x 63.26 um, and its wiring from 
 
 Attempt 9 gives the select back most of the width that the schematic has (0.765 against about 0.83 UI at ss_hot) and takes 0.1 pJ/bit off the clock buffers. The complement outputs (dmb, dpb) keep about twice the edge error of dm and dp at every corner. They take the retimed bit after the flop's slave inverter (y), which settles one inverter later before its window opens, so the charge left in the select stack from the previous word is larger there.
 
-## Still open
+### Where attempt 9 stopped
 
 The shortest pulse meets its row at every corner on the extracted block of attempt 9, with 0.265 UI to spare at ss_hot. The edge placement and the skew goals are missed at every corner. The best figures on the schematic are those of attempt 3 in the first table, and on the extracted block those of attempt 9 above.
 
 Sizing cannot close the rest, for the reason found here: the select node's delay depends on the data of the previous word (the section above), and more on the complement outputs. The next step is the topology of attempt 6 (data device at the select node), with tx_clkbuf resized for it and each complement select fed from a retimed bit that settles as early as the true one.
 
-## In the lane
+### In the lane
 
 The extracted block of attempt 8 was put into the lane benches first (`signoff sim signoff/tahven.toml lane_long` and `lane_short` at ss_hot with tx_mux41's layout key, 20 December 2026). The long lane gave 23.4 mV, 0.50 UI and 8 errors in 254 bits, and the short lane 30.8 mV, 0.36 UI and 7 errors. The eye plots showed isolated bits that never completed their swing, as the 0.536 UI pulse of the block's own row predicted.
 
