@@ -55,7 +55,7 @@ The "before" columns are the tb_mux41 runs of attempt 11 with the chains of comm
 
 | Attempt | Change | Run |
 |---|---|---|
-| 10 | pulse select as described above, complement bits from a second slave stage, tx_clkdiv on its own inverter; pulse NAND 6u/6u, pulse driver 8u/16u, window NAND 3u/3u, tree NAND 2u/4u, NOR 3u/6u | schematic, commit b83d796 |
+| 10 | pulse select as described above, complement bits from a second slave stage, tx_clkdiv on its own inverter. Pulse NAND 6u/6u, pulse driver 8u/16u, window NAND 3u/3u, tree NAND 2u/4u, NOR 3u/6u | schematic, commit b83d796 |
 | 11 | as 10, with the pulse NAND at 3u/3u, the pulse driver at 4u/8u, the window NAND at 1.5u/1.5u, the tree NAND at 1.5u/3u and the NOR at 2.5u/5u, to bring tx_mux41 within 0.6 pJ/bit | schematic, commit 3efaf0c; extracted, commit 5f4b17e |
 | 12 | the netlist of 11, drawn with each data spine on the side of the select half that it feeds | extracted, commit 8da88de |
 
