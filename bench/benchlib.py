@@ -109,12 +109,16 @@ def log_errors(log):
 
 
 def _stepping_recovers(after):
-    """True when the operating point search goes on to a completed stepping method."""
+    """True when the operating point search goes on to a completed stepping method.
+
+    ngspice's last method after gmin and source stepping is a transient
+    operating point, which counts when it reports success.
+    """
     for line in after:
         lowered = line.lower()
         if _failure(line) and "singular matrix" not in lowered:
             return False
-        if re.search(r"stepping completed", lowered):
+        if re.search(r"stepping completed|transient op finished successfully", lowered):
             return True
         if "initial transient solution" in lowered or "condition met" in lowered:
             return False

@@ -23,6 +23,30 @@ doAnalyses: iteration limit reached
 """
 
 
+OP_TRANSIENT = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node xlane.xmux41.bm13
+Note: Starting true gmin stepping
+Warning: singular matrix:  check node xlane.xmux41.bm13
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+
+Initial Transient Solution
+48: condition met: stop  when v(finished) > 0.6
+"""
+
+
+def test_singular_matrix_before_a_transient_operating_point_is_no_error():
+    assert benchlib.log_errors(OP_TRANSIENT) == []
+
+
+def test_singular_matrix_before_an_unfinished_transient_operating_point_is_an_error():
+    log = OP_TRANSIENT.replace("Note: Transient op finished successfully\n", "")
+    assert benchlib.log_errors(log) == ["Warning: singular matrix:  check node xlane.xmux41.bm13"] * 2
+
+
 def test_singular_matrix_in_a_recovered_operating_point_is_no_error():
     assert benchlib.log_errors(OP_RECOVERED) == []
 
