@@ -96,7 +96,7 @@ The plan was reviewed again after the first lane landed, against the built lane,
      - The zcal and dc benches stopped on a calibration error, and signoff counts a crash as no catch.
      - Fault cannot be caught
      - zcal and dc print STATUS and the held codes as figures and go on measuring. dc prints calibration_errors for a project row.
-     - The fault ``leg_rppd_short`` (the rppd of main pull-up group 5 shorted) fails deemph_max. On a patched copy the dc bench read 4.08 dB at tt and 3.92 dB at ss_hot at k = 15.
+     - The fault ``leg_rppd_short`` (the rppd of main pull-up group 5 shorted) fails deemph_max. On a patched copy the dc bench read 4.08 dB at tt and 3.92 dB at ss_hot at k = 15 with the 7u leg switch. With the 10u switch the held codes at tt stay below 48, where the shorted group is off, and the fault shows at ss_hot (3.79 and 4.04 dB).
    * - T4
      - LONG_K had two sources, a parameter of tx_ctrl and the lane wrapper's own table.
      - Rows taken at a code the chip does not use
@@ -157,3 +157,73 @@ The plan was reviewed again after the first lane landed, against the built lane,
      - Under-tested
      - The step bench takes no load to Vs/106 at code 31.
      - The project row vreg_step: back within 1 % after 101, 150 and 65 ns at tt, ss_hot and ff_cold against 213 ns.
+
+Review after tx_mux41 was drawn
+-------------------------------
+
+The landed lane was read again after tx_mux41 was drawn, with tb_mux41 rerun at ss_hot on the extracted block and on the schematic. The findings M1 to M6 concern the built lane, and X1 to X5 the plan of its repair. The CI run named below is ``.ci/run`` on a clean clone of commit 4055bea with an empty HOME (2026-12-21), and its lane, model and tx_mux41 figures are from the schematic with tx_mux41 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The lane benches kept their runs in the sign-off run's folder, keyed by a hash of the deck, and the compare bench read them, so one bench's run stood for another's figures.
+     - Sign-off that can read the wrong run
+     - The compare bench and the kept runs are gone. Each lane bench runs the block decks of its own comparison and prints model_error_pct, which the rows model_agreement_long and model_agreement_short hold to 20 %.
+     - In the CI run each lane bench ran its block decks (8.2 to 8.7 CPU minutes) before its lane deck and printed model_error_pct: 3.3, 2.2 and 1.1 % on the long channel and 0.8, 0.8 and 0.9 % on the short one at tt, ss_hot and ff_cold. No bench reads a file that another bench wrote.
+   * - M2
+     - tx_clkbuf's 90 and 270 chains were 14 to 40 ps late at every corner, because they carried the larger flops and ck90 also carried tx_clkdiv.
+     - Costs eye width at ss_hot
+     - tx_clkdiv takes its own inverter on the 270 chain's middle node, the other chains carry a dummy of it, and the chains were balanced once on the drawing of the pulse select.
+     - tb_mux41 prints each phase's rising and falling error at the tx_mux41 pins (phase_err_max_ps). On the extracted block of attempt 12 the worst is 2.5, 4.4 and 3.6 ps at tt, ss_hot and ff_cold (``signoff run signoff/tx_mux41.toml`` in the CI run).
+   * - M3
+     - Each window's clocked-inverter stack held the previous word on its inner nodes, so a select switched 20 to 45 ps later when its bit changed, and the complement select, fed one inverter later, was worse.
+     - Costs 14 mV of the long eye at ss_hot, breaks model agreement
+     - The select works on four 25 % pulses made once from the phases. Each window is a NAND2 with the pulse device at the output and the bit at the rail, and each flop has a second slave stage, so the true and complement bits settle together.
+     - tb_mux41 with 0x0086 and 0x0F0F. A window's delay differs by at most 1.7 ps with the previous word's bit on the extracted block of attempt 12, and the model's runs deck fits a word-change term of 0.20 ps at ss_hot (lane_long in the CI run). edge_pp and skew are still missed on dm and dmb at ss_hot (0.070 UI, 15.1 ps) and listed as tx_mux41_timing.
+   * - M4
+     - model_agreement went back onto the pending list when the extracted block missed it at ss_hot.
+     - A met row unguarded
+     - The rows model_agreement_long and model_agreement_short are not on the pending list, so a miss fails CI. The model also holds the delay of a bit that differs from the bit one word earlier.
+     - model_agreement_long and model_agreement_short, met at every corner in the CI run (figures under M1). With the pulse select the long eye at ss_hot went from 52.8 to 76.0 mV.
+   * - M5
+     - At slow devices and -40 C the PU code at swing code 31 sat at the window's top, and the window case with mismatch had never run there.
+     - Lane that stays off at a legal corner
+     - The window case ran at ss_cold and ff_cold. Two of eight ss_cold samples held no code at swing code 31 with the 7u leg switch. The switch is now 10u in every leg and replica, which narrows the code's spread over corners.
+     - ``make window`` with WINDOW_CORNERS=ss_cold,ff_cold: every sample within 36 to 60 at swing codes 0 and 31, 3 legs to spare at ss_cold and 2 at ff_cold (the note on the code window with mismatch).
+   * - M6
+     - On a fresh clone the README's ``make lane`` failed, because it did not draw tx_mux41.
+     - Main job fails on a fresh machine
+     - Every make target that simulates depends on ``build``.
+     - On a clean clone with an empty HOME, the README's setup followed by ``make test`` passed, and ``make lane`` built the logic, the ladders and the layout and reached the lane deck (2026-12-21). The whole lane run was not waited for.
+   * - X1
+     - With the block decks in the lane benches, the latency bench and the flow, the rows would take 562 CPU minutes or more and CI 91 to 96 minutes.
+     - Blocks CI under 90
+     - Each lane bench runs only the decks its comparison reads, the runs deck gives the window offsets too, and the lane deck runs with KLU, reaches high speed 8.3 ns sooner and has half the cells in the long ladder.
+     - The README's table of CPU minutes per bench from the CI run: the command benches of the rows took 346 CPU minutes (lane_long 107, lane_short 99, zcal 77, dc 31, model 31), against about 470 before and the 520 that the plan allows before the latency bench and the flow, and the rows took 55 minutes on seven cores.
+   * - X2
+     - Six lane benches with several block decks each would oversubscribe seven slots and push lane_long past its time-out.
+     - CI fails outright
+     - Every bench runs one ngspice at a time, and the lane benches start first because the first rows of the limits name them. Each lane bench has a time-out of 60 minutes.
+     - In the CI run lane_long at ff_cold took 41 minutes of wall time.
+   * - X3
+     - Shifting every code down for headroom at ss_cold would push ff_cold's bottom under 36.
+     - Lane off at a locked corner
+     - The wider leg switch lowers the ss_cold top by about 4 legs and the ff_cold bottom by about 0.5.
+     - The window case at both ends, as M5.
+   * - X4
+     - A divider branch with stages of its own would delay ck300 and sclk past q's budget of ck180 plus or minus 0.5 UI, and nothing in CI ran tb_ser.
+     - Bits lost at ss_hot
+     - One inverter on the 270 chain's middle node, with dummies on the other chains.
+     - tb_ser on the extracted block: 0 errors in 176 bits at each corner, ck300 28 ps sooner and sclk 32 ps later than on ck90 at ss_hot, q within -0.47 to 0.27 UI of ck180 over the corners (the note on divider timing). tb_ser is not part of CI.
+   * - X5
+     - Balancing tx_clkbuf before the select is chosen is undone by the select's new load.
+     - Rework at every attempt
+     - The select was chosen on the schematic (attempt 11), drawn, and tx_clkbuf was balanced once on the extracted block.
+     - The note on tx_mux41 edge timing, phase errors before and after the balance.

@@ -106,3 +106,14 @@ The CPU minutes are the bench's own, and the calibration against the model takes
 The long eye height moved by 0.7 mV, and the ladder is not the cause. The same deck with 5 ps cells gave 77.9 mV, so KLU and the earlier start moved it by 1.0 mV and the 10 ps cells by 0.3 mV. The short lane, whose ladder is unchanged, gave the same figures to the digits above. The worst bit of 254 sets the eye height, and it moves by about 1 mV with the time steps, so that is the noise of this figure on the long channel. The 10 ps cells save 3.8 CPU minutes (13 %) of the long deck.
 
 The channel rows hold with margin: `signoff sim signoff/tahven.toml channel` gives 3.0011 dB short, 14.0222 dB long (14.0054 dB with 5 ps cells) and a pulse error of 0.872 % short and 0.475 % long (0.183 % with 5 ps cells).
+
+### In CI with the pulse select
+
+In the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, seven cores for the tahven sign-off), the lane benches carried the larger tx_mux41 of the pulse select and the block decks of their own comparison. Every lane bench started at once, and lane_long at ff_cold, the longest, finished 41 minutes after it started, inside the hour that the plan allows.
+
+| Bench, CPU minutes (lane deck, block decks) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long | 35.9 (29.0, 6.2) | 31.2 (24.4, 6.2) | 40.2 (33.3, 6.3) |
+| lane_short | 32.6 (26.1, 6.0) | 30.2 (23.7, 5.8) | 36.6 (30.1, 6.0) |
+
+The lane decks cost 11 to 13 % more than the fourth cut's runs at tt, because the pulse select adds 92 devices and 250 fF of wiring to tx_mux41.

@@ -122,3 +122,14 @@ The lane benches take their window offsets from the runs deck alone. The mux dec
 
 The long channel misses by 0.4 % at ss_hot. The serialiser terms leave 11 ps rms of the runs deck's edges unexplained, and the Vs ripple and the skew between the two sides' edges noted above are still outside the model. The redesign of tx_mux41 that is under way should shrink the word-change delay, and the runs deck will then fit it smaller. tt and ff_cold have not been run on the new benches.
 
+## With the pulse select
+
+The redesigned tx_mux41 (the note on tx_mux41 edge timing) no longer remembers the previous word, and the runs deck now fits the word-change term at 0.17, 0.20 and 0.12 ps at tt, ss_hot and ff_cold, with a residual of 1.1 to 1.6 ps rms. Both agreement rows are met at every corner in the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, schematic with tx_mux41 extracted), each over the lane bench's own two PRBS7 periods.
+
+| Corner | Long: model, lane, model_error_pct | Short: model, lane, model_error_pct |
+|---|---|---|
+| tt | 79.0 mV, 76.4 mV, 3.3 % | 141.6 mV, 142.7 mV, 0.8 % |
+| ss_hot | 77.6 mV, 76.0 mV, 2.2 % | 139.6 mV, 140.8 mV, 0.8 % |
+| ff_cold | 78.9 mV, 78.0 mV, 1.1 % | 143.1 mV, 144.5 mV, 0.9 % |
+
+The block decks of the comparison took 5.8 to 6.3 CPU minutes a lane bench in that run, against 4.9 to 5.1 with the previous select, because the runs deck simulates the larger block.

@@ -23,3 +23,28 @@ Eye height (mV) and width (UI) at 1e-12 with the model's stated noise and jitter
 k = 13 gives the largest eye height at ss_hot, 64.4 mV against 59.7 mV at k = 15, so LONG_K is 13. It is also the best code at tt and ff_cold. Moving from k = 15 to k = 13 raises the eye height by 4.7 mV at ss_hot (6.9 mV at tt, 6.1 mV at ff_cold) and narrows the eye by 0.016 UI at ss_hot (0.013 UI at tt and ff_cold), because the stronger post tap of k = 15 sharpens the edges but over-equalises the 14 dB channel and costs height. At k = 13 the de-emphasis is 7.6 dB at tt and ss_hot (7.7 dB at ff_cold), against 9.4 to 9.6 dB at k = 15.
 
 The lane benches read k back from the leg gates, so they now measure the long rows at k = 13.
+
+## With the pulse select
+
+The sweep was redone on the redesigned tx_mux41 (the pulse select of the note on tx_mux41 edge timing, extracted) with the wider leg switch, in the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, model). k = 13 gives the largest eye at every corner, and the shortfall row reads 0 mV.
+
+| k | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 12 | 61.9 | 61.4 | 63.8 |
+| 13 | 65.8 | 64.1 | 66.1 |
+| 14 | 63.6 | 62.7 | 64.7 |
+| 15 | 59.9 | 60.1 | 60.5 |
+
+Eye heights are in mV at 1e-12 with the model's stated noise and jitter. With the previous select and the word-change term, k = 13 won at ss_hot by only 0.085 mV over k = 14. It now wins by 1.4 mV, because the serialiser's data-dependent delay, which a stronger post tap partly hides, is gone.
+
+## Transistor ranking at ss_hot
+
+The transistor lane at ss_hot with LONG_K set to 14 and to 15 in a scratch copy of rtl/tx_regs.sv was started outside CI (`signoff sim signoff/tahven.toml lane_long --corner ss_hot`, 2026-12-21), against the CI run's 76.0 mV at k = 13.Both runs finished, and the transistors rank the three codes as the model does.
+
+| k | Transistor lane eye height, width | Model over the lane's bits, no noise or jitter | Model at 1e-12 |
+|---|---|---|---|
+| 13 (CI run) | 76.0 mV, 0.74 UI | 77.6 mV | 64.1 mV |
+| 14 | 72.9 mV, 0.74 UI | 75.8 mV | 62.7 mV |
+| 15 | 67.7 mV, 0.74 UI | 71.1 mV | 60.1 mV |
+
+Each run held codes 52 and 49, read its k back from the legs and gave 0 errors in 254 bits. With the previous select the transistors ranked k = 15 above k = 13 at ss_hot (66.7 against 63.3 mV, lane bench design runs of 2026-12-20). The select, the leg switch and the calibration timing have all changed since, and these runs do not separate their effects.

@@ -1,6 +1,6 @@
 # Statistical eye model
 
-The model takes every parameter from block simulations at the corner and builds the eye at the receiver pads in Python. `bench/model.py model` runs the block decks of `model/blocks.py` through the corner's header and netlist, the calibration of `model/calibration.py` (tx_ctrl in Icarus against the replica and comparator tables), and then the pulse response and the statistical eye of `model/eye.py`. `bench/model.py compare` goes on to one transistor lane per channel and compares the eyes.
+The model takes every parameter from block simulations at the corner and builds the eye at the receiver pads in Python. `bench/model.py model` runs the block decks of `model/blocks.py` through the corner's header and netlist, the calibration of `model/calibration.py` (tx_ctrl in Icarus against the replica and comparator tables), and then the pulse response and the statistical eye of `model/eye.py`. Each lane bench (`bench/lane.py`) runs the block decks that its own comparison needs and compares the model's eye over its bits with its lane's (`model/compare.py`).
 
 ## Block simulations
 

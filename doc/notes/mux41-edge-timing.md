@@ -124,7 +124,23 @@ q stays within ck180 +/- 0.5 UI at every corner, with 0.03 UI to spare at ff_col
 
 ## Still open
 
-The block's row holds at every corner on the extracted block of attempt 12, with 0.43 UI to spare at ss_hot. The goals that remain open are edge_pp on dm and dmb at ss_hot, the dm/dmb skew at tt and ss_hot, and the energy at tt and ff_cold (the tables above). The next step is to keep the phase spines off the dm band, for example by labelling the phase ports at the side of the pulse band, and to measure each window's delay on the extracted block once that is done. The lane benches have not been run with the pulse select yet.
+The block's row holds at every corner on the extracted block of attempt 12, with 0.43 UI to spare at ss_hot. The goals that remain open are edge_pp on dm and dmb at ss_hot, the dm/dmb skew at tt and ss_hot, and the energy at tt and ff_cold (the tables above). The next step is to keep the phase spines off the dm band, for example by labelling the phase ports at the side of the pulse band, and to measure each window's delay on the extracted block once that is done. The lane with the pulse select is below.
+
+## In the lane, pulse select
+
+Every lane row is met at every corner with the extracted block of attempt 12, together with the 10u leg switch and the calibration that decides 1.5 word clocks after each code step (`.ci/run` on a clean clone of commit efdd4e2, 2026-12-21, 254 bits each). The attempt 9 figures are from the CI run of commit 8909a6d.
+
+| Lane figure | Attempt 9 (tt / ss_hot / ff_cold) | Attempt 12 (tt / ss_hot / ff_cold) |
+|---|---|---|
+| Long eye height | 76.9 / 52.8 / 79.2 mV | 76.4 / 76.0 / 78.0 mV |
+| Long eye width | 0.74 / 0.64 / 0.75 UI | 0.76 / 0.74 / 0.77 UI |
+| Short eye height | 141.0 / 132.2 / 144.0 mV | 142.7 / 140.8 / 144.5 mV |
+| Short eye width | 0.85 / 0.66 / 0.89 UI | 0.93 / 0.90 / 0.94 UI |
+| Bit errors, long and short | 0 and 0 at each corner | 0 and 0 at each corner |
+| Long lane energy | 5.20 / 4.72 / 5.69 pJ/bit | 5.78 / 5.28 / 6.33 pJ/bit |
+| Model against the lane, long channel | 26.4 % at ss_hot (first period, compare bench) | 3.3 / 2.2 / 1.1 % |
+
+The long eye at ss_hot gains 23 mV and now equals the other corners', so the select no longer sets the slow corner. The energy rises by 0.55 to 0.64 pJ/bit, from the larger select and clock chains and from the wider leg switch, whose gates load the pre-drivers more.
 
 ## The clocked-inverter select, attempts 0 to 9
 
