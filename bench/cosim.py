@@ -19,9 +19,11 @@ cosim_lane inputs (driven by the bench): wclk, sclk, cmp_out.
 
 cosim_lane outputs: ser8_0 .. ser8_7, mup_0 .. mup_5, pup_0 .. pup_4,
 mdn_0 .. mdn_5, pdn_0 .. pdn_4, hs_en, vs_code_0 .. vs_code_4, vreg_en,
-bleed, status_0 .. status_4, finished. The leg bits (mup, pup, mdn, pdn) leave
-XORed with the DC split of the run (the DC_* defines), because every d_cosim
-output is 0 at the DC point, and bench/lane.py inverts those bits back.
+bleed, status_0 .. status_4, finished, mark. The leg bits (mup, pup, mdn, pdn)
+leave XORed with the DC split of the run (the DC_* defines), because every
+d_cosim output is 0 at the DC point, and bench/lane.py inverts those bits back.
+mark is high while data_in holds the marked word of the latency bench and
+stays low without the MARK_WORDS define.
 
 cosim_cal inputs: wclk, cmp_out.
 
@@ -63,7 +65,7 @@ PORTS = {
         "outputs": [
             ("ser8", 8), ("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5),
             ("hs_en", 1), ("vs_code", 5), ("vreg_en", 1), ("bleed", 1),
-            ("status", 5), ("finished", 1),
+            ("status", 5), ("finished", 1), ("mark", 1),
         ],
     },
     "cosim_cal": {

@@ -201,16 +201,22 @@ def is_prbs7(bits):
 
 # Deck
 
-def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
-    """Write the whole-lane deck for one profile and held codes."""
+def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
+              waves=WAVES):
+    """Write the whole-lane deck for one profile and held codes.
+
+    defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
+    output delay and waves the vectors written to lane.txt.
+    """
     setup = benchlib.PROFILES[profile]
-    defines = {
+    wrapper = {
         "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1], "PROFILE": setup["profile"],
         "HS_SETTLE": 1, "DC_MUP": dc_legs["mup"], "DC_PUP": dc_legs["pup"],
         "DC_MDN": dc_legs["mdn"], "DC_PDN": dc_legs["pdn"],
         "HANDOVER_PS": round(HANDOVER * 1e12), "STOP_PS": round(stop_after * 1e12),
     }
-    logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)
+    wrapper.update(defines or {})
+    logic = cosim.setup(folder, "cosim_lane", wrapper, source_ohms=200, delay=logic_delay)
 
     deck = [f"Tahven lane, {profile} profile, {settings['corner']}"]
     deck += benchlib.includes(settings, "spice/tx_ser84.sp", "spice/tx_lane.sp",
@@ -238,12 +244,12 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
     deck += [
         "", ".control",
         "set wr_vecnames", "set wr_singlescale",
-        "save " + " ".join(WAVES) + " v(finished)",
+        "save " + " ".join(waves) + " v(finished)",
         "stop when v(finished) gt 0.6",
         # KLU factors and solves the lane's matrix about 3.5 times faster than Sparse
         "option klu",
         f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
-        "wrdata lane.txt " + " ".join(WAVES),
+        "wrdata lane.txt " + " ".join(waves),
         ".endc", ".end",
     ]
     return deck

@@ -1,6 +1,7 @@
 """Logic bench: tx_ctrl around the model, and the Icarus testbenches."""
 
 import argparse
+import json
 import os
 import pathlib
 import re
@@ -47,6 +48,33 @@ def cocotb_bench(folder, parameters):
     return len(names), failed
 
 
+def profile_to_high_speed(folder, parameters):
+    """Word clocks from a PROFILE write to STATUS[4] in each profile, from tb/hs_timing.py."""
+    say("logic: word clocks from a PROFILE write to STATUS[4], default SETTLE and HS_SETTLE")
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in folder.glob("profile_to_hs_*.json"):
+        path.unlink()
+    replica.load_parameters(parameters)
+    names, failed = calibration.simulate(folder, "hs_timing", extra_env={"LOGIC_PARAMETERS": str(parameters),
+                                                                         "HS_TIMING_FOLDER": str(folder)})
+    if failed:
+        raise BenchError(f"hs_timing cases {', '.join(failed)} failed; see {folder / 'hs_timing.log'}")
+    return {profile: read_count(folder / f"profile_to_hs_{profile}.json") for profile in ("long", "short")}
+
+
+def read_count(path):
+    """Word clocks of one count file, failing on a missing or garbled count."""
+    try:
+        record = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no word clock count in {path}: {error}") from None
+    count = record.get("word_clocks") if isinstance(record, dict) else None
+    if not isinstance(count, int) or isinstance(count, bool) or count <= 0:
+        raise BenchError(f"no word clock count in {path}")
+    say(f"  PROFILE {record.get('profile')}: {count} word clocks ({record.get('steps')})")
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic" / "bench")))
@@ -58,6 +86,7 @@ def main():
     try:
         count, failed = cocotb_bench(folder / "cocotb", pathlib.Path(args.parameters))
         icarus_failures, unknown = icarus_benches(folder / "icarus")
+        to_high_speed = profile_to_high_speed(folder / "hs_timing", pathlib.Path(args.parameters))
     except (BenchError, calibration.CalibrationError, replica.ParameterError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
@@ -67,6 +96,8 @@ def main():
     figure("cocotb_cases", count)
     figure("cocotb_failures", len(failed))
     figure("icarus_failures", icarus_failures)
+    for profile, clocks in to_high_speed.items():
+        figure(f"profile_to_hs_word_clocks_{profile}", clocks)
     if args.check and (failed or icarus_failures or unknown):
         return 1
     return 0

@@ -45,11 +45,14 @@
 `ifndef STOP_PS
 `define STOP_PS 1000000
 `endif
+`ifndef MARK_WORD
+`define MARK_WORD 16'h0001
+`endif
 
 module cosim_lane (
   input  logic [2:0]  din,
   output logic [31:0] dout_low,
-  output logic [11:0] dout_high
+  output logic [12:0] dout_high
 );
 
   logic wclk;
@@ -86,6 +89,13 @@ module cosim_lane (
   // rises on the first wclk edge instead of the second, which saves a word clock of the run.
   // The PRBS source still loads its seed on that last edge and steps on the real clocks.
   localparam int BOOT_WRITES = (`PROFILE == 2) ? 7 : 5;
+
+  // With a marked word the boot writes TEST = 0, so data_in goes out after the idle word
+`ifdef MARK_WORDS
+  localparam logic [15:0] TEST_VALUE = 16'd0;
+`else
+  localparam logic [15:0] TEST_VALUE = 16'd1;
+`endif
 
   logic booting    = 1'b1;
   logic boot_clock = 1'b0;
@@ -128,9 +138,9 @@ module cosim_lane (
       3'd1: begin addr = 4'd5;  wdata = 16'd0; end
       3'd2: begin addr = 4'd10; wdata = 16'(`HS_SETTLE); end
       3'd3: begin addr = (`PROFILE == 2) ? 4'd1 : 4'd0; wdata = (`PROFILE == 2) ? 16'(`SWING) : 16'(`PROFILE); end
-      3'd4: begin addr = (`PROFILE == 2) ? 4'd2 : 4'd4; wdata = (`PROFILE == 2) ? 16'(`DEEMPH) : 16'd1; end
+      3'd4: begin addr = (`PROFILE == 2) ? 4'd2 : 4'd4; wdata = (`PROFILE == 2) ? 16'(`DEEMPH) : TEST_VALUE; end
       3'd5: begin addr = (`PROFILE == 2) ? 4'd0 : 4'd7; wdata = 16'(`PROFILE); we = `PROFILE == 2; end
-      3'd6: begin addr = (`PROFILE == 2) ? 4'd4 : 4'd7; wdata = 16'd1; we = `PROFILE == 2; end
+      3'd6: begin addr = (`PROFILE == 2) ? 4'd4 : 4'd7; wdata = TEST_VALUE; we = `PROFILE == 2; end
       default: we = 1'b0;
     endcase
   end
@@ -145,6 +155,7 @@ module cosim_lane (
   logic [4:0] vs_code;
   logic       vreg_en;
   logic       bleed;
+  logic [15:0] data_in;
 
   tx_ctrl dut (
     .wclk    (logic_clock),
@@ -154,7 +165,7 @@ module cosim_lane (
     .wdata   (wdata),
     .we      (we),
     .rdata   (rdata),
-    .data_in (`DATA_IN),
+    .data_in (data_in),
     .ser8    (ser8),
     .mup     (mup),
     .pup     (pup),
@@ -199,6 +210,27 @@ module cosim_lane (
   always @(posedge live)
     finished <= #(`STOP_PS) 1'b1;
 
+  // Present the data words
+  // A register on wclk drives data_in 200 ps after each edge, for the clock-to-output of the
+  // chip's logic. The marked word goes out MARK_WORDS edges after the edge that sets STATUS[4],
+  // between words of zeros, and mark is high while data_in holds it.
+  logic mark = 1'b0;
+
+`ifdef MARK_WORDS
+  int words_live = 0;
+
+  initial data_in = 16'h0000;
+
+  always @(posedge wclk) begin
+    if (live)
+      words_live = words_live + 1;
+    data_in <= #200 (words_live == `MARK_WORDS) ? `MARK_WORD : 16'h0000;
+    mark    <= #200 words_live == `MARK_WORDS;
+  end
+`else
+  assign data_in = `DATA_IN;
+`endif
+
 `ifdef DRY_RUN
   // Report the legs that the logic drives with data
   initial begin
@@ -219,17 +251,17 @@ module cosim_lane (
   // Unknown bits are sent as 0 because d_cosim stalls ngspice on an unknown output. The vector
   // leaves in two ports of at most 32 bits because the Icarus bridge of d_cosim misplaces or
   // stalls on bits of a wider port.
-  logic [43:0] raw;
+  logic [44:0] raw;
 
-  assign raw = {finished, dut.status, bleed, vreg_en, vs_code, hs_en, legs_out, ser8};
+  assign raw = {mark, finished, dut.status, bleed, vreg_en, vs_code, hs_en, legs_out, ser8};
 
-  logic [43:0] known;
+  logic [44:0] known;
 
   always_comb
-    for (int i = 0; i < 44; i++)
+    for (int i = 0; i < 45; i++)
       known[i] = raw[i] === 1'b1;
 
   assign dout_low  = known[31:0];
-  assign dout_high = known[43:32];
+  assign dout_high = known[44:32];
 
 endmodule
