@@ -28,6 +28,8 @@ Inputs are sliced at vdd/2 by an adc_bridge with its least delay (1 ps). Outputs
 | PROFILE | cosim_lane | 1 | Profile, written after every setting it uses because the write restarts bring-up |
 | SWING, DEEMPH | cosim_lane | 27, 15 | Swing code and k, written only for the custom profile (2) |
 | DATA_IN | cosim_lane | 16'h0000 | data_in of tx_ctrl, never sent because TEST is written at boot |
+| MARK_WORDS | cosim_lane | not set | Latency bench: the boot writes TEST = 0, and a register on wclk drives data_in 200 ps after each edge, with the marked word after the MARK_WORDS-th edge that follows the edge setting STATUS[4] and zeros otherwise |
+| MARK_WORD | cosim_lane | 16'h0001 | The marked word |
 | DC_MUP, DC_PUP, DC_MDN, DC_PDN | cosim_lane | 0 | Leg split of the DC point, also the XOR mask of the leg outputs |
 | HANDOVER_PS | cosim_lane | 7000 | Delay from STATUS[4] to the logic's own legs, in ps |
 | STOP_PS | cosim_lane | 1000000 | Delay from STATUS[4] to finished, in ps |
@@ -48,7 +50,7 @@ A bus bit is node `<port>_<bit>` and a single bit keeps its port name. An option
 | Vector | Bits, least significant first |
 |---|---|
 | cosim_lane input | 0 wclk, 1 sclk, 2 cmp_out |
-| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4 (each XORed with the DC split), 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4, 43 finished |
+| cosim_lane output | 0-7 ser8_0..ser8_7, 8-13 mup_0..mup_5, 14-18 pup_0..pup_4, 19-24 mdn_0..mdn_5, 25-29 pdn_0..pdn_4 (each XORed with the DC split), 30 hs_en, 31-35 vs_code_0..vs_code_4, 36 vreg_en, 37 bleed, 38-42 status_0..status_4, 43 finished, 44 mark (high while data_in holds the marked word) |
 | cosim_cal input | 0 wclk, 1 cmp_out |
 | cosim_cal output | in the order of `PORTS["cosim_cal"]` in `bench/cosim.py` |
 
