@@ -128,7 +128,10 @@ def compile_top(run_dir, top):
     sources = [str(ROOT / "tb" / f"{top}.sv")]
     sources += sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-I", str(run_dir), "-s", top, "-o", str(vvp)] + sources
-    result = subprocess.run(command, capture_output=True, text=True)
+
+    # Compile inside the run folder: Icarus looks for an include in the working folder before
+    # the -I path, so a defines file left in the caller's folder would win.
+    result = subprocess.run(command, cwd=run_dir, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"iverilog failed for {top}:\n{result.stderr}")
     return vvp

@@ -141,6 +141,7 @@ module tx_ctrl (
 
   // Select the word source
   // The idle pattern 1100 loads the driver as PRBS7 does, so Vs settles at the data's load.
+  // No register holds the word here: tx_ser16 takes it into ser8 at the word-clock edge.
   localparam logic [15:0] IDLE_WORD = 16'h3333;
 
   logic [15:0] prbs_word;
@@ -156,12 +157,7 @@ module tx_ctrl (
     .errors     (errors)
   );
 
-  always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)
-      word <= 16'd0;
-    else
-      word <= idle ? IDLE_WORD : test ? prbs_word : data_in;
-  end
+  assign word = idle ? IDLE_WORD : test ? prbs_word : data_in;
 
   tx_ser16 ser (
     .wclk (wclk),

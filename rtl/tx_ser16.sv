@@ -18,28 +18,42 @@ module tx_ser16 (
       word_toggle <= ~word_toggle;
   end
 
-  // Select the word half
-  // The word is taken on the sclk edge in the middle of its wclk cycle, a full sclk period after
-  // it changed, so the crossing has the same setup and hold as any sclk path.
-  logic       seen_toggle;
-  logic       load;
-  logic [7:0] upper;
+  // Find the sclk edge shared with wclk
+  // The toggle is sampled on the falling sclk edge, half an sclk period after any wclk edge, and
+  // again on the rising edge, so no flop here samples a wclk signal at an edge that wclk shares.
+  // The two samples agree only at the rising sclk edge that coincides with the wclk edge.
+  logic toggle_fall;
+  logic toggle_rise;
+  logic load;
 
-  assign load = word_toggle != seen_toggle;
+  always_ff @(negedge sclk or negedge rst_n) begin
+    if (!rst_n)
+      toggle_fall <= 1'b0;
+    else
+      toggle_fall <= word_toggle;
+  end
+
+  always_ff @(posedge sclk or negedge rst_n) begin
+    if (!rst_n)
+      toggle_rise <= 1'b0;
+    else
+      toggle_rise <= toggle_fall;
+  end
+
+  assign load = toggle_fall == toggle_rise;
+
+  // Take the word at the wclk edge, its upper half one sclk period later
+  logic [7:0] upper;
 
   always_ff @(posedge sclk or negedge rst_n) begin
     if (!rst_n) begin
-      seen_toggle <= 1'b0;
-      ser8        <= 8'd0;
-      upper       <= 8'd0;
+      ser8  <= 8'd0;
+      upper <= 8'd0;
+    end else if (load) begin
+      ser8  <= word[7:0];
+      upper <= word[15:8];
     end else begin
-      seen_toggle <= word_toggle;
-      if (load) begin
-        ser8  <= word[7:0];
-        upper <= word[15:8];
-      end else begin
-        ser8 <= upper;
-      end
+      ser8 <= upper;
     end
   end
 

@@ -52,6 +52,7 @@ module cosim_lane (
   output logic [11:0] dout_high
 );
 
+  logic wclk_in;
   logic wclk;
   logic sclk;
   logic cmp_out;
@@ -65,20 +66,25 @@ module cosim_lane (
     #3000;
     forever begin
       sclk_local = ~sclk_local;
-      if (!sclk_local)
+      if (sclk_local)
         wclk_local = ~wclk_local;
       #1667;
     end
   end
 
-  assign wclk    = wclk_local;
+  assign wclk_in = wclk_local;
   assign sclk    = sclk_local;
   assign cmp_out = 1'b0;
 `else
-  assign wclk    = din[0];
+  assign wclk_in = din[0];
   assign sclk    = din[1];
   assign cmp_out = din[2];
 `endif
+
+  // Delay wclk by 1 ps
+  // tx_clkdiv raises wclk and sclk together. The delay lets every sclk flop take the value from
+  // before a shared edge, as the routed logic's clock-to-output does, instead of racing it.
+  assign #1 wclk = wclk_in;
 
   // Boot the registers at reset
   // A private clock makes every write within 160 ps, while tx_clkdiv still holds wclk low.

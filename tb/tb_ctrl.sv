@@ -245,6 +245,16 @@ module tb_ctrl;
           mup == 6'd37 && pup == 5'd15 && mdn == 6'd32 && pdn == 5'd13 && hs_en);
     check("override skips the searches", cal_clocks < 0);
 
+    // Data path: ser8 takes the word at the wclk edge, the high byte one sclk period later
+    write(TEST, 16'd0);
+    wait_high_speed(hs_clocks, idle_sent);
+    @(negedge wclk) data_in = 16'hA5C3;
+    @(posedge wclk) #0.1;
+    check($sformatf("low byte on ser8 at the wclk edge that takes the word (%h)", ser8), ser8 == 8'hC3);
+    @(posedge sclk) #0.1;
+    check($sformatf("high byte on ser8 one sclk period later (%h)", ser8), ser8 == 8'hA5);
+    data_in = 16'h0000;
+
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
