@@ -24,12 +24,12 @@ PERIODS = 2
 
 # Window timing after STATUS[4]: one idle word, the pipeline to the pads, the
 # channel and at least 16 bits of PRBS7 history at the receiver.
-SETTLING = 24e-9
+SETTLING = 21e-9
 
 # The logic's first idle bit reaches the driver this long after STATUS[4] at
 # ss_hot. The handover is not timed to the corner, because legs that switch a
 # nanosecond away from the data move Vs by only about 2 mV.
-HANDOVER = 7.2e-9
+HANDOVER = 3.9e-9
 
 # Plausible delay from ser8 to the receiver, for the bit alignment
 DELAY_RANGE = (0.0, 30e-9)
