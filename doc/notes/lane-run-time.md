@@ -117,3 +117,13 @@ In the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, seven c
 | lane_short | 32.6 (26.1, 6.0) | 30.2 (23.7, 5.8) | 36.6 (30.1, 6.0) |
 
 The lane decks cost 11 to 13 % more than the fourth cut's runs at tt, because the pulse select adds 92 devices and 250 fF of wiring to tx_mux41.
+
+The other command benches of the same run took these CPU minutes. Each bench prints its own `cpu_minutes` (ngspice with one thread, and the bench's own Python and Icarus), and a lane bench also prints `lane_cpu_minutes` and `block_cpu_minutes`, which the table above gives in brackets. Every bench runs one ngspice at a time, except the dc bench, which runs its calibrations two at a time.
+
+| Bench, CPU minutes | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| zcal, one mismatch sample with both swing codes | 2.9 to 3.9 | 3.4 to 4.3 | 2.3 to 3.0 |
+| dc, four calibrations | 12.4 | 10.6 | 8.2 |
+| model | 10.6 | 10.0 | 10.2 |
+
+The whole CI run took 76 minutes from the start of `.ci/run` (06:51 to 08:08). The tahven sign-off spent 55 minutes on the rows and 20 on the faults, with 346 CPU minutes in the command benches of the rows, on seven cores. tx_mux41's own sign-off ran beside it on one core. lane_long at ff_cold, the longest bench, took 41 minutes of wall time against its 75-minute time-out. The run ended in SIGNOFF OPEN for tahven, with every failing row on the pending list, and in SIGNOFF PASS for tx_mux41.

@@ -1,0 +1,320 @@
+# Tahven transmitter lane
+
+## The lane
+
+Tahven is one SLVS-style voltage-mode transmitter lane in IHP SG13G2 1.2 V CMOS. It sends 2.4 Gb/s NRZ from a 16-bit word at 150 MHz, bit 0 first. Each side drives its pad through NMOS-over-NMOS legs, and the lane calibrates their impedance against an external 50 ohm resistor at the swing in use. De-emphasis moves legs from the main array to the post-cursor array without changing their number, so the calibrated impedance holds at every de-emphasis code. Two register-selected profiles serve a 3 cm board pair with 3 dB loss at 1.2 GHz (short) and a connector and flex with 14 dB (long), and a third lets you set swing and de-emphasis yourself.
+
+```
+                  wclk, sclk              ck300                ck0..ck270 (600 MHz)
+                +------------+  ser8   +----------+  q[3:0]  +----------+  dm, dp  +-----------+  gates  +--------+
+ data_in[15:0]->|  tx_ctrl   |-------->| tx_ser84 |--------->| tx_mux41 |--------->| tx_predrv |-------->| tx_drv |--> outp, outn
+                |  logic     | 300Mb/s | 4 mux21  | 600 Mb/s | 4:1 main |  2.4Gb/s |  2 sides  |         | 2 sides|
+                |            |         +----------+          | and post |          +-----------+         +--------+
+                |            |-- leg codes, hs_en ---------------------------------------+                   ^ Vs
+                |            |-- vs_code ----------------------> tx_vreg (DAC, LDO) -------------------------+
+                |            |-- replica codes ----------------> tx_zcal_rep --zq, vhalf--> tx_zcal_cmp --+
+                |            |<-- decision ----------------------------------------------------------------+
+                +------------+
+  tx_clkbuf buffers the bench phases, tx_clkdiv makes ck300, sclk and wclk.
+```
+
+The logic registers each word on wclk and hands it to tx_ser84 as one byte per sclk cycle (ser8). The four 2:1 latch multiplexers of tx_ser84 make four 600 Mb/s streams, and tx_mux41 selects them into a main and a post stream at 2.4 Gb/s on the four 600 MHz phases. Each side's pre-driver drives the gates of its driver legs, which run from the regulated supply Vs. Vs is 12.5 mV x (code + 5), from 62.5 mV at swing code 0 to 450 mV at code 31. The replica and the comparator work only during calibration and are off while data runs.
+
+## Pins
+
+The lane is three analog subcircuits and one logic block. tx_lane (`spice/tx_lane.sp`) holds the clock buffers, the divider, the serialiser, both pre-drivers and drivers and the regulator. tx_zcal_rep and tx_zcal_cmp are the calibration replica and comparator, which sit beside tx_lane on Vs. tx_ctrl (`rtl/tx_ctrl.sv`) is the logic.
+
+### Pins of the lane
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | every block | supply | 1.2 V supply (plus or minus 5 %) and ground |
+| vref | tx_lane | input | 0.6 V reference for the regulator's DAC string, as a bandgap supplies it |
+| ck0_in, ck90_in, ck180_in, ck270_in | tx_lane | input | Four 600 MHz phases, 90 degrees apart. Window k of each period starts at the rising edge of phase k and lasts one UI (416.7 ps) |
+| rst | tx_lane | input | Divider reset, active high. While it is high, tx_clkdiv holds its flops low |
+| wclk | tx_lane to tx_ctrl | output | 150 MHz word clock from tx_clkdiv. data_in and the register bus are synchronous to its rising edge |
+| sclk | tx_lane to tx_ctrl | output | 300 MHz clock of the logic's last serialiser stage |
+| rst_n | tx_ctrl | input | Logic reset, active low and asynchronous |
+| data_in[15:0] | tx_ctrl | input | Data word, taken on the rising edge of wclk. Bit 0 is sent first |
+| addr[3:0], wdata[15:0], we | tx_ctrl | input | Register address, write data and write enable |
+| rdata[15:0] | tx_ctrl | output | Read data of the register at addr |
+| outp, outn | tx_lane | output | Driver outputs to the transmitter pads (200 fF each with ESD) |
+| zq | tx_zcal_rep | inout | Calibration pad for the external 50 ohm 1 % resistor to ground (rext) |
+
+### Connections inside the lane
+
+| tx_ctrl port | Width | Connects to | Function |
+|---|---|---|---|
+| ser8 | 8 | tx_lane s0 to s7 | Bits 7 to 0 of the word in one sclk cycle and bits 15 to 8 in the next, changing on the rising edge of sclk |
+| mup, pup | 6, 5 | tx_lane mup0 to mup5, pup0 to pup4 | Main and post leg counts of the pull-up, registered at each word boundary (48 and 0 after reset) |
+| mdn, pdn | 6, 5 | tx_lane mdn0 to mdn5, pdn0 to pdn4 | Main and post leg counts of the pull-down (48 and 0 after reset) |
+| hs_en | 1 | tx_lane hs_en | Enables both pre-drivers |
+| vs_code | 5 | tx_lane c0 to c4 | Regulator code (11 after reset) |
+| vreg_en | 1 | tx_lane vreg_en | Turns the regulator on |
+| bleed | 1 | tx_lane bleed | Turns on the bleed on Vs, so that Vs can fall after a lower code |
+| rpu, rpd | 6, 6 | tx_zcal_rep rpu0 to rpu5, rpd0 to rpd5 | Replica pull-up and pull-down codes |
+| sel_pd | 1 | tx_zcal_rep sel_pd | Selects the pull-down search node |
+| rep_en | 1 | tx_zcal_rep en | Turns the replica and its Vs/2 divider on |
+| cmp_en | 1 | tx_zcal_cmp en | Turns the comparator on |
+| cmp_clk | 1 | tx_zcal_cmp clk | Comparator strobe, the inverted wclk gated on during the searches |
+| cmp_out | 1 | tx_zcal_cmp out | Comparator decision, an input of tx_ctrl |
+
+tx_lane's vs pin feeds tx_zcal_rep's vs. The replica's calibration node (vcal) goes to the comparator's inp and its Vs/2 divider (vhalf) to inn.
+
+## Registers
+
+The register bus is synchronous to wclk. A write takes effect on the rising edge of wclk where `we` is high, and `rdata` follows `addr` without a clock. Unused addresses and unused bits read 0.
+
+| Address | Name | Bits | Reset | Access | Function |
+|---|---|---|---|---|---|
+| 0 | PROFILE | [1:0] | 0 | read, write | 0 short, 1 long, 2 custom. A write of 3 is ignored. A write of 0, 1 or 2 restarts bring-up, even with the same value |
+| 1 | SWING | [4:0] | 11 | read, write | Swing code of the custom profile. A write while PROFILE is 2 restarts bring-up |
+| 2 | DEEMPH | [3:0] | 0 | read, write | De-emphasis code k of the custom profile. In that profile a write reaches the legs at the next word boundary, and it never restarts bring-up |
+| 3 | CTRL | [0] start | | write | A write with bit 0 set restarts bring-up. Reads 0 |
+| 4 | TEST | [0] | 0 | read, write | 1 sends PRBS7 in place of data_in, without a restart |
+| 5 | SETTLE | [7:0] | 64 | read, write | Regulator settle in units of 4 word clocks (256 word clocks after reset). 0 gives one word clock |
+| 6 | ZOVR | [0] enable, [6:1] PU, [12:7] PD | 0, 48, 48 | read, write | Override codes. While enable is set, the legs use these codes from the next word, and a bring-up skips both searches |
+| 7 | STATUS | [4:0] | 0 | read | Bring-up state, in the table below |
+| 8 | CODES | [5:0] PU, [11:6] PD | 48, 48 | read | Codes held by the last calibration. ZOVR does not change them |
+| 9 | ERRORS | [15:0] | 0 | read, write clears | Errors of the PRBS7 checker on data_in, saturating at 0xFFFF. Any write clears it |
+| 10 | HS_SETTLE | [5:0] | 32 | read, write | High-speed settle in word clocks. A write of 0 stores 1. The source names this address ADDR_HS |
+
+| STATUS bit | Name | Meaning |
+|---|---|---|
+| 0 | done | Both searches ended, or bring-up skipped them with ZOVR, or bring-up failed |
+| 1 | PU time-out | The pull-up search ended after 48 decisions without a change of decision |
+| 2 | PD time-out | The pull-down search ended the same way |
+| 3 | window | A held code lies outside 36 to 60 |
+| 4 | ready | HS_SETTLE word clocks have passed since done, and data now reaches the pads |
+
+A good bring-up reads 17 (done and ready). A failed one reads 3, 5 or 9. Note that the driver is enabled when done rises, while the idle word is sent, and STATUS[4] follows HS_SETTLE word clocks later.
+
+The checker in tx_prbs7 runs on data_in at all times. It predicts each bit from the seven before it, so it locks by itself, and a single wrong bit counts three errors. A stream of zeros also passes it, so you must check that data is arriving before you trust a count of 0. The generator restarts from its seed (0x7F) while TEST is 0, and its first four words after TEST is set are 0x3040, 0x4F14, 0x5734 and 0x70BE.
+
+## Bring-up and calibration
+
+After a reset on rst_n the sequencer is idle with the regulator off, and it stays there until you write PROFILE, SWING in the custom profile, or CTRL with bit 0 set. Each of those writes is a restart. A restart turns high speed off at once, clears STATUS, sets both held codes to 48 and runs the steps below.
+
+| Step | What the lane does | Length |
+|---|---|---|
+| Regulator settle | Regulator on at the profile's swing code, bleed on | SETTLE x 4 word clocks (256 after reset) |
+| PU search | Replica pull-up drives zq against rext, and zq is compared with Vs/2 | 8 word clocks of arming, then 2 word clocks per decision |
+| PD search | A second replica pull-up at the held PU code drives the replica pull-down, and their junction is compared with Vs/2 | 8 word clocks of arming, then 2 word clocks per decision |
+| High-speed settle | Replica and comparator off, driver on, idle word 0x3333 sent in place of data, STATUS[0] set | HS_SETTLE word clocks (32 after reset) |
+| Ready | data_in, or PRBS7 with TEST set, reaches the pads, STATUS[4] set | Until the next restart |
+
+Each search starts at code 32, changes the code on a rising edge of wclk and holds it for two word clocks. During the searches the comparator is strobed on every falling edge of wclk, and only the strobe 1.5 word clocks after the code step counts, because the comparator and vhalf still carry part of the previous code's input half a word clock after the step. A high decision steps the PU code down and the PD code up. The search holds the first code whose decision differs from the one before. A code that reaches 0 or 63 stays there, and that search ends in its time-out after 48 decisions.
+
+The idle word 0x3333 (1100 repeated) loads the regulator as PRBS7 does, so Vs settles at the data's load before STATUS[4] is set. The defaults of SETTLE and HS_SETTLE cover the regulator's start (545 ns at most over the three corners, against 1707 ns) and its recovery from the driver's turn-on (150 ns at most, against 213 ns). During the settle step the bleed brings Vs down after a lower code. From code 27 to code 11 it leaves Vs within 1 % at the end of the default settle (the regulator rows under Electrical characteristics).
+
+A PU time-out, a PD time-out or a held code outside 36 to 60 ends bring-up with STATUS[0] and the matching error bit set, high speed off and both codes at 48. A failed PU search skips the PD search. In every outcome the replica, the divider and the comparator clock are off at the end, and the regulator stays on. You recover with a restart, or by writing ZOVR with known codes and then restarting.
+
+With ZOVR enabled, a restart goes from the regulator settle straight to the high-speed settle, and the legs use the override codes. This is how the lane benches start from known codes. CODES still reads the last calibration's codes.
+
+### Calibration time
+
+Calibration time runs from the edge that enables the replica for the PU search to the edge that holds the PD code, or that ends bring-up in error. A search that ends after n decisions costs 8 + 2n + 1 word clocks. The logic bounds the cases as follows.
+
+| Case | Word clocks |
+|---|---|
+| PU time-out (bring-up ends) | 105 |
+| Longest successful calibration (both codes held at 60) | 134 |
+| Longest case (PU held at 60, PD time-out) | 172 |
+| Limit of the specification | 200 |
+
+The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit efdd4e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures {{PROFILE_TO_HS}}.
+
+## Profiles
+
+| PROFILE | Swing code | Vs | De-emphasis code k | Board |
+|---|---|---|---|---|
+| 0, short | 11 | 200 mV | 0 | 3 cm board pair, 3 dB at 1.2 GHz |
+| 1, long | 27 | 400 mV | LONG_K = 13 | Board, connector and flex, 14 dB at 1.2 GHz |
+| 2, custom | SWING | 12.5 mV x (SWING + 5) | DEEMPH | Your own channel |
+
+The calibration runs at the swing code of the profile, so the held codes belong to that swing. For de-emphasis code k, each of the pull-up and the pull-down gives round(k x N / 45) of its N calibrated legs to the post array, with halves rounded up, and keeps the rest in the main array. k = 15 gives 9.5 dB where 3 divides N, and at least 9.08 dB for every N from 36 to 60.
+
+LONG_K is a localparam of tx_regs, the same at every corner. It is the code with the largest eye height in the model's sweep of k from 0 to 15 on the long channel at swing code 27 and ss_hot. In the CI run of commit efdd4e2 it was also the best code at tt and ff_cold, and at ss_hot it led k = 14 by 1.4 mV (64.1 against 62.7 mV, model at 1e-12). k = 13 gives about 7.6 dB of de-emphasis. k = 15 gives about 9.4 dB and over-equalises the 14 dB channel. The transistor lane at ss_hot ranks the codes the same way, with 76.0, 72.9 and 67.7 mV at k = 13, 14 and 15 (k = 13 from the CI run, k = 14 and 15 from `signoff sim` of lane_long with LONG_K changed in a scratch copy, 2026-12-21, lane). The sweep and those runs are recorded in the [note on LONG_K](notes/model-long-k.md), which also says when you must redo the sweep.
+
+In the custom profile you can set any swing code from 0 to 31 and any k from 0 to 15. The calibration window of 36 to 60 is verified at swing codes 0, 11, 27 and 31 at the three corners (dc bench, no mismatch), and with 8 mismatch samples at codes 11 and 27 (zcal bench). De-emphasis is verified at codes 11 and 27. Codes 0 and 31 with mismatch, and slow devices at -40 C, are run outside CI and recorded in the [note on the code window with mismatch](notes/code-window-mismatch.md).
+
+## Electrical characteristics
+
+### Runs and conditions
+
+Every figure below comes from the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
+
+| Source | What was simulated |
+|---|---|
+| lane | The schematic of every block with tx_mux41 extracted (capacitance only), the logic in co-simulation, the channel and the receiver |
+| schematic | The schematics of the blocks that the bench needs, without tx_mux41 |
+| extracted | tx_mux41's extracted netlist alone, in its own sign-off |
+| model | The statistical model, whose parameters come from block simulations at the same corner with tx_mux41 extracted |
+
+| Corner | Devices | Passives | Supply | Temperature | rext |
+|---|---|---|---|---|---|
+| ss_hot | slow | worst case | 1.14 V | 85 C | 50.5 ohm |
+| tt | typical | typical | 1.20 V | 25 C | 50.0 ohm |
+| ff_cold | fast | best case | 1.26 V | -40 C | 49.5 ohm |
+
+The receiver is 100 ohm differential with 250 fF per side, and each transmitter pad is 200 fF. The channels are board models and do not change with the chip corner. The short channel loses 3.00 dB and the long channel 14.02 dB at 1.2 GHz (limits 2.8 to 3.2 and 13.7 to 14.3 dB). The ngspice ladder's pulse response differs from the inverse FFT of its S21 by 0.87 % on the worse channel (limit 5 %).
+
+A lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate, and no figure here claims a low error rate from it.
+
+### Eye and bit errors
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Long eye height at the receiver pads | 76.0 mV | 76.4 mV | 78.0 mV | at least 30 mV | lane_long, lane |
+| Long eye width | 0.74 UI | 0.76 UI | 0.77 UI | at least 0.4 UI | lane_long, lane |
+| Long bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_long, lane |
+| Long held codes PU, PD and k read back from the legs | 52, 49, k = 13 | 46, 44, k = 13 | 41, 40, k = 13 | | lane_long, logic against the model |
+| Short eye height at the receiver pads | 140.8 mV | 142.7 mV | 144.5 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.90 UI | 0.93 UI | 0.94 UI | | lane_short, lane |
+| Short bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_short, lane |
+| Short held codes PU, PD and k | 49, 48, k = 0 | 44, 44, k = 0 | 40, 40, k = 0 | | lane_short, logic against the model |
+
+Each lane bench first runs the logic's calibration against the model at the corner, loads the held codes through ZOVR and starts from the DC point with high speed on.
+
+### Impedance, swing and de-emphasis
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Pull-up after calibration, swing code 11 | 48.8 to 51.0 ohm | 47.5 to 49.8 ohm | 47.6 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
+| Pull-down after calibration, swing code 11 | 48.1 to 49.1 ohm | 48.0 to 49.2 ohm | 47.2 to 48.5 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
+| Pull-up after calibration, swing code 27 | 48.8 to 50.0 ohm | 48.1 to 49.4 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
+| Pull-down after calibration, swing code 27 | 48.0 to 49.1 ohm | 48.0 to 49.2 ohm | 47.1 to 48.5 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
+| Calibration errors over 8 samples | 0 | 0 | 0 | 0 | zcal, schematic |
+| Held PU/PD codes at swing codes 0, 11, 27 and 31 | 48/49, 49/49, 52/49, 54/49 | 44/45, 45/45, 46/45, 47/45 | 40/41, 40/40, 41/40, 42/41 | 36 to 60 | dc, schematic, no mismatch |
+| Calibration errors at the four swing codes | 0 | 0 | 0 | 0 | dc, schematic |
+| DC swing at code 0 | 63.0 mVppd | 62.9 mVppd | 63.2 mVppd | at most 100 mVppd | dc, schematic |
+| DC swing at code 31 | 451.1 mVppd | 454.2 mVppd | 458.2 mVppd | at least 400 mVppd | dc, schematic |
+| De-emphasis at k = 0, codes 11 and 27 | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB | dc, schematic |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.16 dB | 9.34 dB | 9.12 dB | at least 9 dB | dc, schematic |
+| Smallest step from one k to the next, lower of codes 11 and 27 | 0.35 dB | 0.39 dB | 0.00 dB | at least 0 dB | dc, schematic |
+
+Each impedance cell gives the range over both sides and all 8 fixed-seed mismatch samples. The smallest de-emphasis step is 0 dB at ff_cold because two neighbouring k codes give the same post legs at that corner's N, which the specification allows. The transistor calibration of the dc bench holds codes within one of the model's at codes 11 and 27 at all three corners, as the [note on the logic's calibration against the model](notes/logic-calibration-model.md) explains.
+
+### Regulator and Vs
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Long lane Vs over the comparison window | 387.3 to 405.2 mV | 387.4 to 405.5 mV | 387.2 to 405.5 mV | 380 to 420 mV (project row) | lane_long, lane |
+| Short lane Vs over the comparison window | 194.5 to 201.6 mV | 195.0 to 202.0 mV | 195.6 to 202.2 mV | 190 to 210 mV (project row) | lane_short, lane |
+| Start from enable, slowest of codes 0, 11, 27 and 31 | 360 ns | 321 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) | vreg_start, schematic |
+| Turn-on step at code 31, no load to Vs/106, back within 1 % | 150 ns | 101 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) | vreg_step, schematic |
+| Code 27 to 11 with the bleed, error at the end of the default settle | -0.26 % | -0.31 % | -0.35 % | within 1 % (project row) | vreg, schematic |
+
+Vs is lowest on PRBS7's longest runs of equal bits, where it stays 4.5 to 7.4 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
+
+### Energy per bit
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Long profile | 5.28 pJ/bit | 5.78 pJ/bit | 6.33 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
+| Short profile (stretch row) | 4.18 pJ/bit | 4.63 pJ/bit | 5.10 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
+
+The long profile at tt is 0.78 pJ/bit over the design target of 5 pJ/bit. The Energy section gives the definition and the share of each block.
+
+### Model
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Long eye height at LONG_K = 13, 1e-12 | 64.1 mV | 65.8 mV | 66.1 mV | at least 30 mV (project row) | model |
+| Timing margin at 1e-12 on the long channel (stretch row) | 0.63 UI | 0.66 UI | 0.68 UI | at least 0.25 UI | model |
+| Short eye height, code 11, k = 0, 1e-12 | 135.7 mV | 136.8 mV | 137.8 mV | | model |
+| LONG_K's shortfall against the best k of the sweep | 0.00 mV | 0.00 mV | 0.00 mV | at most 0.5 mV at ss_hot (project row) | model |
+| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 51.0 mV | 52.3 mV | 56.1 mV | | model |
+| Serialiser's word-change delay, fitted on the runs deck | 0.20 ps | 0.17 ps | 0.12 ps | | model parameter |
+| Model against transistors, long channel (model, lane) | 2.2 % (77.6, 76.0 mV) | 3.3 % (79.0, 76.4 mV) | 1.1 % (78.9, 78.0 mV) | at most 20 % | lane_long, model and lane |
+| Model against transistors, short channel (model, lane) | 0.8 % (139.6, 140.8 mV) | 0.8 % (141.6, 142.7 mV) | 0.9 % (143.1, 144.5 mV) | at most 20 % | lane_short, model and lane |
+| Logic bench, failed checks and unknown outputs after reset | | 0, 0 | | 0, 0 | logic, Icarus and cocotb |
+
+A figure at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show. The model states the jitter and noise that it assumes.
+
+| Impairment | Assumed | Taken from |
+|---|---|---|
+| Random jitter of the bench phases | 1 ps rms | Assumed, because the transistors are silent in transient |
+| Noise of the driver legs, the termination and the regulator | 172 uV rms at the pads at tt | A `.noise` run at the corner |
+| Deterministic jitter of the serialiser | 23 ps peak to peak at tt | One PRBS7 period through tx_mux41 at the corner |
+
+Each lane bench compares the model with its own run. Before its lane deck it simulates the regulator, the driver levels at its swing code and k, the pad edge and the serialiser's runs deck at the corner, and it takes the model's eye over the lane's bits and window without noise or jitter. The [note on the model against the transistor lane](notes/model-compare-gap.md) records how the serialiser's timing terms came into the model, and the [note on the statistical eye](notes/model-statistical-eye.md) describes the model itself. What each bench costs to run is in the [note on the lane run time](notes/lane-run-time.md).
+
+## Latency
+
+Latency runs from the wclk edge that takes in a word to the differential crossing at the transmitter pads that starts its bit 0. The limit is 20 ns and the design target 10 ns. It is measured on transistors with the logic in co-simulation, in both profiles and at each corner.
+
+{{LATENCY_TABLE}}
+
+The stages of the pipeline, before and after the cut of the logic's word register:
+
+{{PIPELINE_TABLE}}
+
+## Energy
+
+Energy per bit is the charge drawn from the lane's supply over two PRBS7 periods, times the supply voltage, divided by the bits sent. The bench sources (phases, reference, data and termination) are excluded, and the clock buffers and the regulator are included. The logic is simulated as logic in the lane benches, so its energy is not part of these figures. The totals are in the energy table under Electrical characteristics.
+
+The share of each block is defined as follows.
+
+| Share | Blocks | What is counted |
+|---|---|---|
+| Clocks | tx_clkbuf, tx_clkdiv | Energy drawn from vdd |
+| Serialiser | tx_ser84 (four tx_mux21), tx_mux41 | Energy drawn from vdd |
+| Pre-drivers | tx_predrv, both sides | Energy drawn from vdd |
+| Driver | tx_drv, both sides | The energy taken from Vs |
+| Regulator | tx_vreg | Its drop-out from vdd to Vs at the driver's current, and its bias |
+
+{{ENERGY_TABLE}}
+
+## Area
+
+tx_mux41 is the one drawn block. It retimes its four inputs with master-slave flops whose second slave stage gives the complement bit at the same time as the true one. It selects each window with a NAND2 of the bit and a 25 % pulse, made once from the phases and shared by the four outputs, so no node carries the previous word into its window. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own with DRC, LVS, a capacitance-only extraction and one row on the block.
+
+The drawing and its checks come from `signoff run signoff/tx_mux41.toml` in the CI run, and the timing figures from the same run on the extracted block.
+
+| Figure | Value |
+|---|---|
+| Size | 134.96 x 79.70 um, 10,756 um2 |
+| DRC | 0 errors |
+| LVS | 340 devices and 18 ports match |
+| Wiring capacitance, sum of all extracted capacitors | 1,030 fF |
+
+| Figure (extracted) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
+|---|---|---|---|---|
+| Shortest pulse with 0x0086 repeated (design review R2) | 0.930 UI | 0.960 UI | 0.975 UI | at least 0.5 UI |
+| Worst edge placement error of the four outputs, 0x0086 | 0.070 UI | 0.040 UI | 0.025 UI | at most 0.05 UI (project goal) |
+| Worst edge placement error, 0x0F0F | 0.027 UI | 0.018 UI | 0.008 UI | at most 0.05 UI (project goal) |
+| Complement skew, dm and dp, 0x0086 | 15.1 and 9.9 ps | 11.9 and 6.6 ps | 6.5 and 2.1 ps | under 10 ps (project goal) |
+| Worst phase error at the tx_mux41 pins | 4.4 ps | 2.5 ps | 3.6 ps | within 5 ps (project goal) |
+| Energy of tx_mux41, and of tx_clkbuf with tx_clkdiv in reset | 0.54, 0.63 pJ/bit | 0.61, 0.71 pJ/bit | 0.68, 0.80 pJ/bit | 0.6 pJ/bit for tx_mux41 (budget) |
+
+The same drawing gave the same size, wiring and LVS result on commit 8da88de. The block's bench measures its energies with 0x0086 repeated, which puts mostly ones on dmb and dpb. The [note on the tx_mux41 layout](notes/mux41-layout.md) describes the floor plan, and the [note on tx_mux41 edge timing](notes/mux41-edge-timing.md) records the twelve attempts, the lane figures before and after the pulse select, and the comparison of schematic and extracted lanes.
+
+The other blocks are not drawn, so the lane has no total area yet. The logic after the kit's stock OpenROAD flow:
+
+{{FLOW_TABLE}}
+
+## Plots
+
+- [Long eye at tt](plots/eye_long_tt.png): 254 bits at the receiver pads, 76.4 mV and 0.764 UI, from lane_long in the CI run of commit 4055bea (lane, schematic with tx_mux41 extracted), whose design is that of commit efdd4e2.
+- [Short eye at tt](plots/eye_short_tt.png): 254 bits at the receiver pads, 142.7 mV and 0.928 UI, from lane_short in the same CI run (lane).
+- [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the same CI run (model).
+- [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.664 UI of opening at 1e-12, from the model bench in the same CI run (model).
+- [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
+- [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models).
+- [tx_mux41 layout](plots/tx_mux41_layout.png): the drawing of commit 5f4b17e, attempt 11, 135.0 x 82.9 um. It predates the data spines of attempt 12, so its size differs from the table above until `make layout-plot` renews it.
+
+## Open items
+
+`signoff/pending` lists every row not met yet and every part not built yet. The sign-off ends in SIGNOFF OPEN while any of them stands.
+
+| Item | State |
+|---|---|
+| latency | The latency bench, transistors with the logic in co-simulation, is not built yet. |
+| flow_setup_slack, flow_hold_slack, flow_route, flow_drc | The logic's stock OpenROAD flow is not built yet. |
+| ser8_handoff | Not built yet. The flow must constrain ser8 with output delays from tx_mux21's capture edges and tx_clkdiv's skew at each corner, so that both slack rows include the hand-off from the logic to tx_ser84. |
+| tx_mux41_timing | tx_mux41's own edge goals are met on dp and dpb, but not everywhere on dm and dmb. This item is expected to stay. |
+
+tx_mux41_timing is a design item, not a row of the specification. After three attempts with the pulse select, the extracted block's worst edge placement error is 0.040, 0.070 and 0.025 UI at tt, ss_hot and ff_cold (goal 0.05 UI). Its dm/dmb skew is 11.9, 15.1 and 6.5 ps (goal under 10 ps), while the dp/dpb skew is 6.6, 9.9 and 2.1 ps. The select no longer remembers the previous word (at most 1.7 ps), and the phases are within 5 ps. The edges that window 0 opens on dm and dmb come about 20 ps early at ss_hot, likely from the phase spines over the dm band. tx_mux41 uses 0.606, 0.540 and 0.675 pJ/bit against its budget of 0.6. Every lane row is met with this block at every corner.
+
+{{PENDING_EXTRA}}
