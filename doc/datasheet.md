@@ -302,7 +302,7 @@ The other blocks are not drawn, so the lane has no total area yet. The logic aft
 - [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.664 UI of opening at 1e-12, from the model bench in the same CI run (model).
 - [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
 - [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models).
-- [tx_mux41 layout](plots/tx_mux41_layout.png): the drawing of commit 5f4b17e, attempt 11, 135.0 x 82.9 um. It predates the data spines of attempt 12, so its size differs from the table above until `make layout-plot` renews it.
+- [tx_mux41 layout](plots/tx_mux41_layout.png): the drawing of attempt 12 (the pulse select), 135.0 x 79.7 um, from `make layout-plot` on commit 928fe16.
 
 ## Open items
 
