@@ -24,12 +24,15 @@ LOGIC_DELAY = {
 }
 
 # The marked word is presented this many wclk edges after the edge that sets
-# STATUS[4], so two words of zeros follow the idle word ahead of it.
-MARK_WORDS = 2
+# STATUS[4], so one word of zeros follows the idle word ahead of it. The idle
+# word ends in two zeros, so the bits from the taking edge to the crossing are
+# all zeros for a latency of up to 18 UI (7.5 ns), and a longer one fails the
+# checks.
+MARK_WORDS = 1
 
-# The run stops this long after the taking edge. A crossing later than about
-# 1 ns before the stop is not measured, and the bench fails.
-SPAN = 10e-9
+# The run stops this long after the taking edge, which covers a crossing at
+# 18 UI, the bit and the two UI after it.
+SPAN = 9e-9
 
 # Lone bit checks: bits of zeros ahead of the mark, the width tolerance in UI, the
 # least time in UI that must stay low after the bit, and the least level of every
