@@ -83,6 +83,16 @@ def first_crossing(t, v, level, after, rising, what):
     return float(later[0])
 
 
+def last_crossing(t, v, level, before, rising, what):
+    """Last crossing of level before a time, or fail."""
+    times = crossings(t, v, level, rising, what)
+    earlier = times[times < before]
+    if len(earlier) == 0:
+        direction = "rises" if rising else "falls"
+        raise BenchError(f"{what} never {direction} through {level:g} before {before * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
 def taking_edge(t, wclk, mark, vdd):
     """The one rising wclk edge at which mark is high, where the logic takes the marked word."""
     t, wclk = _waveform(t, wclk, "wclk")
@@ -174,6 +184,7 @@ def measure_run(t, columns, vdd):
 
     # Check the idle word after STATUS[4]
     live = lane.rising_edge(t, columns["v(status_4)"], vdd / 2, "STATUS[4]")
+    live_edge = last_crossing(t, columns["v(wclk)"], vdd / 2, live, True, "wclk")
     idle = first_crossing(t, vdiff, 0.0, live, True, "the differential")
     check_pulse(t, vdiff, live, idle, 2, low_after=1.5)
 
@@ -182,7 +193,7 @@ def measure_run(t, columns, vdd):
     crossing = first_crossing(t, vdiff, 0.0, edge, True, "the differential")
     width = check_pulse(t, vdiff, min(edge, crossing - ZERO_BITS * UI), crossing, 1)
 
-    return {"live": live, "idle": idle, "edge": edge, "crossing": crossing, "width": width,
+    return {"live": live, "live_edge": live_edge, "idle": idle, "edge": edge, "crossing": crossing, "width": width,
             "stages": stage_times(t, columns, vdd, edge)}
 
 
@@ -239,6 +250,7 @@ def main():
             figure(f"bit_width_ui_{profile}", result["width"])
             for stage, time in result["stages"].items():
                 figure(f"{stage}_ns_{profile}", 1e9 * time)
+            figure(f"status_edge_to_idle_ns_{profile}", 1e9 * (result["idle"] - result["live_edge"]))
             figure(f"status_to_idle_ns_{profile}", 1e9 * (result["idle"] - result["live"]))
             figure(f"simulated_ns_{profile}", 1e9 * result["simulated"])
             figure(f"deck_cpu_minutes_{profile}", result["minutes"])

@@ -103,6 +103,15 @@ def test_time_running_backwards_fails():
         latency.first_crossing([0.0, 2e-9, 1e-9], [0.0, 1.0, 0.0], 0.5, 0.0, True, "v")
 
 
+def test_last_crossing_before_a_time():
+    t = np.arange(0, 10e-9, 0.1e-9)
+    v = np.sin(2 * np.pi * t / 4e-9 + 0.1)
+    assert latency.last_crossing(t, v, 0.0, 7.5e-9, True, "v") == pytest.approx(4e-9 - 0.1 / (2 * np.pi) * 4e-9,
+                                                                                 abs=2e-12)
+    with pytest.raises(BenchError, match="never rises"):
+        latency.last_crossing(t, v, 0.0, 3e-9, True, "v")
+
+
 def test_taking_edge_known_answer():
     t, columns = synthetic_run()
     edge = latency.taking_edge(t, columns["v(wclk)"], columns["v(mark)"], VDD)
@@ -163,6 +172,13 @@ def test_weak_differential_fails():
         latency.check_pulse(t, wave, 10e-9, 20e-9, 1)
 
 
+def test_weak_pulse_fails():
+    t = np.arange(0, 40e-9, STEP)
+    wave = -LEVEL + ramp(t, 20e-9, 20e-9 + UI, 0, LEVEL + 0.01)
+    with pytest.raises(BenchError, match="does not reach 20 mV"):
+        latency.check_pulse(t, wave, 10e-9, 20e-9, 1)
+
+
 def test_run_ending_on_the_bit_fails():
     t, wave = lone_bit(stop=20e-9 + 1.5 * UI)
     with pytest.raises(BenchError, match="run ends"):
@@ -177,6 +193,7 @@ def test_run_known_answer():
     assert result["edge"] == pytest.approx(MARK_EDGE, abs=1e-12)
     assert result["crossing"] - result["edge"] == pytest.approx(LATENCY, abs=2e-12)
     assert result["idle"] - result["live"] == pytest.approx(IDLE_DELAY, abs=2e-12)
+    assert result["live_edge"] == pytest.approx(FIRST_WCLK, abs=1e-12)
     assert result["width"] == pytest.approx(1.0, abs=0.01)
     assert result["stages"]["ser8"] == pytest.approx(3.7e-9, abs=2e-12)
     assert result["stages"]["q0"] == pytest.approx(5.0e-9, abs=2e-12)
