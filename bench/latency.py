@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
 import lane
-from model import measure
+from model import compare, measure
 from benchlib import UI, WORD_CLOCK, BenchError, figure, say
 
 # Routed sclk-to-ser8 delay of the logic, the d_cosim output delay at each corner.
@@ -43,8 +43,9 @@ LOW_AFTER = 2.0
 SETTLED = 0.5
 LEAST_LEVEL = 0.02
 
-WAVES = (["v(wclk)", "v(sclk)", "v(mark)", "v(status_4)", "v(outp)", "v(outn)", "v(ser8_0)",
-          "v(xlane.q0)", "v(xlane.dm)", "v(xlane.dmb)"]
+WAVES = (["v(wclk)", "v(sclk)", "v(mark)", "v(status_4)", "v(hs_en)", "v(bleed)", "v(outp)", "v(outn)",
+          "v(ser8_0)", "v(xlane.q0)", "v(xlane.dm)", "v(xlane.dmb)"]
+         + [f"v(leg_{node})" for node in lane.LEG_NODES]
          + benchlib.LOGIC_REGULATOR)
 
 
@@ -197,10 +198,27 @@ def measure_run(t, columns, vdd):
             "stages": stage_times(t, columns, vdd, edge)}
 
 
-def measure_file(path, vdd):
-    """Read a lane run's waveforms and measure them."""
+def check_profile(t, columns, vdd, profile, when):
+    """Fail unless the logic drives the profile's regulator code, k and high speed at a time."""
+    index = int(np.searchsorted(t, when))
+    if index >= len(t):
+        raise BenchError(f"the run ends before {when * 1e9:.3f} ns")
+    benchlib.check_regulator(columns, index, benchlib.PROFILES[profile]["swing"], vdd, "latency")
+    high = {name: columns[f"v({name})"][index] > vdd / 2 for name in ("hs_en", "bleed")}
+    if not high["hs_en"] or high["bleed"]:
+        raise BenchError(f"latency: the logic drives hs_en {int(high['hs_en'])} and bleed {int(high['bleed'])}, "
+                         "the bench holds 1 and 0")
+    k = lane.deemph_k(lane.read_legs(columns, index, vdd))
+    if k != compare.profile_k(profile):
+        raise BenchError(f"latency: the legs give k = {k}, the {profile} profile sets {compare.profile_k(profile)}")
+    return k
+
+
+def measure_file(path, vdd, profile):
+    """Read a lane run's waveforms, check the logic's profile at the crossing and measure them."""
     t, columns = measure.read_wrdata(path, WAVES)
     result = measure_run(t, columns, vdd)
+    result["k"] = check_profile(t, columns, vdd, profile, result["crossing"])
     result["simulated"] = float(t[-1])
     return result
 
@@ -224,10 +242,10 @@ def run(settings, profile, folder, delay):
     benchlib.run_ngspice(deck, folder, "lane")
     minutes = benchlib.cpu_minutes() - spent
 
-    result = measure_file(folder / "lane.txt", settings["vdd"])
+    result = measure_file(folder / "lane.txt", settings["vdd"], profile)
     result["minutes"] = minutes
     say(f"latency: {profile}: taking edge {result['edge'] * 1e9:.3f} ns, crossing {result['crossing'] * 1e9:.3f} ns, "
-        f"bit {result['width']:.3f} UI wide, run to {result['simulated'] * 1e9:.2f} ns in {minutes:.1f} CPU minutes")
+        f"bit {result['width']:.3f} UI wide, k {result['k']}, run to {result['simulated'] * 1e9:.2f} ns in {minutes:.1f} CPU minutes")
     return result
 
 

@@ -5,9 +5,10 @@ import pathlib
 import numpy as np
 import pytest
 
+import lane
 import latency
 from benchlib import UI, WORD_CLOCK, BenchError
-from model import measure
+from model import compare, measure
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -238,10 +239,63 @@ def test_worst_of_nothing_fails():
 
 def test_missing_file_fails():
     with pytest.raises(FileNotFoundError):
-        latency.measure_file(CASES / "latency_missing.txt", VDD)
+        latency.measure_file(CASES / "latency_missing.txt", VDD, "long")
 
 
 @pytest.mark.parametrize("name", ["latency_garbled.txt", "latency_header_only.txt"])
 def test_garbled_file_fails(name):
     with pytest.raises(measure.WaveformError):
-        latency.measure_file(CASES / name, VDD)
+        latency.measure_file(CASES / name, VDD, "long")
+
+
+# Profile the logic drives
+
+def logic_levels(t, swing, legs, hs_en=1, bleed=0):
+    """Columns of the logic's regulator, high-speed and leg outputs held at fixed levels."""
+    columns = {f"v(vs_code_{bit})": np.full_like(t, VDD * (swing >> bit & 1)) for bit in range(5)}
+    columns["v(vreg_en)"] = np.full_like(t, VDD)
+    columns["v(hs_en)"] = np.full_like(t, VDD * hs_en)
+    columns["v(bleed)"] = np.full_like(t, VDD * bleed)
+    for name, width in lane.LEG_FIELDS:
+        for bit in range(width):
+            columns[f"v(leg_{name}_{bit})"] = np.full_like(t, VDD * (legs[name] >> bit & 1))
+    return columns
+
+
+def split(pu, pd, k):
+    return {"mup": pu - lane.post_legs(pu, k), "pup": lane.post_legs(pu, k),
+            "mdn": pd - lane.post_legs(pd, k), "pdn": lane.post_legs(pd, k)}
+
+
+def test_long_profile_known_answer():
+    t = np.arange(0, 2e-9, STEP)
+    k = compare.profile_k("long")
+    columns = logic_levels(t, 27, split(46, 44, k))
+    assert latency.check_profile(t, columns, VDD, "long", 1e-9) == k
+
+
+def test_short_profile_known_answer():
+    t = np.arange(0, 2e-9, STEP)
+    columns = logic_levels(t, 11, split(44, 44, 0))
+    assert latency.check_profile(t, columns, VDD, "short", 1e-9) == 0
+
+
+def test_profiles_swapped_fail():
+    t = np.arange(0, 2e-9, STEP)
+    with pytest.raises(BenchError, match="vs_code 11"):
+        latency.check_profile(t, logic_levels(t, 11, split(44, 44, 0)), VDD, "long", 1e-9)
+    with pytest.raises(BenchError, match="vs_code 27"):
+        latency.check_profile(t, logic_levels(t, 27, split(46, 44, compare.profile_k("long"))), VDD, "short",
+                              1e-9)
+
+
+def test_wrong_k_fails():
+    t = np.arange(0, 2e-9, STEP)
+    with pytest.raises(BenchError, match="k = 0"):
+        latency.check_profile(t, logic_levels(t, 27, split(46, 44, 0)), VDD, "long", 1e-9)
+
+
+def test_high_speed_off_fails():
+    t = np.arange(0, 2e-9, STEP)
+    with pytest.raises(BenchError, match="hs_en 0"):
+        latency.check_profile(t, logic_levels(t, 11, split(44, 44, 0), hs_en=0), VDD, "short", 1e-9)
