@@ -38,7 +38,7 @@ Besides the latency figures, the bench prints per profile the times after the ta
 
 ## Results
 
-These are worktree runs of 2026-12-21 on the RTL after the pipeline cut, tt and ss_hot on commit 2532dcd and ff_cold on commit bc1579b, each bench run alone at its corner. The lane is simulated from its schematic with tx_mux41 extracted.
+These are worktree runs of 2026-12-21 of the bench of commit 48ac191, on the RTL after the pipeline cut, with tt and ss_hot run side by side and ff_cold alone. The lane is simulated from its schematic with tx_mux41 extracted. Earlier runs of the same RTL on commits 2532dcd and bc1579b, without the profile check at the crossing, gave the same times to the digits below.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -53,13 +53,14 @@ These are worktree runs of 2026-12-21 on the RTL after the pipeline cut, tt and 
 | Marked bit width, long/short (UI) | 1.049/1.032 | 1.064/1.041 | 1.044/1.026 |
 | ser8_0, q0, dm after the taking edge (ns) | 0.436, 2.454, 3.791 | 0.644, 2.426, 3.808 | 0.284, 2.470, 3.774 |
 | Simulated per profile (ns) | 26.7 | 27.1 | 26.4 |
-| latency_cpu_minutes | 12.7 | 12.4 | 17.0 |
+| status_edge_to_idle_ns, long/short | 4.066/4.072 | 4.181/4.185 | 3.982/3.989 |
+| latency_cpu_minutes | 14.4 | 14.1 | 15.8 |
 
-Both profiles take the same path to the pads, and the short one crosses 21 to 23 ps later at every corner. The logic delay moves ser8_0 by 0.36 ns from ff_cold to ss_hot, but q0 by only 44 ps, because tx_mux21 captures on the ck300 rising edge, not on the data.
+The three corners add about 44 CPU minutes to a sign-off run. Both profiles take the same path to the pads, and the short one crosses 21 to 23 ps later at every corner. The logic delay moves ser8_0 by 0.36 ns from ff_cold to ss_hot, but q0 by only 44 ps, because tx_mux21 captures on the ck300 rising edge, not on the data.
 
 ## Before and after the pipeline cut
 
-Before the cut, tx_ctrl registered the word on wclk and tx_ser16 took it into ser8 on the sclk edge half a word clock later. Now ser8 takes data_in at the sclk edge that coincides with the taking edge. The before run is the bench of commit c08896b at tt on the RTL before the cut, with the marked word one word clock later (`MARK_WORDS` = 2) and a 10 ns span, because a latency of 7.4 ns is longer than the 18 UI that one word of zeros covers. Both runs are worktree runs of 2026-12-21.
+Before the cut, tx_ctrl registered the word on wclk and tx_ser16 took it into ser8 on the sclk edge half a word clock later. Now ser8 takes data_in at the sclk edge that coincides with the taking edge. The before run is the bench of commit c08896b at tt on the RTL before the cut. A latency of 7.4 ns is longer than the 18 UI that one word of zeros covers, so that run presented the marked word one word clock later (`MARK_WORDS` = 2) and ran 10 ns past the taking edge. It printed no time from the wclk edge of STATUS[4] yet, and that row was measured with the present bench's functions on its waveforms. The after run is the tt run above. Both are worktree runs of 2026-12-21.
 
 | Figure at tt | Before | After |
 |---|---|---|
@@ -74,9 +75,9 @@ Before the cut, tx_ctrl registered the word on wclk and tx_ser16 took it into se
 | latency_ns | 7.405 | 4.072 |
 | wclk edge of STATUS[4] to the first idle bit, long/short (ns) | 7.399/7.405 | 4.066/4.072 |
 | STATUS[4] output to the first idle bit, long/short (ns) | 6.971/6.977 | 3.637/3.643 |
-| latency_cpu_minutes | 15.9 | 12.7 |
+| latency_cpu_minutes | 15.9 | 14.4 |
 
-The cut takes exactly half a word clock (3.333 ns) off every stage after the logic. The idle word takes the same path as the data, so the first idle bit reaches the pads one latency after the wclk edge that sets STATUS[4]. The lane benches see their STATUS[4] output 0.2 ns (their logic delay) and about 30 ps after that edge, so their first idle bit reaches the pads about 3.84 ns after STATUS[4] at tt and 3.94 ns at ss_hot (4.181 ns from the edge at ss_hot). This agrees with the 3.9 ns of `HANDOVER` in `bench/lane.py`, which was 7.2 ns before the cut. The two figures from the edge after the cut were measured with the bench's own functions on the waveforms of the tt and ss_hot runs above, which predate the figure. The ff_cold run printed it (3.982 and 3.989 ns).
+The cut takes exactly half a word clock (3.333 ns) off every stage after the logic. The idle word takes the same path as the data, so the first idle bit reaches the pads one latency after the wclk edge that sets STATUS[4]. In the lane benches the STATUS[4] output rises about 0.23 ns after its wclk edge (their logic delay of 0.2 ns and the bridges), so their first idle bit reaches the pads about 3.84 ns after STATUS[4] at tt and 3.94 ns at ss_hot (4.181 ns from the edge at ss_hot). This agrees with the 3.9 ns of `HANDOVER` in `bench/lane.py`, which was 7.2 ns before the cut.
 
 ## PROFILE write to high speed
 
