@@ -127,3 +127,7 @@ The other command benches of the same run took these CPU minutes. Each bench pri
 | model | 10.6 | 10.0 | 10.2 |
 
 The whole CI run took 76 minutes from the start of `.ci/run` (06:51 to 08:08). The tahven sign-off spent 55 minutes on the rows and 20 on the faults, with 346 CPU minutes in the command benches of the rows, on seven cores. tx_mux41's own sign-off ran beside it on one core. lane_long at ff_cold, the longest bench, took 41 minutes of wall time against its 75-minute time-out. The run ended in SIGNOFF OPEN for tahven, with every failing row on the pending list, and in SIGNOFF PASS for tx_mux41.
+
+### After the logic's word register was removed
+
+tx_ser16 now takes data_in into ser8 at the wclk edge, where it used to take the registered word half a word clock later, so every bit leaves ser8 3.33 ns earlier after STATUS[4]. SETTLING went from 24 to 21 ns and HANDOVER from 7.2 to 3.9 ns by the same amount, which keeps the 16 bits of history and about 1.4 ns to spare. `signoff sim signoff/tahven.toml lane_long --corner tt` on commit 928fe16 (2026-12-21, lane with tx_mux41 extracted, seven other simulations on the machine) gave 77.9 mV, 0.76 UI and 0 errors in 254 bits, 5.78 pJ/bit, Vs from 387.5 to 405.6 mV and a model error of 1.8 %. STATUS[4] rose at 4.15 ns, the window opened at 25.15 ns, and the first compared bit left ser8 4.86 ns before it reached the receiver. The bench took 43.6 CPU minutes (34.7 in the lane deck, 8.2 in the block decks), more than the CI run's 35.9 because the machine was fully loaded.
