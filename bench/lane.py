@@ -47,11 +47,37 @@ LANE_PORTS = (
     "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed_hold sclk wclk outp outn vs"
 )
 
+# tx_lane's blocks are placed at the top of the deck under the names that
+# ngspice gives them inside xlane, because ngspice's .probe reaches only
+# top-level instances. Nodes and devices keep their names.
+LANE_INSTANCE = "xlane"
+
+# Block groups of the energy split, by their instances in tx_lane, and the
+# drivers, which draw from Vs
+ENERGY_GROUPS = {
+    "clocks": ("xclkbuf", "xclkdiv"),
+    "serialiser": ("xser84", "xmux41"),
+    "predriver": ("xpredrvp", "xpredrvn"),
+    "regulator": ("xvreg",),
+}
+DRIVERS = ("xdrvp", "xdrvn")
+ENERGY_TOLERANCE = 0.01
+
+
+def supply_wave(instance, net):
+    """Name of the probe current into one block's supply pin."""
+    return f"i({LANE_INSTANCE}.{instance}:{net})"
+
+
+SUPPLY_WAVES = ([supply_wave(instance, "vdd") for group in ENERGY_GROUPS.values() for instance in group]
+                + [supply_wave(instance, "vs") for instance in DRIVERS])
+
 WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
           "v(status_4)", "v(hs_en)", "v(bleed)"]
          + [f"v(ser8_{bit})" for bit in range(8)]
          + [f"v(leg_{node})" for node in LEG_NODES]
-         + benchlib.LOGIC_REGULATOR)
+         + benchlib.LOGIC_REGULATOR
+         + SUPPLY_WAVES)
 
 
 class SentBits(NamedTuple):
@@ -143,6 +169,43 @@ def vs_range_mv(t, vs, t_start, t_stop):
     return 1e3 * float(values.min()), 1e3 * float(values.max())
 
 
+def energy_split(t, columns, vdd, t_start, t_stop):
+    """Energy per bit in pJ of each block group over the window, from the probe currents.
+
+    The drivers' share is what they take from Vs, and the regulator keeps
+    the rest of its own draw from vdd.
+    """
+    def drawn(instances, net):
+        names = [supply_wave(instance, net) for instance in instances]
+        missing = [name for name in names if name not in columns]
+        if missing:
+            raise BenchError("no waveform " + ", ".join(missing))
+        return sum(np.asarray(columns[name], dtype=float) for name in names)
+
+    split = {}
+    for group, instances in ENERGY_GROUPS.items():
+        split[group] = measure.energy_pj_per_bit(t, drawn(instances, "vdd"), vdd, t_start, t_stop, 1 / UI,
+                                                 delivered_negative=False)
+    if "v(vs)" not in columns:
+        raise BenchError("no waveform v(vs)")
+    split["driver"] = measure.load_energy_pj_per_bit(t, columns["v(vs)"], drawn(DRIVERS, "vs"),
+                                                     t_start, t_stop, 1 / UI)
+    split["regulator"] -= split["driver"]
+    if split["regulator"] <= 0:
+        raise BenchError(f"the drivers take {split['driver']:.4g} pJ/bit from Vs, more than "
+                         f"the regulator draws from vdd")
+    return split
+
+
+def check_energy_sum(split, total, tolerance=ENERGY_TOLERANCE):
+    """Fail unless the groups' energies add up to the lane's within tolerance."""
+    parts = sum(split.values())
+    if not total > 0 or abs(parts - total) > tolerance * total:
+        raise BenchError(f"the block groups add up to {parts:.4g} pJ/bit, the lane's supply gives "
+                         f"{total:.4g} pJ/bit")
+    return parts
+
+
 # Sent bits
 
 def sent_stream(t, sclk, ser8, vdd):
@@ -199,6 +262,95 @@ def is_prbs7(bits):
     return bool(np.all(bits[7:] == bits[:-7] ^ bits[1:-6]))
 
 
+# Lane level at the top of the deck
+
+def read_subckt(path, name):
+    """Ports and element lines of one subcircuit in a SPICE file, continuations joined."""
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        text = line.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not lines:
+                raise BenchError(f"{path}: continuation before any line")
+            lines[-1] += " " + text[1:].strip()
+        else:
+            lines.append(text)
+    ports, body = None, []
+    for text in lines:
+        fields = text.lower().split()
+        if fields[0] == ".subckt" and fields[1] == name:
+            ports, body = fields[2:], []
+        elif fields[0] == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None:
+            body.append(fields)
+    raise BenchError(f"{path}: no complete subcircuit {name}")
+
+
+def lane_elements(path, ports):
+    """tx_lane's elements as (name, nodes, tail), with its nodes renamed as ngspice names them inside xlane.
+
+    ports are the deck's nodes on tx_lane's ports, in order. Only subcircuit
+    instances and plain capacitors and resistors are expected.
+    """
+    names, body = read_subckt(path, "tx_lane")
+    nodes_outside = ports.split()
+    if len(nodes_outside) != len(names):
+        raise BenchError(f"tx_lane has {len(names)} ports, the deck connects {len(nodes_outside)}")
+    outside = dict(zip(names, nodes_outside))
+
+    elements = []
+    for fields in body:
+        name = fields[0]
+        if name[0] == "x" and not any("=" in field for field in fields):
+            nodes, tail = fields[1:-1], fields[-1:]
+        elif name[0] in "cr" and len(fields) == 4:
+            nodes, tail = fields[1:3], fields[3:]
+        else:
+            raise BenchError(f"tx_lane element {' '.join(fields)!r} can't be placed at the top of the deck")
+        renamed = [outside.get(node, node if node == "0" else f"{LANE_INSTANCE}.{node}") for node in nodes]
+        elements.append((name, renamed, tail))
+    return elements
+
+
+def lane_lines(elements):
+    """Element lines of the lane at the top of the deck, each named as ngspice names it inside xlane."""
+    lines = []
+    for name, nodes, tail in elements:
+        top = f"{LANE_INSTANCE}.{name}" if name[0] == "x" else f"{name[0]}.{LANE_INSTANCE}.{name}"
+        lines.append(" ".join([top] + nodes + tail))
+    return lines
+
+
+def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
+    """.probe terms for every block's supply pin, failing unless the groups hold every block on vdd.
+
+    Only the regulator and the drivers may sit on Vs, so that what the
+    drivers take is the regulator's whole output.
+    """
+    pins = {}
+    for name, nodes, _ in elements:
+        for net, node in (("vdd", vdd_node), ("vs", vs_node)):
+            found = [index for index, pin in enumerate(nodes, start=1) if pin == node]
+            if len(found) > 1:
+                raise BenchError(f"{name} has {len(found)} pins on {net}, one probe can't take them")
+            if found:
+                pins[name, net] = found[0]
+
+    wanted = [(instance, "vdd") for group in ENERGY_GROUPS.values() for instance in group]
+    wanted += [(instance, "vs") for instance in DRIVERS]
+    missing = [f"{name} on {net}" for name, net in wanted if (name, net) not in pins]
+    if missing:
+        raise BenchError("tx_lane has no " + ", ".join(missing))
+    left = [f"{name} on {net}" for name, net in pins
+            if (name, net) not in wanted and (name, net) != (ENERGY_GROUPS["regulator"][0], "vs")]
+    if left:
+        raise BenchError("no energy group holds " + ", ".join(left))
+    return [f"i({LANE_INSTANCE}.{name},{pins[name, net]})" for name, net in wanted]
+
+
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
@@ -213,8 +365,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
     logic = cosim.setup(folder, "cosim_lane", defines, source_ohms=200)
 
     deck = [f"Tahven lane, {profile} profile, {settings['corner']}"]
-    deck += benchlib.includes(settings, "spice/tx_ser84.sp", "spice/tx_lane.sp",
-                              "bench/pads.sp", f"bench/{setup['channel']}.sp")
+    deck += benchlib.includes(settings, "spice/tx_ser84.sp", "bench/pads.sp", f"bench/{setup['channel']}.sp")
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.vref_source()
     deck += benchlib.regulator_levels(setup["swing"])
@@ -227,7 +378,9 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after):
     # so tx_clkdiv starts one ck period earlier with unchanged timing.
     deck += ["* divider reset, released in the first ck90 pulse",
              "vrst rst_src 0 pwl(0 {vdd} 1.333n {vdd} 1.383n 0)", "rrst rst_src rst 200"]
-    deck += ["", f"xlane {LANE_PORTS} tx_lane"]
+    elements = lane_elements(benchlib.ROOT / "spice/tx_lane.sp", LANE_PORTS)
+    deck += ["", "* tx_lane, its blocks at the top level for .probe"] + lane_lines(elements)
+    deck += ["* probes on every block's supply pin", ".probe " + " ".join(supply_probes(elements))]
     deck += ["* comparator output of the calibration, idle while data runs", benchlib.tie("cmp_out", 0)]
     deck += ["", "* pads, channel and receiver",
              "xpadp outp tx_pad", "xpadn outn tx_pad",
@@ -346,6 +499,9 @@ def analyse(settings, profile, folder, periods, codes, plot):
     say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
 
     energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
+    split = energy_split(t, columns, vdd, t_start, t_stop)
+    parts = check_energy_sum(split, energy)
+    say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     if plot:
         measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
@@ -356,7 +512,7 @@ def analyse(settings, profile, folder, periods, codes, plot):
         "sent": SentBits(stream[offset - HISTORY_BITS:offset + count], HISTORY_BITS),
         "first_window": int((offset - HISTORY_BITS) % 4),
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
-        "eye": eye, "energy_pj": energy, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
+        "eye": eye, "energy_pj": energy, "energy_split": split, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
     }
 
 
@@ -430,6 +586,8 @@ def main():
         figure("bit_errors", result["bit_errors"])
         figure("bits", result["bits"])
         figure("energy_pj", result["energy_pj"])
+        for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
+            figure(f"energy_{group}_pj", result["energy_split"][group])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
         figure("lane_cpu_minutes", lane_minutes)

@@ -293,26 +293,42 @@ def energy_pj_per_bit(t, i_supply, vdd, t_start, t_stop, bitrate, delivered_nega
     False for a current that is positive when drawn from the supply.
     """
     t, current = _check_waveform(t, i_supply)
-    _check_window(t, t_start, t_stop)
-    bits = (t_stop - t_start) * bitrate
-    whole_bits = round(bits)
-    if whole_bits < 1 or abs(bits - whole_bits) > 0.01:
-        raise WaveformError(f"window holds {bits:.3f} bits, not a whole number")
-
-    # Integrate with the window ends interpolated
-    inside = (t > t_start) & (t < t_stop)
-    times = np.concatenate(([t_start], t[inside], [t_stop]))
-    drawn = np.interp(times, t, current)
-    if delivered_negative:
-        drawn = -drawn
-    charge = float(np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(times)))
+    drawn = -current if delivered_negative else current
+    charge, bits = _window_integral(t, drawn, t_start, t_stop, bitrate)
 
     # Refuse a net charge back into the supply, which means the sign convention is wrong
     if charge <= 0:
         raise WaveformError(
             f"net charge {charge:g} C flows back into the supply, "
             f"check delivered_negative ({delivered_negative})")
-    return charge * vdd / whole_bits * 1e12
+    return charge * vdd / bits * 1e12
+
+
+def load_energy_pj_per_bit(t, voltage, current, t_start, t_stop, bitrate):
+    """Return the energy per bit in pJ that a load takes at voltage over [t_start, t_stop].
+
+    current is positive while the load draws it, as an ngspice probe on the
+    load's supply pin gives it, and voltage is that pin's own.
+    """
+    t, voltage = _check_waveform(t, voltage)
+    _, current = _check_waveform(t, current)
+    energy, bits = _window_integral(t, voltage * current, t_start, t_stop, bitrate)
+    if energy <= 0:
+        raise WaveformError(f"net energy {energy:g} J flows back out of the load, check the current's sign")
+    return energy / bits * 1e12
+
+
+def _window_integral(t, values, t_start, t_stop, bitrate):
+    """Trapezoidal integral of values over the window, ends interpolated, and the whole bits in it."""
+    _check_window(t, t_start, t_stop)
+    bits = (t_stop - t_start) * bitrate
+    whole_bits = round(bits)
+    if whole_bits < 1 or abs(bits - whole_bits) > 0.01:
+        raise WaveformError(f"window holds {bits:.3f} bits, not a whole number")
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    samples = np.interp(times, t, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(times))), whole_bits
 
 
 def eye_plot(t, v, ui, t_start, t_stop, path, title):

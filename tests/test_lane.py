@@ -306,7 +306,13 @@ def test_is_prbs7():
 
 # Whole analysis on a made-up lane run
 
-def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True):
+# Block supplies of a made-up run: 5 mA from vdd, 4 mA of it through the drivers from Vs
+RUN_SUPPLIES = {"i(xlane.xclkbuf:vdd)": 0.6e-3, "i(xlane.xclkdiv:vdd)": 0.4e-3, "i(xlane.xser84:vdd)": 0.3e-3,
+                "i(xlane.xmux41:vdd)": 0.7e-3, "i(xlane.xpredrvp:vdd)": 0.5e-3, "i(xlane.xpredrvn:vdd)": 0.5e-3,
+                "i(xlane.xvreg:vdd)": 2e-3, "i(xlane.xdrvp:vs)": 2e-3, "i(xlane.xdrvn:vs)": 2e-3}
+
+
+def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True, stray_ma=0.0):
     """lane.txt with known bits, legs, supply and Vs, in the layout the deck writes."""
     vdd, step, t0, delay = 1.2, UI / 8, 0.5e-9, 5e-9
     t = np.arange(0, 160e-9, step)
@@ -330,7 +336,9 @@ def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=T
     columns["v(outp)"], columns["v(outn)"] = np.full_like(t, 0.3), np.full_like(t, 0.1)
 
     # Supply, Vs and the logic's levels
-    columns["i(vdd)"] = np.full_like(t, -5e-3)
+    columns["i(vdd)"] = np.full_like(t, -5e-3 - stray_ma * 1e-3)
+    for name, current in RUN_SUPPLIES.items():
+        columns[name] = np.full_like(t, current)
     vs = 0.4 + 0.006 * np.sin(2 * np.pi * t / 50e-9)
     vs[np.abs(t - 20e-9) < 1e-9] = 0.3
     columns["v(vs)"] = vs
@@ -361,6 +369,13 @@ def test_analyse_known_run(tmp_path):
     assert result["t_stop"] - result["t_start"] == pytest.approx(254 * UI)
     # 5 mA from 1.2 V at 2.4 Gb/s
     assert result["energy_pj"] == pytest.approx(2.5, rel=1e-3)
+    split = result["energy_split"]
+    assert split["clocks"] == pytest.approx(0.5, rel=1e-3)
+    assert split["serialiser"] == pytest.approx(0.5, rel=1e-3)
+    assert split["predriver"] == pytest.approx(0.5, rel=1e-3)
+    # 4 mA at about 0.4 V
+    assert split["driver"] == pytest.approx(0.667, rel=0.01)
+    assert split["driver"] + split["regulator"] == pytest.approx(1.0, rel=1e-3)
     assert result["vs_min_mv"] == pytest.approx(394.0, abs=0.1)
     assert result["vs_max_mv"] == pytest.approx(406.0, abs=0.1)
     assert result["eye"].height_mv == pytest.approx(100.0, abs=1.0)
@@ -433,3 +448,143 @@ def test_label_of_a_schematic_netlist(tmp_path):
     netlist.write_text("* tx_clkbuf\n.subckt tx_clkbuf a b\ncw_a a b 20f\n.ends\n")
     assert benchlib.source_label(netlist) == "schematic"
 
+
+
+def test_analyse_supply_outside_the_probes_fails(tmp_path):
+    # 0.1 mA more from vdd than the blocks draw is 2 % of the lane's energy
+    write_lane_run(tmp_path, stray_ma=0.1)
+    with pytest.raises(BenchError, match="add up"):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+# Lane level at the top of the deck
+
+CASES = lane.benchlib.ROOT / "tests" / "cases"
+LANE = lane.benchlib.ROOT / "spice" / "tx_lane.sp"
+SMALL_PORTS = "vdd 0 vs ck_in outp"
+
+
+def test_lane_elements_keep_ngspice_names():
+    lines = lane.lane_lines(lane.lane_elements(LANE, lane.LANE_PORTS))
+    assert "c.xlane.cw_dm xlane.dm 0 20f" in lines
+    assert ("xlane.xvreg vdd 0 vref reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed_hold vs tx_vreg"
+            in lines)
+    clkdiv = next(line for line in lines if line.startswith("xlane.xclkdiv "))
+    assert clkdiv.split() == ["xlane.xclkdiv", "vdd", "0", "xlane.ckdiv", "rst", "xlane.ck300",
+                              "xlane.ck300b", "sclk", "wclk", "tx_clkdiv"]
+    assert len(lines) == 13
+
+
+def test_lane_elements_join_continuations():
+    elements = lane.lane_elements(CASES / "lane_small.sp", SMALL_PORTS)
+    mux = next(element for element in elements if element[0] == "xmux41")
+    assert mux == ("xmux41", ["vdd", "0", "xlane.q", "xlane.ck", "xlane.d"], ["tx_mux41"])
+
+
+def test_lane_elements_port_count_fails():
+    with pytest.raises(BenchError, match="5 ports"):
+        lane.lane_elements(CASES / "lane_small.sp", "vdd 0 vs ck_in")
+
+
+def test_lane_elements_unknown_element_fails():
+    with pytest.raises(BenchError, match="vsense"):
+        lane.lane_elements(CASES / "lane_source.sp", SMALL_PORTS)
+
+
+def test_lane_elements_missing_subckt_fails():
+    with pytest.raises(BenchError, match="no complete subcircuit"):
+        lane.lane_elements(CASES / "wr_plain.txt", SMALL_PORTS)
+
+
+def test_supply_probes_of_the_lane():
+    probes = lane.supply_probes(lane.lane_elements(LANE, lane.LANE_PORTS))
+    assert probes == ["i(xlane.xclkbuf,1)", "i(xlane.xclkdiv,1)", "i(xlane.xser84,1)", "i(xlane.xmux41,1)",
+                      "i(xlane.xpredrvp,1)", "i(xlane.xpredrvn,1)", "i(xlane.xvreg,1)",
+                      "i(xlane.xdrvp,1)", "i(xlane.xdrvn,1)"]
+    assert len(probes) == len(lane.SUPPLY_WAVES)
+
+
+def test_supply_probes_find_the_pin():
+    elements = [("xvreg", ["0", "vdd", "vs"], ["tx_vreg"]) if name == "xvreg" else (name, nodes, tail)
+                for name, nodes, tail in lane.lane_elements(CASES / "lane_small.sp", SMALL_PORTS)]
+    assert "i(xlane.xvreg,2)" in lane.supply_probes(elements)
+
+
+def test_supply_probes_block_outside_the_groups_fails():
+    elements = lane.lane_elements(CASES / "lane_stray_block.sp", SMALL_PORTS)
+    with pytest.raises(BenchError, match="xbias on vdd"):
+        lane.supply_probes(elements)
+
+
+def test_supply_probes_replica_on_vs_fails():
+    elements = lane.lane_elements(CASES / "lane_replica_on_vs.sp", SMALL_PORTS)
+    with pytest.raises(BenchError, match="xrep on vs"):
+        lane.supply_probes(elements)
+
+
+def test_supply_probes_missing_block_fails():
+    elements = lane.lane_elements(CASES / "lane_no_clkdiv.sp", SMALL_PORTS)
+    with pytest.raises(BenchError, match="xclkdiv on vdd"):
+        lane.supply_probes(elements)
+
+
+# Energy per block
+
+ENERGY_WAVES = ["i(vdd)", "v(vs)"] + lane.SUPPLY_WAVES
+
+
+def energy_case(name="lane_energy.txt"):
+    return measure.read_wrdata(CASES / name, ENERGY_WAVES)
+
+
+def test_energy_split_known_answer():
+    # 24 bits from 1.1 ns, off the 0.25 ns grid, with tx_clkbuf and Vs on ramps
+    t, columns = energy_case()
+    start, stop = 1.1e-9, 1.1e-9 + 24 * UI
+    split = lane.energy_split(t, columns, 1.2, start, stop)
+    assert split["clocks"] == pytest.approx(0.75, rel=1e-6)
+    assert split["serialiser"] == pytest.approx(1.2, rel=1e-6)
+    assert split["predriver"] == pytest.approx(1.0, rel=1e-6)
+    # 4 mA at a mean Vs of 0.2 V, and the regulator's 5 mA from 1.2 V less that
+    assert split["driver"] == pytest.approx(1 / 3, rel=1e-6)
+    assert split["regulator"] == pytest.approx(2.5 - 1 / 3, rel=1e-6)
+    total = measure.energy_pj_per_bit(t, columns["i(vdd)"], 1.2, start, stop, 1 / UI)
+    assert total == pytest.approx(5.45, rel=1e-6)
+    assert lane.check_energy_sum(split, total) == pytest.approx(5.45, rel=1e-6)
+
+
+def test_energy_split_missing_driver_column_fails():
+    with pytest.raises(measure.WaveformError):
+        energy_case("lane_energy_no_drvn.txt")
+    t, columns = measure.read_wrdata(CASES / "lane_energy_no_drvn.txt", ENERGY_WAVES[:-1])
+    with pytest.raises(BenchError, match="xdrvn"):
+        lane.energy_split(t, columns, 1.2, 1.1e-9, 1.1e-9 + 24 * UI)
+
+
+def test_energy_split_reversed_driver_current_fails():
+    t, columns = energy_case()
+    for name in ("i(xlane.xdrvp:vs)", "i(xlane.xdrvn:vs)"):
+        columns[name] = -columns[name]
+    with pytest.raises(measure.WaveformError, match="sign"):
+        lane.energy_split(t, columns, 1.2, 1.1e-9, 1.1e-9 + 24 * UI)
+
+
+def test_energy_split_drivers_above_the_regulator_fail():
+    t, columns = energy_case()
+    for name in ("i(xlane.xdrvp:vs)", "i(xlane.xdrvn:vs)"):
+        columns[name] = 20 * columns[name]
+    with pytest.raises(BenchError, match="more than"):
+        lane.energy_split(t, columns, 1.2, 1.1e-9, 1.1e-9 + 24 * UI)
+
+
+@pytest.mark.parametrize("scale", [0.991, 1.009])
+def test_energy_sum_within_one_percent_passes(scale):
+    split = {"clocks": 1.0, "serialiser": 1.0, "predriver": 0.5, "driver": 0.3, "regulator": 0.2}
+    assert lane.check_energy_sum(split, 3.0 * scale) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("scale", [0.988, 1.012])
+def test_energy_sum_off_by_more_fails(scale):
+    split = {"clocks": 1.0, "serialiser": 1.0, "predriver": 0.5, "driver": 0.3, "regulator": 0.2}
+    with pytest.raises(BenchError, match="add up"):
+        lane.check_energy_sum(split, 3.0 * scale)

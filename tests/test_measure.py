@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model.measure import (LockError, WaveformError, compare_bits, energy_pj_per_bit, eye,
-                     eye_plot, read_wrdata, resample, slice_bits)
+                           eye_plot, load_energy_pj_per_bit, read_wrdata, resample, slice_bits)
 from model.prbs import PRBS7_PERIOD, prbs7
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -339,6 +339,43 @@ def test_energy_window_checks():
         energy_pj_per_bit(time, current, 1.2, 0.0, 10.5 * UI, 2.4e9)
     with pytest.raises(WaveformError, match="outside"):
         energy_pj_per_bit(time, current, 1.2, 0.0, 300 * UI, 2.4e9)
+
+
+# load_energy_pj_per_bit
+
+def test_load_energy_on_falling_voltage():
+    # 4 mA at a voltage falling from 0.3 to 0.1 V over 120 bits: 0.2 V on average, 1/3 pJ per bit
+    time = np.linspace(0.0, 60e-9, 61)
+    start, stop = 2.5e-9, 2.5e-9 + 120 * UI
+    voltage = 0.3 - 0.2 * (time - start) / (stop - start)
+    current = np.full_like(time, 4e-3)
+    energy = load_energy_pj_per_bit(time, voltage, current, start, stop, 2.4e9)
+    assert energy == pytest.approx(1 / 3, rel=1e-9)
+
+
+def test_load_energy_follows_the_current_where_it_flows():
+    # The same 8 mA for half the window, early while the voltage is high, then late while it is low
+    time = np.linspace(0.0, 50e-9, 5001)
+    start, stop = 0.0, 120 * UI
+    voltage = np.where(time < 25e-9, 0.3, 0.1)
+    early = np.where(time < 25e-9, 8e-3, 0.0)
+    late = np.where(time < 25e-9, 0.0, 8e-3)
+    high = load_energy_pj_per_bit(time, voltage, early, start, stop, 2.4e9)
+    low = load_energy_pj_per_bit(time, voltage, late, start, stop, 2.4e9)
+    assert high == pytest.approx(0.5, rel=2e-3)
+    assert low == pytest.approx(1 / 6, rel=6e-3)
+
+
+def test_load_energy_reversed_current_fails():
+    time = np.linspace(0.0, 60e-9, 61)
+    with pytest.raises(WaveformError, match="sign"):
+        load_energy_pj_per_bit(time, np.full_like(time, 0.2), np.full_like(time, -4e-3), 0.0, 120 * UI, 2.4e9)
+
+
+def test_load_energy_unequal_lengths_fail():
+    time = np.linspace(0.0, 60e-9, 61)
+    with pytest.raises(WaveformError):
+        load_energy_pj_per_bit(time, np.full(60, 0.2), np.full_like(time, 4e-3), 0.0, 120 * UI, 2.4e9)
 
 
 # eye_plot

@@ -27,6 +27,7 @@ energy = energy_pj_per_bit(time, values["i(vdd)"], vdd, t_start, t_stop, 2.4e9)
 | `slice_bits(t, v, ui, phase, t_start, n_bits)` | `numpy.ndarray` of `uint8`, sampled at t_start + phase + k·ui and sliced at 0 V |
 | `compare_bits(received, sent_pattern, max_error_rate=0.25)` | `BitComparison(errors, bits, delay)` |
 | `energy_pj_per_bit(t, i_supply, vdd, t_start, t_stop, bitrate, delivered_negative=True)` | `float`, pJ per bit |
+| `load_energy_pj_per_bit(t, voltage, current, t_start, t_stop, bitrate)` | `float`, pJ per bit |
 | `eye_plot(t, v, ui, t_start, t_stop, path, title)` | `EyeFigures` of the plotted eye, and a 600 x 400 PNG at path |
 
 Times are in seconds and voltages in volts. A file or array that cannot be measured raises `WaveformError` (a `ValueError`), a missing file raises `FileNotFoundError`, and received bits that do not lock raise `LockError`.
@@ -60,6 +61,8 @@ The eye is judged from the waveform alone. A bit that stays on the wrong side of
 ## Energy
 
 The charge is the trapezoid integral of the supply current over [t_start, t_stop], with the window ends interpolated. It is multiplied by vdd and divided by the bits in the window, which must be a whole number (to 0.01 bit). By default `i_supply` is the ngspice branch current of the supply source, which is negative while the source delivers power (`i(vdd)` reads -2 mA for 1.2 V across 600 ohm). Pass `delivered_negative=False` for a current that is positive when drawn. A net charge back into the supply raises `WaveformError`, which catches a wrong sign convention.
+
+`load_energy_pj_per_bit` integrates the product of a load's own supply voltage and the current it draws (positive when drawn, as an ngspice probe on the supply pin gives it) over the same window, for a load on a supply that moves, such as the drivers on Vs. A net energy out of the load raises `WaveformError`.
 
 ## Eye plot
 
