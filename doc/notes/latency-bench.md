@@ -38,7 +38,7 @@ Besides the latency figures, the bench prints per profile the times after the ta
 
 ## Results
 
-These are worktree runs of 2026-12-21 of the bench of commit 48ac191, on the RTL after the pipeline cut, with tt and ss_hot run side by side and ff_cold alone. The lane is simulated from its schematic with tx_mux41 extracted. Earlier runs of the same RTL on commits 2532dcd and bc1579b, without the profile check at the crossing, gave the same times to the digits below.
+These are worktree runs of 2026-12-21 of the bench of commit 48ac191, on the RTL after the pipeline cut, with tt and ss_hot run side by side and ff_cold alone. The lane is simulated from its schematic with tx_mux41 extracted. Earlier runs of the same RTL on commits 2532dcd and bc1579b, without the profile check at the crossing, gave the same times to the digits below. So did a tt run on commit d7ce9c8, where the lane deck places tx_lane's blocks at the top level for the energy probes (13.7 CPU minutes).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
