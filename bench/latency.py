@@ -15,12 +15,13 @@ from benchlib import UI, WORD_CLOCK, BenchError, figure, say
 
 # Routed sclk-to-ser8 delay of the logic, the d_cosim output delay at each corner.
 # ss_hot takes the slow corner's maximum, ff_cold the fast corner's minimum and tt
-# the typical maximum. These are provisional figures until the stock OpenROAD flow
-# of the logic reports its routed delays.
+# the typical maximum, as the flow bench printed them for the routed logic of
+# commit a6a3174 (sclk_to_ser8_max_slow_ns 0.789, sclk_to_ser8_min_fast_ns 0.285,
+# sclk_to_ser8_max_typ_ns 0.503, worktree run of 2026-12-21).
 LOGIC_DELAY = {
-    "tt": 0.40e-9,
-    "ss_hot": 0.60e-9,
-    "ff_cold": 0.25e-9,
+    "tt": 0.50e-9,
+    "ss_hot": 0.79e-9,
+    "ff_cold": 0.28e-9,
 }
 
 # The marked word is presented this many wclk edges after the edge that sets
