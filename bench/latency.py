@@ -44,6 +44,10 @@ LOW_AFTER = 2.0
 SETTLED = 0.5
 LEAST_LEVEL = 0.02
 
+# The marked bit and the idle word's first bit take the same path from their
+# wclk edges to the pads, so their latencies agree within this many UI
+ORDER_TOLERANCE = 0.25
+
 WAVES = (["v(wclk)", "v(sclk)", "v(mark)", "v(status_4)", "v(hs_en)", "v(bleed)", "v(outp)", "v(outn)",
           "v(ser8_0)", "v(xlane.q0)", "v(xlane.dm)", "v(xlane.dmb)"]
          + [f"v(leg_{node})" for node in lane.LEG_NODES]
@@ -194,6 +198,15 @@ def measure_run(t, columns, vdd):
     edge = taking_edge(t, columns["v(wclk)"], columns["v(mark)"], vdd)
     crossing = first_crossing(t, vdiff, 0.0, edge, True, "the differential")
     width = check_pulse(t, vdiff, min(edge, crossing - ZERO_BITS * UI), crossing, 1)
+
+    # Check the bit order against the idle word
+    # 0x3333 stays the same with its nibbles or its bytes swapped, so its first bit
+    # comes one latency after its edge whatever the order. A marked bit that tx_mux21
+    # took as d1, or a byte late, comes 4 or 8 UI later than that.
+    order = (crossing - edge) - (idle - live_edge)
+    if abs(order) > ORDER_TOLERANCE * UI:
+        raise BenchError(f"the marked bit comes {order / UI:+.2f} UI away from the idle word's first bit, "
+                         "so a bit was taken out of order")
 
     return {"live": live, "live_edge": live_edge, "idle": idle, "edge": edge, "crossing": crossing, "width": width,
             "stages": stage_times(t, columns, vdd, edge)}

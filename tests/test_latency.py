@@ -20,7 +20,6 @@ LEVEL = 0.1
 # Times of the synthetic run
 STATUS_RISE = 4.5e-9
 FIRST_WCLK = 4.3e-9
-IDLE_DELAY = 7.2e-9
 MARK_EDGE = FIRST_WCLK + 3 * WORD_CLOCK
 LATENCY = 7.0e-9
 STOP = MARK_EDGE + 10e-9
@@ -43,10 +42,11 @@ def bits_wave(t, first, bits, level=LEVEL):
     return wave
 
 
-def synthetic_run(latency_s=LATENCY, extra=(), swap=False, stop=STOP):
-    """Waveforms of a lane run: the idle word, then zeros and a lone bit latency_s after the taking edge."""
+def synthetic_run(latency_s=LATENCY, extra=(), swap=False, stop=STOP, order_ui=0):
+    """Waveforms of a lane run: the idle word one latency after the first wclk edge, then zeros and a
+    lone bit latency_s after the taking edge, order_ui later than the idle word's path."""
     t = np.arange(0, stop, STEP)
-    idle = STATUS_RISE + IDLE_DELAY
+    idle = FIRST_WCLK + latency_s - order_ui * UI
     vdiff = bits_wave(t, idle, [1, 1, 0, 0] * 4)
     vdiff += bits_wave(t, MARK_EDGE + latency_s, [1]) + LEVEL
     for when in extra:
@@ -193,7 +193,7 @@ def test_run_known_answer():
     result = latency.measure_run(t, columns, VDD)
     assert result["edge"] == pytest.approx(MARK_EDGE, abs=1e-12)
     assert result["crossing"] - result["edge"] == pytest.approx(LATENCY, abs=2e-12)
-    assert result["idle"] - result["live"] == pytest.approx(IDLE_DELAY, abs=2e-12)
+    assert result["idle"] - result["live_edge"] == pytest.approx(LATENCY, abs=2e-12)
     assert result["live_edge"] == pytest.approx(FIRST_WCLK, abs=1e-12)
     assert result["width"] == pytest.approx(1.0, abs=0.01)
     assert result["stages"]["ser8"] == pytest.approx(3.7e-9, abs=2e-12)
@@ -205,6 +205,19 @@ def test_run_short_latency_known_answer():
     t, columns = synthetic_run(latency_s=3.9e-9)
     result = latency.measure_run(t, columns, VDD)
     assert result["crossing"] - result["edge"] == pytest.approx(3.9e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("order_ui", [4, 8, -4])
+def test_run_with_a_bit_out_of_order_fails(order_ui):
+    t, columns = synthetic_run(order_ui=order_ui)
+    with pytest.raises(BenchError, match="out of order"):
+        latency.measure_run(t, columns, VDD)
+
+
+def test_run_a_little_off_the_idle_path_passes():
+    t, columns = synthetic_run(order_ui=0.2)
+    result = latency.measure_run(t, columns, VDD)
+    assert result["crossing"] - result["edge"] == pytest.approx(LATENCY, abs=2e-12)
 
 
 def test_run_with_swapped_pads_fails():
