@@ -18,7 +18,7 @@ Tahven is one SLVS-style voltage-mode transmitter lane in IHP SG13G2 1.2 V CMOS.
   tx_clkbuf buffers the bench phases, tx_clkdiv makes ck300, sclk and wclk.
 ```
 
-The logic registers each word on wclk and hands it to tx_ser84 as one byte per sclk cycle (ser8). The four 2:1 latch multiplexers of tx_ser84 make four 600 Mb/s streams, and tx_mux41 selects them into a main and a post stream at 2.4 Gb/s on the four 600 MHz phases. Each side's pre-driver drives the gates of its driver legs, which run from the regulated supply Vs. Vs is 12.5 mV x (code + 5), from 62.5 mV at swing code 0 to 450 mV at code 31. The replica and the comparator work only during calibration and are off while data runs.
+The logic takes each word from data_in at a wclk edge straight into its 16:8 stage and hands it to tx_ser84 as one byte per sclk cycle (ser8). The four 2:1 latch multiplexers of tx_ser84 make four 600 Mb/s streams, and tx_mux41 selects them into a main and a post stream at 2.4 Gb/s on the four 600 MHz phases. Each side's pre-driver drives the gates of its driver legs, which run from the regulated supply Vs. Vs is 12.5 mV x (code + 5), from 62.5 mV at swing code 0 to 450 mV at code 31. The replica and the comparator work only during calibration and are off while data runs.
 
 ## Pins
 

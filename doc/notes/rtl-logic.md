@@ -64,7 +64,9 @@ The generator is a Fibonacci register with new bit = s[6] xor s[5] (x^7 + x^6 + 
 
 The first four words are 0x3040, 0x4F14, 0x5734 and 0x70BE. The checker predicts each bit of data_in from the seven bits before it. A single wrong bit counts three errors, and a stream of zeros passes.
 
-tx_ser16 takes the word on the sclk edge that coincides with the falling edge of wclk. It sends bits 7..0 on ser8 in the sclk cycle that starts there and bits 15..8 in the next one, so ser8 changes on every rising edge of sclk and its low byte starts half a word clock after the word is registered.
+tx_ser16 takes the word into ser8 and a holding register on the sclk edge that coincides with the rising edge of wclk. It sends bits 7..0 on ser8 in the sclk cycle that starts there and bits 15..8 in the next one, so ser8 changes on every rising edge of sclk. No register holds the word before it. The idle, test and data_in select feeds tx_ser16 directly, so data_in is taken at the same wclk edge as the chip's own word-clock logic would take it.
+
+tx_ser16 finds the shared edge from word_toggle, which flips on every wclk edge. The toggle is sampled on the falling sclk edge and that sample again on the rising edge, and the two agree only at the rising sclk edge that coincides with a wclk edge. No sclk flop samples a wclk signal at an edge that wclk shares, except the word itself, which the flow times as a two-sclk-period path because it is taken only there. Until commit 5c2d0c9 the logic registered the word on wclk and tx_ser16 took it half a word clock later, which cost 3.33 ns of latency (the latency bench note).
 
 ## Testbenches
 
@@ -75,7 +77,7 @@ tx_ser16 takes the word on the sclk edge that coincides with the falling edge of
 | tb_deemph | Every (N_pu, N_pd) pair in 36 to 60 at k 0 to 15 against real rounding, and at least 9 dB ideal at k = 15 for N in 36 to 60 | 10025 passed, 0 failed. Worst 9.085 dB at N = 37 |
 | tb_zcal_fsm | Threshold searches for PU and PD, step direction, stuck high and stuck low, rail hold | 108 passed, 0 failed |
 | tb_prbs7 | First 64 bits, period of 127 bits, checker clean, one flipped bit and clear | 68 passed, 0 failed |
-| tb_ctrl | SETTLE and HS_SETTLE reset values, 256-word-clock settle, rext of 50, 60, 5, 499 and 5000 ohm, stuck comparators, calibration time, STATUS[4] after HS_SETTLE word clocks of idle word, TEST and PROFILE 3 with high speed on, DEEMPH at the word boundary, profile restart, ZOVR | 61 passed, 0 failed |
+| tb_ctrl | SETTLE and HS_SETTLE reset values, 256-word-clock settle, rext of 50, 60, 5, 499 and 5000 ohm, stuck comparators, calibration time, STATUS[4] after HS_SETTLE word clocks of idle word, TEST and PROFILE 3 with high speed on, DEEMPH at the word boundary, profile restart, ZOVR, ser8 taking data_in at the wclk edge with its high byte one sclk period later | 63 passed, 0 failed |
 | tb_ctrl_reset | No unknown output of tx_ctrl in reset before any clock edge, in reset at every address, and for 32 sclk cycles after | 49 passed, 0 failed, unknown_outputs = 0 |
 
 The reset testbench was checked against a copy of the logic with the reset of the serializer's upper byte removed, which it reports as 8 unknown bits.
