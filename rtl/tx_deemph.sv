@@ -10,22 +10,23 @@ module tx_deemph (
   output logic [4:0] pdn
 );
 
-  // Round half up as floor((2 k N + 45) / 90)
-  function automatic logic [4:0] post_legs(input logic [5:0] legs, input logic [3:0] k_code);
-    logic [10:0] scaled;
-    scaled = 11'(2 * k_code * legs) + 11'd45;
-    return 5'(scaled / 11'd90);
+  // Tabulate post legs for every k and N
+  // Round half up as floor((2 k N + 45) / 90). The split is a table lookup,
+  // because a divider by 90 in the word clock's path took 7.7 ns at the slow corner.
+  function automatic logic [5119:0] post_table();
+    logic [5119:0] table_bits;
+    table_bits = '0;
+    for (int k_code = 0; k_code < 16; k_code++)
+      for (int legs = 0; legs < 64; legs++)
+        table_bits[(k_code * 64 + legs) * 5 +: 5] = 5'((2 * k_code * legs + 45) / 90);
+    return table_bits;
   endfunction
 
-  logic [4:0] post_pu;
-  logic [4:0] post_pd;
+  localparam logic [5119:0] POST = post_table();
 
-  assign post_pu = post_legs(code_pu, k);
-  assign post_pd = post_legs(code_pd, k);
-
-  assign pup = post_pu;
-  assign pdn = post_pd;
-  assign mup = code_pu - 6'(post_pu);
-  assign mdn = code_pd - 6'(post_pd);
+  assign pup = POST[{k, code_pu} * 5 +: 5];
+  assign pdn = POST[{k, code_pd} * 5 +: 5];
+  assign mup = code_pu - 6'(pup);
+  assign mdn = code_pd - 6'(pdn);
 
 endmodule
