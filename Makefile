@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels layout layout-plot test test-python test-logic lane lane-short logic training-trace calibration-cases vreg crossed window model-plots signoff pending clean
+.PHONY: all build rtl channels layout layout-plot test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
 
 all: build
 
@@ -64,6 +64,10 @@ model-plots: build
 # Logic bench around the model, and the training trace at tt
 logic:
 	$(PYTHON) bench/logic.py
+
+# Logic through the stock OpenROAD flow, with its timing and DRC
+flow:
+	bash flow/run.sh build/flow
 
 training-trace:
 	$(PYTHON) -m model.calibration plot tests/cases/calibration_tt.json doc/plots/training_trace.png
