@@ -127,12 +127,12 @@ def design_size(text, where="final metrics"):
 def run_flow(folder):
     """Run flow/run.sh in folder, failing on any failed step."""
     say(f"flow: running flow/run.sh in {folder}")
-    result = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(folder)], cwd=ROOT,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    for line in result.stdout.splitlines():
-        say(f"  {line}")
-    if result.returncode != 0:
-        raise BenchError(f"flow/run.sh failed (exit {result.returncode})")
+    with subprocess.Popen(["bash", str(ROOT / "flow" / "run.sh"), str(folder)], cwd=ROOT,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        for line in process.stdout:
+            say(f"  {line.rstrip()}")
+    if process.returncode != 0:
+        raise BenchError(f"flow/run.sh failed (exit {process.returncode})")
 
 
 def main():

@@ -6,7 +6,7 @@ flow_dir=$(cd "$(dirname "$0")" && pwd)
 work=${1:-${SIGNOFF_DIR:-$flow_dir/../build/flow}}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-cores=${NUM_CORES:-2}
+cores=${NUM_CORES:-1}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
@@ -47,12 +47,21 @@ for corner in slow fast typ; do
 done
 
 # Check the final GDS with the kit's DRC deck
+# The deck runs in one process in flat mode, which took 7 CPU minutes against
+# 12 in deep mode. With --mp above 1, run_drc.py starts one KLayout run for
+# each of its 38 tables, and each run reads the whole layout again, which cost
+# more than a second core saved. Density is a rule of the whole die, so it is
+# left out here. run_drc.py exits 1 on violations too, so the bench counts
+# them from the report database.
 echo "flow: kit DRC on 6_final.gds"
+status=0
 nice "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
-  --path="$results/6_final.gds" --topcell=tx_ctrl --run_dir="$work/drc" --mp="$cores" --no_density \
-  > "$work/drc/run_drc.log" 2>&1 || {
+  --path="$results/6_final.gds" --topcell=tx_ctrl --run_dir="$work/drc" --run_mode=flat --no_density \
+  --mp=1 --density_thr=1 > "$work/drc/run_drc.log" 2>&1 || status=$?
+if [ "$status" -gt 1 ] || grep -q "generated an exception\|Traceback" "$work/drc/run_drc.log" \
+  || ! grep -q "KLayout DRC Check \(Passed\|Failed\)" "$work/drc/run_drc.log"; then
   tail -n 20 "$work/drc/run_drc.log"
-  echo "flow: the DRC run failed"
+  echo "flow: the DRC run did not finish"
   exit 1
-}
+fi
 echo "flow: done"
