@@ -16,11 +16,11 @@ from benchlib import UI, WORD_CLOCK, BenchError, figure, say
 # Routed sclk-to-ser8 delay of the logic, the d_cosim output delay at each corner.
 # ss_hot takes the slow corner's maximum, ff_cold the fast corner's minimum and tt
 # the typical maximum, as the flow bench printed them for the routed logic of
-# commit a6a3174 (sclk_to_ser8_max_slow_ns 0.789, sclk_to_ser8_min_fast_ns 0.285,
-# sclk_to_ser8_max_typ_ns 0.503, worktree run of 2026-12-21).
+# commit bb56954 (sclk_to_ser8_max_slow_ns 0.736, sclk_to_ser8_min_fast_ns 0.284,
+# sclk_to_ser8_max_typ_ns 0.470, signoff sim of 2026-12-21).
 LOGIC_DELAY = {
-    "tt": 0.50e-9,
-    "ss_hot": 0.79e-9,
+    "tt": 0.47e-9,
+    "ss_hot": 0.74e-9,
     "ff_cold": 0.28e-9,
 }
 

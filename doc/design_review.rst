@@ -55,8 +55,8 @@ The lane plan was reviewed before design work by readers who had no part in it. 
    * - S1
      - The logic in d_cosim changes ser8 exactly at the sclk edge. With routed clock-tree and output delays at the slow corner, ser8 can arrive after tx_mux21 captures it, while the transistor benches and the flow rows still pass.
      - Can block prbs_corners after the flow
-     - The flow must constrain ser8 with output delays taken from tx_mux21's capture edges and tx_clkdiv's skew at each corner, so that both slack rows include the hand-off. The flow is not built yet, and the case stands on the pending list.
-     - Not built yet.
+     - The flow constrains ser8 with output delays from tx_mux21's setup and hold and the ck300 capture edge after sclk at each corner, with 1.0 ns of margin on each side (``flow/ser8_handoff.sdc``), so that both slack rows include the hand-off. The latency bench runs the logic with the routed sclk-to-ser8 delays of the slow, typical and fast corners.
+     - The handoff bench prints out_max_ns and out_min_ns, which the rows handoff_setup and handoff_hold hold to the SDC's values, and the flow bench's setup and hold slack include the hand-off. The latency bench checks the captured bits at every corner.
    * - S2
      - The calibration was never simulated with the regulator that feeds it. The replica's load step pulls Vs down while vhalf lags, and one false decision ends the search outside the window.
      - Blocks bring-up
@@ -227,3 +227,60 @@ The landed lane was read again after tx_mux41 was drawn, with tb_mux41 rerun at 
      - Rework at every attempt
      - The select was chosen on the schematic (attempt 11), drawn, and tx_clkbuf was balanced once on the extracted block.
      - The note on tx_mux41 edge timing, phase errors before and after the balance.
+
+Review of the flow, the hand-off and the latency cut
+----------------------------------------------------
+
+The logic's pipeline cut, the ser8 hand-off bench and its SDC, the latency bench, the energy split and the CI budget were read by a reader who had no part in them, without running a lane or the flow. Short Icarus, cocotb and OpenSTA runs of seconds checked the cases. The findings N1 to N8 are below, and S1 of the first reading is closed by the hand-off bench and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The multicycle paths from wclk to the rising sclk edge and from rst_n to the falling sclk edge set ``-hold 1`` without ``-end``, which counts wclk periods, so the hold check of the word into ser8 and upper moved from the shared edge to -3.333 ns. On the routed design of one flow run the worst hold read 3.726 ns, where the real slack at the shared edge was 0.393 ns.
+     - Sign-off hole for the one new race of the cut
+     - Both hold lines carry ``-end``, so the check stays at the shared edge (rst_n at -1.667 ns).
+     - flow_hold_slack of the flow bench in the CI run.
+   * - N2
+     - The SDC's reason for the reset release named the idle word, but the word at release is data_in.
+     - Wrong reason, no failing path
+     - The reason now rests on hs_en, which is low through reset and the settle.
+     - None needed.
+   * - N3
+     - The d_cosim wrapper boots the registers with 5 or 7 private wclk edges while sclk is stopped, so word_toggle starts at 1 and tx_ser16 loads twice in the first word: the lane benches send half an idle word first. The chip starts both clocks together and is not affected.
+     - Cosmetic in the benches
+     - Not changed. An even boot count moves STATUS[4] in every lane bench. The lane window opens 21 ns after STATUS[4] and the marked word of the latency bench comes a word later, so neither measures that first word.
+     - The latency bench checks the idle word's first bit and the bits around the mark at every corner.
+   * - N4
+     - The lone-bit check could not see bit order: a mark taken as d1, or a byte late, arrives 4 or 8 UI later and still passed under 20 ns.
+     - A wrong capture could pass the latency row
+     - The bench requires the marked bit's latency to equal the idle word's first bit's within 0.25 UI. 0x3333 is the same with its nibbles or bytes swapped.
+     - ``tests/test_latency.py`` cases 4, 8 and -4 UI out of order fail. The latency bench at ss_hot (worktree run with 0.79 ns of logic delay) gave 4.162 ns against 4.181 ns for the idle word.
+   * - N5
+     - The latency bench's logic delays (0.40, 0.60 and 0.25 ns) were below the routed sclk-to-ser8 delays.
+     - The capture was checked with too little delay
+     - ``LOGIC_DELAY`` holds the flow bench's routed figures, 0.47, 0.74 and 0.28 ns at tt, ss_hot and ff_cold.
+     - The latency bench in the CI run.
+   * - N6
+     - The latency bench (about 44 CPU minutes), the hand-off bench (9) and the flow (17 on one core) put the CI run at 81 to 95 minutes, against the 90 of the plan.
+     - Can block landing
+     - The lane windows are 3 ns shorter after the cut. The CI run's wall time is recorded in the note on the lane run time.
+     - The CI run.
+   * - N7
+     - The logic note and the datasheet still described the word register, and the datasheet listed the latency bench and the hand-off as not built.
+     - Stale documents
+     - Both were updated.
+     - None needed.
+   * - N8
+     - hs_en and idle rise on the same word-clock edge, so the driver sends the word selected before that edge, then the idle word, and about 10.7 ns of the load step that the idle word should soften is the user's data.
+     - Low
+     - Not changed. The turn-on step bench (row vreg_step) already takes the regulator from no load to Vs/106, the worst load of any pattern, and Vs recovers within the default HS_SETTLE at every corner.
+     - vreg_step at every corner.
+
+One case was not run: the hand-off bench drives ser8 with 50 ps edges, while the routed ser8 edges are about 0.18 ns (20 to 80 %) at the slow corner, which may lengthen tx_mux21's setup. The latency bench at ss_hot drives ser8 with the same 50 ps edges.

@@ -48,19 +48,19 @@ set_output_delay {*}$word_clock -min 0.0 $lane_outputs
 # Give the word two sclk periods into tx_ser16
 # tx_ser16 loads ser8 and upper from the word only at the sclk edge that
 # coincides with the wclk edge, where its load is true alone, so a word launched
-# by wclk is taken two sclk periods later. The reset release gets the same two
-# periods into the rising sclk flops: it only comes during bring-up, when the
-# word is the steady idle word, so a release that misses the first edge delays
-# ser8 by one sclk period and nothing else. The falling-edge sample of the word
-# toggle keeps its half period.
+# by wclk is taken two sclk periods later. The hold check stays at the shared
+# edge (-end counts sclk periods). The reset release gets the same two periods
+# into the rising sclk flops: it comes with hs_en low through the settle, so a
+# release that misses the first edge moves ser8 by one sclk period while no leg
+# is driven. The falling-edge sample of the word toggle keeps its half period.
 set_multicycle_path -setup 2 -from [get_clocks wclk] -rise_to [get_clocks sclk]
-set_multicycle_path -hold 1 -from [get_clocks wclk] -rise_to [get_clocks sclk]
+set_multicycle_path -hold 1 -end -from [get_clocks wclk] -rise_to [get_clocks sclk]
 
 # Let the reset release reach the falling-edge sample in two sclk periods
 # That flop samples the word toggle, which holds the flop's own reset value until
 # the wclk edge after the release, so either falling edge may take the release.
 set_multicycle_path -setup 2 -from [get_ports rst_n] -fall_to [get_clocks sclk]
-set_multicycle_path -hold 1 -from [get_ports rst_n] -fall_to [get_clocks sclk]
+set_multicycle_path -hold 1 -end -from [get_ports rst_n] -fall_to [get_clocks sclk]
 
 # Hand ser8 to tx_mux21
 source [file join $::env(TAHVEN_FLOW_DIR) ser8_handoff.sdc]

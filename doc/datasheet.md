@@ -310,9 +310,6 @@ The other blocks are not drawn, so the lane has no total area yet. The logic aft
 
 | Item | State |
 |---|---|
-| latency | The latency bench, transistors with the logic in co-simulation, is not built yet. |
-| flow_setup_slack, flow_hold_slack, flow_route, flow_drc | The logic's stock OpenROAD flow is not built yet. |
-| ser8_handoff | Not built yet. The flow must constrain ser8 with output delays from tx_mux21's capture edges and tx_clkdiv's skew at each corner, so that both slack rows include the hand-off from the logic to tx_ser84. |
 | tx_mux41_timing | tx_mux41's own edge goals are met on dp and dpb, but not everywhere on dm and dmb. This item is expected to stay. |
 
 tx_mux41_timing is a design item, not a row of the specification. After three attempts with the pulse select, the extracted block's worst edge placement error is 0.040, 0.070 and 0.025 UI at tt, ss_hot and ff_cold (goal 0.05 UI). Its dm/dmb skew is 11.9, 15.1 and 6.5 ps (goal under 10 ps), while the dp/dpb skew is 6.6, 9.9 and 2.1 ps. The select no longer remembers the previous word (at most 1.7 ps), and the phases are within 5 ps. The edges that window 0 opens on dm and dmb come about 20 ps early at ss_hot, likely from the phase spines over the dm band. tx_mux41 uses 0.606, 0.540 and 0.675 pJ/bit against its budget of 0.6. Every lane row is met with this block at every corner.

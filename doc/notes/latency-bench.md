@@ -28,11 +28,11 @@ The d_cosim output delay stands for the routed sclk-to-ser8 delay of the logic a
 
 | Corner | Logic delay | Taken from |
 |---|---|---|
-| tt | 0.50 ns | typical corner, maximum |
-| ss_hot | 0.79 ns | slow corner, maximum |
+| tt | 0.47 ns | typical corner, maximum |
+| ss_hot | 0.74 ns | slow corner, maximum |
 | ff_cold | 0.28 ns | fast corner, minimum |
 
-These are the flow bench's figures for the routed logic of commit a6a3174 (sclk_to_ser8_max_typ_ns, _max_slow_ns and _min_fast_ns, worktree run of 2026-12-21), rounded to 10 ps. The results below were run with provisional delays of 0.40, 0.60 and 0.25 ns, and the CI run gives the figures with the routed ones. When the flow changes, update the table `LOGIC_DELAY` at the top of `bench/latency.py` from the flow bench's figures.
+These are the flow bench's figures for the routed logic of commit bb56954 (sclk_to_ser8_max_typ_ns, _max_slow_ns and _min_fast_ns, `signoff sim` of 2026-12-21), rounded to 10 ps. The results below were run with provisional delays of 0.40, 0.60 and 0.25 ns. A run at ss_hot with 0.79 ns (the figure of an earlier routing, commit a6a3174) gave 4.162 ns on the long profile, with the marked bit on ser8 0.834 ns after the taking edge and captured right. The CI run gives the figures with the routed delays. When the flow changes, update the table `LOGIC_DELAY` at the top of `bench/latency.py` from the flow bench's figures.
 
 Besides the latency figures, the bench prints per profile the times after the taking edge at which the marked bit reaches ser8_0, q0 of tx_ser84 and dm - dmb of tx_mux41 (`ser8_ns`, `q0_ns`, `dm_ns`), the time from the wclk edge that sets STATUS[4] to the first idle bit at the pads (`status_edge_to_idle_ns`) and the same from the STATUS[4] output (`status_to_idle_ns`). Run it with `signoff sim signoff/tahven.toml latency --corner tt --out build/sim-latency`.
 
