@@ -11,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
+import ser_bits
 from model import measure
 from benchlib import UI, BenchError, figure, say
 
@@ -96,15 +97,7 @@ def crossings(t, v, level, direction=0):
         raise BenchError("a waveform holds values that are not finite")
     if np.any(np.diff(t) <= 0):
         raise BenchError("waveform time does not increase")
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if direction > 0:
-        index = index[above[index + 1]]
-    elif direction < 0:
-        index = index[~above[index + 1]]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return ser_bits.crossings(t, v, level, direction)
 
 
 def nearest(times, target, within, what):
