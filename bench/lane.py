@@ -3,6 +3,7 @@
 import argparse
 import math
 import pathlib
+import re
 import subprocess
 import sys
 from typing import NamedTuple
@@ -72,12 +73,15 @@ def supply_wave(instance, net):
 SUPPLY_WAVES = ([supply_wave(instance, "vdd") for group in ENERGY_GROUPS.values() for instance in group]
                 + [supply_wave(instance, "vs") for instance in DRIVERS])
 
-WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
-          "v(status_4)", "v(hs_en)", "v(bleed)"]
-         + [f"v(ser8_{bit})" for bit in range(8)]
-         + [f"v(leg_{node})" for node in LEG_NODES]
-         + benchlib.LOGIC_REGULATOR
-         + SUPPLY_WAVES)
+PLAIN_WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
+                "v(status_4)", "v(hs_en)", "v(bleed)"]
+               + [f"v(ser8_{bit})" for bit in range(8)]
+               + [f"v(leg_{node})" for node in LEG_NODES]
+               + benchlib.LOGIC_REGULATOR)
+WAVES = PLAIN_WAVES + SUPPLY_WAVES
+
+# A deck with the supply probes that fails this early is run again without them
+PROBE_RETRY_BEFORE = 20e-9
 
 
 class SentBits(NamedTuple):
@@ -354,11 +358,12 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
-              waves=WAVES):
+              waves=WAVES, probes=True):
     """Write the whole-lane deck for one profile and held codes.
 
     defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
-    output delay and waves the vectors written to lane.txt.
+    output delay and waves the vectors written to lane.txt. Without probes the
+    lane is one tx_lane instance and no supply current but i(vdd) is written.
     """
     setup = benchlib.PROFILES[profile]
     wrapper = {
@@ -371,7 +376,9 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     logic = cosim.setup(folder, "cosim_lane", wrapper, source_ohms=200, delay=logic_delay)
 
     deck = [f"Tahven lane, {profile} profile, {settings['corner']}"]
-    deck += benchlib.includes(settings, "spice/tx_ser84.sp", "bench/pads.sp", f"bench/{setup['channel']}.sp")
+    lane_files = [] if probes else ["spice/tx_lane.sp"]
+    deck += benchlib.includes(settings, "spice/tx_ser84.sp", *lane_files, "bench/pads.sp",
+                              f"bench/{setup['channel']}.sp")
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.vref_source()
     deck += benchlib.regulator_levels(setup["swing"])
@@ -384,9 +391,12 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     # so tx_clkdiv starts one ck period earlier with unchanged timing.
     deck += ["* divider reset, released in the first ck90 pulse",
              "vrst rst_src 0 pwl(0 {vdd} 1.333n {vdd} 1.383n 0)", "rrst rst_src rst 200"]
-    elements = lane_elements(benchlib.ROOT / "spice/tx_lane.sp", LANE_PORTS)
-    deck += ["", "* tx_lane, its blocks at the top level for .probe"] + lane_lines(elements)
-    deck += ["* probes on every block's supply pin", ".probe " + " ".join(supply_probes(elements))]
+    if probes:
+        elements = lane_elements(benchlib.ROOT / "spice/tx_lane.sp", LANE_PORTS)
+        deck += ["", "* tx_lane, its blocks at the top level for .probe"] + lane_lines(elements)
+        deck += ["* probes on every block's supply pin", ".probe " + " ".join(supply_probes(elements))]
+    else:
+        deck += ["", f"xlane {LANE_PORTS} tx_lane"]
     deck += ["* comparator output of the calibration, idle while data runs", benchlib.tie("cmp_out", 0)]
     deck += ["", "* pads, channel and receiver",
              "xpadp outp tx_pad", "xpadn outn tx_pad",
@@ -465,10 +475,10 @@ def model_codes(settings, profile, folder):
     return (result["pu"], result["pd"]), result["status"]
 
 
-def analyse(settings, profile, folder, periods, codes, plot):
+def analyse(settings, profile, folder, periods, codes, plot, probes=True):
     """Turn the lane waveforms into the bench's result."""
     vdd = settings["vdd"]
-    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
+    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES if probes else PLAIN_WAVES)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
 
     # Key the window on STATUS[4]
@@ -505,9 +515,11 @@ def analyse(settings, profile, folder, periods, codes, plot):
     say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
 
     energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
-    split = energy_split(t, columns, vdd, t_start, t_stop)
-    parts = check_energy_sum(split, energy)
-    say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
+    split = None
+    if probes:
+        split = energy_split(t, columns, vdd, t_start, t_stop)
+        parts = check_energy_sum(split, energy)
+        say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     if plot:
         measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
@@ -535,8 +547,29 @@ def run(settings, profile, folder, periods, codes, plot=None):
     # Run the lane
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
     deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after)
-    benchlib.run_ngspice(deck, folder, "lane")
+    try:
+        benchlib.run_ngspice(deck, folder, "lane")
+    except BenchError as error:
+        early = early_step_failure(str(error))
+        if early is None:
+            raise
+        # Run once more without the supply probes, whose sense sources change the
+        # matrix enough that a step can fail at a breakpoint of the first nanoseconds.
+        say(f"lane: the deck with supply probes stopped at {early * 1e9:.3f} ns (timestep too small), "
+            "running it again without them, so the energy split is not measured in this run")
+        deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, waves=PLAIN_WAVES, probes=False)
+        benchlib.run_ngspice(deck, folder, "lane")
+        return analyse(settings, profile, folder, periods, codes, plot, probes=False)
     return analyse(settings, profile, folder, periods, codes, plot)
+
+
+def early_step_failure(message, before=PROBE_RETRY_BEFORE):
+    """Time of a 'timestep too small' stop before the given time, or None for any other failure."""
+    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", message)
+    if not match:
+        return None
+    when = float(match.group(1))
+    return when if when < before else None
 
 
 def print_comparison(profile, found, result):
@@ -592,8 +625,11 @@ def main():
         figure("bit_errors", result["bit_errors"])
         figure("bits", result["bits"])
         figure("energy_pj", result["energy_pj"])
-        for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
-            figure(f"energy_{group}_pj", result["energy_split"][group])
+        if result["energy_split"] is None:
+            say("lane: no energy split in this run, because the deck with supply probes did not converge")
+        else:
+            for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
+                figure(f"energy_{group}_pj", result["energy_split"][group])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
         figure("lane_cpu_minutes", lane_minutes)

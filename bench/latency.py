@@ -251,7 +251,7 @@ def run(settings, profile, folder, delay):
     # Run the lane until the marked bit has crossed
     stop_after = (MARK_WORDS + 1) * WORD_CLOCK + SPAN
     deck = lane.lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
-                          defines={"MARK_WORDS": MARK_WORDS}, logic_delay=delay, waves=WAVES)
+                          defines={"MARK_WORDS": MARK_WORDS}, logic_delay=delay, waves=WAVES, probes=False)
     spent = benchlib.cpu_minutes()
     benchlib.run_ngspice(deck, folder, "lane")
     minutes = benchlib.cpu_minutes() - spent

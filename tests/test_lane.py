@@ -588,3 +588,56 @@ def test_energy_sum_off_by_more_fails(scale):
     split = {"clocks": 1.0, "serialiser": 1.0, "predriver": 0.5, "driver": 0.3, "regulator": 0.2}
     with pytest.raises(BenchError, match="add up"):
         lane.check_energy_sum(split, 3.0 * scale)
+
+
+# Run again without supply probes
+
+def test_early_step_failure_known_answer():
+    message = 'doAnalyses: TRAN:  Timestep too small; time = 3e-09, timestep = 1.25e-23: trouble with node "x"'
+    assert lane.early_step_failure(message) == pytest.approx(3e-9)
+
+
+def test_late_step_failure_is_not_retried():
+    message = "doAnalyses: TRAN:  Timestep too small; time = 8.5e-08, timestep = 1e-20"
+    assert lane.early_step_failure(message) is None
+
+
+def test_other_failure_is_not_retried():
+    assert lane.early_step_failure("Error: no such vector v(rxp)") is None
+    assert lane.early_step_failure("") is None
+
+
+def test_retry_runs_the_plain_lane(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_ngspice(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise lane.BenchError("ngspice failed:\nTimestep too small; time = 1.33333e-09, timestep = 1e-23")
+        return ""
+
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
+    monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+    seen = {}
+    monkeypatch.setattr(lane, "analyse", lambda *args, probes=True: seen.setdefault("probes", probes))
+    lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))
+    assert len(decks) == 2
+    assert any(line.startswith(".probe") for line in decks[0])
+    assert not any(line.startswith(".probe") for line in decks[1])
+    assert any(line.startswith("xlane ") and line.endswith(" tx_lane") for line in decks[1])
+    assert any("spice/tx_lane.sp" in line for line in decks[1])
+    assert seen["probes"] is False
+
+
+def test_late_failure_is_raised(monkeypatch, tmp_path):
+    def fake_ngspice(deck, folder, name):
+        raise lane.BenchError("ngspice failed:\nTimestep too small; time = 9e-08, timestep = 1e-23")
+
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
+    monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+    with pytest.raises(lane.BenchError, match="9e-08"):
+        lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))

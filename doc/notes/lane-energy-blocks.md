@@ -62,3 +62,9 @@ The CPU minutes are not comparable across the two machines. The block decks, whi
 | ngspice analysis time | 392.2 s | 380.4 s |
 
 The nine probes add 18 equations and no measurable time. Over the piece the two decks' v(outp) differ by at most 1.1 mV on an edge, from the time steps, and their supply energy over 24 bits from 13 ns by 0.006 %.
+
+## Supply probes and a failed step
+
+The latency bench at ss_hot (`signoff sim`, 2026-12-21, commit 12d08f6, with 0.79 ns of logic delay) stopped in the short profile with "Timestep too small" at 3.0 ns, at the regulator's node s1. The same deck ran past 6 ns without the `.probe` line, and also with tx_lane as one instance. With only the regulator's probe it ran too, and without the regulator's probe it stopped at 1.333 ns, the reset's breakpoint, at reg_en. The nine sense sources do not change the circuit, but they change the matrix enough that a step at a breakpoint of the first nanoseconds can fail from a DC point that ngspice reached by source stepping.
+
+The latency bench needs no energy split, so it runs tx_lane as one instance. A lane bench whose deck with probes stops with "Timestep too small" in its first 20 ns runs the deck once more with tx_lane as one instance, says so, and prints no energy split for that run. A later failure still fails the bench, so a rerun costs at most a few CPU minutes.
