@@ -122,7 +122,7 @@ Calibration time runs from the edge that enables the replica for the PU search t
 | Longest case (PU held at 60, PD time-out) | 172 |
 | Limit of the specification | 200 |
 
-The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit efdd4e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures {{PROFILE_TO_HS}}.
+The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit efdd4e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures 368 word clocks in the long profile and 362 in the short one with the default SETTLE and HS_SETTLE (256 word clocks of settle, the calibration, and 32 of high-speed settle), from the logic bench against the model with the tt parameter set (worktree run of 2026-12-21).
 
 ## Profiles
 
@@ -248,7 +248,15 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
-{{PIPELINE_TABLE}}
+| Stage from data_in to the pads | Before the cut | After the cut |
+|---|---|---|
+| Word register in tx_ctrl (wclk) | at the taking edge | removed |
+| ser8 of tx_ser16 (sclk) takes bit 0 | 3.77 ns | 0.44 ns |
+| tx_mux21 of tx_ser84 (ck300) passes it to q0 | 5.79 ns | 2.45 ns |
+| tx_mux41 (retimed on ck270, selected in window 0) puts it on dm | 7.12 ns | 3.79 ns |
+| Crossing at the transmitter pads, long and short profile | 7.38 and 7.41 ns | 4.05 and 4.07 ns |
+
+Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (the RTL of commit 39c71bd before the cut, commit 48ac191 after it). The cut takes exactly half a word clock (3.33 ns) off every stage after the logic.
 
 ## Energy
 
