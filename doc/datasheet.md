@@ -256,7 +256,7 @@ The stages of the pipeline, before and after the cut of the logic's word registe
 | tx_mux41 (retimed on ck270, selected in window 0) puts it on dm | 7.12 ns | 3.79 ns |
 | Crossing at the transmitter pads, long and short profile | 7.38 and 7.41 ns | 4.05 and 4.07 ns |
 
-Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (the RTL of commit 39c71bd before the cut, commit 48ac191 after it). The cut takes exactly half a word clock (3.33 ns) off every stage after the logic.
+Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (commit c08896b before the cut, commit 48ac191 after it). The cut takes exactly half a word clock (3.33 ns) off every stage after the logic.
 
 ## Energy
 
