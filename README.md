@@ -39,7 +39,7 @@ Every figure comes from the CI run of commit efdd4e2 (`.ci/run` on a clean clone
 | Calibration time, worse of codes 11 and 27 | 96 word clocks | 74 word clocks | 56 word clocks | at most 200 | model |
 | Timing margin at 1e-12, long channel (stretch row) | 0.63 UI | 0.66 UI | 0.68 UI | at least 0.25 UI | model |
 | Latency | {{LATENCY_README}} |
-| Logic flow, worst slack | {{FLOW_README}} |
+| Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout (worktree run, commit afaf7ae) |
 
 ## Latency
 

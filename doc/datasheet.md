@@ -300,7 +300,17 @@ The same drawing gave the same size, wiring and LVS result on commit 8da88de. Th
 
 The other blocks are not drawn, so the lane has no total area yet. The logic after the kit's stock OpenROAD flow:
 
-{{FLOW_TABLE}}
+| Figure | Value | Limit |
+|---|---|---|
+| Worst setup slack, slow and fast corners, 5 % derate, ser8 hand-off included | 0.087 ns (ser8[6] against the hand-off at the slow corner) | at least 0 ns |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.081 ns (data_in into the PRBS7 checker at the fast corner) | at least 0 ns |
+| Detailed router's violations | 0 | 0 |
+| Kit's KLayout DRC on the final GDS | 0 | 0 |
+| Routed sclk-to-ser8 delay, slow maximum, typical maximum, fast minimum | 0.736, 0.470 and 0.284 ns | |
+| Standard cells without fillers | 2,371 | |
+| Core area at 35 % utilisation | 80,695 um2 | |
+
+These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core, worktree run of 2026-12-21 on commit afaf7ae, the routed layout with OpenRCX parasitics). The 1024-entry table of tx_deemph's split is the largest block at 658 cells. The [note on the logic flow](notes/logic-flow.md) gives the flow's settings and constraints, and the [note on the ser8 hand-off](notes/ser8-handoff.md) the output delays of ser8. The stock flow's `make lvs` fails as installed, so it is not run.
 
 ## Plots
 
