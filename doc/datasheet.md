@@ -272,7 +272,16 @@ The share of each block is defined as follows.
 | Driver | tx_drv, both sides | The energy taken from Vs |
 | Regulator | tx_vreg | Its drop-out from vdd to Vs at the driver's current, and its bias |
 
-{{ENERGY_TABLE}}
+| Share, pJ/bit at tt | Long profile (code 27, k = 13) | Short profile (code 11, k = 0) |
+|---|---|---|
+| Clocks | 0.825 | 0.825 |
+| Serialiser | 0.812 | 0.813 |
+| Pre-drivers | 2.349 | 2.314 |
+| Driver | 0.496 | 0.083 |
+| Regulator | 1.298 | 0.595 |
+| Total | 5.781 | 4.630 |
+
+The long profile comes from lane_long at tt in the CI run of commit e2e6064 (`.ci/run` on a clean clone, 2026-12-21), and the short profile from lane_short at tt in a worktree run of commit 3ca5c53 (`signoff sim`, 2026-12-21), both on the schematic with tx_mux41 extracted. In that CI run the short lane's deck with supply probes stopped at a step in its first 6 ns, and the bench ran it again without them (the note on the lane's energy by block), so it printed the same total, 4.63 pJ/bit, and no split. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
 
 ## Area
 
