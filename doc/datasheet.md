@@ -244,7 +244,14 @@ Each lane bench compares the model with its own run. Before its lane deck it sim
 
 Latency runs from the wclk edge that takes in a word to the differential crossing at the transmitter pads that starts its bit 0. The limit is 20 ns and the design target 10 ns. It is measured on transistors with the logic in co-simulation, in both profiles and at each corner.
 
-{{LATENCY_TABLE}}
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
+|---|---|---|---|---|
+| Latency, long profile | 4.16 ns | 4.05 ns | 3.97 ns | at most 20 ns |
+| Latency, short profile | 4.19 ns | 4.07 ns | 3.99 ns | at most 20 ns |
+| Marked bit on ser8, q0 and dm after the taking edge | 0.64, 2.43 and 3.81 ns | 0.44, 2.45 and 3.79 ns | 0.28, 2.47 and 3.77 ns | |
+| Width of the marked bit at the pads, long and short | 1.06 and 1.04 UI | 1.05 and 1.03 UI | 1.04 and 1.03 UI | |
+
+These come from the latency bench in worktree runs of commit 48ac191 (2026-12-21), on the schematic with tx_mux41 extracted, with logic delays of 0.60, 0.40 and 0.25 ns at ss_hot, tt and ff_cold. The bench now takes the routed sclk-to-ser8 delays of the flow, 0.74, 0.47 and 0.28 ns. With 0.79 ns at ss_hot the long profile gave 4.16 ns and the marked bit left ser8 0.83 ns after its edge, and tx_mux21 still took it on the same ck300 edge, so q0 and the pads do not move with the logic's delay. Both profiles take the same path, and the short one crosses about 20 ps later.
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
@@ -341,4 +348,4 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 tx_mux41_timing is a design item, not a row of the specification. After three attempts with the pulse select, the extracted block's worst edge placement error is 0.040, 0.070 and 0.025 UI at tt, ss_hot and ff_cold (goal 0.05 UI). Its dm/dmb skew is 11.9, 15.1 and 6.5 ps (goal under 10 ps), while the dp/dpb skew is 6.6, 9.9 and 2.1 ps. The select no longer remembers the previous word (at most 1.7 ps), and the phases are within 5 ps. The edges that window 0 opens on dm and dmb come about 20 ps early at ss_hot, likely from the phase spines over the dm band. tx_mux41 uses 0.606, 0.540 and 0.675 pJ/bit against its budget of 0.6. Every lane row is met with this block at every corner.
 
-{{PENDING_EXTRA}}
+No other row or part is on the list. The lane's energy split by block is printed only where the lane deck with supply probes converges, and two findings of the latest design review (N3 and N8, in the design review table) were kept as they are, each with its reason.
