@@ -131,3 +131,14 @@ The whole CI run took 76 minutes from the start of `.ci/run` (06:51 to 08:08). T
 ### After the logic's word register was removed
 
 tx_ser16 now takes data_in into ser8 at the wclk edge, where it used to take the registered word half a word clock later, so every bit leaves ser8 3.33 ns earlier after STATUS[4]. SETTLING went from 24 to 21 ns and HANDOVER from 7.2 to 3.9 ns by the same amount, which keeps the 16 bits of history and about 1.4 ns to spare. `signoff sim signoff/tahven.toml lane_long --corner tt` on commit 928fe16 (2026-12-21, lane with tx_mux41 extracted, seven other simulations on the machine) gave 77.9 mV, 0.76 UI and 0 errors in 254 bits, 5.78 pJ/bit, Vs from 387.5 to 405.6 mV and a model error of 1.8 %. STATUS[4] rose at 4.15 ns, the window opened at 25.15 ns, and the first compared bit left ser8 4.86 ns before it reached the receiver. The bench took 43.6 CPU minutes (34.7 in the lane deck, 8.2 in the block decks), more than the CI run's 35.9 because the machine was fully loaded.
+
+### CI run of commit e2e6064
+
+In the CI run of commit e2e6064 (`.ci/run` on a clean clone from 13:14 on 2026-12-21, seven cores for the tahven sign-off), every lane row was met: long eye 77.9, 75.8 and 78.0 mV and 0.76, 0.74 and 0.77 UI at tt, ss_hot and ff_cold, short eye 142.9, 140.5 and 144.2 mV, 0 errors in 254 bits on both channels, energy 5.78 and 4.63 pJ/bit at tt, and a model error of at most 2.3 %. The lane benches took these CPU minutes, with the lane deck in brackets. lane_long at ss_hot and lane_short at tt ran their decks twice, because the deck with supply probes stopped at 3.05 and 5.97 ns (the note on the lane's energy by block).
+
+| Bench, CPU minutes (lane deck) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long | 41.9 (32.9) | 39.5 (30.6) | 50.3 (41.3) |
+| lane_short | 41.7 (32.7) | 36.6 (27.8) | 45.5 (36.5) |
+
+lane_long at ff_cold ended 53 minutes after the run started. signoff starts the benches in the order of the rows in the limits file, so the 24 zcal samples ran beside the lanes, and dc, latency, model, the hand-off, the flow and the other benches only started after 50 minutes. At 14:17, 63 minutes in, dc and latency were running and the faults were still to come, so this run will take about 105 minutes, over the 90 that the plan allows. The latency bench (about 14 CPU minutes a corner), the hand-off bench (3) and the flow (16 on one core) added about 70 CPU minutes to the rows, and the lane decks cost 10 to 20 % more CPU than in the run of commit efdd4e2 on a machine with eight simulations at once.
