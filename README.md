@@ -38,7 +38,7 @@ Every figure comes from the CI run of commit efdd4e2 (`.ci/run` on a clean clone
 | Energy per bit, short profile (stretch row) | 4.18 pJ | 4.63 pJ | 5.10 pJ | at most 6 pJ at tt | lane_short, lane |
 | Calibration time, worse of codes 11 and 27 | 96 word clocks | 74 word clocks | 56 word clocks | at most 200 | model |
 | Timing margin at 1e-12, long channel (stretch row) | 0.63 UI | 0.66 UI | 0.68 UI | at least 0.25 UI | model |
-| Latency, worse of the two profiles | 4.19 ns | 4.07 ns | 3.99 ns | at most 20 ns | latency bench, lane (worktree runs of commit 48ac191 with logic delays of 0.60, 0.40 and 0.25 ns) |
+| Latency, worse of the two profiles | 4.19 ns | 4.07 ns | 3.99 ns | at most 20 ns | latency bench, lane (CI run of commit e2e6064, with the routed logic delays) |
 | Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout (worktree run, commit afaf7ae) |
 
 ## Latency

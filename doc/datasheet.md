@@ -251,7 +251,7 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 | Marked bit on ser8, q0 and dm after the taking edge | 0.64, 2.43 and 3.81 ns | 0.44, 2.45 and 3.79 ns | 0.28, 2.47 and 3.77 ns | |
 | Width of the marked bit at the pads, long and short | 1.06 and 1.04 UI | 1.05 and 1.03 UI | 1.04 and 1.03 UI | |
 
-These come from the latency bench in worktree runs of commit 48ac191 (2026-12-21), on the schematic with tx_mux41 extracted, with logic delays of 0.60, 0.40 and 0.25 ns at ss_hot, tt and ff_cold. The bench now takes the routed sclk-to-ser8 delays of the flow, 0.74, 0.47 and 0.28 ns. With 0.79 ns at ss_hot the long profile gave 4.16 ns and the marked bit left ser8 0.83 ns after its edge, and tx_mux21 still took it on the same ck300 edge, so q0 and the pads do not move with the logic's delay. Both profiles take the same path, and the short one crosses about 20 ps later.
+These come from the latency bench in worktree runs of commit 48ac191 (2026-12-21), on the schematic with tx_mux41 extracted, with logic delays of 0.60, 0.40 and 0.25 ns at ss_hot, tt and ff_cold. The bench now takes the routed sclk-to-ser8 delays of the flow, 0.74, 0.47 and 0.28 ns, and in the CI run of commit e2e6064 it gave the same latencies to 10 ps (4.16 and 4.19, 4.05 and 4.07, 3.97 and 3.99 ns, long and short). With 0.79 ns at ss_hot the long profile gave 4.16 ns and the marked bit left ser8 0.83 ns after its edge, and tx_mux21 still took it on the same ck300 edge, so q0 and the pads do not move with the logic's delay. Both profiles take the same path, and the short one crosses about 20 ps later.
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
