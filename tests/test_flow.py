@@ -95,24 +95,46 @@ def test_route_violations_empty():
 
 
 # DRC report databases
-def test_drc_clean():
-    assert flow.drc_violations([CASES / "flow_drc_clean.lyrdb"]) == 0
+# Written here in the format of run_drc.py's report, so no tool output is committed
+DRC_REPORTS = {
+    'clean': "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>Main DRC Run Report at</description>\n <original-file />\n <generator>drc: script='/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc'</generator>\n <top-cell>tx_ctrl</top-cell>\n <tags>\n </tags>\n <categories>\n  <category>\n   <name>M1.b</name>\n   <description>5.16. M1.b : Min. Metal1 space or notch = 0.18 um</description>\n   <categories>\n   </categories>\n  </category>\n  <category>\n   <name>M2.b</name>\n   <description>5.17. M2.b : Min. Metal2 space or notch = 0.21 um</description>\n   <categories>\n   </categories>\n  </category>\n </categories>\n <cells>\n  <cell>\n   <name>tx_ctrl</name>\n   <variant />\n   <layout-name />\n   <references>\n   </references>\n  </cell>\n </cells>\n <items>\n </items>\n</report-database>\n",
+    'cut': "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>Main DRC Run Report at</description>\n <original-file />\n <generator>drc: script='/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc'</generator>\n <top-cell>tx_ctrl</top-cell>\n <tags>\n </tags>\n <categories>\n  <category>\n   <name>M1.b</name>\n   <description>5.16. M1.b : Min. Metal1 space or notch = 0.18 um</description>\n   <categories>\n   </categories>\n  </category>\n  <category>\n   <name>M2.b</name>\n   <description>5.17. M2.b : Min. Metal2 space or notch = 0.21 um</description>\n   <categories>\n   </categories>\n  </category>\n </categories>\n <cells>\n  <cell>\n   <name>tx_ctrl</name>\n   <variant />\n   <layout-name />\n   <references>\n   </references>\n  </cell>\n </cells>\n <items>\n  <item>\n   <tags>\n   </tags>\n   <category>'M2.b'</category>\n   <cell>tx_ctrl</cell>\n   <visited>false</visited>\n   ",
+    'two': "<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n <description>Main DRC Run Report at</description>\n <original-file />\n <generator>drc: script='/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/ihp-sg13g2.drc'</generator>\n <top-cell>tx_ctrl</top-cell>\n <tags>\n </tags>\n <categories>\n  <category>\n   <name>M1.b</name>\n   <description>5.16. M1.b : Min. Metal1 space or notch = 0.18 um</description>\n   <categories>\n   </categories>\n  </category>\n  <category>\n   <name>M2.b</name>\n   <description>5.17. M2.b : Min. Metal2 space or notch = 0.21 um</description>\n   <categories>\n   </categories>\n  </category>\n </categories>\n <cells>\n  <cell>\n   <name>tx_ctrl</name>\n   <variant />\n   <layout-name />\n   <references>\n   </references>\n  </cell>\n </cells>\n <items>\n  <item>\n   <tags>\n   </tags>\n   <category>'M2.b'</category>\n   <cell>tx_ctrl</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (105.7,20.1;106.04,20.1)|(105.7,20.29;106.04,20.29)</value>\n   </values>\n  </item>\n  <item>\n   <tags>\n   </tags>\n   <category>'M1.b'</category>\n   <cell>tx_ctrl</cell>\n   <visited>false</visited>\n   <multiplicity>1</multiplicity>\n   <values>\n    <value>edge-pair: (92.38,20.1;92.54,20.1)|(92.38,20.29;92.54,20.29)</value>\n   </values>\n  </item>\n </items>\n</report-database>\n",
+}
 
 
-def test_drc_two_items():
-    assert flow.drc_violations([CASES / "flow_drc_two.lyrdb"]) == 2
+@pytest.fixture
+def drc(tmp_path):
+    """Write each report database and return its path by name."""
+    paths = {}
+    for name, text in DRC_REPORTS.items():
+        paths[name] = tmp_path / f"{name}.lyrdb"
+        paths[name].write_text(text)
+    paths["missing"] = tmp_path / "missing.lyrdb"
+    return paths
 
 
-def test_drc_sums_databases():
-    assert flow.drc_violations([CASES / "flow_drc_two.lyrdb", CASES / "flow_drc_clean.lyrdb",
-                                CASES / "flow_drc_two.lyrdb"]) == 4
+def test_drc_clean(drc):
+    assert flow.drc_violations([drc["clean"]]) == 0
 
 
-@pytest.mark.parametrize("paths", [[], [CASES / "flow_drc_cut.lyrdb"], [CASES / "flow_drc_missing.lyrdb"],
-                                   [CASES / "flow_metrics.json"]])
-def test_drc_broken(paths):
+def test_drc_two_items(drc):
+    assert flow.drc_violations([drc["two"]]) == 2
+
+
+def test_drc_sums_databases(drc):
+    assert flow.drc_violations([drc["two"], drc["clean"], drc["two"]]) == 4
+
+
+@pytest.mark.parametrize("names", [[], ["cut"], ["missing"]])
+def test_drc_broken(drc, names):
     with pytest.raises(BenchError):
-        flow.drc_violations(paths)
+        flow.drc_violations([drc[name] for name in names])
+
+
+def test_drc_not_a_database():
+    with pytest.raises(BenchError):
+        flow.drc_violations([CASES / "flow_metrics.json"])
 
 
 # Final metrics
