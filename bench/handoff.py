@@ -126,15 +126,10 @@ def delays_after(starts, ends):
 
 def capture_delays(sclk_edges, capture_edges):
     """Time from each sclk rising edge to the first ck300 rising edge after it."""
-    capture_edges = np.sort(np.asarray(capture_edges, dtype=float))
-    delays = []
-    for edge in sclk_edges:
-        later = capture_edges[capture_edges > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-    if not delays:
+    delays = ser_bits.delays_to_next(sclk_edges, capture_edges)
+    if not len(delays):
         raise BenchError("no ck300 rising edge follows an sclk rising edge")
-    return np.array(delays)
+    return delays
 
 
 def capture(t, v, edge, window_end, expected_high, level):

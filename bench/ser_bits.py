@@ -126,18 +126,23 @@ def q_timing(t, waves, level):
     return after_ck180.min(), after_ck180.max(), np.concatenate(margins).min() / UI
 
 
+def delays_to_next(starts, ends):
+    """Time from each start to the first end after it, for every start that one follows."""
+    ends = np.sort(np.asarray(ends, dtype=float))
+    delays = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            delays.append(later[0] - start)
+    return np.array(delays)
+
+
 def capture_delays(t, sclk, ck300, level):
     """Time from each sclk rising edge to the next ck300 rising edge."""
-    sclk_edges = crossings(t, sclk, level, +1)
-    capture_edges = crossings(t, ck300, level, +1)
-    delays = []
-    for edge in sclk_edges:
-        later = capture_edges[capture_edges > edge]
-        if len(later):
-            delays.append(later[0] - edge)
-    if not delays:
+    delays = delays_to_next(crossings(t, sclk, level, +1), crossings(t, ck300, level, +1))
+    if not len(delays):
         raise CheckError("no ck300 rising edge follows an sclk rising edge")
-    return np.array(delays)
+    return delays
 
 
 def measure_run(path, vdd):
