@@ -49,7 +49,10 @@ def cocotb_bench(folder, parameters):
 
 
 def profile_to_high_speed(folder, parameters):
-    """Word clocks from a PROFILE write to STATUS[4] in each profile, from tb/hs_timing.py."""
+    """Word clocks from a PROFILE write to STATUS[4] in each profile, from tb/hs_timing.py.
+
+    Returns the failed cases and the counts of the profiles that reached STATUS[4]: a lane that never
+    reaches high speed is a logic failure, counted with the others, not a bench that cannot run."""
     say("logic: word clocks from a PROFILE write to STATUS[4], default SETTLE and HS_SETTLE")
     folder.mkdir(parents=True, exist_ok=True)
     for path in folder.glob("profile_to_hs_*.json"):
@@ -57,9 +60,11 @@ def profile_to_high_speed(folder, parameters):
     replica.load_parameters(parameters)
     names, failed = calibration.simulate(folder, "hs_timing", extra_env={"LOGIC_PARAMETERS": str(parameters),
                                                                          "HS_TIMING_FOLDER": str(folder)})
-    if failed:
-        raise BenchError(f"hs_timing cases {', '.join(failed)} failed; see {folder / 'hs_timing.log'}")
-    return {profile: read_count(folder / f"profile_to_hs_{profile}.json") for profile in ("long", "short")}
+    for name in names:
+        say(f"  {'MISS' if name in failed else 'pass'}  {name}")
+    counts = {profile: read_count(folder / f"profile_to_hs_{profile}.json") for profile in ("long", "short")
+              if f"profile_{profile}" not in failed}
+    return failed, counts
 
 
 def read_count(path):
@@ -86,19 +91,20 @@ def main():
     try:
         count, failed = cocotb_bench(folder / "cocotb", pathlib.Path(args.parameters))
         icarus_failures, unknown = icarus_benches(folder / "icarus")
-        to_high_speed = profile_to_high_speed(folder / "hs_timing", pathlib.Path(args.parameters))
+        hs_failed, to_high_speed = profile_to_high_speed(folder / "hs_timing", pathlib.Path(args.parameters))
     except (BenchError, calibration.CalibrationError, replica.ParameterError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
-    say(f"logic: {count - len(failed)} of {count} cocotb cases pass, {icarus_failures} Icarus checks fail")
-    figure("failures", len(failed) + icarus_failures)
+    say(f"logic: {count - len(failed)} of {count} cocotb cases pass, {icarus_failures} Icarus checks fail, "
+        f"{len(hs_failed)} PROFILE-to-STATUS[4] cases fail")
+    figure("failures", len(failed) + icarus_failures + len(hs_failed))
     figure("unknown_outputs", unknown)
     figure("cocotb_cases", count)
     figure("cocotb_failures", len(failed))
     figure("icarus_failures", icarus_failures)
     for profile, clocks in to_high_speed.items():
         figure(f"profile_to_hs_word_clocks_{profile}", clocks)
-    if args.check and (failed or icarus_failures or unknown):
+    if args.check and (failed or icarus_failures or hs_failed or unknown):
         return 1
     return 0
 
