@@ -163,8 +163,12 @@ def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50):
     for index, phase in enumerate((0, 90, 180, 270)):
         delay = start + index * UI
         high = PHASE_PERIOD / 2 - edge
-        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {vdd_node} {delay:.6e} {edge:g} {edge:g} "
-                     f"{high:.6e} {PHASE_PERIOD:.6e})")
+
+        # Write the times in full, so that one phase's fall starts exactly where the opposite
+        # phase's rise does. Rounded to seven digits, the two breakpoints were 0.7 fs apart,
+        # and ngspice took about 36 extra steps of under 0.5 ps at every such pair.
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {vdd_node} {delay!r} {edge!r} {edge!r} "
+                     f"{high!r} {PHASE_PERIOD!r})")
         lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {ohms}")
     return lines
 

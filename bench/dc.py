@@ -57,8 +57,8 @@ def main():
         settings = benchlib.environment()
 
         # Calibrate each swing code from its own DC point
-        # The four calibrations are independent, so two run at a time.
-        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        # The four calibrations are independent, so they run at once.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWING_STEPS)) as pool:
             runs = [pool.submit(zcal.run_calibration, settings, [code], steps, settings["dir"], separate=True)
                     for code, steps in SWING_STEPS.items()]
             results = [result for run in runs for result in run.result()]

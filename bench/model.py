@@ -1,6 +1,7 @@
 """Model bench"""
 
 import argparse
+import concurrent.futures
 import pathlib
 import sys
 
@@ -53,6 +54,26 @@ def block_simulations(settings, folder, calibrated):
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
+    # Start the runs deck, the longest, beside the others
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    say("model: serialiser timing against run length and the word before, runs deck (in the background)")
+    runs = pool.submit(blocks.serialiser_runs, settings, split, folder / "runs")
+    try:
+        found = other_blocks(settings, folder, codes, split)
+
+        # Take the window offsets from the runs deck, which separates them from
+        # the word term. The mux deck's 0x55AA changes the word bit in half the
+        # edges of windows 1 to 3 and in none of window 0, so its offsets hold
+        # part of that term.
+        mux = found.pop("mux")
+        found["jitter"] = {**runs.result(), "mux_offsets": mux["offsets"], "dm_pp_ui": mux["dm_pp_ui"]}
+    finally:
+        pool.shutdown(wait=True)
+    return {"calibration": calibrated, "codes": codes, **found}
+
+
+def other_blocks(settings, folder, codes, split):
+    """Every block parameter but the runs deck's."""
     say("model: regulator levels")
     vs_levels, vs_noise = blocks.regulator_levels(settings, list(PRINTED_SWINGS), folder / "regulator")
     vs = {swing: vs_levels[swing][blocks.REGULATOR_LOADS[0]] for swing in SWINGS}
@@ -67,23 +88,14 @@ def block_simulations(settings, folder, calibrated):
     source_ohm = {swing: 0.5 * (levels[swing][0].pullup_ohm + levels[swing][0].pulldown_ohm) for swing in SWINGS}
     edges = blocks.pad_edges(settings, LONG_SWING, codes[LONG_SWING], source_ohm[LONG_SWING], folder / "edge")
 
-    # Take the window offsets from the runs deck, which separates them from
-    # the word term. The mux deck's 0x55AA changes the word bit in half the
-    # edges of windows 1 to 3 and in none of window 0, so its offsets hold
-    # part of that term.
     say("model: serialiser timing, mux deck")
     mux = blocks.serialiser_jitter(settings, split, folder / "mux")
-    say("model: serialiser timing against run length and the word before, runs deck")
-    jitter = blocks.serialiser_runs(settings, split, folder / "runs")
-    jitter["mux_offsets"] = mux["offsets"]
-    jitter["dm_pp_ui"] = mux["dm_pp_ui"]
 
     # Vs noise reaches the pads in proportion to the differential level
     coupling = levels[LONG_SWING][0].transition / levels[LONG_SWING][0].vs
     noise = float(np.hypot(pad_noise, coupling * vs_noise))
-    return {"calibration": calibrated, "codes": codes, "vs_levels": vs_levels, "levels": levels, "legs": legs,
-            "source_ohm": source_ohm, "edges": edges, "jitter": jitter, "pad_noise": pad_noise,
-            "vs_noise": vs_noise, "noise": noise}
+    return {"vs_levels": vs_levels, "levels": levels, "legs": legs, "source_ohm": source_ohm, "edges": edges,
+            "mux": mux, "pad_noise": pad_noise, "vs_noise": vs_noise, "noise": noise}
 
 
 def print_parameters(blocks_found):
