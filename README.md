@@ -105,6 +105,21 @@ These targets run outside CI, and the notes record their results.
 | doc/ | The datasheet, the design review table, the design notes and the plots |
 | tests/ | Tests with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
+## CI time
+
+`.ci/run` must finish within 90 minutes on 8 cores. The tahven sign-off runs its benches beside that of tx_mux41, which takes about two cores for its first hour. The table gives the CPU minutes of each bench, as the bench prints them, in the CI run of commit e2e6064 (2026-12-21, stopped by the end of the session before its faults ran). The bench phases' breakpoints cost a quarter of the lane decks' time points in that run, and the note on bench phase breakpoints gives what their fix saved on single decks.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long (lane deck and block decks) | 41.9 | 39.5 | 50.3 |
+| lane_short (lane deck and block decks) | 41.7 | 36.6 | 45.5 |
+| zcal, each of 8 mismatch samples | 3.9 to 4.5 | 4.1 to 5.3 | 3.1 to 3.9 |
+| dc | 13.9 | 11.8 | 9.1 |
+| latency, both profiles | 12.7 | 12.4 | 15.2 |
+| model | 11.9 | 12.4 | 12.2 |
+| handoff | 2.9 | 2.9 | 3.0 |
+| flow, minutes of wall time on one core (it times the slow and fast Liberty in one run) | 13 | | |
+
 ## Open items
 
-The latency bench and the logic's OpenROAD flow are not built yet, so their rows are not measured, and the drawn tx_mux41 misses its own edge placement and skew goals on dm and dmb. `signoff/pending` lists each item with its reason, and the open items section of the datasheet explains them.
+`signoff/pending` lists one item, tx_mux41_timing. The drawn tx_mux41 meets its edge placement and skew goals on dp and dpb, but not everywhere on dm and dmb, after three recorded attempts of its pulse select. These goals are the project's own and not rows of the specification, and every lane row is met with the block as drawn. The open items section of the datasheet gives the best figures.
