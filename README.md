@@ -61,7 +61,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml` signs off the drawn tx_mux41 on its own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+`signoff run signoff/tx_mux41.toml` signs off the drawn tx_mux41 on its own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and the [note on bench phase breakpoints](doc/notes/bench-phase-breakpoints.md) gives each bench's CPU minutes.
 
 ## Setting up and running
 
@@ -104,21 +104,6 @@ These targets run outside CI, and the notes record their results.
 | crossed/ | The configuration of the crossed corners, run outside CI |
 | doc/ | The datasheet, the design review table, the design notes and the plots |
 | tests/ | Tests with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-
-## CI time
-
-`.ci/run` must finish within 90 minutes on 8 cores. The tahven sign-off runs its benches beside that of tx_mux41, which takes about two cores for its first hour. The table gives the CPU minutes of each bench, as the bench prints them, in the CI run of commit e2e6064 (2026-12-21, stopped by the end of the session before its faults ran). The bench phases' breakpoints cost a quarter of the lane decks' time points in that run, and the note on bench phase breakpoints gives what their fix saved on single decks.
-
-| Bench | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lane_long (lane deck and block decks) | 41.9 | 39.5 | 50.3 |
-| lane_short (lane deck and block decks) | 41.7 | 36.6 | 45.5 |
-| zcal, each of 8 mismatch samples | 3.9 to 4.5 | 4.1 to 5.3 | 3.1 to 3.9 |
-| dc | 13.9 | 11.8 | 9.1 |
-| latency, both profiles | 12.7 | 12.4 | 15.2 |
-| model | 11.9 | 12.4 | 12.2 |
-| handoff | 2.9 | 2.9 | 3.0 |
-| flow, minutes of wall time on one core (it times the slow and fast Liberty in one run) | 13 | | |
 
 ## Open items
 

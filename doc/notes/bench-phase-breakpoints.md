@@ -29,6 +29,21 @@ In the new lane deck, 549 steps were shorter than 0.5 ps. The lane deck's two CP
 
 The model bench at tt (`signoff sim signoff/tahven.toml model --corner tt`, the tree of commit 2038d2c, idle machine) took 6.9 minutes of wall time and 8.5 CPU minutes. Every figure but its CPU time was within 0.03 ps, 0.005 mV or 1e-4 UI of the CI run of commit e2e6064, and the long eye read 65.78 mV in both. The dc bench at tt (`signoff sim`, same commit) took 5.1 minutes of wall time against 9.6 in that CI run, and printed the same figures.
 
+## CPU minutes of each bench
+
+The tahven sign-off runs its benches beside that of tx_mux41, which takes about two cores for its first hour. The table gives the CPU minutes of each bench, as the bench prints them, in the CI run of commit e2e6064 (2026-12-21, on a clean clone, stopped before its faults ran), before the fix above.
+
+| Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long (lane deck and block decks) | 41.9 | 39.5 | 50.3 |
+| lane_short (lane deck and block decks) | 41.7 | 36.6 | 45.5 |
+| zcal, each of 8 mismatch samples | 3.9 to 4.5 | 4.1 to 5.3 | 3.1 to 3.9 |
+| dc | 13.9 | 11.8 | 9.1 |
+| latency, both profiles | 12.7 | 12.4 | 15.2 |
+| model | 11.9 | 12.4 | 12.2 |
+| handoff | 2.9 | 2.9 | 3.0 |
+| flow, minutes of wall time on one core (it times the slow and fast Liberty in one run) | 13 | | |
+
 ## The logic fault
 
 The planted PD search slip (the fault logic_pd_step) must make logic_failures fail. In the CI run of commit d797817, the slip also kept the lane from reaching STATUS[4] in both cases of the PROFILE timing testbench, which the logic bench had treated as a bench error. The bench then exited with no figures, and signoff read "no value" instead of a failed row. A case of that testbench that fails now counts among the logic failures. On a copy with the fault applied, the bench printed 77 failures (9 cocotb cases, 66 Icarus checks and the 2 PROFILE cases). On the project, it printed 0, with 368 and 362 word clocks from a PROFILE write to STATUS[4].
