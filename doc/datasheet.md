@@ -330,9 +330,10 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 ## Plots
 
-- [Long eye at tt](plots/eye_long_tt.png): 254 bits at the receiver pads, 76.4 mV and 0.764 UI, from lane_long in the CI run of commit 4055bea (lane, schematic with tx_mux41 extracted), whose design is that of commit efdd4e2.
-- [Short eye at tt](plots/eye_short_tt.png): 254 bits at the receiver pads, 142.7 mV and 0.928 UI, from lane_short in the same CI run (lane).
-- [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the same CI run (model).
+- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the local CI run of commit aa1da81 (`.ci/run` on a clean clone, 2026-12-21, lane: schematic with tx_mux41 extracted). bench/lane.py drew them, and they were copied from the run's folders.
+  - Long channel: [tt](plots/eye_long_tt.png) 77.7 mV and 0.764 UI, [ss_hot](plots/eye_long_ss_hot.png) 76.0 mV and 0.742 UI, [ff_cold](plots/eye_long_ff_cold.png) 77.8 mV and 0.774 UI.
+  - Short channel: [tt](plots/eye_short_tt.png) 143.1 mV and 0.928 UI, [ss_hot](plots/eye_short_ss_hot.png) 140.8 mV and 0.898 UI, [ff_cold](plots/eye_short_ff_cold.png) 144.2 mV and 0.939 UI.
+- [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the CI run of commit 4055bea (model).
 - [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.664 UI of opening at 1e-12, from the model bench in the same CI run (model).
 - [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
 - [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models).
