@@ -39,14 +39,16 @@ def best_code(heights):
 
 def calibrate(settings, folder):
     """Codes the logic holds against the model at both swing codes, and the block parameters used."""
-    results = {}
-    for swing in SWINGS:
+    def one_swing(swing):
         parameters = calibration.block_parameters(settings, swing, folder / f"replica_{swing}")
         result = calibration.run(parameters, settings["rext"], folder / f"cocotb_{swing}")
         if result["status"] & 0b01110:
             say(f"model: calibration at swing code {swing} ended in error, going on at the held codes")
-        results[swing] = {**result, "offset": parameters["offset"], "vhalf": parameters["vhalf"]}
-    return results
+        return {**result, "offset": parameters["offset"], "vhalf": parameters["vhalf"]}
+
+    # Calibrate both swing codes at once, each in its own folders
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SWINGS)) as pool:
+        return dict(zip(SWINGS, pool.map(one_swing, SWINGS)))
 
 
 def block_simulations(settings, folder, calibrated):

@@ -6,7 +6,9 @@ flow_dir=$(cd "$(dirname "$0")" && pwd)
 work=${1:-${SIGNOFF_DIR:-$flow_dir/../build/flow}}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-cores=${NUM_CORES:-1}
+# Use four threads at normal priority, because the flow is the last bench
+# that the sign-off starts and its end sets the end of the rows
+cores=${NUM_CORES:-4}
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
@@ -22,7 +24,7 @@ mkdir -p "$work/sta" "$work/drc"
 
 # Run the stock flow to the final GDS
 echo "flow: RTL to GDS in $work on $cores cores"
-nice make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work" \
   NUM_CORES="$cores" finish > "$work/flow.log" 2>&1 || {
   tail -n 30 "$work/flow.log"
   echo "flow: the stock flow failed, see $work/flow.log"
@@ -39,7 +41,7 @@ for corner in slow fast typ; do
   esac
   STA_CORNER=$corner STA_LIB=$platform/lib/$lib STA_RESULTS=$results \
     TAHVEN_FLOW_DIR=$flow_dir TAHVEN_SDC=$flow_dir/tx_ctrl.sdc \
-    nice openroad -exit -no_splash -no_init -threads 1 "$flow_dir/sta.tcl" > "$work/sta/$corner.log" 2>&1 || {
+    openroad -exit -no_splash -no_init -threads 1 "$flow_dir/sta.tcl" > "$work/sta/$corner.log" 2>&1 || {
     tail -n 20 "$work/sta/$corner.log"
     echo "flow: timing at $corner failed"
     exit 1
@@ -55,7 +57,7 @@ done
 # them from the report database.
 echo "flow: kit DRC on 6_final.gds"
 status=0
-nice "$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
+"$PYTHON_EXE" "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py" \
   --path="$results/6_final.gds" --topcell=tx_ctrl --run_dir="$work/drc" --run_mode=flat --no_density \
   --mp=1 --density_thr=1 > "$work/drc/run_drc.log" 2>&1 || status=$?
 if [ "$status" -gt 1 ] || grep -q "generated an exception\|Traceback" "$work/drc/run_drc.log" \

@@ -1,5 +1,6 @@
 """Block simulations for the model"""
 
+import concurrent.futures
 import math
 import pathlib
 import sys
@@ -43,6 +44,8 @@ JITTER_TAIL = 6
 # Run-length bench: one PRBS7 period holds runs of 1 to 7 equal bits
 RUN_SETTLE = 5e-9
 RUN_TAIL = 10
+RUN_SPLIT = 64
+RUN_HISTORY = 16
 RUN_CLASSES = 7
 
 # A window's select sees the bit it carried one word (4 UI) earlier
@@ -709,13 +712,36 @@ def edge_starts(t, vdiff, bits, start, least=None):
 def serialiser_runs(settings, codes, folder):
     """Serialiser edge delay at dm and dmb against window, run length and the bit one word earlier.
 
-    One PRBS7 period runs in one deck, a few bits more than the period after
-    the settle, so that it holds every edge of the period.
+    One PRBS7 period runs in two decks at once, each with its own settle. The
+    first keeps the edges of the bits before RUN_SPLIT, the second those from
+    RUN_SPLIT to the first deck's first kept bit one period later, so that
+    every bit of the period is kept once. The second deck starts RUN_HISTORY
+    bits early, so that each kept edge follows the bits that the pattern puts
+    before it.
     """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
-    stop = RUN_SETTLE + (len(bits) + RUN_TAIL) * UI
-    benchlib.run_ngspice(serialiser_deck(settings, codes, bits, stop, "runs"), folder, "runs")
-    t, columns = measure.read_wrdata(folder / "runs.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
-    times, rising, starts = edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE)
+    shift = RUN_SPLIT - RUN_HISTORY
+    parts = {"runs": (bits, RUN_SPLIT), "runs_late": (bits[shift:] + bits[:shift], len(bits) - shift)}
+
+    # Run both decks at once, one ngspice each
+    def simulate(name):
+        sent, count = parts[name]
+        stop = RUN_SETTLE + (count + RUN_TAIL) * UI
+        benchlib.run_ngspice(serialiser_deck(settings, codes, sent, stop, name), folder / name, name)
+        t, columns = measure.read_wrdata(folder / name / f"{name}.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
+        return edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE, least=count)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        early, late = pool.map(simulate, list(parts))
+
+    # Keep each bit of the period once, on the first deck's time base
+    times, rising, starts = early
+    keep = starts < RUN_SPLIT
+    first = int(starts[keep].min())
+    late_times, late_rising, late_starts = late
+    late_keep = (late_starts >= RUN_SPLIT) & (late_starts < len(bits) + first)
+    times = np.concatenate([times[keep], late_times[late_keep] + shift * UI])
+    rising = np.concatenate([rising[keep], late_rising[late_keep]])
+    starts = np.concatenate([starts[keep], late_starts[late_keep]])
     return fit_serialiser_timing(times, rising, starts, bits)

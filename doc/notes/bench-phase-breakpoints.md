@@ -29,6 +29,23 @@ In the new lane deck, 549 steps were shorter than 0.5 ps. The lane deck's two CP
 
 The model bench at tt (`signoff sim signoff/tahven.toml model --corner tt`, the tree of commit 2038d2c, idle machine) took 6.9 minutes of wall time and 8.5 CPU minutes. Every figure but its CPU time was within 0.03 ps, 0.005 mV or 1e-4 UI of the CI run of commit e2e6064, and the long eye read 65.78 mV in both. The dc bench at tt (`signoff sim`, same commit) took 5.1 minutes of wall time against 9.6 in that CI run, and printed the same figures.
 
+## The flow and the model bench in the CI run of commit aa1da81
+
+The local CI run of commit aa1da81 (`.ci/run` on a clean clone, 2026-12-21, 16:57 to 18:31) ended in SIGNOFF PASS for both configurations and caught all three faults. It took about 92 minutes, 73.4 of them on the tahven rows and 17.4 on its faults, so the fixes above were not enough. Two more things set its length.
+
+- The flow was the last bench to start, 57 minutes in, and it ran alone at the end for 17 minutes, 7 of them in the kit's DRC. It ran its OpenROAD steps on one thread and at low priority (`nice`), so it got little CPU while the latency, model and hand-off benches still ran.
+- signoff ran the three faults at once, but each fault ran two of its three corners at a time, so the model bench ran twice in a row and the fault stage took two model bench runs. Each took about 10 minutes, 7.3 of them in the runs deck.
+
+The flow now runs its OpenROAD steps on four threads at normal priority. The model bench calibrates both swing codes at once. The runs deck is split in two decks that run at once, each with its own 5 ns settle. The first keeps the bits before bit 64, and the second starts 16 bits earlier and keeps the rest of the period, so every bit of the period is kept once and each kept edge follows the bits that the pattern puts before it. The single deck kept 11 bits twice.
+
+| Run | Before | After |
+|---|---|---|
+| Flow bench, wall minutes (`bench/flow.py` alone, then beside one model bench) | 16.4 in that CI run | 10.9 |
+| Model bench at tt, wall minutes on an idle machine (`signoff sim`) | 6.9 | 4.5 |
+| Model bench at ss_hot, wall minutes (`signoff sim`, beside the flow run) | 9.2 CPU minutes in that CI run | 4.5 |
+
+The flow gave the same figures on four threads as on one: 0.0874 ns setup slack, 0.0814 ns hold slack, 0 route and 0 DRC violations, and 0.7356 and 0.2837 ns from sclk to ser8. Splitting the runs deck moved the model's fitted serialiser terms within the fit's residual (1.65 ps rms at tt, 2.63 ps at ss_hot). At tt the window offsets moved by at most 0.37 ps, the run terms by at most 0.66 ps and the word-change term from 0.17 to 0.08 ps. At ss_hot the largest move was 1.7 ps, in the term for runs of six, which few edges set. The model's long eye moved from 65.78 to 65.83 mV at tt and from 64.12 to 64.10 mV at ss_hot, and its timing margin by under 0.001 UI. The split costs about 15 % more CPU in the runs deck. These runs were made on the tree of the commit that follows commit 65b3d11.
+
 ## CPU minutes of each bench
 
 The tahven sign-off runs its benches beside that of tx_mux41, which takes about two cores for its first hour. The table gives the CPU minutes of each bench, as the bench prints them, in the CI run of commit e2e6064 (2026-12-21, on a clean clone, stopped before its faults ran), before the fix above.

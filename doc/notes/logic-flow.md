@@ -6,7 +6,7 @@ You run the flow alone with `make flow`, which works in `build/flow`. The sign-o
 
     signoff sim signoff/tahven.toml flow --out build/sim-flow
 
-The script uses one core unless you set `NUM_CORES`. A step that fails, a report that is missing and a line that can't be read each stop the bench with no figure.
+The script runs the OpenROAD steps on four threads unless you set `NUM_CORES`, because the flow is the last bench that the sign-off starts and its end sets the end of the rows. A step that fails, a report that is missing and a line that can't be read each stop the bench with no figure.
 
 ## Figures
 
