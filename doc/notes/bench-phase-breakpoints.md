@@ -40,11 +40,11 @@ The flow now runs its OpenROAD steps on four threads at normal priority. The mod
 
 | Run | Before | After |
 |---|---|---|
-| Flow bench, wall minutes (`bench/flow.py` alone, then beside one model bench) | 16.4 in that CI run | 10.9 |
+| Flow bench, wall minutes (`bench/flow.py`, beside two model bench runs) | 16.4 in that CI run | 10.9 |
 | Model bench at tt, wall minutes on an idle machine (`signoff sim`) | 6.9 | 4.5 |
-| Model bench at ss_hot, wall minutes (`signoff sim`, beside the flow run) | 9.2 CPU minutes in that CI run | 4.5 |
+| Model bench at ss_hot, wall minutes (`signoff sim`, beside the flow run) | 8 in that CI run | 4.5 |
 
-The flow gave the same figures on four threads as on one: 0.0874 ns setup slack, 0.0814 ns hold slack, 0 route and 0 DRC violations, and 0.7356 and 0.2837 ns from sclk to ser8. Splitting the runs deck moved the model's fitted serialiser terms within the fit's residual (1.65 ps rms at tt, 2.63 ps at ss_hot). At tt the window offsets moved by at most 0.37 ps, the run terms by at most 0.66 ps and the word-change term from 0.17 to 0.08 ps. At ss_hot the largest move was 1.7 ps, in the term for runs of six, which few edges set. The model's long eye moved from 65.78 to 65.83 mV at tt and from 64.12 to 64.10 mV at ss_hot, and its timing margin by under 0.001 UI. The split costs about 15 % more CPU in the runs deck. These runs were made on the tree of the commit that follows commit 65b3d11.
+The flow gave the same figures on four threads as on one: 0.0874 ns setup slack, 0.0814 ns hold slack, 0 route and 0 DRC violations, and 0.7356 and 0.2837 ns from sclk to ser8. Splitting the runs deck moved the model's fitted serialiser terms within the fit's residual (1.65 ps rms at tt, 2.63 ps at ss_hot). At tt the window offsets moved by at most 0.37 ps, the run terms by at most 0.66 ps and the word-change term from 0.17 to 0.08 ps. At ss_hot the largest move was 1.7 ps, in the term for runs of six, which few edges set. The model's long eye moved from 65.78 to 65.83 mV at tt and from 64.12 to 64.10 mV at ss_hot, and its timing margin by under 0.001 UI. The split costs about 15 % more CPU in the runs deck. These runs were made on the tree of commit 6016010.
 
 ## CPU minutes of each bench
 
