@@ -61,6 +61,20 @@ The tahven sign-off runs its benches beside that of tx_mux41, which takes about 
 | handoff | 2.9 | 2.9 | 3.0 |
 | flow, minutes of wall time on one core (it times the slow and fast Liberty in one run) | 13 | | |
 
+
+The local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21, from 18:40, with every fix above) gave the table below. The lane benches' eye, error and energy figures equal those of the CI run of commit aa1da81, because their lane decks did not change. A `signoff run --release` of tx_mux41 ran beside it at the lowest priority from 18:42, and another at normal priority from 19:38, so the flow and the faults shared the machine with it. The tahven rows took 66.2 minutes (3,970 s), against 73.4 in that run. Lanes ended 41 minutes in and the flow 64 minutes in.
+
+| Bench, CPU minutes (lane deck) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long | 35.2 (27.4) | 30.6 (22.9) | 40.9 (33.1) |
+| lane_short | 33.0 (25.2) | 29.2 (21.9) | 37.4 (29.7) |
+| zcal, each of 8 mismatch samples | 3.5 to 4.1 | 3.9 to 5.0 | 3.0 to 3.2 |
+| dc | 12.0 | 10.1 | 7.3 |
+| latency, both profiles | 9.8 | 9.8 | 12.1 |
+| model | 10.2 | 10.3 | 10.2 |
+| handoff | 2.2 | 2.3 | 2.2 |
+| flow, minutes of wall time on four threads | 13.4 | | |
+
 ## The logic fault
 
 The planted PD search slip (the fault logic_pd_step) must make logic_failures fail. In the CI run of commit d797817, the slip also kept the lane from reaching STATUS[4] in both cases of the PROFILE timing testbench, which the logic bench had treated as a bench error. The bench then exited with no figures, and signoff read "no value" instead of a failed row. A case of that testbench that fails now counts among the logic failures. On a copy with the fault applied, the bench printed 77 failures (9 cocotb cases, 66 Icarus checks and the 2 PROFILE cases). On the project, it printed 0, with 368 and 362 word clocks from a PROFILE write to STATUS[4].
