@@ -282,13 +282,13 @@ The share of each block is defined as follows.
 | Share, pJ/bit at tt | Long profile (code 27, k = 13) | Short profile (code 11, k = 0) |
 |---|---|---|
 | Clocks | 0.825 | 0.825 |
-| Serialiser | 0.812 | 0.813 |
+| Serialiser | 0.812 | 0.812 |
 | Pre-drivers | 2.349 | 2.314 |
 | Driver | 0.496 | 0.083 |
-| Regulator | 1.298 | 0.595 |
+| Regulator | 1.298 | 0.596 |
 | Total | 5.781 | 4.630 |
 
-The long profile comes from lane_long at tt in the CI run of commit e2e6064 (`.ci/run` on a clean clone, 2026-12-21), and the short profile from lane_short at tt in a worktree run of commit 3ca5c53 (`signoff sim`, 2026-12-21), both on the schematic with tx_mux41 extracted. In that CI run the short lane's deck with supply probes stopped at a step in its first 6 ns, and the bench ran it again without them (the note on the lane's energy by block), so it printed the same total, 4.63 pJ/bit, and no split. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
+Both profiles come from lane_long and lane_short at tt in the local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21), on the schematic with tx_mux41 extracted. The CI run of commit aa1da81 printed the same totals. In neither run did a lane bench rerun its deck without supply probes. In earlier runs the deck with probes stopped at a step in its first 6 ns at some corners, and the bench then ran it again without probes and printed the total alone. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
 
 ## Area
 
@@ -349,4 +349,4 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 tx_mux41_timing is a design item, not a row of the specification. After three attempts with the pulse select, the extracted block's worst edge placement error is 0.040, 0.070 and 0.025 UI at tt, ss_hot and ff_cold (goal 0.05 UI). Its dm/dmb skew is 11.9, 15.1 and 6.5 ps (goal under 10 ps), while the dp/dpb skew is 6.6, 9.9 and 2.1 ps. The select no longer remembers the previous word (at most 1.7 ps), and the phases are within 5 ps. The edges that window 0 opens on dm and dmb come about 20 ps early at ss_hot, likely from the phase spines over the dm band. tx_mux41 uses 0.606, 0.540 and 0.675 pJ/bit against its budget of 0.6. Every lane row is met with this block at every corner.
 
-No other row or part is on the list. The lane's energy split by block is printed only where the lane deck with supply probes converges, and two findings of the latest design review (N3 and N8, in the design review table) were kept as they are, each with its reason.
+No other row or part is on the list. The lane's energy split by block is printed only where the lane deck with supply probes converges, which it did at every corner in the CI runs of commits aa1da81 and ce1ebd0, and two findings of the latest design review (N3 and N8, in the design review table) were kept as they are, each with its reason.
