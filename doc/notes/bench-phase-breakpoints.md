@@ -62,7 +62,7 @@ The tahven sign-off runs its benches beside that of tx_mux41, which takes about 
 | flow, minutes of wall time on one core (it times the slow and fast Liberty in one run) | 13 | | |
 
 
-The local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21, from 18:40, with every fix above) gave the table below. The lane benches' eye, error and energy figures equal those of the CI run of commit aa1da81, because their lane decks did not change. A `signoff run --release` of tx_mux41 ran beside it at the lowest priority from 18:42, and another at normal priority from 19:38, so the flow and the faults shared the machine with it. The tahven rows took 66.2 minutes (3,970 s), against 73.4 in that run. Lanes ended 41 minutes in and the flow 64 minutes in.
+The local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21, from 18:40, with every fix above) gave the table below. The lane benches' eye, error and energy figures equal those of the CI run of commit aa1da81, because their lane decks did not change. A `signoff run --release` of tx_mux41 ran beside it at the lowest priority from 18:42, and another at normal priority from 19:38, so the flow and the faults shared the machine with it. The tahven rows took 66.2 minutes (3,970 s), against 73.4 in that run. Lanes ended 41 minutes in and the flow 64 minutes in. The faults took 923 s, against 1,045 s in that run. The run ended in SIGNOFF PASS for both configurations, with all three faults of tahven caught, and 415 Python tests and every Icarus testbench passed. `.ci/run` took 83.7 minutes (18:40:03 to 20:03:44).
 
 | Bench, CPU minutes (lane deck) | tt | ss_hot | ff_cold |
 |---|---|---|---|
