@@ -8,7 +8,7 @@ The CI run of commit d797817 took 94 minutes (5,648 s), over the 90 that the pla
 
 Two things set the time.
 
-The lane decks spent about a quarter of their time points on steps shorter than 0.5 ps. In the lane deck of lane_long at tt (CI run of commit e2e6064), 8,824 of the 30,628 time points were such steps, and all but about 130 lay at the start of a rising edge of ck0, ck90 or ck180. `benchlib.phase_sources` wrote the phase times rounded to seven digits. The fall of ck180 then began 0.7 fs before the rise of ck0, where both should start at the same instant, and likewise for the other pairs of opposite phases. ngspice merges only breakpoints closer than 5e-16 s (the maximum step times 5e-5), so it landed on both. After each breakpoint it cuts the step to a tenth of the distance to the next one, so it climbed back from about 1e-16 s in some 36 steps at every pair. The rise of ck270 and the fall of ck90 happened to round to the same time and cost almost nothing. The same phase sources drive the latency deck, the hand-off deck and the mux and runs block decks.
+The lane decks spent about a quarter of their time points on steps shorter than 0.5 ps. In the lane deck of lane_long at tt (CI run of commit e2e6064), 8,824 of the 30,628 time points were such steps, and all but about 150 lay at the start of a rising edge of ck0, ck90 or ck180. `benchlib.phase_sources` wrote the phase times rounded to seven digits. The fall of ck180 then began 0.7 fs before the rise of ck0, where both should start at the same instant, and likewise for the other pairs of opposite phases. ngspice merges only breakpoints closer than 5e-16 s (the maximum step times 5e-5), so it landed on both. After each breakpoint it cuts the step to a tenth of the distance to the next one, so it climbed back from about 1e-16 s in some 36 steps at every pair. The rise of ck270 and the fall of ck90 happened to round to the same time and cost almost nothing. The same phase sources drive the latency deck, the hand-off deck and the mux and runs block decks.
 
 signoff runs the three faults at once, and each fault runs two of its three corners at a time (as the CI run of commit aa1da81 below showed), so the fault stage lasts about two runs of the model bench, the longest of the three. The model bench ran its block decks one at a time, and its runs deck alone took 7.7 of its 12.5 minutes. The dc bench ran its four calibrations two at a time, so at tt the code 0, 11 and 27 runs queued behind one another for 9.6 minutes.
 
