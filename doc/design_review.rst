@@ -285,4 +285,4 @@ The logic's pipeline cut, the ser8 hand-off bench and its SDC, the latency bench
 
 One case was not run: the hand-off bench drives ser8 with 50 ps edges, while the routed ser8 edges are about 0.18 ns (20 to 80 %) at the slow corner, which may lengthen tx_mux21's setup. The latency bench at ss_hot drives ser8 with the same 50 ps edges.
 
-After this reading, the CI budget was brought down by changes that the note on bench phase breakpoints records: the bench phases' times are written in full, the dc bench runs its four calibrations at once, the model bench runs its calibrations and block decks two at a time, the runs deck is split in two decks that run at once (in the lane benches too, so a lane bench now runs two ngspice processes for a few minutes), and the flow runs on four threads. No separate reader has read these changes. The CI runs named in that note cover them.
+After this reading, the CI budget was brought down by changes that the note on bench phase breakpoints records: the bench phases' times are written in full, the dc bench runs its four calibrations at once, the model bench runs its two calibrations at once and its runs decks beside its other block decks (up to three ngspice processes), the runs deck is split in two decks that run at once (in the lane benches too, so a lane bench now runs two ngspice processes for a few minutes), and the flow runs on four threads. No separate reader has read these changes. The CI runs named in that note cover them.

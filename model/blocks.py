@@ -709,15 +709,35 @@ def edge_starts(t, vdiff, bits, start, least=None):
     return times, rising, slots + offset
 
 
+def merge_runs(early, late, period, shift):
+    """Edges of both runs decks with each bit of the period once, on the first deck's time base.
+
+    early and late are (times, rising, starts) from edge_starts, the late deck
+    sending the pattern from bit shift on. The first deck gives the bits
+    before RUN_SPLIT, the second the rest up to the first deck's first bit one
+    period later.
+    """
+    if shift % WORD_UI or not 0 < shift <= RUN_SPLIT:
+        raise BenchError(f"the late runs deck must start a whole number of words before bit {RUN_SPLIT}")
+    times, rising, starts = (np.asarray(values) for values in early)
+    late_times, late_rising, late_starts = (np.asarray(values) for values in late)
+    keep = starts < RUN_SPLIT
+    if not np.any(keep):
+        raise BenchError(f"the first runs deck kept no edge before bit {RUN_SPLIT}")
+    first = int(starts[keep].min())
+    late_keep = (late_starts >= RUN_SPLIT) & (late_starts < period + first)
+    return (np.concatenate([times[keep], late_times[late_keep] + shift * UI]),
+            np.concatenate([rising[keep], late_rising[late_keep]]),
+            np.concatenate([starts[keep], late_starts[late_keep]]))
+
+
 def serialiser_runs(settings, codes, folder):
     """Serialiser edge delay at dm and dmb against window, run length and the bit one word earlier.
 
-    One PRBS7 period runs in two decks at once, each with its own settle. The
-    first keeps the edges of the bits before RUN_SPLIT, the second those from
-    RUN_SPLIT to the first deck's first kept bit one period later, so that
-    every bit of the period is kept once. The second deck starts RUN_HISTORY
-    bits early, so that each kept edge follows the bits that the pattern puts
-    before it.
+    One PRBS7 period runs in two decks at once, each with its own settle, and
+    merge_runs keeps each bit once. The second deck starts RUN_HISTORY bits
+    before RUN_SPLIT, so that each kept edge follows the bits that the pattern
+    puts before it.
     """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
@@ -734,14 +754,5 @@ def serialiser_runs(settings, codes, folder):
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         early, late = pool.map(simulate, list(parts))
-
-    # Keep each bit of the period once, on the first deck's time base
-    times, rising, starts = early
-    keep = starts < RUN_SPLIT
-    first = int(starts[keep].min())
-    late_times, late_rising, late_starts = late
-    late_keep = (late_starts >= RUN_SPLIT) & (late_starts < len(bits) + first)
-    times = np.concatenate([times[keep], late_times[late_keep] + shift * UI])
-    rising = np.concatenate([rising[keep], late_rising[late_keep]])
-    starts = np.concatenate([starts[keep], late_starts[late_keep]])
+    times, rising, starts = merge_runs(early, late, len(bits), shift)
     return fit_serialiser_timing(times, rising, starts, bits)

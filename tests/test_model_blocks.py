@@ -409,3 +409,34 @@ def test_edge_jitter_adds_the_word_change_with_its_odds():
     for offset, odd in zip(np.round(np.array(offsets) * 1e12, 6), odds):
         table[offset] = table.get(offset, 0.0) + odd
     assert table == {10.0: pytest.approx(0.5), 0.0: pytest.approx(0.5)}
+
+
+def split_runs(shift, early_range=(7, 82), late_extra=(7, 18)):
+    """Edges of both runs decks for every bit slot, as edge_starts would number them."""
+    early = np.arange(*early_range)
+    late = np.arange(shift + late_extra[0], prbs.PRBS7_PERIOD + late_extra[1])
+    delay = 1e-9
+    return ((early * UI + delay, early % 2 == 0, early),
+            ((late - shift) * UI + delay, late % 2 == 0, late))
+
+
+def test_merged_runs_keep_each_bit_of_the_period_once():
+    shift = blocks.RUN_SPLIT - blocks.RUN_HISTORY
+    early, late = split_runs(shift)
+    times, rising, starts = blocks.merge_runs(early, late, prbs.PRBS7_PERIOD, shift)
+    assert sorted(starts % prbs.PRBS7_PERIOD) == list(range(prbs.PRBS7_PERIOD))
+    assert np.allclose(times - starts * UI, 1e-9)
+    assert np.array_equal(rising, starts % 2 == 0)
+
+
+def test_merged_runs_of_a_shift_off_the_word_fail():
+    early, late = split_runs(46)
+    with pytest.raises(benchlib.BenchError):
+        blocks.merge_runs(early, late, prbs.PRBS7_PERIOD, 46)
+
+
+def test_merged_runs_without_early_edges_fail():
+    shift = blocks.RUN_SPLIT - blocks.RUN_HISTORY
+    early, late = split_runs(shift, early_range=(70, 82))
+    with pytest.raises(benchlib.BenchError):
+        blocks.merge_runs(early, late, prbs.PRBS7_PERIOD, shift)

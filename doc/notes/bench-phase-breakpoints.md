@@ -14,7 +14,7 @@ signoff runs the three faults at once, and each fault runs two of its three corn
 
 ## Fix
 
-The phase times are now written in full, so each pair of opposite edges starts at the same instant and ngspice takes one breakpoint. The model bench runs the runs deck beside its other block decks, and the dc bench runs its four calibrations at once. Each is still one ngspice process with one thread.
+The phase times are now written in full, so each pair of opposite edges starts at the same instant and ngspice takes one breakpoint. The model bench runs the runs deck beside its other block decks, and the dc bench runs its four calibrations at once. Each deck is still one ngspice process with one thread.
 
 ## Results
 
@@ -36,7 +36,7 @@ The local CI run of commit aa1da81 (`.ci/run` on a clean clone, 2026-12-21, 16:5
 - The flow was the last bench to start, 57 minutes in, and it ran alone at the end for 17 minutes, 7 of them in the kit's DRC. It ran its OpenROAD steps on one thread and at low priority (`nice`), so it got little CPU while the latency, model and hand-off benches still ran.
 - signoff ran the three faults at once, but each fault ran two of its three corners at a time, so the model bench ran twice in a row and the fault stage took two model bench runs. Each took about 10 minutes, 7.3 of them in the runs deck.
 
-The flow now runs its OpenROAD steps on four threads at normal priority. The model bench calibrates both swing codes at once. The runs deck is split in two decks that run at once, each with its own 5 ns settle. The first keeps the bits before bit 64, and the second starts 16 bits earlier and keeps the rest of the period, so every bit of the period is kept once and each kept edge follows the bits that the pattern puts before it. The single deck kept 11 bits twice.
+The flow now runs its OpenROAD steps on four threads at normal priority. The model bench calibrates both swing codes at once, so with the two runs decks beside its other block decks it runs up to three ngspice processes. The runs deck is split in two decks that run at once, each with its own 5 ns settle. The first keeps the bits before bit 64, and the second starts 16 bits earlier and keeps the rest of the period, so every bit of the period is kept once and each kept edge follows the bits that the pattern puts before it. The single deck kept 11 bits twice.
 
 | Run | Before | After |
 |---|---|---|
@@ -74,6 +74,7 @@ The local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21, from
 | model | 10.2 | 10.3 | 10.2 |
 | handoff | 2.2 | 2.3 | 2.2 |
 | flow, minutes of wall time on four threads | 13.4 | | |
+| channel, logic (tt only), vreg, vreg_start and vreg_step, minutes of wall time from the run's folder times (they print no CPU figure) | 1 or less each | 1 or less each | 1 or less each |
 
 ## The logic fault
 
