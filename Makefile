@@ -23,14 +23,17 @@ channels:
 	$(PYTHON) -m model.channel
 	git diff --exit-code -- bench/channel_short.sp bench/channel_long.sp
 
-# Draw tx_mux41 (the kit's PCells need KLayout's technology path)
+# Draw every drawn block (the kit's PCells need KLayout's technology path)
 PYTHON_EXE ?= python3
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/tx_*.py))
 
 layout:
-	@echo "make: drawing tx_mux41"
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/tx_mux41.py build/gds/tx_mux41.gds
+	@for cell in $(DRAWN); do \
+	  echo "make: drawing $$cell"; \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 layout-plot: layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/tx_mux41.gds doc/plots/tx_mux41_layout.png
