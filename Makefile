@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels layout layout-plot test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
+.PHONY: all build rtl channels layout layout-plot doc-eyes test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
 
 all: build
 
@@ -36,7 +36,9 @@ layout:
 	done
 
 layout-plot: layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/tx_mux41.gds doc/plots/tx_mux41_layout.png
+	@for cell in $(DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # Tests
 test: test-python test-logic
@@ -49,14 +51,21 @@ test-logic:
 
 # Main job: the long-channel lane at one corner, with its eye plot
 # Every target that simulates builds what its benches read first, so that
-# a fresh clone runs it with nothing made before.
+# a fresh clone runs it with nothing made before. Plots go under build/;
+# only the documentation targets renew the committed ones in doc/plots/.
 lane: build
 	signoff sim signoff/tahven.toml lane_long --corner $(CORNER)
-	cp build/signoff/tahven.sim.lane_long/spec/lane_long/$(CORNER)/eye_long.png doc/plots/eye_long_$(CORNER).png
+	@mkdir -p build/plots
+	cp build/signoff/tahven.sim.lane_long/spec/lane_long/$(CORNER)/eye_long.png build/plots/eye_long_$(CORNER).png
 
 lane-short: build
 	signoff sim signoff/tahven.toml lane_short --corner $(CORNER)
-	cp build/signoff/tahven.sim.lane_short/spec/lane_short/$(CORNER)/eye_short.png doc/plots/eye_short_$(CORNER).png
+	@mkdir -p build/plots
+	cp build/signoff/tahven.sim.lane_short/spec/lane_short/$(CORNER)/eye_short.png build/plots/eye_short_$(CORNER).png
+
+# Renew the committed eye plots of both channels at one corner
+doc-eyes: lane lane-short
+	cp build/plots/eye_long_$(CORNER).png build/plots/eye_short_$(CORNER).png doc/plots/
 
 # Model bench at tt, with its statistical eye and bathtub of the long channel
 model-plots: build

@@ -159,15 +159,24 @@ def measures(log, names):
 
 def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50):
     """Four bench phases at 600 MHz behind a source resistance."""
-    lines = ["* bench phases, 600 MHz"]
+    lines = ["* bench phases, 600 MHz, in quadrature from the start"]
+    high = PHASE_PERIOD / 2 - edge
     for index, phase in enumerate((0, 90, 180, 270)):
-        delay = start + index * UI
-        high = PHASE_PERIOD / 2 - edge
+
+        # Start ck180 and ck270 high, as the phases stand just before ck0 rises. With all
+        # four low, every buffered phase is high, every window of tx_mux41 opens at once and
+        # its stored nodes float, and at slow devices and -40 C the operating point fails.
+        # Each starts as the inverse of its opposite phase, so every edge from the first
+        # rise of ck0 on is where the periodic source puts it.
+        if phase < 180:
+            levels, delay = f"0 {vdd_node}", start + index * UI
+        else:
+            levels, delay = f"{vdd_node} 0", start + (index - 2) * UI
 
         # Write the times in full, so that one phase's fall starts exactly where the opposite
         # phase's rise does. Rounded to seven digits, the two breakpoints were 0.7 fs apart,
         # and ngspice took about 36 extra steps of under 0.5 ps at every such pair.
-        lines.append(f"vck{phase} ck{phase}_src 0 pulse(0 {vdd_node} {delay!r} {edge!r} {edge!r} "
+        lines.append(f"vck{phase} ck{phase}_src 0 pulse({levels} {delay!r} {edge!r} {edge!r} "
                      f"{high!r} {PHASE_PERIOD!r})")
         lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {ohms}")
     return lines

@@ -18,11 +18,12 @@ vser vdds 0 {vdd}
 vmux vddm 0 {vdd}
 vss vss 0 0
 
-* bench phases behind 100 ohm
+* bench phases behind 100 ohm, ck180 and ck270 high at the start as
+* just before ck0 rises, so that the phases start in quadrature
 vp0 p0 0 pulse(0 {vdd} {start} {edge} {edge} {width} {per})
 vp1 p1 0 pulse(0 {vdd} {start+ui} {edge} {edge} {width} {per})
-vp2 p2 0 pulse(0 {vdd} {start+2*ui} {edge} {edge} {width} {per})
-vp3 p3 0 pulse(0 {vdd} {start+3*ui} {edge} {edge} {width} {per})
+vp2 p2 0 pulse({vdd} 0 {start} {edge} {edge} {width} {per})
+vp3 p3 0 pulse({vdd} 0 {start+ui} {edge} {edge} {width} {per})
 rp0 p0 ck0_in 100
 rp1 p1 ck90_in 100
 rp2 p2 ck180_in 100
