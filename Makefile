@@ -5,12 +5,12 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels layout layout-plot doc-eyes test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
+.PHONY: all build rtl channels layout extract layout-plot doc-eyes test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
 
 all: build
 
 # Build from source
-build: rtl channels layout
+build: rtl channels layout extract
 
 rtl:
 	@echo "make: compiling the logic"
@@ -33,6 +33,17 @@ layout:
 	@for cell in $(DRAWN); do \
 	  echo "make: drawing $$cell"; \
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
+# Extract every drawn block and write each group of parallel equal devices
+# as one device with a multiplier, the netlist that the lane simulates. The
+# fingers and legs of a drawn block come out of the extraction one by one,
+# and each costs the lane as much as a whole device.
+extract: layout
+	@mkdir -p build/extracted
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_parallel.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
 
 layout-plot: layout

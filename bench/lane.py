@@ -332,12 +332,17 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
     """.probe terms for every block's supply pin, failing unless the groups hold every block on vdd.
 
     Only the regulator and the drivers may sit on Vs, so that what the
-    drivers take is the regulator's whole output.
+    drivers take is the regulator's whole output. A block pin that reaches
+    Vs through a resistor of the level (a drawn driver's wiring) is on Vs.
     """
+    vs_nets = {vs_node} | {node for name, nodes, _ in elements if name[0] == "r" and vs_node in nodes
+                           for node in nodes}
     pins = {}
     for name, nodes, _ in elements:
-        for net, node in (("vdd", vdd_node), ("vs", vs_node)):
-            found = [index for index, pin in enumerate(nodes, start=1) if pin == node]
+        if name[0] != "x":
+            continue
+        for net, wanted_nodes in (("vdd", {vdd_node}), ("vs", vs_nets)):
+            found = [index for index, pin in enumerate(nodes, start=1) if pin in wanted_nodes]
             if len(found) > 1:
                 raise BenchError(f"{name} has {len(found)} pins on {net}, one probe can't take them")
             if found:
