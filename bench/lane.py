@@ -363,7 +363,7 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
-              waves=WAVES, probes=True):
+              waves=WAVES, probes=True, solver="klu"):
     """Write the whole-lane deck for one profile and held codes.
 
     defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
@@ -415,7 +415,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
         "save " + " ".join(waves) + " v(finished)",
         "stop when v(finished) gt 0.6",
         # KLU factors and solves the lane's matrix about 3.5 times faster than Sparse
-        "option klu",
+        *(["option klu"] if solver == "klu" else []),
         f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
         "wrdata lane.txt " + " ".join(waves),
         ".endc", ".end",
@@ -551,9 +551,9 @@ def run(settings, profile, folder, periods, codes, plot=None):
 
     # Run the lane
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
-    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after)
     try:
-        benchlib.run_ngspice(deck, folder, "lane")
+        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver=solver),
+                 folder)
     except BenchError as error:
         early = early_step_failure(str(error))
         if early is None:
@@ -562,10 +562,32 @@ def run(settings, profile, folder, periods, codes, plot=None):
         # matrix enough that a step can fail at a breakpoint of the first nanoseconds.
         say(f"lane: the deck with supply probes stopped at {early * 1e9:.3f} ns (timestep too small), "
             "running it again without them, so the energy split is not measured in this run")
-        deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, waves=PLAIN_WAVES, probes=False)
-        benchlib.run_ngspice(deck, folder, "lane")
+        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
+                                          waves=PLAIN_WAVES, probes=False, solver=solver), folder)
         return analyse(settings, profile, folder, periods, codes, plot, probes=False)
     return analyse(settings, profile, folder, periods, codes, plot)
+
+
+def run_deck(make_deck, folder):
+    """Run a lane deck with KLU, and once more with Sparse where KLU finds no operating point.
+
+    With the extracted tx_drv at ff_cold, every stepping method and the
+    transient operating point fail under KLU, while Sparse finds the same
+    lane's operating point by dynamic gmin stepping. The failed search takes
+    under a minute, and KLU saves about a sixth of a whole run.
+    """
+    try:
+        return benchlib.run_ngspice(make_deck("klu"), folder, "lane")
+    except BenchError as error:
+        if not operating_point_failure(str(error)):
+            raise
+        say("lane: no operating point with KLU, running the deck again with Sparse")
+    return benchlib.run_ngspice(make_deck("sparse"), folder, "lane")
+
+
+def operating_point_failure(message):
+    """Whether ngspice stopped because it found no operating point, before any transient step."""
+    return "operating point could not be simulated" in message
 
 
 def early_step_failure(message, before=PROBE_RETRY_BEFORE):

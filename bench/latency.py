@@ -250,10 +250,10 @@ def run(settings, profile, folder, delay):
 
     # Run the lane until the marked bit has crossed
     stop_after = (MARK_WORDS + 1) * WORD_CLOCK + SPAN
-    deck = lane.lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
-                          defines={"MARK_WORDS": MARK_WORDS}, logic_delay=delay, waves=WAVES, probes=False)
     spent = benchlib.cpu_minutes()
-    benchlib.run_ngspice(deck, folder, "lane")
+    lane.run_deck(lambda solver: lane.lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
+                                                defines={"MARK_WORDS": MARK_WORDS}, logic_delay=delay,
+                                                waves=WAVES, probes=False, solver=solver), folder)
     minutes = benchlib.cpu_minutes() - spent
 
     result = measure_file(folder / "lane.txt", settings["vdd"], profile)

@@ -106,6 +106,88 @@ def merge(lines):
     return written, len(order)
 
 
+def capacitor_only_nets(lines):
+    """Inner nets that only capacitors touch, apart from a high-ohm tie to ground."""
+    header = next(line for line in lines if line.lower().startswith(".subckt"))
+    ports = set(header.split()[2:])
+    touched, held = set(), set()
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0][0] in "*.":
+            continue
+        device = parse_device(line)
+        if device:
+            held.update(device[2])
+        elif fields[0][0] in "cC":
+            touched.update(fields[1:3])
+        elif fields[0][0] in "rR" and "0" in fields[1:3] and value(fields[3]) >= 1e12:
+            touched.update(fields[1:3])
+        else:
+            held.update(fields[1:-1])
+    return touched - held - ports - {"0"}
+
+
+def eliminate(lines):
+    """Lines with every capacitor-only net taken out by its exact star-mesh equivalent.
+
+    Such a net (the body of a resistor, which the extraction gives a net of its
+    own) carries no current at DC, so at every frequency its capacitors act on
+    their other nets as the mesh of series pairs C_i C_j / sum C. It still costs
+    the simulator a node and can leave the operating point nearly singular.
+    """
+    floating = capacitor_only_nets(lines)
+    neighbours = {}
+    kept = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] in "cC" and len(fields) >= 4:
+            first, second = fields[1:3]
+            if first == second:
+                continue
+            pair = tuple(sorted((first, second)))
+            neighbours.setdefault(pair[0], {})
+            neighbours.setdefault(pair[1], {})
+            neighbours[pair[0]][pair[1]] = neighbours[pair[0]].get(pair[1], 0.0) + value(fields[3])
+            neighbours[pair[1]][pair[0]] = neighbours[pair[0]][pair[1]]
+        elif fields and fields[0][0] in "rR" and set(fields[1:3]) & floating:
+            continue
+        elif line.lower().startswith(".ends"):
+            kept.append(None)
+            kept.append(line)
+        else:
+            kept.append(line)
+
+    # Take the nets out one by one, fewest neighbours first
+    remaining = set(floating)
+    while remaining:
+        net = min(remaining, key=lambda name: (len(neighbours.get(name, {})), name))
+        remaining.discard(net)
+        around = neighbours.pop(net, {})
+        total = sum(around.values())
+        for other in around:
+            del neighbours[other][net]
+        others = sorted(around)
+        for index, first in enumerate(others):
+            for second in others[index + 1:]:
+                added = around[first] * around[second] / total
+                neighbours[first][second] = neighbours[first].get(second, 0.0) + added
+                neighbours[second][first] = neighbours[first][second]
+
+    # Write each remaining pair once where the subcircuit ends
+    written = []
+    count = 0
+    for line in kept:
+        if line is not None:
+            written.append(line)
+            continue
+        for first in sorted(neighbours):
+            for second in sorted(neighbours[first]):
+                if first < second:
+                    written.append(f"Cm{count} {first} {second} {neighbours[first][second]:.6g}")
+                    count += 1
+    return written, len(floating)
+
+
 def main(argv):
     if len(argv) != 3:
         raise SystemExit("usage: merge_parallel.py IN.spice OUT.spice")
@@ -119,11 +201,13 @@ def main(argv):
     before = sum(parse_device(line) is not None for line in lines)
     try:
         merged, after = merge(lines)
+        reduced, floating = eliminate(merged)
     except NetlistError as error:
         raise SystemExit(f"merge_parallel.py: {source}: {error}")
     with open(target, "w") as handle:
-        handle.write("\n".join(merged) + "\n")
-    print(f"merge_parallel.py: {source}: {before} devices written as {after}, to {target}")
+        handle.write("\n".join(reduced) + "\n")
+    print(f"merge_parallel.py: {source}: {before} devices written as {after} and {floating} "
+          f"capacitor-only nets taken out, to {target}")
 
 
 if __name__ == "__main__":

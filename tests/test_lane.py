@@ -472,7 +472,16 @@ def test_lane_elements_keep_ngspice_names():
     clkdiv = next(line for line in lines if line.startswith("xlane.xclkdiv "))
     assert clkdiv.split() == ["xlane.xclkdiv", "vdd", "0", "xlane.ckdiv", "rst", "xlane.ck300",
                               "xlane.ck300b", "sclk", "wclk", "tx_clkdiv"]
-    assert len(lines) == 13
+    assert len([line for line in lines if line.startswith("xlane.x")]) == 9
+
+    # Each drawn driver sits behind its wiring, with its gate and pad routes beside it
+    for side in "pn":
+        assert f"r.xlane.rw_vs{side} vs xlane.vs{side} 0.137" in lines
+        assert f"r.xlane.rw_vss{side} xlane.vss{side} 0 0.137" in lines
+        assert f"r.xlane.rw_pad{side} xlane.pad{side} out{side} 0.240" in lines
+        assert f"c.xlane.cw_pad{side} out{side} 0 20f" in lines
+        assert f"c.xlane.cw_gmup5{side} xlane.gmup5{side} 0 29.6f" in lines
+        assert len([line for line in lines if line.startswith(f"c.xlane.cw_g") and line.split()[1].endswith(side)]) == 22
 
 
 def test_lane_elements_join_continuations():
@@ -641,3 +650,58 @@ def test_late_failure_is_raised(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
     with pytest.raises(lane.BenchError, match="9e-08"):
         lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))
+
+
+# Run again with Sparse where KLU finds no operating point
+
+OP_FAILED_KLU = ("ngspice failed on lane.cir (exit 1):\nError: Transient op failed, timestep too small\n"
+                 "Error: The operating point could not be simulated successfully.")
+
+
+def fake_decks(monkeypatch, failures):
+    decks = []
+
+    def fake_ngspice(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise lane.BenchError(failures[len(decks) - 1])
+        return ""
+
+    monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
+    return decks
+
+
+def test_operating_point_failure_known_answer():
+    assert lane.operating_point_failure(OP_FAILED_KLU)
+    assert not lane.operating_point_failure("Timestep too small; time = 1.33333e-09, timestep = 1e-23")
+    assert not lane.operating_point_failure("")
+
+
+def test_sparse_follows_a_klu_operating_point_failure(monkeypatch, tmp_path):
+    decks = fake_decks(monkeypatch, [OP_FAILED_KLU])
+    lane.run_deck(lambda solver: [f"* {solver}"] + (["option klu"] if solver == "klu" else []), tmp_path)
+    assert decks == [["* klu", "option klu"], ["* sparse"]]
+
+
+def test_other_klu_failure_is_raised(monkeypatch, tmp_path):
+    decks = fake_decks(monkeypatch, ["ngspice failed:\nError: no such vector v(rxp)"])
+    with pytest.raises(lane.BenchError, match="rxp"):
+        lane.run_deck(lambda solver: [solver], tmp_path)
+    assert decks == [["klu"]]
+
+
+def test_sparse_failure_is_raised(monkeypatch, tmp_path):
+    decks = fake_decks(monkeypatch, [OP_FAILED_KLU, OP_FAILED_KLU])
+    with pytest.raises(lane.BenchError, match="operating point"):
+        lane.run_deck(lambda solver: [solver], tmp_path)
+    assert decks == [["klu"], ["sparse"]]
+
+
+def test_lane_deck_without_klu(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+    legs = {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13}
+    klu = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7)
+    sparse = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, solver="sparse")
+    assert "option klu" in klu and "option klu" not in sparse
+    assert [line for line in klu if line != "option klu"] == sparse

@@ -69,3 +69,43 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     empty.write_text("")
     result = subprocess.run([sys.executable, script, str(empty), str(tmp_path / "out")], capture_output=True)
     assert result.returncode != 0
+
+
+BODY = """* a resistor body as the extraction gives it
+.subckt cell a b
+X0 a b 0 rppd l=7.9u w=1u b=0
+C0 a body 2f
+C1 body b 3f
+C2 body 0 1f
+C3 a b 0.5f
+Rfloat0 body 0 1e15
+.ends
+""".splitlines()
+
+
+def capacitors(lines):
+    found = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0][0] == "C":
+            found[tuple(sorted(fields[1:3]))] = merge_parallel.value(fields[3])
+    return found
+
+
+def test_capacitor_only_net_becomes_its_star_mesh():
+    lines, count = merge_parallel.eliminate(BODY)
+    assert count == 1
+    found = capacitors(lines)
+    assert set(found) == {("a", "b"), ("0", "a"), ("0", "b")}
+    assert found["a", "b"] == pytest.approx(0.5e-15 + 2 * 3 / 6 * 1e-15)
+    assert found["0", "a"] == pytest.approx(2 * 1 / 6 * 1e-15)
+    assert found["0", "b"] == pytest.approx(3 * 1 / 6 * 1e-15)
+    assert not any("body" in line.split() for line in lines if not line.startswith("*"))
+    assert lines[-1] == ".ends"
+
+
+def test_nets_of_devices_and_ports_stay():
+    lines = BODY[:2] + ["X0 a body 0 rppd l=7.9u w=1u b=0"] + BODY[3:]
+    kept, count = merge_parallel.eliminate(lines)
+    assert count == 0
+    assert any("body" in line.split() for line in kept)
