@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import benchlib
 import ser_bits
 from model import measure
+from model.blocks import clock_buffer
 from benchlib import UI, BenchError, figure, say
 
 SCLK_PERIOD = 2 * benchlib.PHASE_PERIOD
@@ -313,8 +314,8 @@ def deck(settings, title, sources, control, serialiser=True):
     lines += benchlib.includes(settings, "spice/tx_ser84.sp")
     lines += ["", "* supply", "vdd vdd 0 {vdd}"]
     lines += benchlib.phase_sources(start=PHASE_START, edge=PHASE_EDGE)
-    lines += ["xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf",
-              "* divider reset, released as in the lane",
+    lines += clock_buffer()
+    lines += ["* divider reset, released as in the lane",
               f"vrst rst_src 0 {RESET}", "rrst rst_src rst 200",
               "xclkdiv vdd 0 ckdiv rst ck300 ck300b sclk wclk tx_clkdiv",
               "* clock pins of the logic",

@@ -107,10 +107,64 @@ rdpb src_dpb dpb 200
 * Build side p as connected and side n with swapped data
 xpre_p vdd vss dm dmb dp dpb hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p tx_predrv
-xdrv_p vs vss gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p padp tx_drv
+xdrv_p vs_drvp vss_drvp gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p pad_drvp tx_drv
+* Load the gate routes, and add the drawn driver's wiring and pad route, as tx_lane does
+cw_gmup0_p gmup0_p vss 4.8f
+cw_gmup1_p gmup1_p vss 5.6f
+cw_gmup2_p gmup2_p vss 7.2f
+cw_gmup3_p gmup3_p vss 10.4f
+cw_gmup4_p gmup4_p vss 16.8f
+cw_gmup5_p gmup5_p vss 29.6f
+cw_gpup0_p gpup0_p vss 4.8f
+cw_gpup1_p gpup1_p vss 5.6f
+cw_gpup2_p gpup2_p vss 7.2f
+cw_gpup3_p gpup3_p vss 10.4f
+cw_gpup4_p gpup4_p vss 16.8f
+cw_gmdn0_p gmdn0_p vss 4.8f
+cw_gmdn1_p gmdn1_p vss 5.6f
+cw_gmdn2_p gmdn2_p vss 7.2f
+cw_gmdn3_p gmdn3_p vss 10.4f
+cw_gmdn4_p gmdn4_p vss 16.8f
+cw_gmdn5_p gmdn5_p vss 29.6f
+cw_gpdn0_p gpdn0_p vss 4.8f
+cw_gpdn1_p gpdn1_p vss 5.6f
+cw_gpdn2_p gpdn2_p vss 7.2f
+cw_gpdn3_p gpdn3_p vss 10.4f
+cw_gpdn4_p gpdn4_p vss 16.8f
+rw_vsp vs vs_drvp 0.137
+rw_vssp vss_drvp vss 0.137
+rw_padp pad_drvp padp 0.240
+cw_padp padp vss 20f
 xpre_n vdd vss dmb dm dpb dp hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n tx_predrv
-xdrv_n vs vss gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n padn tx_drv
+xdrv_n vs_drvn vss_drvn gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n pad_drvn tx_drv
+* Load the gate routes, and add the drawn driver's wiring and pad route, as tx_lane does
+cw_gmup0_n gmup0_n vss 4.8f
+cw_gmup1_n gmup1_n vss 5.6f
+cw_gmup2_n gmup2_n vss 7.2f
+cw_gmup3_n gmup3_n vss 10.4f
+cw_gmup4_n gmup4_n vss 16.8f
+cw_gmup5_n gmup5_n vss 29.6f
+cw_gpup0_n gpup0_n vss 4.8f
+cw_gpup1_n gpup1_n vss 5.6f
+cw_gpup2_n gpup2_n vss 7.2f
+cw_gpup3_n gpup3_n vss 10.4f
+cw_gpup4_n gpup4_n vss 16.8f
+cw_gmdn0_n gmdn0_n vss 4.8f
+cw_gmdn1_n gmdn1_n vss 5.6f
+cw_gmdn2_n gmdn2_n vss 7.2f
+cw_gmdn3_n gmdn3_n vss 10.4f
+cw_gmdn4_n gmdn4_n vss 16.8f
+cw_gmdn5_n gmdn5_n vss 29.6f
+cw_gpdn0_n gpdn0_n vss 4.8f
+cw_gpdn1_n gpdn1_n vss 5.6f
+cw_gpdn2_n gpdn2_n vss 7.2f
+cw_gpdn3_n gpdn3_n vss 10.4f
+cw_gpdn4_n gpdn4_n vss 16.8f
+rw_vsn vs vs_drvn 0.137
+rw_vssn vss_drvn vss 0.137
+rw_padn pad_drvn padn 0.240
+cw_padn padn vss 20f
 
 * Load the pads and terminate
 cpadp padp 0 200f

@@ -11,14 +11,20 @@ vs vs 0 0.4
 rgon vdd gon 1k
 rgoff vss goff 1k
 
-* Pull up 48 legs into a forced pad
-xpu vs vss goff goff goff goff gon gon goff goff goff goff goff
-+ goff goff goff goff goff goff goff goff goff goff goff padu tx_drv
+* Pull up 48 legs into a forced pad, through the drawn driver's wiring as in tx_lane
+xpu vs_drvu vss_drvu goff goff goff goff gon gon goff goff goff goff goff
++ goff goff goff goff goff goff goff goff goff goff goff pad_drvu tx_drv
+rw_vsu vs vs_drvu 0.137
+rw_vssu vss_drvu vss 0.137
+rw_padu pad_drvu padu 0.240
 vpadu padu 0 0.2
 
 * Pull down 48 legs from a forced pad
-xpd vs vss goff goff goff goff goff goff goff goff goff goff goff
-+ goff goff goff goff gon gon goff goff goff goff goff padd tx_drv
+xpd vs_drvd vss_drvd goff goff goff goff goff goff goff goff goff goff goff
++ goff goff goff goff gon gon goff goff goff goff goff pad_drvd tx_drv
+rw_vsd vs vs_drvd 0.137
+rw_vssd vss_drvd vss 0.137
+rw_padd pad_drvd padd 0.240
 vpadd padd 0 0.1
 
 .control

@@ -31,6 +31,16 @@ rp3 p3 ck270_in 100
 
 xbuf vddc vss ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf
 
+* 100 um routes from tx_clkbuf to tx_mux41
+cw_ck0 ck0 vss 20f
+cw_ck90 ck90 vss 20f
+cw_ck180 ck180 vss 20f
+cw_ck270 ck270 vss 20f
+cw_ckb0 ckb0 vss 20f
+cw_ckb90 ckb90 vss 20f
+cw_ckb180 ckb180 vss 20f
+cw_ckb270 ckb270 vss 20f
+
 * reset falls between two ck90 edges
 vrst r0 0 pwl(0 {vdd} 4.9n {vdd} 4.95n 0)
 rrst r0 rst 200

@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
-from model import measure
+from model import blocks, measure
 import cosim
 from benchlib import BenchError, figure, say
 
@@ -57,8 +57,8 @@ REGULATOR_INPUTS = [f"v(reg_c{bit})" for bit in range(5)]
 
 def side(prefix):
     """One driver side's arrays, gates driven by the logic at logic level."""
-    gates = " ".join(f"gate_{prefix}_{i}" for i in range(22))
-    return [f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
+    gates = [f"gate_{prefix}_{i}" for i in range(22)]
+    return blocks.driver(prefix, gates, f"out{prefix}")
 
 
 def swing_trigger(previous, code, vdd):

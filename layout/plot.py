@@ -1,4 +1,4 @@
-# tx_mux41 layout plot
+# Layout plot of one drawn block
 
 import os
 import sys

@@ -112,11 +112,45 @@ def _code_inputs(codes, vdd):
     return deck
 
 
+PHASES = ("ck0", "ck90", "ck180", "ck270", "ckb0", "ckb90", "ckb180", "ckb270")
+PHASE_ROUTE_F = 20e-15
+
+
+def clock_buffer():
+    """The drawn tx_clkbuf with its 100 um routes to tx_mux41 on every phase."""
+    deck = [f"xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in {' '.join(PHASES)} ckdiv tx_clkbuf",
+            "* routes from tx_clkbuf to tx_mux41"]
+    deck += [f"c_route_{net} {net} 0 {PHASE_ROUTE_F:g}" for net in PHASES]
+    return deck
+
+
+# Lane loads around each tx_drv: the gate routes from the pre-driver (20 um
+# plus 4 um per leg, 0.2 fF/um), the pad route, and the wiring resistances
+# that the drawn driver's layout script prints
+GATE_ROUTE_F = {name: (20 + 4 * 2 ** int(name[-1])) * 0.2e-15 for name in GROUPS}
+WIRING_OHM = {"vs": 0.137, "vss": 0.137, "pad": 0.240}
+
+
+def driver(prefix, gates, pad, vs="vs", vss="0", routes=True):
+    """One tx_drv as tx_lane places it, gates in GROUPS order; routes=False for static gate nodes."""
+    if len(gates) != len(GROUPS):
+        raise BenchError(f"tx_drv takes {len(GROUPS)} gates, not {len(gates)}")
+    inner = {net: f"{net}_drv{prefix}" for net in ("vs", "vss", "pad")}
+    deck = [f"xdrv{prefix} {inner['vs']} {inner['vss']} {' '.join(gates)} {inner['pad']} tx_drv",
+            f"r_wire_vs{prefix} {vs} {inner['vs']} {WIRING_OHM['vs']:g}",
+            f"r_wire_vss{prefix} {inner['vss']} {vss} {WIRING_OHM['vss']:g}",
+            f"r_wire_pad{prefix} {inner['pad']} {pad} {WIRING_OHM['pad']:g}",
+            f"c_route_pad{prefix} {pad} 0 {DRIVER_ROUTE_F:g}"]
+    if routes:
+        deck += [f"c_route_{gate} {gate} 0 {GATE_ROUTE_F[name]:g}" for name, gate in zip(GROUPS, gates)]
+    return deck
+
+
 def _side(prefix, data):
     """One side's pre-driver and driver, data inputs in the order dm dmb dp dpb."""
-    gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
-    return [f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {gates} tx_predrv",
-            f"xdrv{prefix} vs 0 {gates} out{prefix} tx_drv"]
+    gates = [f"g{name}{prefix}" for name in GROUPS]
+    return [f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {' '.join(gates)} tx_predrv"] + driver(
+        prefix, gates, f"out{prefix}")
 
 
 def sweep_stop(count):
@@ -370,8 +404,8 @@ def edge_deck(settings, swing, codes):
 
     # Hold side n at a zero from static gates
     levels = code_bits(codes)
-    gates = " ".join(("gon" if name.startswith("mdn") and levels[name] else "0") for name in GROUPS)
-    deck += ["* side n holds a zero", f"vgon gon 0 {vdd:.6g}", f"xdrvn vs 0 {gates} outn tx_drv"]
+    gates = [("gon" if name.startswith("mdn") and levels[name] else "0") for name in GROUPS]
+    deck += ["* side n holds a zero", f"vgon gon 0 {vdd:.6g}"] + driver("n", gates, "outn", routes=False)
     deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
              "xrx outp outn rx_term", "",
              ".control", "set wr_vecnames", "set wr_singlescale", "save v(outp) v(outn) v(vs)",
@@ -452,8 +486,8 @@ def serialiser_deck(settings, codes, bits, stop, name):
     deck += benchlib.includes(settings)
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
     deck += benchlib.phase_sources()
-    deck += ["xclkbuf vdd 0 ck0_in ck90_in ck180_in ck270_in ck0 ck90 ck180 ck270 ckb0 ckb90 ckb180 ckb270 ckdiv tx_clkbuf",
-             "* divider held in reset, as the lane's load on its clock",
+    deck += clock_buffer()
+    deck += ["* divider held in reset, as the lane's load on its clock",
              "v_rst rst_src 0 {vdd}", "r_rst rst_src rst 200",
              "xclkdiv vdd 0 ckdiv rst ck300 ck300b sclk wclk tx_clkdiv"]
 

@@ -5,82 +5,59 @@
 * Unit leg: 10u/0.13u switch (two fingers) in series with a 1u x 7.9u rppd of about 2.2 kohm.
 * The switch is sized so that the pull-up at the highest swing, slow devices and -40 C stays within the 36 to 60
 * code window with mismatch, which also keeps the rppd above 80 % of the leg at tt and the Vs/2 to 3Vs/4 change near 1 %.
-* Each gate route is taken as 20 um plus 4 um per leg along the array.
+* The block is drawn, so its wire loads come from the extraction. The gate and pad routes and the
+* wiring resistance outside it are placed by tx_lane.
 
 * Connect main pull-up groups
 xn_mup0 vs gmup0 mup0_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup0 mup0_mid pad vss rppd w=1u l=7.9u m=1
-cw_gmup0 gmup0 vss 4.8f
 xn_mup1 vs gmup1 mup1_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=2 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup1 mup1_mid pad vss rppd w=1u l=7.9u m=2
-cw_gmup1 gmup1 vss 5.6f
 xn_mup2 vs gmup2 mup2_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=4 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup2 mup2_mid pad vss rppd w=1u l=7.9u m=4
-cw_gmup2 gmup2 vss 7.2f
 xn_mup3 vs gmup3 mup3_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=8 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup3 mup3_mid pad vss rppd w=1u l=7.9u m=8
-cw_gmup3 gmup3 vss 10.4f
 xn_mup4 vs gmup4 mup4_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=16 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup4 mup4_mid pad vss rppd w=1u l=7.9u m=16
-cw_gmup4 gmup4 vss 16.8f
 xn_mup5 vs gmup5 mup5_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=32 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_mup5 mup5_mid pad vss rppd w=1u l=7.9u m=32
-cw_gmup5 gmup5 vss 29.6f
 
 * Connect post pull-up groups
 xn_pup0 vs gpup0 pup0_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_pup0 pup0_mid pad vss rppd w=1u l=7.9u m=1
-cw_gpup0 gpup0 vss 4.8f
 xn_pup1 vs gpup1 pup1_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=2 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_pup1 pup1_mid pad vss rppd w=1u l=7.9u m=2
-cw_gpup1 gpup1 vss 5.6f
 xn_pup2 vs gpup2 pup2_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=4 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_pup2 pup2_mid pad vss rppd w=1u l=7.9u m=4
-cw_gpup2 gpup2 vss 7.2f
 xn_pup3 vs gpup3 pup3_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=8 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_pup3 pup3_mid pad vss rppd w=1u l=7.9u m=8
-cw_gpup3 gpup3 vss 10.4f
 xn_pup4 vs gpup4 pup4_mid vss sg13_lv_nmos w=10u l=0.13u ng=2 m=16 ad=1.700p pd=10.68u as=3.400p ps=21.36u
 xr_pup4 pup4_mid pad vss rppd w=1u l=7.9u m=16
-cw_gpup4 gpup4 vss 16.8f
 
 * Connect main pull-down groups
 xr_mdn0 pad mdn0_mid vss rppd w=1u l=7.9u m=1
 xn_mdn0 mdn0_mid gmdn0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn0 gmdn0 vss 4.8f
 xr_mdn1 pad mdn1_mid vss rppd w=1u l=7.9u m=2
 xn_mdn1 mdn1_mid gmdn1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=2 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn1 gmdn1 vss 5.6f
 xr_mdn2 pad mdn2_mid vss rppd w=1u l=7.9u m=4
 xn_mdn2 mdn2_mid gmdn2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=4 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn2 gmdn2 vss 7.2f
 xr_mdn3 pad mdn3_mid vss rppd w=1u l=7.9u m=8
 xn_mdn3 mdn3_mid gmdn3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=8 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn3 gmdn3 vss 10.4f
 xr_mdn4 pad mdn4_mid vss rppd w=1u l=7.9u m=16
 xn_mdn4 mdn4_mid gmdn4 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=16 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn4 gmdn4 vss 16.8f
 xr_mdn5 pad mdn5_mid vss rppd w=1u l=7.9u m=32
 xn_mdn5 mdn5_mid gmdn5 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=32 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gmdn5 gmdn5 vss 29.6f
 
 * Connect post pull-down groups
 xr_pdn0 pad pdn0_mid vss rppd w=1u l=7.9u m=1
 xn_pdn0 pdn0_mid gpdn0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gpdn0 gpdn0 vss 4.8f
 xr_pdn1 pad pdn1_mid vss rppd w=1u l=7.9u m=2
 xn_pdn1 pdn1_mid gpdn1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=2 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gpdn1 gpdn1 vss 5.6f
 xr_pdn2 pad pdn2_mid vss rppd w=1u l=7.9u m=4
 xn_pdn2 pdn2_mid gpdn2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=4 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gpdn2 gpdn2 vss 7.2f
 xr_pdn3 pad pdn3_mid vss rppd w=1u l=7.9u m=8
 xn_pdn3 pdn3_mid gpdn3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=8 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gpdn3 gpdn3 vss 10.4f
 xr_pdn4 pad pdn4_mid vss rppd w=1u l=7.9u m=16
 xn_pdn4 pdn4_mid gpdn4 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=16 ad=1.700p pd=10.68u as=3.400p ps=21.36u
-cw_gpdn4 gpdn4 vss 16.8f
 
-* Load the pad route, about 100 um
-cw_pad pad vss 20f
 .ends tx_drv

@@ -53,6 +53,35 @@ def test_code_bits_refuse_a_code_too_wide():
 
 # Sweep files
 
+# Loads around each driver
+
+def test_driver_carries_the_lane_loads():
+    gates = [f"g{name}p" for name in blocks.GROUPS]
+    deck = blocks.driver("p", gates, "outp")
+    assert deck[0].split() == ["xdrvp", "vs_drvp", "vss_drvp"] + gates + ["pad_drvp", "tx_drv"]
+    assert "r_wire_vsp vs vs_drvp 0.137" in deck
+    assert "r_wire_vssp vss_drvp 0 0.137" in deck
+    assert "r_wire_padp pad_drvp outp 0.24" in deck
+    assert "c_route_padp outp 0 2e-14" in deck
+    # 20 um plus 4 um a leg at 0.2 fF/um: 4.8 fF for one leg, 29.6 fF for 32
+    routes = {line.split()[1]: float(line.split()[3]) for line in deck if line.startswith("c_route_g")}
+    assert len(routes) == 22
+    assert routes["gmup0p"] == pytest.approx(4.8e-15)
+    assert routes["gmdn5p"] == pytest.approx(29.6e-15)
+    assert routes["gpup4p"] == pytest.approx(16.8e-15)
+
+
+def test_driver_with_static_gates_has_no_gate_routes():
+    deck = blocks.driver("n", ["0"] * 22, "outn", routes=False)
+    assert not any(line.startswith("c_route_g") for line in deck)
+    assert "c_route_padn outn 0 2e-14" in deck
+
+
+def test_driver_with_a_wrong_gate_count_fails():
+    with pytest.raises(benchlib.BenchError, match="22 gates"):
+        blocks.driver("p", ["g"] * 21, "outp")
+
+
 def test_sweep_reads_every_state():
     columns = blocks.read_sweep(CASES / "model_sweep_good.txt", ["v(vs)"], 4)
     assert columns["v(vs)"] == pytest.approx([0.0621, 0.1992, 0.3987, 0.4486])
