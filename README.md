@@ -65,12 +65,12 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Setting up and running
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, and `signoff`. These two commands set up a fresh clone and run the main job, the long-channel lane at typical, which builds what it reads and writes its eye plot to `doc/plots/eye_long_tt.png`:
+The machine needs ngspice 45 with d_cosim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, a Python with the klayout module as `$PYTHON_EXE`, and `signoff`. These two commands set up a fresh clone and run the main job, the long-channel lane at typical, which builds what it reads and writes its eye plot to `build/plots/eye_long_tt.png`:
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt
     make lane
 
-`make build` compiles the logic, checks the channel ladders and draws tx_mux41 into `build/gds/tx_mux41.gds`, which both sign-off configurations read. Every target that simulates runs it first.
+`make build` compiles the logic, checks the channel ladders, draws the three drawn blocks (tx_mux41, tx_clkbuf and tx_drv) into `build/gds/`, and extracts each of them into `build/extracted/`. The lane's configuration simulates the extracted netlists with each group of parallel equal devices written as one device with a multiplier (`layout/merge_parallel.py`), and each block's own configuration simulates the extraction as it comes. Every target that simulates runs `make build` first. `make lane` leaves the committed files as they are, and the documentation targets below renew the committed plots.
 
 One command runs the tests of the measurement code, the model, the channel model, the bench scripts and the logic's testbenches:
 
@@ -89,7 +89,8 @@ These targets run outside CI, and the notes record their results.
 | `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
 | `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each locked corner, or at the corners of WINDOW_CORNERS (ss_cold among them) | about 50 minutes |
 | `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml` | about 70 minutes |
-| `make layout-plot` | Draws tx_mux41 and renews `doc/plots/tx_mux41_layout.png` | seconds |
+| `make layout-plot` | Draws the drawn blocks and renews their plots in `doc/plots/` | seconds |
+| `make doc-eyes` | Runs both lane benches at CORNER (default tt) and renews their eye plots in `doc/plots/` | about 80 CPU minutes |
 
 ## Repository layout
 
@@ -99,8 +100,8 @@ These targets run outside CI, and the notes record their results.
 | rtl/, tb/ | SystemVerilog, its Icarus testbenches, the cocotb bench and the d_cosim wrappers |
 | bench/ | ngspice decks, channel and receiver subcircuits and bench scripts |
 | model/ | The statistical model, its block simulations, the channel model, the calibration model and the measurement code |
-| layout/ | The tx_mux41 layout script and its plot script |
-| signoff/ | tahven.toml, tx_mux41.toml, the locked limits copy and the pending list |
+| layout/ | One layout script a drawn block (tx_mux41, tx_clkbuf, tx_drv), the plot script and the parallel-device merge of the extracted netlists |
+| signoff/ | tahven.toml, one configuration a drawn block (tx_mux41.toml, tx_clkbuf.toml, tx_drv.toml), the locked limits copy and the pending list |
 | crossed/ | The configuration of the crossed corners, run outside CI |
 | doc/ | The datasheet, the design review table, the design notes and the plots |
 | tests/ | Tests with their inputs in tests/cases/ and the planted faults in tests/faults/ |
