@@ -286,3 +286,43 @@ The logic's pipeline cut, the ser8 hand-off bench and its SDC, the latency bench
 One case was not run: the hand-off bench drives ser8 with 50 ps edges, while the routed ser8 edges are about 0.18 ns (20 to 80 %) at the slow corner, which may lengthen tx_mux21's setup. The latency bench at ss_hot drives ser8 with the same 50 ps edges.
 
 After this reading, the CI budget was brought down by changes that the note on bench phase breakpoints records: the bench phases' times are written in full, the dc bench runs its four calibrations at once, the model bench runs its two calibrations at once and its runs decks beside its other block decks (up to three ngspice processes), the runs deck is split in two decks that run at once (in the lane benches too, so a lane bench now runs two ngspice processes for a few minutes), and the flow runs on four threads. No separate reader has read these changes. The CI runs named in that note cover them.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whose groups switch only while enabled, standby and sleep, the lower data rates, the return loss and the impedance drift with held codes) was read against the landed lane at commit c65cb04 by a reader who had no part in it. P1 to P4 concern the power states, which are not built yet: their fixes stand in the plan, and their rows are left for the power bench and the logic bench cases that come with the power states. P5 is covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Phases stopped all low put every buffered phase high, so all four windows of tx_mux41 open at once and the output pairs fight (at least 1.5 mA against the standby and sleep budgets). Stopped all high, a stored 1 floats in the retiming flops.
+     - Breaks standby and sleep
+     - The phases stop between the rising edges of ck90 and ck180 (ck0_in and ck90_in high), and the power bench holds them there.
+     - Left for the power bench, which is not built yet. Every bench that feeds the phases already starts them in a quadrature state (Q4).
+   * - P2
+     - A sleep exit needs 442 to 630 ns of the whole lane, 71 to 158 CPU minutes, past CI's limit at ff_cold.
+     - Breaks CI
+     - The exits run on a driver deck, the logic bench proves the order of the steps, and only the entry is a short transient of the lane deck.
+     - Left for the power bench, which is not built yet.
+   * - P3
+     - A POWER write held through a failed bring-up parks the lane, and a later POWER = 0 raises hs_en on the default codes.
+     - Breaks the error mode
+     - POWER = 1 or 2 is taken only while STATUS[4] is set.
+     - Left for the logic bench case that comes with the power states.
+   * - P4
+     - PRBS7 itself moves Vs by -3.2 to +1.4 % at code 27, so Vs within 1 % from STATUS[4] on cannot pass.
+     - A row that cannot pass
+     - Vs within 1 % at STATUS[4] on the idle word, then within the lane's 5 % band on data.
+     - Left for the power bench, which is not built yet.
+   * - P5
+     - Extracting every drawn block scales lane_long at ff_cold from 40.9 to 54 to 61 CPU minutes, past its bound.
+     - Breaks CI
+     - A drawn block enters the lane's configuration only after lane_long at ff_cold ran under 50 CPU minutes with it extracted, or with the cut that pays for it made. The cut made here: the lane simulates the extracted netlists with each group of parallel equal devices written as one device with a multiplier, and with every capacitor-only net (the rppd bodies) replaced by its exact star-mesh equivalent (``layout/merge_parallel.py``). The extraction gives every finger and every leg as a device of its own, 588 devices for one tx_drv side against 46 after the merge.
+     - The admission runs in the note on the lane's admission of the drawn blocks, and lane_long at ff_cold in the CI run.
