@@ -1,0 +1,58 @@
+# Admission of the drawn blocks into the lane
+
+A drawn block enters the lane's configuration (`signoff/tahven.toml`) only after lane_long at ff_cold, the dearest bench at its dearest corner, has run with that block extracted and stayed under 50 CPU minutes, or with the cut that pays for it made. tx_clkbuf and tx_drv were admitted together with tx_mux41, which was already in, after the runs below.
+
+## The cut
+
+The extraction gives every finger and every unit leg as a device of its own. One tx_drv side comes out as 392 transistors and 196 rppd against 22 and 22 group devices in the schematic, and it gives each rppd body a net that only capacitors touch (900 of its 1,343 capacitors). On the pad-edge bench of tx_drv, one run took 80.7 CPU seconds with the extracted side against 4.8 with the schematic, and 21.4 with the body capacitors deleted by hand (tt).
+
+`make extract` therefore writes a second netlist of each drawn block, `build/extracted/CELL.merged.spice`, which the lane's configuration names as the block's `extracted` netlist. `layout/merge_parallel.py` writes it from the extraction in two exact steps:
+
+- Every group of devices with the same model, sizes and nets (drain and source, or the two resistor ends, in either order) becomes one device with a multiplier, with the junction areas and perimeters of the average device. This is the merge that LVS makes too.
+- Every net that only capacitors touch (and the 1e15 ohm tie to ground that the extraction adds to a floating net) is taken out by its star-mesh equivalent, C_i C_j / sum C between each pair of its neighbours. Such a net carries no current, so the equivalent is exact at every frequency.
+
+signoff checks the merged netlist against the schematic and against the capacitance of its own extraction at every run. Each block's own configuration simulates the extraction as it comes.
+
+| Block | Devices extracted | Devices merged | Capacitor-only nets taken out | Capacitance kept |
+|---|---|---|---|---|
+| tx_drv (one side) | 588 | 46 | 196 | 2,257 of 2,518 fF |
+| tx_clkbuf | 217 | 54 | 0 | all |
+| tx_mux41 | 412 | 340 | 0 | all |
+
+The capacitance kept is lower for tx_drv because a series pair through a body net counts once where it counted twice.
+
+## Runs
+
+Both runs are `signoff sim -j 1 CONFIG lane_long --corner ff_cold` on copies of the working tree of 2026-12-22 (after commit e7fc124, with the drawings and schematics of commits 554a27c and ab77c19), each with a copy of the configuration that names the blocks shown. They ran beside five to seven other simulations on the eight cores.
+
+| Blocks extracted | CPU minutes (lane deck, block decks) | Solver of the lane deck | Eye height, width | Bit errors | Energy | Model error |
+|---|---|---|---|---|---|---|
+| tx_mux41, tx_clkbuf | 24.9 (19.8, 4.7) | KLU | 77.5 mV, 0.772 UI | 0 of 254 | 6.25 pJ/bit | 1.6 % |
+| tx_mux41, tx_clkbuf, tx_drv | 27.9 (22.8, 4.7) | Sparse, after KLU found no operating point | 75.9 mV, 0.769 UI | 0 of 254 | 6.50 pJ/bit | 0.2 % |
+
+Both stay under 50 CPU minutes, so both blocks were admitted. The CI run of commit ce1ebd0 gave 40.9 CPU minutes for the same bench with the schematic tx_clkbuf and tx_drv and the extraction of tx_mux41 as it comes, on a machine that ran eight or more simulations. How much of the difference the merge of tx_mux41's fingers makes was not measured apart.
+
+## Operating point of the lane with the extracted driver
+
+### What failed
+
+The first admission run, with the extractions as they come, stopped at the lane deck's DC point: dynamic and true gmin stepping, source stepping and the transient operating point all failed ("Transient op failed, timestep too small"), 33 s into the deck. The same failure came with the merged netlists.
+
+### Cause
+
+Short runs of the lane deck up to its first picosecond (ff_cold, long profile) showed that the failure needs both the extracted tx_drv and the phases started in quadrature, and that it comes from the KLU solver.
+
+| Deck | Operating point |
+|---|---|
+| Phases all low, extracted tx_drv and tx_clkbuf, KLU | found by dynamic gmin stepping |
+| Quadrature, schematic tx_drv and tx_clkbuf, KLU | found by dynamic gmin stepping |
+| Quadrature, schematic tx_drv, extracted tx_clkbuf, KLU | found by dynamic gmin stepping |
+| Quadrature, extracted tx_drv, schematic tx_clkbuf, KLU | every method failed |
+| Quadrature, all three merged, KLU | every method failed |
+| Quadrature, all three merged, Sparse | found by dynamic gmin stepping in 8.5 CPU seconds |
+
+Options that change the circuit or the search under KLU (rshunt of 1e10 and 1e12 ohm, more gmin and source steps, a larger iteration limit) did not help, and KLU does not take the node voltages of a Sparse operating point as `.nodeset`. Taking the capacitor-only nets out did not help either, although deleting their capacitors outright did once.
+
+### Fix
+
+`bench/lane.py` runs a lane deck with KLU first and, where ngspice reports that no operating point could be found, runs the same deck again with Sparse (`run_deck`, which the latency bench uses too). The failed search costs under a minute, and the lane deck under Sparse costs about a sixth more than under KLU. The admission run with all three blocks took this path and still ran in 27.9 CPU minutes. tests/test_lane.py covers the fallback, a failure of another kind, and a failure under Sparse.
