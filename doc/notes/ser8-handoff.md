@@ -14,7 +14,7 @@ C moves by about 6 ps either way with the bits being captured, so out_max takes 
 | Constraint in `flow/ser8_handoff.sdc` | Value (ns) | Set by |
 |---|---|---|
 | `set_output_delay -clock sclk -max` | 2.51 | ss_hot, 2.506 |
-| `set_output_delay -clock sclk -min` | -0.04 | ff_cold, -0.035 |
+| `set_output_delay -clock sclk -min` | -0.06 | ff_cold, -0.0525 with tx_clkbuf drawn (below) |
 
 ## The bench
 
@@ -67,3 +67,8 @@ Moving the capture edge later in tx_clkdiv would move margin from the hold side 
 The first sweep placed the latch's setup offsets from about 190 ps down to -100 ps, and every latch capture in it failed at tt. The latch's clocked inverter (1 um and 0.5 um) drives xa, which also carries the select's 8 um and 4 um gates, so xa takes about 190 ps from the data edge to mid-rail and the latch needs 0.25 to 0.48 ns of setup. A wide sweep at each corner then showed that every threshold stays within a few percent of one fraction of the clock's insertion delay, and the windows follow that delay.
 
 Baselines taken on the first edge after reset were up to 6 ps short. One tx_mux21 had nothing to switch on that edge, and a q that does not switch shortens the clock-to-output of the other three by about 2.5 ps through the ck300 edge, which is a third of the 10 % criterion. The data now start equal in every tx_mux21, the baselines come from edges 1 and 2, and a flop fails only where no latch is measured after it, because a failed flop leaves q nothing to switch on the next edge.
+
+## Hold bound with tx_clkbuf drawn
+
+With tx_clkbuf drawn and extracted, the handoff bench on a clean clone of commit bc5d406 (`signoff sim signoff/tahven.toml handoff --corner CORNER`) gave out_min of -0.0035, 0.0715 and -0.0525 ns at tt, ss_hot and ff_cold, 26 to 36 ps below the figures above, and out_max of 2.282, 2.460 and 2.150 ns. The balance of the drawn chains put a 9 um gate load pair on the 270 chain's middle node, which also drives tx_clkdiv's clock inverter, so ck300 comes later after sclk. ff_cold then needed more than the -0.04 ns of the file, and handoff_hold missed there. The file's -min is now -0.06 ns, the ff_cold figure rounded outward, so the flow checks the logic's hold against the later capture edge, and the row follows the file. The flow bench's hold slack in the CI run shows whether the logic meets it.
+
