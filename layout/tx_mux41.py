@@ -29,15 +29,23 @@ PULSES = ["p0", "p2", "p1", "p3"]
 AXIS = {"p0": -3.0, "p2": -1.0, "p1": 1.0, "p3": 3.0}
 AXIS.update({net: -8.5 + index for index, net in enumerate(CLOCKS[:4])})
 AXIS.update({net: 5.5 + index for index, net in enumerate(CLOCKS[4:])})
-TOP_PORTS = ["q0", "q1", "q2", "q3", "dm", "dmb"] + CLOCKS
+TOP_PORTS = ["q0", "q1", "q2", "q3", "dm", "dmb"]
 BOTTOM_PORTS = ["dp", "dpb"]
+# Phase ports lie on Metal5 at the sides of the pulse band, the four
+# phases of the left spines on the left and the others on the right, so
+# that no phase spine runs over a select band.
+SIDE_PORTS = {net: ("left" if AXIS[net] < 0 else "right") for net in CLOCKS}
+SIDE_PITCH = 2.0
+SIDE_END = 5.0       # um from the axis, the inner end of every Metal5 port wire
 
 # layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
 METAL1, VIA1, METAL2, VIA2 = (8, 0), (19, 0), (10, 0), (29, 0)
 METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
+VIA4, METAL5 = (66, 0), (67, 0)
 METAL1_PIN, METAL1_TEXT = (8, 2), (8, 25)
 METAL4_PIN, METAL4_TEXT = (50, 2), (50, 25)
+METAL5_PIN, METAL5_TEXT = (67, 2), (67, 25)
 
 # wiring rules in um
 GRID = 0.005
@@ -104,12 +112,18 @@ def pulses():
 
 
 def select_half(side):
-    names = []
-    for window in range(4):
-        names += [f"xw{side}{window}{stage}" for stage in ("p1", "p2", "n2", "n1")]
-    for pair in ("02", "13"):
-        names += [f"xw{side}t{pair}{stage}" for stage in ("p1", "p2", "n4", "n3", "n2", "n1")]
+    # Each tree NAND sits between its two window NANDs and the NOR between
+    # the two trees, so every window output and both tree outputs run
+    # across the same number of devices.
+    def window(index):
+        return [f"xw{side}{index}{stage}" for stage in ("p1", "p2", "n2", "n1")]
+
+    def tree(pair):
+        return [f"xw{side}t{pair}{stage}" for stage in ("p1", "p2", "n4", "n3", "n2", "n1")]
+
+    names = window(0) + tree("02") + window(2)
     names += [f"xb{side}1{stage}" for stage in ("p4", "p3", "p2", "p1", "n1", "n2")]
+    names += window(1) + tree("13") + window(3)
     names += [f"xb{side}2p", f"xb{side}2n"]
     names += [f"xku{side}bp", f"xku{side}bn", f"xkd{side}bp", f"xkd{side}bn"]
     return names
@@ -127,17 +141,35 @@ def select_half(side):
 # and flop bands. A flop band carries the two phases of its flops,
 # complements three empty rows apart. The pulse rows of the dp band are in
 # the reverse order of the dm band's, so each pulse sums the same stub
-# lengths over the two select bands.
+# lengths over the two select bands. In a select band grounded Metal3
+# rows lie midway between the pulse rows and outside them, so no pulse row
+# lies beside a row of the select and every pulse sees the same two
+# shields: p3 falls as window 0 opens, and one row from am0 and dm it
+# pulled their edges early.
 BANDS = [
-    dict(name="dm select", left=select_half("m"), mirror={"m": "mb"}, clocks=PULSES, gap=4),
+    dict(name="dm select", left=select_half("m"), mirror={"m": "mb"}, clocks=PULSES, gap=4, shields=True),
     dict(name="ck270 flops", left=flop("r0") + flop("r1") + flop("c3"), clocks=["ck270", "ckb270"], gap=4),
     dict(name="pulses", left=pulses(), clocks=CLOCKS),
     dict(name="ck90 flops", left=flop("r2") + flop("r3") + flop("c1"), clocks=["ckb90", "ck90"], gap=4),
-    dict(name="dp select", left=select_half("p"), mirror={"p": "pb"}, clocks=PULSES[::-1], gap=4),
+    dict(name="dp select", left=select_half("p"), mirror={"p": "pb"}, clocks=PULSES[::-1], gap=4, shields=True),
 ]
+
+# A device's gate column lies one pitch from the next device's first
+# strip. After the last device of each window NAND and after every tree
+# NAND device it lies one pitch further: there the next strip is the next
+# window's output or the tree's output, and the coupling of the two long
+# Metal2 columns loaded the window NANDs by 0.7 to 3 fF each, unevenly.
+SPACED = re.compile(r"xw[mp]b?(\dn1|t\d\d\w+)")
 
 # complement nets of the mirrored halves
 NET_MIRROR = {"x0": "y0", "x1": "y1", "x2": "y2", "x3": "y3", "z1": "w1", "z3": "w3"}
+
+
+def track_rows(band):
+    """Rows of a band's phase or pulse block, with its shield rows."""
+    gap = band.get("gap", 2)
+    rows = gap * (len(band["clocks"]) - 1) + 1
+    return rows + gap if band.get("shields") else rows
 
 
 def mirror_name(name, swap):
@@ -170,7 +202,7 @@ def mirror_net(net, swap):
 
 class Device:
 
-    def __init__(self, layout, spec):
+    def __init__(self, layout, spec, spaced=False):
         self.spec = spec
         width = um(spec["w"])
         fingers = max(1, -int(-width // MAX_FINGER))
@@ -197,7 +229,7 @@ class Device:
         centres = [(a + b) / 2 for a, b in self.strips]
         self.terminals = [("ds"[index % 2], x) for index, x in enumerate(centres)]
         self.terminals.append(("g", centres[-1] + PITCH))
-        self.pitch = round(centres[-1] + 2 * PITCH - centres[0] + 0.005, 2)
+        self.pitch = round(centres[-1] + (3 if spaced else 2) * PITCH - centres[0] + 0.005, 2)
 
 
 class Block:
@@ -247,7 +279,8 @@ class Block:
     def place_columns(self):
         for band in BANDS:
             slots = self.halves(band)
-            band["devices"] = [(Device(self.layout, self.devices[name]), mirrored) for name, mirrored in slots]
+            band["devices"] = [(Device(self.layout, self.devices[name], SPACED.fullmatch(name) is not None), mirrored)
+                               for name, mirrored in slots]
             width = sum(device.pitch for device, _ in band["devices"])
             x = -width / 2
             band["x0"], band["x1"] = x, x + width
@@ -291,11 +324,13 @@ class Block:
         def free(x):
             return abs(x) >= clock_zone - 1e-6 and all(abs(x - other) >= PITCH - 1e-6 for other in taken)
 
-        def snap(x):
+        def snap(x, left=False):
             start = round(x / PITCH) * PITCH + PITCH / 2
             for step in range(400):
                 for candidate in (start + step * PITCH, start - step * PITCH):
                     mirror = -candidate
+                    if left and candidate > 0:
+                        continue
                     if free(candidate) and free(mirror) and abs(candidate - mirror) >= PITCH - 1e-6:
                         return candidate
             raise SystemExit("tx_mux41.py: no free spine column")
@@ -322,7 +357,7 @@ class Block:
                 if net.startswith(("x", "z")) or net.endswith("b"):
                     continue
                 wanted = -abs(wanted) if wanted != 0 else -PITCH
-                x = snap(wanted)
+                x = snap(wanted, left=True)
                 self.spines[net], self.spines[partner] = x, -x
                 taken += [x, -x]
                 done |= {net, partner}
@@ -348,7 +383,9 @@ class Block:
         unused = [net for net in CLOCKS if net in spans and net not in clocks]
         if unused:
             raise SystemExit(f"tx_mux41.py: band {band['name']} uses {unused} without a track")
-        clock_rows = gap * (len(clocks) - 1) + 1
+        clock_rows = track_rows(band)
+        first = gap // 2 if band.get("shields") else 0
+        band["shield_rows"] = list(range(0, clock_rows, gap)) if band.get("shields") else []
         rows = [[(band["x0"], band["x1"] + 2 * PITCH)] for _ in range(clock_rows)]
         sides = [None for _ in rows]
 
@@ -362,7 +399,7 @@ class Block:
         row_of = {}
         for index, net in enumerate(clocks):
             spans[net] = (band["x0"], band["x1"])
-            row_of[net] = gap * index
+            row_of[net] = first + gap * index
 
         def fits(row, span):
             return all(span[1] + ROW_GAP <= a or span[0] >= b + ROW_GAP for a, b in row)
@@ -376,6 +413,8 @@ class Block:
                     return index
 
         swap = band.get("mirror")
+        crossing = []
+        outside = []
         ordered = sorted((net for net in spans if net not in clocks), key=lambda net: (spans[net][0], net))
         for net in ordered:
             if net in row_of:
@@ -383,24 +422,38 @@ class Block:
             partner = mirror_net(net, swap) if swap else net
             if partner != net and partner in spans and partner not in row_of:
                 one, other = spans[net], spans[partner]
+                if re.fullmatch(r"b[mp]\d\d", net):
+                    outside.append((net, partner))
+                    row_of[net] = row_of[partner] = None
+                    continue
                 if one[1] + ROW_GAP <= other[0] or other[1] + ROW_GAP <= one[0]:
                     # mirrored nets share a row
                     index = first_row(side_of[net], one, other)
                     rows[index] += [one, other]
                     row_of[net] = row_of[partner] = index
                     continue
-                # Nets that cross the axis (um and umb, dm and dmb) take two
-                # rows of equal length, so their symmetry is in x only.
-                index = first_row(side_of[net], one)
-                rows[index].append(one)
-                row_of[net] = index
-                index = first_row(side_of[partner], other)
-                rows[index].append(other)
-                row_of[partner] = index
+                crossing.append((net, partner))
+                row_of[net] = row_of[partner] = None
                 continue
             index = first_row(side_of[net], spans[net])
             rows[index].append(spans[net])
             row_of[net] = index
+
+        # The tree outputs switch against the window outputs and the NOR
+        # output, so each pair with its mirror takes a row of its own on the
+        # outside of the band after an empty row. Nets that cross the axis
+        # (um and umb, dm and dmb) can't share a row with their mirror, so
+        # each of them takes a row there, and the two see only each other.
+        for net, partner in outside:
+            rows += [[(-1e6, 1e6)], [(-1e6, 1e6)]]
+            sides += [side_of[net]] * 2
+            row_of[net] = row_of[partner] = len(rows) - 1
+        for net, partner in crossing:
+            for name in (None, net, partner):
+                rows.append([(-1e6, 1e6)])
+                sides.append(side_of[net])
+                if name:
+                    row_of[name] = len(rows) - 1
         band["spans"], band["row_of"], band["row_count"] = spans, row_of, len(rows)
         band["row_sides"] = sides
 
@@ -409,7 +462,7 @@ class Block:
         y = 0.0
         for band in reversed(BANDS):
             self.assign_rows(band)
-            clock_rows = band.get("gap", 2) * (len(band["clocks"]) - 1) + 1
+            clock_rows = track_rows(band)
             width_n = max((d.height for d, _, _ in band["slots"] if d.spec["kind"] == "n"), default=0)
             width_p = max((d.height for d, _, _ in band["slots"] if d.spec["kind"] == "p"), default=0)
             rail_n = (0.2, 1.4)
@@ -509,7 +562,7 @@ class Block:
             self.top.insert(db.DCellInstArray(ptap.cell_index(), db.DTrans(x, (rail_n[0] + rail_n[1]) / 2 - 0.5)))
 
     # draw M2 stubs to the rows, M3 rows and M4 spines
-    def draw_wiring(self):
+    def draw_wiring(self, x_min, x_max):
         reach = {}
         for band in BANDS:
             for net, (left, right) in band["spans"].items():
@@ -535,11 +588,12 @@ class Block:
 
         top, bottom = self.height + 0.5, -0.5
 
-        # Run every phase spine down to the lowest phase row, so all eight
-        # have the same length whatever their row order.
+        # Run every phase spine from the lowest to the highest phase row,
+        # so all eight have the same length whatever their row order.
         clock_low = min(y for net in CLOCKS for y in reach[net])
+        clock_high = max(y for net in CLOCKS for y in reach[net])
         for net in CLOCKS:
-            reach[net].append(clock_low)
+            reach[net] += [clock_low, clock_high]
 
         for net, x in self.spines.items():
             ys = reach[net]
@@ -553,6 +607,38 @@ class Block:
                 self.label(net, METAL4_PIN, METAL4_TEXT, x - WIRE / 2, top - 0.5, x + WIRE / 2, top)
             if net in BOTTOM_PORTS:
                 self.label(net, METAL4_PIN, METAL4_TEXT, x - WIRE / 2, bottom, x + WIRE / 2, bottom + 0.5)
+
+        # Take each phase out past the side of the pulse band on Metal5.
+        # Every wire ends SIDE_END from the axis, past its spine, so all
+        # eight have the same length. The wires end 18 um past the band, so
+        # that each phase keeps, within 0.4 fF, the load on which tx_clkbuf
+        # was balanced. Wires to the block's edge added 2 fF to every phase,
+        # which tx_clkbuf's light chains felt three times as much as its
+        # heavy ones.
+        pulse_band, = [band for band in BANDS if band["name"] == "pulses"]
+        middle = pulse_band["y"] + pulse_band["height"] / 2
+        reach_x = pulse_band["x1"] + 18.0
+        for net, side in SIDE_PORTS.items():
+            x = self.spines[net]
+            rank = sorted(abs(self.spines[other]) for other in CLOCKS if SIDE_PORTS[other] == side).index(abs(x))
+            y = middle + (rank - 1.5) * SIDE_PITCH
+            self.via(VIA4, x, y)
+            if side == "left":
+                self.box(METAL5, -reach_x, y - WIRE / 2, -SIDE_END, y + WIRE / 2)
+                self.label(net, METAL5_PIN, METAL5_TEXT, -reach_x, y - WIRE / 2, -reach_x + 0.5, y + WIRE / 2)
+            else:
+                self.box(METAL5, SIDE_END, y - WIRE / 2, reach_x, y + WIRE / 2)
+                self.label(net, METAL5_PIN, METAL5_TEXT, reach_x - 0.5, y - WIRE / 2, reach_x, y + WIRE / 2)
+
+        # Ground the shield rows on the vss strap at the right edge
+        tie = x_max - 0.6
+        for band in BANDS:
+            for row in band.get("shield_rows", []):
+                y = band["row_y"][row]
+                self.box(METAL3, band["x0"] - VIA_END, y - WIRE / 2, tie + VIA_END, y + WIRE / 2)
+                self.via(VIA2, tie, y)
+                self.box(METAL2, tie - WIRE / 2, y - MIN_WIRE / 2, tie + WIRE / 2, y + MIN_WIRE / 2)
+                self.via(VIA1, tie, y)
 
     def build(self):
         print("tx_mux41.py: reading", os.path.relpath(SCHEMATIC, ROOT), f"({len(self.order)} transistors)")
@@ -568,7 +654,7 @@ class Block:
             for device, mirrored, x0 in band["slots"]:
                 self.draw_device(band, device, mirrored, x0)
             self.draw_supplies(band, left_strap, right_strap)
-        self.draw_wiring()
+        self.draw_wiring(x_min, x_max)
 
         # join the rails, vdd on the left edge and vss on the right
         self.box(METAL1, x_min, -0.5, left_strap, self.height + 0.5)
@@ -577,6 +663,7 @@ class Block:
         self.label("vss", METAL1_PIN, METAL1_TEXT, right_strap, -0.5, x_max, 0.5)
 
         missing = [port for port in PORTS if port not in self.spines and port not in ("vdd", "vss")]
+        missing += [port for port in PORTS if port not in TOP_PORTS + BOTTOM_PORTS + list(SIDE_PORTS) + ["vdd", "vss"]]
         if missing:
             raise SystemExit(f"tx_mux41.py: ports not drawn {missing}")
         bbox = self.top.dbbox()
