@@ -326,3 +326,43 @@ The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whos
      - Breaks CI
      - A drawn block enters the lane's configuration only after lane_long at ff_cold ran under 50 CPU minutes with it extracted, or with the cut that pays for it made. The cut made here: the lane simulates the extracted netlists with each group of parallel equal devices written as one device with a multiplier, and with every capacitor-only net (the rppd bodies) replaced by its exact star-mesh equivalent (``layout/merge_parallel.py``). The extraction gives every finger and every leg as a device of its own, 588 devices for one tx_drv side against 46 after the merge.
      - The admission runs in the note on the lane's admission of the drawn blocks, and lane_long at ff_cold in the CI run.
+
+Findings on the landed project at this review
+---------------------------------------------
+
+The same reader read the landed project at commit c65cb04 (the sign-off configurations, ``.ci/run``, the pending list, tx_mux41, tx_clkbuf, tx_predrv, tx_drv, the notes, the datasheet and the README) and reran tb_mux41 on the extracted block. The findings Q1 to Q5 are below. The runs named in the last column are described in the notes that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The README's results named a CI run from before two changes of the lane, so a user read figures of an older lane. ``make lane`` also rewrote the committed eye plot and left a fresh clone modified.
+     - Stale figures
+     - The README and the datasheet take their figures from the last CI run, or name the run and say why it still stands. ``make lane`` and ``make lane-short`` write their plots under ``build/plots/``, and ``make doc-eyes`` and ``make layout-plot`` renew the committed ones.
+     - The README and the datasheet, and ``make lane`` on a clean clone.
+   * - Q2
+     - tx_clkbuf's chains were balanced at the three locked corners on estimated wiring, and the phases were never measured at the crossed corners after the pulse select (5.9 ps at ss, -40 C, 1.14 V in a rerun).
+     - Phase budget missed at a legal corner
+     - tx_clkbuf is drawn, balanced on its extraction with the extracted tx_mux41 as its load, and its row (every phase within 5 ps) is recorded at the four crossed corners as well.
+     - The row of ``signoff/tx_clkbuf.toml`` in CI, and its crossed-corner runs in the note on the tx_clkbuf layout (2.1 to 3.4 ps at the four crossings).
+   * - Q3
+     - The edges that window 0 opens on dm and dmb came about 20 ps early on the extracted tx_mux41 at ss_hot.
+     - Margin
+     - Traced by measurement: the schematic holds every edge goal, removing the phase-spine coupling changes nothing, and window 0's NAND output was the lightest of the four and coupled to the pulse that falls as its window opens. Attempts 13 to 15 shield the pulse rows, give the four window outputs equal loads and keep dm and dmb alike. Window 0 is no longer early.
+     - The note on tx_mux41 edge timing (attempts 13 to 15). tx_mux41_timing stays listed with its best figures, because edge_pp on PRBS7, the skew at ss_hot and the energy still miss.
+   * - Q4
+     - tb_mux41 started all four phases low, the state in which every window opens at once, and its operating point failed at ss, -40 C, 1.14 V. Its skew paired crossings by their count from a start time and read 3768 ps where the nearest crossings were 17.9 ps apart.
+     - Bench that cannot run at a legal corner
+     - Every bench that feeds the phases starts them as they stand just before ck0 rises (ck180_in and ck270_in high): ``benchlib.phase_sources`` for the lane, latency, hand-off and block decks, tb_mux41, tb_clkbuf and tb_ser. tb_mux41 pairs each crossing with the nearest crossing of its complement.
+     - ``tests/test_benchlib.py`` (phases in quadrature at the start, rising one UI apart), and the note on tx_mux41 edge timing.
+   * - Q5
+     - The mux41 bench judged edge placement and skew on two words only. On a PRBS7 stream at ss_hot dm's edges spread over 0.122 UI and the skew reached 21.8 ps, against 0.070 UI and 15.1 ps on the words.
+     - Own goal understated
+     - tb_mux41 runs a PRBS7 stream after its two words in the same transient and prints edge_pp, skew and energy on each, and tx_mux41_timing is judged on the worst.
+     - ``tests/test_mux41_stream.py``, and tb_mux41 in the sign-off of ``signoff/tx_mux41.toml`` in CI.
