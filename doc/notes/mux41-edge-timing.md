@@ -8,26 +8,34 @@ The budget is a duty-cycle and phase-spacing error (edge_pp) of at most 0.05 UI 
 
 ## Testbench
 
-bench/tb_mux41.sp feeds tx_clkbuf from four bench phases behind 100 ohm with 50 ps edges and holds tx_clkdiv in reset on tx_clkbuf's ckdiv output. Each output drives a 20 fF route and then the two tx_predrv instances of the lane (side p takes dm dmb dp dpb, side n takes dmb dm dpb dp), each loaded by its own tx_drv. hs_en is high and the leg bits hold the long profile at code 48 with k = 13 (main 34, post 14, on the pull-up and the pull-down). Vs is a 0.4 V source behind 1 ohm, and the pads carry 200 fF each and 100 ohm between them.
+bench/tb_mux41.sp feeds tx_clkbuf from four bench phases behind 100 ohm with 50 ps edges and holds tx_clkdiv in reset on tx_clkbuf's ckdiv output. The phases start as they stand just before ck0 rises (ck180_in and ck270_in high, ck0_in and ck90_in low), a state that they pass through in operation. Started all low, every buffered phase is high, all four windows open at once, and at ss, 1.14 V, -40 C the operating point fails. Each output drives a 20 fF route and then the two tx_predrv instances of the lane (side p takes dm dmb dp dpb, side n takes dmb dm dpb dp), each loaded by its own tx_drv. hs_en is high and the leg bits hold the long profile at code 48 with k = 13 (main 34, post 14, on the pull-up and the pull-down). Vs is a 0.4 V source behind 1 ohm, and the pads carry 200 fF each and 100 ohm between them.
 
-The deck runs two transients. The first repeats the word 0x0086 for 48 ns. The second (alterparam toggle=1) repeats 0x0F0F for 32 ns, so every window toggles from one word to the next and every edge carries a fresh bit. Its edges all lie in window 0 (window 1 on dp and dpb), whose falling edge on dm repeats its bit in 0x0086. The two words therefore give the same window's delay with and without a change of its bit.
+One transient carries three sections of data on q0 to q3, one after the other, so that they share one settling time:
+
+| Section | Data on dm | Window measured |
+|---|---|---|
+| word | 0x0086 repeated | 48 UI (three words) from 10.5 ns |
+| prbs | PRBS7 (x^7 + x^6 + 1) | 127 UI, one whole period |
+| toggle | 0x0F0F repeated, every window toggles from one word to the next | 32 UI (two words) |
+
+The q sources are PWL sources written into the deck by `bench/mux41_stream.py` between the two marker lines that name it. Bit 4j + k of dm goes on q k in period j, switching 100 ps after the ck180 bench edge. Run the script again after you change a section, and `tests/test_mux41_stream.py` checks that the deck holds what the script writes. Each window starts 0.75 UI after a rising edge of ck0 at the tx_mux41 pins, away from every output crossing, two periods after its section starts, and it holds a whole number of periods of its pattern. Every output must therefore cross exactly 12, 64 and 8 times in the three windows.
 
 | Figure | Meaning |
 |---|---|
-| min_pulse_{dm,dmb,dp,dpb}_ui | Shortest interval between two crossings of that output, over 20 crossings after 10 ns, with 0x0086 |
-| min_pulse_ui | The shortest of the four, the row of signoff/tx_mux41.toml |
-| edge_pp_{dm,dmb,dp,dpb}_ui | Peak-to-peak error of the crossings against a 1 UI grid started at the first crossing, with 0x0086 |
-| skew_dm_ps, skew_dp_ps | Largest time between matching crossings of dm and dmb, and of dp and dpb, with 0x0086 |
-| edge_pp_toggle_*, skew_toggle_*, min_pulse_toggle_* | The same with 0x0F0F, over 12 crossings after 10 ns |
+| min_pulse_{dm,dmb,dp,dpb}_ui, min_pulse_ui | Shortest interval between two crossings of that output, and of any output, in the word window. min_pulse_ui is the row of signoff/tx_mux41.toml |
+| edge_pp_{section}_{output}_ui | Peak-to-peak error of the crossings in the window against a 1 UI grid started at its first crossing |
+| skew_{section}_{dm,dp}_ps | Largest time between a crossing and the nearest crossing of its complement, both ways |
+| energy_{section}_mux41_pj, energy_{section}_clkbuf_pj | Charge from each block's supply over the window, times its supply, per bit (word and prbs) |
+| edge_pp_{output}_ui, skew_dm_ps, skew_dp_ps, energy_mux41_pj, energy_clkbuf_pj | The worst of the sections, the figures that the goals of tx_mux41 are judged on |
+| min_pulse_{prbs,toggle}_*, crossings_{section}_{output} | The shortest pulse in the other windows, and the crossings counted in each window |
 | phase_rise_err_{phase}_ps, phase_fall_err_{phase}_ps | Crossing of each of the eight phases at the tx_mux41 pins, minus its place. The place is ck0's rising edge after 10 ns plus one UI per quarter period of the phase (ck90 and ckb270 one UI, ck180 and ckb0 two), and half a period more for the falling edge |
 | phase_err_max_ps | The largest of the sixteen, in magnitude |
-| energy_mux41_pj, energy_clkbuf_pj | Charge from each block's supply over five words of 0x0086, times its supply, per bit |
 
-An output with too few crossings prints min_pulse 0 and edge_pp 1, a short skew loop prints 1000 ps, a phase edge that cannot be measured prints 1000 ps, and a supply integral that fails prints 1000 pJ, so that a failed measure never reads as a pass. The pre-drivers draw from their own supply, which neither energy includes. energy_clkbuf_pj includes the divider clock inverter and its three dummies, and tx_clkdiv held in reset.
+A crossing is paired with the first crossing of its complement after a point half a UI before it, so a crossing near the start of a window is never paired by count with one of the next pulse. An output that crosses more or fewer times than its window holds prints min_pulse 0 and edge_pp 1, a crossing without a partner within half a UI prints a skew of 1000 ps, a phase edge that cannot be measured prints 1000 ps, and a supply integral that fails prints 1000 pJ, so that a failed measure never reads as a pass. Every output crosses at least once more after each window, so no measure runs off the end of the transient while the block works. The pre-drivers draw from their own supply, which neither energy includes. energy_clkbuf_pj includes the divider clock inverter and its three dummies, and tx_clkdiv held in reset.
 
-The window delay is not printed by the deck. It is read from the two waveform files that the deck writes (tb_mux41.txt and tb_mux41_toggle.txt): the crossing that ends a one-UI pulse with 0x0086 (window 0 on dm, a repeated bit) against the crossing of the same polarity with 0x0F0F (a fresh bit), both taken modulo one UI from ck0's rising edge.
+The deck writes its waveforms to tb_mux41.txt (outputs, phases, um to upb and q0 to q3), from which each window's delay can be read: a crossing of dm comes a little over one UI after the rising edge of the phase that opens its window.
 
-Run it with `signoff sim signoff/tx_mux41.toml mux41 --corner tt` (add `--schematic` for the schematic). The second word adds about two thirds to the first word's run time. The bench of `signoff run signoff/tx_mux41.toml -j 3` took 849 and 1078 s of wall time for the three corners side by side on a shared machine (attempts 11 and 12, extracted).
+Run it with `signoff sim signoff/tx_mux41.toml mux41 --corner tt` (add `--schematic` for the schematic). The transient is 110.7 ns long. In `signoff run signoff/tx_mux41.toml -j 3` on a shared machine the three corners ran side by side in 734 s of wall time, about 12 CPU minutes each (attempt 15, extracted), against 849 to 1078 s for the two words alone in attempts 11 and 12.
 
 ## Clock tree
 
@@ -122,9 +130,78 @@ bench/tb_ser.sp now also prints ck300_after_ck90_ps and sclk_after_ck90_ps. It w
 
 q stays within ck180 +/- 0.5 UI at every corner, with 0.03 UI to spare at ff_cold, where it switches earliest. The capture edge stays inside 2.2 to 2.53 ns after sclk. tb_ser sends PRBS7 into capacitive loads, and its energies are lower than tb_mux41's, where 0x0086 puts mostly ones on dmb and dpb.
 
+## Window 0 on dm and dmb, attempts 13 to 15
+
+On the extracted block of attempt 12 the edges that window 0 opens on dm and dmb came about 20 ps before those of the other windows at ss_hot. The cause was traced with the testbench above at ss_hot, on the schematic, on the extracted netlist and on two copies of it with one class of coupling removed. Each copy was simulated with the deck that `signoff sim` wrote for the extracted block, its `.include` pointed at the copy.
+
+| Netlist, ss_hot | edge_pp dm / dmb / dp / dpb (UI), worst of the three sections | skew dm, dp (ps) | dm rising, window 0 / 1 / 2 / 3 (ps) |
+|---|---|---|---|
+| schematic | 0.014 / 0.011 / 0.014 / 0.013 | 4.0, 4.8 | 427 / 421 / 427 / 421 |
+| extracted, attempt 12 | 0.089 / 0.077 / 0.048 / 0.051 | 21.3, 10.9 | 546 / 563 / 573 / 570 |
+| extracted, phase spines to the dm band removed (1.36 fF) | 0.090 / 0.077 / 0.048 / 0.051 | 21.2, 10.9 | 545 / 562 / 573 / 570 |
+| extracted, every pulse to the nets of the other windows removed (14.2 fF) | 0.090 / 0.081 / 0.049 / 0.057 | 26.3, 10.8 | 539 / 554 / 568 / 558 |
+
+The last column is the mean delay, over the PRBS7 window, from the rising edge of the phase that opens the window (at the tx_mux41 pins) to a rising crossing of dm. The schematic holds every goal but the energy, so the error comes from the drawing. The phase spines carry almost no coupling to the dm band (0.31 fF from ck0 to dm at most), and removing it changes nothing. A 62 ns run of the same deck on the extracted netlist, writing the inner nodes as well, showed where window 0 gains its time. Each pulse rises 131 to 142 ps after its phase, but am0 falls 220 ps after ck0, while am1, am2 and am3 fall 238 to 245 ps after theirs. The window NAND of window 0 is 16 ps faster than the others.
+
+| Window NAND output, attempt 12 | am0 | am1 | am2 | am3 |
+|---|---|---|---|---|
+| Wiring capacitance (fF) | 12.1 | 16.1 | 13.8 | 13.5 |
+| to its own tree output, which switches the other way (fF) | 0.60 | 2.02 | 2.63 | 1.99 |
+| to the pulse that falls as the window opens (fF) | 2.26 (p3) | 0.09 | 0.08 | 0.08 |
+
+am0 lay on the first row above the pulse rows, 0.82 um from p3, which falls as window 0 opens and so pulls am0 down with it. It was also the lightest of the four and had the least coupling to its tree output. Removing the coupling to p3 alone leaves am0 the lightest, which is why the fourth run still shows window 0 early. The dm row lay beside p3 as well (0.98 fF to dm against 0.16 fF to dmb), which added to the dm/dmb skew. The layout therefore had to give the four window outputs the same loads, keep the pulses off the select rows, and keep dm and dmb alike.
+
+| Attempt | Change in layout/tx_mux41.py |
+|---|---|
+| 13 | grounded Metal3 shields midway between the pulse rows and outside them in both select bands, and the phase ports moved from the top edge to Metal5 wires across the pulse band, so no phase spine runs over a select band |
+| 14 | as 13, with each tree NAND between its two window NANDs and the NOR between the trees, 1 um instead of 0.5 um after each window NAND and tree NAND device, the tree outputs, um, umb, dm and dmb on rows of their own outside the others, and every true bit's spine kept on the left |
+| 15 | as 14, with the Metal5 phase port wires ending 18 um past the pulse band instead of at the block's edges, which keeps every phase within 0.4 fF of its load in attempt 12 |
+
+Each trial was drawn into a run folder, checked with a copy of signoff/tx_mux41.toml whose layout key named the trial GDS, and simulated with `signoff sim COPY mux41 --corner C` on the extracted block. While the attempts ran, the testbench gained 20 fF route loads on the eight phases and the tx_clkbuf of the working copy changed, so attempts 13 to 15 were all run with a copy of this testbench that includes spice/tx_clkbuf.sp as committed before that change (with the route loads). Attempt 12 on the same copy was not run, and its row below is the run of the trace above.
+
+| Figure, extracted | Goal | 12 ss_hot | 13 tt | 13 ss_hot | 13 ff_cold | 14 tt | 14 ss_hot | 14 ff_cold | 15 tt | 15 ss_hot | 15 ff_cold |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| min_pulse_ui (0x0086) | at least 0.5 | 0.934 | 0.976 | 0.964 | 0.987 | 0.985 | 0.981 | 0.991 | 0.986 | 0.982 | 0.992 |
+| edge_pp dm / dmb / dp / dpb, words (UI) | at most 0.05 | 0.049 / 0.066 / 0.016 / 0.043 | 0.033 / 0.022 / 0.041 / 0.036 | 0.042 / 0.036 / 0.059 / 0.055 | 0.019 / 0.015 / 0.032 / 0.019 | 0.025 / 0.023 / 0.022 / 0.035 | 0.026 / 0.021 / 0.034 / 0.047 | 0.014 / 0.016 / 0.018 / 0.019 | 0.024 / 0.022 / 0.021 / 0.034 | 0.024 / 0.021 / 0.032 / 0.046 | 0.013 / 0.015 / 0.017 / 0.018 |
+| edge_pp dm / dmb / dp / dpb, PRBS7 (UI) | at most 0.05 | 0.089 / 0.077 / 0.048 / 0.051 | 0.051 / 0.057 / 0.045 / 0.055 | 0.073 / 0.088 / 0.071 / 0.078 | 0.037 / 0.040 / 0.033 / 0.036 | 0.057 / 0.046 / 0.050 / 0.052 | 0.077 / 0.065 / 0.068 / 0.069 | 0.035 / 0.028 / 0.030 / 0.032 | 0.056 / 0.045 / 0.049 / 0.051 | 0.075 / 0.063 / 0.066 / 0.067 | 0.034 / 0.027 / 0.029 / 0.031 |
+| skew dm, dp, worst of the sections (ps) | under 10 | 21.3, 10.9 | 16.9, 9.8 | 22.9, 15.1 | 10.2, 5.8 | 8.7, 6.9 | 10.9, 10.7 | 4.7, 3.4 | 8.8, 6.9 | 11.1, 10.7 | 4.8, 3.5 |
+| energy_mux41_pj, 0x0086 / PRBS7 | at most 0.6 | 0.540 / 0.687 | 0.631 / 0.801 | 0.563 / 0.713 | 0.704 / 0.894 | 0.624 / 0.814 | 0.557 / 0.725 | 0.697 / 0.908 | 0.624 / 0.814 | 0.557 / 0.725 | 0.697 / 0.908 |
+| phase_err_max_ps | within 5 | 3.7 | 5.3 | 8.7 | 3.7 | 5.4 | 8.8 | 3.8 | 5.1 | 8.3 | 3.6 |
+
+The words columns give the worse of 0x0086 and 0x0F0F. Attempt 13 took the pulse coupling off am0 and dm, but the shields loaded every pulse by 12 to 17 fF and left the window outputs as uneven as before (13.1, 17.0, 15.0 and 14.6 fF), so the skew stayed at 17 to 23 ps at tt and ss_hot. Attempt 14 brought the four window outputs to 10.0, 11.1, 9.2 and 8.4 fF, with 0.66 to 1.99 fF to their tree outputs, and it made dm and dmb, um and umb, and the tree outputs of the two halves equal within 0.8 fF. The dm/dmb skew at ss_hot fell from 21.3 to 10.9 ps, and every word meets 0.05 UI at every corner. Window 0 is no longer early: at ss_hot the rising edges of dm come 585, 577, 594 and 578 ps after the edges that open windows 0 to 3.
+
+What is left of the spread has two parts. The 20 fF route loads on the phases, which tx_clkbuf was not balanced for, bring ck90, ck270 and their complements 2 to 9 ps early at ss_hot, and the windows that they open or close move with them. Window 2 still comes about 10 ps late after its phase error is taken out, and within each window PRBS7 moves an edge by up to 27 ps (window 3, rising, at ss_hot), which the words do not show. Attempt 15 changed nothing measurable against 14, because the phase errors come from the route loads and not from the block. It was kept, so that the phases carry the loads on which tx_clkbuf was balanced.
+
 ## Still open
 
-The block's row holds at every corner on the extracted block of attempt 12, with 0.43 UI to spare at ss_hot. The goals that remain open are edge_pp on dm and dmb at ss_hot, the dm/dmb skew at tt and ss_hot, and the energy at tt and ff_cold (the tables above). The next step is to keep the phase spines off the dm band, for example by labelling the phase ports at the side of the pulse band, and to measure each window's delay on the extracted block once that is done. The lane with the pulse select is below.
+The block's row holds at every corner on the extracted block of attempt 15 (0.982 UI at ss_hot in the table above, 0.968 UI in the sign-off run below). Of tx_mux41's own goals, on the worse of the words and PRBS7, edge_pp is met at ff_cold only (0.056 UI at tt and 0.075 UI at ss_hot, on dm with PRBS7), the complement skew is met at tt and ff_cold and missed by 1.1 ps at ss_hot (at tt and ss_hot in the sign-off run below, with the drawn tx_clkbuf), and the energy is missed at every corner on PRBS7 (0.814, 0.725 and 0.908 pJ/bit), which switches twice as often as 0x0086 (64 changes in 127 bits against 4 in 16). The words alone meet edge_pp everywhere. The next steps are tx_clkbuf balanced for the route loads, then the late window 2 and the pattern dependence within a window, which the drawing brings (the schematic's spread over PRBS7 is 0.014 UI), and the energy, which sizing of the select must bring down.
+
+The configuration signoff/tx_mux41.toml now also extracts the drawn tx_clkbuf. Its sign-off run on attempt 15 (`signoff run signoff/tx_mux41.toml -j 3`, 22 December 2026, SIGNOFF PASS, 705 s of wall time for the three corners side by side) gives the figures below, on the worse of the words and PRBS7.
+
+| Figure, tx_mux41 and tx_clkbuf extracted | Goal | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| min_pulse_ui (row) | at least 0.5 | 0.986 | 0.968 | 0.994 |
+| edge_pp dm / dmb / dp / dpb, words (UI) | at most 0.05 | 0.029 / 0.028 / 0.013 / 0.034 | 0.043 / 0.042 / 0.020 / 0.060 | 0.017 / 0.016 / 0.009 / 0.017 |
+| edge_pp dm / dmb / dp / dpb, PRBS7 (UI) | at most 0.05 | 0.056 / 0.045 / 0.049 / 0.051 | 0.087 / 0.077 / 0.080 / 0.080 | 0.032 / 0.024 / 0.027 / 0.028 |
+| skew dm, dp (ps) | under 10 | 12.6, 10.8 | 19.1, 16.3 | 7.2, 6.0 |
+| energy_mux41_pj, 0x0086 / PRBS7 | at most 0.6 | 0.625 / 0.815 | 0.558 / 0.727 | 0.697 / 0.909 |
+| phase_err_max_ps | within 5 | 1.7 | 1.9 | 3.3 |
+
+With the drawn tx_clkbuf the phases lie within 3.3 ps, but the skew at tt and ss_hot is larger than with the schematic tx_clkbuf of the table above, so the complement phases of the drawn buffer still move the complement outputs apart. An earlier sign-off run of attempt 15, before tx_clkbuf was drawn into this configuration and with a schematic tx_clkbuf that was then being rebalanced, gave phase errors of 33.9, 48.7 and 24.6 ps.
+
+### Crossed corners
+
+The testbench was run at three of the four crossed corners with the drawing of attempt 15 (crossed/tahven_crossed.toml now gives tx_mux41 its layout key, as the lane's configuration does), one corner at a time with `signoff sim -j 1 --out DIR crossed/tahven_crossed.toml mux41 --corner C`, with the schematic tx_clkbuf of that earlier run. The operating point converges at ss_cold with the phases started in quadrature, and the row holds at every crossing. Every other figure is a goal, and each one is missed at these crossings, mostly through the phase errors of that tx_clkbuf.
+
+| Figure, extracted tx_mux41 | ss_cold | ff_hot | ss_bcs |
+|---|---|---|---|
+| min_pulse_ui (0x0086, row, at least 0.5) | 0.896 | 0.937 | 0.901 |
+| edge_pp dm / dmb / dp / dpb, worst of the sections (UI) | 0.169 / 0.131 / 0.122 / 0.135 | 0.084 / 0.082 / 0.074 / 0.075 | 0.149 / 0.126 / 0.123 / 0.129 |
+| skew dm, dp (ps) | 17.3, 16.9 | 10.1, 11.4 | 14.7, 12.8 |
+| energy_mux41_pj, 0x0086 / PRBS7 | 0.552 / 0.717 | 0.578 / 0.753 | 0.558 / 0.725 |
+| phase_err_max_ps | 48.2 | 30.8 | 48.7 |
+
+ss_bcs gives exactly the ss_hot figures of that earlier run. ff_wcs was not run.
 
 ## In the lane, pulse select
 
