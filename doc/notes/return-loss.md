@@ -47,7 +47,7 @@ which draws the worst case of each corner, or every case with `--every-case`, ag
 
 ## Results
 
-The runs below used the schematic tx_drv, with the routes and wiring resistances already in tx_lane. Each corner was run with the command above into `/work/runs/rl/CORNER`. Both data states give the same figure to 1e-9 dB, because side n is side p with its data swapped.
+The runs below used the schematic tx_drv, with the routes and wiring resistances already in tx_lane, on the working tree of 2026-12-22 before tx_drv's layout key went into the sign-off configuration. Each corner was run with the command above. Both data states give the same figure to 1e-9 dB, because side n is side p with its data swapped.
 
 | Corner | Held codes long, short | Long | Short | return_loss_db | \|Zdiff\| at 10 MHz, long, short | side_ff at 1.2 GHz, long, short | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The row is met on the schematic at every corner, with about 1.3 dB to spare. The
 
 ### Extracted tx_drv
 
-tx_drv's layout key was not yet in the sign-off configuration. A trial with a copy of the configuration that adds it (`/work/runs/rl/drv_extracted.toml`, the tx_drv GDS that `make layout` drew at 00:02 on 2026-12-22, whose extraction is the same as at 23:48, run as above into `/work/runs/rl/CORNER_drv_extracted`) misses the row at every corner.
+With the drawn tx_drv, which the sign-off configuration now simulates, the row misses at every corner. The figures below come from a copy of the configuration with tx_drv's layout key, on the same working tree, before the merge of the extracted netlist (the merge leaves every capacitor's effect on the pads as it was).
 
 | Corner | Long | Short | return_loss_db | side_ff at 1.2 GHz, long, short | CPU minutes |
 |---|---|---|---|---|---|
@@ -67,7 +67,25 @@ tx_drv's layout key was not yet in the sign-off configuration. A trial with a co
 | ss_hot | 9.17 dB | 9.28 dB | 9.17 dB at 1.2 GHz | 2073, 2028 fF | 0.91 |
 | ff_cold | 8.56 dB | 9.02 dB | 8.56 dB at 1.2 GHz | 2258, 2102 fF | 0.80 |
 
-The extraction adds 540 to 750 fF to each side. Between the schematic and the extracted runs, 10 dB at 1.2 GHz is reached at about 1.8 pF a side, pad included. The drawn driver must therefore shed about 300 to 450 fF on its pad net before its layout key goes in, or the row fails at every corner.
+The extraction adds 540 to 750 fF to each side. Between the schematic and the extracted runs, 10 dB at 1.2 GHz is reached at about 1.8 pF a side, pad included, so the row is listed in `signoff/pending` with these figures.
+
+### Where the drawing adds capacitance
+
+The extracted netlist of the drawing was split by the nets that each capacitor joins, and the bench's own decks (tt, long profile) were rerun by hand with one class of capacitors deleted at a time.
+
+| Capacitors of the extracted tx_drv | fF | Return loss with them deleted |
+|---|---|---|
+| none deleted | | 8.88 dB |
+| pad net to vss and the substrate (the pad buses, about 76 fF of it on Metal1, 90 on the Metal2 to Metal5 edges, 40 to 60 on the top metals) | 229 | 9.72 dB |
+| group straps (mid nets) to vss and the substrate, about 99 fF of it inside the nmos PCell, whose drain and source strips sit 0.35 um apart | 285 | 9.77 dB |
+| group straps to each other | 672 | 9.74 dB |
+| rppd bodies | | 8.99 dB |
+| pad to supply and straps to supply together | | 10.76 dB |
+| every capacitor | | 12.34 dB |
+
+Trials of the drawing in a separate run folder, each built on the one before and checked with the return_loss bench on a configuration that names the trial's layout: the strap tracks moved over the rppd bodies at a wider pitch, every second strap track on Metal5, the TopMetal2 pad plates cut back off the straps, the strap order reversed, and the pad buses started on Metal3 with Metal1 and Metal2 only at each leg. The last trial gave 9.58, 9.77 and 9.45 dB at tt, ss_hot and ff_cold (short profile worst), DRC clean and LVS matched, with its pull-up and pull-down paths at 0.481 ohm against the limit of 0.5. Hand runs of that trial with every pad-to-vss capacitor deleted gave 10.32 dB, and with every wiring capacitor deleted but the PCell's own 10.81 dB at tt, which is the most the wiring can give. The trial was not taken into the drawing: it does not meet the row, and it spends the wiring resistance budget.
+
+Meeting 10 dB therefore needs less capacitance in the leg itself (a narrower switch, which the code window at ss_cold limits, or a switch drawn with its drain and source strips further apart), or fewer legs on each pad.
 
 ## What limits it
 
