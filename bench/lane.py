@@ -80,6 +80,9 @@ PLAIN_WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(
                + benchlib.LOGIC_REGULATOR)
 WAVES = PLAIN_WAVES + SUPPLY_WAVES
 
+# tx_mux41's outputs while the DC point is solved, a repeated 0
+DC_DATA_STATE = ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}"
+
 # A deck with the supply probes that fails this early is run again without them
 PROBE_RETRY_BEFORE = 20e-9
 
@@ -409,6 +412,12 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
              "xrx rxp rxn rx_term", ""]
     deck += logic
     deck += leg_mask(dc_legs)
+
+    # Hold tx_mux41's outputs at a repeated 0 while the DC point is solved. With the phases
+    # stopped in quadrature the solver lands on metastable flop nodes in tx_mux41, with dp
+    # and dpb both high, which turns on the post pull-ups and pull-downs of both sides at
+    # once, and Vs then rises 75 mV over its level when they let go.
+    deck += ["", "* DC data state of the serialiser", DC_DATA_STATE]
     deck += [
         "", ".control",
         "set wr_vecnames", "set wr_singlescale",

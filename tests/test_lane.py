@@ -705,3 +705,14 @@ def test_lane_deck_without_klu(monkeypatch, tmp_path):
     sparse = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, solver="sparse")
     assert "option klu" in klu and "option klu" not in sparse
     assert [line for line in klu if line != "option klu"] == sparse
+
+
+def test_lane_deck_holds_the_serialiser_outputs_at_a_zero(monkeypatch, tmp_path):
+    monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+    legs = {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13}
+    for probes in (True, False):
+        deck = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, probes=probes)
+        held = [line for line in deck if line.startswith(".ic ")]
+        assert held == [".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}"]
+        assert deck.index(held[0]) < deck.index(".control")
