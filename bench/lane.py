@@ -80,8 +80,15 @@ PLAIN_WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(
                + benchlib.LOGIC_REGULATOR)
 WAVES = PLAIN_WAVES + SUPPLY_WAVES
 
-# tx_mux41's outputs while the DC point is solved, a repeated 0
-DC_DATA_STATE = ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}"
+# The serialiser's state while the DC point is solved: every tx_mux21 storing 0 (the
+# latch on d0 in xa and ya, the flop on d1 in xm, ym, xs and ys), and tx_mux41's
+# outputs at a repeated 0
+DC_DATA_STATE = [
+    *(f".ic v(xlane.xser84.x{k}.xa)={{vdd}} v(xlane.xser84.x{k}.ya)=0 v(xlane.xser84.x{k}.xm)={{vdd}} "
+      f"v(xlane.xser84.x{k}.ym)=0 v(xlane.xser84.x{k}.xs)={{vdd}} v(xlane.xser84.x{k}.ys)=0 v(xlane.q{k})=0"
+      for k in range(4)),
+    ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}",
+]
 
 # A deck with the supply probes that fails this early is run again without them
 PROBE_RETRY_BEFORE = 20e-9
@@ -413,11 +420,13 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     deck += logic
     deck += leg_mask(dc_legs)
 
-    # Hold tx_mux41's outputs at a repeated 0 while the DC point is solved. With the phases
-    # stopped in quadrature the solver lands on metastable flop nodes in tx_mux41, with dp
-    # and dpb both high, which turns on the post pull-ups and pull-downs of both sides at
-    # once, and Vs then rises 75 mV over its level when they let go.
-    deck += ["", "* DC data state of the serialiser", DC_DATA_STATE]
+    # Hold the serialiser at a stored 0 while the DC point is solved. With the phases stopped
+    # in quadrature the solver lands on metastable flop nodes in tx_mux41, with dp and dpb
+    # both high, which turns on the post pull-ups and pull-downs of both sides at once, and
+    # Vs then rises 75 mV over its level when they let go. The 1s that it leaves in
+    # tx_mux21, which tx_clkdiv does not clock until its reset falls, reach the pads after
+    # STATUS[4].
+    deck += ["", "* DC data state of the serialiser", *DC_DATA_STATE]
     deck += [
         "", ".control",
         "set wr_vecnames", "set wr_singlescale",

@@ -714,5 +714,8 @@ def test_lane_deck_holds_the_serialiser_outputs_at_a_zero(monkeypatch, tmp_path)
     for probes in (True, False):
         deck = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, probes=probes)
         held = [line for line in deck if line.startswith(".ic ")]
-        assert held == [".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}"]
-        assert deck.index(held[0]) < deck.index(".control")
+        assert held[-1] == ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}"
+        assert len(held) == 5 and all(deck.index(line) < deck.index(".control") for line in held)
+        for k in range(4):
+            assert (f"v(xlane.xser84.x{k}.xa)={{vdd}} v(xlane.xser84.x{k}.ya)=0" in held[k]
+                    and f"v(xlane.q{k})=0" in held[k])
