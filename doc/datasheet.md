@@ -122,7 +122,7 @@ Calibration time runs from the edge that enables the replica for the PU search t
 | Longest case (PU held at 60, PD time-out) | 172 |
 | Limit of the specification | 200 |
 
-The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit efdd4e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures 368 word clocks in the long profile and 362 in the short one with the default SETTLE and HS_SETTLE (256 word clocks of settle, the calibration, and 32 of high-speed settle), from the logic bench against the model with the tt parameter set (worktree run of 2026-12-21).
+The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit 46079e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures 368 word clocks in the long profile and 362 in the short one with the default SETTLE and HS_SETTLE (256 word clocks of settle, the calibration, and 32 of high-speed settle), from the logic bench against the model with the tt parameter set (worktree run of 2026-12-21).
 
 ## Profiles
 
@@ -134,7 +134,7 @@ The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_
 
 The calibration runs at the swing code of the profile, so the held codes belong to that swing. For de-emphasis code k, each of the pull-up and the pull-down gives round(k x N / 45) of its N calibrated legs to the post array, with halves rounded up, and keeps the rest in the main array. k = 15 gives 9.5 dB where 3 divides N, and at least 9.08 dB for every N from 36 to 60.
 
-LONG_K is a localparam of tx_regs, the same at every corner. It is the code with the largest eye height in the model's sweep of k from 0 to 15 on the long channel at swing code 27 and ss_hot. In the CI run of commit efdd4e2 it was also the best code at tt and ff_cold, and at ss_hot it led k = 14 by 1.4 mV (64.1 against 62.7 mV, model at 1e-12). k = 13 gives about 7.6 dB of de-emphasis. k = 15 gives about 9.4 dB and over-equalises the 14 dB channel. The transistor lane at ss_hot ranks the codes the same way, with 76.0, 72.9 and 67.7 mV at k = 13, 14 and 15 (k = 13 from the CI run, k = 14 and 15 from `signoff sim` of lane_long with LONG_K changed in a scratch copy, 2026-12-21, lane). The sweep and those runs are recorded in the [note on LONG_K](notes/model-long-k.md), which also says when you must redo the sweep.
+LONG_K is a localparam of tx_regs, the same at every corner. It is the code with the largest eye height in the model's sweep of k from 0 to 15 on the long channel at swing code 27 and ss_hot. In the CI run of commit 46079e2, with the three drawn blocks extracted, it was also the best code at tt and ff_cold, and at ss_hot it led k = 14 by 0.4 mV (61.5 against 61.1 mV, model at 1e-12). k = 13 gives about 7.6 dB of de-emphasis. k = 15 gives about 9.4 dB and over-equalises the 14 dB channel. With only tx_mux41 drawn, the transistor lane at ss_hot ranked the codes the same way, with 76.0, 72.9 and 67.7 mV at k = 13, 14 and 15 (k = 13 from the CI run of commit efdd4e2, k = 14 and 15 from `signoff sim` of lane_long with LONG_K changed in a scratch copy, 2026-12-21, lane). With the three drawn blocks, k = 13 gives 73.2 mV (CI run of commit 46079e2), and k = 14 and 15 were not run again. The sweep and those runs are recorded in the [note on LONG_K](notes/model-long-k.md), which also says when you must redo the sweep.
 
 In the custom profile you can set any swing code from 0 to 31 and any k from 0 to 15. The calibration window of 36 to 60 is verified at swing codes 0, 11, 27 and 31 at the three corners (dc bench, no mismatch), and with 8 mismatch samples at codes 11 and 27 (zcal bench). De-emphasis is verified at codes 11 and 27. Codes 0 and 31 with mismatch, and slow devices at -40 C, are run outside CI and recorded in the [note on the code window with mismatch](notes/code-window-mismatch.md).
 
@@ -142,14 +142,14 @@ In the custom profile you can set any swing code from 0 to 31 and any k from 0 t
 
 ### Runs and conditions
 
-Every figure below comes from the CI run of commit efdd4e2 (`.ci/run` on a clean clone, 2026-12-21, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
+Every figure below comes from the CI run of commit 46079e2 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
 
 | Source | What was simulated |
 |---|---|
-| lane | The schematic of every block with tx_mux41 extracted (capacitance only), the logic in co-simulation, the channel and the receiver |
-| schematic | The schematics of the blocks that the bench needs, without tx_mux41 |
-| extracted | tx_mux41's extracted netlist alone, in its own sign-off |
-| model | The statistical model, whose parameters come from block simulations at the same corner with tx_mux41 extracted |
+| lane | The whole lane: tx_mux41, tx_clkbuf and tx_drv extracted (capacitance only, parallel equal devices merged), every other block as its schematic, the logic in co-simulation, the channel and the receiver |
+| blocks | The blocks that the bench needs, the drawn ones among them extracted |
+| extracted | A drawn block's own netlist from its extraction, in its own sign-off |
+| model | The statistical model, whose parameters come from block simulations at the same corner with the drawn blocks extracted |
 
 | Corner | Devices | Passives | Supply | Temperature | rext |
 |---|---|---|---|---|---|
@@ -165,12 +165,12 @@ A lane run compares 254 bits, two PRBS7 periods after settling. That is a functi
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at the receiver pads | 76.0 mV | 76.4 mV | 78.0 mV | at least 30 mV | lane_long, lane |
-| Long eye width | 0.74 UI | 0.76 UI | 0.77 UI | at least 0.4 UI | lane_long, lane |
+| Long eye height at the receiver pads | 73.2 mV | 75.9 mV | 76.5 mV | at least 30 mV | lane_long, lane |
+| Long eye width | 0.75 UI | 0.76 UI | 0.78 UI | at least 0.4 UI | lane_long, lane |
 | Long bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_long, lane |
 | Long held codes PU, PD and k read back from the legs | 52, 49, k = 13 | 46, 44, k = 13 | 41, 40, k = 13 | | lane_long, logic against the model |
-| Short eye height at the receiver pads | 140.8 mV | 142.7 mV | 144.5 mV | at least 80 mV | lane_short, lane |
-| Short eye width | 0.90 UI | 0.93 UI | 0.94 UI | | lane_short, lane |
+| Short eye height at the receiver pads | 135.3 mV | 136.9 mV | 139.4 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.91 UI | 0.93 UI | 0.95 UI | | lane_short, lane |
 | Short bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_short, lane |
 | Short held codes PU, PD and k | 49, 48, k = 0 | 44, 44, k = 0 | 40, 40, k = 0 | | lane_short, logic against the model |
 
@@ -180,30 +180,41 @@ Each lane bench first runs the logic's calibration against the model at the corn
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up after calibration, swing code 11 | 48.8 to 51.0 ohm | 47.5 to 49.8 ohm | 47.6 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
-| Pull-down after calibration, swing code 11 | 48.1 to 49.1 ohm | 48.0 to 49.2 ohm | 47.2 to 48.5 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
-| Pull-up after calibration, swing code 27 | 48.8 to 50.0 ohm | 48.1 to 49.4 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
-| Pull-down after calibration, swing code 27 | 48.0 to 49.1 ohm | 48.0 to 49.2 ohm | 47.1 to 48.5 ohm | 42.5 to 57.5 ohm | zcal, schematic, 8 samples |
-| Calibration errors over 8 samples | 0 | 0 | 0 | 0 | zcal, schematic |
-| Held PU/PD codes at swing codes 0, 11, 27 and 31 | 48/49, 49/49, 52/49, 54/49 | 44/45, 45/45, 46/45, 47/45 | 40/41, 40/40, 41/40, 42/41 | 36 to 60 | dc, schematic, no mismatch |
-| Calibration errors at the four swing codes | 0 | 0 | 0 | 0 | dc, schematic |
-| DC swing at code 0 | 63.0 mVppd | 62.9 mVppd | 63.2 mVppd | at most 100 mVppd | dc, schematic |
-| DC swing at code 31 | 451.1 mVppd | 454.2 mVppd | 458.2 mVppd | at least 400 mVppd | dc, schematic |
-| De-emphasis at k = 0, codes 11 and 27 | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB | dc, schematic |
-| De-emphasis at k = 15, lower of codes 11 and 27 | 9.16 dB | 9.34 dB | 9.12 dB | at least 9 dB | dc, schematic |
-| Smallest step from one k to the next, lower of codes 11 and 27 | 0.35 dB | 0.39 dB | 0.00 dB | at least 0 dB | dc, schematic |
+| Pull-up after calibration, swing code 11 | 49.2 to 51.4 ohm | 47.9 to 50.2 ohm | 48.0 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-down after calibration, swing code 11 | 48.4 to 49.5 ohm | 48.3 to 49.6 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-up after calibration, swing code 27 | 49.2 to 50.4 ohm | 48.5 to 49.8 ohm | 47.9 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-down after calibration, swing code 27 | 48.4 to 49.5 ohm | 48.3 to 49.6 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Calibration errors over 8 samples | 0 | 0 | 0 | 0 | zcal, blocks |
+| Held PU/PD codes at swing codes 0, 11, 27 and 31 | 48/49, 49/49, 52/49, 54/49 | 44/45, 45/45, 46/45, 47/45 | 40/41, 40/40, 41/40, 42/41 | 36 to 60 | dc, blocks, no mismatch |
+| Calibration errors at the four swing codes | 0 | 0 | 0 | 0 | dc, blocks |
+| DC swing at code 0 | 62.8 mVppd | 62.7 mVppd | 63.0 mVppd | at most 100 mVppd | dc, blocks |
+| DC swing at code 31 | 449.4 mVppd | 452.5 mVppd | 456.5 mVppd | at least 400 mVppd | dc, blocks |
+| De-emphasis at k = 0, codes 11 and 27 | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB | dc, blocks |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.17 dB | 9.35 dB | 9.12 dB | at least 9 dB | dc, blocks |
+| Smallest step from one k to the next, lower of codes 11 and 27 | 0.35 dB | 0.39 dB | 0.00 dB | at least 0 dB | dc, blocks |
 
 Each impedance cell gives the range over both sides and all 8 fixed-seed mismatch samples. The smallest de-emphasis step is 0 dB at ff_cold because two neighbouring k codes give the same post legs at that corner's N, which the specification allows. The transistor calibration of the dc bench holds codes within one of the model's at codes 11 and 27 at all three corners, as the [note on the logic's calibration against the model](notes/logic-calibration-model.md) explains.
+
+### Return loss
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Differential return loss at the pads, worst from 10 MHz to 1.2 GHz over both profiles and both static data states | 9.17 dB | 8.88 dB | 8.56 dB | at least 10 dB (project row, not met) | return_loss, tx_drv extracted |
+| Long profile (code 27, LONG_K), either data state | 9.17 dB | 8.88 dB | 8.56 dB | | return_loss |
+| Short profile (code 11, k = 0), either data state | 9.28 dB | 9.05 dB | 9.02 dB | | return_loss |
+| Shunt capacitance of one side at 1.2 GHz, long and short profile | 2,073 and 2,028 fF | 2,157 and 2,096 fF | 2,258 and 2,102 fF | | return_loss |
+
+The bench runs a small-signal analysis of both driver sides at the held codes that the logic finds on the model at the corner, with the extracted tx_drv, the 200 fF pads and Vs from tx_vreg with its decap, against a 100 ohm differential port. Every case is worst at 1.2 GHz, where the capacitance on each pad sets it. With the schematic tx_drv the same bench gave 11.57, 11.44 and 11.32 dB, and the drawing adds 540 to 750 fF a side. The [note on the return loss](notes/return-loss.md) shows where that capacitance sits and what the wiring can still give. The plot is [SDD22 against frequency](plots/return_loss.png).
 
 ### Regulator and Vs
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long lane Vs over the comparison window | 387.3 to 405.2 mV | 387.4 to 405.5 mV | 387.2 to 405.5 mV | 380 to 420 mV (project row) | lane_long, lane |
-| Short lane Vs over the comparison window | 194.5 to 201.6 mV | 195.0 to 202.0 mV | 195.6 to 202.2 mV | 190 to 210 mV (project row) | lane_short, lane |
-| Start from enable, slowest of codes 0, 11, 27 and 31 | 360 ns | 321 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) | vreg_start, schematic |
-| Turn-on step at code 31, no load to Vs/106, back within 1 % | 150 ns | 101 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) | vreg_step, schematic |
-| Code 27 to 11 with the bleed, error at the end of the default settle | -0.26 % | -0.31 % | -0.35 % | within 1 % (project row) | vreg, schematic |
+| Long lane Vs over the comparison window | 388.3 to 404.8 mV | 388.3 to 404.9 mV | 388.4 to 405.0 mV | 380 to 420 mV (project row) | lane_long, lane |
+| Short lane Vs over the comparison window | 195.1 to 202.4 mV | 194.0 to 202.7 mV | 195.2 to 202.9 mV | 190 to 210 mV (project row) | lane_short, lane |
+| Start from enable, slowest of codes 0, 11, 27 and 31 | 360 ns | 321 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) | vreg_start, blocks |
+| Turn-on step at code 31, no load to Vs/106, back within 1 % | 150 ns | 101 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) | vreg_step, blocks |
+| Code 27 to 11 with the bleed, error at the end of the default settle | -0.26 % | -0.31 % | -0.35 % | within 1 % (project row) | vreg, blocks |
 
 Vs is lowest on PRBS7's longest runs of equal bits, where it stays 4.5 to 7.4 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
 
@@ -211,23 +222,22 @@ Vs is lowest on PRBS7's longest runs of equal bits, where it stays 4.5 to 7.4 mV
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long profile | 5.28 pJ/bit | 5.78 pJ/bit | 6.33 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
-| Short profile (stretch row) | 4.18 pJ/bit | 4.63 pJ/bit | 5.10 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
+| Long profile | 5.50 pJ/bit | 6.00 pJ/bit | 6.54 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
+| Short profile (stretch row) | 4.27 pJ/bit | 4.74 pJ/bit | 5.15 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
 
-The long profile at tt is 0.78 pJ/bit over the design target of 5 pJ/bit. The Energy section gives the definition and the share of each block.
+The long profile at tt is 1.00 pJ/bit over the design target of 5 pJ/bit. The Energy section gives the definition and the share of each block.
 
 ### Model
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at LONG_K = 13, 1e-12 | 64.1 mV | 65.8 mV | 66.1 mV | at least 30 mV (project row) | model |
-| Timing margin at 1e-12 on the long channel (stretch row) | 0.63 UI | 0.66 UI | 0.68 UI | at least 0.25 UI | model |
-| Short eye height, code 11, k = 0, 1e-12 | 135.7 mV | 136.8 mV | 137.8 mV | | model |
+| Long eye height at LONG_K = 13, 1e-12 | 61.5 mV | 62.3 mV | 62.5 mV | at least 30 mV (project row) | model |
+| Timing margin at 1e-12 on the long channel (stretch row) | 0.66 UI | 0.68 UI | 0.69 UI | at least 0.25 UI | model |
+| Short eye height, code 11, k = 0, 1e-12 | 132.9 mV | 133.4 mV | 133.9 mV | | model |
 | LONG_K's shortfall against the best k of the sweep | 0.00 mV | 0.00 mV | 0.00 mV | at most 0.5 mV at ss_hot (project row) | model |
-| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 51.0 mV | 52.3 mV | 56.1 mV | | model |
-| Serialiser's word-change delay, fitted on the runs deck | 0.20 ps | 0.17 ps | 0.12 ps | | model parameter |
-| Model against transistors, long channel (model, lane) | 2.2 % (77.6, 76.0 mV) | 3.3 % (79.0, 76.4 mV) | 1.1 % (78.9, 78.0 mV) | at most 20 % | lane_long, model and lane |
-| Model against transistors, short channel (model, lane) | 0.8 % (139.6, 140.8 mV) | 0.8 % (141.6, 142.7 mV) | 0.9 % (143.1, 144.5 mV) | at most 20 % | lane_short, model and lane |
+| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 46.4 mV | 47.4 mV | 50.7 mV | | model |
+| Model against transistors, long channel (model, lane) | 3.9 % (76.0, 73.2 mV) | 1.4 % (77.0, 75.9 mV) | 0.7 % (75.9, 76.5 mV) | at most 20 % | lane_long, model and lane |
+| Model against transistors, short channel (model, lane) | 0.8 % (136.4, 135.3 mV) | 1.1 % (138.4, 136.9 mV) | 0.0 % (139.5, 139.4 mV) | at most 20 % | lane_short, model and lane |
 | Logic bench, failed checks and unknown outputs after reset | | 0, 0 | | 0, 0 | logic, Icarus and cocotb |
 
 A figure at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show. The model states the jitter and noise that it assumes.
@@ -235,8 +245,8 @@ A figure at 1e-12 is an estimate of the model, never a property that 254 simulat
 | Impairment | Assumed | Taken from |
 |---|---|---|
 | Random jitter of the bench phases | 1 ps rms | Assumed, because the transistors are silent in transient |
-| Noise of the driver legs, the termination and the regulator | 172 uV rms at the pads at tt | A `.noise` run at the corner |
-| Deterministic jitter of the serialiser | 23 ps peak to peak at tt | One PRBS7 period through tx_mux41 at the corner |
+| Noise of the driver legs, the termination and the regulator | 168 uV rms at the pads at tt | A `.noise` run at the corner |
+| Deterministic jitter of the serialiser | 13 ps peak to peak at tt | One PRBS7 period through tx_mux41 at the corner |
 
 Each lane bench compares the model with its own run. Before its lane deck it simulates the regulator, the driver levels at its swing code and k, the pad edge and the serialiser's runs deck at the corner, and it takes the model's eye over the lane's bits and window without noise or jitter. The [note on the model against the transistor lane](notes/model-compare-gap.md) records how the serialiser's timing terms came into the model, and the [note on the statistical eye](notes/model-statistical-eye.md) describes the model itself. What each bench costs to run is in the [note on the lane run time](notes/lane-run-time.md).
 
@@ -246,12 +256,12 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
 |---|---|---|---|---|
-| Latency, long profile | 4.16 ns | 4.05 ns | 3.97 ns | at most 20 ns |
-| Latency, short profile | 4.19 ns | 4.07 ns | 3.99 ns | at most 20 ns |
-| Marked bit on ser8, q0 and dm after the taking edge | 0.64, 2.43 and 3.81 ns | 0.44, 2.45 and 3.79 ns | 0.28, 2.47 and 3.77 ns | |
-| Width of the marked bit at the pads, long and short | 1.06 and 1.04 UI | 1.05 and 1.03 UI | 1.04 and 1.03 UI | |
+| Latency, long profile | 4.20 ns | 4.08 ns | 3.99 ns | at most 20 ns |
+| Latency, short profile | 4.22 ns | 4.10 ns | 4.01 ns | at most 20 ns |
+| Marked bit on ser8, q0 and dm after the taking edge | 0.78, 2.47 and 3.83 ns | 0.51, 2.49 and 3.81 ns | 0.32, 2.49 and 3.79 ns | |
+| Width of the marked bit at the pads, long and short | 1.04 and 1.01 UI | 1.03 and 1.02 UI | 1.03 and 1.02 UI | |
 
-These come from the latency bench in worktree runs of commit 48ac191 (2026-12-21), on the schematic with tx_mux41 extracted, with logic delays of 0.60, 0.40 and 0.25 ns at ss_hot, tt and ff_cold. The bench now takes the routed sclk-to-ser8 delays of the flow, 0.74, 0.47 and 0.28 ns, and in the CI run of commit e2e6064 it gave the same latencies to 10 ps (4.16 and 4.19, 4.05 and 4.07, 3.97 and 3.99 ns, long and short). With 0.79 ns at ss_hot the long profile gave 4.16 ns and the marked bit left ser8 0.83 ns after its edge, and tx_mux21 still took it on the same ck300 edge, so q0 and the pads do not move with the logic's delay. Both profiles take the same path, and the short one crosses about 20 ps later.
+These come from the latency bench in the CI run, on the lane with the three drawn blocks extracted and the routed sclk-to-ser8 delays of the flow (0.74, 0.47 and 0.28 ns at ss_hot, tt and ff_cold). Both profiles take the same path, and the short one crosses about 15 to 20 ps later.
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
@@ -281,38 +291,37 @@ The share of each block is defined as follows.
 
 | Share, pJ/bit at tt | Long profile (code 27, k = 13) | Short profile (code 11, k = 0) |
 |---|---|---|
-| Clocks | 0.825 | 0.825 |
-| Serialiser | 0.812 | 0.812 |
-| Pre-drivers | 2.349 | 2.314 |
-| Driver | 0.496 | 0.083 |
-| Regulator | 1.298 | 0.596 |
-| Total | 5.781 | 4.630 |
+| Clocks | 0.754 | 0.754 |
+| Serialiser | 0.856 | 0.856 |
+| Pre-drivers | 2.554 | 2.427 |
+| Driver | 0.508 | 0.087 |
+| Regulator | 1.328 | 0.619 |
+| Total | 6.000 | 4.743 |
 
-Both profiles come from lane_long and lane_short at tt in the local CI run of commit ce1ebd0 (`.ci/run` on a clean clone, 2026-12-21), on the schematic with tx_mux41 extracted. The CI run of commit aa1da81 printed the same totals. In neither run did a lane bench rerun its deck without supply probes. In earlier runs the deck with probes stopped at a step in its first 6 ns at some corners, and the bench then ran it again without probes and printed the total alone. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
+Both profiles come from lane_long and lane_short at tt in the CI run of commit 46079e2, on the lane with the three drawn blocks extracted. At tt both decks ran with their supply probes. At ss_hot both benches ran their decks again without the probes, as they do when the probed deck stops in its first 20 ns, and printed the totals alone. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. Against the lane with only tx_mux41 drawn (5.781 pJ/bit long, CI run of commit ce1ebd0), the drawn gate wiring of tx_drv adds 0.21 pJ/bit to the pre-drivers. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
 
 ## Area
 
-tx_mux41 is the one drawn block. It retimes its four inputs with master-slave flops whose second slave stage gives the complement bit at the same time as the true one. It selects each window with a NAND2 of the bit and a 25 % pulse, made once from the phases and shared by the four outputs, so no node carries the previous word into its window. `layout/tx_mux41.py` draws it with klayout.db and the kit's PCells, and `signoff/tx_mux41.toml` signs it off on its own with DRC, LVS, a capacitance-only extraction and one row on the block.
+Three blocks are drawn, each by its own klayout.db script with the kit's PCells, and each is signed off on its own with DRC, LVS, a capacitance-only extraction and one row on the block. Every bench of the lane simulates their extracted netlists, with each group of parallel equal devices written as one device with a multiplier (the note on the lane's admission of the drawn blocks). The figures below come from `signoff run` of each block's configuration in the CI run of commit 46079e2, extracted.
 
-The drawing and its checks come from `signoff run signoff/tx_mux41.toml` in the CI run, and the timing figures from the same run on the extracted block.
+| Block | Size | Area | Wiring capacitance | DRC, LVS | Row on the block (tt, ss_hot, ff_cold) |
+|---|---|---|---|---|---|
+| tx_mux41 | 151.3 x 87.9 um | 13,298 um2 | 1,135 fF | 0 errors, match | shortest pulse with 0x0086 repeated 0.986, 0.968 and 0.994 UI (at least 0.5 UI) |
+| tx_clkbuf | 193.7 x 13.6 um | 2,642 um2 | 153 fF | 0 errors, match | worst phase error at the tx_mux41 pins 1.76, 1.93 and 3.31 ps (within 5 ps) |
+| tx_drv, one side (two in the lane) | 146.8 x 149.9 um | 22,005 um2 | 2,518 fF | 0 errors, match | worse pad edge, 20 to 80 %, at code 48 into 50 ohm and 200 fF, 0.257, 0.280 and 0.236 UI (at most 0.3 UI) |
 
-| Figure | Value |
-|---|---|
-| Size | 134.96 x 79.70 um, 10,756 um2 |
-| DRC | 0 errors |
-| LVS | 340 devices and 18 ports match |
-| Wiring capacitance, sum of all extracted capacitors | 1,030 fF |
+tx_mux41 retimes its four inputs with master-slave flops whose second slave stage gives the complement bit at the same time as the true one, and it selects each window with a NAND2 of the bit and a 25 % pulse made once from the phases. Grounded shields run beside the pulse rows, and the four window outputs carry equal loads. tx_clkbuf holds the four chains side by side in the order of their pins at tx_mux41, with 7.22 um output routes. tx_drv holds each array in two rows of 47 unit legs with a dummy at each row end, every binary group placed in point-symmetric pairs about the array's centre, with the pad on TopMetal2 and Vs and ground on TopMetal1. Its script prints the wiring resistance, which the extraction leaves out: 0.377 ohm on the pull-up path (vs pin to pad pin) and on the pull-down path (pad pin to vss pin), against 0.5 ohm. tx_lane carries the three parts of it (0.137 ohm to vs, 0.240 ohm to the pad, 0.137 ohm to vss) as resistors. The pad capacitance of one side with every leg off is 2,109, 2,107 and 2,110 fF at tt, ss_hot and ff_cold (extracted, same runs).
 
-| Figure (extracted) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
+tx_mux41's own timing goals are not all met (Open items). In its sign-off, on the worst of 0x0086, 0x0F0F and one PRBS7 period, with tx_clkbuf drawn:
+
+| Figure (extracted) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Goal |
 |---|---|---|---|---|
-| Shortest pulse with 0x0086 repeated (design review R2) | 0.930 UI | 0.960 UI | 0.975 UI | at least 0.5 UI |
-| Worst edge placement error of the four outputs, 0x0086 | 0.070 UI | 0.040 UI | 0.025 UI | at most 0.05 UI (project goal) |
-| Worst edge placement error, 0x0F0F | 0.027 UI | 0.018 UI | 0.008 UI | at most 0.05 UI (project goal) |
-| Complement skew, dm and dp, 0x0086 | 15.1 and 9.9 ps | 11.9 and 6.6 ps | 6.5 and 2.1 ps | under 10 ps (project goal) |
-| Worst phase error at the tx_mux41 pins | 4.4 ps | 2.5 ps | 3.6 ps | within 5 ps (project goal) |
-| Energy of tx_mux41, and of tx_clkbuf with tx_clkdiv in reset | 0.54, 0.63 pJ/bit | 0.61, 0.71 pJ/bit | 0.68, 0.80 pJ/bit | 0.6 pJ/bit for tx_mux41 (budget) |
+| Worst edge placement error of the four outputs | 0.087 UI | 0.056 UI | 0.032 UI | at most 0.05 UI |
+| Complement skew, dm and dp | 19.1 and 16.3 ps | 12.6 and 10.9 ps | 7.2 and 6.0 ps | under 10 ps |
+| Worst phase error at the tx_mux41 pins | 1.9 ps | 1.7 ps | 3.3 ps | within 5 ps |
+| Energy of tx_mux41 on PRBS7, and of tx_clkbuf with tx_clkdiv in reset | 0.73, 0.57 pJ/bit | 0.82, 0.64 pJ/bit | 0.91, 0.72 pJ/bit | 0.6 pJ/bit for tx_mux41 |
 
-The same drawing gave the same size, wiring and LVS result on commit 8da88de. The block's bench measures its energies with 0x0086 repeated, which puts mostly ones on dmb and dpb. The [note on the tx_mux41 layout](notes/mux41-layout.md) describes the floor plan, and the [note on tx_mux41 edge timing](notes/mux41-edge-timing.md) records the twelve attempts, the lane figures before and after the pulse select, and the comparison of schematic and extracted lanes.
+The [note on the tx_mux41 layout](notes/mux41-layout.md), the [note on tx_clkbuf's layout](notes/clkbuf-layout.md) and the [note on tx_drv's layout](notes/drv-layout.md) describe the floor plans, and the [note on tx_mux41 edge timing](notes/mux41-edge-timing.md) records every attempt.
 
 The other blocks are not drawn, so the lane has no total area yet. The logic after the kit's stock OpenROAD flow:
 
@@ -330,14 +339,15 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 ## Plots
 
-- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the local CI run of commit aa1da81 (`.ci/run` on a clean clone, 2026-12-21, lane: schematic with tx_mux41 extracted). bench/lane.py drew them, and they were copied from the run's folders.
-  - Long channel: [tt](plots/eye_long_tt.png) 77.7 mV and 0.764 UI, [ss_hot](plots/eye_long_ss_hot.png) 76.0 mV and 0.742 UI, [ff_cold](plots/eye_long_ff_cold.png) 77.8 mV and 0.774 UI.
-  - Short channel: [tt](plots/eye_short_tt.png) 143.1 mV and 0.928 UI, [ss_hot](plots/eye_short_ss_hot.png) 140.8 mV and 0.898 UI, [ff_cold](plots/eye_short_ff_cold.png) 144.2 mV and 0.939 UI.
-- [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the CI run of commit 4055bea (model).
-- [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.664 UI of opening at 1e-12, from the model bench in the same CI run (model).
+- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the CI run of commit 46079e2 (lane, with the three drawn blocks extracted). bench/lane.py drew them, and they were copied from the run's folders.
+  - Long channel: [tt](plots/eye_long_tt.png) 75.9 mV and 0.764 UI, [ss_hot](plots/eye_long_ss_hot.png) 73.2 mV and 0.746 UI, [ff_cold](plots/eye_long_ff_cold.png) 76.5 mV and 0.777 UI.
+  - Short channel: [tt](plots/eye_short_tt.png) 136.9 mV and 0.934 UI, [ss_hot](plots/eye_short_ss_hot.png) 135.3 mV and 0.905 UI, [ff_cold](plots/eye_short_ff_cold.png) 139.4 mV and 0.945 UI.
+- [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the same CI run (model).
+- [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.679 UI of opening at 1e-12, from the model bench in the same CI run (model).
+- [Return loss](plots/return_loss.png): SDD22 against frequency at tt, ss_hot and ff_cold, the worst case of each corner, from the return_loss bench in the same CI run (blocks, tx_drv extracted), drawn by `python -m model.return_loss` from the run's folders.
 - [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
-- [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models).
-- [tx_mux41 layout](plots/tx_mux41_layout.png): the drawing of attempt 12 (the pulse select), 135.0 x 79.7 um, from `make layout-plot` on commit 928fe16.
+- [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models). The channels have not changed since.
+- Layouts, from `make layout-plot` on commit 46079e2: [tx_mux41](plots/tx_mux41_layout.png) (attempt 15, 151.3 x 87.9 um), [tx_clkbuf](plots/tx_clkbuf_layout.png) (193.7 x 13.6 um) and [tx_drv](plots/tx_drv_layout.png) (one side, 146.8 x 149.9 um).
 
 ## Open items
 
@@ -345,8 +355,9 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 | Item | State |
 |---|---|
-| tx_mux41_timing | tx_mux41's own edge goals are met on dp and dpb, but not everywhere on dm and dmb. This item is expected to stay. |
+| tahven:spec:return_loss | The project's row of at least 10 dB of return loss up to 1.2 GHz is not met with the drawn tx_drv (Return loss above). |
+| tx_mux41_timing | tx_mux41's own edge, skew and energy goals are not all met (Area above). |
 
-tx_mux41_timing is a design item, not a row of the specification. After three attempts with the pulse select, the extracted block's worst edge placement error is 0.040, 0.070 and 0.025 UI at tt, ss_hot and ff_cold (goal 0.05 UI). Its dm/dmb skew is 11.9, 15.1 and 6.5 ps (goal under 10 ps), while the dp/dpb skew is 6.6, 9.9 and 2.1 ps. The select no longer remembers the previous word (at most 1.7 ps), and the phases are within 5 ps. The edges that window 0 opens on dm and dmb come about 20 ps early at ss_hot, likely from the phase spines over the dm band. tx_mux41 uses 0.606, 0.540 and 0.675 pJ/bit against its budget of 0.6. Every lane row is met with this block at every corner.
+The return loss row came with the drawn tx_drv. The capacitance on each pad at 1.2 GHz sets it, 2.0 to 2.3 pF a side with the 200 fF pad, where about 1.8 pF would give 10 dB. Trials of the drawing reached 9.45 to 9.77 dB, and every wiring capacitor taken away would give at most about 10.8 dB at tt, so the leg itself must lose capacitance. The [note on the return loss](notes/return-loss.md) has the breakdown.
 
-No other row or part is on the list. The lane's energy split by block is printed only where the lane deck with supply probes converges, which it did at every corner in the CI runs of commits aa1da81 and ce1ebd0, and two findings of the latest design review (N3 and N8, in the design review table) were kept as they are, each with its reason.
+tx_mux41_timing is a design item, not a row of the specification. After attempts 13 to 15, the window-0 edges are no longer early and every word meets the 0.05 UI goal, but PRBS7 moves an edge within a window by up to 27 ps, window 2 comes about 10 ps late, the drawn tx_clkbuf adds complement skew, and the select draws 0.73 to 0.91 pJ/bit on PRBS7. Every lane row is met with this block at every corner.

@@ -56,3 +56,20 @@ Options that change the circuit or the search under KLU (rshunt of 1e10 and 1e12
 ### Fix
 
 `bench/lane.py` runs a lane deck with KLU first and, where ngspice reports that no operating point could be found, runs the same deck again with Sparse (`run_deck`, which the latency bench uses too). The failed search costs under a minute, and the lane deck under Sparse costs about a sixth more than under KLU. The admission run with all three blocks took this path and still ran in 27.9 CPU minutes. tests/test_lane.py covers the fallback, a failure of another kind, and a failure under Sparse.
+
+## CPU minutes in CI
+
+The table gives each bench's CPU minutes, as the bench prints them, in the CI run of commit 46079e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), with the three drawn blocks in the lane. A `signoff run --release` of tx_mux41 on two cores ran beside it for its last half hour, so the figures of that half hour are a little high.
+
+| Bench, CPU minutes (lane deck) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lane_long | 22.6 (17.6) | 21.2 (16.6) | 25.4 (20.5) |
+| lane_short | 22.5 (17.7) | 53.5 (48.9) | 24.8 (20.0) |
+| zcal, each of 8 mismatch samples | 1.9 to 2.5 | 2.4 to 2.8 | 1.8 to 5.2 |
+| dc | 7.2 | 6.6 | 5.0 |
+| latency, both profiles | 6.5 | 6.1 | 8.0 |
+| model | 6.6 | 6.4 | 7.1 |
+| handoff | 1.2 | 1.2 | 1.3 |
+| return_loss | 0.9 | 0.8 | 0.8 |
+
+The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it does for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out, but why the probed deck stalls at ss_hot has not been found.
