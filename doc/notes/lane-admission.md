@@ -59,7 +59,7 @@ Options that change the circuit or the search under KLU (rshunt of 1e10 and 1e12
 
 ## CPU minutes in CI
 
-The table gives each bench's CPU minutes, as the bench prints them, in the CI run of commit 46079e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), with the three drawn blocks in the lane. A `signoff run --release` of tx_mux41 on two cores ran beside it for its last half hour, so the figures of that half hour are a little high.
+The table gives each bench's CPU minutes, as the bench prints them, in the CI run of commit 46079e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22), with the three drawn blocks in the lane. The run took 71.4 minutes: the tahven sign-off took 61 minutes for its rows and 9 for its faults on seven cores, and tx_mux41's sign-off on its own core ended before it. A `signoff run --release` of tx_mux41 on two cores ran beside it for its last 40 minutes, so the figures of that part are a little high.
 
 | Bench, CPU minutes (lane deck) | tt | ss_hot | ff_cold |
 |---|---|---|---|
