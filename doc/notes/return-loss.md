@@ -67,7 +67,7 @@ With the drawn tx_drv, which the sign-off configuration now simulates, the row m
 | ss_hot | 9.17 dB | 9.28 dB | 9.17 dB at 1.2 GHz | 2073, 2028 fF | 0.91 |
 | ff_cold | 8.56 dB | 9.02 dB | 8.56 dB at 1.2 GHz | 2258, 2102 fF | 0.80 |
 
-The extraction adds 540 to 750 fF to each side. Between the schematic and the extracted runs, 10 dB at 1.2 GHz is reached at about 1.8 pF a side, pad included, so the row is listed in `signoff/pending` with these figures.
+The CI run of commit 46079e2, with the merged netlist that the configuration now names, gave the same figures to the last digit. The extraction adds 540 to 750 fF to each side. Between the schematic and the extracted runs, 10 dB at 1.2 GHz is reached at about 1.8 pF a side, pad included, so the row is listed in `signoff/pending` with these figures.
 
 ### Where the drawing adds capacitance
 
