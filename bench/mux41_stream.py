@@ -77,7 +77,7 @@ def build(sections=SECTIONS, settle=SETTLE, guard=GUARD):
             if section["words"] < 1:
                 raise StreamError(f"section {section['name']} has no word to measure")
 
-        # Start the window after the lead and carry the pattern one period
+        # Start the window after the settling periods and carry the pattern one period
         # past it, two after the last window, so that every output crosses
         # once more after each window and no measure runs off the end.
         first = len(bits) // 4 + (settle if index == 0 else guard)
