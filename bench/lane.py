@@ -589,8 +589,8 @@ def run(settings, profile, folder, periods, codes, plot=None):
 def run_deck(make_deck, folder):
     """Run a lane deck with KLU, and once more with Sparse where KLU finds no operating point.
 
-    With the extracted tx_drv at ff_cold, every stepping method and the
-    transient operating point fail under KLU, while Sparse finds the same
+    With the extracted tx_drv at tt and ff_cold, every stepping method and
+    the transient operating point fail under KLU, while Sparse finds the same
     lane's operating point by dynamic gmin stepping. The failed search takes
     under a minute, and KLU saves about a sixth of a whole run.
     """
