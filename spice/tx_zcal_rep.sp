@@ -1,8 +1,8 @@
 * tx_zcal_rep calibration replica and divider
 .subckt tx_zcal_rep vdd vss vs zq rpu0 rpu1 rpu2 rpu3 rpu4 rpu5 rpd0 rpd1 rpd2 rpd3 rpd4 rpd5 sel_pd en vcal vhalf
 
-* Every replica leg is the tx_drv unit leg (10u/0.13u switch, 1u x 7.9u rppd), so the code found here
-* carries over to the driver. Gates are buffered locally and only need to settle within a word clock.
+* Every replica leg is the tx_drv unit leg of its kind (1u x 7.9u rppd behind a 10u/0.13u pull-up or
+* 3.4u/0.13u pull-down switch), so the code found here carries over to the driver. Gates are buffered locally and only need to settle within a word clock.
 
 * Pull up zq for the pull-up search
 xpa_ga0 ga0_b rpu0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
@@ -112,7 +112,7 @@ xnb_gd0 gd0_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd0 gpd0 gd0_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
 xni_gd0 gpd0 gd0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xr_pd0 junction pd0_mid vss rppd w=1u l=7.9u m=1
-xn_pd0 pd0_mid gpd0 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd0 pd0_mid gpd0 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=1 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 xpa_gd1 gd1_b rpd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xpb_gd1 gd1_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xna_gd1 gd1_b rpd1 gd1_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
@@ -120,7 +120,7 @@ xnb_gd1 gd1_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd1 gpd1 gd1_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
 xni_gd1 gpd1 gd1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xr_pd1 junction pd1_mid vss rppd w=1u l=7.9u m=2
-xn_pd1 pd1_mid gpd1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=2 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd1 pd1_mid gpd1 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=2 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 xpa_gd2 gd2_b rpd2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xpb_gd2 gd2_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xna_gd2 gd2_b rpd2 gd2_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
@@ -128,7 +128,7 @@ xnb_gd2 gd2_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd2 gpd2 gd2_b vdd vdd sg13_lv_pmos w=0.64u l=0.13u ng=1 ad=0.218p pd=1.96u as=0.218p ps=1.96u
 xni_gd2 gpd2 gd2_b vss vss sg13_lv_nmos w=0.32u l=0.13u ng=1 ad=0.109p pd=1.32u as=0.109p ps=1.32u
 xr_pd2 junction pd2_mid vss rppd w=1u l=7.9u m=4
-xn_pd2 pd2_mid gpd2 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=4 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd2 pd2_mid gpd2 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=4 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 xpa_gd3 gd3_b rpd3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xpb_gd3 gd3_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xna_gd3 gd3_b rpd3 gd3_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
@@ -136,7 +136,7 @@ xnb_gd3 gd3_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd3 gpd3 gd3_b vdd vdd sg13_lv_pmos w=1.28u l=0.13u ng=1 ad=0.435p pd=3.24u as=0.435p ps=3.24u
 xni_gd3 gpd3 gd3_b vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.218p pd=1.96u as=0.218p ps=1.96u
 xr_pd3 junction pd3_mid vss rppd w=1u l=7.9u m=8
-xn_pd3 pd3_mid gpd3 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=8 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd3 pd3_mid gpd3 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=8 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 xpa_gd4 gd4_b rpd4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xpb_gd4 gd4_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xna_gd4 gd4_b rpd4 gd4_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
@@ -144,7 +144,7 @@ xnb_gd4 gd4_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd4 gpd4 gd4_b vdd vdd sg13_lv_pmos w=2.56u l=0.13u ng=1 ad=0.870p pd=5.80u as=0.870p ps=5.80u
 xni_gd4 gpd4 gd4_b vss vss sg13_lv_nmos w=1.28u l=0.13u ng=1 ad=0.435p pd=3.24u as=0.435p ps=3.24u
 xr_pd4 junction pd4_mid vss rppd w=1u l=7.9u m=16
-xn_pd4 pd4_mid gpd4 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=16 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd4 pd4_mid gpd4 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=16 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 xpa_gd5 gd5_b rpd5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xpb_gd5 gd5_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u
 xna_gd5 gd5_b rpd5 gd5_x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
@@ -152,7 +152,7 @@ xnb_gd5 gd5_x en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=
 xpi_gd5 gpd5 gd5_b vdd vdd sg13_lv_pmos w=5.12u l=0.13u ng=2 ad=0.870p pd=5.80u as=1.741p ps=11.60u
 xni_gd5 gpd5 gd5_b vss vss sg13_lv_nmos w=2.56u l=0.13u ng=1 ad=0.870p pd=5.80u as=0.870p ps=5.80u
 xr_pd5 junction pd5_mid vss rppd w=1u l=7.9u m=32
-xn_pd5 pd5_mid gpd5 vss vss sg13_lv_nmos w=10u l=0.13u ng=2 m=32 ad=1.700p pd=10.68u as=3.400p ps=21.36u
+xn_pd5 pd5_mid gpd5 vss vss sg13_lv_nmos w=3.4u l=0.13u ng=2 m=32 ad=0.578p pd=4.08u as=1.156p ps=8.16u
 
 * Divide Vs by two
 * The two 19.6 kohm halves load Vs with about 11 uA. With the comparator input on vhalf the time
