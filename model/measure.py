@@ -29,6 +29,11 @@ class BitComparison(NamedTuple):
     delay: int
 
 
+class CommonMode(NamedTuple):
+    pp_mv: float
+    hf_mv: float
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file into (time, {name: values}).
 
@@ -161,6 +166,36 @@ def resample(t, v, ui, t0, samples_per_ui=DEFAULT_SAMPLES_PER_UI):
     grid = t0 + step * np.arange(count)
     grid[-1] = min(grid[-1], t[-1])
     return grid, np.interp(grid, t, v)
+
+
+def common_mode(t, v_p, v_n, t_start, t_stop, f_cut=450e6, step=1e-12):
+    """Common mode of two pads over a window: peak to peak with its mean taken out, and rms above f_cut.
+
+    The window should hold a whole pattern period, because the rms is taken from the
+    window's own spectrum as if it repeated.
+    """
+    t, v_p = _check_waveform(t, v_p)
+    _, v_n = _check_waveform(t, v_n)
+    _check_window(t, t_start, t_stop)
+    if f_cut <= 0 or step <= 0:
+        raise ValueError("f_cut and step must be positive")
+
+    # Resample the window uniformly, leaving out its end point
+    count = int(round((t_stop - t_start) / step))
+    if count < 16:
+        raise WaveformError(f"window of {t_stop - t_start:g} s holds fewer than 16 steps of {step:g} s")
+    grid = t_start + (t_stop - t_start) / count * np.arange(count)
+    v_cm = 0.5 * (np.interp(grid, t, v_p) + np.interp(grid, t, v_n))
+    v_cm -= v_cm.mean()
+
+    # Sum the power of every bin above the cut
+    spectrum = np.fft.rfft(v_cm) / count
+    freq = np.fft.rfftfreq(count, (t_stop - t_start) / count)
+    power = 2 * np.abs(spectrum) ** 2
+    if count % 2 == 0:
+        power[-1] /= 2
+    hf = math.sqrt(float(power[freq > f_cut].sum()))
+    return CommonMode(1e3 * float(v_cm.max() - v_cm.min()), 1e3 * hf)
 
 
 def _crossing(opening, inside, outside):
