@@ -43,10 +43,12 @@ GATE_TRACKS = 11      # one per group of the array
 GATE_PITCH = 1.0      # gate tracks, wide apart to keep the coupling between groups low
 VSS_TRACK_U = 11.5    # tie-off track over the substrate taps
 GATE_U = 12.2         # poly contact centre
-ACTIVE_U = (12.7, 17.7)
+ACTIVE_U = (12.7, 17.7)   # the pull-up switch; a pull-down leg is shorter by CUT
 MID_TRACK_U = 18.5
 RPPD_U = 24.0         # near contact of the rppd
 PAD_U = 33.1          # pad bus edge
+SWITCH_W = {"up": 10.0, "dn": 3.4}
+CUT = {kind: (SWITCH_W["up"] - width) / 2 for kind, width in SWITCH_W.items()}
 RAIL = 2.5            # half width of the vs and vss rails
 BUS = 2.5             # pad bus width
 OUTER = ((-0.2, 0.23), (1.09, 1.52))     # source strips, widened outwards
@@ -102,10 +104,11 @@ class Block:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("tx_drv")
         self.out_path = out_path
-        self.nmos = self.layout.create_cell("nmos", "SG13_dev", {"w": "10u", "l": "0.13u", "ng": "2"})
+        self.nmos = {kind: self.layout.create_cell("nmos", "SG13_dev", {"w": f"{width:g}u", "l": "0.13u", "ng": "2"})
+                     for kind, width in SWITCH_W.items()}
         self.rppd = self.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "7.9u"})
         self.ptap = self.layout.create_cell("ptap1", "SG13_dev", {"w": "0.3u", "l": "0.8u"})
-        if None in (self.nmos, self.rppd, self.ptap):
+        if None in (*self.nmos.values(), self.rppd, self.ptap):
             raise SystemExit("tx_drv.py: the SG13_dev PCells did not load")
         self.x0 = 0.0
         self.tracks = {}        # net -> [(y, x_far)]
@@ -146,9 +149,13 @@ class Block:
                 self.box(layer, x1, y1, x2, y2)
 
     # draw one leg in the frame of its half: u runs from the rail (0) to the pad bus
-    def leg(self, x, base, direction, gate_u, mid_u, dummy):
+    def leg(self, x, base, direction, kind, gate_u, mid_u, dummy):
         def at(u):
             return base + direction * u
+
+        # every place beyond the active moves in with the switch length
+        cut = CUT[kind]
+        drain_u, rppd_u, pad_u = ACTIVE_U[1] - cut, RPPD_U - cut, PAD_U - cut
 
         def box(layer, x1, u1, x2, u2):
             self.box(layer, x + x1, at(u1), x + x2, at(u2))
@@ -158,8 +165,8 @@ class Block:
 
         # place the switch with its source ends toward the rail and the rppd beyond it
         flip = db.DTrans(db.DTrans.M0) if direction > 0 else db.DTrans(db.DTrans.R0)
-        self.top.insert(db.DCellInstArray(self.nmos.cell_index(), db.DTrans(x, at(ACTIVE_U[1])) * flip))
-        head = RPPD_U + 8.33
+        self.top.insert(db.DCellInstArray(self.nmos[kind].cell_index(), db.DTrans(x, at(drain_u)) * flip))
+        head = rppd_u + 8.33
         self.top.insert(db.DCellInstArray(self.rppd.cell_index(), db.DTrans(x + 0.16, at(head)) * flip))
 
         # join the fingers and contact the gate between the source strips
@@ -168,33 +175,33 @@ class Block:
         box(METAL1, GATE_X - 0.13, GATE_U - 0.15, GATE_X + 0.13, GATE_U + 0.15)
 
         # run the drain strip to the rppd head, wide from the active edge on
-        box(METAL1, 0.58, ACTIVE_U[1], 0.74, ACTIVE_U[1] + 0.45)
-        box(METAL1, MIDDLE[0], ACTIVE_U[1] + 0.4, MIDDLE[1], RPPD_U + 0.3)
+        box(METAL1, 0.58, drain_u, 0.74, drain_u + 0.45)
+        box(METAL1, MIDDLE[0], drain_u + 0.4, MIDDLE[1], rppd_u + 0.3)
 
         # tie a dummy's every terminal to the vss track so signoff drops it
         if dummy:
             for left, right in OUTER:
                 box(METAL1, left, GATE_U - 0.15, right, ACTIVE_U[0] + 0.1)
-                box(METAL1, left, ACTIVE_U[1] - 0.1, right, ACTIVE_U[1] + 0.45)
+                box(METAL1, left, drain_u - 0.1, right, drain_u + 0.45)
             box(METAL1, OUTER[0][0], GATE_U - 0.15, OUTER[1][1], GATE_U + 0.15)
-            box(METAL1, OUTER[0][0], ACTIVE_U[1] + 0.15, OUTER[1][1], ACTIVE_U[1] + 0.45)
+            box(METAL1, OUTER[0][0], drain_u + 0.15, OUTER[1][1], drain_u + 0.45)
             box(METAL1, GATE_X - 0.13, VSS_TRACK_U - 0.15, GATE_X + 0.13, GATE_U)
             via(VIA1, GATE_X, VSS_TRACK_U)
             side = OUTER[0][0] - 0.3 if dummy == "left" else OUTER[1][1]
-            box(METAL1, side, RPPD_U, side + LOOP, PAD_U - 0.64)
-            box(METAL1, min(side, MIDDLE[0]), RPPD_U, max(side + LOOP, MIDDLE[1]), RPPD_U + 0.3)
-            box(METAL1, min(side, MIDDLE[0]), PAD_U - 0.64, max(side + LOOP, MIDDLE[1]), PAD_U - 0.34)
+            box(METAL1, side, rppd_u, side + LOOP, pad_u - 0.64)
+            box(METAL1, min(side, MIDDLE[0]), rppd_u, max(side + LOOP, MIDDLE[1]), rppd_u + 0.3)
+            box(METAL1, min(side, MIDDLE[0]), pad_u - 0.64, max(side + LOOP, MIDDLE[1]), pad_u - 0.34)
             return
 
         # run the source strips into the rail and the gate down to its track
         for left, right in OUTER:
-            box(METAL1, left, -0.3, right, ACTIVE_U[1])
+            box(METAL1, left, -0.3, right, drain_u)
         box(METAL1, GATE_X - 0.13, gate_u - 0.15, GATE_X + 0.13, GATE_U + 0.15)
         via(VIA1, GATE_X, gate_u)
         via(VIA1, GATE_X, mid_u)
 
         # join the far rppd contact to the pad bus
-        box(METAL1, MIDDLE[0], PAD_U - 0.64, MIDDLE[1], PAD_U + 0.2)
+        box(METAL1, MIDDLE[0], pad_u - 0.64, MIDDLE[1], pad_u + 0.2)
 
     def tap(self, x, base, direction):
         y = base + direction * VSS_TRACK_U
@@ -212,11 +219,11 @@ class Block:
             if group:
                 index = GROUPS.index(group)
                 gate_u = GATE_PITCH * (index + 0.5)
-                mid_u = MID_TRACK_U + TRACK * index
+                mid_u = MID_TRACK_U - CUT[kind] + TRACK * index
                 net = f"{group[0]}{kind}{group[1]}"
                 for prefix, u in (("g", gate_u), ("", mid_u)):
                     self.tracks.setdefault(prefix + net, []).append((base + direction * u, x + GATE_X))
-            self.leg(x, base, direction, gate_u, mid_u, dummy)
+            self.leg(x, base, direction, kind, gate_u, mid_u, dummy)
             self.tap(x - PITCH, base, direction)
         self.tap(self.x0 + (len(slots) - 1) * PITCH, base, direction)
         y = base + direction * VSS_TRACK_U
@@ -227,15 +234,15 @@ class Block:
         rows = arrangement()
         width = (COLUMNS + 2) * PITCH
         left, right = self.x0 - 1.0, self.x0 + width
-        half = PAD_U
+        half = {kind: PAD_U - cut for kind, cut in CUT.items()}
 
         # Stack from the bottom: pad, PD, vss, PD, pad, PU, vs, PU, pad.
         # The pull-downs share the vss rail and the pull-ups the vs rail,
         # so each supply is one plate on TopMetal1.
-        pads = [BUS / 2, BUS / 2 + 2 * half + 2 * RAIL + BUS / 2 + BUS / 2]
-        pads.append(pads[1] + BUS / 2 + 2 * half + 2 * RAIL + BUS / 2)
-        vss_y = pads[0] + BUS / 2 + half + RAIL
-        vs_y = pads[1] + BUS / 2 + half + RAIL
+        pads = [BUS / 2, BUS / 2 + 2 * half["dn"] + 2 * RAIL + BUS / 2 + BUS / 2]
+        pads.append(pads[1] + BUS / 2 + 2 * half["up"] + 2 * RAIL + BUS / 2)
+        vss_y = pads[0] + BUS / 2 + half["dn"] + RAIL
+        vs_y = pads[1] + BUS / 2 + half["up"] + RAIL
         halves = [("pd low", vss_y - RAIL, -1, rows[1], "dn"), ("pd high", vss_y + RAIL, 1, rows[0], "dn"),
                   ("pu low", vs_y - RAIL, -1, rows[1], "up"), ("pu high", vs_y + RAIL, 1, rows[0], "up")]
         for name, base, direction, row, kind in halves:
@@ -255,7 +262,7 @@ class Block:
         for net, y in (("vss", vss_y), ("vs", vs_y)):
             self.box(TOPMETAL1, left, y - RAIL - reach, right, y + RAIL + reach)
             self.plates[net] = (left, y - RAIL - reach, right, y + RAIL + reach)
-        cover = half - RPPD_U + 0.5
+        cover = PAD_U - RPPD_U + 0.5
         for index, y in enumerate(pads):
             low = y - BUS / 2 - (cover if index > 0 else 0)
             high = y + BUS / 2 + (cover if index < 2 else 0)
