@@ -62,6 +62,10 @@ POST = [("p", bit, 2 ** bit) for bit in range(5)]
 COLUMNS = 47
 # Track order from the rail: the small groups far out, the large ones next
 # to the switches, so the groups with the most legs have the shortest stubs.
+# The post straps run on Metal4 over the rows, so that no two neighbouring
+# straps share a layer. At 0.5 um on one layer the straps of the off legs
+# coupled to each other and loaded the pad through their rppds.
+RAISED = ("p",)
 GROUPS = [("m", 0), ("p", 0), ("m", 1), ("p", 1), ("m", 2), ("p", 2), ("m", 3), ("p", 3), ("m", 4), ("p", 4), ("m", 5)]
 
 
@@ -140,16 +144,16 @@ class Block:
                 self.box(layer, x, y, x + size, y + size)
         return columns * rows
 
-    def stack(self, x1, y1, x2, y2, top=TOPMETAL1):
+    def stack(self, x1, y1, x2, y2, top=TOPMETAL1, bottom=METAL1):
         layers = STACK if top == TOPMETAL1 else STACK + [TOPVIA2, TOPMETAL2]
-        for layer in layers:
+        for layer in layers[layers.index(bottom):]:
             if layer in VIA_RULE:
                 self.vias(layer, x1, y1, x2, y2)
             else:
                 self.box(layer, x1, y1, x2, y2)
 
     # draw one leg in the frame of its half: u runs from the rail (0) to the pad bus
-    def leg(self, x, base, direction, kind, gate_u, mid_u, dummy):
+    def leg(self, x, base, direction, kind, gate_u, mid_u, dummy, raised=False):
         def at(u):
             return base + direction * u
 
@@ -199,9 +203,24 @@ class Block:
         box(METAL1, GATE_X - 0.13, gate_u - 0.15, GATE_X + 0.13, GATE_U + 0.15)
         via(VIA1, GATE_X, gate_u)
         via(VIA1, GATE_X, mid_u)
+        if raised:
+            for layer in (METAL2, METAL3):
+                box(layer, GATE_X - 0.375, mid_u - WIRE / 2, GATE_X + 0.375, mid_u + WIRE / 2)
+            via(VIA2, GATE_X, mid_u)
+            via(VIA3, GATE_X, mid_u)
 
         # join the far rppd contact to the pad bus
         box(METAL1, MIDDLE[0], pad_u - 0.64, MIDDLE[1], pad_u + 0.2)
+
+        # Bring the join up to the bus on Metal3 under this leg only. A pad
+        # bus drawn on Metal1 and Metal2 along the whole row sat over the
+        # substrate and added to the pad capacitance.
+        near, far = sorted((at(pad_u), at(pad_u + BUS)))
+        for layer in (METAL1, VIA1, METAL2, VIA2):
+            if layer in VIA_RULE:
+                self.vias(layer, x + MIDDLE[0], near, x + MIDDLE[1], far)
+            else:
+                self.box(layer, x + MIDDLE[0], near, x + MIDDLE[1], far)
 
     def tap(self, x, base, direction):
         y = base + direction * VSS_TRACK_U
@@ -223,7 +242,7 @@ class Block:
                 net = f"{group[0]}{kind}{group[1]}"
                 for prefix, u in (("g", gate_u), ("", mid_u)):
                     self.tracks.setdefault(prefix + net, []).append((base + direction * u, x + GATE_X))
-            self.leg(x, base, direction, kind, gate_u, mid_u, dummy)
+            self.leg(x, base, direction, kind, gate_u, mid_u, dummy, raised=bool(group) and group[0] in RAISED)
             self.tap(x - PITCH, base, direction)
         self.tap(self.x0 + (len(slots) - 1) * PITCH, base, direction)
         y = base + direction * VSS_TRACK_U
@@ -252,7 +271,7 @@ class Block:
         for y in (vss_y, vs_y):
             self.stack(left, y - RAIL, right, y + RAIL)
         for y in pads:
-            self.stack(left, y - BUS / 2, right, y + BUS / 2, top=TOPMETAL2)
+            self.stack(left, y - BUS / 2, right, y + BUS / 2, top=TOPMETAL2, bottom=METAL3)
 
         # Cover each supply's switches with its TopMetal1 plate, and each
         # pad bus and its rppd rows with TopMetal2. One TopMetal2 bar in the
@@ -289,8 +308,18 @@ class Block:
             for y, far in points:
                 reach[y] = max(reach.get(y, far), far)
             for y, far in reach.items():
-                self.box(METAL2, x - 0.15, y - WIRE / 2, far + 0.15, y + WIRE / 2)
                 self.box(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+                if net[0] not in RAISED:
+                    self.box(METAL2, x - 0.15, y - WIRE / 2, far + 0.15, y + WIRE / 2)
+                    continue
+
+                # step a raised strap up to Metal4 where the rows begin
+                step = left + 0.3
+                self.box(METAL2, x - 0.15, y - WIRE / 2, step + 0.375, y + WIRE / 2)
+                self.box(METAL3, step - 0.375, y - WIRE / 2, step + 0.375, y + WIRE / 2)
+                for layer in (VIA2, VIA3):
+                    self.box(layer, step - VIA / 2, y - VIA / 2, step + VIA / 2, y + VIA / 2)
+                self.box(METAL4, step - 0.375, y - WIRE / 2, far + 0.15, y + WIRE / 2)
             if net == "vss":
                 for y in ys:
                     self.box(METAL3, x - WIRE / 2, y - 0.375, x + WIRE / 2, y + 0.375)
