@@ -97,3 +97,15 @@ def test_without_the_kit_path_fails(tmp_path):
     result = run(load(f"drv.Block({str(tmp_path / 'x.gds')!r}).build()"), environment)
     assert result.returncode != 0
     assert "KLAYOUT_PATH" in result.stderr
+
+
+def test_switch_widths_follow_the_schematic():
+    # the drawn switches must be the schematic's, kind by kind
+    schematic = (ROOT / "spice" / "tx_drv.sp").read_text()
+    widths = {}
+    for kind, width in re.findall(r"^xn_[mp](up|dn)\d \S+ \S+ \S+ \S+ sg13_lv_nmos w=([\d.]+)u", schematic, re.M):
+        widths.setdefault(kind, set()).add(float(width))
+    result = run(load("print(drv.SWITCH_W['up'], drv.SWITCH_W['dn'])"))
+    assert result.returncode == 0, result.stderr
+    drawn_up, drawn_dn = map(float, result.stdout.split()[-2:])
+    assert widths == {"up": {drawn_up}, "dn": {drawn_dn}}
