@@ -1,6 +1,6 @@
 # tx_drv layout
 
-tx_drv is drawn by `layout/tx_drv.py` with klayout.db and the kit's nmos, rppd and ptap1 PCells. One cell holds one side: the main and post pull-up arrays (63 and 31 legs) and the main and post pull-down arrays (63 and 31 legs). Every leg is the unit leg of the schematic, a 10u/0.13u switch drawn as two 5 um fingers in series with a 1u x 7.9u rppd. The legs of one binary group share their switch-to-rppd node on a strap of their own (for example `mup5_mid`), so every switch of a group has the same drain, gate and source, and every rppd of the group the same two ends. The group then reduces to one device of m=N in LVS, and the schematic keeps its group-level multipliers (m=N on the switch and the rppd), so the schematic lane costs what it did before the drawing.
+tx_drv is drawn by `layout/tx_drv.py` with klayout.db and the kit's nmos, rppd and ptap1 PCells. One cell holds one side: the main and post pull-up arrays (63 and 31 legs) and the main and post pull-down arrays (63 and 31 legs). Every leg is the unit leg of the schematic, a switch in series with a 1u x 7.9u rppd. The pull-up switch is 10u/0.13u, drawn as two 5 um fingers, and the pull-down switch is 3.4u/0.13u, drawn as two 1.7 um fingers. The legs of one binary group share their switch-to-rppd node on a strap of their own (for example `mup5_mid`), so every switch of a group has the same drain, gate and source, and every rppd of the group the same two ends. The group then reduces to one device of m=N in LVS, and the schematic keeps its group-level multipliers (m=N on the switch and the rppd), so the schematic lane costs what it did before the drawing.
 
 ## Floor plan
 
@@ -8,7 +8,7 @@ Each array is two rows of 47 legs with a dummy leg at each row end, so the cell 
 
 | Band (bottom to top) | Contents |
 |---|---|
-| pad bus | Metal1 to TopMetal2, under a TopMetal2 plate that also covers the rppd rows next to it |
+| pad bus | Metal3 to TopMetal2, under a TopMetal2 plate that also covers the rppd rows next to it |
 | pull-down row, lower | 47 legs and 2 dummies, rppd toward the pad bus, switch toward the rail |
 | vss rail | Metal1 to TopMetal1, under the vss TopMetal1 plate |
 | pull-down row, upper | mirror image of the lower row |
@@ -18,7 +18,9 @@ Each array is two rows of 47 legs with a dummy leg at each row end, so the cell 
 | pull-up row, upper | mirror image of the lower row |
 | pad bus | top edge |
 
-Inside one row a leg runs from its rail outward: the two source strips into the rail, the gate band (eleven Metal2 gate tracks 1 um apart and a vss track over a ptap between every two legs), the poly contact between the source strips, the switch, the strap band (eleven Metal2 strap tracks 0.5 um apart), the rppd and the join to the pad bus. The legs sit on a 2.5 um pitch.
+Inside one row a leg runs from its rail outward: the two source strips into the rail, the gate band (eleven Metal2 gate tracks 1 um apart and a vss track over a ptap between every two legs), the poly contact between the source strips, the switch, the strap band (eleven strap tracks 0.5 um apart), the rppd and the join to the pad bus. The legs sit on a 2.5 um pitch. A pull-down leg is 3.3 um shorter than a pull-up leg, because everything beyond its switch moves in with the shorter fingers, so the pull-down rows are 29.8 um long against 33.1 um.
+
+The main straps run on Metal2 and the post straps on Metal4, and the two alternate across the band, so that no two neighbouring straps share a layer. A post strap steps up from Metal2 to Metal4 where the rows begin, and each of its legs reaches it through a via stack on the drain strip. The pad buses start on Metal3. Each leg's join is taken up to the bus through Metal1 and Metal2 under that leg only, because a bus drawn on Metal1 and Metal2 along the whole row added to the pad capacitance. The note on the return loss gives the effect of both.
 
 The two rows of an array are filled as 47 pairs of places that are point-symmetric about the array centre (column c of one row with column 46 - c of the other). Each group of 2 to 32 legs takes N/2 pairs spread evenly along the row, largest group first, and the one-leg groups (mup0 and pup0, or mdn0 and pdn0) share the centre pair. Every group of two legs or more therefore has its centroid on the centre of its array, with half of its legs in each row.
 
@@ -39,12 +41,12 @@ The extraction is capacitance only, so the script computes the series resistance
 
 | Figure (`make layout`) | ohm |
 |---|---|
-| farthest leg to the pad pin | 0.240 |
+| farthest leg to the pad pin | 0.273 |
 | farthest leg to the vs pin | 0.137 |
 | farthest leg to the vss pin | 0.137 |
-| pull-up path, vs pin to pad pin | 0.377 |
-| pull-down path, pad pin to vss pin | 0.377 |
-| one leg's own wiring: source strips, drain strip, supply stack, pad stack | 1.66, 0.95, 0.75, 2.17 |
+| pull-up path, vs pin to pad pin | 0.411 |
+| pull-down path, pad pin to vss pin | 0.411 |
+| one leg's own wiring: source strips, drain strip, supply stack, pad stack | 1.66, 0.95, 0.75, 3.37 |
 
 tx_lane carries the three figures as resistors between Vs and each driver's vs pin, between each pad pin and its pad, and between each vss pin and ground. The same values are in `model/blocks.py` (`WIRING_OHM`) and in the driver benches. When you change the drawing, copy the printed figures into all of them.
 
@@ -58,27 +60,27 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/plot.py b
 
 ## Results
 
-From `signoff run -j 2 signoff/tx_drv.toml` on the working tree over commit 61495a0, 2026-12-22 (SIGNOFF PASS), extracted netlist:
+From `signoff run -j 1 signoff/tx_drv.toml` on the working tree over commit e3f4329 with the fault patch of the commit after it, 2026-12-22 (SIGNOFF PASS), extracted netlist:
 
 | Figure | Value |
 |---|---|
 | DRC | no violation |
 | LVS | match, 22 groups of switch and rppd, 8 dummy legs dropped |
-| Size | 146.80 x 149.90 um, 22005 um2 |
-| Wiring capacitance, sum of all capacitors | 2518 fF |
+| Size | 146.80 x 143.30 um, 21036 um2 |
+| Wiring capacitance, sum of all capacitors | 2162 fF |
 | Planted fault (one leg's rppd off its pad contact) | caught by lvs |
 
 The row on the block, bench `bench/tb_drv_edge.sp`: one tx_drv driven by the schematic tx_predrv at code 48 (main 48, post 0) and k = 0, Vs 0.4 V through 1 ohm, the pad into 200 fF and 50 ohm to 0.2 V, with the lane's gate and pad routes and the wiring resistors above.
 
 | Corner | Rise 20 to 80 % (ps) | Fall 20 to 80 % (ps) | Row figure (UI, at most 0.3) | Pad capacitance, every leg off (fF) |
 |---|---|---|---|---|
-| tt | 107.0 | 35.2 | 0.257 | 2109 |
-| ss_hot | 116.6 | 42.6 | 0.280 | 2107 |
-| ff_cold | 98.5 | 30.3 | 0.236 | 2110 |
+| tt | 64.2 | 32.8 | 0.154 | 1673 |
+| ss_hot | 80.2 | 39.8 | 0.193 | 1678 |
+| ff_cold | 54.7 | 27.4 | 0.131 | 1670 |
 
-One run of the bench costs 81 CPU seconds at tt, 78 at ss_hot and 70 at ff_cold (ngspice on one thread, rerun by hand from the sign-off run's decks).
+The three corners took 210 s of wall time in that run, on one core. The first drawing, with the 10u pull-down switch, gave 0.257, 0.280 and 0.236 UI and 2107 to 2110 fF in the same bench (working tree over commit 61495a0).
 
-The pad capacitance is taken from the driver's own admittance at 1.2 GHz, behind a probe source at its pad pin, so the bench's pad, route and termination are left out. The schematic tx_drv in the same bench (`signoff sim signoff/tx_drv.toml drv_edge --corner tt --schematic`) gives a rise of 99.9 ps, a fall of 29.4 ps (0.240 UI) and 1624 fF. Most of the capacitance is the switch drain and overlap capacitance of the 188 legs, which the pad reaches through each rppd. The drawing adds 271 fF of pad wiring and the strap capacitance behind the rppds. The rise is slower than the fall in the schematic as well, and it is the edge that sets the row, with 7 % margin at ss_hot.
+The pad capacitance is taken from the driver's own admittance at 1.2 GHz, behind a probe source at its pad pin, so the bench's pad, route and termination are left out. The schematic tx_drv in the same bench (`signoff sim signoff/tx_drv.toml drv_edge --corner tt --schematic`) gives a rise of 47.3 ps, a fall of 25.8 ps (0.114 UI) and 1241 fF. Most of the capacitance is the switch drain and overlap capacitance of the 188 legs, which the pad reaches through each rppd. The drawing adds 432 fF, the pad wiring and the strap capacitance behind the rppds. The rise is slower than the fall in the schematic as well, and it is the edge that sets the row, with 36 % margin at ss_hot. The rise is still about twice the fall in the drawing, against the 1.5x that the Output stage asks of the pad edges, which this row does not judge.
 
 Extracted wiring capacitance of the gate nets (same run, sum of all capacitors on the net), against the estimate of 20 um plus 4 um per leg that tx_lane places outside the block:
 
@@ -89,13 +91,15 @@ Extracted wiring capacitance of the gate nets (same run, sum of all capacitors o
 | gmup2 | 38.8 | 7.2 | gpup2 | 39.6 |
 | gmup3 | 51.8 | 10.4 | gpup3 | 50.5 |
 | gmup4 | 63.7 | 16.8 | gpup4 | 59.8 |
-| gmup5 | 72.5 | 29.6 | pad | 271.1 |
+| gmup5 | 72.6 | 29.6 | pad | 246.3 |
 
-The pull-down gates match the pull-up gates. Each gate track runs the full length of both rows, so the smallest groups carry about three times the estimated route in wiring (16.0 against 4.8 fF on gmup0). The pre-driver was sized for the estimate alone, so its group delays want a check against this netlist.
+The pull-down gates come within 5 fF of the pull-up gates (gmdn0 15.8 fF and gmdn5 67.6 fF), because their tracks run the same length. Each gate track runs the full length of both rows, so the smallest groups carry about three times the estimated route in wiring (16.0 against 4.8 fF on gmup0). The pre-driver was sized for the estimate alone, so its group delays want a check against this netlist.
 
 ## Simulation cost
 
 Magic extracts every finger of every leg, 392 switches a side with the dummies, where the schematic has 22 group devices a side. A lane with the extracted tx_drv on both sides therefore holds about 740 more PSP transistors than with the schematic. The extraction also gives every rppd body a net of its own that touches nothing but capacitors: 196 such nets carry 900 of the block's 1343 capacitors.
+
+The table below was taken on the first drawing, with the 10u pull-down switch. The redrawn block has the same devices, and 1528 capacitors in place of 1343.
 
 | tb_drv_edge at tt, one side, 2131 time points each | Row figure (UI) | Pad capacitance (fF) | CPU s |
 |---|---|---|---|

@@ -47,7 +47,7 @@ which draws the worst case of each corner, or every case with `--every-case`, ag
 
 ## Results
 
-The runs below used the schematic tx_drv, with the routes and wiring resistances already in tx_lane, on the working tree of 2026-12-22 before tx_drv's layout key went into the sign-off configuration. Each corner was run with the command above. Both data states give the same figure to 1e-9 dB, because side n is side p with its data swapped.
+The runs below used the schematic tx_drv with the 10u pull-down switch, with the routes and wiring resistances already in tx_lane, on the working tree of 2026-12-22 before tx_drv's layout key went into the sign-off configuration. Each corner was run with the command above. Both data states give the same figure to 1e-9 dB, because side n is side p with its data swapped.
 
 | Corner | Held codes long, short | Long | Short | return_loss_db | \|Zdiff\| at 10 MHz, long, short | side_ff at 1.2 GHz, long, short | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -57,35 +57,45 @@ The runs below used the schematic tx_drv, with the routes and wiring resistances
 
 The row is met on the schematic at every corner, with about 1.3 dB to spare. The CPU minutes include both calibrations against the model.
 
-### Extracted tx_drv
+### First drawing of tx_drv
 
-With the drawn tx_drv, which the sign-off configuration now simulates, the row misses at every corner. The figures below come from a copy of the configuration with tx_drv's layout key, on the same working tree, before the merge of the extracted netlist (the merge leaves every capacitor's effect on the pads as it was).
+The first drawing, with the 10u pull-down switch, missed the row at every corner. These figures come from the CI run of commit 46079e2 (extracted tx_drv, merged netlist).
 
-| Corner | Long | Short | return_loss_db | side_ff at 1.2 GHz, long, short | CPU minutes |
+| Corner | Long | Short | return_loss_db | side_ff at 1.2 GHz, long, short |
+|---|---|---|---|---|
+| tt | 8.88 dB | 9.05 dB | 8.88 dB at 1.2 GHz | 2157, 2096 fF |
+| ss_hot | 9.17 dB | 9.28 dB | 9.17 dB at 1.2 GHz | 2073, 2028 fF |
+| ff_cold | 8.56 dB | 9.02 dB | 8.56 dB at 1.2 GHz | 2258, 2102 fF |
+
+The extraction added 540 to 750 fF to each side, and 10 dB at 1.2 GHz needs about 1.8 pF a side, pad included. Hand runs of that drawing with classes of capacitors deleted showed that the wiring alone could give at most about 10.8 dB at tt, so the leg itself had to lose capacitance. The pull-down switch is now 3.4u (ng=2, the same rppd) in every array and in the replica (Tahven lane architecture, Output stage).
+
+### Redrawn tx_drv
+
+Three attempts were made on the drawing, each built on the one before. Every figure comes from `signoff sim -j 1 signoff/tahven.toml return_loss --corner X` in a run folder of its own, on the extracted tx_drv (merged netlist) at the commit named. The wiring resistors come from tx_lane as it stood (0.240 ohm on the pad and 0.137 ohm on each supply), which is 0.033 ohm under the pad figure that the last drawing prints.
+
+| Attempt | Change to the drawing | tt | ss_hot | ff_cold | side_ff at 1.2 GHz, ff_cold, long, short |
 |---|---|---|---|---|---|
-| tt | 8.88 dB | 9.05 dB | 8.88 dB at 1.2 GHz | 2157, 2096 fF | 0.86 |
-| ss_hot | 9.17 dB | 9.28 dB | 9.17 dB at 1.2 GHz | 2073, 2028 fF | 0.91 |
-| ff_cold | 8.56 dB | 9.02 dB | 8.56 dB at 1.2 GHz | 2258, 2102 fF | 0.80 |
+| 1 (commit 1f5b399) | Pull-down legs drawn with the 3.4u switch, and the pull-down rows 3.3 um shorter | 10.34 dB | 10.39 dB | 9.76 dB | 1901, 1747 fF |
+| 2 (working tree over 1f5b399) | Pad buses start on Metal3, with Metal1 and Metal2 only under each leg | not run | not run | 9.87 dB | 1874, 1720 fF |
+| 3 (commit e3f4329) | Post straps raised to Metal4, so that no two neighbouring straps share a layer | 10.67 dB | 10.89 dB | 10.47 dB | 1721, 1696 fF |
 
-The CI run of commit 46079e2, with the merged netlist that the configuration now names, gave the same figures to the last digit. The extraction adds 540 to 750 fF to each side. Between the schematic and the extracted runs, 10 dB at 1.2 GHz is reached at about 1.8 pF a side, pad included, so the row is listed in `signoff/pending` with these figures.
+The row is met at every corner with the third attempt. Every case is still worst at 1.2 GHz, and the long profile at ff_cold is the lowest, 10.47 dB (the short profile gives 10.57 dB there). The held codes from the model's calibration were 46/47 and 44/46 at tt, 52/52 and 49/52 at ss_hot, and 41/42 and 40/42 at ff_cold (long and short profile), and each corner took about 0.6 CPU minutes. The pull-up and pull-down paths of the drawing stay at 0.411 ohm (Tahven lane architecture, Layout).
 
-### Where the drawing adds capacitance
+The long profile at ff_cold lost most with the first attempt, because its main code leaves the 32-leg group off. An off group's strap is tied to the pad only through its rppds, so everything that the strap couples to loads the pad, and the 32-leg strap ran next to the 16-leg post strap on Metal2 0.3 um away for the whole row.
 
-The extracted netlist of the drawing was split by the nets that each capacitor joins, and the bench's own decks (tt, long profile) were rerun by hand with one class of capacitors deleted at a time.
+### Where the capacitance sits
 
-| Capacitors of the extracted tx_drv | fF | Return loss with them deleted |
-|---|---|---|
-| none deleted | | 8.88 dB |
-| pad net to vss and the substrate (the pad buses, about 76 fF of it on Metal1, 90 on the Metal2 to Metal5 edges, 40 to 60 on the top metals) | 229 | 9.72 dB |
-| group straps (mid nets) to vss and the substrate, about 99 fF of it inside the nmos PCell, whose drain and source strips sit 0.35 um apart | 285 | 9.77 dB |
-| group straps to each other | 672 | 9.74 dB |
-| rppd bodies | | 8.99 dB |
-| pad to supply and straps to supply together | | 10.76 dB |
-| every capacitor | | 12.34 dB |
+The extracted netlist was split by the nets that each capacitor joins, and the bench's deck (ff_cold, long profile, data state 1) was rerun by hand with one class of capacitors deleted at a time. The rows give the sum of each class in the merged netlist and the return loss without it.
 
-Trials of the drawing in a separate run folder, each built on the one before and checked with the return_loss bench on a configuration that names the trial's layout: the strap tracks moved over the rppd bodies at a wider pitch, every second strap track on Metal5, the TopMetal2 pad plates cut back off the straps, the strap order reversed, and the pad buses started on Metal3 with Metal1 and Metal2 only at each leg. The last trial gave 9.58, 9.77 and 9.45 dB at tt, ss_hot and ff_cold (short profile worst), DRC clean and LVS matched, with its pull-up and pull-down paths at 0.481 ohm against the limit of 0.5. Hand runs of that trial with every pad-to-vss capacitor deleted gave 10.32 dB, and with every wiring capacitor deleted but the PCell's own 10.81 dB at tt, which is the most the wiring can give. The trial was not taken into the drawing: it does not meet the row, and it spends the wiring resistance budget.
+| Capacitors of the extracted tx_drv | Attempt 2 | Return loss without them | Attempt 3 | Return loss without them |
+|---|---|---|---|---|
+| none deleted | | 9.87 dB | | 10.47 dB |
+| pad net to vss and the substrate | 227 fF | 10.87 dB | 227 fF | 11.59 dB |
+| group straps (mid nets) to each other | 670 fF | 11.21 dB | 389 fF | 11.10 dB |
+| group straps to vs and vss, the PCell's drain to source included | 331 fF | 10.88 dB | 361 fF | 11.75 dB |
+| every capacitor | | 14.23 dB | | 14.23 dB |
 
-Meeting 10 dB therefore needs less capacitance in the leg itself (a narrower switch, which the code window at ss_cold limits, or a switch drawn with its drain and source strips further apart), or fewer legs on each pad.
+Starting the pad buses on Metal3 took only 6 fF off the pad net's sum to vss (233 to 227 fF) for its 0.11 dB, so most of that capacitance is not in the lower bus metals. The straps still cost about 0.6 dB each way. If the row needs more margin, the main straps can be spread as well, because the shorter pull-down rows leave room for a wider pitch on Metal2.
 
 ## What limits it
 
