@@ -60,12 +60,12 @@ LOOP = 0.3
 MAIN = [("m", bit, 2 ** bit) for bit in range(6)]
 POST = [("p", bit, 2 ** bit) for bit in range(5)]
 COLUMNS = 47
-# Track order from the rail: the small groups far out, the large ones next
-# to the switches, so the groups with the most legs have the shortest stubs.
 # The post straps run on Metal4 over the rows, so that no two neighbouring
 # straps share a layer. At 0.5 um on one layer the straps of the off legs
 # coupled to each other and loaded the pad through their rppds.
 RAISED = ("p",)
+# Track order from the rail: the small groups far out, the large ones next
+# to the switches, so the groups with the most legs have the shortest stubs.
 GROUPS = [("m", 0), ("p", 0), ("m", 1), ("p", 1), ("m", 2), ("p", 2), ("m", 3), ("p", 3), ("m", 4), ("p", 4), ("m", 5)]
 
 
@@ -157,7 +157,7 @@ class Block:
         def at(u):
             return base + direction * u
 
-        # every place beyond the active moves in with the switch length
+        # move everything beyond the active in by the shorter fingers
         cut = CUT[kind]
         drain_u, rppd_u, pad_u = ACTIVE_U[1] - cut, RPPD_U - cut, PAD_U - cut
 
