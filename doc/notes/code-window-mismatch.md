@@ -102,6 +102,48 @@ The wider switch lowers the rest of the lane's codes by up to 2 legs at tt. It a
 
 The 7u figures at tt are those of the README (CI run of commit 8909a6d) and at ss_cold those of the note on the crossed corners. The zcal bench at tt without mismatch (`signoff sim -j 1 signoff/tahven.toml zcal --corner tt --samples 0`) held 45/46 at code 11 and 47/47 at code 27, read 48.60 and 48.19 ohm for the pull-ups and 46.98 and 45.98 ohm for the pull-downs, and gave 1.0001 and 1.001 for the pull-up at 3Vs/4 over the replica at Vs/2, with no calibration error and 9 legs of margin. The dc bench at ss_hot, run on a copy of the tree with the planted leg fault, which leaves the replica alone, held 48/49, 50/51, 53/51 and 55/51 at swing codes 0, 11, 27 and 31 (the note on the leg fault), against 49/51, 51/51, 55/51 and 58/52 with the 7u switch. The dc bench took 6.0 CPU minutes and the zcal bench 2.6. Every row of these benches was met. The window case at ss_hot and tt, the zcal and dc benches at the other corners, the lane and model benches and the logic bench's tt parameter set (`make calibration-cases`) have not been rerun on the 10u switch.
 
+### Narrower pull-down switch
+
+Every pull-down leg of tx_drv and of the replica now has a 3.4u/0.13u switch (two fingers) with the same rppd, and the pull-up leg keeps its 10u switch (Tahven lane architecture, Output stage). The window case was rerun at both ends with `signoff sim -j 1 bench/window.toml window --corner ff_cold,ss_cold --samples 8`, which is the bench of `make window WINDOW_CORNERS=ff_cold,ss_cold` without the build step, because the bench reads no drawn block (schematic, commit 89b71cf, 2026-12-22). Each cell gives PU/PD, and every calibration ended with STATUS 0b10001.
+
+| Sample | ss_cold code 0 | ss_cold code 31 | ff_cold code 0 | ff_cold code 31 |
+|---|---|---|---|---|
+| 1 | 47/51 | 55/52 | 40/43 | 42/43 |
+| 2 | 50/51 | 55/51 | 43/43 | 42/43 |
+| 3 | 46/51 | 55/51 | 37/42 | 41/43 |
+| 4 | 48/51 | 55/51 | 40/43 | 42/43 |
+| 5 | 50/51 | 55/51 | 42/43 | 42/43 |
+| 6 | 48/51 | 55/51 | 41/43 | 42/43 |
+| 7 | 49/52 | 55/51 | 41/43 | 42/43 |
+| 8 | 47/51 | 55/51 | 39/43 | 42/43 |
+| Margin | 5 legs | | 1 to 6 legs | |
+
+Both rows were met in all 16 calibrations at each corner, and code_window_mismatch at 1 leg at its lowest. The PD codes moved up by 1 leg at ff_cold and by 1 or 2 at ss_cold, as expected of a leg whose switch now carries a larger share. They stay 8 legs or more inside the window. The lower end is still the PU at code 0, ff_cold, sample 3, which held 37 against 38 on the 10u pull-down switch, 1 leg inside the window. At the upper end the PU at code 31, ss_cold, held 55 against 56 or 57. The pull-up legs did not change, so these 1-leg moves come through the PU search's surroundings (the mismatch draw of the changed devices, or the load on Vs), and the cause was not traced further. The run took 7.6 CPU minutes at ff_cold and 13.2 at ss_cold (21 minutes of wall time), and samples 3 and 8 at ss_cold reran one deck with the careful settings after a time step collapse.
+
+The dc bench at tt on the extracted redrawn tx_drv (`signoff sim -j 1 signoff/tahven.toml dc --corner tt`, working tree over commit e3f4329) met every row:
+
+| Figure | 10u pull-down switch | 3.4u pull-down switch |
+|---|---|---|
+| Held codes at swing codes 0, 11, 27, 31 | 44/45, 45/46, 47/47, 48/47 | 44/47, 45/48, 46/47, 47/48 |
+| DC swing at codes 0 and 31 | 63.0 and 461.8 mVppd | 62.4 and 452.8 mVppd |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.35 dB | 9.53 dB |
+| Smallest de-emphasis step | 0.377 dB | 0.381 dB |
+| Calibration errors and code window margin | 0, 8 legs | 0, 8 legs |
+
+The 10u column is the run of 2026-12-21 above, on the schematic tx_drv. The dc bench took 3.9 CPU minutes.
+
+The zcal bench at tt with its 8 mismatch samples (`signoff sim -j 2 signoff/tahven.toml zcal --corner tt`, same tree, extracted tx_drv) met every row, with no calibration error and a code window margin of 8 to 10 legs.
+
+| Figure, 8 samples | Swing code 11 | Swing code 27 |
+|---|---|---|
+| Held PU codes | 44 to 46 | 46 to 47 |
+| Held PD codes | 47 to 48 | 47 to 48 |
+| Pull-up | 47.9 to 50.2 ohm | 48.5 to 49.7 ohm |
+| Pull-down | 48.2 to 49.4 ohm | 48.2 to 49.3 ohm |
+| Pull-up at 3Vs/4 over the replica at Vs/2 | 1.007 to 1.012 | 1.008 to 1.012 |
+
+The samples took 18.0 CPU minutes in all, and sample 2 reran a deck with the careful settings. The window case at ss_hot and tt, and the zcal and dc benches at ss_hot and ff_cold, have not been rerun on the 3.4u pull-down switch.
+
 ## Failures met on the way
 
 The first ff_cold run lost sample 8. The operating point of its code 0 deck met a singular matrix at an internal node of an rppd in tx_vreg on the first Newton step, which ngspice reported before gmin stepping found the solution, and the bench stops on that warning. The calibration decks now go straight to gmin stepping (`.option noopiter`). A hand rerun of the same deck gave the same codes (40/43) and the same comparator offset bracket to 1e-8 mV, and samples 1 to 7 of the ff_cold rerun repeated their codes exactly.

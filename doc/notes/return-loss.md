@@ -79,9 +79,9 @@ Three attempts were made on the drawing, each built on the one before. Every fig
 | 2 (working tree over 1f5b399) | Pad buses start on Metal3, with Metal1 and Metal2 only under each leg | not run | not run | 9.87 dB | 1874, 1720 fF |
 | 3 (commit e3f4329) | Post straps raised to Metal4, so that no two neighbouring straps share a layer | 10.67 dB | 10.89 dB | 10.47 dB | 1721, 1696 fF |
 
-The row is met at every corner with the third attempt. Every case is still worst at 1.2 GHz, and the long profile at ff_cold is the lowest, 10.47 dB (the short profile gives 10.57 dB there). The held codes from the model's calibration were 46/47 and 44/46 at tt, 52/52 and 49/52 at ss_hot, and 41/42 and 40/42 at ff_cold (long and short profile), and each corner took about 0.6 CPU minutes. The pull-up and pull-down paths of the drawing stay at 0.411 ohm (Tahven lane architecture, Layout).
+The row is met at every corner with the third attempt. Every case is still worst at 1.2 GHz, and the long profile at ff_cold is the lowest, 10.47 dB (the short profile gives 10.57 dB there). The held codes from the model's calibration were 46/47 and 44/46 at tt, 52/52 and 49/52 at ss_hot, and 41/42 and 40/42 at ff_cold (long and short profile), and each corner took about 0.6 CPU minutes. The pull-up and pull-down paths of the drawing are 0.411 ohm each, against 0.377 ohm for the first drawing and the limit of 0.5 ohm (Tahven lane architecture, Layout).
 
-The long profile at ff_cold lost most with the first attempt, because its main code leaves the 32-leg group off. An off group's strap is tied to the pad only through its rppds, so everything that the strap couples to loads the pad, and the 32-leg strap ran next to the 16-leg post strap on Metal2 0.3 um away for the whole row.
+The long profile at ff_cold lost most with the first attempt, because its main code leaves the 32-leg group off. An off group's strap is tied to the pad only through its rppds, so everything that the strap couples to loads the pad, and the 32-leg strap ran next to the 16-leg post strap on Metal2 0.3 um away for the whole row (47.6 fF between the two, the largest coupling in the block). Raising the post straps cut the gap between the long and short profile at ff_cold from 154 to 25 fF.
 
 ### Where the capacitance sits
 
@@ -95,7 +95,7 @@ The extracted netlist was split by the nets that each capacitor joins, and the b
 | group straps to vs and vss, the PCell's drain to source included | 331 fF | 10.88 dB | 361 fF | 11.75 dB |
 | every capacitor | | 14.23 dB | | 14.23 dB |
 
-Starting the pad buses on Metal3 took only 6 fF off the pad net's sum to vss (233 to 227 fF) for its 0.11 dB, so most of that capacitance is not in the lower bus metals. The straps still cost about 0.6 dB each way. If the row needs more margin, the main straps can be spread as well, because the shorter pull-down rows leave room for a wider pitch on Metal2.
+Starting the pad buses on Metal3 took only 6 fF off the pad net's sum to vss (233 to 227 fF) for its 0.11 dB, so most of that capacitance is not in the lower bus metals. On the last drawing the pad net to vss costs 1.1 dB, the strap coupling 0.6 dB and the straps to the supplies 1.3 dB. If the row needs more margin, the main straps can be spread as well, because the shorter pull-down rows leave room for a wider pitch on Metal2.
 
 ## What limits it
 
