@@ -60,7 +60,7 @@ KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/plot.py b
 
 ## Results
 
-From `signoff run -j 1 signoff/tx_drv.toml` on the working tree over commit e3f4329 with the fault patch of the commit after it, 2026-12-22 (SIGNOFF PASS), extracted netlist:
+From `signoff run -j 1 signoff/tx_drv.toml` at commit 7af4b43, 2026-12-22 (SIGNOFF PASS), extracted netlist:
 
 | Figure | Value |
 |---|---|
@@ -78,7 +78,7 @@ The row on the block, bench `bench/tb_drv_edge.sp`: one tx_drv driven by the sch
 | ss_hot | 80.2 | 39.8 | 0.193 | 1678 |
 | ff_cold | 54.7 | 27.4 | 0.131 | 1670 |
 
-The three corners took 210 s of wall time in that run, on one core. The first drawing, with the 10u pull-down switch, gave 0.257, 0.280 and 0.236 UI and 2107 to 2110 fF in the same bench (working tree over commit 61495a0).
+The three corners took 241 s of wall time in that run, on one core. The first drawing, with the 10u pull-down switch, gave 0.257, 0.280 and 0.236 UI and 2107 to 2110 fF in the same bench (working tree over commit 61495a0).
 
 The pad capacitance is taken from the driver's own admittance at 1.2 GHz, behind a probe source at its pad pin, so the bench's pad, route and termination are left out. The schematic tx_drv in the same bench (`signoff sim signoff/tx_drv.toml drv_edge --corner tt --schematic`) gives a rise of 47.3 ps, a fall of 25.8 ps (0.114 UI) and 1241 fF. Most of the capacitance is the switch drain and overlap capacitance of the 188 legs, which the pad reaches through each rppd. The drawing adds 432 fF, the pad wiring and the strap capacitance behind the rppds. The rise is slower than the fall in the schematic as well, and it is the edge that sets the row, with 36 % margin at ss_hot. The rise is still about twice the fall in the drawing, against the 1.5x that the Output stage asks of the pad edges, which this row does not judge.
 
