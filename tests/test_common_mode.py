@@ -86,3 +86,16 @@ def test_deck_holds_both_sides_and_the_test_load():
     assert {"xlane.xpredrvp", "xlane.xpredrvn", "xlane.xdrvp", "xlane.xdrvn", "xdec"} <= names
     assert "xlane.xvreg" not in names
     assert {"r_loadp outp cm 50", "r_loadn outn cm 50", "r_vs vs_src vs 1"} <= set(lines)
+
+
+def test_sides_leave_out_the_regulator_and_clocks():
+    lines, outside = drv_cm.driver_sides(CASES / "return_loss_lane_park.sp")
+    names = {line.split()[0] for line in lines}
+    assert {"xlane.xpredrvp", "xlane.xdrvn", "r.xlane.rw_vsm", "c.xlane.cw_padn"} <= names
+    assert not names & {"xlane.xvreg", "xlane.xmux41", "c.xlane.cw_ck0"}
+    assert "park" in outside
+
+
+def test_undriven_input_fails():
+    with pytest.raises(BenchError, match="spare"):
+        drv_cm.driver_sides(CASES / "return_loss_lane_open.sp")
