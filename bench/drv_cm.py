@@ -33,10 +33,10 @@ COMMON_DECAP = 500e-12
 
 # Settle the common node before the window. It starts at the DC state's common mode,
 # about 9 mV above the data's mean at tt, and moves through 50 ohm (the load beside
-# the drivers' own common-mode resistance) against its decap, about 25 ns. 264 UI
-# leave about 0.1 mV of that move, where 200 pF settled four times faster but
-# raised the peak to peak by 1.5 mV against 1 nF, because it no longer held the
-# common node at the pattern's lowest frequencies.
+# the drivers' own common-mode resistance) against its decap, about 25 ns, so 264 UI
+# leave about 0.1 mV of that move. A 200 pF decap settled faster but read 1.5 mV more
+# peak to peak than 1 nF, because it did not hold the common node at the pattern's
+# lowest frequencies.
 SETTLE_BITS = 264
 PERIOD_BITS = prbs.PRBS7_PERIOD
 WINDOW_START = DATA_START + SETTLE_BITS * UI
@@ -198,7 +198,7 @@ def plot(runs, path, title):
     canvas = Figure(figsize=(6, 5), dpi=100)
     FigureCanvasAgg(canvas)
     axes_list = canvas.subplots(len(runs), 1, sharex=False)
-    for axes, (label, (k, t, columns, result)) in zip(np.atleast_1d(axes_list), runs.items()):
+    for axes, (_, (k, t, columns, result)) in zip(np.atleast_1d(axes_list), runs.items()):
         inside = (t >= WINDOW_START) & (t <= WINDOW_STOP)
         common = 0.5 * (columns["v(outp)"] + columns["v(outn)"])
         mean = common[inside].mean()
