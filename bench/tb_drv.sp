@@ -12,9 +12,11 @@ vreg vreg 0 0.4
 rreg vreg vs 1
 creg vs 0 1n
 
-* Drive the code bits and hs_en through 1 kohm
+* Drive the code bits, hs_en and park through 1 kohm
 ven enin 0 {vdd}
 ren enin hs_en 1k
+vpark parkin 0 0
+rpark parkin park 1k
 vc_mup0 cin_mup0 0 0
 rc_mup0 cin_mup0 mup0 1k
 vc_mup1 cin_mup1 0 0
@@ -105,7 +107,7 @@ vdpb src_dpb 0 pwl(
 rdpb src_dpb dpb 200
 
 * Build side p as connected and side n with swapped data
-xpre_p vdd vss dm dmb dp dpb hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
+xpre_p vdd vss dm dmb dp dpb hs_en park mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p tx_predrv
 xdrv_p vs_drvp vss_drvp gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p pad_drvp tx_drv
 * Load the gate routes, and add the drawn driver's wiring and pad route, as tx_lane does
@@ -135,7 +137,7 @@ rw_vsp vs vs_drvp 0.137
 rw_vssp vss_drvp vss 0.137
 rw_padp pad_drvp padp 0.240
 cw_padp padp vss 20f
-xpre_n vdd vss dmb dm dpb dp hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
+xpre_n vdd vss dmb dm dpb dp hs_en park mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n tx_predrv
 xdrv_n vs_drvn vss_drvn gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n pad_drvn tx_drv
 * Load the gate routes, and add the drawn driver's wiring and pad route, as tx_lane does
@@ -248,66 +250,120 @@ let dmin = 1
 let dmax = 0
 let bmin = 1
 let bmax = 0
+let kindmax = 0
+let kmin = 1
+let kmax = 0
+let kbmin = 1
+let kbmax = 0
 foreach g gmup0_p gmup1_p gmup2_p gmup3_p gmup4_p gmup5_p
   meas tran tg when v($g)=$&half rise=1 from=2.5n
   let dl = tg - tdm
   let dmin = min(dmin, dl)
   let dmax = max(dmax, dl)
+  let kmin = min(kmin, dl)
+  let kmax = max(kmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
   meas tran tg when v($g)=$&half fall=1 from=4.2n
   let bl = tg - tdmf
   let bmin = min(bmin, bl)
   let bmax = max(bmax, bl)
+  let kbmin = min(kbmin, bl)
+  let kbmax = max(kbmax, bl)
   let bps = bl * 1e12
   echo "delay_back_$g = $&bps"
 end
+let kskew = (kmax - kmin) * 1e12
+let kbskew = (kbmax - kbmin) * 1e12
+echo "gate_skew_mup_ps = $&kskew"
+echo "gate_skew_mup_back_ps = $&kbskew"
+let kindmax = max(kindmax, max(kskew, kbskew))
+let kmin = 1
+let kmax = 0
+let kbmin = 1
+let kbmax = 0
 foreach g gmdn0_p gmdn1_p gmdn2_p gmdn3_p gmdn4_p gmdn5_p
   meas tran tg when v($g)=$&half fall=1 from=2.5n
   let dl = tg - tdm
   let dmin = min(dmin, dl)
   let dmax = max(dmax, dl)
+  let kmin = min(kmin, dl)
+  let kmax = max(kmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
   meas tran tg when v($g)=$&half rise=1 from=4.2n
   let bl = tg - tdmf
   let bmin = min(bmin, bl)
   let bmax = max(bmax, bl)
+  let kbmin = min(kbmin, bl)
+  let kbmax = max(kbmax, bl)
   let bps = bl * 1e12
   echo "delay_back_$g = $&bps"
 end
+let kskew = (kmax - kmin) * 1e12
+let kbskew = (kbmax - kbmin) * 1e12
+echo "gate_skew_mdn_ps = $&kskew"
+echo "gate_skew_mdn_back_ps = $&kbskew"
+let kindmax = max(kindmax, max(kskew, kbskew))
+let kmin = 1
+let kmax = 0
+let kbmin = 1
+let kbmax = 0
 foreach g gpdn0_p gpdn1_p gpdn2_p gpdn3_p gpdn4_p
   meas tran tg when v($g)=$&half rise=1 from=2.9n
   let dl = tg - tdp
   let dmin = min(dmin, dl)
   let dmax = max(dmax, dl)
+  let kmin = min(kmin, dl)
+  let kmax = max(kmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
   meas tran tg when v($g)=$&half fall=1 from=4.6n
   let bl = tg - tdpf
   let bmin = min(bmin, bl)
   let bmax = max(bmax, bl)
+  let kbmin = min(kbmin, bl)
+  let kbmax = max(kbmax, bl)
   let bps = bl * 1e12
   echo "delay_back_$g = $&bps"
 end
+let kskew = (kmax - kmin) * 1e12
+let kbskew = (kbmax - kbmin) * 1e12
+echo "gate_skew_pdn_ps = $&kskew"
+echo "gate_skew_pdn_back_ps = $&kbskew"
+let kindmax = max(kindmax, max(kskew, kbskew))
+let kmin = 1
+let kmax = 0
+let kbmin = 1
+let kbmax = 0
 foreach g gpup0_p gpup1_p gpup2_p gpup3_p gpup4_p
   meas tran tg when v($g)=$&half fall=1 from=2.9n
   let dl = tg - tdp
   let dmin = min(dmin, dl)
   let dmax = max(dmax, dl)
+  let kmin = min(kmin, dl)
+  let kmax = max(kmax, dl)
   let dps = dl * 1e12
   echo "delay_$g = $&dps"
   meas tran tg when v($g)=$&half rise=1 from=4.6n
   let bl = tg - tdpf
   let bmin = min(bmin, bl)
   let bmax = max(bmax, bl)
+  let kbmin = min(kbmin, bl)
+  let kbmax = max(kbmax, bl)
   let bps = bl * 1e12
   echo "delay_back_$g = $&bps"
 end
+let kskew = (kmax - kmin) * 1e12
+let kbskew = (kbmax - kbmin) * 1e12
+echo "gate_skew_pup_ps = $&kskew"
+echo "gate_skew_pup_back_ps = $&kbskew"
+let kindmax = max(kindmax, max(kskew, kbskew))
 let skew = (dmax - dmin) * 1e12
 echo "gate_skew_ps = $&skew"
 let skewboth = (max(dmax, bmax) - min(dmin, bmin)) * 1e12
 echo "gate_skew_both_ps = $&skewboth"
+echo "gate_skew_kind_ps = $&kindmax"
 
 * Take each data input load from the charge of its rising edge
 meas tran qdm integ i(vdm) from=2.55n to=3.0n
@@ -328,5 +384,63 @@ foreach g gmup5_p gmup0_p gpdn4_p gpdn0_p
   echo "rise_$g = $&re"
   echo "fall_$g = $&fe"
 end
+
+* Set the long profile's legs at codes 46/44, k = 13 (main 33/31, post 13/13)
+alter vc_mup0 dc=$vddset
+alter vc_mup1 dc=0
+alter vc_mup2 dc=0
+alter vc_mup3 dc=0
+alter vc_mup4 dc=0
+alter vc_mup5 dc=$vddset
+alter vc_pup0 dc=$vddset
+alter vc_pup1 dc=0
+alter vc_pup2 dc=$vddset
+alter vc_pup3 dc=$vddset
+alter vc_pup4 dc=0
+alter vc_mdn0 dc=$vddset
+alter vc_mdn1 dc=$vddset
+alter vc_mdn2 dc=$vddset
+alter vc_mdn3 dc=$vddset
+alter vc_mdn4 dc=$vddset
+alter vc_mdn5 dc=0
+alter vc_pdn0 dc=$vddset
+alter vc_pdn1 dc=0
+alter vc_pdn2 dc=$vddset
+alter vc_pdn3 dc=$vddset
+alter vc_pdn4 dc=0
+
+* Take the pre-driver energy over 14 bits in which dm toggles 7 times
+* The window starts 0.95 ns after the first counted dm edge, so that every counted edge has reached the gates.
+tran 5p 9.5n
+meas tran qlong integ i(vdd) from=3.6n to=9.43333n
+let elong = -qlong * $vddset / 14 * 1e12
+echo "predrv_energy_long_pj_bit = $&elong"
+
+* Park the pads: hs_en low, park high, the held pull-down legs on
+alter ven dc=0
+alter vpark dc=$vddset
+op
+let parkp = 1000 * abs(v(padp))
+let parkn = 1000 * abs(v(padn))
+let parkmax = max(parkp, parkn)
+let parkdiff = 1000 * abs(v(padp) - v(padn))
+echo "park_pad_mv = $&parkmax"
+echo "park_diff_mv = $&parkdiff"
+let gmax = 0
+foreach g gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4
+  let gmax = max(gmax, max(abs(v($g"_p")), abs(v($g"_n"))))
+end
+let gmaxmv = 1000 * gmax
+echo "park_pullup_gate_mv = $&gmaxmv"
+
+* Turn everything off: hs_en and park low
+alter vpark dc=0
+op
+let gmax = 0
+foreach g gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4 gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4
+  let gmax = max(gmax, max(abs(v($g"_p")), abs(v($g"_n"))))
+end
+let gmaxuv = 1e6 * gmax
+echo "off_gate_max_uv = $&gmaxuv"
 .endc
 .end

@@ -12,9 +12,11 @@ vreg vreg 0 0.4
 rreg vreg vs 1
 creg vs 0 1n
 
-* Drive hs_en and the code bits through 1 kohm, code 48 (main 48, post 0)
+* Drive hs_en, park and the code bits through 1 kohm, code 48 (main 48, post 0)
 ven enin 0 {vdd}
 ren enin hs_en 1k
+vpark parkin 0 0
+rpark parkin park 1k
 vc_mup0 cin_mup0 0 0
 rc_mup0 cin_mup0 mup0 1k
 vc_mup1 cin_mup1 0 0
@@ -72,7 +74,7 @@ vdpb src_dpb 0 pwl(0 0 1416.7p 0 1456.7p {vdd} 3083.3p {vdd} 3123.3p 0)
 rdpb src_dpb dpb 200
 
 * Build one side with the lane's estimated routes and driver wiring
-xpre vdd vss dm dmb dp dpb hs_en mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
+xpre vdd vss dm dmb dp dpb hs_en park mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4 gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4 tx_predrv
 xdrv vs_drv vss_drv gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4
 + gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4 pad_drv tx_drv
@@ -141,6 +143,8 @@ if found gt 0
   echo "rise_ui = $&rise_ui"
   echo "fall_ui = $&fall_ui"
   echo "edge_ui = $&edge_ui"
+  let edge_ratio = max(rise_ps, fall_ps) / min(rise_ps, fall_ps)
+  echo "edge_ratio = $&edge_ratio"
 else
   echo "tb_drv_edge: pad levels or edges not found"
 end

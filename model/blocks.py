@@ -149,7 +149,7 @@ def driver(prefix, gates, pad, vs="vs", vss="0", routes=True):
 def _side(prefix, data):
     """One side's pre-driver and driver, data inputs in the order dm dmb dp dpb."""
     gates = [f"g{name}{prefix}" for name in GROUPS]
-    return [f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {' '.join(gates)} tx_predrv"] + driver(
+    return [f"xpredrv{prefix} vdd 0 {data} hs_en 0 {' '.join(GROUPS)} {' '.join(gates)} tx_predrv"] + driver(
         prefix, gates, f"out{prefix}")
 
 
@@ -514,7 +514,7 @@ def serialiser_deck(settings, codes, bits, stop, name):
     deck += _code_inputs(codes, vdd)
     for prefix, data in (("p", "dm dmb dp dpb"), ("n", "dmb dm dpb dp")):
         gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
-        deck.append(f"xpredrv{prefix} vdd 0 {data} hs_en {' '.join(GROUPS)} {gates} tx_predrv")
+        deck.append(f"xpredrv{prefix} vdd 0 {data} hs_en 0 {' '.join(GROUPS)} {gates} tx_predrv")
     deck += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(dm) v(dmb) v(dp) v(dpb)",
              f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(dmb) v(dp) v(dpb)", ".endc", ".end"]
     return deck

@@ -1,197 +1,206 @@
 * tx_predrv one side pre-driver
-.subckt tx_predrv vdd vss dm dmb dp dpb hs_en
+.subckt tx_predrv vdd vss dm dmb dp dpb hs_en park
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4 gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4
 
-* Gate dm with hs_en and buffer it onto the main bus
-xp_dm_nand dm_nand dm vdd vdd sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.636p pd=4.42u as=0.636p ps=4.42u $ small data input load
-xpe_dm_nand dm_nand hs_en vdd vdd sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.636p pd=4.42u as=0.636p ps=4.42u
-xn_dm_nand dm_nand dm dm_stack vss sg13_lv_nmos w=1.49u l=0.13u ng=1 ad=0.507p pd=3.66u as=0.507p ps=3.66u $ data next to the output
-xne_dm_nand dm_stack hs_en vss vss sg13_lv_nmos w=1.49u l=0.13u ng=1 ad=0.507p pd=3.66u as=0.507p ps=3.66u
-xp_dm_buf dm_buf dm_nand vdd vdd sg13_lv_pmos w=7.75u l=0.13u ng=4 ad=1.318p pd=9.11u as=1.976p ps=13.66u $ balances rise and fall delay
-xn_dm_buf dm_buf dm_nand vss vss sg13_lv_nmos w=3.74u l=0.13u ng=2 ad=0.636p pd=4.42u as=1.272p ps=8.84u $ fan-out of about 4
-xp_dm_bus dm_bus_b dm_buf vdd vdd sg13_lv_pmos w=46.19u l=0.13u ng=16 ad=7.852p pd=51.63u as=8.834p ps=58.08u $ balances rise and fall delay
-xn_dm_bus dm_bus_b dm_buf vss vss sg13_lv_nmos w=14.95u l=0.13u ng=6 ad=2.542p pd=16.99u as=3.389p ps=22.65u $ drives every group of the bus
+* Gate dm with hs_en onto the main pull-up bus
+* The pull-up buses reuse the pull-down buses' AOI21 with the park input tied off, so that the
+* four data inputs see the same load and the same first stage.
+xp_dm_aoi_d dm_aoi_mid dm dm_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dm_aoi_e dm_aoi_mid hs_en dm_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dm_aoi_k dm_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u $ park input tied off
+xn_dm_aoi_d dm_aoi dm dm_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dm_aoi_e dm_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dm_aoi_k dm_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u $ park input tied off
+xp_dm_bus dm_bus dm_aoi vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=2 ad=0.994p pd=6.53u as=1.988p ps=13.05u
+xn_dm_bus dm_bus dm_aoi vss vss sg13_lv_nmos w=2.66u l=0.13u ng=1 ad=0.904p pd=6.00u as=0.904p ps=6.00u
 
-* Gate dmb with hs_en and buffer it onto the main bus
-xp_dmb_nand dmb_nand dmb vdd vdd sg13_lv_pmos w=2.17u l=0.13u ng=1 ad=0.738p pd=5.02u as=0.738p ps=5.02u $ small data input load
-xpe_dmb_nand dmb_nand hs_en vdd vdd sg13_lv_pmos w=2.17u l=0.13u ng=1 ad=0.738p pd=5.02u as=0.738p ps=5.02u
-xn_dmb_nand dmb_nand dmb dmb_stack vss sg13_lv_nmos w=1.74u l=0.13u ng=1 ad=0.592p pd=4.16u as=0.592p ps=4.16u $ data next to the output
-xne_dmb_nand dmb_stack hs_en vss vss sg13_lv_nmos w=1.74u l=0.13u ng=1 ad=0.592p pd=4.16u as=0.592p ps=4.16u
-xp_dmb_buf dmb_buf dmb_nand vdd vdd sg13_lv_pmos w=9.01u l=0.13u ng=4 ad=1.532p pd=10.37u as=2.298p ps=15.55u $ balances rise and fall delay
-xn_dmb_buf dmb_buf dmb_nand vss vss sg13_lv_nmos w=4.34u l=0.13u ng=2 ad=0.738p pd=5.02u as=1.476p ps=10.04u $ fan-out of about 4
-xp_dmb_bus dmb_bus_b dmb_buf vdd vdd sg13_lv_pmos w=53.68u l=0.13u ng=18 ad=9.126p pd=59.80u as=10.140p ps=66.44u $ balances rise and fall delay
-xn_dmb_bus dmb_bus_b dmb_buf vss vss sg13_lv_nmos w=17.37u l=0.13u ng=6 ad=2.953p pd=19.41u as=3.937p ps=25.88u $ drives every group of the bus
+* Gate dpb with hs_en onto the post pull-up bus
+xp_dpb_aoi_d dpb_aoi_mid dpb dpb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dpb_aoi_e dpb_aoi_mid hs_en dpb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dpb_aoi_k dpb_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u $ park input tied off
+xn_dpb_aoi_d dpb_aoi dpb dpb_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dpb_aoi_e dpb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dpb_aoi_k dpb_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u $ park input tied off
+xp_dpb_bus dpb_bus dpb_aoi vdd vdd sg13_lv_pmos w=4.59u l=0.13u ng=2 ad=0.781p pd=5.27u as=1.562p ps=10.55u
+xn_dpb_bus dpb_bus dpb_aoi vss vss sg13_lv_nmos w=2.09u l=0.13u ng=1 ad=0.710p pd=4.86u as=0.710p ps=4.86u
 
-* Gate dp with hs_en and buffer it onto the post bus
-xp_dp_nand dp_nand dp vdd vdd sg13_lv_pmos w=1.34u l=0.13u ng=1 ad=0.456p pd=3.36u as=0.456p ps=3.36u $ small data input load
-xpe_dp_nand dp_nand hs_en vdd vdd sg13_lv_pmos w=1.34u l=0.13u ng=1 ad=0.456p pd=3.36u as=0.456p ps=3.36u
-xn_dp_nand dp_nand dp dp_stack vss sg13_lv_nmos w=1.07u l=0.13u ng=1 ad=0.364p pd=2.82u as=0.364p ps=2.82u $ data next to the output
-xne_dp_nand dp_stack hs_en vss vss sg13_lv_nmos w=1.07u l=0.13u ng=1 ad=0.364p pd=2.82u as=0.364p ps=2.82u
-xp_dp_buf dp_buf dp_nand vdd vdd sg13_lv_pmos w=5.78u l=0.13u ng=2 ad=0.983p pd=6.46u as=1.965p ps=12.92u $ balances rise and fall delay
-xn_dp_buf dp_buf dp_nand vss vss sg13_lv_nmos w=2.68u l=0.13u ng=1 ad=0.911p pd=6.04u as=0.911p ps=6.04u $ fan-out of about 4
-xp_dp_bus dp_bus_b dp_buf vdd vdd sg13_lv_pmos w=31.69u l=0.13u ng=12 ad=5.387p pd=35.77u as=6.285p ps=41.73u $ balances rise and fall delay
-xn_dp_bus dp_bus_b dp_buf vss vss sg13_lv_nmos w=10.71u l=0.13u ng=4 ad=1.821p pd=12.07u as=2.731p ps=18.11u $ drives every group of the bus
+* Gate dmb with hs_en, or park, onto the main pull-down bus
+xp_dmb_aoi_d dmb_aoi_mid dmb dmb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dmb_aoi_e dmb_aoi_mid hs_en dmb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dmb_aoi_k dmb_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
+xn_dmb_aoi_d dmb_aoi dmb dmb_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dmb_aoi_e dmb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dmb_aoi_k dmb_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
+xp_dmb_bus dmb_bus dmb_aoi vdd vdd sg13_lv_pmos w=4.81u l=0.13u ng=2 ad=0.817p pd=5.49u as=1.634p ps=10.97u
+xn_dmb_bus dmb_bus dmb_aoi vss vss sg13_lv_nmos w=2.18u l=0.13u ng=1 ad=0.743p pd=5.05u as=0.743p ps=5.05u
 
-* Gate dpb with hs_en and buffer it onto the post bus
-xp_dpb_nand dpb_nand dpb vdd vdd sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.394p pd=3.00u as=0.394p ps=3.00u $ small data input load
-xpe_dpb_nand dpb_nand hs_en vdd vdd sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.394p pd=3.00u as=0.394p ps=3.00u
-xn_dpb_nand dpb_nand dpb dpb_stack vss sg13_lv_nmos w=0.92u l=0.13u ng=1 ad=0.313p pd=2.52u as=0.313p ps=2.52u $ data next to the output
-xne_dpb_nand dpb_stack hs_en vss vss sg13_lv_nmos w=0.92u l=0.13u ng=1 ad=0.313p pd=2.52u as=0.313p ps=2.52u
-xp_dpb_buf dpb_buf dpb_nand vdd vdd sg13_lv_pmos w=4.99u l=0.13u ng=2 ad=0.848p pd=5.67u as=1.697p ps=11.34u $ balances rise and fall delay
-xn_dpb_buf dpb_buf dpb_nand vss vss sg13_lv_nmos w=2.31u l=0.13u ng=1 ad=0.785p pd=5.30u as=0.785p ps=5.30u $ fan-out of about 4
-xp_dpb_bus dpb_bus_b dpb_buf vdd vdd sg13_lv_pmos w=27.36u l=0.13u ng=10 ad=4.651p pd=30.76u as=5.581p ps=36.91u $ balances rise and fall delay
-xn_dpb_bus dpb_bus_b dpb_buf vss vss sg13_lv_nmos w=9.24u l=0.13u ng=4 ad=1.571p pd=10.60u as=2.356p ps=15.90u $ drives every group of the bus
+* Gate dp with hs_en, or park, onto the post pull-down bus
+xp_dp_aoi_d dp_aoi_mid dp dp_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dp_aoi_e dp_aoi_mid hs_en dp_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.657p pd=4.55u as=0.657p ps=4.55u
+xp_dp_aoi_k dp_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
+xn_dp_aoi_d dp_aoi dp dp_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dp_aoi_e dp_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dp_aoi_k dp_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
+xp_dp_bus dp_bus dp_aoi vdd vdd sg13_lv_pmos w=3.86u l=0.13u ng=2 ad=0.656p pd=4.54u as=1.312p ps=9.08u
+xn_dp_bus dp_bus dp_aoi vss vss sg13_lv_nmos w=1.75u l=0.13u ng=1 ad=0.596p pd=4.19u as=0.596p ps=4.19u
 
 * Drive main pull-up gates from the dm bus
-* The code PMOS sits next to vdd and stays on, so the stack midpoint is precharged and only the
-* data PMOS switches. A code change reaches the gate through the minimum code inverter in a few ns.
-xp_mup0_code mup0_b mup0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup0_code mup0_b mup0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup0_en gmup0_mid mup0_b vdd vdd sg13_lv_pmos w=10.59u l=0.13u ng=4 ad=1.800p pd=11.95u as=2.700p ps=17.92u $ static, wide to spare the bus load
-xp_mup0_data gmup0 dm_bus_b gmup0_mid vdd sg13_lv_pmos w=4.24u l=0.13u ng=2 ad=0.721p pd=4.92u as=1.442p ps=9.84u $ stacked, so several times the NMOS
-xn_mup0_data gmup0 dm_bus_b vss vss sg13_lv_nmos w=0.96u l=0.13u ng=1 ad=0.326p pd=2.60u as=0.326p ps=2.60u $ 1 leg plus route
-xn_mup0_off gmup0 mup0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ holds a disabled gate low
-xp_mup1_code mup1_b mup1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup1_code mup1_b mup1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup1_en gmup1_mid mup1_b vdd vdd sg13_lv_pmos w=16.64u l=0.13u ng=6 ad=2.829p pd=18.68u as=3.772p ps=24.91u $ static, wide to spare the bus load
-xp_mup1_data gmup1 dm_bus_b gmup1_mid vdd sg13_lv_pmos w=6.66u l=0.13u ng=4 ad=1.132p pd=8.02u as=1.698p ps=12.03u $ stacked, so several times the NMOS
-xn_mup1_data gmup1 dm_bus_b vss vss sg13_lv_nmos w=1.51u l=0.13u ng=1 ad=0.513p pd=3.70u as=0.513p ps=3.70u $ 2 legs plus route
-xn_mup1_off gmup1 mup1_b vss vss sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.129p pd=1.44u as=0.129p ps=1.44u $ holds a disabled gate low
-xp_mup2_code mup2_b mup2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup2_code mup2_b mup2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup2_en gmup2_mid mup2_b vdd vdd sg13_lv_pmos w=28.74u l=0.13u ng=10 ad=4.886p pd=32.14u as=5.863p ps=38.57u $ static, wide to spare the bus load
-xp_mup2_data gmup2 dm_bus_b gmup2_mid vdd sg13_lv_pmos w=11.5u l=0.13u ng=4 ad=1.955p pd=12.86u as=2.933p ps=19.29u $ stacked, so several times the NMOS
-xn_mup2_data gmup2 dm_bus_b vss vss sg13_lv_nmos w=2.61u l=0.13u ng=1 ad=0.887p pd=5.90u as=0.887p ps=5.90u $ 4 legs plus route
-xn_mup2_off gmup2 mup2_b vss vss sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p pd=1.98u as=0.221p ps=1.98u $ holds a disabled gate low
-xp_mup3_code mup3_b mup3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup3_code mup3_b mup3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup3_en gmup3_mid mup3_b vdd vdd sg13_lv_pmos w=52.94u l=0.13u ng=18 ad=9.000p pd=59.06u as=10.000p ps=65.62u $ static, wide to spare the bus load
-xp_mup3_data gmup3 dm_bus_b gmup3_mid vdd sg13_lv_pmos w=21.18u l=0.13u ng=8 ad=3.601p pd=23.90u as=4.501p ps=29.88u $ stacked, so several times the NMOS
-xn_mup3_data gmup3 dm_bus_b vss vss sg13_lv_nmos w=4.81u l=0.13u ng=2 ad=0.818p pd=5.49u as=1.635p ps=10.98u $ 8 legs plus route
-xn_mup3_off gmup3 mup3_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u $ holds a disabled gate low
-xp_mup4_code mup4_b mup4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup4_code mup4_b mup4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup4_en gmup4_mid mup4_b vdd vdd sg13_lv_pmos w=101.34u l=0.13u ng=34 ad=17.228p pd=112.90u as=18.241p ps=119.54u $ static, wide to spare the bus load
-xp_mup4_data gmup4 dm_bus_b gmup4_mid vdd sg13_lv_pmos w=40.54u l=0.13u ng=14 ad=6.892p pd=45.30u as=7.876p ps=51.77u $ stacked, so several times the NMOS
-xn_mup4_data gmup4 dm_bus_b vss vss sg13_lv_nmos w=9.21u l=0.13u ng=4 ad=1.566p pd=10.57u as=2.349p ps=15.86u $ 16 legs plus route
-xn_mup4_off gmup4 mup4_b vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1 ad=0.782p pd=5.28u as=0.782p ps=5.28u $ holds a disabled gate low
-xp_mup5_code mup5_b mup5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mup5_code mup5_b mup5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mup5_en gmup5_mid mup5_b vdd vdd sg13_lv_pmos w=198.14u l=0.13u ng=68 ad=33.684p pd=221.26u as=34.674p ps=227.77u $ static, wide to spare the bus load
-xp_mup5_data gmup5 dm_bus_b gmup5_mid vdd sg13_lv_pmos w=79.26u l=0.13u ng=28 ad=13.474p pd=88.78u as=14.437p ps=95.12u $ stacked, so several times the NMOS
-xn_mup5_data gmup5 dm_bus_b vss vss sg13_lv_nmos w=18.01u l=0.13u ng=8 ad=3.062p pd=20.73u as=3.827p ps=25.91u $ 32 legs plus route
-xn_mup5_off gmup5 mup5_b vss vss sg13_lv_nmos w=4.5u l=0.13u ng=2 ad=0.765p pd=5.18u as=1.530p ps=10.36u $ holds a disabled gate low
+* Each group is a NAND2 of its bus and its code bit (code device next to vss) and an inverter
+* sized for its legs and routes, so a group that is off holds its gate low, costs no gate charge
+* and loads the bus as much as when it is on. Each group's widths are trimmed so that the gates
+* of one kind cross within 3 ps of each other at tt.
+* Edge offset: every pull-up inverter has P/N 4.5 and every pull-down inverter P/N 0.6, so the
+* pull-up gates rise early and fall late and the pull-down gates fall early and rise late. The
+* pull-up switch stops conducting in the top quarter of its gate's fall, so the slow fall stretches
+* the pad's fall to its rise (ratio 1.0 to 1.3 over the corners). A lower pull-up P/N gives less
+* common mode on the two-side deck but a pad fall more than 1.5x faster than the rise at ff_cold.
+xp_mup0_bus mup0_nand dm_bus vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 ad=0.189p pd=1.79u as=0.189p ps=1.79u
+xp_mup0_code mup0_nand mup0 vdd vdd sg13_lv_pmos w=0.56u l=0.13u ng=1 ad=0.189p pd=1.79u as=0.189p ps=1.79u
+xn_mup0_bus mup0_nand dm_bus mup0_stack vss sg13_lv_nmos w=0.81u l=0.13u ng=1 ad=0.276p pd=2.30u as=0.276p ps=2.30u
+xn_mup0_code mup0_stack mup0 vss vss sg13_lv_nmos w=0.81u l=0.13u ng=1 ad=0.276p pd=2.30u as=0.276p ps=2.30u
+xp_mup0_drv gmup0 mup0_nand vdd vdd sg13_lv_pmos w=3.45u l=0.13u ng=2 ad=0.586p pd=4.13u as=1.172p ps=8.26u
+xn_mup0_drv gmup0 mup0_nand vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.224p pd=2.00u as=0.224p ps=2.00u
+xp_mup1_bus mup1_nand dm_bus vdd vdd sg13_lv_pmos w=0.86u l=0.13u ng=1 ad=0.292p pd=2.40u as=0.292p ps=2.40u
+xp_mup1_code mup1_nand mup1 vdd vdd sg13_lv_pmos w=0.86u l=0.13u ng=1 ad=0.292p pd=2.40u as=0.292p ps=2.40u
+xn_mup1_bus mup1_nand dm_bus mup1_stack vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xn_mup1_code mup1_stack mup1 vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xp_mup1_drv gmup1 mup1_nand vdd vdd sg13_lv_pmos w=5.11u l=0.13u ng=2 ad=0.869p pd=5.79u as=1.737p ps=11.58u
+xn_mup1_drv gmup1 mup1_nand vss vss sg13_lv_nmos w=1.02u l=0.13u ng=1 ad=0.346p pd=2.71u as=0.346p ps=2.71u
+xp_mup2_bus mup2_nand dm_bus vdd vdd sg13_lv_pmos w=1.37u l=0.13u ng=1 ad=0.467p pd=3.43u as=0.467p ps=3.43u
+xp_mup2_code mup2_nand mup2 vdd vdd sg13_lv_pmos w=1.37u l=0.13u ng=1 ad=0.467p pd=3.43u as=0.467p ps=3.43u
+xn_mup2_bus mup2_nand dm_bus mup2_stack vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.632p pd=4.40u as=0.632p ps=4.40u
+xn_mup2_code mup2_stack mup2 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.632p pd=4.40u as=0.632p ps=4.40u
+xp_mup2_drv gmup2 mup2_nand vdd vdd sg13_lv_pmos w=7.91u l=0.13u ng=3 ad=1.793p pd=11.91u as=1.793p ps=11.91u
+xn_mup2_drv gmup2 mup2_nand vss vss sg13_lv_nmos w=1.62u l=0.13u ng=1 ad=0.552p pd=3.92u as=0.552p ps=3.92u
+xp_mup3_bus mup3_nand dm_bus vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.732p pd=4.99u as=0.732p ps=4.99u
+xp_mup3_code mup3_nand mup3 vdd vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.732p pd=4.99u as=0.732p ps=4.99u
+xn_mup3_bus mup3_nand dm_bus mup3_stack vss sg13_lv_nmos w=2.83u l=0.13u ng=1 ad=0.962p pd=6.34u as=0.962p ps=6.34u
+xn_mup3_code mup3_stack mup3 vss vss sg13_lv_nmos w=2.83u l=0.13u ng=1 ad=0.962p pd=6.34u as=0.962p ps=6.34u
+xp_mup3_drv gmup3 mup3_nand vdd vdd sg13_lv_pmos w=12.04u l=0.13u ng=5 ad=2.456p pd=16.49u as=2.456p ps=16.49u
+xn_mup3_drv gmup3 mup3_nand vss vss sg13_lv_nmos w=2.55u l=0.13u ng=1 ad=0.866p pd=5.77u as=0.866p ps=5.77u
+xp_mup4_bus mup4_nand dm_bus vdd vdd sg13_lv_pmos w=3.40u l=0.13u ng=2 ad=0.579p pd=4.08u as=1.158p ps=8.17u
+xp_mup4_code mup4_nand mup4 vdd vdd sg13_lv_pmos w=3.40u l=0.13u ng=2 ad=0.579p pd=4.08u as=1.158p ps=8.17u
+xn_mup4_bus mup4_nand dm_bus mup4_stack vss sg13_lv_nmos w=4.36u l=0.13u ng=2 ad=0.741p pd=5.04u as=1.482p ps=10.08u
+xn_mup4_code mup4_stack mup4 vss vss sg13_lv_nmos w=4.36u l=0.13u ng=2 ad=0.741p pd=5.04u as=1.482p ps=10.08u
+xp_mup4_drv gmup4 mup4_nand vdd vdd sg13_lv_pmos w=18.54u l=0.13u ng=7 ad=3.602p pd=23.91u as=3.602p ps=23.91u
+xn_mup4_drv gmup4 mup4_nand vss vss sg13_lv_nmos w=4.02u l=0.13u ng=2 ad=0.684p pd=4.70u as=1.368p ps=9.41u
+xp_mup5_bus mup5_nand dm_bus vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=2 ad=1.003p pd=6.58u as=2.006p ps=13.16u
+xp_mup5_code mup5_nand mup5 vdd vdd sg13_lv_pmos w=5.90u l=0.13u ng=2 ad=1.003p pd=6.58u as=2.006p ps=13.16u
+xn_mup5_bus mup5_nand dm_bus mup5_stack vss sg13_lv_nmos w=7.37u l=0.13u ng=3 ad=1.671p pd=11.19u as=1.671p ps=11.19u
+xn_mup5_code mup5_stack mup5 vss vss sg13_lv_nmos w=7.37u l=0.13u ng=3 ad=1.671p pd=11.19u as=1.671p ps=11.19u
+xp_mup5_drv gmup5 mup5_nand vdd vdd sg13_lv_pmos w=31.37u l=0.13u ng=11 ad=5.818p pd=38.30u as=5.818p ps=38.30u
+xn_mup5_drv gmup5 mup5_nand vss vss sg13_lv_nmos w=6.97u l=0.13u ng=3 ad=1.580p pd=10.66u as=1.580p ps=10.66u
 
 * Drive post pull-up gates from the dpb bus
-xp_pup0_code pup0_b pup0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pup0_code pup0_b pup0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pup0_en gpup0_mid pup0_b vdd vdd sg13_lv_pmos w=10.59u l=0.13u ng=4 ad=1.800p pd=11.95u as=2.700p ps=17.92u $ static, wide to spare the bus load
-xp_pup0_data gpup0 dpb_bus_b gpup0_mid vdd sg13_lv_pmos w=4.24u l=0.13u ng=2 ad=0.721p pd=4.92u as=1.442p ps=9.84u $ stacked, so several times the NMOS
-xn_pup0_data gpup0 dpb_bus_b vss vss sg13_lv_nmos w=0.96u l=0.13u ng=1 ad=0.326p pd=2.60u as=0.326p ps=2.60u $ 1 leg plus route
-xn_pup0_off gpup0 pup0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ holds a disabled gate low
-xp_pup1_code pup1_b pup1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pup1_code pup1_b pup1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pup1_en gpup1_mid pup1_b vdd vdd sg13_lv_pmos w=16.64u l=0.13u ng=6 ad=2.829p pd=18.68u as=3.772p ps=24.91u $ static, wide to spare the bus load
-xp_pup1_data gpup1 dpb_bus_b gpup1_mid vdd sg13_lv_pmos w=6.66u l=0.13u ng=4 ad=1.132p pd=8.02u as=1.698p ps=12.03u $ stacked, so several times the NMOS
-xn_pup1_data gpup1 dpb_bus_b vss vss sg13_lv_nmos w=1.51u l=0.13u ng=1 ad=0.513p pd=3.70u as=0.513p ps=3.70u $ 2 legs plus route
-xn_pup1_off gpup1 pup1_b vss vss sg13_lv_nmos w=0.38u l=0.13u ng=1 ad=0.129p pd=1.44u as=0.129p ps=1.44u $ holds a disabled gate low
-xp_pup2_code pup2_b pup2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pup2_code pup2_b pup2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pup2_en gpup2_mid pup2_b vdd vdd sg13_lv_pmos w=28.74u l=0.13u ng=10 ad=4.886p pd=32.14u as=5.863p ps=38.57u $ static, wide to spare the bus load
-xp_pup2_data gpup2 dpb_bus_b gpup2_mid vdd sg13_lv_pmos w=11.5u l=0.13u ng=4 ad=1.955p pd=12.86u as=2.933p ps=19.29u $ stacked, so several times the NMOS
-xn_pup2_data gpup2 dpb_bus_b vss vss sg13_lv_nmos w=2.61u l=0.13u ng=1 ad=0.887p pd=5.90u as=0.887p ps=5.90u $ 4 legs plus route
-xn_pup2_off gpup2 pup2_b vss vss sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.221p pd=1.98u as=0.221p ps=1.98u $ holds a disabled gate low
-xp_pup3_code pup3_b pup3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pup3_code pup3_b pup3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pup3_en gpup3_mid pup3_b vdd vdd sg13_lv_pmos w=52.94u l=0.13u ng=18 ad=9.000p pd=59.06u as=10.000p ps=65.62u $ static, wide to spare the bus load
-xp_pup3_data gpup3 dpb_bus_b gpup3_mid vdd sg13_lv_pmos w=21.18u l=0.13u ng=8 ad=3.601p pd=23.90u as=4.501p ps=29.88u $ stacked, so several times the NMOS
-xn_pup3_data gpup3 dpb_bus_b vss vss sg13_lv_nmos w=4.81u l=0.13u ng=2 ad=0.818p pd=5.49u as=1.635p ps=10.98u $ 8 legs plus route
-xn_pup3_off gpup3 pup3_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u $ holds a disabled gate low
-xp_pup4_code pup4_b pup4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pup4_code pup4_b pup4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pup4_en gpup4_mid pup4_b vdd vdd sg13_lv_pmos w=101.34u l=0.13u ng=34 ad=17.228p pd=112.90u as=18.241p ps=119.54u $ static, wide to spare the bus load
-xp_pup4_data gpup4 dpb_bus_b gpup4_mid vdd sg13_lv_pmos w=40.54u l=0.13u ng=14 ad=6.892p pd=45.30u as=7.876p ps=51.77u $ stacked, so several times the NMOS
-xn_pup4_data gpup4 dpb_bus_b vss vss sg13_lv_nmos w=9.21u l=0.13u ng=4 ad=1.566p pd=10.57u as=2.349p ps=15.86u $ 16 legs plus route
-xn_pup4_off gpup4 pup4_b vss vss sg13_lv_nmos w=2.3u l=0.13u ng=1 ad=0.782p pd=5.28u as=0.782p ps=5.28u $ holds a disabled gate low
+xp_pup0_bus pup0_nand dpb_bus vdd vdd sg13_lv_pmos w=0.51u l=0.13u ng=1 ad=0.173p pd=1.70u as=0.173p ps=1.70u
+xp_pup0_code pup0_nand pup0 vdd vdd sg13_lv_pmos w=0.51u l=0.13u ng=1 ad=0.173p pd=1.70u as=0.173p ps=1.70u
+xn_pup0_bus pup0_nand dpb_bus pup0_stack vss sg13_lv_nmos w=0.72u l=0.13u ng=1 ad=0.245p pd=2.12u as=0.245p ps=2.12u
+xn_pup0_code pup0_stack pup0 vss vss sg13_lv_nmos w=0.72u l=0.13u ng=1 ad=0.245p pd=2.12u as=0.245p ps=2.12u
+xp_pup0_drv gpup0 pup0_nand vdd vdd sg13_lv_pmos w=3.07u l=0.13u ng=2 ad=0.522p pd=3.75u as=1.044p ps=7.50u
+xn_pup0_drv gpup0 pup0_nand vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xp_pup1_bus pup1_nand dpb_bus vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 ad=0.295p pd=2.41u as=0.295p ps=2.41u
+xp_pup1_code pup1_nand pup1 vdd vdd sg13_lv_pmos w=0.87u l=0.13u ng=1 ad=0.295p pd=2.41u as=0.295p ps=2.41u
+xn_pup1_bus pup1_nand dpb_bus pup1_stack vss sg13_lv_nmos w=1.19u l=0.13u ng=1 ad=0.405p pd=3.06u as=0.405p ps=3.06u
+xn_pup1_code pup1_stack pup1 vss vss sg13_lv_nmos w=1.19u l=0.13u ng=1 ad=0.405p pd=3.06u as=0.405p ps=3.06u
+xp_pup1_drv gpup1 pup1_nand vdd vdd sg13_lv_pmos w=5.07u l=0.13u ng=2 ad=0.862p pd=5.75u as=1.725p ps=11.51u
+xn_pup1_drv gpup1 pup1_nand vss vss sg13_lv_nmos w=1.02u l=0.13u ng=1 ad=0.348p pd=2.73u as=0.348p ps=2.73u
+xp_pup2_bus pup2_nand dpb_bus vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1 ad=0.475p pd=3.47u as=0.475p ps=3.47u
+xp_pup2_code pup2_nand pup2 vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1 ad=0.475p pd=3.47u as=0.475p ps=3.47u
+xn_pup2_bus pup2_nand dpb_bus pup2_stack vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.632p pd=4.40u as=0.632p ps=4.40u
+xn_pup2_code pup2_stack pup2 vss vss sg13_lv_nmos w=1.86u l=0.13u ng=1 ad=0.632p pd=4.40u as=0.632p ps=4.40u
+xp_pup2_drv gpup2 pup2_nand vdd vdd sg13_lv_pmos w=7.91u l=0.13u ng=3 ad=1.793p pd=11.91u as=1.793p ps=11.91u
+xn_pup2_drv gpup2 pup2_nand vss vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p pd=3.98u as=0.561p ps=3.98u
+xp_pup3_bus pup3_nand dpb_bus vdd vdd sg13_lv_pmos w=2.17u l=0.13u ng=1 ad=0.738p pd=5.02u as=0.738p ps=5.02u
+xp_pup3_code pup3_nand pup3 vdd vdd sg13_lv_pmos w=2.17u l=0.13u ng=1 ad=0.738p pd=5.02u as=0.738p ps=5.02u
+xn_pup3_bus pup3_nand dpb_bus pup3_stack vss sg13_lv_nmos w=2.81u l=0.13u ng=1 ad=0.954p pd=6.29u as=0.954p ps=6.29u
+xn_pup3_code pup3_stack pup3 vss vss sg13_lv_nmos w=2.81u l=0.13u ng=1 ad=0.954p pd=6.29u as=0.954p ps=6.29u
+xp_pup3_drv gpup3 pup3_nand vdd vdd sg13_lv_pmos w=11.94u l=0.13u ng=4 ad=2.030p pd=13.30u as=3.045p ps=19.95u
+xn_pup3_drv gpup3 pup3_nand vss vss sg13_lv_nmos w=2.57u l=0.13u ng=1 ad=0.872p pd=5.81u as=0.872p ps=5.81u
+xp_pup4_bus pup4_nand dpb_bus vdd vdd sg13_lv_pmos w=3.44u l=0.13u ng=2 ad=0.585p pd=4.12u as=1.169p ps=8.24u
+xp_pup4_code pup4_nand pup4 vdd vdd sg13_lv_pmos w=3.44u l=0.13u ng=2 ad=0.585p pd=4.12u as=1.169p ps=8.24u
+xn_pup4_bus pup4_nand dpb_bus pup4_stack vss sg13_lv_nmos w=4.30u l=0.13u ng=2 ad=0.731p pd=4.98u as=1.462p ps=9.96u
+xn_pup4_code pup4_stack pup4 vss vss sg13_lv_nmos w=4.30u l=0.13u ng=2 ad=0.731p pd=4.98u as=1.462p ps=9.96u
+xp_pup4_drv gpup4 pup4_nand vdd vdd sg13_lv_pmos w=18.29u l=0.13u ng=7 ad=3.553p pd=23.62u as=3.553p ps=23.62u
+xn_pup4_drv gpup4 pup4_nand vss vss sg13_lv_nmos w=4.06u l=0.13u ng=2 ad=0.691p pd=4.74u as=1.382p ps=9.49u
 
 * Drive main pull-down gates from the dmb bus
-xp_mdn0_code mdn0_b mdn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn0_code mdn0_b mdn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn0_en gmdn0_mid mdn0_b vdd vdd sg13_lv_pmos w=12.25u l=0.13u ng=6 ad=2.083p pd=14.29u as=2.777p ps=19.05u $ static, wide to spare the bus load
-xp_mdn0_data gmdn0 dmb_bus_b gmdn0_mid vdd sg13_lv_pmos w=4.9u l=0.13u ng=2 ad=0.833p pd=5.58u as=1.666p ps=11.16u $ stacked, so several times the NMOS
-xn_mdn0_data gmdn0 dmb_bus_b vss vss sg13_lv_nmos w=1.22u l=0.13u ng=1 ad=0.415p pd=3.12u as=0.415p ps=3.12u $ 1 leg plus route
-xn_mdn0_off gmdn0 mdn0_b vss vss sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.105p pd=1.30u as=0.105p ps=1.30u $ holds a disabled gate low
-xp_mdn1_code mdn1_b mdn1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn1_code mdn1_b mdn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn1_en gmdn1_mid mdn1_b vdd vdd sg13_lv_pmos w=19.25u l=0.13u ng=8 ad=3.273p pd=21.97u as=4.091p ps=27.46u $ static, wide to spare the bus load
-xp_mdn1_data gmdn1 dmb_bus_b gmdn1_mid vdd sg13_lv_pmos w=7.7u l=0.13u ng=4 ad=1.309p pd=9.06u as=1.964p ps=13.59u $ stacked, so several times the NMOS
-xn_mdn1_data gmdn1 dmb_bus_b vss vss sg13_lv_nmos w=1.92u l=0.13u ng=1 ad=0.653p pd=4.52u as=0.653p ps=4.52u $ 2 legs plus route
-xn_mdn1_off gmdn1 mdn1_b vss vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.163p pd=1.64u as=0.163p ps=1.64u $ holds a disabled gate low
-xp_mdn2_code mdn2_b mdn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn2_code mdn2_b mdn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn2_en gmdn2_mid mdn2_b vdd vdd sg13_lv_pmos w=33.25u l=0.13u ng=12 ad=5.653p pd=37.33u as=6.595p ps=43.55u $ static, wide to spare the bus load
-xp_mdn2_data gmdn2 dmb_bus_b gmdn2_mid vdd sg13_lv_pmos w=13.3u l=0.13u ng=6 ad=2.261p pd=15.34u as=3.015p ps=20.45u $ stacked, so several times the NMOS
-xn_mdn2_data gmdn2 dmb_bus_b vss vss sg13_lv_nmos w=3.32u l=0.13u ng=2 ad=0.564p pd=4.00u as=1.129p ps=8.00u $ 4 legs plus route
-xn_mdn2_off gmdn2 mdn2_b vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 ad=0.282p pd=2.34u as=0.282p ps=2.34u $ holds a disabled gate low
-xp_mdn3_code mdn3_b mdn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn3_code mdn3_b mdn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn3_en gmdn3_mid mdn3_b vdd vdd sg13_lv_pmos w=61.25u l=0.13u ng=22 ad=10.413p pd=68.73u as=11.359p ps=74.98u $ static, wide to spare the bus load
-xp_mdn3_data gmdn3 dmb_bus_b gmdn3_mid vdd sg13_lv_pmos w=24.5u l=0.13u ng=10 ad=4.165p pd=27.90u as=4.998p ps=33.48u $ stacked, so several times the NMOS
-xn_mdn3_data gmdn3 dmb_bus_b vss vss sg13_lv_nmos w=6.12u l=0.13u ng=4 ad=1.040p pd=7.48u as=1.561p ps=11.22u $ 8 legs plus route
-xn_mdn3_off gmdn3 mdn3_b vss vss sg13_lv_nmos w=1.53u l=0.13u ng=1 ad=0.520p pd=3.74u as=0.520p ps=3.74u $ holds a disabled gate low
-xp_mdn4_code mdn4_b mdn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn4_code mdn4_b mdn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn4_en gmdn4_mid mdn4_b vdd vdd sg13_lv_pmos w=117.25u l=0.13u ng=40 ad=19.933p pd=130.85u as=20.929p ps=137.39u $ static, wide to spare the bus load
-xp_mdn4_data gmdn4 dmb_bus_b gmdn4_mid vdd sg13_lv_pmos w=46.9u l=0.13u ng=16 ad=7.973p pd=52.34u as=8.970p ps=58.88u $ stacked, so several times the NMOS
-xn_mdn4_data gmdn4 dmb_bus_b vss vss sg13_lv_nmos w=11.72u l=0.13u ng=4 ad=1.992p pd=13.08u as=2.989p ps=19.62u $ 16 legs plus route
-xn_mdn4_off gmdn4 mdn4_b vss vss sg13_lv_nmos w=2.93u l=0.13u ng=1 ad=0.996p pd=6.54u as=0.996p ps=6.54u $ holds a disabled gate low
-xp_mdn5_code mdn5_b mdn5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_mdn5_code mdn5_b mdn5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_mdn5_en gmdn5_mid mdn5_b vdd vdd sg13_lv_pmos w=229.25u l=0.13u ng=78 ad=38.973p pd=255.77u as=39.972p ps=262.33u $ static, wide to spare the bus load
-xp_mdn5_data gmdn5 dmb_bus_b gmdn5_mid vdd sg13_lv_pmos w=91.7u l=0.13u ng=32 ad=15.589p pd=102.58u as=16.563p ps=108.99u $ stacked, so several times the NMOS
-xn_mdn5_data gmdn5 dmb_bus_b vss vss sg13_lv_nmos w=22.92u l=0.13u ng=8 ad=3.896p pd=25.64u as=4.871p ps=32.05u $ 32 legs plus route
-xn_mdn5_off gmdn5 mdn5_b vss vss sg13_lv_nmos w=5.73u l=0.13u ng=2 ad=0.974p pd=6.41u as=1.948p ps=12.82u $ holds a disabled gate low
+xp_mdn0_bus mdn0_nand dmb_bus vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p pd=1.38u as=0.119p ps=1.38u
+xp_mdn0_code mdn0_nand mdn0 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p pd=1.38u as=0.119p ps=1.38u
+xn_mdn0_bus mdn0_nand dmb_bus mdn0_stack vss sg13_lv_nmos w=0.43u l=0.13u ng=1 ad=0.145p pd=1.53u as=0.145p ps=1.53u
+xn_mdn0_code mdn0_stack mdn0 vss vss sg13_lv_nmos w=0.43u l=0.13u ng=1 ad=0.145p pd=1.53u as=0.145p ps=1.53u
+xp_mdn0_drv gmdn0 mdn0_nand vdd vdd sg13_lv_pmos w=0.83u l=0.13u ng=1 ad=0.283p pd=2.34u as=0.283p ps=2.34u
+xn_mdn0_drv gmdn0 mdn0_nand vss vss sg13_lv_nmos w=1.42u l=0.13u ng=1 ad=0.484p pd=3.53u as=0.484p ps=3.53u
+xp_mdn1_bus mdn1_nand dmb_bus vdd vdd sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.177p pd=1.72u as=0.177p ps=1.72u
+xp_mdn1_code mdn1_nand mdn1 vdd vdd sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.177p pd=1.72u as=0.177p ps=1.72u
+xn_mdn1_bus mdn1_nand dmb_bus mdn1_stack vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.219p pd=1.97u as=0.219p ps=1.97u
+xn_mdn1_code mdn1_stack mdn1 vss vss sg13_lv_nmos w=0.64u l=0.13u ng=1 ad=0.219p pd=1.97u as=0.219p ps=1.97u
+xp_mdn1_drv gmdn1 mdn1_nand vdd vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.427p pd=3.19u as=0.427p ps=3.19u
+xn_mdn1_drv gmdn1 mdn1_nand vss vss sg13_lv_nmos w=2.11u l=0.13u ng=1 ad=0.718p pd=4.90u as=0.718p ps=4.90u
+xp_mdn2_bus mdn2_nand dmb_bus vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.264p pd=2.23u as=0.264p ps=2.23u
+xp_mdn2_code mdn2_nand mdn2 vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.264p pd=2.23u as=0.264p ps=2.23u
+xn_mdn2_bus mdn2_nand dmb_bus mdn2_stack vss sg13_lv_nmos w=0.96u l=0.13u ng=1 ad=0.327p pd=2.60u as=0.327p ps=2.60u
+xn_mdn2_code mdn2_stack mdn2 vss vss sg13_lv_nmos w=0.96u l=0.13u ng=1 ad=0.327p pd=2.60u as=0.327p ps=2.60u
+xp_mdn2_drv gmdn2 mdn2_nand vdd vdd sg13_lv_pmos w=1.87u l=0.13u ng=1 ad=0.637p pd=4.43u as=0.637p ps=4.43u
+xn_mdn2_drv gmdn2 mdn2_nand vss vss sg13_lv_nmos w=3.16u l=0.13u ng=2 ad=0.536p pd=3.84u as=1.073p ps=7.67u
+xp_mdn3_bus mdn3_nand dmb_bus vdd vdd sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.395p pd=3.01u as=0.395p ps=3.01u
+xp_mdn3_code mdn3_nand mdn3 vdd vdd sg13_lv_pmos w=1.16u l=0.13u ng=1 ad=0.395p pd=3.01u as=0.395p ps=3.01u
+xn_mdn3_bus mdn3_nand dmb_bus mdn3_stack vss sg13_lv_nmos w=1.44u l=0.13u ng=1 ad=0.489p pd=3.56u as=0.489p ps=3.56u
+xn_mdn3_code mdn3_stack mdn3 vss vss sg13_lv_nmos w=1.44u l=0.13u ng=1 ad=0.489p pd=3.56u as=0.489p ps=3.56u
+xp_mdn3_drv gmdn3 mdn3_nand vdd vdd sg13_lv_pmos w=2.81u l=0.13u ng=1 ad=0.954p pd=6.29u as=0.954p ps=6.29u
+xn_mdn3_drv gmdn3 mdn3_nand vss vss sg13_lv_nmos w=4.72u l=0.13u ng=2 ad=0.803p pd=5.40u as=1.606p ps=10.81u
+xp_mdn4_bus mdn4_nand dmb_bus vdd vdd sg13_lv_pmos w=1.71u l=0.13u ng=1 ad=0.582p pd=4.10u as=0.582p ps=4.10u
+xp_mdn4_code mdn4_nand mdn4 vdd vdd sg13_lv_pmos w=1.71u l=0.13u ng=1 ad=0.582p pd=4.10u as=0.582p ps=4.10u
+xn_mdn4_bus mdn4_nand dmb_bus mdn4_stack vss sg13_lv_nmos w=2.10u l=0.13u ng=1 ad=0.713p pd=4.87u as=0.713p ps=4.87u
+xn_mdn4_code mdn4_stack mdn4 vss vss sg13_lv_nmos w=2.10u l=0.13u ng=1 ad=0.713p pd=4.87u as=0.713p ps=4.87u
+xp_mdn4_drv gmdn4 mdn4_nand vdd vdd sg13_lv_pmos w=4.09u l=0.13u ng=2 ad=0.695p pd=4.77u as=1.391p ps=9.54u
+xn_mdn4_drv gmdn4 mdn4_nand vss vss sg13_lv_nmos w=6.95u l=0.13u ng=3 ad=1.576p pd=10.63u as=1.576p ps=10.63u
+xp_mdn5_bus mdn5_nand dmb_bus vdd vdd sg13_lv_pmos w=2.63u l=0.13u ng=1 ad=0.895p pd=5.95u as=0.895p ps=5.95u
+xp_mdn5_code mdn5_nand mdn5 vdd vdd sg13_lv_pmos w=2.63u l=0.13u ng=1 ad=0.895p pd=5.95u as=0.895p ps=5.95u
+xn_mdn5_bus mdn5_nand dmb_bus mdn5_stack vss sg13_lv_nmos w=3.29u l=0.13u ng=2 ad=0.560p pd=3.97u as=1.119p ps=7.94u
+xn_mdn5_code mdn5_stack mdn5 vss vss sg13_lv_nmos w=3.29u l=0.13u ng=2 ad=0.560p pd=3.97u as=1.119p ps=7.94u
+xp_mdn5_drv gmdn5 mdn5_nand vdd vdd sg13_lv_pmos w=6.42u l=0.13u ng=3 ad=1.455p pd=9.92u as=1.455p ps=9.92u
+xn_mdn5_drv gmdn5 mdn5_nand vss vss sg13_lv_nmos w=10.70u l=0.13u ng=4 ad=1.819p pd=12.06u as=2.728p ps=18.09u
 
 * Drive post pull-down gates from the dp bus
-xp_pdn0_code pdn0_b pdn0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pdn0_code pdn0_b pdn0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pdn0_en gpdn0_mid pdn0_b vdd vdd sg13_lv_pmos w=12.25u l=0.13u ng=6 ad=2.083p pd=14.29u as=2.777p ps=19.05u $ static, wide to spare the bus load
-xp_pdn0_data gpdn0 dp_bus_b gpdn0_mid vdd sg13_lv_pmos w=4.9u l=0.13u ng=2 ad=0.833p pd=5.58u as=1.666p ps=11.16u $ stacked, so several times the NMOS
-xn_pdn0_data gpdn0 dp_bus_b vss vss sg13_lv_nmos w=1.22u l=0.13u ng=1 ad=0.415p pd=3.12u as=0.415p ps=3.12u $ 1 leg plus route
-xn_pdn0_off gpdn0 pdn0_b vss vss sg13_lv_nmos w=0.31u l=0.13u ng=1 ad=0.105p pd=1.30u as=0.105p ps=1.30u $ holds a disabled gate low
-xp_pdn1_code pdn1_b pdn1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pdn1_code pdn1_b pdn1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pdn1_en gpdn1_mid pdn1_b vdd vdd sg13_lv_pmos w=19.25u l=0.13u ng=8 ad=3.273p pd=21.97u as=4.091p ps=27.46u $ static, wide to spare the bus load
-xp_pdn1_data gpdn1 dp_bus_b gpdn1_mid vdd sg13_lv_pmos w=7.7u l=0.13u ng=4 ad=1.309p pd=9.06u as=1.964p ps=13.59u $ stacked, so several times the NMOS
-xn_pdn1_data gpdn1 dp_bus_b vss vss sg13_lv_nmos w=1.92u l=0.13u ng=1 ad=0.653p pd=4.52u as=0.653p ps=4.52u $ 2 legs plus route
-xn_pdn1_off gpdn1 pdn1_b vss vss sg13_lv_nmos w=0.48u l=0.13u ng=1 ad=0.163p pd=1.64u as=0.163p ps=1.64u $ holds a disabled gate low
-xp_pdn2_code pdn2_b pdn2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pdn2_code pdn2_b pdn2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pdn2_en gpdn2_mid pdn2_b vdd vdd sg13_lv_pmos w=33.25u l=0.13u ng=12 ad=5.653p pd=37.33u as=6.595p ps=43.55u $ static, wide to spare the bus load
-xp_pdn2_data gpdn2 dp_bus_b gpdn2_mid vdd sg13_lv_pmos w=13.3u l=0.13u ng=6 ad=2.261p pd=15.34u as=3.015p ps=20.45u $ stacked, so several times the NMOS
-xn_pdn2_data gpdn2 dp_bus_b vss vss sg13_lv_nmos w=3.32u l=0.13u ng=2 ad=0.564p pd=4.00u as=1.129p ps=8.00u $ 4 legs plus route
-xn_pdn2_off gpdn2 pdn2_b vss vss sg13_lv_nmos w=0.83u l=0.13u ng=1 ad=0.282p pd=2.34u as=0.282p ps=2.34u $ holds a disabled gate low
-xp_pdn3_code pdn3_b pdn3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pdn3_code pdn3_b pdn3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pdn3_en gpdn3_mid pdn3_b vdd vdd sg13_lv_pmos w=61.25u l=0.13u ng=22 ad=10.413p pd=68.73u as=11.359p ps=74.98u $ static, wide to spare the bus load
-xp_pdn3_data gpdn3 dp_bus_b gpdn3_mid vdd sg13_lv_pmos w=24.5u l=0.13u ng=10 ad=4.165p pd=27.90u as=4.998p ps=33.48u $ stacked, so several times the NMOS
-xn_pdn3_data gpdn3 dp_bus_b vss vss sg13_lv_nmos w=6.12u l=0.13u ng=4 ad=1.040p pd=7.48u as=1.561p ps=11.22u $ 8 legs plus route
-xn_pdn3_off gpdn3 pdn3_b vss vss sg13_lv_nmos w=1.53u l=0.13u ng=1 ad=0.520p pd=3.74u as=0.520p ps=3.74u $ holds a disabled gate low
-xp_pdn4_code pdn4_b pdn4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u $ static
-xn_pdn4_code pdn4_b pdn4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u $ static
-xp_pdn4_en gpdn4_mid pdn4_b vdd vdd sg13_lv_pmos w=117.25u l=0.13u ng=40 ad=19.933p pd=130.85u as=20.929p ps=137.39u $ static, wide to spare the bus load
-xp_pdn4_data gpdn4 dp_bus_b gpdn4_mid vdd sg13_lv_pmos w=46.9u l=0.13u ng=16 ad=7.973p pd=52.34u as=8.970p ps=58.88u $ stacked, so several times the NMOS
-xn_pdn4_data gpdn4 dp_bus_b vss vss sg13_lv_nmos w=11.72u l=0.13u ng=4 ad=1.992p pd=13.08u as=2.989p ps=19.62u $ 16 legs plus route
-xn_pdn4_off gpdn4 pdn4_b vss vss sg13_lv_nmos w=2.93u l=0.13u ng=1 ad=0.996p pd=6.54u as=0.996p ps=6.54u $ holds a disabled gate low
+xp_pdn0_bus pdn0_nand dp_bus vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.103p pd=1.29u as=0.103p ps=1.29u
+xp_pdn0_code pdn0_nand pdn0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.103p pd=1.29u as=0.103p ps=1.29u
+xn_pdn0_bus pdn0_nand dp_bus pdn0_stack vss sg13_lv_nmos w=0.37u l=0.13u ng=1 ad=0.127p pd=1.43u as=0.127p ps=1.43u
+xn_pdn0_code pdn0_stack pdn0 vss vss sg13_lv_nmos w=0.37u l=0.13u ng=1 ad=0.127p pd=1.43u as=0.127p ps=1.43u
+xp_pdn0_drv gpdn0 pdn0_nand vdd vdd sg13_lv_pmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
+xn_pdn0_drv gpdn0 pdn0_nand vss vss sg13_lv_nmos w=1.23u l=0.13u ng=1 ad=0.418p pd=3.14u as=0.418p ps=3.14u
+xp_pdn1_bus pdn1_nand dp_bus vdd vdd sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.176p pd=1.72u as=0.176p ps=1.72u
+xp_pdn1_code pdn1_nand pdn1 vdd vdd sg13_lv_pmos w=0.52u l=0.13u ng=1 ad=0.176p pd=1.72u as=0.176p ps=1.72u
+xn_pdn1_bus pdn1_nand dp_bus pdn1_stack vss sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.222p pd=1.99u as=0.222p ps=1.99u
+xn_pdn1_code pdn1_stack pdn1 vss vss sg13_lv_nmos w=0.65u l=0.13u ng=1 ad=0.222p pd=1.99u as=0.222p ps=1.99u
+xp_pdn1_drv gpdn1 pdn1_nand vdd vdd sg13_lv_pmos w=1.27u l=0.13u ng=1 ad=0.433p pd=3.23u as=0.433p ps=3.23u
+xn_pdn1_drv gpdn1 pdn1_nand vss vss sg13_lv_nmos w=2.10u l=0.13u ng=1 ad=0.715p pd=4.89u as=0.715p ps=4.89u
+xp_pdn2_bus pdn2_nand dp_bus vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.264p pd=2.23u as=0.264p ps=2.23u
+xp_pdn2_code pdn2_nand pdn2 vdd vdd sg13_lv_pmos w=0.78u l=0.13u ng=1 ad=0.264p pd=2.23u as=0.264p ps=2.23u
+xn_pdn2_bus pdn2_nand dp_bus pdn2_stack vss sg13_lv_nmos w=0.98u l=0.13u ng=1 ad=0.335p pd=2.65u as=0.335p ps=2.65u
+xn_pdn2_code pdn2_stack pdn2 vss vss sg13_lv_nmos w=0.98u l=0.13u ng=1 ad=0.335p pd=2.65u as=0.335p ps=2.65u
+xp_pdn2_drv gpdn2 pdn2_nand vdd vdd sg13_lv_pmos w=1.92u l=0.13u ng=1 ad=0.652p pd=4.52u as=0.652p ps=4.52u
+xn_pdn2_drv gpdn2 pdn2_nand vss vss sg13_lv_nmos w=3.15u l=0.13u ng=2 ad=0.536p pd=3.83u as=1.071p ps=7.66u
+xp_pdn3_bus pdn3_nand dp_bus vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 ad=0.386p pd=2.95u as=0.386p ps=2.95u
+xp_pdn3_code pdn3_nand pdn3 vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 ad=0.386p pd=2.95u as=0.386p ps=2.95u
+xn_pdn3_bus pdn3_nand dp_bus pdn3_stack vss sg13_lv_nmos w=1.43u l=0.13u ng=1 ad=0.488p pd=3.55u as=0.488p ps=3.55u
+xn_pdn3_code pdn3_stack pdn3 vss vss sg13_lv_nmos w=1.43u l=0.13u ng=1 ad=0.488p pd=3.55u as=0.488p ps=3.55u
+xp_pdn3_drv gpdn3 pdn3_nand vdd vdd sg13_lv_pmos w=2.80u l=0.13u ng=1 ad=0.951p pd=6.27u as=0.951p ps=6.27u
+xn_pdn3_drv gpdn3 pdn3_nand vss vss sg13_lv_nmos w=4.61u l=0.13u ng=2 ad=0.783p pd=5.29u as=1.567p ps=10.58u
+xp_pdn4_bus pdn4_nand dp_bus vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=1 ad=0.562p pd=3.99u as=0.562p ps=3.99u
+xp_pdn4_code pdn4_nand pdn4 vdd vdd sg13_lv_pmos w=1.65u l=0.13u ng=1 ad=0.562p pd=3.99u as=0.562p ps=3.99u
+xn_pdn4_bus pdn4_nand dp_bus pdn4_stack vss sg13_lv_nmos w=2.07u l=0.13u ng=1 ad=0.703p pd=4.81u as=0.703p ps=4.81u
+xn_pdn4_code pdn4_stack pdn4 vss vss sg13_lv_nmos w=2.07u l=0.13u ng=1 ad=0.703p pd=4.81u as=0.703p ps=4.81u
+xp_pdn4_drv gpdn4 pdn4_nand vdd vdd sg13_lv_pmos w=4.03u l=0.13u ng=2 ad=0.685p pd=4.71u as=1.371p ps=9.42u
+xn_pdn4_drv gpdn4 pdn4_nand vss vss sg13_lv_nmos w=6.72u l=0.13u ng=3 ad=1.523p pd=10.32u as=1.523p ps=10.32u
 
-* Load the data inputs and the buses along the groups
+* Load the data inputs and the buses along their groups
 cw_dm dm vss 20f
 cw_dmb dmb vss 20f
 cw_dp dp vss 20f
 cw_dpb dpb vss 20f
-cw_dm_bus_b dm_bus_b vss 30f
-cw_dmb_bus_b dmb_bus_b vss 30f
-cw_dp_bus_b dp_bus_b vss 20f
-cw_dpb_bus_b dpb_bus_b vss 20f
+cw_dm_bus dm_bus vss 30f
+cw_dpb_bus dpb_bus vss 20f
+cw_dmb_bus dmb_bus vss 30f
+cw_dp_bus dp_bus vss 20f
 .ends tx_predrv

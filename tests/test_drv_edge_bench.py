@@ -59,6 +59,7 @@ def test_edges_and_capacitance_of_a_known_pad(tmp_path):
     assert found["fall_ps"] == pytest.approx(edge * 1e12, rel=0.03)
     assert found["rise_ui"] == pytest.approx(edge / UI, rel=0.03)
     assert found["edge_ui"] == pytest.approx(max(found["rise_ui"], found["fall_ui"]))
+    assert found["edge_ratio"] == pytest.approx(1.0, abs=0.03)
     assert found["pad_swing_mv"] == pytest.approx(200, rel=0.01)
     assert found["pad_cap_ff"] == pytest.approx(500, rel=0.01)
 
@@ -67,3 +68,4 @@ def test_pad_that_never_moves_gives_no_edge(tmp_path):
     found = run(tmp_path, 0)
     assert "edge_ui" not in found
     assert "rise_ps" not in found
+    assert "edge_ratio" not in found

@@ -7,8 +7,8 @@ cw_ck0 ck0 vss 20f
 xser84 vdd vss s0 ck0 q0 tx_ser84
 xmux41 vdd vss q0 ck0 dm dmb dp dpb tx_mux41
 cw_dm dm vss 20f
-xpredrvp vdd vss dm dmb dp dpb hs_en mup0 gp tx_predrv
-xpredrvn vdd vss dmb dm dpb dp hs_en mup0 gn tx_predrv
+xpredrvp vdd vss dm dmb dp dpb hs_en vss mup0 gp tx_predrv
+xpredrvn vdd vss dmb dm dpb dp hs_en vss mup0 gn tx_predrv
 rw_vsp vs vsm 0.15
 rw_vsm vsm vsp 0.15
 xdrvp vsp vss gp padp tx_drv
