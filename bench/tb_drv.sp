@@ -417,6 +417,7 @@ let elong = -qlong * $vddset / 14 * 1e12
 echo "predrv_energy_long_pj_bit = $&elong"
 
 * Park the pads: hs_en low, park high, the held pull-down legs on
+* The enabled pull-down gates (main 31, post 13) must be high and every pull-up gate low.
 alter ven dc=0
 alter vpark dc=$vddset
 op
@@ -427,18 +428,24 @@ let parkdiff = 1000 * abs(v(padp) - v(padn))
 echo "park_pad_mv = $&parkmax"
 echo "park_diff_mv = $&parkdiff"
 let gmax = 0
-foreach g gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4
-  let gmax = max(gmax, max(abs(v($g"_p")), abs(v($g"_n"))))
+foreach g gmup0_p gmup0_n gmup1_p gmup1_n gmup2_p gmup2_n gmup3_p gmup3_n gmup4_p gmup4_n gmup5_p gmup5_n gpup0_p gpup0_n gpup1_p gpup1_n gpup2_p gpup2_n gpup3_p gpup3_n gpup4_p gpup4_n
+  let gmax = max(gmax, abs(v($g)))
 end
 let gmaxmv = 1000 * gmax
 echo "park_pullup_gate_mv = $&gmaxmv"
+let gmin = 10
+foreach g gmdn0_p gmdn0_n gmdn1_p gmdn1_n gmdn2_p gmdn2_n gmdn3_p gmdn3_n gmdn4_p gmdn4_n gpdn0_p gpdn0_n gpdn2_p gpdn2_n gpdn3_p gpdn3_n
+  let gmin = min(gmin, v($g))
+end
+let gminmv = 1000 * gmin
+echo "park_pulldown_gate_min_mv = $&gminmv"
 
 * Turn everything off: hs_en and park low
 alter vpark dc=0
 op
 let gmax = 0
-foreach g gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4 gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4
-  let gmax = max(gmax, max(abs(v($g"_p")), abs(v($g"_n"))))
+foreach g gmup0_p gmup0_n gmup1_p gmup1_n gmup2_p gmup2_n gmup3_p gmup3_n gmup4_p gmup4_n gmup5_p gmup5_n gmdn0_p gmdn0_n gmdn1_p gmdn1_n gmdn2_p gmdn2_n gmdn3_p gmdn3_n gmdn4_p gmdn4_n gmdn5_p gmdn5_n gpup0_p gpup0_n gpup1_p gpup1_n gpup2_p gpup2_n gpup3_p gpup3_n gpup4_p gpup4_n gpdn0_p gpdn0_n gpdn1_p gpdn1_n gpdn2_p gpdn2_n gpdn3_p gpdn3_n gpdn4_p gpdn4_n
+  let gmax = max(gmax, abs(v($g)))
 end
 let gmaxuv = 1e6 * gmax
 echo "off_gate_max_uv = $&gmaxuv"
