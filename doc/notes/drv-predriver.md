@@ -2,55 +2,112 @@
 
 ## Design
 
-The pre-driver has 164 transistors a side. Each data input is gated with hs_en by a NAND2 and buffered by two inverters onto a bus that runs along its groups (dm_bus_b, dmb_bus_b, dp_bus_b, dpb_bus_b, active low). Every group then has one NOR2 of the bus and its inverted code bit, and that NOR2 drives the leg gates directly. A minimum inverter makes the inverted code bit. Code and hs_en are both static, so the data path is the same four stages in every group, and only the last stage differs between groups.
+The pre-driver has 164 transistors a side. Each data input (dm, dmb, dp, dpb) goes through an AOI21 and one inverter onto a bus that runs along its groups, and every group then has a NAND2 of the bus and its code bit followed by an inverter that drives the leg gates. The code bit is static, so a group that is off holds its gate low and draws no gate charge, while its NAND2 still loads the bus as when it is on. The bus delay therefore does not depend on the code.
 
 | Stage | Shared or per group | Size |
 |---|---|---|
-| NAND2 of data and hs_en | shared, one per input | 0.9 to 1.7u NMOS (two in series), scaled with the bus load |
-| Two inverters | shared | fan-out of about 4, P/N ratio set to balance rising and falling delay |
-| NOR2 data NMOS | per group | 0.55u (PU) or 0.7u (PD) per leg, plus 0.75 leg for route and parasitics |
-| NOR2 data PMOS | per group | 4.4 (PU) or 4.0 (PD) times the NMOS |
-| NOR2 code PMOS | per group | 2.5 times the data PMOS, next to vdd |
-| Off NMOS | per group | a quarter of the data NMOS, holds a disabled gate low |
+| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series, 1.93u PMOS, 3.9u park PMOS next to vdd |
+| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 |
+| NAND2 of bus and code bit | per group | a quarter of its inverter's input load, code device next to vss |
+| Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 3.0 (pull-up) or 1.5 (pull-down) |
 
-The pull-down groups get 27 % more drive per leg than the pull-ups, because their gates see the pad move against them (Miller) and were slower at equal size. The code PMOS is always on in an enabled group, so the stack midpoint stays precharged, and it is made wide because its gate is static and costs no bus load. A code change passes through the minimum code inverter and takes a few ns to reach the gate.
+The pull-down buses take park as the AOI21's third input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI21 with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same first stage and load (25.6 fF with the 20 fF input route).
 
-### Why it was redesigned
+| hs_en | park | Pull-up gates | Pull-down gates |
+|---|---|---|---|
+| 1 | 0 | data and code | data and code |
+| 0 | 1 | low | code (pads parked at 0 V) |
+| 0 | 0 | low | low |
 
-The first cut had 280 transistors a side (560 of the lane's 1,500), and each device costs simulation time in every lane run. Its skew came from the per-group NAND2 and inverter, whose small copies were held at minimum size. Sharing the first three stages per input puts every group of one input behind the same bus edge, so the groups of a bus now agree within 5 ps, and the remaining skew is between the four buses. The bus chains were scaled with their loads and their P/N ratios were tuned until the four buses agreed in both directions.
+The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF a pull-down leg at the 50 % point), the 20 um plus 4 um a leg route of tx_lane, the drawn tx_drv's gate wiring and a fixed 10 or 5 fF. The pull-up leg draws 11.5 fF of charge over a full swing and the pull-down leg 5.3 fF (one tx_drv, 32 legs stepped, tt), but most of it comes above the threshold, so the smaller figure at the crossing sets the delay. Each group's two edges were then trimmed in two passes on bench/tb_drv.sp at tt, from the delay of each gate against the largest group of its kind.
+
+### Edge offset and common mode
+
+The offset between the pull-up and pull-down gates is set by the P/N ratios of the gate inverters, 3.0 on the pull-ups and 1.5 on the pull-downs. These values are the minimum of the common mode found on the two-side hand deck below. Larger ratios make the pad's rise and fall more alike, but the common mode grows, as the table shows.
+
+| Pull-up P/N | Pull-down P/N | Pad rise / fall at tt (ps) | Ratio tt / ff_cold | Common mode at tt, k = 0 (mV pp) |
+|---|---|---|---|---|
+| 2.2 | 2.2 | 88.8 / 40.0 | 2.22 / 2.48 | 55.0 |
+| 3.0 | 1.5 | 82.2 / 45.3 | 1.81 / 1.91 | 33.8 |
+| 3.5 | 1.0 | 76.4 / 48.6 | 1.57 / 1.66 | 40.7 |
+| 4.5 | 0.6 | 71.6 / 58.3 | 1.23 / 1.32 | 73.1 (whole PRBS7 period) |
+
+The edges come from bench/tb_drv_edge.sp and the common mode from 32 PRBS7 bits after 16 of settling, before the groups were trimmed (hand runs in /work/runs/predrv on commit 9a7497c, schematic tx_drv with the drawn gate wiring added). The 32-bit window gave 46.6 mV where the whole period gave 47.0 mV on the same design.
+
+The pull-up switch conducts only in the top quarter of its gate's swing, so the pad rises late and slowly, and it falls as soon as the pull-up gate leaves the top. A slower pull-up gate fall stretches the pad's fall towards its rise, which is how the 4.5 / 0.6 setting meets the 1.5x budget at every corner. Every gate also couples into its pad through the switch's gate capacitance, and on each data edge one side's pull-up gate rises while the other side's falls. With equal rising and falling gate edges these charges cancel in the common mode. With unequal edges they do not, and both pads first rise together by about 12 mV and then dip. The common mode and the edge ratio therefore pull the P/N ratios in opposite directions, and the design keeps the setting that gives the lower common mode.
+
+## Benches
+
+bench/tb_drv.sp runs both sides into 100 ohm across with the schematic tx_drv, a 1 ohm and 1 nF stand-in for the regulator at 400 mV and the 200 fF pads. It prints the figures below besides the delay of each gate.
+
+| Figure | Meaning |
+|---|---|
+| gate_skew_mup_ps, gate_skew_mdn_ps, gate_skew_pup_ps, gate_skew_pdn_ps | spread of the data-to-gate delays of one kind on its bus at the rising data edge, with `_back` for the falling edge |
+| gate_skew_kind_ps | the largest of the eight spreads, the figure of the 5 ps budget |
+| gate_skew_ps, gate_skew_both_ps | spread over all 22 gates on one edge and on both edges, which now holds the edge offset as well |
+| predrv_energy_pj_bit | both sides over 8 bits with 5 transitions on dm, code 48, k = 0 |
+| predrv_energy_long_pj_bit | both sides over 14 bits in which dm toggles 7 times, codes 46/44 and k = 13 (main 33/31, post 13/13), Vs 400 mV |
+| park_pad_mv, park_diff_mv | the larger pad voltage and the differential with hs_en low and park high, at codes 46/44 and k = 13 |
+| park_pullup_gate_mv, off_gate_max_uv | the highest pull-up gate while parked, and the highest of all 44 gates with hs_en and park low |
+
+bench/tb_drv_edge.sp prints rise_ps, fall_ps and edge_ratio (the larger edge over the smaller) beside edge_ui and pad_cap_ff.
 
 ## Results
 
-Figures are from bench/tb_drv.sp (schematic, both sides, 1 ohm and 1 nF regulator stand-in at 400 mV, 200 fF pads, 100 ohm across). The DC resistances are at 48 legs without calibration, so they follow the corner. The first cut is shown before the current design at each corner. The gate skew spans the data-to-gate delay of all 22 gates on one edge (gate_skew_ps) and on both edges (gate_skew_both_ps). The input load is the charge drawn through the 200 ohm source on a rising edge and includes the 20 fF route. The energy is the pre-driver supply charge of both sides over 8 bits with 5 transitions on dm, at k = 0, times vdd.
+Every figure below comes from hand runs in /work/runs/predrv of commit 94ba71d, with the schematic tx_drv (3.4u pull-down switch) and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside each bench's own routes. The extracted figures follow once tx_drv is redrawn.
 
-| Figure | tt first | tt | ss_hot first | ss_hot | ff_cold first | ff_cold |
-|---|---|---|---|---|---|---|
-| Transistors a side | 280 | 164 | | | | |
-| swing_k0_mvppd | 409.2 | 409.2 | 383.7 | 383.7 | 433.3 | 433.3 |
-| r_pu_dc_ohm | 48.9 | 48.9 | 56.7 | 56.7 | 42.8 | 42.8 |
-| r_pd_dc_ohm | 45.6 | 45.6 | 50.8 | 50.8 | 40.8 | 40.8 |
-| pad_edge_ps (20 to 80 %) | 58.9 | 51.5 | 71.8 | 60.6 | 51.4 | 44.8 |
-| deemph_k15_db | 9.50 | 9.49 | 9.46 | 9.46 | 9.52 | 9.51 |
-| gate_skew_ps | 28.2 | 5.1 | 39.6 | 5.8 | 22.6 | 4.2 |
-| gate_skew_both_ps | 32.4 | 6.6 | 44.2 | 10.0 | 26.6 | 5.5 |
-| data to gate delay, ps | 239 to 271 | 235 to 242 | 328 to 372 | 318 to 328 | 178 to 204 | 176 to 182 |
-| gate edges 20 to 80 %, ps | 35 to 60 | 38 to 48 | 47 to 78 | 50 to 63 | 26 to 46 | 29 to 37 |
-| dm_load_ff (average of dm and dmb) | 24.8 | 27.4 | 24.6 | 27.0 | 25.1 | 27.8 |
-| dp_load_ff (average of dp and dpb) | 24.8 | 24.6 | 24.6 | 24.3 | 25.1 | 24.8 |
-| predrv_energy_pj_bit (both sides) | 1.68 | 2.39 | | | | |
+The common mode comes from a two-side hand deck. Both sides are driven with complementary data from sources behind 200 ohm with 40 ps edges and 20 fF routes, the post inputs carrying the inverse of the previous bit, at code 48. Each pad has its 200 fF, the pad route and 50 ohm to a common node with 100 pF to ground, and Vs is 0.4 V behind 1 ohm with 1 nF. The window is one PRBS7 period after 16 bits of settling, and the figure is model.measure.common_mode's peak to peak.
 
-A DC check of one tx_predrv (schematic, tt) held every gate under 1 uV with hs_en low and all codes high, and with hs_en high and all codes low, and put the enabled gates at vdd.
+| Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| Transistors a side | 164 | | | at most 200 |
+| tb_drv_edge rise_ps | 82.3 | 95.1 | 70.2 | |
+| tb_drv_edge fall_ps | 45.6 | 60.6 | 36.9 | |
+| tb_drv_edge edge_ratio | 1.81 | 1.57 | 1.90 | at most 1.5 |
+| tb_drv_edge edge_ui | 0.197 | 0.228 | 0.168 | at most 0.3 |
+| tb_drv_edge pad_cap_ff | 1233 | 1248 | 1221 | |
+| gate_skew_kind_ps | 2.6 | 8.0 | 5.5 | at most 5 |
+| predrv_energy_long_pj_bit | 1.42 | 1.23 | 1.63 | goal 1.4 at tt |
+| predrv_energy_pj_bit | 1.34 | 1.11 | 1.69 | |
+| swing_k0_mvppd (100 ohm across, 48 legs) | 406.5 | 382.1 | 429.9 | |
+| deemph_k15_db | 9.64 | 9.66 | 9.61 | |
+| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 55.6 | 71.5 | 46.2 | at most 125 |
+| dm_load_ff | 25.6 | 25.3 | 25.9 | |
+| park_pad_mv | 0.0009 | 0.0015 | 0.0002 | at most 5 |
+| park_diff_mv | under 1e-10 | under 1e-10 | under 1e-10 | at most 2 |
+| park_pulldown_gate_min_mv | 1200 | 1140 | 1260 | |
+| off_gate_max_uv | 0.098 | 0.174 | 0.064 | under 1 |
+| Common mode, whole PRBS7 period, code 48, k = 0 (mV pp) | 33.8 | 25.6 | 41.0 | at most 20 |
+| Common mode, the same at k = 13 (mV pp) | 37.1 | 27.7 | 44.7 | at most 20 |
+| Common mode above 450 MHz, k = 0 and k = 13 (mV rms) | 6.36 and 6.23 | 5.49 and 5.40 | 6.73 and 6.60 | |
+| Pre-driver energy on the common-mode deck, k = 0 and k = 13 (pJ/bit, both sides, PRBS7) | 1.28 and 1.48 | 1.10 and 1.28 | 1.47 and 1.70 | |
 
-## First cut
+## Problems met
 
-In the first cut, each of the 22 gates of tx_drv was reached through four stages. The data input (dm, dmb, dp or dpb) goes through two shared inverters (0.7u and 3.5u NMOS for the main inputs, 0.7u and 1.7u for the post inputs). Each group then has its own NAND2 (data with code AND hs_en) and a last inverter, both scaled with the group's leg count. The last inverter has 0.7u of NMOS per leg plus 0.56u for fixed parasitics, and the NAND2 sits at about a quarter of its input load. Code and hs_en are combined by a small static NAND2 and inverter per group, off the data path. Each data input presents the first shared inverter (2.4 fF of gate) plus its 20 fF route.
+### Common mode over 20 mV
 
-## What did not work
+The common mode at the pads stays at 25.6 to 44.7 mV over the corners and both splits, against 20 mV, after three settings of the edge offset (table above) and the gated groups. Its cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so neither a time offset nor an edge ratio makes the two pads mirror each other. The figures are from the schematic tx_drv. A fix must act on the coupling, for example gate edges that are equal in both directions together with a pull-up leg that turns on earlier, and it has not been tried.
 
-The first pre-driver (NAND2 plus three inverters per group, stage ratio 4, no shared buffer) clamped the small groups' front stages at minimum size. Their paths were then faster or slower than the 32-leg path, and falling gates lagged rising ones, for a skew of 90 ps (bench/tb_drv.sp, tt). Moving the front stages into a shared buffer per data input, scaling each group's NAND2 and last inverter with its load, and widening the PMOS in the NAND2 brought the skew to 28 ps. The remaining skew is between the post pull-up path (fastest) and the two-leg main groups (slowest).
+### Pad edge ratio over 1.5
 
-The first version of the current design gave every bus chain the same front stages and a P/N ratio of 2.5. The post buses, with half the load, were then about 20 ps early, and every falling gate came 15 ps after the rising ones, for a skew of 47 ps (bench/tb_drv.sp, tt, schematic). Scaling each chain with its bus load, widening the bus PMOS and adding 0.75 leg to every group for its fixed load brought the skew to 5 ps.
+At the chosen offset the pad rises 1.81 times slower than it falls at tt (1.90 at ff_cold). The 4.5 / 0.6 setting meets the ratio at every corner but raises the common mode to 73 mV, so it was not kept.
 
-## Open items
+### Gate skew at ss_hot and ff_cold
 
-The current design draws more pre-driver energy than the first cut (2.39 against 1.68 pJ/bit for both sides, tt), because the NOR2 puts a stacked PMOS on every bus and every group's data pin toggles whatever its code. Both are above the 0.8 pJ/bit share, and the leg gates alone take about 0.77 pJ/bit for both sides at tt (11.4 fF a leg, about 47 switching legs a side, transition density 0.5). The one-leg pull-up gate rises in 38 ps at tt, a little under the 40 to 60 ps band, and every gate edge is 29 to 37 ps at ff_cold.
+The trim holds every kind within 2.6 ps at tt, but the spread opens to 8.0 ps at ss_hot and 5.5 ps at ff_cold, mostly on the slower edge of each kind (the pull-up gates' fall and the pull-down gates' rise). The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
+
+### Energy in the long profile
+
+The pre-drivers draw 1.42 pJ/bit for both sides in the long profile at tt (predrv_energy_long_pj_bit), against the goal of 1.4, after three attempts. The gate charge of the enabled legs and their wiring alone is about 0.84 pJ/bit at code 48 (11.5 and 5.3 fF of charge a leg, about 0.18 pF of route and drawn wiring a bus), so the stages in front of the gates take about 0.6.
+
+| Attempt | Pre-driver energy, both sides (pJ/bit) |
+|---|---|
+| AOI21 and three inverters a bus, gate inverters at a fan-out of 3 to 4 | 2.0 to 2.5 at code 48, k = 0, and 0.61 with every code bit low (common-mode deck, 32 bits, tt) |
+| One inverter a bus, fan-out 6 (pull-up) and 8 (pull-down) at the gate and 4 at the NAND2 | 1.57 at code 48, k = 0 (same deck) |
+| The same with the trimmed groups and the chosen offset | 1.42 long profile on bench/tb_drv.sp, 1.28 at code 48, k = 0 on the common-mode deck over a PRBS7 period |
+
+A larger fan-out would save a little more but slows the gate edges, which the pad edge and the skew budget cannot afford at ss_hot.
+
+## Earlier designs
+
+The first cut had a NAND2 and three inverters per group (280 transistors a side), and the design before this one drove every group's gates through a NOR2 with a stacked code PMOS from four shared buses (164 a side). In that design every group's data devices toggled whatever the code, the pull-up gates rose slowly through the stack, and the drawn tx_drv rose in 107 ps against a fall of 35 ps at code 48, tt. It drew 2.39 pJ/bit for both sides on the bench at k = 0.
