@@ -23,7 +23,7 @@ The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF 
 
 ### Edge offset and common mode
 
-The offset between the pull-up and pull-down gates is set by the P/N ratios of the gate inverters, 3.0 on the pull-ups and 1.5 on the pull-downs. These values are the minimum of the common mode found on the two-side hand deck below. Larger ratios make the pad's rise and fall more alike, but the common mode grows, as the table shows.
+The offset between the pull-up and pull-down gates is set by the P/N ratios of the gate inverters, 3.0 on the pull-ups and 1.5 on the pull-downs. These values are the minimum of the common mode found on the two-side hand deck below. A wider offset (a larger pull-up P/N with a smaller pull-down P/N) makes the pad's rise and fall more alike, but the common mode grows, as the table shows.
 
 | Pull-up P/N | Pull-down P/N | Pad rise / fall at tt (ps) | Ratio tt / ff_cold | Common mode at tt, k = 0 (mV pp) |
 |---|---|---|---|---|
@@ -81,6 +81,8 @@ The common mode comes from a two-side hand deck. Both sides are driven with comp
 | Common mode, the same at k = 13 (mV pp) | 37.1 | 27.7 | 44.7 | at most 20 |
 | Common mode above 450 MHz, k = 0 and k = 13 (mV rms) | 6.36 and 6.23 | 5.49 and 5.40 | 6.73 and 6.60 | |
 | Pre-driver energy on the common-mode deck, k = 0 and k = 13 (pJ/bit, both sides, PRBS7) | 1.28 and 1.48 | 1.10 and 1.28 | 1.47 and 1.70 | |
+
+The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) turns the model bench's model_long_eye from 67.4 mV to 0 mV at tt (`signoff sim -j 1 signoff/tahven.toml model --corner tt --schematic` on copies of commit 94ba71d with and without the patch, every block as its schematic, because the drawn tx_drv does not match the 3.4u schematic until it is redrawn).
 
 ## Problems met
 
