@@ -135,7 +135,7 @@ cw_gpdn3_p gpdn3_p vss 10.4f
 cw_gpdn4_p gpdn4_p vss 16.8f
 rw_vsp vs vs_drvp 0.137
 rw_vssp vss_drvp vss 0.137
-rw_padp pad_drvp padp 0.240
+rw_padp pad_drvp padp 0.273
 cw_padp padp vss 20f
 xpre_n vdd vss dmb dm dpb dp hs_en park mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0_n gmup1_n gmup2_n gmup3_n gmup4_n gmup5_n gpup0_n gpup1_n gpup2_n gpup3_n gpup4_n gmdn0_n gmdn1_n gmdn2_n gmdn3_n gmdn4_n gmdn5_n gpdn0_n gpdn1_n gpdn2_n gpdn3_n gpdn4_n tx_predrv
@@ -165,7 +165,7 @@ cw_gpdn3_n gpdn3_n vss 10.4f
 cw_gpdn4_n gpdn4_n vss 16.8f
 rw_vsn vs vs_drvn 0.137
 rw_vssn vss_drvn vss 0.137
-rw_padn pad_drvn padn 0.240
+rw_padn pad_drvn padn 0.273
 cw_padn padn vss 20f
 
 * Load the pads and terminate

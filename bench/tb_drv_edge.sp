@@ -104,7 +104,7 @@ rw_vs vs vs_drv 0.137
 rw_vss vss_drv vss 0.137
 * The probe source carries the driver's own pad current for the capacitance.
 vprobe pad_wire pad_drv 0
-rw_pad pad_wire pad 0.240
+rw_pad pad_wire pad 0.273
 cw_pad pad vss 20f
 
 * Load the pad and terminate half of 100 ohm into Vs/2

@@ -16,7 +16,7 @@ xpu vs_drvu vss_drvu goff goff goff goff gon gon goff goff goff goff goff
 + goff goff goff goff goff goff goff goff goff goff goff pad_drvu tx_drv
 rw_vsu vs vs_drvu 0.137
 rw_vssu vss_drvu vss 0.137
-rw_padu pad_drvu padu 0.240
+rw_padu pad_drvu padu 0.273
 vpadu padu 0 0.2
 
 * Pull down 48 legs from a forced pad
@@ -24,7 +24,7 @@ xpd vs_drvd vss_drvd goff goff goff goff goff goff goff goff goff goff goff
 + goff goff goff goff gon gon goff goff goff goff goff pad_drvd tx_drv
 rw_vsd vs vs_drvd 0.137
 rw_vssd vss_drvd vss 0.137
-rw_padd pad_drvd padd 0.240
+rw_padd pad_drvd padd 0.273
 vpadd padd 0 0.1
 
 .control

@@ -128,7 +128,7 @@ def clock_buffer():
 # plus 4 um per leg, 0.2 fF/um), the pad route, and the wiring resistances
 # that the drawn driver's layout script prints
 GATE_ROUTE_F = {name: (20 + 4 * 2 ** int(name[-1])) * 0.2e-15 for name in GROUPS}
-WIRING_OHM = {"vs": 0.137, "vss": 0.137, "pad": 0.240}
+WIRING_OHM = {"vs": 0.137, "vss": 0.137, "pad": 0.273}
 
 
 def driver(prefix, gates, pad, vs="vs", vss="0", routes=True):

@@ -64,7 +64,7 @@ cw_gpdn4p gpdn4p vss 16.8f
 * drawn driver wiring as its layout script prints it, and the 100 um pad route
 rw_vsp vs vsp 0.137
 rw_vssp vssp vss 0.137
-rw_padp padp outp 0.240
+rw_padp padp outp 0.273
 cw_padp outp vss 20f
 
 * side n, data swapped, park held low
@@ -101,7 +101,7 @@ cw_gpdn4n gpdn4n vss 16.8f
 * drawn driver wiring as its layout script prints it, and the 100 um pad route
 rw_vsn vs vsn 0.137
 rw_vssn vssn vss 0.137
-rw_padn padn outn 0.240
+rw_padn padn outn 0.273
 cw_padn outn vss 20f
 
 * driver supply

@@ -478,7 +478,7 @@ def test_lane_elements_keep_ngspice_names():
     for side in "pn":
         assert f"r.xlane.rw_vs{side} vs xlane.vs{side} 0.137" in lines
         assert f"r.xlane.rw_vss{side} xlane.vss{side} 0 0.137" in lines
-        assert f"r.xlane.rw_pad{side} xlane.pad{side} out{side} 0.240" in lines
+        assert f"r.xlane.rw_pad{side} xlane.pad{side} out{side} 0.273" in lines
         assert f"c.xlane.cw_pad{side} out{side} 0 20f" in lines
         assert f"c.xlane.cw_gmup5{side} xlane.gmup5{side} 0 29.6f" in lines
         assert len([line for line in lines if line.startswith(f"c.xlane.cw_g") and line.split()[1].endswith(side)]) == 22

@@ -61,7 +61,7 @@ def test_driver_carries_the_lane_loads():
     assert deck[0].split() == ["xdrvp", "vs_drvp", "vss_drvp"] + gates + ["pad_drvp", "tx_drv"]
     assert "r_wire_vsp vs vs_drvp 0.137" in deck
     assert "r_wire_vssp vss_drvp 0 0.137" in deck
-    assert "r_wire_padp pad_drvp outp 0.24" in deck
+    assert "r_wire_padp pad_drvp outp 0.273" in deck
     assert "c_route_padp outp 0 2e-14" in deck
     # 20 um plus 4 um a leg at 0.2 fF/um: 4.8 fF for one leg, 29.6 fF for 32
     routes = {line.split()[1]: float(line.split()[3]) for line in deck if line.startswith("c_route_g")}
