@@ -73,7 +73,9 @@ def supply_wave(instance, net):
 SUPPLY_WAVES = ([supply_wave(instance, "vdd") for group in ENERGY_GROUPS.values() for instance in group]
                 + [supply_wave(instance, "vs") for instance in DRIVERS])
 
-PLAIN_WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
+PAD_WAVES = ("v(outp)", "v(outn)")
+
+PLAIN_WAVES = (["v(rxp)", "v(rxn)", *PAD_WAVES, "i(vdd)", "v(vs)", "v(sclk)",
                 "v(status_4)", "v(hs_en)", "v(bleed)"]
                + [f"v(ser8_{bit})" for bit in range(8)]
                + [f"v(leg_{node})" for node in LEG_NODES]
@@ -181,6 +183,14 @@ def vs_range_mv(t, vs, t_start, t_stop):
     if not np.all(np.isfinite(values)):
         raise BenchError("Vs holds values that are not finite")
     return 1e3 * float(values.min()), 1e3 * float(values.max())
+
+
+def pad_common_mode(t, columns, t_start, t_stop):
+    """Common mode at the transmitter pads over the window, before the channel."""
+    missing = [name for name in PAD_WAVES if name not in columns]
+    if missing:
+        raise BenchError("no waveform " + ", ".join(missing))
+    return measure.common_mode(t, columns[PAD_WAVES[0]], columns[PAD_WAVES[1]], t_start, t_stop)
 
 
 def energy_split(t, columns, vdd, t_start, t_stop):
@@ -544,6 +554,7 @@ def analyse(settings, profile, folder, periods, codes, plot, probes=True):
         parts = check_energy_sum(split, energy)
         say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
+    tx_cm = pad_common_mode(t, columns, t_start, t_stop)
     if plot:
         measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
                          f"{profile} channel, {settings['corner']}, {benchlib.source_label(settings['netlist'])}")
@@ -554,6 +565,7 @@ def analyse(settings, profile, folder, periods, codes, plot, probes=True):
         "first_window": int((offset - HISTORY_BITS) % 4),
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
         "eye": eye, "energy_pj": energy, "energy_split": split, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
+        "tx_cm": tx_cm,
     }
 
 
@@ -677,6 +689,8 @@ def main():
                 figure(f"energy_{group}_pj", result["energy_split"][group])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
+        figure("tx_cm_pp_mv", result["tx_cm"].pp_mv)
+        figure("tx_cm_hf_mv", result["tx_cm"].hf_mv)
         figure("lane_cpu_minutes", lane_minutes)
         figure("block_cpu_minutes", block_minutes)
 

@@ -312,7 +312,8 @@ RUN_SUPPLIES = {"i(xlane.xclkbuf:vdd)": 0.6e-3, "i(xlane.xclkdiv:vdd)": 0.4e-3, 
                 "i(xlane.xvreg:vdd)": 2e-3, "i(xlane.xdrvp:vs)": 2e-3, "i(xlane.xdrvn:vs)": 2e-3}
 
 
-def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True, stray_ma=0.0):
+def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True, stray_ma=0.0,
+                   pad_cm=None, drop=None):
     """lane.txt with known bits, legs, supply and Vs, in the layout the deck writes."""
     vdd, step, t0, delay = 1.2, UI / 8, 0.5e-9, 5e-9
     t = np.arange(0, 160e-9, step)
@@ -334,6 +335,9 @@ def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=T
     vdiff = 0.05 * (2 * received - 1)
     columns["v(rxp)"], columns["v(rxn)"] = 0.2 + vdiff / 2, 0.2 - vdiff / 2
     columns["v(outp)"], columns["v(outn)"] = np.full_like(t, 0.3), np.full_like(t, 0.1)
+    if pad_cm is not None:
+        columns["v(outp)"] += pad_cm(t)
+        columns["v(outn)"] += pad_cm(t)
 
     # Supply, Vs and the logic's levels
     columns["i(vdd)"] = np.full_like(t, -5e-3 - stray_ma * 1e-3)
@@ -351,8 +355,9 @@ def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=T
         columns[f"v(vs_code_{bit})"] = np.full_like(t, vdd * (27 >> bit & 1))
     columns["v(vreg_en)"] = np.full_like(t, vdd)
 
-    data = np.column_stack([t] + [columns[name] for name in lane.WAVES])
-    header = " ".join(["time"] + lane.WAVES)
+    written = [name for name in lane.WAVES if name != drop]
+    data = np.column_stack([t] + [columns[name] for name in written])
+    header = " ".join(["time"] + written)
     np.savetxt(folder / "lane.txt", data, header=header, comments="")
     return stream
 
@@ -387,6 +392,46 @@ def test_analyse_known_run(tmp_path):
     offset = int(np.flatnonzero([list(stream[i:i + 254]) == list(result["received"])
                                  for i in range(len(stream) - 254)])[0])
     assert list(sent.bits[:sent.first]) == list(stream[offset - 16:offset])
+
+
+# Common mode at the transmitter pads
+
+def test_analyse_pad_common_mode_known_answer(tmp_path):
+    # 10 mV at 1.2 GHz on both pads (127 whole cycles in the 254-bit window) and 20 mV
+    # at a tenth of that under the cut. The run's 16 points a cycle lose about 1 % of
+    # the fast tone to the linear interpolation.
+    slow = 1.2e9 / 12.7
+    write_lane_run(tmp_path, pad_cm=lambda t: 0.01 * np.sin(2 * np.pi * 1.2e9 * t)
+                   + 0.02 * np.sin(2 * np.pi * slow * t))
+    result = lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+    assert 40.0 < result["tx_cm"].pp_mv < 60.0
+    assert result["tx_cm"].hf_mv == pytest.approx(10.0 / np.sqrt(2), rel=0.02)
+
+
+def test_analyse_steady_pads_have_no_common_mode(tmp_path):
+    write_lane_run(tmp_path)
+    result = lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+    assert result["tx_cm"].pp_mv == pytest.approx(0.0, abs=1e-9)
+    assert result["tx_cm"].hf_mv == pytest.approx(0.0, abs=1e-9)
+
+
+def test_analyse_without_a_pad_column_fails(tmp_path):
+    write_lane_run(tmp_path, drop="v(outn)")
+    with pytest.raises(measure.WaveformError, match="does not match"):
+        lane.analyse(SETTINGS, "long", tmp_path, 2, (49, 47), None)
+
+
+def test_pad_common_mode_missing_column_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(BenchError, match=r"no waveform v\(outp\)"):
+        lane.pad_common_mode(t, {"v(outn)": np.zeros_like(t)}, 1e-9, 9e-9)
+
+
+def test_pad_common_mode_window_outside_the_run_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    columns = {"v(outp)": np.zeros_like(t), "v(outn)": np.zeros_like(t)}
+    with pytest.raises(measure.WaveformError):
+        lane.pad_common_mode(t, columns, 1e-9, 12e-9)
 
 
 def test_analyse_counts_a_flipped_bit(tmp_path):
