@@ -3,7 +3,6 @@
 import argparse
 import math
 import pathlib
-import re
 import subprocess
 import sys
 from typing import NamedTuple
@@ -91,10 +90,6 @@ DC_DATA_STATE = [
       for k in range(4)),
     ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}",
 ]
-
-# A deck with the supply probes that fails this early is run again without them
-PROBE_RETRY_BEFORE = 20e-9
-
 
 class SentBits(NamedTuple):
     bits: np.ndarray
@@ -383,13 +378,16 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
-              waves=WAVES, probes=True, solver="klu"):
+              waves=WAVES, probes=True, solver="sparse"):
     """Write the whole-lane deck for one profile and held codes.
 
     defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
     output delay and waves the vectors written to lane.txt. Without probes the
     lane is one tx_lane instance and no supply current but i(vdd) is written.
+    solver is sparse or klu.
     """
+    if solver not in ("sparse", "klu"):
+        raise BenchError(f"unknown solver {solver}")
     setup = benchlib.PROFILES[profile]
     wrapper = {
         "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1], "PROFILE": setup["profile"],
@@ -442,7 +440,6 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
         "set wr_vecnames", "set wr_singlescale",
         "save " + " ".join(waves) + " v(finished)",
         "stop when v(finished) gt 0.6",
-        # KLU factors and solves the lane's matrix about 3.5 times faster than Sparse
         *(["option klu"] if solver == "klu" else []),
         f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
         "wrdata lane.txt " + " ".join(waves),
@@ -508,10 +505,10 @@ def model_codes(settings, profile, folder):
     return (result["pu"], result["pd"]), result["status"]
 
 
-def analyse(settings, profile, folder, periods, codes, plot, probes=True):
+def analyse(settings, profile, folder, periods, codes, plot):
     """Turn the lane waveforms into the bench's result."""
     vdd = settings["vdd"]
-    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES if probes else PLAIN_WAVES)
+    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
 
     # Key the window on STATUS[4]
@@ -548,11 +545,9 @@ def analyse(settings, profile, folder, periods, codes, plot, probes=True):
     say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
 
     energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
-    split = None
-    if probes:
-        split = energy_split(t, columns, vdd, t_start, t_stop)
-        parts = check_energy_sum(split, energy)
-        say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
+    split = energy_split(t, columns, vdd, t_start, t_stop)
+    parts = check_energy_sum(split, energy)
+    say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     tx_cm = pad_common_mode(t, columns, t_start, t_stop)
     if plot:
@@ -579,54 +574,13 @@ def run(settings, profile, folder, periods, codes, plot=None):
     dc_legs = dc_split(legs)
     say(f"lane: data legs {legs}, DC split {dc_legs}")
 
-    # Run the lane
+    # Run the lane with its supply probes under Sparse
+    # KLU finds no operating point for this deck at tt and ff_cold and stalls
+    # in its first nanoseconds at ss_hot, while Sparse runs it at every corner.
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
-    try:
-        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver=solver),
-                 folder)
-    except BenchError as error:
-        early = early_step_failure(str(error))
-        if early is None:
-            raise
-        # Run once more without the supply probes, whose sense sources change the
-        # matrix enough that a step can fail at a breakpoint of the first nanoseconds.
-        say(f"lane: the deck with supply probes stopped at {early * 1e9:.3f} ns (timestep too small), "
-            "running it again without them, so the energy split is not measured in this run")
-        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
-                                          waves=PLAIN_WAVES, probes=False, solver=solver), folder)
-        return analyse(settings, profile, folder, periods, codes, plot, probes=False)
+    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver="sparse")
+    benchlib.run_ngspice(deck, folder, "lane")
     return analyse(settings, profile, folder, periods, codes, plot)
-
-
-def run_deck(make_deck, folder):
-    """Run a lane deck with KLU, and once more with Sparse where KLU finds no operating point.
-
-    With the extracted tx_drv at tt and ff_cold, every stepping method and
-    the transient operating point fail under KLU, while Sparse finds the same
-    lane's operating point by dynamic gmin stepping. The failed search takes
-    under a minute, and KLU saves about a sixth of a whole run.
-    """
-    try:
-        return benchlib.run_ngspice(make_deck("klu"), folder, "lane")
-    except BenchError as error:
-        if not operating_point_failure(str(error)):
-            raise
-        say("lane: no operating point with KLU, running the deck again with Sparse")
-    return benchlib.run_ngspice(make_deck("sparse"), folder, "lane")
-
-
-def operating_point_failure(message):
-    """Whether ngspice stopped because it found no operating point, before any transient step."""
-    return "operating point could not be simulated" in message
-
-
-def early_step_failure(message, before=PROBE_RETRY_BEFORE):
-    """Time of a 'timestep too small' stop before the given time, or None for any other failure."""
-    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", message)
-    if not match:
-        return None
-    when = float(match.group(1))
-    return when if when < before else None
 
 
 def print_comparison(profile, found, result):
@@ -682,11 +636,8 @@ def main():
         figure("bit_errors", result["bit_errors"])
         figure("bits", result["bits"])
         figure("energy_pj", result["energy_pj"])
-        if result["energy_split"] is None:
-            say("lane: no energy split in this run, because the deck with supply probes did not converge")
-        else:
-            for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
-                figure(f"energy_{group}_pj", result["energy_split"][group])
+        for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
+            figure(f"energy_{group}_pj", result["energy_split"][group])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
         figure("tx_cm_pp_mv", result["tx_cm"].pp_mv)

@@ -644,112 +644,54 @@ def test_energy_sum_off_by_more_fails(scale):
         lane.check_energy_sum(split, 3.0 * scale)
 
 
-# Run again without supply probes
+# One deck with supply probes under Sparse
 
-def test_early_step_failure_known_answer():
-    message = 'doAnalyses: TRAN:  Timestep too small; time = 3e-09, timestep = 1.25e-23: trouble with node "x"'
-    assert lane.early_step_failure(message) == pytest.approx(3e-9)
-
-
-def test_late_step_failure_is_not_retried():
-    message = "doAnalyses: TRAN:  Timestep too small; time = 8.5e-08, timestep = 1e-20"
-    assert lane.early_step_failure(message) is None
-
-
-def test_other_failure_is_not_retried():
-    assert lane.early_step_failure("Error: no such vector v(rxp)") is None
-    assert lane.early_step_failure("") is None
-
-
-def test_retry_runs_the_plain_lane(monkeypatch, tmp_path):
+def fake_run(monkeypatch, failure=None):
     decks = []
 
     def fake_ngspice(deck, folder, name):
         decks.append(deck)
-        if len(decks) == 1:
-            raise lane.BenchError("ngspice failed:\nTimestep too small; time = 1.33333e-09, timestep = 1e-23")
+        if failure:
+            raise lane.BenchError(failure)
         return ""
 
     monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
     monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
     monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
     monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
-    seen = {}
-    monkeypatch.setattr(lane, "analyse", lambda *args, probes=True: seen.setdefault("probes", probes))
-    lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))
-    assert len(decks) == 2
-    assert any(line.startswith(".probe") for line in decks[0])
-    assert not any(line.startswith(".probe") for line in decks[1])
-    assert any(line.startswith("xlane ") and line.endswith(" tx_lane") for line in decks[1])
-    assert any("spice/tx_lane.sp" in line for line in decks[1])
-    assert seen["probes"] is False
-
-
-def test_late_failure_is_raised(monkeypatch, tmp_path):
-    def fake_ngspice(deck, folder, name):
-        raise lane.BenchError("ngspice failed:\nTimestep too small; time = 9e-08, timestep = 1e-23")
-
-    monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
-    monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
-    monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
-    monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
-    with pytest.raises(lane.BenchError, match="9e-08"):
-        lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))
-
-
-# Run again with Sparse where KLU finds no operating point
-
-OP_FAILED_KLU = ("ngspice failed on lane.cir (exit 1):\nError: Transient op failed, timestep too small\n"
-                 "Error: The operating point could not be simulated successfully.")
-
-
-def fake_decks(monkeypatch, failures):
-    decks = []
-
-    def fake_ngspice(deck, folder, name):
-        decks.append(deck)
-        if len(decks) <= len(failures):
-            raise lane.BenchError(failures[len(decks) - 1])
-        return ""
-
-    monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
+    monkeypatch.setattr(lane, "analyse", lambda *args: "analysed")
     return decks
 
 
-def test_operating_point_failure_known_answer():
-    assert lane.operating_point_failure(OP_FAILED_KLU)
-    assert not lane.operating_point_failure("Timestep too small; time = 1.33333e-09, timestep = 1e-23")
-    assert not lane.operating_point_failure("")
+def test_run_simulates_one_probed_deck_under_sparse(monkeypatch, tmp_path):
+    decks = fake_run(monkeypatch)
+    assert lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44)) == "analysed"
+    assert len(decks) == 1
+    assert any(line.startswith(".probe") for line in decks[0])
+    assert "option klu" not in decks[0]
 
 
-def test_sparse_follows_a_klu_operating_point_failure(monkeypatch, tmp_path):
-    decks = fake_decks(monkeypatch, [OP_FAILED_KLU])
-    lane.run_deck(lambda solver: [f"* {solver}"] + (["option klu"] if solver == "klu" else []), tmp_path)
-    assert decks == [["* klu", "option klu"], ["* sparse"]]
+@pytest.mark.parametrize("message", [
+    "ngspice failed:\nTimestep too small; time = 1.33333e-09, timestep = 1e-23",
+    "ngspice failed on lane.cir (exit 1):\nError: The operating point could not be simulated successfully.",
+])
+def test_run_failure_is_raised_without_a_second_deck(monkeypatch, tmp_path, message):
+    decks = fake_run(monkeypatch, message)
+    with pytest.raises(lane.BenchError, match="ngspice failed"):
+        lane.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 2, (46, 44))
+    assert len(decks) == 1
 
 
-def test_other_klu_failure_is_raised(monkeypatch, tmp_path):
-    decks = fake_decks(monkeypatch, ["ngspice failed:\nError: no such vector v(rxp)"])
-    with pytest.raises(lane.BenchError, match="rxp"):
-        lane.run_deck(lambda solver: [solver], tmp_path)
-    assert decks == [["klu"]]
-
-
-def test_sparse_failure_is_raised(monkeypatch, tmp_path):
-    decks = fake_decks(monkeypatch, [OP_FAILED_KLU, OP_FAILED_KLU])
-    with pytest.raises(lane.BenchError, match="operating point"):
-        lane.run_deck(lambda solver: [solver], tmp_path)
-    assert decks == [["klu"], ["sparse"]]
-
-
-def test_lane_deck_without_klu(monkeypatch, tmp_path):
+def test_lane_deck_solver(monkeypatch, tmp_path):
     monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
     monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
     legs = {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13}
-    klu = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7)
-    sparse = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, solver="sparse")
+    sparse = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7)
+    klu = lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, solver="klu")
     assert "option klu" in klu and "option klu" not in sparse
     assert [line for line in klu if line != "option klu"] == sparse
+    with pytest.raises(BenchError, match="solver"):
+        lane.lane_deck({"corner": "tt", "vdd": 1.2}, "long", (46, 44), legs, tmp_path, 1e-7, solver="gmres")
 
 
 def test_lane_deck_holds_the_serialiser_outputs_at_a_zero(monkeypatch, tmp_path):

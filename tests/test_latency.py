@@ -312,3 +312,35 @@ def test_high_speed_off_fails():
     t = np.arange(0, 2e-9, STEP)
     with pytest.raises(BenchError, match="hs_en 0"):
         latency.check_profile(t, logic_levels(t, 11, split(44, 44, 0), hs_en=0), VDD, "short", 1e-9)
+
+
+# One deck under KLU
+
+def test_run_simulates_one_klu_deck(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(latency.lane, "model_codes", lambda settings, profile, folder: ((46, 44), 0b10001))
+    monkeypatch.setattr(latency.lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
+    monkeypatch.setattr(latency.lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(latency.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+    monkeypatch.setattr(latency.benchlib, "run_ngspice", lambda deck, folder, name: decks.append(deck))
+    monkeypatch.setattr(latency, "measure_file", lambda path, vdd, profile: {
+        "edge": 1e-8, "crossing": 1.4e-8, "width": 1.0, "k": 13, "simulated": 2.2e-8})
+    result = latency.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 0.47e-9)
+    assert len(decks) == 1
+    assert "option klu" in decks[0]
+    assert not any(line.startswith(".probe") for line in decks[0])
+    assert result["crossing"] - result["edge"] == pytest.approx(4e-9)
+
+
+def test_run_failure_is_raised(monkeypatch, tmp_path):
+    monkeypatch.setattr(latency.lane, "model_codes", lambda settings, profile, folder: ((46, 44), 0b10001))
+    monkeypatch.setattr(latency.lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
+    monkeypatch.setattr(latency.lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
+    monkeypatch.setattr(latency.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
+
+    def failed(deck, folder, name):
+        raise BenchError("ngspice failed on lane.cir (exit 1):\nError: The operating point could not be simulated successfully.")
+
+    monkeypatch.setattr(latency.benchlib, "run_ngspice", failed)
+    with pytest.raises(BenchError, match="operating point"):
+        latency.run({"corner": "tt", "vdd": 1.2}, "long", tmp_path, 0.47e-9)
