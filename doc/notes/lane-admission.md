@@ -55,7 +55,7 @@ Options that change the circuit or the search under KLU (rshunt of 1e10 and 1e12
 
 ### Fix
 
-`bench/lane.py` runs a lane deck with KLU first and, where ngspice reports that no operating point could be found, runs the same deck again with Sparse (`run_deck`, which the latency bench uses too). The failed search costs under a minute, and the lane deck under Sparse costs about a sixth more than under KLU. The admission run with all three blocks took this path and still ran in 27.9 CPU minutes. tests/test_lane.py covers the fallback, a failure of another kind, and a failure under Sparse.
+`bench/lane.py` ran a lane deck with KLU first and, where ngspice reported that no operating point could be found, ran the same deck again with Sparse. The admission run with all three blocks took this path and still ran in 27.9 CPU minutes. The lane benches now run their probed decks under Sparse from the start and the latency bench its deck under KLU, each with no fallback, after a measurement of both solvers at the three corners (the note on the solver of the lane decks).
 
 ## CPU minutes in CI
 
@@ -72,4 +72,4 @@ The table gives each bench's CPU minutes, as the bench prints them, in the CI ru
 | handoff | 1.2 | 1.2 | 1.3 |
 | return_loss | 0.9 | 0.8 | 0.8 |
 
-The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it does for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out, but why the probed deck stalls at ss_hot has not been found.
+The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it does for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out. It comes with KLU: under Sparse both probed decks run at ss_hot, so the lane benches now start under Sparse and no longer run a deck without probes (the note on the solver of the lane decks).

@@ -44,6 +44,8 @@ The first CI run with tx_mux41 extracted (commit 376c41a, 2026-12-20) ran the ta
 
 Each lane bench will also run a few small block decks for the model comparison (about 5 CPU minutes), and lane_long must stay within 60 minutes of wall time, so the lane deck had to become at least 15 % cheaper with every check kept. Three cuts did it: ngspice's KLU solver in place of Sparse, high speed one word clock and one ck period earlier, and half the cells in the long ladder. The window is still two PRBS7 periods with at least 16 bits of PRBS7 history at the receiver before it, and every block, the extracted tx_mux41 and both channel ladders stay in.
 
+The probed lane decks have since gone back to Sparse, because KLU finds no operating point for them with the extracted tx_drv and stalls at ss_hot (the note on the solver of the lane decks). The latency bench keeps KLU.
+
 ### Where a run's time goes
 
 A run has four parts. The table gives them at tt, before and after the cut.
