@@ -44,9 +44,10 @@ xdiv vddc vss ckdiv rst ck300 ck300b sclk wclk tx_clkdiv
 
 * Stream on q0 to q3: bit 4j + k of dm goes on q k in period j, switching
 * 100 ps after the ck180 bench edge, about where tx_ser84 switches them.
-* The word 0x0086 comes first, then a PRBS7 stream, then 0x0F0F, whose
-* every window toggles from one word to the next.
 * begin stream sources, written by bench/mux41_stream.py
+* The word 0x0086 repeated
+* One PRBS7 period
+* 0x0F0F repeated, whose every window toggles from one word to the next
 vq0 s0 0 pwl(
 + 0 0 38.12500n 0 38.16500n {vdd} 39.79167n {vdd} 39.83167n 0 41.45833n 0
 + 41.49833n {vdd} 44.79167n {vdd} 44.83167n 0 48.12500n 0 48.16500n {vdd} 53.12500n {vdd}
@@ -208,13 +209,18 @@ let tsettle = 10e-9
 
 * begin stream windows, written by bench/mux41_stream.py
 let tstop = 110.7000e-9
-compose win_from values 10.5000e-9 35.5000e-9 93.8333e-9
-compose win_ui values 48 127 32
-compose win_cross values 12 64 8
+compose win_from values 10.5000e-9 35.5000e-9 93.8333e-9 0
+compose win_ui values 48 127 32 0
+compose win_cross values 12 64 8 0
+compose win_word values 1 0 0 0
+set sections = ( word prbs toggle )
 * end stream windows
 
-* Run the three sections in one transient, so they share one settling
-tran 4p $&tstop
+* Run the sections in one transient, so they share one settling
+* Limit the step to 10 ps rather than to the 4 ps print step, which held the
+* run to 250 time points per ns. With the words at tt this took a third off
+* the CPU and moved no figure by more than 0.15 ps.
+tran 4p $&tstop 0 10p
 let vmid = 0.5*v(vddm)[0]
 
 * Measure each section from ck0's first rising edge after its start
@@ -223,7 +229,7 @@ let vmid = 0.5*v(vddm)[0]
 * every output must cross exactly win_cross times in it. A failed meas
 * keeps its old value, so every time is reset before it is measured.
 let section = 0
-foreach name word prbs toggle
+foreach name $sections
   let tfrom = win_from[section]
   let tref = -1
   meas tran tref when v(ck0)=$&vmid rise=1 from=$&tfrom
@@ -283,7 +289,7 @@ foreach name word prbs toggle
     if minpulse < shortest
       let shortest = minpulse
     end
-    if section = 0
+    if win_word[section] = 1
       echo "min_pulse_{$sig}_ui = $&minpulse"
     else
       echo "min_pulse_{$name}_{$sig}_ui = $&minpulse"
@@ -293,7 +299,7 @@ foreach name word prbs toggle
     echo "edge_pp_{$name}_{$sig}_ui = $&pp"
     echo "crossings_{$name}_{$sig} = $&count"
   end
-  if section = 0
+  if win_word[section] = 1
     echo "min_pulse_ui = $&shortest"
   else
     echo "min_pulse_{$name}_ui = $&shortest"
@@ -374,7 +380,8 @@ foreach name word prbs toggle
   let section = section + 1
 end
 
-* Judge each goal on the worse of the words and the stream
+* begin worst figures, written by bench/mux41_stream.py
+* Judge each goal on the worst of 0x0086, PRBS7 and 0x0F0F
 * A vector name built from loop variables must go through set, because
 * let and if take braces in a name literally.
 foreach sig dm dmb dp dpb
@@ -409,6 +416,7 @@ if eclk_prbs > worst
   let worst = eclk_prbs
 end
 echo "energy_clkbuf_pj = $&worst"
+* end worst figures
 
 * Measure each phase's edges at the tx_mux41 pins against ck0's rising
 * edge. A phase's place is one UI after the previous phase's same edge,

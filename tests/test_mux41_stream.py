@@ -94,11 +94,11 @@ def test_window_lets_give_stop_after_last_window():
     bits, windows = stream.build()
     lines = stream.window_lets(windows, bits)
     stop = float(lines[0].split("=")[1])
-    last = float(lines[1].split()[-1])
+    last = float(lines[1].split()[-2])
     assert last == pytest.approx(stream.START + windows[-1]["period"] * stream.PERIOD, abs=1e-13)
     assert stop == pytest.approx(stream.START + len(bits) // 4 * stream.PERIOD + 0.2e-9, abs=1e-13)
     assert stop > last + 32 * stream.UI + 2 * stream.PERIOD
-    assert lines[3] == "compose win_cross values 12 64 8"
+    assert lines[3] == "compose win_cross values 12 64 8 0"
 
 
 def test_replace_block_needs_exactly_one_block():
@@ -121,10 +121,66 @@ def test_bad_sections_fail():
         stream.build([dict(name="word", pattern=0x0086, words=0)])
 
 
-def test_deck_is_up_to_date(tmp_path):
-    print("checking that the committed deck holds the generated stream")
-    deck = stream.DECK.read_text()
-    copy = tmp_path / "tb_mux41.sp"
-    copy.write_text(deck)
-    stream.write_deck(copy)
-    assert copy.read_text() == deck
+def test_decks_are_up_to_date(tmp_path):
+    print("checking that the committed decks hold the generated streams")
+    copy = tmp_path / stream.DECK.name
+    copy.write_text(stream.DECK.read_text())
+    written = stream.write_deck(copy)
+    assert sorted(path.name for path in written) == sorted(stream.DECKS)
+    for name in stream.DECKS:
+        assert (tmp_path / name).read_text() == (stream.DECK.parent / name).read_text(), name
+
+
+def control_value(text, name):
+    for line in text.splitlines():
+        if line.startswith(f"compose {name} values ") or line.startswith(f"set {name} = "):
+            return line.split("values ")[-1] if "values" in line else line.split("= ")[1]
+    raise AssertionError(f"no {name} in the deck")
+
+
+def test_split_decks_hold_their_sections():
+    print("checking the sections and titles of the words and stream decks")
+    template = stream.DECK.read_text()
+    words, _, word_windows = stream.deck_text(template, "tb_mux41_words.sp")
+    prbs, _, prbs_windows = stream.deck_text(template, "tb_mux41_prbs.sp")
+    assert words.splitlines()[0] == "tx_mux41 with the words 0x0086 and 0x0F0F repeated"
+    assert prbs.splitlines()[0] == "tx_mux41 with a PRBS7 stream"
+    assert [(window["name"], window["ui"], window["crossings"]) for window in word_windows] == [
+        ("word", 48, 12), ("toggle", 32, 8)]
+    assert [(window["name"], window["ui"], window["crossings"]) for window in prbs_windows] == [("prbs", 127, 64)]
+    assert control_value(words, "sections") == "( word toggle )"
+    assert control_value(words, "win_word") == "1 0 0"
+    assert control_value(prbs, "sections") == "( prbs )"
+    assert control_value(prbs, "win_word") == "0 0"
+    # Both start after the same settling as the whole deck
+    assert word_windows[0]["period"] == prbs_windows[0]["period"] == stream.SETTLE
+
+
+def test_split_decks_share_the_circuit_and_measures():
+    print("checking that the split decks differ from the template only in their generated blocks")
+    template = stream.DECK.read_text()
+
+    def outside_blocks(text):
+        for begin, end in ((stream.NETLIST_BEGIN, stream.NETLIST_END), (stream.CONTROL_BEGIN, stream.CONTROL_END),
+                           (stream.WORST_BEGIN, stream.WORST_END)):
+            text = stream.replace_block(text, begin, end, [])
+        return text.splitlines()[1:]
+
+    for name in ("tb_mux41_words.sp", "tb_mux41_prbs.sp"):
+        text, _, _ = stream.deck_text(template, name)
+        assert outside_blocks(text)[1:] == outside_blocks(template), name
+
+
+def test_worst_lines_of_each_deck():
+    print("checking the worst-of figures of each deck")
+    full = "\n".join(stream.worst_lines(("word", "prbs", "toggle"), ("word", "prbs"), ""))
+    assert 'echo "edge_pp_{$sig}_ui = $&worst"' in full
+    assert 'echo "skew_d{$pair}_ps = $&worst"' in full
+    assert "  foreach name prbs toggle" in full
+    assert 'echo "energy_mux41_pj = $&worst"' in full
+    assert "if emux_prbs > worst" in full
+    words = "\n".join(stream.worst_lines(("word", "toggle"), ("word",), "words_"))
+    assert 'echo "edge_pp_words_{$sig}_ui = $&worst"' in words
+    assert "  foreach name toggle" in words
+    assert "energy" not in words
+    assert "echo" not in "\n".join(stream.worst_lines(("prbs",), ("prbs",), "prbs_"))

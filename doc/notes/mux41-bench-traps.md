@@ -1,6 +1,6 @@
 # tx_mux41 testbench traps
 
-The tx_mux41 testbench (bench/tb_mux41.sp) measures its three data sections in one transient with loops of `meas` in its control section. The failures below were met while it gained the PRBS7 section, and each one voided or falsified a run.
+The tx_mux41 testbench (bench/tb_mux41.sp) measures its three data sections in one transient with loops of `meas` in its control section. The sign-off runs it as two decks that `bench/mux41_stream.py` writes from it: `tb_mux41_words.sp` (bench mux41, 0x0086 and 0x0F0F, with the min_pulse row) and `tb_mux41_prbs.sp` (bench mux41_prbs, one PRBS7 period). You edit tb_mux41.sp and run the script, and a test fails while the written decks differ from what it would write. The failures below were met while the bench gained the PRBS7 section and was split, and each one voided or falsified a run.
 
 ## A measure that runs off the end
 
@@ -17,3 +17,11 @@ Started with all four bench phases low, tx_clkbuf drives every buffered phase hi
 ## Skew paired by count
 
 Pairing the n-th crossing of dm with the n-th crossing of dmb after a start time paired a crossing with one of the next pulse whenever the start time fell between two partners (3768 ps read where the partners were 17.9 ps apart). Each crossing is now paired with the first crossing of its complement after a point half a UI before it, both ways, and a partner more than half a UI away fails the skew.
+
+## A section list of one value
+
+`compose win_from values 10.5e-9` makes a scalar, and `win_from[section]` then stops the PRBS7 deck with "indexing a scalar" after its whole transient. The script closes every list with an unused 0, so each stays a vector whatever the number of sections. A closing -1 does not serve, because compose reads `10.5e-9 -1` as one difference.
+
+## A step limit set by the print step
+
+Without a step limit, ngspice limits the step to the print step of `tran 4p`, so the run took at least 250 time points per ns whether the outputs switched or not. The decks now set 10 ps. On the words deck at tt (`signoff sim -j 1 signoff/tx_mux41.toml mux41 --corner tt` on this branch, extracted tx_mux41 and tx_clkbuf) a hand run of the same deck with the 10 ps limit took 191 CPU seconds, against 293 for the whole `signoff sim` with the 4 ps limit (extraction of both blocks included), with 6,240 time points in place of 13,985, and no figure moved by more than 0.0004 UI, 0.07 ps of phase error, 0.03 ps of skew or 0.0005 pJ.
