@@ -33,6 +33,6 @@ The probed decks take Sparse at every corner. The latency deck takes KLU: over i
 | Sparse after KLU found no operating point (lane and latency benches) | KLU finds no operating point for the probed deck at tt and ff_cold | Removed. The probed decks start under Sparse, and KLU found the latency deck's operating point at every corner |
 | Second deck without supply probes after "timestep too small" in the first 20 ns (lane benches) | Both probed decks stop under KLU at ss_hot | Removed. Sparse runs both probed decks past 8 ns at every corner, and a copy of commit b0f5e96 with Sparse from the start ran both probed decks at ss_hot to their end (21.4 and 22.5 CPU minutes of lane deck) |
 
-No fallback stays. Why KLU fails on the probed deck and not on the same lane without probes was not traced. The probes add a zero-volt sense source in series with every block's supply pin, which changes the matrix that KLU orders.
+No fallback stays. The supply probes set off KLU's failure: the lane_long deck at tt with only its `.probe` line taken out found its operating point under KLU by dynamic gmin stepping (run to 0.5 ns, 30 CPU seconds). Each probe adds a zero-volt sense source in series with a block's supply pin, which changes the matrix that KLU orders. Why that defeats KLU's search was not traced.
 
 If you change the drawn tx_drv (the narrowed pull-down switch, for example) or the lane level, repeat the latency deck's run under KLU at the three corners. Where its operating point fails, set `SOLVER` in `bench/latency.py` to Sparse rather than bringing back a fallback. The whole probed decks under Sparse cost about a sixth more than the same decks would under KLU, but the lane benches had already paid that at tt and ff_cold, together with under a minute of failed KLU search per deck, which is saved now.
