@@ -2,6 +2,18 @@
 
 The tx_mux41 testbench (bench/tb_mux41.sp) measures its three data sections in one transient with loops of `meas` in its control section. The sign-off runs it as two decks that `bench/mux41_stream.py` writes from it: `tb_mux41_words.sp` (bench mux41, 0x0086 and 0x0F0F, with the min_pulse row) and `tb_mux41_prbs.sp` (bench mux41_prbs, one PRBS7 period). You edit tb_mux41.sp and run the script, and a test fails while the written decks differ from what it would write. The failures below were met while the bench gained the PRBS7 section and was split, and each one voided or falsified a run.
 
+## A time-out on a loaded machine
+
+In a clean-clone CI run of commit b0f5e96 the one deck with all three sections (110.7 ns) took 28 to 29 minutes of wall time at each corner, on one core beside the lane's sign-off, and tt ran past the bench's 30-minute time-out. Two changes cut it. The step limit below takes about a third off every deck, and the words and the PRBS7 period run as two benches, each behind the same 10.5 ns of settling, so that each bench costs about a third of the old one. The split simulates 9.1 ns more than the one deck, and the step limit pays for it.
+
+| Bench | Deck | Simulated | CPU minutes, tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| mux41 before the split | all three sections, 4 ps limit | 110.7 ns | 11.5 | | |
+| mux41 | 0x0086 and 0x0F0F | 52.4 ns | 3.5 | | |
+| mux41_prbs | one PRBS7 period | 67.4 ns | 3.8 | 4.0 | 3.8 |
+
+Each figure is the CPU of `signoff sim -j 1 signoff/tx_mux41.toml BENCH --corner CORNER`, the extraction of both blocks included, on 2026-12-22 with one other simulation beside it on this machine (the before row on a copy of commit 89b71cf). The CI machine took about 2.5 times the before row's CPU in wall time, so each bench should now end in about 9 to 10 minutes there, within half of its 30-minute time-out, and the three corners of both benches in about 55 minutes on tx_mux41's one core. The words deck gives the same figures as the word section of the one deck (min_pulse 0.985728 UI at tt with the 4 ps limit on both), and the PRBS7 deck at tt gives the figures of the pending list (edge_pp 0.056 UI on dm, 0.087 UI at ss_hot).
+
 ## A measure that runs off the end
 
 The crossing loops look for one crossing more than a window holds, to prove that the window holds no extra one. In the last window the stream stopped one period after the window, so the search for that extra crossing found nothing, and `signoff sim` voided the run ("the measure tc found nothing, and other figures rest on it"). The stream now runs two periods past its last window and the transient stops 0.2 ns after the stream, so every output crosses once more after each window while the block works. A block that stops switching still fails the run, as it must.
