@@ -72,4 +72,4 @@ The table gives each bench's CPU minutes, as the bench prints them, in the CI ru
 | handoff | 1.2 | 1.2 | 1.3 |
 | return_loss | 0.9 | 0.8 | 0.8 |
 
-The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it does for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out. It comes with KLU: under Sparse both probed decks run at ss_hot, so the lane benches now start under Sparse and no longer run a deck without probes (the note on the solver of the lane decks).
+The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it then did for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out. It comes with KLU: under Sparse both probed decks run at ss_hot, so the lane benches now start under Sparse and no longer run a deck without probes (the note on the solver of the lane decks).
