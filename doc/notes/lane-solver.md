@@ -35,4 +35,13 @@ The probed decks take Sparse at every corner. The latency deck takes KLU: over i
 
 No fallback stays. The supply probes set off KLU's failure: the lane_long deck at tt with only its `.probe` line taken out found its operating point under KLU by dynamic gmin stepping (run to 0.5 ns, 30 CPU seconds). Each probe adds a zero-volt sense source in series with a block's supply pin, which changes the matrix that KLU orders. Why that defeats KLU's search was not traced.
 
+## Whole runs at ss_hot
+
+Both lane benches of this change ran at ss_hot to the end with their supply probes under Sparse (`signoff sim -j 1 signoff/tahven.toml lane_long --corner ss_hot`, and lane_short, two at a time on the copy above, lane with the three drawn blocks extracted, 2026-12-22). They print the energy split at ss_hot, and their figures agree with the CI run of commit 46079e2 (73.2 mV and 5.50 pJ/bit long, 135.3 mV and 4.27 pJ/bit short).
+
+| Bench at ss_hot | Eye height, width | Bit errors | Energy | Common mode at the transmitter pads | CPU minutes (lane deck) |
+|---|---|---|---|---|---|
+| lane_long | 73.2 mV, 0.75 UI | 0 of 254 | 5.50 pJ/bit | 60.1 mV peak to peak, 9.9 mV rms above 450 MHz | 15.3 (11.7) |
+| lane_short | 134.6 mV, 0.91 UI | 0 of 254 | 4.27 pJ/bit | 57.3 mV peak to peak, 8.5 mV rms above 450 MHz | 14.8 (11.2) |
+
 If you change the drawn tx_drv (the narrowed pull-down switch, for example) or the lane level, repeat the latency deck's run under KLU at the three corners. Where its operating point fails, set `SOLVER` in `bench/latency.py` to Sparse rather than bringing back a fallback. The whole probed decks under Sparse cost about a sixth more than the same decks would under KLU, but the lane benches had already paid that at tt and ff_cold, together with under a minute of failed KLU search per deck, which is saved now.
