@@ -3,7 +3,6 @@
 import argparse
 import math
 import pathlib
-import re
 import subprocess
 import sys
 from typing import NamedTuple
@@ -73,7 +72,9 @@ def supply_wave(instance, net):
 SUPPLY_WAVES = ([supply_wave(instance, "vdd") for group in ENERGY_GROUPS.values() for instance in group]
                 + [supply_wave(instance, "vs") for instance in DRIVERS])
 
-PLAIN_WAVES = (["v(rxp)", "v(rxn)", "v(outp)", "v(outn)", "i(vdd)", "v(vs)", "v(sclk)",
+PAD_WAVES = ("v(outp)", "v(outn)")
+
+PLAIN_WAVES = (["v(rxp)", "v(rxn)", *PAD_WAVES, "i(vdd)", "v(vs)", "v(sclk)",
                 "v(status_4)", "v(hs_en)", "v(bleed)"]
                + [f"v(ser8_{bit})" for bit in range(8)]
                + [f"v(leg_{node})" for node in LEG_NODES]
@@ -89,10 +90,6 @@ DC_DATA_STATE = [
       for k in range(4)),
     ".ic v(xlane.dm)=0 v(xlane.dp)=0 v(xlane.dmb)={vdd} v(xlane.dpb)={vdd}",
 ]
-
-# A deck with the supply probes that fails this early is run again without them
-PROBE_RETRY_BEFORE = 20e-9
-
 
 class SentBits(NamedTuple):
     bits: np.ndarray
@@ -181,6 +178,14 @@ def vs_range_mv(t, vs, t_start, t_stop):
     if not np.all(np.isfinite(values)):
         raise BenchError("Vs holds values that are not finite")
     return 1e3 * float(values.min()), 1e3 * float(values.max())
+
+
+def pad_common_mode(t, columns, t_start, t_stop):
+    """Common mode at the transmitter pads over the window, before the channel."""
+    missing = [name for name in PAD_WAVES if name not in columns]
+    if missing:
+        raise BenchError("no waveform " + ", ".join(missing))
+    return measure.common_mode(t, columns[PAD_WAVES[0]], columns[PAD_WAVES[1]], t_start, t_stop)
 
 
 def energy_split(t, columns, vdd, t_start, t_stop):
@@ -373,13 +378,16 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
-              waves=WAVES, probes=True, solver="klu"):
+              waves=WAVES, probes=True, solver="sparse"):
     """Write the whole-lane deck for one profile and held codes.
 
     defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
     output delay and waves the vectors written to lane.txt. Without probes the
     lane is one tx_lane instance and no supply current but i(vdd) is written.
+    solver is sparse or klu.
     """
+    if solver not in ("sparse", "klu"):
+        raise BenchError(f"unknown solver {solver}")
     setup = benchlib.PROFILES[profile]
     wrapper = {
         "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1], "PROFILE": setup["profile"],
@@ -432,7 +440,6 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
         "set wr_vecnames", "set wr_singlescale",
         "save " + " ".join(waves) + " v(finished)",
         "stop when v(finished) gt 0.6",
-        # KLU factors and solves the lane's matrix about 3.5 times faster than Sparse
         *(["option klu"] if solver == "klu" else []),
         f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
         "wrdata lane.txt " + " ".join(waves),
@@ -498,10 +505,10 @@ def model_codes(settings, profile, folder):
     return (result["pu"], result["pd"]), result["status"]
 
 
-def analyse(settings, profile, folder, periods, codes, plot, probes=True):
+def analyse(settings, profile, folder, periods, codes, plot):
     """Turn the lane waveforms into the bench's result."""
     vdd = settings["vdd"]
-    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES if probes else PLAIN_WAVES)
+    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
 
     # Key the window on STATUS[4]
@@ -538,12 +545,11 @@ def analyse(settings, profile, folder, periods, codes, plot, probes=True):
     say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
 
     energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
-    split = None
-    if probes:
-        split = energy_split(t, columns, vdd, t_start, t_stop)
-        parts = check_energy_sum(split, energy)
-        say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
+    split = energy_split(t, columns, vdd, t_start, t_stop)
+    parts = check_energy_sum(split, energy)
+    say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
+    tx_cm = pad_common_mode(t, columns, t_start, t_stop)
     if plot:
         measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
                          f"{profile} channel, {settings['corner']}, {benchlib.source_label(settings['netlist'])}")
@@ -554,6 +560,7 @@ def analyse(settings, profile, folder, periods, codes, plot, probes=True):
         "first_window": int((offset - HISTORY_BITS) % 4),
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
         "eye": eye, "energy_pj": energy, "energy_split": split, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
+        "tx_cm": tx_cm,
     }
 
 
@@ -567,54 +574,13 @@ def run(settings, profile, folder, periods, codes, plot=None):
     dc_legs = dc_split(legs)
     say(f"lane: data legs {legs}, DC split {dc_legs}")
 
-    # Run the lane
+    # Run the lane with its supply probes under Sparse
+    # KLU finds no operating point for this deck at tt and ff_cold and stalls
+    # in its first nanoseconds at ss_hot, while Sparse runs it at every corner.
     stop_after = SETTLING + (periods * PATTERN + 3) * UI
-    try:
-        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver=solver),
-                 folder)
-    except BenchError as error:
-        early = early_step_failure(str(error))
-        if early is None:
-            raise
-        # Run once more without the supply probes, whose sense sources change the
-        # matrix enough that a step can fail at a breakpoint of the first nanoseconds.
-        say(f"lane: the deck with supply probes stopped at {early * 1e9:.3f} ns (timestep too small), "
-            "running it again without them, so the energy split is not measured in this run")
-        run_deck(lambda solver: lane_deck(settings, profile, codes, dc_legs, folder, stop_after,
-                                          waves=PLAIN_WAVES, probes=False, solver=solver), folder)
-        return analyse(settings, profile, folder, periods, codes, plot, probes=False)
+    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver="sparse")
+    benchlib.run_ngspice(deck, folder, "lane")
     return analyse(settings, profile, folder, periods, codes, plot)
-
-
-def run_deck(make_deck, folder):
-    """Run a lane deck with KLU, and once more with Sparse where KLU finds no operating point.
-
-    With the extracted tx_drv at tt and ff_cold, every stepping method and
-    the transient operating point fail under KLU, while Sparse finds the same
-    lane's operating point by dynamic gmin stepping. The failed search takes
-    under a minute, and KLU saves about a sixth of a whole run.
-    """
-    try:
-        return benchlib.run_ngspice(make_deck("klu"), folder, "lane")
-    except BenchError as error:
-        if not operating_point_failure(str(error)):
-            raise
-        say("lane: no operating point with KLU, running the deck again with Sparse")
-    return benchlib.run_ngspice(make_deck("sparse"), folder, "lane")
-
-
-def operating_point_failure(message):
-    """Whether ngspice stopped because it found no operating point, before any transient step."""
-    return "operating point could not be simulated" in message
-
-
-def early_step_failure(message, before=PROBE_RETRY_BEFORE):
-    """Time of a 'timestep too small' stop before the given time, or None for any other failure."""
-    match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", message)
-    if not match:
-        return None
-    when = float(match.group(1))
-    return when if when < before else None
 
 
 def print_comparison(profile, found, result):
@@ -670,13 +636,12 @@ def main():
         figure("bit_errors", result["bit_errors"])
         figure("bits", result["bits"])
         figure("energy_pj", result["energy_pj"])
-        if result["energy_split"] is None:
-            say("lane: no energy split in this run, because the deck with supply probes did not converge")
-        else:
-            for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
-                figure(f"energy_{group}_pj", result["energy_split"][group])
+        for group in ("clocks", "serialiser", "predriver", "driver", "regulator"):
+            figure(f"energy_{group}_pj", result["energy_split"][group])
         figure("vs_min_mv", result["vs_min_mv"])
         figure("vs_max_mv", result["vs_max_mv"])
+        figure("tx_cm_pp_mv", result["tx_cm"].pp_mv)
+        figure("tx_cm_hf_mv", result["tx_cm"].hf_mv)
         figure("lane_cpu_minutes", lane_minutes)
         figure("block_cpu_minutes", block_minutes)
 
