@@ -108,7 +108,7 @@ vpre vddp 0 {vdd}
 ven hs_en 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
-xpredrvp vddp vss dm dmb dp dpb hs_en
+xpredrvp vddp vss dm dmb dp dpb hs_en lo
 + lo hi lo lo lo hi lo hi hi hi lo lo hi lo lo lo hi lo hi hi hi lo
 + gmup0p gmup1p gmup2p gmup3p gmup4p gmup5p gpup0p gpup1p gpup2p gpup3p gpup4p
 + gmdn0p gmdn1p gmdn2p gmdn3p gmdn4p gmdn5p gpdn0p gpdn1p gpdn2p gpdn3p gpdn4p tx_predrv
@@ -139,7 +139,7 @@ cw_gpdn2p gpdn2p vss 7.2f
 cw_gpdn3p gpdn3p vss 10.4f
 cw_gpdn4p gpdn4p vss 16.8f
 cw_padp outp vss 20f
-xpredrvn vddp vss dmb dm dpb dp hs_en
+xpredrvn vddp vss dmb dm dpb dp hs_en lo
 + lo hi lo lo lo hi lo hi hi hi lo lo hi lo lo lo hi lo hi hi hi lo
 + gmup0n gmup1n gmup2n gmup3n gmup4n gmup5n gpup0n gpup1n gpup2n gpup3n gpup4n
 + gmdn0n gmdn1n gmdn2n gmdn3n gmdn4n gmdn5n gpdn0n gpdn1n gpdn2n gpdn3n gpdn4n tx_predrv
