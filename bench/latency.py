@@ -253,7 +253,8 @@ def run(settings, profile, folder, delay):
 
     # Run the lane until the marked bit has crossed
     # This deck has no supply probes, and KLU finds its operating point at
-    # every corner and runs its transient 14 to 27 % faster than Sparse.
+    # every corner. Its slower operating point and faster transient cost
+    # about as much as Sparse over the whole deck.
     stop_after = (MARK_WORDS + 1) * WORD_CLOCK + SPAN
     spent = benchlib.cpu_minutes()
     deck = lane.lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines={"MARK_WORDS": MARK_WORDS},

@@ -10,6 +10,8 @@ Until this change the lane benches ran every deck under KLU first, ran it again 
 
 Each deck was written by `lane_deck` from the corner's header and netlist of `signoff sim`, with the codes of the calibration against the model, and its transient was cut short by hand (`tran 2p 8n 0 10p`, 4 ns for the KLU decks of lane_long and lane_short at tt and ss_hot). The runs used a copy of commit 89b71cf with `spice/tx_drv.sp` and `spice/tx_zcal_rep.sp` of commit b0f5e96, because the drawing still has the 10u pull-down switch and the extraction does not match the narrowed schematic, so tx_mux41, tx_clkbuf and tx_drv are the extracted and merged blocks of commit b0f5e96. The latency deck is that of the long profile. Each ran with `ngspice -b`, two at a time on a machine shared with other work (2026-12-22). The operating point's CPU is ngspice's total analysis time less its transient time, and the rate is the transient time over the simulated span.
 
+The rows of commit 7e569d3 repeat the latency deck's run on a copy of that commit, where tx_drv is redrawn with the 3.4u pull-down switch and tx_predrv has its park input. There tx_mux41, tx_clkbuf and tx_drv are the extracted and merged blocks of the commit's own drawing, and the decks of both profiles were written and cut to 8 ns in the same way and run two at a time (2026-12-22).
+
 | Corner | Deck | KLU: operating point | KLU: transient | Sparse: operating point | Sparse: transient |
 |---|---|---|---|---|---|
 | tt | lane_long, probed | every method failed, 40 s | none | dynamic gmin, 6.3 s | 4.41 s/ns |
@@ -21,10 +23,18 @@ Each deck was written by `lane_deck` from the corner's header and netlist of `si
 | ff_cold | lane_long, probed | every method failed, 27 s | none | dynamic gmin, 7.1 s | 4.80 s/ns |
 | ff_cold | lane_short, probed | every method failed, 35 s | none | dynamic gmin, 7.1 s | 5.88 s/ns |
 | ff_cold | latency, long profile | dynamic gmin, 23.0 s | 4.86 s/ns | dynamic gmin, 8.3 s | 5.65 s/ns |
+| tt | latency, long profile, commit 7e569d3 | dynamic gmin, 25.8 s | 3.84 s/ns | dynamic gmin, 7.1 s | 4.89 s/ns |
+| tt | latency, short profile, commit 7e569d3 | dynamic gmin, 20.3 s | 3.31 s/ns | dynamic gmin, 6.1 s | 4.16 s/ns |
+| ss_hot | latency, long profile, commit 7e569d3 | dynamic gmin, 18.1 s | 3.32 s/ns | dynamic gmin, 6.6 s | 3.40 s/ns |
+| ss_hot | latency, short profile, commit 7e569d3 | dynamic gmin, 15.6 s | 3.32 s/ns | dynamic gmin, 5.2 s | 3.56 s/ns |
+| ff_cold | latency, long profile, commit 7e569d3 | dynamic gmin, 28.3 s | 5.76 s/ns | dynamic gmin, 11.4 s | 5.87 s/ns |
+| ff_cold | latency, short profile, commit 7e569d3 | dynamic gmin, 17.5 s | 4.09 s/ns | dynamic gmin, 10.8 s | 5.72 s/ns |
 
 The first 8 ns hold the clocks, the reset of tx_clkdiv and the first idle word, so these rates are about half of those of a whole run with data. They compare the solvers, not the benches.
 
 The probed decks take Sparse at every corner. The latency deck takes KLU: over its 22.3 ns at the measured rates it needs about 92, 85 and 131 CPU seconds at tt, ss_hot and ff_cold under KLU, against 101, 100 and 134 under Sparse. In the CI run of commit 46079e2 both of the latency bench's decks ran to their end at every corner, under KLU wherever it found the operating point.
+
+On commit 7e569d3 KLU again found the operating point of both latency decks at every corner and ran each to 8 ns. Its transient took 2 to 28 % less time than Sparse's, but its operating point took 7 to 19 s more. Over 22.3 ns that comes to about 112, 92 and 157 CPU seconds (long profile) and 94, 90 and 109 (short profile) at tt, ss_hot and ff_cold under KLU, against 116, 83, 142 and 99, 85, 139 under Sparse, or 654 against 664 over the six decks. Sparse is now the cheaper solver at ss_hot and for the long profile at ff_cold, and the two are within about 2 % in all. The latency bench keeps KLU, which found every operating point.
 
 ## What was removed, and what stays
 
