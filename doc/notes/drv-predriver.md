@@ -6,12 +6,12 @@ The pre-driver has 164 transistors a side. Each data input (dm, dmb, dp, dpb) go
 
 | Stage | Shared or per group | Size |
 |---|---|---|
-| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series, 1.93u PMOS, 3.9u park PMOS next to vdd |
-| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 |
+| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series and 1.93u PMOS (pull-up buses), 0.73u and 2.08u (pull-down buses), 3.9u park PMOS next to vdd |
+| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.7 (pull-down buses) |
 | NAND2 of bus and code bit | per group | a quarter of its inverter's input load, code device next to vss |
-| Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 3.0 (pull-up) or 1.5 (pull-down) |
+| Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 2.2 before the trim (2.17 to 2.47 after it) |
 
-The pull-down buses take park as the AOI21's third input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI21 with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same first stage and load (25.6 fF with the 20 fF input route).
+The pull-down buses take park as the AOI21's third input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI21 with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same first stage and load (25.5 fF with the 20 fF input route), because the AOI21's widths were moved between its PMOS and NMOS at a constant sum.
 
 | hs_en | park | Pull-up gates | Pull-down gates |
 |---|---|---|---|
@@ -23,7 +23,9 @@ The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF 
 
 ### Edge offset and common mode
 
-The offset between the pull-up and pull-down gates is set by the P/N ratios of the gate inverters, 3.0 on the pull-ups and 1.5 on the pull-downs. These values are the minimum of the common mode found on the two-side hand deck below. A wider offset (a larger pull-up P/N with a smaller pull-down P/N) makes the pad's rise and fall more alike, but the common mode grows, as the table shows.
+Every gate inverter has a P/N ratio near 2.2, so each gate rises and falls in about the same time (89 and 79 ps on the largest main pull-up group, 118 and 116 ps on the largest post pull-down group, tt). The offset between the pull-up and pull-down gates is made in the pull-down buses' front stages instead. Their AOI21 has P/N 2.8 and their bus inverter P/N 1.7, so the bus rises late and falls early, and the group's NAND2 and inverter restore the edge. The pull-down gates then rise about 28 ps after the pull-up gates, and both kinds fall within 10 ps of each other (bench/tb_drv.sp, tt).
+
+This is the second way the offset was made. The first set it by the gate inverters' P/N ratios, 3.0 on the pull-ups and 1.5 on the pull-downs, so the pull-up gates rose in 82 ps and fell in 96 ps while the pull-down gates rose in 133 ps and fell in 92 ps. A wider offset of that kind evened the pad's rise and fall but raised the common mode, because with unequal gate edges the charge that the pull-up gate rising on one side couples into its pad no longer cancels that of the pull-up gate falling on the other.
 
 | Pull-up P/N | Pull-down P/N | Pad rise / fall at tt (ps) | Ratio tt / ff_cold | Common mode at tt, k = 0 (mV pp) |
 |---|---|---|---|---|
@@ -32,9 +34,27 @@ The offset between the pull-up and pull-down gates is set by the P/N ratios of t
 | 3.5 | 1.0 | 76.4 / 48.6 | 1.57 / 1.66 | 40.7 |
 | 4.5 | 0.6 | 71.6 / 58.3 | 1.23 / 1.32 | 73.1 (whole PRBS7 period) |
 
-The edges come from bench/tb_drv_edge.sp and the common mode from 32 PRBS7 bits after 16 of settling, before the groups were trimmed (hand runs in /work/runs/predrv on commit 9a7497c, schematic tx_drv with the drawn gate wiring added). The 32-bit window gave 46.6 mV where the whole period gave 47.0 mV on the same design.
+These first-attempt figures come from bench/tb_drv_edge.sp and a two-side hand deck with the schematic tx_drv and 32 PRBS7 bits (hand runs in /work/runs/predrv on commit 9a7497c).
 
-The pull-up switch conducts only in the top quarter of its gate's swing, so the pad rises late and slowly, and it falls as soon as the pull-up gate leaves the top. A slower pull-up gate fall stretches the pad's fall towards its rise, which is how the 4.5 / 0.6 setting meets the 1.5x budget at every corner. Every gate also couples into its pad through the switch's gate capacitance, and on each data edge one side's pull-up gate rises while the other side's falls. With equal rising and falling gate edges these charges cancel in the common mode. With unequal edges they do not, and both pads first rise together by about 12 mV and then dip. The common mode and the edge ratio therefore pull the P/N ratios in opposite directions, and the design keeps the setting that gives the lower common mode.
+The front-stage skew was swept on the drv_cm bench of the sign-off configuration at tt, with the extracted tx_drv of commit 300ef18 and the gate inverters at P/N 2.2 before the trim (hand runs in /work/runs/predrv2). A skew factor s divides the AOI21's P/N and multiplies the bus inverter's on the pull-up buses, which makes the pull-up gates rise early and fall late. On the pull-down buses it works the other way round, so the pull-down gates rise late and fall early. The widths of each stage keep their sum. The first attempt's deck gives 31.0 mV (k = 0) and 30.0 mV (k = 13) on the same bench.
+
+| Pull-up buses s | Pull-down buses s | Common mode, k = 0 / k = 13 (mV pp) |
+|---|---|---|
+| 0.9 | 0.9 | 57.2 / 52.2 |
+| 1.0 | 1.0 | 45.6 / 42.5 |
+| 1.07 | 1.07 | 38.1 / 36.3 |
+| 1.15 | 1.15 | 36.1 / 35.4 |
+| 1.3 | 1.3 | 48.1 / 43.7 |
+| 1.5 | 1.5 | 65.5 / 59.3 |
+| 2.0 | 2.0 | 87.9 / 83.0 |
+| 1.2 | 1.0 | 40.7 / 39.5 |
+| 1.3 | 1.0 | 41.1 / 40.8 |
+| 1.3 | 0.9 | 43.0 / 42.2 |
+| 1.5 | 0.9 | 42.5 / 42.5 |
+| 1.15 | 1.4 | 37.3 / 34.1 |
+| 1.0 | 1.3 | 26.1 / 24.9 |
+
+The skew on the pull-down buses alone (s = 1.3) is kept. Any skew on the pull-up buses raised the common mode, and a symmetric skew of 2.0 moved the gates by 50 to 85 ps and slowed the differential pad edge from 56 to 129 ps. A skew of the pull-down buses beyond 1.3 was not tried.
 
 ## Benches
 
@@ -54,49 +74,48 @@ bench/tb_drv_edge.sp prints rise_ps, fall_ps and edge_ratio (the larger edge ove
 
 ## Results
 
-Every figure below comes from hand runs in /work/runs/predrv of commit 94ba71d, with the schematic tx_drv (3.4u pull-down switch) and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside each bench's own routes. The extracted figures follow once tx_drv is redrawn.
-
-The common mode comes from a two-side hand deck. Both sides are driven with complementary data from sources behind 200 ohm with 40 ps edges and 20 fF routes, the post inputs carrying the inverse of the previous bit, at code 48. Each pad has its 200 fF, the pad route and 50 ohm to a common node with 100 pF to ground, and Vs is 0.4 V behind 1 ohm with 1 nF. The window is one PRBS7 period after 16 bits of settling, and the figure is model.measure.common_mode's peak to peak.
+The common mode and the pad edges come from the drv_cm and drv_edge benches of the sign-off configuration (`signoff sim -j 1 signoff/tahven.toml drv_cm --corner C` and `signoff sim -j 1 signoff/tx_drv.toml drv_edge --corner C`), which simulate the extracted tx_drv of commit 300ef18 with the schematic tx_predrv. The other figures come from bench/tb_drv.sp run by hand with the schematic tx_drv and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside the bench's own routes. Every run is a hand run in /work/runs/predrv2 on the deck of commit c33c579, and the first attempt's deck (commit 300ef18) was run on the same benches for comparison.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
 | Transistors a side | 164 | | | at most 200 |
-| tb_drv_edge rise_ps | 82.3 | 95.1 | 70.2 | |
-| tb_drv_edge fall_ps | 45.6 | 60.6 | 36.9 | |
-| tb_drv_edge edge_ratio | 1.81 | 1.57 | 1.90 | at most 1.5 |
-| tb_drv_edge edge_ui | 0.197 | 0.228 | 0.168 | at most 0.3 |
-| tb_drv_edge pad_cap_ff | 1233 | 1248 | 1221 | |
-| gate_skew_kind_ps | 2.6 | 8.0 | 5.5 | at most 5 |
+| drv_cm tx_cm_pp_mv, k = 0 (mV pp) | 26.0 | 17.9 | 31.7 | at most 20 |
+| drv_cm tx_cm_pp_mv, k = 13 (mV pp) | 25.6 | 16.4 | 31.2 | at most 20 |
+| drv_cm tx_cm_hf_mv, k = 0 (mV rms above 450 MHz) | 4.78 | 3.55 | 5.16 | |
+| First attempt on drv_cm, k = 0 / k = 13 (mV pp) | 31.0 / 30.0 | 24.3 / 22.9 | 35.9 / 34.7 | |
+| drv_edge rise_ps | 89.5 | 108.6 | 77.1 | |
+| drv_edge fall_ps | 50.2 | 77.6 | 38.5 | |
+| drv_edge edge_ratio | 1.78 | 1.40 | 2.00 | at most 1.5 |
+| drv_edge edge_ui | 0.215 | 0.261 | 0.185 | at most 0.3 |
+| gate_skew_kind_ps | 3.9 | 9.4 | 4.2 | at most 5 |
 | predrv_energy_long_pj_bit | 1.42 | 1.23 | 1.63 | goal 1.4 at tt |
-| predrv_energy_pj_bit | 1.34 | 1.11 | 1.69 | |
-| swing_k0_mvppd (100 ohm across, 48 legs) | 406.5 | 382.1 | 429.9 | |
-| deemph_k15_db | 9.64 | 9.66 | 9.61 | |
-| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 55.6 | 71.5 | 46.2 | at most 125 |
-| dm_load_ff | 25.6 | 25.3 | 25.9 | |
+| predrv_energy_pj_bit | 1.33 | 1.10 | 1.67 | |
+| swing_k0_mvppd (100 ohm across, 48 legs) | 406.4 | 381.9 | 429.8 | |
+| deemph_k15_db | 9.53 | 9.44 | 9.55 | |
+| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 56.0 | 81.9 | 43.5 | at most 125 |
+| dm_load_ff | 25.5 | 25.2 | 25.8 | |
 | park_pad_mv | 0.0009 | 0.0015 | 0.0002 | at most 5 |
 | park_diff_mv | under 1e-10 | under 1e-10 | under 1e-10 | at most 2 |
 | park_pulldown_gate_min_mv | 1200 | 1140 | 1260 | |
-| off_gate_max_uv | 0.098 | 0.174 | 0.064 | under 1 |
-| Common mode, whole PRBS7 period, code 48, k = 0 (mV pp) | 33.8 | 25.6 | 41.0 | at most 20 |
-| Common mode, the same at k = 13 (mV pp) | 37.1 | 27.7 | 44.7 | at most 20 |
-| Common mode above 450 MHz, k = 0 and k = 13 (mV rms) | 6.36 and 6.23 | 5.49 and 5.40 | 6.73 and 6.60 | |
-| Pre-driver energy on the common-mode deck, k = 0 and k = 13 (pJ/bit, both sides, PRBS7) | 1.28 and 1.48 | 1.10 and 1.28 | 1.47 and 1.70 | |
+| off_gate_max_uv | 0.080 | 0.140 | 0.054 | under 1 |
 
-The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) turns the model bench's model_long_eye from 67.4 mV to 0 mV at tt (`signoff sim -j 1 signoff/tahven.toml model --corner tt --schematic` on copies of commit 94ba71d with and without the patch, every block as its schematic, because the drawn tx_drv does not match the 3.4u schematic until it is redrawn).
+The first attempt's deck gave 87.4 / 49.9 ps and a ratio of 1.75 on drv_edge at tt.
+
+The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) was rewritten for this deck and applies to it. The model bench was not run on it again.
 
 ## Problems met
 
 ### Common mode over 20 mV
 
-The common mode at the pads stays at 25.6 to 44.7 mV over the corners and both splits, against 20 mV, after three settings of the edge offset (table above) and the gated groups. Its cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so neither a time offset nor an edge ratio makes the two pads mirror each other. The figures are from the schematic tx_drv. A fix must act on the coupling, for example gate edges that are equal in both directions together with a pull-up leg that turns on earlier, and it has not been tried.
+The common mode at the pads is 17.9 mV at ss_hot but 26.0 mV at tt and 31.7 mV at ff_cold (drv_cm, worse split), against 20 mV, after two ways of making the edge offset. The first (unequal gate edges, set by the gate inverters' P/N) reached 31.0, 24.3 and 35.9 mV on the same bench, and the second (even gate edges, the offset made in the pull-down buses' front stages) lowered each corner by 4 to 6 mV. On the first attempt's deck both pads rose together at the start of each transition and dipped after it (drv_cm at tt), and the cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so a time offset alone does not make the two pads mirror each other. A delayed copy of each data input combined at the bus front (an OR on the pull-up buses and an AND on the pull-down buses) would make the same kind of offset and was not tried.
 
 ### Pad edge ratio over 1.5
 
-At the chosen offset the pad rises 1.81 times slower than it falls at tt (1.90 at ff_cold). The 4.5 / 0.6 setting meets the ratio at every corner but raises the common mode to 73 mV, so it was not kept.
+The pad rises 1.78 times slower than it falls at tt and 2.00 times at ff_cold (drv_edge), and meets the budget only at ss_hot (1.40). The first attempt's wider gate P/N offsets met the ratio but raised the common mode to 73 mV, and the second attempt does not move the ratio.
 
-### Gate skew at ss_hot and ff_cold
+### Gate skew at ss_hot
 
-The trim holds every kind within 2.6 ps at tt, but the spread opens to 8.0 ps at ss_hot and 5.5 ps at ff_cold, mostly on the slower edge of each kind (the pull-up gates' fall and the pull-down gates' rise). The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
+The trim holds every kind within 3.9 ps at tt and 4.2 ps at ff_cold, but at ss_hot every kind spreads by 5.9 to 9.4 ps, the most on the post pull-up gates' fall. The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
 
 ### Energy in the long profile
 
