@@ -26,29 +26,29 @@ xp_dpb_bus dpb_bus dpb_aoi vdd vdd sg13_lv_pmos w=4.60u l=0.13u ng=2 ad=0.782p p
 xn_dpb_bus dpb_bus dpb_aoi vss vss sg13_lv_nmos w=2.09u l=0.13u ng=1 ad=0.711p pd=4.86u as=0.711p ps=4.86u
 
 * Gate dmb with hs_en, or park, onto the main pull-down bus
-* Edge offset: the pull-down buses' AOI21 has P/N 2.8 and their bus inverter P/N 1.7, against
-* 2.2 and 2.2 on the pull-up buses, so the pull-down gates rise about 28 ps after the pull-up
-* gates while both fall within 10 ps of each other, and every gate's own edges stay even.
+* Edge offset: the pull-down buses' AOI21 has P/N 3.3 and their bus inverter P/N 1.5, against
+* 2.2 and 2.2 on the pull-up buses, so the pull-down gates rise about 47 ps after the pull-up
+* gates and fall 8 to 17 ps before them, and every gate's own edges stay even.
 * Of the settings tried it gave the lowest common mode at the pads. A skew the other way,
 * or one on the pull-up buses as well, raises it.
-xp_dmb_aoi_d dmb_aoi_mid dmb dmb_aoi vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
-xp_dmb_aoi_e dmb_aoi_mid hs_en dmb_aoi vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dmb_aoi_d dmb_aoi_mid dmb dmb_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
+xp_dmb_aoi_e dmb_aoi_mid hs_en dmb_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
 xp_dmb_aoi_k dmb_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
-xn_dmb_aoi_d dmb_aoi dmb dmb_aoi_stack vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
-xn_dmb_aoi_e dmb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
+xn_dmb_aoi_d dmb_aoi dmb dmb_aoi_stack vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
+xn_dmb_aoi_e dmb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
 xn_dmb_aoi_k dmb_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
-xp_dmb_bus dmb_bus dmb_aoi vdd vdd sg13_lv_pmos w=4.40u l=0.13u ng=2 ad=0.748p pd=5.08u as=1.495p ps=10.15u
-xn_dmb_bus dmb_bus dmb_aoi vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1 ad=0.885p pd=5.89u as=0.885p ps=5.89u
+xp_dmb_bus dmb_bus dmb_aoi vdd vdd sg13_lv_pmos w=4.16u l=0.13u ng=2 ad=0.707p pd=4.84u as=1.414p ps=9.68u
+xn_dmb_bus dmb_bus dmb_aoi vss vss sg13_lv_nmos w=2.84u l=0.13u ng=1 ad=0.966p pd=6.36u as=0.966p ps=6.36u
 
 * Gate dp with hs_en, or park, onto the post pull-down bus
-xp_dp_aoi_d dp_aoi_mid dp dp_aoi vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
-xp_dp_aoi_e dp_aoi_mid hs_en dp_aoi vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dp_aoi_d dp_aoi_mid dp dp_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
+xp_dp_aoi_e dp_aoi_mid hs_en dp_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
 xp_dp_aoi_k dp_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
-xn_dp_aoi_d dp_aoi dp dp_aoi_stack vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
-xn_dp_aoi_e dp_aoi_stack hs_en vss vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
+xn_dp_aoi_d dp_aoi dp dp_aoi_stack vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
+xn_dp_aoi_e dp_aoi_stack hs_en vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
 xn_dp_aoi_k dp_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
-xp_dp_bus dp_bus dp_aoi vdd vdd sg13_lv_pmos w=3.53u l=0.13u ng=2 ad=0.600p pd=4.21u as=1.200p ps=8.42u
-xn_dp_bus dp_bus dp_aoi vss vss sg13_lv_nmos w=2.09u l=0.13u ng=1 ad=0.711p pd=4.86u as=0.711p ps=4.86u
+xp_dp_bus dp_bus dp_aoi vdd vdd sg13_lv_pmos w=3.34u l=0.13u ng=2 ad=0.567p pd=4.02u as=1.135p ps=8.03u
+xn_dp_bus dp_bus dp_aoi vss vss sg13_lv_nmos w=2.28u l=0.13u ng=1 ad=0.776p pd=5.25u as=0.776p ps=5.25u
 
 * Drive main pull-up gates from the dm bus
 * Each group is a NAND2 of its bus and its code bit (code device next to vss) and an inverter

@@ -6,8 +6,8 @@ The pre-driver has 164 transistors a side. Each data input (dm, dmb, dp, dpb) go
 
 | Stage | Shared or per group | Size |
 |---|---|---|
-| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series and 1.93u PMOS (pull-up buses), 0.73u and 2.08u (pull-down buses), 3.9u park PMOS next to vdd |
-| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.7 (pull-down buses) |
+| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series and 1.93u PMOS (pull-up buses), 0.66u and 2.15u (pull-down buses), 3.9u park PMOS next to vdd |
+| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.5 (pull-down buses) |
 | NAND2 of bus and code bit | per group | a quarter of its inverter's input load, code device next to vss |
 | Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 2.2 before the trim (2.17 to 2.47 after it) |
 
@@ -23,7 +23,7 @@ The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF 
 
 ### Edge offset and common mode
 
-Every gate inverter has a P/N ratio near 2.2, so each gate rises and falls in about the same time (89 and 79 ps on the largest main pull-up group, 118 and 116 ps on the largest post pull-down group, tt). The offset between the pull-up and pull-down gates is made in the pull-down buses' front stages instead. Their AOI21 has P/N 2.8 and their bus inverter P/N 1.7, so the bus rises late and falls early, and the group's NAND2 and inverter restore the edge. The pull-down gates then rise about 28 ps after the pull-up gates, and both kinds fall within 10 ps of each other (bench/tb_drv.sp, tt).
+Every gate inverter has a P/N ratio near 2.2, so each gate rises and falls in about the same time (89 and 79 ps on the largest main pull-up group, 118 and 116 ps on the largest post pull-down group, tt). The offset between the pull-up and pull-down gates is made in the pull-down buses' front stages instead. Their AOI21 has P/N 3.3 and their bus inverter P/N 1.5, so the bus rises late and falls early, and the group's NAND2 and inverter restore the edge. The pull-down gates then rise about 47 ps after the pull-up gates and fall 8 to 17 ps before them (bench/tb_drv.sp, tt).
 
 This is the second way the offset was made. The first set it by the gate inverters' P/N ratios, 3.0 on the pull-ups and 1.5 on the pull-downs, so the pull-up gates rose in 82 ps and fell in 96 ps while the pull-down gates rose in 133 ps and fell in 92 ps. A wider offset of that kind evened the pad's rise and fall but raised the common mode, because with unequal gate edges the charge that the pull-up gate rising on one side couples into its pad no longer cancels that of the pull-up gate falling on the other.
 
@@ -53,8 +53,10 @@ The front-stage skew was swept on the drv_cm bench of the sign-off configuration
 | 1.5 | 0.9 | 42.5 / 42.5 |
 | 1.15 | 1.4 | 37.3 / 34.1 |
 | 1.0 | 1.3 | 26.1 / 24.9 |
+| 1.0 | 1.3, groups trimmed | 26.0 / 25.6 (ss_hot 17.9 / 16.4, ff_cold 31.7 / 31.2) |
+| 1.0 | 1.5, groups trimmed | 22.6 / 20.6 (ss_hot 21.6 / 19.8, ff_cold 27.9 / 26.0) |
 
-The skew on the pull-down buses alone (s = 1.3) is kept. Any skew on the pull-up buses raised the common mode, and a symmetric skew of 2.0 moved the gates by 50 to 85 ps and slowed the differential pad edge from 56 to 129 ps. A skew of the pull-down buses beyond 1.3 was not tried.
+The skew on the pull-down buses alone (s = 1.5) is kept, because it gives the lowest common mode at the worst corner. Any skew on the pull-up buses raised the common mode, and a symmetric skew of 2.0 moved the gates by 50 to 85 ps and slowed the differential pad edge from 56 to 129 ps. A skew of the pull-down buses beyond 1.5 was not tried.
 
 ## Benches
 
@@ -74,25 +76,25 @@ bench/tb_drv_edge.sp prints rise_ps, fall_ps and edge_ratio (the larger edge ove
 
 ## Results
 
-The common mode and the pad edges come from the drv_cm and drv_edge benches of the sign-off configuration (`signoff sim -j 1 signoff/tahven.toml drv_cm --corner C` and `signoff sim -j 1 signoff/tx_drv.toml drv_edge --corner C`), which simulate the extracted tx_drv of commit 300ef18 with the schematic tx_predrv. The other figures come from bench/tb_drv.sp run by hand with the schematic tx_drv and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside the bench's own routes. Every run is a hand run in /work/runs/predrv2 on the deck of commit c33c579, and the first attempt's deck (commit 300ef18) was run on the same benches for comparison.
+The common mode and the pad edges come from the drv_cm and drv_edge benches of the sign-off configuration (`signoff sim -j 1 signoff/tahven.toml drv_cm --corner C` and `signoff sim -j 1 signoff/tx_drv.toml drv_edge --corner C`), which simulate the extracted tx_drv of commit 300ef18 with the schematic tx_predrv. The other figures come from bench/tb_drv.sp run by hand with the schematic tx_drv and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside the bench's own routes. Every run is a hand run in /work/runs/predrv2 on the kept deck, and the first attempt's deck (commit 300ef18) was run on the same benches for comparison.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
 | Transistors a side | 164 | | | at most 200 |
-| drv_cm tx_cm_pp_mv, k = 0 (mV pp) | 26.0 | 17.9 | 31.7 | at most 20 |
-| drv_cm tx_cm_pp_mv, k = 13 (mV pp) | 25.6 | 16.4 | 31.2 | at most 20 |
-| drv_cm tx_cm_hf_mv, k = 0 (mV rms above 450 MHz) | 4.78 | 3.55 | 5.16 | |
+| drv_cm tx_cm_pp_mv, k = 0 (mV pp) | 22.6 | 21.6 | 27.9 | at most 20 |
+| drv_cm tx_cm_pp_mv, k = 13 (mV pp) | 20.6 | 19.8 | 26.0 | at most 20 |
+| drv_cm tx_cm_hf_mv, k = 0 (mV rms above 450 MHz) | 4.90 | 4.73 | 5.26 | |
 | First attempt on drv_cm, k = 0 / k = 13 (mV pp) | 31.0 / 30.0 | 24.3 / 22.9 | 35.9 / 34.7 | |
-| drv_edge rise_ps | 89.5 | 108.6 | 77.1 | |
-| drv_edge fall_ps | 50.2 | 77.6 | 38.5 | |
-| drv_edge edge_ratio | 1.78 | 1.40 | 2.00 | at most 1.5 |
-| drv_edge edge_ui | 0.215 | 0.261 | 0.185 | at most 0.3 |
-| gate_skew_kind_ps | 3.9 | 9.4 | 4.2 | at most 5 |
+| drv_edge rise_ps | 89.1 | 111.2 | 75.5 | |
+| drv_edge fall_ps | 63.4 | 104.3 | 45.8 | |
+| drv_edge edge_ratio | 1.41 | 1.07 | 1.65 | at most 1.5 |
+| drv_edge edge_ui | 0.214 | 0.267 | 0.181 | at most 0.3 |
+| gate_skew_kind_ps | 3.9 | 9.4 | 4.3 | at most 5 |
 | predrv_energy_long_pj_bit | 1.42 | 1.23 | 1.63 | goal 1.4 at tt |
-| predrv_energy_pj_bit | 1.33 | 1.10 | 1.67 | |
+| predrv_energy_pj_bit | 1.32 | 1.09 | 1.66 | |
 | swing_k0_mvppd (100 ohm across, 48 legs) | 406.4 | 381.9 | 429.8 | |
-| deemph_k15_db | 9.53 | 9.44 | 9.55 | |
-| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 56.0 | 81.9 | 43.5 | at most 125 |
+| deemph_k15_db | 9.49 | 9.35 | 9.53 | |
+| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 65.4 | 99.3 | 49.2 | at most 125 |
 | dm_load_ff | 25.5 | 25.2 | 25.8 | |
 | park_pad_mv | 0.0009 | 0.0015 | 0.0002 | at most 5 |
 | park_diff_mv | under 1e-10 | under 1e-10 | under 1e-10 | at most 2 |
@@ -107,15 +109,15 @@ The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wr
 
 ### Common mode over 20 mV
 
-The common mode at the pads is 17.9 mV at ss_hot but 26.0 mV at tt and 31.7 mV at ff_cold (drv_cm, worse split), against 20 mV, after two ways of making the edge offset. The first (unequal gate edges, set by the gate inverters' P/N) reached 31.0, 24.3 and 35.9 mV on the same bench, and the second (even gate edges, the offset made in the pull-down buses' front stages) lowered each corner by 4 to 6 mV. On the first attempt's deck both pads rose together at the start of each transition and dipped after it (drv_cm at tt), and the cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so a time offset alone does not make the two pads mirror each other. A delayed copy of each data input combined at the bus front (an OR on the pull-up buses and an AND on the pull-down buses) would make the same kind of offset and was not tried.
+The common mode at the pads is 22.6 mV at tt, 21.6 mV at ss_hot and 27.9 mV at ff_cold (drv_cm, worse split), against 20 mV, after two ways of making the edge offset. The first (unequal gate edges, set by the gate inverters' P/N) reached 31.0, 24.3 and 35.9 mV on the same bench, and the second (even gate edges, the offset made in the pull-down buses' front stages) lowered tt by 8 mV, ff_cold by 8 mV and ss_hot by 3 mV (a smaller skew of the same kind reached 17.9 mV at ss_hot but 31.7 mV at ff_cold). On the first attempt's deck both pads rose together at the start of each transition and dipped after it (drv_cm at tt), and the cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so a time offset alone does not make the two pads mirror each other. A delayed copy of each data input combined at the bus front (an OR on the pull-up buses and an AND on the pull-down buses) would make the same kind of offset and was not tried.
 
 ### Pad edge ratio over 1.5
 
-The pad rises 1.78 times slower than it falls at tt and 2.00 times at ff_cold (drv_edge), and meets the budget only at ss_hot (1.40). The first attempt's deck gave 1.75, 1.59 and 1.85 on the same bench. Its wider gate P/N offsets met the ratio but raised the common mode to 73 mV.
+The pad rises 1.41 times slower than it falls at tt and 1.07 times at ss_hot, which meet the budget, but 1.65 times at ff_cold (drv_edge). The first attempt's deck gave 1.75, 1.59 and 1.85 on the same bench. Its wider gate P/N offsets met the ratio but raised the common mode to 73 mV.
 
 ### Gate skew at ss_hot
 
-The trim holds every kind within 3.9 ps at tt and 4.2 ps at ff_cold, but at ss_hot every kind spreads by 5.9 to 9.4 ps, the most on the post pull-up gates' fall. The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
+The trim holds every kind within 3.9 ps at tt and 4.3 ps at ff_cold, but at ss_hot every kind spreads by 5.7 to 9.4 ps, the most on the post pull-up gates' fall. The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
 
 ### Energy in the long profile
 
