@@ -366,3 +366,73 @@ The same reader read the landed project at commit c65cb04 (the sign-off configur
      - Own goal understated
      - tb_mux41 runs a PRBS7 stream after its two words in the same transient and prints edge_pp, skew and energy on each, and tx_mux41_timing is judged on the worst.
      - ``tests/test_mux41_stream.py``, and tb_mux41 in the sign-off of ``signoff/tx_mux41.toml`` in CI.
+
+Findings on the landed project with three drawn blocks
+-------------------------------------------------------
+
+The landed project at commit b0f5e96 was read again with the lane waveforms of a clean-clone CI run of that commit (U1 to U6), and the plan of the output stage that answers them was worked by hand against the rest of the plan and the landed netlists (V1 to V5). The runs named below are ``signoff sim`` runs of one bench at one corner on commits of the output-stage change, and the CI run of commit c77ac94 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-22). Figures of tx_drv are from its extracted drawing, and figures of tx_predrv from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The drawn tx_drv gave 8.56 to 9.17 dB of return loss against the project's 10 dB row, with 2.1 to 2.3 pF on each pad at 1.2 GHz, and removing every wiring capacitor would have given at most 10.8 dB.
+     - Own row missed, release blocked
+     - Every pull-down leg and the replica's pull-down legs take a 3.4u switch instead of 10u, with the same rppd (about 220 ohm against the pull-up switch's 120 at tt, both under a tenth of the leg). The drawing pulls the pull-down rows in, starts the pad buses on Metal3 and raises the post straps to Metal4, within 0.411 ohm a path.
+     - The return_loss row: 10.67, 10.89 and 10.47 dB at tt, ss_hot and ff_cold (``signoff sim`` on commit e3f4329, the note on the return loss), and the same row in CI. The code window case with mismatch at ff_cold and ss, -40 C, 1.14 V (32 calibrations, the note on the code window with mismatch): the tightest code is 37, one leg inside the window.
+   * - U2
+     - Each pad fell in about 47 ps and rose in about 256 ps, and both pads dipped together at every transition: 58 to 60 mV of common mode at the transmitter pads. No bench measured it.
+     - Emission of a display link, margin
+     - The gated pre-driver gives every gate even rise and fall edges and makes the offset between pull-up and pull-down gates in the pull-down buses' front stages. The bench drv_cm measures the common mode on the transmitter test load, and the lane benches print theirs.
+     - Not closed. drv_cm gives 22.6, 21.6 and 27.9 mV against the 20 mV row (from 57.3, 52.2 and 60.4), and the pad edge ratio is 1.41, 1.07 and 1.65 against 1.5 (the note on the pre-driver and output stage, two recorded attempts). Both stand on the pending list with these figures. ``tests/test_common_mode.py`` tests the measurement with known answers.
+   * - U3
+     - Both lane benches' probed decks stopped under KLU at ss_hot, so the energy split was never measured there, and a clean-clone CI run ran out of time on lane_short.
+     - CI fails on a loaded machine
+     - Measured at every corner (the note on the solver of the lane decks): the probed decks run under Sparse, which finds every operating point, and the latency deck, which has no probes, under KLU, which finds its point at every corner on the redrawn tx_drv. Both fallbacks are removed, because no cause remains, and a deck that fails now fails its bench.
+     - lane_long at ss_hot ran its probed deck to the end in 9.8 CPU minutes with the energy split (``signoff sim`` on commit 08f5f8d), and both lane benches at every corner in CI.
+   * - U4
+     - The lane drew 6.00 pJ/bit at tt in the long profile, 2.55 of it in the pre-drivers, whose data devices toggled in every group whatever its code.
+     - Budgets missed
+     - Each group is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off costs no gate charge and loads the bus as when it is on. The narrower pull-down switch lowers the gate load too.
+     - bench/tb_drv.sp: 1.42 pJ/bit for both pre-drivers in the long profile at tt against the goal of 1.4, listed on the pending list. The lane's split by block is in the README.
+   * - U5
+     - The lane deck's operating point failed under KLU with the extracted tx_drv, and every lane deck at tt and ff_cold ran twice.
+     - CI time
+     - Traced to the supply probes: the tt lane_long deck without its ``.probe`` line finds its operating point under KLU. The probed decks start under Sparse, so no deck runs twice.
+     - The note on the solver of the lane decks.
+   * - U6
+     - tx_mux41's one bench ran 28 to 29 minutes of wall time a corner on a loaded machine against its 30-minute time-out.
+     - CI fails on a loaded machine
+     - The bench is split into the words (bench mux41, with the min_pulse row and its fault) and the PRBS7 stream (bench mux41_prbs), each with a 10 ps step limit, and no time-out is raised.
+     - 3.5 and 3.8 CPU minutes at tt alone (the note on the tx_mux41 testbench traps), and both benches in CI.
+   * - V1
+     - The pull-up gates must lead the pull-down gates on their rise and lag on their fall, which a 5 ps budget over all 22 gates forbids.
+     - Two budgets contradict
+     - tb_drv prints the skew among the gates of one kind on one bus (gate_skew_kind_ps), and the offset is one named setting in tx_predrv, chosen on drv_cm.
+     - bench/tb_drv.sp: 3.9, 9.4 and 4.3 ps at tt, ss_hot and ff_cold against 5, trimmed at tt only and listed. The offset sweep is in the note on the pre-driver and output stage.
+   * - V2
+     - A pre-driver goal of 1.2 pJ/bit was under what the enabled leg gates alone take.
+     - Goal out of reach by arithmetic
+     - The goal is 1.4 pJ/bit for both pre-drivers, with about 0.84 pJ/bit of it in the enabled leg gates and their wiring at code 48.
+     - bench/tb_drv.sp, as U4.
+   * - V3
+     - Halving the pull-down switch alone gives about 9.6 dB at ff_cold.
+     - Row missed at ff_cold
+     - The switch is a third of the width, and the drawing takes the wiring trials within 0.5 ohm.
+     - As U1. Attempts 1 to 3 of the drawing gave 9.76, 9.87 and 10.47 dB at ff_cold.
+   * - V4
+     - The bench receiver terminates only the difference, so a common-mode row in the lane would judge the bench.
+     - Row measures the bench
+     - drv_cm loads each pad with 200 fF and 50 ohm to a common node decoupled to ground, and holds the row. The lane benches print tx_cm_pp_mv and tx_cm_hf_mv at the transmitter pads without a row.
+     - drv_cm in CI, and ``tests/test_lane.py`` for the lane benches' reading of both pads.
+   * - V5
+     - A row on the rms above 450 MHz could be met while the dips stayed.
+     - Row does not hold the finding
+     - The row bounds the peak to peak over a PRBS7 period with the mean taken out, and the rms above 450 MHz is printed.
+     - The row tx_cm_pp of ``signoff/tahven.toml``, as U2.
