@@ -22,28 +22,30 @@ The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up se
 
 ## Results
 
-Every figure comes from the CI run of commit 46079e2 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
+Every figure comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at the receiver pads | 73.2 mV | 75.9 mV | 76.5 mV | at least 30 mV | lane_long, lane |
-| Long eye width | 0.75 UI | 0.76 UI | 0.78 UI | at least 0.4 UI | lane_long, lane |
-| Short eye height at the receiver pads | 135.3 mV | 136.9 mV | 139.4 mV | at least 80 mV | lane_short, lane |
-| Short eye width | 0.91 UI | 0.93 UI | 0.95 UI | | lane_short, lane |
+| Long eye height at the receiver pads | 70.1 mV | 75.1 mV | 77.0 mV | at least 30 mV | lane_long, lane |
+| Long eye width | 0.78 UI | 0.78 UI | 0.80 UI | at least 0.4 UI | lane_long, lane |
+| Short eye height at the receiver pads | 129.9 mV | 135.7 mV | 139.7 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.90 UI | 0.94 UI | 0.96 UI | | lane_short, lane |
 | Bit errors, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | lane_long and lane_short, lane |
-| Pull-up and pull-down after calibration, codes 11 and 27, 8 mismatch samples | 48.4 to 51.4 ohm | 47.9 to 50.2 ohm | 47.5 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks |
-| DC swing from code 0 to code 31 | 62.8 to 449.4 mVppd | 62.7 to 452.5 mVppd | 63.0 to 456.5 mVppd | at most 100 and at least 400 mVppd | dc, blocks |
-| De-emphasis at k = 15, lower of codes 11 and 27 | 9.17 dB | 9.35 dB | 9.12 dB | at least 9 dB, never decreasing | dc, blocks |
-| Differential return loss up to 1.2 GHz | 9.17 dB | 8.88 dB | 8.56 dB | at least 10 dB (project row, not met) | return_loss, blocks |
-| Energy per bit, long profile | 5.50 pJ | 6.00 pJ | 6.54 pJ | at most 12 pJ at tt | lane_long, lane |
-| Energy per bit, short profile (stretch row) | 4.27 pJ | 4.74 pJ | 5.15 pJ | at most 6 pJ at tt | lane_short, lane |
-| Calibration time, worse of codes 11 and 27 | 96 word clocks | 74 word clocks | 56 word clocks | at most 200 | model |
-| Timing margin at 1e-12, long channel (stretch row) | 0.66 UI | 0.68 UI | 0.69 UI | at least 0.25 UI | model |
-| Model against the lane, long and short channel | 3.9 and 0.8 % | 1.4 and 1.1 % | 0.7 and 0.0 % | at most 20 % | lane_long and lane_short, model and lane |
-| Latency, worse of the two profiles | 4.22 ns | 4.10 ns | 4.01 ns | at most 20 ns | latency, lane |
+| Pull-up and pull-down after calibration, codes 11 and 27, 8 mismatch samples | 48.9 to 51.4 ohm | 47.9 to 50.2 ohm | 46.9 to 49.4 ohm | 42.5 to 57.5 ohm | zcal, blocks |
+| DC swing from code 0 to code 31 | 62.6 to 450.1 mVppd | 62.4 to 452.6 mVppd | 62.8 to 455.2 mVppd | at most 100 and at least 400 mVppd | dc, blocks |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.20 dB | 9.53 dB | 9.14 dB | at least 9 dB, never decreasing | dc, blocks |
+| Differential return loss up to 1.2 GHz | 10.87 dB | 10.64 dB | 10.45 dB | at least 10 dB (project row) | return_loss, blocks |
+| Common mode at the pads into the transmitter test load, peak to peak, worse of k = 0 and LONG_K | 21.6 mV | 22.6 mV | 27.9 mV | at most 20 mV (project row, not met) | drv_cm, blocks |
+| Common mode at the transmitter pads in the lane, peak to peak, long and short | 34.6 and 38.6 mV | 30.3 and 37.4 mV | 32.0 and 35.9 mV | printed | lane_long and lane_short, lane |
+| Energy per bit, long profile | 4.32 pJ | 4.68 pJ | 5.20 pJ | at most 12 pJ at tt | lane_long, lane |
+| Energy per bit, short profile (stretch row) | 3.15 pJ | 3.52 pJ | 3.79 pJ | at most 6 pJ at tt | lane_short, lane |
+| Calibration time, worse of codes 11 and 27 | 102 word clocks | 80 word clocks | 60 word clocks | at most 200 | model |
+| Timing margin at 1e-12, long channel (stretch row) | 0.66 UI | 0.68 UI | 0.70 UI | at least 0.25 UI | model |
+| Model against the lane, long and short channel | 7.2 and 6.7 % | 5.1 and 3.7 % | 3.0 and 2.1 % | at most 20 % | lane_long and lane_short, model and lane |
+| Latency, worse of the two profiles | 4.33 ns | 4.17 ns | 4.06 ns | at most 20 ns | latency, lane |
 | Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout |
 
-The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 um2), tx_clkbuf (2,642 um2) and one side of tx_drv (22,005 um2, two in the lane) each pass DRC, LVS and their row at the three corners, and each catches its layout fault. The [datasheet](doc/datasheet.md) gives their figures and plots.
+The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 um2), tx_clkbuf (2,642 um2) and one side of tx_drv (21,036 um2, two in the lane) each pass DRC, LVS and their row at the three corners, and each catches its layout fault. The [datasheet](doc/datasheet.md) gives their figures and plots.
 
 ## Latency
 
@@ -57,7 +59,7 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 | tx_mux41 (retimed on ck270, selected in window 0) puts it on dm | 7.12 ns | 3.79 ns |
 | Crossing at the transmitter pads, long and short profile | 7.38 and 7.41 ns | 4.05 and 4.07 ns |
 
-Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (commit c08896b before the cut, commit 48ac191 after it). They still stand as the comparison of the cut, because both columns were taken on the same lane. The cut takes exactly half a word clock (3.33 ns) off every stage after the logic. With the drawn blocks and the routed logic delay of 0.47 ns, the CI run of commit 46079e2 gave 4.10 ns at tt (worse of the two profiles).
+Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (commit c08896b before the cut, commit 48ac191 after it). They still stand as the comparison of the cut, because both columns were taken on the same lane. The cut takes exactly half a word clock (3.33 ns) off every stage after the logic. With the drawn blocks and the routed logic delay of 0.47 ns, the CI run of commit 3ece489 gave 4.17 ns at tt (worse of the two profiles).
 
 ## Sign-off
 
@@ -112,9 +114,10 @@ These targets run outside CI, and the notes record their results.
 
 ## Open items
 
-`signoff/pending` lists two items, and the sign-off of tahven ends in SIGNOFF OPEN while they stand.
+`signoff/pending` lists three items, and the sign-off of tahven ends in SIGNOFF OPEN while they stand.
 
-- tahven:spec:return_loss, the project's row of at least 10 dB of differential return loss up to 1.2 GHz, is not met with the drawn tx_drv: 8.9, 9.2 and 8.6 dB at tt, ss_hot and ff_cold. The capacitance on each pad sets it, and the drawing adds 540 to 750 fF a side to what the schematic has. The [note on the return loss](doc/notes/return-loss.md) shows where it sits and what the wiring can still give.
+- tahven:spec:tx_cm_pp, the project's row of at most 20 mV of common mode at the pads on the transmitter test load, is not met: 22.6, 21.6 and 27.9 mV at tt, ss_hot and ff_cold, down from 57 to 60 mV before the gated pre-driver. The pull-up switch conducts only in the top of its gate's swing, so each pad still rises slower than it falls. Two ways of offsetting the pull-up and pull-down gates are recorded in the [note on the pre-driver](doc/notes/drv-predriver.md), and a third is still to be tried.
+- tx_predrv_edges, the pre-driver's own budgets: the pad rises 1.65 times slower than it falls at ff_cold (at most 1.5), the gates of one kind spread 9.4 ps at ss_hot (at most 5), and both pre-drivers draw 1.42 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4.
 - tx_mux41_timing, the project's own edge, skew and energy goals for the drawn tx_mux41, judged on PRBS7 as well as on two words. Window 0 is no longer early, but PRBS7 still moves edges by up to 0.087 UI at ss_hot, the complement skew reaches 19 ps, and the block draws 0.73 to 0.91 pJ/bit on PRBS7 against 0.6. These goals are not rows of the specification, and every lane row is met with the block as drawn.
 
 The datasheet's open items section gives the figures.

@@ -142,7 +142,7 @@ In the custom profile you can set any swing code from 0 to 31 and any k from 0 t
 
 ### Runs and conditions
 
-Every figure below comes from the CI run of commit 46079e2 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
+Every figure below comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
 
 | Source | What was simulated |
 |---|---|
@@ -165,14 +165,14 @@ A lane run compares 254 bits, two PRBS7 periods after settling. That is a functi
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at the receiver pads | 73.2 mV | 75.9 mV | 76.5 mV | at least 30 mV | lane_long, lane |
-| Long eye width | 0.75 UI | 0.76 UI | 0.78 UI | at least 0.4 UI | lane_long, lane |
+| Long eye height at the receiver pads | 70.1 mV | 75.1 mV | 77.0 mV | at least 30 mV | lane_long, lane |
+| Long eye width | 0.78 UI | 0.78 UI | 0.80 UI | at least 0.4 UI | lane_long, lane |
 | Long bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_long, lane |
-| Long held codes PU, PD and k read back from the legs | 52, 49, k = 13 | 46, 44, k = 13 | 41, 40, k = 13 | | lane_long, logic against the model |
-| Short eye height at the receiver pads | 135.3 mV | 136.9 mV | 139.4 mV | at least 80 mV | lane_short, lane |
-| Short eye width | 0.91 UI | 0.93 UI | 0.95 UI | | lane_short, lane |
+| Long held codes PU, PD and k read back from the legs | 52, 52, k = 13 | 46, 47, k = 13 | 41, 42, k = 13 | | lane_long, logic against the model |
+| Short eye height at the receiver pads | 129.9 mV | 135.7 mV | 139.7 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.90 UI | 0.94 UI | 0.96 UI | | lane_short, lane |
 | Short bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_short, lane |
-| Short held codes PU, PD and k | 49, 48, k = 0 | 44, 44, k = 0 | 40, 40, k = 0 | | lane_short, logic against the model |
+| Short held codes PU, PD and k | 49, 52, k = 0 | 44, 46, k = 0 | 40, 42, k = 0 | | lane_short, logic against the model |
 
 Each lane bench first runs the logic's calibration against the model at the corner, loads the held codes through ZOVR and starts from the DC point with high speed on.
 
@@ -180,64 +180,80 @@ Each lane bench first runs the logic's calibration against the model at the corn
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Pull-up after calibration, swing code 11 | 49.2 to 51.4 ohm | 47.9 to 50.2 ohm | 48.0 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
-| Pull-down after calibration, swing code 11 | 48.4 to 49.5 ohm | 48.3 to 49.6 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
-| Pull-up after calibration, swing code 27 | 49.2 to 50.4 ohm | 48.5 to 49.8 ohm | 47.9 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
-| Pull-down after calibration, swing code 27 | 48.4 to 49.5 ohm | 48.3 to 49.6 ohm | 47.5 to 48.9 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-up after calibration, swing code 11 | 49.3 to 51.4 ohm | 47.9 to 50.2 ohm | 48.0 to 49.4 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-down after calibration, swing code 11 | 48.9 to 50.0 ohm | 48.2 to 49.4 ohm | 48.0 to 49.2 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-up after calibration, swing code 27 | 49.2 to 50.4 ohm | 48.6 to 49.7 ohm | 47.9 to 49.3 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
+| Pull-down after calibration, swing code 27 | 49.0 to 50.1 ohm | 48.2 to 49.3 ohm | 46.9 to 48.1 ohm | 42.5 to 57.5 ohm | zcal, blocks, 8 samples |
 | Calibration errors over 8 samples | 0 | 0 | 0 | 0 | zcal, blocks |
-| Held PU/PD codes at swing codes 0, 11, 27 and 31 | 48/49, 49/49, 52/49, 54/49 | 44/45, 45/45, 46/45, 47/45 | 40/41, 40/40, 41/40, 42/41 | 36 to 60 | dc, blocks, no mismatch |
+| Held PU/PD codes at swing codes 0, 11, 27 and 31 | 48/52, 49/52, 52/53, 54/53 | 44/47, 45/48, 46/47, 47/48 | 40/43, 40/43, 41/43, 42/43 | 36 to 60 | dc, blocks, no mismatch |
 | Calibration errors at the four swing codes | 0 | 0 | 0 | 0 | dc, blocks |
-| DC swing at code 0 | 62.8 mVppd | 62.7 mVppd | 63.0 mVppd | at most 100 mVppd | dc, blocks |
-| DC swing at code 31 | 449.4 mVppd | 452.5 mVppd | 456.5 mVppd | at least 400 mVppd | dc, blocks |
+| DC swing at code 0 | 62.6 mVppd | 62.4 mVppd | 62.8 mVppd | at most 100 mVppd | dc, blocks |
+| DC swing at code 31 | 450.1 mVppd | 452.6 mVppd | 455.2 mVppd | at least 400 mVppd | dc, blocks |
 | De-emphasis at k = 0, codes 11 and 27 | 0.00 dB | 0.00 dB | 0.00 dB | -0.1 to 0.1 dB | dc, blocks |
-| De-emphasis at k = 15, lower of codes 11 and 27 | 9.17 dB | 9.35 dB | 9.12 dB | at least 9 dB | dc, blocks |
-| Smallest step from one k to the next, lower of codes 11 and 27 | 0.35 dB | 0.39 dB | 0.00 dB | at least 0 dB | dc, blocks |
+| De-emphasis at k = 15, lower of codes 11 and 27 | 9.20 dB | 9.53 dB | 9.14 dB | at least 9 dB | dc, blocks |
+| Smallest step from one k to the next, lower of codes 11 and 27 | 0.33 dB | 0.38 dB | 0.26 dB | at least 0 dB | dc, blocks |
 
-Each impedance cell gives the range over both sides and all 8 fixed-seed mismatch samples. The smallest de-emphasis step is 0 dB at ff_cold because two neighbouring k codes give the same post legs at that corner's N, which the specification allows. The transistor calibration of the dc bench holds codes within one of the model's at codes 11 and 27 at all three corners, as the [note on the logic's calibration against the model](notes/logic-calibration-model.md) explains.
+Each impedance cell gives the range over both sides and all 8 fixed-seed mismatch samples. The pull-down codes sit one to four legs above the pull-up codes, because the pull-down leg's 3.4u switch is more resistive than the pull-up's 10u switch. The transistor calibration of the dc bench holds codes within one of the model's at codes 11 and 27 at all three corners, as the [note on the logic's calibration against the model](notes/logic-calibration-model.md) explains.
 
 ### Return loss
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Differential return loss at the pads, worst from 10 MHz to 1.2 GHz over both profiles and both static data states | 9.17 dB | 8.88 dB | 8.56 dB | at least 10 dB (project row, not met) | return_loss, tx_drv extracted |
-| Long profile (code 27, LONG_K), either data state | 9.17 dB | 8.88 dB | 8.56 dB | | return_loss |
-| Short profile (code 11, k = 0), either data state | 9.28 dB | 9.05 dB | 9.02 dB | | return_loss |
-| Shunt capacitance of one side at 1.2 GHz, long and short profile | 2,073 and 2,028 fF | 2,157 and 2,096 fF | 2,258 and 2,102 fF | | return_loss |
+| Differential return loss at the pads, worst from 10 MHz to 1.2 GHz over both profiles and both static data states | 10.87 dB | 10.64 dB | 10.45 dB | at least 10 dB (project row) | return_loss, tx_drv extracted |
+| Long profile (code 27, LONG_K), either data state | 10.87 dB | 10.78 dB | 10.45 dB | | return_loss |
+| Short profile (code 11, k = 0), either data state | 10.87 dB | 10.64 dB | 10.55 dB | | return_loss |
+| Shunt capacitance of one side at 1.2 GHz, long and short profile | 1,632 and 1,629 fF | 1,652 and 1,674 fF | 1,725 and 1,701 fF | | return_loss |
 
-The bench runs a small-signal analysis of both driver sides at the held codes that the logic finds on the model at the corner, with the extracted tx_drv, the 200 fF pads and Vs from tx_vreg with its decap, against a 100 ohm differential port. Every case is worst at 1.2 GHz, where the capacitance on each pad sets it. With the schematic tx_drv the same bench gave 11.57, 11.44 and 11.32 dB, and the drawing adds 540 to 750 fF a side. The [note on the return loss](notes/return-loss.md) shows where that capacitance sits and what the wiring can still give. The plot is [SDD22 against frequency](plots/return_loss.png).
+The bench runs a small-signal analysis of both driver sides at the held codes that the logic finds on the model at the corner, with the extracted tx_drv, the 200 fF pads and Vs from tx_vreg with its decap, against a 100 ohm differential port. Every case is worst at 1.2 GHz, where the capacitance on each pad sets it. Each leg's pull-down switch is 3.4u against the pull-up's 10u, which took about 0.35 pF off each pad, and the drawing starts the pad buses on Metal3 and raises the post straps to Metal4. The first drawing, with a 10u pull-down switch, gave 8.56 to 9.17 dB. The [note on the return loss](notes/return-loss.md) shows where the capacitance sits and the attempts that met the row. The plot is [SDD22 against frequency](plots/return_loss.png).
+
+### Output stage
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit or budget | Source |
+|---|---|---|---|---|---|
+| Pad rise and fall, 20 to 80 %, code 48, k = 0, into 50 ohm and 200 fF | 111 and 104 ps | 89 and 63 ps | 75 and 46 ps | each at most 125 ps (0.3 UI) | drv_edge, extracted |
+| Rise over fall | 1.07 | 1.41 | 1.65 | at most 1.5 (budget, not met at ff_cold) | drv_edge, extracted |
+| Pad capacitance of one side with every leg off, 1.2 GHz, without the pad | 1,674 fF | 1,670 fF | 1,667 fF | about 1,550 fF | drv_edge, extracted |
+| Common mode at the pads into the transmitter test load, peak to peak, k = 0 and LONG_K | 21.6 and 19.8 mV | 22.6 and 20.6 mV | 27.9 and 26.0 mV | at most 20 mV, worse split (project row, not met) | drv_cm, blocks |
+| The same, rms above 450 MHz, k = 0 and LONG_K | 4.7 and 3.9 mV | 4.9 and 4.1 mV | 5.3 and 4.4 mV | | drv_cm, blocks |
+| Common mode at the transmitter pads in the lane, peak to peak, long and short | 34.6 and 38.6 mV | 30.3 and 37.4 mV | 32.0 and 35.9 mV | | lane_long and lane_short, lane |
+| Pre-drivers, both sides, long profile | 1.35 pJ/bit | 1.35 pJ/bit | 1.54 pJ/bit | goal 1.4 pJ/bit at tt | lane_long, lane |
+
+Each pre-driver gates every data input with hs_en onto a bus, and each group of legs is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off draws no gate charge and loads its bus as much as when it is on. The pre-driver holds 164 transistors a side. Every gate rises and falls in about the same time, and the pull-down buses' front stages make the pull-down gates rise about 47 ps after the pull-up gates and fall 8 to 17 ps before them at tt (bench/tb_drv.sp, hand run of commit 9cfe650). That offset lowers the common mode, because the pull-up switch conducts only in the top of its gate's swing. The transmitter test load of drv_cm is 200 fF and 50 ohm from each pad to a common node decoupled to ground, with a PRBS7 period from bench sources at code 48 and Vs at 400 mV. The bench receiver of the lane terminates only the difference, so the lane's own figures include the common mode reflected from it and carry no limit. The plots show both pads and their common mode at tt [before](plots/tx_cm_before_tt.png) (commit 89b71cf) and [after](plots/tx_cm_after_tt.png) (the CI run above) the gated pre-driver.
+
+tx_lane ties each pre-driver's park input low. With park high and hs_en low, every pull-up gate is low and the pull-down legs of the held code are on, so both pads sit at 0 V. On bench/tb_drv.sp (schematic tx_drv, hand runs of commit 9cfe650) the pads sat within 0.002 mV of 0 V with park high and every gate under 0.2 uV with hs_en and park low, at the three corners. The lane has no parked state yet, because the logic does not drive park.
 
 ### Regulator and Vs
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long lane Vs over the comparison window | 388.3 to 404.8 mV | 388.3 to 404.9 mV | 388.4 to 405.0 mV | 380 to 420 mV (project row) | lane_long, lane |
-| Short lane Vs over the comparison window | 195.1 to 202.4 mV | 194.0 to 202.7 mV | 195.2 to 202.9 mV | 190 to 210 mV (project row) | lane_short, lane |
+| Long lane Vs over the comparison window | 388.8 to 407.1 mV | 387.9 to 406.1 mV | 387.7 to 405.9 mV | 380 to 420 mV (project row) | lane_long, lane |
+| Short lane Vs over the comparison window | 198.3 to 200.2 mV | 197.2 to 200.8 mV | 197.3 to 200.9 mV | 190 to 210 mV (project row) | lane_short, lane |
 | Start from enable, slowest of codes 0, 11, 27 and 31 | 360 ns | 321 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) | vreg_start, blocks |
 | Turn-on step at code 31, no load to Vs/106, back within 1 % | 150 ns | 101 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) | vreg_step, blocks |
 | Code 27 to 11 with the bleed, error at the end of the default settle | -0.26 % | -0.31 % | -0.35 % | within 1 % (project row) | vreg, blocks |
 
-Vs is lowest on PRBS7's longest runs of equal bits, where it stays 4.5 to 7.4 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
+Vs is lowest on PRBS7's longest runs of equal bits, where it stays 7.2 to 8.8 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
 
 ### Energy per bit
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long profile | 5.50 pJ/bit | 6.00 pJ/bit | 6.54 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
-| Short profile (stretch row) | 4.27 pJ/bit | 4.74 pJ/bit | 5.15 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
+| Long profile | 4.32 pJ/bit | 4.68 pJ/bit | 5.20 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
+| Short profile (stretch row) | 3.15 pJ/bit | 3.52 pJ/bit | 3.79 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
 
-The long profile at tt is 1.00 pJ/bit over the design target of 5 pJ/bit. The Energy section gives the definition and the share of each block.
+The long profile at tt is 0.32 pJ/bit under the design target of 5 pJ/bit, and the short profile 0.52 pJ/bit over its target of 3. The Energy section gives the definition and the share of each block.
 
 ### Model
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at LONG_K = 13, 1e-12 | 61.5 mV | 62.3 mV | 62.5 mV | at least 30 mV (project row) | model |
-| Timing margin at 1e-12 on the long channel (stretch row) | 0.66 UI | 0.68 UI | 0.69 UI | at least 0.25 UI | model |
-| Short eye height, code 11, k = 0, 1e-12 | 132.9 mV | 133.4 mV | 133.9 mV | | model |
+| Long eye height at LONG_K = 13, 1e-12 | 60.7 mV | 64.8 mV | 66.1 mV | at least 30 mV (project row) | model |
+| Timing margin at 1e-12 on the long channel (stretch row) | 0.66 UI | 0.68 UI | 0.70 UI | at least 0.25 UI | model |
+| Short eye height, code 11, k = 0, 1e-12 | 132.4 mV | 135.1 mV | 136.7 mV | | model |
 | LONG_K's shortfall against the best k of the sweep | 0.00 mV | 0.00 mV | 0.00 mV | at most 0.5 mV at ss_hot (project row) | model |
-| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 46.4 mV | 47.4 mV | 50.7 mV | | model |
-| Model against transistors, long channel (model, lane) | 3.9 % (76.0, 73.2 mV) | 1.4 % (77.0, 75.9 mV) | 0.7 % (75.9, 76.5 mV) | at most 20 % | lane_long, model and lane |
-| Model against transistors, short channel (model, lane) | 0.8 % (136.4, 135.3 mV) | 1.1 % (138.4, 136.9 mV) | 0.0 % (139.5, 139.4 mV) | at most 20 % | lane_short, model and lane |
+| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 45.9 mV | 50.8 mV | 51.5 mV | | model |
+| Model against transistors, long channel (model, lane) | 7.2 % (75.1, 70.1 mV) | 5.1 % (78.9, 75.1 mV) | 3.0 % (79.3, 77.0 mV) | at most 20 % | lane_long, model and lane |
+| Model against transistors, short channel (model, lane) | 6.7 % (138.6, 129.9 mV) | 3.7 % (140.7, 135.7 mV) | 2.1 % (142.6, 139.7 mV) | at most 20 % | lane_short, model and lane |
 | Logic bench, failed checks and unknown outputs after reset | | 0, 0 | | 0, 0 | logic, Icarus and cocotb |
 
 A figure at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show. The model states the jitter and noise that it assumes.
@@ -256,12 +272,12 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
 |---|---|---|---|---|
-| Latency, long profile | 4.20 ns | 4.08 ns | 3.99 ns | at most 20 ns |
-| Latency, short profile | 4.22 ns | 4.10 ns | 4.01 ns | at most 20 ns |
+| Latency, long profile | 4.29 ns | 4.14 ns | 4.04 ns | at most 20 ns |
+| Latency, short profile | 4.33 ns | 4.17 ns | 4.06 ns | at most 20 ns |
 | Marked bit on ser8, q0 and dm after the taking edge | 0.78, 2.47 and 3.83 ns | 0.51, 2.49 and 3.81 ns | 0.32, 2.49 and 3.79 ns | |
-| Width of the marked bit at the pads, long and short | 1.04 and 1.01 UI | 1.03 and 1.02 UI | 1.03 and 1.02 UI | |
+| Width of the marked bit at the pads, long and short | 1.04 and 1.00 UI | 1.04 and 1.01 UI | 1.01 and 1.01 UI | |
 
-These come from the latency bench in the CI run, on the lane with the three drawn blocks extracted and the routed sclk-to-ser8 delays of the flow (0.74, 0.47 and 0.28 ns at ss_hot, tt and ff_cold). Both profiles take the same path, and the short one crosses about 15 to 20 ps later.
+These come from the latency bench in the CI run, on the lane with the three drawn blocks extracted and the routed sclk-to-ser8 delays of the flow (0.74, 0.47 and 0.28 ns at ss_hot, tt and ff_cold). Both profiles take the same path, and the short one crosses about 20 to 40 ps later.
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
@@ -289,16 +305,25 @@ The share of each block is defined as follows.
 | Driver | tx_drv, both sides | The energy taken from Vs |
 | Regulator | tx_vreg | Its drop-out from vdd to Vs at the driver's current, and its bias |
 
-| Share, pJ/bit at tt | Long profile (code 27, k = 13) | Short profile (code 11, k = 0) |
-|---|---|---|
-| Clocks | 0.754 | 0.754 |
-| Serialiser | 0.856 | 0.856 |
-| Pre-drivers | 2.554 | 2.427 |
-| Driver | 0.508 | 0.087 |
-| Regulator | 1.328 | 0.619 |
-| Total | 6.000 | 4.743 |
+| Share, pJ/bit, long profile (code 27, k = 13) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) |
+|---|---|---|---|
+| Clocks | 0.669 | 0.755 | 0.851 |
+| Serialiser | 0.762 | 0.855 | 0.953 |
+| Pre-drivers | 1.348 | 1.350 | 1.536 |
+| Driver | 0.453 | 0.475 | 0.485 |
+| Regulator | 1.092 | 1.244 | 1.371 |
+| Total | 4.323 | 4.677 | 5.196 |
 
-Both profiles come from lane_long and lane_short at tt in the CI run of commit 46079e2, on the lane with the three drawn blocks extracted. At tt both decks ran with their supply probes. At ss_hot both benches ran their decks again without the probes, as they do when the probed deck stops in its first 20 ns, and printed the totals alone. The pre-drivers take the largest share in both profiles, because every leg gate switches with its group's data pin whatever its code. Against the lane with only tx_mux41 drawn (5.781 pJ/bit long, CI run of commit ce1ebd0), the drawn gate wiring of tx_drv adds 0.21 pJ/bit to the pre-drivers. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
+| Share, pJ/bit, short profile (code 11, k = 0) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) |
+|---|---|---|---|
+| Clocks | 0.669 | 0.754 | 0.851 |
+| Serialiser | 0.762 | 0.854 | 0.953 |
+| Pre-drivers | 1.154 | 1.288 | 1.303 |
+| Driver | 0.073 | 0.076 | 0.077 |
+| Regulator | 0.488 | 0.550 | 0.609 |
+| Total | 3.146 | 3.523 | 3.794 |
+
+Both profiles come from lane_long and lane_short at each corner in the CI run of commit 3ece489, on the lane with the three drawn blocks extracted, every deck with its supply probes. The pre-drivers still take the largest share, but each group's data devices now switch only while its group is enabled, so the long profile at tt fell from 6.000 to 4.677 pJ/bit (pre-drivers from 2.554 to 1.350) against the lane of commit 46079e2. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
 
 ## Area
 
@@ -308,9 +333,9 @@ Three blocks are drawn, each by its own klayout.db script with the kit's PCells,
 |---|---|---|---|---|---|
 | tx_mux41 | 151.3 x 87.9 um | 13,298 um2 | 1,135 fF | 0 errors, match | shortest pulse with 0x0086 repeated 0.986, 0.968 and 0.994 UI (at least 0.5 UI) |
 | tx_clkbuf | 193.7 x 13.6 um | 2,642 um2 | 153 fF | 0 errors, match | worst phase error at the tx_mux41 pins 1.76, 1.93 and 3.31 ps (within 5 ps) |
-| tx_drv, one side (two in the lane) | 146.8 x 149.9 um | 22,005 um2 | 2,518 fF | 0 errors, match | worse pad edge, 20 to 80 %, at code 48 into 50 ohm and 200 fF, 0.257, 0.280 and 0.236 UI (at most 0.3 UI) |
+| tx_drv, one side (two in the lane) | 146.8 x 143.3 um | 21,036 um2 | 2,162 fF | 0 errors, match | worse pad edge, 20 to 80 %, at code 48 into 50 ohm and 200 fF, 0.214, 0.267 and 0.181 UI (at most 0.3 UI) |
 
-tx_mux41 retimes its four inputs with master-slave flops whose second slave stage gives the complement bit at the same time as the true one, and it selects each window with a NAND2 of the bit and a 25 % pulse made once from the phases. Grounded shields run beside the pulse rows, and the four window outputs carry equal loads. tx_clkbuf holds the four chains side by side in the order of their pins at tx_mux41, with 7.22 um output routes. tx_drv holds each array in two rows of 47 unit legs with a dummy at each row end, every binary group placed in point-symmetric pairs about the array's centre, with the pad on TopMetal2 and Vs and ground on TopMetal1. Its script prints the wiring resistance, which the extraction leaves out: 0.377 ohm on the pull-up path (vs pin to pad pin) and on the pull-down path (pad pin to vss pin), against 0.5 ohm. tx_lane carries the three parts of it (0.137 ohm to vs, 0.240 ohm to the pad, 0.137 ohm to vss) as resistors. The pad capacitance of one side with every leg off is 2,109, 2,107 and 2,110 fF at tt, ss_hot and ff_cold (extracted, same runs).
+tx_mux41 retimes its four inputs with master-slave flops whose second slave stage gives the complement bit at the same time as the true one, and it selects each window with a NAND2 of the bit and a 25 % pulse made once from the phases. Grounded shields run beside the pulse rows, and the four window outputs carry equal loads. tx_clkbuf holds the four chains side by side in the order of their pins at tx_mux41, with 7.22 um output routes. tx_drv holds each array in two rows of 47 unit legs with a dummy at each row end, every binary group placed in point-symmetric pairs about the array's centre, with the pad on TopMetal2 and Vs and ground on TopMetal1. The pull-down legs carry a 3.4u switch against the pull-up legs' 10u, so their rows are shorter, and the pad buses start on Metal3 with the post straps on Metal4. Its script prints the wiring resistance, which the extraction leaves out: 0.411 ohm on the pull-up path (vs pin to pad pin) and on the pull-down path (pad pin to vss pin), against 0.5 ohm. tx_lane carries the three parts of it (0.137 ohm to vs, 0.273 ohm to the pad, 0.137 ohm to vss) as resistors. The pad capacitance of one side with every leg off is 1,670, 1,674 and 1,667 fF at tt, ss_hot and ff_cold, and the pad rises in 89, 111 and 75 ps against a fall of 63, 104 and 46 ps (extracted, same runs).
 
 tx_mux41's own timing goals are not all met (Open items). In its sign-off, on the worst of 0x0086, 0x0F0F and one PRBS7 period, with tx_clkbuf drawn:
 
@@ -339,15 +364,16 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 ## Plots
 
-- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the CI run of commit 46079e2 (lane, with the three drawn blocks extracted). bench/lane.py drew them, and they were copied from the run's folders.
-  - Long channel: [tt](plots/eye_long_tt.png) 75.9 mV and 0.764 UI, [ss_hot](plots/eye_long_ss_hot.png) 73.2 mV and 0.746 UI, [ff_cold](plots/eye_long_ff_cold.png) 76.5 mV and 0.777 UI.
-  - Short channel: [tt](plots/eye_short_tt.png) 136.9 mV and 0.934 UI, [ss_hot](plots/eye_short_ss_hot.png) 135.3 mV and 0.905 UI, [ff_cold](plots/eye_short_ff_cold.png) 139.4 mV and 0.945 UI.
+- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the CI run of commit 3ece489 (lane, with the three drawn blocks extracted). bench/lane.py drew them, and they were copied from the run's folders.
+  - Long channel: [tt](plots/eye_long_tt.png) 75.1 mV and 0.778 UI, [ss_hot](plots/eye_long_ss_hot.png) 70.1 mV and 0.780 UI, [ff_cold](plots/eye_long_ff_cold.png) 77.0 mV and 0.801 UI.
+  - Short channel: [tt](plots/eye_short_tt.png) 135.7 mV and 0.944 UI, [ss_hot](plots/eye_short_ss_hot.png) 129.9 mV and 0.901 UI, [ff_cold](plots/eye_short_ff_cold.png) 139.7 mV and 0.959 UI.
 - [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the same CI run (model).
-- [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.679 UI of opening at 1e-12, from the model bench in the same CI run (model).
+- [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.683 UI of opening at 1e-12, from the model bench in the same CI run (model).
 - [Return loss](plots/return_loss.png): SDD22 against frequency at tt, ss_hot and ff_cold, the worst case of each corner, from the return_loss bench in the same CI run (blocks, tx_drv extracted), drawn by `python -m model.return_loss` from the run's folders.
+- Common mode at the pads into the transmitter test load at tt, k = 0 and LONG_K, from the drv_cm bench: [before](plots/tx_cm_before_tt.png) the gated pre-driver (commit 89b71cf, the first drawing of tx_drv, run by hand with `signoff sim`) and [after](plots/tx_cm_after_tt.png) it (the CI run of commit 3ece489). bench/drv_cm.py drew both.
 - [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
 - [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models). The channels have not changed since.
-- Layouts, from `make layout-plot` on commit 46079e2: [tx_mux41](plots/tx_mux41_layout.png) (attempt 15, 151.3 x 87.9 um), [tx_clkbuf](plots/tx_clkbuf_layout.png) (193.7 x 13.6 um) and [tx_drv](plots/tx_drv_layout.png) (one side, 146.8 x 149.9 um).
+- Layouts, from `make layout-plot`: [tx_mux41](plots/tx_mux41_layout.png) (attempt 15, 151.3 x 87.9 um) and [tx_clkbuf](plots/tx_clkbuf_layout.png) (193.7 x 13.6 um) on commit 46079e2, and [tx_drv](plots/tx_drv_layout.png) (one side, 146.8 x 143.3 um) on commit 3ece489.
 
 ## Open items
 
@@ -355,9 +381,10 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 | Item | State |
 |---|---|
-| tahven:spec:return_loss | The project's row of at least 10 dB of return loss up to 1.2 GHz is not met with the drawn tx_drv (Return loss above). |
+| tahven:spec:tx_cm_pp | The project's row of at most 20 mV of common mode at the pads on drv_cm is not met (Output stage above). |
+| tx_predrv_edges | The pre-driver's own edge ratio, gate skew and energy budgets are each missed at one corner (Output stage above). |
 | tx_mux41_timing | tx_mux41's own edge, skew and energy goals are not all met (Area above). |
 
-The return loss row came with the drawn tx_drv. The capacitance on each pad at 1.2 GHz sets it, 2.0 to 2.3 pF a side with the 200 fF pad, where about 1.8 pF would give 10 dB. Trials of the drawing reached 9.45 to 9.77 dB, and every wiring capacitor taken away would give at most about 10.8 dB at tt, so the leg itself must lose capacitance. The [note on the return loss](notes/return-loss.md) has the breakdown.
+The common-mode row came with the drv_cm bench. The pull-up switch conducts only in the top of its gate's swing while the pull-down conducts from about 0.45 V, so a pad rises slower than it falls and both pads dip together at each transition. The gated pre-driver gives every gate even edges and makes the offset between pull-up and pull-down gates in the pull-down buses' front stages, which took the common mode from 57 to 60 mV to 22 to 28 mV. A third attempt, a delayed copy of each data input at the bus front, is the next step. The [note on the pre-driver](notes/drv-predriver.md) records the attempts and the sweep of the offset.
 
 tx_mux41_timing is a design item, not a row of the specification. After attempts 13 to 15, the window-0 edges are no longer early and every word meets the 0.05 UI goal, but PRBS7 moves an edge within a window by up to 27 ps, window 2 comes about 10 ps late, the drawn tx_clkbuf adds complement skew, and the select draws 0.73 to 0.91 pJ/bit on PRBS7. Every lane row is met with this block at every corner.

@@ -16,3 +16,15 @@ At de-emphasis code 15 the main array keeps N - round(N/3) legs, so group 5 is o
 The row deemph_max fails at tt and at ss_hot, and the bench ends normally with every figure printed. The swing rows still pass, because the shorted group raises the swing. At ff_cold the logic holds 42/43 and 43/43 at codes 11 and 27, so group 5 is off at k = 15 and deemph_max is not expected to fail there. The fault therefore relies on the corners where a held code is 48 or more.
 
 With the 10u leg switch the logic holds 45/46 and 47/47 at tt, so group 5 is off at k = 15 there as well, and only ss_hot catches the fault. A run of `signoff sim -j 1 signoff/tahven.toml dc --corner ss_hot` on a copy of the tree with the patch applied (schematic, 2026-12-21) held 50/51 and 53/51 and read 3.79 and 4.04 dB, so deemph_max still fails, with no calibration error.
+
+## After the redrawn leg
+
+The patch also draws a Metal1 bar over group 5's rppds in `layout/tx_drv.py`. The redraw with the 3.4u pull-down switch changed the line that places each leg, and in the CI run of commit c77ac94 the layout hunk no longer applied, so the fault ended in an error instead of a catch (`patch exited with 1`). The hunk now follows the new leg call. On a copy of the tree with the patch applied, `make extract` passed, and `signoff sim -j 4 signoff/tahven.toml dc` (commit f261a58) read the following.
+
+| Figure (dc bench, tx_drv extracted) | tt with the patch | ss_hot with the patch |
+|---|---|---|
+| Held PU/PD codes at swing codes 11 and 27 | 45/48, 46/47 | 49/52, 52/53 |
+| De-emphasis at k = 15 | 9.52 to 9.55 dB | 3.72 to 4.04 dB |
+| DC swing at code 0 and code 31 | 81.8 and 578.4 mVppd | 82.0 and 562.4 mVppd |
+
+As before, only the corner whose held pull-up code is 48 or more catches the fault, here ss_hot.
