@@ -37,3 +37,7 @@ Pairing the n-th crossing of dm with the n-th crossing of dmb after a start time
 ## A step limit set by the print step
 
 Without a step limit, ngspice limits the step to the print step of `tran 4p`, so the run took at least 250 time points per ns whether the outputs switched or not. The decks now set 10 ps. On the words deck at tt (`signoff sim -j 1 signoff/tx_mux41.toml mux41 --corner tt` on this branch, extracted tx_mux41 and tx_clkbuf) a hand run of the same deck with the 10 ps limit took 191 CPU seconds, against 293 for the whole `signoff sim` with the 4 ps limit (extraction of both blocks included), with 6,240 time points in place of 13,985, and no figure moved by more than 0.0004 UI, 0.07 ps of phase error, 0.03 ps of skew or 0.0005 pJ.
+
+## The stream bench outside the sign-off
+
+signoff runs a bench only when a row reads it. After the split, no row read mux41_prbs, and the CI run of commit c77ac94 reported it as "not run, as no row uses them", so the stream's figures left CI. The row min_pulse_prbs (at least 0.5 UI) now reads it. Its first version named the figure `min_pulse_ui`, which only the words deck prints (the stream deck prints each section's figures under the section's name), and the CI run of commit 3ece489 failed the row with "no line 'min_pulse_ui = number' was printed". The same run's stream decks printed a shortest pulse of 0.955, 0.921 and 0.975 UI at tt, ss_hot and ff_cold, and the row now reads `min_pulse_prbs_ui`.
