@@ -22,7 +22,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up se
 
 ## Results
 
-Every figure comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
+Every figure comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In that run tahven ended SIGNOFF OPEN with every fault caught, and tx_drv and tx_clkbuf passed, but tx_mux41 failed its new row on the PRBS7 stream, which read a figure name that the stream deck does not print. Commit af8a5fd mends the name, and `signoff run signoff/tx_mux41.toml` on a clean clone of it ended SIGNOFF PASS (shortest pulse on the stream 0.955, 0.921 and 0.975 UI at tt, ss_hot and ff_cold). In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
@@ -67,7 +67,24 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and the [note on the lane's admission of the drawn blocks](doc/notes/lane-admission.md) gives each bench's CPU minutes in the last CI run.
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 3ece489 took 45 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+
+| Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
+|---|---|---|---|---|
+| lane_long | 15.6 / 17.4 | 16.2 / 18.2 | 19.2 / 20.9 | 75 |
+| lane_short | 15.0 / 16.8 | 16.4 / 18.4 | 19.9 / 21.5 | 75 |
+| latency | 4.4 / 6.4 | 4.9 / 6.9 | 5.6 / 7.5 | 40 |
+| drv_cm | 6.5 / 6.6 | 6.5 / 6.6 | 6.5 / 6.5 | 19 |
+| model | 5.1 / 3.1 | 5.5 / 3.6 | 4.9 / 3.0 | 20 |
+| dc | 5.7 / 3.0 | 4.6 / 2.4 | 4.3 / 2.6 | 40 |
+| zcal, the slowest of 8 samples | 5.8 / 6.1 | 6.5 / 7.9 | 4.9 / 7.4 | 40 |
+| return_loss | 0.8 / 0.8 | 0.8 / 0.9 | 0.7 / 0.7 | 10 |
+| handoff | 0.8 / 0.8 | 0.8 / 0.9 | 0.8 / 0.9 | 10 |
+| flow (no corners) | | 7.7 / 5.8 | | 45 |
+| tx_mux41's mux41 and mux41_prbs, wall | 11.1 and 8.8 | 6.9 and 7.9 | 7.4 and 10.8 | 30 each |
+| tx_drv's drv_edge, wall | 3.5 | 6.2 | 4.2 | 30 |
+
+Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 10.5 to 15.3 CPU minutes.
 
 ## Setting up and running
 
