@@ -370,7 +370,7 @@ The same reader read the landed project at commit c65cb04 (the sign-off configur
 Findings on the landed project with three drawn blocks
 -------------------------------------------------------
 
-The landed project at commit b0f5e96 was read again with the lane waveforms of a clean-clone CI run of that commit (U1 to U6), and the plan of the output stage that answers them was worked by hand against the rest of the plan and the landed netlists (V1 to V5). The runs named below are ``signoff sim`` runs of one bench at one corner on commits of the output-stage change, and the CI run of commit c77ac94 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-22). Figures of tx_drv are from its extracted drawing, and figures of tx_predrv from its schematic.
+The landed project at commit b0f5e96 was read again with the lane waveforms of a clean-clone CI run of that commit (U1 to U6), and the plan of the output stage that answers them was worked by hand against the rest of the plan and the landed netlists (V1 to V5). The runs named below are ``signoff sim`` runs of one bench at one corner on commits of the output-stage change, and the CI run of commit 3ece489 (``.ci/run`` on a clean clone with an empty HOME, 2026-12-22), in which tahven ended SIGNOFF OPEN on the common-mode row alone. In that run tx_mux41 failed its new stream row on a figure name, which commit af8a5fd mends (tx_mux41 SIGNOFF PASS on a clean clone of it). Figures of tx_drv are from its extracted drawing, and figures of tx_predrv from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -410,7 +410,7 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
      - tx_mux41's one bench ran 28 to 29 minutes of wall time a corner on a loaded machine against its 30-minute time-out.
      - CI fails on a loaded machine
      - The bench is split into the words (bench mux41, with the min_pulse row and its fault) and the PRBS7 stream (bench mux41_prbs), each with a 10 ps step limit, and no time-out is raised.
-     - 3.5 and 3.8 CPU minutes at tt alone (the note on the tx_mux41 testbench traps), and both benches in CI.
+     - 3.5 and 3.8 CPU minutes at tt alone (the note on the tx_mux41 testbench traps). In the CI run the two benches took 6.9 to 11.1 minutes of wall time a corner against 30, and the stream now has its own row (min_pulse_prbs), without which the sign-off did not run it.
    * - V1
      - The pull-up gates must lead the pull-down gates on their rise and lag on their fall, which a 5 ps budget over all 22 gates forbids.
      - Two budgets contradict

@@ -142,7 +142,7 @@ In the custom profile you can set any swing code from 0 to 31 and any k from 0 t
 
 ### Runs and conditions
 
-Every figure below comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
+Every figure below comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. In that run tx_mux41's own sign-off failed its new row on the PRBS7 stream, which read a figure name that the stream deck does not print, and a sign-off of tx_mux41 on a clean clone of commit af8a5fd, which mends it, passed. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
 
 | Source | What was simulated |
 |---|---|
