@@ -73,3 +73,7 @@ The table gives each bench's CPU minutes, as the bench prints them, in the CI ru
 | return_loss | 0.9 | 0.8 | 0.8 |
 
 The lane decks of lane_long and lane_short at tt and ff_cold found no operating point under KLU and ran under Sparse. lane_short at ss_hot is the outlier: its deck with supply probes ran for 42 minutes of wall time and then stopped at 5.24 ns with "timestep too small", and the bench ran it again without the probes, as it then did for any stop in the first 20 ns. Its figures are those of the second deck, and its energy split is not printed. lane_long at ss_hot took the same path, but its deck stopped at 0.07 ns. The stall costs about 35 CPU minutes of the run's 8 cores and stays inside the bench's 75-minute time-out. It comes with KLU: under Sparse both probed decks run at ss_hot, so the lane benches now start under Sparse and no longer run a deck without probes (the note on the solver of the lane decks).
+
+## The redrawn tx_drv and the gated pre-driver
+
+tx_drv was redrawn with the 3.4u pull-down switch and tx_predrv was replaced by the gated pre-driver (164 transistors a side against 164 before). In the CI run of commit 3ece489, lane_long at ff_cold with the three drawn blocks extracted took 19.2 CPU minutes in all, 14.6 of them in the lane deck under Sparse, against 27.9 in the CI run of commit 46079e2. It stays under 50 CPU minutes, so the redrawn block stays in the lane's configuration. The new drv_cm bench adds about 6.5 CPU minutes a corner, which the removed second runs of the lane decks (KLU's failed operating point at tt and ff_cold, the deck without probes at ss_hot) more than pay for.
