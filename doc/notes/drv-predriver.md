@@ -89,7 +89,7 @@ The common mode and the pad edges come from the drv_cm and drv_edge benches of t
 | drv_edge fall_ps | 63.4 | 104.3 | 45.8 | |
 | drv_edge edge_ratio | 1.41 | 1.07 | 1.65 | at most 1.5 |
 | drv_edge edge_ui | 0.214 | 0.267 | 0.181 | at most 0.3 |
-| gate_skew_kind_ps | 3.9 | 9.4 | 4.3 | at most 5 |
+| gate_skew_kind_ps (hand runs in /work/runs/skew, Gate skew at the corners) | 2.5 | 4.5 | 4.4 | at most 5 |
 | predrv_energy_long_pj_bit | 1.42 | 1.23 | 1.63 | goal 1.4 at tt |
 | predrv_energy_pj_bit | 1.32 | 1.09 | 1.66 | |
 | swing_k0_mvppd (100 ohm across, 48 legs) | 406.4 | 381.9 | 429.8 | |
@@ -115,9 +115,24 @@ The common mode at the pads is 22.6 mV at tt, 21.6 mV at ss_hot and 27.9 mV at f
 
 The pad rises 1.41 times slower than it falls at tt and 1.07 times at ss_hot, which meet the budget, but 1.65 times at ff_cold (drv_edge). The first attempt's deck gave 1.75, 1.59 and 1.85 on the same bench. Its wider gate P/N offsets met the ratio but raised the common mode to 73 mV.
 
-### Gate skew at ss_hot
+### Gate skew at the corners
 
-The trim holds every kind within 3.9 ps at tt and 4.3 ps at ff_cold, but at ss_hot every kind spreads by 5.7 to 9.4 ps, the most on the post pull-up gates' fall. The trim was made at tt only, and a trim that holds at every corner needs the small groups' fixed load to scale with the corner as the legs' does.
+The gates of one kind now cross within 2.5 ps of each other at tt, 4.5 ps at ss_hot and 4.4 ps at ff_cold (gate_skew_kind_ps of bench/tb_drv.sp with the drawn gate wiring, hand runs in /work/runs/skew on the widths of commit c1a3e5d). The first trim, made at tt only, gave 3.9, 9.4 and 4.3 ps, the most on the post pull-up gates' fall at ss_hot.
+
+Against the largest group of its kind, each of the two smallest groups was 2 to 6 ps slower at ss_hot than at tt and 1 to 5 ps faster at ff_cold. A small group's load is mostly its route and the drawn gate wiring, which do not change with the corner. Most of a large group's load is the legs' gate charge below the 50 % point, which shrinks at ss_hot and grows at ff_cold, so the large groups gain on the small ones at ss_hot and lose at ff_cold. Every width in a group moves its delay by nearly the same proportion at the three corners (1.32 to 1.51 times the change at tt at ss_hot and 0.67 to 0.77 times at ff_cold), so the widths can set each group's offset but hardly its slope over the corners.
+
+The kept widths therefore center each group between ss_hot and ff_cold instead of matching it at tt. Each group's delay against the largest group of its kind was measured at the three corners, as it stood and with the gate-inverter PMOS, the gate-inverter NMOS, the NAND2 PMOS pair or the NAND2 NMOS pair of every group 15 % wider (25 % in the first pass), and a linear program chose the widths with the smallest spread at the worst corner. A NAND2 of the smallest groups moves its delay by about 1 ps for each 5 nm of width, so the finer passes moved only the gate inverters, and one pass took width out at the same predicted spread to hold the energy. The largest group of each kind and every bus stage keep their widths, the others moved by -2 to +5 %, and the gate inverters' P/N ratios now lie between 2.17 and 2.55. The linear program puts the floor of a trim of this kind at about 4.4 ps at ss_hot and ff_cold, so about 0.5 ps of margin is left.
+
+| Attempt | tt (ps) | ss_hot (ps) | ff_cold (ps) | predrv_energy_long_pj_bit at tt |
+|---|---|---|---|---|
+| 1, trimmed at tt only | 3.90 | 9.40 | 4.25 | 1.4238 |
+| 2, first pass on the three corners | 2.19 | 5.02 | 4.84 | 1.4245 |
+| 2, kept after five passes | 2.54 | 4.48 | 4.40 | 1.4236 |
+| 3, an NMOS load on the four smallest groups | not trimmed | not trimmed | not trimmed | 1.4521 |
+
+The third attempt tested a load that moves with the corner as the legs' gates do. An NMOS of 2u by 0.5u with its source, drain and body on vss, on the gate of the smallest group of each kind, added 8 to 39 ps at tt, and its delay at ss_hot less its delay at ff_cold was 0.49 to 0.64 of its tt delay, against 0.68 to 0.76 for a 10 fF capacitor in its place. Against the widths' 0.65, each such device changes a group's slope by only 0.3 to 2.3 ps, and the four of them took 0.028 pJ/bit in the long profile, so removing the 4 to 5 ps of slope between the small and the large groups in this way would cost far more energy than the goal leaves. It was measured on the widths of the first pass at the corners and not kept.
+
+With the kept widths the other figures of bench/tb_drv.sp stay as in the Results table, within 0.1 ps on the pad edges and 0.001 pJ/bit on the energy. drv_edge (`signoff sim -j 1 signoff/tx_drv.toml drv_edge`, extracted tx_drv) gave edge_ui 0.214, 0.267 and 0.181 and edge_ratio 1.41, 1.07 and 1.65 at tt, ss_hot and ff_cold, and drv_cm (`signoff sim -j 1 signoff/tahven.toml drv_cm`) gave tx_cm_pp_mv 22.5, 21.5 and 27.8 mV at k = 0, the worse split, against 22.6, 21.6 and 27.9 mV before. These runs are in /work/runs/skew on commit c1a3e5d.
 
 ### Energy in the long profile
 
