@@ -132,6 +132,8 @@ The kept widths therefore center each group between ss_hot and ff_cold instead o
 
 The third attempt tested a load that moves with the corner as the legs' gates do. An NMOS of 2u by 0.5u with its source, drain and body on vss, on the gate of the smallest group of each kind, added 8 to 39 ps at tt, and its delay at ss_hot less its delay at ff_cold was 0.49 to 0.64 of its tt delay, against 0.68 to 0.76 for a 10 fF capacitor in its place. Against the widths' 0.65, each such device changes a group's slope by only 0.3 to 2.3 ps, and the four of them took 0.028 pJ/bit in the long profile, so removing the 4 to 5 ps of slope between the small and the large groups in this way would cost far more energy than the goal leaves. It was measured on the widths of the first pass at the corners and not kept.
 
+One lead was measured and not taken up. A 0.2u channel in the gate inverter's PMOS of the smallest group of each kind, its width raised by the same ratio, gave the gate's rise a ss_hot less ff_cold delay of only 0.40 to 0.46 of its tt delay, so a longer PMOS channel can change a small group's rise slope. It does nothing for the fall, and its larger input load costs energy, so it would need a new trim and a place in the energy goal (hand runs in /work/runs/skew on the kept widths).
+
 With the kept widths the other figures of bench/tb_drv.sp stay as in the Results table, within 0.1 ps on the pad edges and 0.001 pJ/bit on the energy. drv_edge (`signoff sim -j 1 signoff/tx_drv.toml drv_edge`, extracted tx_drv) gave edge_ui 0.214, 0.267 and 0.181 and edge_ratio 1.41, 1.07 and 1.65 at tt, ss_hot and ff_cold, and drv_cm (`signoff sim -j 1 signoff/tahven.toml drv_cm`) gave tx_cm_pp_mv 22.5, 21.5 and 27.8 mV at k = 0, the worse split, against 22.6, 21.6 and 27.9 mV before. These runs are in /work/runs/skew on commit c1a3e5d.
 
 ### Energy in the long profile
