@@ -3,52 +3,73 @@
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0 gmup1 gmup2 gmup3 gmup4 gmup5 gpup0 gpup1 gpup2 gpup3 gpup4 gmdn0 gmdn1 gmdn2 gmdn3 gmdn4 gmdn5 gpdn0 gpdn1 gpdn2 gpdn3 gpdn4
 
-* Gate dm with hs_en onto the main pull-up bus
-* The pull-up buses reuse the pull-down buses' AOI21 with the park input tied off, so that the
-* four data inputs see the same load and the same first stage.
-xp_dm_aoi_d dm_aoi_mid dm dm_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
-xp_dm_aoi_e dm_aoi_mid hs_en dm_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
-xp_dm_aoi_k dm_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u $ park input tied off
-xn_dm_aoi_d dm_aoi dm dm_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
-xn_dm_aoi_e dm_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
-xn_dm_aoi_k dm_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u $ park input tied off
-xp_dm_bus dm_bus dm_aoi vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=2 ad=0.994p pd=6.53u as=1.989p ps=13.06u
+* Gate dm and its delayed copy with hs_en onto the main pull-up bus
+* Every bus takes its input AND a copy of it delayed by one inverter on the complementary input,
+* so that each data input carries one such inverter and the four keep equal loads. The copy
+* delays only the bus's rising edge. The pull-up buses reuse the pull-down buses' AOI with the park
+* input tied off.
+* Delay inverter 1.2u/0.6u: the pull-up gates then rise about 40 ps later than without it and at
+* the same time as the other side's pull-up gates fall (within 7 ps at tt), so the charge that
+* the two couple into their pads cancels. A slower inverter (0.8u/0.4u at 0.195u) raised the
+* common mode, and a faster one (1.6u/0.8u) left it as it was.
+xp_dm_dly dm_dly dmb vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xn_dm_dly dm_dly dmb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xp_dm_aoi_d dm_aoi dm dm_aoi_mid vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
+xp_dm_aoi_dly dm_aoi dm_dly dm_aoi_mid vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xp_dm_aoi_e dm_aoi hs_en dm_aoi_mid vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
+xp_dm_aoi_k dm_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.658p pd=4.55u as=1.316p ps=9.10u $ park input tied off
+xn_dm_aoi_dly dm_aoi dm_dly dm_aoi_stack1 vss sg13_lv_nmos w=1.76u l=0.13u ng=1 ad=0.598p pd=4.20u as=0.598p ps=4.20u
+xn_dm_aoi_d dm_aoi_stack1 dm dm_aoi_stack2 vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dm_aoi_e dm_aoi_stack2 hs_en vss vss sg13_lv_nmos w=1.76u l=0.13u ng=1 ad=0.598p pd=4.20u as=0.598p ps=4.20u
+xn_dm_aoi_k dm_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.150p pd=1.56u as=0.150p ps=1.56u $ park input tied off
+xp_dm_bus dm_bus dm_aoi vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=2 ad=0.995p pd=6.53u as=1.989p ps=13.06u
 xn_dm_bus dm_bus dm_aoi vss vss sg13_lv_nmos w=2.66u l=0.13u ng=1 ad=0.904p pd=6.00u as=0.904p ps=6.00u
 
-* Gate dpb with hs_en onto the post pull-up bus
-xp_dpb_aoi_d dpb_aoi_mid dpb dpb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
-xp_dpb_aoi_e dpb_aoi_mid hs_en dpb_aoi vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
-xp_dpb_aoi_k dpb_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u $ park input tied off
-xn_dpb_aoi_d dpb_aoi dpb dpb_aoi_stack vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
-xn_dpb_aoi_e dpb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
-xn_dpb_aoi_k dpb_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u $ park input tied off
+* Gate dpb and its delayed copy with hs_en onto the post pull-up bus
+xp_dpb_dly dpb_dly dp vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xn_dpb_dly dpb_dly dp vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xp_dpb_aoi_d dpb_aoi dpb dpb_aoi_mid vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
+xp_dpb_aoi_dly dpb_aoi dpb_dly dpb_aoi_mid vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xp_dpb_aoi_e dpb_aoi hs_en dpb_aoi_mid vdd sg13_lv_pmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
+xp_dpb_aoi_k dpb_aoi_mid vss vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.658p pd=4.55u as=1.316p ps=9.10u $ park input tied off
+xn_dpb_aoi_dly dpb_aoi dpb_dly dpb_aoi_stack1 vss sg13_lv_nmos w=1.76u l=0.13u ng=1 ad=0.598p pd=4.20u as=0.598p ps=4.20u
+xn_dpb_aoi_d dpb_aoi_stack1 dpb dpb_aoi_stack2 vss sg13_lv_nmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xn_dpb_aoi_e dpb_aoi_stack2 hs_en vss vss sg13_lv_nmos w=1.76u l=0.13u ng=1 ad=0.598p pd=4.20u as=0.598p ps=4.20u
+xn_dpb_aoi_k dpb_aoi vss vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.150p pd=1.56u as=0.150p ps=1.56u $ park input tied off
 xp_dpb_bus dpb_bus dpb_aoi vdd vdd sg13_lv_pmos w=4.60u l=0.13u ng=2 ad=0.782p pd=5.28u as=1.564p ps=10.56u
 xn_dpb_bus dpb_bus dpb_aoi vss vss sg13_lv_nmos w=2.09u l=0.13u ng=1 ad=0.711p pd=4.86u as=0.711p ps=4.86u
 
-* Gate dmb with hs_en, or park, onto the main pull-down bus
-* Edge offset: the pull-down buses' AOI21 has P/N 3.3 and their bus inverter P/N 1.5, against
-* 2.2 and 2.2 on the pull-up buses, so the pull-down gates rise about 47 ps after the pull-up
-* gates and fall 8 to 17 ps before them, and every gate's own edges stay even.
-* Of the settings tried it gave the lowest common mode at the pads. A skew the other way,
-* or one on the pull-up buses as well, raises it.
-xp_dmb_aoi_d dmb_aoi_mid dmb dmb_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
-xp_dmb_aoi_e dmb_aoi_mid hs_en dmb_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
-xp_dmb_aoi_k dmb_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
-xn_dmb_aoi_d dmb_aoi dmb dmb_aoi_stack vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
-xn_dmb_aoi_e dmb_aoi_stack hs_en vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
-xn_dmb_aoi_k dmb_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
-xp_dmb_bus dmb_bus dmb_aoi vdd vdd sg13_lv_pmos w=4.16u l=0.13u ng=2 ad=0.707p pd=4.84u as=1.414p ps=9.68u
-xn_dmb_bus dmb_bus dmb_aoi vss vss sg13_lv_nmos w=2.84u l=0.13u ng=1 ad=0.966p pd=6.36u as=0.966p ps=6.36u
+* Gate dmb and its delayed copy with hs_en, or park, onto the main pull-down bus
+* Edge offset: the pull-down buses' AOI has P/N 2.86 and their bus inverter P/N 1.69 (skew 1.3),
+* so the pull-down gates fall early and rise late against the delayed pull-up gates. A skew of 1.2
+* or 1.4 raised the common mode, and 1.4 slowed the pad's fall past 0.3 UI at ss_hot.
+* The delayed copy holds the pull-down gates' rise back by one inverter as well.
+xp_dmb_dly dmb_dly dm vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xn_dmb_dly dmb_dly dm vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xp_dmb_aoi_d dmb_aoi dmb dmb_aoi_mid vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dmb_aoi_dly dmb_aoi dmb_dly dmb_aoi_mid vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xp_dmb_aoi_e dmb_aoi hs_en dmb_aoi_mid vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dmb_aoi_k dmb_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.658p pd=4.55u as=1.316p ps=9.10u
+xn_dmb_aoi_dly dmb_aoi dmb_dly dmb_aoi_stack1 vss sg13_lv_nmos w=1.46u l=0.13u ng=1 ad=0.496p pd=3.60u as=0.496p ps=3.60u
+xn_dmb_aoi_d dmb_aoi_stack1 dmb dmb_aoi_stack2 vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
+xn_dmb_aoi_e dmb_aoi_stack2 hs_en vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 ad=0.496p pd=3.60u as=0.496p ps=3.60u
+xn_dmb_aoi_k dmb_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.150p pd=1.56u as=0.150p ps=1.56u
+xp_dmb_bus dmb_bus dmb_aoi vdd vdd sg13_lv_pmos w=4.40u l=0.13u ng=2 ad=0.748p pd=5.08u as=1.496p ps=10.16u
+xn_dmb_bus dmb_bus dmb_aoi vss vss sg13_lv_nmos w=2.60u l=0.13u ng=1 ad=0.884p pd=5.88u as=0.884p ps=5.88u
 
-* Gate dp with hs_en, or park, onto the post pull-down bus
-xp_dp_aoi_d dp_aoi_mid dp dp_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
-xp_dp_aoi_e dp_aoi_mid hs_en dp_aoi vdd sg13_lv_pmos w=2.15u l=0.13u ng=1 ad=0.733p pd=4.99u as=0.733p ps=4.99u
-xp_dp_aoi_k dp_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.657p pd=4.55u as=1.315p ps=9.09u
-xn_dp_aoi_d dp_aoi dp dp_aoi_stack vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
-xn_dp_aoi_e dp_aoi_stack hs_en vss vss sg13_lv_nmos w=0.66u l=0.13u ng=1 ad=0.223p pd=1.99u as=0.223p ps=1.99u
-xn_dp_aoi_k dp_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.149p pd=1.56u as=0.149p ps=1.56u
-xp_dp_bus dp_bus dp_aoi vdd vdd sg13_lv_pmos w=3.34u l=0.13u ng=2 ad=0.567p pd=4.02u as=1.135p ps=8.03u
-xn_dp_bus dp_bus dp_aoi vss vss sg13_lv_nmos w=2.28u l=0.13u ng=1 ad=0.776p pd=5.25u as=0.776p ps=5.25u
+* Gate dp and its delayed copy with hs_en, or park, onto the post pull-down bus
+xp_dp_dly dp_dly dpb vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p pd=3.08u as=0.408p ps=3.08u
+xn_dp_dly dp_dly dpb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p pd=1.88u as=0.204p ps=1.88u
+xp_dp_aoi_d dp_aoi dp dp_aoi_mid vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dp_aoi_dly dp_aoi dp_dly dp_aoi_mid vdd sg13_lv_pmos w=0.88u l=0.13u ng=1 ad=0.299p pd=2.44u as=0.299p ps=2.44u
+xp_dp_aoi_e dp_aoi hs_en dp_aoi_mid vdd sg13_lv_pmos w=2.08u l=0.13u ng=1 ad=0.707p pd=4.84u as=0.707p ps=4.84u
+xp_dp_aoi_k dp_aoi_mid park vdd vdd sg13_lv_pmos w=3.87u l=0.13u ng=2 ad=0.658p pd=4.55u as=1.316p ps=9.10u
+xn_dp_aoi_dly dp_aoi dp_dly dp_aoi_stack1 vss sg13_lv_nmos w=1.46u l=0.13u ng=1 ad=0.496p pd=3.60u as=0.496p ps=3.60u
+xn_dp_aoi_d dp_aoi_stack1 dp dp_aoi_stack2 vss sg13_lv_nmos w=0.73u l=0.13u ng=1 ad=0.248p pd=2.14u as=0.248p ps=2.14u
+xn_dp_aoi_e dp_aoi_stack2 hs_en vss vss sg13_lv_nmos w=1.46u l=0.13u ng=1 ad=0.496p pd=3.60u as=0.496p ps=3.60u
+xn_dp_aoi_k dp_aoi park vss vss sg13_lv_nmos w=0.44u l=0.13u ng=1 ad=0.150p pd=1.56u as=0.150p ps=1.56u
+xp_dp_bus dp_bus dp_aoi vdd vdd sg13_lv_pmos w=3.53u l=0.13u ng=2 ad=0.600p pd=4.21u as=1.200p ps=8.42u
+xn_dp_bus dp_bus dp_aoi vss vss sg13_lv_nmos w=2.09u l=0.13u ng=1 ad=0.711p pd=4.86u as=0.711p ps=4.86u
 
 * Drive main pull-up gates from the dm bus
 * Each group is a NAND2 of its bus and its code bit (code device next to vss) and an inverter
