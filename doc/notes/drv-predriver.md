@@ -2,16 +2,17 @@
 
 ## Design
 
-The pre-driver has 164 transistors a side. Each data input (dm, dmb, dp, dpb) goes through an AOI21 and one inverter onto a bus that runs along its groups, and every group then has a NAND2 of the bus and its code bit followed by an inverter that drives the leg gates. The code bit is static, so a group that is off holds its gate low and draws no gate charge, while its NAND2 still loads the bus as when it is on. The bus delay therefore does not depend on the code.
+The pre-driver has 180 transistors a side. Each data input (dm, dmb, dp, dpb) and a copy of it delayed by one inverter go through an AOI and one inverter onto a bus that runs along its groups, and every group then has a NAND2 of the bus and its code bit followed by an inverter that drives the leg gates. The code bit is static, so a group that is off holds its gate low and draws no gate charge, while its NAND2 still loads the bus as when it is on. The bus delay therefore does not depend on the code.
 
 | Stage | Shared or per group | Size |
 |---|---|---|
-| AOI21 of data and hs_en, or park | shared, one per input | 0.88u NMOS in series and 1.93u PMOS (pull-up buses), 0.66u and 2.15u (pull-down buses), 3.9u park PMOS next to vdd |
-| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.5 (pull-down buses) |
+| Delay inverter | shared, one per input, driven by the complementary input | 1.2u PMOS and 0.6u NMOS |
+| AOI of data, delayed data and hs_en, or park | shared, one per input | data devices 0.88u NMOS and 1.93u PMOS (pull-up buses) or 0.73u and 2.08u (pull-down buses), delayed-data and hs_en NMOS twice the data NMOS in the three-device stack, 0.88u delayed-data PMOS, 3.9u park PMOS next to vdd |
+| Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.69 (pull-down buses) |
 | NAND2 of bus and code bit | per group | a quarter of its inverter's input load, code device next to vss |
 | Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 2.2 before the trim (2.17 to 2.47 after it) |
 
-The pull-down buses take park as the AOI21's third input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI21 with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same first stage and load (25.5 fF with the 20 fF input route), because the AOI21's widths were moved between its PMOS and NMOS at a constant sum.
+The pull-down buses take park as the AOI's fourth input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same load (28.7 fF with the 20 fF input route at tt), because each drives one data input of an AOI, whose widths were moved between its PMOS and NMOS at a constant sum, and the delay inverter of its complement.
 
 | hs_en | park | Pull-up gates | Pull-down gates |
 |---|---|---|---|
@@ -23,9 +24,19 @@ The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF 
 
 ### Edge offset and common mode
 
-Every gate inverter has a P/N ratio near 2.2, so each gate rises and falls in about the same time (89 and 79 ps on the largest main pull-up group, 118 and 116 ps on the largest post pull-down group, tt). The offset between the pull-up and pull-down gates is made in the pull-down buses' front stages instead. Their AOI21 has P/N 3.3 and their bus inverter P/N 1.5, so the bus rises late and falls early, and the group's NAND2 and inverter restore the edge. The pull-down gates then rise about 47 ps after the pull-up gates and fall 8 to 17 ps before them (bench/tb_drv.sp, tt).
+Every gate inverter has a P/N ratio near 2.2, so each gate rises and falls in about the same time (88 and 80 ps on the largest main pull-up group, 118 and 115 ps on the largest post pull-down group, tt). The offset between the gates is made at the bus fronts. Each bus takes its data input AND a copy of it delayed by one inverter, which is the complementary input through a 1.2u/0.6u inverter, so only the bus's rising edge is held back, by about 40 ps at tt. On the pull-up buses this makes each pull-up gate rise when the other side's pull-up gate falls, and the charge that the two couple into their pads through the switches cancels. The pull-down buses' fronts carry a skew of 1.3 as well (AOI P/N 2.86, bus inverter P/N 1.69), so the pull-down gates fall before the pull-up gates rise and rise after the pull-up gates fall.
 
-This is the second way the offset was made. The first set it by the gate inverters' P/N ratios, 3.0 on the pull-ups and 1.5 on the pull-downs, so the pull-up gates rose in 82 ps and fell in 96 ps while the pull-down gates rose in 133 ps and fell in 92 ps. A wider offset of that kind evened the pad's rise and fall but raised the common mode, because with unequal gate edges the charge that the pull-up gate rising on one side couples into its pad no longer cancels that of the pull-up gate falling on the other.
+| Deck | Pull-up rise | Pull-down fall | Pull-up fall | Pull-down rise | drv_cm at tt, k = 0 |
+|---|---|---|---|---|---|
+| Second attempt, skew 1.5 on the pull-down fronts | 307.2 ps | 316.8 ps | 333.6 ps | 356.3 ps | 22.6 mV |
+| Delay on the falling pad as first planned, even fronts | 326.3 ps | 349.5 ps | 381.8 ps | 343.0 ps | 36.3 mV |
+| Kept, delay on every rising bus edge, skew 1.3 | 347.1 ps | 331.3 ps | 340.3 ps | 375.4 ps | 8.3 mV |
+
+The times run from the data edge to the largest main group's gate at 50 % (bench/tb_drv.sp, tt, hand runs in /work/runs/cm3). The first two columns belong to a rising pad and the last two to the falling pad of the same side, which is also what the other side does at the same data edge. On the second attempt's deck the common mode at tt, averaged over every transition of the drv_cm window, is a bump of about 17 mV that peaks at the differential crossing and is followed by a dip of 4 mV. The pull-up gates rose 26 ps before the other side's fell, and they carry more than twice the pull-down gates' charge, so the coupled charge came as a pulse up and then down. On the kept deck the same average stays within 5 mV.
+
+The delayed copy comes from the complementary input, so in the lane the delay moves with the skew between dm and dmb (and dp and dpb) that tx_mux41 delivers. The lane benches were not run on this deck.
+
+This is the third way the offset was made. The first set it by the gate inverters' P/N ratios, 3.0 on the pull-ups and 1.5 on the pull-downs, so the pull-up gates rose in 82 ps and fell in 96 ps while the pull-down gates rose in 133 ps and fell in 92 ps. A wider offset of that kind evened the pad's rise and fall but raised the common mode, because with unequal gate edges the charge that the pull-up gate rising on one side couples into its pad no longer cancels that of the pull-up gate falling on the other.
 
 | Pull-up P/N | Pull-down P/N | Pad rise / fall at tt (ps) | Ratio tt / ff_cold | Common mode at tt, k = 0 (mV pp) |
 |---|---|---|---|---|
@@ -36,7 +47,7 @@ This is the second way the offset was made. The first set it by the gate inverte
 
 These first-attempt figures come from bench/tb_drv_edge.sp and a two-side hand deck with the schematic tx_drv and 32 PRBS7 bits (hand runs in /work/runs/predrv on commit 9a7497c).
 
-The front-stage skew was swept on the drv_cm bench of the sign-off configuration at tt, with the extracted tx_drv of commit 300ef18 and the gate inverters at P/N 2.2 before the trim (hand runs in /work/runs/predrv2). A skew factor s divides the AOI21's P/N and multiplies the bus inverter's on the pull-up buses, which makes the pull-up gates rise early and fall late. On the pull-down buses it works the other way round, so the pull-down gates rise late and fall early. The widths of each stage keep their sum. The first attempt's deck gives 31.0 mV (k = 0) and 30.0 mV (k = 13) on the same bench.
+The second attempt made the offset in the front stages alone. The skew was swept on the drv_cm bench of the sign-off configuration at tt, with the extracted tx_drv of commit 300ef18 and the gate inverters at P/N 2.2 before the trim (hand runs in /work/runs/predrv2). A skew factor s divides the AOI21's P/N and multiplies the bus inverter's on the pull-up buses, which makes the pull-up gates rise early and fall late. On the pull-down buses it works the other way round, so the pull-down gates rise late and fall early. The widths of each stage keep their sum. The first attempt's deck gives 31.0 mV (k = 0) and 30.0 mV (k = 13) on the same bench.
 
 | Pull-up buses s | Pull-down buses s | Common mode, k = 0 / k = 13 (mV pp) |
 |---|---|---|
@@ -56,7 +67,29 @@ The front-stage skew was swept on the drv_cm bench of the sign-off configuration
 | 1.0 | 1.3, groups trimmed | 26.0 / 25.6 (ss_hot 17.9 / 16.4, ff_cold 31.7 / 31.2) |
 | 1.0 | 1.5, groups trimmed | 22.6 / 20.6 (ss_hot 21.6 / 19.8, ff_cold 27.9 / 26.0) |
 
-The skew on the pull-down buses alone (s = 1.5) is kept, because it gives the lowest common mode at the worst corner. Any skew on the pull-up buses raised the common mode, and a symmetric skew of 2.0 moved the gates by 50 to 85 ps and slowed the differential pad edge from 56 to 129 ps. A skew of the pull-down buses beyond 1.5 was not tried.
+The second attempt kept the skew on the pull-down buses alone (s = 1.5), because it gave the lowest common mode at the worst corner. Any skew on the pull-up buses raised the common mode, and a symmetric skew of 2.0 moved the gates by 50 to 85 ps and slowed the differential pad edge from 56 to 129 ps. A skew of the pull-down buses beyond 1.5 was not tried.
+
+The third attempt combined a delayed copy of each data input at the bus front, with the gate groups of the second attempt. It was swept on drv_cm with the extracted tx_drv of commit ec564eb (hand runs in /work/runs/cm3, each on a copy of the worktree with its own deck). As first planned, each pull-up bus took d OR its delayed copy and each pull-down bus d AND its delayed copy, so that on a falling pad the pull-up turns off later by Du and the pull-down turns on later by Dd, while the rising pad stays as it was. Two inverters on the input itself delayed it by 65 to 82 ps at tt whatever their sizes (a hand deck of the chain into its AOI load), and with them the pull-up gate fell 96 ps later than it rose (bench/tb_drv.sp, tt), so the copy was taken from the complementary input through one inverter instead. Its input width matches in every pair, so the four data inputs keep equal loads. A slower inverter keeps its gate area and trades width for length.
+
+| Combination at the bus front | Pull-down skew | Delay inverter, pull-up / pull-down buses | Common mode, k = 0 / k = 13 (mV pp) |
+|---|---|---|---|
+| OR on pull-up, AND on pull-down | 1.0 | 1.2u/0.6u / 1.2u/0.6u | 36.3 / 36.0 |
+| OR on pull-up, AND on pull-down | 1.0 | 1.2u/0.6u / 0.8u/0.4u at 0.195u | 39.9 / 38.4 |
+| OR on pull-up, AND on pull-down | 1.0 | 1.2u/0.6u / 0.6u/0.3u at 0.26u | 40.8 / 39.6 |
+| OR on pull-up, AND on pull-down | 1.5 | 1.2u/0.6u / 1.2u/0.6u | 50.4 / 48.8 |
+| OR on pull-up, AND on pull-down | 1.5 | 1.2u/0.6u / 0.6u/0.3u at 0.26u | 48.0 / 46.8 |
+| AND on pull-up, OR on pull-down | 1.0 | 1.2u/0.6u on both | 62.1 / 58.6 |
+| AND on pull-up, OR on pull-down | 1.5 | 1.2u/0.6u on both | 17.4 / 18.9 (ff_cold 17.6 / 20.3) |
+| AND on every bus | 1.0 | 1.2u/0.6u on both | 35.4 / 32.1 |
+| AND on every bus | 1.2 | 1.2u/0.6u on both | 15.5 / 14.3 (ss_hot 11.0 / 8.3) |
+| AND on every bus | 1.25 | 1.2u/0.6u on both | ff_cold 14.6 / 14.2 |
+| AND on every bus | 1.3 | 1.2u/0.6u on both | 8.3 / 8.5 (ss_hot 7.0 / 7.0, ff_cold 12.5 / 12.6) |
+| AND on every bus | 1.4 | 1.2u/0.6u on both | 10.3 / 8.9 (ff_cold 13.7 / 11.9) |
+| AND on every bus | 1.5 | 1.2u/0.6u on both | 18.0 / 14.6 (ss_hot 25.0 / 20.2, ff_cold 20.5 / 16.6) |
+| AND on every bus | 1.5 | 0.8u/0.4u at 0.195u on both | 24.9 / 22.0 |
+| AND on every bus | 1.5 | 1.6u/0.8u on both | 18.3 / 14.8 |
+
+Every figure is at tt unless a corner is named. The combination as first planned raised the common mode at every setting, and the more so the later the falling pad came, because it widened the gap between the pull-up gate rising on one side and the one falling on the other. Delaying the rising bus edge instead closes that gap. With it the pull-down skew sets how long the falling pad's pull-down waits, and a longer wait slows the pad's fall. On drv_edge at ss_hot the fall took 158.6 ps (0.381 UI) with skew 1.5 and 138.5 ps (0.332 UI) with 1.4, against 120.6 ps with 1.3 and 112.8 ps with 1.25, so a skew above 1.3 breaks the pad edge budget of 0.3 UI. Skew 1.3 is kept, because it gives the lowest common mode at the worst corner among the settings that keep the pad edge.
 
 ## Benches
 
@@ -76,26 +109,27 @@ bench/tb_drv_edge.sp prints rise_ps, fall_ps and edge_ratio (the larger edge ove
 
 ## Results
 
-The common mode and the pad edges come from the drv_cm and drv_edge benches of the sign-off configuration (`signoff sim -j 1 signoff/tahven.toml drv_cm --corner C` and `signoff sim -j 1 signoff/tx_drv.toml drv_edge --corner C`), which simulate the extracted tx_drv of commit 300ef18 with the schematic tx_predrv. The other figures come from bench/tb_drv.sp run by hand with the schematic tx_drv and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside the bench's own routes. Every run is a hand run in /work/runs/predrv2 on the kept deck, and the first attempt's deck (commit 300ef18) was run on the same benches for comparison.
+The common mode and the pad edges come from the drv_cm and drv_edge benches of the sign-off configuration (`signoff sim -j 1 signoff/tahven.toml drv_cm --corner C` and `signoff sim -j 1 signoff/tx_drv.toml drv_edge --corner C`), which simulate the extracted tx_drv with the schematic tx_predrv. They were run on commit 5d83cd0 in its worktree, each corner with its own `--out` folder in /work/runs/cm3. The other figures come from bench/tb_drv.sp run by hand with the schematic tx_drv and the drawn tx_drv's gate wiring (16 to 73 fF a gate) added beside the bench's own routes (hand runs in /work/runs/cm3 on the same deck). The second attempt's figures come from the same benches (hand runs in /work/runs/predrv2 on commit 9cfe650).
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| Transistors a side | 164 | | | at most 200 |
-| drv_cm tx_cm_pp_mv, k = 0 (mV pp) | 22.6 | 21.6 | 27.9 | at most 20 |
-| drv_cm tx_cm_pp_mv, k = 13 (mV pp) | 20.6 | 19.8 | 26.0 | at most 20 |
-| drv_cm tx_cm_hf_mv, k = 0 (mV rms above 450 MHz) | 4.90 | 4.73 | 5.26 | |
+| Transistors a side | 180 | | | at most 200 |
+| drv_cm tx_cm_pp_mv, k = 0 (mV pp) | 8.29 | 7.00 | 12.52 | at most 20 |
+| drv_cm tx_cm_pp_mv, k = 13 (mV pp) | 8.47 | 7.04 | 12.64 | at most 20 |
+| drv_cm tx_cm_hf_mv, k = 0 (mV rms above 450 MHz) | 1.50 | 1.12 | 2.05 | |
+| Second attempt on drv_cm, k = 0 / k = 13 (mV pp) | 22.6 / 20.6 | 21.6 / 19.8 | 27.9 / 26.0 | |
 | First attempt on drv_cm, k = 0 / k = 13 (mV pp) | 31.0 / 30.0 | 24.3 / 22.9 | 35.9 / 34.7 | |
-| drv_edge rise_ps | 89.1 | 111.2 | 75.5 | |
-| drv_edge fall_ps | 63.4 | 104.3 | 45.8 | |
-| drv_edge edge_ratio | 1.41 | 1.07 | 1.65 | at most 1.5 |
-| drv_edge edge_ui | 0.214 | 0.267 | 0.181 | at most 0.3 |
-| gate_skew_kind_ps | 3.9 | 9.4 | 4.3 | at most 5 |
-| predrv_energy_long_pj_bit | 1.42 | 1.23 | 1.63 | goal 1.4 at tt |
-| predrv_energy_pj_bit | 1.32 | 1.09 | 1.66 | |
+| drv_edge rise_ps | 90.3 | 121.2 | 72.2 | |
+| drv_edge fall_ps | 76.1 | 120.6 | 54.7 | |
+| drv_edge edge_ratio | 1.19 | 1.00 | 1.32 | at most 1.5 |
+| drv_edge edge_ui | 0.217 | 0.291 | 0.173 | at most 0.3 |
+| gate_skew_kind_ps | 4.0 | 9.4 | 4.0 | at most 5 |
+| predrv_energy_long_pj_bit | 1.45 | 1.25 | 1.67 | goal 1.4 at tt |
+| predrv_energy_pj_bit | 1.34 | 1.10 | 1.64 | |
 | swing_k0_mvppd (100 ohm across, 48 legs) | 406.4 | 381.9 | 429.8 | |
-| deemph_k15_db | 9.49 | 9.35 | 9.53 | |
-| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 65.4 | 99.3 | 49.2 | at most 125 |
-| dm_load_ff | 25.5 | 25.2 | 25.8 | |
+| deemph_k15_db | 9.47 | 9.26 | 9.52 | at least 9 |
+| pad_edge_ps and pad_fall_edge_ps (differential, 20 to 80 %) | 74.2 and 73.6 | 113.7 and 112.8 | 53.3 and 52.9 | at most 125 |
+| dm_load_ff and dp_load_ff | 28.7 and 28.7 | 28.2 and 28.2 | 29.1 and 29.2 | |
 | park_pad_mv | 0.0009 | 0.0015 | 0.0002 | at most 5 |
 | park_diff_mv | under 1e-10 | under 1e-10 | under 1e-10 | at most 2 |
 | park_pulldown_gate_min_mv | 1200 | 1140 | 1260 | |
@@ -103,17 +137,17 @@ The common mode and the pad edges come from the drv_cm and drv_edge benches of t
 
 On drv_edge the first attempt's deck rose in 87.4, 103.3 and 75.5 ps and fell in 49.9, 65.0 and 40.9 ps (tt, ss_hot, ff_cold), ratios of 1.75, 1.59 and 1.85. Its gate skew was 2.6, 8.0 and 5.5 ps (bench/tb_drv.sp, hand runs in /work/runs/predrv on commit 94ba71d).
 
-The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) was rewritten for this deck and applies to it. The model bench was not run on it again.
+The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) applies to this deck with its hunks moved to the new line numbers. The model bench was not run on it again, and the lane, latency and model benches were not run on this deck.
 
 ## Problems met
 
 ### Common mode over 20 mV
 
-The common mode at the pads is 22.6 mV at tt, 21.6 mV at ss_hot and 27.9 mV at ff_cold (drv_cm, worse split), against 20 mV, after two ways of making the edge offset. The first (unequal gate edges, set by the gate inverters' P/N) reached 31.0, 24.3 and 35.9 mV on the same bench, and the second (even gate edges, the offset made in the pull-down buses' front stages) lowered tt by 8 mV, ff_cold by 8 mV and ss_hot by 3 mV (a smaller skew of the same kind reached 17.9 mV at ss_hot but 31.7 mV at ff_cold). On the first attempt's deck both pads rose together at the start of each transition and dipped after it (drv_cm at tt), and the cause is in the leg itself. The pull-up NMOS turns on late in its gate's rise and off early in its fall, and the gates of both sides couple into their pads through the switches, so a time offset alone does not make the two pads mirror each other. A delayed copy of each data input combined at the bus front (an OR on the pull-up buses and an AND on the pull-down buses) would make the same kind of offset and was not tried.
+The common mode at the pads was 22.6 mV at tt, 21.6 mV at ss_hot and 27.9 mV at ff_cold (drv_cm, worse split) after two ways of making the edge offset, against 20 mV. The first (unequal gate edges, set by the gate inverters' P/N) reached 31.0, 24.3 and 35.9 mV on the same bench, and the second (even gate edges, the offset made in the pull-down buses' front stages) lowered tt by 8 mV, ff_cold by 8 mV and ss_hot by 3 mV. The cause was the pull-up gates' charge coupled into the pads. On the second attempt's deck each pull-up gate rose 26 ps before the other side's fell, and the common mode was a bump that peaked at the differential crossing. The third attempt delays every bus's rising edge by one inverter on the complementary input, which lines the pull-up gates of the two sides up within 7 ps at tt, and keeps a pull-down skew of 1.3. It reaches 8.5, 7.0 and 12.6 mV (drv_cm on commit 5d83cd0, extracted tx_drv), which meets the row at the three corners. The delay on the falling pad that was first planned raised the common mode to 36 to 50 mV at tt.
 
 ### Pad edge ratio over 1.5
 
-The pad rises 1.41 times slower than it falls at tt and 1.07 times at ss_hot, which meet the budget, but 1.65 times at ff_cold (drv_edge). The first attempt's deck gave 1.75, 1.59 and 1.85 on the same bench. Its wider gate P/N offsets met the ratio but raised the common mode to 73 mV.
+The pad rose 1.65 times slower than it fell at ff_cold on the second attempt's deck (drv_edge), and the first attempt's deck gave 1.75, 1.59 and 1.85. The third attempt's pull-down skew and delay hold the falling pad's pull-down back, so the pad now rises 1.19, 1.00 and 1.32 times slower than it falls at tt, ss_hot and ff_cold, which meets the budget. The price is the pad edge at ss_hot, which is 0.291 UI against 0.3, and that margin is why the skew stops at 1.3.
 
 ### Gate skew at ss_hot
 
@@ -121,13 +155,13 @@ The trim holds every kind within 3.9 ps at tt and 4.3 ps at ff_cold, but at ss_h
 
 ### Energy in the long profile
 
-The pre-drivers draw 1.42 pJ/bit for both sides in the long profile at tt (predrv_energy_long_pj_bit), against the goal of 1.4, after three attempts. The gate charge of the enabled legs and their wiring alone is about 0.84 pJ/bit at code 48 (11.5 and 5.3 fF of charge a leg, about 0.18 pF of route and drawn wiring a bus), so the stages in front of the gates take about 0.6.
+The pre-drivers draw 1.45 pJ/bit for both sides in the long profile at tt (predrv_energy_long_pj_bit), against the goal of 1.4, after three attempts. The delay inverters and the wider AOIs of the third edge-offset attempt added 0.03 pJ/bit to the 1.42 of the deck before them. The gate charge of the enabled legs and their wiring alone is about 0.84 pJ/bit at code 48 (11.5 and 5.3 fF of charge a leg, about 0.18 pF of route and drawn wiring a bus), so the stages in front of the gates take about 0.6.
 
 | Attempt | Pre-driver energy, both sides (pJ/bit) |
 |---|---|
 | AOI21 and three inverters a bus, gate inverters at a fan-out of 3 to 4 | 2.0 to 2.5 at code 48, k = 0, and 0.61 with every code bit low (common-mode deck, 32 bits, tt) |
 | One inverter a bus, fan-out 6 (pull-up) and 8 (pull-down) at the gate and 4 at the NAND2 | 1.57 at code 48, k = 0 (same deck) |
-| The same with the trimmed groups and the chosen offset | 1.42 long profile on bench/tb_drv.sp, 1.28 at code 48, k = 0 on the common-mode deck over a PRBS7 period |
+| The same with the trimmed groups and the chosen offset | 1.42 long profile on bench/tb_drv.sp with the second edge offset (1.45 with the third), 1.28 at code 48, k = 0 on the common-mode deck over a PRBS7 period |
 
 A larger fan-out would save a little more but slows the gate edges, which the pad edge and the skew budget cannot afford at ss_hot.
 
