@@ -82,14 +82,14 @@ xp_mup0_bus mup0_nand dm_bus vdd vdd sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.211p
 xp_mup0_code mup0_nand mup0 vdd vdd sg13_lv_pmos w=0.62u l=0.13u ng=1 ad=0.211p pd=1.92u as=0.211p ps=1.92u
 xn_mup0_bus mup0_nand dm_bus mup0_stack vss sg13_lv_nmos w=0.815u l=0.13u ng=1 ad=0.277p pd=2.31u as=0.277p ps=2.31u
 xn_mup0_code mup0_stack mup0 vss vss sg13_lv_nmos w=0.815u l=0.13u ng=1 ad=0.277p pd=2.31u as=0.277p ps=2.31u
-xp_mup0_drv gmup0 mup0_nand vdd vdd sg13_lv_pmos w=3.23u l=0.13u ng=2 ad=0.549p pd=3.91u as=1.098p ps=7.82u
-xn_mup0_drv gmup0 mup0_nand vss vss sg13_lv_nmos w=1.37u l=0.13u ng=1 ad=0.466p pd=3.42u as=0.466p ps=3.42u
+xp_mup0_drv gmup0 mup0_nand vdd vdd sg13_lv_pmos w=3.185u l=0.13u ng=2 ad=0.541p pd=3.87u as=1.083p ps=7.73u
+xn_mup0_drv gmup0 mup0_nand vss vss sg13_lv_nmos w=1.335u l=0.13u ng=1 ad=0.454p pd=3.35u as=0.454p ps=3.35u
 xp_mup1_bus mup1_nand dm_bus vdd vdd sg13_lv_pmos w=0.91u l=0.13u ng=1 ad=0.309p pd=2.50u as=0.309p ps=2.50u
 xp_mup1_code mup1_nand mup1 vdd vdd sg13_lv_pmos w=0.91u l=0.13u ng=1 ad=0.309p pd=2.50u as=0.309p ps=2.50u
 xn_mup1_bus mup1_nand dm_bus mup1_stack vss sg13_lv_nmos w=1.195u l=0.13u ng=1 ad=0.406p pd=3.07u as=0.406p ps=3.07u
 xn_mup1_code mup1_stack mup1 vss vss sg13_lv_nmos w=1.195u l=0.13u ng=1 ad=0.406p pd=3.07u as=0.406p ps=3.07u
-xp_mup1_drv gmup1 mup1_nand vdd vdd sg13_lv_pmos w=4.44u l=0.13u ng=2 ad=0.755p pd=5.12u as=1.510p ps=10.24u
-xn_mup1_drv gmup1 mup1_nand vss vss sg13_lv_nmos w=1.955u l=0.13u ng=1 ad=0.665p pd=4.59u as=0.665p ps=4.59u
+xp_mup1_drv gmup1 mup1_nand vdd vdd sg13_lv_pmos w=4.37u l=0.13u ng=2 ad=0.743p pd=5.05u as=1.486p ps=10.10u
+xn_mup1_drv gmup1 mup1_nand vss vss sg13_lv_nmos w=1.905u l=0.13u ng=1 ad=0.648p pd=4.49u as=0.648p ps=4.49u
 xp_mup2_bus mup2_nand dm_bus vdd vdd sg13_lv_pmos w=1.445u l=0.13u ng=1 ad=0.491p pd=3.57u as=0.491p ps=3.57u
 xp_mup2_code mup2_nand mup2 vdd vdd sg13_lv_pmos w=1.445u l=0.13u ng=1 ad=0.491p pd=3.57u as=0.491p ps=3.57u
 xn_mup2_bus mup2_nand dm_bus mup2_stack vss sg13_lv_nmos w=1.82u l=0.13u ng=1 ad=0.619p pd=4.32u as=0.619p ps=4.32u
@@ -126,8 +126,8 @@ xp_pup1_bus pup1_nand dpb_bus vdd vdd sg13_lv_pmos w=0.905u l=0.13u ng=1 ad=0.30
 xp_pup1_code pup1_nand pup1 vdd vdd sg13_lv_pmos w=0.905u l=0.13u ng=1 ad=0.308p pd=2.49u as=0.308p ps=2.49u
 xn_pup1_bus pup1_nand dpb_bus pup1_stack vss sg13_lv_nmos w=1.175u l=0.13u ng=1 ad=0.400p pd=3.03u as=0.400p ps=3.03u
 xn_pup1_code pup1_stack pup1 vss vss sg13_lv_nmos w=1.175u l=0.13u ng=1 ad=0.400p pd=3.03u as=0.400p ps=3.03u
-xp_pup1_drv gpup1 pup1_nand vdd vdd sg13_lv_pmos w=4.43u l=0.13u ng=2 ad=0.753p pd=5.11u as=1.506p ps=10.22u
-xn_pup1_drv gpup1 pup1_nand vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 ad=0.656p pd=4.54u as=0.656p ps=4.54u
+xp_pup1_drv gpup1 pup1_nand vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=2 ad=0.748p pd=5.08u as=1.496p ps=10.16u
+xn_pup1_drv gpup1 pup1_nand vss vss sg13_lv_nmos w=1.91u l=0.13u ng=1 ad=0.649p pd=4.50u as=0.649p ps=4.50u
 xp_pup2_bus pup2_nand dpb_bus vdd vdd sg13_lv_pmos w=1.455u l=0.13u ng=1 ad=0.495p pd=3.59u as=0.495p ps=3.59u
 xp_pup2_code pup2_nand pup2 vdd vdd sg13_lv_pmos w=1.455u l=0.13u ng=1 ad=0.495p pd=3.59u as=0.495p ps=3.59u
 xn_pup2_bus pup2_nand dpb_bus pup2_stack vss sg13_lv_nmos w=1.82u l=0.13u ng=1 ad=0.619p pd=4.32u as=0.619p ps=4.32u
@@ -152,8 +152,8 @@ xp_mdn0_bus mdn0_nand dmb_bus vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119
 xp_mdn0_code mdn0_nand mdn0 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 ad=0.119p pd=1.38u as=0.119p ps=1.38u
 xn_mdn0_bus mdn0_nand dmb_bus mdn0_stack vss sg13_lv_nmos w=0.46u l=0.13u ng=1 ad=0.156p pd=1.60u as=0.156p ps=1.60u
 xn_mdn0_code mdn0_stack mdn0 vss vss sg13_lv_nmos w=0.46u l=0.13u ng=1 ad=0.156p pd=1.60u as=0.156p ps=1.60u
-xp_mdn0_drv gmdn0 mdn0_nand vdd vdd sg13_lv_pmos w=1.695u l=0.13u ng=1 ad=0.576p pd=4.07u as=0.576p ps=4.07u
-xn_mdn0_drv gmdn0 mdn0_nand vss vss sg13_lv_nmos w=0.675u l=0.13u ng=1 ad=0.230p pd=2.03u as=0.230p ps=2.03u
+xp_mdn0_drv gmdn0 mdn0_nand vdd vdd sg13_lv_pmos w=1.75u l=0.13u ng=1 ad=0.595p pd=4.18u as=0.595p ps=4.18u
+xn_mdn0_drv gmdn0 mdn0_nand vss vss sg13_lv_nmos w=0.705u l=0.13u ng=1 ad=0.240p pd=2.09u as=0.240p ps=2.09u
 xp_mdn1_bus mdn1_nand dmb_bus vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.170p pd=1.68u as=0.170p ps=1.68u
 xp_mdn1_code mdn1_nand mdn1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.170p pd=1.68u as=0.170p ps=1.68u
 xn_mdn1_bus mdn1_nand dmb_bus mdn1_stack vss sg13_lv_nmos w=0.67u l=0.13u ng=1 ad=0.228p pd=2.02u as=0.228p ps=2.02u
@@ -190,14 +190,14 @@ xp_pdn0_bus pdn0_nand dp_bus vdd vdd sg13_lv_pmos w=0.31u l=0.13u ng=1 ad=0.105p
 xp_pdn0_code pdn0_nand pdn0 vdd vdd sg13_lv_pmos w=0.31u l=0.13u ng=1 ad=0.105p pd=1.30u as=0.105p ps=1.30u
 xn_pdn0_bus pdn0_nand dp_bus pdn0_stack vss sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.139p pd=1.50u as=0.139p ps=1.50u
 xn_pdn0_code pdn0_stack pdn0 vss vss sg13_lv_nmos w=0.41u l=0.13u ng=1 ad=0.139p pd=1.50u as=0.139p ps=1.50u
-xp_pdn0_drv gpdn0 pdn0_nand vdd vdd sg13_lv_pmos w=1.49u l=0.13u ng=1 ad=0.507p pd=3.66u as=0.507p ps=3.66u
-xn_pdn0_drv gpdn0 pdn0_nand vss vss sg13_lv_nmos w=0.585u l=0.13u ng=1 ad=0.199p pd=1.85u as=0.199p ps=1.85u
+xp_pdn0_drv gpdn0 pdn0_nand vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.510p pd=3.68u as=0.510p ps=3.68u
+xn_pdn0_drv gpdn0 pdn0_nand vss vss sg13_lv_nmos w=0.595u l=0.13u ng=1 ad=0.202p pd=1.87u as=0.202p ps=1.87u
 xp_pdn1_bus pdn1_nand dp_bus vdd vdd sg13_lv_pmos w=0.505u l=0.13u ng=1 ad=0.172p pd=1.69u as=0.172p ps=1.69u
 xp_pdn1_code pdn1_nand pdn1 vdd vdd sg13_lv_pmos w=0.505u l=0.13u ng=1 ad=0.172p pd=1.69u as=0.172p ps=1.69u
 xn_pdn1_bus pdn1_nand dp_bus pdn1_stack vss sg13_lv_nmos w=0.685u l=0.13u ng=1 ad=0.233p pd=2.05u as=0.233p ps=2.05u
 xn_pdn1_code pdn1_stack pdn1 vss vss sg13_lv_nmos w=0.685u l=0.13u ng=1 ad=0.233p pd=2.05u as=0.233p ps=2.05u
 xp_pdn1_drv gpdn1 pdn1_nand vdd vdd sg13_lv_pmos w=2.525u l=0.13u ng=1 ad=0.859p pd=5.73u as=0.859p ps=5.73u
-xn_pdn1_drv gpdn1 pdn1_nand vss vss sg13_lv_nmos w=1.035u l=0.13u ng=1 ad=0.352p pd=2.75u as=0.352p ps=2.75u
+xn_pdn1_drv gpdn1 pdn1_nand vss vss sg13_lv_nmos w=1.04u l=0.13u ng=1 ad=0.354p pd=2.76u as=0.354p ps=2.76u
 xp_pdn2_bus pdn2_nand dp_bus vdd vdd sg13_lv_pmos w=0.755u l=0.13u ng=1 ad=0.257p pd=2.19u as=0.257p ps=2.19u
 xp_pdn2_code pdn2_nand pdn2 vdd vdd sg13_lv_pmos w=0.755u l=0.13u ng=1 ad=0.257p pd=2.19u as=0.257p ps=2.19u
 xn_pdn2_bus pdn2_nand dp_bus pdn2_stack vss sg13_lv_nmos w=1.005u l=0.13u ng=1 ad=0.342p pd=2.69u as=0.342p ps=2.69u

@@ -123,7 +123,7 @@ The common mode and the pad edges come from the drv_cm and drv_edge benches of t
 | drv_edge fall_ps | 76.1 | 120.6 | 54.7 | |
 | drv_edge edge_ratio | 1.19 | 1.00 | 1.32 | at most 1.5 |
 | drv_edge edge_ui | 0.217 | 0.291 | 0.173 | at most 0.3 |
-| gate_skew_kind_ps | 4.0 | 9.4 | 4.0 | at most 5 |
+| gate_skew_kind_ps | 2.9 | 4.7 | 4.7 | at most 5 |
 | predrv_energy_long_pj_bit | 1.45 | 1.25 | 1.67 | goal 1.4 at tt |
 | predrv_energy_pj_bit | 1.34 | 1.10 | 1.64 | |
 | swing_k0_mvppd (100 ohm across, 48 legs) | 406.4 | 381.9 | 429.8 | |
@@ -151,7 +151,7 @@ The pad rose 1.65 times slower than it fell at ff_cold on the second attempt's d
 
 ### Gate skew at the corners
 
-The gates of one kind now cross within 2.5 ps of each other at tt, 4.5 ps at ss_hot and 4.4 ps at ff_cold (gate_skew_kind_ps of bench/tb_drv.sp with the drawn gate wiring, hand runs in /work/runs/skew on the widths of commit c1a3e5d). The first trim, made at tt only, gave 3.9, 9.4 and 4.3 ps, the most on the post pull-up gates' fall at ss_hot.
+The gates of one kind now cross within 2.9 ps of each other at tt, 4.7 ps at ss_hot and 4.7 ps at ff_cold (gate_skew_kind_ps of bench/tb_drv.sp with the drawn gate wiring, hand runs in /work/runs/skew on the kept widths with the third edge offset). The first trim, made at tt only, gave 3.9, 9.4 and 4.3 ps, the most on the post pull-up gates' fall at ss_hot.
 
 Against the largest group of its kind, each of the two smallest groups was 2 to 6 ps slower at ss_hot than at tt and 1 to 5 ps faster at ff_cold. A small group's load is mostly its route and the drawn gate wiring, which do not change with the corner. Most of a large group's load is the legs' gate charge below the 50 % point, which shrinks at ss_hot and grows at ff_cold, so the large groups gain on the small ones at ss_hot and lose at ff_cold. Every width in a group moves its delay by nearly the same proportion at the three corners (1.32 to 1.51 times the change at tt at ss_hot and 0.67 to 0.77 times at ff_cold), so the widths can set each group's offset but hardly its slope over the corners.
 
@@ -168,7 +168,9 @@ The third attempt tested a load that moves with the corner as the legs' gates do
 
 One lead was measured and not taken up. A 0.2u channel in the gate inverter's PMOS of the smallest group of each kind, its width raised by the same ratio, gave the gate's rise a ss_hot less ff_cold delay of only 0.40 to 0.46 of its tt delay, so a longer PMOS channel can change a small group's rise slope. It does nothing for the fall, and its larger input load costs energy, so it would need a new trim and a place in the energy goal (hand runs in /work/runs/skew on the kept widths).
 
-With the kept widths the other figures of bench/tb_drv.sp stay as in the Results table, within 0.1 ps on the pad edges and 0.001 pJ/bit on the energy. drv_edge (`signoff sim -j 1 signoff/tx_drv.toml drv_edge`, extracted tx_drv) gave edge_ui 0.214, 0.267 and 0.181 and edge_ratio 1.41, 1.07 and 1.65 at tt, ss_hot and ff_cold, and drv_cm (`signoff sim -j 1 signoff/tahven.toml drv_cm`) gave tx_cm_pp_mv 22.5, 21.5 and 27.8 mV at k = 0, the worse split, against 22.6, 21.6 and 27.9 mV before. These runs are in /work/runs/skew on commit c1a3e5d.
+The third edge offset changed the buses' edges after this trim, and with its bus fronts the same widths spread 2.6, 5.2 and 4.8 ps (hand runs in /work/runs/skew, tags m3). One more pass of the same linear program on the gate inverters alone, each width within 5 % of its place, moved six groups and gave 2.9, 4.7 and 4.7 ps, the widths kept (tags m4). The long-profile energy stayed at 1.45 pJ/bit at tt and the pad edges within 0.1 ps.
+
+Before the third edge offset, with the kept widths the other figures of bench/tb_drv.sp stayed as in the Results table, within 0.1 ps on the pad edges and 0.001 pJ/bit on the energy. drv_edge (`signoff sim -j 1 signoff/tx_drv.toml drv_edge`, extracted tx_drv) gave edge_ui 0.214, 0.267 and 0.181 and edge_ratio 1.41, 1.07 and 1.65 at tt, ss_hot and ff_cold, and drv_cm (`signoff sim -j 1 signoff/tahven.toml drv_cm`) gave tx_cm_pp_mv 22.5, 21.5 and 27.8 mV at k = 0, the worse split, against 22.6, 21.6 and 27.9 mV before. These runs are in /work/runs/skew on commit c1a3e5d.
 
 ### Energy in the long profile
 
