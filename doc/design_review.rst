@@ -389,8 +389,8 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
    * - U2
      - Each pad fell in about 47 ps and rose in about 256 ps, and both pads dipped together at every transition: 58 to 60 mV of common mode at the transmitter pads. No bench measured it.
      - Emission of a display link, margin
-     - The gated pre-driver gives every gate even rise and fall edges and makes the offset between pull-up and pull-down gates in the pull-down buses' front stages. The bench drv_cm measures the common mode on the transmitter test load, and the lane benches print theirs.
-     - Not closed. drv_cm gives 22.6, 21.6 and 27.9 mV against the 20 mV row (from 57.3, 52.2 and 60.4), and the pad edge ratio is 1.41, 1.07 and 1.65 against 1.5 (the note on the pre-driver and output stage, two recorded attempts). Both stand on the pending list with these figures. ``tests/test_common_mode.py`` tests the measurement with known answers.
+     - The gated pre-driver gives every gate even rise and fall edges. Every bus takes its input AND a copy delayed by one inverter, so every bus rises late and falls on time, and the pull-down buses' front stages add a small skew. The bench drv_cm measures the common mode on the transmitter test load, and the lane benches print theirs.
+     - drv_cm in the CI run of commit 883acd9: 8.3, 7.0 and 12.5 mV at tt, ss_hot and ff_cold against the 20 mV row (from 57.3, 52.2 and 60.4), after the third recorded attempt (the note on the pre-driver and output stage). drv_edge in the same run: the pad rises 1.19, 1.01 and 1.32 times slower than it falls, against 1.5. The lane's transmitter pads show 13.2 to 25.3 mV with the bench receiver. ``tests/test_common_mode.py`` tests the measurement with known answers.
    * - U3
      - Both lane benches' probed decks stopped under KLU at ss_hot, so the energy split was never measured there, and a clean-clone CI run ran out of time on lane_short.
      - CI fails on a loaded machine
@@ -400,7 +400,7 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
      - The lane drew 6.00 pJ/bit at tt in the long profile, 2.55 of it in the pre-drivers, whose data devices toggled in every group whatever its code.
      - Budgets missed
      - Each group is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off costs no gate charge and loads the bus as when it is on. The narrower pull-down switch lowers the gate load too.
-     - bench/tb_drv.sp: 1.42 pJ/bit for both pre-drivers in the long profile at tt against the goal of 1.4, listed on the pending list. The lane's split by block is in the README.
+     - bench/tb_drv.sp: 1.45 pJ/bit for both pre-drivers in the long profile at tt against the goal of 1.4 after three recorded attempts, listed on the pending list (hand runs on the pre-driver of commit 883acd9). The lane's split by block is in the datasheet, from the CI run of commit 883acd9 (1.38 pJ/bit of the long profile's 4.67 at tt).
    * - U5
      - The lane deck's operating point failed under KLU with the extracted tx_drv, and every lane deck at tt and ff_cold ran twice.
      - CI time
@@ -410,12 +410,12 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
      - tx_mux41's one bench ran 28 to 29 minutes of wall time a corner on a loaded machine against its 30-minute time-out.
      - CI fails on a loaded machine
      - The bench is split into the words (bench mux41, with the min_pulse row and its fault) and the PRBS7 stream (bench mux41_prbs), each with a 10 ps step limit, and no time-out is raised.
-     - 3.5 and 3.8 CPU minutes at tt alone (the note on the tx_mux41 testbench traps). In the CI run the two benches took 6.9 to 11.1 minutes of wall time a corner against 30, and the stream now has its own row (min_pulse_prbs), without which the sign-off did not run it.
+     - 3.5 and 3.8 CPU minutes at tt alone (the note on the tx_mux41 testbench traps). In the CI run of commit 883acd9 the two benches took 5.3 to 12.4 minutes of wall time a corner against 30, and the stream now has its own row (min_pulse_prbs), without which the sign-off did not run it.
    * - V1
      - The pull-up gates must lead the pull-down gates on their rise and lag on their fall, which a 5 ps budget over all 22 gates forbids.
      - Two budgets contradict
      - tb_drv prints the skew among the gates of one kind on one bus (gate_skew_kind_ps), and the offset is one named setting in tx_predrv, chosen on drv_cm.
-     - bench/tb_drv.sp: 3.9, 9.4 and 4.3 ps at tt, ss_hot and ff_cold against 5, trimmed at tt only and listed. The offset sweep is in the note on the pre-driver and output stage.
+     - bench/tb_drv.sp: 2.9, 4.7 and 4.7 ps at tt, ss_hot and ff_cold against 5, trimmed at the three corners at once (hand runs on the pre-driver of commit 883acd9). The offset sweeps of the three attempts are in the note on the pre-driver and output stage.
    * - V2
      - A pre-driver goal of 1.2 pJ/bit was under what the enabled leg gates alone take.
      - Goal out of reach by arithmetic

@@ -22,27 +22,27 @@ The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up se
 
 ## Results
 
-Every figure comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In that run tahven ended SIGNOFF OPEN with every fault caught, and tx_drv and tx_clkbuf passed, but tx_mux41 failed its new row on the PRBS7 stream, which read a figure name that the stream deck does not print. Commit af8a5fd mends the name, and `signoff run signoff/tx_mux41.toml` on a clean clone of it ended SIGNOFF PASS (shortest pulse on the stream 0.955, 0.921 and 0.975 UI at tt, ss_hot and ff_cold). In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
+Every figure comes from the CI run of commit 883acd9 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In that run every configuration ended SIGNOFF PASS (tahven with all 46 rows and its three faults caught, and each drawn block with its layout fault caught), and `make test` passed. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at the receiver pads | 70.1 mV | 75.1 mV | 77.0 mV | at least 30 mV | lane_long, lane |
+| Long eye height at the receiver pads | 69.0 mV | 75.9 mV | 77.5 mV | at least 30 mV | lane_long, lane |
 | Long eye width | 0.78 UI | 0.78 UI | 0.80 UI | at least 0.4 UI | lane_long, lane |
-| Short eye height at the receiver pads | 129.9 mV | 135.7 mV | 139.7 mV | at least 80 mV | lane_short, lane |
-| Short eye width | 0.90 UI | 0.94 UI | 0.96 UI | | lane_short, lane |
+| Short eye height at the receiver pads | 132.1 mV | 137.7 mV | 141.1 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.90 UI | 0.95 UI | 0.96 UI | | lane_short, lane |
 | Bit errors, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | lane_long and lane_short, lane |
 | Pull-up and pull-down after calibration, codes 11 and 27, 8 mismatch samples | 48.9 to 51.4 ohm | 47.9 to 50.2 ohm | 46.9 to 49.4 ohm | 42.5 to 57.5 ohm | zcal, blocks |
 | DC swing from code 0 to code 31 | 62.6 to 450.1 mVppd | 62.4 to 452.6 mVppd | 62.8 to 455.2 mVppd | at most 100 and at least 400 mVppd | dc, blocks |
 | De-emphasis at k = 15, lower of codes 11 and 27 | 9.20 dB | 9.53 dB | 9.14 dB | at least 9 dB, never decreasing | dc, blocks |
 | Differential return loss up to 1.2 GHz | 10.87 dB | 10.64 dB | 10.45 dB | at least 10 dB (project row) | return_loss, blocks |
-| Common mode at the pads into the transmitter test load, peak to peak, worse of k = 0 and LONG_K | 21.6 mV | 22.6 mV | 27.9 mV | at most 20 mV (project row, not met) | drv_cm, blocks |
-| Common mode at the transmitter pads in the lane, peak to peak, long and short | 34.6 and 38.6 mV | 30.3 and 37.4 mV | 32.0 and 35.9 mV | printed | lane_long and lane_short, lane |
-| Energy per bit, long profile | 4.32 pJ | 4.68 pJ | 5.20 pJ | at most 12 pJ at tt | lane_long, lane |
-| Energy per bit, short profile (stretch row) | 3.15 pJ | 3.52 pJ | 3.79 pJ | at most 6 pJ at tt | lane_short, lane |
+| Common mode at the pads into the transmitter test load, peak to peak, worse of k = 0 and LONG_K | 7.0 mV | 8.3 mV | 12.5 mV | at most 20 mV (project row) | drv_cm, blocks |
+| Common mode at the transmitter pads in the lane, peak to peak, long and short | 13.2 and 20.1 mV | 13.7 and 22.6 mV | 15.2 and 25.3 mV | printed | lane_long and lane_short, lane |
+| Energy per bit, long profile | 4.29 pJ | 4.67 pJ | 5.21 pJ | at most 12 pJ at tt | lane_long, lane |
+| Energy per bit, short profile (stretch row) | 3.15 pJ | 3.54 pJ | 3.82 pJ | at most 6 pJ at tt | lane_short, lane |
 | Calibration time, worse of codes 11 and 27 | 102 word clocks | 80 word clocks | 60 word clocks | at most 200 | model |
 | Timing margin at 1e-12, long channel (stretch row) | 0.66 UI | 0.68 UI | 0.70 UI | at least 0.25 UI | model |
-| Model against the lane, long and short channel | 7.2 and 6.7 % | 5.1 and 3.7 % | 3.0 and 2.1 % | at most 20 % | lane_long and lane_short, model and lane |
-| Latency, worse of the two profiles | 4.33 ns | 4.17 ns | 4.06 ns | at most 20 ns | latency, lane |
+| Model against the lane, long and short channel | 7.0 and 5.0 % | 3.2 and 2.2 % | 2.3 and 1.2 % | at most 20 % | lane_long and lane_short, model and lane |
+| Latency, worse of the two profiles | 4.36 ns | 4.19 ns | 4.07 ns | at most 20 ns | latency, lane |
 | Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout |
 
 The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 um2), tx_clkbuf (2,642 um2) and one side of tx_drv (21,036 um2, two in the lane) each pass DRC, LVS and their row at the three corners, and each catches its layout fault. The [datasheet](doc/datasheet.md) gives their figures and plots.
@@ -59,7 +59,7 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 | tx_mux41 (retimed on ck270, selected in window 0) puts it on dm | 7.12 ns | 3.79 ns |
 | Crossing at the transmitter pads, long and short profile | 7.38 and 7.41 ns | 4.05 and 4.07 ns |
 
-Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (commit c08896b before the cut, commit 48ac191 after it). They still stand as the comparison of the cut, because both columns were taken on the same lane. The cut takes exactly half a word clock (3.33 ns) off every stage after the logic. With the drawn blocks and the routed logic delay of 0.47 ns, the CI run of commit 3ece489 gave 4.17 ns at tt (worse of the two profiles).
+Every time counts from the wclk edge that takes in the marked word. Both columns come from the latency bench at tt, on the schematic with tx_mux41 extracted and a logic delay of 0.40 ns, in worktree runs of 2026-12-21 (commit c08896b before the cut, commit 48ac191 after it). They still stand as the comparison of the cut, because both columns were taken on the same lane. The cut takes exactly half a word clock (3.33 ns) off every stage after the logic. With the drawn blocks and the routed logic delay of 0.47 ns, the CI run of commit 883acd9 gave 4.19 ns at tt (worse of the two profiles).
 
 ## Sign-off
 
@@ -67,24 +67,24 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 3ece489 took 45 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 883acd9 took 46 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
-| lane_long | 15.6 / 17.4 | 16.2 / 18.2 | 19.2 / 20.9 | 75 |
-| lane_short | 15.0 / 16.8 | 16.4 / 18.4 | 19.9 / 21.5 | 75 |
-| latency | 4.4 / 6.4 | 4.9 / 6.9 | 5.6 / 7.5 | 40 |
-| drv_cm | 6.5 / 6.6 | 6.5 / 6.6 | 6.5 / 6.5 | 19 |
-| model | 5.1 / 3.1 | 5.5 / 3.6 | 4.9 / 3.0 | 20 |
-| dc | 5.7 / 3.0 | 4.6 / 2.4 | 4.3 / 2.6 | 40 |
-| zcal, the slowest of 8 samples | 5.8 / 6.1 | 6.5 / 7.9 | 4.9 / 7.4 | 40 |
-| return_loss | 0.8 / 0.8 | 0.8 / 0.9 | 0.7 / 0.7 | 10 |
-| handoff | 0.8 / 0.8 | 0.8 / 0.9 | 0.8 / 0.9 | 10 |
-| flow (no corners) | | 7.7 / 5.8 | | 45 |
-| tx_mux41's mux41 and mux41_prbs, wall | 11.1 and 8.8 | 6.9 and 7.9 | 7.4 and 10.8 | 30 each |
-| tx_drv's drv_edge, wall | 3.5 | 6.2 | 4.2 | 30 |
+| lane_long | 16.0 / 16.6 | 16.7 / 17.2 | 20.1 / 20.7 | 75 |
+| lane_short | 14.9 / 15.7 | 16.5 / 17.2 | 20.0 / 20.8 | 75 |
+| latency | 5.1 / 7.1 | 5.4 / 7.6 | 6.5 / 8.3 | 40 |
+| drv_cm | 6.4 / 6.4 | 6.4 / 6.5 | 6.4 / 6.4 | 19 |
+| model | 6.0 / 3.7 | 6.2 / 4.1 | 6.1 / 4.0 | 20 |
+| dc | 6.3 / 3.2 | 5.4 / 2.7 | 4.8 / 2.4 | 40 |
+| zcal, the slowest of 8 samples | 7.0 / 7.4 | 6.1 / 7.1 | 5.8 / 8.7 | 40 |
+| return_loss | 0.8 / 0.9 | 0.8 / 0.9 | 0.8 / 0.9 | 10 |
+| handoff | 0.9 / 0.9 | 0.9 / 1.0 | 0.9 / 0.9 | 10 |
+| flow (no corners) | | 8.5 / 5.9 | | 45 |
+| tx_mux41's mux41 and mux41_prbs, wall | 9.6 and 9.7 | 5.3 and 9.0 | 8.2 and 12.4 | 30 each |
+| tx_drv's drv_edge, wall | 2.4 | 4.4 | 3.5 | 30 |
 
-Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 10.5 to 15.3 CPU minutes.
+Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 11.0 to 16.0 CPU minutes.
 
 ## Setting up and running
 
@@ -131,10 +131,9 @@ These targets run outside CI, and the notes record their results.
 
 ## Open items
 
-`signoff/pending` lists three items, and the sign-off of tahven ends in SIGNOFF OPEN while they stand.
+`signoff/pending` lists two items. Neither is a row of the specification or of the project, so every configuration ends SIGNOFF PASS while they stand.
 
-- tahven:spec:tx_cm_pp, the project's row of at most 20 mV of common mode at the pads on the transmitter test load, is not met: 22.6, 21.6 and 27.9 mV at tt, ss_hot and ff_cold, down from 57 to 60 mV before the gated pre-driver. The pull-up switch conducts only in the top of its gate's swing, so each pad still rises slower than it falls. Two ways of offsetting the pull-up and pull-down gates are recorded in the [note on the pre-driver](doc/notes/drv-predriver.md), and a third is still to be tried.
-- tx_predrv_edges, the pre-driver's own budgets: the pad rises 1.65 times slower than it falls at ff_cold (at most 1.5), the gates of one kind spread 9.4 ps at ss_hot (at most 5), and both pre-drivers draw 1.42 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4.
+- tx_predrv_edges, the pre-driver's energy goal: both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts. The pad edge ratio and the gate skew, which were on the same item, now meet their budgets at the three corners.
 - tx_mux41_timing, the project's own edge, skew and energy goals for the drawn tx_mux41, judged on PRBS7 as well as on two words. Window 0 is no longer early, but PRBS7 still moves edges by up to 0.087 UI at ss_hot, the complement skew reaches 19 ps, and the block draws 0.73 to 0.91 pJ/bit on PRBS7 against 0.6. These goals are not rows of the specification, and every lane row is met with the block as drawn.
 
 The datasheet's open items section gives the figures.

@@ -142,7 +142,7 @@ In the custom profile you can set any swing code from 0 to 31 and any k from 0 t
 
 ### Runs and conditions
 
-Every figure below comes from the CI run of commit 3ece489 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. In that run tx_mux41's own sign-off failed its new row on the PRBS7 stream, which read a figure name that the stream deck does not print, and a sign-off of tx_mux41 on a clean clone of commit af8a5fd, which mends it, passed. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
+Every figure below comes from the CI run of commit 883acd9 (`.ci/run` on a clean clone, 2026-12-22, with an empty HOME) unless its table names another run. In that run every configuration ended SIGNOFF PASS. Each CI run writes the whole table with every sample to `build/signoff/tahven/spec/table.md`. The Source column names the bench and what it simulated.
 
 | Source | What was simulated |
 |---|---|
@@ -165,12 +165,12 @@ A lane run compares 254 bits, two PRBS7 periods after settling. That is a functi
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at the receiver pads | 70.1 mV | 75.1 mV | 77.0 mV | at least 30 mV | lane_long, lane |
+| Long eye height at the receiver pads | 69.0 mV | 75.9 mV | 77.5 mV | at least 30 mV | lane_long, lane |
 | Long eye width | 0.78 UI | 0.78 UI | 0.80 UI | at least 0.4 UI | lane_long, lane |
 | Long bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_long, lane |
 | Long held codes PU, PD and k read back from the legs | 52, 52, k = 13 | 46, 47, k = 13 | 41, 42, k = 13 | | lane_long, logic against the model |
-| Short eye height at the receiver pads | 129.9 mV | 135.7 mV | 139.7 mV | at least 80 mV | lane_short, lane |
-| Short eye width | 0.90 UI | 0.94 UI | 0.96 UI | | lane_short, lane |
+| Short eye height at the receiver pads | 132.1 mV | 137.7 mV | 141.1 mV | at least 80 mV | lane_short, lane |
+| Short eye width | 0.90 UI | 0.95 UI | 0.96 UI | | lane_short, lane |
 | Short bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 | lane_short, lane |
 | Short held codes PU, PD and k | 49, 52, k = 0 | 44, 46, k = 0 | 40, 42, k = 0 | | lane_short, logic against the model |
 
@@ -210,17 +210,17 @@ The bench runs a small-signal analysis of both driver sides at the held codes th
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit or budget | Source |
 |---|---|---|---|---|---|
-| Pad rise and fall, 20 to 80 %, code 48, k = 0, into 50 ohm and 200 fF | 111 and 104 ps | 89 and 63 ps | 75 and 46 ps | each at most 125 ps (0.3 UI) | drv_edge, extracted |
-| Rise over fall | 1.07 | 1.41 | 1.65 | at most 1.5 (budget, not met at ff_cold) | drv_edge, extracted |
+| Pad rise and fall, 20 to 80 %, code 48, k = 0, into 50 ohm and 200 fF | 121 and 121 ps | 90 and 76 ps | 72 and 55 ps | each at most 125 ps (0.3 UI) | drv_edge, extracted |
+| Rise over fall | 1.01 | 1.19 | 1.32 | at most 1.5 (budget) | drv_edge, extracted |
 | Pad capacitance of one side with every leg off, 1.2 GHz, without the pad | 1,674 fF | 1,670 fF | 1,667 fF | about 1,550 fF | drv_edge, extracted |
-| Common mode at the pads into the transmitter test load, peak to peak, k = 0 and LONG_K | 21.6 and 19.8 mV | 22.6 and 20.6 mV | 27.9 and 26.0 mV | at most 20 mV, worse split (project row, not met) | drv_cm, blocks |
-| The same, rms above 450 MHz, k = 0 and LONG_K | 4.7 and 3.9 mV | 4.9 and 4.1 mV | 5.3 and 4.4 mV | | drv_cm, blocks |
-| Common mode at the transmitter pads in the lane, peak to peak, long and short | 34.6 and 38.6 mV | 30.3 and 37.4 mV | 32.0 and 35.9 mV | | lane_long and lane_short, lane |
-| Pre-drivers, both sides, long profile | 1.35 pJ/bit | 1.35 pJ/bit | 1.54 pJ/bit | goal 1.4 pJ/bit at tt | lane_long, lane |
+| Common mode at the pads into the transmitter test load, peak to peak, k = 0 and LONG_K | 7.0 and 6.8 mV | 8.3 and 8.3 mV | 12.5 and 12.5 mV | at most 20 mV, worse split (project row) | drv_cm, blocks |
+| The same, rms above 450 MHz, k = 0 and LONG_K | 1.1 and 1.0 mV | 1.5 and 1.5 mV | 2.0 and 1.9 mV | | drv_cm, blocks |
+| Common mode at the transmitter pads in the lane, peak to peak, long and short | 13.2 and 20.1 mV | 13.7 and 22.6 mV | 15.2 and 25.3 mV | | lane_long and lane_short, lane |
+| Pre-drivers, both sides, long profile | 1.37 pJ/bit | 1.38 pJ/bit | 1.57 pJ/bit | goal 1.4 pJ/bit at tt | lane_long, lane |
 
-Each pre-driver gates every data input with hs_en onto a bus, and each group of legs is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off draws no gate charge and loads its bus as much as when it is on. The pre-driver holds 164 transistors a side. Every gate rises and falls in about the same time, and the pull-down buses' front stages make the pull-down gates rise about 47 ps after the pull-up gates and fall 8 to 17 ps before them at tt (bench/tb_drv.sp, hand run of commit 9cfe650). That offset lowers the common mode, because the pull-up switch conducts only in the top of its gate's swing. The transmitter test load of drv_cm is 200 fF and 50 ohm from each pad to a common node decoupled to ground, with a PRBS7 period from bench sources at code 48 and Vs at 400 mV. The bench receiver of the lane terminates only the difference, so the lane's own figures include the common mode reflected from it and carry no limit. The plots show both pads and their common mode at tt [before](plots/tx_cm_before_tt.png) (commit 89b71cf) and [after](plots/tx_cm_after_tt.png) (the CI run above) the gated pre-driver.
+Each pre-driver gates every data input with hs_en onto a bus, and each group of legs is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off draws no gate charge and loads its bus as much as when it is on. The pre-driver holds 180 transistors a side. Every bus takes its data input AND a copy of it delayed through one inverter from the complementary input, so every bus rises about one inverter delay late and falls on time, and the pull-down buses' front stages skew their edges further (P/N 2.86 and 1.69). Every gate rises and falls in about the same time, so the charge that one side's gates couple into its pad cancels the other side's, and the gates of one kind on one bus cross within 2.9, 4.7 and 4.7 ps of each other at tt, ss_hot and ff_cold (bench/tb_drv.sp with the drawn gate wiring, hand runs on the widths of commit 883acd9). That offset lowers the common mode, because the pull-up switch conducts only in the top of its gate's swing, and the pre-driver's own budgets (edge ratio at most 1.5, gate skew at most 5 ps) are met at the three corners. Both pre-drivers draw 1.45 pJ/bit on bench/tb_drv.sp in the long profile at tt, against a goal of 1.4. The transmitter test load of drv_cm is 200 fF and 50 ohm from each pad to a common node decoupled to ground, with a PRBS7 period from bench sources at code 48 and Vs at 400 mV. The bench receiver of the lane terminates only the difference, so the lane's own figures include the common mode reflected from it and carry no limit. The plots show both pads and their common mode at tt [before](plots/tx_cm_before_tt.png) (commit 89b71cf) and [after](plots/tx_cm_after_tt.png) (the CI run above) the gated pre-driver.
 
-tx_lane ties each pre-driver's park input low. With park high and hs_en low, every pull-up gate is low and the pull-down legs of the held code are on, so both pads sit at 0 V. On bench/tb_drv.sp (schematic tx_drv, hand runs of commit 9cfe650) the pads sat within 0.002 mV of 0 V with park high and every gate under 0.2 uV with hs_en and park low, at the three corners. The lane has no parked state yet, because the logic does not drive park.
+tx_lane ties each pre-driver's park input low. With park high and hs_en low, every pull-up gate is low and the pull-down legs of the held code are on, so both pads sit at 0 V. On bench/tb_drv.sp (schematic tx_drv, hand runs on the pre-driver of commit 883acd9) the pads sat within 0.002 mV of 0 V with park high and every gate under 0.2 uV with hs_en and park low, at the three corners. The lane has no parked state yet, because the logic does not drive park.
 
 ### Regulator and Vs
 
@@ -238,10 +238,10 @@ Vs is lowest on PRBS7's longest runs of equal bits, where it stays 7.2 to 8.8 mV
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long profile | 4.32 pJ/bit | 4.68 pJ/bit | 5.20 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
-| Short profile (stretch row) | 3.15 pJ/bit | 3.52 pJ/bit | 3.79 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
+| Long profile | 4.29 pJ/bit | 4.67 pJ/bit | 5.21 pJ/bit | at most 12 pJ/bit at tt | lane_long, lane |
+| Short profile (stretch row) | 3.15 pJ/bit | 3.54 pJ/bit | 3.82 pJ/bit | at most 6 pJ/bit at tt | lane_short, lane |
 
-The long profile at tt is 0.32 pJ/bit under the design target of 5 pJ/bit, and the short profile 0.52 pJ/bit over its target of 3. The Energy section gives the definition and the share of each block.
+The long profile at tt is 0.33 pJ/bit under the design target of 5 pJ/bit, and the short profile 0.54 pJ/bit over its target of 3. The Energy section gives the definition and the share of each block.
 
 ### Model
 
@@ -308,22 +308,22 @@ The share of each block is defined as follows.
 | Share, pJ/bit, long profile (code 27, k = 13) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) |
 |---|---|---|---|
 | Clocks | 0.669 | 0.755 | 0.851 |
-| Serialiser | 0.762 | 0.855 | 0.953 |
-| Pre-drivers | 1.348 | 1.350 | 1.536 |
-| Driver | 0.453 | 0.475 | 0.485 |
-| Regulator | 1.092 | 1.244 | 1.371 |
-| Total | 4.323 | 4.677 | 5.196 |
+| Serialiser | 0.770 | 0.864 | 0.964 |
+| Pre-drivers | 1.370 | 1.381 | 1.570 |
+| Driver | 0.432 | 0.461 | 0.474 |
+| Regulator | 1.050 | 1.209 | 1.345 |
+| Total | 4.291 | 4.669 | 5.205 |
 
 | Share, pJ/bit, short profile (code 11, k = 0) | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) |
 |---|---|---|---|
-| Clocks | 0.669 | 0.754 | 0.851 |
-| Serialiser | 0.762 | 0.854 | 0.953 |
-| Pre-drivers | 1.154 | 1.288 | 1.303 |
-| Driver | 0.073 | 0.076 | 0.077 |
-| Regulator | 0.488 | 0.550 | 0.609 |
-| Total | 3.146 | 3.523 | 3.794 |
+| Clocks | 0.669 | 0.755 | 0.851 |
+| Serialiser | 0.770 | 0.864 | 0.964 |
+| Pre-drivers | 1.174 | 1.319 | 1.339 |
+| Driver | 0.069 | 0.073 | 0.075 |
+| Regulator | 0.464 | 0.531 | 0.594 |
+| Total | 3.146 | 3.541 | 3.823 |
 
-Both profiles come from lane_long and lane_short at each corner in the CI run of commit 3ece489, on the lane with the three drawn blocks extracted, every deck with its supply probes. The pre-drivers still take the largest share, but each group's data devices now switch only while its group is enabled, so the long profile at tt fell from 6.000 to 4.677 pJ/bit (pre-drivers from 2.554 to 1.350) against the lane of commit 46079e2. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
+Both profiles come from lane_long and lane_short at each corner in the CI run of commit 883acd9, on the lane with the three drawn blocks extracted, every deck with its supply probes. The pre-drivers still take the largest share, but each group's data devices now switch only while its group is enabled, so the long profile at tt fell from 6.000 to 4.669 pJ/bit (pre-drivers from 2.554 to 1.381) against the lane of commit 46079e2. The driver takes Vs/200 on a transition bit and more on a repeated bit under de-emphasis, which is why it is six times larger at code 27 and k = 13 than at code 11 and k = 0.
 
 ## Area
 
@@ -364,27 +364,26 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 
 ## Plots
 
-- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the CI run of commit 3ece489 (lane, with the three drawn blocks extracted). bench/lane.py drew them, and they were copied from the run's folders.
-  - Long channel: [tt](plots/eye_long_tt.png) 75.1 mV and 0.778 UI, [ss_hot](plots/eye_long_ss_hot.png) 70.1 mV and 0.780 UI, [ff_cold](plots/eye_long_ff_cold.png) 77.0 mV and 0.801 UI.
-  - Short channel: [tt](plots/eye_short_tt.png) 135.7 mV and 0.944 UI, [ss_hot](plots/eye_short_ss_hot.png) 129.9 mV and 0.901 UI, [ff_cold](plots/eye_short_ff_cold.png) 139.7 mV and 0.959 UI.
+- Eyes at the receiver pads, 254 bits each, from lane_long and lane_short in the CI run of commit 883acd9 (lane, with the three drawn blocks extracted). bench/lane.py drew them, and they were copied from the run's folders.
+  - Long channel: [tt](plots/eye_long_tt.png) 75.9 mV and 0.778 UI, [ss_hot](plots/eye_long_ss_hot.png) 69.0 mV and 0.783 UI, [ff_cold](plots/eye_long_ff_cold.png) 77.5 mV and 0.800 UI.
+  - Short channel: [tt](plots/eye_short_tt.png) 137.7 mV and 0.952 UI, [ss_hot](plots/eye_short_ss_hot.png) 132.1 mV and 0.902 UI, [ff_cold](plots/eye_short_ff_cold.png) 141.1 mV and 0.962 UI.
 - [Statistical eye of the long channel at tt](plots/stat_eye_long_tt.png): contours of a one's inner level at 1e-3 to 1e-12, code 27 and k = 13, from the model bench in the same CI run (model).
 - [Bathtub of the long channel at tt](plots/bathtub_long_tt.png): 0.683 UI of opening at 1e-12, from the model bench in the same CI run (model).
 - [Return loss](plots/return_loss.png): SDD22 against frequency at tt, ss_hot and ff_cold, the worst case of each corner, from the return_loss bench in the same CI run (blocks, tx_drv extracted), drawn by `python -m model.return_loss` from the run's folders.
-- Common mode at the pads into the transmitter test load at tt, k = 0 and LONG_K, from the drv_cm bench: [before](plots/tx_cm_before_tt.png) the gated pre-driver (commit 89b71cf, the first drawing of tx_drv, run by hand with `signoff sim`) and [after](plots/tx_cm_after_tt.png) it (the CI run of commit 3ece489). bench/drv_cm.py drew both.
+- Common mode at the pads into the transmitter test load at tt, k = 0 and LONG_K, from the drv_cm bench: [before](plots/tx_cm_before_tt.png) the gated pre-driver (commit 89b71cf, the first drawing of tx_drv, run by hand with `signoff sim`) and [after](plots/tx_cm_after_tt.png) it (the CI run of commit 883acd9, with the third edge offset). bench/drv_cm.py drew both.
 - [Training trace at tt](plots/training_trace.png): the code and decision of both searches against word clock at swing codes 11 and 27, from the logic against the committed tt parameter set (model, parameters from the schematic). It was committed with commit 8939df0, and `make training-trace` remakes it.
 - [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models). The channels have not changed since.
 - Layouts, from `make layout-plot`: [tx_mux41](plots/tx_mux41_layout.png) (attempt 15, 151.3 x 87.9 um) and [tx_clkbuf](plots/tx_clkbuf_layout.png) (193.7 x 13.6 um) on commit 46079e2, and [tx_drv](plots/tx_drv_layout.png) (one side, 146.8 x 143.3 um) on commit 3ece489.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet and every part not built yet. The sign-off ends in SIGNOFF OPEN while any of them stands.
+`signoff/pending` lists every row not met yet, every part not built yet, and the project's own design budgets still missed. Every row of the specification and of the project is met, so no pending item is a row and every configuration ends SIGNOFF PASS.
 
 | Item | State |
 |---|---|
-| tahven:spec:tx_cm_pp | The project's row of at most 20 mV of common mode at the pads on drv_cm is not met (Output stage above). |
-| tx_predrv_edges | The pre-driver's own edge ratio, gate skew and energy budgets are each missed at one corner (Output stage above). |
+| tx_predrv_edges | Both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts (Output stage above). The edge ratio and gate skew budgets of the same item are met. |
 | tx_mux41_timing | tx_mux41's own edge, skew and energy goals are not all met (Area above). |
 
-The common-mode row came with the drv_cm bench. The pull-up switch conducts only in the top of its gate's swing while the pull-down conducts from about 0.45 V, so a pad rises slower than it falls and both pads dip together at each transition. The gated pre-driver gives every gate even edges and makes the offset between pull-up and pull-down gates in the pull-down buses' front stages, which took the common mode from 57 to 60 mV to 22 to 28 mV. A third attempt, a delayed copy of each data input at the bus front, is the next step. The [note on the pre-driver](notes/drv-predriver.md) records the attempts and the sweep of the offset.
+The common-mode row was met by the third way of offsetting the pull-up and pull-down gates. The first two (unequal gate edges, then even gate edges with a skew in the pull-down buses' front stages) reached 24 to 36 and 22 to 28 mV, and a delay of every bus's rising edge by one inverter, on top of a smaller front-stage skew, reached 7.0 to 12.5 mV. The [note on the pre-driver](notes/drv-predriver.md) records the attempts and the sweep of each.
 
 tx_mux41_timing is a design item, not a row of the specification. After attempts 13 to 15, the window-0 edges are no longer early and every word meets the 0.05 UI goal, but PRBS7 moves an edge within a window by up to 27 ps, window 2 comes about 10 ps late, the drawn tx_clkbuf adds complement skew, and the select draws 0.73 to 0.91 pJ/bit on PRBS7. Every lane row is met with this block at every corner.

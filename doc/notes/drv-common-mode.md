@@ -57,3 +57,18 @@ The figures below come from the extracted tx_drv as it was drawn, with the 10u p
 | Lowest Vs, k = 0 and k = 13 | 397.2 and 395.7 mV | 397.5 and 396.2 mV | 396.8 and 395.1 mV |
 
 The row's 20 mV is missed by about three times at every corner, and k = 0 is the worse run at each. The plot `doc/plots/tx_cm_before_tt.png` shows the cause. Each pad falls in a few tens of ps and rises several times more slowly, because the pull-up turns on only once its gate is a threshold above the pad, while the pull-down turns on early in its gate's rise. At every transition the falling pad arrives long before the rising one, so both pads dip together by about 50 mV and recover over the UI. The fix belongs to the pre-driver, which must drive the pull-up gates so that each pad's rise comes within 1.5 times its fall and the pull-up turning on coincides with the pull-down turning off. The offset between the pull-up and pull-down gates is then chosen on this bench.
+
+## Results with the gated pre-driver
+
+The figures below come from the CI run of commit 883acd9 (`.ci/run` on a clean clone), with the extracted tx_drv and the schematic tx_predrv, whose bus fronts delay every bus's rising edge by one inverter (the third edge offset of the note on the pre-driver and output stage).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| tx_cm_pp_mv, k = 0 | 8.32 mV | 6.97 mV | 12.51 mV |
+| tx_cm_pp_mv, k = 13 | 8.30 mV | 6.82 mV | 12.49 mV |
+| tx_cm_hf_mv, k = 0 | 1.50 mV | 1.12 mV | 2.05 mV |
+| tx_cm_hf_mv, k = 13 | 1.46 mV | 1.02 mV | 1.90 mV |
+| Lowest Vs, k = 0 and k = 13 | 397.5 and 395.9 mV | 397.8 and 396.4 mV | 397.1 and 395.2 mV |
+| CPU minutes | 6.4 | 6.4 | 6.4 |
+
+The row is met at every corner with 7.5 mV to spare at ff_cold, the worst. The plot `doc/plots/tx_cm_after_tt.png` shows what is left: a dip of a few mV at each transition, where the two pads cross.

@@ -10,7 +10,7 @@ The pre-driver has 180 transistors a side. Each data input (dm, dmb, dp, dpb) an
 | AOI of data, delayed data and hs_en, or park | shared, one per input | data devices 0.88u NMOS and 1.93u PMOS (pull-up buses) or 0.73u and 2.08u (pull-down buses), delayed-data and hs_en NMOS twice the data NMOS in the three-device stack, 0.88u delayed-data PMOS, 3.9u park PMOS next to vdd |
 | Bus inverter | shared | sized with its bus (36 to 82 fF), P/N 2.2 (pull-up buses) or 1.69 (pull-down buses) |
 | NAND2 of bus and code bit | per group | a quarter of its inverter's input load, code device next to vss |
-| Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 2.2 before the trim (2.17 to 2.47 after it) |
+| Gate inverter | per group | a sixth (pull-up) or an eighth (pull-down) of its gate load, P/N 2.2 before the trim (2.17 to 2.55 after it) |
 
 The pull-down buses take park as the AOI's fourth input, so park high forces them on and the pull-down gates of every enabled group (main and post, the held pull-down code) turn on, whatever hs_en and data do. The pull-up buses use the same AOI with the park input tied off, so hs_en low holds every pull-up gate low. The four data inputs see the same load (28.7 fF with the 20 fF input route at tt), because each drives one data input of an AOI, whose widths were moved between its PMOS and NMOS at a constant sum, and the delay inverter of its complement.
 
@@ -20,7 +20,7 @@ The pull-down buses take park as the AOI's fourth input, so park high forces the
 | 0 | 1 | low | code (pads parked at 0 V) |
 | 0 | 0 | low | low |
 
-The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF a pull-down leg at the 50 % point), the 20 um plus 4 um a leg route of tx_lane, the drawn tx_drv's gate wiring and a fixed 10 or 5 fF. The pull-up leg draws 11.5 fF of charge over a full swing and the pull-down leg 5.3 fF (one tx_drv, 32 legs stepped, tt), but most of it comes above the threshold, so the smaller figure at the crossing sets the delay. Each group's two edges were then trimmed in two passes on bench/tb_drv.sp at tt, from the delay of each gate against the largest group of its kind.
+The gate load of each group is taken as its legs (8 fF a pull-up leg and 3.5 fF a pull-down leg at the 50 % point), the 20 um plus 4 um a leg route of tx_lane, the drawn tx_drv's gate wiring and a fixed 10 or 5 fF. The pull-up leg draws 11.5 fF of charge over a full swing and the pull-down leg 5.3 fF (one tx_drv, 32 legs stepped, tt), but most of it comes above the threshold, so the smaller figure at the crossing sets the delay. Each group's two edges were then trimmed on bench/tb_drv.sp, from the delay of each gate against the largest group of its kind, first at tt and then at the three corners at once (Gate skew at the corners).
 
 ### Edge offset and common mode
 

@@ -77,3 +77,5 @@ The lane decks of lane_long and lane_short at tt and ff_cold found no operating 
 ## The redrawn tx_drv and the gated pre-driver
 
 tx_drv was redrawn with the 3.4u pull-down switch and tx_predrv was replaced by the gated pre-driver (164 transistors a side against 164 before). In the CI run of commit 3ece489, lane_long at ff_cold with the three drawn blocks extracted took 19.2 CPU minutes in all, 14.6 of them in the lane deck under Sparse, against 27.9 in the CI run of commit 46079e2. It stays under 50 CPU minutes, so the redrawn block stays in the lane's configuration. The new drv_cm bench adds about 6.5 CPU minutes a corner, which the removed second runs of the lane decks (KLU's failed operating point at tt and ff_cold, the deck without probes at ss_hot) more than pay for.
+
+The pre-driver's third edge offset added 16 transistors a side (180 in all). In the CI run of commit 883acd9, lane_long at ff_cold took 20.1 CPU minutes in all, 16.0 of them in the lane deck, and the whole CI run took 46 minutes.
