@@ -137,7 +137,7 @@ The common mode and the pad edges come from the drv_cm and drv_edge benches of t
 
 On drv_edge the first attempt's deck rose in 87.4, 103.3 and 75.5 ps and fell in 49.9, 65.0 and 40.9 ps (tt, ss_hot, ff_cold), ratios of 1.75, 1.59 and 1.85. Its gate skew was 2.6, 8.0 and 5.5 ps (bench/tb_drv.sp, hand runs in /work/runs/predrv on commit 94ba71d).
 
-The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) applies to this deck with its hunks moved to the new line numbers. The model bench was not run on it again, and the lane, latency and model benches were not run on this deck.
+The planted fault tests/faults/predrv_post_polarity.patch (post NAND2s on the wrong buses) was written again from the kept deck, because the last retrim of the gate inverters changed lines inside its hunks and the patch no longer applied. It makes the same 20 bus swaps. In the CI run of commit 883acd9 the model bench caught it, and the lane, latency and model benches all ran on this deck and met their rows at the three corners.
 
 ## Problems met
 
