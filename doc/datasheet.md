@@ -226,13 +226,13 @@ tx_lane ties each pre-driver's park input low. With park high and hs_en low, eve
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long lane Vs over the comparison window | 388.8 to 407.1 mV | 387.9 to 406.1 mV | 387.7 to 405.9 mV | 380 to 420 mV (project row) | lane_long, lane |
-| Short lane Vs over the comparison window | 198.3 to 200.2 mV | 197.2 to 200.8 mV | 197.3 to 200.9 mV | 190 to 210 mV (project row) | lane_short, lane |
+| Long lane Vs over the comparison window | 386.4 to 408.5 mV | 386.1 to 407.1 mV | 385.9 to 406.5 mV | 380 to 420 mV (project row) | lane_long, lane |
+| Short lane Vs over the comparison window | 198.4 to 200.4 mV | 197.9 to 200.2 mV | 197.4 to 200.4 mV | 190 to 210 mV (project row) | lane_short, lane |
 | Start from enable, slowest of codes 0, 11, 27 and 31 | 360 ns | 321 ns | 545 ns | at most 1707 ns, the default SETTLE (project row) | vreg_start, blocks |
 | Turn-on step at code 31, no load to Vs/106, back within 1 % | 150 ns | 101 ns | 65 ns | at most 213 ns, the default HS_SETTLE (project row) | vreg_step, blocks |
 | Code 27 to 11 with the bleed, error at the end of the default settle | -0.26 % | -0.31 % | -0.35 % | within 1 % (project row) | vreg, blocks |
 
-Vs is lowest on PRBS7's longest runs of equal bits, where it stays 7.2 to 8.8 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
+Vs is lowest on PRBS7's longest runs of equal bits, where it stays 5.9 to 8.4 mV inside the band. The band is 5 % around 12.5 mV x (code + 5). The project rows are the project's own additions to the specification.
 
 ### Energy per bit
 
@@ -247,13 +247,13 @@ The long profile at tt is 0.33 pJ/bit under the design target of 5 pJ/bit, and t
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
-| Long eye height at LONG_K = 13, 1e-12 | 60.7 mV | 64.8 mV | 66.1 mV | at least 30 mV (project row) | model |
+| Long eye height at LONG_K = 13, 1e-12 | 59.6 mV | 64.2 mV | 65.9 mV | at least 30 mV (project row) | model |
 | Timing margin at 1e-12 on the long channel (stretch row) | 0.66 UI | 0.68 UI | 0.70 UI | at least 0.25 UI | model |
-| Short eye height, code 11, k = 0, 1e-12 | 132.4 mV | 135.1 mV | 136.7 mV | | model |
+| Short eye height, code 11, k = 0, 1e-12 | 131.6 mV | 134.6 mV | 136.6 mV | | model |
 | LONG_K's shortfall against the best k of the sweep | 0.00 mV | 0.00 mV | 0.00 mV | at most 0.5 mV at ss_hot (project row) | model |
-| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 45.9 mV | 50.8 mV | 51.5 mV | | model |
-| Model against transistors, long channel (model, lane) | 7.2 % (75.1, 70.1 mV) | 5.1 % (78.9, 75.1 mV) | 3.0 % (79.3, 77.0 mV) | at most 20 % | lane_long, model and lane |
-| Model against transistors, short channel (model, lane) | 6.7 % (138.6, 129.9 mV) | 3.7 % (140.7, 135.7 mV) | 2.1 % (142.6, 139.7 mV) | at most 20 % | lane_short, model and lane |
+| Long eye on the flat variant of the long channel, k = 13 (gates nothing) | 44.7 mV | 50.1 mV | 51.3 mV | | model |
+| Model against transistors, long channel (model, lane) | 7.0 % (73.8, 69.0 mV) | 3.2 % (78.4, 75.9 mV) | 2.3 % (79.3, 77.5 mV) | at most 20 % | lane_long, model and lane |
+| Model against transistors, short channel (model, lane) | 5.0 % (138.8, 132.1 mV) | 2.2 % (140.8, 137.7 mV) | 1.2 % (142.8, 141.1 mV) | at most 20 % | lane_short, model and lane |
 | Logic bench, failed checks and unknown outputs after reset | | 0, 0 | | 0, 0 | logic, Icarus and cocotb |
 
 A figure at 1e-12 is an estimate of the model, never a property that 254 simulated bits could show. The model states the jitter and noise that it assumes.
@@ -261,7 +261,7 @@ A figure at 1e-12 is an estimate of the model, never a property that 254 simulat
 | Impairment | Assumed | Taken from |
 |---|---|---|
 | Random jitter of the bench phases | 1 ps rms | Assumed, because the transistors are silent in transient |
-| Noise of the driver legs, the termination and the regulator | 168 uV rms at the pads at tt | A `.noise` run at the corner |
+| Noise of the driver legs, the termination and the regulator | 169 uV rms at the pads at tt | A `.noise` run at the corner |
 | Deterministic jitter of the serialiser | 13 ps peak to peak at tt | One PRBS7 period through tx_mux41 at the corner |
 
 Each lane bench compares the model with its own run. Before its lane deck it simulates the regulator, the driver levels at its swing code and k, the pad edge and the serialiser's runs deck at the corner, and it takes the model's eye over the lane's bits and window without noise or jitter. The [note on the model against the transistor lane](notes/model-compare-gap.md) records how the serialiser's timing terms came into the model, and the [note on the statistical eye](notes/model-statistical-eye.md) describes the model itself. What each bench costs to run is in the [note on the lane run time](notes/lane-run-time.md).
@@ -272,12 +272,12 @@ Latency runs from the wclk edge that takes in a word to the differential crossin
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit |
 |---|---|---|---|---|
-| Latency, long profile | 4.29 ns | 4.14 ns | 4.04 ns | at most 20 ns |
-| Latency, short profile | 4.33 ns | 4.17 ns | 4.06 ns | at most 20 ns |
+| Latency, long profile | 4.31 ns | 4.16 ns | 4.05 ns | at most 20 ns |
+| Latency, short profile | 4.36 ns | 4.19 ns | 4.07 ns | at most 20 ns |
 | Marked bit on ser8, q0 and dm after the taking edge | 0.78, 2.47 and 3.83 ns | 0.51, 2.49 and 3.81 ns | 0.32, 2.49 and 3.79 ns | |
-| Width of the marked bit at the pads, long and short | 1.04 and 1.00 UI | 1.04 and 1.01 UI | 1.01 and 1.01 UI | |
+| Width of the marked bit at the pads, long and short | 1.07 and 1.00 UI | 1.06 and 1.02 UI | 1.02 and 1.02 UI | |
 
-These come from the latency bench in the CI run, on the lane with the three drawn blocks extracted and the routed sclk-to-ser8 delays of the flow (0.74, 0.47 and 0.28 ns at ss_hot, tt and ff_cold). Both profiles take the same path, and the short one crosses about 20 to 40 ps later.
+These come from the latency bench in the CI run of commit 883acd9, on the lane with the three drawn blocks extracted and the routed sclk-to-ser8 delays of the flow (0.74, 0.47 and 0.28 ns at ss_hot, tt and ff_cold). Both profiles take the same path, and the short one crosses about 20 to 40 ps later.
 
 The stages of the pipeline, before and after the cut of the logic's word register:
 
