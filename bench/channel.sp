@@ -21,7 +21,7 @@ xlong_ac long_ap long_an long_acp long_acn channel_long
 rlong_ac long_acp long_acn 100
 
 * Pulse: 1 V differential EMF, 40 ps edges (0 to 100 %), 416.7 ps at 50 %,
-* 50 ohm per side, tx_pad at the source and rx_term at the far end.
+* 50 ohm per side, tx_pad at the source and rx_bench at the far end.
 vptp ptp 0 pwl(0 0 100p 0 140p 0.5 516.7p 0.5 556.7p 0)
 vptn ptn 0 pwl(0 0 100p 0 140p -0.5 516.7p -0.5 556.7p 0)
 rptp ptp short_tp 50
@@ -29,7 +29,7 @@ rptn ptn short_tn 50
 xshort_padp short_tp tx_pad
 xshort_padn short_tn tx_pad
 xshort_tr short_tp short_tn short_rxp short_rxn channel_short
-xshort_rx short_rxp short_rxn rx_term
+xshort_rx short_rxp short_rxn rx_bench
 
 vltp ltp 0 pwl(0 0 100p 0 140p 0.5 516.7p 0.5 556.7p 0)
 vltn ltn 0 pwl(0 0 100p 0 140p -0.5 516.7p -0.5 556.7p 0)
@@ -38,7 +38,7 @@ rltn ltn long_tn 50
 xlong_padp long_tp tx_pad
 xlong_padn long_tn tx_pad
 xlong_tr long_tp long_tn long_rxp long_rxn channel_long
-xlong_rx long_rxp long_rxn rx_term
+xlong_rx long_rxp long_rxn rx_bench
 
 .control
 set num_threads=1

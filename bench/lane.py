@@ -424,7 +424,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     deck += ["", "* pads, channel and receiver",
              "xpadp outp tx_pad", "xpadn outn tx_pad",
              f"xchannel outp outn rxp rxn {setup['channel']}",
-             "xrx rxp rxn rx_term", ""]
+             "xrx rxp rxn rx_bench", ""]
     deck += logic
     deck += leg_mask(dc_legs)
 

@@ -5,8 +5,8 @@
 cpad pad 0 200f
 .ends tx_pad
 
-.subckt rx_term inp inn
+.subckt rx_bench inp inn
 rterm inp inn 100
 cpadp inp 0 250f
 cpadn inn 0 250f
-.ends rx_term
+.ends rx_bench

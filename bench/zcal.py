@@ -151,7 +151,7 @@ def calibration_deck(settings, swings, steps, folder, drivers=True, hs_settle=HS
     if drivers:
         deck += side("p") + side("n")
         deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
-                 "xrx outp outn rx_term"]
+                 "xrx outp outn rx_bench"]
     else:
         deck += ["* no driver sides", "rpadp outp 0 1k", "rpadn outn 0 1k"]
     deck += ["* external resistor", "xpadzq zq tx_pad", "rzq zq 0 {rext}", ""]

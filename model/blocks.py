@@ -214,7 +214,7 @@ def levels_deck(settings, states, vs_by_swing, noise_index=None):
     deck += ["", "* both sides, side n with its data swapped"]
     deck += _side("p", "dm dmb dp dpb") + _side("n", "dmb dm dpb dp")
     deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
-             "xrx outp outn rx_term"]
+             "xrx outp outn rx_bench"]
     control = [f"dc vstate 0 {sweep_stop(len(states))} 1", "wrdata levels.txt v(vs) v(outp) v(outn)"]
     if noise_index is not None:
         deck += ["", "* noise input, no part of the circuit", "vnoise_in noise_in 0 dc 0 ac 1",
@@ -407,7 +407,7 @@ def edge_deck(settings, swing, codes):
     gates = [("gon" if name.startswith("mdn") and levels[name] else "0") for name in GROUPS]
     deck += ["* side n holds a zero", f"vgon gon 0 {vdd:.6g}"] + driver("n", gates, "outn", routes=False)
     deck += ["", "* pads and termination", "xpadp outp tx_pad", "xpadn outn tx_pad",
-             "xrx outp outn rx_term", "",
+             "xrx outp outn rx_bench", "",
              ".control", "set wr_vecnames", "set wr_singlescale", "save v(outp) v(outn) v(vs)",
              f"tran 1p {EDGE_STOP:.4e} 0 5p", "wrdata edge.txt v(outp) v(outn) v(vs)", ".endc", ".end"]
     return deck

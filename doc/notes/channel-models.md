@@ -35,7 +35,7 @@ The pulse test uses the same source and termination in `bench/channel.sp` and in
 | Source | 1 V differential EMF, 50 ohm per side |
 | Pulse | 416.7 ps at 50 %, linear 40 ps edges (0 to 100 %), starting at 100 ps |
 | Transmitter pad | tx_pad, 200 fF per side to ground |
-| Receiver | rx_term, 100 ohm differential and 250 fF per side to ground |
+| Receiver | rx_bench, 100 ohm differential and 250 fF per side to ground |
 
 The loss rows use the same channels between plain 100 ohm differential source and load, with no pads.
 
