@@ -1,8 +1,8 @@
 """Logic co-simulation helper for ngspice d_cosim benches.
 
-The two wrappers in tb/ put tx_ctrl (cosim_lane) or the calibration logic with
-its measurement schedule (cosim_cal) behind one input vector and one output
-vector. ``setup`` writes
+The wrappers in tb/ put tx_ctrl (cosim_lane), the calibration logic with its
+measurement schedule (cosim_cal) or the receiver's calibration with its own
+schedule (cosim_rx_zcal) behind one input vector and one output vector. ``setup`` writes
 the per-run include of `define macros, compiles the wrapper with Icarus into
 ``<top>.vvp`` in the run folder and returns the ngspice lines that connect it:
 an adc_bridge for the inputs, the d_cosim instance and a dac_bridge for the
@@ -33,6 +33,12 @@ code_pd_0 .. code_pd_5, hs_en, status_0 .. status_4, mup_0 .. mup_5,
 pup_0 .. pup_4, mdn_0 .. mdn_5, pdn_0 .. pdn_4, dm, dp, dmb, dpb,
 step_0 .. step_5, measuring, finished, gate_p_0 .. gate_p_21,
 gate_n_0 .. gate_n_21.
+
+cosim_rx_zcal inputs: wclk, cmp_out.
+
+cosim_rx_zcal outputs: rep_en, cmp_en, cmp_clk, rep_code_0 .. rep_code_5,
+code_0 .. code_5, status_0 .. status_2 (done, time-out, window error),
+step_0, step_1, measuring, finished.
 
 The output vector leaves Icarus as ports of at most 32 bits (dout_low,
 dout_high), because the Icarus bridge of d_cosim misplaces the bits of a
@@ -77,6 +83,13 @@ PORTS = {
             ("status", 5), ("mup", 6), ("pup", 5), ("mdn", 6), ("pdn", 5),
             ("dm", 1), ("dp", 1), ("dmb", 1), ("dpb", 1), ("step", 6),
             ("measuring", 1), ("finished", 1), ("gate_p", 22), ("gate_n", 22),
+        ],
+    },
+    "cosim_rx_zcal": {
+        "inputs": [("wclk", 1), ("cmp_out", 1)],
+        "outputs": [
+            ("rep_en", 1), ("cmp_en", 1), ("cmp_clk", 1), ("rep_code", 6), ("code", 6),
+            ("status", 3), ("step", 2), ("measuring", 1), ("finished", 1),
         ],
     },
 }

@@ -10,7 +10,7 @@ failures=0
 unknown=-1
 
 # Compile and run each testbench
-for bench in tb_deemph tb_zcal_fsm tb_prbs7 tb_ctrl tb_ctrl_reset; do
+for bench in tb_deemph tb_zcal_fsm tb_prbs7 tb_ctrl tb_ctrl_reset tb_rx_zcal; do
   echo "run_benches: $bench"
   if ! iverilog -g2012 -o "$build/$bench.vvp" "$root/tb/$bench.sv" "$root"/rtl/*.sv; then
     echo "run_benches: $bench does not compile"
