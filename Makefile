@@ -121,6 +121,7 @@ window: build
 # Crossed corners outside CI: each block's bench once at every crossing
 crossed: build
 	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
+	signoff sim -j 1 --out build/crossed/rx crossed/rx_crossed.toml rx_zcal --samples 8
 
 # Whole sign-off and the open items
 signoff: build

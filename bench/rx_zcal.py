@@ -39,7 +39,7 @@ ERROR_BITS = 0b110
 WINDOW = (36, 60)
 
 VECTORS = (["v(txp)", "v(txn)", "v(rxp)", "v(rxn)", "v(vtc)", "v(zq)", "v(vcal)", "v(vhalf)",
-            "v(xrep.top)", "v(cmp_clk)", "v(cmp_out)", "v(rep_en)", "v(measuring)", "v(finished)"]
+            "v(xrep.top)", "v(cmp_clk)", "v(cmp_out)", "v(rep_en)", "v(measuring)", "v(finished)", "i(vdd)"]
            + [f"v(status_{bit})" for bit in range(3)] + [f"v(step_{bit})" for bit in range(2)]
            + [f"v(code_{bit})" for bit in range(6)] + [f"v(rep_code_{bit})" for bit in range(6)])
 
@@ -165,6 +165,9 @@ def analyse(t, columns, settings):
         result["steps"][step] = termination(columns, index)
         result["steps"][step]["vtc"] = columns["v(vtc)"][index]
 
+    # Supply current with the replica and comparator off, the termination held
+    result["supply_off"] = max(-columns["i(vdd)"][index] for index in ends.values())
+
     strobe = last_strobe(t, columns, vdd, first)
     zq, vhalf, top = (columns[name][strobe] for name in ("v(zq)", "v(vhalf)", "v(xrep.top)"))
     if zq <= 0:
@@ -214,6 +217,7 @@ def report(result):
     figure("vhalf_mv", 1e3 * result["vhalf"])
     figure("replica_top_mv", 1e3 * result["top"])
     figure("replica_ohm", result["replica"])
+    figure("supply_off_ua", 1e6 * result["supply_off"])
 
     # Each side is printed twice at each common mode, high and low
     for step, values in sorted(result["steps"].items()):
