@@ -118,7 +118,8 @@ WINDOW_CORNERS ?= ss_hot,tt,ff_cold
 window: build
 	signoff sim bench/window.toml window --corner $(WINDOW_CORNERS) --samples 8
 
-# Crossed corners outside CI: each block's bench once at every crossing
+# Crossed corners outside CI: each block's bench once at every crossing, and the receiver's
+# calibration on 8 samples at ss_cold
 crossed: build
 	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
 	signoff sim -j 1 --out build/crossed/rx crossed/rx_crossed.toml rx_zcal --samples 8

@@ -5,6 +5,8 @@
 * so 48 legs give 50 ohm at tt and the held code falls in the transmitter's 36 to 60 window.
 * The switch sits on the vtc side, so it works at the link's common mode (31 to 225 mV) as the
 * replica's switch does at its 0.2 V tap, and the rppd takes the signal swing.
+* Each group's NAND and inverter drive the legs of both arrays. From group 2 up the inverters are twice
+* tx_zcal_rep's for the double load, and the code only moves once a calibration, so they need no more.
 
 * Gate group 0, 1 leg a side
 xpa_g0 g0_b code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u as=0.102p ps=1.28u

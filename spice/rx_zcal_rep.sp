@@ -9,21 +9,21 @@ xn_enbuf en_buf en_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p pd=1.28u
 
 * Bias the amplifier tail, about 20 uA at tt
 xp_bias bias_top en_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.340p pd=2.68u as=0.340p ps=2.68u
-xr_bias bias_top nbias vss rppd w=0.5u l=62u
+xr_bias bias_top nbias vss rppd w=0.5u l=62u $ 32 kohm over the diode's Vgs
 xn_bias nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.680p pd=4.68u as=0.680p ps=4.68u
 xn_biasoff nbias en_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.170p pd=1.68u as=0.170p ps=1.68u
 
 * Regulate the rail at vref
 * An NMOS pair works at 0.6 V, which a 0.2 V input would not allow, so the loop holds the rail at vref
 * and the tap resistor below it sets the replica's top near 0.2 V.
-xn_tail tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.680p pd=4.68u as=0.680p ps=4.68u
-xn_inref ota_out vref tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.360p pd=8.68u as=1.360p ps=8.68u
+xn_tail tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.680p pd=4.68u as=0.680p ps=4.68u $ mirrors the bias one to one
+xn_inref ota_out vref tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.360p pd=8.68u as=1.360p ps=8.68u $ long L for gain, the rail sits 2 to 3 % under vref
 xn_infb ota_fb rail tail vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.360p pd=8.68u as=1.360p ps=8.68u
 xp_ld ota_fb ota_fb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.360p pd=8.68u as=1.360p ps=8.68u
 xp_lo ota_out ota_fb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.360p pd=8.68u as=1.360p ps=8.68u
-xp_off ota_out en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.340p pd=2.68u as=0.340p ps=2.68u
+xp_off ota_out en_buf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.340p pd=2.68u as=0.340p ps=2.68u $ holds the pass device off with en low
 xc_comp ota_out vdd cap_cmim w=18.3u l=18.3u $ 0.5 pF sets the loop's dominant pole
-xp_pass rail ota_out vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.200p pd=64.08u as=11.900p ps=74.76u
+xp_pass rail ota_out vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 ad=10.200p pd=64.08u as=11.900p ps=74.76u $ 2 mA with its gate at 0.33 V or more at ss_cold, 20u railed the amplifier at tt
 
 * Tap the replica's top from the rail
 * Eleven unit rppd in parallel, about 200 ohm, put the top near 0.2 V with 100 ohm below it.
@@ -89,7 +89,7 @@ xr_divbot vhalf div_bot vss rppd w=1u l=36u
 xn_divbot div_bot en_buf vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.700p pd=11.36u as=2.550p ps=17.04u
 
 * Pass zq to the comparator
-xn_cal zq en_buf vcal vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.340p pd=2.68u as=0.340p ps=2.68u
+xn_cal zq en_buf vcal vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.340p pd=2.68u as=0.340p ps=2.68u $ about 0.4 ns into the comparator's 1 pF
 
 * Load the routes to the zq pad and to the comparator
 cw_zq zq vss 40f
