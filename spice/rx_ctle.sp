@@ -1,0 +1,77 @@
+* Receiver front end
+
+.subckt rx_ctle vdd vss inp inn peak0 peak1 en outp outn
+
+* Add route loads
+cw_inp inp vss 5f
+cw_inn inn vss 5f
+cw_outp outp vss 20f
+cw_outn outn vss 20f
+
+* Invert enable and peaking bits
+XMenbn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMenbp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp0bn pk0b peak0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp0bp pk0b peak0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp1bn pk1b peak1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp1bp pk1b peak1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Set bias reference, about 40 uA at tt
+XMbd pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two mirror units
+XRb pbias nbias vss rppd w=1u l=61u ; 16 kohm over the diode's Vsg
+XMbs nbias en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbo pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Mirror one tail a side, 540 uA each
+XMta sp pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=27 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 27 units, half a micron for output resistance
+XMtb sn pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=27 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Amplify
+* Each well is tied to its source, so the pair's Vsg stays low and the tails keep
+* about 0.25 V of headroom at 225 mV input common mode, ss and -40 C.
+XM1 outn inp sp sp sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; short for gm per fF, about 5.5 mS and 110 fF an input
+XM2 outp inn sn sn sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+
+* Load
+XRlp outp vss vss rppd w=2u l=12u ; 1.6 kohm, larger than the tail alone allows because the sinks take the rest
+XRln outn vss vss rppd w=2u l=12u
+
+* Degenerate
+XRs sp sn vss rppd w=1u l=4.5u ; 1.2 kohm, the widest setting (code 00)
+XCs sp sn cap_cmim w=32u l=32u ; 1.5 pF, zero near 0.3 GHz in the long setting
+
+* Long setting on peak1
+XRla1 sp la vss rppd w=2u l=1.5u ; two halves of 230 ohm, about 350 ohm across with the switch and XRs
+XRla2 sn lb vss rppd w=2u l=1.5u
+XMlan la peak1 lb vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
+XMlap la pk1b lb vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+
+* Short setting on peak0
+* The sources sit from 0.55 to 0.9 V, so a lone NMOS or PMOS switch is weak at one
+* end, and a pass gate is used.
+XMshn sp peak0 sn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
+XMshp sp pk0b sn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+
+* Sense output common mode
+XRcma outp vcm vss rppd w=0.5u l=38.5u ; 20 kohm, 1 % of the load
+XRcmb outn vcm vss rppd w=0.5u l=38.5u
+
+* Divide supply to the common-mode target
+XRrt vdd vtgt vss rppd w=0.5u l=116u ; 60 kohm over 20 kohm, vdd/4 is 0.30 V at tt
+XRrb vtgt rtb vss rppd w=0.5u l=38.5u
+XMrs rtb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Compare with the target
+XMtc ctail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+XMc1 cd vcm ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc2 vfb vtgt ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc3 cd cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc4 vfb cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XCc vfb vss cap_cmim w=10u l=10u ; 150 fF, keeps the loop's pole far below the output pole
+XMco vfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Sink the load current above the target
+XMsp outp vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 350 uA at 0.5 V gate
+XMsn outn vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+
+.ends rx_ctle
