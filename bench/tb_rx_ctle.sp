@@ -7,7 +7,7 @@ rx_ctle gain, peaking, output common mode and supply current at input common mod
 * Supply the core
 vdd vdd 0 {vdd}
 vpk0 peak0 0 {(1-pklong)*vdd}
-vpk1 peak1 0 {pklong*vdd}
+vpk1 peak1 0 {(1-pklong)*vdd}
 ven en 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+40p} {vdd})
 
 * Drive both inputs, 1010 at 2.4 Gb/s with 135 mVpp differential in the transient

@@ -36,21 +36,20 @@ XM2 outp inn sn sn sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.
 XRlp outp vss vss rppd w=2u l=12u ; 1.6 kohm, larger than the tail alone allows because the sinks take the rest
 XRln outn vss vss rppd w=2u l=12u
 
-* Degenerate
-XRs sp sn vss rppd w=1u l=4.5u ; 1.2 kohm, the widest setting (code 00)
-XCs sp sn cap_cmim w=32u l=32u ; 1.5 pF, zero near 0.3 GHz in the long setting
+* Degenerate, long setting with both switches open
+XRs sp sn vss rppd w=2u l=7.4u ; 1 kohm, DC gain about 6 dB under the short setting
+XCs sp sn cap_cmim w=41u l=41u ; 2.5 pF, zero near 64 MHz and pole near 0.2 GHz
 
-* Long setting on peak1
-XRla1 sp la vss rppd w=2u l=1.5u ; two halves of 230 ohm, about 350 ohm across with the switch and XRs
-XRla2 sn lb vss rppd w=2u l=1.5u
-XMlan la peak1 lb vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
-XMlap la pk1b lb vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
-
-* Short setting on peak0
-* The sources sit from 0.55 to 0.9 V, so a lone NMOS or PMOS switch is weak at one
-* end, and a pass gate is used.
-XMshn sp peak0 sn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
-XMshp sp pk0b sn vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+* Narrow degeneration on peak0 and peak1
+* A PMOS switch with its well on vdd is over 700 ohm at 0.6 V and ss, so each PMOS
+* switch is split in two, one half with its well on each source, and the NMOS
+* helps at the low end. peak1 switches four times the width of peak0.
+XMd0pa sp pk0b sn sp sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
+XMd0pb sn pk0b sp sn sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
+XMd0n sp peak0 sn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMd1pa sp pk1b sn sp sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+XMd1pb sn pk1b sp sn sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+XMd1n sp peak1 sn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
 
 * Sense output common mode
 XRcma outp vcm vss rppd w=0.5u l=38.5u ; 20 kohm, 1 % of the load
