@@ -82,7 +82,7 @@ module tb_rx_zcal;
 
     // Threshold searches inside the window
     $display("tb_rx_zcal: searches inside the window");
-    for (int level = 36; level <= 60; level += 2) begin
+    for (int level = 36; level <= 60; level++) begin
       calibrate(MODEL_THRESHOLD, level, clocks);
       label = $sformatf("threshold %0d: held %0d after %0d clocks", level, code, clocks);
       check({label, " (code)"}, code == level);
