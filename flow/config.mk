@@ -7,7 +7,8 @@ export DESIGN_NAME = tx_ctrl
 export DESIGN_NICKNAME = tx_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
+# Take the transmitter's sources only, because the receiver's logic is not part of tx_ctrl
+export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/tx_*.sv))
 export SDC_FILE = $(FLOW_DIR)/tx_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 # tx_deemph's split table is a 1024 x 5 ROM of constants, which maps to gates
