@@ -16,20 +16,21 @@ XMp0bp pk0b peak0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p p
 XMp1bn pk1b peak1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp1bp pk1b peak1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Set bias reference, about 40 uA at tt
+* Set bias reference, about 37 uA at tt
 XMbd pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; two mirror units
 XRb pbias nbias vss rppd w=1u l=61u ; 16 kohm over the diode's Vsg
 XMbs nbias en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbo pbias en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Mirror one tail a side, 540 uA each
-XMta sp pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=27 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 27 units, half a micron for output resistance
+* Mirror one tail a side, about 500 uA each at tt
+XMta sp pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=27 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 27 units, l=0.5u for output resistance
 XMtb sn pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=27 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Amplify
-* Each well is tied to its source, so the pair's Vsg stays low and the tails keep
-* about 0.25 V of headroom at 225 mV input common mode, ss and -40 C.
-XM1 outn inp sp sp sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; short for gm per fF, about 5.5 mS and 110 fF an input
+* Each well is tied to its source, so the pair's Vsg stays low. The tails then keep
+* 0.27 V at 225 mV input common mode, ss and -40 C, where they need 0.18 V.
+* Each input carries about 110 fF at 1.2 GHz with the pair's Miller part.
+XM1 outn inp sp sp sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; minimum length for gm per fF, 4.8 mS at tt
 XM2 outp inn sn sn sg13_lv_pmos w=48u l=0.13u ng=8 m=1 as=10.92p ad=9.12p ps=63.64u pd=51.04u
 
 * Load
@@ -37,13 +38,15 @@ XRlp outp vss vss rppd w=2u l=12u ; 1.6 kohm, larger than the tail alone allows 
 XRln outn vss vss rppd w=2u l=12u
 
 * Degenerate, long setting with both switches open
-XRs sp sn vss rppd w=2u l=7.4u ; 1 kohm, DC gain about 6 dB under the short setting
+XRs sp sn vss rppd w=2u l=7.4u ; 1 kohm, DC gain about 7 dB under the short setting
 XCs sp sn cap_cmim w=41u l=41u ; 2.5 pF, zero near 64 MHz and pole near 0.2 GHz
 
 * Narrow degeneration on peak0 and peak1
-* A PMOS switch with its well on vdd is over 700 ohm at 0.6 V and ss, so each PMOS
-* switch is split in two, one half with its well on each source, and the NMOS
-* helps at the low end. peak1 switches four times the width of peak0.
+* The sources sit at 0.6 to 0.9 V, where a 40u PMOS switch with its well on vdd
+* measured 710 ohm at 0.65 V, ss and -40 C (320 ohm with its well on its source).
+* Each PMOS switch is therefore split in two, one half with its well on each
+* source, and the NMOS helps at the low end. peak1 switches four times the width
+* of peak0, so code 01 lies between the long and the short setting.
 XMd0pa sp pk0b sn sp sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMd0pb sn pk0b sp sn sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMd0n sp peak0 sn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -52,7 +55,7 @@ XMd1pb sn pk1b sp sn sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32
 XMd1n sp peak1 sn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
 
 * Sense output common mode
-XRcma outp vcm vss rppd w=0.5u l=38.5u ; 20 kohm, 1 % of the load
+XRcma outp vcm vss rppd w=0.5u l=38.5u ; 20 kohm, costs about 0.4 dB of DC gain
 XRcmb outn vcm vss rppd w=0.5u l=38.5u
 
 * Divide supply to the common-mode target
@@ -61,16 +64,16 @@ XRrb vtgt rtb vss rppd w=0.5u l=38.5u
 XMrs rtb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Compare with the target
-XMtc ctail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 40 uA
+XMtc ctail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 37 uA
 XMc1 cd vcm ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc2 vfb vtgt ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc3 cd cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMc4 vfb cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCc vfb vss cap_cmim w=10u l=10u ; 150 fF, keeps the loop's pole far below the output pole
+XCc vfb vss cap_cmim w=15u l=15u ; 340 fF, 25 % overshoot at ff_cold where 150 fF gave 36 %
 XMco vfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Sink the load current above the target
-XMsp outp vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 350 uA at 0.5 V gate
+XMsp outp vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 300 uA at tt, with the gate near 0.5 V
 XMsn outn vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 
 .ends rx_ctle
