@@ -6,8 +6,9 @@ rx_ctle gain, peaking, output common mode and supply current at input common mod
 
 * Supply the core
 vdd vdd 0 {vdd}
+* Select the long setting (code 00) or the short setting (code 01, peak0 high)
 vpk0 peak0 0 {(1-pklong)*vdd}
-vpk1 peak1 0 {(1-pklong)*vdd}
+vpk1 peak1 0 0
 ven en 0 pwl(0 {en0*vdd} {ten} {en0*vdd} {ten+40p} {vdd})
 
 * Drive both inputs, 1010 at 2.4 Gb/s with 135 mVpp differential in the transient
@@ -16,7 +17,8 @@ vinn inn 0 dc {cm} ac -0.5 pulse({cm+amp} {cm-amp} 0 40p 40p 376.7p 833.3p)
 
 xctle vdd 0 inp inn peak0 peak1 en outp outn rx_ctle
 
-* Stand in for four rx_samp inputs on each output
+* Stand in for four rx_samp inputs on each output, 15 fF each
+* The 20 fF of wire to them is inside rx_ctle.
 csp outp 0 60f
 csn outn 0 60f
 
@@ -47,7 +49,9 @@ foreach tag 31 225
     let out_cm_mv = 1000 * out_cm
     let idd_ma = 1000 * idd
     let power_mw = idd_ma * v(vdd)
+    let out_diff = v(outp) - v(outn)
     set cm_now = "$&out_cm"
+    set diff_now = "$&out_diff"
     echo "out_cm_mv_{$setting}_cm{$tag} = $&out_cm_mv"
     echo "idd_ma_{$setting}_cm{$tag} = $&idd_ma"
     echo "power_mw_{$setting}_cm{$tag} = $&power_mw"
@@ -66,10 +70,12 @@ foreach tag 31 225
     meas ac cin_12 find cin at=1.2g
     let peaking = gain_12 - gain_dc
     let cin_ff = 1e15 * cin_12
+    let offset_mv = 1000 * $diff_now / 10^(gain_dc / 20)
     echo "gain_dc_db_{$setting}_cm{$tag} = $&gain_dc"
     echo "gain_db_{$setting}_cm{$tag} = $&gain_12"
     echo "peaking_db_{$setting}_cm{$tag} = $&peaking"
     echo "cin_ff_{$setting}_cm{$tag} = $&cin_ff"
+    echo "offset_in_mv_{$setting}_cm{$tag} = $&offset_mv"
     if $long = 1
       set gain_now = "$&gain_12"
       if $gain_now lt $gain_long_low

@@ -44,12 +44,14 @@ XCs sp sn cap_cmim w=41u l=41u ; 2.5 pF, zero near 64 MHz and pole near 0.2 GHz
 * Narrow degeneration on peak0 and peak1
 * The sources sit at 0.6 to 0.9 V, where a 40u PMOS switch with its well on vdd
 * measured 710 ohm at 0.65 V, ss and -40 C (320 ohm with its well on its source).
-* Each PMOS switch is therefore split in two, one half with its well on each
-* source, and the NMOS helps at the low end. peak1 switches four times the width
-* of peak0, so code 01 lies between the long and the short setting.
-XMd0pa sp pk0b sn sp sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
-XMd0pb sn pk0b sp sn sg13_lv_pmos w=5u l=0.13u ng=1 m=1 as=1.70p ad=1.70p ps=10.68u pd=10.68u
-XMd0n sp peak0 sn vss sg13_lv_nmos w=2.5u l=0.13u ng=1 m=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+* Each PMOS switch is therefore split in two, one half with its well on each side,
+* and the NMOS helps at the low end. The peak0 branch puts the switch in series
+* with 590 ohm of rppd, so the short setting moves little with the switch.
+XRd0a sp d0a vss rppd w=2u l=2u ; 295 ohm
+XRd0b sn d0b vss rppd w=2u l=2u
+XMd0pa d0a pk0b d0b d0a sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+XMd0pb d0b pk0b d0a d0b sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
+XMd0n d0a peak0 d0b vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
 XMd1pa sp pk1b sn sp sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
 XMd1pb sn pk1b sp sn sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
 XMd1n sp peak1 sn vss sg13_lv_nmos w=10u l=0.13u ng=2 m=1 as=3.40p ad=1.90p ps=21.36u pd=10.76u
