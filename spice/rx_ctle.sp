@@ -71,11 +71,11 @@ XMc1 cd vcm ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8
 XMc2 vfb vtgt ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc3 cd cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMc4 vfb cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XCc vfb vss cap_cmim w=15u l=15u ; 340 fF, 25 % overshoot at ff_cold where 150 fF gave 36 %
+XCc vfb vss cap_cmim w=10u l=10u ; 150 fF beside the sink gates
 XMco vfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Sink the load current above the target
-XMsp outp vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; about 300 uA at tt, with the gate near 0.5 V
-XMsn outn vfb vss vss sg13_lv_nmos w=16u l=0.3u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMsp outp vfb vss vss sg13_lv_nmos w=32u l=0.6u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; about 300 uA at tt, 19 um2 each to halve their share of the input offset
+XMsn outn vfb vss vss sg13_lv_nmos w=32u l=0.6u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u
 
 .ends rx_ctle
