@@ -38,7 +38,7 @@ XRlp outp vss vss rppd w=2u l=12u ; 1.6 kohm, larger than the tail alone allows 
 XRln outn vss vss rppd w=2u l=12u
 
 * Degenerate, long setting with both switches open
-XRs sp sn vss rppd w=2u l=7.4u ; 1 kohm, DC gain about 7 dB under the short setting
+XRs sp sn vss rppd w=2u l=7.4u ; 1 kohm, DC gain about 4 dB under the short setting
 XCs sp sn cap_cmim w=41u l=41u ; 2.5 pF, zero near 64 MHz and pole near 0.2 GHz
 
 * Narrow degeneration on peak0 and peak1
@@ -46,7 +46,7 @@ XCs sp sn cap_cmim w=41u l=41u ; 2.5 pF, zero near 64 MHz and pole near 0.2 GHz
 * measured 710 ohm at 0.65 V, ss and -40 C (320 ohm with its well on its source).
 * Each PMOS switch is therefore split in two, one half with its well on each side,
 * and the NMOS helps at the low end. The peak0 branch puts the switch in series
-* with 590 ohm of rppd, so the short setting moves little with the switch.
+* with 590 ohm of rppd, so the rppd rather than the switch sets most of the short setting.
 XRd0a sp d0a vss rppd w=2u l=2u ; 295 ohm
 XRd0b sn d0b vss rppd w=2u l=2u
 XMd0pa d0a pk0b d0b d0a sg13_lv_pmos w=20u l=0.13u ng=4 m=1 as=5.30p ad=3.80p ps=32.12u pd=21.52u
