@@ -63,14 +63,14 @@ XRcmb outn vcm vss rppd w=0.5u l=38.5u
 * Divide supply to the common-mode target
 XRrt vdd vtgt vss rppd w=0.5u l=116u ; 60 kohm over 20 kohm, vdd/4 is 0.30 V at tt
 XRrb vtgt rtb vss rppd w=0.5u l=38.5u
-XMrs rtb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMrs rtb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 330 ohm, moves the target by about 1 mV
 
 * Compare with the target
 XMtc ctail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 37 uA
-XMc1 cd vcm ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMc1 cd vcm ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1.6 mV threshold sigma, small beside the window's 100 mV of margin
 XMc2 vfb vtgt ctail ctail sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMc3 cd cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMc4 vfb cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMc4 vfb cd vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; l=1u for the loop gain
 XCc vfb vss cap_cmim w=10u l=10u ; 150 fF beside the sink gates
 XMco vfb enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
