@@ -42,7 +42,7 @@ Each output carries 20 fF of route inside the block. The four samplers are not i
 
 ## Results
 
-Every figure below comes from bench/tb_rx_ctle.sp on the schematic at commit 9b87f50, without mismatch. The rows were run with `signoff sim -j 1 signoff/rx.toml rx_ctle` at each corner, and ss at -40 C and 1.14 V with `--corner ss_hot --at temp=-40`. The other figures come from hand runs of the same deck with the same model sections, which gave the same row values. Gains are differential, from the pads to the outputs, and the 1.2 GHz figure is the one that the row judges.
+Every figure below comes from bench/tb_rx_ctle.sp on the schematic at commit 9b87f50 (later commits change only comments in the cell), without mismatch. The rows were run with `signoff sim -j 1 signoff/rx.toml rx_ctle` at each corner, and ss at -40 C and 1.14 V with `--corner ss_hot --at temp=-40`. The other figures come from hand runs of the same deck with the same model sections, which gave the same row values. Gains are differential, from the pads to the outputs, and the 1.2 GHz figure is the one that the row judges.
 
 | Figure | ss_hot | tt | ff_cold | ss, -40 C, 1.14 V | Row |
 |---|---|---|---|---|---|
