@@ -59,7 +59,7 @@ Every figure below comes from bench/tb_rx_ctle.sp on the schematic at commit 9b8
 | Output common-mode ripple on that pattern, 31 / 225 mV | 4.2 / 3.8 mV | 4.6 / 3.7 mV | 5.8 / 4.0 mV | 3.9 / 3.5 mV | |
 | Turn-on, en to common mode within 15 mV | 20.4 ns | 15.4 ns | 11.6 ns | 18.4 ns | |
 
-The bench takes about 15 CPU seconds at each corner.
+At 2.4 Gb/s the 1.31 mW at tt is 0.55 pJ/bit. The bench takes about 15 CPU seconds at each corner.
 
 Eight fixed-seed mismatch samples at tt (`--samples 8`, same commit) gave an input-referred offset with a sample sigma of 4.0 mV in the long setting and 3.4 mV in the short setting at 31 mV (range -5.9 to 6.1 mV in the long setting), an output common mode from 301.1 to 309.6 mV, and a long gain at 1.2 GHz from 8.95 to 9.13 dB. Eight samples fix sigma only to within about a factor of 0.7 to 1.7. No mismatch runs have been made at ss_hot or ff_cold.
 
