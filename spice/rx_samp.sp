@@ -8,19 +8,19 @@ cw_inn inn vss 5f
 cw_ck ck vss 5f
 
 * Invert clock for the tail and the resets
-XMcn ckb ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcp ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.68p ps=6.88u pd=4.68u
+XMcn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.68p ps=6.88u pd=4.68u
+XMcp ckb ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u ; turns the 24u tail on within 35 ps at ss_hot
 
 * Switch tail on while ck is high
-XMt ltail ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=1.76p ad=1.36p ps=13.76u pd=9.36u
+XMt ltail ckb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u ; wide so the pair, not the tail, sets the current
 
 * Sense inputs, xa rises faster when inp is above inn
-XMa xa inn ltail vdd sg13_lv_pmos w=8u l=0.2u ng=4 m=1 as=1.36p ad=1.36p ps=12.08u pd=9.36u
-XMb xb inp ltail vdd sg13_lv_pmos w=8u l=0.2u ng=4 m=1 as=1.36p ad=1.36p ps=12.08u pd=9.36u
+XMa xa inn ltail vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1 as=3.04p ad=2.72p ps=21.12u pd=18.72u ; short for gm, 2.1 um2, the offset is left to the trim
+XMb xb inp ltail vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1 as=3.04p ad=2.72p ps=21.12u pd=18.72u
 
 * Trim by a second pair on the trim voltages
-XMta xa ta ltail vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMtb xb tb ltail vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMta xa ta ltail vdd sg13_lv_pmos w=0.7u l=0.2u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 1/23 of the pair, about 1.6 mV a code and 23 mV each way at tt
+XMtb xb tb ltail vdd sg13_lv_pmos w=0.7u l=0.2u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 
 * Regenerate, la rises when inp is above inn
 XMpa la lb xa vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -29,26 +29,28 @@ XMna la lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 XMnb lb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Reset nodes low while ck is low
-XMra la ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrb lb ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrxa xa ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrxb xb ckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMra la ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, a whole low half to reset
+XMrb lb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrxa xa ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrxb xb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Invert latch nodes into set and reset
-XMsn setb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsp setb la vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMrn rstb lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMrp rstb lb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMsn setb la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, every gate on la slows regeneration
+XMsp setb la vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMrn rstb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrp rstb lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* Hold decision in NAND pair through the reset half
-XMhn1 q setb hx1 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhn2 hx1 qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhp1 q setb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhp2 q qb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhn3 qb rstb hx2 vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhn4 hx2 q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhp3 qb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMhp4 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Drive outputs straight from the latch nodes, q up through setb and down through lb
+XMqp q setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMqn q lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbp qb rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMbn qb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Keep outputs through the reset half
+XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkbn qb q vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Buffer trim bits, true to ladder a and inverted to ladder b
 XMi0n tb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
