@@ -29,9 +29,10 @@ TAGS = ("20", "30", "40")
 # Differential input of the timing runs
 TIMING_INPUT = 5e-3
 
-# Bisection span and steps, 10 uV at the end
+# Bisection span and steps, 40 uV at the end, and 160 uV for the trip points at the window ends
 SPAN = 40e-3
-BISECTIONS = 13
+BISECTIONS = 11
+WINDOW_BISECTIONS = 9
 
 CODES = 32
 MIDDLE = 16
@@ -110,11 +111,11 @@ def decide(vdd, target):
     ]
 
 
-def bisect(vdd, code, name):
-    """Control lines that bisect the trip point at one code into result name, in mV."""
-    lines = [f"echo \"bench: bisecting the trip point at code {code}\"",
-             f"alterparam code = {code}", "alterparam swing = 0", f"alterparam cm = {TRIM_CM}",
-             f"let low = {-SPAN!r}", f"let high = {SPAN!r}", f"repeat {BISECTIONS}",
+def bisect(vdd, code, name, cm=TRIM_CM, steps=BISECTIONS):
+    """Control lines that bisect the trip point at one code and common mode into result name, in mV."""
+    lines = [f"echo \"bench: bisecting the trip point at code {code} and {cm:.2f} V\"",
+             f"alterparam code = {code}", "alterparam swing = 0", f"alterparam cm = {cm}",
+             f"let low = {-SPAN!r}", f"let high = {SPAN!r}", f"repeat {steps}",
              "  let mid = (low + high)/2", "  alterparam vd = $&mid"]
     lines += ["  " + line for line in decide(vdd, "high_side")]
     lines += ["  if $high_side = 1", "    let high = mid", "  else", "    let low = mid", "  end", "end",
@@ -127,45 +128,40 @@ def bisect(vdd, code, name):
     return lines
 
 
-def search(vdd):
-    """Control lines of the logic's linear search with the inputs shorted.
+def search(vdd, cm, held, tag):
+    """Control lines of the logic's linear search with the inputs shorted at one common mode.
 
     The search starts at the middle code and steps towards the side that
     moves the trip point through zero, once a decision, and holds the code
-    at which the decision changes, or the end code.
+    at which the decision changes, or the end code, in the vector held.
     """
-    lines = ["echo \"bench: linear trim search\"",
-             f"alterparam cm = {TRIM_CM}", "alterparam vd = 0", "alterparam swing = 0",
+    lines = [f"echo \"bench: linear trim search at {cm:.2f} V\"",
+             f"alterparam cm = {cm}", "alterparam vd = 0", "alterparam swing = 0",
              f"let code = {MIDDLE}", f"alterparam code = {MIDDLE}"]
     lines += decide(vdd, "first")
 
     # A high decision means the trip point is below zero, and a higher code raises it
     lines += ["if $first = 1", "  let step = 1", "else", "  let step = -1", "end",
-              "let held = -1", f"repeat {CODES}",
-              "  if held < 0",
+              f"let {held} = -1", f"repeat {CODES}",
+              f"  if {held} < 0",
               "    let next = code + step",
               f"    if (next < 0) | (next > {CODES - 1})",
-              "      let held = code",
-              "      let limit = 1",
+              f"      let {held} = code",
+              "      let limit = limit + 1",
               "    else",
               "      let code = next",
               "      alterparam code = $&code"]
     lines += ["      " + line for line in decide(vdd, "later")]
-    lines += ["      if $later ne $first", "        let held = code", "      end",
+    lines += ["      if $later ne $first", f"        let {held} = code", "      end",
               "    end",
               "  end",
               "end",
-              "if held < 0",
-              "  let held = code",
-              "  let limit = 1",
-              "end",
-              "echo \"result trim_code = $&held\"",
-              "echo \"result trim_at_limit = $&limit\""]
+              f"echo \"result trim_code{tag} = $&{held}\""]
     return lines
 
 
-def timing(vdd, cm, tag):
-    """Control lines for clock to output of 5 mV each way at one common mode, and the energy."""
+def timing(vdd, cm, tag, held):
+    """Control lines for clock to output of 5 mV each way at one common mode and code, and the energy."""
     half = vdd / 2
     rise_edge = FIRST_EDGE + 3 * PERIOD
     fall_edge = FIRST_EDGE + 4 * PERIOD
@@ -173,7 +169,7 @@ def timing(vdd, cm, tag):
     before = 0.1e-9
     lines = [f"echo \"bench: clock to output at {cm:.2f} V\"",
              f"alterparam cm = {cm}", "alterparam vd = 0", f"alterparam swing = {TIMING_INPUT!r}",
-             "alterparam code = $&held", "reset", f"tran 2p {stop!r}"]
+             f"alterparam code = $&{held}", "reset", f"tran 5p {stop!r}"]
 
     # Check edges 2 to 4 decide -5, +5 and -5 mV, so that edges 3 and 4 each flip the outputs
     lines += [f"meas tran q_edge2 find v(q) at={rise_edge - PERIOD + READ_AFTER!r}",
@@ -210,18 +206,30 @@ def timing(vdd, cm, tag):
 
 
 def control(vdd):
-    """The whole search as one control block, so that the run keeps one mismatch sample."""
+    """The whole search as one control block, so that the run keeps one mismatch sample.
+
+    The trim is searched at 0.30 V, where the front end holds its output.
+    The trip points at the window ends with that code show how the offset
+    moves with the common mode. Each window end's timing runs at the code
+    that the search finds there, because the logic trims at the common
+    mode in use.
+    """
     lines = [".control", "set num_threads=1", "option reltol=1e-4",
              "let undecided = 0", "let outside = 0", "let limit = 0", "let wrong = 0"]
-    lines += search(vdd)
+    lines += search(vdd, TRIM_CM, "held", "")
     lines += bisect(vdd, MIDDLE, "trip_middle_mv")
     lines += bisect(vdd, "$&held", "trip_held_mv")
     lines += bisect(vdd, 0, "trip_code0_mv")
     lines += bisect(vdd, CODES - 1, "trip_code31_mv")
-    for cm in WINDOW:
-        lines += timing(vdd, cm, f"{round(cm * 100):02d}")
+    for cm, tag in zip(WINDOW, TAGS):
+        if cm == TRIM_CM:
+            lines += timing(vdd, cm, tag, "held")
+            continue
+        lines += bisect(vdd, "$&held", f"trip_held_cm{tag}_mv", cm, WINDOW_BISECTIONS)
+        lines += search(vdd, cm, f"held{tag}", f"_cm{tag}")
+        lines += timing(vdd, cm, tag, f"held{tag}")
     lines += ["echo \"result undecided = $&undecided\"", "echo \"result outside = $&outside\"",
-              "echo \"result wrong = $&wrong\"", ".endc"]
+              "echo \"result wrong = $&wrong\"", "echo \"result trim_at_limit = $&limit\"", ".endc"]
     return lines
 
 
@@ -239,8 +247,9 @@ def figures(found):
     """Sampler figures from the results of one run."""
     delays = {tag: [f"clk_to_{output}_{way}_ps_cm{tag}" for output in ("q", "qb") for way in ("rise", "fall")]
               for tag in TAGS}
-    names = ["trim_code", "trim_at_limit", "trip_middle_mv", "trip_held_mv", "trip_code0_mv",
-             "trip_code31_mv", "energy_pj_bit", "undecided", "outside", "wrong"]
+    names = ["trim_code", "trim_code_cm20", "trim_code_cm40", "trim_at_limit", "trip_middle_mv",
+             "trip_held_mv", "trip_held_cm20_mv", "trip_held_cm40_mv", "trip_code0_mv", "trip_code31_mv",
+             "energy_pj_bit", "undecided", "outside", "wrong"]
     names += [name for tag in TAGS for name in delays[tag]]
     missing = [name for name in names if name not in found]
     if missing:
@@ -251,6 +260,9 @@ def figures(found):
         "offset_before_mv": middle,
         "offset_after_mv": abs(found["trip_held_mv"]),
         "trim_code": found["trim_code"],
+        "trim_code_cm20": found["trim_code_cm20"],
+        "trim_code_cm40": found["trim_code_cm40"],
+        "offset_window_mv": max(abs(found["trip_held_cm20_mv"]), abs(found["trip_held_cm40_mv"])),
         "trim_at_limit": found["trim_at_limit"],
         "trim_range_mv": min(middle - low, high - middle),
         "trim_step_mv": (high - low) / (CODES - 1),

@@ -8,24 +8,24 @@ cw_inn inn vss 5f
 cw_ck ck vss 5f
 
 * Invert clock for the tail and the resets
-XMcn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.68p ps=6.88u pd=4.68u
-XMcp ckb ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u ; turns the 24u tail on within 35 ps at ss_hot
+XMcn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.68p ps=6.88u pd=4.68u ; sized with XMcp for equal edges into the tail and four resets
+XMcp ckb ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u ; ckb falls within 35 ps at ss_hot
 
 * Switch tail on while ck is high
-XMt ltail ckb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u ; wide so the pair, not the tail, sets the current
+XMt ltail ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=1.76p ad=1.36p ps=13.76u pd=9.36u ; limits the pair to moderate inversion, where its gm/I and so the first-phase gain are high
 
 * Sense inputs, xa rises faster when inp is above inn
-XMa xa inn ltail vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1 as=3.04p ad=2.72p ps=21.12u pd=18.72u ; short for gm, 2.1 um2, the offset is left to the trim
-XMb xb inp ltail vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1 as=3.04p ad=2.72p ps=21.12u pd=18.72u
+XMa xa inn ltail vdd sg13_lv_pmos w=24u l=0.2u ng=8 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u ; wide for gm/I, and L above minimum because the 2 nm L mismatch sets the current mismatch
+XMb xb inp ltail vdd sg13_lv_pmos w=24u l=0.2u ng=8 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u
 
 * Trim by a second pair on the trim voltages
-XMta xa ta ltail vdd sg13_lv_pmos w=0.7u l=0.2u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; 1/23 of the pair, about 1.6 mV a code and 23 mV each way at tt
-XMtb xb tb ltail vdd sg13_lv_pmos w=0.7u l=0.2u ng=1 m=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMta xa ta ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 1/40 of the pair for about 1.6 mV a code
+XMtb xb tb ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Regenerate, la rises when inp is above inn
-XMpa la lb xa vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpa la lb xa vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L for regeneration speed, wider only added load in trials
 XMpb lb la xb vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMna la lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMna la lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; engages late at ss_hot, a wider pair only loaded la and lb
 XMnb lb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Reset nodes low while ck is low
@@ -41,19 +41,19 @@ XMrn rstb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps
 XMrp rstb lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Drive outputs straight from the latch nodes, q up through setb and down through lb
-XMqp q setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMqn q lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMqp q setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the retiming latch input and 10 fF of route in about 80 ps
+XMqn q lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls q down straight from lb, one stage
 XMbp qb rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMbn qb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Keep outputs through the reset half
-XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, so the drivers overturn it without a fight
 XMkqp q qb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMkbn qb q vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMkbp qb q vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Buffer trim bits, true to ladder a and inverted to ladder b
-XMi0n tb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMi0n tb0 trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; static, minimum drive into 200 kohm
 XMi0p tb0 trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMd0n td0 tb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMd0p td0 tb0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -75,18 +75,18 @@ XMd4n td4 tb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p p
 XMd4p td4 tb4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Convert the code in ladder a, ta = vdd x code / 64
-XRa0 td0 na0 vss rppd w=0.5u l=388u
+XRa0 td0 na0 vss rppd w=0.5u l=388u ; 2R of 200 kohm, both ladders draw about 20 uA at tt
 XRa1 td1 na1 vss rppd w=0.5u l=388u
 XRa2 td2 na2 vss rppd w=0.5u l=388u
 XRa3 td3 na3 vss rppd w=0.5u l=388u
 XRa4 td4 ta vss rppd w=0.5u l=388u
 XRat na0 vss vss rppd w=0.5u l=388u
-XRs01a na0 na1 vss rppd w=0.5u l=194u
+XRs01a na0 na1 vss rppd w=0.5u l=194u ; R of 100 kohm
 XRs12a na1 na2 vss rppd w=0.5u l=194u
 XRs23a na2 na3 vss rppd w=0.5u l=194u
 XRs34a na3 ta vss rppd w=0.5u l=194u
-XRla ta vss vss rppd w=0.5u l=194u
-XCta ta vss cap_cmim w=5u l=5u
+XRla ta vss vss rppd w=0.5u l=194u ; R to vss halves the ladder output to 0 to 0.6 V, about the input common mode
+XCta ta vss cap_cmim w=5u l=5u ; 37 fF holds ta against the kick through XMta
 
 * Convert the inverted code in ladder b, tb = vdd x (31 - code) / 64
 XRb0 tb0 nb0 vss rppd w=0.5u l=388u
