@@ -72,7 +72,9 @@ With a 16u/0.13u pair on a 24u tail the untrimmed offset had a sigma of 12.3 mV 
 
 ### Offset moves with the common mode
 
-The trim pair's gates do not follow the input common mode. At 0.40 V the input pair is weaker, so a code's trim grows by about 30 % while the untrimmed offset shrinks by about 25 %, and at 0.20 V the reverse. With the code found at 0.30 V, the offset at the window ends reaches 7.0 mV, which is more than the 5 mV timing input, and the first bench runs saw wrong decisions there. The bench therefore runs the timing at each window end with the code found there, as the logic trims at the common mode in use, and prints the offset at the window ends with the 0.30 V code as offset_window_mv. The front end holds 0.30 V by feedback. A trim that tracks the common mode (a trim pair whose gates are referred to the input common mode, or split input devices whose drains are steered) is still to be done.
+The trim pair's gates do not follow the input common mode. At 0.40 V the input pair is weaker, so a code's trim grows by about 30 % while the untrimmed offset shrinks by about 25 %, and at 0.20 V the reverse. With the code found at 0.30 V, the offset at the window ends reaches 7.0 mV, which is more than the 5 mV timing input, and the first bench runs saw wrong decisions there. The bench therefore runs the timing at each window end with the code found there, as the logic trims at the common mode in use, and prints the offset at the window ends with the 0.30 V code as offset_window_mv. The front end holds 0.30 V by feedback.
+
+A trim that tracks the common mode was tried in hand runs (tt, schematic, no mismatch). Binary segments of the input devices (31 units a side, gates on the inputs, drains on xa and xb, each switched in from ltail by a PMOS) move the trip point by a share of the pair's own current, so the trim follows the offset. At code 0 its trim changed by +14 % at 0.20 V and -10 % at 0.40 V against +31 % and -24 % for the ladders. The span grew more slowly than the unit width, though: 0.2u units gave 17 mV each way and 0.3u units 22 mV, and 25 mV would need about 12u of segments a side, half the pair again on each input and on xa and xb, so clock to output would be slower still. It is not in the design.
 
 ### Clock to output at ss_hot (unmet)
 
