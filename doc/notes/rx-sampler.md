@@ -33,7 +33,8 @@ bench/rx_samp.py runs one ngspice run for each corner and mismatch sample. All s
 2. Bisections of the differential input (11 steps over 40 mV each way, 40 uV at the end) give the trip point at the middle code (offset_before_mv), at the held code (offset_after_mv, its magnitude) and at codes 0 and 31 (trim_range_mv, the smaller of the two spans from the middle code, and trim_step_mv).
 3. At 0.20 and 0.40 V, the trip point with the 0.30 V code is bisected (offset_window_mv, the larger magnitude), and the search is run again at that common mode.
 4. At 0.20, 0.30 and 0.40 V, with the code held at that common mode, the input alternates between -5 and +5 mV at every decision. clk_to_q_ps is the worst of q and qb, rising and falling, from ck at 50 % to the output at 50 %, at 0.20 and 0.40 V. A wrong decision is printed as a whole period.
-5. energy_pj_bit is the charge from vdd over four periods at 0.30 V, with a decision that flips every period, plus the charge into the ck pin, times vdd, divided by four. Each sampler decides once every 4 UI, so this is the energy per bit of all four.
+5. undecided counts the decisions in the searches whose outputs were less than half the supply apart when read, 0.75 ns after the rising ck. Such decisions come from inputs within tens of microvolts of the trip point, and the bench takes the sign of q - qb. At ss_hot there are 14 to 20 of them a run, all in the last bisection steps.
+6. energy_pj_bit is the charge from vdd over four periods at 0.30 V, with a decision that flips every period, plus the charge into the ck pin, times vdd, divided by four. Each sampler decides once every 4 UI, so this is the energy per bit of all four.
 
 ## Results
 
@@ -49,6 +50,7 @@ Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --samples 8` a
 | Clock to output, 5 mV, window ends | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps |
 | Energy per bit of four samplers | 0.23 to 0.24 pJ | 0.27 to 0.28 pJ | 0.31 to 0.33 pJ | 0.3 pJ at tt |
 | CPU of one sample's run | 0.37 to 0.49 min | 0.40 to 0.59 min | 0.31 to 0.43 min | well under 1 min |
+| CPU of the 8 samples | 3.3 min | 3.8 min | 2.9 min | |
 
 A whole corner of 8 samples took 92 to 121 s of wall time on two cores.
 
