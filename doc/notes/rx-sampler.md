@@ -33,12 +33,12 @@ bench/rx_samp.py runs one ngspice run for each corner and mismatch sample. All s
 2. Bisections of the differential input (11 steps over 40 mV each way, 40 uV at the end) give the trip point at the middle code (offset_before_mv), at the held code (offset_after_mv, its magnitude) and at codes 0 and 31 (trim_range_mv, the smaller of the two spans from the middle code, and trim_step_mv).
 3. At 0.20 and 0.40 V, the trip point with the 0.30 V code is bisected (offset_window_mv, the larger magnitude), and the search is run again at that common mode.
 4. At 0.20, 0.30 and 0.40 V, with the code held at that common mode, the input alternates between -5 and +5 mV at every decision. clk_to_q_ps is the worst of q and qb, rising and falling, from ck at 50 % to the output at 50 %, at 0.20 and 0.40 V. A wrong decision is printed as a whole period.
-5. undecided counts the decisions in the searches whose outputs were less than half the supply apart when read, 0.75 ns after the rising ck. Such decisions come from inputs within tens of microvolts of the trip point, and the bench takes the sign of q - qb. At ss_hot there are 14 to 20 of them a run, all in the last bisection steps.
+5. undecided counts the decisions in the searches whose outputs were less than half the supply apart when read, 0.75 ns after the rising ck. They are expected where a bisection brings the input within tens of microvolts of the trip point, and the bench takes the sign of q - qb. At ss_hot there are 14 to 20 of them a run, and 0 to 1 at tt and ff_cold. The bench does not record which steps they come from.
 6. energy_pj_bit is the charge from vdd over four periods at 0.30 V, with a decision that flips every period, plus the charge into the ck pin, times vdd, divided by four. Each sampler decides once every 4 UI, so this is the energy per bit of all four.
 
 ## Results
 
-Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --samples 8` at each corner, on the schematic, at the commit that adds this note. The figures give the range over the 8 samples.
+Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --samples 8` at each corner, on the schematic, at commit bb035ef (2026-12-23). The figures give the range over the 8 samples.
 
 | Figure | ss_hot | tt | ff_cold | Limit |
 |---|---|---|---|---|
