@@ -188,7 +188,7 @@ def clock_start(first):
 
 
 def front_deck(settings, profile, tx, code, bits, stop, first=None):
-    """Bench transmitter, channel, rx_term and rx_ctle, and with first the four samplers from that decision time."""
+    """Bench transmitter, channel, rx_term, rx_ctle and four samplers, clocked only with a first decision time."""
     setup = benchlib.PROFILES[profile]
     deck = [f"Tahven receiver front end, {profile} channel, {settings['corner']}"]
     deck += benchlib.includes(settings, "bench/pads.sp", f"bench/{setup['channel']}.sp")
@@ -211,15 +211,17 @@ def front_deck(settings, profile, tx, code, bits, stop, first=None):
     deck += ["", f"* rx_ctle in the {profile} setting"] + ties("peak", PEAK[profile], 2)
     deck += ["xctle vdd_ctle 0 rxp rxn peak0 peak1 en outp outn rx_ctle",
              f"c_route_outp outp 0 {CTLE_ROUTE_F:g}", f"c_route_outn outn 0 {CTLE_ROUTE_F:g}"]
-    waves = list(WAVES)
-    if first is not None:
-        deck += ["", f"* four samplers, trim code {TRIM_MIDDLE}"] + ties("trim", TRIM_MIDDLE, 5)
+    # Load rx_ctle with the samplers in both runs, held in reset while the centre is found
+    deck += ["", f"* four samplers, trim code {TRIM_MIDDLE}"] + ties("trim", TRIM_MIDDLE, 5)
+    if first is None:
+        deck += [f"rck{phase} ck{phase}_in 0 50" for phase in (0, 90, 180, 270)]
+    else:
         deck += benchlib.phase_sources(start=clock_start(first), edge=CLOCK_EDGE)
-        for index, phase in enumerate((0, 90, 180, 270)):
-            deck += [f"xsamp{index} vdd_samp 0 outp outn ck{phase}_in trim0 trim1 trim2 trim3 trim4 "
-                     f"q{index} qb{index} rx_samp",
-                     f"c_q{index} q{index} 0 {SAMPLER_LOAD_F:g}", f"c_qb{index} qb{index} 0 {SAMPLER_LOAD_F:g}"]
-        waves += SAMPLER_WAVES
+    for index, phase in enumerate((0, 90, 180, 270)):
+        deck += [f"xsamp{index} vdd_samp 0 outp outn ck{phase}_in trim0 trim1 trim2 trim3 trim4 "
+                 f"q{index} qb{index} rx_samp",
+                 f"c_q{index} q{index} 0 {SAMPLER_LOAD_F:g}", f"c_qb{index} qb{index} 0 {SAMPLER_LOAD_F:g}"]
+    waves = list(WAVES) + (SAMPLER_WAVES if first is not None else [])
     deck += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(waves),
              f"tran 2p {stop:.6e} 0 10p", "wrdata front.txt " + " ".join(waves), ".endc", ".end"]
     return deck, waves
