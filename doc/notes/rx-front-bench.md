@@ -1,0 +1,74 @@
+# Receiver front-end bench
+
+The front-end bench (`bench/rx_front.py`, bench `rx_front` in `signoff/rx.toml`) judges the receiver's first blocks on the signal that the lane sends. A bench transmitter drives each board's channel, and rx_term, rx_ctle and four rx_samp receive it. The bench counts the samplers' errors against the PRBS7 sent, at every corner and on both channels in one run. Its rows ask for 0 errors in 254 bits on each channel.
+
+## How it works
+
+For each profile the bench runs these steps at the corner, each in its own folder under the run's folder.
+
+1. The logic's calibration against the model gives the transmitter's held codes, as in the lane benches (`lane.model_codes`).
+2. The block decks of the lane benches measure the regulator's Vs, the driver's DC levels at the profile's swing code and k, and the pad edge (`blocks.regulator_levels`, `blocks.driver_levels` and `blocks.pad_edges`).
+3. A DC deck sweeps rx_term over codes 1 to 63 with the pads held 25 mV either side of the transmitter's common mode, and the bench keeps the code whose mean resistance a side is nearest 50 ohm.
+4. A first transient finds the eye centre at the rx_ctle outputs over one PRBS7 period, with the samplers held in reset as its load.
+5. A second transient runs the four samplers on bench phases whose rising edges (at 50 %) sit at that centre, and compares their decisions with the bits sent.
+
+| Setting | Long profile | Short profile |
+|---|---|---|
+| Swing code and k | 27 and LONG_K | 11 and 0 |
+| Channel | bench/channel_long.sp | bench/channel_short.sp |
+| rx_ctle peak[1:0] | 00 | 11 |
+| rx_samp trim[4:0] | 16 | 16 |
+
+The bench transmitter is a PWL source behind 50 ohm on each side, loaded by tx_pad and the 20 fF pad route as in the lane. Its differential EMF takes a main and a post tap from the driver's DC levels on a transition bit and on a repeated bit (`eye.driver_taps` at 50 ohm), so that the levels into a 100 ohm termination equal the measured ones. Each change of level is a raised-cosine edge from the bit boundary, whose duration `blocks.fit_emf_edge` fits to the mean of the measured 20 to 80 % rise and fall at 50 ohm. The EMF's common mode is the pads' common mode on a transition bit in the levels deck, where only the difference is terminated, so the receiver sees the lane's Vs/2. The source carries no jitter and no common-mode noise of the driver.
+
+The receiver pads are 250 fF a side, as in the bench receiver of the lane benches. Each rx_ctle output carries 20 fF of route to the samplers, and each q and qb 5 fF. The phases come from `benchlib.phase_sources` behind 50 ohm with 50 ps edges.
+
+The bits start 1 ns into the run, and the window opens 16 ns later. Bit k of the window is taken by sampler k mod 4 (ck0, ck90, ck180 and ck270), and its q and qb are read 3 UI after the decision, inside the period that the SR latch holds. A q or qb within 30 % of vdd/2, or equal to its complement, fails the run. The decisions are aligned to the PRBS7 sent with the lane bench's alignment (`lane.align`), which must find one best offset with a delay from the source of 0 to 15 ns and at least 16 bits sent before the window.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| bit_errors_long, bit_errors_short | Samplers' decisions that differ from the bits sent |
+| compared_bits_long, compared_bits_short | Bits compared, two PRBS7 periods (254) |
+| eye_height_PROFILE_mv, eye_width_PROFILE_ui | Eye at the sampler inputs (rx_ctle outputs) over the window of the second run |
+| pad_eye_height_PROFILE_mv, pad_eye_width_PROFILE_ui | Eye at the receiver pads over the same window |
+| energy_PROFILE_pj | Energy per bit of rx_ctle and the four rx_samp, from their own supplies over the window |
+| energy_ctle_PROFILE_pj, energy_samp_PROFILE_pj | The two parts of it |
+| term_code_PROFILE, term_ohm_PROFILE | rx_term's code and its mean resistance a side at the pads' common mode |
+| phase_PROFILE_ps | Eye centre after the window start, where ck0 rises |
+| output_common_mode_PROFILE_mv | Mean rx_ctle output common mode over the window |
+| cal_status_PROFILE, pu_code_PROFILE, pd_code_PROFILE, pad_common_mode_PROFILE_mv | The bench transmitter's calibration and common mode |
+| cpu_minutes | The whole run, both channels |
+
+rx_term draws no supply current, so it sits on the bench levels with the ties. The phases, the ties and the transmitter are bench sources and count in no energy.
+
+Run one corner with `signoff sim signoff/rx.toml rx_front --corner tt`. Every simulation, missing file, unparsed line and closed eye at the rx_ctle outputs fails the bench.
+
+## Results
+
+These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main at 58c3ea7 with the first rx_term, rx_ctle and rx_samp merged), one corner a run. rx_term, rx_ctle and rx_samp are their schematics, and tx_drv, the only transistor block of the bench transmitter's decks besides tx_predrv, tx_vreg and the calibration replica, is extracted. The two corners tt and ss_hot ran side by side and ff_cold alone.
+
+| Figure | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| Transmitter codes PU/PD, long and short | 52/52 and 49/52 | 46/47 and 44/46 | 41/42 and 40/42 |
+| Pad common mode, long and short | 198.2 and 99.0 mV | 198.0 and 99.2 mV | 198.4 and 99.1 mV |
+| rx_term code, long and short | 54 and 53 | 48 and 47 | 42 and 41 |
+| rx_term a side, long and short | 50.41 and 49.62 ohm | 49.71 and 49.58 ohm | 50.18 and 50.53 ohm |
+| Eye at the pads, long | 74.3 mV, 0.79 UI | 77.4 mV, 0.79 UI | 78.9 mV, 0.79 UI |
+| Eye at the sampler inputs, long | 151.2 mV, 0.65 UI | 163.9 mV, 0.65 UI | 169.5 mV, 0.66 UI |
+| Eye at the pads, short | 136.6 mV, 0.97 UI | 137.9 mV, 0.97 UI | 141.4 mV, 0.97 UI |
+| Eye at the sampler inputs, short | 336.2 mV, 0.95 UI | 376.2 mV, 0.96 UI | 418.5 mV, 0.95 UI |
+| rx_ctle output common mode, long and short | 290.9 and 290.5 mV | 306.4 and 305.6 mV | 322.3 and 321.8 mV |
+| Energy, rx_ctle and four rx_samp, long | 0.403 + 0.118 = 0.521 pJ/bit | 0.536 + 0.137 = 0.673 pJ/bit | 0.719 + 0.159 = 0.878 pJ/bit |
+| Energy, rx_ctle and four rx_samp, short | 0.410 + 0.118 = 0.528 pJ/bit | 0.543 + 0.137 = 0.681 pJ/bit | 0.727 + 0.160 = 0.887 pJ/bit |
+| Bit errors, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 |
+| CPU minutes, long + short | 3.19 + 2.27 = 5.48 | 3.12 + 2.37 = 5.51 | 3.16 + 2.57 = 5.75 |
+
+The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0.80 UI long, 132.1 to 141.1 mV and 0.90 to 0.96 UI short in the CI run of commit 883acd9). They come out a few mV higher here, because the bench transmitter has no serialiser jitter and no supply or common-mode noise.
+
+On the long channel the eye at the sampler inputs is twice as high as at the pads but narrower, 0.65 against 0.79 UI at every corner. The transmitter already de-emphasises by LONG_K, and the long setting of rx_ctle peaks on top of it, so the edges are over-equalised. The samplers still take every bit, with about 0.32 UI of margin either side of the centre. The trade between the long setting's peaking and the transmitter's k is for rx_ctle's design to weigh.
+
+Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 45 s for the centre run and 1.5 to 2.2 minutes for the sampling run, whose four StrongARM latches set the time step.
+
+Before the cells were on main the bench ran on behavioural stand-ins (ideal termination, a linear rx_ctle with one zero and one pole, and an ideal comparator into a flip-flop), which gave 0 errors at every corner in about 1.6 CPU minutes a corner. Those stand-ins are no part of the project.
