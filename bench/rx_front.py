@@ -69,7 +69,8 @@ def transmitter(settings, profile, folder):
     edges = blocks.pad_edges(settings, swing, tuple(codes), SOURCE_OHM, folder / "edge")
     main, post = eye.driver_taps(level.transition, level.repeated, SOURCE_OHM)
     return {"codes": tuple(codes), "status": status, "k": k, "vs": vs, "level": level,
-            "common": pad_common_mode(level), "main": main, "post": post, "edges": edges}
+            "common": pad_common_mode(level), "main": main, "post": post, "edges": edges,
+            "emf_edge": edges["emf_edge"]}
 
 
 def pad_common_mode(level):
@@ -175,7 +176,7 @@ def read_term(path, common):
 
 # Front-end deck
 
-def window(settings, periods):
+def window(periods):
     """Start and stop of a window of whole PRBS7 periods after the settling time."""
     start = BIT_START + SETTLING
     return start, start + periods * prbs.PRBS7_PERIOD * UI
@@ -204,6 +205,7 @@ def front_deck(settings, profile, tx, code, bits, stop, first=None):
              "xpadp outp_tx tx_pad", "xpadn outn_tx tx_pad",
              f"c_route_padp outp_tx 0 {ROUTE_F:g}", f"c_route_padn outn_tx 0 {ROUTE_F:g}"]
 
+    # Receive through the channel
     deck += ["", "* channel and receiver pads", f"xchannel outp_tx outn_tx rxp rxn {setup['channel']}",
              f"c_rx_padp rxp 0 {RX_PAD_F:g}", f"c_rx_padn rxn 0 {RX_PAD_F:g}"]
     deck += ["", f"* rx_term at code {code}", benchlib.tie("en", "vdd")] + ties("code", code, 6)
@@ -211,6 +213,7 @@ def front_deck(settings, profile, tx, code, bits, stop, first=None):
     deck += ["", f"* rx_ctle in the {profile} setting"] + ties("peak", PEAK[profile], 2)
     deck += ["xctle vdd_ctle 0 rxp rxn peak0 peak1 en outp outn rx_ctle",
              f"c_route_outp outp 0 {CTLE_ROUTE_F:g}", f"c_route_outn outn 0 {CTLE_ROUTE_F:g}"]
+
     # Load rx_ctle with the samplers in both runs, held in reset while the centre is found
     deck += ["", f"* four samplers, trim code {TRIM_MIDDLE}"] + ties("trim", TRIM_MIDDLE, 5)
     if first is None:
@@ -234,6 +237,7 @@ def sent_bits(count):
 
 
 def bits_to_send(stop):
+    """Bits that reach past stop at the source."""
     return int(math.ceil((stop - BIT_START) / UI)) + 2
 
 
@@ -277,8 +281,8 @@ def compare_sent(received, received_times, stream, stream_times):
 # Runs
 
 def centre(settings, profile, tx, code, folder):
-    """Eye centre at the rx_ctle outputs, in seconds after the window start, from a run without samplers."""
-    start, stop = window(settings, CENTRE_PERIODS)
+    """Eye centre at the rx_ctle outputs, in seconds after the window start, from a run with the samplers in reset."""
+    start, stop = window(CENTRE_PERIODS)
     bits, _ = sent_bits(bits_to_send(stop + 2 * UI))
     deck, waves = front_deck(settings, profile, tx, code, bits, stop + 2 * UI)
     benchlib.run_ngspice(deck, folder, "front")
@@ -294,7 +298,7 @@ def centre(settings, profile, tx, code, folder):
 def sample(settings, profile, tx, code, phase, folder):
     """Run with the samplers at the eye centre and measure bits, eyes and energy."""
     vdd = settings["vdd"]
-    start, stop = window(settings, COMPARED_PERIODS)
+    start, stop = window(COMPARED_PERIODS)
     first = start + phase
     count = COMPARED_PERIODS * prbs.PRBS7_PERIOD
     end = first + (count - 1) * UI + READ_DELAY + UI
@@ -322,7 +326,6 @@ def run_profile(settings, profile, folder):
     """Every figure of one channel."""
     folder = pathlib.Path(folder)
     tx = transmitter(settings, profile, folder / "tx")
-    tx["emf_edge"] = tx["edges"]["emf_edge"]
     say(f"rx_front: {profile} EMF taps {tx['main'] * 1e3:.1f} and {tx['post'] * 1e3:.1f} mV, common mode "
         f"{tx['common'] * 1e3:.1f} mV, edge {tx['emf_edge'] * 1e12:.1f} ps")
     code, ohms = term_code(settings, tx["common"], folder / "term")
