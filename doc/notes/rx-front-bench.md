@@ -47,7 +47,7 @@ Run one corner with `signoff sim signoff/rx.toml rx_front --corner tt`. Every si
 
 ## Results
 
-These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main at 58c3ea7 with the first rx_term, rx_ctle and rx_samp merged), one corner a run. rx_term, rx_ctle and rx_samp are their schematics, and tx_drv, the only transistor block of the bench transmitter's decks besides tx_predrv, tx_vreg and the calibration replica, is extracted. The two corners tt and ss_hot ran side by side and ff_cold alone.
+These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main at 58c3ea7 with the first rx_term, rx_ctle and rx_samp merged), one corner a run. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics. The two corners tt and ss_hot ran side by side and ff_cold alone.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
@@ -68,6 +68,8 @@ These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main
 The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0.80 UI long, 132.1 to 141.1 mV and 0.90 to 0.96 UI short in the CI run of commit 883acd9). They come out a few mV higher here, because the bench transmitter has no serialiser jitter and no supply or common-mode noise.
 
 On the long channel the eye at the sampler inputs is twice as high as at the pads but narrower, 0.65 against 0.79 UI at every corner. The transmitter already de-emphasises by LONG_K, and the long setting of rx_ctle peaks on top of it, so the edges are over-equalised. The samplers still take every bit, with about 0.32 UI of margin either side of the centre. The trade between the long setting's peaking and the transmitter's k is for rx_ctle's design to weigh.
+
+A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the front end's hardest case in the design review, gave 0 errors on both channels. The eye at the sampler inputs was 163.5 mV and 0.62 UI long and 378.8 mV and 0.95 UI short, the rx_ctle output common mode 291 mV, and the run took 6.7 CPU minutes.
 
 Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 45 s for the centre run and 1.5 to 2.2 minutes for the sampling run, whose four StrongARM latches set the time step.
 
