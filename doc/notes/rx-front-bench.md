@@ -69,7 +69,7 @@ The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0
 
 On the long channel the eye at the sampler inputs is twice as high as at the pads but narrower, 0.65 against 0.79 UI at every corner. The transmitter already de-emphasises by LONG_K, and the long setting of rx_ctle peaks on top of it, so the edges are over-equalised. The samplers still take every bit, with about 0.32 UI of margin either side of the centre. The trade between the long setting's peaking and the transmitter's k is for rx_ctle's design to weigh.
 
-A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the front end's hardest case in the design review, gave 0 errors on both channels. The eye at the sampler inputs was 163.5 mV and 0.62 UI long and 378.8 mV and 0.95 UI short, the rx_ctle output common mode 291 mV, and the run took 6.7 CPU minutes.
+A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 163.5 mV and 0.62 UI long and 378.8 mV and 0.95 UI short, the rx_ctle output common mode 291 mV, and the run took 6.7 CPU minutes.
 
 Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 45 s for the centre run and 1.5 to 2.2 minutes for the sampling run, whose four StrongARM latches set the time step.
 
