@@ -71,6 +71,8 @@ On the long channel the eye at the sampler inputs is twice as high as at the pad
 
 A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 163.5 mV and 0.62 UI long and 378.8 mV and 0.95 UI short, the rx_ctle output common mode 291 mV, and the run took 6.7 CPU minutes.
 
+To check that the rows can fail, a hand run at tt on the same commit moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+
 Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 45 s for the centre run and 1.5 to 2.2 minutes for the sampling run, whose four StrongARM latches set the time step.
 
 Before the cells were on main the bench ran on behavioural stand-ins (ideal termination, a linear rx_ctle with one zero and one pole, and an ideal comparator into a flip-flop), which gave 0 errors at every corner in about 1.6 CPU minutes a corner. Those stand-ins are no part of the project.
