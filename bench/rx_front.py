@@ -22,7 +22,7 @@ ROUTE_F = blocks.DRIVER_ROUTE_F
 RX_PAD_F = 250e-15
 
 # Receiver settings: peak[1:0] of rx_ctle and trim[4:0] of rx_samp
-PEAK = {"long": 0b00, "short": 0b11}
+PEAK = {"long": 0b00, "short": 0b01}
 TRIM_MIDDLE = 16
 SAMPLER_LOAD_F = 5e-15
 CTLE_ROUTE_F = 20e-15
