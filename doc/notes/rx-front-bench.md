@@ -16,10 +16,12 @@ For each profile the bench runs these steps at the corner, each in its own folde
 |---|---|---|
 | Swing code and k | 27 and LONG_K | 11 and 0 |
 | Channel | bench/channel_long.sp | bench/channel_short.sp |
-| rx_ctle peak[1:0] | 00 | 11 |
+| rx_ctle peak[1:0] | 00 | 01 |
 | rx_samp trim[4:0] | 16 | 16 |
 
 The bench transmitter is a PWL source behind 50 ohm on each side, loaded by tx_pad and the 20 fF pad route as in the lane. Its differential EMF takes a main and a post tap from the driver's DC levels on a transition bit and on a repeated bit (`eye.driver_taps` at 50 ohm), so that the levels into a 100 ohm termination equal the measured ones. Each change of level is a raised-cosine edge from the bit boundary, whose duration `blocks.fit_emf_edge` fits to the mean of the measured 20 to 80 % rise and fall at 50 ohm. The EMF's common mode is the pads' common mode on a transition bit in the levels deck, where only the difference is terminated, so the receiver sees the lane's Vs/2. The source carries no jitter and no common-mode noise of the driver.
+
+The bench runs without mismatch, so rx_ctle's input offset and the samplers' own offsets are not in it, and each sampler keeps its middle trim code.
 
 The receiver pads are 250 fF a side, as in the bench receiver of the lane benches. Each rx_ctle output carries 20 fF of route to the samplers, and each q and qb 5 fF. The phases come from `benchlib.phase_sources` behind 50 ohm with 50 ps edges.
 
@@ -47,7 +49,7 @@ Run one corner with `signoff sim signoff/rx.toml rx_front --corner tt`. Every si
 
 ## Results
 
-These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main at 58c3ea7 with the first rx_term, rx_ctle and rx_samp merged), one corner a run. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics. The two corners tt and ss_hot ran side by side and ff_cold alone.
+These figures come from `signoff sim` runs of 2026-12-23 on commit ac1aa20 (main at 27f7da3, with the first rx_term and rx_samp and the revised rx_ctle), one corner a run, two runs side by side on two cores. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
@@ -56,23 +58,23 @@ These figures come from `signoff sim` runs of 2026-12-22 on commit 754c2fc (main
 | rx_term code, long and short | 54 and 53 | 48 and 47 | 42 and 41 |
 | rx_term a side, long and short | 50.41 and 49.62 ohm | 49.71 and 49.58 ohm | 50.18 and 50.53 ohm |
 | Eye at the pads, long | 74.3 mV, 0.79 UI | 77.4 mV, 0.79 UI | 78.9 mV, 0.79 UI |
-| Eye at the sampler inputs, long | 151.2 mV, 0.65 UI | 163.9 mV, 0.65 UI | 169.5 mV, 0.66 UI |
-| Eye at the pads, short | 136.6 mV, 0.97 UI | 137.9 mV, 0.97 UI | 141.4 mV, 0.97 UI |
-| Eye at the sampler inputs, short | 336.2 mV, 0.95 UI | 376.2 mV, 0.96 UI | 418.5 mV, 0.95 UI |
-| rx_ctle output common mode, long and short | 290.9 and 290.5 mV | 306.4 and 305.6 mV | 322.3 and 321.8 mV |
-| Energy, rx_ctle and four rx_samp, long | 0.403 + 0.118 = 0.521 pJ/bit | 0.536 + 0.137 = 0.673 pJ/bit | 0.719 + 0.159 = 0.878 pJ/bit |
+| Eye at the sampler inputs, long | 149.5 mV, 0.65 UI | 166.5 mV, 0.65 UI | 172.6 mV, 0.65 UI |
+| Eye at the pads, short | 136.6 mV, 0.97 UI | 138.0 mV, 0.97 UI | 141.6 mV, 0.97 UI |
+| Eye at the sampler inputs, short | 290.5 mV, 0.86 UI | 351.2 mV, 0.88 UI | 400.9 mV, 0.90 UI |
+| rx_ctle output common mode, long and short | 286.9 and 286.6 mV | 302.6 and 301.7 mV | 318.2 and 317.7 mV |
+| Energy, rx_ctle and four rx_samp, long | 0.403 + 0.118 = 0.521 pJ/bit | 0.536 + 0.137 = 0.674 pJ/bit | 0.719 + 0.160 = 0.878 pJ/bit |
 | Energy, rx_ctle and four rx_samp, short | 0.410 + 0.118 = 0.528 pJ/bit | 0.543 + 0.137 = 0.681 pJ/bit | 0.727 + 0.160 = 0.887 pJ/bit |
 | Bit errors, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 |
-| CPU minutes, long + short | 3.19 + 2.27 = 5.48 | 3.12 + 2.37 = 5.51 | 3.16 + 2.57 = 5.75 |
+| CPU minutes, long + short | 3.50 + 2.55 = 6.06 | 3.57 + 2.60 = 6.19 | 4.09 + 3.05 = 7.16 |
 
 The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0.80 UI long, 132.1 to 141.1 mV and 0.90 to 0.96 UI short in the CI run of commit 883acd9). They come out a few mV higher here, because the bench transmitter has no serialiser jitter and no supply or common-mode noise.
 
-On the long channel the eye at the sampler inputs is twice as high as at the pads but narrower, 0.65 against 0.79 UI at every corner. The transmitter already de-emphasises by LONG_K, and the long setting of rx_ctle peaks on top of it, so the edges are over-equalised. The samplers still take every bit, with about 0.32 UI of margin either side of the centre. The trade between the long setting's peaking and the transmitter's k is for rx_ctle's design to weigh.
+At the sampler inputs the eye is about twice as high as at the pads on both channels, but narrower: 0.65 against 0.79 UI on the long channel and 0.86 to 0.90 against 0.97 UI on the short one. The transmitter already de-emphasises the long channel by LONG_K, and rx_ctle's long setting peaks on top of it, so the edges are over-equalised. The short setting (code 01) peaks by about 2 dB on a channel of 3 dB. The samplers still take every bit, with about 0.32 UI of margin either side of the centre on the long channel. Code 11 of an earlier rx_ctle as the short setting gave 0.95 UI on the short channel (commit 754c2fc, same bench). How much the two settings should peak against the transmitter's k is for rx_ctle's design to weigh.
 
-A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 163.5 mV and 0.62 UI long and 378.8 mV and 0.95 UI short, the rx_ctle output common mode 291 mV, and the run took 6.7 CPU minutes.
+A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 161.1 mV and 0.62 UI long and 328.0 mV and 0.84 UI short, the rx_ctle output common mode 287 mV, and the run took 7.4 CPU minutes.
 
-To check that the rows can fail, a hand run at tt on the same commit moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+To check that the rows can fail, a hand run at tt on commit de93a61 moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
 
-Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 45 s for the centre run and 1.5 to 2.2 minutes for the sampling run, whose four StrongARM latches set the time step.
+Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 50 s for the centre run and 1.5 to 2.5 minutes for the sampling run, whose four StrongARM latches set the time step. Two runs side by side took 6.1 to 7.2 minutes of wall time, against the bench's time-out of 25 minutes.
 
 Before the cells were on main the bench ran on behavioural stand-ins (ideal termination, a linear rx_ctle with one zero and one pole, and an ideal comparator into a flip-flop), which gave 0 errors at every corner in about 1.6 CPU minutes a corner. Those stand-ins are no part of the project.
