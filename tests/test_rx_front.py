@@ -172,3 +172,29 @@ def test_clock_start_puts_ck0_at_the_decision():
     assert 0.5e-9 <= start < 0.5e-9 + PHASE_PERIOD
     periods = (first - start - rx_front.CLOCK_EDGE / 2) / PHASE_PERIOD
     assert periods == pytest.approx(round(periods))
+
+
+# Decks
+
+SETTINGS = {"corner": "tt", "header": "header.spice", "netlist": "cells.spice"}
+TX = {"main": 0.28, "post": -0.11, "emf_edge": 80e-12, "common": 0.198, "codes": (46, 47), "k": 13}
+
+
+def test_front_deck_clocks_the_samplers_only_with_a_decision_time():
+    bits = prbs.prbs7(64)
+    centre_deck, centre_waves = rx_front.front_deck(SETTINGS, "long", TX, 48, bits, 20e-9)
+    sample_deck, sample_waves = rx_front.front_deck(SETTINGS, "long", TX, 48, bits, 20e-9, first=17.2e-9)
+    assert sum(line.startswith("xsamp") for line in centre_deck) == 4
+    assert sum(line.startswith("xsamp") for line in sample_deck) == 4
+    assert not any(line.startswith("vck") for line in centre_deck)
+    assert sum(line.startswith("vck") for line in sample_deck) == 4
+    assert "v(q0)" not in centre_waves and "i(vdd_samp)" in sample_waves
+
+
+def test_front_deck_holds_the_codes_of_each_block():
+    deck, _ = rx_front.front_deck(SETTINGS, "short", TX, 48, prbs.prbs7(64), 20e-9)
+    ties = {line.split()[1]: line.split()[2] for line in deck if line.startswith("r_tie_")}
+    assert [ties[f"code{bit}"] for bit in range(6)] == ["0", "0", "0", "0", "vdd", "vdd"]
+    assert [ties[f"peak{bit}"] for bit in range(2)] == ["vdd", "0"]
+    assert [ties[f"trim{bit}"] for bit in range(5)] == ["0", "0", "0", "0", "vdd"]
+    assert "xchannel outp_tx outn_tx rxp rxn channel_short" in deck
