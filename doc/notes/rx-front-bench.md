@@ -69,11 +69,11 @@ These figures come from `signoff sim` runs of 2026-12-23 on commit ac1aa20 (main
 
 The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0.80 UI long, 132.1 to 141.1 mV and 0.90 to 0.96 UI short in the CI run of commit 883acd9). They come out a few mV higher here, because the bench transmitter has no serialiser jitter and no supply or common-mode noise.
 
-At the sampler inputs the eye is about twice as high as at the pads on both channels, but narrower: 0.65 against 0.79 UI on the long channel and 0.86 to 0.90 against 0.97 UI on the short one. The transmitter already de-emphasises the long channel by LONG_K, and rx_ctle's long setting peaks on top of it, so the edges are over-equalised. The short setting (code 01) peaks by about 2 dB on a channel of 3 dB. The samplers still take every bit, with about 0.32 UI of margin either side of the centre on the long channel. Code 11 of an earlier rx_ctle as the short setting gave 0.95 UI on the short channel (commit 754c2fc, same bench). How much the two settings should peak against the transmitter's k is for rx_ctle's design to weigh.
+At the sampler inputs the eye is about twice as high as at the pads on both channels, but narrower, 0.65 against 0.79 UI on the long channel and 0.86 to 0.90 against 0.97 UI on the short one. The transmitter already de-emphasises the long channel by LONG_K, and rx_ctle's long setting peaks on top of it, so the edges are over-equalised. The short setting (code 01) peaks by about 2 dB on a channel of 3 dB. The samplers still take every bit, with about 0.32 UI of margin either side of the centre on the long channel. Code 11 of an earlier rx_ctle as the short setting gave 0.95 UI on the short channel (commit 754c2fc, same bench). How much the two settings should peak against the transmitter's k is for rx_ctle's design to weigh.
 
 A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 161.1 mV and 0.62 UI long and 328.0 mV and 0.84 UI short, the rx_ctle output common mode 287 mV, and the run took 7.4 CPU minutes.
 
-To check that the rows can fail, a hand run at tt on commit de93a61 moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+To check that the rows can fail, a hand run at tt on commit 6594f35 (the earlier rx_ctle, short setting 11) moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
 
 Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 50 s for the centre run and 1.5 to 2.5 minutes for the sampling run, whose four StrongARM latches set the time step. Two runs side by side took 6.1 to 7.2 minutes of wall time, against the bench's time-out of 25 minutes.
 
