@@ -73,7 +73,7 @@ At the sampler inputs the eye is about twice as high as at the pads on both chan
 
 A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 161.1 mV and 0.62 UI long and 328.0 mV and 0.84 UI short, the rx_ctle output common mode 287 mV, and the run took 7.4 CPU minutes.
 
-To check that the rows can fail, a hand run at tt on commit 6594f35 (the earlier rx_ctle, short setting 11) moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+To check that the rows can fail, a hand run at tt on commit 6594f35 (the earlier rx_ctle) moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
 
 Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 50 s for the centre run and 1.5 to 2.5 minutes for the sampling run, whose four StrongARM latches set the time step. Two runs side by side took 6.1 to 7.2 minutes of wall time, against the bench's time-out of 25 minutes.
 
