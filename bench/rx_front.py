@@ -24,7 +24,8 @@ RX_PAD_F = 250e-15
 # Receiver settings: peak[1:0] of rx_ctle and trim[4:0] of rx_samp
 PEAK = {"long": 0b00, "short": 0b01}
 TRIM_MIDDLE = 16
-SAMPLER_LOAD_F = 5e-15
+# q and qb each carry 10 fF of route and the gates of a clocked inverter, as the sampler's own bench loads them
+SAMPLER_LOAD_F = 12e-15
 CTLE_ROUTE_F = 20e-15
 
 # Termination search

@@ -23,7 +23,7 @@ The bench transmitter is a PWL source behind 50 ohm on each side, loaded by tx_p
 
 The bench runs without mismatch, so rx_ctle's input offset and the samplers' own offsets are not in it, and each sampler keeps its middle trim code.
 
-The receiver pads are 250 fF a side, as in the bench receiver of the lane benches. Each rx_ctle output carries 20 fF of route to the samplers, and each q and qb 5 fF. The phases come from `benchlib.phase_sources` behind 50 ohm with 50 ps edges.
+The receiver pads are 250 fF a side, as in the bench receiver of the lane benches. Each rx_ctle output carries 20 fF of route to the samplers, and each q and qb 12 fF, the route and the gates of a clocked inverter that the sampler's own bench puts there. The phases come from `benchlib.phase_sources` behind 50 ohm with 50 ps edges.
 
 The bits start 1 ns into the run, and the window opens 16 ns later. Bit k of the window is taken by sampler k mod 4 (ck0, ck90, ck180 and ck270), and its q and qb are read 3 UI after the decision, inside the period that the SR latch holds. A q or qb within 30 % of vdd/2, or equal to its complement, fails the run. The decisions are aligned to the PRBS7 sent with the lane bench's alignment (`lane.align`), which must find one best offset with a delay from the source of 0 to 15 ns and at least 16 bits sent before the window.
 
