@@ -49,7 +49,7 @@ Run one corner with `signoff sim signoff/rx.toml rx_front --corner tt`. Every si
 
 ## Results
 
-These figures come from `signoff sim` runs of 2026-12-23 on commit ac1aa20 (main at 27f7da3, with the first rx_term and rx_samp and the revised rx_ctle), one corner a run, two runs side by side on two cores. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics.
+These figures come from `signoff sim` runs of 2026-12-23 on commit 0e61ad6 (main at 620cb7d, with rx_term, rx_ctle and the sized rx_samp), one corner a run, tt and ss_hot side by side and ff_cold alone. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
@@ -57,24 +57,26 @@ These figures come from `signoff sim` runs of 2026-12-23 on commit ac1aa20 (main
 | Pad common mode, long and short | 198.2 and 99.0 mV | 198.0 and 99.2 mV | 198.4 and 99.1 mV |
 | rx_term code, long and short | 54 and 53 | 48 and 47 | 42 and 41 |
 | rx_term a side, long and short | 50.41 and 49.62 ohm | 49.71 and 49.58 ohm | 50.18 and 50.53 ohm |
-| Eye at the pads, long | 74.3 mV, 0.79 UI | 77.4 mV, 0.79 UI | 78.9 mV, 0.79 UI |
-| Eye at the sampler inputs, long | 149.5 mV, 0.65 UI | 166.5 mV, 0.65 UI | 172.6 mV, 0.65 UI |
-| Eye at the pads, short | 136.6 mV, 0.97 UI | 138.0 mV, 0.97 UI | 141.6 mV, 0.97 UI |
-| Eye at the sampler inputs, short | 290.5 mV, 0.86 UI | 351.2 mV, 0.88 UI | 400.9 mV, 0.90 UI |
-| rx_ctle output common mode, long and short | 286.9 and 286.6 mV | 302.6 and 301.7 mV | 318.2 and 317.7 mV |
-| Energy, rx_ctle and four rx_samp, long | 0.403 + 0.118 = 0.521 pJ/bit | 0.536 + 0.137 = 0.674 pJ/bit | 0.719 + 0.160 = 0.878 pJ/bit |
-| Energy, rx_ctle and four rx_samp, short | 0.410 + 0.118 = 0.528 pJ/bit | 0.543 + 0.137 = 0.681 pJ/bit | 0.727 + 0.160 = 0.887 pJ/bit |
+| Eye at the pads, long | 74.5 mV, 0.79 UI | 77.4 mV, 0.80 UI | 78.7 mV, 0.79 UI |
+| Eye at the sampler inputs, long | 86.7 mV, 0.70 UI | 113.2 mV, 0.68 UI | 147.1 mV, 0.66 UI |
+| Eye at the pads, short | 136.7 mV, 0.97 UI | 137.9 mV, 0.97 UI | 141.5 mV, 0.97 UI |
+| Eye at the sampler inputs, short | 189.7 mV, 0.78 UI | 242.3 mV, 0.88 UI | 301.0 mV, 0.92 UI |
+| rx_ctle output common mode, long and short | 284.3 and 286.1 mV | 298.9 and 300.2 mV | 316.8 and 313.8 mV |
+| Energy, rx_ctle and four rx_samp, long | 0.403 + 0.181 = 0.584 pJ/bit | 0.536 + 0.211 = 0.748 pJ/bit | 0.719 + 0.246 = 0.965 pJ/bit |
+| Energy, rx_ctle and four rx_samp, short | 0.410 + 0.181 = 0.591 pJ/bit | 0.543 + 0.212 = 0.756 pJ/bit | 0.727 + 0.247 = 0.975 pJ/bit |
 | Bit errors, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 |
-| CPU minutes, long + short | 3.50 + 2.55 = 6.06 | 3.57 + 2.60 = 6.19 | 4.09 + 3.05 = 7.16 |
+| CPU minutes, long + short | 4.67 + 2.72 = 7.41 | 4.74 + 2.87 = 7.64 | 3.55 + 2.80 = 6.38 |
 
 The eyes at the pads agree with the lane benches' (69.0 to 77.5 mV and 0.78 to 0.80 UI long, 132.1 to 141.1 mV and 0.90 to 0.96 UI short in the CI run of commit 883acd9). They come out a few mV higher here, because the bench transmitter has no serialiser jitter and no supply or common-mode noise.
 
-At the sampler inputs the eye is about twice as high as at the pads on both channels, but narrower, 0.65 against 0.79 UI on the long channel and 0.86 to 0.90 against 0.97 UI on the short one. The transmitter already de-emphasises the long channel by LONG_K, and rx_ctle's long setting peaks on top of it, so the edges are over-equalised. The short setting (code 01) peaks by about 2 dB on a channel of 3 dB. The samplers still take every bit, with about 0.32 UI of margin either side of the centre on the long channel. Code 11 of an earlier rx_ctle as the short setting gave 0.95 UI on the short channel (commit 754c2fc, same bench). How much the two settings should peak against the transmitter's k is for rx_ctle's design to weigh.
+The eye at the sampler inputs is measured over every phase of the UI, so it includes the kick that each sampler puts on the rx_ctle outputs when it regenerates, after its own decision. With the sized rx_samp (its bench puts 100 to 250 fF on each rx_ctle output for four samplers) the long eye there fell from 149.5 to 86.7 mV at ss_hot and from 166.5 to 113.2 mV at tt, against the first rx_samp on commit ac1aa20 with the same rx_ctle. The samplers still take every bit.
 
-A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, same commit), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 161.1 mV and 0.62 UI long and 328.0 mV and 0.84 UI short, the rx_ctle output common mode 287 mV, and the run took 7.4 CPU minutes.
+The eye at the sampler inputs is also narrower than at the pads, 0.66 to 0.70 against 0.79 UI on the long channel and 0.78 to 0.92 against 0.97 UI on the short one. The transmitter already de-emphasises the long channel by LONG_K, and rx_ctle's long setting peaks on top of it, so the edges are over-equalised. The short setting (code 01) peaks by about 2 dB on a channel of 3 dB. Code 11 of an earlier rx_ctle as the short setting gave 0.95 UI on the short channel (commit 754c2fc, first rx_samp). How much the two settings should peak against the transmitter's k, and how much kick the front end can take, is for the design of rx_ctle and rx_samp to weigh.
 
-To check that the rows can fail, a hand run at tt on commit 6594f35 (the earlier rx_ctle) moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+A hand run at slow devices, -40 C and 1.14 V (`--corner ss_hot --at temp=-40 --at vdd=1.14`, worst-case passives, commit ac1aa20 with the first rx_samp), the case that the design review names for the front end (Design review of the lane plan, Review of the receiver slice plan), gave 0 errors on both channels. The eye at the sampler inputs was 161.1 mV and 0.62 UI long and 328.0 mV and 0.84 UI short, the rx_ctle output common mode 287 mV, and the run took 7.4 CPU minutes. It has not been repeated with the sized rx_samp.
 
-Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 50 s for the centre run and 1.5 to 2.5 minutes for the sampling run, whose four StrongARM latches set the time step. Two runs side by side took 6.1 to 7.2 minutes of wall time, against the bench's time-out of 25 minutes.
+To check that the rows can fail, a hand run at tt on commit 6594f35 (the earlier rx_ctle and the first rx_samp) moved the four phases half a UI from the centre that the bench found (a script in the run folder that wraps the bench's centre step, long channel only). The samplers then decided near the crossings and the bench counted 24 errors in 254 bits.
+
+Each corner's CPU time splits into about 25 s of transmitter block decks and calibration a profile, under 1 s for the termination sweep, 40 to 60 s for the centre run and 1.5 to 3 minutes for the sampling run, whose four StrongARM latches set the time step. The runs took 6.4 to 7.7 minutes of wall time, against the bench's time-out of 25 minutes.
 
 Before the cells were on main the bench ran on behavioural stand-ins (ideal termination, a linear rx_ctle with one zero and one pole, and an ideal comparator into a flip-flop), which gave 0 errors at every corner in about 1.6 CPU minutes a corner. Those stand-ins are no part of the project.
