@@ -436,3 +436,43 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
      - Row does not hold the finding
      - The row bounds the peak to peak over a PRBS7 period with the mean taken out, and the rms above 450 MHz is printed.
      - The row tx_cm_pp of ``signoff/tahven.toml``, as U2.
+
+Review of the receiver slice plan
+---------------------------------
+
+The plan's receiver slice was worked by hand, against the rest of the plan, the specification and the landed transmitter, by a reader who had no part in it. W3 and W4 concern the receiver's first blocks and are covered by the benches of ``signoff/rx.toml``. W1, W2 and W5 concern the phase interpolator, the deserializer, the receiver's logic and the whole link, which are not built yet. Their fixes stand in the plan, and their rows are left for the link, as the pending list says. The figures named below are from the schematic (the receiver's blocks are not drawn), from the runs that the notes on the receiver termination, the receiver front end and the receiver sampler name, until the CI run of the receiver replaces them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Training judged on the link run needs a 32-code sweep in transistors, about 341 CPU minutes, and six link runs beside the lane benches add at least 221 CPU minutes to CI.
+     - Breaks CI
+     - Training runs on the model and the parked code is loaded into the link. One link_long at tt enters CI only with a named cut, and the other link runs are make targets.
+     - Not built yet: left for the link, with the pending items rx_ctrl and rx_link.
+   * - W2
+     - A deserializer on ck300 gives each sampler's output 417 ps before tx_mux21's 343 ps aperture at ss_hot, so 74 ps a UI remain and the training would measure the deserializer.
+     - Training measures the deserializer
+     - Retiming on interpolated phases, the deserializer clocked from an interpolated phase, a FIFO to the SoC and a capture margin at every code and corner.
+     - Not built yet: left for the link, with the pending items rx_clkpi and rx_des84. The sampler's clock-to-output row (at most 1 UI at every corner) is the first part of that margin, and the bench rx_samp measures it.
+   * - W3
+     - The input common mode is Vs/2, 31 to 225 mV. A PMOS pair holds its drains low there, and an NMOS StrongARM can't start from such a level at 1.14 V and ss at -40 C.
+     - Breaks the front end
+     - rx_ctle has a PMOS pair and holds its output common mode at 0.30 V by feedback, in the middle of the samplers' 0.20 to 0.40 V window. rx_samp is a StrongARM with a PMOS pair, as tx_zcal_cmp's latch.
+     - The rows of the benches rx_ctle and rx_samp. rx_ctle gives 8.2 to 10.8 dB at 1.2 GHz in the long setting and an output common mode of 287 to 318 mV at input common modes 31 and 225 mV at the three corners, and 9.5 dB and 287 mV at ss, -40 C and 1.14 V (hand run). rx_front takes both channels through rx_term, rx_ctle and four rx_samp with 0 errors at the three corners and at ss, -40 C and 1.14 V (hand run).
+   * - W4
+     - A 0.6 V reference puts zq and vhalf at 0.3 V, outside the comparator's range, and the replica's switch near 0.57 V, where the code leaves its window and the termination in use reads about 44 ohm. The receiver can't share the transmitter's rext.
+     - Calibration wrong in use
+     - rx_zcal_rep feeds the replica from a tap held near 0.2 V, and vhalf divides the replica's own top, so zq and vhalf sit near 0.1 V. The receiver has its own rext. The search is the transmitter's tx_zcal_fsm, unchanged, in a small sequencer.
+     - The rows of the bench rx_zcal, with 8 mismatch samples at tt, ss_hot and ff_cold: the termination at 31 and 225 mV of common mode is 45.7 to 51.4 ohm, and the held codes are 43 to 56. The window case at ss, -40 C and 1.14 V (``make crossed``, 8 samples) holds codes 53 to 55 and 45.6 to 51.5 ohm.
+   * - W5
+     - 32 codes span 4 UI, so the sweep sees four passing spans and the PRBS7 checker passes every rotation. A 6-code span parks up to 0.125 UI off the true centre.
+     - Words wrong, row unmeetable
+     - A word aligner, an error flag when no span passes, a monotonic interpolator within 0.05 UI, and the training row in time against half a step plus the interpolator's error.
+     - Not built yet: left for the link, with the pending items rx_clkpi, rx_ctrl and rx_link.

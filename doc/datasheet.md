@@ -375,6 +375,69 @@ These come from the flow bench (`signoff sim signoff/tahven.toml flow`, one core
 - [Channel loss](plots/channel_loss.png): SDD21 of both channels from scikit-rf and from the ngspice ladders, written from the channel bench's sweep and committed with commit 11f3a9a (channel models). The channels have not changed since.
 - Layouts, from `make layout-plot`: [tx_mux41](plots/tx_mux41_layout.png) (attempt 15, 151.3 x 87.9 um) and [tx_clkbuf](plots/tx_clkbuf_layout.png) (193.7 x 13.6 um) on commit 46079e2, and [tx_drv](plots/tx_drv_layout.png) (one side, 146.8 x 143.3 um) on commit 3ece489.
 
+## Receiver slice
+
+The receiver slice takes the lane's two pads at the far end of either board's channel. Its first blocks are built: a termination that the receiver calibrates against its own external 50 ohm resistor with the transmitter's search and comparator, a front end with two peaking settings, and four trimmed samplers, one on each 600 MHz phase. The phase interpolator, the deserializer, the receiver's logic and the whole link are not built yet (Open items below). Every block is a schematic, and none is drawn.
+
+```
+  rxp, rxn --+-- rx_term (63 legs a side to vtc, 20 pF) --+
+             |                                             |
+             +--> rx_ctle (peak[1:0]) --> rx_samp x 4 (ck0..ck270, trim[4:0]) --> q0..q3
+  rx_zcal_rep (replica on the receiver's rext) --zq, vhalf--> tx_zcal_cmp --> rx_zcal (tx_zcal_fsm) --> code[5:0]
+```
+
+### Pins of the receiver's blocks
+
+| Pin | Block | Direction | Function |
+|---|---|---|---|
+| vdd, vss | every block | supply | 1.2 V supply (plus or minus 5 %) and ground |
+| rxp, rxn | rx_term, rx_ctle | input | Receiver pads, common mode Vs/2 of the transmitter (31 to 225 mV over swing codes 0 to 31) |
+| vtc | rx_term | inout | Common node of both arrays, decoupled inside by 20 pF of cap_cmim |
+| code[5:0] | rx_term | input | Termination code from rx_zcal, binary, lowest bit first |
+| en | rx_term, rx_zcal_rep, rx_ctle | input | High turns the block on. With en low every leg, bias and divider is off |
+| vref | rx_zcal_rep | input | 0.6 V reference, as the transmitter's (gate load only) |
+| zq | rx_zcal_rep | inout | Calibration pad for the receiver's own external 50 ohm 1 % resistor to ground |
+| vcal, vhalf | rx_zcal_rep to tx_zcal_cmp | output | zq and half the replica's top, to the comparator's inputs |
+| peak[1:0] | rx_ctle | input | Peaking setting: 00 long, 01 short, 10 and 11 flat |
+| outp, outn | rx_ctle to rx_samp | output | Amplified signal, common mode held at 0.30 V |
+| ck | rx_samp | input | One of the four 600 MHz phases. The sampler decides on its rising edge |
+| trim[4:0] | rx_samp | input | Offset trim, 0 to 31, monotonic, zero trim between 15 and 16 |
+| q, qb | rx_samp | output | Decision (q high when inp was above inn), held until the next rising ck |
+
+### Calibration of the termination
+
+rx_zcal (`rtl/rx_zcal.sv`) is the receiver's calibration sequencer. It runs the transmitter's linear search (tx_zcal_fsm, unchanged) on a replica of one termination array. A pulse on start turns the replica and the comparator on for 8 word clocks, then the search starts at code 32 and steps once every two word clocks. The code at which the comparator's decision changes is held on code[5:0], and done is set. A time-out or a code outside 36 to 60 sets its flag and keeps the default code 48. The replica and the comparator are then turned off, and the supply current falls under 1 uA.
+
+The replica is fed from a tap held near 0.2 V, so its switches work where the termination's do at the long profile's common mode. vhalf is half the replica's own top, so the comparison is between the replica and rext alone. The bench rx_zcal runs the whole calibration on transistors with rx_zcal in d_cosim, and then measures each side's termination with the held code at input common modes of 31 and 225 mV, on 8 mismatch samples at each corner.
+
+### Front end and samplers
+
+rx_ctle is a PMOS-input differential amplifier with a resistor and a capacitor between the sources of its pair. Its output common mode is held at 0.30 V by feedback, in the middle of the samplers' input window of 0.20 to 0.40 V. Use peak code 00 on the long board and 01 on the short board. The long setting has no switch in its path. Each input presents about 110 fF at 1.2 GHz.
+
+rx_samp is a StrongARM latch with a PMOS input pair, whose outputs are driven straight from the latch nodes and held by a weak keeper for the rest of the period. Its trim is a small second pair whose gates two resistor ladders set from the code. The trim is found by a linear search with the inputs shorted at the input common mode, which leaves at most one step (1.5 to 2.1 mV) of offset.
+
+### Receiver figures
+
+Figures of the receiver's own rows, from `signoff sim` runs of the benches of `signoff/rx.toml` on the schematic. The notes on the receiver termination, the receiver front end, the receiver sampler and the front-end bench name each run. Ranges over 8 mismatch samples are marked.
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Bench |
+|---|---|---|---|---|---|
+| Termination a side at 31 mV of common mode, 8 samples | 46.2 to 48.0 ohm | 46.1 to 48.1 ohm | 45.7 to 47.9 ohm | 42.5 to 57.5 ohm | rx_zcal |
+| Termination a side at 225 mV of common mode, 8 samples | 49.0 to 51.4 ohm | 48.0 to 50.4 ohm | 47.1 to 49.5 ohm | 42.5 to 57.5 ohm | rx_zcal |
+| Held code, 8 samples | 54 to 56 | 48 to 50 | 43 to 45 | 36 to 60 | rx_zcal |
+| rx_ctle gain at 1.2 GHz, long setting, 31 and 225 mV | 8.18 and 8.63 dB | 9.07 and 9.77 dB | 9.76 and 10.78 dB | at least 6 dB | rx_ctle |
+| rx_ctle output common mode | 287 mV | 302 mV | 318 mV | 200 to 400 mV | rx_ctle |
+| rx_ctle power | 0.99 mW | 1.31 mW | 1.76 mW | budget 1.5 mW at tt | rx_ctle |
+| Sampler offset after trim, 8 samples | 0.10 to 1.46 mV | 0.18 to 1.58 mV | 0.18 to 1.89 mV | at most 2 mV | rx_samp |
+| Sampler offset before trim, sigma of 8 samples | 5.17 mV | 6.44 mV | 8.00 mV | printed | rx_samp |
+| Sampler clock to output, 5 mV, 8 samples | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps | rx_samp |
+| Bit errors, long and short channel | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
+| Eye at the sampler inputs, long channel | 149.5 mV, 0.65 UI | 166.5 mV, 0.65 UI | 172.6 mV, 0.65 UI | printed | rx_front |
+| Eye at the sampler inputs, short channel | 290.5 mV, 0.86 UI | 351.2 mV, 0.88 UI | 400.9 mV, 0.90 UI | printed | rx_front |
+| Energy of rx_ctle and four rx_samp, long profile | 0.52 pJ/bit | 0.67 pJ/bit | 0.88 pJ/bit | printed | rx_front |
+
+At ss, -40 C and 1.14 V, outside CI, the termination holds 45.6 to 51.5 ohm with codes 53 to 55 over 8 samples (`make crossed`), rx_ctle gives 9.53 dB at 1.2 GHz in the long setting and 287 mV of output common mode, and rx_front receives both channels with 0 errors (hand runs that the notes name).
+
 ## Open items
 
 `signoff/pending` lists every row not met yet, every part not built yet, and the project's own design budgets still missed. Every row of the specification and of the project is met, so no pending item is a row and every configuration ends SIGNOFF PASS.
