@@ -18,6 +18,8 @@ Tahven is one SLVS-style voltage-mode transmitter lane in IHP SG13G2 1.2 V CMOS.
 
 The data path and the calibration are transistors in hand-written SPICE (`spice/`), the logic is SystemVerilog (`rtl/`), and the channels are the project's own coupled RLGC ladders (`bench/`). The model (`model/`) is Python with NumPy, SciPy, scikit-rf and matplotlib, and cocotb connects the logic to it. Every package is used as named, with no substitute, at the versions pinned in `requirements.txt`. No compliance with a standard is claimed.
 
+The receiver slice that will take the lane's pads at the far end is being built beside it. Its first blocks are in `spice/`: rx_term, a termination of 50 ohm a side to a decoupled common node that the receiver calibrates against its own external resistor with the transmitter's search and comparator, rx_ctle, a front end with two peaking settings, and rx_samp, a trimmed StrongARM sampler, one on each phase. They are signed off by their own configuration, `signoff/rx.toml`. The phase interpolator, the deserializer, the receiver's logic and the whole link come later.
+
 The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up sequence, the profiles and every figure. The design notes in [doc/notes/](doc/notes/) record each block's design, the problems met with their cause and fix, and the runs behind the figures.
 
 ## Results
@@ -46,6 +48,21 @@ Every figure comes from the CI run of commit 883acd9 (`.ci/run` on a clean clone
 | Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout |
 
 The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 um2), tx_clkbuf (2,642 um2) and one side of tx_drv (21,036 um2, two in the lane) each pass DRC, LVS and their row at the three corners, and each catches its layout fault. The [datasheet](doc/datasheet.md) gives their figures and plots.
+
+### Receiver slice
+
+The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks are schematics. Figures are from `signoff sim` runs of each bench on the schematic, which the receiver notes name, until the CI run of the receiver replaces them. Ranges are over 8 mismatch samples where marked.
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Bench |
+|---|---|---|---|---|---|
+| Termination a side after calibration, 31 and 225 mV of common mode, 8 samples | 46.2 to 51.4 ohm | 46.1 to 50.4 ohm | 45.7 to 49.5 ohm | 42.5 to 57.5 ohm | rx_zcal |
+| Held termination code, 8 samples | 54 to 56 | 48 to 50 | 43 to 45 | 36 to 60 | rx_zcal |
+| rx_ctle gain at 1.2 GHz, long setting | 8.18 dB | 9.07 dB | 9.76 dB | at least 6 dB | rx_ctle |
+| rx_ctle output common mode | 287 mV | 302 mV | 318 mV | 200 to 400 mV | rx_ctle |
+| Sampler offset after trim, 8 samples | at most 1.46 mV | at most 1.58 mV | at most 1.89 mV | at most 2 mV | rx_samp |
+| Sampler clock to output, 5 mV, 8 samples | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps | rx_samp |
+| Bit errors through each channel, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
+| Energy of rx_ctle and four rx_samp, long profile | 0.58 pJ/bit | 0.75 pJ/bit | 0.97 pJ/bit | printed | rx_front |
 
 ## Latency
 
