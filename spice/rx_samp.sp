@@ -8,18 +8,30 @@ cw_inn inn vss 5f
 cw_ck ck vss 5f
 
 * Invert clock for the tail and the resets
-XMcn ckb ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1 as=0.88p ad=0.68p ps=6.88u pd=4.68u ; sized with XMcp for equal edges into the tail and four resets
-XMcp ckb ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u ; ckb falls within 35 ps at ss_hot
+XMcn ckb ck vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1 as=1.76p ad=1.36p ps=13.76u pd=9.36u ; sized with XMcp for equal edges into the tail and the resets
+XMcp ckb ck vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u ; the tail turns on about 25 ps after ck at ss_hot
+
+* Bias the preamplifier tail from a diode and a resistor
+XMbd pbias pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XRb pbias vss vss rppd w=0.5u l=48u
+XMpt ptail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; eight diode units, about 120 uA at tt
+
+* Amplify the input ahead of the latch, pa falls when inp is above inn
+* The wells are tied to ptail for drain headroom at 0.40 V common mode, as in the calibration comparator.
+XMia pa inp ptail ptail sg13_lv_pmos w=16u l=0.2u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u ; L above minimum because the 2 nm L mismatch sets the current mismatch
+XMib pb inn ptail ptail sg13_lv_pmos w=16u l=0.2u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u
+XRpa pa vss vss rppd w=1u l=22u ; about 0.3 V common mode into the latch pair and a gain of about 2.5
+XRpb pb vss vss rppd w=1u l=22u
 
 * Switch tail on while ck is high
-XMt ltail ckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1 as=1.76p ad=1.36p ps=13.76u pd=9.36u ; limits the pair to moderate inversion, where its gm/I and so the first-phase gain are high
+XMt ltail ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1 as=3.52p ad=2.72p ps=27.52u pd=18.72u
 
-* Sense inputs, xa rises faster when inp is above inn
-XMa xa inn ltail vdd sg13_lv_pmos w=24u l=0.2u ng=8 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u ; wide for gm/I, and L above minimum because the 2 nm L mismatch sets the current mismatch
-XMb xb inp ltail vdd sg13_lv_pmos w=24u l=0.2u ng=8 m=1 as=4.56p ad=4.08p ps=31.52u pd=28.08u
+* Sense the preamplifier, xa rises faster when inp is above inn
+XMa xa pa ltail vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=2.28p ad=2.04p ps=18.12u pd=16.08u ; the preamplifier divides this pair's offset, so it is sized for speed
+XMb xb pb ltail vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=2.28p ad=2.04p ps=18.12u pd=16.08u
 
 * Trim by a second pair on the trim voltages
-XMta xa ta ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 1/40 of the pair for about 1.6 mV a code
+XMta xa ta ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 1 mV a code at the input, through the preamplifier
 XMtb xb tb ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Regenerate, la rises when inp is above inn
@@ -28,23 +40,22 @@ XMpb lb la xb vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u 
 XMna la lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; engages late at ss_hot, a wider pair only loaded la and lb
 XMnb lb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Reset nodes low while ck is low
-XMra la ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, a whole low half to reset
-XMrb lb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrxa xa ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMrxb xb ckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Reset latch nodes low and equalize xa and xb while ck is low
+XMra la ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMrb lb ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMeq xa ckb xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; xa and xb start near the PMOS threshold instead of ground, which saves about 40 ps at ss_hot
 
 * Invert latch nodes into set and reset
-XMsn setb la vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small, every gate on la slows regeneration
+XMsn setb la vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; switches below mid-supply, so setb falls while la is still rising
 XMsp setb la vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMrn rstb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMrn rstb lb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMrp rstb lb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Drive outputs straight from the latch nodes, q up through setb and down through lb
 XMqp q setb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the retiming latch input and 10 fF of route in about 80 ps
-XMqn q lb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls q down straight from lb, one stage
+XMqn q lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls q down straight from lb, one stage
 XMbp qb rstb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMbn qb la vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbn qb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Keep outputs through the reset half
 XMkqn q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak and long, so the drivers overturn it without a fight
@@ -85,7 +96,7 @@ XRs01a na0 na1 vss rppd w=0.5u l=194u ; R of 100 kohm
 XRs12a na1 na2 vss rppd w=0.5u l=194u
 XRs23a na2 na3 vss rppd w=0.5u l=194u
 XRs34a na3 ta vss rppd w=0.5u l=194u
-XRla ta vss vss rppd w=0.5u l=194u ; R to vss halves the ladder output to 0 to 0.6 V, about the input common mode
+XRla ta vss vss rppd w=0.5u l=194u ; R to vss halves the ladder output to 0 to 0.6 V, about the preamplifier output
 XCta ta vss cap_cmim w=5u l=5u ; 37 fF holds ta against the kick through XMta
 
 * Convert the inverted code in ladder b, tb = vdd x (31 - code) / 64
