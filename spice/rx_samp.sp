@@ -18,25 +18,25 @@ XMpt ptail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=
 
 * Amplify the input ahead of the latch, pa falls when inp is above inn
 * The wells are tied to ptail for drain headroom at 0.40 V common mode, as in the calibration comparator.
-XMia pa inp ptail ptail sg13_lv_pmos w=16u l=0.2u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u ; L above minimum because the 2 nm L mismatch sets the current mismatch
-XMib pb inn ptail ptail sg13_lv_pmos w=16u l=0.2u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u
+XMia pa inp ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u ; L above minimum because the 2 nm L mismatch sets the current mismatch
+XMib pb inn ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u
 XRpa pa vss vss rppd w=1u l=22u ; about 0.3 V common mode into the latch pair and a gain of about 2.5
 XRpb pb vss vss rppd w=1u l=22u
 
 * Switch tail on while ck is high
-XMt ltail ckb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 m=1 as=3.52p ad=2.72p ps=27.52u pd=18.72u
+XMt ltail ckb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=2 m=1 as=5.28p ad=4.08p ps=41.28u pd=28.08u
 
 * Sense the preamplifier, xa rises faster when inp is above inn
-XMa xa pa ltail vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=2.28p ad=2.04p ps=18.12u pd=16.08u ; the preamplifier divides this pair's offset, so it is sized for speed
-XMb xb pb ltail vdd sg13_lv_pmos w=12u l=0.13u ng=4 m=1 as=2.28p ad=2.04p ps=18.12u pd=16.08u
+XMa xa pa ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u ; the preamplifier divides this pair's offset, so it is sized for speed
+XMb xb pb ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u
 
 * Trim by a second pair on the trim voltages
 XMta xa ta ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 1 mV a code at the input, through the preamplifier
 XMtb xb tb ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * Regenerate, la rises when inp is above inn
-XMpa la lb xa vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; minimum L for regeneration speed, wider only added load in trials
-XMpb lb la xb vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMpa la lb xa vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; minimum L for regeneration speed
+XMpb lb la xb vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMna la lb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; engages late at ss_hot, a wider pair only loaded la and lb
 XMnb lb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
