@@ -1,12 +1,14 @@
 # Receiver sampler
 
-rx_samp is a StrongARM latch with a PMOS input pair, its latch nodes reset low while ck is low, followed by an output stage that holds q and qb for a whole 600 MHz period. Four of them, one on each phase, take the front end's output. q rises after a rising ck when inp is above inn.
+rx_samp is a static PMOS preamplifier followed by a StrongARM latch with a PMOS input pair, its latch nodes reset low while ck is low, and an output stage that holds q and qb for a whole 600 MHz period. Four of them, one on each phase, take the front end's output. q rises after a rising ck when inp is above inn.
 
 ## Design
 
-ck is inverted once (ckb), and ckb switches the 8u tail on and the four 0.3u resets off. The 24u/0.2u input pair charges xa and xb from ltail. Once one of them passes the threshold of its PMOS cross device, la and lb rise and the cross-coupled PMOS and NMOS pairs regenerate. The tail is small on purpose: it keeps the pair in moderate inversion, where gm/I and so the gain of the first phase are high, which divides the latch's own offset. The pair's L is 0.2u because the kit draws L mismatch as 2 nm whatever the width, which is 1.5 % of the current at L = 0.13u.
+The preamplifier is a 24u/0.2u PMOS pair on a tail of about 120 uA at tt, mirrored eight times from a diode and a rppd resistor inside the cell, with rppd loads of about 3.6 kohm to vss. Its wells are tied to the tail for drain headroom at 0.40 V. It gives the latch a gain of about 2.5 at an output common mode of 0.27 to 0.31 V at ss_hot, which stays put over the input window because the tail is a current source. The preamplifier divides the latch's own offset, so the latch is sized for speed.
 
-Each output is driven straight from the latch. q is pulled up through setb (la inverted) and pulled down by lb, and qb the other way round, so every output edge is one or two gates after the latch. A weak pair of cross-coupled inverters with L = 0.3u keeps q and qb through the reset half, when la and lb are both low.
+ck is inverted once (ckb, 16u/8u), and ckb switches the 24u tail on and the resets off. The 16u/0.13u latch pair charges xa and xb from ltail. Once one of them passes the threshold of its PMOS cross device (3u), la and lb rise and the cross-coupled PMOS and NMOS pairs regenerate. While ck is low, la and lb are pulled to vss by 0.6u devices, and xa and xb are only equalized to each other by a 0.5u NMOS. They then discharge through the PMOS cross devices and start the next decision near the PMOS threshold instead of at ground.
+
+Each output is driven straight from the latch. q is pulled up through setb (la inverted) and pulled down by lb, and qb the other way round, so every output edge is one or two gates after the latch. The inverters that make setb and rstb have 0.8u NMOS devices, so they switch below mid-supply and setb falls while la is still rising. A weak pair of cross-coupled inverters with L = 0.3u keeps q and qb through the reset half, when la and lb are both low.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -17,13 +19,13 @@ Each output is driven straight from the latch. q is pulled up through setb (la i
 
 ## Offset trim
 
-The trim is a second, small pair (0.6u/0.2u, 1/40 of the input pair) from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the input pair does. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
+The trim is a second, small pair (0.6u/0.2u) beside the latch pair, from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the latch pair does. Through the preamplifier's gain a code moves the trip point at the input by 0.65 to 0.9 mV. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
 
 The logic's search runs with the inputs shorted. It starts at code 16, reads one decision, steps by one code towards the side that moves the trip point through zero, and holds the first code at which the decision changes. The offset left is then at most one step.
 
 ## Load
 
-The bench loads q and qb each with what a retiming latch of rx_des84 would present: a clocked inverter's gates as in tx_mux21 (1u PMOS, 0.5u NMOS) and 10 fF of route. The inputs are driven through 500 ohm a side, about the front end's output resistance. One sampler loads each input with 26 fF while ck is low and 62 fF after a decision, 5 fF of route included (hand AC run at tt, schematic), so four samplers put 100 to 250 fF on each output of rx_ctle.
+The bench loads q and qb each with what a retiming latch of rx_des84 would present: a clocked inverter's gates as in tx_mux21 (1u PMOS, 0.5u NMOS) and 10 fF of route. The inputs are driven through 500 ohm a side, about the front end's output resistance. One sampler loads each input with 37 to 40 fF, 5 fF of route included, whatever the state of ck, because the inputs see only the preamplifier (hand AC run at 1.2 GHz with ck held low and high, tt, schematic, commit b7993e5). Four samplers put about 160 fF on each output of rx_ctle.
 
 ## Bench
 
@@ -78,17 +80,26 @@ The trim pair's gates do not follow the input common mode. At 0.40 V the input p
 
 A trim that tracks the common mode was tried in hand runs (tt, schematic, no mismatch). Binary segments of the input devices (31 units a side, gates on the inputs, drains on xa and xb, each switched in from ltail by a PMOS) move the trip point by a share of the pair's own current, so the trim follows the offset. At code 0 its trim changed by +14 % at 0.20 V and -10 % at 0.40 V against +31 % and -24 % for the ladders. The span grew more slowly than the unit width, though: 0.2u units gave 17 mV each way and 0.3u units 22 mV, and 25 mV would need about 12u of segments a side, half the pair again on each input and on xa and xb, so clock to output would be slower still. It is not in the design.
 
-### Clock to output at ss_hot (unmet)
+### Clock to output at ss_hot
 
-At ss_hot the latch nodes rise together to about 0.5 V, where the NMOS cross pair barely conducts, and they part slowly. Three attempts are recorded.
+In the latch alone, the latch nodes rose together to about 0.5 V at ss_hot, where the NMOS cross pair barely conducts, and they parted slowly. The first three attempts are in the table, and the latch alone missed the budget of 417 ps by about 150 ps.
 
 | Attempt | Clock to output at ss_hot, 0.40 V | Untrimmed sigma at tt |
 |---|---|---|
-| First cut, NAND output latch | 546 ps (no mismatch) | 7.5 mV |
-| Direct output drive, 16u/0.13u pair, 24u tail, 8u/4u clock inverter | 448 ps (no mismatch) | 12.3 mV |
-| This design, 24u/0.2u pair, 8u tail | 525 to 570 ps (8 samples) | 6.4 mV |
+| 1. First cut, NAND output latch | 546 ps (no mismatch) | 7.5 mV |
+| 2. Direct output drive, 16u/0.13u pair, 24u tail, 8u/4u clock inverter | 448 ps (no mismatch) | 12.3 mV |
+| 3. Latch alone, 24u/0.2u pair, 8u tail | 525 to 570 ps (8 samples) | 6.4 mV |
 
-A wider pair, tail or cross pair moved the delay by under 10 %, and every step that made the decision faster raised the offset. The budget of 417 ps is still missed at ss_hot by about 150 ps, and is met at tt and ff_cold.
+A wider pair, tail or cross pair moved the delay by under 10 %, and every step that made the decision faster raised the offset. The fix was a preamplifier that takes the offset off the latch, and then a latch that is sized for speed and starts nearer its decision. The attempts below are numbered on from the six problems above. The hand runs use the bench's timing input (5 mV each way, 500 ohm a side, the retiming latch load) at ss_hot without mismatch, on the schematic, in the run folder of this work (the deck generator in its hand folder). The sampler alone of commit d0ede08 gives 527 and 534 ps there at 0.20 and 0.40 V.
+
+7. A preamplifier (12u/0.2u PMOS pair, rppd loads to vss, a mirrored tail of about 120 uA) ahead of the unchanged latch gave 521 and 523 ps. Its gain of 1.7 to 2.4 barely mattered, because the latch spent most of its time regenerating from a few tens of millivolts at la and lb, and the input pair lost control once xa and xb reached vdd. A 16u tail and a 12u/0.13u latch pair behind it gave 439 and 441 ps.
+8. On that, wider PMOS or NMOS cross pairs (4u, 2u), a 32u tail or larger output drivers gave 440 to 463 ps. The regeneration time constant was about 55 ps, set by the gate load on la and lb.
+9. xa and xb were reset to vss, so the tail first had to lift them through the PMOS threshold (about 50 ps). Without their resets the sampler gave 381 ps at 0.20 V, but at 0.40 V it kept the previous decision against 5 mV and needed about 20 mV to change. An equalizing NMOS between xa and xb, or a precharge from vdd through an NMOS, failed the same way while la and lb were reset by 0.3u devices. With 0.6u resets on la and lb every variant decided correctly, at 405 to 411 ps, and the equalizer with a 16u/8u clock inverter gave 398 and 401 ps. The equalizer is kept because it clears the history between xa and xb.
+10. The output stage then set the last 70 to 80 ps. 0.8u NMOS devices in the setb and rstb inverters and 1u pull-downs on q and qb, with 22u preamplifier loads (common mode 0.27 to 0.31 V, gain about 2.5) and a 16u preamplifier pair, gave 361 and 364 ps. A higher preamplifier output (30u loads) slowed the latch pair. With corrected junction areas this is commit d4a994e. Its bench gave 373.5 to 414.1 ps at ss_hot, 255 to 295 ps at tt and 179 to 197 ps at ff_cold, the trimmed offset at most 1.27 mV and every row met (bench rx_samp, 8 samples, schematic, runs a7b_ss_hot, a7b_tt and a7b_ff_cold).
+11. A 24u preamplifier pair, a 16u latch pair and a 24u tail gave 355 ps by hand, but sample 6 of the bench took 428 ps at ss_hot (358 to 428 ps, run a8_ss_hot). Its trimmed offset was only 0.64 mV. The cross pairs' mismatch acts during regeneration, after the input and the trim have been integrated, so it slows one sign of the input even at a trimmed zero.
+12. PMOS cross devices of 3u instead of 2u, on attempt 11, lower that mismatch and, with the stronger tail, regenerate faster (346 ps by hand). This is the design (commit b7993e5), with the figures of the Results section.
+
+The offset now moves little with the common mode. The preamplifier's tail is a current source, so the latch pair and the trim pair see the same common mode at every input common mode.
 
 ## Open items
 
