@@ -31,8 +31,8 @@ XMa xa pa ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.
 XMb xb pb ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u
 
 * Trim by a second pair on the trim voltages
-XMta xa ta ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 1 mV a code at the input, through the preamplifier
-XMtb xb tb ltail vdd sg13_lv_pmos w=0.6u l=0.2u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMta xa ta ltail vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; about 1.4 mV a code at the input, wide enough to take out the front end offset as well
+XMtb xb tb ltail vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * Regenerate, la rises when inp is above inn
 XMpa la lb xa vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; minimum L for regeneration speed
