@@ -20,7 +20,7 @@ XMpt ptail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=
 * The wells are tied to ptail for drain headroom at 0.40 V common mode, as in the calibration comparator.
 XMia pa inp ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u ; L above minimum because the 2 nm L mismatch sets the current mismatch
 XMib pb inn ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u
-XRpa pa vss vss rppd w=1u l=22u ; about 0.3 V common mode into the latch pair and a gain of about 2.5
+XRpa pa vss vss rppd w=1u l=22u ; about 0.25 V common mode into the latch pair and a gain of about 2.7
 XRpb pb vss vss rppd w=1u l=22u
 
 * Switch tail on while ck is high
@@ -43,7 +43,7 @@ XMnb lb la vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u
 * Reset latch nodes low and equalize xa and xb while ck is low
 XMra la ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMrb lb ckb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMeq xa ckb xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; xa and xb start near the PMOS threshold instead of ground, which saves about 40 ps at ss_hot
+XMeq xa ckb xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; xa and xb start near the PMOS threshold instead of ground, which saves about 30 ps at ss_hot
 
 * Invert latch nodes into set and reset
 XMsn setb la vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; switches below mid-supply, so setb falls while la is still rising

@@ -4,7 +4,7 @@ rx_samp is a static PMOS preamplifier followed by a StrongARM latch with a PMOS 
 
 ## Design
 
-The preamplifier is a 24u/0.2u PMOS pair on a tail of about 120 uA at tt, mirrored eight times from a diode and a rppd resistor inside the cell, with rppd loads of about 3.6 kohm to vss. Its wells are tied to the tail for drain headroom at 0.40 V. It gives the latch a gain of about 2.5 at an output common mode of 0.27 to 0.31 V at ss_hot, which stays put over the input window because the tail is a current source. The preamplifier divides the latch's own offset, so the latch is sized for speed.
+The preamplifier is a 24u/0.2u PMOS pair on a tail of about 120 uA at tt, mirrored eight times from a diode and a rppd resistor inside the cell, with rppd loads of about 5.7 kohm to vss. Its wells are tied to the tail for drain headroom at 0.40 V. At ss_hot it gives the latch a gain of 2.7 to 2.8 at an output common mode of 0.23 to 0.27 V over the input window (hand run, no mismatch, commit ab8e435), which moves little because the tail is a current source. The preamplifier divides the latch's own offset, so the latch is sized for speed.
 
 ck is inverted once (ckb, 16u/8u), and ckb switches the 24u tail on and the resets off. The 16u/0.13u latch pair charges xa and xb from ltail. Once one of them passes the threshold of its PMOS cross device (3u), la and lb rise and the cross-coupled PMOS and NMOS pairs regenerate. While ck is low, la and lb are pulled to vss by 0.6u devices, and xa and xb are only equalized to each other by a 0.5u NMOS. They then discharge through the PMOS cross devices and start the next decision near the PMOS threshold instead of at ground.
 
@@ -19,7 +19,7 @@ Each output is driven straight from the latch. q is pulled up through setb (la i
 
 ## Offset trim
 
-The trim is a second, small pair (0.6u/0.2u) beside the latch pair, from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the latch pair does. Through the preamplifier's gain a code moves the trip point at the input by 0.65 to 0.9 mV. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
+The trim is a second, small pair (1.2u/0.2u) beside the latch pair, from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the latch pair does. Through the preamplifier's gain a code moves the trip point at the input by 1.3 to 1.8 mV, and the span of about 20 mV each way also leaves room for the front end's own offset, which the trim takes out with the front end in the path. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
 
 The logic's search runs with the inputs shorted. It starts at code 16, reads one decision, steps by one code towards the side that moves the trip point through zero, and holds the first code at which the decision changes. The offset left is then at most one step.
 
@@ -35,26 +35,26 @@ bench/rx_samp.py runs one ngspice run for each corner and mismatch sample. All s
 2. Bisections of the differential input (11 steps over 40 mV each way, 40 uV at the end) give the trip point at the middle code (offset_before_mv), at the held code (offset_after_mv, its magnitude) and at codes 0 and 31 (trim_range_mv, the smaller of the two spans from the middle code, and trim_step_mv).
 3. At 0.20 and 0.40 V, the trip point with the 0.30 V code is bisected (offset_window_mv, the larger magnitude), and the search is run again at that common mode.
 4. At 0.20, 0.30 and 0.40 V, with the code held at that common mode, the input alternates between -5 and +5 mV at every decision. clk_to_q_ps is the worst of q and qb, rising and falling, from ck at 50 % to the output at 50 %, at 0.20 and 0.40 V. A wrong decision is printed as a whole period.
-5. undecided counts the decisions in the searches whose outputs were less than half the supply apart when read, 0.75 ns after the rising ck. They are expected where a bisection brings the input within tens of microvolts of the trip point, and the bench takes the sign of q - qb. At ss_hot there are 14 to 20 of them a run, and 0 to 1 at tt and ff_cold. The bench does not record which steps they come from.
+5. undecided counts the decisions in the searches whose outputs were less than half the supply apart when read, 0.75 ns after the rising ck. They are expected where a bisection brings the input within tens of microvolts of the trip point, and the bench takes the sign of q - qb. There are 1 to 4 of them a run at ss_hot and 0 to 1 at tt and ff_cold. The bench does not record which steps they come from.
 6. energy_pj_bit is the charge from vdd over four periods at 0.30 V, with a decision that flips every period, plus the charge into the ck pin, times vdd, divided by four. Each sampler decides once every 4 UI, so this is the energy per bit of all four.
 
 ## Results
 
-Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --samples 8` at each corner, on the schematic, at commit bb035ef (2026-12-23). The figures give the range over the 8 samples.
+Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --corner CORNER --samples 8` at each corner, on the schematic, at commit ab8e435 (2026-12-23, runs a10_ss_hot, a10_tt and a10_ff_cold). The figures give the range over the 8 samples.
 
 | Figure | ss_hot | tt | ff_cold | Limit |
 |---|---|---|---|---|
-| Offset before the trim, sigma of 8 samples | 5.17 mV | 6.44 mV | 8.00 mV | at most 5.5 mV (a quarter of the 22 mV trim span) |
-| Offset after the trim | 0.10 to 1.46 mV | 0.18 to 1.58 mV | 0.18 to 1.89 mV | at most 2 mV, every sample |
-| Trim span from the middle code, smaller side | 22.4 to 23.9 mV | 25.1 to 26.8 mV | 28.6 to 31.4 mV | at least 4 sigma |
-| Trim step | 1.49 to 1.59 mV | 1.67 to 1.78 mV | 1.90 to 2.09 mV | about 1 mV |
-| Offset at 0.20 or 0.40 V with the 0.30 V code | up to 6.8 mV | up to 7.0 mV | up to 6.6 mV | printed |
-| Clock to output, 5 mV, window ends | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps |
-| Energy per bit of four samplers | 0.23 to 0.24 pJ | 0.27 to 0.28 pJ | 0.31 to 0.33 pJ | 0.3 pJ at tt |
-| CPU of one sample's run | 0.37 to 0.49 min | 0.40 to 0.59 min | 0.31 to 0.43 min | well under 1 min |
-| CPU of the 8 samples | 3.3 min | 3.8 min | 2.9 min | |
+| Offset before the trim, sigma of 8 samples | 2.14 mV | 2.58 mV | 2.79 mV | at most 5.5 mV, printed (stretch row) |
+| Offset after the trim | 0.14 to 1.31 mV | 0.37 to 0.96 mV | 0.33 to 1.07 mV | at most 2 mV, every sample |
+| Trim span from the middle code, smaller side | 19.6 to 20.8 mV | 19.8 to 21.4 mV | 23.6 to 26.6 mV | at least 4 sigma |
+| Trim step | 1.29 to 1.42 mV | 1.30 to 1.46 mV | 1.55 to 1.76 mV | about 1 mV |
+| Offset at 0.20 or 0.40 V with the 0.30 V code | up to 1.6 mV | up to 1.2 mV | up to 2.1 mV | printed |
+| Clock to output, 5 mV, window ends | 343 to 387 ps | 241 to 272 ps | 174 to 186 ps | at most 417 ps |
+| Energy per bit of four samplers | 0.47 to 0.48 pJ | 0.59 to 0.61 pJ | 0.75 to 0.77 pJ | 0.3 pJ at tt (goal) |
+| CPU of one sample's run | 0.35 to 0.43 min | 0.34 to 0.45 min | 0.38 to 0.43 min | well under 1 min |
+| CPU of the 8 samples | 3.1 min | 3.1 min | 3.2 min | |
 
-A whole corner of 8 samples took 92 to 121 s of wall time on two cores.
+A whole corner of 8 samples took 96 to 98 s of wall time on two cores. The preamplifier draws about 140 uA from vdd in each sampler, its bias included, which is about 0.28 pJ/bit of the 0.6 at tt.
 
 ## Problems met
 
@@ -86,9 +86,9 @@ In the latch alone, the latch nodes rose together to about 0.5 V at ss_hot, wher
 
 | Attempt | Clock to output at ss_hot, 0.40 V | Untrimmed sigma at tt |
 |---|---|---|
-| 1. First cut, NAND output latch | 546 ps (no mismatch) | 7.5 mV |
-| 2. Direct output drive, 16u/0.13u pair, 24u tail, 8u/4u clock inverter | 448 ps (no mismatch) | 12.3 mV |
-| 3. Latch alone, 24u/0.2u pair, 8u tail | 525 to 570 ps (8 samples) | 6.4 mV |
+| First cut, NAND output latch | 546 ps (no mismatch) | 7.5 mV |
+| Direct output drive, 16u/0.13u pair, 24u tail, 8u/4u clock inverter | 448 ps (no mismatch) | 12.3 mV |
+| Latch alone, 24u/0.2u pair, 8u tail | 525 to 570 ps (8 samples) | 6.4 mV |
 
 A wider pair, tail or cross pair moved the delay by under 10 %, and every step that made the decision faster raised the offset. The fix was a preamplifier that takes the offset off the latch, and then a latch that is sized for speed and starts nearer its decision. The attempts below are numbered on from the six problems above. The hand runs use the bench's timing input (5 mV each way, 500 ohm a side, the retiming latch load) at ss_hot without mismatch, on the schematic, in the run folder of this work (the deck generator in its hand folder). The sampler alone of commit d0ede08 gives 527 and 534 ps there at 0.20 and 0.40 V.
 
@@ -97,14 +97,14 @@ A wider pair, tail or cross pair moved the delay by under 10 %, and every step t
 9. xa and xb were reset to vss, so the tail first had to lift them through the PMOS threshold (about 50 ps). Without their resets the sampler gave 381 ps at 0.20 V, but at 0.40 V it kept the previous decision against 5 mV and needed about 20 mV to change. An equalizing NMOS between xa and xb, or a precharge from vdd through an NMOS, failed the same way while la and lb were reset by 0.3u devices. With 0.6u resets on la and lb every variant decided correctly, at 405 to 411 ps, and the equalizer with a 16u/8u clock inverter gave 398 and 401 ps. The equalizer is kept because it clears the history between xa and xb.
 10. The output stage then set the last 70 to 80 ps. 0.8u NMOS devices in the setb and rstb inverters and 1u pull-downs on q and qb, with 22u preamplifier loads (common mode 0.27 to 0.31 V, gain about 2.5) and a 16u preamplifier pair, gave 361 and 364 ps. A higher preamplifier output (30u loads) slowed the latch pair. With corrected junction areas this is commit d4a994e. Its bench gave 373.5 to 414.1 ps at ss_hot, 255 to 295 ps at tt and 179 to 197 ps at ff_cold, the trimmed offset at most 1.27 mV and every row met (bench rx_samp, 8 samples, schematic, runs a7b_ss_hot, a7b_tt and a7b_ff_cold).
 11. A 24u preamplifier pair, a 16u latch pair and a 24u tail gave 355 ps by hand, but sample 6 of the bench took 428 ps at ss_hot (358 to 428 ps, run a8_ss_hot). Its trimmed offset was only 0.64 mV. The cross pairs' mismatch acts during regeneration, after the input and the trim have been integrated, so it slows one sign of the input even at a trimmed zero.
-12. PMOS cross devices of 3u instead of 2u, on attempt 11, lower that mismatch and, with the stronger tail, regenerate faster (346 ps by hand). This is the design (commit b7993e5), with the figures of the Results section.
+12. PMOS cross devices of 3u instead of 2u, on attempt 11, lower that mismatch and, with the stronger tail, regenerate faster (346 ps by hand). The bench gave 352 to 385 ps at ss_hot, 242 to 275 ps at tt and 173 to 188 ps at ff_cold (commit b7993e5, runs a9_ss_hot, a9_tt and a9_ff_cold). The trim pair of 0.6u then moved the input by only 10 mV each way (steps of 0.65 to 0.88 mV), which covers the sampler's own 4 sigma but not the front end's offset, whose sigma is about 4 mV at its input (Receiver front end (rx_ctle), Problems met).
+13. A 1.2u trim pair doubles the span to about 20 mV each way with steps of at most 1.76 mV (commit ab8e435). This is the design, with the figures of the Results section.
 
 The offset now moves little with the common mode. The preamplifier's tail is a current source, so the latch pair and the trim pair see the same common mode at every input common mode.
 
 ## Open items
 
-- Clock to output at ss_hot: 570 ps against 417 ps.
-- Untrimmed offset sigma: 6.4 mV at tt and 8.0 mV at ff_cold against 5.5 mV. The trim span covers 3.9 sigma at tt and ff_cold.
-- The trim step is 1.5 to 2.1 mV, against about 1 mV, because 31 steps must span 4 sigma. At ff_cold the largest offset after the trim is 1.89 mV.
-- The offset moves by up to 7.0 mV over the window with a fixed code.
-- Energy is 0.31 to 0.33 pJ/bit at ff_cold, within the budget at tt.
+- Energy is 0.59 to 0.61 pJ/bit at tt against the goal of 0.3, because the preamplifier's static current is about half of it. The goal is not a row.
+- The trim step is 1.3 to 1.8 mV against about 1 mV, so that 31 steps also cover the front end's offset. The largest offset after the trim is 1.31 mV.
+- The smaller trim span at tt (19.8 mV) covers 7.7 sigma of the sampler alone. How much of it the front end's offset takes is judged once the trim runs with rx_ctle in the path.
+- Clock to output has 30 ps of margin at ss_hot over 8 samples. The spread comes from the cross pairs' mismatch, which the trim does not take out.
