@@ -1,6 +1,7 @@
 rx_ctle gain, peaking, output common mode and supply current at input common modes 31 and 225 mV
 
 .include spice/rx_ctle.sp
+.include spice/rx_samp.sp
 
 .param cm=0.031 pklong=1 en0=1 ten=1n amp=33.75m
 
@@ -17,10 +18,15 @@ vinn inn 0 dc {cm} ac -0.5 pulse({cm+amp} {cm-amp} 0 40p 40p 376.7p 833.3p)
 
 xctle vdd 0 inp inn peak0 peak1 en outp outn rx_ctle
 
-* Stand in for four rx_samp inputs on each output, 15 fF each
-* The 20 fF of wire to them is inside rx_ctle.
-csp outp 0 60f
-csn outn 0 60f
+* Load with the four samplers, clock low and trim at the middle code
+* The 20 fF of wire to them is inside rx_ctle. Their own supply keeps them out of the current figures.
+vdds vdds 0 {vdd}
+vck ck 0 0
+vtrimhi trimhi 0 {vdd}
+xsamp0 vdds 0 outp outn ck 0 0 0 0 trimhi q0 qb0 rx_samp
+xsamp1 vdds 0 outp outn ck 0 0 0 0 trimhi q1 qb1 rx_samp
+xsamp2 vdds 0 outp outn ck 0 0 0 0 trimhi q2 qb2 rx_samp
+xsamp3 vdds 0 outp outn ck 0 0 0 0 trimhi q3 qb3 rx_samp
 
 .control
 set num_threads=1

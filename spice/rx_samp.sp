@@ -18,9 +18,9 @@ XMpt ptail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=8 as=0.34p ad=0.34p ps=
 
 * Amplify the input ahead of the latch, pa falls when inp is above inn
 * The wells are tied to ptail for drain headroom at 0.40 V common mode, as in the calibration comparator.
-XMia pa inp ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u ; L above minimum because the 2 nm L mismatch sets the current mismatch
-XMib pb inn ptail ptail sg13_lv_pmos w=24u l=0.2u ng=4 m=1 as=4.56p ad=4.08p ps=36.24u pd=32.16u
-XRpa pa vss vss rppd w=1u l=22u ; about 0.25 V common mode into the latch pair and a gain of about 2.7
+XMia pa inp ptail ptail sg13_lv_pmos w=8u l=0.2u ng=2 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u ; narrow, because four samplers hang on each rx_ctle output; L above minimum for the 2 nm L mismatch
+XMib pb inn ptail ptail sg13_lv_pmos w=8u l=0.2u ng=2 m=1 as=1.52p ad=1.36p ps=12.08u pd=10.72u
+XRpa pa vss vss rppd w=1u l=22u ; about 0.25 V common mode into the latch pair, where its PMOS pair is fast, and a gain of about 2
 XRpb pb vss vss rppd w=1u l=22u
 
 * Switch tail on while ck is high
@@ -31,8 +31,8 @@ XMa xa pa ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.
 XMb xb pb ltail vdd sg13_lv_pmos w=16u l=0.13u ng=4 m=1 as=3.04p ad=2.72p ps=24.16u pd=21.44u
 
 * Trim by a second pair on the trim voltages
-XMta xa ta ltail vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; about 1.4 mV a code at the input, wide enough to take out the front end offset as well
-XMtb xb tb ltail vdd sg13_lv_pmos w=1.2u l=0.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMta xa ta ltail vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; about 1.4 mV a code at the input, wide enough to take out the front end offset as well
+XMtb xb tb ltail vdd sg13_lv_pmos w=0.8u l=0.2u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * Regenerate, la rises when inp is above inn
 XMpa la lb xa vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; minimum L for regeneration speed

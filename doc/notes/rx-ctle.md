@@ -38,7 +38,7 @@ Use code 00 for the long board and code 01 for the short board. Codes 10 and 11 
 | Common-mode loop | rppd 20 kohm sense, 60 kohm over 20 kohm divider, 37 uA PMOS-pair amplifier with an NMOS mirror, 150 fF on its output | The sense resistors cost about 0.4 dB of DC gain |
 | Sinks | NMOS 32u/0.6u on each output | The area halves their share of the input offset, see below |
 
-Each output carries 20 fF of route inside the block. The four samplers are not in the repository yet, so the bench loads each output with 60 fF (4 x 15 fF) in their place.
+Each output carries 20 fF of route inside the block. The bench loads the outputs with four rx_samp, clock low and trim at the middle code, on a supply of their own so that the current figures are the front end's alone. Until the samplers existed it loaded each output with 4 x 15 fF, which the figures of the Results section below still assume. With the four real samplers of the design (8u preamplifier pair), the long-setting gain at 1.2 GHz and 31 mV is 6.69, 7.45 and 8.09 dB at ss_hot, tt and ff_cold, and 7.07, 8.04 and 8.92 dB at 225 mV (bench rx_ctle by `signoff sim`, schematic, 2026-12-23). With the samplers' earlier 24u preamplifier pair it was 2.77 dB at ss_hot, which the note on the receiver sampler records.
 
 ## Results
 

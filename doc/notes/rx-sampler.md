@@ -4,7 +4,7 @@ rx_samp is a static PMOS preamplifier followed by a StrongARM latch with a PMOS 
 
 ## Design
 
-The preamplifier is a 24u/0.2u PMOS pair on a tail of about 120 uA at tt, mirrored eight times from a diode and a rppd resistor inside the cell, with rppd loads of about 5.7 kohm to vss. Its wells are tied to the tail for drain headroom at 0.40 V. At ss_hot it gives the latch a gain of 2.7 to 2.8 at an output common mode of 0.23 to 0.27 V over the input window (hand run, no mismatch, commit ab8e435), which moves little because the tail is a current source. The preamplifier divides the latch's own offset, so the latch is sized for speed.
+The preamplifier is an 8u/0.2u PMOS pair, narrow because four samplers load each rx_ctle output, on a tail of about 120 uA at tt, mirrored eight times from a diode and a rppd resistor inside the cell, with rppd loads of about 5.7 kohm to vss. Its wells are tied to the tail for drain headroom at 0.40 V. Its output common mode, 0.23 to 0.27 V over the input window at ss_hot, moves little because the tail is a current source. With the 24u pair of commit ab8e435 the gain was 2.7 to 2.8 there, and the 8u pair gives less (the trim step below grew by about a third). The preamplifier divides the latch's own offset, so the latch is sized for speed.
 
 ck is inverted once (ckb, 16u/8u), and ckb switches the 24u tail on and the resets off. The 16u/0.13u latch pair charges xa and xb from ltail. Once one of them passes the threshold of its PMOS cross device (3u), la and lb rise and the cross-coupled PMOS and NMOS pairs regenerate. While ck is low, la and lb are pulled to vss by 0.6u devices, and xa and xb are only equalized to each other by a 0.5u NMOS. They then discharge through the PMOS cross devices and start the next decision near the PMOS threshold instead of at ground.
 
@@ -19,13 +19,13 @@ Each output is driven straight from the latch. q is pulled up through setb (la i
 
 ## Offset trim
 
-The trim is a second, small pair (1.2u/0.2u) beside the latch pair, from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the latch pair does. Through the preamplifier's gain a code moves the trip point at the input by 1.3 to 1.8 mV, and the span of about 20 mV each way also leaves room for the front end's own offset, which the trim takes out with the front end in the path. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
+The trim is a second, small pair (0.8u/0.2u) beside the latch pair, from ltail to xa and xb. Its gates sit at ta = vdd x code / 64 and tb = vdd x (31 - code) / 64, made by two 5-bit R-2R ladders of rppd (R = 100 kohm) from the buffered bits and their inverses, each halved by a load of R to vss and held by 37 fF of cap_cmim against the kick through the trim pair. Both gates are near 0.3 V at the middle, so the trim pair works where the latch pair does. Through the preamplifier's gain a code moves the trip point at the input by 1.7 to 2.5 mV, and the span of 25 to 38 mV each way also leaves room for the front end's own offset, which the trim takes out with the front end in the path. A higher code raises the trip point, every step of the code moves it the same way, and the middle (15.5) is zero trim. The ladders draw about 20 uA at tt.
 
 The logic's search runs with the inputs shorted. It starts at code 16, reads one decision, steps by one code towards the side that moves the trip point through zero, and holds the first code at which the decision changes. The offset left is then at most one step.
 
 ## Load
 
-The bench loads q and qb each with what a retiming latch of rx_des84 would present: a clocked inverter's gates as in tx_mux21 (1u PMOS, 0.5u NMOS) and 10 fF of route. The inputs are driven through 500 ohm a side, about the front end's output resistance. One sampler loads each input with 37 to 40 fF, 5 fF of route included, whatever the state of ck, because the inputs see only the preamplifier (hand AC run at 1.2 GHz with ck held low and high, tt, schematic, commit b7993e5). Four samplers put about 160 fF on each output of rx_ctle.
+The bench loads q and qb each with what a retiming latch of rx_des84 would present: a clocked inverter's gates as in tx_mux21 (1u PMOS, 0.5u NMOS) and 10 fF of route. The inputs are driven through 500 ohm a side, about the front end's output resistance. The inputs see only the preamplifier, whatever the state of ck. With the 24u pair one sampler loaded each input with 37 to 40 fF at tt, 5 fF of route included (hand AC run at 1.2 GHz with ck held low and high, schematic, commit b7993e5), and more at ss_hot through the pair's Miller capacitance (attempt 14). The design's 8u pair has a third of that gate area. The rx_ctle bench loads its outputs with the four samplers themselves.
 
 ## Bench
 
@@ -40,21 +40,19 @@ bench/rx_samp.py runs one ngspice run for each corner and mismatch sample. All s
 
 ## Results
 
-Every figure comes from `signoff sim -j 2 signoff/rx.toml rx_samp --corner CORNER --samples 8` at each corner, on the schematic, at commit ab8e435 (2026-12-23, runs a10_ss_hot, a10_tt and a10_ff_cold). The figures give the range over the 8 samples.
+Every figure comes from `signoff sim signoff/rx.toml rx_samp --corner CORNER --samples 8` on the schematic, with the 8u preamplifier pair and the 0.8u trim pair of attempt 16 (2026-12-23, runs samp_ss3, samp_tt and samp_ff in the coordinator's run folder, main after commit 6f7cebc). The figures give the range over the 8 samples.
 
 | Figure | ss_hot | tt | ff_cold | Limit |
 |---|---|---|---|---|
-| Offset before the trim, sigma of 8 samples | 2.14 mV | 2.58 mV | 2.79 mV | at most 5.5 mV, printed (stretch row) |
-| Offset after the trim | 0.14 to 1.31 mV | 0.37 to 0.96 mV | 0.33 to 1.07 mV | at most 2 mV, every sample |
-| Trim span from the middle code, smaller side | 19.6 to 20.8 mV | 19.8 to 21.4 mV | 23.6 to 26.6 mV | at least 4 sigma |
-| Trim step | 1.29 to 1.42 mV | 1.30 to 1.46 mV | 1.55 to 1.76 mV | about 1 mV |
-| Offset at 0.20 or 0.40 V with the 0.30 V code | up to 1.6 mV | up to 1.2 mV | up to 2.1 mV | printed |
-| Clock to output, 5 mV, window ends | 343 to 387 ps | 241 to 272 ps | 174 to 186 ps | at most 417 ps |
-| Energy per bit of four samplers | 0.47 to 0.48 pJ | 0.59 to 0.61 pJ | 0.75 to 0.77 pJ | 0.3 pJ at tt (goal) |
-| CPU of one sample's run | 0.35 to 0.43 min | 0.34 to 0.45 min | 0.38 to 0.43 min | well under 1 min |
-| CPU of the 8 samples | 3.1 min | 3.1 min | 3.2 min | |
+| Offset before the trim, sigma of 8 samples | 3.42 mV | 4.03 mV | 4.22 mV | printed (stretch row at 5.5 mV) |
+| Offset after the trim | 0.10 to 1.50 mV | 0.02 to 1.62 mV | 0.02 to 1.62 mV | at most 2 mV, every sample |
+| Trim span from the middle code, smaller side | 25.5 to 26.9 mV | 27.5 to 29.9 mV | 33.2 to 37.7 mV | at least 4 sigma |
+| Trim step | 1.67 to 1.82 mV | 1.81 to 2.00 mV | 2.35 to 2.46 mV | about 1 mV |
+| Clock to output, 5 mV, window ends | 361 to 441 ps | 266 to 291 ps | 188 to 206 ps | at most 417 ps |
+| Energy per bit of four samplers | 0.46 to 0.47 pJ | 0.58 to 0.59 pJ | 0.74 to 0.76 pJ | 0.3 pJ at tt (goal) |
+| CPU of one sample's run | 0.38 to 0.46 min | 0.34 to 0.40 min | | well under 1 min |
 
-A whole corner of 8 samples took 96 to 98 s of wall time on two cores. The preamplifier draws about 140 uA from vdd in each sampler, its bias included, which is about 0.28 pJ/bit of the 0.6 at tt.
+The preamplifier draws about 140 uA from vdd in each sampler, its bias included, which is about 0.28 pJ/bit of the 0.6 at tt. At ff_cold the trim step is over 2 mV, so a sample whose offset falls just past a step can end the search up to 2.46 mV off, although none of the 8 did.
 
 ## Problems met
 
@@ -98,7 +96,13 @@ A wider pair, tail or cross pair moved the delay by under 10 %, and every step t
 10. The output stage then set the last 70 to 80 ps. 0.8u NMOS devices in the setb and rstb inverters and 1u pull-downs on q and qb, with 22u preamplifier loads (common mode 0.27 to 0.31 V, gain about 2.5) and a 16u preamplifier pair, gave 361 and 364 ps. A higher preamplifier output (30u loads) slowed the latch pair. With corrected junction areas this is commit d4a994e. Its bench gave 373.5 to 414.1 ps at ss_hot, 255 to 295 ps at tt and 179 to 197 ps at ff_cold, the trimmed offset at most 1.27 mV and every row met (bench rx_samp, 8 samples, schematic, runs a7b_ss_hot, a7b_tt and a7b_ff_cold).
 11. A 24u preamplifier pair, a 16u latch pair and a 24u tail gave 355 ps by hand, but sample 6 of the bench took 428 ps at ss_hot (358 to 428 ps, run a8_ss_hot). Its trimmed offset was only 0.64 mV. The cross pairs' mismatch acts during regeneration, after the input and the trim have been integrated, so it slows one sign of the input even at a trimmed zero.
 12. PMOS cross devices of 3u instead of 2u, on attempt 11, lower that mismatch and, with the stronger tail, regenerate faster (346 ps by hand). The bench gave 352 to 385 ps at ss_hot, 242 to 275 ps at tt and 173 to 188 ps at ff_cold (commit b7993e5, runs a9_ss_hot, a9_tt and a9_ff_cold). The trim pair of 0.6u then moved the input by only 10 mV each way (steps of 0.65 to 0.88 mV), which covers the sampler's own 4 sigma but not the front end's offset, whose sigma is about 4 mV at its input (Receiver front end (rx_ctle), Problems met).
-13. A 1.2u trim pair doubles the span to about 20 mV each way with steps of at most 1.76 mV (commit ab8e435). This is the design, with the figures of the Results section.
+13. A 1.2u trim pair doubles the span to about 20 mV each way with steps of at most 1.76 mV (commit ab8e435). Every row of the sampler was met then, with the front end's bench loaded by 4 x 15 fF.
+
+14. The rx_ctle bench then loaded its outputs with four real samplers instead of 4 x 15 fF. With the 24u preamplifier pair of attempt 13, its long-setting gain at 1.2 GHz fell from 8.18 to 2.77 dB at ss_hot (bench rx_ctle, schematic, run of main at 6f7cebc with the samplers in the deck), against the row's 6 dB. One sampler alone left 7.75 dB and 160 fF of plain capacitance a side 5.21 dB (hand runs of the same deck), so each sampler weighs more than the 37 to 40 fF measured at tt, through the preamplifier's Miller capacitance. An 8u/0.2u preamplifier pair brought the gain back to 6.69 dB at ss_hot (7.45 dB at tt, 8.09 dB at ff_cold), but with the 1.2u trim pair the trim step at the input grew to 2.4 to 2.6 mV, the trimmed offset reached 2.44 mV and clock to output 431 ps at ss_hot (bench rx_samp, 8 samples, schematic, runs samp_ss in the coordinator's run folder).
+15. 27u preamplifier loads on that (gain up, common mode near 0.3 V) with a 0.8u trim pair met the trimmed offset (at most 1.82 mV) but slowed the latch pair, 446 ps at ss_hot (run samp_ss2).
+16. The 22u loads with the 8u pair and the 0.8u trim pair are the design. At ss_hot the trimmed offset is at most 1.50 mV and clock to output 361 to 441 ps over 8 samples, one sample over 417 ps at 0.40 V, and at tt and ff_cold every row is met (266 to 291 and 188 to 206 ps, trimmed offset at most 1.62 mV, runs samp_ss3, samp_tt and samp_ff).
+
+The clock-to-output row at ss_hot is therefore listed as open. The preamplifier's input can't be made smaller without costing the latch its speed, and with a larger input the front end loses its gain, so the next step is on rx_ctle's side: lower loads with more current to drive the four samplers, within its 1.5 mW budget, or a shared stage ahead of the four samplers.
 
 The offset now moves little with the common mode. The preamplifier's tail is a current source, so the latch pair and the trim pair see the same common mode at every input common mode.
 
@@ -107,4 +111,4 @@ The offset now moves little with the common mode. The preamplifier's tail is a c
 - Energy is 0.59 to 0.61 pJ/bit at tt against the goal of 0.3, because the preamplifier's static current is about half of it. The goal is not a row.
 - The trim step is 1.3 to 1.8 mV against about 1 mV, so that 31 steps also cover the front end's offset. The largest offset after the trim is 1.31 mV.
 - The smaller trim span at tt (19.8 mV) covers 7.7 sigma of the sampler alone. How much of it the front end's offset takes is judged once the trim runs with rx_ctle in the path.
-- Clock to output has 30 ps of margin at ss_hot over 8 samples. The spread comes from the cross pairs' mismatch, which the trim does not take out.
+- Clock to output misses 417 ps at ss_hot in one sample of 8 (441 ps at 0.40 V), after attempts 14 to 16. The spread comes from the cross pairs' mismatch, which the trim does not take out.
