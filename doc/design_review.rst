@@ -440,7 +440,7 @@ The landed project at commit b0f5e96 was read again with the lane waveforms of a
 Review of the receiver slice plan
 ---------------------------------
 
-The plan's receiver slice was worked by hand, against the rest of the plan, the specification and the landed transmitter, by a reader who had no part in it. W3 and W4 concern the receiver's first blocks and are covered by the benches of ``signoff/rx.toml``. W1, W2 and W5 concern the phase interpolator, the deserializer, the receiver's logic and the whole link, which are not built yet. Their fixes stand in the plan, and their rows are left for the link, as the pending list says. The figures named below are from the schematic (the receiver's blocks are not drawn), from the runs that the notes on the receiver termination, the receiver front end and the receiver sampler name, until the CI run of the receiver replaces them.
+The plan's receiver slice was worked by hand, against the rest of the plan, the specification and the landed transmitter, by a reader who had no part in it. W3 and W4 concern the receiver's first blocks and are covered by the benches of ``signoff/rx.toml``. W1, W2 and W5 concern the phase interpolator, the deserializer, the receiver's logic and the whole link, which are not built yet. Their fixes stand in the plan, and their rows are left for the link, as the pending list says. The figures named below are from the schematic (the receiver's blocks are not drawn), in the CI run of commit 749bc0e (``.ci/run`` on a clean clone with an empty HOME, 2026-12-23) unless a hand run is named.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +465,7 @@ The plan's receiver slice was worked by hand, against the rest of the plan, the 
      - The input common mode is Vs/2, 31 to 225 mV. A PMOS pair holds its drains low there, and an NMOS StrongARM can't start from such a level at 1.14 V and ss at -40 C.
      - Breaks the front end
      - rx_ctle has a PMOS pair and holds its output common mode at 0.30 V by feedback, in the middle of the samplers' 0.20 to 0.40 V window. rx_samp is a StrongARM with a PMOS pair, as tx_zcal_cmp's latch.
-     - The rows of the benches rx_ctle and rx_samp. rx_ctle gives 8.2 to 10.8 dB at 1.2 GHz in the long setting and an output common mode of 287 to 318 mV at input common modes 31 and 225 mV at the three corners, and 9.5 dB and 287 mV at ss, -40 C and 1.14 V (hand run). rx_front takes both channels through rx_term, rx_ctle and four rx_samp with 0 errors at the three corners and at ss, -40 C and 1.14 V (hand run).
+     - The rows of the benches rx_ctle and rx_samp. Loaded by the four samplers, rx_ctle gives 6.69 to 8.09 dB at 1.2 GHz in the long setting and an output common mode of 287 to 318 mV at input common modes 31 and 225 mV at the three corners. The samplers decide 5 mV in 188 to 291 ps at tt and ff_cold and in 361 to 441 ps at ss_hot, where one sample of 8 misses 417 ps and the row stands open. rx_front takes both channels through rx_term, rx_ctle and four rx_samp with 0 errors at the three corners. At ss, -40 C and 1.14 V rx_ctle and rx_front were run by hand with earlier samplers only (9.5 dB, 287 mV and 0 errors).
    * - W4
      - A 0.6 V reference puts zq and vhalf at 0.3 V, outside the comparator's range, and the replica's switch near 0.57 V, where the code leaves its window and the termination in use reads about 44 ohm. The receiver can't share the transmitter's rext.
      - Calibration wrong in use

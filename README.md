@@ -51,18 +51,25 @@ The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 u
 
 ### Receiver slice
 
-The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks are schematics. Figures are from `signoff sim` runs of each bench on the schematic, which the receiver notes name, until the CI run of the receiver replaces them. Ranges are over 8 mismatch samples where marked.
+The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks are schematics. Figures are from the CI run of commit 749bc0e, in which rx ended SIGNOFF OPEN on the one row on the pending list and caught its fault. Ranges are over 8 mismatch samples where marked.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Bench |
 |---|---|---|---|---|---|
 | Termination a side after calibration, 31 and 225 mV of common mode, 8 samples | 46.2 to 51.4 ohm | 46.1 to 50.4 ohm | 45.7 to 49.5 ohm | 42.5 to 57.5 ohm | rx_zcal |
 | Held termination code, 8 samples | 54 to 56 | 48 to 50 | 43 to 45 | 36 to 60 | rx_zcal |
-| rx_ctle gain at 1.2 GHz, long setting | 8.18 dB | 9.07 dB | 9.76 dB | at least 6 dB | rx_ctle |
+| rx_ctle gain at 1.2 GHz, long setting, four samplers as load | 6.69 dB | 7.45 dB | 8.09 dB | at least 6 dB | rx_ctle |
 | rx_ctle output common mode | 287 mV | 302 mV | 318 mV | 200 to 400 mV | rx_ctle |
-| Sampler offset after trim, 8 samples | at most 1.46 mV | at most 1.58 mV | at most 1.89 mV | at most 2 mV | rx_samp |
-| Sampler clock to output, 5 mV, 8 samples | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps | rx_samp |
+| Sampler offset after trim, 8 samples | at most 1.50 mV | at most 1.62 mV | at most 1.62 mV | at most 2 mV | rx_samp |
+| Sampler clock to output, 5 mV, 8 samples | 361 to 441 ps | 266 to 291 ps | 188 to 206 ps | at most 417 ps (open at ss_hot) | rx_samp |
 | Bit errors through each channel, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
-| Energy of rx_ctle and four rx_samp, long profile | 0.58 pJ/bit | 0.75 pJ/bit | 0.97 pJ/bit | printed | rx_front |
+| Energy of rx_ctle and four rx_samp, long profile | 0.79 pJ/bit | 1.03 pJ/bit | 1.36 pJ/bit | printed | rx_front |
+
+| Receiver bench, CI run of commit 749bc0e | CPU minutes a corner | Wall, worst run | Time-out |
+|---|---|---|---|
+| rx_zcal, each of 8 samples | 0.12 to 0.17 | 0.24 | 4 |
+| rx_samp, each of 8 samples | 0.43 to 0.46 | 0.54 | 4 |
+| rx_ctle | about 2.4 (45 s alone after the next commit's 10 ps step) | 2.92 | 5 |
+| rx_front, both channels | 6.2 to 6.9 | 10.7 | 25 |
 
 ## Latency
 
@@ -84,7 +91,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 883acd9 took 46 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 883acd9 took 46 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
@@ -128,7 +135,7 @@ These targets run outside CI, and the notes record their results.
 | `make calibration-cases` | Regenerates the tt parameter set of the logic bench from block simulations | about 1 minute |
 | `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
 | `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each locked corner, or at the corners of WINDOW_CORNERS (ss_cold among them) | about 50 minutes |
-| `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml` | about 70 minutes |
+| `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml`, then the receiver's calibration bench rx_zcal at ss_cold over 8 mismatch samples (`crossed/rx_crossed.toml`) | about 72 minutes |
 | `make layout-plot` | Draws the drawn blocks and renews their plots in `doc/plots/` | seconds |
 | `make doc-eyes` | Runs both lane benches at CORNER (default tt) and renews their eye plots in `doc/plots/` | about 80 CPU minutes |
 
@@ -141,14 +148,17 @@ These targets run outside CI, and the notes record their results.
 | bench/ | ngspice decks, channel and receiver subcircuits and bench scripts |
 | model/ | The statistical model, its block simulations, the channel model, the calibration model and the measurement code |
 | layout/ | One layout script a drawn block (tx_mux41, tx_clkbuf, tx_drv), the plot script and the parallel-device merge of the extracted netlists |
-| signoff/ | tahven.toml, one configuration a drawn block (tx_mux41.toml, tx_clkbuf.toml, tx_drv.toml), the locked limits copy and the pending list |
-| crossed/ | The configuration of the crossed corners, run outside CI |
+| signoff/ | tahven.toml, one configuration a drawn block (tx_mux41.toml, tx_clkbuf.toml, tx_drv.toml), the receiver's rx.toml, the locked limits copy and the pending list |
+| crossed/ | The configurations of the crossed corners (the lane's, and the receiver's at ss_cold), run outside CI |
 | doc/ | The datasheet, the design review table, the design notes and the plots |
 | tests/ | Tests with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Open items
 
-`signoff/pending` lists two items. Neither is a row of the specification or of the project, so every configuration ends SIGNOFF PASS while they stand.
+`signoff/pending` lists the transmitter's two design goals still missed, one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
+
+- rx:spec:rx_samp_clk_to_q, the sampler's clock to output at ss_hot: one of 8 samples takes 441 ps at 0.40 V of common mode against 417 ps (1 UI), after three recorded attempts. A sampler that met it loaded rx_ctle so heavily that the front end's gain at 1.2 GHz fell to 2.8 dB against its 6 dB row, and the narrower preamplifier that restores the gain slows the latch. The note on the receiver sampler records the attempts.
+- rx_clkpi, rx_des84, rx_ctrl and rx_link: the phase interpolator, the deserializer, the receiver's logic and the link rows, which are not built yet.
 
 - tx_predrv_edges, the pre-driver's energy goal: both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts. The pad edge ratio and the gate skew, which were on the same item, now meet their budgets at the three corners.
 - tx_mux41_timing, the project's own edge, skew and energy goals for the drawn tx_mux41, judged on PRBS7 as well as on two words. Window 0 is no longer early, but PRBS7 still moves edges by up to 0.087 UI at ss_hot, the complement skew reaches 19 ps, and the block draws 0.73 to 0.91 pJ/bit on PRBS7 against 0.6. These goals are not rows of the specification, and every lane row is met with the block as drawn.

@@ -414,38 +414,44 @@ The replica is fed from a tap held near 0.2 V, so its switches work where the te
 
 rx_ctle is a PMOS-input differential amplifier with a resistor and a capacitor between the sources of its pair. Its output common mode is held at 0.30 V by feedback, in the middle of the samplers' input window of 0.20 to 0.40 V. Use peak code 00 on the long board and 01 on the short board. The long setting has no switch in its path. Each input presents about 110 fF at 1.2 GHz.
 
-rx_samp is a StrongARM latch with a PMOS input pair, whose outputs are driven straight from the latch nodes and held by a weak keeper for the rest of the period. Its trim is a small second pair whose gates two resistor ladders set from the code. The trim is found by a linear search with the inputs shorted at the input common mode, which leaves at most one step (1.5 to 2.1 mV) of offset.
+rx_samp is a StrongARM latch with a PMOS input pair, whose outputs are driven straight from the latch nodes and held by a weak keeper for the rest of the period. A small static PMOS preamplifier ahead of the latch takes the latch's own offset off. The trim is a small second pair on the latch whose gates two resistor ladders set from the code. It is found by a linear search with the inputs shorted at the input common mode, which leaves at most one step (1.7 to 2.5 mV) of offset.
 
 ### Receiver figures
 
-Figures of the receiver's own rows, from `signoff sim` runs of the benches of `signoff/rx.toml` on the schematic. The notes on the receiver termination, the receiver front end, the receiver sampler and the front-end bench name each run. Ranges over 8 mismatch samples are marked.
+Figures of the receiver's own rows come from the CI run of commit 749bc0e (`.ci/run` on a clean clone with an empty HOME, 2026-12-23), in which `signoff run signoff/rx.toml` ended SIGNOFF OPEN on the one row listed below and caught its fault. Every block is simulated from its schematic, and the bench transmitter of rx_front from the lane's block decks with tx_drv extracted. Ranges over 8 mismatch samples are marked.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Bench |
 |---|---|---|---|---|---|
 | Termination a side at 31 mV of common mode, 8 samples | 46.2 to 48.0 ohm | 46.1 to 48.1 ohm | 45.7 to 47.9 ohm | 42.5 to 57.5 ohm | rx_zcal |
 | Termination a side at 225 mV of common mode, 8 samples | 49.0 to 51.4 ohm | 48.0 to 50.4 ohm | 47.1 to 49.5 ohm | 42.5 to 57.5 ohm | rx_zcal |
 | Held code, 8 samples | 54 to 56 | 48 to 50 | 43 to 45 | 36 to 60 | rx_zcal |
-| rx_ctle gain at 1.2 GHz, long setting, 31 and 225 mV | 8.18 and 8.63 dB | 9.07 and 9.77 dB | 9.76 and 10.78 dB | at least 6 dB | rx_ctle |
+| zq at the last strobe, 8 samples | 93.2 to 95.4 mV | 100.2 to 102.8 mV | 107.6 to 110.3 mV | 31 to 225 mV | rx_zcal |
+| Supply after calibration, 8 samples | 0.11 uA | 0.09 uA | 0.10 uA | at most 1 uA | rx_zcal |
+| rx_ctle gain at 1.2 GHz, long setting, lower of 31 and 225 mV, four samplers as load | 6.69 dB | 7.45 dB | 8.09 dB | at least 6 dB | rx_ctle |
 | rx_ctle output common mode | 287 mV | 302 mV | 318 mV | 200 to 400 mV | rx_ctle |
-| rx_ctle power | 0.99 mW | 1.31 mW | 1.76 mW | budget 1.5 mW at tt | rx_ctle |
-| Sampler offset after trim, 8 samples | 0.10 to 1.46 mV | 0.18 to 1.58 mV | 0.18 to 1.89 mV | at most 2 mV | rx_samp |
-| Sampler offset before trim, sigma of 8 samples | 5.17 mV | 6.44 mV | 8.00 mV | printed | rx_samp |
-| Sampler clock to output, 5 mV, 8 samples | 525 to 570 ps | 362 to 392 ps | 259 to 275 ps | at most 417 ps | rx_samp |
+| rx_ctle power, 31 mV | 0.99 mW | 1.31 mW | 1.76 mW | budget 1.5 mW at tt | rx_ctle |
+| Sampler offset after trim, 8 samples | 0.10 to 1.50 mV | 0.02 to 1.62 mV | 0.02 to 1.62 mV | at most 2 mV | rx_samp |
+| Sampler offset before trim, sigma of 8 samples | 3.42 mV | 4.03 mV | 4.22 mV | printed | rx_samp |
+| Sampler clock to output, 5 mV, 8 samples | 361 to 441 ps | 266 to 291 ps | 188 to 206 ps | at most 417 ps (open at ss_hot) | rx_samp |
 | Bit errors, long and short channel | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
-| Eye at the sampler inputs, long channel | 149.5 mV, 0.65 UI | 166.5 mV, 0.65 UI | 172.6 mV, 0.65 UI | printed | rx_front |
-| Eye at the sampler inputs, short channel | 290.5 mV, 0.86 UI | 351.2 mV, 0.88 UI | 400.9 mV, 0.90 UI | printed | rx_front |
-| Energy of rx_ctle and four rx_samp, long profile | 0.52 pJ/bit | 0.67 pJ/bit | 0.88 pJ/bit | printed | rx_front |
+| Eye at the sampler inputs, long channel | 139.2 mV, 0.67 UI | 157.1 mV, 0.66 UI | 166.0 mV, 0.66 UI | printed | rx_front |
+| Eye at the sampler inputs, short channel | 267.2 mV, 0.88 UI | 315.9 mV, 0.89 UI | 367.4 mV, 0.91 UI | printed | rx_front |
+| Energy of rx_ctle and four rx_samp, long profile | 0.79 pJ/bit | 1.03 pJ/bit | 1.36 pJ/bit | printed | rx_front |
 
-At ss, -40 C and 1.14 V, outside CI, the termination holds 45.6 to 51.5 ohm with codes 53 to 55 over 8 samples (`make crossed`), rx_ctle gives 9.53 dB at 1.2 GHz in the long setting and 287 mV of output common mode, and rx_front receives both channels with 0 errors (hand runs that the notes name).
+The rx_ctle power is from its own bench on the same schematic (`signoff sim`, 2026-12-23). The receiver's CPU in that run was 0.12 to 0.17 CPU minutes for each calibration sample, 0.43 to 0.46 for each sampler sample and 6.2 to 6.9 for rx_front at each corner, and every bench ended within half of its time-out except rx_ctle, whose transient step the next commit lengthened (2.7 to 2.9 minutes of wall time against 5, now about 45 CPU seconds alone).
+
+At ss, -40 C and 1.14 V, outside CI, the termination holds 45.6 to 51.5 ohm with codes 53 to 55 over 8 samples (`make crossed`, before the samplers' last change, which does not touch it). rx_ctle and rx_front were run there by hand only with earlier samplers (9.53 dB in the long setting with 4 x 15 fF of load, and 0 errors on both channels), and are not yet run with the present ones.
 
 ## Open items
 
-`signoff/pending` lists every row not met yet, every part not built yet, and the project's own design budgets still missed. Every row of the specification and of the project is met, so no pending item is a row and every configuration ends SIGNOFF PASS.
+`signoff/pending` lists every row not met yet, every part not built yet, and the project's own design budgets still missed. Every row of the specification and of the transmitter is met, and tahven and the drawn blocks end SIGNOFF PASS. The receiver's configuration ends SIGNOFF OPEN on one row, the sampler's clock to output at ss_hot.
 
 | Item | State |
 |---|---|
 | tx_predrv_edges | Both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts (Output stage above). The edge ratio and gate skew budgets of the same item are met. |
 | tx_mux41_timing | tx_mux41's own edge, skew and energy goals are not all met (Area above). |
+| rx:spec:rx_samp_clk_to_q | One of 8 samples takes 441 ps at ss_hot and 0.40 V of common mode against 417 ps, after three recorded attempts (Receiver slice above, and the note on the receiver sampler). A sampler that met it took rx_ctle's long gain at 1.2 GHz to 2.8 dB. |
+| rx_clkpi, rx_des84, rx_ctrl, rx_link | The phase interpolator, the deserializer, the receiver's logic and the link rows are not built yet. |
 
 The common-mode row was met by the third way of offsetting the pull-up and pull-down gates. The first two (unequal gate edges, then even gate edges with a skew in the pull-down buses' front stages) reached 24 to 36 and 22 to 28 mV, and a delay of every bus's rising edge by one inverter, on top of a smaller front-stage skew, reached 7.0 to 12.5 mV. The [note on the pre-driver](notes/drv-predriver.md) records the attempts and the sweep of each.
 
