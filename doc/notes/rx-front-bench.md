@@ -49,6 +49,8 @@ Run one corner with `signoff sim signoff/rx.toml rx_front --corner tt`. Every si
 
 ## Results
 
+With the samplers' preamplifier of the design (an 8u pair, narrowed so that four samplers leave rx_ctle its gain), the CI run of commit 749bc0e gave 0 errors on both channels at the three corners. The eye at the sampler inputs was 139.2, 157.1 and 166.0 mV high and 0.67, 0.66 and 0.66 UI wide on the long channel at ss_hot, tt and ff_cold, and 267.2, 315.9 and 367.4 mV and 0.88, 0.89 and 0.91 UI on the short one. rx_ctle and the four samplers drew 0.79, 1.03 and 1.36 pJ/bit in the long profile, and the bench took 6.2 to 6.9 CPU minutes a corner. The runs below are earlier, with the samplers' 24u preamplifier pair and before it.
+
 These figures come from `signoff sim` runs of 2026-12-23 on commit 0e61ad6 (main at 620cb7d, with rx_term, rx_ctle and the sized rx_samp), one corner a run, tt and ss_hot side by side and ff_cold alone. rx_term, rx_ctle and rx_samp are simulated from their schematics. The transmitter's block decks simulate tx_drv extracted and tx_predrv, tx_vreg, tx_zcal_rep and tx_zcal_cmp from their schematics.
 
 | Figure | ss_hot | tt | ff_cold |
