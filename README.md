@@ -51,7 +51,7 @@ The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 u
 
 ### Receiver slice
 
-The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks are schematics. Figures are from the CI run of commit 749bc0e, in which rx ended SIGNOFF OPEN on the one row on the pending list and caught its fault. Ranges are over 8 mismatch samples where marked.
+The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks are schematics. Figures are from the CI runs of commits 749bc0e and 2ddd0e5 (the same circuits; the later run only takes rx_ctle's transient at a 10 ps step), in each of which rx ended SIGNOFF OPEN on the one row on the pending list and caught its fault. Ranges are over 8 mismatch samples where marked.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Bench |
 |---|---|---|---|---|---|
@@ -64,12 +64,14 @@ The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks 
 | Bit errors through each channel, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
 | Energy of rx_ctle and four rx_samp, long profile | 0.79 pJ/bit | 1.03 pJ/bit | 1.36 pJ/bit | printed | rx_front |
 
-| Receiver bench, CI run of commit 749bc0e | CPU minutes a corner | Wall, worst run | Time-out |
-|---|---|---|---|
-| rx_zcal, each of 8 samples | 0.12 to 0.17 | 0.24 | 4 |
-| rx_samp, each of 8 samples | 0.43 to 0.46 | 0.54 | 4 |
-| rx_ctle | about 2.4 (45 s alone after the next commit's 10 ps step) | 2.92 | 5 |
-| rx_front, both channels | 6.2 to 6.9 | 10.7 | 25 |
+| Receiver bench | CPU minutes a corner (CI run of 749bc0e) | Wall, worst run (749bc0e) | Wall, worst run (2ddd0e5) | Time-out |
+|---|---|---|---|---|
+| rx_zcal, each of 8 samples | 0.12 to 0.17 | 0.24 | 0.4 | 4 |
+| rx_samp, each of 8 samples | 0.43 to 0.46 | 0.54 | 1.1 | 4 |
+| rx_ctle | about 2.4 (0.75 alone at the 10 ps step of 2ddd0e5) | 2.92 | 1.3 | 5 |
+| rx_front, both channels | 6.2 to 6.9 | 10.7 | 15.4 | 25 |
+
+The run of 2ddd0e5 shared the machine with other simulations (load average 11 to 24 on 8 cores, against about 10 for CI alone), and rx_front at tt took 15.4 minutes of wall time, over half of its time-out. It passed, but the bench has less margin for a busy machine than the others.
 
 ## Latency
 
