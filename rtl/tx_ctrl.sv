@@ -18,6 +18,7 @@ module tx_ctrl (
   output logic [5:0]  mdn,
   output logic [4:0]  pdn,
   output logic        hs_en,
+  output logic        park,
 
   output logic [4:0]  vs_code,
   output logic        vreg_en,
@@ -46,7 +47,11 @@ module tx_ctrl (
   logic [5:0]  override_pd;
   logic        restart;
   logic        errors_clear;
-  logic [4:0]  status;
+  logic [1:0]  power;
+  logic [1:0]  rate;
+  logic [4:0]  seq_status;
+  logic        parked;
+  logic [5:0]  status;
   logic [15:0] errors;
   logic [5:0]  held_pu;
   logic [5:0]  held_pd;
@@ -75,6 +80,8 @@ module tx_ctrl (
     .override    (override),
     .override_pu (override_pu),
     .override_pd (override_pd),
+    .power       (power),
+    .rate        (rate),
     .restart     (restart),
     .errors_clear(errors_clear)
   );
@@ -86,6 +93,7 @@ module tx_ctrl (
     .settle  (settle),
     .hs_settle(hs_settle),
     .override(override),
+    .power   (power),
     .cmp_out (cmp_out),
     .vreg_en (vreg_en),
     .bleed   (bleed),
@@ -99,8 +107,12 @@ module tx_ctrl (
     .code_pd (held_pd),
     .hs_en   (hs_en),
     .idle    (idle),
-    .status  (status)
+    .park    (park),
+    .parked  (parked),
+    .status  (seq_status)
   );
+
+  assign status = {parked, seq_status};
 
   // Select codes in use
   assign code_pu = override ? override_pu : held_pu;

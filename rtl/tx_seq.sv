@@ -9,6 +9,7 @@ module tx_seq #(
   input  logic [7:0] settle,
   input  logic [5:0] hs_settle,
   input  logic       override,
+  input  logic [1:0] power,
   input  logic       cmp_out,
   output logic       vreg_en,
   output logic       bleed,
@@ -22,12 +23,21 @@ module tx_seq #(
   output logic [5:0] code_pd,
   output logic       hs_en,
   output logic       idle,
+  output logic       park,
+  output logic       parked,
   output logic [4:0] status
 );
 
   localparam logic [5:0] DEFAULT_CODE = 6'd48;
   localparam logic [5:0] WINDOW_LOW   = 6'd36;
   localparam logic [5:0] WINDOW_HIGH  = 6'd60;
+  localparam logic [1:0] POWER_SLEEP  = 2'd2;
+
+  // Keep high speed for two words after a park request
+  // The last data word and one idle word leave ser8 before hs_en drops. The serializer and
+  // multiplexer lag ser8 by about 4 ns at 2.4 Gb/s, so the pads carry that data word whole and
+  // only the first bits of the idle word.
+  localparam logic [9:0] LEAVE_CLOCKS = 10'd2;
 
   typedef enum logic [3:0] {
     IDLE,
@@ -38,7 +48,11 @@ module tx_seq #(
     PD_RUN,
     HS_WAIT,
     READY,
-    FAIL
+    FAIL,
+    LEAVE,
+    STANDBY,
+    SLEEP,
+    WAKE
   } state_t;
 
   state_t     state;
@@ -51,6 +65,8 @@ module tx_seq #(
   logic       window_error;
   logic       live;
   logic       second;
+  logic       to_sleep;
+  logic       parking;
 
   logic [5:0] search_code;
   logic       search_busy;
@@ -65,6 +81,8 @@ module tx_seq #(
 
   assign search_next = (next_state == PU_ARM) || (next_state == PU_RUN) || pd_next;
   assign pd_next     = (next_state == PD_ARM) || (next_state == PD_RUN);
+  // Keep the pads parked through a wake until hs_en rises
+  assign parking     = (next_state == STANDBY) || (next_state == SLEEP) || (next_state == WAKE);
   assign in_window   = (search_code >= WINDOW_LOW) && (search_code <= WINDOW_HIGH);
   assign searching   = (state == PU_RUN) || (state == PD_RUN);
   assign search_run  = searching && second;
@@ -121,6 +139,25 @@ module tx_seq #(
         HS_WAIT:
           if (count <= 10'd1)
             next_state = READY;
+        READY:
+          if (power != 2'd0)
+            next_state = LEAVE;
+        LEAVE:
+          if (count <= 10'd1) begin
+            if (to_sleep)
+              next_state = SLEEP;
+            else
+              next_state = STANDBY;
+          end
+        STANDBY:
+          if (power == 2'd0)
+            next_state = HS_WAIT;
+        SLEEP:
+          if (power == 2'd0)
+            next_state = WAKE;
+        WAKE:
+          if (count <= 10'd1)
+            next_state = HS_WAIT;
         default:
           next_state = state;
       endcase
@@ -142,6 +179,7 @@ module tx_seq #(
     if (!rst_n) begin
       state        <= IDLE;
       count        <= 10'd0;
+      to_sleep     <= 1'b0;
       code_pu      <= DEFAULT_CODE;
       code_pd      <= DEFAULT_CODE;
       done         <= 1'b0;
@@ -151,10 +189,15 @@ module tx_seq #(
     end else begin
       state <= next_state;
 
+      if (state == READY && next_state == LEAVE)
+        to_sleep <= power == POWER_SLEEP;
+
       if (restart || next_state != state)
         case (next_state)
           SETTLE:  count <= {settle, 2'b00};
+          WAKE:    count <= {settle, 2'b00};
           HS_WAIT: count <= {4'd0, hs_settle};
+          LEAVE:   count <= LEAVE_CLOCKS;
           default: count <= ARM_CLOCKS[9:0];
         endcase
       else if (count != 10'd0)
@@ -200,16 +243,20 @@ module tx_seq #(
       hs_en    <= 1'b0;
       idle     <= 1'b0;
       live     <= 1'b0;
+      park     <= 1'b0;
+      parked   <= 1'b0;
     end else begin
-      vreg_en  <= next_state != IDLE;
-      bleed    <= next_state == SETTLE;
+      vreg_en  <= next_state != IDLE && next_state != SLEEP;
+      bleed    <= next_state == SETTLE || next_state == SLEEP || next_state == WAKE;
       rep_en   <= search_next;
       cmp_en   <= search_next;
       cmp_gate <= search_next;
       sel_pd   <= pd_next;
-      hs_en    <= next_state == HS_WAIT || next_state == READY;
-      idle     <= next_state == HS_WAIT;
+      hs_en    <= next_state == HS_WAIT || next_state == READY || next_state == LEAVE;
+      idle     <= next_state == HS_WAIT || next_state == LEAVE || parking;
       live     <= next_state == READY;
+      park     <= parking;
+      parked   <= (next_state == STANDBY || next_state == SLEEP) && next_state == state;
     end
   end
 

@@ -100,6 +100,7 @@ module cosim_cal (
     .settle  (settle),
     .hs_settle(6'(`HS_SETTLE)),
     .override(1'b0),
+    .power   (2'd0),
     .cmp_out (cmp_out),
     .vreg_en (vreg_en),
     .bleed   (bleed),
@@ -113,6 +114,8 @@ module cosim_cal (
     .code_pd (code_pd),
     .hs_en   (hs_en),
     .idle    (),
+    .park    (),
+    .parked  (),
     .status  (status)
   );
 

@@ -178,6 +178,7 @@ module cosim_lane (
     .mdn     (mdn),
     .pdn     (pdn),
     .hs_en   (hs_en),
+    .park    (),
     .vs_code (vs_code),
     .vreg_en (vreg_en),
     .bleed   (bleed),
@@ -242,7 +243,7 @@ module cosim_lane (
   initial begin
     @(posedge live);
     repeat (2) @(posedge wclk);
-    $display("legs %0d %0d %0d %0d status %b", mup, pup, mdn, pdn, dut.status);
+    $display("legs %0d %0d %0d %0d status %b", mup, pup, mdn, pdn, dut.status[4:0]);
     $finish;
   end
 
@@ -259,7 +260,7 @@ module cosim_lane (
   // stalls on bits of a wider port.
   logic [44:0] raw;
 
-  assign raw = {mark, finished, dut.status, bleed, vreg_en, vs_code, hs_en, legs_out, ser8};
+  assign raw = {mark, finished, dut.status[4:0], bleed, vreg_en, vs_code, hs_en, legs_out, ser8};
 
   logic [44:0] known;
 

@@ -17,10 +17,13 @@ SCLK_PS = 3334
 WCLK_PS = 2 * SCLK_PS
 
 ADDRESS = {"PROFILE": 0, "SWING": 1, "DEEMPH": 2, "CTRL": 3, "TEST": 4, "SETTLE": 5, "ZOVR": 6,
-           "STATUS": 7, "CODES": 8, "ERRORS": 9, "HS_SETTLE": 10}
+           "STATUS": 7, "CODES": 8, "ERRORS": 9, "HS_SETTLE": 10, "POWER": 11, "RATE": 12}
 
-OUTPUTS = ["rdata", "ser8", "mup", "pup", "mdn", "pdn", "hs_en", "vs_code", "vreg_en", "bleed",
+OUTPUTS = ["rdata", "ser8", "mup", "pup", "mdn", "pdn", "hs_en", "park", "vs_code", "vreg_en", "bleed",
            "rpu", "rpd", "sel_pd", "rep_en", "cmp_en", "cmp_clk"]
+
+# STATUS[5], set once the lane is parked in standby or sleep
+PARKED = 1 << 5
 
 # Bring-up and settle limits in word clocks
 BRING_UP_CLOCKS = 2000

@@ -16,6 +16,7 @@ module tb_ctrl;
   localparam logic [3:0] STATUS  = 4'd7;
   localparam logic [3:0] CODES   = 4'd8;
   localparam logic [3:0] HS      = 4'd10;
+  localparam logic [3:0] POWER   = 4'd11;
 
   logic        wclk = 1'b0;
   logic        sclk = 1'b0;
@@ -31,6 +32,7 @@ module tb_ctrl;
   logic [5:0]  mdn;
   logic [4:0]  pdn;
   logic        hs_en;
+  logic        park;
   logic [4:0]  vs_code;
   logic        vreg_en;
   logic        bleed;
@@ -110,9 +112,9 @@ module tb_ctrl;
   endtask
 
   // Check for unknown outputs by reduction
-  // Icarus misreports $isunknown on this 70-bit concatenation, so an xor reduction is used.
+  // Icarus misreports $isunknown on this 71-bit concatenation, so an xor reduction is used.
   function automatic bit outputs_known();
-    return (^{ser8, mup, pup, mdn, pdn, hs_en, vs_code, vreg_en, bleed, rpu, rpd,
+    return (^{ser8, mup, pup, mdn, pdn, hs_en, park, vs_code, vreg_en, bleed, rpu, rpd,
               sel_pd, rep_en, cmp_en, cmp_clk, rdata}) !== 1'bx;
   endfunction
 
@@ -254,6 +256,30 @@ module tb_ctrl;
     @(posedge sclk) #0.1;
     check($sformatf("high byte on ser8 one sclk period later (%h)", ser8), ser8 == 8'hA5);
     data_in = 16'h0000;
+
+    // Sleep and wake with a settle of 8 word clocks
+    $display("tb_ctrl: sleep and wake");
+    write(SETTLE, 16'd2);
+    write(POWER, 16'd2);
+    repeat (4) @(posedge wclk);
+    read(STATUS, value);
+    check($sformatf("sleep parks the pads with the regulator off (status %02h)", value[5:0]),
+          value[5:0] == 6'h21 && park && !hs_en && !vreg_en && bleed);
+    write(POWER, 16'd0);
+    settle_clocks = 0;
+    hs_clocks     = 0;
+    for (int i = 0; i < 100 && !dut.status[4]; i++) begin
+      @(posedge wclk);
+      #0.1;
+      if (vreg_en && bleed && park)
+        settle_clocks++;
+      if (hs_en && !park && !dut.status[4])
+        hs_clocks++;
+    end
+    check($sformatf("wake settles the regulator for 8 word clocks (%0d)", settle_clocks), settle_clocks == 8);
+    check($sformatf("wake sends the idle word for HS_SETTLE = 32 word clocks (%0d)", hs_clocks),
+          hs_clocks == 32 && hs_en && !park && dut.status[5:0] == 6'h11);
+    check("no unknown output after the wake", outputs_known());
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

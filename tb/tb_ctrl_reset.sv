@@ -19,6 +19,7 @@ module tb_ctrl_reset;
   logic [5:0]  mdn;
   logic [4:0]  pdn;
   logic        hs_en;
+  logic        park;
   logic [4:0]  vs_code;
   logic        vreg_en;
   logic        bleed;
@@ -39,12 +40,12 @@ module tb_ctrl_reset;
 
   // Count unknown output bits
   function automatic int unknown_bits();
-    logic [69:0] outputs;
+    logic [70:0] outputs;
     int count;
-    outputs = {ser8, mup, pup, mdn, pdn, hs_en, vs_code, vreg_en, bleed, rpu, rpd, sel_pd,
+    outputs = {ser8, mup, pup, mdn, pdn, hs_en, park, vs_code, vreg_en, bleed, rpu, rpd, sel_pd,
                rep_en, cmp_en, cmp_clk, rdata};
     count = 0;
-    for (int i = 0; i < 70; i++)
+    for (int i = 0; i < 71; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
         count++;
     return count;

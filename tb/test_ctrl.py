@@ -73,13 +73,13 @@ async def stays_down(lane, clocks=40):
 
 
 async def stays_up(lane, clocks):
-    """Run on and report whether high speed stayed on with no restart."""
+    """Run on and report whether high speed stayed on with no restart and no park."""
     dut = lane.dut
     up = True
     for _ in range(clocks):
         await RisingEdge(dut.wclk)
         await ReadOnly()
-        if not int(dut.hs_en.value) or int(dut.bleed.value) or int(dut.rep_en.value) or \
+        if not int(dut.hs_en.value) or int(dut.bleed.value) or int(dut.rep_en.value) or int(dut.park.value) or \
                 not lane.status() & replica.HIGH_SPEED:
             up = False
     return up
@@ -478,4 +478,348 @@ async def override_codes_fast_start(dut):
     split = (45 - post_legs(45, k), post_legs(45, k), 52 - post_legs(52, k), post_legs(52, k))
     check(f"override codes split at k = {k}", legs == split, f"{legs}, expected {split}")
     check("swing code 27", int(dut.vs_code.value) == 27)
+    check.finish(lane)
+
+
+# Power states and rates
+
+IDLE_WORD = 0x3333
+DATA_WORD = 0xA5C3
+WATCHED = ("hs_en", "park", "vreg_en", "bleed", "rep_en", "cmp_en", "mup", "pup", "mdn", "pdn", "status")
+
+
+async def record(lane, clocks):
+    """One row a word clock: the outputs after the rising edge and the word that ser8 carries from it."""
+    dut = lane.dut
+    rows = []
+    for _ in range(clocks):
+        await RisingEdge(dut.wclk)
+        await ReadOnly()
+        row = {name: int(getattr(dut, name).value) for name in WATCHED}
+        row["power"] = int(dut.regs.power.value)
+        row["rate"] = int(dut.regs.rate.value)
+        row["k"] = int(dut.regs.k.value)
+        row["codes"] = (int(dut.regs.code_pu.value), int(dut.regs.code_pd.value))
+        low = int(dut.ser8.value)
+        await RisingEdge(dut.sclk)
+        await ReadOnly()
+        row["word"] = int(dut.ser8.value) << 8 | low
+        rows.append(row)
+    return rows
+
+
+async def traced_write(lane, name, value, clocks):
+    """Write one register while recording, and return the rows with the index of the write edge."""
+    dut = lane.dut
+    trace = cocotb.start_soon(record(lane, clocks))
+    await FallingEdge(dut.wclk)
+    await FallingEdge(dut.wclk)
+    await lane.write(name, value)
+    rows = await trace
+    # The write edge is the first row that shows the register's new value
+    key = name.lower()
+    write_edge = next((index for index in range(1, len(rows))
+                       if rows[index][key] == value and rows[index - 1][key] != value), None)
+    if write_edge is None:
+        raise ctrl_harness.HarnessError(f"{name} = {value} never showed in the trace")
+    return rows, write_edge
+
+
+def first(rows, start, condition):
+    """Index of the first row from start that meets the condition, or None."""
+    return next((index for index in range(start, len(rows)) if condition(rows[index])), None)
+
+
+def legs_hold_codes(rows):
+    """Every row drives exactly the held codes' legs, split or not."""
+    return all(row["mup"] + row["pup"] == row["codes"][0] and row["mdn"] + row["pdn"] == row["codes"][1]
+               for row in rows)
+
+
+async def high_speed(dut, settle=0, hs_settle=5, profile=1):
+    """Bring the lane up on the model with data_in holding a known word."""
+    lane = await start(dut)
+    await lane.write("SETTLE", settle)
+    await lane.write("HS_SETTLE", hs_settle)
+    await lane.write("PROFILE", profile)
+    record_up = await lane.bring_up()
+    await FallingEdge(dut.wclk)
+    dut.data_in.value = DATA_WORD
+    await lane.clocks(4)
+    return lane, record_up
+
+
+def check_entry(check, rows, write_edge, sleep, codes):
+    """Last data word, one idle word, then park at a word boundary, and STATUS[5] a word clock later."""
+    state = "sleep" if sleep else "standby"
+    w = write_edge
+    parked = first(rows, w, lambda row: row["park"])
+    check(f"{state}: park rises three word clocks after the write edge", parked == w + 3,
+          f"{None if parked is None else parked - w}")
+    if parked != w + 3:
+        return
+    check(f"{state}: data words until the idle word", rows[w]["word"] == rows[w + 1]["word"] == DATA_WORD,
+          f"{rows[w]['word']:#06x} {rows[w + 1]['word']:#06x}")
+    check(f"{state}: one idle word before park", rows[w + 2]["word"] == IDLE_WORD, f"{rows[w + 2]['word']:#06x}")
+    check(f"{state}: hs_en high up to park", all(row["hs_en"] and not row["park"] for row in rows[:parked]))
+    check(f"{state}: hs_en low and park high from park on", all(not row["hs_en"] and row["park"] for row in rows[parked:]))
+    check(f"{state}: STATUS 0x11 at the write edge", rows[w]["status"] == replica.DONE | replica.HIGH_SPEED,
+          f"{rows[w]['status']:#04x}")
+    check(f"{state}: STATUS[4] clears on entry, STATUS[5] one word clock after park",
+          all(row["status"] == replica.DONE for row in rows[w + 1:parked + 1])
+          and all(row["status"] == replica.DONE | ctrl_harness.PARKED for row in rows[parked + 1:]),
+          str([hex(row["status"]) for row in rows[w:parked + 3]]))
+    if sleep:
+        check("sleep: regulator off and bleed on with park",
+              all(row["vreg_en"] and not row["bleed"] for row in rows[:parked])
+              and all(not row["vreg_en"] and row["bleed"] for row in rows[parked:]))
+    else:
+        check("standby: regulator on, bleed off", all(row["vreg_en"] and not row["bleed"] for row in rows))
+    check(f"{state}: no search", not any(row["rep_en"] or row["cmp_en"] for row in rows))
+    check(f"{state}: codes held", all(row["codes"] == codes for row in rows) and legs_hold_codes(rows),
+          f"{rows[-1]['codes']} against {codes}")
+
+
+def check_exit(check, rows, write_edge, settle_clocks, hs_settle, codes):
+    """Regulator settle from sleep, then hs_en with the idle word for HS_SETTLE before STATUS[4]."""
+    state = "sleep" if settle_clocks else "standby"
+    w = write_edge
+    on = first(rows, w, lambda row: row["hs_en"])
+    check(f"{state} exit: hs_en rises {settle_clocks + 1} word clocks after the write edge",
+          on == w + 1 + settle_clocks, f"{None if on is None else on - w}")
+    if on != w + 1 + settle_clocks:
+        return
+    live = first(rows, on, lambda row: row["status"] & replica.HIGH_SPEED)
+    check(f"{state} exit: STATUS[4] HS_SETTLE = {hs_settle} word clocks after hs_en", live == on + hs_settle,
+          f"{None if live is None else live - on}")
+    if live is None:
+        return
+    check(f"{state} exit: park drops as hs_en rises", all(row["park"] for row in rows[:on])
+          and not any(row["park"] for row in rows[on:]))
+    check(f"{state} exit: STATUS[5] clears at the first edge",
+          rows[w]["status"] & ctrl_harness.PARKED and not any(row["status"] & ctrl_harness.PARKED for row in rows[w + 1:]))
+    check(f"{state} exit: idle word from hs_en to STATUS[4]", all(row["word"] == IDLE_WORD for row in rows[on:live + 1]),
+          str([hex(row["word"]) for row in rows[on:live + 1]]))
+    check(f"{state} exit: data after STATUS[4]", all(row["word"] == DATA_WORD for row in rows[live + 1:]))
+    check(f"{state} exit: STATUS 0x11", rows[live]["status"] == replica.DONE | replica.HIGH_SPEED
+          and rows[-1]["status"] == replica.DONE | replica.HIGH_SPEED, f"{rows[live]['status']:#04x}")
+    settle_rows = [row for row in rows[w + 1:on] if row["vreg_en"] and row["bleed"]]
+    if settle_clocks:
+        check(f"sleep exit: regulator on with the bleed for SETTLE x 4 = {settle_clocks} word clocks",
+              len(settle_rows) == settle_clocks and not rows[w]["vreg_en"], f"{len(settle_rows)}")
+    else:
+        check("standby exit: regulator stays on, bleed off", all(row["vreg_en"] and not row["bleed"] for row in rows))
+    check(f"{state} exit: regulator on and bleed off in high speed",
+          all(row["vreg_en"] and not row["bleed"] for row in rows[on:]))
+    check(f"{state} exit: no search", not any(row["rep_en"] or row["cmp_en"] for row in rows))
+    check(f"{state} exit: codes held", all(row["codes"] == codes for row in rows) and legs_hold_codes(rows))
+
+
+async def park_and_wake(dut, power, settle):
+    check = Checks(dut)
+    hs_settle = 5
+    lane, record_up = await high_speed(dut, settle=settle, hs_settle=hs_settle)
+    codes = (record_up["pu"], record_up["pd"])
+    check("high speed reached", record_up["status"] == replica.DONE | replica.HIGH_SPEED, f"{record_up['status']:#04x}")
+
+    # Park
+    rows, write_edge = await traced_write(lane, "POWER", power, 16)
+    check_entry(check, rows, write_edge, power == 2, codes)
+    check("POWER reads back", await lane.read("POWER") == power)
+    status = await lane.read("STATUS")
+    check("STATUS reads 0x21", status == replica.DONE | ctrl_harness.PARKED, f"{status:#04x}")
+
+    # Stay parked through writes that must be ignored
+    other = 1 if power == 2 else 2
+    await lane.write("POWER", other)
+    await lane.write("POWER", 3)
+    rows = await record(lane, 10)
+    check(f"POWER = {other} and 3 ignored while parked", await lane.read("POWER") == power
+          and all(row["park"] and not row["hs_en"] and row["vreg_en"] == (power == 1) for row in rows))
+
+    # Wake
+    settle_clocks = 4 * settle if power == 2 else 0
+    rows, write_edge = await traced_write(lane, "POWER", 0, settle_clocks + hs_settle + 12)
+    check_exit(check, rows, write_edge, settle_clocks, hs_settle, codes)
+    check("POWER reads 0 after the wake", await lane.read("POWER") == 0)
+    check("CODES kept", await lane.read("CODES") == (codes[1] << 6 | codes[0]))
+    check.finish(lane)
+
+
+@cocotb.test()
+async def standby_entry_and_exit(dut):
+    """POWER = 1 parks the lane after one idle word, POWER = 0 returns after HS_SETTLE."""
+    await park_and_wake(dut, 1, settle=3)
+
+
+@cocotb.test()
+async def sleep_entry_and_exit(dut):
+    """POWER = 2 parks the lane with the regulator off, POWER = 0 settles it for SETTLE x 4 first."""
+    await park_and_wake(dut, 2, settle=3)
+
+
+async def restart_parked(dut, power, restart, value, swing):
+    check = Checks(dut)
+    lane, record_up = await high_speed(dut)
+    await lane.write("POWER", power)
+    await lane.clocks(6)
+    check("parked", lane.status() == replica.DONE | ctrl_harness.PARKED, f"{lane.status():#04x}")
+    parked_trace = len(lane.strobes)
+    await lane.write(restart, value)
+    check("park drops at the restart", not int(dut.park.value))
+    record = await lane.bring_up()
+    check_against_model(check, record, replica.reference(lane.replicas[swing].parameters), f"{restart} from parked")
+    check("new searches run", record["start_edge"] is not None and len(lane.strobes) > parked_trace)
+    check("POWER cleared", await lane.read("POWER") == 0)
+    check("high speed stays on", await stays_up(lane, 10))
+    check.finish(lane)
+
+
+@cocotb.test()
+async def restart_from_standby(dut):
+    """A PROFILE write in standby clears POWER and runs a whole bring-up with new searches."""
+    await restart_parked(dut, 1, "PROFILE", 0, 11)
+
+
+@cocotb.test()
+async def restart_from_sleep(dut):
+    """A CTRL start in sleep clears POWER and runs a whole bring-up with new searches."""
+    await restart_parked(dut, 2, "CTRL", 1, 27)
+
+
+@cocotb.test()
+async def power_write_in_bring_up(dut):
+    """POWER = 1 or 2 written during a bring-up is ignored and reads 0."""
+    check = Checks(dut)
+    lane = await start(dut)
+    await lane.write("SETTLE", 2)
+    await lane.write("HS_SETTLE", 20)
+    await lane.write("PROFILE", 1)
+    await lane.write("POWER", 2)
+    check("POWER = 2 in the settle step reads 0", await lane.read("POWER") == 0)
+    bring = await lane.bring_up(wait_high_speed=False)
+    await lane.write("POWER", 1)
+    check("POWER = 1 in the high-speed settle reads 0", await lane.read("POWER") == 0)
+    rows = await record(lane, 30)
+    check("high speed reached without park", any(row["status"] & replica.HIGH_SPEED for row in rows)
+          and not any(row["park"] for row in rows), str([hex(row["status"]) for row in rows[::5]]))
+    check("searches ran", bring["start_edge"] is not None)
+    check("stays in high speed", await stays_up(lane, 10))
+    check.finish(lane)
+
+
+@cocotb.test()
+async def failed_bring_up_never_wakes(dut):
+    """With rext open the PU search times out, and PROFILE = 1, POWER = 1, POWER = 0 never raise hs_en."""
+    check = Checks(dut)
+    open_ohms = 1.0e9
+    lane = await start(dut, rext=open_ohms)
+    watch = {"hs_en": 0, "status": 0, "park": 0}
+
+    async def monitor():
+        while True:
+            await RisingEdge(dut.wclk)
+            await ReadOnly()
+            watch["hs_en"] |= int(dut.hs_en.value)
+            watch["park"] |= int(dut.park.value)
+            watch["status"] |= lane.status()
+
+    cocotb.start_soon(monitor())
+    await lane.write("SETTLE", 8)
+    await lane.write("PROFILE", 0)
+    first_record = await lane.bring_up()
+    expected = replica.reference(lane.replicas[27].parameters, open_ohms)
+    check("model expects a PU time-out", expected["status"] == replica.DONE | replica.PU_TIMEOUT,
+          f"{expected['status']:#04x}")
+    check("first bring-up ends in the PU time-out", first_record["status"] == replica.DONE | replica.PU_TIMEOUT,
+          f"{first_record['status']:#04x}")
+
+    # PROFILE = 1, then POWER = 1 during its bring-up and after it
+    await lane.write("PROFILE", 1)
+    await lane.write("POWER", 1)
+    check("POWER = 1 during the bring-up reads 0", await lane.read("POWER") == 0)
+    failed = await lane.bring_up()
+    check_against_model(check, failed, expected, "rext open, PROFILE 1")
+    await lane.write("POWER", 1)
+    check("POWER = 1 after the failure reads 0", await lane.read("POWER") == 0)
+    await lane.write("POWER", 0)
+    check("high speed stays off", await stays_down(lane, 60))
+    check("hs_en never rose, STATUS[4] never set, park never rose",
+          not watch["hs_en"] and not watch["status"] & replica.HIGH_SPEED and not watch["park"],
+          f"{watch}")
+    status = await lane.read("STATUS")
+    check("STATUS reads 0x03, never 0x13", status == replica.DONE | replica.PU_TIMEOUT, f"{status:#04x}")
+    check("default codes held", await lane.read("CODES") == (replica.DEFAULT_CODE << 6 | replica.DEFAULT_CODE))
+    check.finish(lane)
+
+
+def rate_codes(dut):
+    """The long profile's k at each rate, as tx_regs declares them."""
+    regs = dut.regs
+    return {0: int(regs.LONG_K.value), 1: int(regs.LONG_K_1G2.value), 2: int(regs.LONG_K_0G6.value)}
+
+
+async def rate_write(check, lane, rate, codes, label):
+    """Write RATE and check the legs at the write edge and at the next word boundary."""
+    long_codes = rate_codes(lane.dut)
+    before = (await record(lane, 1))[0]
+    rows, write_edge = await traced_write(lane, "RATE", rate, 8)
+    pu, pd = codes
+    for index, k in ((write_edge, before["k"]), (write_edge + 1, long_codes[rate])):
+        row = rows[index]
+        legs = (row["mup"], row["pup"], row["mdn"], row["pdn"])
+        split = (pu - post_legs(pu, k), post_legs(pu, k), pd - post_legs(pd, k), post_legs(pd, k))
+        when = "at the write edge" if index == write_edge else "at the next word boundary"
+        check(f"{label}: split at k = {k} {when}", legs == split, f"{legs}, expected {split}")
+    check(f"{label}: k follows RATE {rate}", rows[-1]["k"] == long_codes[rate], f"{rows[-1]['k']}")
+    check(f"{label}: no search, STATUS and codes kept",
+          not any(row["rep_en"] or row["cmp_en"] for row in rows)
+          and all(row["status"] == before["status"] and row["codes"] == codes for row in rows))
+
+
+@cocotb.test()
+async def rate_change_parked(dut):
+    """RATE written in standby and sleep moves the long profile's k at the next word boundary, with no search."""
+    check = Checks(dut)
+    lane, record_up = await high_speed(dut)
+    codes = (record_up["pu"], record_up["pd"])
+    dut._log.info("long profile codes by rate: %s", rate_codes(dut))
+
+    await lane.write("POWER", 1)
+    await lane.clocks(6)
+    await rate_write(check, lane, 1, codes, "standby, 1.2 Gb/s")
+    await lane.write("POWER", 0)
+    await lane.clocks(12)
+    check("back in high speed at 1.2 Gb/s", lane.status() == replica.DONE | replica.HIGH_SPEED
+          and int(dut.regs.k.value) == rate_codes(dut)[1])
+
+    await lane.write("POWER", 2)
+    await lane.clocks(6)
+    await rate_write(check, lane, 2, codes, "sleep, 0.6 Gb/s")
+    await lane.write("POWER", 0)
+    await lane.clocks(12)
+    check("back in high speed at 0.6 Gb/s", lane.status() == replica.DONE | replica.HIGH_SPEED)
+    await rate_write(check, lane, 0, codes, "high speed, 2.4 Gb/s")
+
+    # The short profile keeps k = 0 at every rate
+    await lane.write("PROFILE", 0)
+    await lane.bring_up()
+    await lane.write("RATE", 2)
+    await lane.clocks(2)
+    check("short profile keeps k = 0 at 0.6 Gb/s", int(dut.regs.k.value) == 0 and int(dut.pup.value) == 0)
+    check.finish(lane)
+
+
+@cocotb.test()
+async def power_and_rate_write_3(dut):
+    """Writes of 3 to POWER and RATE are ignored in high speed."""
+    check = Checks(dut)
+    lane, record_up = await high_speed(dut)
+    await lane.write("RATE", 1)
+    await lane.write("RATE", 3)
+    check("RATE = 3 ignored", await lane.read("RATE") == 1)
+    await lane.write("POWER", 3)
+    check("POWER = 3 ignored", await lane.read("POWER") == 0)
+    check("high speed stays on, no park", await stays_up(lane, 20) and not int(dut.park.value))
+    check("STATUS kept", await lane.read("STATUS") == record_up["status"])
     check.finish(lane)

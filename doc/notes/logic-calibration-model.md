@@ -163,6 +163,13 @@ At ff_cold two de-emphasis codes still share their post legs, as before.
 | deemph_write_in_traffic | DEEMPH = 15 in the custom profile changes the legs on the edge after the write edge, keeps N legs, and restarts nothing |
 | prbs_checker_errors | No error on clean PRBS7 from data_in, 15 for five single flipped bits, 0xFFFF after 4,200 words of ones and still after 20 more, 0 after a clearing write |
 | override_codes_fast_start | ZOVR codes with SETTLE = 0 and HS_SETTLE = 1 skip both searches, set STATUS[4] one word clock after done, and split at LONG_K |
+| standby_entry_and_exit | POWER = 1: two data words and one idle word on ser8 with hs_en high, then hs_en low and park high three edges after the write edge, STATUS 0x01 from the next edge and 0x21 one edge after park, regulator on, no search, codes and leg sums kept, POWER = 2 and 3 ignored while parked. POWER = 0: park low and hs_en high at the next edge, STATUS[4] HS_SETTLE = 5 word clocks later with the idle word until then and data after |
+| sleep_entry_and_exit | The same with POWER = 2, vreg_en low and the bleed on from park, and on the wake the regulator on with the bleed for SETTLE x 4 = 12 word clocks before hs_en |
+| restart_from_standby, restart_from_sleep | PROFILE = 0 in standby and CTRL start in sleep drop park, clear POWER and run both searches to the model's codes and word clocks |
+| power_write_in_bring_up | POWER = 2 in the settle step and POWER = 1 in the high-speed settle read 0, and the lane reaches STATUS[4] without park (design review P3) |
+| failed_bring_up_never_wakes | rext open: the PU search times out, and PROFILE = 1, POWER = 1 during and after its bring-up, then POWER = 0, never raise hs_en, park or STATUS[4]. STATUS reads 0x03 and the codes stay 48 (P3) |
+| rate_change_parked | RATE = 1 in standby and RATE = 2 in sleep move k to LONG_K_1G2 and LONG_K_0G6 on the edge after the write edge, with no search and STATUS and codes kept, and the wake keeps them. RATE = 0 in high speed returns to LONG_K, and the short profile keeps k = 0 |
+| power_and_rate_write_3 | Writes of 3 leave RATE and POWER as they were, high speed on and park low |
 
 Run it on its own, together with the Icarus testbenches, with
 
@@ -171,5 +178,7 @@ Run it on its own, together with the Icarus testbenches, with
 or through the sign-off tool with `signoff sim signoff/tahven.toml logic`. Either prints `failures` (failed cocotb cases plus failed Icarus checks) and `unknown_outputs` (from the reset testbench), and exits non-zero when a bench cannot run. With `--check` it also exits non-zero on any failed check, as a make target needs. The whole bench takes about 6 CPU seconds. On 2026-12-21 (commit 8939df0) it gave `failures = 0` and `unknown_outputs = 0` (17 cases, logic against the model at tt).
 
 The planted fault `tests/faults/logic_pd_step.patch` makes the PD search step the same way as the PU search. With it applied to a copy of the project, the bench gave `failures = 75`: 9 of the 17 cocotb cases and 66 Icarus checks.
+
+The planted fault `tests/faults/logic_power_wake_settle.patch` sends a wake from sleep straight to the high-speed settle, as a wake from standby goes, so the driver turns on before the regulator has settled. Applied to a copy of the project, the bench gave `failures = 2`: the cocotb case sleep_entry_and_exit and the wake check of tb_ctrl. A copy whose sleep left park low gave the same two failures.
 
 `tests/test_calibration.py` checks the model and `run` on a hand table whose answer is worked out in its comments (PU 49, PD 45, 50 word clocks), the sign of the offset, the failure cases, the committed tt parameters, and that a missing, truncated, short, NaN or incomplete parameter file fails.
