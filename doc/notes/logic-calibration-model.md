@@ -175,10 +175,10 @@ Run it on its own, together with the Icarus testbenches, with
 
     .venv/bin/python bench/logic.py
 
-or through the sign-off tool with `signoff sim signoff/tahven.toml logic`. Either prints `failures` (failed cocotb cases plus failed Icarus checks) and `unknown_outputs` (from the reset testbench), and exits non-zero when a bench cannot run. With `--check` it also exits non-zero on any failed check, as a make target needs. The whole bench takes about 6 CPU seconds. On 2026-12-21 (commit 8939df0) it gave `failures = 0` and `unknown_outputs = 0` (17 cases, logic against the model at tt).
+or through the sign-off tool with `signoff sim signoff/tahven.toml logic`. Either prints `failures` (failed cocotb cases plus failed Icarus checks) and `unknown_outputs` (from the reset testbench), and exits non-zero when a bench cannot run. With `--check` it also exits non-zero on any failed check, as a make target needs. The whole bench takes about 6 CPU seconds. On 2026-12-23 (commit 589a023, `signoff sim -j 1 signoff/tahven.toml logic`) it gave `failures = 0` and `unknown_outputs = 0` (25 cases, logic against the model at tt) in about 4 CPU seconds.
 
 The planted fault `tests/faults/logic_pd_step.patch` makes the PD search step the same way as the PU search. With it applied to a copy of the project, the bench gave `failures = 75`: 9 of the 17 cocotb cases and 66 Icarus checks.
 
-The planted fault `tests/faults/logic_power_wake_settle.patch` sends a wake from sleep straight to the high-speed settle, as a wake from standby goes, so the driver turns on before the regulator has settled. Applied to a copy of the project, the bench gave `failures = 2`: the cocotb case sleep_entry_and_exit and the wake check of tb_ctrl. A copy whose sleep left park low gave the same two failures.
+The planted fault `tests/faults/logic_power_wake_settle.patch` sends a wake from sleep straight to the high-speed settle, as a wake from standby goes, so the driver turns on before the regulator has settled. Applied to a copy of the project at commit 589a023, the bench gave `failures = 2`: the cocotb case sleep_entry_and_exit and the wake check of tb_ctrl. A copy whose sleep left park low gave the same two failures.
 
 `tests/test_calibration.py` checks the model and `run` on a hand table whose answer is worked out in its comments (PU 49, PD 45, 50 word clocks), the sign of the offset, the failure cases, the committed tt parameters, and that a missing, truncated, short, NaN or incomplete parameter file fails.

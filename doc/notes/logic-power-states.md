@@ -2,6 +2,8 @@
 
 The power states live in tx_seq beside the bring-up, and tx_regs holds POWER and RATE. The note on the lane logic gives the states, their outputs and their timing in word clocks. This note records what went wrong while they were added.
 
+With them in, the logic bench gave `failures = 0` and `unknown_outputs = 0` with 25 cocotb cases, and the flow bench gave 0.093 ns of setup slack, 0.079 ns of hold slack, no router or DRC violation and 2,349 cells on the routed layout (worktree runs of 2026-12-23 on commit 589a023, one `signoff sim` each). The flow took 8.6 CPU minutes and 7.5 minutes of wall time on four threads.
+
 ## Wider STATUS in the d_cosim wrappers
 
 STATUS[5] widened tx_ctrl's status from 5 to 6 bits. cosim_lane packs `dut.status` into its 45-bit output vector, whose layout bench/cosim.py fixes, and its logic-only run prints STATUS for bench/lane.py, which expects exactly `10001`. A 6-bit status would have shifted mark off the vector and made the lane benches refuse the logic. The wrapper now packs and prints `dut.status[4:0]`, and the parked bit stays inside the logic.
