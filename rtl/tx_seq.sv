@@ -33,11 +33,11 @@ module tx_seq #(
   localparam logic [5:0] WINDOW_HIGH  = 6'd60;
   localparam logic [1:0] POWER_SLEEP  = 2'd2;
 
-  // Keep high speed for two words after a park request
-  // The last data word and one idle word leave ser8 before hs_en drops. The serializer and
-  // multiplexer lag ser8 by about 4 ns at 2.4 Gb/s, so the pads carry that data word whole and
-  // only the first bits of the idle word.
-  localparam logic [9:0] LEAVE_CLOCKS = 10'd2;
+  // Keep high speed for three words after a park request
+  // The last data word and two idle words leave ser8 before hs_en drops. The serializer and
+  // multiplexer lag ser8 by about 4 ns at 2.4 Gb/s, under one word clock at every rate, so the
+  // pads carry the data word and the first idle word whole before park cuts the second.
+  localparam logic [9:0] LEAVE_CLOCKS = 10'd3;
 
   typedef enum logic [3:0] {
     IDLE,

@@ -261,7 +261,7 @@ module tb_ctrl;
     $display("tb_ctrl: sleep and wake");
     write(SETTLE, 16'd2);
     write(POWER, 16'd2);
-    repeat (4) @(posedge wclk);
+    repeat (5) @(posedge wclk);
     read(STATUS, value);
     check($sformatf("sleep parks the pads with the regulator off (status %02h)", value[5:0]),
           value[5:0] == 6'h21 && park && !hs_en && !vreg_en && bleed);

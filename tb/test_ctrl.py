@@ -550,17 +550,18 @@ async def high_speed(dut, settle=0, hs_settle=5, profile=1):
 
 
 def check_entry(check, rows, write_edge, sleep, codes):
-    """Last data word, one idle word, then park at a word boundary, and STATUS[5] a word clock later."""
+    """Last data word, two idle words, then park at a word boundary, and STATUS[5] a word clock later."""
     state = "sleep" if sleep else "standby"
     w = write_edge
     parked = first(rows, w, lambda row: row["park"])
-    check(f"{state}: park rises three word clocks after the write edge", parked == w + 3,
+    check(f"{state}: park rises four word clocks after the write edge", parked == w + 4,
           f"{None if parked is None else parked - w}")
-    if parked != w + 3:
+    if parked != w + 4:
         return
     check(f"{state}: data words until the idle word", rows[w]["word"] == rows[w + 1]["word"] == DATA_WORD,
           f"{rows[w]['word']:#06x} {rows[w + 1]['word']:#06x}")
-    check(f"{state}: one idle word before park", rows[w + 2]["word"] == IDLE_WORD, f"{rows[w + 2]['word']:#06x}")
+    check(f"{state}: idle words before park", rows[w + 2]["word"] == rows[w + 3]["word"] == IDLE_WORD,
+          f"{rows[w + 2]['word']:#06x} {rows[w + 3]['word']:#06x}")
     check(f"{state}: hs_en high up to park", all(row["hs_en"] and not row["park"] for row in rows[:parked]))
     check(f"{state}: hs_en low and park high from park on", all(not row["hs_en"] and row["park"] for row in rows[parked:]))
     check(f"{state}: STATUS 0x11 at the write edge", rows[w]["status"] == replica.DONE | replica.HIGH_SPEED,

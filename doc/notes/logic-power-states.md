@@ -19,3 +19,7 @@ Icarus 13 refused `next_state = to_sleep ? SLEEP : STANDBY` ("This assignment re
 ## Word clocks counted late in the P3 case
 
 The first version of the cocotb case with rext open wrote POWER and read it back straight after PROFILE = 1 with SETTLE = 0. The PU search had already started when the bring-up count began, so the case read 101 word clocks of calibration against the model's 105. The case now sets SETTLE = 8, and its writes end inside the 32 word clocks of the settle.
+
+## Idle word cut at the pads
+
+The first leave step held high speed for two word clocks after the write, one data word and one idle word on ser8. The data reach the pads about 4.2 ns after ser8 at 2.4 Gb/s, so park cut the idle word after about 2.3 ns, and the pads never carried a whole idle word before they parked. The leave step now lasts three word clocks, so a second idle word follows the first on ser8 and park cuts only that one.

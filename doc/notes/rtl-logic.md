@@ -61,7 +61,7 @@ Standby and sleep park the lane with the held codes kept, so that it returns to 
 | State | hs_en | park | vreg_en | bleed | Word on ser8 | STATUS | Length |
 |---|---|---|---|---|---|---|---|
 | Ready | 1 | 0 | 1 | 0 | data or PRBS7 | 0x11 | until POWER is 1 or 2 |
-| Leave | 1 | 0 | 1 | 0 | last data word, then the idle word | 0x01 | 2 word clocks |
+| Leave | 1 | 0 | 1 | 0 | last data word, then the idle word twice | 0x01 | 3 word clocks |
 | Standby | 0 | 1 | 1 | 0 | idle word | 0x01, then 0x21 | until POWER = 0 |
 | Sleep | 0 | 1 | 0 | 1 | idle word | 0x01, then 0x21 | until POWER = 0 |
 | Wake | 0 | 1 | 1 | 1 | idle word | 0x01 | SETTLE x 4 word clocks (one for SETTLE = 0) |
@@ -72,9 +72,9 @@ Counting from the rising edge of wclk that takes the POWER write (edge W), the s
 | Step | Edge |
 |---|---|
 | Entry: STATUS[4] clears | W + 1 |
-| Entry: ser8 takes the last data word, then the idle word | W + 1, W + 2 |
-| Entry: hs_en drops and park rises (sleep also drops vreg_en and turns the bleed on) | W + 3 |
-| Entry: STATUS[5] sets | W + 4 |
+| Entry: ser8 takes the last data word, then the idle word twice | W + 1, W + 2, W + 3 |
+| Entry: hs_en drops and park rises (sleep also drops vreg_en and turns the bleed on) | W + 4 |
+| Entry: STATUS[5] sets | W + 5 |
 | Exit from standby: STATUS[5] clears, park drops, hs_en rises with the idle word | W + 1 |
 | Exit from sleep: STATUS[5] clears, vreg_en rises with the bleed on | W + 1 |
 | Exit from sleep: bleed and park drop, hs_en rises with the idle word | W + 1 + 4 x SETTLE |
@@ -82,7 +82,7 @@ Counting from the rising edge of wclk that takes the POWER write (edge W), the s
 
 A write of POWER = 1 or 2 is dropped in every state except ready, and POWER then reads 0. A bring-up that failed therefore never reaches high speed through a wake, and a request made during a bring-up is not held until it ends. A write of PROFILE, of SWING in the custom profile or of CTRL start from a parked state clears POWER, drops park and runs the whole bring-up with new searches.
 
-hs_en and park go straight to the pre-drivers, while the data passes through tx_ser84 and tx_mux41 and reaches the pads one latency after ser8 (4.1 to 4.4 ns at 2.4 Gb/s, the latency bench's figures in the datasheet). The last data word therefore reaches the pads whole, and park cuts the idle word after about 2.3 ns at 2.4 Gb/s. This was derived from those figures and was not simulated with the pads here. The idle word stays on ser8 while the lane is parked, so the pipeline already holds it when hs_en rises on a wake.
+hs_en and park go straight to the pre-drivers, while the data passes through tx_ser84 and tx_mux41 and reaches the pads one latency after ser8 (4.1 to 4.4 ns at 2.4 Gb/s, the latency bench's figures in the datasheet). The last data word and the first idle word therefore reach the pads whole, and park cuts the second idle word after about 2.3 ns at 2.4 Gb/s. The latency is under one word clock at every rate, so one whole idle word always reaches the pads. The power bench's entry transient shows this at the pads. The idle word stays on ser8 while the lane is parked, so the pipeline already holds it when hs_en rises on a wake.
 
 RATE changes only the long profile's de-emphasis code. You change the rate while the lane is parked: stop the phases after STATUS[5] is set, restart them at the new rate, then write RATE and POWER = 0. The logic keeps its state while wclk is stopped.
 
