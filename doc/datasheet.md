@@ -49,6 +49,7 @@ The lane is three analog subcircuits and one logic block. tx_lane (`spice/tx_lan
 | mup, pup | 6, 5 | tx_lane mup0 to mup5, pup0 to pup4 | Main and post leg counts of the pull-up, registered at each word boundary (48 and 0 after reset) |
 | mdn, pdn | 6, 5 | tx_lane mdn0 to mdn5, pdn0 to pdn4 | Main and post leg counts of the pull-down (48 and 0 after reset) |
 | hs_en | 1 | tx_lane hs_en | Enables both pre-drivers |
+| park | 1 | tx_lane park | Holds every pull-up gate low and the held PD code's pull-down legs on while hs_en is low, so both pads sit at 0 V in standby and sleep |
 | vs_code | 5 | tx_lane c0 to c4 | Regulator code (11 after reset) |
 | vreg_en | 1 | tx_lane vreg_en | Turns the regulator on |
 | bleed | 1 | tx_lane bleed | Turns on the bleed on Vs, so that Vs can fall after a lower code |
@@ -74,10 +75,12 @@ The register bus is synchronous to wclk. A write takes effect on the rising edge
 | 4 | TEST | [0] | 0 | read, write | 1 sends PRBS7 in place of data_in, without a restart |
 | 5 | SETTLE | [7:0] | 64 | read, write | Regulator settle in units of 4 word clocks (256 word clocks after reset). 0 gives one word clock |
 | 6 | ZOVR | [0] enable, [6:1] PU, [12:7] PD | 0, 48, 48 | read, write | Override codes. While enable is set, the legs use these codes from the next word, and a bring-up skips both searches |
-| 7 | STATUS | [4:0] | 0 | read | Bring-up state, in the table below |
+| 7 | STATUS | [5:0] | 0 | read | Bring-up and power state, in the table below |
 | 8 | CODES | [5:0] PU, [11:6] PD | 48, 48 | read | Codes held by the last calibration. ZOVR does not change them |
 | 9 | ERRORS | [15:0] | 0 | read, write clears | Errors of the PRBS7 checker on data_in, saturating at 0xFFFF. Any write clears it |
 | 10 | HS_SETTLE | [5:0] | 32 | read, write | High-speed settle in word clocks. A write of 0 stores 1. The source names this address ADDR_HS |
+| 11 | POWER | [1:0] | 0 | read, write | 0 high speed, 1 standby, 2 sleep (Power states). A write of 1 or 2 is taken only while STATUS[4] is set and is ignored otherwise. A write of 3 is ignored. A restart clears it |
+| 12 | RATE | [1:0] | 0 | read, write | 0 2.4 Gb/s, 1 1.2 Gb/s, 2 0.6 Gb/s. Selects the long profile's de-emphasis code for the phase rate in use (Data rates), from the next word boundary and without a search. A write of 3 is ignored |
 
 | STATUS bit | Name | Meaning |
 |---|---|---|
@@ -86,6 +89,7 @@ The register bus is synchronous to wclk. A write takes effect on the rising edge
 | 2 | PD time-out | The pull-down search ended the same way |
 | 3 | window | A held code lies outside 36 to 60 |
 | 4 | ready | HS_SETTLE word clocks have passed since done, and data now reaches the pads |
+| 5 | parked | The lane has reached standby or sleep, with both pads held at 0 V |
 
 A good bring-up reads 17 (done and ready). A failed one reads 3, 5 or 9. Note that the driver is enabled when done rises, while the idle word is sent, and STATUS[4] follows HS_SETTLE word clocks later.
 
@@ -123,6 +127,39 @@ Calibration time runs from the edge that enables the replica for the PU search t
 | Limit of the specification | 200 |
 
 The logic against the model took 74, 96 and 56 word clocks at tt, ss_hot and ff_cold, the worse of swing codes 11 and 27 (model bench, CI run of commit 46079e2). A word clock is 6.67 ns. From a PROFILE write to high speed the logic bench measures 368 word clocks in the long profile and 362 in the short one with the default SETTLE and HS_SETTLE (256 word clocks of settle, the calibration, and 32 of high-speed settle), from the logic bench against the model with the tt parameter set (worktree run of 2026-12-21).
+
+## Power states
+
+Besides off (after reset) and high speed, the lane has two parked states that keep the calibrated codes, so that it returns to high speed without a new search. In both, the pre-drivers hold every pull-up gate low and the pull-down legs of the held PD code on, so both pads sit at 0 V through the calibrated pull-down and no current flows through the termination or from Vs. The receiver sees both lines low (common mode 0 V instead of Vs/2) until the lane transmits again.
+
+| State | Regulator | Pads | Phases | Back to high speed after a write of POWER = 0 |
+|---|---|---|---|---|
+| Standby (POWER = 1) | on at the profile's code | both at 0 V | may be stopped | HS_SETTLE word clocks |
+| Sleep (POWER = 2) | off, bleed on | both at 0 V | may be stopped | SETTLE x 4 + HS_SETTLE word clocks |
+
+A write of POWER = 1 or 2 is taken only in high speed (STATUS[4] set). In every other state, a bring-up or a failed bring-up included, it is ignored and POWER reads 0, so a lane whose calibration failed never reaches high speed through a wake. Counted from the rising edge of wclk that takes the write (edge W), the lane steps as follows.
+
+| Step | Edge |
+|---|---|
+| STATUS[4] clears | W + 1 |
+| ser8 takes the last data word, then the idle word 0x3333 twice | W + 1, W + 2, W + 3 |
+| hs_en drops and park rises. Sleep also turns the regulator off and the bleed on | W + 4 |
+| STATUS[5] sets (STATUS reads 0x21) | W + 5 |
+| After POWER = 0 from standby: STATUS[5] clears, park drops and hs_en rises with the idle word | W + 1 |
+| After POWER = 0 from sleep: STATUS[5] clears and the regulator turns on with the bleed | W + 1 |
+| From sleep: the bleed and park drop and hs_en rises with the idle word | W + 1 + 4 x SETTLE |
+| STATUS[4] sets, and data follows from the next word | hs_en edge + HS_SETTLE |
+
+The data reach the pads about 4.2 ns after ser8 at 2.4 Gb/s, while hs_en and park act at once. The pads therefore carry the last data word and one whole idle word, and park cuts the second idle word. A restart (PROFILE, SWING in the custom profile, CTRL start) from a parked state clears POWER and runs the whole bring-up with new searches.
+
+### Stopping and restarting the phases
+
+The logic runs on wclk, which tx_clkdiv makes from the phases, so it stops while you stop them. Follow these rules.
+
+- Stop the phases only after STATUS[5] is set, and restart them before you write POWER = 0.
+- Stop them as they stand between the rising edges of ck90 and ck180: ck0_in and ck90_in high, ck180_in and ck270_in low. Every complement in tx_clkbuf is made from the opposite phase, so phases stopped all low or all high open all four windows of tx_mux41 at once, set its outputs against their cross-coupled pairs and leave a stored 1 floating in the retiming flops. In the stated state only window 1 is open and every storage node holds its level.
+- tx_clkdiv keeps its state while the phases are stopped, so do not pulse rst.
+- To change the rate, park the lane, stop the phases, restart them at the new rate, write RATE, then write POWER = 0.
 
 ## Profiles
 
