@@ -163,13 +163,18 @@ def deck(settings, k, solver="klu"):
     return lines
 
 
+def operating_point_failure(message):
+    """Whether ngspice stopped because it found no operating point, before any transient step."""
+    return "operating point could not be simulated" in message
+
+
 def run_split(settings, k, folder):
     """Run one split, with Sparse where KLU finds no operating point."""
     say(f"drv_cm: code {CODE}, k {k}, legs {blocks.deemph_split(CODE, CODE, k)}")
     try:
         benchlib.run_ngspice(deck(settings, k), folder, "drv_cm")
     except BenchError as error:
-        if not lane.operating_point_failure(str(error)):
+        if not operating_point_failure(str(error)):
             raise
         say("drv_cm: no operating point with KLU, running the deck again with Sparse")
         benchlib.run_ngspice(deck(settings, k, "sparse"), folder, "drv_cm")

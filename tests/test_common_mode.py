@@ -99,3 +99,9 @@ def test_sides_leave_out_the_regulator_and_clocks():
 def test_undriven_input_fails():
     with pytest.raises(BenchError, match="spare"):
         drv_cm.driver_sides(CASES / "return_loss_lane_open.sp")
+
+
+def test_operating_point_failure_only_on_the_operating_point_message():
+    assert drv_cm.operating_point_failure("ngspice: operating point could not be simulated, giving up")
+    assert not drv_cm.operating_point_failure("Timestep too small; time = 1.2e-09")
+    assert not drv_cm.operating_point_failure("")
