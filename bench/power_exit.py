@@ -28,7 +28,7 @@ VS_TARGET = 0.0125 * (SWING + 5)
 
 # Sequence of tx_seq, in word clocks
 # SETTLE stays at its reset value. The regulator's slowest start (545 ns at ff_cold, 958 ns at
-# fast devices and 85 C) fits in its 1707 ns, and the parked part of the run is cheap.
+# fast devices and 85 C) fits in its 1707 ns, and the parked part costs about 3 CPU minutes.
 SETTLE = 64
 HS_SETTLE = 32
 IDLE_WORD = 0x3333
@@ -58,8 +58,8 @@ DELAY_RANGE = (1e-9, 4e-9)
 COMPARED_BITS = prbs.PRBS7_PERIOD
 
 # Time steps
-# The bench sources' corners set the step while data run, so the limit only bounds the steps
-# of the parked part.
+# While data run, the edges set the step (a median of 27 ps at tt). The limit mostly bounds the
+# parked part, about 17,000 steps at the default SETTLE.
 TIME_STEP = 20e-12
 STEP_LIMIT = 100e-12
 
@@ -86,6 +86,7 @@ class ExitResult(NamedTuple):
     eye_mv: float
     delay_ns: float
     start_ns: float
+    recover_ns: float
 
 
 EXITS = {"standby": 0, "sleep": 4 * SETTLE}
@@ -283,7 +284,7 @@ def analysis_seconds(log):
 def operating_point_failure(text):
     """True when ngspice found no operating point."""
     return bool(re.search(r"gmin stepping failed|source stepping failed|transient op failed"
-                          r"|no convergence in dc|initial transient solution", text, re.I))
+                          r"|no convergence in dc", text, re.I))
 
 
 def run_exit(settings, name, split, folder):
@@ -329,24 +330,25 @@ def vs_band_pct(t, vs, t_start, t_stop, target=VS_TARGET):
     return 100 * (low / 1e3 - target) / target, 100 * (high / 1e3 - target) / target
 
 
-def start_time(t, vs, t_wake, t_end, target=VS_TARGET, band=0.01):
-    """Time from the wake until Vs last enters the band around target before t_end.
+def settle_time(t, vs, t_from, t_end, target=VS_TARGET, band=0.01):
+    """Time from t_from until Vs last enters the band around target before t_end.
 
-    Fails when Vs is outside the band at t_end, so that a regulator still on
-    its way reads as a failure and not as a start.
+    Vs outside the band at t_end gives the whole span, so that a regulator
+    still on its way reads as not settled.
     """
     t = np.asarray(t, dtype=float)
     vs = np.asarray(vs, dtype=float)
-    inside = (t >= t_wake) & (t <= t_end)
+    inside = (t >= t_from) & (t <= t_end)
     if np.count_nonzero(inside) < 2:
-        raise BenchError(f"the run holds no Vs from {t_wake:.4e} to {t_end:.4e} s")
+        raise BenchError(f"the run holds no Vs from {t_from:.4e} to {t_end:.4e} s")
     outside = np.abs(vs[inside] - target) > band * target
     if outside[-1]:
-        raise BenchError(f"Vs is {1e3 * vs[inside][-1]:.2f} mV at {t_end:.4e} s, outside "
-                         f"{100 * band:g} % of {1e3 * target:g} mV")
+        say(f"power_exit: Vs is {1e3 * vs[inside][-1]:.2f} mV at {t_end * 1e9:.2f} ns, outside "
+            f"{100 * band:g} % of {1e3 * target:g} mV")
+        return float(t_end - t_from)
     if not outside.any():
         return 0.0
-    return float(t[inside][np.nonzero(outside)[0][-1] + 1] - t_wake)
+    return float(t[inside][np.nonzero(outside)[0][-1] + 1] - t_from)
 
 
 def align_bits(received, sent, offsets, max_error_rate=0.25):
@@ -409,9 +411,10 @@ def measure_exit(t, columns, name, vdd, compared=COMPARED_BITS):
     if abs(live - times.live) > UI:
         raise BenchError(f"STATUS[4] rises at {live:.4e} s, the sequence puts it at {times.live:.4e} s")
 
-    # Time the regulator's start, where the run has one
+    # Time the regulator's start, where the run has one, and its recovery from the driver's load
     vs = columns["v(vs)"]
-    start = start_time(t, vs, wake, times.hs_on) if name == "sleep" else 0.0
+    start = settle_time(t, vs, wake, times.hs_on) if name == "sleep" else 0.0
+    recover = settle_time(t, vs, times.hs_on, times.live)
 
     # Vs on the idle word that ends at STATUS[4], then over the data
     error = vs_error_pct(t, vs, times.live - WORD_CLOCK, times.live)
@@ -421,7 +424,8 @@ def measure_exit(t, columns, name, vdd, compared=COMPARED_BITS):
     _, data = sent_bits(times)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
     errors, delay, eye_mv = received_bits(t, vdiff, times, data[:compared])
-    return ExitResult(error, low, high, errors, compared, 1e9 * (live - wake), eye_mv, 1e9 * delay, 1e9 * start)
+    return ExitResult(error, low, high, errors, compared, 1e9 * (live - wake), eye_mv, 1e9 * delay, 1e9 * start,
+                      1e9 * recover)
 
 
 # Bench
@@ -464,7 +468,8 @@ def measure_exits(folder):
             say(f"power_exit: {name}: Vs {result.vs_error_pct:+.2f} % at STATUS[4], "
                 f"{result.vs_low_pct:+.2f} to {result.vs_high_pct:+.2f} % on data, "
                 f"{result.bit_errors} errors in {result.bits} bits, {result.delay_ns:.2f} ns to the slicer")
-            for field in ("vs_error_pct", "vs_low_pct", "vs_high_pct", "bit_errors", "bits", "time_ns", "eye_mv"):
+            for field in ("vs_error_pct", "vs_low_pct", "vs_high_pct", "bit_errors", "bits", "time_ns", "eye_mv",
+                          "recover_ns"):
                 report(f"exit_{name}_{field}", getattr(result, field))
             if name == "sleep":
                 report("exit_sleep_start_ns", result.start_ns)

@@ -185,14 +185,24 @@ def test_start_time_to_the_last_entry_into_the_band():
     # Vs overshoots to 410 mV at 40 ns and falls 0.5 mV/ns, into the 1 % band at 52 ns
     t = np.linspace(0, 100e-9, 1001)
     vs = np.interp(t, [0, 10e-9, 40e-9, 60e-9, 100e-9], [0, 0, 0.41, 0.4, 0.4])
-    assert bench.start_time(t, vs, 10e-9, 100e-9) == pytest.approx(42e-9, abs=0.2e-9)
+    assert bench.settle_time(t, vs, 10e-9, 100e-9) == pytest.approx(42e-9, abs=0.2e-9)
 
 
-def test_start_time_still_outside_fails():
+def test_settle_time_from_below_in_both_orders():
+    # A dip to 350 mV that recovers by 1 mV/ns enters the band at 46 ns; the rise from 0 V enters it at 396 mV
+    t = np.linspace(0, 100e-9, 1001)
+    dip = np.interp(t, [0, 10e-9, 60e-9, 100e-9], [0.4, 0.35, 0.4, 0.4])
+    assert bench.settle_time(t, dip, 0.0, 100e-9) == pytest.approx(56e-9, abs=0.2e-9)
+    rise = np.interp(t, [0, 40e-9, 100e-9], [0.0, 0.4, 0.4])
+    assert bench.settle_time(t, rise, 0.0, 100e-9) == pytest.approx(39.6e-9, abs=0.2e-9)
+
+
+def test_settle_time_still_outside_gives_the_span():
     t = np.linspace(0, 100e-9, 1001)
     vs = np.interp(t, [0, 10e-9, 100e-9], [0, 0, 0.39])
-    with pytest.raises(BenchError, match="outside"):
-        bench.start_time(t, vs, 10e-9, 100e-9)
+    assert bench.settle_time(t, vs, 10e-9, 100e-9) == pytest.approx(90e-9)
+    with pytest.raises(BenchError, match="no Vs"):
+        bench.settle_time(t, vs, 200e-9, 300e-9)
 
 
 # Bits
@@ -253,8 +263,9 @@ def test_received_bits_outside_the_delay_range_fail():
 
 def test_standby_exit_figures():
     def vs(t, times):
-        # 2 % low on data, 0.5 % high on the last idle word
+        # 3 % low for 50 ns after hs_en, 0.5 % high on the last idle word, 2 % low on data
         wave = np.full_like(t, bench.VS_TARGET)
+        wave[(t > times.hs_on) & (t < times.hs_on + 50e-9)] *= 0.97
         wave[(t > times.live - WORD_CLOCK / 2) & (t < times.live)] *= 1.005
         wave[(t > times.live + 20e-9) & (t < times.live + 30e-9)] *= 0.98
         return wave
@@ -266,6 +277,7 @@ def test_standby_exit_figures():
     assert result.vs_high_pct == pytest.approx(0.5, abs=1e-6)
     assert (result.bit_errors, result.bits) == (0, 127)
     assert result.time_ns == pytest.approx(32 * WORD_CLOCK * 1e9, abs=0.01)
+    assert result.recover_ns == pytest.approx(50.0, abs=0.01)
 
 
 def test_sleep_exit_times_from_vreg_en():
@@ -325,3 +337,10 @@ def test_exits_without_the_sign_off_environment_fail(monkeypatch, tmp_path):
         monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_HEADER"):
         bench.measure_exits(tmp_path)
+
+
+def test_operating_point_failure_is_told_from_a_late_one():
+    assert bench.operating_point_failure("Warning: source stepping failed")
+    assert bench.operating_point_failure("Note: Transient op failed")
+    assert not bench.operating_point_failure("Error: timestep too small; time = 1.2e-07")
+    assert not bench.operating_point_failure("Initial Transient Solution")

@@ -42,6 +42,8 @@ Each figure is printed with the prefix `exit_standby_` or `exit_sleep_`.
 | vs_low_pct, vs_high_pct | lowest and highest Vs over the 127 PRBS7 bits from STATUS[4], in percent of the same target | within 5 % |
 | bit_errors, bits | errors among the first 127 PRBS7 bits after STATUS[4], sliced at the receiver pads at the eye centre, and the count | 0 |
 | time_ns | from the wake (vreg_en or hs_en at half the supply) to STATUS[4] | printed |
+| recover_ns | from hs_en until Vs last enters the 1 % band before STATUS[4], or the whole HS_SETTLE span if Vs is outside the band at STATUS[4] | printed |
+| start_ns (sleep only) | from vreg_en until Vs last enters the 1 % band before hs_en, or the whole SETTLE span if it is not there by then | printed |
 | eye_mv | eye height at the receiver pads over the compared bits | printed |
 | cpu_minutes, wall_minutes | CPU and wall time of the deck | printed |
 | parked_cpu_minutes, data_cpu_minutes | ngspice's analysis time up to the first bench data bit and after it | printed |
