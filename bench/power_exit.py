@@ -281,23 +281,26 @@ def analysis_seconds(log):
     return found[0], found[1]
 
 
-def operating_point_failure(text):
-    """True when ngspice found no operating point."""
+def solver_failure(text):
+    """True when ngspice found no operating point or stalled on its time step.
+
+    KLU has done both on lane decks, where Sparse then ran to the end.
+    """
     return bool(re.search(r"gmin stepping failed|source stepping failed|transient op failed"
-                          r"|no convergence in dc", text, re.I))
+                          r"|no convergence in dc|timestep too small", text, re.I))
 
 
 def run_exit(settings, name, split, folder):
-    """Run one exit's deck, with Sparse where KLU finds no operating point, and read its waves."""
+    """Run one exit's deck, with Sparse where KLU fails, and read its waves."""
     folder = pathlib.Path(folder)
     say(f"power_exit: {name} exit, legs {split}")
     spent, started = benchlib.cpu_minutes(), time.monotonic()
     try:
         log = benchlib.run_ngspice(deck(settings, name, split), folder, "exit")
     except BenchError as error:
-        if not operating_point_failure(str(error)):
+        if not solver_failure(str(error)):
             raise
-        say(f"power_exit: {name}: no operating point with KLU, running the deck again with Sparse")
+        say(f"power_exit: {name}: KLU failed, running the deck again with Sparse")
         log = benchlib.run_ngspice(deck(settings, name, split, "sparse"), folder, "exit")
     cost = {"cpu_minutes": benchlib.cpu_minutes() - spent, "wall_minutes": (time.monotonic() - started) / 60}
     parked, total = analysis_seconds(log)

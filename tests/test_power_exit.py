@@ -339,8 +339,9 @@ def test_exits_without_the_sign_off_environment_fail(monkeypatch, tmp_path):
         bench.measure_exits(tmp_path)
 
 
-def test_operating_point_failure_is_told_from_a_late_one():
-    assert bench.operating_point_failure("Warning: source stepping failed")
-    assert bench.operating_point_failure("Note: Transient op failed")
-    assert not bench.operating_point_failure("Error: timestep too small; time = 1.2e-07")
-    assert not bench.operating_point_failure("Initial Transient Solution")
+def test_solver_failures_are_told_from_others():
+    assert bench.solver_failure("Warning: source stepping failed")
+    assert bench.solver_failure("Note: Transient op failed")
+    assert bench.solver_failure("Error: timestep too small; time = 1.2e-07")
+    assert not bench.solver_failure("Error: unable to open file exit.cir")
+    assert not bench.solver_failure("Initial Transient Solution")
