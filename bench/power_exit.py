@@ -264,7 +264,7 @@ def deck(settings, name, split, solver="klu"):
     lines += ["", "* pads, channel and receiver", "xpadp outp tx_pad", "xpadn outn tx_pad",
               f"xchannel outp outn rxp rxn {CHANNEL}", "xrx rxp rxn rx_bench"]
 
-    # Stop at the end of the parked part to read its CPU time, then go on
+    # Stop at the end of the parked part to read its analysis time, then go on
     lines += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(WAVES),
               f"option {solver}", f"stop when time > {times.data_start!r}",
               f"tran {TIME_STEP!r} {times.stop!r} 0 {STEP_LIMIT!r}",
@@ -274,7 +274,11 @@ def deck(settings, name, split, solver="klu"):
 
 
 def analysis_seconds(log):
-    """ngspice's analysis time after the parked part and at the end of the run."""
+    """ngspice's analysis time after the parked part and at the end of the run.
+
+    ngspice counts wall-clock time here, so on a loaded machine the two
+    add up to more than the deck's CPU time.
+    """
     found = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", log)]
     if len(found) != 2:
         raise BenchError(f"the log holds {len(found)} analysis times, not 2")
@@ -304,8 +308,8 @@ def run_exit(settings, name, split, folder):
         log = benchlib.run_ngspice(deck(settings, name, split, "sparse"), folder, "exit")
     cost = {"cpu_minutes": benchlib.cpu_minutes() - spent, "wall_minutes": (time.monotonic() - started) / 60}
     parked, total = analysis_seconds(log)
-    cost["parked_cpu_minutes"] = parked / 60
-    cost["data_cpu_minutes"] = (total - parked) / 60
+    cost["parked_minutes"] = parked / 60
+    cost["data_minutes"] = (total - parked) / 60
     t, columns = read_waves(folder / TABLE)
     return t, columns, cost
 

@@ -47,7 +47,7 @@ Each figure is printed with the prefix `exit_standby_` or `exit_sleep_`.
 | start_ns (sleep only) | from vreg_en until Vs last enters the 1 % band before hs_en, or the whole SETTLE span if it is not there by then | printed |
 | eye_mv | eye height at the receiver pads over the compared bits | printed |
 | cpu_minutes, wall_minutes | CPU and wall time of the deck | printed |
-| parked_cpu_minutes, data_cpu_minutes | ngspice's analysis time up to the first bench data bit (the operating point included) and after it | printed |
+| parked_minutes, data_minutes | ngspice's analysis time up to the first bench data bit (the operating point included) and after it, which ngspice counts in wall-clock time | printed |
 
 The bench also prints exit_cal_status, exit_pu_code, exit_pd_code, exit_long_k, exit_settle, exit_hs_settle and exit_tx_drv_extracted. The received bits are aligned to the bits sent by a search over delays of 1 to 4 ns from the pre-driver inputs to the sampling instant, and the best delay must be unique and leave fewer than a quarter of the bits wrong. The bench fails when ngspice reports an error, when a wave is missing or garbled, when the run ends early, when STATUS[4] is not where the sequence puts it or when the bits cannot be aligned.
 
