@@ -64,3 +64,52 @@ signoff sim -j 1 --out /work/runs/exit/tt signoff/tahven.toml power_exit --corne
 Each exit gets a folder of its own (`standby`, `sleep`) with the deck, the log and `exit.txt`, which holds Vs, the pads, the receiver pads and the controls over the whole run. The calibration against the model runs in `calibration`.
 
 ## Results
+Every figure below comes from `signoff sim` of power_exit on 2026-12-23 with the code of commit 66cfa2b, each corner run on its own with its own `--out` folder. tx_drv is its extracted layout, and tx_predrv and tx_vreg are schematics.
+
+| Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| Held codes PU, PD (STATUS 0b10001 at every corner) | 46, 47 | 52, 52 | 41, 42 | |
+| Legs mup, pup, mdn, pdn at k = 13 | 33, 13, 33, 14 | 37, 15, 37, 15 | 29, 12, 30, 12 | |
+| exit_standby_vs_error_pct | -0.25 | -0.45 | -0.33 | within 1 % |
+| exit_standby_vs_low_pct, vs_high_pct | -2.93, +2.01 | -3.35, +2.07 | -2.92, +1.85 | within 5 % |
+| exit_standby_bit_errors in 127 bits | 0 | 0 | 0 | 0 |
+| exit_standby_time_ns | 213.3 | 213.3 | 213.3 | |
+| exit_standby_recover_ns | 98.7 | 144.6 | 64.5 | |
+| exit_standby_eye_mv | 71.7 | 65.3 | 72.3 | |
+| exit_sleep_vs_error_pct | -0.30 | -0.47 | -0.38 | within 1 % |
+| exit_sleep_vs_low_pct, vs_high_pct | -2.98, +1.96 | -3.38, +2.02 | -2.97, +1.81 | within 5 % |
+| exit_sleep_bit_errors in 127 bits | 0 | 0 | 0 | 0 |
+| exit_sleep_time_ns | 1920.0 | 1920.0 | 1920.0 | |
+| exit_sleep_start_ns | 266.1 | 355.6 | 195.0 | 1707 (SETTLE) |
+| exit_sleep_recover_ns | 95.4 | 139.6 | 62.0 | |
+| exit_sleep_eye_mv | 71.7 | 65.2 | 72.3 | |
+
+Both exits meet every budget at the three corners. Vs sits under its code at STATUS[4] by about the regulator's own DC error (-0.3 % at code 27, note on tx_vreg's start-up), and the recovery from the driver's load leaves about 69 ns of HS_SETTLE at ss_hot. On data, Vs follows PRBS7's runs between -3.4 % and +2.1 %, as the lane's Vs row does. The sleep exit's Vs figures lie within 0.05 points of the standby exit's and its bits are the same, so the start has no effect on the exit once SETTLE has passed.
+
+In sleep the bleed holds Vs within 0.02 mV of 0 V. After vreg_en rises, Vs overshoots to 463, 426 and 531 mV (tt, ss_hot, ff_cold) before it settles, with the driver parked. The pull-ups are off in park, so the pads stay within 0.24 mV of 0 V through the whole parked part. The start at code 27 from 0 V takes 195 ns at ff_cold, against tb_vreg_start's 545 ns at code 0, which starts from a Vs that has leaked up while the bleed was off.
+
+The eye at the receiver pads (65 to 72 mV) is printed for reference only. The deck has no tx_mux41 and compares only 127 bits after the idle word, so it is not the lane's eye (73 to 77 mV over 254 bits).
+
+## Cost
+
+| Corner | Standby deck CPU | Sleep deck CPU (parked part, data part) | Bench CPU | Bench wall |
+|---|---|---|---|---|
+| tt | 3.44 min | 5.74 min (2.21, 3.50) | 9.46 min | 9.5 min |
+| ss_hot | 2.98 min | 4.79 min (1.89, 2.88) | 8.07 min | 8.1 min |
+| ff_cold | 4.18 min | 5.80 min (2.14, 3.63) | 10.24 min | 10.2 min |
+
+Each deck's wall time equals its CPU time within 0.1 %, because the three corners ran with at most two benches on eight cores. The parked part and the data part are ngspice's own analysis times, and the rest of each bench is the calibration against the model (about 0.3 CPU minutes). The data part of each deck, about 277 ns of switching, costs 0.6 to 0.8 CPU seconds per ns, and the 1707 ns of SETTLE cost about 2 CPU minutes at the 100 ps step limit. The same decks took 4.8 and 7.7 CPU minutes at tt on a machine with every core busy.
+
+## Problems met
+
+No design failure was met. Three things of the bench needed a change.
+
+| Problem | Cause | Fix |
+|---|---|---|
+| The first run failed on its own log: no analysis time was found | `rusage totaltime` prints nothing in this ngspice | The deck asks for `rusage everything` and reads its "Total analysis time" lines |
+| On a loaded machine the parked and data parts added up to more than the deck's CPU time | ngspice's analysis time is wall-clock time | The two figures are named parked_minutes and data_minutes, and the CPU time comes from the operating system |
+| tx_lane holds each pre-driver's park input at vss | The lane has no park port yet | The bench places the park pin on its own node, from tx_predrv's port list, so that it follows any later change of the lane |
+
+## Not covered
+
+The deck has no tx_clkbuf, tx_mux41 or logic, so the order of the steps is the bench's copy of tx_seq's, and the logic bench must show that the logic itself follows it. The leg codes are static, as the logic holds them in both parked states. Only the long profile is run, at 2.4 Gb/s, and no mismatch sample or crossed corner was run. 127 bits per exit prove no error rate.
