@@ -29,7 +29,7 @@ Each exit follows tx_seq's order of steps. Every step lands on a word-clock boun
 | From hs_en | idle word 0x3333 (1100 repeated) for HS_SETTLE = 32 word clocks | the same |
 | STATUS[4] | PRBS7 from seed 0x7F (model/prbs.py), first bit at STATUS[4] | the same |
 
-SETTLE stays at its reset value of 64, 1707 ns. The regulator's slowest start with the driver off is 545 ns at ff_cold and 958 ns at fast devices and 85 C (note on tx_vreg's start-up), so the default covers every corner with room, and it is the value that a lane wakes with unless software writes SETTLE. The parked part of the run is also cheap next to the switching part (table below), so a shorter SETTLE would save little.
+SETTLE stays at its reset value of 64, 1707 ns. The regulator's slowest start with the driver off is 545 ns at ff_cold and 958 ns at fast devices and 85 C (note on tx_vreg's start-up), so the default covers every corner with room, and it is the value that a lane wakes with unless software writes SETTLE. The parked part costs about 2 CPU minutes a corner (table below), less than the switching part, so halving SETTLE would save about one CPU minute a corner.
 
 The deck places the first idle bit and the first PRBS7 bit at the pre-driver inputs at hs_en and at STATUS[4]. In the lane both reach the pre-drivers about one pipeline delay later, so the lane's driver carries the idle word longer after STATUS[4] than the deck's, and the deck is the harder case for Vs on data.
 
@@ -58,12 +58,13 @@ ngspice stops the run once at the first bench data bit to report the analysis ti
 Until the power bench calls `measure_exits`, the script runs as its own command bench `power_exit`:
 
 ```
-signoff sim -j 1 --out /work/runs/exit/tt signoff/tahven.toml power_exit --corner tt
+signoff sim -j 1 signoff/tahven.toml power_exit --corner tt
 ```
 
 Each exit gets a folder of its own (`standby`, `sleep`) with the deck, the log and `exit.txt`, which holds Vs, the pads, the receiver pads and the controls over the whole run. The calibration against the model runs in `calibration`.
 
 ## Results
+
 Every figure below comes from `signoff sim` of power_exit on 2026-12-23 with the code of commit 66cfa2b, each corner run on its own with its own `--out` folder. tx_drv is its extracted layout, and tx_predrv and tx_vreg are schematics.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
@@ -98,7 +99,7 @@ The eye at the receiver pads (65 to 72 mV) is printed for reference only. The de
 | ss_hot | 2.98 min | 4.79 min (1.89, 2.88) | 8.07 min | 8.1 min |
 | ff_cold | 4.18 min | 5.80 min (2.14, 3.63) | 10.24 min | 10.2 min |
 
-Each deck's wall time equals its CPU time within 0.1 %, because the three corners ran with at most two benches on eight cores. The parked part and the data part are ngspice's own analysis times, and the rest of each bench is the calibration against the model (about 0.3 CPU minutes). The data part of each deck, about 277 ns of switching, costs 0.6 to 0.8 CPU seconds per ns, and the 1707 ns of SETTLE cost about 2 CPU minutes at the 100 ps step limit. The same decks took 4.8 and 7.7 CPU minutes at tt on a machine with every core busy.
+Each deck's wall time equals its CPU time within 0.1 %, because the three corners ran with at most two benches on eight cores. The parked part and the data part are ngspice's own analysis times, and the rest of each bench is the calibration against the model (about 0.3 CPU minutes). The data part of each deck, about 277 ns of switching, costs 0.6 to 0.8 CPU seconds per ns, and the 1707 ns of SETTLE cost about 2 CPU minutes at the 100 ps step limit. An earlier run of the same decks at tt, on a machine with every core busy, took 4.8 and 7.7 CPU minutes.
 
 ## Problems met
 
