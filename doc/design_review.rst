@@ -310,7 +310,7 @@ The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whos
      - A sleep exit needs 442 to 630 ns of the whole lane, 71 to 158 CPU minutes, past CI's limit at ff_cold.
      - Breaks CI
      - The exits run on a driver deck, the logic bench proves the order of the steps, and only the entry is a short transient of the lane deck.
-     - Left for the power bench, which is not built yet.
+     - The bench power_exit runs both exits on a driver deck (tx_vreg from off, both pre-drivers and drivers with tx_drv extracted, pads, the long channel and the bench receiver) for 8 to 10 CPU minutes a corner, the sleep exit with the default SETTLE of 1707 ns. The logic bench's cocotb cases ``standby_entry_and_exit`` and ``sleep_entry_and_exit`` and tb_ctrl's sleep and wake check prove the order of the steps.
    * - P3
      - A POWER write held through a failed bring-up parks the lane, and a later POWER = 0 raises hs_en on the default codes.
      - Breaks the error mode
@@ -320,7 +320,7 @@ The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whos
      - PRBS7 itself moves Vs by -3.2 to +1.4 % at code 27, so Vs within 1 % from STATUS[4] on cannot pass.
      - A row that cannot pass
      - Vs within 1 % at STATUS[4] on the idle word, then within the lane's 5 % band on data.
-     - Left for the power bench, which is not built yet.
+     - The rows exit_standby_vs_idle, exit_sleep_vs_idle, exit_standby_vs_low, exit_standby_vs_high, exit_sleep_vs_low and exit_sleep_vs_high of power_exit, at the three corners.
    * - P5
      - Extracting every drawn block scales lane_long at ff_cold from 40.9 to 54 to 61 CPU minutes, past its bound.
      - Breaks CI
