@@ -42,7 +42,7 @@ LEG_NODES = [f"{name}_{bit}" for name, width in LEG_FIELDS for bit in range(widt
 
 LANE_PORTS = (
     "vdd 0 vref ck0_in ck90_in ck180_in ck270_in rst "
-    "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en_hold "
+    "ser8_0 ser8_1 ser8_2 ser8_3 ser8_4 ser8_5 ser8_6 ser8_7 hs_en_hold park_hold "
     + " ".join(f"leg_{node}" for node in LEG_NODES) + " "
     "reg_c0 reg_c1 reg_c2 reg_c3 reg_c4 reg_en bleed_hold sclk wclk outp outn vs"
 )
@@ -407,7 +407,8 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     deck += benchlib.regulator_levels(setup["swing"])
     deck += ["* high speed on and bleed off at the DC point",
              "v_hs_hold hs_hold_src 0 {vdd}", "r_hs_hold hs_hold_src hs_en_hold 200",
-             "v_bleed_hold bleed_hold_src 0 0", "r_bleed_hold bleed_hold_src bleed_hold 200"]
+             "v_bleed_hold bleed_hold_src 0 0", "r_bleed_hold bleed_hold_src bleed_hold 200",
+             "* park low in high speed", "v_park_hold park_hold_src 0 0", "r_park_hold park_hold_src park_hold 200"]
     deck += benchlib.phase_sources()
 
     # The reset falls at the same point of the ck90 cycle as it did in the second pulse,

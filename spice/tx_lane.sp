@@ -1,7 +1,7 @@
 * Tahven transmitter lane
 
 .subckt tx_lane vdd vss vref ck0_in ck90_in ck180_in ck270_in rst
-+ s0 s1 s2 s3 s4 s5 s6 s7 hs_en
++ s0 s1 s2 s3 s4 s5 s6 s7 hs_en park
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4
 + mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + c0 c1 c2 c3 c4 vreg_en bleed sclk wclk outp outn vs
@@ -30,8 +30,8 @@ cw_dmb dmb vss 20f
 cw_dp dp vss 20f
 cw_dpb dpb vss 20f
 
-* side p, park held low until the logic drives it
-xpredrvp vdd vss dm dmb dp dpb hs_en vss
+* side p
+xpredrvp vdd vss dm dmb dp dpb hs_en park
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0p gmup1p gmup2p gmup3p gmup4p gmup5p gpup0p gpup1p gpup2p gpup3p gpup4p
 + gmdn0p gmdn1p gmdn2p gmdn3p gmdn4p gmdn5p gpdn0p gpdn1p gpdn2p gpdn3p gpdn4p tx_predrv
@@ -67,8 +67,8 @@ rw_vssp vssp vss 0.137
 rw_padp padp outp 0.273
 cw_padp outp vss 20f
 
-* side n, data swapped, park held low
-xpredrvn vdd vss dmb dm dpb dp hs_en vss
+* side n, data swapped
+xpredrvn vdd vss dmb dm dpb dp hs_en park
 + mup0 mup1 mup2 mup3 mup4 mup5 pup0 pup1 pup2 pup3 pup4 mdn0 mdn1 mdn2 mdn3 mdn4 mdn5 pdn0 pdn1 pdn2 pdn3 pdn4
 + gmup0n gmup1n gmup2n gmup3n gmup4n gmup5n gpup0n gpup1n gpup2n gpup3n gpup4n
 + gmdn0n gmdn1n gmdn2n gmdn3n gmdn4n gmdn5n gpdn0n gpdn1n gpdn2n gpdn3n gpdn4n tx_predrv
