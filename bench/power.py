@@ -27,13 +27,15 @@ STATES = {"standby": {"reg_en": 1, "bleed": 0}, "sleep": {"reg_en": 0, "bleed": 
 # and ck180 (ck0 and ck90 high). Stopped from the DC point alone, the solver
 # left a retiming pair of tx_mux41 at mid-rail against its window, which drew
 # 1.4 mA at tt, so every flop is first clocked into a state that it reaches in
-# operation.
+# operation. The currents are read 20 ns after the stop, because tx_mux41 and
+# tx_clkdiv still settle by about 1 uA 2 ns after it.
 PHASE_START = 0.5e-9
 PHASE_EDGE = 50e-12
 RUN_PERIODS = 2
 STOP_AT = PHASE_START + RUN_PERIODS * benchlib.PHASE_PERIOD + UI + PHASE_EDGE
 PARK_AVERAGE = 1e-9
-PARK_RUN = STOP_AT + 2e-9 + PARK_AVERAGE
+PARK_RUN = STOP_AT + 20e-9 + PARK_AVERAGE
+PARK_MAX_STEP = 200e-12
 
 # Supply pins of the split, as lane.py probes them
 SPLIT = {group: [lane.supply_wave(instance, "vdd") for instance in instances]
@@ -151,13 +153,17 @@ def park_deck(settings, legs, tables):
              f"xchannel outp outn rxp rxn {benchlib.PROFILES[PROFILE]['channel']}", "xrx rxp rxn rx_bench"]
     deck += ["", "* DC data state of the serialiser", *lane.DC_DATA_STATE]
 
+    # Integrate with Gear, because the trapezoidal rule left the supply current
+    # alternating by about 10 uA from step to step once the phases had stopped.
+    deck += ["", ".options method=gear"]
+
     control = ["", ".control", "set wr_vecnames", "set wr_singlescale", "save " + " ".join(PARK_WAVES)]
     for (state, temperature), table in tables.items():
         controls = STATES[state]
         control += [f"option temp={temperature}",
                     f"alter v_reg_en dc={vdd * controls['reg_en']:g}",
                     f"alter v_bleed_hold dc={vdd * controls['bleed']:g}",
-                    f"tran 10p {PARK_RUN:g}",
+                    f"tran 10p {PARK_RUN:g} 0 {PARK_MAX_STEP:g}",
                     f"wrdata {table} " + " ".join(PARK_WAVES)]
     return deck + control + [".endc", ".end"]
 
@@ -357,11 +363,30 @@ def pulse_after(t, v, t_from):
     return float(max(abs(np.interp(t_from, t, v)), np.abs(v[inside]).max()))
 
 
+def pulse_above_decay(t, v, t_from):
+    """Largest rise of |v| above the lowest |v| reached since t_from.
+
+    A tail that decays towards 0 V gives 0, and a pulse of either sign gives
+    its height over the level that the tail had reached before it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(v) != len(t) or not np.all(np.isfinite(v)):
+        raise BenchError("the receiver waveform holds values that are not finite")
+    if not t[0] <= t_from < t[-1]:
+        raise BenchError(f"{t_from:.4e} s lies outside the run [{t[0]:.4e}, {t[-1]:.4e}] s")
+    inside = t > t_from
+    magnitude = np.abs(np.concatenate(([np.interp(t_from, t, v)], v[inside])))
+    return float(np.max(magnitude - np.minimum.accumulate(magnitude)))
+
+
 class Entry(NamedTuple):
     bit_errors: int
     bits: int
     park_ns: float
     pulse_mv: float
+    next_decision_mv: float
+    bump_mv: float
     cut_offset_ps: float
     legs: dict
     k: int
@@ -450,7 +475,10 @@ def analyse_entry(settings, folder):
 
     park_time = park_settle(t, [columns["v(outp)"], columns["v(outn)"]], end_edge)
     pulse = pulse_after(t, vdiff, t_gone)
-    return Entry(errors, bits, 1e9 * park_time, 1e3 * pulse, 1e12 * cut_offset, legs, k)
+    next_decision = pulse_after(t, vdiff, t_gone + 0.5 * UI)
+    bump = pulse_above_decay(t, vdiff, t_gone)
+    return Entry(errors, bits, 1e9 * park_time, 1e3 * pulse, 1e3 * next_decision, 1e3 * bump,
+                 1e12 * cut_offset, legs, k)
 
 
 def run_entry(settings, codes, folder):
@@ -503,6 +531,8 @@ def main():
         figure("entry_bits", entry.bits)
         figure("entry_park_ns", entry.park_ns)
         figure("entry_pulse_mv", entry.pulse_mv)
+        figure("entry_next_decision_mv", entry.next_decision_mv)
+        figure("entry_bump_mv", entry.bump_mv)
         figure("entry_cut_offset_ps", entry.cut_offset_ps)
         figure("entry_cpu_minutes", benchlib.cpu_minutes() - spent)
         figure("entry_wall_minutes", (time.monotonic() - started) / 60)

@@ -238,3 +238,34 @@ def test_compared_bits_fails_on_a_short_stream():
     stream, times = sent_words(words)
     with pytest.raises(BenchError, match="bits were sent"):
         power.compared_bits(stream, times, 1e-9 + WORD_CLOCK, 1e-9 + (power.DATA_WORDS + 2) * WORD_CLOCK)
+
+
+def test_park_deck_runs_every_state_and_temperature():
+    settings = {"vdd": 1.2, "corner": "tt", "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    legs = {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13}
+    tables = {("standby", 25): "a.txt", ("sleep", 85): "b.txt"}
+    deck = power.park_deck(settings, legs, tables)
+    control = deck[deck.index(".control"):]
+    assert control.count("option temp=25") == 1 and control.count("option temp=85") == 1
+    standby = control.index("option temp=25")
+    assert control[standby + 1:standby + 3] == ["alter v_reg_en dc=1.2", "alter v_bleed_hold dc=0"]
+    sleep = control.index("option temp=85")
+    assert control[sleep + 1:sleep + 3] == ["alter v_reg_en dc=0", "alter v_bleed_hold dc=1.2"]
+    assert "v_hs_hold hs_hold_src 0 0" in deck and "v_park_hold park_hold_src 0 {vdd}" in deck
+    assert "v_leg_mup_0 leg_mup_0_src 0 {vdd}" in deck and "v_leg_mup_1 leg_mup_1_src 0 0" in deck
+    assert ".options method=gear" in deck
+
+
+def test_pulse_above_decay_ignores_a_falling_tail():
+    t = np.arange(0, 10e-9, 1e-12)
+    tail = decay(t, 1e-9, -0.05, 0.5e-9)
+    assert power.pulse_above_decay(t, tail, 1e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pulse_above_decay_measures_a_bump_of_either_sign():
+    t = np.arange(0, 10e-9, 1e-12)
+    tail = decay(t, 1e-9, -0.05, 0.2e-9)
+    bump = np.where((t > 5e-9) & (t < 5.4e-9), 0.025, 0.0)
+    assert power.pulse_above_decay(t, tail + bump, 1e-9) == pytest.approx(0.025, rel=1e-3)
+    assert power.pulse_above_decay(t, tail - bump, 1e-9) == pytest.approx(0.025, rel=1e-3)
+    assert power.pulse_above_decay(t, -(tail + bump), 1e-9) == pytest.approx(0.025, rel=1e-3)

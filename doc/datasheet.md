@@ -49,6 +49,7 @@ The lane is three analog subcircuits and one logic block. tx_lane (`spice/tx_lan
 | mup, pup | 6, 5 | tx_lane mup0 to mup5, pup0 to pup4 | Main and post leg counts of the pull-up, registered at each word boundary (48 and 0 after reset) |
 | mdn, pdn | 6, 5 | tx_lane mdn0 to mdn5, pdn0 to pdn4 | Main and post leg counts of the pull-down (48 and 0 after reset) |
 | hs_en | 1 | tx_lane hs_en | Enables both pre-drivers |
+| park | 1 | tx_lane park | With hs_en low, holds every pull-up gate low and the held pull-down legs on, so both pads sit at 0 V |
 | vs_code | 5 | tx_lane c0 to c4 | Regulator code (11 after reset) |
 | vreg_en | 1 | tx_lane vreg_en | Turns the regulator on |
 | bleed | 1 | tx_lane bleed | Turns on the bleed on Vs, so that Vs can fall after a lower code |
@@ -220,7 +221,7 @@ The bench runs a small-signal analysis of both driver sides at the held codes th
 
 Each pre-driver gates every data input with hs_en onto a bus, and each group of legs is a NAND2 of its bus and its code bit into an inverter sized for its legs, so a group that is off draws no gate charge and loads its bus as much as when it is on. The pre-driver holds 180 transistors a side. Every bus takes its data input AND a copy of it delayed through one inverter from the complementary input, so every bus rises about one inverter delay late and falls on time, and the pull-down buses' front stages skew their edges further (P/N 2.86 and 1.69). Every gate rises and falls in about the same time, so the charge that one side's gates couple into its pad cancels the other side's, and the gates of one kind on one bus cross within 2.9, 4.7 and 4.7 ps of each other at tt, ss_hot and ff_cold (bench/tb_drv.sp with the drawn gate wiring, hand runs on the widths of commit 883acd9). That offset lowers the common mode, because the pull-up switch conducts only in the top of its gate's swing, and the pre-driver's own budgets (edge ratio at most 1.5, gate skew at most 5 ps) are met at the three corners. Both pre-drivers draw 1.45 pJ/bit on bench/tb_drv.sp in the long profile at tt, against a goal of 1.4. The transmitter test load of drv_cm is 200 fF and 50 ohm from each pad to a common node decoupled to ground, with a PRBS7 period from bench sources at code 48 and Vs at 400 mV. The bench receiver of the lane terminates only the difference, so the lane's own figures include the common mode reflected from it and carry no limit. The plots show both pads and their common mode at tt [before](plots/tx_cm_before_tt.png) (commit 89b71cf) and [after](plots/tx_cm_after_tt.png) (the CI run above) the gated pre-driver.
 
-tx_lane ties each pre-driver's park input low. With park high and hs_en low, every pull-up gate is low and the pull-down legs of the held code are on, so both pads sit at 0 V. On bench/tb_drv.sp (schematic tx_drv, hand runs on the pre-driver of commit 883acd9) the pads sat within 0.002 mV of 0 V with park high and every gate under 0.2 uV with hs_en and park low, at the three corners. The lane has no parked state yet, because the logic does not drive park.
+tx_lane takes park as a port that drives both pre-drivers' park inputs, and the lane benches hold it low. With park high and hs_en low, every pull-up gate is low and the pull-down legs of the held code are on, so both pads sit at 0 V. On bench/tb_drv.sp (schematic tx_drv, hand runs on the pre-driver of commit 883acd9) the pads sat within 0.002 mV of 0 V with park high and every gate under 0.2 uV with hs_en and park low, at the three corners. The power bench measures the parked lane on the lane deck at the three corners.
 
 ### Regulator and Vs
 
