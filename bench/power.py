@@ -44,7 +44,7 @@ SPLIT["driver_vs"] = [lane.supply_wave(instance, "vs") for instance in lane.DRIV
 PARK_WAVES = ["i(vdd)", "i(vref)", "v(outp)", "v(outn)", "v(vs)"] + [name for names in SPLIT.values() for name in names]
 
 # Entry: data words after STATUS[4], then the idle word, then park
-DATA_WORDS = 2
+DATA_WORDS = 3
 IDLE_BYTE = 0x33
 IDLE_BITS = [IDLE_BYTE >> bit & 1 for bit in range(8)] * 2
 
@@ -60,7 +60,7 @@ CONTROL_OHMS = 200
 # Pads count as parked below this level, and must stay there this long before the run ends
 PARK_LEVEL = 5e-3
 PARK_HOLD = 3e-9
-TAIL = 10e-9
+TAIL = 15e-9
 
 SER8_NODES = [f"ser8_{bit}" for bit in range(8)]
 LANE_SER8 = [f"lane_s{bit}" for bit in range(8)]
@@ -385,8 +385,9 @@ class Entry(NamedTuple):
     bits: int
     park_ns: float
     pulse_mv: float
+    tail_mv: float
     next_decision_mv: float
-    bump_mv: float
+    vs_max_mv: float
     cut_offset_ps: float
     legs: dict
     k: int
@@ -473,11 +474,17 @@ def analyse_entry(settings, folder):
     t_gone = t_first + found.phase + (bits - 1) * UI + 0.5 * UI
     say(f"power: {bits} bits compared with {errors} errors, the last leaves the receiver at {t_gone * 1e9:.3f} ns")
 
+    # Judge the pulse against the last bit's own tail
+    # Through the long channel the last bit decays from about 50 mV and still
+    # reads 30 to 40 mV at the end of its UI (the model's channel gives 31 mV
+    # there), so a pulse is taken as a rise of |rxp - rxn| above the lowest level
+    # it has reached since. The largest |rxp - rxn| is printed beside it.
     park_time = park_settle(t, [columns["v(outp)"], columns["v(outn)"]], end_edge)
-    pulse = pulse_after(t, vdiff, t_gone)
+    pulse = pulse_above_decay(t, vdiff, t_gone)
+    tail = pulse_after(t, vdiff, t_gone)
     next_decision = pulse_after(t, vdiff, t_gone + 0.5 * UI)
-    bump = pulse_above_decay(t, vdiff, t_gone)
-    return Entry(errors, bits, 1e9 * park_time, 1e3 * pulse, 1e3 * next_decision, 1e3 * bump,
+    vs_max = float(np.max(columns["v(vs)"][t >= t_cut]))
+    return Entry(errors, bits, 1e9 * park_time, 1e3 * pulse, 1e3 * tail, 1e3 * next_decision, 1e3 * vs_max,
                  1e12 * cut_offset, legs, k)
 
 
@@ -531,8 +538,9 @@ def main():
         figure("entry_bits", entry.bits)
         figure("entry_park_ns", entry.park_ns)
         figure("entry_pulse_mv", entry.pulse_mv)
+        figure("entry_tail_mv", entry.tail_mv)
         figure("entry_next_decision_mv", entry.next_decision_mv)
-        figure("entry_bump_mv", entry.bump_mv)
+        figure("entry_vs_max_mv", entry.vs_max_mv)
         figure("entry_cut_offset_ps", entry.cut_offset_ps)
         figure("entry_cpu_minutes", benchlib.cpu_minutes() - spent)
         figure("entry_wall_minutes", (time.monotonic() - started) / 60)
