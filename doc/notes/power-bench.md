@@ -65,13 +65,13 @@ Worktree runs of commit ee0f168 on 2026-12-23, tt and ss_hot side by side and ff
 | entry_cut_offset_ps | 21.7 | -1.8 | 42.6 | |
 | CPU minutes (wall minutes) | 6.5 (6.6) | 6.2 (6.3) | 8.4 (8.5) | |
 
-After the cut both pads stay near 60 to 90 mV for about 4 ns before they fall. The bench receiver terminates only the difference, so the common mode of the channel discharges through the parked pull-downs as a wave that reflects from the open far end and returns one round trip later. Most of entry_park_ns is that round trip. Vs rises from 400 mV to about 460 to 480 mV within the 15 ns after the cut, because the drivers' 3.8 mA load goes away at once and only the regulator's release sink takes Vs back down. A standby exit that follows soon after the entry starts from a high Vs.
+After the cut both pads stay near 60 to 90 mV for about 4 ns before they fall. The bench receiver terminates only the difference, so the common mode of the channel discharges through the parked pull-downs as a wave that reflects from the open far end and returns one round trip later. entry_park_ns is then made of the 3.8 ns pipeline, about 4 ns of that round trip and about 4 ns in which the returning wave decays below 5 mV. Vs rises from 400 mV to about 460 to 480 mV within the 15 ns after the cut, because the drivers' 3.8 mA load goes away at once and only the regulator's release sink takes Vs back down. A standby exit that follows soon after the entry starts from a high Vs.
 
 ## Design failures met
 
 Stopped phases solved at the DC point. With the phases stopped from the start, the solver left a retiming pair of tx_mux41 near mid-rail, which drew 1.4 mA in standby at tt in the first run of the deck and nothing in the runs after it, whose operating point starts from the previous one. The stopped state must be one that the lane reaches in operation (Tahven lane architecture, Power states), so the phases now run two periods before they stop, and every flop is clocked into a held state first.
 
-Slow tails after the stop. Read 2 ns after the stop, tx_mux41 and tx_clkdiv still settled by about 1 uA, which put sleep at about 1 uA at every corner and temperature. The currents are read 20 ns after the stop, where sleep at tt falls to 0.19 uA at 25 C and 0.73 uA at 85 C.
+Slow tails after the stop. Read 2 ns after the stop, tx_mux41 and tx_clkdiv still settled by about 1 uA, which put sleep at about 1 uA at tt and ss_hot and at both temperatures (hand runs of the parked deck). The currents are read 20 ns after the stop, where sleep at tt falls to 0.19 uA at 25 C and 0.73 uA at 85 C.
 
 Trapezoidal ringing. Under the default integration the supply current alternated by about 10 uA from step to step once the lane was static, against sleep currents under 1 uA. The parked deck runs under Gear, where the current is smooth.
 
