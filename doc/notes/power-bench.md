@@ -28,23 +28,23 @@ The four phases run for two periods from their quadrature start and then stop be
 
 The entry runs the lane deck from its high-speed DC point, as lane_long starts (long profile, LONG_K, long channel, HS_SETTLE of 1). The logic in d_cosim sends its idle word and then PRBS7. A bench stage of XSPICE flops clocked by the deck's own wclk counts words from STATUS[4]. After three PRBS7 data words it replaces the logic's ser8 by the idle word 0x3333 from the wclk edge that takes it in, with the logic's 0.2 ns output delay, and then drops hs_en and raises park. Every output of the stage reaches the lane through 200 ohm with 50 ps edges.
 
-hs_en and park change 3.79 ns after the wclk edge that ends the idle word, which is when the idle word's last bit leaves tx_mux41 (`PIPELINE`). Note that if they changed at the edge itself, as a registered output of the logic would, the serialiser would still hold 9 of the idle word's 16 bits, and the pads would carry only the first 7 of them. The bench prints the offset between the fall of hs_en at the lane and the nearest rising crossing of dm - dmb, where the next word would start, as entry_cut_offset_ps.
+hs_en and park change one word clock after the wclk edge that ends the idle word, with the logic's output delay, as tx_seq changes them. ser8 takes a second idle word meanwhile. The idle word's last bit leaves tx_mux41 3.79 ns after the edge that ends it (`PIPELINE`), so the pads carry the whole idle word and the first 7 bits of the second before the cut. The bench finds the idle word's end on dm - dmb, checks that the bits sent up to the cut are the idle pattern, and prints the offset between the fall of hs_en at the lane and the nearest crossing of dm - dmb as entry_cut_offset_ps.
 
 | Figure | Meaning |
 |---|---|
-| entry_bit_errors, entry_bits | Bits sliced at the receiver pads at the eye centre that differ from the bits sent, over the three data words and the idle word (64 bits). The receiver is aligned to the sent stream on the bits that arrive before the cut (row: 0) |
-| entry_park_ns | Time from the wclk edge that ends the idle word until both transmitter pads stay below 5 mV. The run must show them below it for at least 3 ns before its end, or the bench fails (row: at most 20 ns) |
-| entry_pulse_mv | Largest rise of \|rxp - rxn\| above the lowest \|rxp - rxn\| reached since the end of the idle word's last UI at the receiver (row: at most 20 mV) |
-| entry_tail_mv | Largest \|rxp - rxn\| from the end of the idle word's last UI to the end of the run (printed) |
+| entry_bit_errors, entry_bits | Bits sliced at the receiver pads at the eye centre that differ from the bits sent, over the three data words, the idle word and the whole bits of the second idle word sent before the cut (71 bits). The receiver is aligned to the sent stream on the bits that arrive before the cut (row: 0) |
+| entry_park_ns | Time from the wclk edge at which hs_en drops and park rises until both transmitter pads stay below 5 mV. The run must show them below it for at least 3 ns before its end, or the bench fails (row: at most 20 ns) |
+| entry_pulse_mv | Largest rise of \|rxp - rxn\| above the lowest \|rxp - rxn\| reached since the cut arrived at the receiver (row: at most 20 mV) |
+| entry_tail_mv | Largest \|rxp - rxn\| from the cut's arrival at the receiver to the end of the run (printed) |
 | entry_next_decision_mv | The same from the decision point one UI after the last bit's (printed) |
 | entry_vs_max_mv | Highest Vs after the cut (printed) |
 | entry_k | k read back from the leg inputs |
 
-The pulse is judged above the last bit's own tail. The idle word ends in two zeros, and through the long channel the last zero decays from about 50 mV at its decision point, so \|rxp - rxn\| is still 36 mV at the end of its UI and 22 mV at the next decision point at every corner. The model's channel gives 31 and 18 mV at the same points for the same pattern, so that part is the channel's response to the last bit and not a pulse after it. A pulse of either sign that the park adds, for example from hs_en falling a bit late or one side parking later than the other, rises above that tail and is counted in full.
+The pulse is judged above the last bit's own tail. The seventh bit of the second idle word is a zero after a zero, as are the idle word's last two bits, and through the long channel the last zero decays from about 50 mV at its decision point, so \|rxp - rxn\| is still 36 mV at the end of its UI and 22 mV at the next decision point at every corner. The model's channel gives 31 and 18 mV at the same points for the same pattern, so that part is the channel's response to the last bit and not a pulse after it. A pulse of either sign that the park adds, for example from hs_en falling a bit late or one side parking later than the other, rises above that tail and is counted in full.
 
 ## Results
 
-Worktree runs of commit ee0f168 on 2026-12-23, tt and ss_hot side by side and ff_cold alone with `signoff sim -j 1 signoff/tahven.toml power`, tx_mux41, tx_clkbuf and tx_drv extracted and the other blocks schematic. The standby current is almost all the regulator's quiescent current.
+With the cut one word clock after the idle word's edge, as tx_seq makes it, `signoff sim` of commit 8a9d7a1 at tt gave 0 errors in 71 bits, entry_park_ns 8.33, entry_pulse_mv 4.26, entry_tail_mv 43.7, and the same parked figures as below, in 7.2 CPU minutes. The final CI run gives the three corners in the README. The table below is from the first version of the bench, which cut 3.79 ns after the idle word's edge: worktree runs of commit ee0f168 on 2026-12-23, tt and ss_hot side by side and ff_cold alone with `signoff sim -j 1 signoff/tahven.toml power`, tx_mux41, tx_clkbuf and tx_drv extracted and the other blocks schematic. The standby current is almost all the regulator's quiescent current.
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
@@ -65,7 +65,7 @@ Worktree runs of commit ee0f168 on 2026-12-23, tt and ss_hot side by side and ff
 | entry_cut_offset_ps | 21.7 | -1.8 | 42.6 | |
 | CPU minutes (wall minutes) | 6.5 (6.6) | 6.2 (6.3) | 8.4 (8.5) | |
 
-After the cut both pads stay near 60 to 90 mV for about 4 ns before they fall. The bench receiver terminates only the difference, so the common mode of the channel discharges through the parked pull-downs as a wave that reflects from the open far end and returns one round trip later. entry_park_ns is then made of the 3.8 ns pipeline, about 4 ns of that round trip and about 4 ns in which the returning wave decays below 5 mV. Vs rises from 400 mV to about 460 to 480 mV within the 15 ns after the cut, because the drivers' 3.8 mA load goes away at once and only the regulator's release sink takes Vs back down. A standby exit that follows soon after the entry starts from a high Vs.
+After the cut both pads stay near 60 to 90 mV for about 4 ns before they fall. The bench receiver terminates only the difference, so the common mode of the channel discharges through the parked pull-downs as a wave that reflects from the open far end and returns one round trip later. With the first version's cut, entry_park_ns was made of the 3.8 ns pipeline, about 4 ns of that round trip and about 4 ns in which the returning wave decays below 5 mV. Vs rises from 400 mV to about 460 to 480 mV within the 15 ns after the cut, because the drivers' 3.8 mA load goes away at once and only the regulator's release sink takes Vs back down. A standby exit that follows soon after the entry starts from a high Vs.
 
 ## Design failures met
 
@@ -75,7 +75,7 @@ Slow tails after the stop. Read 2 ns after the stop, tx_mux41 and tx_clkdiv stil
 
 Trapezoidal ringing. Under the default integration the supply current alternated by about 10 uA from step to step once the lane was static, against sleep currents under 1 uA. The parked deck runs under Gear, where the current is smooth.
 
-Idle word cut by the pipeline. Dropping hs_en at the wclk edge that ends the idle word cuts the idle word at the pads after about 7 bits, because the serialiser holds about 3.8 ns of data between ser8 and tx_mux41's output. The bench therefore times the cut from that edge plus the pipeline delay. The logic's own entry must allow for the same delay if every bit of the idle word is to reach the receiver.
+Idle word cut by the pipeline. Dropping hs_en at the wclk edge that ends the idle word cuts the idle word at the pads after about 7 bits, because the serialiser holds about 3.8 ns of data between ser8 and tx_mux41's output. The first version of the bench therefore cut 3.79 ns after that edge, a time that no registered output of the logic can give. tx_seq now holds high speed one word clock longer, with a second idle word on ser8, and the bench cuts where the logic does.
 
 ## Not covered
 
