@@ -290,7 +290,7 @@ After this reading, the CI budget was brought down by changes that the note on b
 Review of the plan beyond the specification
 -------------------------------------------
 
-The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whose groups switch only while enabled, standby and sleep, the lower data rates, the return loss and the impedance drift with held codes) was read against the landed lane at commit c65cb04 by a reader who had no part in it. P1 to P4 concern the power states, which are not built yet: their fixes stand in the plan, and their rows are left for the power bench and the logic bench cases that come with the power states. P5 is covered here.
+The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whose groups switch only while enabled, standby and sleep, the lower data rates, the return loss and the impedance drift with held codes) was read against the landed lane at commit c65cb04 by a reader who had no part in it. P1 to P4 concern the power states, and the benches and cases named below cover them. P5 is covered here.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +305,7 @@ The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whos
      - Phases stopped all low put every buffered phase high, so all four windows of tx_mux41 open at once and the output pairs fight (at least 1.5 mA against the standby and sleep budgets). Stopped all high, a stored 1 floats in the retiming flops.
      - Breaks standby and sleep
      - The phases stop between the rising edges of ck90 and ck180 (ck0_in and ck90_in high), and the power bench holds them there.
-     - Left for the power bench, which is not built yet. Every bench that feeds the phases already starts them in a quadrature state (Q4).
+     - The power bench runs the phases for two periods and stops them with ck0_in and ck90_in high and ck180_in and ck270_in low, then reads standby and sleep current 20 ns later at 25 and 85 C (rows standby_25c, standby_85c, sleep_25c, sleep_85c). Every bench that feeds the phases starts them in a quadrature state (Q4).
    * - P2
      - A sleep exit needs 442 to 630 ns of the whole lane, 71 to 158 CPU minutes, past CI's limit at ff_cold.
      - Breaks CI
