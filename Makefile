@@ -5,7 +5,7 @@ CORNER ?= tt
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all build rtl channels layout extract layout-plot doc-eyes test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots signoff pending clean
+.PHONY: all build rtl channels layout extract layout-plot doc-eyes test test-python test-logic lane lane-short logic flow training-trace calibration-cases vreg crossed window model-plots lane-1g2 lane-0g6 signoff pending clean
 
 all: build
 
@@ -123,6 +123,13 @@ window: build
 crossed: build
 	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
 	signoff sim -j 1 --out build/crossed/rx crossed/rx_crossed.toml rx_zcal --samples 8
+
+# The long-channel lane at 1.2 and 0.6 Gb/s at ss_hot, outside CI, each about an hour on one core
+lane-1g2: build
+	signoff sim -j 1 --out build/rates/lane_1g2 rates/rates.toml lane_long_1g2 --corner ss_hot
+
+lane-0g6: build
+	signoff sim -j 1 --out build/rates/lane_0g6 rates/rates.toml lane_long_0g6 --corner ss_hot
 
 # Whole sign-off and the open items
 signoff: build

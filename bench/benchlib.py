@@ -157,10 +157,11 @@ def measures(log, names):
     return {name: found[name.lower()] for name in names}
 
 
-def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50):
-    """Four bench phases at 600 MHz behind a source resistance."""
-    lines = ["* bench phases, 600 MHz, in quadrature from the start"]
-    high = PHASE_PERIOD / 2 - edge
+def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50, ui=UI):
+    """Four bench phases behind a source resistance, at 600 MHz or at the slower rate of ui."""
+    period = 4 * ui
+    lines = [f"* bench phases, {1e-6 / period:.0f} MHz, in quadrature from the start"]
+    high = period / 2 - edge
     for index, phase in enumerate((0, 90, 180, 270)):
 
         # Start ck180 and ck270 high, as the phases stand just before ck0 rises. With all
@@ -169,15 +170,15 @@ def phase_sources(vdd_node="{vdd}", start=0.5e-9, edge=50e-12, ohms=50):
         # Each starts as the inverse of its opposite phase, so every edge from the first
         # rise of ck0 on is where the periodic source puts it.
         if phase < 180:
-            levels, delay = f"0 {vdd_node}", start + index * UI
+            levels, delay = f"0 {vdd_node}", start + index * ui
         else:
-            levels, delay = f"{vdd_node} 0", start + (index - 2) * UI
+            levels, delay = f"{vdd_node} 0", start + (index - 2) * ui
 
         # Write the times in full, so that one phase's fall starts exactly where the opposite
         # phase's rise does. Rounded to seven digits, the two breakpoints were 0.7 fs apart,
         # and ngspice took about 36 extra steps of under 0.5 ps at every such pair.
         lines.append(f"vck{phase} ck{phase}_src 0 pulse({levels} {delay!r} {edge!r} {edge!r} "
-                     f"{high!r} {PHASE_PERIOD!r})")
+                     f"{high!r} {period!r})")
         lines.append(f"rck{phase} ck{phase}_src ck{phase}_in {ohms}")
     return lines
 

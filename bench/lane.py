@@ -14,7 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
 import cosim
-from model import channel, compare, eye, measure, prbs
+from model import blocks, channel, compare, eye, measure, prbs, rates
 from benchlib import UI, BenchError, figure, say
 
 # Bits and transition bits of a PRBS7 period, and the periods a lane bench compares
@@ -30,6 +30,10 @@ SETTLING = 21e-9
 # ss_hot. The handover is not timed to the corner, because legs that switch a
 # nanosecond away from the data move Vs by only about 2 mV.
 HANDOVER = 3.9e-9
+
+# Divider reset, released 2 UI after the phases start, in the first ck90 pulse
+RESET_START = 0.5e-9
+RESET_FALL = 50e-12
 
 # Plausible delay from ser8 to the receiver, for the bit alignment
 DELAY_RANGE = (0.0, 30e-9)
@@ -80,6 +84,14 @@ PLAIN_WAVES = (["v(rxp)", "v(rxn)", *PAD_WAVES, "i(vdd)", "v(vs)", "v(sclk)",
                + [f"v(leg_{node})" for node in LEG_NODES]
                + benchlib.LOGIC_REGULATOR)
 WAVES = PLAIN_WAVES + SUPPLY_WAVES
+
+# The slower rates also keep wclk, for the latency of the idle word
+LATENCY_WAVES = WAVES + ["v(wclk)"]
+
+# The idle word 0x3333 starts with two ones, which must reach the pads as one
+# pulse of this many UI within the tolerance
+IDLE_PULSE_UI = 2
+IDLE_TOLERANCE_UI = 0.25
 
 # The serialiser's state while the DC point is solved: every tx_mux21 storing 0 (the
 # latch on d0 in xa and ya, the flop on d1 in xm, ym, xs and ys), and tx_mux41's
@@ -188,7 +200,7 @@ def pad_common_mode(t, columns, t_start, t_stop):
     return measure.common_mode(t, columns[PAD_WAVES[0]], columns[PAD_WAVES[1]], t_start, t_stop)
 
 
-def energy_split(t, columns, vdd, t_start, t_stop):
+def energy_split(t, columns, vdd, t_start, t_stop, ui=UI):
     """Energy per bit in pJ of each block group over the window, from the probe currents.
 
     The drivers' share is what they take from Vs, and the regulator keeps
@@ -203,12 +215,12 @@ def energy_split(t, columns, vdd, t_start, t_stop):
 
     split = {}
     for group, instances in ENERGY_GROUPS.items():
-        split[group] = measure.energy_pj_per_bit(t, drawn(instances, "vdd"), vdd, t_start, t_stop, 1 / UI,
+        split[group] = measure.energy_pj_per_bit(t, drawn(instances, "vdd"), vdd, t_start, t_stop, 1 / ui,
                                                  delivered_negative=False)
     if "v(vs)" not in columns:
         raise BenchError("no waveform v(vs)")
     split["driver"] = measure.load_energy_pj_per_bit(t, columns["v(vs)"], drawn(DRIVERS, "vs"),
-                                                     t_start, t_stop, 1 / UI)
+                                                     t_start, t_stop, 1 / ui)
     split["regulator"] -= split["driver"]
     if split["regulator"] <= 0:
         raise BenchError(f"the drivers take {split['driver']:.4g} pJ/bit from Vs, more than "
@@ -225,9 +237,55 @@ def check_energy_sum(split, total, tolerance=ENERGY_TOLERANCE):
     return parts
 
 
+def idle_latency(t, columns, vdd, ui=UI):
+    """Time from the wclk edge that sets STATUS[4] to the pad crossing that starts the idle word.
+
+    That edge takes in the idle word, and the pads sit at a repeated zero until
+    its first bit arrives, so the first rising crossing of the pads'
+    differential after STATUS[4] must open a pulse of IDLE_PULSE_UI.
+    """
+    missing = [name for name in ("v(wclk)", "v(status_4)", *PAD_WAVES) if name not in columns]
+    if missing:
+        raise BenchError("no waveform " + ", ".join(missing))
+    t = np.asarray(t, dtype=float)
+    live = rising_edge(t, columns["v(status_4)"], vdd / 2, "STATUS[4]")
+
+    # Take the last wclk edge at or before STATUS[4]
+    wclk = np.asarray(columns["v(wclk)"], dtype=float)
+    high = wclk > vdd / 2
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    rises = rises[t[rises + 1] <= live]
+    if len(rises) == 0:
+        raise BenchError("wclk never rises before STATUS[4]")
+    index = rises[-1]
+    edge = t[index] + (vdd / 2 - wclk[index]) * (t[index + 1] - t[index]) / (wclk[index + 1] - wclk[index])
+
+    # Find the idle word's first pulse at the pads
+    vdiff = np.asarray(columns[PAD_WAVES[0]], dtype=float) - np.asarray(columns[PAD_WAVES[1]], dtype=float)
+    if not np.all(np.isfinite(vdiff)):
+        raise BenchError("the pad waveforms hold values that are not finite")
+    if np.interp(live, t, vdiff) >= 0:
+        raise BenchError(f"the pads are not at a zero when STATUS[4] rises at {live * 1e9:.3f} ns")
+    positive = vdiff > 0
+    after = np.nonzero((t[:-1] >= live) & ~positive[:-1] & positive[1:])[0]
+    if len(after) == 0:
+        raise BenchError("the pads never rise after STATUS[4]")
+    start = after[0]
+    falls = np.nonzero((t[:-1] > t[start]) & positive[:-1] & ~positive[1:])[0]
+    if len(falls) == 0:
+        raise BenchError("the idle word's first pulse never ends")
+    cross = lambda k: t[k] - vdiff[k] * (t[k + 1] - t[k]) / (vdiff[k + 1] - vdiff[k])
+    rise, fall = cross(start), cross(falls[0])
+    width = (fall - rise) / ui
+    if abs(width - IDLE_PULSE_UI) > IDLE_TOLERANCE_UI:
+        raise BenchError(f"the idle word's first pulse is {width:.3f} UI wide, not {IDLE_PULSE_UI} "
+                         f"within {IDLE_TOLERANCE_UI} UI")
+    return rise - edge
+
+
 # Sent bits
 
-def sent_stream(t, sclk, ser8, vdd):
+def sent_stream(t, sclk, ser8, vdd, ui=UI):
     """Bits the logic sent, from ser8 at each falling sclk edge, with each one's time."""
     t = np.asarray(t, dtype=float)
     sclk = np.asarray(sclk, dtype=float)
@@ -242,7 +300,7 @@ def sent_stream(t, sclk, ser8, vdd):
             if 0.2 * vdd < level < 0.8 * vdd:
                 raise BenchError(f"ser8_{bit} sits at {level:.3f} V at {t[index]:.4e} s")
             bits.append(int(level > vdd / 2))
-            times.append(t[index] + bit * UI)
+            times.append(t[index] + bit * ui)
     return np.array(bits, dtype=np.uint8), np.array(times)
 
 
@@ -378,14 +436,16 @@ def supply_probes(elements, vdd_node="vdd", vs_node="vs"):
 # Deck
 
 def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=None, logic_delay=0.2e-9,
-              waves=WAVES, probes=True, solver="sparse"):
+              waves=WAVES, probes=True, solver="sparse", ui=UI):
     """Write the whole-lane deck for one profile and held codes.
 
     defines adds wrapper macros to the lane's own, logic_delay is the d_cosim
     output delay and waves the vectors written to lane.txt. Without probes the
     lane is one tx_lane instance and no supply current but i(vdd) is written.
-    solver is sparse or klu.
+    solver is sparse or klu. The phases run at the rate of ui, and the
+    handover, the reset and the step limit follow the UI.
     """
+    scale = ui / UI
     if solver not in ("sparse", "klu"):
         raise BenchError(f"unknown solver {solver}")
     setup = benchlib.PROFILES[profile]
@@ -393,7 +453,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
         "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1], "PROFILE": setup["profile"],
         "HS_SETTLE": 1, "DC_MUP": dc_legs["mup"], "DC_PUP": dc_legs["pup"],
         "DC_MDN": dc_legs["mdn"], "DC_PDN": dc_legs["pdn"],
-        "HANDOVER_PS": round(HANDOVER * 1e12), "STOP_PS": round(stop_after * 1e12),
+        "HANDOVER_PS": round(HANDOVER * scale * 1e12), "STOP_PS": round(stop_after * 1e12),
     }
     wrapper.update(defines or {})
     logic = cosim.setup(folder, "cosim_lane", wrapper, source_ohms=200, delay=logic_delay)
@@ -408,12 +468,14 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
     deck += ["* high speed on and bleed off at the DC point",
              "v_hs_hold hs_hold_src 0 {vdd}", "r_hs_hold hs_hold_src hs_en_hold 200",
              "v_bleed_hold bleed_hold_src 0 0", "r_bleed_hold bleed_hold_src bleed_hold 200"]
-    deck += benchlib.phase_sources()
+    deck += benchlib.phase_sources(ui=ui)
 
     # The reset falls at the same point of the ck90 cycle as it did in the second pulse,
     # so tx_clkdiv starts one ck period earlier with unchanged timing.
+    release = RESET_START + 2 * ui
     deck += ["* divider reset, released in the first ck90 pulse",
-             "vrst rst_src 0 pwl(0 {vdd} 1.333n {vdd} 1.383n 0)", "rrst rst_src rst 200"]
+             f"vrst rst_src 0 pwl(0 {{vdd}} {release * 1e9:.3f}n {{vdd}} {(release + RESET_FALL) * 1e9:.3f}n 0)",
+             "rrst rst_src rst 200"]
     if probes:
         elements = lane_elements(benchlib.ROOT / "spice/tx_lane.sp", LANE_PORTS)
         deck += ["", "* tx_lane, its blocks at the top level for .probe"] + lane_lines(elements)
@@ -441,7 +503,7 @@ def lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=Non
         "save " + " ".join(waves) + " v(finished)",
         "stop when v(finished) gt 0.6",
         *(["option klu"] if solver == "klu" else []),
-        f"tran 2p {stop_after + 60e-9:.4e} 0 10p",
+        f"tran 2p {stop_after + 60e-9 * scale:.4e} 0 {blocks.step_limit(ui) * 1e12:.4g}p",
         "wrdata lane.txt " + " ".join(waves),
         ".endc", ".end",
     ]
@@ -474,11 +536,11 @@ def leg_mask(dc_legs):
     return lines
 
 
-def dry_run(folder, codes, profile):
+def dry_run(folder, codes, profile, extra=None):
     """Run the wrapper alone in Icarus and return the legs the logic drives with data."""
     folder = pathlib.Path(folder)
     defines = {"DRY_RUN": 1, "ZOVR_EN": 1, "ZOVR_PU": codes[0], "ZOVR_PD": codes[1],
-               "PROFILE": benchlib.PROFILES[profile]["profile"], "HS_SETTLE": 1}
+               "PROFILE": benchlib.PROFILES[profile]["profile"], "HS_SETTLE": 1, **(extra or {})}
     cosim.write_defines(folder, defines)
     vvp = cosim.compile_top(folder, "cosim_lane")
     result = subprocess.run(["vvp", "-n", str(vvp)], cwd=folder, capture_output=True, text=True)
@@ -505,19 +567,23 @@ def model_codes(settings, profile, folder):
     return (result["pu"], result["pd"]), result["status"]
 
 
-def analyse(settings, profile, folder, periods, codes, plot):
-    """Turn the lane waveforms into the bench's result."""
+def analyse(settings, profile, folder, periods, codes, plot, ui=UI, waves=WAVES):
+    """Turn the lane waveforms into the bench's result, with the window and slicing at the rate of ui.
+
+    When waves hold wclk, the result also holds the idle word's latency.
+    """
     vdd = settings["vdd"]
-    t, columns = measure.read_wrdata(folder / "lane.txt", WAVES)
+    scale = ui / UI
+    t, columns = measure.read_wrdata(folder / "lane.txt", waves)
     vdiff = columns["v(rxp)"] - columns["v(rxn)"]
 
     # Key the window on STATUS[4]
     t_live = rising_edge(t, columns["v(status_4)"], vdd / 2, "STATUS[4]")
-    t_start = t_live + SETTLING
+    t_start = t_live + SETTLING * scale
     count = periods * PATTERN
-    span = count * UI
+    span = count * ui
     t_stop = t_start + span
-    if t[-1] < t_stop + 2 * UI:
+    if t[-1] < t_stop + 2 * ui:
         raise BenchError(f"the run ends at {t[-1]:.4e} s, before the window closes at {t_stop:.4e} s")
     say(f"lane: STATUS[4] at {t_live * 1e9:.2f} ns, comparing from {t_start * 1e9:.2f} ns")
 
@@ -533,26 +599,29 @@ def analyse(settings, profile, folder, periods, codes, plot):
     say(f"lane: legs {legs}, k {k}")
 
     # Measure the eye and the bits
-    eye = measure.eye(t, vdiff, UI, t_start, t_stop + 2 * UI)
-    received = measure.slice_bits(t, vdiff, UI, eye.phase, t_start, count)
-    stream, stream_times = sent_stream(t, columns["v(sclk)"], [columns[f"v(ser8_{bit})"] for bit in range(8)], vdd)
-    received_times = t_start + eye.phase + UI * np.arange(count)
-    offset, errors = align(received, received_times, stream, stream_times)
+    eye = measure.eye(t, vdiff, ui, t_start, t_stop + 2 * ui)
+    received = measure.slice_bits(t, vdiff, ui, eye.phase, t_start, count)
+    stream, stream_times = sent_stream(t, columns["v(sclk)"], [columns[f"v(ser8_{bit})"] for bit in range(8)], vdd,
+                                       ui)
+    received_times = t_start + eye.phase + ui * np.arange(count)
+    offset, errors = align(received, received_times, stream, stream_times,
+                           (DELAY_RANGE[0] * scale, DELAY_RANGE[1] * scale))
     if offset < HISTORY_BITS:
         raise BenchError(f"only {offset} sent bits precede the window")
     if not is_prbs7(stream[offset - 7:offset + count]):
         raise BenchError("the window holds bits that are not PRBS7")
     say(f"lane: window bits sent {(received_times[0] - stream_times[offset]) * 1e9:.2f} ns before they arrive")
 
-    energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / UI)
-    split = energy_split(t, columns, vdd, t_start, t_stop)
+    energy = measure.energy_pj_per_bit(t, columns["i(vdd)"], vdd, t_start, t_stop, 1 / ui)
+    split = energy_split(t, columns, vdd, t_start, t_stop, ui)
     parts = check_energy_sum(split, energy)
     say(f"lane: block groups add up to {parts:.4f} of {energy:.4f} pJ/bit")
     vs_min, vs_max = vs_range_mv(t, columns["v(vs)"], t_start, t_stop)
     tx_cm = pad_common_mode(t, columns, t_start, t_stop)
     if plot:
-        measure.eye_plot(t, vdiff, UI, t_start, t_stop + 2 * UI, plot,
-                         f"{profile} channel, {settings['corner']}, {benchlib.source_label(settings['netlist'])}")
+        rate = f", {1e-9 / ui:.1f} Gb/s" if scale != 1 else ""
+        measure.eye_plot(t, vdiff, ui, t_start, t_stop + 2 * ui, plot,
+                         f"{profile} channel{rate}, {settings['corner']}, {benchlib.source_label(settings['netlist'])}")
 
     return {
         "t": t, "vdiff": vdiff, "t_start": t_start, "t_stop": t_stop, "phase": eye.phase,
@@ -560,27 +629,46 @@ def analyse(settings, profile, folder, periods, codes, plot):
         "first_window": int((offset - HISTORY_BITS) % 4),
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
         "eye": eye, "energy_pj": energy, "energy_split": split, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
-        "tx_cm": tx_cm,
+        "tx_cm": tx_cm, "ui": ui,
+        **({"latency": idle_latency(t, columns, vdd, ui)} if "v(wclk)" in columns else {}),
     }
 
 
-def run(settings, profile, folder, periods, codes, plot=None):
+def run(settings, profile, folder, periods, codes, plot=None, rate="2g4"):
     """Run the lane at the corner over periods PRBS7 periods from the held codes (PU, PD) and measure it."""
     folder = pathlib.Path(folder)
-    say(f"lane: codes PU {codes[0]}, PD {codes[1]}")
+    ui = rates.rate(rate).ui
+    extra = rate_defines(profile, rate)
+    say(f"lane: codes PU {codes[0]}, PD {codes[1]}, {1e-9 / ui:.1f} Gb/s")
 
     # Start from the DC split of the logic's own legs
-    legs = dry_run(folder / "dry", codes, profile)
+    legs = dry_run(folder / "dry", codes, profile, extra)
     dc_legs = dc_split(legs)
     say(f"lane: data legs {legs}, DC split {dc_legs}")
 
     # Run the lane with its supply probes under Sparse
     # KLU finds no operating point for this deck at tt and ff_cold and stalls
     # in its first nanoseconds at ss_hot, while Sparse runs it at every corner.
-    stop_after = SETTLING + (periods * PATTERN + 3) * UI
-    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, solver="sparse")
+    stop_after = SETTLING * ui / UI + (periods * PATTERN + 3) * ui
+    waves = WAVES if rate == "2g4" else LATENCY_WAVES
+    deck = lane_deck(settings, profile, codes, dc_legs, folder, stop_after, defines=extra, waves=waves,
+                     solver="sparse", ui=ui)
     benchlib.run_ngspice(deck, folder, "lane")
-    return analyse(settings, profile, folder, periods, codes, plot)
+    return analyse(settings, profile, folder, periods, codes, plot, ui, waves)
+
+
+def rate_defines(profile, rate):
+    """Wrapper macros that give the long profile's legs at a slower rate.
+
+    The logic of this lane has no RATE register, so the long profile at a
+    slower rate is written as the custom profile at its swing code with
+    DEEMPH at that rate's LONG_K, which drives the same legs.
+    """
+    if rate == "2g4":
+        return {}
+    if profile != "long":
+        raise BenchError(f"only the long profile runs at the slower rates, not the {profile} profile")
+    return {"PROFILE": 2, "SWING": benchlib.PROFILES[profile]["swing"], "DEEMPH": compare.profile_k(profile, rate)}
 
 
 def print_comparison(profile, found, result):
@@ -603,6 +691,8 @@ def main():
     parser.add_argument("profile", choices=sorted(benchlib.PROFILES))
     parser.add_argument("--plot", help="write the eye plot to this PNG")
     parser.add_argument("--codes", help="PU,PD codes for a design run, in place of the calibration")
+    parser.add_argument("--rate", choices=list(rates.RATES), default="2g4",
+                        help="phase rate: 2g4, 1g2 or 0g6 for 2.4, 1.2 or 0.6 Gb/s")
     args = parser.parse_args()
 
     try:
@@ -622,13 +712,14 @@ def main():
 
         # Simulate the blocks that the model's eye needs, one deck at a time
         spent = benchlib.cpu_minutes()
-        found = compare.lane_blocks(settings, args.profile, codes, compare.profile_k(args.profile),
-                                    folder / "blocks")
+        rate = rates.rate(args.rate)
+        found = compare.lane_blocks(settings, args.profile, codes, compare.profile_k(args.profile, args.rate),
+                                    folder / "blocks", rate.ui)
         block_minutes = benchlib.cpu_minutes() - spent
 
         # Run the lane
         spent = benchlib.cpu_minutes()
-        result = run(settings, args.profile, folder, PERIODS, codes, plot)
+        result = run(settings, args.profile, folder, PERIODS, codes, plot, args.rate)
         lane_minutes = benchlib.cpu_minutes() - spent
         figure("deemph_k", result["k"])
         figure("eye_height_mv", result["eye"].height_mv)
@@ -642,6 +733,9 @@ def main():
         figure("vs_max_mv", result["vs_max_mv"])
         figure("tx_cm_pp_mv", result["tx_cm"].pp_mv)
         figure("tx_cm_hf_mv", result["tx_cm"].hf_mv)
+        if "latency" in result:
+            figure("latency_ns", 1e9 * result["latency"])
+        figure("rate_gbps", 1e-9 * rate.bitrate)
         figure("lane_cpu_minutes", lane_minutes)
         figure("block_cpu_minutes", block_minutes)
 

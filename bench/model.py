@@ -16,7 +16,7 @@ sys.path.append(str(BENCH))
 
 import benchlib
 from benchlib import UI, BenchError, figure, say
-from model import blocks, calibration, channel, eye, measure, replica
+from model import blocks, calibration, channel, eye, measure, rates, replica
 from model.compare import TX_PAD_F, driver, edge_jitter, long_k
 
 LONG_SWING = 27
@@ -56,10 +56,17 @@ def block_simulations(settings, folder, calibrated):
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
-    # Start the runs deck, the longest, beside the others
+    # Start the runs decks, the longest, beside the others, 2.4 Gb/s first
+    # Only the runs decks depend on the phase rate, so the slower rates take
+    # theirs alone, each at its own LONG_K.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    say("model: serialiser timing against run length and the word before, runs deck (in the background)")
+    say("model: serialiser timing against run length and the word before, runs decks (in the background)")
     runs = pool.submit(blocks.serialiser_runs, settings, split, folder / "runs")
+    slower = {}
+    for name in rates.SLOWER:
+        rate = rates.rate(name)
+        rate_split = blocks.deemph_split(*codes[LONG_SWING], rates.long_k(name))
+        slower[name] = pool.submit(blocks.serialiser_runs, settings, rate_split, folder / f"runs_{name}", rate.ui)
     try:
         found = other_blocks(settings, folder, codes, split)
 
@@ -69,7 +76,10 @@ def block_simulations(settings, folder, calibrated):
         # part of that term.
         mux = found.pop("mux")
         found["jitter"] = {**runs.result(), "mux_offsets": mux["offsets"], "dm_pp_ui": mux["dm_pp_ui"]}
+        found["rate_jitter"] = {name: future.result() for name, future in slower.items()}
     finally:
+        for future in slower.values():
+            future.cancel()
         pool.shutdown(wait=True)
     return {"calibration": calibrated, "codes": codes, **found}
 
@@ -156,6 +166,49 @@ def print_timing(jitter):
         figure("mux_offset_mismatch_ps", 1e12 * blocks.worst_difference(predicted, jitter["mux_offsets"]))
 
 
+def long_sweep(found, impairments, ui=UI):
+    """Statistical eye of every k on the long channel at code 27, {k: eye}."""
+    long_link = eye.Link(channel.LONG_CHANNEL, TX_PAD_F)
+    edge = found["edges"]["emf_edge"]
+    eyes = {}
+    for k, level in found["levels"][LONG_SWING].items():
+        t, pulse = long_link.pulse_response(driver(level, found["source_ohm"][LONG_SWING], edge), ui)
+        eyes[k] = eye.statistical_eye(t, pulse, impairments, ui=ui)
+    return eyes
+
+
+def print_sweep(eyes, chosen, suffix=""):
+    """Print the sweep, its best code, LONG_K and the eye at LONG_K; suffix names the rate."""
+    heights = {k: result.height_mv for k, result in eyes.items()}
+    if chosen not in heights:
+        raise BenchError(f"LONG_K{suffix.upper()} = {chosen} is not in the k sweep")
+    for k, result in eyes.items():
+        figure(f"sweep_k{k}{suffix}_mv", result.height_mv)
+        figure(f"sweep_k{k}{suffix}_width_ui", result.width_ui)
+    best = best_code(heights)
+    figure(f"sweep_best_k{suffix}", best)
+    figure(f"long_k{suffix}", chosen)
+    figure(f"long_k_shortfall{suffix}_mv", heights[best] - heights[chosen])
+    figure(f"long_eye_height{suffix}_mv", eyes[chosen].height_mv)
+    figure(f"long_eye_width{suffix}_ui", eyes[chosen].width_ui)
+    figure(f"timing_margin{suffix}_ui", eyes[chosen].width_ui)
+
+
+def rate_eyes(settings, found):
+    """The k sweep and the eye at each slower rate's LONG_K, with that rate's serialiser timing."""
+    for name in rates.SLOWER:
+        rate = rates.rate(name)
+        timing = found["rate_jitter"][name]
+        say(f"model: k sweep on the long channel at {1e-9 * rate.bitrate:.1f} Gb/s")
+        figure(f"window_offset_pp{rate.suffix}_ui", float(np.ptp(list(timing["offsets"].values()))) / rate.ui)
+        figure(f"run_delay_pp{rate.suffix}_ui", float(np.ptp(timing["runs"])) / rate.ui)
+        figure(f"memory_delay{rate.suffix}_ps", 1e12 * timing["memory"])
+        figure(f"runs_fit_rms{rate.suffix}_ps", 1e12 * timing["rms"])
+        impairments = eye.Impairments(ASSUMED_RJ, found["noise"], *edge_jitter(timing))
+        figure(f"assumed_dj_pp{rate.suffix}_ps", 1e12 * float(np.ptp(impairments.dj)))
+        print_sweep(long_sweep(found, impairments, rate.ui), rates.long_k(name), rate.suffix)
+
+
 def model_eyes(settings, found, folder):
     """The k sweep, the eyes at LONG_K and on the short channel, and the flat-loss variant."""
     impairments = eye.Impairments(ASSUMED_RJ, found["noise"], *edge_jitter(found["jitter"]))
@@ -166,25 +219,12 @@ def model_eyes(settings, found, folder):
 
     # Sweep k on the long channel
     say("model: k sweep on the long channel")
-    long_link = eye.Link(channel.LONG_CHANNEL, TX_PAD_F)
-    heights, eyes = {}, {}
-    for k, level in found["levels"][LONG_SWING].items():
-        t, pulse = long_link.pulse_response(driver(level, found["source_ohm"][LONG_SWING], edge))
-        eyes[k] = eye.statistical_eye(t, pulse, impairments)
-        heights[k] = eyes[k].height_mv
-        figure(f"sweep_k{k}_mv", heights[k])
-        figure(f"sweep_k{k}_width_ui", eyes[k].width_ui)
-    best = best_code(heights)
+    eyes = long_sweep(found, impairments)
     chosen = long_k()
-    figure("sweep_best_k", best)
-    figure("long_k", chosen)
-    figure("long_k_shortfall_mv", heights[best] - heights[chosen])
+    print_sweep(eyes, chosen)
 
     # Long channel at LONG_K
     result = eyes[chosen]
-    figure("long_eye_height_mv", result.height_mv)
-    figure("long_eye_width_ui", result.width_ui)
-    figure("timing_margin_ui", result.width_ui)
     title = f"long channel, code {LONG_SWING}, k {chosen}, {settings['corner']}, model"
     eye.plot_statistical_eye(result, folder / "stat_eye_long.png", title)
     eye.plot_bathtub(result, folder / "bathtub_long.png", title)
@@ -217,6 +257,7 @@ def main():
         figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
         print_parameters(found)
         model_eyes(settings, found, folder)
+        rate_eyes(settings, found)
         figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, calibration.CalibrationError, replica.ParameterError, eye.ModelError,
             measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:

@@ -51,6 +51,16 @@ RUN_CLASSES = 7
 # A window's select sees the bit it carried one word (4 UI) earlier
 WORD_UI = 4
 
+# Transient step limit at 2.4 Gb/s, widened in proportion at the slower rates
+STEP_LIMIT = 10e-12
+
+
+def step_limit(ui=UI):
+    """Largest transient step at the rate of ui."""
+    if not ui >= UI * (1 - 1e-9):
+        raise BenchError(f"unit interval {ui!r} s is shorter than the lane's {UI:.4e} s")
+    return STEP_LIMIT * ui / UI
+
 
 @dataclass
 class Levels:
@@ -479,21 +489,24 @@ def jitter_deck(settings, codes):
     return serialiser_deck(settings, codes, bits, JITTER_SETTLE + JITTER_WORDS * 16 * UI + JITTER_TAIL * UI, "mux")
 
 
-def serialiser_deck(settings, codes, bits, stop, name):
-    """tx_mux41 from tx_clkbuf's phases with bits repeated, the pre-drivers as its load."""
+def serialiser_deck(settings, codes, bits, stop, name, ui=UI):
+    """tx_mux41 from tx_clkbuf's phases with bits repeated, the pre-drivers as its load.
+
+    The phases run at the rate of ui, and the step limit follows the UI.
+    """
     vdd = settings["vdd"]
     deck = [f"Tahven serialiser timing, {settings['corner']}"]
     deck += benchlib.includes(settings)
     deck += ["", "* lane supply", "vdd vdd 0 {vdd}"]
-    deck += benchlib.phase_sources()
+    deck += benchlib.phase_sources(ui=ui)
     deck += clock_buffer()
     deck += ["* divider held in reset, as the lane's load on its clock",
              "v_rst rst_src 0 {vdd}", "r_rst rst_src rst 200",
              "xclkdiv vdd 0 ckdiv rst ck300 ck300b sclk wclk tx_clkdiv"]
 
     # Switch each q a little after the ck180 bench edge, as tx_ser84 does
-    period = benchlib.PHASE_PERIOD
-    first = 0.5e-9 + 2 * UI + 25e-12 + 100e-12
+    period = 4 * ui
+    first = 0.5e-9 + 2 * ui + 25e-12 + 100e-12
     cycles = int(math.ceil(stop / period)) + 1
     deck += ["* serialiser inputs, 40 ps edges behind 200 ohm"]
     for lane in range(4):
@@ -516,7 +529,8 @@ def serialiser_deck(settings, codes, bits, stop, name):
         gates = " ".join(f"g{name}{prefix}" for name in GROUPS)
         deck.append(f"xpredrv{prefix} vdd 0 {data} hs_en 0 {' '.join(GROUPS)} {gates} tx_predrv")
     deck += ["", ".control", "set wr_vecnames", "set wr_singlescale", "save v(dm) v(dmb) v(dp) v(dpb)",
-             f"tran 2p {stop:.4e} 0 10p", f"wrdata {name}.txt v(dm) v(dmb) v(dp) v(dpb)", ".endc", ".end"]
+             f"tran 2p {stop:.4e} 0 {step_limit(ui) * 1e12:.4g}p", f"wrdata {name}.txt v(dm) v(dmb) v(dp) v(dpb)",
+             ".endc", ".end"]
     return deck
 
 
@@ -640,7 +654,7 @@ def timing_odds(classes=RUN_CLASSES):
     return [pair for pair in pairs if pair[2] > 0]
 
 
-def fit_serialiser_timing(times, rising, starts, bits, classes=RUN_CLASSES):
+def fit_serialiser_timing(times, rising, starts, bits, classes=RUN_CLASSES, ui=UI):
     """Window, run-length and word-change terms of the serialiser's edge delay, fitted together.
 
     times are differential crossings and starts the index in bits of the bit
@@ -677,7 +691,7 @@ def fit_serialiser_timing(times, rising, starts, bits, classes=RUN_CLASSES):
     matrix[-1, len(keys):-1] = run_weights(classes)
     if np.linalg.matrix_rank(matrix) < columns:
         raise BenchError("the edges cannot tell the word-change term from the run and window terms")
-    target = np.append(times - starts * UI, 0.0)
+    target = np.append(times - starts * ui, 0.0)
     solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
     residual = target[:-1] - matrix[:-1] @ solution
     windows = solution[:len(keys)]
@@ -716,7 +730,7 @@ def worst_difference(first, second):
     return max(abs(first[key] - second[key]) for key in first)
 
 
-def edge_starts(t, vdiff, bits, start, least=None):
+def edge_starts(t, vdiff, bits, start, least=None, ui=UI):
     """Differential crossings after start, each with the index in bits of the bit it begins.
 
     At least least bits (by default the whole pattern) must be received.
@@ -729,8 +743,8 @@ def edge_starts(t, vdiff, bits, start, least=None):
         raise BenchError(f"the data crossed {len(times)} times after {start:.3e} s")
 
     # Slice each UI slot and find the pattern's offset
-    slots = np.round((times - times[0]) / UI).astype(int)
-    centres = times[0] + (np.arange(slots[-1]) + 0.5) * UI
+    slots = np.round((times - times[0]) / ui).astype(int)
+    centres = times[0] + (np.arange(slots[-1]) + 0.5) * ui
     received = (np.interp(centres, t, vdiff) > 0).astype(int)
     pattern = np.asarray(bits, dtype=int)
     if len(received) < least:
@@ -743,7 +757,7 @@ def edge_starts(t, vdiff, bits, start, least=None):
     return times, rising, slots + offset
 
 
-def merge_runs(early, late, period, shift):
+def merge_runs(early, late, period, shift, ui=UI):
     """Edges of both runs decks with each bit of the period once, on the first deck's time base.
 
     early and late are (times, rising, starts) from edge_starts, the late deck
@@ -760,18 +774,18 @@ def merge_runs(early, late, period, shift):
         raise BenchError(f"the first runs deck kept no edge before bit {RUN_SPLIT}")
     first = int(starts[keep].min())
     late_keep = (late_starts >= RUN_SPLIT) & (late_starts < period + first)
-    return (np.concatenate([times[keep], late_times[late_keep] + shift * UI]),
+    return (np.concatenate([times[keep], late_times[late_keep] + shift * ui]),
             np.concatenate([rising[keep], late_rising[late_keep]]),
             np.concatenate([starts[keep], late_starts[late_keep]]))
 
 
-def serialiser_runs(settings, codes, folder):
+def serialiser_runs(settings, codes, folder, ui=UI):
     """Serialiser edge delay at dm and dmb against window, run length and the bit one word earlier.
 
     One PRBS7 period runs in two decks at once, each with its own settle, and
     merge_runs keeps each bit once. The second deck starts RUN_HISTORY bits
     before RUN_SPLIT, so that each kept edge follows the bits that the pattern
-    puts before it.
+    puts before it. The phases run at the rate of ui.
     """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
@@ -781,12 +795,12 @@ def serialiser_runs(settings, codes, folder):
     # Run both decks at once, one ngspice each
     def simulate(name):
         sent, count = parts[name]
-        stop = RUN_SETTLE + (count + RUN_TAIL) * UI
-        benchlib.run_ngspice(serialiser_deck(settings, codes, sent, stop, name), folder / name, name)
+        stop = RUN_SETTLE + (count + RUN_TAIL) * ui
+        benchlib.run_ngspice(serialiser_deck(settings, codes, sent, stop, name, ui), folder / name, name)
         t, columns = measure.read_wrdata(folder / name / f"{name}.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
-        return edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE, least=count)
+        return edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE, least=count, ui=ui)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         early, late = pool.map(simulate, list(parts))
-    times, rising, starts = merge_runs(early, late, len(bits), shift)
-    return fit_serialiser_timing(times, rising, starts, bits)
+    times, rising, starts = merge_runs(early, late, len(bits), shift, ui)
+    return fit_serialiser_timing(times, rising, starts, bits, ui=ui)

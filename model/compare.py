@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from model import blocks, eye
+from model import blocks, eye, rates
 from model.blocks import UI, BenchError, benchlib, say
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -26,9 +26,11 @@ def long_k(path=REGISTERS):
     return value
 
 
-def profile_k(profile):
-    """The de-emphasis code that the logic sets in a profile."""
-    return long_k() if profile == "long" else 0
+def profile_k(profile, rate="2g4"):
+    """The de-emphasis code that the logic sets in a profile at a rate."""
+    if profile != "long":
+        return 0
+    return long_k() if rate == "2g4" else rates.long_k(rate)
 
 
 def driver(level, source_ohm, edge):
@@ -99,12 +101,13 @@ def error_pct(model_mv, lane_mv):
     return 100 * abs(model_mv - lane_mv) / lane_mv
 
 
-def lane_blocks(settings, profile, codes, k, folder):
+def lane_blocks(settings, profile, codes, k, folder, ui=UI):
     """Block simulations that the model's eye over a lane's bits needs, one deck at a time.
 
     The driver levels are taken at the profile's swing code and k only, and
     the regulator at that code under the transition load only. The runs deck
-    gives the window offsets with the run and word terms.
+    gives the window offsets with the run and word terms, with the phases at
+    the rate of ui.
     """
     folder = pathlib.Path(folder)
     swing = benchlib.PROFILES[profile]["swing"]
@@ -124,9 +127,9 @@ def lane_blocks(settings, profile, codes, k, folder):
     edges = blocks.pad_edges(settings, swing, tuple(codes), source_ohm, folder / "edge")
 
     say("compare: serialiser timing over one PRBS7 period")
-    timing = blocks.serialiser_runs(settings, blocks.deemph_split(*codes, k), folder / "runs")
+    timing = blocks.serialiser_runs(settings, blocks.deemph_split(*codes, k), folder / "runs", ui)
     return {"codes": tuple(codes), "k": k, "vs": vs, "level": level, "source_ohm": source_ohm,
-            "edges": edges, "timing": timing}
+            "edges": edges, "timing": timing, "ui": ui}
 
 
 def lane_model_eye(link, found, result):
@@ -141,11 +144,14 @@ def lane_model_eye(link, found, result):
         raise BenchError(f"the lane ran at k = {result['k']}, the block decks at k = {found['k']}")
     if tuple(result["codes"]) != tuple(found["codes"]):
         raise BenchError(f"the lane held codes {tuple(result['codes'])}, the block decks used {found['codes']}")
+    ui = found.get("ui", UI)
+    if not math.isclose(result.get("ui", UI), ui, rel_tol=1e-9):
+        raise BenchError(f"the lane ran at a UI of {result.get('ui', UI):.4e} s, the block decks at {ui:.4e} s")
     sent = result["sent"]
-    span = int(round((result["t_stop"] - result["t_start"]) / UI)) + 2
+    span = int(round((result["t_stop"] - result["t_start"]) / ui)) + 2
     bits = extend_prbs7(sent.bits, span + 8)
     timing = found["timing"]
     offsets = serialiser_offsets(timing["offsets"], bits, result["first_window"], timing["runs"],
                                  timing["memory"])
-    t, pulse = link.pulse_response(driver(found["level"], found["source_ohm"], found["edges"]["emf_edge"]))
-    return eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets)
+    t, pulse = link.pulse_response(driver(found["level"], found["source_ohm"], found["edges"]["emf_edge"]), ui)
+    return eye.deterministic_eye(t, pulse, bits, sent.first, span, result["phase"], offsets, ui=ui)

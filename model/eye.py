@@ -82,14 +82,14 @@ class Link:
         self.frequency = np.fft.rfftfreq(POINTS, STEP)
         self.network = channel.with_pads(parts, self.frequency, tx_pad_f, rx_pad_f)
 
-    def pulse_response(self, driver):
-        """Receiver voltage for one +1 symbol, de-emphasis included, on the 1 ps grid."""
+    def pulse_response(self, driver, ui=UI):
+        """Receiver voltage for one +1 symbol of ui, de-emphasis included, on the 1 ps grid."""
         t = np.arange(POINTS) * STEP
         edge = lambda start: raised_cosine(t - start, driver.edge)
-        pulse = edge(PULSE_START) - edge(PULSE_START + UI)
+        pulse = edge(PULSE_START) - edge(PULSE_START + ui)
 
         # Add the post tap one UI later
-        delay = np.exp(-2j * np.pi * self.frequency * UI)
+        delay = np.exp(-2j * np.pi * self.frequency * ui)
         spectrum = np.fft.rfft(pulse) * channel.source_transfer(self.network, driver.source_ohm)
         return t, np.fft.irfft(spectrum * (driver.main + driver.post * delay), n=POINTS)
 
@@ -102,10 +102,12 @@ def raised_cosine(t, duration):
     return 0.5 * (1 - np.cos(np.pi * phase))
 
 
-def _check_pulse(t, pulse):
+def _check_pulse(t, pulse, ui=UI):
     t = np.asarray(t, dtype=float)
     pulse = np.asarray(pulse, dtype=float)
-    if t.ndim != 1 or t.shape != pulse.shape or len(t) < 2 * round(UI / STEP):
+    if not ui > 0:
+        raise ModelError(f"unit interval {ui!r} s is not positive")
+    if t.ndim != 1 or t.shape != pulse.shape or len(t) < 2 * round(ui / STEP):
         raise ModelError("pulse response must be two equal 1-D arrays of at least 2 UI")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(pulse))):
         raise ModelError("pulse response holds NaN or infinite values")
@@ -130,14 +132,14 @@ def pulse_centre(t, pulse):
     return 0.5 * (t[left] + t[right])
 
 
-def cursors(t, pulse, offsets):
+def cursors(t, pulse, offsets, ui=UI):
     """Cursor k at offset o: pulse(centre + o + k UI), as offsets x cursors, and the cursor numbers."""
-    t, pulse = _check_pulse(t, pulse)
+    t, pulse = _check_pulse(t, pulse, ui)
     peak = pulse_centre(t, pulse)
-    first = -int(np.floor((peak - t[0]) / UI))
-    last = int(np.floor((t[-1] - peak) / UI)) - 1
+    first = -int(np.floor((peak - t[0]) / ui))
+    last = int(np.floor((t[-1] - peak) / ui)) - 1
     numbers = np.arange(first, last + 1)
-    times = peak + offsets[:, None] + numbers[None, :] * UI
+    times = peak + offsets[:, None] + numbers[None, :] * ui
     return np.interp(times, t, pulse, left=0.0, right=0.0), numbers
 
 
@@ -212,13 +214,13 @@ def jitter_weights(impairments, step):
     return taps, weights / odds.sum()
 
 
-def statistical_eye(t, pulse, impairments, ber=BER):
+def statistical_eye(t, pulse, impairments, ber=BER, ui=UI):
     """Eye height and width at ber, with the bathtub and the height against sampling offset."""
-    step = UI / PHASES_PER_UI
+    step = ui / PHASES_PER_UI
     taps, weights = jitter_weights(impairments, step)
     span = int(round(PHASE_SPAN_UI * PHASES_PER_UI))
     offsets = np.arange(-span + taps[0], span + taps[-1] + 1) * step
-    samples, numbers = cursors(t, pulse, offsets)
+    samples, numbers = cursors(t, pulse, offsets, ui)
     grid, cdf = level_cdf(samples, numbers, impairments.noise)
 
     # Mix the rows over the jitter offsets
@@ -228,7 +230,7 @@ def statistical_eye(t, pulse, impairments, ber=BER):
         if weight > 0:
             start = tap - taps[0]
             mixed += weight * cdf[start:start + count]
-    phase = np.arange(-span, span + 1) * step / UI
+    phase = np.arange(-span, span + 1) * step / ui
 
     # A one is lost below 0 V; the zero's side mirrors it
     zero = np.searchsorted(grid, 0.0)
@@ -273,60 +275,62 @@ def _opening(phase, error, ber):
     return float(edge(right, right + 1) - edge(left, left - 1))
 
 
-def step_response(t, pulse):
+def step_response(t, pulse, ui=UI):
     """Response to a symbol step, the pulse summed with its copies every UI after it."""
-    t, pulse = _check_pulse(t, pulse)
+    t, pulse = _check_pulse(t, pulse, ui)
     out = np.zeros_like(pulse)
-    for copy in range(int(np.floor((t[-1] - t[0]) / UI)) + 1):
-        out += np.interp(t - copy * UI, t, pulse, left=0.0)
+    for copy in range(int(np.floor((t[-1] - t[0]) / ui)) + 1):
+        out += np.interp(t - copy * ui, t, pulse, left=0.0)
     return out
 
 
-def waveform(t, pulse, bits, edge_offsets=None, step=STEP):
+def waveform(t, pulse, bits, edge_offsets=None, step=STEP, ui=UI):
     """Receiver voltage for a bit sequence, bit n sent n UI after bit 0.
 
     With edge_offsets, the edge that starts bit n is moved by edge_offsets[n]
     (late positive), and the waveform is built from steps, so that a bit's two
     edges can move apart. The symbols before bit 0 count as 0.
     """
-    t, pulse = _check_pulse(t, pulse)
+    t, pulse = _check_pulse(t, pulse, ui)
     symbols = 2 * np.asarray(bits, dtype=float) - 1
     if symbols.ndim != 1 or not np.all(np.abs(symbols) == 1):
         raise ModelError("bits must be a 1-D sequence of 0 and 1")
-    out_t = np.arange(t[0], t[0] + len(symbols) * UI + (t[-1] - t[0]) / 4, step)
+    out_t = np.arange(t[0], t[0] + len(symbols) * ui + (t[-1] - t[0]) / 4, step)
     out = np.zeros_like(out_t)
     if edge_offsets is None:
         for index, symbol in enumerate(symbols):
-            out += symbol * np.interp(out_t - index * UI, t, pulse, left=0.0, right=0.0)
+            out += symbol * np.interp(out_t - index * ui, t, pulse, left=0.0, right=0.0)
         return out_t, out
 
     # Sum one step a transition, each at its own edge time
     edge_offsets = np.asarray(edge_offsets, dtype=float)
     if edge_offsets.shape != symbols.shape or not np.all(np.isfinite(edge_offsets)):
         raise ModelError("edge offsets must be one finite value a bit")
-    response = step_response(t, pulse)
+    response = step_response(t, pulse, ui)
     changes = np.diff(np.concatenate(([0.0], symbols)))
     for index in np.nonzero(changes)[0]:
-        start = index * UI + edge_offsets[index]
+        start = index * ui + edge_offsets[index]
         out += changes[index] * np.interp(out_t - start, t, response, left=0.0, right=response[-1])
     return out_t, out
 
 
-def deterministic_eye(t, pulse, bits, first, span_ui, phase=0.5 * UI, edge_offsets=None):
+def deterministic_eye(t, pulse, bits, first, span_ui, phase=None, edge_offsets=None, ui=UI):
     """Eye of the waveform for bits over span_ui UI, without noise or random jitter.
 
-    The window starts phase before the main cursor of bit first, as a
-    transistor window whose bit first is sliced phase after its start.
+    The window starts phase (by default half a UI) before the main cursor of
+    bit first, as a transistor window whose bit first is sliced phase after
+    its start.
     """
-    t, pulse = _check_pulse(t, pulse)
+    t, pulse = _check_pulse(t, pulse, ui)
+    phase = 0.5 * ui if phase is None else phase
     if first < 1 or first + span_ui > len(bits):
         raise ModelError(f"bits {first} to {first + span_ui} are not all in the {len(bits)} bits given")
-    if not 0 <= phase < UI:
+    if not 0 <= phase < ui:
         raise ModelError(f"phase {phase:g} s is not within one UI")
-    out_t, out = waveform(t, pulse, bits, edge_offsets)
+    out_t, out = waveform(t, pulse, bits, edge_offsets, ui=ui)
     peak = pulse_centre(t, pulse) - t[0]
-    start = out_t[0] + peak + first * UI - phase
-    return measure.eye(out_t, out, UI, start, start + span_ui * UI)
+    start = out_t[0] + peak + first * ui - phase
+    return measure.eye(out_t, out, ui, start, start + span_ui * ui)
 
 
 def plot_statistical_eye(result, path, title):

@@ -313,22 +313,22 @@ RUN_SUPPLIES = {"i(xlane.xclkbuf:vdd)": 0.6e-3, "i(xlane.xclkdiv:vdd)": 0.4e-3, 
 
 
 def write_lane_run(folder, t_live=21.5e-9, flip=None, status_rises=True, hs_en=True, stray_ma=0.0,
-                   pad_cm=None, drop=None):
-    """lane.txt with known bits, legs, supply and Vs, in the layout the deck writes."""
-    vdd, step, t0, delay = 1.2, UI / 8, 0.5e-9, 5e-9
-    t = np.arange(0, 160e-9, step)
+                   pad_cm=None, drop=None, ui=UI):
+    """lane.txt with known bits, legs, supply and Vs, in the layout the deck writes, at the rate of ui."""
+    vdd, step, t0, delay = 1.2, ui / 8, 0.5e-9, 5e-9 * ui / UI
+    t = np.arange(0, 160e-9 * ui / UI, step)
     stream = np.array([0] * 60 + [1, 1, 0, 0] * 4 + prbs.prbs7(400))
 
     # Sent bits, 8 to a sclk period, sclk high in the first half
-    cycle = np.floor((t - t0) / (8 * UI)).astype(int)
+    cycle = np.floor((t - t0) / (8 * ui)).astype(int)
     inside = (cycle >= 0) & (cycle < len(stream) // 8)
-    sclk = np.where(inside & (((t - t0) / (8 * UI)) % 1 < 0.5), vdd, 0.0)
+    sclk = np.where(inside & (((t - t0) / (8 * ui)) % 1 < 0.5), vdd, 0.0)
     columns = {"v(sclk)": sclk}
     for bit in range(8):
         columns[f"v(ser8_{bit})"] = np.where(inside, stream[np.clip(cycle, 0, None) * 8 + bit] * vdd, 0.0)
 
     # Received bits
-    index = np.floor((t - t0 - delay) / UI).astype(int)
+    index = np.floor((t - t0 - delay) / ui).astype(int)
     received = np.where(index >= 0, stream[np.clip(index, 0, None)], 0)
     if flip is not None:
         received = np.where(index == flip, 1 - received, received)
@@ -656,7 +656,7 @@ def fake_run(monkeypatch, failure=None):
         return ""
 
     monkeypatch.setattr(lane.benchlib, "run_ngspice", fake_ngspice)
-    monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
+    monkeypatch.setattr(lane, "dry_run", lambda folder, codes, profile, extra=None: {"mup": 33, "pup": 13, "mdn": 31, "pdn": 13})
     monkeypatch.setattr(lane.cosim, "setup", lambda *args, **kwargs: ["* logic"])
     monkeypatch.setattr(lane.benchlib, "includes", lambda settings, *files: [f".include {name}" for name in files])
     monkeypatch.setattr(lane, "analyse", lambda *args: "analysed")
