@@ -681,7 +681,7 @@ def print_comparison(profile, found, result):
     figure("memory_delay_ps", 1e12 * timing["memory"])
     for length, delay in enumerate(timing["runs"], start=1):
         figure(f"run_delay_ps_{length}", 1e12 * delay)
-    figure("window_offset_pp_ui", float(np.ptp(list(timing["offsets"].values()))) / UI)
+    figure("window_offset_pp_ui", float(np.ptp(list(timing["offsets"].values()))) / found.get("ui", UI))
     figure("runs_fit_rms_ps", 1e12 * timing["rms"])
     figure("model_error_pct", compare.error_pct(model.height_mv, result["eye"].height_mv))
 

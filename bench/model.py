@@ -56,17 +56,19 @@ def block_simulations(settings, folder, calibrated):
     codes = {swing: (calibrated[swing]["pu"], calibrated[swing]["pd"]) for swing in SWINGS}
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
-    # Start the runs decks, the longest, beside the others, 2.4 Gb/s first
-    # Only the runs decks depend on the phase rate, so the slower rates take
-    # theirs alone, each at its own LONG_K.
+    # Start the runs deck, the longest, beside the others, then the slower rates' mux decks
+    # Only the serialiser's timing depends on the phase rate. The slower rates take the
+    # window offsets of a mux deck at their own rate and LONG_K, and leave out the runs
+    # deck's run and word terms to keep this bench within half of its time-out. The lane
+    # benches at those rates run the runs deck and print the terms left out here.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    say("model: serialiser timing against run length and the word before, runs decks (in the background)")
+    say("model: serialiser timing against run length and the word before, runs deck (in the background)")
     runs = pool.submit(blocks.serialiser_runs, settings, split, folder / "runs")
     slower = {}
     for name in rates.SLOWER:
         rate = rates.rate(name)
         rate_split = blocks.deemph_split(*codes[LONG_SWING], rates.long_k(name))
-        slower[name] = pool.submit(blocks.serialiser_runs, settings, rate_split, folder / f"runs_{name}", rate.ui)
+        slower[name] = pool.submit(blocks.serialiser_jitter, settings, rate_split, folder / f"mux_{name}", rate.ui)
     try:
         found = other_blocks(settings, folder, codes, split)
 
@@ -76,12 +78,18 @@ def block_simulations(settings, folder, calibrated):
         # part of that term.
         mux = found.pop("mux")
         found["jitter"] = {**runs.result(), "mux_offsets": mux["offsets"], "dm_pp_ui": mux["dm_pp_ui"]}
-        found["rate_jitter"] = {name: future.result() for name, future in slower.items()}
+        found["rate_jitter"] = {name: window_timing(future.result()) for name, future in slower.items()}
     finally:
         for future in slower.values():
             future.cancel()
         pool.shutdown(wait=True)
     return {"calibration": calibrated, "codes": codes, **found}
+
+
+def window_timing(mux):
+    """Serialiser timing of a mux deck: its window offsets, with no run or word term."""
+    return {"offsets": mux["offsets"], "runs": np.zeros(blocks.RUN_CLASSES), "memory": 0.0, "rms": 0.0,
+            "dm_pp_ui": mux["dm_pp_ui"]}
 
 
 def other_blocks(settings, folder, codes, split):
@@ -200,10 +208,8 @@ def rate_eyes(settings, found):
         rate = rates.rate(name)
         timing = found["rate_jitter"][name]
         say(f"model: k sweep on the long channel at {1e-9 * rate.bitrate:.1f} Gb/s")
-        figure(f"window_offset_pp{rate.suffix}_ui", float(np.ptp(list(timing["offsets"].values()))) / rate.ui)
-        figure(f"run_delay_pp{rate.suffix}_ui", float(np.ptp(timing["runs"])) / rate.ui)
-        figure(f"memory_delay{rate.suffix}_ps", 1e12 * timing["memory"])
-        figure(f"runs_fit_rms{rate.suffix}_ps", 1e12 * timing["rms"])
+        figure(f"mux41_dj_pp{rate.suffix}_ui", float(np.ptp(list(timing["offsets"].values()))) / rate.ui)
+        figure(f"mux41_dm_edge_pp{rate.suffix}_ui", timing["dm_pp_ui"])
         impairments = eye.Impairments(ASSUMED_RJ, found["noise"], *edge_jitter(timing))
         figure(f"assumed_dj_pp{rate.suffix}_ps", 1e12 * float(np.ptp(impairments.dj)))
         print_sweep(long_sweep(found, impairments, rate.ui), rates.long_k(name), rate.suffix)

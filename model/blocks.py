@@ -483,10 +483,16 @@ def pad_edges(settings, swing, codes, r_source, folder):
 
 # Serialiser timing
 
-def jitter_deck(settings, codes):
+def jitter_settle(ui=UI):
+    """Settle of the mux deck, as many UI at every rate."""
+    return JITTER_SETTLE * (ui / UI)
+
+
+def jitter_deck(settings, codes, ui=UI):
     """tx_mux41 from tx_clkbuf's phases with 0x55AA repeated, the pre-drivers as its load."""
     bits = [JITTER_WORD >> index & 1 for index in range(16)]
-    return serialiser_deck(settings, codes, bits, JITTER_SETTLE + JITTER_WORDS * 16 * UI + JITTER_TAIL * UI, "mux")
+    stop = jitter_settle(ui) + JITTER_WORDS * 16 * ui + JITTER_TAIL * ui
+    return serialiser_deck(settings, codes, bits, stop, "mux", ui)
 
 
 def serialiser_deck(settings, codes, bits, stop, name, ui=UI):
@@ -552,7 +558,7 @@ def anchor_window(word=JITTER_WORD):
     return after_gap.pop()
 
 
-def edge_offsets(t, columns, vdd, start):
+def edge_offsets(t, columns, vdd, start, ui=UI):
     """Timing error of the differential edges, by window and direction.
 
     Each edge of the driver follows dm on side p and dmb on side n, so the
@@ -569,12 +575,12 @@ def edge_offsets(t, columns, vdd, start):
     pairs = []
     for time, rising in zip(dm_times, dm_rising):
         partner = dmb_times[np.argmin(np.abs(dmb_times - time))]
-        if abs(partner - time) > 0.3 * UI:
+        if abs(partner - time) > 0.3 * ui:
             raise BenchError(f"dm crosses at {time:.4e} s with no dmb crossing near it")
         pairs.append((0.5 * (time + partner), rising, time))
 
     # Name the windows from the first edge after a gap
-    gaps = [index for index in range(1, len(pairs)) if pairs[index][0] - pairs[index - 1][0] > 1.5 * UI]
+    gaps = [index for index in range(1, len(pairs)) if pairs[index][0] - pairs[index - 1][0] > 1.5 * ui]
     if not gaps:
         raise BenchError("dm shows no gap of 2 UI to name the windows by")
     anchor = pairs[gaps[0]][0]
@@ -583,10 +589,10 @@ def edge_offsets(t, columns, vdd, start):
     # Place every edge on the UI grid of the anchor
     groups, raw = {}, []
     for centre, rising, time in pairs:
-        position = (centre - anchor) / UI
+        position = (centre - anchor) / ui
         slot = int(round(position))
-        groups.setdefault(((window + slot) % 4, bool(rising)), []).append((position - slot) * UI)
-        raw.append(((time - pairs[0][2]) / UI + 0.5) % 1.0 - 0.5)
+        groups.setdefault(((window + slot) % 4, bool(rising)), []).append((position - slot) * ui)
+        raw.append(((time - pairs[0][2]) / ui + 0.5) % 1.0 - 0.5)
     if len(groups) != 8:
         raise BenchError(f"edges fell in {len(groups)} of the 8 window and direction groups")
     means = {key: float(np.mean(values)) for key, values in groups.items()}
@@ -594,13 +600,16 @@ def edge_offsets(t, columns, vdd, start):
     return {key: value - centre for key, value in sorted(means.items())}, float(np.ptp(raw))
 
 
-def serialiser_jitter(settings, codes, folder):
-    """Deterministic jitter of the serialiser: edge offsets by window and direction, and dm's own peak to peak."""
+def serialiser_jitter(settings, codes, folder, ui=UI):
+    """Deterministic jitter of the serialiser: edge offsets by window and direction, and dm's own peak to peak.
+
+    The phases run at the rate of ui.
+    """
     folder = pathlib.Path(folder)
-    benchlib.run_ngspice(jitter_deck(settings, codes), folder, "mux")
+    benchlib.run_ngspice(jitter_deck(settings, codes, ui), folder, "mux")
     names = ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"]
     t, columns = measure.read_wrdata(folder / "mux.txt", names)
-    offsets, dm_pp = edge_offsets(t, columns, settings["vdd"], JITTER_SETTLE)
+    offsets, dm_pp = edge_offsets(t, columns, settings["vdd"], jitter_settle(ui), ui)
     return {"offsets": offsets, "dm_pp_ui": dm_pp}
 
 
@@ -785,7 +794,8 @@ def serialiser_runs(settings, codes, folder, ui=UI):
     One PRBS7 period runs in two decks at once, each with its own settle, and
     merge_runs keeps each bit once. The second deck starts RUN_HISTORY bits
     before RUN_SPLIT, so that each kept edge follows the bits that the pattern
-    puts before it. The phases run at the rate of ui.
+    puts before it. The phases run at the rate of ui, and the settle lasts
+    as many UI as at 2.4 Gb/s.
     """
     folder = pathlib.Path(folder)
     bits = prbs.prbs7(prbs.PRBS7_PERIOD)
@@ -795,10 +805,11 @@ def serialiser_runs(settings, codes, folder, ui=UI):
     # Run both decks at once, one ngspice each
     def simulate(name):
         sent, count = parts[name]
-        stop = RUN_SETTLE + (count + RUN_TAIL) * ui
+        settle = RUN_SETTLE * ui / UI
+        stop = settle + (count + RUN_TAIL) * ui
         benchlib.run_ngspice(serialiser_deck(settings, codes, sent, stop, name, ui), folder / name, name)
         t, columns = measure.read_wrdata(folder / name / f"{name}.txt", ["v(dm)", "v(dmb)", "v(dp)", "v(dpb)"])
-        return edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, RUN_SETTLE, least=count, ui=ui)
+        return edge_starts(t, columns["v(dm)"] - columns["v(dmb)"], bits, settle, least=count, ui=ui)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         early, late = pool.map(simulate, list(parts))

@@ -162,6 +162,52 @@ def test_serialiser_fit_at_a_slower_rate_recovers_the_terms():
     assert fit["rms"] < 1e-15
 
 
+def mux_waveforms(offsets, ui, start=2e-9):
+    """dm and dmb for 0x55AA twice at the rate of ui, each edge moved by its window's offset."""
+    bits = [0x55AA >> i & 1 for i in range(16)] * 2
+    t = np.arange(0, start + (len(bits) + 2) * ui, 0.5e-12)
+    dm = np.zeros_like(t)
+    level = 0
+    for index, bit in enumerate(bits):
+        if bit != level:
+            edge = start + index * ui + offsets[(index % 4, bool(bit))]
+            dm = dm + np.clip((t - edge) / 40e-12 + 0.5, 0, 1) * (1 if bit else -1)
+            level = bit
+    return t, {"v(dm)": 1.2 * dm, "v(dmb)": 1.2 * (1 - dm)}
+
+
+def test_mux_offsets_at_a_slower_rate_recover_each_window():
+    offsets = {(window, rising): 1e-12 * (5 * window - (6 if rising else -6))
+               for window in range(4) for rising in (False, True)}
+    t, columns = mux_waveforms(offsets, UI_0G6)
+    found, dm_pp = blocks.edge_offsets(t, columns, 1.2, 1e-9, UI_0G6)
+    centre = np.mean(list(offsets.values()))
+    for key, value in offsets.items():
+        assert found[key] == pytest.approx(value - centre, abs=0.05e-12)
+    assert dm_pp == pytest.approx(27e-12 / UI_0G6, abs=0.001)
+
+
+def test_mux_offsets_at_the_wrong_rate_fail():
+    offsets = {(window, rising): 0.0 for window in range(4) for rising in (False, True)}
+    t, columns = mux_waveforms(offsets, UI_1G2)
+    with pytest.raises(BenchError):
+        blocks.edge_offsets(t, columns, 1.2, 1e-9, UI)
+
+
+def test_mux_deck_settles_as_many_ui_at_every_rate():
+    assert blocks.jitter_settle() == blocks.JITTER_SETTLE
+    assert blocks.jitter_settle(UI_0G6) == pytest.approx(4 * blocks.JITTER_SETTLE)
+
+
+def test_window_timing_keeps_the_offsets_without_run_terms():
+    bench = load_bench()
+    offsets = {(window, rising): 1e-12 * window for window in range(4) for rising in (False, True)}
+    timing = bench.window_timing({"offsets": offsets, "dm_pp_ui": 0.01})
+    jitter, odds = compare.edge_jitter(timing)
+    assert sorted(set(jitter)) == pytest.approx([0.0, 1e-12, 2e-12, 3e-12])
+    assert sum(odds) == pytest.approx(1.0)
+
+
 def test_lane_model_eye_refuses_a_lane_at_another_rate():
     found = {"codes": (49, 47), "k": 7, "ui": UI_1G2}
     result = {"codes": (49, 47), "k": 7, "ui": UI}

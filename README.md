@@ -136,6 +136,7 @@ These targets run outside CI, and the notes record their results.
 | `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
 | `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each locked corner, or at the corners of WINDOW_CORNERS (ss_cold among them) | about 50 minutes |
 | `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml`, then the receiver's calibration bench rx_zcal at ss_cold over 8 mismatch samples (`crossed/rx_crossed.toml`) | about 72 minutes |
+| `make lane-1g2`, `make lane-0g6` | The long-channel lane at 1.2 or 0.6 Gb/s at ss_hot (`rates/rates.toml`), with the model's comparison and the idle word's latency | about an hour each |
 | `make layout-plot` | Draws the drawn blocks and renews their plots in `doc/plots/` | seconds |
 | `make doc-eyes` | Runs both lane benches at CORNER (default tt) and renews their eye plots in `doc/plots/` | about 80 CPU minutes |
 
@@ -150,6 +151,7 @@ These targets run outside CI, and the notes record their results.
 | layout/ | One layout script a drawn block (tx_mux41, tx_clkbuf, tx_drv), the plot script and the parallel-device merge of the extracted netlists |
 | signoff/ | tahven.toml, one configuration a drawn block (tx_mux41.toml, tx_clkbuf.toml, tx_drv.toml), the receiver's rx.toml, the locked limits copy and the pending list |
 | crossed/ | The configurations of the crossed corners (the lane's, and the receiver's at ss_cold), run outside CI |
+| rates/ | The configuration of the lane at 1.2 and 0.6 Gb/s, run outside CI |
 | doc/ | The datasheet, the design review table, the design notes and the plots |
 | tests/ | Tests with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 
