@@ -568,10 +568,7 @@ def model_codes(settings, profile, folder):
 
 
 def analyse(settings, profile, folder, periods, codes, plot, ui=UI, waves=WAVES):
-    """Turn the lane waveforms into the bench's result, with the window and slicing at the rate of ui.
-
-    When waves hold wclk, the result also holds the idle word's latency.
-    """
+    """Turn the lane waveforms into the bench's result, with the window and slicing at the rate of ui."""
     vdd = settings["vdd"]
     scale = ui / UI
     t, columns = measure.read_wrdata(folder / "lane.txt", waves)
@@ -630,7 +627,6 @@ def analyse(settings, profile, folder, periods, codes, plot, ui=UI, waves=WAVES)
         "received": received, "codes": codes, "k": k, "bit_errors": errors, "bits": count,
         "eye": eye, "energy_pj": energy, "energy_split": split, "vs_min_mv": vs_min, "vs_max_mv": vs_max,
         "tx_cm": tx_cm, "ui": ui,
-        **({"latency": idle_latency(t, columns, vdd, ui)} if "v(wclk)" in columns else {}),
     }
 
 
@@ -733,14 +729,17 @@ def main():
         figure("vs_max_mv", result["vs_max_mv"])
         figure("tx_cm_pp_mv", result["tx_cm"].pp_mv)
         figure("tx_cm_hf_mv", result["tx_cm"].hf_mv)
-        if "latency" in result:
-            figure("latency_ns", 1e9 * result["latency"])
         figure("rate_gbps", 1e-9 * rate.bitrate)
         figure("lane_cpu_minutes", lane_minutes)
         figure("block_cpu_minutes", block_minutes)
 
         # Compare the model over the lane's own bits
         print_comparison(args.profile, found, result)
+
+        # Time the idle word from its wclk edge to the pads, last, so a failure keeps the figures above
+        if args.rate != "2g4":
+            t, columns = measure.read_wrdata(folder / "lane.txt", LATENCY_WAVES)
+            figure("latency_ns", 1e9 * idle_latency(t, columns, settings["vdd"], rate.ui))
         figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, measure.WaveformError, measure.LockError, eye.ModelError, RuntimeError, OSError,
             ValueError) as error:

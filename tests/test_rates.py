@@ -390,3 +390,17 @@ def test_idle_latency_with_nan_pads_fails():
     columns["v(outp)"][5000] = np.nan
     with pytest.raises(BenchError):
         lane.idle_latency(t, columns, 1.2, UI_1G2)
+
+
+def test_run_at_a_slower_rate_builds_its_deck_with_wclk(monkeypatch, tmp_path):
+    from test_lane import fake_run
+    decks = fake_run(monkeypatch)
+    captured = {}
+    monkeypatch.setattr(lane, "analyse", lambda *args: captured.setdefault("args", args))
+    lane.run({"corner": "ss_hot", "vdd": 1.14}, "long", tmp_path, 2, (52, 49), rate="1g2")
+    deck = decks[0]
+    assert "* bench phases, 300 MHz, in quadrature from the start" in deck
+    wrdata = next(line for line in deck if line.startswith("wrdata"))
+    assert wrdata.endswith(" v(wclk)")
+    assert captured["args"][6] == pytest.approx(UI_1G2)
+    assert captured["args"][7] == lane.LATENCY_WAVES
