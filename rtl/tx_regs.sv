@@ -40,8 +40,8 @@ module tx_regs (
 
   // De-emphasis code of the long profile, the best eye height of the model's sweep at ss_hot
   localparam logic [3:0] LONG_K = 4'd13;
-  localparam logic [3:0] LONG_K_1G2 = 4'd13;
-  localparam logic [3:0] LONG_K_0G6 = 4'd13;
+  localparam logic [3:0] LONG_K_1G2 = 4'd8;
+  localparam logic [3:0] LONG_K_0G6 = 4'd7;
 
   localparam logic [1:0] PROFILE_CUSTOM = 2'd2;
 
