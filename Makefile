@@ -124,7 +124,7 @@ crossed: build
 	signoff sim -j 1 --out build/crossed/sim crossed/tahven_crossed.toml leg drv_code drv cmp vreg_dc vreg vreg_start vreg_step mux41 ser
 	signoff sim -j 1 --out build/crossed/rx crossed/rx_crossed.toml rx_zcal --samples 8
 
-# The long-channel lane at 1.2 and 0.6 Gb/s at ss_hot, outside CI, each about an hour on one core
+# The long-channel lane at 1.2 and 0.6 Gb/s at ss_hot, outside CI, 20 to 30 minutes each on one core
 lane-1g2: build
 	signoff sim -j 1 --out build/rates/lane_1g2 rates/rates.toml lane_long_1g2 --corner ss_hot
 

@@ -136,7 +136,7 @@ These targets run outside CI, and the notes record their results.
 | `make vreg` | The regulator's start-up and turn-on step benches at the three corners | about 3 minutes |
 | `make window` | The held codes at swing codes 0 and 31 over 8 mismatch samples at each locked corner, or at the corners of WINDOW_CORNERS (ss_cold among them) | about 50 minutes |
 | `make crossed` | Each block's bench once at the four crossed corners of `crossed/tahven_crossed.toml`, then the receiver's calibration bench rx_zcal at ss_cold over 8 mismatch samples (`crossed/rx_crossed.toml`) | about 72 minutes |
-| `make lane-1g2`, `make lane-0g6` | The long-channel lane at 1.2 or 0.6 Gb/s at ss_hot (`rates/rates.toml`), with the model's comparison and the idle word's latency | about an hour each |
+| `make lane-1g2`, `make lane-0g6` | The long-channel lane at 1.2 or 0.6 Gb/s at ss_hot (`rates/rates.toml`), with the model's comparison and the idle word's latency | about 20 and 30 minutes |
 | `make layout-plot` | Draws the drawn blocks and renews their plots in `doc/plots/` | seconds |
 | `make doc-eyes` | Runs both lane benches at CORNER (default tt) and renews their eye plots in `doc/plots/` | about 80 CPU minutes |
 
@@ -157,12 +157,13 @@ These targets run outside CI, and the notes record their results.
 
 ## Open items
 
-`signoff/pending` lists the transmitter's two design goals still missed, one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
+`signoff/pending` lists the transmitter's two design goals still missed, the Vs row of the lane at 0.6 Gb/s (outside CI), one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
 
 - rx:spec:rx_samp_clk_to_q, the sampler's clock to output at ss_hot: one of 8 samples takes 441 ps at 0.40 V of common mode against 417 ps (1 UI), after three recorded attempts. A sampler that met it loaded rx_ctle so heavily that the front end's gain at 1.2 GHz fell to 2.8 dB against its 6 dB row, and the narrower preamplifier that restores the gain slows the latch. The note on the receiver sampler records the attempts.
 - rx_clkpi, rx_des84, rx_ctrl and rx_link: the phase interpolator, the deserializer, the receiver's logic and the link rows, which are not built yet.
 
 - tx_predrv_edges, the pre-driver's energy goal: both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts. The pad edge ratio and the gate skew, which were on the same item, now meet their budgets at the three corners.
+- lane_0g6_vs_high, the highest Vs of the lane at 0.6 Gb/s at ss_hot: 420.3 mV against 420 mV, because seven alternating bits last 11.7 ns at that rate and only tx_vreg's decap answers within that time. Every other row of the lane at 1.2 and 0.6 Gb/s is met (the note on the lane at 1.2 and 0.6 Gb/s).
 - tx_mux41_timing, the project's own edge, skew and energy goals for the drawn tx_mux41, judged on PRBS7 as well as on two words. Window 0 is no longer early, but PRBS7 still moves edges by up to 0.087 UI at ss_hot, the complement skew reaches 19 ps, and the block draws 0.73 to 0.91 pJ/bit on PRBS7 against 0.6. These goals are not rows of the specification, and every lane row is met with the block as drawn.
 
 The datasheet's open items section gives the figures.

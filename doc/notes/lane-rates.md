@@ -26,4 +26,32 @@ The logic in this lane has no RATE register, so the bench writes the custom prof
 
 The bench also prints `latency_ns`, the time from the wclk edge that sets STATUS[4] to the rising differential crossing at the transmitter pads that starts the idle word. That edge takes in the idle word, and 0x3333 starts with two ones, so the bench checks that the crossing opens a pulse 2 UI wide within 0.25 UI. The latency bench measures the same time at 2.4 Gb/s (`status_edge_to_idle_ns`), within 20 ps of its marked word's latency.
 
-`rates/rates.toml` holds the two benches, lane_long_1g2 and lane_long_0g6, at ss_hot only, with the lane's cells, its three drawn blocks extracted and ss_hot as `signoff/tahven.toml` defines them. Its rows are those of lane_long at each rate: eye height at least 30 mV, eye width at least 0.4 UI, no bit error, Vs within 5 % and the model within 20 %. Each run takes about an hour of one core, more than CI can take, so `make lane-1g2` and `make lane-0g6` run them outside CI.
+`rates/rates.toml` holds the two benches, lane_long_1g2 and lane_long_0g6, at ss_hot only, with the lane's cells, its three drawn blocks extracted and ss_hot as `signoff/tahven.toml` defines them. Its rows are those of lane_long at each rate: eye height at least 30 mV, eye width at least 0.4 UI, no bit error, Vs within 5 % and the model within 20 %. Each run takes 20 to 30 minutes of one core, more than the CI budget can take beside the lane's own benches, so `make lane-1g2` and `make lane-0g6` run them outside CI.
+
+## Transistor results
+
+Both benches were run once, each on one core, on commit 65f8011 (`signoff sim -j 1 rates/rates.toml lane_long_1g2 --corner ss_hot`, and the same for lane_long_0g6, run folders `/work/runs/rates/lane_1g2` and `/work/runs/rates/lane_0g6`). The figures come from the transistor lane with the drawn blocks (tx_mux41, tx_clkbuf and tx_drv) extracted and every other block as its schematic, long channel, swing code 27, codes PU 52 and PD 52 from the logic's calibration against the model. The 2.4 Gb/s column is the CI run of commit 883acd9 that the README quotes, at the same corner.
+
+| Figure at ss_hot | 2.4 Gb/s (k = 13) | 1.2 Gb/s (k = 8) | 0.6 Gb/s (k = 7) | Limit |
+|---|---|---|---|---|
+| k read back from the legs | 13 | 8 | 7 | the rate's LONG_K |
+| Eye height at the receiver pads | 69.0 mV | 128.1 mV | 186.3 mV | at least 30 mV |
+| Eye width | 0.78 UI | 0.858 UI | 0.955 UI | at least 0.4 UI |
+| Bit errors | 0 of 254 | 0 of 254 | 0 of 254 | 0 |
+| Energy per bit | 4.29 pJ | 5.51 pJ | 8.00 pJ | printed |
+| Lowest and highest Vs over the window | within the rows | 386.9 and 410.4 mV | 385.1 and 420.3 mV | 380 to 420 mV |
+| Common mode at the transmitter pads, peak to peak | 13.2 mV | 12.1 mV | 16.0 mV | printed |
+| Model over the lane's bits, no noise or jitter | not quoted | 130.8 mV | 190.5 mV | |
+| Model error | 7.0 % | 2.1 % | 2.3 % | at most 20 % |
+| Latency, wclk edge to the pads | 4.36 ns (latency bench) | 8.12 ns | 15.62 ns | at most 20 ns |
+| Simulated, lane deck | about 144 ns | 263.4 ns | 525.5 ns | |
+| CPU minutes, lane deck and whole bench | 16.0 (whole bench) | 15.3 and 19.4 | 24.3 and 28.8 | |
+| Wall minutes of the whole bench | 16.6 | 20.5 | 29.7 | 150 (time-out) |
+
+The energy per bit grows as the rate falls because the driver's current through the termination and the regulator's own current flow for a longer bit, while the clocks, the serialiser and the pre-drivers switch about the same charge per bit. The clock and serialiser groups stay at 0.67 and 0.77 pJ/bit at both slower rates, the pre-drivers drop a little (1.32 and 1.28 pJ/bit), and the driver and the regulator take the rest (0.80 and 1.95 pJ/bit at 1.2 Gb/s, 1.52 and 3.76 pJ/bit at 0.6 Gb/s).
+
+The latency is nearly all clocked stages: 8.12 ns is 1.95 times the 4.16 ns that the latency bench gave for the long profile at ss_hot on commit 48ac191 (the note on the latency bench), and 15.62 ns is 3.75 times. Every clocked stage doubles or quadruples, and the gate delays of the pre-driver, the driver and the pads stay the same. At 0.6 Gb/s the latency is within the 20 ns limit but over the 10 ns target.
+
+The runs deck of each slower rate gives run-length terms of 3.5 ps peak to peak at 1.2 Gb/s and 3.2 ps at 0.6 Gb/s (0.4 and 0.2 % of the UI) and a word term of -0.6 and -0.5 ps. These are the terms that the model bench leaves out at those rates. The model over the lane's own bits agrees with the transistors within 2.3 %.
+
+At 0.6 Gb/s the highest Vs misses the project row by 0.3 mV, and every other row of both rates is met. The note on Vs at the slower rates gives the cause and a fix that has not been made.

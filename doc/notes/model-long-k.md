@@ -48,3 +48,9 @@ The transistor lane at ss_hot with LONG_K set to 14 and to 15 in a scratch copy 
 | 15 | 67.7 mV, 0.74 UI | 71.1 mV | 60.1 mV |
 
 Each run held codes 52 and 49, read its k back from the legs and gave 0 errors in 254 bits. With the previous select the transistors ranked k = 15 above k = 13 at ss_hot (66.7 against 63.3 mV, lane bench design runs of 2026-12-20). The select, the leg switch and the calibration timing have all changed since, and these runs do not separate their effects.
+
+## At 1.2 and 0.6 Gb/s
+
+Each slower rate has its own code, LONG_K_1G2 and LONG_K_0G6, taken from the model's sweep at that rate at ss_hot in the same way. The channel loses far less at 600 and 300 MHz than at 1.2 GHz, so the best codes are much lower: 8 at 1.2 Gb/s and 7 at 0.6 Gb/s. The note on the lane at 1.2 and 0.6 Gb/s gives the sweeps and the transistor runs.
+
+In the ss_hot run that chose them, k = 13 led k = 14 at 2.4 Gb/s by only 0.22 mV (59.64 against 59.42 mV), so the row `long_k_shortfall` is close to moving to k = 14 at the next change of the data path.
