@@ -18,6 +18,37 @@ For each slower rate the bench prints, with the rate as a suffix (`_1g2`, `_0g6`
 
 The rows `long_k_shortfall_1g2` and `long_k_shortfall_0g6` of `signoff/tahven.toml` hold each shortfall within 0.5 mV at ss_hot, as `long_k_shortfall` does at 2.4 Gb/s. You must redo the sweep and move the codes whenever a block of the data path changes. `model.rates.long_k_codes` reads the three localparams and fails unless each is declared exactly once as a 4'd code from 0 to 15.
 
+### Model results
+
+These come from `signoff sim -j 1 signoff/tahven.toml model --corner <corner>` on commit 65f8011 (run folders `/work/runs/rates/model_after_<corner>`), model eyes at 1e-12 with the stated noise and jitter, block parameters from block decks with the drawn blocks extracted. LONG_K_1G2 = 8 and LONG_K_0G6 = 7 are the best codes of the sweeps at ss_hot, and they are also the best codes at tt and ff_cold, so every shortfall reads 0 mV.
+
+| Eye height of the sweep (mV) | k = 5 | 6 | 7 | 8 | 9 | 10 | 13 |
+|---|---|---|---|---|---|---|---|
+| 1.2 Gb/s, ss_hot | 105.3 | 109.7 | 114.1 | 117.5 | 114.1 | 105.5 | 95.3 |
+| 1.2 Gb/s, tt | 106.6 | 111.5 | 116.5 | 119.6 | 114.7 | 109.4 | 95.1 |
+| 1.2 Gb/s, ff_cold | 110.7 | 113.4 | 119.0 | 120.7 | 115.3 | 109.1 | 95.6 |
+| 0.6 Gb/s, ss_hot | 175.3 | 178.3 | 181.4 | 173.8 | 163.8 | 145.6 | 115.4 |
+| 0.6 Gb/s, tt | 176.1 | 179.5 | 183.0 | 175.0 | 163.8 | 153.3 | 114.8 |
+| 0.6 Gb/s, ff_cold | 179.0 | 180.8 | 183.2 | 176.9 | 164.4 | 152.8 | 115.6 |
+
+| Long profile at the rate's LONG_K | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| 2.4 Gb/s, k = 13: eye height, timing margin | 59.6 mV, 0.658 UI | 64.2 mV, 0.683 UI | 65.9 mV, 0.695 UI |
+| 1.2 Gb/s, k = 8: eye height, timing margin | 117.5 mV, 0.815 UI | 119.6 mV, 0.825 UI | 120.7 mV, 0.823 UI |
+| 0.6 Gb/s, k = 7: eye height, timing margin | 181.4 mV, 0.935 UI | 183.0 mV, 0.936 UI | 183.2 mV, 0.941 UI |
+| tx_mux41 window offsets, peak to peak, at 2.4, 1.2 and 0.6 Gb/s | 0.039, 0.019 and 0.010 UI | 0.024, 0.012 and 0.006 UI | 0.015, 0.008 and 0.004 UI |
+
+The window offsets stay at 16 to 17 ps peak to peak at ss_hot at every rate (10 ps at tt), so they shrink in UI as the rate falls. The model gives no energy figure. The energy per bit at each rate comes from the transistor lane below, at ss_hot only.
+
+The model bench took the CPU and wall minutes below, each run alone on one core (`taskset`), before the rates (commit 2ddd0e5, run folders `/work/runs/rates/model_before_<corner>`) and with them (commit 65f8011). In CI the bench runs its decks side by side, so its wall time is below its CPU time (3.7 to 4.1 minutes in the CI run of commit 883acd9). An earlier run at ss_hot without the core limit, on commit 75d42f0, took 7.8 CPU and 4.5 wall minutes. Every run stays within half of the bench's 20-minute time-out.
+
+| Model bench | ss_hot | tt | ff_cold |
+|---|---|---|---|
+| Before the rates, CPU / wall minutes | 5.3 / 5.3 | 5.6 / 5.6 | 5.8 / 5.8 |
+| With the rates, CPU / wall minutes | 7.6 / 7.6 | 6.9 / 6.9 | 7.1 / 7.1 |
+
+The 2.4 Gb/s figures of both runs agree to every printed digit at each corner.
+
 ## Transistor lane
 
 `bench/lane.py long --rate 1g2` (or `0g6`) runs the lane bench at a slower rate. The phases, the divider reset (2 UI after the phases start, in the first ck90 pulse), the handover from the DC split, the settling before the window, the stop and the transient step limit all scale with the UI, and the window still holds 254 bits. The eye, the slicing, the bit alignment and the energy per bit are taken at the rate's UI. The block decks of the model's comparison run at the rate, the runs deck included.
