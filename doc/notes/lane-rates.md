@@ -57,7 +57,7 @@ The logic in this lane has no RATE register, so the bench writes the custom prof
 
 The bench also prints `latency_ns`, the time from the wclk edge that sets STATUS[4] to the rising differential crossing at the transmitter pads that starts the idle word. That edge takes in the idle word, and 0x3333 starts with two ones, so the bench checks that the crossing opens a pulse 2 UI wide within 0.25 UI. The latency bench measures the same time at 2.4 Gb/s (`status_edge_to_idle_ns`), within 20 ps of its marked word's latency.
 
-`rates/rates.toml` holds the two benches, lane_long_1g2 and lane_long_0g6, at ss_hot only, with the lane's cells, its three drawn blocks extracted and ss_hot as `signoff/tahven.toml` defines them. Its rows are those of lane_long at each rate: eye height at least 30 mV, eye width at least 0.4 UI, no bit error, Vs within 5 % and the model within 20 %. Each run takes 20 to 30 minutes of one core, more than the CI budget can take beside the lane's own benches, so `make lane-1g2` and `make lane-0g6` run them outside CI.
+`rates/rates.toml` holds the two benches, lane_long_1g2 and lane_long_0g6, at ss_hot only, with the lane's cells, its three drawn blocks extracted and ss_hot as `signoff/tahven.toml` defines them. Its rows are those of lane_long at each rate: eye height at least 30 mV, eye width at least 0.4 UI, no bit error, Vs within 5 % and the model within 20 %. `make lane-1g2` and `make lane-0g6` run them outside CI, 20 to 30 minutes each on one core. A new bench enters CI only with a cut elsewhere that pays for its CPU, and none has been made for these.
 
 ## Transistor results
 
