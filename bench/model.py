@@ -57,10 +57,9 @@ def block_simulations(settings, folder, calibrated):
     split = blocks.deemph_split(*codes[LONG_SWING], long_k())
 
     # Start the runs deck, the longest, beside the others, then the slower rates' mux decks
-    # Only the serialiser's timing depends on the phase rate. The slower rates take the
-    # window offsets of a mux deck at their own rate and LONG_K, and leave out the runs
-    # deck's run and word terms to keep this bench within half of its time-out. The lane
-    # benches at those rates run the runs deck and print the terms left out here.
+    # The slower rates take only a mux deck's window offsets, without the runs deck's run
+    # and word terms, to keep this bench within half of its time-out. Their lane benches
+    # print those terms.
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     say("model: serialiser timing against run length and the word before, runs deck (in the background)")
     runs = pool.submit(blocks.serialiser_runs, settings, split, folder / "runs")
@@ -202,7 +201,7 @@ def print_sweep(eyes, chosen, suffix=""):
     figure(f"timing_margin{suffix}_ui", eyes[chosen].width_ui)
 
 
-def rate_eyes(settings, found):
+def rate_eyes(found):
     """The k sweep and the eye at each slower rate's LONG_K, with that rate's serialiser timing."""
     for name in rates.SLOWER:
         rate = rates.rate(name)
@@ -263,7 +262,7 @@ def main():
         figure("cal_word_clocks", max(found["calibration"][swing]["cal_word_clocks"] for swing in SWINGS))
         print_parameters(found)
         model_eyes(settings, found, folder)
-        rate_eyes(settings, found)
+        rate_eyes(found)
         figure("cpu_minutes", benchlib.cpu_minutes())
     except (BenchError, calibration.CalibrationError, replica.ParameterError, eye.ModelError,
             measure.WaveformError, measure.LockError, RuntimeError, OSError, ValueError) as error:

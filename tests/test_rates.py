@@ -404,3 +404,18 @@ def test_run_at_a_slower_rate_builds_its_deck_with_wclk(monkeypatch, tmp_path):
     assert wrdata.endswith(" v(wclk)")
     assert captured["args"][6] == pytest.approx(UI_1G2)
     assert captured["args"][7] == lane.LATENCY_WAVES
+
+
+def test_long_sweep_at_a_slower_rate_opens_wider():
+    print("two codes at 2.4 and 0.6 Gb/s on the long channel")
+    bench = load_bench()
+    levels = {k: blocks.Levels(k, 0.2, 0.2 * (1 - 2 * k / 45), 0.4, 45.0, 45.0) for k in (7, 13)}
+    found = {"levels": {27: levels}, "source_ohm": {27: 45.0}, "edges": {"emf_edge": 60e-12}}
+    impairments = eye.Impairments(1e-12, 2e-4)
+    fast = bench.long_sweep(found, impairments)
+    slow = bench.long_sweep(found, impairments, UI_0G6)
+    assert sorted(slow) == [7, 13]
+    # The channel loses less at 300 MHz, so the eye is taller and k = 7 beats k = 13 there
+    assert slow[13].height_mv > fast[13].height_mv
+    assert slow[7].height_mv > slow[13].height_mv
+    assert fast[13].height_mv > fast[7].height_mv
