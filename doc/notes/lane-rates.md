@@ -47,7 +47,7 @@ The model bench took the CPU and wall minutes below, each run alone on one core 
 | Before the rates, CPU / wall minutes | 5.3 / 5.3 | 5.6 / 5.6 | 5.8 / 5.8 |
 | With the rates, CPU / wall minutes | 7.6 / 7.6 | 6.9 / 6.9 | 7.1 / 7.1 |
 
-The 2.4 Gb/s figures of both runs agree to every printed digit at each corner.
+The 2.4 Gb/s figures of both runs agree to every printed digit at each corner. A rerun at ss_hot on commit ac522fe, whose bench differs only in a comment and an unused argument, printed the same figures in 7.5 CPU minutes.
 
 ## Transistor lane
 
