@@ -657,9 +657,10 @@ def run(settings, profile, folder, periods, codes, plot=None, rate="2g4"):
 def rate_defines(profile, rate):
     """Wrapper macros that give the long profile's legs at a slower rate.
 
-    The logic of this lane has no RATE register, so the long profile at a
-    slower rate is written as the custom profile at its swing code with
-    DEEMPH at that rate's LONG_K, which drives the same legs.
+    cosim_lane's boot writes the registers within 160 ps before wclk starts
+    and has no slot for RATE, so the long profile at a slower rate is written
+    as the custom profile at its swing code with DEEMPH at that rate's LONG_K,
+    which drives the same legs. The logic bench proves that RATE selects it.
     """
     if rate == "2g4":
         return {}

@@ -53,7 +53,7 @@ The 2.4 Gb/s figures of both runs agree to every printed digit at each corner. A
 
 `bench/lane.py long --rate 1g2` (or `0g6`) runs the lane bench at a slower rate. The phases, the divider reset (2 UI after the phases start, in the first ck90 pulse), the handover from the DC split, the settling before the window, the stop and the transient step limit all scale with the UI, and the window still holds 254 bits. The eye, the slicing, the bit alignment and the energy per bit are taken at the rate's UI. The block decks of the model's comparison run at the rate, the runs deck included.
 
-The logic in this lane has no RATE register, so the bench writes the custom profile at swing code 27 with DEEMPH at the rate's LONG_K. tx_deemph gives the same legs as the long profile at that rate would, and the bench reads k back from the leg gates and checks it against the block decks' k. Once RATE selects the long profile's code in the logic, the bench should write RATE and PROFILE = 1 instead.
+The lane's d_cosim wrapper writes its registers in a fixed boot sequence within 160 ps, before wclk starts, and it has no slot for RATE. The bench therefore writes the custom profile at swing code 27 with DEEMPH at the rate's LONG_K. tx_deemph gives the same legs as the long profile at that rate, and the bench reads k back from the leg gates and checks it against the block decks' k. That RATE selects the same code in the long profile is shown by the logic bench's cocotb case rate_change_parked, not in the transistor lane.
 
 The bench also prints `latency_ns`, the time from the wclk edge that sets STATUS[4] to the rising differential crossing at the transmitter pads that starts the idle word. That edge takes in the idle word, and 0x3333 starts with two ones, so the bench checks that the crossing opens a pulse 2 UI wide within 0.25 UI. The latency bench measures the same time at 2.4 Gb/s (`status_edge_to_idle_ns`), within 20 ps of its marked word's latency.
 
