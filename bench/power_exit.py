@@ -14,6 +14,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 import benchlib
 import lane
+import return_loss
 from model import blocks, compare, measure, prbs
 from benchlib import UI, WORD_CLOCK, BenchError, figure, say
 
@@ -129,17 +130,7 @@ def driver_deck_lines(path=LANE_FILE, predriver=PREDRIVER_FILE):
     elements = lane.lane_elements(path, " ".join(outside))
 
     # Keep the driver blocks and the passives that reach them
-    kept = [element for element in elements if element[0][0] == "x" and element[0] not in LEFT_OUT]
-    reached = {node for _, nodes, _ in kept for node in nodes} | DRIVEN
-    passives = [element for element in elements if element[0][0] != "x"]
-    for _ in range(len(passives)):
-        grown = [element for element in passives if element not in kept
-                 and any(node in reached and node != "0" for node in element[1])]
-        if not grown:
-            break
-        kept += grown
-        reached |= {node for _, nodes, _ in grown for node in nodes}
-    kept = [element for element in elements if element in kept]
+    kept = return_loss.connected(elements, LEFT_OUT, DRIVEN)
     names = [name for name, _, _ in kept]
     for name in ("xpredrvp", "xpredrvn", "xdrvp", "xdrvn", "xvreg"):
         if name not in names:

@@ -33,14 +33,14 @@ SWEEP = "ac lin 240 10meg 2.4g"
 PORT_VECTOR = "v(outp,outn)"
 
 
-def connected(elements):
+def connected(elements, left_out=LEFT_OUT, driven=DRIVEN):
     """tx_lane's elements without the left-out blocks and the routes that only they reach.
 
     A route load left on a node of a left-out block alone would float, and the
     operating point would then fail its gmin and source stepping first.
     """
-    kept = [element for element in elements if element[0][0] == "x" and element[0] not in LEFT_OUT]
-    reached = {node for _, nodes, _ in kept for node in nodes} | DRIVEN
+    kept = [element for element in elements if element[0][0] == "x" and element[0] not in left_out]
+    reached = {node for _, nodes, _ in kept for node in nodes} | driven
     passives = [element for element in elements if element[0][0] != "x"]
     for _ in range(len(passives)):
         grown = [element for element in passives if element not in kept
