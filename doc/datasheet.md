@@ -161,6 +161,20 @@ The logic runs on wclk, which tx_clkdiv makes from the phases, so it stops while
 - tx_clkdiv keeps its state while the phases are stopped, so do not pulse rst.
 - To change the rate, park the lane, stop the phases, restart them at the new rate, write RATE, then write POWER = 0.
 
+## Data rates
+
+You can run the four phases at 600, 300 or 150 MHz for 2.4, 1.2 or 0.6 Gb/s. Every timing of the lane comes from the phases, so nothing in the analog blocks changes with the rate. RATE selects the long profile's de-emphasis code, and the short profile keeps k = 0. Every count in word clocks (SETTLE, HS_SETTLE, two word clocks a search decision) stays the same and lasts two or four times longer. Change the rate in a parked state (Stopping and restarting the phases).
+
+| RATE | Bit rate | Phases | Word clock | Long profile's k | Model eye, long channel at 1e-12, ss_hot / tt / ff_cold | Timing margin at 1e-12, ss_hot | Lane at ss_hot: eye, errors | Energy per bit, lane at ss_hot | Latency, lane at ss_hot |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2.4 Gb/s | 600 MHz | 150 MHz | LONG_K = 13 | 59.6 / 64.2 / 65.9 mV | 0.658 UI | 69.0 mV, 0 of 254 | 4.29 pJ | 4.36 ns |
+| 1 | 1.2 Gb/s | 300 MHz | 75 MHz | LONG_K_1G2 = 8 | 117.5 / 119.6 / 120.7 mV | 0.815 UI | 128.1 mV, 0 of 254 | 5.51 pJ | 8.12 ns |
+| 2 | 0.6 Gb/s | 150 MHz | 37.5 MHz | LONG_K_0G6 = 7 | 181.4 / 183.0 / 183.2 mV | 0.935 UI | 186.3 mV, 0 of 254 | 8.00 pJ | 15.62 ns |
+
+Each rate's code is the best of the model's sweep of k from 0 to 15 at ss_hot, and it is also the best at tt and ff_cold. The model figures are from `signoff sim` of the model bench on commit 65f8011, with the blocks' parameters from block simulations and the drawn blocks extracted. The lane figures at 1.2 and 0.6 Gb/s are from `make lane-1g2` and `make lane-0g6` (the transistor lane with tx_mux41, tx_clkbuf and tx_drv extracted, 254 bits, run once on commit 65f8011), and those at 2.4 Gb/s from lane_long and the latency bench in the CI run of commit 883acd9. The lane at the slower rates writes the custom profile at swing code 27 with DEEMPH at the rate's code, which drives the same legs as RATE and the long profile.
+
+The energy per bit grows as the rate falls, because the driver's current through the termination and the regulator's own current flow for a longer bit. The latency nearly doubles with each halving of the rate, because it is almost all clocked stages. At 0.6 Gb/s it stays within the 20 ns limit but exceeds the 10 ns target. At 0.6 Gb/s the highest Vs reaches 420.3 mV against the lane's 420 mV band, after seven alternating bits that last 11.7 ns lower the driver's load (Open items).
+
 ## Profiles
 
 | PROFILE | Swing code | Vs | De-emphasis code k | Board |
@@ -231,6 +245,14 @@ Each lane bench first runs the logic's calibration against the model at the corn
 | Smallest step from one k to the next, lower of codes 11 and 27 | 0.33 dB | 0.38 dB | 0.26 dB | at least 0 dB | dc, blocks |
 
 Each impedance cell gives the range over both sides and all 8 fixed-seed mismatch samples. The pull-down codes sit one to four legs above the pull-up codes, because the pull-down leg's 3.4u switch is more resistive than the pull-up's 10u switch. The transistor calibration of the dc bench holds codes within one of the model's at codes 11 and 27 at all three corners, as the [note on the logic's calibration against the model](notes/logic-calibration-model.md) explains.
+
+The calibration sets the impedance at the die's temperature, and the codes are then held while the die can move anywhere from -40 to 85 C. With the codes of each corner's own calibration held, every pull-up and pull-down of both sides stays within the band at -40 and 85 C, at swing codes 11 and 27, so no restart is needed after a temperature change.
+
+| Held impedance at -40 and 85 C, codes of the corner's own calibration | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Lowest and highest pull-up or pull-down, either side, swing codes 11 and 27 | 47.50 to 50.32 ohm | 47.59 to 50.19 ohm | 48.06 to 50.34 ohm | 42.5 to 57.5 ohm (project rows) | drift, blocks |
+
+The drift figures come from `signoff sim` of the drift bench on commit 53f171d, with tx_drv extracted. The largest move from the calibrated value is 3.5 % (the pull-down calibrated at ff_cold, taken to 85 C). The pull-down switch's resistance rises by about a quarter over the range, but the switches carry only 6 to 12 % of each leg, and rppd moves about 1.6 % (the note on the impedance drift).
 
 ### Return loss
 
