@@ -4,7 +4,7 @@ The SoC may run the four phases at 600, 300 or 150 MHz, which gives 2.4, 1.2 or 
 
 ## Model
 
-The model bench runs every block simulation of the lane's rate once and adds the slower rates on top. The driver levels at every k, the regulator, the legs and the pad edge do not depend on the rate, so the slower rates reuse them. The serialiser's timing does, so a mux deck (0x55AA repeated, `blocks.serialiser_jitter`) runs at each slower rate with the phases at that rate and the legs split at that rate's LONG_K. It gives the window offsets by window and direction. The runs deck's run-length and word terms are left out at the slower rates, to keep the bench within half of its time-out. The lane benches at those rates run the runs deck at their own rate, and their `run_delay_ps_*` and `memory_delay_ps` figures show the size of the terms left out.
+The model bench runs its block simulations at 2.4 Gb/s as before and adds the slower rates. The driver levels at every k, the regulator, the legs and the pad edge do not depend on the rate, so the slower rates reuse them. The serialiser's timing does, so a mux deck (0x55AA repeated, `blocks.serialiser_jitter`) runs at each slower rate with the phases at that rate and the legs split at that rate's LONG_K. It gives the window offsets by window and direction. The runs deck's run-length and word terms are left out at the slower rates, to keep the bench within half of its time-out. The lane benches at those rates run the runs deck at their own rate, and their `run_delay_ps_*` and `memory_delay_ps` figures show the size of the terms left out.
 
 For each slower rate the bench prints, with the rate as a suffix (`_1g2`, `_0g6`):
 
@@ -61,7 +61,7 @@ The bench also prints `latency_ns`, the time from the wclk edge that sets STATUS
 
 ## Transistor results
 
-Both benches were run once, each on one core, on commit 65f8011 (`signoff sim -j 1 rates/rates.toml lane_long_1g2 --corner ss_hot`, and the same for lane_long_0g6, run folders `/work/runs/rates/lane_1g2` and `/work/runs/rates/lane_0g6`). The figures come from the transistor lane with the drawn blocks (tx_mux41, tx_clkbuf and tx_drv) extracted and every other block as its schematic, long channel, swing code 27, codes PU 52 and PD 52 from the logic's calibration against the model. The 2.4 Gb/s column is the CI run of commit 883acd9 that the README quotes, at the same corner.
+Both benches were run once, each on one core, on commit 65f8011 (`signoff sim -j 1 rates/rates.toml lane_long_1g2 --corner ss_hot`, and the same for lane_long_0g6, run folders `/work/runs/rates/lane_1g2` and `/work/runs/rates/lane_0g6`). The figures come from the transistor lane with the drawn blocks (tx_mux41, tx_clkbuf and tx_drv) extracted and every other block as its schematic, long channel, swing code 27, codes PU 52 and PD 52 from the logic's calibration against the model. The 2.4 Gb/s column is the CI run of commit 883acd9 that the README quotes, at the same corner, apart from the simulated time (the note on the lane run time).
 
 | Figure at ss_hot | 2.4 Gb/s (k = 13) | 1.2 Gb/s (k = 8) | 0.6 Gb/s (k = 7) | Limit |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ Both benches were run once, each on one core, on commit 65f8011 (`signoff sim -j
 | Common mode at the transmitter pads, peak to peak | 13.2 mV | 12.1 mV | 16.0 mV | printed |
 | Model over the lane's bits, no noise or jitter | not quoted | 130.8 mV | 190.5 mV | |
 | Model error | 7.0 % | 2.1 % | 2.3 % | at most 20 % |
-| Latency, wclk edge to the pads | 4.36 ns (latency bench) | 8.12 ns | 15.62 ns | at most 20 ns |
+| Latency, wclk edge to the pads | 4.36 ns (latency bench, worse profile) | 8.12 ns | 15.62 ns | at most 20 ns |
 | Simulated, lane deck | about 144 ns | 263.4 ns | 525.5 ns | |
 | CPU minutes, lane deck and whole bench | 16.0 (whole bench) | 15.3 and 19.4 | 24.3 and 28.8 | |
 | Wall minutes of the whole bench | 16.6 | 20.5 | 29.7 | 150 (time-out) |
