@@ -85,6 +85,6 @@ The latency is nearly all clocked stages: 8.12 ns is 1.95 times the 4.16 ns that
 
 The runs deck of each slower rate gives run-length terms of 3.5 ps peak to peak at 1.2 Gb/s and 3.2 ps at 0.6 Gb/s (0.4 and 0.2 % of the UI) and a word term of -0.6 and -0.5 ps. These are the terms that the model bench leaves out at those rates. The model over the lane's own bits agrees with the transistors within 2.3 %.
 
-`make lane-1g2` on commit ac522fe, alone on one core, repeated every figure of the 1.2 Gb/s run to the printed digits in 21.1 CPU and wall minutes.
+`make lane-1g2` on commit ac522fe, alone on one core, repeated every figure of the 1.2 Gb/s run to the printed digits in 21.1 CPU and wall minutes. The command of `make lane-0g6`, run without its build step on the same commit and core limit, did the same for 0.6 Gb/s in 30.4 CPU and wall minutes, and ended non-zero on the Vs row below.
 
 At 0.6 Gb/s the highest Vs misses the project row by 0.3 mV, and every other row of both rates is met. The note on Vs at the slower rates gives the cause and a fix that has not been made.
