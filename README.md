@@ -18,6 +18,8 @@ Tahven is one SLVS-style voltage-mode transmitter lane in IHP SG13G2 1.2 V CMOS.
 
 The data path and the calibration are transistors in hand-written SPICE (`spice/`), the logic is SystemVerilog (`rtl/`), and the channels are the project's own coupled RLGC ladders (`bench/`). The model (`model/`) is Python with NumPy, SciPy, scikit-rf and matplotlib, and cocotb connects the logic to it. Every package is used as named, with no substitute, at the versions pinned in `requirements.txt`. No compliance with a standard is claimed.
 
+Between frames the lane can park in standby, with the regulator on, or in sleep, with it off. Both keep the calibrated codes and hold the pads at 0 V, so the lane returns to high speed without a new search (POWER). With the phases at 300 or 150 MHz it runs at 1.2 or 0.6 Gb/s, and RATE gives the long profile a de-emphasis code of its own at each rate.
+
 The receiver slice that will take the lane's pads at the far end is being built beside it. Its first blocks are in `spice/`: rx_term, a termination of 50 ohm a side to a decoupled common node that the receiver calibrates against its own external resistor with the transmitter's search and comparator, rx_ctle, a front end with two peaking settings, and rx_samp, a trimmed StrongARM sampler, one on each phase. They are signed off by their own configuration, `signoff/rx.toml`. The phase interpolator, the deserializer, the receiver's logic and the whole link come later.
 
 The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up sequence, the profiles and every figure. The design notes in [doc/notes/](doc/notes/) record each block's design, the problems met with their cause and fix, and the runs behind the figures.
@@ -131,7 +133,7 @@ These targets run outside CI, and the notes record their results.
 
 | Target | What it runs | CPU |
 |---|---|---|
-| `make logic` | The logic bench: 17 cocotb cases on tx_ctrl against the model's replica and comparator, and the Icarus testbenches | seconds |
+| `make logic` | The logic bench: 25 cocotb cases on tx_ctrl against the model's replica and comparator, and the Icarus testbenches | seconds |
 | `make model-plots` | The model bench at tt, with its statistical eye and bathtub | about 11 minutes |
 | `make training-trace` | The training trace from the tt parameter set | seconds |
 | `make calibration-cases` | Regenerates the tt parameter set of the logic bench from block simulations | about 1 minute |
