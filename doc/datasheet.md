@@ -152,6 +152,28 @@ A write of POWER = 1 or 2 is taken only in high speed (STATUS[4] set). In every 
 
 The data reach the pads about 4.2 ns after ser8 at 2.4 Gb/s, while hs_en and park act at once. The pads therefore carry the last data word and one whole idle word, and park cuts the second idle word. A restart (PROFILE, SWING in the custom profile, CTRL start) from a parked state clears POWER and runs the whole bring-up with new searches.
 
+### Power state figures
+
+Every figure below comes from the CI run of commit c9ec541, with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, at the corner's own held codes in the long profile (swing code 27, LONG_K). The currents are read with the phases stopped as the rules below require, 20 ns after they stop. The entry is the whole lane from its high-speed state through the long channel, and the exits run on a driver deck (tx_vreg from off, both pre-drivers and drivers, pads, the long channel and the bench receiver) with the default SETTLE of 64 and HS_SETTLE of 32.
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit (project rows) | Bench |
+|---|---|---|---|---|---|
+| Supply current in standby, 25 and 85 C | 214 and 207 uA | 245 and 238 uA | 285 and 280 uA | at most 400 uA | power |
+| Supply current in sleep, 25 and 85 C | 0.13 and 0.21 uA | 0.19 and 0.73 uA | 0.62 and 3.79 uA | at most 10 uA at 25 C, 100 uA at 85 C | power |
+| Pads in standby and sleep, worst level and difference | 0.001 mV, under 1 nV | 0.013 mV, under 1 nV | 0.061 mV, under 1 nV | within 5 mV, difference within 2 mV | power |
+| Entry: bit errors up to the cut | 0 of 71 | 0 of 71 | 0 of 71 | 0 | power |
+| Entry: both pads below 5 mV after the park edge | 8.58 ns | 8.33 ns | 8.26 ns | at most 20 ns | power |
+| Entry: largest pulse at the receiver after the cut | 4.2 mV | 4.3 mV | 4.3 mV | at most 20 mV | power |
+| Standby exit: Vs at STATUS[4] against its code | -0.45 % | -0.25 % | -0.33 % | within 1 % | power_exit |
+| Sleep exit: Vs at STATUS[4] against its code | -0.47 % | -0.30 % | -0.38 % | within 1 % | power_exit |
+| Either exit: Vs on the data that follow | -3.38 to +2.07 % | -2.98 to +2.01 % | -2.97 to +1.85 % | within 5 % | power_exit |
+| Either exit: bit errors in the first PRBS7 bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 | power_exit |
+| Standby exit: back to high speed (HS_SETTLE = 32) | 213 ns | 213 ns | 213 ns | printed | power_exit |
+| Sleep exit: back to high speed (SETTLE = 64, HS_SETTLE = 32) | 1920 ns | 1920 ns | 1920 ns | printed | power_exit |
+| Sleep exit: regulator start within 1 % | 356 ns | 266 ns | 195 ns | printed | power_exit |
+
+Standby current is almost all the regulator's quiescent current, and vref draws another 1.2 to 1.4 uA. The entry's bits are three data words, the idle word and the first 7 bits of the second idle word, which park cuts. The pulse is the largest rise of the receiver's differential voltage above the level to which the last bit's tail had decayed. The tail itself, which is the long channel's response to the last bit, still reads 38 to 47 mV just after the cut. Vs rises to 459 to 479 mV after the entry, because the drivers' load goes away at once. The times back to high speed scale with SETTLE and HS_SETTLE, and you can shorten SETTLE for a sleep exit as long as it covers the regulator's start.
+
 ### Stopping and restarting the phases
 
 The logic runs on wclk, which tx_clkdiv makes from the phases, so it stops while you stop them. Follow these rules.
