@@ -315,7 +315,7 @@ The plan beyond the specification (tx_clkbuf and tx_drv drawn, a pre-driver whos
      - A POWER write held through a failed bring-up parks the lane, and a later POWER = 0 raises hs_en on the default codes.
      - Breaks the error mode
      - POWER = 1 or 2 is taken only while STATUS[4] is set.
-     - The logic bench's cocotb case ``failed_bring_up_never_wakes`` (rext open, PROFILE = 1, then POWER = 1 and POWER = 0: hs_en, STATUS[4] and park never rise), with ``power_write_in_bring_up`` for a write during a bring-up that succeeds. Both pass in the logic bench of the final CI run.
+     - The logic bench's cocotb case ``failed_bring_up_never_wakes`` (rext open, PROFILE = 1, then POWER = 1 and POWER = 0: hs_en, STATUS[4] and park never rise), with ``power_write_in_bring_up`` for a write during a bring-up that succeeds. Both pass in the logic bench of the CI run of commit c9ec541.
    * - P4
      - PRBS7 itself moves Vs by -3.2 to +1.4 % at code 27, so Vs within 1 % from STATUS[4] on cannot pass.
      - A row that cannot pass

@@ -26,7 +26,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up se
 
 ## Results
 
-Every figure comes from the CI run of commit 883acd9 (`.ci/run` on a clean clone with an empty HOME, 2026-12-22) unless its row names another run. In that run every configuration ended SIGNOFF PASS (tahven with all 46 rows and its three faults caught, and each drawn block with its layout fault caught), and `make test` passed. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
+Every figure comes from the CI run of commit c9ec541 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) unless its row names another run. It repeated every lane, block and model figure of the earlier run of commit 883acd9 to the printed digits. In that run tahven ended SIGNOFF PASS with all 67 rows (the specification's and the project's, the power states, the drift and the rates among them), each drawn block ended SIGNOFF PASS with its layout fault caught, and `make test` passed. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|
@@ -47,9 +47,24 @@ Every figure comes from the CI run of commit 883acd9 (`.ci/run` on a clean clone
 | Timing margin at 1e-12, long channel (stretch row) | 0.66 UI | 0.68 UI | 0.70 UI | at least 0.25 UI | model |
 | Model against the lane, long and short channel | 7.0 and 5.0 % | 3.2 and 2.2 % | 2.3 and 1.2 % | at most 20 % | lane_long and lane_short, model and lane |
 | Latency, worse of the two profiles | 4.36 ns | 4.19 ns | 4.07 ns | at most 20 ns | latency, lane |
-| Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.087 and 0.081 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout |
+| Logic after the stock OpenROAD flow: worst setup and hold slack, router and DRC violations | 0.057 and 0.084 ns, 0 and 0, at the slow and fast corners with a 5 % derate | | | at least 0 ns, 0 violations | flow bench, routed layout |
 
 The drawn blocks are signed off on their own in the same run: tx_mux41 (13,298 um2), tx_clkbuf (2,642 um2) and one side of tx_drv (21,036 um2, two in the lane) each pass DRC, LVS and their row at the three corners, and each catches its layout fault. The [datasheet](doc/datasheet.md) gives their figures and plots.
+
+### Power states, drift and rates
+
+These are project rows of `signoff/tahven.toml`, from the same CI run, in the long profile at each corner's held codes. The datasheet gives the full tables.
+
+| Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
+|---|---|---|---|---|---|
+| Standby current, 25 and 85 C, phases stopped | 214 and 207 uA | 245 and 238 uA | 285 and 280 uA | at most 400 uA | power, lane |
+| Sleep current, 25 and 85 C, phases stopped | 0.13 and 0.21 uA | 0.19 and 0.73 uA | 0.62 and 3.79 uA | at most 10 and 100 uA | power, lane |
+| Entry: errors up to the cut, pads below 5 mV after the park edge, largest pulse after it | 0 of 71, 8.58 ns, 4.2 mV | 0 of 71, 8.33 ns, 4.3 mV | 0 of 71, 8.26 ns, 4.3 mV | 0, at most 20 ns, at most 20 mV | power, lane |
+| Exits from standby and sleep: Vs at STATUS[4], Vs on data, errors | within 0.47 %, -3.38 to +2.07 %, 0 of 127 | within 0.30 %, -2.98 to +2.01 %, 0 of 127 | within 0.38 %, -2.97 to +1.85 %, 0 of 127 | 1 %, 5 %, 0 | power_exit, blocks |
+| Held impedance at -40 and 85 C, codes 11 and 27 | 47.50 to 50.32 ohm | 47.59 to 50.19 ohm | 48.06 to 50.34 ohm | 42.5 to 57.5 ohm | drift, blocks |
+| Long eye at 1e-12 at 1.2 and 0.6 Gb/s (k = 8 and 7) | 117.5 and 181.4 mV | 119.6 and 183.0 mV | 120.7 and 183.2 mV | shortfall against the sweep's best within 0.5 mV at ss_hot | model |
+
+The lane at 1.2 and 0.6 Gb/s runs outside CI (`make lane-1g2`, `make lane-0g6`, long channel at ss_hot, 254 bits, on commit 65f8011): eye 128.1 and 186.3 mV with no error, 5.51 and 8.00 pJ/bit, latency 8.12 and 15.62 ns. At 0.6 Gb/s Vs reaches 420.3 mV against its 420 mV band (Open items).
 
 ### Receiver slice
 
@@ -95,22 +110,27 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit 883acd9 took 46 minutes, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 20 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
-| lane_long | 16.0 / 16.6 | 16.7 / 17.2 | 20.1 / 20.7 | 75 |
-| lane_short | 14.9 / 15.7 | 16.5 / 17.2 | 20.0 / 20.8 | 75 |
-| latency | 5.1 / 7.1 | 5.4 / 7.6 | 6.5 / 8.3 | 40 |
-| drv_cm | 6.4 / 6.4 | 6.4 / 6.5 | 6.4 / 6.4 | 19 |
-| model | 6.0 / 3.7 | 6.2 / 4.1 | 6.1 / 4.0 | 20 |
-| dc | 6.3 / 3.2 | 5.4 / 2.7 | 4.8 / 2.4 | 40 |
-| zcal, the slowest of 8 samples | 7.0 / 7.4 | 6.1 / 7.1 | 5.8 / 8.7 | 40 |
-| return_loss | 0.8 / 0.9 | 0.8 / 0.9 | 0.8 / 0.9 | 10 |
-| handoff | 0.9 / 0.9 | 0.9 / 1.0 | 0.9 / 0.9 | 10 |
-| flow (no corners) | | 8.5 / 5.9 | | 45 |
-| tx_mux41's mux41 and mux41_prbs, wall | 9.6 and 9.7 | 5.3 and 9.0 | 8.2 and 12.4 | 30 each |
-| tx_drv's drv_edge, wall | 2.4 | 4.4 | 3.5 | 30 |
+| lane_long | 16.1 / 19.7 | 17.4 / 20.8 | 20.1 / 24.6 | 75 |
+| lane_short | 15.6 / 19.1 | 16.4 / 19.9 | 21.3 / 26.2 | 75 |
+| latency, wall | 8.1 | 8.8 | 9.4 | 40 |
+| power_exit | 10.8 / 10.8 | 12.9 / 12.9 | 12.2 / 12.2 | 30 |
+| power | 8.1 / 8.2 | 8.4 / 8.5 | 9.5 / 9.6 | 30 |
+| drv_cm | 8.2 / 8.3 | 7.9 / 8.1 | 8.0 / 8.2 | 19 |
+| model | 8.6 / 6.3 | 8.2 / 6.9 | 8.9 / 6.7 | 20 |
+| dc | 6.8 / 3.8 | 6.1 / 3.0 | 5.2 / 3.1 | 40 |
+| zcal, the slowest of 8 samples | 7.3 / 9.7 | 6.9 / 9.0 | 6.4 / 10.6 | 40 |
+| drift | 2.8 / 3.1 | 2.6 / 2.7 | 2.2 / 2.3 | 10 |
+| return_loss | 0.7 / 0.9 | 0.7 / 0.8 | 0.8 / 0.9 | 10 |
+| handoff | 1.0 / 1.1 | 1.0 / 1.1 | 1.0 / 1.1 | 10 |
+| flow (no corners) | | 9.0 / 6.9 | | 45 |
+| tx_mux41's mux41 and mux41_prbs, wall | 6.1 and 11.6 | 10.9 and 10.5 | 9.7 and 15.4 | 30 each |
+| tx_drv's drv_edge, wall | 5.3 | 2.7 | 4.5 | 30 |
+
+mux41_prbs at ff_cold took 15.4 minutes of wall time, 0.4 minutes over half of its time-out, in the last part of the run, with only CI's own eleven simulations on the eight cores. Every other bench stayed within half of its time-out. The list of open items carries it until the bench is cut.
 
 Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 11.0 to 16.0 CPU minutes.
 

@@ -193,7 +193,7 @@ You can run the four phases at 600, 300 or 150 MHz for 2.4, 1.2 or 0.6 Gb/s. Eve
 | 1 | 1.2 Gb/s | 300 MHz | 75 MHz | LONG_K_1G2 = 8 | 117.5 / 119.6 / 120.7 mV | 0.815 UI | 128.1 mV, 0 of 254 | 5.51 pJ | 8.12 ns |
 | 2 | 0.6 Gb/s | 150 MHz | 37.5 MHz | LONG_K_0G6 = 7 | 181.4 / 183.0 / 183.2 mV | 0.935 UI | 186.3 mV, 0 of 254 | 8.00 pJ | 15.62 ns |
 
-Each rate's code is the best of the model's sweep of k from 0 to 15 at ss_hot, and it is also the best at tt and ff_cold. The model figures are from `signoff sim` of the model bench on commit 65f8011, with the blocks' parameters from block simulations and the drawn blocks extracted. The lane figures at 1.2 and 0.6 Gb/s are from `make lane-1g2` and `make lane-0g6` (the transistor lane with tx_mux41, tx_clkbuf and tx_drv extracted, 254 bits, run once on commit 65f8011), and those at 2.4 Gb/s from lane_long and the latency bench in the CI run of commit 883acd9. The lane at the slower rates writes the custom profile at swing code 27 with DEEMPH at the rate's code, which drives the same legs as RATE and the long profile.
+Each rate's code is the best of the model's sweep of k from 0 to 15 at ss_hot, and it is also the best at tt and ff_cold. The model figures are from the model bench in the CI run of commit c9ec541, with the blocks' parameters from block simulations and the drawn blocks extracted. The lane figures at 1.2 and 0.6 Gb/s are from `make lane-1g2` and `make lane-0g6` (the transistor lane with tx_mux41, tx_clkbuf and tx_drv extracted, 254 bits, run once on commit 65f8011), and those at 2.4 Gb/s from lane_long and the latency bench in the CI run of commit 883acd9. The lane at the slower rates writes the custom profile at swing code 27 with DEEMPH at the rate's code, which drives the same legs as RATE and the long profile.
 
 The energy per bit grows as the rate falls, because the driver's current through the termination and the regulator's own current flow for a longer bit. The latency nearly doubles with each halving of the rate, because it is almost all clocked stages. At 0.6 Gb/s it stays within the 20 ns limit but exceeds the 10 ns target. At 0.6 Gb/s the highest Vs reaches 420.3 mV against the lane's 420 mV band, after seven alternating bits that last 11.7 ns lower the driver's load (Open items).
 
