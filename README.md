@@ -110,7 +110,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 20 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 11 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 | tx_mux41's mux41 and mux41_prbs, wall | 6.1 and 11.6 | 10.9 and 10.5 | 9.7 and 15.4 | 30 each |
 | tx_drv's drv_edge, wall | 5.3 | 2.7 | 4.5 | 30 |
 
-mux41_prbs at ff_cold took 15.4 minutes of wall time, 0.4 minutes over half of its time-out, in the last part of the run, with only CI's own eleven simulations on the eight cores. Every other bench stayed within half of its time-out. The list of open items carries it until the bench is cut.
+mux41_prbs at ff_cold took 15.4 minutes of wall time, 0.4 minutes over half of its time-out, from minute 22 to 38 of the run, with only CI's own simulations on the eight cores. Every other bench stayed within half of its time-out. The list of open items carries it until the bench is cut.
 
 Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 11.0 to 16.0 CPU minutes.
 
