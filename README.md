@@ -181,7 +181,7 @@ These targets run outside CI, and the notes record their results.
 
 ## Open items
 
-`signoff/pending` lists the transmitter's two design goals still missed, the Vs row of the lane at 0.6 Gb/s (outside CI), one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
+`signoff/pending` lists the transmitter's two design goals still missed, the Vs row of the lane at 0.6 Gb/s (outside CI), the wall time of tx_mux41's PRBS7 bench at ff_cold (0.4 minutes over half of its time-out in the last CI run), one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
 
 - rx:spec:rx_samp_clk_to_q, the sampler's clock to output at ss_hot: one of 8 samples takes 441 ps at 0.40 V of common mode against 417 ps (1 UI), after three recorded attempts. A sampler that met it loaded rx_ctle so heavily that the front end's gain at 1.2 GHz fell to 2.8 dB against its 6 dB row, and the narrower preamplifier that restores the gain slows the latch. The note on the receiver sampler records the attempts.
 - rx_clkpi, rx_des84, rx_ctrl and rx_link: the phase interpolator, the deserializer, the receiver's logic and the link rows, which are not built yet.
