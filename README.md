@@ -81,14 +81,14 @@ The receiver's rows are the project's own, in `signoff/rx.toml`, and its blocks 
 | Bit errors through each channel, long and short | 0 and 0 of 254 | 0 and 0 of 254 | 0 and 0 of 254 | 0 | rx_front |
 | Energy of rx_ctle and four rx_samp, long profile | 0.79 pJ/bit | 1.03 pJ/bit | 1.36 pJ/bit | printed | rx_front |
 
-| Receiver bench | CPU minutes a corner (CI run of 749bc0e) | Wall, worst run (749bc0e) | Wall, worst run (2ddd0e5) | Wall, worst run (c9ec541) | Time-out |
-|---|---|---|---|---|---|
-| rx_zcal, each of 8 samples | 0.12 to 0.17 | 0.24 | 0.4 | 0.3 | 4 |
-| rx_samp, each of 8 samples | 0.43 to 0.46 | 0.54 | 1.1 | 0.7 | 4 |
-| rx_ctle | about 2.4 (0.75 alone at the 10 ps step of 2ddd0e5) | 2.92 | 1.3 | 0.8 | 5 |
-| rx_front, both channels | 6.2 to 6.9 | 10.7 | 15.4 | 11.5 | 25 |
+| Receiver bench | CPU minutes a corner (CI run of c9ec541) | Wall, worst run (c9ec541) | Wall, worst run (2ddd0e5) | Time-out |
+|---|---|---|---|---|
+| rx_zcal, each of 8 samples | 0.17 | 0.3 | 0.4 | 4 |
+| rx_samp, each of 8 samples | 0.42 | 0.7 | 1.1 | 4 |
+| rx_ctle | not printed (0.75 alone at the 10 ps step) | 0.8 | 1.3 | 5 |
+| rx_front, both channels | 7.6 to 8.6 | 11.5 | 15.4 | 25 |
 
-The run of 2ddd0e5 shared the machine with other simulations (load average 11 to 24 on 8 cores, against about 10 for CI alone), and rx_front at tt took 15.4 minutes of wall time, over half of its time-out. It passed, and in the CI run of commit c9ec541, with CI's own load, it took 11.5 minutes, within half.
+The CPU figures of rx_zcal and rx_samp are those of their first sample at tt. The run of 2ddd0e5 shared the machine with other simulations (load average 11 to 24 on 8 cores, against about 10 for CI alone), and rx_front at tt took 15.4 minutes of wall time, over half of its time-out. It passed, and in the CI run of commit c9ec541, with CI's own load, it took 11.5 minutes, within half.
 
 ## Latency
 
@@ -116,7 +116,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|---|---|---|
 | lane_long | 16.1 / 19.7 | 17.4 / 20.8 | 20.1 / 24.6 | 75 |
 | lane_short | 15.6 / 19.1 | 16.4 / 19.9 | 21.3 / 26.2 | 75 |
-| latency, wall | 8.1 | 8.8 | 9.4 | 40 |
+| latency (CPU of its two lane decks) | 4.9 / 8.1 | 5.2 / 8.8 | 6.0 / 9.4 | 40 |
 | power_exit | 10.8 / 10.8 | 12.9 / 12.9 | 12.2 / 12.2 | 30 |
 | power | 8.1 / 8.2 | 8.4 / 8.5 | 9.5 / 9.6 | 30 |
 | drv_cm | 8.2 / 8.3 | 7.9 / 8.1 | 8.0 / 8.2 | 19 |

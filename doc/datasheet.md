@@ -274,7 +274,7 @@ The calibration sets the impedance at the die's temperature, and the codes are t
 |---|---|---|---|---|---|
 | Lowest and highest pull-up or pull-down, either side, swing codes 11 and 27 | 47.50 to 50.32 ohm | 47.59 to 50.19 ohm | 48.06 to 50.34 ohm | 42.5 to 57.5 ohm (project rows) | drift, blocks |
 
-The drift figures come from `signoff sim` of the drift bench on commit 53f171d, with tx_drv extracted. The largest move from the calibrated value is 3.5 % (the pull-down calibrated at ff_cold, taken to 85 C). The pull-down switch's resistance rises by about a quarter over the range, but the switches carry only 6 to 12 % of each leg, and rppd moves about 1.6 % (the note on the impedance drift).
+The drift figures come from the drift bench in the CI run of commit c9ec541, with tx_drv extracted and the other blocks as schematics. The largest move from the calibrated value is 3.5 % (the pull-down calibrated at ff_cold, taken to 85 C). The pull-down switch's resistance rises by about a quarter over the range, but the switches carry only 6 to 12 % of each leg, and rppd moves about 1.6 % (the note on the impedance drift).
 
 ### Return loss
 
