@@ -187,7 +187,7 @@ These targets run outside CI, and the notes record their results.
 - rx_clkpi, rx_des84, rx_ctrl and rx_link: the phase interpolator, the deserializer, the receiver's logic and the link rows, which are not built yet.
 
 - tx_predrv_edges, the pre-driver's energy goal: both pre-drivers draw 1.45 pJ/bit in the long profile at tt on bench/tb_drv.sp against the goal of 1.4, after three recorded attempts. The pad edge ratio and the gate skew, which were on the same item, now meet their budgets at the three corners.
-- lane_0g6_vs_high, the highest Vs of the lane at 0.6 Gb/s at ss_hot: 420.3 mV against 420 mV, because seven alternating bits last 11.7 ns at that rate and only tx_vreg's decap answers within that time. Every other row of the lane at 1.2 and 0.6 Gb/s is met (the note on the lane at 1.2 and 0.6 Gb/s).
+- tahven_rates:spec:long_vs_high_0g6, the highest Vs of the lane at 0.6 Gb/s at ss_hot: 420.3 mV against 420 mV, because seven alternating bits last 11.7 ns at that rate and only tx_vreg's decap answers within that time. Every other row of the lane at 1.2 and 0.6 Gb/s is met (the note on the lane at 1.2 and 0.6 Gb/s).
 - tx_mux41_timing, the project's own edge, skew and energy goals for the drawn tx_mux41, judged on PRBS7 as well as on two words. Window 0 is no longer early, but PRBS7 still moves edges by up to 0.087 UI at ss_hot, the complement skew reaches 19 ps, and the block draws 0.73 to 0.91 pJ/bit on PRBS7 against 0.6. These goals are not rows of the specification, and every lane row is met with the block as drawn.
 
 The datasheet's open items section gives the figures.
