@@ -13,6 +13,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import benchlib
 import cosim
 import lane
+import ser_bits
 from model import eye, measure
 from benchlib import UI, WORD_CLOCK, BenchError, figure, say
 
@@ -314,14 +315,10 @@ def entry_deck(settings, codes, dc_legs, folder, stop_after):
 def crossings(t, v, level, rising=True):
     """Interpolated times at which v crosses level in one direction."""
     t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float) - level
+    v = np.asarray(v, dtype=float)
     if len(t) != len(v) or len(t) < 2 or not np.all(np.isfinite(v)):
         raise BenchError("no usable waveform to find crossings on")
-    if rising:
-        index = np.nonzero((v[:-1] <= 0) & (v[1:] > 0))[0]
-    else:
-        index = np.nonzero((v[:-1] >= 0) & (v[1:] < 0))[0]
-    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return ser_bits.crossings(t, v, level, 1 if rising else -1)
 
 
 def park_settle(t, pads, t_from, level=PARK_LEVEL, hold=PARK_HOLD):
@@ -351,14 +348,20 @@ def park_settle(t, pads, t_from, level=PARK_LEVEL, hold=PARK_HOLD):
     return last - t_from
 
 
-def pulse_after(t, v, t_from):
-    """Largest |v| from t_from to the end of the run."""
+def receiver_wave(t, v, t_from):
+    """Time and receiver waveform as arrays, failing on values that are not finite or a start outside the run."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if len(v) != len(t) or not np.all(np.isfinite(v)):
         raise BenchError("the receiver waveform holds values that are not finite")
     if not t[0] <= t_from < t[-1]:
         raise BenchError(f"{t_from:.4e} s lies outside the run [{t[0]:.4e}, {t[-1]:.4e}] s")
+    return t, v
+
+
+def pulse_after(t, v, t_from):
+    """Largest |v| from t_from to the end of the run."""
+    t, v = receiver_wave(t, v, t_from)
     inside = t > t_from
     return float(max(abs(np.interp(t_from, t, v)), np.abs(v[inside]).max()))
 
@@ -369,12 +372,7 @@ def pulse_above_decay(t, v, t_from):
     A tail that decays towards 0 V gives 0, and a pulse of either sign gives
     its height over the level that the tail had reached before it.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if len(v) != len(t) or not np.all(np.isfinite(v)):
-        raise BenchError("the receiver waveform holds values that are not finite")
-    if not t[0] <= t_from < t[-1]:
-        raise BenchError(f"{t_from:.4e} s lies outside the run [{t[0]:.4e}, {t[-1]:.4e}] s")
+    t, v = receiver_wave(t, v, t_from)
     inside = t > t_from
     magnitude = np.abs(np.concatenate(([np.interp(t_from, t, v)], v[inside])))
     return float(np.max(magnitude - np.minimum.accumulate(magnitude)))
