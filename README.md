@@ -26,7 +26,7 @@ The [datasheet](doc/datasheet.md) gives the pins, the registers, the bring-up se
 
 ## Results
 
-Every figure comes from the CI run of commit c9ec541 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) unless its row names another run. It repeated every lane, block and model figure of the earlier run of commit 883acd9 to the printed digits. In that run tahven ended SIGNOFF PASS with all 67 rows (the specification's and the project's, the power states, the drift and the rates among them), each drawn block ended SIGNOFF PASS with its layout fault caught, and `make test` passed. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted and every other block as its schematic, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
+Every figure comes from the CI run of commit c9ec541 (`.ci/run` on a clean clone with an empty HOME, 2026-12-23) unless its row names another run. It repeated every lane, block and model figure of the earlier run of commit 883acd9 to the printed digits. In that run tahven ended SIGNOFF PASS with all 67 rows (the specification's and the project's, the power states, the drift and the rates among them), each drawn block ended SIGNOFF PASS with its layout fault caught, and `make test` passed. In the Source column, lane means the whole lane with tx_mux41, tx_clkbuf and tx_drv extracted, every other block as its schematic and each of the four phases driven from 50 ohm with 50 ps edges, blocks means the blocks that the bench needs, with the drawn ones among them extracted, and model means the statistical model, whose parameters come from block simulations at the same corner. A lane run compares 254 bits, which is a functional check and not an error rate, and a figure at 1e-12 is an estimate of the model.
 
 | Figure | Slow (ss_hot) | Typical (tt) | Fast (ff_cold) | Limit | Source |
 |---|---|---|---|---|---|

@@ -30,7 +30,7 @@ The lane is three analog subcircuits and one logic block. tx_lane (`spice/tx_lan
 |---|---|---|---|
 | vdd, vss | every block | supply | 1.2 V supply (plus or minus 5 %) and ground |
 | vref | tx_lane | input | 0.6 V reference for the regulator's DAC string, as a bandgap supplies it |
-| ck0_in, ck90_in, ck180_in, ck270_in | tx_lane | input | Four 600 MHz phases, 90 degrees apart. Window k of each period starts at the rising edge of phase k and lasts one UI (416.7 ps) |
+| ck0_in, ck90_in, ck180_in, ck270_in | tx_lane | input | Four 600 MHz phases, 90 degrees apart. Window k of each period starts at the rising edge of phase k and lasts one UI (416.7 ps). The pins are unequal loads. ck90_in and ck270_in each drive a 5.3u/8.5u inverter in tx_clkbuf, about 2.7 times the gate of the 1.72u/3.44u inverter on ck0_in and on ck180_in. The lane figures are taken with each phase driven from 50 ohm with 50 ps edges. A phase driver of higher output impedance, such as one sg13g2_buf_4 per phase, delays ck90 and ck270 against ck0 and ck180 and lowers the long eye at ss_hot |
 | rst | tx_lane | input | Divider reset, active high. While it is high, tx_clkdiv holds its flops low |
 | wclk | tx_lane to tx_ctrl | output | 150 MHz word clock from tx_clkdiv. data_in and the register bus are synchronous to its rising edge |
 | sclk | tx_lane to tx_ctrl | output | 300 MHz clock of the logic's last serialiser stage |
@@ -230,7 +230,7 @@ Every figure below comes from the CI run of commit 883acd9 (`.ci/run` on a clean
 | tt | typical | typical | 1.20 V | 25 C | 50.0 ohm |
 | ff_cold | fast | best case | 1.26 V | -40 C | 49.5 ohm |
 
-The receiver is 100 ohm differential with 250 fF per side, and each transmitter pad is 200 fF. The channels are board models and do not change with the chip corner. The short channel loses 3.00 dB and the long channel 14.02 dB at 1.2 GHz (limits 2.8 to 3.2 and 13.7 to 14.3 dB). The ngspice ladder's pulse response differs from the inverse FFT of its S21 by 0.87 % on the worse channel (limit 5 %).
+The receiver is 100 ohm differential with 250 fF per side, each transmitter pad is 200 fF, and each of the four phases is driven from 50 ohm with 50 ps edges. The channels are board models and do not change with the chip corner. The short channel loses 3.00 dB and the long channel 14.02 dB at 1.2 GHz (limits 2.8 to 3.2 and 13.7 to 14.3 dB). The ngspice ladder's pulse response differs from the inverse FFT of its S21 by 0.87 % on the worse channel (limit 5 %).
 
 A lane run compares 254 bits, two PRBS7 periods after settling. That is a functional check, not an error rate, and no figure here claims a low error rate from it.
 
