@@ -110,7 +110,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 11 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 11 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time). On a slower machine (eight cores of a 2.0 GHz Xeon), the CI run of commit d6ddf78 took 110 minutes (86 for tahven's rows and 22 for its faults), with every configuration's verdict as in the run of c9ec541, and five benches took over half of their time-outs (Open items).
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
@@ -181,7 +181,7 @@ These targets run outside CI, and the notes record their results.
 
 ## Open items
 
-`signoff/pending` lists the transmitter's two design goals still missed, the Vs row of the lane at 0.6 Gb/s (outside CI), the wall time of tx_mux41's PRBS7 bench at ff_cold (0.4 minutes over half of its time-out in the last CI run), one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
+`signoff/pending` lists the transmitter's two design goals still missed, the Vs row of the lane at 0.6 Gb/s (outside CI), the wall time of tx_mux41's PRBS7 bench, the wall time of CI and of four more benches on a slower machine, one row of the receiver, and the receiver's parts that the link brings. No row of the specification is on it, so tahven and the drawn blocks end SIGNOFF PASS, and rx ends SIGNOFF OPEN on its one row.
 
 - rx:spec:rx_samp_clk_to_q, the sampler's clock to output at ss_hot: one of 8 samples takes 441 ps at 0.40 V of common mode against 417 ps (1 UI), after three recorded attempts. A sampler that met it loaded rx_ctle so heavily that the front end's gain at 1.2 GHz fell to 2.8 dB against its 6 dB row, and the narrower preamplifier that restores the gain slows the latch. The note on the receiver sampler records the attempts.
 - rx_clkpi, rx_des84, rx_ctrl and rx_link: the phase interpolator, the deserializer, the receiver's logic and the link rows, which are not built yet.

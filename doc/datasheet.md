@@ -534,7 +534,8 @@ At ss, -40 C and 1.14 V, outside CI, the termination holds 45.6 to 51.5 ohm with
 | rx:spec:rx_samp_clk_to_q | One of 8 samples takes 441 ps at ss_hot and 0.40 V of common mode against 417 ps, after three recorded attempts (Receiver slice above, and the note on the receiver sampler). A sampler that met it took rx_ctle's long gain at 1.2 GHz to 2.8 dB. |
 | rx_clkpi, rx_des84, rx_ctrl, rx_link | The phase interpolator, the deserializer, the receiver's logic and the link rows are not built yet. |
 | tahven_rates:spec:long_vs_high_0g6 | The lane at 0.6 Gb/s (make lane-0g6, outside CI) reaches 420.3 mV on Vs at ss_hot against the 420 mV band, because seven alternating bits last 11.7 ns at that rate and only tx_vreg's decap answers within that time (Data rates above, and the note on Vs at the slower rates). No attempt at a fix has been made yet. |
-| tx_mux41_prbs_wall | tx_mux41's PRBS7 bench took 15.4 minutes of wall time at ff_cold in the CI run of commit c9ec541, 0.4 minutes over half of its 30-minute time-out. It passed, but it has less margin for a busy machine than the project requires. |
+| tx_mux41_prbs_wall | tx_mux41's PRBS7 bench took 22.4, 18.4 and 15.8 minutes of wall time at ff_cold, ss_hot and tt in the CI run of commit d6ddf78, over half of its 30-minute time-out (15.4 at ff_cold in the run of c9ec541). It passed, but it has less margin for a busy machine than the project requires. |
+| ci_wall | On a machine with eight cores of a 2.0 GHz Xeon, the CI run of commit d6ddf78 took 110 minutes against the budget of 90, and rx_front (20.7 of 25 minutes at tt), power_exit (20.4 of 30), drv_cm (12.2 of 19) and model (11.0 of 20 at tt) took over half of their time-outs. Every row passed. |
 
 The common-mode row was met by the third way of offsetting the pull-up and pull-down gates. The first two (unequal gate edges, then even gate edges with a skew in the pull-down buses' front stages) reached 24 to 36 and 22 to 28 mV, and a delay of every bus's rising edge by one inverter, on top of a smaller front-stage skew, reached 7.0 to 12.5 mV. The [note on the pre-driver](notes/drv-predriver.md) records the attempts and the sweep of each.
 
