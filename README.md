@@ -110,29 +110,28 @@ The project needs the `signoff` command, which is installed on the machine and i
 
     signoff run signoff/tahven.toml
 
-`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes (62 for tahven's rows and 14 for its four faults, which run after them), its first 11 minutes beside a run of the lane at 0.6 Gb/s outside CI, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time). On a slower machine (eight cores of a 2.0 GHz Xeon), the CI run of commit d6ddf78 took 110 minutes (86 for tahven's rows and 22 for its faults), with every configuration's verdict as in the run of c9ec541, and five benches took over half of their time-outs (Open items).
+`signoff run signoff/tx_mux41.toml`, `signoff/tx_clkbuf.toml` and `signoff/tx_drv.toml` sign off the drawn blocks on their own, and `signoff run signoff/rx.toml` signs off the receiver's blocks on the project's own rows. The last line of each run is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`. CI must finish within 90 minutes on 8 cores, and every bench must end within half of its time-out on a loaded machine. The CI run of commit c9ec541 took 78 minutes on an earlier machine. On a slower machine (eight cores of a 2.0 GHz Xeon), the CI run of commit d6ddf78 took 110 minutes (86 for tahven's rows and 22 for its four faults, which run after them), with every configuration's verdict as in the run of c9ec541, and its benches took the CPU minutes and minutes of wall time below (each bench on one core beside eight others; the dc, model and zcal benches run a few ngspice processes at once, so their wall time can be under their CPU time). Both the total and the benches marked in the table miss the budget, and the list of open items carries them.
 
 | Bench | ss_hot, CPU / wall | tt, CPU / wall | ff_cold, CPU / wall | Time-out, minutes |
 |---|---|---|---|---|
-| lane_long | 16.1 / 19.7 | 17.4 / 20.8 | 20.1 / 24.6 | 75 |
-| lane_short | 15.6 / 19.1 | 16.4 / 19.9 | 21.3 / 26.2 | 75 |
-| latency (CPU of its two lane decks) | 4.9 / 8.1 | 5.2 / 8.8 | 6.0 / 9.4 | 40 |
-| power_exit | 10.8 / 10.8 | 12.9 / 12.9 | 12.2 / 12.2 | 30 |
-| power | 8.1 / 8.2 | 8.4 / 8.5 | 9.5 / 9.6 | 30 |
-| drv_cm | 8.2 / 8.3 | 7.9 / 8.1 | 8.0 / 8.2 | 19 |
-| model | 8.6 / 6.3 | 8.2 / 6.9 | 8.9 / 6.7 | 20 |
-| dc | 6.8 / 3.8 | 6.1 / 3.0 | 5.2 / 3.1 | 40 |
-| zcal, the slowest of 8 samples | 7.3 / 9.7 | 6.9 / 9.0 | 6.4 / 10.6 | 40 |
-| drift | 2.8 / 3.1 | 2.6 / 2.7 | 2.2 / 2.3 | 10 |
-| return_loss | 0.7 / 0.9 | 0.7 / 0.8 | 0.8 / 0.9 | 10 |
-| handoff | 1.0 / 1.1 | 1.0 / 1.1 | 1.0 / 1.1 | 10 |
-| flow (no corners) | | 9.0 / 6.9 | | 45 |
-| tx_mux41's mux41 and mux41_prbs, wall | 6.1 and 11.6 | 10.9 and 10.5 | 9.7 and 15.4 | 30 each |
-| tx_drv's drv_edge, wall | 5.3 | 2.7 | 4.5 | 30 |
+| lane_long | 24.6 / 27.9 | 25.9 / 29.6 | 30.4 / 34.7 | 75 |
+| lane_short | 23.1 / 25.9 | 25.4 / 28.6 | 30.7 / 35.4 | 75 |
+| latency (CPU of its two lane decks) | 6.8 / 11.7 | 7.2 / 12.8 | 8.4 / 13.5 | 40 |
+| power_exit (over half) | 16.3 / 17.0 | 19.4 / 20.0 | 19.8 / 20.4 | 30 |
+| power | 11.7 / 11.7 | 12.1 / 12.2 | 14.0 / 14.0 | 30 |
+| drv_cm (over half) | 11.6 / 12.1 | 11.6 / 12.2 | 11.7 / 12.1 | 19 |
+| model (over half at tt) | 12.2 / 9.6 | 12.0 / 11.0 | 12.3 / 9.3 | 20 |
+| dc | 10.1 / 6.0 | 8.7 / 4.7 | 7.7 / 4.8 | 40 |
+| zcal, the slowest of 8 samples | 11.4 / 15.4 | 10.1 / 11.6 | 9.3 / 15.5 | 40 |
+| drift | 4.1 / 4.1 | 3.3 / 3.3 | 2.7 / 2.7 | 10 |
+| return_loss | 1.0 / 1.0 | 1.0 / 1.0 | 1.0 / 1.0 | 10 |
+| handoff | 1.6 / 1.6 | 1.6 / 1.6 | 1.4 / 1.4 | 10 |
+| flow (no corners) | | 12.7 / 9.7 | | 45 |
+| tx_mux41's mux41 and mux41_prbs, wall (mux41_prbs over half) | 14.9 and 18.4 | 8.3 and 15.8 | 13.1 and 22.4 | 30 each |
+| tx_drv's drv_edge, wall | 8.4 | 5.0 | 6.4 | 30 |
+| rx's rx_front, wall (over half) | 20.2 | 20.7 | 12.9 | 25 |
 
-mux41_prbs at ff_cold took 15.4 minutes of wall time, 0.4 minutes over half of its time-out, from minute 22 to 38 of the run, with only CI's own simulations on the eight cores. Every other bench stayed within half of its time-out. The list of open items carries it until the bench is cut.
-
-Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (about 4 CPU minutes), and their lane decks took 11.0 to 16.0 CPU minutes.
+Wall times are read from the run folders' file times. The lane benches' CPU includes their block decks (5.8 to 6.3 CPU minutes), and their lane decks took 16.8 to 24.0 CPU minutes.
 
 ## Setting up and running
 
